@@ -1,0 +1,42 @@
+# meiri-quadlock: daily targets (specification, 'Daily use').
+#   make loop CORNER=ss N=32   closed loop on transistors with the co-simulated logic
+#   make blocks CORNER=ff      ring, divider, detector, comparator and reference-path benches
+#   make rtl                   the logic bench under Icarus and Verilator
+#   make test                  signoff run, then the pending list (the README's test command)
+# Not built yet (signoff/pending lists them): model, standby, budget, wires2x, datasheet.
+
+CORNER ?= tt
+N ?= 32
+PYTHON ?= python3
+CORNERS := tt ss ff
+NS := 28 32
+
+.PHONY: check-args loop blocks rtl test model standby budget wires2x datasheet ring
+
+check-args:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: CORNER=$(CORNER) is not allowed; CORNER is one of: $(CORNERS)" >&2; exit 2;; esac
+	@case " $(NS) " in *" $(N) "*) ;; *) echo "error: N=$(N) is not allowed; N is one of: $(NS)" >&2; exit 2;; esac
+
+loop: check-args
+	$(PYTHON) scripts/quadlock.py loop --corner $(CORNER) --ndiv $(N)
+
+ring: check-args
+	$(PYTHON) scripts/quadlock.py ring --corner $(CORNER)
+
+blocks: check-args
+	$(PYTHON) scripts/quadlock.py ring --corner $(CORNER)
+	$(PYTHON) scripts/quadlock.py divider --corner $(CORNER)
+	$(PYTHON) scripts/quadlock.py detector --corner $(CORNER)
+	$(PYTHON) scripts/quadlock.py comparator --corner $(CORNER)
+	$(PYTHON) scripts/quadlock.py refpath --corner $(CORNER)
+
+rtl:
+	$(PYTHON) scripts/quadlock.py rtl
+
+test:
+	signoff run signoff/quadlock.toml
+	@echo "---- signoff/pending: what is still open ----"
+	@cat signoff/pending
+
+model standby budget wires2x datasheet:
+	@echo "error: 'make $@' is not built yet; signoff/pending lists it with its reason" >&2; exit 2

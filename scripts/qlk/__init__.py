@@ -1,0 +1,1 @@
+"""meiri-quadlock bench helpers: corners, run folders and ngspice runs."""

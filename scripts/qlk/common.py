@@ -1,0 +1,157 @@
+"""Corner set-up, run folders and ngspice runs shared by every bench of meiri-quadlock.
+
+Under `signoff`, a command bench gets $SIGNOFF_HEADER (models, .temp, .params) and
+$SIGNOFF_NETLIST (the listed cells) and works in $SIGNOFF_DIR.  Outside signoff,
+`dev_env(corner)` writes the same two files from signoff/quadlock.limits.toml and spice/*.sp
+into build/dev/<name>/, so a bench runs the same way while a block is being designed.
+
+A run that cannot finish raises SimError: the caller exits non-zero, never prints a figure.
+"""
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+MODELS = {p: PDK / "models" / "ngspice" / f"7nm_{p.upper()}.pm" for p in ("tt", "ss", "ff")}
+OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
+
+# the fourteen leaf cells, in the order the loop deck wires them
+LEAF_CELLS = ["ref_ppf", "ref_buf", "qspd", "ota", "loop_filter", "ring_core",
+              "capbank_coarse", "capbank_fine", "div2_tspc", "div78_tspc", "div2_iq",
+              "cmp_sa", "bias_cgm", "out_buf"]
+PARENTS = ["vco", "pll_analog"]
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corners():
+    """The corners of the locked limits file: name -> dict(process, vdd, temp, params)."""
+    data = tomllib.loads((ROOT / "signoff" / "quadlock.limits.toml").read_text())
+    return {c["name"]: c for c in data["corner"]}
+
+
+def dev_env(corner="tt", name="dev", temp=None, cells=None, extra=None):
+    """Write header.spice and cells.spice as signoff would, and return an env dict."""
+    cs = corners()
+    if corner not in cs:
+        raise SystemExit(f"unknown corner '{corner}': allowed are {', '.join(cs)}")
+    c = cs[corner]
+    t = c["temp"] if temp is None else temp
+    run = ROOT / "build" / "dev" / f"{name}_{corner}_{t}"
+    run.mkdir(parents=True, exist_ok=True)
+    hdr = [f"* {corner} temp={t}", f".include {MODELS[c['process']]}", ".option seed=1",
+           f".temp {t}", f".param vdd={c['vdd']}"]
+    for k, v in c.get("params", {}).items():
+        hdr.append(f".param {k}={v}")
+    for k, v in (extra or {}).items():
+        hdr.append(f".param {k}={v}")
+    (run / "header.spice").write_text("\n".join(hdr) + "\n")
+    cells = cells or LEAF_CELLS
+    body = ["* cells for a dev run"]
+    for cell in cells:
+        f = ROOT / "spice" / f"{cell}.sp"
+        if f.exists():
+            body.append(f.read_text())
+    (run / "cells.spice").write_text("\n".join(body) + "\n")
+    env = dict(os.environ)
+    env.update({"SIGNOFF_HEADER": str(run / "header.spice"), "SIGNOFF_NETLIST": str(run / "cells.spice"),
+                "SIGNOFF_DIR": str(run), "SIGNOFF_CORNER": corner, "SIGNOFF_PROCESS": c["process"],
+                "SIGNOFF_VDD": str(c["vdd"]), "SIGNOFF_TEMP": str(t), "SIGNOFF_SEED": "1"})
+    for k, v in c.get("params", {}).items():
+        env[f"SIGNOFF_{k.upper()}"] = str(v)
+    return env
+
+
+class Env:
+    """The bench's view of its corner, from the environment signoff (or dev_env) set."""
+
+    def __init__(self, env=None):
+        e = env or os.environ
+        try:
+            self.header = Path(e["SIGNOFF_HEADER"])
+            self.netlist = Path(e["SIGNOFF_NETLIST"])
+            self.dir = Path(e["SIGNOFF_DIR"])
+        except KeyError as k:
+            raise SimError(f"missing {k}: run under signoff, or through 'quadlock.py ... --corner'")
+        self.corner = e.get("SIGNOFF_CORNER", "tt")
+        self.process = e.get("SIGNOFF_PROCESS", "tt")
+        self.vdd = float(e.get("SIGNOFF_VDD", "0.7"))
+        self.temp = float(e.get("SIGNOFF_TEMP", "25"))
+        self.ndiv = int(float(e.get("SIGNOFF_NDIV", "32")))
+        self.cwire = float(e.get("SIGNOFF_CWIRE", "0.15e-15"))
+        self.seed = e.get("SIGNOFF_SEED", "") or "1"
+        self.netlist_text = self.netlist.read_text()   # read it: the figures are this circuit's
+
+
+def write_spiceinit(folder):
+    Path(folder, ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n")
+
+
+DONE = re.compile(r"^\s*(Total analysis time|Total elapsed time)", re.M)
+FATAL = re.compile(r"(^|\s)(Error|error:|Fatal|fatal|Timestep too small|aborted|doAnalyses|"
+                   r"simulation\(s\) aborted|no such vector|could not find)", re.M)
+
+
+END_MARK = "let qlk_tend = time[length(time)-1]\nprint qlk_tend"
+
+
+def run_ngspice(deck, folder, name="run", allow=(), tstop=None):
+    """Run one ngspice deck (text) in `folder` (one thread); return the log text.
+
+    The run must reach its end: an error line, a time step too small or a missing
+    'Total analysis time' raises SimError, whatever ngspice's exit code was.  A deck that runs
+    from a .control block instead puts END_MARK after `run` and passes its tstop: the last
+    time point must then lie within 0.1 % of tstop.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = p.stdout + "\n" + p.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [m.group(0) for m in FATAL.finditer(log) if not any(a in log[max(0, m.start()-200):m.end()+200] for a in allow)]
+    done = bool(DONE.search(log))
+    if tstop is not None:
+        m = re.search(r"^qlk_tend\s*=\s*([-+0-9.eE]+)", log, re.M)
+        done = bool(m) and abs(float(m.group(1)) - tstop) <= 1e-3 * tstop
+    if p.returncode != 0 or bad or not done:
+        tail = "\n".join(log.strip().splitlines()[-15:])
+        raise SimError(f"ngspice run {folder/name}.sp did not finish cleanly (exit {p.returncode}): {bad[:3]}\n{tail}")
+    return log
+
+
+MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|failed)", re.M)
+
+
+def parse_meas(log):
+    """name -> float for every 'name = value' line; a failed measure maps to None."""
+    out = {}
+    for k, v in MEAS.findall(log):
+        out[k.lower()] = None if v == "failed" else float(v)
+    return out
+
+
+def need(meas, *names):
+    """The named measures, or SimError naming the ones that failed."""
+    missing = [n for n in names if meas.get(n.lower()) is None]
+    if missing:
+        raise SimError(f"measure(s) failed or missing: {', '.join(missing)}")
+    return [meas[n.lower()] for n in names]
+
+
+def deck_head(env, title):
+    """Title, header and cells of a bench deck, as signoff would supply them."""
+    return f"* {title}\n.include {env.header}\n.include {env.netlist}\n"
+
+
+def figure(name, value, fmt="{:.6g}"):
+    """Print one figure the way signoff reads it."""
+    print(f"{name} = {fmt.format(value)}")
+    sys.stdout.flush()

@@ -1,0 +1,131 @@
+"""Comparator bench: cmp_sa on transistors at the corner (architecture section 2, DR-3).
+
+Clocking as in the loop, reference period T = 4 ns: az = REF_Ib (high in the second half of
+the cycle), ck = REF_CK_LATE (rises T/8 after REF_I).  Each deck starts in the zeroing phase
+(az = 1, ck = 0) so that the operating point is the zeroed state; az falls at 1.5 ns and ck rises
+at 2.0 ns, every 4 ns after that.
+
+Figures (stdout, `name = number` only):
+  cmp_offset_mv    systematic input offset: trip point of vctrl - vmid, bisection by count
+                   (BISECT decisions, each the second decision of a two-cycle run, vctrl ideal)
+  cmp_kickback_mv  largest |vctrl - drive| over the last two of KICK_CYCLES cycles, vctrl driven
+                   through the loop filter's impedance (10 k || 400 fF to the drive at VMID + 5 mV)
+  cmp_delay_ps     ck rising (50 %) to up settled (90 % rising, 10 % falling), 10 mV of overdrive
+                   beyond the trip point, the larger of the two directions
+  cmp_power_mw     supply power over the last two cycles of the kickback run (the ck and az
+                   drivers' gate charge belongs to the reference buffers, not counted here)
+"""
+import sys
+
+from . import common
+
+T = 4e-9            # reference period
+TR = 20e-12         # clock edges
+T_AZ_FALL = 1.5e-9  # az falls (REF_I rises) ...
+T_CK_RISE = 2.0e-9  # ... and ck rises T/8 later
+STEP = 2e-12        # about 1/10 of an edge, 1/2000 of the period
+BISECT = 10         # decisions of the offset search: 20 mV / 2^10 = 20 uV resolution
+SPAN_MV = 10.0      # the offset search starts at +-SPAN_MV
+OVERDRIVE_MV = 10.0
+KICK_CYCLES = 8
+KICK_DRIVE_MV = 5.0
+
+
+def log(msg):
+    print(msg, file=sys.stderr)
+    sys.stderr.flush()
+
+
+def clocks():
+    w = T / 2 - TR
+    return (f"vaz az 0 PULSE({{vdd}} 0 {T_AZ_FALL} {TR} {TR} {w} {T})\n"
+            f"vck ck 0 PULSE(0 {{vdd}} {T_CK_RISE} {TR} {TR} {w} {T})\n")
+
+
+def deck(env, title, body, tstop):
+    return (common.deck_head(env, title)
+            + ".option method=trap\n"
+            + "vdd vdd 0 {vdd}\nvmid vmid 0 {vdd/2}\n"
+            + clocks()
+            + "X1 vdd 0 vctrl vmid ck az up cmp_sa\n"
+            + body
+            + f".tran {STEP} {tstop} 0 {STEP}\n.end\n")
+
+
+def decide(env, dv_mv, k):
+    """The comparator's second decision with vctrl = vmid + dv_mv (ideal source): 1 or 0."""
+    t_read = T_CK_RISE + T + 1.8e-9
+    body = (f"vin vctrl 0 {{vdd/2 + {dv_mv * 1e-3:.9e}}}\n"
+            f".meas tran upv FIND v(up) AT={t_read}\n"
+            f".meas tran o1v FIND v(x1.o1) AT={t_read}\n"
+            f".meas tran o2v FIND v(x1.o2) AT={t_read}\n")
+    lg = common.run_ngspice(deck(env, f"cmp_sa offset step {k}", body, t_read + 0.1e-9),
+                            env.dir, f"offset_{k:02d}")
+    upv, o1, o2 = common.need(common.parse_meas(lg), "upv", "o1v", "o2v")
+    # a decision is a full-swing latch: anything in between is a run that did not decide
+    if min(o1, o2) > 0.2 * env.vdd or not (upv < 0.1 * env.vdd or upv > 0.9 * env.vdd):
+        raise common.SimError(f"no clean decision at {dv_mv:+.4f} mV (up={upv:.3f}, o1={o1:.3f}, o2={o2:.3f})")
+    return 1 if upv > env.vdd / 2 else 0
+
+
+def offset(env):
+    lo, hi = -SPAN_MV, SPAN_MV
+    if decide(env, hi, 0) != 1 or decide(env, lo, 1) != 0:
+        raise common.SimError(f"comparator does not resolve +-{SPAN_MV} mV the right way round")
+    for k in range(BISECT):
+        mid = 0.5 * (lo + hi)
+        if decide(env, mid, k + 2):
+            hi = mid
+        else:
+            lo = mid
+        log(f"offset search {k}: [{lo:+.4f}, {hi:+.4f}] mV")
+    return 0.5 * (lo + hi)
+
+
+def delay(env, off_mv):
+    worst = 0.0
+    for sense, dv, q0 in (("rise", OVERDRIVE_MV, 0), ("fall", -OVERDRIVE_MV, 1)):
+        frac = 0.9 if sense == "rise" else 0.1
+        body = (f"vin vctrl 0 {{vdd/2 + {(off_mv + dv) * 1e-3:.9e}}}\n"
+                f".ic v(x1.q)={q0 * env.vdd} v(x1.qb)={(1 - q0) * env.vdd}\n"
+                f".meas tran tck WHEN v(ck)={env.vdd / 2} RISE=1\n"
+                f".meas tran tup WHEN v(up)={frac * env.vdd} {sense.upper()}=1\n")
+        lg = common.run_ngspice(deck(env, f"cmp_sa delay {sense}", body, T_CK_RISE + 1.5e-9),
+                                env.dir, f"delay_{sense}")
+        tck, tup = common.need(common.parse_meas(lg), "tck", "tup")
+        d = (tup - tck) * 1e12
+        log(f"delay {sense}: {d:.1f} ps")
+        worst = max(worst, d)
+    return worst
+
+
+def kickback_power(env):
+    t0, t1 = (KICK_CYCLES - 2) * T, KICK_CYCLES * T
+    body = (f"vdrv vdrv 0 {{vdd/2 + {KICK_DRIVE_MV * 1e-3}}}\n"
+            "* the loop filter's impedance seen from VCTRL, to the drive\n"
+            "Rlf vctrl vdrv {10k*rscale}\nClf vctrl vdrv {400f*cscale}\n"
+            "Bkick kick 0 V=v(vctrl)-v(vdrv)\n"
+            f".ic v(x1.q)=0 v(x1.qb)={env.vdd}\n"
+            f".meas tran kmax MAX v(kick) FROM={t0} TO={t1}\n"
+            f".meas tran kmin MIN v(kick) FROM={t0} TO={t1}\n"
+            f".meas tran iavg AVG i(vdd) FROM={t0} TO={t1}\n"
+            f".meas tran upv FIND v(up) AT={t1 - 0.1e-9}\n")
+    lg = common.run_ngspice(deck(env, "cmp_sa kickback and power", body, t1), env.dir, "kickback")
+    kmax, kmin, iavg, upv = common.need(common.parse_meas(lg), "kmax", "kmin", "iavg", "upv")
+    if upv < 0.9 * env.vdd:
+        raise common.SimError(f"kickback run: up = {upv:.3f} V at +{KICK_DRIVE_MV} mV, expected 1")
+    log(f"kickback: vctrl - drive from {kmin*1e3:+.4f} to {kmax*1e3:+.4f} mV")
+    return max(abs(kmax), abs(kmin)) * 1e3, -iavg * env.vdd * 1e3
+
+
+def main(env, args):
+    if "cmp_sa" not in env.netlist_text:
+        raise common.SimError("cmp_sa is not in the netlist")
+    off = offset(env)
+    dly = delay(env, off)
+    kick, pwr = kickback_power(env)
+    common.figure("cmp_offset_mv", off)
+    common.figure("cmp_kickback_mv", kick)
+    common.figure("cmp_delay_ps", dly)
+    common.figure("cmp_power_mw", pwr)
+    return 0

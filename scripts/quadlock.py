@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""meiri-quadlock benches: one entry point for the command benches and the make targets.
+
+    quadlock.py ring  [--corner tt] [--temp T]     loaded-ring tuning and fine position (DR-8)
+    quadlock.py loop  [--corner tt] [--ndiv 32]    closed loop on transistors, co-simulated logic
+    quadlock.py deck  benches/X.sp [--corner tt]   a plain bench deck, outside signoff
+    quadlock.py rtl                                 the logic bench under Icarus and Verilator
+
+Under signoff the corner comes from the environment ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, ...);
+outside it, --corner builds the same run folder under build/dev/.  A simulation that fails
+exits non-zero and prints no figure.
+"""
+import argparse
+import importlib
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from qlk import common  # noqa: E402
+
+BENCHES = {"ring": "qlk.ring", "loop": "qlk.loop", "deck": "qlk.deck", "rtl": "qlk.rtl",
+           "refpath": "qlk.refpath", "detector": "qlk.detector", "divider": "qlk.divider",
+           "comparator": "qlk.comparator"}
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("bench", choices=sorted(BENCHES))
+    ap.add_argument("rest", nargs="*")
+    ap.add_argument("--corner", help="tt, ss or ff: run outside signoff at this corner")
+    ap.add_argument("--temp", type=float, help="temperature (outside signoff)")
+    ap.add_argument("--ndiv", type=int, help="28 or 32 (outside signoff)")
+    ap.add_argument("--behav", action="store_true", help="loop: behavioural stand-ins (spice/behav)")
+    a = ap.parse_args()
+    if a.ndiv is not None and a.ndiv not in (28, 32):
+        ap.error(f"N={a.ndiv} is not allowed: N is 28 or 32")
+    env = os.environ
+    if a.corner is not None or "SIGNOFF_HEADER" not in env:
+        corner = a.corner or "tt"
+        if corner not in common.corners():
+            ap.error(f"CORNER={corner} is not allowed: CORNER is one of {', '.join(common.corners())}")
+        env = common.dev_env(corner, name=a.bench, temp=a.temp)
+    if a.ndiv is not None:
+        env = dict(env, SIGNOFF_NDIV=str(a.ndiv))
+    mod = importlib.import_module(BENCHES[a.bench])
+    try:
+        return mod.main(common.Env(env), a) or 0
+    except common.SimError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

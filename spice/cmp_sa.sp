@@ -1,0 +1,99 @@
+* cmp_sa: the integral path's comparator (architecture section 2, DR-3).
+* VCTRL against VMID once per reference cycle: an input RC (pole <= 50 MHz at every corner),
+* a resistively loaded NMOS preamp zeroed on VMID with output offset storage while az = 1,
+* a StrongARM latch that evaluates on ck rising (ck = REF_CK_LATE, T/8 after REF_I rises,
+* az = REF_Ib), and a NAND SR latch that holds the decision until the next one.
+* up = 1 when vctrl > vmid.  Both inputs see the same RC and the same switches, so the switches'
+* charge injection is common mode and the systematic offset stays small.
+.subckt cmp_sa vdd vss vctrl vmid ck az up
+
+* input RC, same on both sides: 12.5 k x 400 f = 5 ns, 31.8 MHz at tt, 49.7 MHz at ff (x0.64);
+* the 400 fF also swallows the switches' charge so that little reaches VCTRL (kickback)
+Rin  vctrl vf  {12.5k*rscale}
+Cin  vf    vss {400f*cscale}
+Rim  vmid  vfm {12.5k*rscale}
+Cim  vfm   vss {400f*cscale}
+
+* az complement for the transmission gates (1 fin each: drives 6 gates only)
+Naz_n azb az vss vss nmos_lvt nfin=1 $ az inverter, small load
+Naz_p azb az vdd vdd pmos_lvt nfin=1 $ az inverter
+
+* preamp inputs: gp takes vf while az = 0, gn takes vfm (the same gate, mirror side); while
+* az = 1 both take VMID itself through a second pair of gates. vf and vfm each carry one gate, so
+* what the gates inject is the same on both sides (common mode). 1 fin: 0.35 V passes either way.
+Nsp1n vf   azb gp vss nmos_lvt nfin=1 $ sample gate, vctrl side, on at az=0
+Nsp1p vf   az  gp vdd pmos_lvt nfin=1 $ complementary half cancels most injection
+Nsn1n vfm  azb gn vss nmos_lvt nfin=1 $ sample gate, vmid side (mirror)
+Nsn1p vfm  az  gn vdd pmos_lvt nfin=1 $ complementary half
+Nsp0n vmid az  gp vss nmos_lvt nfin=1 $ zero gate, vctrl side, on at az=1
+Nsp0p vmid azb gp vdd pmos_lvt nfin=1 $ complementary half
+Nsn0n vmid az  gn vss nmos_lvt nfin=1 $ zero gate, vmid side
+Nsn0p vmid azb gn vdd pmos_lvt nfin=1 $ complementary half
+
+* preamp: about 8.7 uA (6 uW), gain about 5: 4-fin pair in moderate inversion (gm/I high),
+* 50 k loads drop 0.22 V; tail gated by VMID so it is a current source without a bias port
+Npa1 pn gp ps vss nmos_lvt nfin=4 $ input pair, 4 fins for gm and matching
+Npa2 pp gn ps vss nmos_lvt nfin=4 $ input pair
+Npat ps vmid vss vss nmos_lvt nfin=2 $ tail, ~9 uA at Vgs = VMID
+Rla  vdd pn {50k*rscale}
+Rlb  vdd pp {50k*rscale}
+
+* output offset storage: 5 fF coupling caps, latch inputs reset to VMID while az = 1
+Cca pp lp {5f*cscale}
+Ccb pn ln {5f*cscale}
+Nrsa lp az vmid vss nmos_lvt nfin=1 $ reset switch, 1 fin: 5 fF to settle in << 2 ns
+Nrsb ln az vmid vss nmos_lvt nfin=1 $ reset switch
+
+* StrongARM: 4-fin input pair and tail for speed at VGS = VMID, 2-fin cross-coupled pair,
+* 1-fin precharge of outputs and internal nodes while ck = 0
+Nsat xt ck vss vss nmos_lvt nfin=4 $ clocked tail
+Nsi1 d1 lp xt vss nmos_lvt nfin=4 $ input, vctrl side
+Nsi2 d2 ln xt vss nmos_lvt nfin=4 $ input, vmid side
+Nsn1 o1 o2 d1 vss nmos_lvt nfin=2 $ cross-coupled nmos
+Nsn2 o2 o1 d2 vss nmos_lvt nfin=2 $ cross-coupled nmos
+Nsp1 o1 o2 vdd vdd pmos_lvt nfin=2 $ cross-coupled pmos
+Nsp2 o2 o1 vdd vdd pmos_lvt nfin=2 $ cross-coupled pmos
+Npr1 o1 ck vdd vdd pmos_lvt nfin=1 $ output precharge
+Npr2 o2 ck vdd vdd pmos_lvt nfin=1 $ output precharge
+Npr3 d1 ck vdd vdd pmos_lvt nfin=1 $ internal precharge, no memory between decisions
+Npr4 d2 ck vdd vdd pmos_lvt nfin=1 $ internal precharge
+
+* NAND SR latch: o1 falls when vctrl > vmid (sets q), o2 falls otherwise (resets q);
+* both high during precharge: hold. 1 fin: loads are a few gates.
+Nq_pa q  o1 vdd vdd pmos_lvt nfin=1 $ nand(o1, qb)
+Nq_pb q  qb vdd vdd pmos_lvt nfin=1 $ nand(o1, qb)
+Nq_na q  o1 sq  vss nmos_lvt nfin=1 $ nand(o1, qb) series
+Nq_nb sq qb vss vss nmos_lvt nfin=1 $ nand(o1, qb) series
+Nb_pa qb o2 vdd vdd pmos_lvt nfin=1 $ nand(o2, q)
+Nb_pb qb q  vdd vdd pmos_lvt nfin=1 $ nand(o2, q)
+Nb_na qb o2 sb  vss nmos_lvt nfin=1 $ nand(o2, q) series
+Nb_nb sb q  vss vss nmos_lvt nfin=1 $ nand(o2, q) series
+
+* output inverter from qb (up = q, buffered) and its dummy on q, so both latch nodes carry the
+* same load; 2 fins drive the logic input or bridge
+Nou_n up qb vss vss nmos_lvt nfin=2 $ output driver
+Nou_p up qb vdd vdd pmos_lvt nfin=2 $ output driver
+Ndu_n ud q  vss vss nmos_lvt nfin=2 $ dummy load on q
+Ndu_p ud q  vdd vdd pmos_lvt nfin=2 $ dummy load on q
+
+Cw_vf  vf  vss {cwire}
+Cw_vfm vfm vss {cwire}
+Cw_azb azb vss {cwire}
+Cw_gp  gp  vss {cwire}
+Cw_gn  gn  vss {cwire}
+Cw_ps  ps  vss {cwire}
+Cw_pp  pp  vss {cwire}
+Cw_pn  pn  vss {cwire}
+Cw_lp  lp  vss {cwire}
+Cw_ln  ln  vss {cwire}
+Cw_xt  xt  vss {cwire}
+Cw_d1  d1  vss {cwire}
+Cw_d2  d2  vss {cwire}
+Cw_o1  o1  vss {cwire}
+Cw_o2  o2  vss {cwire}
+Cw_q   q   vss {cwire}
+Cw_qb  qb  vss {cwire}
+Cw_sq  sq  vss {cwire}
+Cw_sb  sb  vss {cwire}
+Cw_ud  ud  vss {cwire}
+.ends cmp_sa

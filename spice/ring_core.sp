@@ -1,0 +1,37 @@
+* ring_core: three current-starved inverters, lightly starved from a shared footer (meiri-quadlock)
+* Ports: vdd vss vctrl vbn en out0 out1 out2
+* The NMOS sources share the virtual ground vsn. The footer carries the fixed part of the
+* current from vbn (a 120x mirror of the 2-fin, 10 uA bias definition, near the edge of
+* saturation, so vsn sits at about 65 mV and the swing stays almost rail to rail) and the
+* trim part from vctrl; f is about proportional to the footer current over the node
+* capacitance, so Kvco/f = gm(vctrl)/I(footer), about 12.5 %/V at VMID.
+* Stage 0 is a NAND with en: en=0 parks the ring at out0=1, out1=0, out2=1 with no static current.
+.subckt ring_core vdd vss vctrl vbn en out0 out1 out2
+* stage 0: NAND(out2, en)
+Np0  out0 out2 vdd  vdd pmos_lvt nfin=48   $ 48 fins: about 7 fF of self load per node, 64 GHz unloaded
+Npe  out0 en   vdd  vdd pmos_lvt nfin=2    $ standby pull-up only: small, adds ~0.1 fF to out0
+Nn0  out0 out2 xs0  vss nmos_lvt nfin=48   $ same as the other stages' pull-down
+Ne0  xs0  en   vsn  vss nmos_lvt nfin=96   $ enable in series, 2x so it adds about a third to R(pull-down)
+* stages 1 and 2: inverters with an always-on series device, matching stage 0's pull-down
+Np1  out1 out0 vdd  vdd pmos_lvt nfin=48
+Nn1  out1 out0 xs1  vss nmos_lvt nfin=48
+Ns1  xs1  vdd  vsn  vss nmos_lvt nfin=96   $ matches Ne0
+Np2  out2 out1 vdd  vdd pmos_lvt nfin=48
+Nn2  out2 out1 xs2  vss nmos_lvt nfin=48
+Ns2  xs2  vdd  vsn  vss nmos_lvt nfin=96   $ matches Ne0
+* footer: fixed part from vbn, trim part from vctrl
+Nf   vsn  vbn   vss vss nmos_lvt nfin=240  $ 120x the 2-fin bias device: up to 1.2 mA, ring draws ~0.8 mA
+Nc   vsn  vctrl vss vss nmos_lvt nfin=15   $ ~1 % of the footer current at VMID: Kvco ~1.0 GHz/V at 8 GHz
+Cvs  vsn  vss {20f*cscale}                 $ holds vsn through a cycle: footer current stays DC
+* band-0 load: with the banks' off-state and out_buf's input, sets band 0 (fine 128) near 12.6 GHz
+Cb0  out0 vss {16f*cscale}
+Cb1  out1 vss {16f*cscale}
+Cb2  out2 vss {16f*cscale}
+Cw_out0 out0 vss {cwire}
+Cw_out1 out1 vss {cwire}
+Cw_out2 out2 vss {cwire}
+Cw_vsn  vsn  vss {cwire}
+Cw_xs0  xs0  vss {cwire}
+Cw_xs1  xs1  vss {cwire}
+Cw_xs2  xs2  vss {cwire}
+.ends ring_core
