@@ -108,7 +108,8 @@ def deck(env, behav, ndiv, coarse, fine, logic_lines, tstop):
     d += [".option method=trap", f".tran {TSTEP} {tstop:.4e} 0 {TSTEP}", ".control", "set wr_singlescale",
           "set wr_vecnames", "run", common.END_MARK,
           f"meas tran pavg avg i(Vdd) from={tstop - WINDOW_CYCLES*TREF:.6e} to={tstop:.6e}",
-          "wrdata loop.dat v(xpll.ri) v(xpll.di) v(clk_out) v(xpll.vctrl) v(xpll.vmid) v(f0) v(f7) v(up)",
+          "wrdata loop.dat v(xpll.ri) v(xpll.di) v(clk_out) v(xpll.vctrl) v(xpll.vmid) v(up) "
+          + " ".join(f"v(f{k})" for k in range(8)),
           ".endc", ".end"]
     return "\n".join(d) + "\n"
 
@@ -127,6 +128,39 @@ def fixed_code_lines(coarse, fine, ndiv):
           f"Vpk park 0 pwl(0 {{vdd}} {rel:.4e} {{vdd}} {rel+20e-12:.4e} 0)",
           f"Vn32 n32 0 {{{'vdd' if ndiv == 32 else '0'}}}"]
     return L
+
+
+def logic_lines(folder, ndiv, coarse, fine, t_rel):
+    """The logic, co-simulated: quadlock_ctrl compiled for Icarus and run inside ngspice by d_cosim.
+
+    Reset is held for the first reference cycles; the register block's override loads the preset
+    codes at reset (ovr_en = 1).  Port order is quadlock_ctrl's (inputs, then outputs).
+    """
+    vvp = os.environ.get("QLK_VVP") or _build_vvp(folder)
+    ins = ["clk", "rst_n", "cmp_up", "cfg_n32", "ovr_en"] + [f"oc{k}" for k in (3, 2, 1, 0)] + \
+          [f"of{k}" for k in range(7, -1, -1)]
+    outs = [f"t{k}" for k in range(14, -1, -1)] + [f"f{k}" for k in range(7, -1, -1)] + \
+           ["ota_en", "park", "n32", "ring_en", "div_en", "gear"]
+    L = ["* the logic: quadlock_ctrl in Icarus, through d_cosim",
+         f"Vrst rst_n 0 pwl(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {{vdd}})",
+         f"Vcfg cfg_n32 0 {{{'vdd' if ndiv == 32 else '0'}}}", "Vovr ovr_en 0 {vdd}",
+         "Vclk clk refck 0", "Vcup cmp_up up 0"]
+    for k in range(4):
+        L.append(f"Voc{k} oc{k} 0 {{{'vdd' if (coarse >> k) & 1 else '0'}}}")
+    for k in range(8):
+        L.append(f"Vof{k} of{k} 0 {{{'vdd' if (fine >> k) & 1 else '0'}}}")
+    L += [".model qlk_adc adc_bridge(in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01} rise_delay=1p fall_delay=1p)",
+          ".model qlk_dac dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)",
+          f'.model qlk_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p',
+          f"Aqin [{' '.join(ins)}] [{' '.join('d_' + n for n in ins)}] qlk_adc",
+          f"Aqlk [{' '.join('d_' + n for n in ins)}] [{' '.join('d_' + n for n in outs)}] qlk_logic",
+          f"Aqout [{' '.join('d_' + n for n in outs)}] [{' '.join(outs)}] qlk_dac"]
+    return L
+
+
+def _build_vvp(folder):
+    from . import cosim
+    return cosim.build(folder)
 
 
 def crossings(t, v, level, rising=True):
@@ -188,8 +222,7 @@ def main(env, args):
     if "fixed" in (args.rest or []):
         logic = fixed_code_lines(coarse, fine, ndiv)
     else:
-        from . import cosim
-        logic = cosim.loop_lines(folder, env.vdd, ndiv, coarse, fine, RESET_CYCLES * TREF)
+        logic = logic_lines(folder, ndiv, coarse, fine, RESET_CYCLES * TREF)
     text = deck(env, behav, ndiv, coarse, fine, logic, tstop)
     logtxt = common.run_ngspice(text, folder, "loop", tstop=tstop)
     meas = common.parse_meas(logtxt)
