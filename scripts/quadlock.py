@@ -21,7 +21,7 @@ from qlk import common  # noqa: E402
 
 BENCHES = {"ring": "qlk.ring", "loop": "qlk.loop", "deck": "qlk.deck", "rtl": "qlk.rtl",
            "refpath": "qlk.refpath", "detector": "qlk.detector", "divider": "qlk.divider",
-           "comparator": "qlk.comparator"}
+           "comparator": "qlk.comparator", "cosim": "qlk.cosim"}
 
 
 def main():

@@ -1,8 +1,9 @@
 * cmp_sa: the integral path's comparator (architecture section 2, DR-3).
 * VCTRL against VMID once per reference cycle: an input RC (pole <= 50 MHz at every corner),
-* a resistively loaded NMOS preamp zeroed on VMID with output offset storage while az = 1,
+* a two-stage resistively loaded NMOS preamp zeroed on VMID with output offset storage after
+* each stage while az = 1,
 * a StrongARM latch that evaluates on ck rising (ck = REF_CK_LATE, T/8 after REF_I rises,
-* az = REF_Ib), and a NAND SR latch that holds the decision until the next one.
+* az = REF_Ib), and a NOR SR latch behind two inverters that holds the decision until the next one.
 * up = 1 when vctrl > vmid.  Both inputs see the same RC and the same switches, so the switches'
 * charge injection is common mode and the systematic offset stays small.
 .subckt cmp_sa vdd vss vctrl vmid ck az up
@@ -30,44 +31,69 @@ Nsp0p vmid azb gp vdd pmos_lvt nfin=1 $ complementary half
 Nsn0n vmid az  gn vss nmos_lvt nfin=1 $ zero gate, vmid side
 Nsn0p vmid azb gn vdd pmos_lvt nfin=1 $ complementary half
 
-* preamp: about 8.7 uA (6 uW), gain about 5: 4-fin pair in moderate inversion (gm/I high),
-* 50 k loads drop 0.22 V; tail gated by VMID so it is a current source without a bias port
-Npa1 pn gp ps vss nmos_lvt nfin=4 $ input pair, 4 fins for gm and matching
-Npa2 pp gn ps vss nmos_lvt nfin=4 $ input pair
-Npat ps vmid vss vss nmos_lvt nfin=2 $ tail, ~9 uA at Vgs = VMID
+* preamp, two equal stages: each about 8.7 uA (6 uW), gain about 5: 4-fin pair in moderate
+* inversion (gm/I high), 50 k loads drop 0.22 V, tail gated by VMID (a current source without a
+* bias port). Two stages (gain ~22 with the couplings) divide the StrongARM's mismatch offset,
+* about 17 mV sigma, to under 1 mV; a single stage left 3.5 mV sigma (design note).
+Npa1 pn gp ps vss nmos_lvt nfin=4 $ stage 1 input pair, 4 fins for gm and matching
+Npa2 pp gn ps vss nmos_lvt nfin=4 $ stage 1 input pair
+Npat ps vmid vss vss nmos_lvt nfin=2 $ stage 1 tail, ~9 uA at Vgs = VMID
 Rla  vdd pn {50k*rscale}
 Rlb  vdd pp {50k*rscale}
 
-* output offset storage: 5 fF coupling caps, latch inputs reset to VMID while az = 1
-Cca pp lp {5f*cscale}
-Ccb pn ln {5f*cscale}
-Nrsa lp az vmid vss nmos_lvt nfin=1 $ reset switch, 1 fin: 5 fF to settle in << 2 ns
+* output offset storage between the stages: 5 fF coupling caps (>> 0.2 fF of the next gates),
+* stage 2 inputs reset to VMID while az = 1, so stage 1's offset is stored, not amplified
+Cc1a pp mp {5f*cscale}
+Cc1b pn mn {5f*cscale}
+Nr1a mp az vmid vss nmos_lvt nfin=1 $ reset switch, 1 fin: 5 fF to settle in << 2 ns
+Nr1b mn az vmid vss nmos_lvt nfin=1 $ reset switch
+
+Nqa1 qn mp qs vss nmos_lvt nfin=4 $ stage 2 input pair, same as stage 1
+Nqa2 qp mn qs vss nmos_lvt nfin=4 $ stage 2 input pair
+Nqat qs vmid vss vss nmos_lvt nfin=2 $ stage 2 tail
+Rlc  vdd qn {50k*rscale}
+Rld  vdd qp {50k*rscale}
+
+* output offset storage into the latch: stage 2's offset is stored the same way
+Cca qp lp {5f*cscale}
+Ccb qn ln {5f*cscale}
+Nrsa lp az vmid vss nmos_lvt nfin=1 $ reset switch
 Nrsb ln az vmid vss nmos_lvt nfin=1 $ reset switch
 
-* StrongARM: 4-fin input pair and tail for speed at VGS = VMID, 2-fin cross-coupled pair,
-* 1-fin precharge of outputs and internal nodes while ck = 0
-Nsat xt ck vss vss nmos_lvt nfin=4 $ clocked tail
-Nsi1 d1 lp xt vss nmos_lvt nfin=4 $ input, vctrl side
-Nsi2 d2 ln xt vss nmos_lvt nfin=4 $ input, vmid side
-Nsn1 o1 o2 d1 vss nmos_lvt nfin=2 $ cross-coupled nmos
-Nsn2 o2 o1 d2 vss nmos_lvt nfin=2 $ cross-coupled nmos
+* StrongARM: 8-fin input pair (its mismatch, divided by the preamp's gain, is most of the
+* offset left: 4 fins gave 0.72 mV sigma), 4-fin cross-coupled nmos, 2-fin pmos; 8-fin clocked
+* tail for speed at VGS = VMID; precharge of outputs and internal nodes while ck = 0
+Nsat xt ck vss vss nmos_lvt nfin=8 $ clocked tail
+Nsi1 d1 lp xt vss nmos_lvt nfin=8 $ input, vctrl side
+Nsi2 d2 ln xt vss nmos_lvt nfin=8 $ input, vmid side
+Nsn1 o1 o2 d1 vss nmos_lvt nfin=4 $ cross-coupled nmos
+Nsn2 o2 o1 d2 vss nmos_lvt nfin=4 $ cross-coupled nmos
 Nsp1 o1 o2 vdd vdd pmos_lvt nfin=2 $ cross-coupled pmos
 Nsp2 o2 o1 vdd vdd pmos_lvt nfin=2 $ cross-coupled pmos
-Npr1 o1 ck vdd vdd pmos_lvt nfin=1 $ output precharge
+Npr1 o1 ck vdd vdd pmos_lvt nfin=1 $ output precharge, 1 fin: 2 ns to charge a few fF
 Npr2 o2 ck vdd vdd pmos_lvt nfin=1 $ output precharge
 Npr3 d1 ck vdd vdd pmos_lvt nfin=1 $ internal precharge, no memory between decisions
 Npr4 d2 ck vdd vdd pmos_lvt nfin=1 $ internal precharge
 
-* NAND SR latch: o1 falls when vctrl > vmid (sets q), o2 falls otherwise (resets q);
-* both high during precharge: hold. 1 fin: loads are a few gates.
-Nq_pa q  o1 vdd vdd pmos_lvt nfin=1 $ nand(o1, qb)
-Nq_pb q  qb vdd vdd pmos_lvt nfin=1 $ nand(o1, qb)
-Nq_na q  o1 sq  vss nmos_lvt nfin=1 $ nand(o1, qb) series
-Nq_nb sq qb vss vss nmos_lvt nfin=1 $ nand(o1, qb) series
-Nb_pa qb o2 vdd vdd pmos_lvt nfin=1 $ nand(o2, q)
-Nb_pb qb q  vdd vdd pmos_lvt nfin=1 $ nand(o2, q)
-Nb_na qb o2 sb  vss nmos_lvt nfin=1 $ nand(o2, q) series
-Nb_nb sb q  vss vss nmos_lvt nfin=1 $ nand(o2, q) series
+* o1 and o2 each drive one inverter: both inverters sit in the same state (input high) at
+* every decision, so the latch sees equal loads whatever the last decision was. (The SR gates
+* loaded o1, o2 directly at first: their state-dependent gate charge gave +-0.72 mV of
+* hysteresis.) 1 fin each; the mirror-image pair keeps the StrongARM balanced.
+Nbs_n s  o1 vss vss nmos_lvt nfin=1 $ set = not o1
+Nbs_p s  o1 vdd vdd pmos_lvt nfin=1 $ set = not o1
+Nbr_n r  o2 vss vss nmos_lvt nfin=1 $ reset = not o2
+Nbr_p r  o2 vdd vdd pmos_lvt nfin=1 $ reset = not o2
+
+* NOR SR latch: s rises when vctrl > vmid (sets q), r rises otherwise (resets q); both low
+* during precharge: hold. 1 fin: loads are a few gates.
+Nq_na q  r  vss vss nmos_lvt nfin=1 $ q = nor(r, qb)
+Nq_nb q  qb vss vss nmos_lvt nfin=1 $ q = nor(r, qb)
+Nq_pa sq r  vdd vdd pmos_lvt nfin=1 $ q = nor(r, qb), series
+Nq_pb q  qb sq  vdd pmos_lvt nfin=1 $ q = nor(r, qb), series
+Nb_na qb s  vss vss nmos_lvt nfin=1 $ qb = nor(s, q)
+Nb_nb qb q  vss vss nmos_lvt nfin=1 $ qb = nor(s, q)
+Nb_pa sb s  vdd vdd pmos_lvt nfin=1 $ qb = nor(s, q), series
+Nb_pb qb q  sb  vdd pmos_lvt nfin=1 $ qb = nor(s, q), series
 
 * output inverter from qb (up = q, buffered) and its dummy on q, so both latch nodes carry the
 * same load; 2 fins drive the logic input or bridge
@@ -84,6 +110,11 @@ Cw_gn  gn  vss {cwire}
 Cw_ps  ps  vss {cwire}
 Cw_pp  pp  vss {cwire}
 Cw_pn  pn  vss {cwire}
+Cw_mp  mp  vss {cwire}
+Cw_mn  mn  vss {cwire}
+Cw_qs  qs  vss {cwire}
+Cw_qp  qp  vss {cwire}
+Cw_qn  qn  vss {cwire}
 Cw_lp  lp  vss {cwire}
 Cw_ln  ln  vss {cwire}
 Cw_xt  xt  vss {cwire}
@@ -91,6 +122,8 @@ Cw_d1  d1  vss {cwire}
 Cw_d2  d2  vss {cwire}
 Cw_o1  o1  vss {cwire}
 Cw_o2  o2  vss {cwire}
+Cw_s   s   vss {cwire}
+Cw_r   r   vss {cwire}
 Cw_q   q   vss {cwire}
 Cw_qb  qb  vss {cwire}
 Cw_sq  sq  vss {cwire}

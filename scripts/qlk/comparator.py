@@ -24,7 +24,7 @@ TR = 20e-12         # clock edges
 T_AZ_FALL = 1.5e-9  # az falls (REF_I rises) ...
 T_CK_RISE = 2.0e-9  # ... and ck rises T/8 later
 STEP = 2e-12        # about 1/10 of an edge, 1/2000 of the period
-BISECT = 10         # decisions of the offset search: 20 mV / 2^10 = 20 uV resolution
+BISECT = 14         # decisions of the offset search: 20 mV / 2^14 = 1.2 uV resolution
 SPAN_MV = 10.0      # the offset search starts at +-SPAN_MV
 OVERDRIVE_MV = 10.0
 KICK_CYCLES = 8
@@ -109,12 +109,14 @@ def kickback_power(env):
             f".meas tran kmax MAX v(kick) FROM={t0} TO={t1}\n"
             f".meas tran kmin MIN v(kick) FROM={t0} TO={t1}\n"
             f".meas tran iavg AVG i(vdd) FROM={t0} TO={t1}\n"
+            f".meas tran kop FIND v(kick) AT={STEP}\n"
             f".meas tran upv FIND v(up) AT={t1 - 0.1e-9}\n")
     lg = common.run_ngspice(deck(env, "cmp_sa kickback and power", body, t1), env.dir, "kickback")
-    kmax, kmin, iavg, upv = common.need(common.parse_meas(lg), "kmax", "kmin", "iavg", "upv")
+    kmax, kmin, iavg, upv, kop = common.need(common.parse_meas(lg), "kmax", "kmin", "iavg", "upv", "kop")
     if upv < 0.9 * env.vdd:
         raise common.SimError(f"kickback run: up = {upv:.3f} V at +{KICK_DRIVE_MV} mV, expected 1")
-    log(f"kickback: vctrl - drive from {kmin*1e3:+.4f} to {kmax*1e3:+.4f} mV")
+    log(f"kickback: vctrl - drive from {kmin*1e3:+.4f} to {kmax*1e3:+.4f} mV "
+        f"(at the operating point, leakage only: {kop*1e3:+.4f} mV)")
     return max(abs(kmax), abs(kmin)) * 1e3, -iavg * env.vdd * 1e3
 
 

@@ -33,9 +33,13 @@ def log(*a):
     print(*a, file=sys.stderr)
 
 
+SWAP = set()   # development: with --behav, the cells taken as transistors (swap one at a time)
+
+
 def cell_lines(env, behav):
     if behav:
-        return "\n".join(f".include {ROOT/'spice'/'behav'/(c + '.sp')}" for c in common.LEAF_CELLS)
+        return "\n".join(f".include {ROOT/'spice'/('' if c in SWAP else 'behav')/(c + '.sp')}"
+                         for c in common.LEAF_CELLS)
     return f".include {env.netlist}"
 
 
@@ -52,7 +56,7 @@ def vco_sweep(env, behav, codes, folder, fine=128, tag="sweep"):
     d = [f"* vco sweep {tag}", f".include {env.header}", cell_lines(env, behav),
          f".include {vco_file()}", "vdd vdd 0 {vdd}", "vbn vbn 0 0",
          "ibn vdd vbn 10u", "Nbn vbn vbn 0 0 nmos_lvt nfin=2", "vmid vctrl 0 {vdd/2}"]
-    if behav:
+    if behav and "ring_core" not in SWAP:
         d = [x for x in d if not x.startswith(("ibn", "Nbn", "vbn"))] + ["vbn vbn 0 0.3"]
     for i, (c, f) in enumerate(codes):
         ts = " ".join(f"t{i}_{k}" for k in range(15))
@@ -103,7 +107,7 @@ def deck(env, behav, ndiv, coarse, fine, logic_lines, tstop):
          "Vdd vdd 0 {vdd}",
          # 250 MHz sine, 0 dBm available from 50 ohm: 0.632 V peak open-circuit behind 50 ohm
          "Vrf rfs 0 sin(0 0.6325 250meg 0 0 0)", "Rrf rfs ref 50",
-         f"xpll vdd 0 ref {T} {F} ring_en div_en ota_en park n32 clk_out refck up pll_analog"]
+         f"xpll vdd 0 ref {T} {F} ring_en div_en ota_en park gsel clk_out refck up pll_analog"]
     d += logic_lines
     d += [".option method=trap", f".tran {TSTEP} {tstop:.4e} 0 {TSTEP}", ".control", "set wr_singlescale",
           "set wr_vecnames", "run", common.END_MARK,
@@ -126,41 +130,27 @@ def fixed_code_lines(coarse, fine, ndiv):
           f"Vde div_en 0 pwl(0 0 {rel:.4e} 0 {rel+20e-12:.4e} {{vdd}})",
           f"Voe ota_en 0 pwl(0 0 {rel:.4e} 0 {rel+20e-12:.4e} {{vdd}})",
           f"Vpk park 0 pwl(0 {{vdd}} {rel:.4e} {{vdd}} {rel+20e-12:.4e} 0)",
-          f"Vn32 n32 0 {{{'vdd' if ndiv == 32 else '0'}}}"]
+          f"Vn32 gsel 0 {{{'vdd' if ndiv == 32 else '0'}}}"]
     return L
 
 
-def logic_lines(folder, ndiv, coarse, fine, t_rel):
-    """The logic, co-simulated: quadlock_ctrl compiled for Icarus and run inside ngspice by d_cosim.
-
-    Reset is held for the first reference cycles; the register block's override loads the preset
-    codes at reset (ovr_en = 1).  Port order is quadlock_ctrl's (inputs, then outputs).
+def logic_lines(folder, vdd, ndiv, coarse, fine, t_rel):
+    """The logic, co-simulated: quadlock_ctrl compiled for Icarus and run inside ngspice by d_cosim
+    (scripts/qlk/cosim.py).  Reset is held for the first reference cycles; the register block's
+    override loads the preset codes at reset (ovr_en = 1).  The logic's clock is REF_I (refck),
+    its comparator input the comparator's `up`; its gsel output drives pll_analog's n32.
     """
-    vvp = os.environ.get("QLK_VVP") or _build_vvp(folder)
-    ins = ["clk", "rst_n", "cmp_up", "cfg_n32", "ovr_en"] + [f"oc{k}" for k in (3, 2, 1, 0)] + \
-          [f"of{k}" for k in range(7, -1, -1)]
-    outs = [f"t{k}" for k in range(14, -1, -1)] + [f"f{k}" for k in range(7, -1, -1)] + \
-           ["ota_en", "park", "n32", "ring_en", "div_en", "gear"]
-    L = ["* the logic: quadlock_ctrl in Icarus, through d_cosim",
+    from . import cosim
+    vvp = cosim.build(folder)
+    L = ["* the logic's inputs",
          f"Vrst rst_n 0 pwl(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {{vdd}})",
-         f"Vcfg cfg_n32 0 {{{'vdd' if ndiv == 32 else '0'}}}", "Vovr ovr_en 0 {vdd}",
+         f"Vcfg n32 0 {{{'vdd' if ndiv == 32 else '0'}}}", "Vovr ovr_en 0 {vdd}",
          "Vclk clk refck 0", "Vcup cmp_up up 0"]
     for k in range(4):
-        L.append(f"Voc{k} oc{k} 0 {{{'vdd' if (coarse >> k) & 1 else '0'}}}")
+        L.append(f"Voc{k} ovr_coarse{k} 0 {{{'vdd' if (coarse >> k) & 1 else '0'}}}")
     for k in range(8):
-        L.append(f"Vof{k} of{k} 0 {{{'vdd' if (fine >> k) & 1 else '0'}}}")
-    L += [".model qlk_adc adc_bridge(in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01} rise_delay=1p fall_delay=1p)",
-          ".model qlk_dac dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)",
-          f'.model qlk_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p',
-          f"Aqin [{' '.join(ins)}] [{' '.join('d_' + n for n in ins)}] qlk_adc",
-          f"Aqlk [{' '.join('d_' + n for n in ins)}] [{' '.join('d_' + n for n in outs)}] qlk_logic",
-          f"Aqout [{' '.join('d_' + n for n in outs)}] [{' '.join(outs)}] qlk_dac"]
-    return L
-
-
-def _build_vvp(folder):
-    from . import cosim
-    return cosim.build(folder)
+        L.append(f"Vof{k} ovr_fine{k} 0 {{{'vdd' if (fine >> k) & 1 else '0'}}}")
+    return L + cosim.instance_lines(vvp, vdd)
 
 
 def crossings(t, v, level, rising=True):
@@ -212,6 +202,9 @@ def analyse(folder, vdd, tstop, ndiv):
 
 def main(env, args):
     behav = getattr(args, "behav", False)
+    for r in args.rest or []:
+        if r.startswith("swap="):
+            SWAP.update(x for x in r[5:].split(",") if x)
     ndiv = env.ndiv
     if ndiv not in (28, 32):
         raise common.SimError(f"N={ndiv} is not allowed: N is 28 or 32")
@@ -222,7 +215,7 @@ def main(env, args):
     if "fixed" in (args.rest or []):
         logic = fixed_code_lines(coarse, fine, ndiv)
     else:
-        logic = logic_lines(folder, ndiv, coarse, fine, RESET_CYCLES * TREF)
+        logic = logic_lines(folder, env.vdd, ndiv, coarse, fine, RESET_CYCLES * TREF)
     text = deck(env, behav, ndiv, coarse, fine, logic, tstop)
     logtxt = common.run_ngspice(text, folder, "loop", tstop=tstop)
     meas = common.parse_meas(logtxt)

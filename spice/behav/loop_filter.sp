@@ -1,8 +1,9 @@
-* loop_filter, behavioural stand-in: the same R and C; the park switch as an ideal switch
+* loop_filter, behavioural stand-in: the same R and C as the cell; the park switch ideal (2 kohm)
 .subckt loop_filter vdd vss in park vmid vctrl
 Rs in vctrl {100*rscale}
-Rlf vctrl vmid {10k*rscale}
-Clf vctrl vss {440f*cscale}
+Rlfp vctrl vdd {5.6k*rscale}        $ 2.8 kohm to vdd/2, as the cell
+Rlfn vctrl vss {5.6k*rscale}
+Clf vctrl vss {1.58p*cscale}
 Spk vctrl vmid park vss swpark
-.model swpark sw(vt=0.35 vh=0.05 ron=100 roff=1e12)
+.model swpark sw(vt=0.35 vh=0.05 ron=2k roff=1e12)
 .ends loop_filter
