@@ -40,7 +40,8 @@ def main():
         corner = a.corner or "tt"
         if corner not in common.corners():
             ap.error(f"CORNER={corner} is not allowed: CORNER is one of {', '.join(common.corners())}")
-        env = common.dev_env(corner, name=a.bench, temp=a.temp)
+        name = a.bench if a.bench != "deck" or not a.rest else "deck_" + Path(a.rest[0]).stem
+        env = common.dev_env(corner, name=name, temp=a.temp)
     if a.ndiv is not None:
         env = dict(env, SIGNOFF_NDIV=str(a.ndiv))
     mod = importlib.import_module(BENCHES[a.bench])

@@ -1,9 +1,10 @@
 * div2_tspc: TSPC divide-by-2 with enable, first stage of the divider chain.
 * Ring tap div_ck (7.0/8.0 GHz; up to the fastest band the search visits, DR-12) in, ck/2 out.
-* Positive-edge TSPC flip-flop (precharged stage a, evaluated stage b, output y = not of the
-* sampled input) with its output fed back, so y toggles on every rising edge of ck; q = not y.
+* Positive-edge TSPC flip-flop (transparent stage a, precharged stage b, output stage y = not of
+* the sampled input) with y fed back, so y toggles on every rising edge of ck; q = not y.
 * en = 0 holds b low, so y = 1 and q = 0 whatever ck does (standby; div78_tspc relies on ck = 0
-* there). en is sampled like data: on en 0 -> 1 the first edge of q is a whole half cycle.
+* there). en acts on stage 2 only: after en 0 -> 1, b stays low until ck next falls, so the
+* first edge of q comes on a rising edge of ck and is never a runt. Clock load 7 fins.
 .subckt div2_tspc vdd vss ck en q
 * enable inverter: static, minimum size
 Npen enb en vdd vdd pmos_lvt nfin=1              $ static control, minimum
@@ -20,11 +21,11 @@ Nn3 s3 ck vss vss nmos_lvt nfin=2                $ as Nn2
 Nne b enb vss vss nmos_lvt nfin=1                $ standby: b low, y high
 * stage 3: y = not b while ck is high, held while ck is low
 Np4 y b vdd vdd pmos_lvt nfin=2                  $ rise of y (slower path, after b falls)
-Nn4 y ck s4 vss nmos_lvt nfin=1                  $ fall of y (direct from ck): weaker to match the rise
-Nn5 s4 b vss vss nmos_lvt nfin=1                 $ as Nn4
+Nn4 y ck s4 vss nmos_lvt nfin=1                  $ fall of y (direct from ck): 1+2 stack, set with Nn6 for duty
+Nn5 s4 b vss vss nmos_lvt nfin=2                 $ 1-fin ck device keeps the ck load low
 * output inverter: drives div78_tspc's clock (about 30 fins of gate)
-Np6 q y vdd vdd pmos_lvt nfin=3                  $ drive for ~30 fins at 4 GHz
-Nn6 q y vss vss nmos_lvt nfin=3                  $ as Np6
+Np6 q y vdd vdd pmos_lvt nfin=3                  $ drive for ~30 fins of div78 clock gate
+Nn6 q y vss vss nmos_lvt nfin=4                  $ stronger fall: duty 50.1 % at tt, 3.5 GHz
 Cw_enb enb vss {cwire}
 Cw_a a vss {cwire}
 Cw_b b vss {cwire}

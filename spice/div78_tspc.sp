@@ -16,12 +16,12 @@ Nnsb selb sel vss vss nmos_lvt nfin=1            $ static
 Npeb enb en vdd vdd pmos_lvt nfin=1              $ static
 Nneb enb en vss vss nmos_lvt nfin=1              $ static
 *
-* ---- FF0: a0 = not(q + y2.selb) while ck low; y0 = a0 sampled on ck rising ----
-Np01 u01 z3 vdd vdd pmos_lvt nfin=2               $ 3-stack pull-up: 2 fins a device
+* ---- FF0: a0 = not(z3 + y2.selb) while ck low; y0 = a0 sampled on ck rising ----
+Np01 u01 z3 vdd vdd pmos_lvt nfin=2              $ 3-stack pull-up: 2 fins a device
 Np02 u02 y2 u01 vdd pmos_lvt nfin=2              $ parallel with Np03
 Np03 u02 selb u01 vdd pmos_lvt nfin=2            $ parallel with Np02
 Np04 a0 ck u02 vdd pmos_lvt nfin=2               $ clocked top of the stack
-Nn01 a0 z3 vss vss nmos_lvt nfin=1                $ single pull-down
+Nn01 a0 z3 vss vss nmos_lvt nfin=1               $ single pull-down
 Nn02 a0 y2 v01 vss nmos_lvt nfin=1               $ y2.selb branch
 Nn03 v01 selb vss vss nmos_lvt nfin=1            $ y2.selb branch
 Np05 b0 ck vdd vdd pmos_lvt nfin=1               $ precharge
@@ -61,34 +61,34 @@ Np31 u31 y2 vdd vdd pmos_lvt nfin=2              $ 2-stack pull-up
 Np32 a3 ck u31 vdd pmos_lvt nfin=2               $ 2-stack pull-up
 Nn31 a3 y2 vss vss nmos_lvt nfin=1               $ single pull-down
 Np33 b3 ck vdd vdd pmos_lvt nfin=1               $ precharge
-Nn32 b3 a3 v31 vss nmos_lvt nfin=2               $ evaluate stack
-Nn33 v31 ck vss vss nmos_lvt nfin=2              $ evaluate stack
-Np34 y3 b3 vdd vdd pmos_lvt nfin=2               $ rise of y3 = fall of q at /8 (slow path)
-Nn34 y3 ck v32 vss nmos_lvt nfin=1               $ fall of y3 = rise of q (fast path): weaker
-Nn35 v32 b3 vss vss nmos_lvt nfin=1              $ as Nn34
+Nn32 b3 a3 v31 vss nmos_lvt nfin=3               $ fast b3 fall: y3's rise is q's fall at /8
+Nn33 v31 ck vss vss nmos_lvt nfin=3              $ as Nn32
+Np34 y3 b3 vdd vdd pmos_lvt nfin=4               $ rise of y3 = fall of q at /8 (two-stage path)
+Nn34 y3 ck v32 vss nmos_lvt nfin=2               $ fall of y3 = rise of q (direct from ck)
+Nn35 v32 b3 vss vss nmos_lvt nfin=1              $ 2+1 stack slows the direct path to match
 Np35 y3 en vdd vdd pmos_lvt nfin=1               $ preset y3 = 1
 *
 * z3 = q3 for FF0 and the retime
 Npz z3 y3 vdd vdd pmos_lvt nfin=1                $ light load (3 gates)
 Nnz z3 y3 vss vss nmos_lvt nfin=1                $ light load
 * ---- retime: negative-edge TSPC, rb = not z3 sampled on ck falling ----
-Nr1 ur z3 vss vss nmos_lvt nfin=2                 $ 2-stack pull-down (dual of the p-type stage 1)
+Nr1 ur z3 vss vss nmos_lvt nfin=2                $ 2-stack pull-down (dual of the p-type stage 1)
 Nr2 ar ck ur vss nmos_lvt nfin=2                 $ transparent while ck is high
-Nr3 ar z3 vdd vdd pmos_lvt nfin=1                 $ single pull-up
+Nr3 ar z3 vdd vdd pmos_lvt nfin=1                $ single pull-up
 Nr4 br ck vss vss nmos_lvt nfin=1                $ pre-discharge while ck is high
 Nr5 br ar wr1 vdd pmos_lvt nfin=2                $ evaluate stack on ck falling
 Nr6 wr1 ck vdd vdd pmos_lvt nfin=2               $ evaluate stack
 Nr7 rb br wr2 vdd pmos_lvt nfin=2                $ rise of rb = fall of q at /7 (retimed edge)
-Nr8 wr2 ck vdd vdd pmos_lvt nfin=2               $ as Nr7
+Nr8 wr2 ck vdd vdd pmos_lvt nfin=1               $ 2+1 stack: sets the /7 fall against the /8 one
 Nr9 rb br wr3 vss nmos_lvt nfin=1                $ fall of rb (not timing-critical)
 Nr10 wr3 selb vss vss nmos_lvt nfin=1            $ sel = 1: no pull-down
 Nr11 rb selb vdd vdd pmos_lvt nfin=1             $ sel = 1: rb held high, q = q3
 *
 * ---- output: q = nand(y3, rb) = q3 + r; drives div2_iq ----
-Npo1 q y3 vdd vdd pmos_lvt nfin=2                $ rise of q (from y3 falling)
-Npo2 q rb vdd vdd pmos_lvt nfin=2                $ as Npo1
-Nno1 q y3 vo1 vss nmos_lvt nfin=3                $ fall of q through the 2-stack
-Nno2 vo1 rb vss vss nmos_lvt nfin=3              $ as Nno1
+Npo1 q y3 vdd vdd pmos_lvt nfin=3                $ rise of q (from y3 falling), both ratios
+Npo2 q rb vdd vdd pmos_lvt nfin=2                $ rb falls only while y3 holds q high: not critical
+Nno1 q y3 vo1 vss nmos_lvt nfin=2                $ fall of q at /8 (y3 rising, top of the stack)
+Nno2 vo1 rb vss vss nmos_lvt nfin=3              $ fall of q at /7 (rb rising): sharp edge for div2_iq
 Cw_selb selb vss {cwire}
 Cw_enb enb vss {cwire}
 Cw_u01 u01 vss {cwire}

@@ -47,9 +47,8 @@ def dev_env(corner="tt", name="dev", temp=None, cells=None, extra=None):
     run.mkdir(parents=True, exist_ok=True)
     hdr = [f"* {corner} temp={t}", f".include {MODELS[c['process']]}", ".option seed=1",
            f".temp {t}", f".param vdd={c['vdd']}"]
-    for k, v in c.get("params", {}).items():
-        hdr.append(f".param {k}={v}")
-    for k, v in (extra or {}).items():
+    params = dict(c.get("params", {}), **(extra or {}))   # --at style overrides replace, never repeat
+    for k, v in params.items():
         hdr.append(f".param {k}={v}")
     (run / "header.spice").write_text("\n".join(hdr) + "\n")
     cells = cells or LEAF_CELLS

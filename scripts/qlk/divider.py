@@ -14,10 +14,15 @@ Figures (all from transistor transients, crossings at vdd/2):
   iq_error_n28_ps      divq rising - divi rising - T/4, mean over the settled cycles
   iq_error_n32_ps
   compl_skew_ps        worst |crossing of divib (divqb) - crossing of divi (divq)|, both N, both edges
-  div2_fmax_ghz        highest input frequency of the points tried at which div2_tspc (loaded by
-                       div78_tspc) counts every edge; every lower point must pass too
-  div78_fmax_ghz       the same for div78_tspc's input, /7 and /8 both, loaded by div2_iq
-  div_power_mw         supply power of the three cells, N = 32, 8 GHz in
+  div2_fmax_ghz        highest input point (FMAX_DIV2_GHZ, from the lowest up, all lower ones
+                       passing) at which div2_tspc divides by 2 with full logic levels (5 %/95 %
+                       of vdd) and the div78_tspc it drives (sel = 1) still divides by 8
+  div78_fmax_ghz       the same for div78_tspc's input (FMAX_DIV78_GHZ), /7 and /8 both, each
+                       loaded by div2_iq's clock input; when every point passes, or the bench's
+                       driver stops swinging fully first, the figure is a lower bound (stderr says so)
+  div_power_mw         supply power of the three cells over two settled output periods, N = 32,
+                       8 GHz in, detector loads included (the clock input's gate charge is the
+                       driver's, as it is out_buf's in the loop)
   div_restart_ok       1 when, after en 1 -> 0 -> 1 with the input running, the chain stopped
                        while en = 0 and then divides by 32 with I/Q in order; else 0
 
@@ -28,8 +33,10 @@ from pathlib import Path
 
 from . import common
 
-FMAX_DIV2_GHZ = [10, 12, 14, 16, 18, 20, 22]      # div2_tspc input points, by count
-FMAX_DIV78_GHZ = [4, 5, 6, 7, 8, 9, 10, 11, 12]   # div78_tspc input points
+# input points, by count; every point below the reported one passes too (the low ones check that
+# the dynamic nodes hold at the slow bands)
+FMAX_DIV2_GHZ = [4, 10, 16, 22, 28, 34, 40, 46, 52]          # div2_tspc input
+FMAX_DIV78_GHZ = [2, 5, 8, 11, 14, 18, 22, 26, 30, 35, 40]  # div78_tspc input
 LOAD_CELLS = ("div2_tspc", "div78_tspc", "div2_iq")
 
 
@@ -69,7 +76,7 @@ def run_wave(env, name, body, tstop, step, nodes):
             f".tran {step:.4g} {tstop:.6g} 0 {step:.4g}\n"
             ".control\nrun\n"
             f"wrdata {data} {vecs}\n"
-            "rusage totaltime\n"
+            "rusage\n"
             ".endc\n.end\n")
     common.run_ngspice(deck, env.dir, name)
     f = Path(env.dir) / data
@@ -225,9 +232,15 @@ def divides(t, v, vdd, tin, ratio, t0, name):
     if len(r) < 3:
         return False
     per = [b - a for a, b in zip(r[:-1], r[1:])]
-    ok = all(abs(x - ratio * tin) < 0.25 * tin for x in per) and len(f) >= len(r) - 1
+    ok = all(abs(x - ratio * tin) < 0.25 * tin for x in per) and len(f) >= len(r) - 1 \
+        and full_swing(t, v, vdd, t0)
     log(f"  {name}: {len(r)} rising edges, periods {min(per) / tin:.3f}..{max(per) / tin:.3f} input periods -> {ok}")
     return ok
+
+
+def full_swing(t, v, vdd, t0):
+    late = [x for x, y in zip(v, t) if y >= t0]
+    return min(late) < 0.05 * vdd and max(late) > 0.95 * vdd
 
 
 def fmax_div2(env):
@@ -236,24 +249,37 @@ def fmax_div2(env):
         tin = 1e-9 / f
         body = (driver(f) + "Ven en 0 pwl(0 0 50p 0 60p {vdd})\nVsel sel 0 {vdd}\n"
                 "Xd2 vdd 0 ck en c2 div2_tspc\nXd78 vdd 0 c2 sel en c78 div78_tspc\n")
-        t, w = run_wave(env, f"fmax_div2_{f}g", body, 40 * tin, min(1e-12, tin / 60), ["ck", "c2"])
-        ok = divides(t, w["c2"], env.vdd, tin, 2, 8 * tin, f"div2_tspc at {f} GHz")
+        t, w = run_wave(env, f"fmax_div2_{f}g", body, 62 * tin, min(2e-12, tin / 50), ["ck", "c2", "c78"])
+        if not full_swing(t, w["ck"], env.vdd, 8 * tin):
+            log(f"  the bench's driver no longer swings fully at {f} GHz: f_max is at least {best} GHz")
+            break
+        ok = divides(t, w["c2"], env.vdd, tin, 2, 8 * tin, f"div2_tspc at {f} GHz") and \
+            divides(t, w["c78"], env.vdd, tin, 16, 8 * tin, f"  and div78_tspc /8 after it")
         if not ok:
             break
         best = f
     if best is None:
         raise common.SimError(f"div2_tspc does not divide at the lowest point tried ({FMAX_DIV2_GHZ[0]} GHz)")
+    if best == FMAX_DIV2_GHZ[-1]:
+        log(f"  every point passed: div2_tspc f_max is at least {best} GHz")
     return best
 
 
 def fmax_div78(env):
+    """Both ratios, each instance from its own driver (3 fins, as div2_tspc's output stage), each
+    output loaded by div2_iq's clock input (an inverter of 1 + 1 fins) and 0.5 fF of wire."""
     best = None
     for f in FMAX_DIV78_GHZ:
         tin = 1e-9 / f
-        body = (driver(f) + "Ven en 0 pwl(0 0 50p 0 60p {vdd})\nVs1 s1 0 {vdd}\nVs0 s0 0 0\n"
-                "X8 vdd 0 ck s1 en c8 div78_tspc\nX7 vdd 0 ck s0 en c7 div78_tspc\n"
-                "Xi8 vdd 0 c8 i8 ib8 q8 qb8 div2_iq\nXi7 vdd 0 c7 i7 ib7 q7 qb7 div2_iq\n")
-        t, w = run_wave(env, f"fmax_div78_{f}g", body, 60 * tin, min(1e-12, tin / 60), ["ck", "c8", "c7"])
+        body = (driver(f) + "Ndrv2p ck2 pin vddb vddb pmos_lvt nfin=3\nNdrv2n ck2 pin 0 0 nmos_lvt nfin=3\n"
+                "Ven en 0 pwl(0 0 50p 0 60p {vdd})\nVs1 s1 0 {vdd}\nVs0 s0 0 0\n"
+                "X8 vdd 0 ck s1 en c8 div78_tspc\nX7 vdd 0 ck2 s0 en c7 div78_tspc\n"
+                "Nl8p l8 c8 vddb vddb pmos_lvt nfin=1\nNl8n l8 c8 0 0 nmos_lvt nfin=1\nCl8 c8 0 0.5f\n"
+                "Nl7p l7 c7 vddb vddb pmos_lvt nfin=1\nNl7n l7 c7 0 0 nmos_lvt nfin=1\nCl7 c7 0 0.5f\n")
+        t, w = run_wave(env, f"fmax_div78_{f}g", body, 44 * tin, min(2e-12, tin / 50), ["ck", "c8", "c7"])
+        if not full_swing(t, w["ck"], env.vdd, 10 * tin):
+            log(f"  the bench's driver no longer swings fully at {f} GHz: f_max is at least {best} GHz")
+            break
         ok8 = divides(t, w["c8"], env.vdd, tin, 8, 10 * tin, f"div78_tspc /8 at {f} GHz")
         ok7 = divides(t, w["c7"], env.vdd, tin, 7, 10 * tin, f"div78_tspc /7 at {f} GHz")
         if not (ok8 and ok7):
@@ -261,6 +287,8 @@ def fmax_div78(env):
         best = f
     if best is None:
         raise common.SimError(f"div78_tspc does not divide at the lowest point tried ({FMAX_DIV78_GHZ[0]} GHz)")
+    if best == FMAX_DIV78_GHZ[-1]:
+        log(f"  every point passed: div78_tspc f_max is at least {best} GHz")
     return best
 
 

@@ -23,9 +23,10 @@ from . import common
 ROOT = common.ROOT
 FREF = 250e6
 TREF = 1 / FREF
-SETTLE_CYCLES = 40      # after reset: acquisition from the preset state
+SETTLE_CYCLES = 64      # after reset: acquisition from the preset state (behavioural loop: ~60)
 WINDOW_CYCLES = 32      # the locked window
 RESET_CYCLES = 2
+SWEEP_T = 5e-9          # vco sweep: 15 cycles down to 3 GHz (the slowest band at ss), cycles 4 to 14 measured
 TSTEP = 2.5e-12         # 50 steps of an 8 GHz cycle (kit-notes: trap, ~50 steps a cycle)
 
 
@@ -68,12 +69,13 @@ def vco_sweep(env, behav, codes, folder, fine=128, tag="sweep"):
             d.append(f"vt{i}_{k} t{i}_{k} 0 {{{'vdd' if k < c else '0'}}}")
         for k in range(8):
             d.append(f"vf{i}_{k} f{i}_{k} 0 {{{'vdd' if (f >> k) & 1 else '0'}}}")
-    d += [".option method=trap", ".tran 1p 3n", ".control", "run", common.END_MARK]
+    # the loop's own time step, so the preset codes are those of the loop's integration
+    d += [".option method=trap", f".tran {TSTEP} {SWEEP_T} 0 {TSTEP}", ".control", "run", common.END_MARK]
     for i in range(len(codes)):
         d += [f"meas tran a{i} when v(co{i})={{vdd/2}} rise=4", f"meas tran b{i} when v(co{i})={{vdd/2}} rise=14",
               f"let fr{i}=10/(b{i}-a{i})", f"print fr{i}"]
     d += [".endc", ".end"]
-    logtxt = common.run_ngspice("\n".join(d) + "\n", folder, tag, tstop=3e-9)
+    logtxt = common.run_ngspice("\n".join(d) + "\n", folder, tag, tstop=SWEEP_T)
     m = common.parse_meas(logtxt)
     return [common.need(m, f"fr{i}")[0] for i in range(len(codes))]
 
