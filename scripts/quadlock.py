@@ -41,6 +41,10 @@ def main():
         if corner not in common.corners():
             ap.error(f"CORNER={corner} is not allowed: CORNER is one of {', '.join(common.corners())}")
         name = a.bench if a.bench != "deck" or not a.rest else "deck_" + Path(a.rest[0]).stem
+        swap = [r for r in a.rest if r.startswith("swap=")]
+        if a.bench == "loop":   # one run folder a run: N, and the swapped cells while designing
+            name = f"loop_n{a.ndiv or 32}" + ("_" + swap[0][5:].replace(",", "+") if swap else "") + \
+                ("_behav" if a.behav else "")
         env = common.dev_env(corner, name=name, temp=a.temp)
     if a.ndiv is not None:
         env = dict(env, SIGNOFF_NDIV=str(a.ndiv))

@@ -6,19 +6,20 @@
 * so the three ring nodes see the same load.  The 20 fF sampler itself is the user's load on
 * clk_out (the benches attach it).
 .subckt out_buf vdd vss in dum1 dum2 clk_out div_ck
-* first stage: small (about 0.6 fF on the ring node against ~60 fF), P/N set for 50 % duty
-Np1 b1 in vdd vdd pmos_lvt nfin=4    $ ring swings vsn(~65 mV)..vdd: trip raised a little by P > N
+* first stage: small (about 0.7 fF on the ring node against 40..100 fF), P/N set for 50 % duty:
+* the ring swings from vsn (~65 mV) to vdd and its nodes rise faster than they fall
+Np1 b1 in vdd vdd pmos_lvt nfin=7    $ P/N = 7/3 puts the trip where clk_out has 50 % duty (4/3: 46.5 %)
 Nn1 b1 in vss vss nmos_lvt nfin=3
-Np2 b2 b1 vdd vdd pmos_lvt nfin=10   $ x3 taper
-Nn2 b2 b1 vss vss nmos_lvt nfin=8
-Np3 clk_out b2 vdd vdd pmos_lvt nfin=30   $ 20 fF: ~10 ps 10-90 %
-Nn3 clk_out b2 vss vss nmos_lvt nfin=24
+Np2 b2 b1 vdd vdd pmos_lvt nfin=14   $ x2..x3 taper
+Nn2 b2 b1 vss vss nmos_lvt nfin=11
+Np3 clk_out b2 vdd vdd pmos_lvt nfin=42   $ 20 fF: 30/24 gave 25.6 ps 10-90 % at ss, 0 C
+Nn3 clk_out b2 vss vss nmos_lvt nfin=34
 Npd div_ck b2 vdd vdd pmos_lvt nfin=6     $ div2_tspc's ck input
 Nnd div_ck b2 vss vss nmos_lvt nfin=5
-* dummies: the first stage again on the other ring nodes, outputs loaded like b1
-Npx1 d1 dum1 vdd vdd pmos_lvt nfin=4
+* dummies: the first stage again on the other ring nodes (their outputs carry only their wire)
+Npx1 d1 dum1 vdd vdd pmos_lvt nfin=7
 Nnx1 d1 dum1 vss vss nmos_lvt nfin=3
-Npx2 d2 dum2 vdd vdd pmos_lvt nfin=4
+Npx2 d2 dum2 vdd vdd pmos_lvt nfin=7
 Nnx2 d2 dum2 vss vss nmos_lvt nfin=3
 Cw_b1 b1 vss {cwire}
 Cw_b2 b2 vss {cwire}

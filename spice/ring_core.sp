@@ -20,13 +20,14 @@ Np2  out2 out1 vdd  vdd pmos_lvt nfin=48
 Nn2  out2 out1 xs2  vss nmos_lvt nfin=48
 Ns2  xs2  vdd  vsn  vss nmos_lvt nfin=96   $ matches Ne0
 * footer: fixed part from vbn, trim part from vctrl
-Nf   vsn  vbn   vss vss nmos_lvt nfin=240  $ 120x the 2-fin bias device: up to 1.2 mA, ring draws ~0.8 mA
-Nc   vsn  vctrl vss vss nmos_lvt nfin=15   $ ~1 % of the footer current at VMID: Kvco ~1.0 GHz/V at 8 GHz
+Nf   vsn  vbn   vss vss nmos_lvt nfin=240  $ 120x the 2-fin bias device: up to 1.2 mA, ring draws ~0.76 mA
+Nc   vsn  vctrl vss vss nmos_lvt nfin=18   $ ~1.5 % of the footer current at VMID: Kvco ~1.0 GHz/V at 8 GHz
 Cvs  vsn  vss {20f*cscale}                 $ holds vsn through a cycle: footer current stays DC
-* band-0 load: with the banks' off-state and out_buf's input, sets band 0 (fine 128) near 12.6 GHz
-Cb0  out0 vss {16f*cscale}
-Cb1  out1 vss {16f*cscale}
-Cb2  out2 vss {16f*cscale}
+* band load: with the banks' off state and out_buf's input, puts band 0 (fine 128) near 11.5 GHz
+* at tt, so that 7.0 and 8.0 GHz sit inside bands 6 to 9 and the x0.65 / x1.6 corners stay in range
+Cb0  out0 vss {11.7f*cscale}
+Cb1  out1 vss {11.7f*cscale}
+Cb2  out2 vss {11.7f*cscale}
 Cw_out0 out0 vss {cwire}
 Cw_out1 out1 vss {cwire}
 Cw_out2 out2 vss {cwire}

@@ -25,7 +25,7 @@ FREF = 250e6
 TREF = 1 / FREF
 SETTLE_CYCLES = 64      # after reset: acquisition from the preset state (behavioural loop: ~60)
 WINDOW_CYCLES = 32      # the locked window
-RESET_CYCLES = 2
+RESET_CYCLES = 6        # from a supply ramp: the reference path's AC coupling settles (2.4 time constants)
 SWEEP_T = 5e-9          # vco sweep: 15 cycles down to 3 GHz (the slowest band at ss), cycles 4 to 14 measured
 TSTEP = 2.5e-12         # 50 steps of an 8 GHz cycle (kit-notes: trap, ~50 steps a cycle)
 
@@ -55,22 +55,24 @@ def parents():
 def vco_sweep(env, behav, codes, folder, fine=128, tag="sweep"):
     """Free-running frequency of the loaded vco (with div2_tspc on div_ck) at each (coarse, fine)."""
     d = [f"* vco sweep {tag}", f".include {env.header}", cell_lines(env, behav),
-         f".include {vco_file()}", "vdd vdd 0 {vdd}", "vbn vbn 0 0",
+         f".include {vco_file()}", "vdd vdd 0 pwl(0 0 100p {vdd})", "vbn vbn 0 0",
          "ibn vdd vbn 10u", "Nbn vbn vbn 0 0 nmos_lvt nfin=2", "vmid vctrl 0 {vdd/2}"]
     if behav and "ring_core" not in SWAP:
         d = [x for x in d if not x.startswith(("ibn", "Nbn", "vbn"))] + ["vbn vbn 0 0.3"]
     for i, (c, f) in enumerate(codes):
         ts = " ".join(f"t{i}_{k}" for k in range(15))
         fs = " ".join(f"f{i}_{k}" for k in range(8))
-        d.append(f"ven{i} en{i} 0 pwl(0 0 20p {{vdd}})")
+        d.append(f"ven{i} en{i} 0 pwl(0 0 150p 0 170p {{vdd}})")
         d.append(f"xv{i} vdd 0 vctrl vbn en{i} {ts} {fs} co{i} dk{i} vco")
         d.append(f"xd{i} vdd 0 dk{i} vdd dq{i} div2_tspc")
+        d.append(f"Cs{i} co{i} 0 20f")
         for k in range(15):
             d.append(f"vt{i}_{k} t{i}_{k} 0 {{{'vdd' if k < c else '0'}}}")
         for k in range(8):
             d.append(f"vf{i}_{k} f{i}_{k} 0 {{{'vdd' if (f >> k) & 1 else '0'}}}")
     # the loop's own time step, so the preset codes are those of the loop's integration
-    d += [".option method=trap", f".tran {TSTEP} {SWEEP_T} 0 {TSTEP}", ".control", "run", common.END_MARK]
+    # from zero with the supply ramped (uic), as the loop deck starts; the ring enabled after it
+    d += [".option method=trap", f".tran {TSTEP} {SWEEP_T} 0 {TSTEP} uic", ".control", "run", common.END_MARK]
     for i in range(len(codes)):
         d += [f"meas tran a{i} when v(co{i})={{vdd/2}} rise=4", f"meas tran b{i} when v(co{i})={{vdd/2}} rise=14",
               f"let fr{i}=10/(b{i}-a{i})", f"print fr{i}"]
@@ -106,12 +108,16 @@ def deck(env, behav, ndiv, coarse, fine, logic_lines, tstop):
     F = " ".join(f"f{k}" for k in range(8))
     d = [f"* meiri-quadlock closed loop, N = {ndiv}, {'behavioural' if behav else 'transistors'}",
          f".include {env.header}", cell_lines(env, behav), parents(),
-         "Vdd vdd 0 {vdd}",
+         # no operating point: with the reference at its zero crossing every ref_buf sits at its
+         # trip point and the clocked comparator's DC solution does not converge; the deck
+         # starts from zero with the supply ramped in 100 ps (uic)
+         "Vdd vdd 0 pwl(0 0 100p {vdd})",
          # 250 MHz sine, 0 dBm available from 50 ohm: 0.632 V peak open-circuit behind 50 ohm
          "Vrf rfs 0 sin(0 0.6325 250meg 0 0 0)", "Rrf rfs ref 50",
-         f"xpll vdd 0 ref {T} {F} ring_en div_en ota_en park gsel clk_out refck up pll_analog"]
+         f"xpll vdd 0 ref {T} {F} ring_en div_en ota_en park gsel clk_out refck up pll_analog",
+         "Csamp clk_out 0 20f               $ the ADC's sampler, the clock's load (specification)"]
     d += logic_lines
-    d += [".option method=trap", f".tran {TSTEP} {tstop:.4e} 0 {TSTEP}", ".control", "set wr_singlescale",
+    d += [".option method=trap", f".tran {TSTEP} {tstop:.4e} 0 {TSTEP} uic", ".control", "set wr_singlescale",
           "set wr_vecnames", "run", common.END_MARK,
           f"meas tran pavg avg i(Vdd) from={tstop - WINDOW_CYCLES*TREF:.6e} to={tstop:.6e}",
           "wrdata loop.dat v(xpll.ri) v(xpll.di) v(clk_out) v(xpll.vctrl) v(xpll.vmid) v(up) "

@@ -1,0 +1,344 @@
+"""Loaded-ring tuning and fine position (architecture sections 3 and 7, DR-6, DR-8): bench `ring`.
+
+    python3 scripts/quadlock.py ring --corner tt [--temp T]
+
+Simulates the loaded vco as it sits in the PLL with the loop open: spice/vco.sp (ring_core,
+capbank_coarse, capbank_fine, out_buf) with the ADC's 20 fF sampler on clk_out and div2_tspc on
+div_ck, VCTRL held at VMID = vdd/2, vbn from 10 uA into a diode-connected 2-fin nmos_lvt (the
+bias definition that bias_cgm builds).  The leaves come from $SIGNOFF_NETLIST, the parent vco.sp
+is included from the project.  Each vco instance of a run has its own bias diode and VCTRL, so
+the instances do not pull each other.
+
+Frequency is counted as the logic counts it: clk_out's rising crossings of vdd/2, over a fixed
+number of cycles (COUNT) after a fixed number of settling cycles (SETTLE).
+
+The logic is emulated:
+  band search   fine at 128, from the slow end (band 15) toward band 0: the first band whose
+                frequency reaches the target;
+  fine code     the code where the target is reached on that band (period is close to linear in
+                the code: interpolated from the ends and the middle, then refined on two codes);
+  re-centring   a settled fine code outside 64..192 steps coarse one band toward it and the fine
+                code is found again (at most three times; a band at the end of the bank stays).
+Printed for the band the logic ends on: fine_pos_7g0, fine_pos_8g0 (fine code / 255 where the
+target is reached; 0 where even fine 0 of band 0 is too slow, 1 where even fine 255 of band 15
+is too fast) and coarse_*, fine_*.  Also:
+  kvco_ghz_per_v       slope of f against VCTRL over VMID +-25 mV, on the 8 GHz codes
+  coarse_step_max_pct  largest 100*(1 - f(k+1)/f(k)) over the 15 coarse steps, fine 128
+  coarse_coverage      f(band 0)/f(band 15), fine 128
+  fine_span_pct        100*(f(fine 0)/f(fine 255) - 1) on band 15 (the highest capacitance)
+  fine_lsb_pct_8g0     fine_span / 255 on the 8 GHz band
+  ring_power_mw        ring_core with both banks, on the 8 GHz codes (out_buf_power_mw apart)
+  duty_8g0_pct, clk_out_rise_ps, clk_out_fall_ps: clk_out at the 8 GHz codes (10-90 %, 20 fF)
+  fine_pos_hold_7g0/8g0, drift_pct_per_c_7g0/8g0: the band chosen here, the target needed at
+                       the other temperature end (100 C from a run at or below 50 C, else 0 C),
+                       set by a .temp line after the header's; the drift is at fixed codes.
+A failed simulation or measure raises SimError: no figure is printed for it.
+"""
+import math
+import sys
+
+import numpy as np
+
+from . import common
+
+ROOT = common.ROOT
+TARGETS = {"7g0": 7.0e9, "8g0": 8.0e9}
+SETTLE = 16          # cycles before the count: the off elements' switch nodes pump up for ~20 cycles (0.15 %)
+COUNT = 10           # cycles counted
+DV_KVCO = 0.025      # VCTRL step either side of VMID for Kvco
+T_START = 0.25e-9    # en rises at 20 ps; the ring's first cycles
+FINE_LO, FINE_HI = 64, 192
+
+
+def log(*a):
+    print(*a, file=sys.stderr)
+
+
+def _lines(i, coarse, fine, vctrl, sep_supply=False):
+    """One loaded vco instance (or, for power, its leaves on two supplies)."""
+    ts = " ".join(f"t{i}_{k}" for k in range(15))
+    fs = " ".join(f"f{i}_{k}" for k in range(8))
+    L = [f"* instance {i}: coarse {coarse}, fine {fine}, vctrl {vctrl}",
+         f"Ibn{i} vdd vbn{i} 10u", f"Nbn{i} vbn{i} vbn{i} 0 0 nmos_lvt nfin=2",
+         f"Cbn{i} vbn{i} 0 1p",                       # a decoupled bias line, as bias_cgm's
+         f"Vc{i} vc{i} 0 {vctrl}", f"Ven{i} en{i} 0 pwl(0 0 20p {{vdd}})"]
+    if sep_supply:
+        L += [f"xr{i} vddr 0 vc{i} vbn{i} en{i} o0_{i} o1_{i} o2_{i} ring_core",
+              f"xcb{i} vddr 0 o0_{i} o1_{i} o2_{i} {ts} capbank_coarse",
+              f"xfb{i} vddr 0 o0_{i} o1_{i} o2_{i} {fs} capbank_fine",
+              f"xob{i} vddb 0 o0_{i} o1_{i} o2_{i} co{i} dk{i} out_buf",
+              f"xd{i} vddb 0 dk{i} vddb dq{i} div2_tspc"]
+    else:
+        L += [f"xv{i} vdd 0 vc{i} vbn{i} en{i} {ts} {fs} co{i} dk{i} vco",
+              f"xd{i} vdd 0 dk{i} vdd dq{i} div2_tspc"]
+    L += [f"Cs{i} co{i} 0 {{20f*cscale}}",         # the ADC's sampler on clk_out
+          f"Cq{i} dq{i} 0 1.5f"]                    # div78_tspc's clock input (~30 fins of gate)
+    for k in range(15):
+        L.append(f"Vt{i}_{k} t{i}_{k} 0 {{{'vdd' if k < coarse else '0'}}}")
+    for k in range(8):
+        L.append(f"Vf{i}_{k} f{i}_{k} 0 {{{'vdd' if (fine >> k) & 1 else '0'}}}")
+    return L
+
+
+_vbn_dc = {}
+
+
+def vbn_dc(env, temp=None):
+    """DC level of the bias definition (10 uA into a 2-fin diode) at this corner and temperature.
+
+    The transient starts from it (uic): a vbn off by 1 mV moves the ring by ~1 %, and the ring's
+    gate load on vbn would take ~20 cycles to settle from a guess."""
+    key = (str(env.header), temp)
+    if key not in _vbn_dc:
+        d = ["* ring bench: bias definition", f".include {env.header}"]
+        if temp is not None:
+            d.append(f".temp {temp}")
+        d += ["Ibn vdd vbn 10u", "Vdd vdd 0 {vdd}", "Nbn vbn vbn 0 0 nmos_lvt nfin=2",
+              ".tran 1p 10p", ".meas tran vbn0 find v(vbn) at=5p", ".end"]
+        m = common.parse_meas(common.run_ngspice("\n".join(d) + "\n", env.dir, "ring_vbn"))
+        _vbn_dc[key] = common.need(m, "vbn0")[0]
+    return _vbn_dc[key]
+
+
+def simulate(env, points, tag, temp=None, power=False, _longer=None):
+    """Frequency (and duty) of each point = (coarse, fine, dvctrl); one ngspice run.
+
+    Returns a list of dicts with f, duty (and, with power=True, ring and buffer power in W).
+    """
+    vdd = env.vdd
+    d = [f"* ring bench: loaded vco, {tag}", f".include {env.header}"]
+    if temp is not None:
+        d.append(f".temp {temp}")                  # after the header's: the other temperature end
+    d += [f".include {env.netlist}"]
+    if not power:
+        d.append(f".include {ROOT / 'spice' / 'vco.sp'}")
+    d += ["Vdd vdd 0 {vdd}"]
+    if power:
+        d += ["Vddr vddr 0 {vdd}", "Vddb vddb 0 {vdd}"]
+    ic = []
+    vb = vbn_dc(env, temp)
+    for i, (c, f, dv) in enumerate(points):
+        d += _lines(i, c, f, f"{{vdd/2{dv:+.4f}}}", sep_supply=power)
+        # start from the standby state the ring parks in (out0 = 1, out1 = 0, out2 = 1)
+        n = (lambda x: f"o{x}_{i}") if power else (lambda x: f"xv{i}.out{x}")
+        ic += [f"v({n(0)})={vdd}", f"v({n(1)})=0", f"v({n(2)})={vdd}", f"v(vbn{i})={vb:.6f}"]
+    # the slowest point sets the length: SETTLE + COUNT cycles and a margin, counted
+    fmin = min(_guess(env, c, f)[0] for c, f, _ in points)
+    fmax = max(_guess(env, c, f)[1] for c, f, _ in points)
+    tstop = (T_START + (SETTLE + COUNT + 2) / fmin) * (_longer or 1.0)
+    step = min(2.5e-12, 1 / (45 * fmax))          # >= 45 steps a cycle (trap)
+    step = round(step * 1e15) * 1e-15              # whole fs, and tstop a whole number of steps:
+    tstop = math.ceil(tstop / step) * step         # a last step cut short can abort the run
+    d += [".ic " + " ".join(ic), ".option method=trap",
+          f".tran {step:.3e} {tstop:.4e} 0 {step:.3e} uic", ".control", "set wr_singlescale",
+          "set wr_vecnames", "run", common.END_MARK]
+    vecs = [f"v(co{i})" for i in range(len(points))]
+    if power:
+        vecs += ["i(Vddr)", "i(Vddb)"]
+    d += [f"wrdata ring_{tag}.dat " + " ".join(vecs), ".endc", ".end"]
+    common.run_ngspice("\n".join(d) + "\n", env.dir, f"ring_{tag}", tstop=tstop)
+    data = np.loadtxt(env.dir / f"ring_{tag}.dat", skiprows=1, ndmin=2)
+    t = data[:, 0]
+    out = []
+    for i in range(len(points)):
+        up, down = _crossings(t, data[:, 1 + i], vdd / 2)
+        if len(up) < SETTLE + COUNT + 1:
+            if _longer:
+                raise common.SimError(f"ring {tag}: instance {i} {points[i]}: {len(up)} rising "
+                                      f"crossings of clk_out in {tstop*1e9:.2f} ns, {SETTLE + COUNT + 1} needed")
+            log(f"ring: {tag}: the count did not fit in {tstop*1e9:.2f} ns; once more, twice as long")
+            return simulate(env, points, tag, temp, power, _longer=2.0)
+        a, b = up[SETTLE], up[SETTLE + COUNT]
+        h = down[down > a][0]
+        fr = COUNT / (b - a)
+        r = {"f": fr, "duty": (h - a) * fr}
+        # 10-90 % edges of clk_out over the counted cycles
+        up10, dn10 = _crossings(t, data[:, 1 + i], 0.1 * vdd)
+        up90, dn90 = _crossings(t, data[:, 1 + i], 0.9 * vdd)
+        rise = [e - up10[up10 < e][-1] for e in up90 if a <= e <= b and (up10 < e).any()]
+        fall = [e - dn90[dn90 < e][-1] for e in dn10 if a <= e <= b and (dn90 < e).any()]
+        if rise and fall:
+            r["rise"], r["fall"] = float(np.mean(rise)), float(np.mean(fall))
+        if power:
+            sel = (t >= a) & (t <= b)
+            r["p_ring"] = -np.trapezoid(data[sel, 1 + len(points)], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd
+            r["p_buf"] = -np.trapezoid(data[sel, 2 + len(points)], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd
+        out.append(r)
+        _seen[(env.corner, temp, points[i][0], points[i][1])] = fr
+    return out
+
+
+def _crossings(t, v, level):
+    """Rising and falling crossing times of `level`, linearly interpolated."""
+    s = v - level
+    i = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
+    j = np.where((s[:-1] >= 0) & (s[1:] < 0))[0]
+    up = t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+    dn = t[j] - s[j] * (t[j + 1] - t[j]) / (s[j + 1] - s[j])
+    return up, dn
+
+
+_seen = {}
+
+
+PROCESS_SPEED = {"tt": 1.0, "ss": 0.62, "ff": 1.55}   # the ring at fixed codes, from this bench
+
+
+def _guess(env, coarse, fine):
+    """Bounds (low, high) on f, for the run's length and step: from a run of this corner at
+    these codes if there was one, else from the tt curve scaled by the process."""
+    for (cn, _t, c, f), fr in _seen.items():
+        if cn == env.corner and c == coarse and f == fine:
+            return 0.95 * fr, 1.05 * fr
+    f = 11.4e9 / 1.0675 ** coarse / (1 + 0.19 * 1.0675 ** (coarse - 15) * (fine - 128) / 255)
+    f *= PROCESS_SPEED.get(env.process, 1.0)
+    return 0.8 * f, 1.2 * f
+
+
+_tables = {}
+
+
+def band_table(env, temp=None):
+    """f at fine 128 for all 16 bands (two runs: fast and slow half); kept for this process."""
+    key = (str(env.header), str(env.netlist), temp)
+    if key in _tables:
+        return dict(_tables[key])
+    table = {}
+    for grp in (range(0, 8), range(8, 16)):
+        res = simulate(env, [(c, 128, 0.0) for c in grp], f"bands{grp[0]}", temp)
+        for c, r in zip(grp, res):
+            table[c] = r["f"]
+    _tables[key] = dict(table)
+    return table
+
+
+def _solve_fine(env, coarse, ftarget, temp, known, tag):
+    """Fractional fine code where f = ftarget on `coarse`; `known` maps code -> f."""
+    need = [c for c in (0, 255) if c not in known]
+    if need:
+        for c, r in zip(need, simulate(env, [(coarse, c, 0.0) for c in need], f"{tag}_ends", temp)):
+            known[c] = r["f"]
+    if ftarget > known[0]:
+        return 0.0, known
+    if ftarget < known[255]:
+        return 255.0, known
+    # period against code through the known points (piecewise linear), then refine locally
+    for _ in range(2):
+        codes = sorted(known)
+        x = None
+        for lo, hi in zip(codes, codes[1:]):
+            if known[lo] >= ftarget >= known[hi]:
+                tl, th = 1 / known[lo], 1 / known[hi]
+                x = lo + (hi - lo) * (1 / ftarget - tl) / (th - tl)
+                break
+        if x is None:
+            raise common.SimError(f"fine code for {ftarget/1e9:.3f} GHz: frequency not monotonic in {known}")
+        c0 = int(math.floor(x))
+        pts = [c for c in (c0, c0 + 1) if 0 <= c <= 255 and c not in known]
+        if not pts:
+            return x, known
+        for c, r in zip(pts, simulate(env, [(coarse, c, 0.0) for c in pts], f"{tag}_fine{c0}", temp)):
+            known[c] = r["f"]
+    codes = sorted(known)
+    for lo, hi in zip(codes, codes[1:]):
+        if known[lo] >= ftarget >= known[hi]:
+            tl, th = 1 / known[lo], 1 / known[hi]
+            return lo + (hi - lo) * (1 / ftarget - tl) / (th - tl), known
+    raise common.SimError(f"fine code for {ftarget/1e9:.3f} GHz: no bracket in {known}")
+
+
+def search(env, ftarget, table, temp=None, tag="t"):
+    """Band search, fine code and re-centring as the logic does them; returns a result dict."""
+    coarse = next((c for c in range(15, -1, -1) if table[c] >= ftarget), 0)
+    fines = {}
+    for _ in range(4):
+        known = fines.setdefault(coarse, {128: table[coarse]} if coarse in table else {})
+        x, known = _solve_fine(env, coarse, ftarget, temp, known, f"{tag}_c{coarse}")
+        code = int(round(x))
+        if code > FINE_HI and coarse < 15 and (coarse + 1) not in fines:
+            coarse += 1
+        elif code < FINE_LO and coarse > 0 and (coarse - 1) not in fines:
+            coarse -= 1
+        else:
+            break
+    return {"coarse": coarse, "fine": code, "fine_pos": x / 255, "f": ftarget,
+            "f0": known[0], "f255": known[255], "known": known}
+
+
+def find_codes(env, f_target_hz):
+    """Coarse and fine codes the logic would settle on for f_target_hz at env's corner.
+
+    Returns dict(coarse, fine, fine_pos, f): f is the measured frequency at those codes.
+    """
+    table = band_table(env)
+    r = search(env, f_target_hz, table, tag=f"find{f_target_hz/1e9:.1f}")
+    f = r["known"].get(r["fine"])
+    if f is None:
+        f = simulate(env, [(r["coarse"], r["fine"], 0.0)], "find_check")[0]["f"]
+    return {"coarse": r["coarse"], "fine": r["fine"], "fine_pos": r["fine_pos"], "f": f}
+
+
+def main(env, args):
+    t_here = env.temp
+    t_other = 100.0 if t_here <= 50 else 0.0
+    log(f"ring: corner {env.corner}, {t_here:g} C (hold at {t_other:g} C), netlist {env.netlist}")
+    table = band_table(env)
+    log("ring: bands at fine 128: " + ", ".join(f"{c}:{table[c]/1e9:.4f}" for c in range(16)) + " GHz")
+    steps = [100 * (1 - table[k + 1] / table[k]) for k in range(15)]
+    res = {}
+    for name, ft in TARGETS.items():
+        res[name] = search(env, ft, table, tag=name)
+        r = res[name]
+        log(f"ring: {name}: coarse {r['coarse']}, fine {r['fine']} (pos {r['fine_pos']:.3f}); "
+            f"fine 0..255 {r['f0']/1e9:.4f}..{r['f255']/1e9:.4f} GHz")
+    # span on the highest-capacitance band, LSB on the 8 GHz band
+    b15 = res["7g0"]["known"] if res["7g0"]["coarse"] == 15 else None
+    if b15 is None:
+        e = simulate(env, [(15, 0, 0.0), (15, 255, 0.0)], "span15")
+        f15_0, f15_255 = e[0]["f"], e[1]["f"]
+    else:
+        f15_0, f15_255 = b15[0], b15[255]
+    r8 = res["8g0"]
+    lsb8 = 100 * (r8["f0"] / r8["f255"] - 1) / 255
+    # Kvco and power on the 8 GHz codes
+    kv = simulate(env, [(r8["coarse"], r8["fine"], -DV_KVCO), (r8["coarse"], r8["fine"], DV_KVCO)], "kvco")
+    kvco = (kv[1]["f"] - kv[0]["f"]) / (2 * DV_KVCO)
+    pw = simulate(env, [(r8["coarse"], r8["fine"], 0.0)], "power", power=True)[0]
+    if "rise" not in pw:
+        raise common.SimError("ring power run: no 10-90 % edge of clk_out in the counted cycles")
+    # drift while locked: the band chosen here, the fine position needed at the other end
+    hold = {}
+    for name, ft in TARGETS.items():
+        r = res[name]
+        known = {}
+        fixed = simulate(env, [(r["coarse"], r["fine"], 0.0)], f"hold_{name}_fixed", temp=t_other)[0]["f"]
+        known[r["fine"]] = fixed
+        x, known = _solve_fine(env, r["coarse"], ft, t_other, known, f"hold_{name}")
+        f_here = r["known"].get(r["fine"], ft)
+        hold[name] = (x / 255, 100 * (fixed / f_here - 1) / (t_other - t_here))
+        log(f"ring: {name} at {t_other:g} C on coarse {r['coarse']}: fine {x:.1f}, fixed-code f "
+            f"{fixed/1e9:.4f} GHz")
+
+    common.figure("fine_pos_7g0", res["7g0"]["fine_pos"], "{:.4f}")
+    common.figure("fine_pos_8g0", res["8g0"]["fine_pos"], "{:.4f}")
+    common.figure("coarse_7g0", res["7g0"]["coarse"], "{:d}")
+    common.figure("fine_7g0", res["7g0"]["fine"], "{:d}")
+    common.figure("coarse_8g0", res["8g0"]["coarse"], "{:d}")
+    common.figure("fine_8g0", res["8g0"]["fine"], "{:d}")
+    common.figure("kvco_ghz_per_v", kvco / 1e9, "{:.4f}")
+    common.figure("coarse_step_max_pct", max(steps), "{:.3f}")
+    common.figure("coarse_step_min_pct", min(steps), "{:.3f}")
+    common.figure("coarse_coverage", table[0] / table[15], "{:.4f}")
+    common.figure("f_band0_ghz", table[0] / 1e9, "{:.4f}")
+    common.figure("f_band15_ghz", table[15] / 1e9, "{:.4f}")
+    common.figure("fine_span_pct", 100 * (f15_0 / f15_255 - 1), "{:.3f}")
+    common.figure("fine_lsb_pct_8g0", lsb8, "{:.4f}")
+    common.figure("ring_power_mw", pw["p_ring"] * 1e3, "{:.4f}")
+    common.figure("out_buf_power_mw", pw["p_buf"] * 1e3, "{:.4f}")
+    common.figure("duty_8g0_pct", 100 * pw["duty"], "{:.3f}")
+    common.figure("clk_out_rise_ps", pw["rise"] * 1e12, "{:.3f}")
+    common.figure("clk_out_fall_ps", pw["fall"] * 1e12, "{:.3f}")
+    for name in TARGETS:
+        common.figure(f"fine_pos_hold_{name}", hold[name][0], "{:.4f}")
+        common.figure(f"drift_pct_per_c_{name}", hold[name][1], "{:.5f}")
+    return 0

@@ -13,7 +13,7 @@ Cells `spice/div2_tspc.sp`, `spice/div78_tspc.sp`, `spice/div2_iq.sp`; bench
 
 Chain total 108 devices. Every device's size and reason is beside it in the cell.
 
-Interface facts the lead needs:
+Interface facts for the parent and the logic:
 - div78_tspc's preset is one device a flip-flop on its output node, which floats only while ck is
   low. div2_tspc holds q = 0 when en = 0, so the two cells must share the same `en` (the logic's
   div_en), as the architecture has it. With div78's en low and its ck running, the preset devices

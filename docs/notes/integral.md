@@ -100,7 +100,7 @@ RUN_UNLOCK=32, SEED=15'h2A5B.
   the first edge. `gear_ovr_en` forces the gear.
 
 ## quadlock_ctrl (rtl/quadlock_ctrl.sv)
-Ports, in the order the brief fixes: `clk rst_n cmp_up n32 ovr_en ovr_coarse[3:0] ovr_fine[7:0]`
+Ports, in the order the co-simulation fixes: `clk rst_n cmp_up n32 ovr_en ovr_coarse[3:0] ovr_fine[7:0]`
 in; `t[14:0] f[7:0] ota_en park gsel ring_en div_en gear` out.
 - During reset, t shows the coarse preset and f the fine preset: ovr_coarse and ovr_fine when
   ovr_en is 1, otherwise 8 and 128. Both are taken at the first edge.
