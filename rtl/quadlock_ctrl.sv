@@ -7,8 +7,10 @@
 // (the co-simulation maps ports by position).
 //
 // After reset: coarse = ovr_coarse and fine = ovr_fine when ovr_en (else 8 and 128), both shown
-// on t and f during reset and taken at the first edge; ring_en = div_en = ota_en = 1, park = 0,
-// gsel = n32. REF_CK domain (rising edge), active-low asynchronous reset.
+// on t and f during reset and taken at the first edge. During reset the ring and the dividers
+// are gated (ring_en = div_en = 0: the ring parks, the dividers take their preset state), the
+// OTA is off and VCTRL is parked at VMID; from the first edge after reset ring_en = div_en =
+// ota_en = 1 and park = 0. gsel = n32. REF_CK domain (rising edge), active-low asynchronous reset.
 `timescale 1ns / 1ps
 
 module quadlock_ctrl (
@@ -73,10 +75,10 @@ module quadlock_ctrl (
     );
     /* verilator lint_on PINCONNECTEMPTY */
 
-    // running values until the sequencer drives them
-    assign ota_en  = 1'b1;
-    assign park    = 1'b0;
+    // gated in reset, running from the first edge, until the sequencer drives them
+    assign ota_en  = started;
+    assign park    = !started;
     assign gsel    = n32;
-    assign ring_en = 1'b1;
-    assign div_en  = 1'b1;
+    assign ring_en = started;
+    assign div_en  = started;
 endmodule

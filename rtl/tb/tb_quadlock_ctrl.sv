@@ -64,7 +64,7 @@ module tb_quadlock_ctrl;
         // ---- 1. reset values, no override ----
         #0.2 rst_n = 1'b0;
         #1;
-        check(t == therm(8) && f == 8'd128 && ota_en && !park && gsel && ring_en && div_en && !gear,
+        check(t == therm(8) && f == 8'd128 && !ota_en && park && gsel && !ring_en && !div_en && !gear,
               "reset_values",
               $sformatf("t %b f %0d ota_en %0d park %0d gsel %0d ring_en %0d div_en %0d gear %0d", t, f,
                         ota_en, park, gsel, ring_en, div_en, gear));
