@@ -13,6 +13,7 @@ or `locked = 0` alone when the divider is not frequency-locked with a bounded ph
 """
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -122,6 +123,7 @@ def deck(env, behav, ndiv, coarse, fine, logic_lines, tstop):
           f"meas tran pavg avg i(Vdd) from={tstop - WINDOW_CYCLES*TREF:.6e} to={tstop:.6e}",
           "wrdata loop.dat v(xpll.ri) v(xpll.di) v(clk_out) v(xpll.vctrl) v(xpll.vmid) v(up) "
           + " ".join(f"v(f{k})" for k in range(8)),
+          "rusage trantime traniter tranpoints",
           ".endc", ".end"]
     return "\n".join(d) + "\n"
 
@@ -230,6 +232,8 @@ def main(env, args):
     pavg, = common.need(meas, "pavg")
     ok, res = analyse(folder, env.vdd, tstop, ndiv)
     log(f"loop: preset coarse {coarse} fine {fine}; {res}")
+    cost = re.findall(r"^\s*(Transient (?:analysis time|timepoints|iterations)[^=]*)=\s*(\S+)", logtxt, re.M)
+    log("loop: simulation cost (ngspice rusage): " + "; ".join(f"{k.strip()} {v}" for k, v in cost))
     if not ok:
         common.figure("locked", 0)
         return 0

@@ -300,6 +300,13 @@ def main(env, args):
         f15_0, f15_255 = b15[0], b15[255]
     r8 = res["8g0"]
     lsb8 = 100 * (r8["f0"] / r8["f255"] - 1) / 255
+    # the fine bank's carries on the 8 GHz band (DR-6's lesser finding: the major carry 127 -> 128,
+    # where the search parks): each step in LSB of this band, +1 for an ideal bank
+    carries = (63, 127, 191)
+    cr = simulate(env, [(r8["coarse"], k + d, 0.0) for k in carries for d in (0, 1)], "carries")
+    lsb_hz = (r8["f0"] - r8["f255"]) / 255
+    carry_lsb = [(cr[2 * j]["f"] - cr[2 * j + 1]["f"]) / lsb_hz for j in range(len(carries))]
+    log("ring: carries on the 8 GHz band: " + ", ".join(f"{k}->{k+1}: {c:+.2f} LSB" for k, c in zip(carries, carry_lsb)))
     # Kvco and power on the 8 GHz codes
     kv = simulate(env, [(r8["coarse"], r8["fine"], -DV_KVCO), (r8["coarse"], r8["fine"], DV_KVCO)], "kvco")
     kvco = (kv[1]["f"] - kv[0]["f"]) / (2 * DV_KVCO)
@@ -333,6 +340,7 @@ def main(env, args):
     common.figure("f_band15_ghz", table[15] / 1e9, "{:.4f}")
     common.figure("fine_span_pct", 100 * (f15_0 / f15_255 - 1), "{:.3f}")
     common.figure("fine_lsb_pct_8g0", lsb8, "{:.4f}")
+    common.figure("fine_carry_min_lsb", min(carry_lsb), "{:.3f}")
     common.figure("ring_power_mw", pw["p_ring"] * 1e3, "{:.4f}")
     common.figure("out_buf_power_mw", pw["p_buf"] * 1e3, "{:.4f}")
     common.figure("duty_8g0_pct", 100 * pw["duty"], "{:.3f}")

@@ -27,3 +27,1017 @@ then being the stand-in's).
   and a VMID made by a 100 kohm divider with 1 pF moved 25 mV during acquisition, taking the
   comparator's threshold with it. Fix in the stand-in: 20 pF on VMID; the transistor design
   needs VMID's source impedance far below the loop filter's resistor (see the loop filter).
+
+
+- **Loop limit-cycled with the first OTA.** Cause: the first-cut OTA (weak-inversion pair) was
+  linear over ±20 mV only and gave ±14 uA, ±38 mV on VCTRL: ±0.5 % of frequency. From a
+  quarter-cycle offset the proportional path slewed, the acquiring gear walked the fine code
+  meanwhile, and the phase swung ±700 ps (behavioural loop with the OTA stand-in set to the
+  measured cell). Fix: the OTA with a degenerated pair (below: 'OTA with a wide linear range'),
+  linear over ±0.23 V, ±85 uA full scale; the stand-in follows it (imax 55 uA).
+- **VMID pulled by the loop filter.** Cause: the filter's resistor to VMID carries the OTA's
+  current, and the bias's first VMID was a 2 × 100 kohm divider (50 kohm). Fix: R_lf is made as
+  5.6 kohm to each rail (Thevenin 2.8 kohm at vdd/2, 62 uA), so the OTA's current returns to the
+  rails; VMID became a self-biased inverter driver (263 ohm at tt) for the comparator and the
+  detector's common mode.
+
+## Swapping the cells into the loop
+
+Each step ran the behavioural loop at tt, N = 32, with the named cells in transistors and the
+others as stand-ins, from the loop bench's preset state, with the logic co-simulated:
+`QLK_VCO=<the stand-ins' vco parent> python3 scripts/quadlock.py loop swap=<cells> --behav --corner tt --ndiv 32`.
+Figures are from the last 32 of the run's reference cycles.
+
+| step | cells in transistors | locked | phase error (ps) | spurs f, 2f, 4f (dBc) | power (mW) |
+|---|---|---|---|---|---|
+| 1 | ref_ppf | yes | 3.9 | −57.2, −54.0, −61.1 | 0.05 |
+| 2 | + ref_buf | yes | 0.06 | −59.5, −53.5, −66.4 | 0.48 |
+| 3 | + bias_cgm | yes | 2.4 | −68.3, −55.6, −61.0 | 0.60 |
+| 4 | + qspd | yes | 2.9 | −67.9, −54.2, −61.2 | 0.61 |
+| 5 | + ota (wide range) | yes | 3.3 | −67.3, −54.3, −61.4 | 0.71 |
+| 6 | + loop_filter | yes | 3.3 | −67.2, −54.3, −61.4 | 0.71 |
+| 7 | + cmp_sa | after the fix below | 2.7 | −58.6, −56.2, −57.9 | 0.72 |
+| 8 | 7 + div2_iq | yes | 1.6 | −48.2, −56.1, −58.9 | 0.72 |
+| 9 | 7 + div78_tspc | after the fix below | 6.5 | −59.3, −53.0, −55.6 | 0.72 |
+| 10 | 7 + div2_tspc | stand-in failure below; swapped with the transistor vco | | | |
+| 11 | all fourteen cells (`python3 scripts/quadlock.py loop --corner tt --ndiv 32`) | yes | 11.8 | −67.5, −73.0, −71.3 | 1.39 |
+
+Steps 1 to 6 started from the operating point with two reset cycles, and measured 2 settle +
+64 + 32 cycles from step 3 on; steps 7 to 11 start from a supply ramp with six reset cycles.
+Powers are of the transistor cells only (the stand-ins draw nothing from vdd).
+
+- **Step 7: no operating point with the comparator.** Cause: at t = 0 the reference is at its
+  zero crossing, so every ref_buf sits at its trip point and drives the comparator's clock and
+  auto-zero lines at mid-supply; with the StrongARM and its switches half on, gmin and source
+  stepping both failed (NaN on every node). The comparator alone at the same levels converges.
+  Fix: the loop deck (and the vco sweep) start from zero with the supply ramped in 100 ps (uic),
+  and reset is held six reference cycles so the buffers' AC coupling settles first.
+- **Step 9: the transistor divide-by-7/8 counted by 2.67.** Cause: the logic drove div_en = 1
+  during reset as well, so the dividers never took their standby preset, and from the supply
+  ramp the Johnson counter started in its unused cycle, which does not correct itself. Fix:
+  `quadlock_ctrl` gates the ring and the dividers and parks VCTRL while in reset (the running
+  values from the first edge after it); the logic bench checks the reset values.
+- **Step 10: the stand-in out_buf could not drive the transistor div2_tspc.** Cause: the
+  stand-in's ideal B-source output node met the TSPC input's gate charge with no resistance of
+  its own; the vco sweep stopped with 'timestep too small' on that node. Fix: none on the
+  stand-in; div2_tspc was swapped together with the transistor vco (step 11), which is how the
+  ring bench runs it.
+- **Step 11: the phase wanders ±20 ps in lock.** Seen in the whole transistor loop (plot
+  `docs/plots/lock_transient.png`): after acquisition the phase error moves slowly between
+  about −20 and +21 ps with the fine code stepping by one or two LSB (0.11 % a step on this
+  band, ±9 mV on VCTRL). The 32-cycle window's mean is 11.8 ps, inside the 25 ps limit. Cause
+  not yet isolated (the locked gear's fallback to acquiring after 32 same-sign decisions is the
+  first suspect); open.
+- **The loop deck had no sampler load.** Cause: the stand-in out_buf carried the 20 fF inside,
+  the transistor out_buf leaves it to the user. Fix: the loop deck puts the 20 fF on clk_out,
+  and the stand-in no longer carries it.
+
+
+
+## Reference path and bias: design notes (ref_ppf, ref_buf, bias_cgm)
+
+First cut on transistors, designed at tt (0.7 V, 25 °C), then run once at ss and ff.
+
+### Cells
+
+| cell | ports after `vdd vss` | devices | what sets the sizes |
+|---|---|---|---|
+| ref_ppf | `ref ppi ppq ppl` | 0 transistors; Rterm 55.8 ohm, R 795.8 ohm and C 800 fF twice, 2 x 636.6 ohm | CR high-pass → `ppi`, RC low-pass → `ppq` (Q lags I by exactly 90° at any RC, for any load equal on both); `ppl` = ref/2 = (ppi+ppq)/2; the pin sees 49.7 − j3.5 ohm at 250 MHz with the three buffers |
+| ref_buf | `in out outb` | 24 transistors; Cc = Cf = 400 fF, Rf = 25 kohm | linear stage gain −Cc/Cf = −1 (x1 ±0.16 V, stays linear), 32N/48P for loop gain ~7 at 250 MHz and noise; squaring 8/12, 5/6, 4/6; complement: two inverters vs. pass gate (1N/3P) + inverter, two 1-fin cross-coupled pairs |
+| bias_cgm | `en vbn vbp vbias vmid` | 23 transistors; Rs 7.1 kohm, Rsu 400 kohm, 3 x 200 fF, 1 pF | constant-gm core N1 (2 fins) / N2 (8 fins, K = 4) / Rs, 1:1 PMOS mirror; vbias from its own 2-fin diode; start-up (Rsu, NSd, NSi); power-down clamps; VMID from a self-biased 24N/36P inverter with 1 pF |
+
+### Figures
+
+`python3 scripts/quadlock.py refpath --corner <c>` (command bench; 10 reference cycles settled,
+2 measured, 1 ps maximum step; the source's amplitude rises over the first 4 cycles):
+
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| ri_rise_ps | 3795.30 | 16.27 | 3566.98 | |
+| rq_rise_ps | 795.22 | 1019.15 | 563.78 | |
+| rib_rise_ps | 1795.46 | 2015.29 | 1570.30 | |
+| rqb_rise_ps | 2795.49 | 3020.91 | 2565.07 | |
+| rl_rise_ps | 309.85 | 491.60 | 167.67 | T/8 after ri |
+| iq_error_ps | −0.07 | +2.88 | −3.20 | (edges: 6 ps, each term at half its skew) |
+| skew_i_ps | 0.22 | 0.40 | 0.16 | ≤ 1 |
+| skew_q_ps | 0.22 | 0.41 | 0.16 | ≤ 1 |
+| duty_i_pct | 49.999 | 49.977 | 50.079 | 50 ± 0.1 |
+| duty_q_pct | 50.002 | 50.046 | 50.029 | 50 ± 0.1 |
+| vmid_ripple_mv | 0 (< 1 nV) | 0 | 0 | ≤ 0.1 |
+| ref_power_mw | 0.435 | 0.322 | 0.703 | 0.8 |
+
+rl − ri = 514.5 ps at tt (T/8 = 500 ps). Settling: the crossings of cycles 10 and 11 agree
+within 0.07 ps at all three corners. Wires doubled (cwire = 0.3 fF, tt, through
+`common.dev_env('tt', name='refpath_w2', extra={'cwire': '0.3e-15'})` and `refpath.main`):
+iq_error −0.07 ps, skew 0.23 ps, duty 50.003/50.006 %, power 0.435 mW. The bench's supplies are ideal, so VMID ripple shows
+only coupling through the cells: none, since the termination returns to vss (DR-1).
+
+`python3 scripts/quadlock.py deck benches/bias_start.sp --corner <c>`:
+
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| start_ok (10 ps, 1 ns, 1 us ramps) | 1 | 1 | 1 | 1 |
+| ibias_ua (2-fin mirror, Vds = vdd/2) | 10.03 | 9.59 | 12.46 | 10 |
+| ibias015_ua (Vds = 0.15 V) | 8.88 | 8.38 | 10.97 | 10 |
+| bias_power_mw | 0.123 | 0.093 | 0.191 | 0.1 |
+
+Also at tt, 0 °C and 100 °C (`... --corner tt --temp 0|100`): start_ok 1 and 1, ibias_ua 9.20 and
+12.53, bias_power_mw 0.114 and 0.150.
+
+Of the 0.123 mW at tt, the VMID driver takes 0.098 mW and the constant-gm core with start-up
+0.025 mW. VMID: 0.3525 V at tt (0.503 vdd), 0.3429 V at ss (0.516 vdd), 0.3670 V at ff
+(0.499 vdd); its output resistance 263 ohm (tt), 391 ohm (ss), 179 ohm (ff); ±70 uA moves it
+∓18 mV at tt. en = 0: 3.4 nW, vbn = vbias = 0, vbp = vdd; en 0 → 1 with the supply up: vbn at
+0.33 V 33 ns later (scratch runs, not benches).
+
+Noise (scratch .noise at the self-biased operating point, I and Q paths, 10 kHz to 200 GHz,
+referred to the buffer input by the 250 MHz gain, stage 3 set back to its trip point for the
+small-signal chain): 0.215 mV rms with ref_ppf and the 50 ohm source, about 0.20 mV of it the
+buffer (budget 0.3 mV). Not a bench figure; not run at ss or ff.
+
+### Design failures (cause and fix)
+
+- **ppl from ppi and ppq through two resistors moved I and Q.** Cause: the resistors to ppl load
+  ppi with a current in phase with ppq and vice versa; the I/Q angle closes by R/(2 R_l) rad
+  (R_l = 20 R: 1.4°, 16 ps). Fix: ppi + ppq = ref exactly, so ppl = ref/2 from two equal
+  resistors across the pin, R_l = 2R/(2+x) with x = C_buf/C so that ppl keeps midway under its
+  buffer's load. The behavioural stand-in (spice/behav/ref_ppf.sp) still has the 20 k pair.
+- **Duty 49.55 % and I ≠ Q on the first run.** Cause: the sine switched on at full amplitude
+  leaves an offset on each coupling capacitor that decays with Rf·Cf (40 ns at first): still
+  present after 10 cycles, different for I and Q. Fix: the bench raises the amplitude over 4
+  cycles (raised cosine); Rf·Cf cut to 10 ns (16 MHz corner, 3.6° lead common to all phases).
+  Cycles 10 and 12 then agree within 0.04 ps.
+- **Duty 49.89 % after settling.** Cause: the linear stage's loop gain is only ~7 at 250 MHz;
+  its second harmonic (0.3 %) makes x1 cross its mean 3.5 ps early/late (high time short by
+  ~4.4 ps at the output). Fix: stage 3 at 5N:6P instead of 4:6, trip a few mV low (49.999 % at
+  tt). The trim is for the nominal amplitude: the error grows with the input amplitude (ff).
+- **Input-referred noise 0.42 mV.** Cause: with 200 fF caps, Rf's noise (kT/Cf) and the
+  first stage's wideband noise at x1, plus a 2N/3P stage 2 whose own noise was as large.
+  Fix: Cc = Cf = 400 fF with a 32N/48P first stage (same bandwidth), stage 2 8N/12P and stage
+  3 at 5/6: 0.215 mV. The ppf's C went to 800 fF (R 795.8 ohm) to keep x = C_buf/C = 0.5.
+- **out/outb skew +0.50/−0.84 ps.** Cause: the 2N/2P pass gate passes a rising edge slower
+  than a falling one. Fix: 1N/3P pass gate: 0.22 ps at tt.
+- **ff run stopped, "timestep too small" (node ref) at 22.6 ns with a 2 ps maximum step.**
+  Cause not isolated (at an out/outb transition; tt and ss ran). Fix: 1 ps maximum step, ff
+  completes (run time about 80 s instead of 40 s).
+- **Bias start-up runs began from the running state.** Cause: ngspice's transient operating
+  point uses the source's dc value (full supply), and `uic` kept the previous operating point.
+  Fix: the deck sets the supply's dc value to 0 for the ramp runs; with the start-up
+  transistor NSi removed the bench gives start_ok = 0 (scratch check).
+- **VMID from a 2 x 100 kohm divider had 50 kohm behind it.** Cause: the loop filter returns the
+  OTA current through its 2.8 kohm to VMID (docs/design-notes.md: VMID followed VCTRL). Fix: a
+  self-biased 24N/36P inverter (263 ohm, class AB), at 0.098 mW: the bias line then reads
+  0.123 mW against 0.1 mW. A 16N/24P inverter would meet 0.1 mW at ~390 ohm.
+- **Q led I.** Cause: the first cut followed the first table (RC low-pass as I). docs/cells.md
+  now has the CR high-pass as ppi; the cell follows it and REF_Q is the Q buffer's out.
+
+### Open
+
+- I/Q error at ss and ff (+2.9 / −3.2 ps): the RC-CR keeps 90° at any RC, but the amplitudes
+  part as ω·R·C (×1.44 at ss, ×0.64 at ff), and the buffer's delay depends on the input
+  amplitude (scratch run with one buffer at 0.111, 0.174 and 0.250 V: rising-edge delay 173.4,
+  169.6, 167.6 ps). Needs a buffer whose delay depends less on slope, or less amplitude spread.
+- Duty at ff 50.079 % (limit 50.1): the stage-3 trim does not follow the amplitude.
+- ref_power at ff 0.70 mW (budget 0.8): the first stage's 32N/48P at its trip point.
+- Not run: mismatch (DELVTRAND); refpath at temperatures other than each corner's; wire
+  doubling at ss and ff.
+
+
+## Detector: qspd, ota, loop_filter (first cut)
+
+Proportional path on transistors: `spice/qspd.sp`, `spice/ota.sp`, `spice/loop_filter.sp`, and
+the bench `scripts/qlk/detector.py` (`python3 scripts/quadlock.py detector --corner tt`).
+
+### Cells
+
+| cell | ports after `vdd vss` | devices | what sets it |
+|---|---|---|---|
+| qspd | `refi refib refq refqb divi divib divq divqb vbp vbn vmid outp outn` | 14 | 20 uA tails (4 fins, 2x the 2-fin references), PMOS switches 10 fins at both levels, NMOS 8 fins (first level) and 2 (second), R_L 32k to vmid, C_D 10 fF |
+| ota | `inp inn en gsel vbias out` | 24 | first cut: 32-fin NMOS pair on a 2-fin vbias tail (10 uA), B = 1.6. Replaced by the degenerated OTA of the section "OTA with a wide linear range" |
+| loop_filter | `in park vmid vctrl` | 4 | R_lf 2.8k to vmid, C_lf 1.58 pF to vss, 100 ohm from `in`, 4-fin transmission gate and its inverter |
+
+42 transistors for the proportional path. The ports are those of `docs/cells.md`.
+
+- qspd: the PMOS path steers its tail by REF_I xor DIV_Q, the NMOS path by REF_Q xor DIV_I. The
+  NMOS path has DIV_I at the first level (next to the tail) and REF_Q at the second. The PMOS path
+  has REF_I first and DIV_Q second (see F6). outp rises when DIV lags.
+  Ideally Kpd = 4·I·R_L/π = 0.77 V/rad. The tails' output resistance shunts R_L, so 0.63 V/rad is
+  measured.
+- ota (first cut; the present cell is in the section "OTA with a wide linear range"): a
+  symmetrical (current-mirror) OTA. Stage 1 is the pair with its diode loads; stage 2 is
+  the mirrored output units. Current flows into `out` when inp > inn.
+  - gsel = 0 switches off the 8th unit on each side.
+  - en = 0 opens all the units' series switches, so `out` is high impedance. The first stage
+    stays biased and draws 14 uW until bias_cgm removes vbias.
+  - Full scale is about ±14 uA, which is ±38 mV on VCTRL. gm stays within 10 % of its centre
+    value only for |inp − inn| < 20 mV, which is ±32 mrad (±20 ps) of phase.
+- loop_filter: pole 1/(2π·2.8k·1.58p) = 36 MHz. The park gate's on-resistance is about 2 kohm.
+
+### Figures (ideal pulses, ideal mirrors, ideal VMID; first-cut OTA)
+
+Command for each column: `python3 scripts/quadlock.py detector --corner <tt|ss|ff>`. Each run takes
+about 40 s. All three runs use the files as they are now.
+
+| figure | tt | ss | ff | target |
+|---|---|---|---|---|
+| kpd_v_per_rad | 0.625 | 0.646 | 0.527 | (split of 0.4) |
+| kpdg_v_per_rad | 0.400 | 0.389 | 0.310 | ≈ 0.4 |
+| g_ratio_n28 | 0.8773 | 0.8774 | 0.8774 | 0.875 |
+| balance_ps | 0.24 | 0.34 | 0.31 | 0 |
+| shift_refi / refib | 0.157 / 0.157 | 0.156 / 0.156 | 0.145 / 0.145 | |
+| shift_refq / refqb | 0.211 / 0.211 | 0.235 / 0.235 | 0.186 / 0.186 | |
+| shift_divi / divib | −0.166 / −0.166 | −0.173 / −0.173 | −0.150 / −0.150 | |
+| shift_divq / divqb | −0.177 / −0.177 | −0.192 / −0.192 | −0.153 / −0.153 | |
+| ripple_2f_db | −53.5 | −49.5 | −59.5 | ≤ −30 |
+| ripple_4f_mv | 0.0014 | 0.0009 | 0.0038 | ≤ 4 (VCTRL) |
+| lf_pole_mhz | 36.7 | 25.5 | 57.3 | ≈ 36, ≥ 2 K at ss |
+| ota_offset_mv | −0.76 | −0.03 | −0.45 | small |
+| det_power_mw | 0.028 | 0.026 | 0.030 | 0.3 (qspd 0.1 + ota 0.2) |
+
+At tt the bench's stderr also reports the following (ss and ff in brackets):
+- VCTRL 2 f_ref ripple is 31 uV (29, 24 uV), which is −90 dBc at Kvco = 1 GHz/V.
+- qspd power is 0.0133 mW and OTA power is 0.0145 mW.
+- Linearity at −20 and +20 ps is 1.01 and 0.96 of the small-signal line at the qspd. At VCTRL it
+  is 0.88 and 0.93 (ff 0.86 and 0.88).
+- With en = 0 and the OTA driven to full scale, VCTRL moves by 0.36 uV. At ss it moves by 30 uV,
+  which is 9 nA of leakage.
+- Parked with the OTA at full scale (the OTA is normally off when parked), VCTRL − VMID is 16 mV
+  against 38 mV unparked, so the park gate is about 2 kohm.
+
+How the figures are taken:
+- ripple_2f_db is taken at the OTA input, the qspd's differential output. The one-path reference
+  swings ±0.6 V there. That clips the OTA, so a ratio taken at VCTRL would mean nothing (F5).
+- The shifts are taken at δ = 0 from the qspd's mean output, divided by the local Kpd.
+- The shifts of the eight edges do not add to zero. A single complement that is late makes
+  both-on and both-off intervals in a steering pair, and the two kinds do not act alike. Moving all
+  eight together is a pure time shift.
+
+### Design failures (cause and fix)
+
+- **F1: device names.** PMOS devices named `P...` made ngspice stop ("Unable to find definition of
+  model"). Cause: ngspice reads P as another element type. Fix: every device starts with N
+  (`NP...` for PMOS), as `docs/cells.md` asks.
+- **F2: OTA systematic offset, 4.2 mV.** Cause: DIBL in the flip mirror. NPf sat at Vsd 0.46 V
+  against its diode's 0.24 V, so the sinking side copied 14 % too much. Fix: the cascode NPc, with
+  its gate on the NMOS diode node.
+  - A 5-fin NPc gave −2.0 mV. A 20-fin NPc in weak inversion puts NPf at Vsd 0.23 V and gives
+    −0.76 mV.
+  - The diodes went from 8 fins to 5 (B = 1.6), so their Vsg (0.26 V) is closer to the units'
+    Vds (0.33 V).
+- **F3: qspd tails starved and mismatched.** The first cut had 40 uA tails and 4-fin switches.
+  - Cause: the PMOS tail sat at Vsd 0.157 V. The tails copied 32.8 and 36 uA, and their
+    difference (ΔI·R_L) put a ±44 mV 2 f_ref square on the qspd output. That compressed the OTA:
+    Kpd·G was 0.17 and the balance point was off by 3 ps.
+  - Fix: 20 uA tails and R_L 32k, which keep the same Kpd. The switches are 10 fins (PMOS) and
+    3 fins (NMOS): that split of the 0.35 V makes the tails copy within 0.03 % with the outputs on
+    VMID.
+  - ripple_2f_db went to −31 dB after the current change and to −41 dB after the switch sizing.
+- **F4: the one-path reference shorted the outputs.** Cause: holding all four NMOS switches on
+  (to make the NMOS path a static I/2 sink) joins outp to outn through ma and mb. The reference
+  ripple came out ±38 mV instead of about ±0.5 V. Fix: hold DIV_I low. The NMOS path then follows REF_Q
+  alone: a 50 % square at f_ref, with no 2 f_ref term and the same mean current into each output.
+- **F5: the 2 f_ref ratio at VCTRL was meaningless.** Cause: one path alone drives the OTA far
+  past its ±20 mV linear range, so at VCTRL its ripple is clipped (−8.8 dB was reported while the
+  qspd output showed −31 dB). Fix: the ratio is taken at the OTA input, which the block rows of the architecture allow.
+  The ripple at VCTRL is printed on stderr.
+- **F6: balance 5.2 ps with REF at the first level in both paths.** Cause: a first-level (tail-side)
+  edge acts a few ps later than a second-level one. With REF first in both paths, that lag moves
+  the balance point. Fix: the NMOS path takes DIV_I at the first level and REF_Q at the second, so
+  the two lags cancel. The balance point went to 1.2 ps, and to 2.1 ps after the switch resizing
+  of F3.
+- **F7: bench measures.** Two bench measures failed until fixed:
+  - `.meas ... par('v(a)-v(b)')` failed under `.save`, because the hidden par nodes are not
+    saved. Fix: E and B sources make named nodes.
+  - A dc/ac-only `.control` run prints no "Total analysis time", so `run_ngspice` treated it as
+    unfinished. Fix: `rusage` at the end of the control block.
+- **F8: balance 2.1 ps after F3.** Cause: F3's smaller NMOS switches (3 fins) left less charge at
+  ma and mb. The NMOS path's first-level lag fell below the PMOS path's, and the two lags no longer
+  cancelled. Trial runs showed about 2 ps per fF on ma and mb. Fix: NMOS first level 8 fins,
+  second level 2 fins. The extra first-level charge matches the lags, and the smaller second level
+  keeps the tails equal (cm −0.4 mV). The balance point went to 0.24 ps. ripple_2f_db went from
+  −41 to −53 dB, and the qspd's linearity at ±20 ps went from 1.10/0.86 to 1.01/0.96.
+  - The balance point now depends on the wire load of ma, mb, na and nb. With wires ×2 at tt it
+    moves to −0.05 ps (open item 5).
+
+### Open (first cut; budgets later)
+
+1. **Mismatch offset of the OTA dominates the static phase error.** This was a scratch run, not a
+   project bench: OTA + filter DC at tt, with DELVTRAND drawn at 20 mV·sqrt(2/nfin), 20 fixed seeds.
+   - The input-referred σ is 22 mV: pair 7.2, diodes 11.4, flip mirror 12.3, sourcing units 6.7,
+     sinking units 7.0.
+   - At Kpd = 0.63 V/rad that is about 22 ps σ of static phase error, against 6 ps 3σ for QSPD and
+     OTA together.
+   - Scaling every OTA device ×4 in fins (pair 64) gives σ 14 mV, but the systematic offset
+     becomes +1.8 mV. This was tried and not kept.
+   - The budget needs σ ≲ 2 mV at this Kpd, and upsizing cannot reach that. There are two ways out:
+     - Raise Kpd several-fold. This costs qspd linear range and common-mode shift (item 2).
+     - Take the OTA out of the static error. If the comparator compared outp with outn instead of
+       VCTRL with VMID, the integral path would null the qspd output. The OTA's offset would then
+       only move VCTRL by G·Vos, which the fine code absorbs. Each comparator mV would be
+       0.64/Kpd = 1.0 ps, and the qspd's ripple at the sampling instant has to be filtered (0.65 mV
+       of 2 f_ref at balance nominally, far more with tail mismatch unless item 2 is taken). This changes the architecture and is open (docs/review.md, DR-3).
+2. **Mismatch in the qspd tails breaks the 2 f_ref cancellation, and a CMFB restores it.** Scratch
+   runs at tt, δ = 0, DELVTRAND on the qspd's devices only, seeds 1..20:
+   - As built (R_L to vmid), each 4-fin tail copies with about 20 % σ. The tails' difference runs
+     into R_L:
+     - the output common mode moves σ 62 mV, 103 mV at most, which starves the OTA's tail at
+       low CM;
+     - the 2 f_ref at the OTA input averages 77 mV, up to 160 mV (ripple_2f_db −6 dB in the worst
+       seed, against −53 dB nominal);
+     - VCTRL 2 f_ref reaches 3.8 mV (−48 dBc);
+     - the qspd's own balance moves σ 2.2 mV/Kpd ≈ 2.2 ps.
+   - Proposed CMFB, which was not put into `spice/qspd.sp` because `docs/cells.md` says "vmid sets
+     the outputs' common mode through the load resistors":
+     - R_L from outp and from outn to an inner node `cm`;
+     - an NMOS pair (16 fins each, 5 uA tail from vbn) compares cm with vmid, with a PMOS mirror
+       load (2 fins);
+     - its output `g` (Cc 500 fF to vss) drives an auxiliary 4-fin NMOS tail beside a 2-fin vbn
+       tail.
+   - With no DC path from the outputs but the tails, KCL forces the two path currents equal
+     whatever the mismatch, and the CMFB only places the common mode. Same seeds:
+     - CM σ 18 mV, 35 mV at most;
+     - 2 f_ref at the OTA input 0.25 mV on average, 0.69 mV at most (−53 dB worst seed);
+     - VCTRL 2 f_ref 33 uV at most;
+     - balance σ 1.2 mV, about 1.2 ps.
+   - Nominal tt figures with it: kpd 0.624, kpdg 0.397, balance 0.24 ps, ripple_2f −67.7 dB,
+     power 0.031 mW. An earlier run with the F3 sizes gave −40.3 dB at ss and −41.7 dB at ff;
+     ss and ff were not rerun with the final sizes.
+   - A 4 uA step into outp settles the CMFB in about 10 ns, with one overshoot (F3 sizes).
+   - Cost: 6 devices, 5 uA, 500 fF.
+   - Caveat for the planted fault "one QSPD path off": the auxiliary tail takes over a removed NMOS
+     tail, so the fault has to remove the PMOS path or its switches.
+   - The netlist lines (they replace the two RL lines, and Ntn becomes nfin=2):
+
+         RLp  outp cm {32k*rscale}
+         RLn  outn cm {32k*rscale}
+         Nc1  da cm tc vss nmos_lvt nfin=16
+         Nc2  g vmid tc vss nmos_lvt nfin=16
+         Nct  tc vbn vss vss nmos_lvt nfin=1
+         NPc1 da da vdd vdd pmos_lvt nfin=2
+         NPc2 g da vdd vdd pmos_lvt nfin=2
+         Nax  sn g vss vss nmos_lvt nfin=4
+         Cc   g vss {500f*cscale}
+         (Cw_ on cm, tc, da, g)
+
+3. The proportional path is linear only within about ±20 ps of phase error. VCTRL full scale is
+   ±38 mV, about ±0.5 % of 8 GHz at 1 GHz/V. The integral path has to carry all frequency error
+   beyond that. The loop model needs the measured gain curve (stderr, ±20 ps points), not a line.
+4. K spread in this bench: Kpd·G is 0.31 at ff, −23 %, because R_L and R_lf both scale by 0.8.
+   The bias here is ideal 10 uA mirrors, so the real spread depends on bias_cgm's I(R, T), and
+   DR-5's tracking is still unmeasured.
+5. The balance point is 0.24 to 0.34 ps (systematic, ideal edges). It is set by charge on the
+   internal nodes (F8).
+   - Wires ×2: a scratch run at tt with the header's cwire at 0.3 fF, the same as
+     `--at cwire=0.3e-15`, gives balance −0.05 ps and ripple_2f_db −53.9 dB. The other figures
+     are unchanged to three digits.
+   - ss and ff were not run with doubled wires.
+6. Not run:
+   - .noise of the qspd and OTA (the jitter budget line of 0.3 ps);
+   - wires ×2 at ss and ff;
+   - a transient of en or gsel toggling (only DC checks of en and park);
+   - the detector in the closed loop.
+
+### OTA with a wide linear range
+
+The closed behavioural loop showed that the first-cut OTA was too narrow. It is linear only for
+|inp − inn| < 20 mV (±32 mrad) and its full scale is ±14 uA, which is ±38 mV on VCTRL, ±0.5 % of
+frequency. From a quarter-cycle phase offset the proportional path slewed, the integral path's
+acquiring gear overshot, and the loop limit-cycled with ±700 ps of phase. The architecture plans
+an analog range of about ±0.15 V on VCTRL. `spice/ota.sp` is now a degenerated current-mirror OTA.
+Ports, polarity, `en` and `gsel` are as before. The loop filter is the present one: 5.6 kohm to
+each rail (2.8 kohm at vdd/2) with 1.58 pF.
+
+#### Cell (24 transistors, 1 resistor)
+
+| group | devices | why |
+|---|---|---|
+| input pair N1, N2 | 128 fins each | 26 uA each in weak inversion (Vgs 0.21 V). This keeps the sources 0.14 V up at the 0.35 V input common mode, and 2/gm1 = 2.2 kohm |
+| Rdeg | 15.4k·rscale between the sources | 7 × 2/gm1, so G is mostly R_lf/Rdeg, and both scale with rscale |
+| tails Nta, Ntb | 6 fins each from `vbias` (3 × the 2-fin reference) | two tails, so Rdeg carries no quiescent current and takes no headroom |
+| diode loads NP1, NP2 | 8 fins | B = 16/8 = 2. Vsg 0.33 V leaves N1 0.1 V of Vds at +0.2 V input |
+| flip NPf, Nf | 8 fins, 4 fins | Nf at 6.6 uA a fin sits at Vgs 0.36 V, near vdd/2 (see offset) |
+| sourcing units | 2 fins a unit: 14 + 2 | 8 equal units |
+| sinking units | 1 fin a unit: 7 + 1 | 8 equal units |
+| series switches | PMOS 28 + 4, NMOS 28 + 4 | 2× and 4× the unit fins: 30 mV and 20 mV of drop at balance |
+| 8th-unit gate steering | 4 minimum devices, two transmission gates | gsel (F10) |
+| en and gsel inverters | 4 minimum devices | static lines |
+
+- i(out) = B·(I1 − I2), where I1 − I2 = (v(inp) − v(inn)) / (1/gm1 + Rdeg/2).
+  - The tails sit at Vds 0.14 V, near their knee. At tt they carry 26 uA each, not the 30 uA
+    they carry in saturation.
+  - Each tail's output conductance (42 uS) shunts Rdeg/2 by about a quarter. This makes the gm a
+    few % higher around ±0.15 V (the tail on the low side gives up current). Beyond that the
+    low side cutting off takes over.
+- Headroom sets the topology. At +0.25 V differential the low input is at 0.225 V, and the
+  source under it is at 0.06 V. A single tail under a split Rdeg would add the drop of I·Rdeg/4
+  there.
+- gsel = 0 no longer switches a unit off. It moves the 8th sourcing unit's gate from d1 to d2,
+  so that unit sources the copy of I2 that its sinking twin sinks. Seven of eight units then
+  carry signal, and all eight still load `out` (F10).
+
+#### Figures (detector bench, files as they are now)
+
+Command for each column: `python3 scripts/quadlock.py detector --corner <tt|ss|ff>`. Each run took
+about 35 s, one after another.
+
+| figure | tt | ss | ff | target |
+|---|---|---|---|---|
+| kpd_v_per_rad | 0.623 | 0.643 | 0.526 | |
+| kpdg_v_per_rad | 0.399 | 0.397 | 0.315 | ≈ 0.4 |
+| g_ratio_n28 | 0.8713 | 0.8679 | 0.8731 | 0.875 |
+| balance_ps | 0.24 | 0.34 | 0.31 | 0 |
+| ripple_2f_db | −53.4 | −49.4 | −59.4 | ≤ −30 |
+| ripple_4f_mv | 0.0014 | 0.0009 | 0.0039 | ≤ 4 |
+| lf_pole_mhz | 40.0 | 28.6 | 61.9 | ≈ 36, ≥ 2 K at ss |
+| ota_offset_mv | 0.31 | −5.33 | 5.47 | ≤ 1 at tt |
+| det_power_mw | 0.105 | 0.097 | 0.115 | 0.3 (ota ≤ 0.2) |
+
+The eight shift figures are the same as with the first-cut OTA to three digits. So are kpd and
+balance at tt (0.623 against 0.625, 0.24 ps). The 128-fin pair's gate load does not disturb the
+qspd.
+
+On stderr (tt, with ss and ff in brackets):
+- OTA + filter DC gain (G) is 0.640 (0.625, 0.598) at gsel = 1.
+- R_lf seen from the OTA is 2.50 kohm (2.91, 2.02). The OTA's output resistance is about 22 kohm,
+  which is why the pole is 40 MHz against 36.7 MHz with the first cut.
+- OTA power is 0.092 mW (0.085, 0.101) and qspd power 0.013 mW.
+- Linearity at ±20 ps to VCTRL is 1.028 and 0.950 at tt. At ss and ff the bench's ratios (0.75 and
+  1.23; 1.34 and 0.62) are distorted by the OTA offset, because the ratio has no intercept.
+  Measured from the d = 0 point, the ss values are 0.98 and 1.00.
+- The "OTA at full scale" line drives only 0.1 V, which is no longer full scale for this OTA (see
+  the scratch figures below). Its en = 0 check still holds: 1.4 uV at tt, 121 uV at ss, which is
+  36 nA of leakage through the open switches at 100 °C.
+
+#### Scratch figures (not a project bench)
+
+These are from /tmp/ota2 decks. Each is a DC sweep of v(inp) − v(inn) about VMID with the ideal
+10 uA vbias reference. One OTA has `out` held at VMID by a source, to give current and gm. A
+second OTA drives the loop filter, to give VCTRL.
+
+gm against input, as gm/gm(0), from the sweep's 5 mV steps:
+
+| input (mV) | −300 | −250 | −200 | −150 | −100 | −50 | 0 | +50 | +100 | +150 | +200 | +250 | +300 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt (gm0 256 uS) | 0.61 | 0.85 | 0.99 | 1.04 | 1.03 | 1.01 | 1 | 1.01 | 1.04 | 1.06 | 1.03 | 0.89 | 0.66 |
+| ss (214 uS) | 0.63 | 0.82 | 0.95 | 1.00 | 1.01 | 1.00 | 1 | 1.01 | 1.03 | 1.03 | 0.99 | 0.87 | 0.67 |
+| ff (297 uS) | 0.63 | 0.86 | 0.97 | 1.01 | 1.01 | 1.00 | 1 | 1.01 | 1.02 | 1.03 | 1.01 | 0.91 | 0.69 |
+
+- Linear range (gm within 10 % of its centre value):
+  - tt: −235 to +245 mV, which is ±0.38 rad or ±240 ps of phase at Kpd 0.623;
+  - ss: −220 to +235 mV;
+  - ff: −235 to +250 mV.
+- Full scale, at an input of ±0.6 V (the qspd's largest swing), gsel = 1:
+
+  | corner | current into VMID | VCTRL − VMID | gsel = 0 |
+  |---|---|---|---|
+  | tt | +89 / −86 uA | +195 / −197 mV | +178 / −175 mV |
+  | ss | +78 / −72 uA | +185 / −187 mV | +171 / −166 mV |
+  | ff | +102 / −101 uA | +191 / −195 mV | ±173 mV |
+
+  All are ≥ ±55 uA and ≥ ±0.15 V on VCTRL. At 1 GHz/V, ±0.19 V is ±2.4 % of 8 GHz.
+- With en = 0 at ±0.6 V input, the current into `out` is below 1 nA at tt and ff, and 38 nA at
+  ss (VCTRL +0.13 mV).
+- The output's quiescent current is 52 uA a side at tt.
+
+#### Design failures (cause and fix)
+
+- **F9: linear range 10 mV short with the first sizing.** The first sizing had a 64-fin pair,
+  5-fin tails (25 uA) and Rdeg 15k. It gave −185 to +195 mV, G 0.64 and 1.57 mV of offset.
+  - Cause: near ±0.2 V the low side's 1/gm grows against Rdeg/2, and its tail enters the knee.
+  - Fix: 6-fin tails (30 uA) and a 128-fin pair. The pair sits deeper in weak inversion, so its
+    sources are higher and 2/gm1 is smaller. Rdeg went to 15.4k. The range is now −235 to +245 mV.
+  - With 4-fin tails (20 uA) and a 128- or 160-fin pair, the range fell to about ±150 mV.
+- **F10: g_ratio_n28 0.887 with the 8th unit switched off.**
+  - Cause: the OTA's output conductance (about 43 uS, from 52 uA of quiescent current at
+    L = 21 nm) loads R_lf, so G = gm·R_lf/(1 + g_o·R_lf). Switching the 8th unit off also removes
+    its g_o, so the ratio at VCTRL is 0.875·(1 + g_o·R)/(1 + 0.875·g_o·R).
+  - Fix: steer the 8th sourcing unit's gate to d2 instead of opening its switches. The output
+    conductance is then the same at both gsel settings. The ratio went to 0.871 (0.868 to 0.873
+    over corners). Its remaining −0.4 % is the flip mirror's error, which the 8th unit no longer
+    shares at gsel = 0.
+  - The device count stayed at 24: the NAND and its inverter gave way to the gsel inverter and
+    two transmission gates.
+- **F11: systematic offset ±5.4 mV at ss and ff (0.31 mV at tt). Not fixed.**
+  - Cause: with `out` on VMID, each mirror copies with an error of λ·ΔVds, with λ about 0.4 to
+    0.6 /V. The error of the sourcing units (Vsd against NP1's) and that of the flip mirror (NPf
+    against NP2) share NP1's and NP2's Vsg, which cancels. What is left is
+    λp·(Vgs_f − VMID − drop_p) + λn·(Vgs_f − VMID + drop_n). So the output's natural level is
+    Nf's Vgs, and the offset is g_o·(Vgs_f − VMID)/gm.
+  - Vgs_f − VMID is +10 mV at tt, +40 mV at ss (hot and slow raise Vgs at 6.6 uA a fin, and VMID
+    falls with vdd) and −21 mV at ff.
+  - Diagnostic at ss (branch currents): sourcing −2.3 %, flip −2.2 %, sinking −2.4 %. At ff:
+    +1.0 %, +3.7 %, +0.2 %.
+  - Tried and not kept: a 16-fin Nf in weak inversion (0.94 uA a fin) with a 150-fin PMOS cascode
+    on NPf. It gave +1.7 / +7.4 / +4.5 mV (tt/ss/ff).
+  - A cascoded output would hold the units' Vds, but there is no room for it: `out` must reach
+    0.2 and 0.5 V with 0.1 V knees.
+  - 5.4 mV is 8.6 mrad, or 5.5 ps of static phase error at Kpd 0.63.
+
+#### Open (wide-range OTA)
+
+1. **Mismatch offset is about 3 times the first cut's.** This was a scratch run
+   (`/tmp/ota2/mc.py`), not a project bench: tt, gsel = 1, OTA and filter DC, seeds 1 to 20,
+   DELVTRAND 20 mV·sqrt(2/nfin) on every analog device.
+   - The input-referred σ is 62 mV (mean 6.5 mV, largest 113 mV). At Kpd 0.623 that is about
+     0.1 rad, or 63 ps σ of static phase error. The first cut had σ 22 mV.
+   - By group, each drawn alone with the same seeds:
+
+     | group | σ (mV) |
+     |---|---|
+     | pair | 3.6 |
+     | tails | 29 |
+     | diodes | 44 |
+     | flip | 40 |
+     | sourcing units | 18 |
+     | sinking units | 20 |
+     | switches | 0.1 |
+
+   - Cause: a mirror's ratio error ε refers to the input as ε·I_q/gm_eff. For this OTA that is
+     ε·0.2 V (52 uA against 256 uS), and the same quotient sets the linear range. A wide range
+     and a small class-A offset conflict. More fins at the same current cut σVt by sqrt(fins), but
+     they also lower the density and so raise gm/I. They buy little.
+   - The ways out are those of open item 1 above:
+     - let the comparator null the qspd output, not VCTRL − VMID;
+     - trim the OTA while it is off during the band search.
+     If the OTA is taken out of the static error, its offset still moves VCTRL by G·Vos: 40 mV σ,
+     120 mV at 3σ, out of the ±0.15 V analog range. So a trim is needed either way unless the
+     offset comes down. It changes the architecture and is open (docs/review.md, DR-3).
+2. The systematic offset over corners is ±5.4 mV (F11).
+3. **G tracks a resistor ratio, not gm/I (DR-5).** G = 2B·R_lf / (2/gm1 + Rdeg) (tails and output
+   conductance aside), and 2/gm1 is an eighth of the sum.
+   - In this bench (ideal 10 uA bias) G is 0.640 / 0.625 / 0.598. Kpd·G is 0.399 / 0.397 / 0.315.
+     The −21 % at ff is mostly Kpd's own spread (0.526).
+   - With bias_cgm's constant-gm current, 2/gm1 also scales with R, and G would be flatter still.
+     The ring's Kvco spread is then not followed. The loop model needs the measured G per corner.
+4. The filter pole is 40.0 / 28.6 / 61.9 MHz with this OTA, because its 22 kohm output resistance
+   lies in parallel with R_lf. The loop model should take R_lf as seen (2.50 / 2.91 / 2.02 kohm).
+5. **scripts/qlk/detector.py is unchanged.** No printed figure's measurement had to change, and its
+   ±20 mV DC sweep still brackets the offset at all three corners. Its "OTA at full scale"
+   stderr line drives 0.1 V; 0.6 V would make it full scale for this OTA.
+6. Not run:
+   - .noise of the new OTA (Rdeg's and the mirrors' noise against the 0.2 ps line);
+   - a transient of en or gsel toggling (the 8th unit's gate steering is checked at DC only);
+   - the transistor OTA in the closed loop;
+   - wires ×2;
+   - mismatch at ss and ff;
+   - a bias_cgm vbias in place of the ideal reference.
+
+
+## Integral path: cmp_sa, qlk_integ, quadlock_ctrl, logic bench, co-simulation (first cut)
+
+### Files
+- `spice/cmp_sa.sp`: comparator, `.subckt cmp_sa vdd vss vctrl vmid ck az up` (ports as in
+  `docs/cells.md`). 47 FinFETs (ASAP7 LVT), 6 resistors, 6 capacitors, 27 `{cwire}` capacitors (one on every internal net).
+- `scripts/qlk/comparator.py`: command bench, `python3 scripts/quadlock.py comparator --corner tt`.
+- `rtl/qlk_integ.sv`: integral accumulator. `rtl/quadlock_ctrl.sv`: minimal top.
+- `rtl/tb/tb_qlk_integ.sv`, `rtl/tb/tb_quadlock_ctrl.sv`: self-checking logic benches.
+- `scripts/qlk/rtl.py`: command bench, `python3 scripts/quadlock.py rtl`.
+- `scripts/qlk/cosim.py`: `build(folder)`, `instance_lines(vvp, vdd, ...)`, `smoke(env)`.
+- `tests/faults/acc_sign_inverted.patch`: planted fault for the rtl row.
+
+### cmp_sa
+Chain: input RC on both inputs (12.5 k, 400 fF: 5 ns, so the pole is 31.8 MHz at tt, 22 MHz at
+ss and 49.7 MHz at ff, at most 50 MHz at every corner) -> transmission gates (gp takes the
+filtered VCTRL, gn the filtered VMID while az = 0; both take VMID while az = 1) -> two
+resistor-loaded NMOS preamp stages (gain about 5 each, about 9 uA each, tails gated by VMID) with
+output offset storage after each stage (5 fF coupling caps, next inputs reset to VMID while
+az = 1) -> StrongARM (8-fin inputs) -> two equal inverters -> NOR SR latch -> output inverter
+(with a dummy on the other latch node).
+Clocking as in the loop: az = REF_Ib (high in the second half of the cycle), ck = REF_CK_LATE
+(rises T/8 after REF_I). The preamp is released when REF_I rises and the latch decides 0.5 ns
+later. up = 1 when vctrl > vmid, checked at +-50, +-150 and +-300 mV as well (tt, in a scratch
+run).
+
+Bench (`scripts/qlk/comparator.py`), reference period 4 ns, 20 ps clock edges, 2 ps step:
+- `cmp_offset_mv`: bisection over 14 decisions from +-10 mV, so the resolution is 1.2 uV. Each
+  decision is the second one of a two-cycle run that starts from the zeroed operating point,
+  with vctrl driven by an ideal source.
+- `cmp_delay_ps`: ck at 50 % to up at 90 % (rising) or 10 % (falling), with 10 mV of overdrive
+  past the trip point and the latch preset the other way. The larger of the two is printed.
+- `cmp_kickback_mv`: vctrl is driven through 10 k || 400 fF (times rscale, cscale) from
+  VMID + 5 mV. The figure is the largest |vctrl - drive| over cycles 7 and 8 of an 8-cycle run.
+- `cmp_power_mw`: vdd power over the same two cycles. The ck and az drivers are not included.
+
+Figures. Command: `python3 scripts/quadlock.py comparator --corner <c>`, final cell, one run each.
+
+| corner | cmp_offset_mv | cmp_kickback_mv | cmp_delay_ps | cmp_power_mw |
+|---|---|---|---|---|
+| tt (0.70 V, 25 C) | -0.00061 | 0.0311 | 46.9 | 0.0124 |
+| ss (0.665 V, 100 C) | -0.00061 | 0.0284 | 65.9 | 0.0084 |
+| ff (0.735 V, 0 C) | -0.00061 | 0.0322 | 35.0 | 0.0204 |
+
+- The systematic offset is below the 1.2 uV resolution (the cell is mirror-symmetric). The
+  latch's hysteresis after the fix is +-0.24 uV (scratch run, see failures below).
+- Kickback: nearly all of the 0.031 mV is a DC shift (+0.0285 mV). The switching ripple is
+  only 2.6 uV peak to peak. At the operating point the shift is 0, so it is not leakage. It is
+  the net charge that the gates move each cycle, about 11 aC, from the VCTRL side to the VMID
+  side. At 1.6 ps/mV it is worth 0.05 ps. Budget 0.2 mV: met.
+- Power: 12 uW at tt against a 50 uW budget: met. The two preamp tails use most of it.
+- Offset sigma (budget 1 mV): not measured by a project bench; the mismatch bench comes later.
+  A scratch estimate was run outside the project (`/tmp`): the file's devices got `delvtrand`
+  drawn at 20 mV·sqrt(2/nfin), Python `random.Random(12345)`, 10 seeds, the same bisection
+  (±25 mV, 12 steps), tt. Result: sigma 0.50 mV, mean -0.08 mV. Ten seeds only give sigma
+  to about ±35 %, so the mismatch bench must confirm it with 30 seeds.
+
+### Design failures (cause and fix)
+1. **Hysteresis of ±0.72 mV.** The SR latch's NAND gates loaded the StrongARM outputs o1 and
+   o2 directly. Their gate charge depends on the stored state, so the trip point moved with
+   the last decision: +0.72 mV after a 0 and -0.72 mV after a 1. (The first bisection read
+   this as a -0.73 mV "offset".) Fix: o1 and o2 each drive an equal inverter, which is in the
+   same state at every decision, and a NOR SR latch follows. The hysteresis is now ±6 uV
+   with one stage and ±0.24 uV in the final cell.
+2. **Unequal switch loads on the filtered inputs.** The filtered VMID node (vfm) carried
+   three gates and the tail's gate, and the filtered VCTRL node (vf) carried one. Fix: the
+   zero gates, the tail gates and the reset switches go to the `vmid` port itself, so vf and
+   vfm each carry one gate. The -0.79 mV reading moved to -0.73 mV, which was still
+   hysteresis (failure 1).
+3. **Offset sigma 3.2 mV with one preamp stage** (scratch estimate as above, 10 seeds). Cause:
+   about 16 mV sigma of StrongARM mismatch divided by a gain of only about 4.75. Fix: a second
+   equal preamp stage, with its own output offset storage, brought it to 0.72 mV. The
+   StrongARM inputs went from 4 to 8 fins (cross-coupled nmos 2 to 4) and it fell to
+   0.50 mV. Power rose from 6.3 to 12.4 uW and delay fell from 61 to 47 ps.
+4. **Bench timing mistake** (first scratch deck). az fell at the same moment ck rose, so the
+   latch decided on its reset inputs (wrong decisions at ±5 mV). az now falls 0.5 ns before
+   ck, as REF_Ib falls when REF_I rises.
+5. **Bench measure.** `.meas ... MAX v(vctrl,vdrv)` fails in ngspice ("no such vector"). The
+   difference is now taken from a B source, `v(kick)`.
+
+### qlk_integ (rtl/qlk_integ.sv)
+Ports: `clk rst_n en up load preset[7:0] gear_ovr_en gear_ovr` in,
+`fine[7:0] acc_o[11:0] clamp_lo clamp_hi gear` out. Parameters: FRAC=4, EXT=4, HOLD=16, NREV=2,
+RUN_UNLOCK=32, SEED=15'h2A5B.
+- **Sign.** up = 1 moves the code down (less capacitance, faster ring). There is no dead zone.
+- **Acquiring gear.** ±1 LSB on every second cycle. On a reversal (the decision is opposite to
+  the last step) no step is taken and the path holds for HOLD = 16 cycles. The second
+  reversal switches to the locked gear (NREV = 2: the code has crossed the target twice).
+- **Locked gear.** ±1/16 LSB every cycle into the 4 fractional bits. fine = integer part +
+  the carry of a first-order ΣΔ on the fraction, with 4 more bits below it. A 15-bit LFSR
+  (x^15+x^14+1, fixed seed) dithers the lowest of those bits, and only when the fraction is
+  not zero. So the mean is exact at whole codes, with at most 1/512 LSB of bias otherwise.
+- **Fall-back.** 32 decisions of the same sign in a row in the locked gear (a drift of 2 LSB)
+  return it to the acquiring gear, which serves the relock after a drift (architecture
+  section 3).
+- **Clamps.** The accumulator is limited to [0, 255.0]. The ΣΔ adds no carry at 255, so the
+  code never wraps. clamp_lo or clamp_hi rises when a step is refused at a rail and falls at
+  the first step away from it.
+- **Presets.** Before the first edge after reset, and on a `load` cycle, the accumulator
+  reads {preset, 0}. The output shows the preset during reset, and the path steps from it at
+  the first edge. `gear_ovr_en` forces the gear.
+
+### quadlock_ctrl (rtl/quadlock_ctrl.sv)
+Ports, in the order the co-simulation fixes: `clk rst_n cmp_up n32 ovr_en ovr_coarse[3:0] ovr_fine[7:0]`
+in; `t[14:0] f[7:0] ota_en park gsel ring_en div_en gear` out.
+- During reset, t shows the coarse preset and f the fine preset: ovr_coarse and ovr_fine when
+  ovr_en is 1, otherwise 8 and 128. Both are taken at the first edge.
+- qlk_integ runs from the first edge.
+- ota_en = ring_en = div_en = 1, park = 0, gsel = n32.
+- The header says that the sequencer, band search, lock detector and registers come later.
+- `verilator --lint-only -Wall` is clean.
+
+### Logic bench
+Command: `python3 scripts/quadlock.py rtl`. Result: **`failures = 0`**. Both benches ran under
+Icarus 13.0 and Verilator 5.046: tb_qlk_integ 27 checks, tb_quadlock_ctrl 9 checks, the same
+output from both simulators. The plant stand-in is y, a first-order lag of the fine code
+(alpha = 1 or 0.25 a cycle), with up = (y > target).
+
+Checks:
+- reset values
+- acquiring slope: exactly +1 on every second edge for 41 edges
+- reversal hold: the code leaves 121 on the 19th edge (idle, reversal, 16 held, step)
+- the gear switches exactly at the second reversal
+- the locked step is exactly 1/16 for 200 cycles
+- ΣΔ mean over 4096 cycles against targets 120.3125, 77.7 and 200.03: errors +0.004,
+  -0.005 and -0.030 LSB (limit 1/16)
+- peak to peak after lock: integer part ≤ 1 and fine ≤ 2 (1 LSB plus the dither) at all three
+  targets
+- fall-back to acquiring 32 cycles after a 60 LSB jump, then relock to a mean of 140.25
+- en = 0 holds the code
+- clamps at 255 and at 0, in both gears, with the flags, no wrap over 300 cycles, and the flags
+  release
+- load, and async reset
+- the thermometer decode of all 16 coarse codes, with the preset kept
+- gsel follows n32
+- through the top: from 40 to a target of 60.4, the locked gear in 68 cycles and a mean of
+  60.3999
+
+Per-cycle assertions: no jump of more than 2 codes, fine = integer part (+ carry in the locked
+gear), and the clamp flags only at 0 or 255.
+
+A simulator that is missing, a bench that does not build, and a run that stops before its
+RESULT line each count as 1 failure. This was shown on a copy in /tmp: PATH without Icarus
+gave `failures = 2`, and a syntax error gave `failures = 4`.
+
+Planted fault: the repo was copied to /tmp and `patch -p1 < tests/faults/acc_sign_inverted.patch`
+applied there. The result was `failures = 48` (20 + 20 + 4 + 4), against 0 without the patch.
+
+### Co-simulation (scripts/qlk/cosim.py)
+- **`build(folder)`** runs `iverilog -g2012 -s quadlock_ctrl` on qlk_integ and quadlock_ctrl
+  and returns the .vvp file.
+- **`instance_lines(vvp, vdd, name="qlk", prefix="", delay="10p", edge="10p", load="1f")`**
+  returns the SPICE lines:
+  - `adc_bridge`: threshold vdd/2, 10 ps delays
+  - `d_cosim simulation="ivlng" sim_args=[<vvp>] delay=10p`
+  - `dac_bridge`: 0 to vdd, 10 ps delays and edges
+  - the instances: 17 input bits (clk, rst_n, cmp_up, n32, ovr_en, ovr_coarse3..0,
+    ovr_fine7..0) and 29 output bits (t14..t0, f7..f0, ota_en, park, gsel, ring_en, div_en,
+    gear), each port MSB first. The analog nodes are named as the ports (`ovr_coarse0`, `t0`,
+    `f0` and so on).
+- **Smoke run.** Command: `cd scripts && python3 -m qlk.cosim` (tt; there is no entry for it in
+  quadlock.py's BENCHES). It runs 60 edges after reset (245 ns), 10 ps max step: the clock, a
+  scripted cmp_up (0, then 1 after edge 20, then 0 after edge 40), ovr_en = 0. All checks pass
+  (`cosim_failures = 0`):
+  - reset: f = 128, t0..t7 high, and the controls
+  - acquiring 129..138, +1 on every second edge
+  - 138 held on edges 21..37, first step down on edge 38
+  - locked gear from edge 42
+  - locked: the code dithers between 136 and 137 (7 of 15 high) and is 137 after 16 edges
+- **Cost.** `cosim_us_per_step = 57.0` µs per accepted time point with the logic, and
+  8.8 µs for the same deck with the logic replaced by resistors. d_cosim and its 46 bridges
+  therefore cost about 48 µs a step. A loop deck of about 300 FinFETs costs of the order of
+  ms a step (7 µs per device per Newton iteration), so the logic adds a few per cent.
+
+### Not done, or not measured
+- **Offset sigma** is not measured by the project's mismatch bench. Only the scratch estimate
+  above (10 seeds) was run.
+- **Comparator at the temperature ends of each process:** only the three corners as defined
+  (tt 25 C, ss 100 C, ff 0 C) were run.
+- **Kickback** was measured with an ideal VMID source. The cell also switches charge into its
+  `vmid` port (zero gates, reset switches), so the reference-path bench should measure VMID
+  ripple with cmp_sa attached (DR-1, 0.1 mV).
+- **Comparator clock phase** (DR-3 test: the phase error moves < 1 ps when the comparator
+  clock is moved over four positions) needs the closed loop and was not run.
+- **Co-simulation with transistors** was not run: the smoke deck is logic only.
+
+
+## Divider chain: design notes (first cut)
+
+Cells `spice/div2_tspc.sp`, `spice/div78_tspc.sp`, `spice/div2_iq.sp`; bench
+`scripts/qlk/divider.py` (`python3 scripts/quadlock.py divider --corner tt`).
+
+### Cells
+
+| cell | ports after `vdd vss` | devices | topology |
+|---|---|---|---|
+| div2_tspc | `ck en q` | 15 | 9-device positive-edge TSPC flip-flop with y fed back (y toggles on ck rising), output inverter q = not y, en inverter; en = 0 pulls stage 2's node b low and cuts its precharge, so y = 1 and q = 0 statically whatever ck does |
+| div78_tspc | `ck sel en q` | 65 | 4-stage Johnson counter of positive-edge TSPC flip-flops (levels alternate, y0 = q0, y1 = not q1, ...); FF0's first stage is the gate not(q3 + q2·selb), so sel = 1 gives /8 (q3 4 of 8) and sel = 0 skips state 1111 for /7 (q3 3 of 7); a negative-edge TSPC flip-flop retimes q3 by half a ck cycle and q = nand(y3, rb) = q3 + r is high 3.5 of 7; sel = 1 holds rb high (q = q3). en = 0 presets the counter to 0000 through one device a flip-flop |
+| div2_iq | `ck divi divib divq divqb` | 28 | two identical differential static latches (transmission-gate pair into a cross-coupled keeper), each node buffered by an output inverter that drives both the detector and the next latch; master transparent on ck low (I changes on ck falling), slave on ck high (Q copies I half a ck period later); cn = not ck, cp = not cn |
+
+Chain total 108 devices. Every device's size and reason is beside it in the cell.
+
+Interface facts for the parent and the logic:
+- div78_tspc's preset is one device a flip-flop on its output node, which floats only while ck is
+  low. div2_tspc holds q = 0 when en = 0, so the two cells must share the same `en` (the logic's
+  div_en), as the architecture has it. With div78's en low and its ck running, the preset devices
+  would fight the flip-flops' output stages.
+- en acts on div2_tspc's stage 2 only: after en 0 -> 1 the first q edge comes on a rising edge
+  of ck (no runt), and div78_tspc starts counting from 0000 on that edge.
+- Clock loads: div2_tspc's ck input is 7 fins of gate (the out_buf div_ck tap drives it);
+  div78_tspc's ck is 32 fins; div2_iq's ck is one inverter of 1 + 1 fins.
+- div2_iq has no enable (none in its port list): in standby its static latches hold their state.
+- The Johnson /8 has the usual unused cycle (0100, 1010, ...); it is reachable only from a glitch
+  and is left by the next standby preset. Not self-correcting otherwise.
+
+### Figures
+
+Commands, each run once, one ngspice process at a time:
+`python3 scripts/quadlock.py divider --corner tt` (then `--corner ss`, `--corner ff`).
+
+| figure | budget | tt (0.7 V, 25 C) | ss (0.665 V, 100 C) | ff (0.735 V, 0 C) |
+|---|---|---|---|---|
+| div2_duty_pct (3.5 GHz out) | 50 ± 1 | 50.068 | 50.347 | 49.903 |
+| div78_duty_n28_pct | 50 ± 0.2 | 49.963 | 50.023 | 49.940 |
+| div78_duty_n32_pct | 50 ± 0.2 | 49.978 | 50.016 | 49.960 |
+| iq_error_n28_ps | ≤ 2 | +0.34 | -1.16 | +0.88 |
+| iq_error_n32_ps | ≤ 2 | +0.48 | -0.31 | +0.76 |
+| compl_skew_ps | ≤ 1 | 0.25 | 0.43 | 0.17 |
+| div2_fmax_ghz | ≥ fastest band (≈ 16 GHz at ff, DR-12) | 40 | 28 | 46 |
+| div78_fmax_ghz | ≥ fastest band / 2 (≈ 8 GHz at ff) | ≥ 30 (1) | ≥ 22 (1) | ≥ 35 (1) |
+| div_power_mw (8 GHz in) | ≤ 0.6 | 0.0129 | 0.0110 | 0.0157 |
+| div_restart_ok | 1 | 1 | 1 | 1 |
+
+(1) The bench's 3-fin driver stopped swinging to 5 %/95 % of vdd at the next point (35, 26 and
+40 GHz) before div78_tspc failed: the figure is a lower bound. div2_fmax failed at the next point
+(46, 34, 52 GHz) on the full-level criterion, so it is the divider's own limit within the points.
+Every lower point passed, down to 4 GHz (div2) and 2 GHz (div78), so the dynamic nodes also hold
+at the slow bands.
+
+Also measured (scratch script, not a project file): with the wire loads doubled (cwire = 0.3 fF,
+tt) div2 duty 50.77 / 50.87 %, div78 duty 50.043 / 50.043 %, I/Q error -1.38 / -0.60 ps, complement
+skew 0.42 ps, power 0.017 mW (N = 28 / 32).
+
+Run time: about 5 to 6 minutes a corner (chain N = 28, 14 ns, about 45 s; chain N = 32 with the
+restart, 27 ns, about 100 s; the rest is the f_max points).
+
+The bench runs the restart at N = 32; the same check at N = 28 (scratch script, tt) also gave 1.
+
+Not measured: jitter of the chain (budget 0.1 ps), en rising at other phases of ck than the one
+bench point, standby with the ring stopped (the
+bench keeps the input running through standby, the harder case for "stops"), and mismatch
+(div2_iq is in the mismatch bench's list; that bench does not exist yet).
+
+### How the bench measures
+
+- Input: ideal pulse, 12 ps edges, into a 3-fin inverter (the out_buf div_ck tap), own supply.
+- Loads: each of divi, divib, divq, divqb drives an inverter of 2 + 2 fins (4 fins of gate) and
+  0.5 fF, on the driver's supply.
+- Crossings at vdd/2, linearly interpolated from a 1 ps maximum step (trap).
+- I/Q error: divq rising minus divi rising minus T/4, mean over the cycles from 1.5 to 3.5 output
+  periods after en rises (div2_iq starts from its metastable DC point and settles in its first
+  cycle). It equals div78's low time minus half its period plus the master/slave delay
+  difference (about -0.3 ps at /8 and -0.8 ps at /7 at tt: the /7 falling edge of q is slower).
+- Power: supply current of the three cells over the last two output periods at N = 32; the
+  gate charge of div2_tspc's clock input is paid by the driver (by out_buf in the loop).
+- Restart: en 1 -> 0 for 2 ns with the input running, then 1: div2's q must not move from 0.5 ns
+  after en falls, and after en rises divi must have period 4.000 ns (± 1 %) with divq a quarter
+  period behind.
+
+### Design failures (cause and fix)
+
+1. **Bench run reported as not finished.** Cause: a deck with a `.control` block (needed for
+   `wrdata`) prints no "Total analysis time" unless asked, and `rusage totaltime` prints nothing,
+   so run_ngspice rejected a complete run. Fix: plain `rusage` at the end of the control block.
+2. **Retime would have latched high (found reading the draft, before simulation).** Cause: the
+   first draft of div78_tspc sampled its own output q = q3 + r for r, so once r was 1, q stayed 1
+   and r stayed 1. Fix: an inverter z3 = q3 feeds the retime flip-flop and FF0's gate.
+3. **div2_tspc duty 49.36 % first, then 52.2 %.** Cause: y falls straight from ck (one stage) but
+   rises only after b discharges (two stages); with a 1 + 1 fin pull-down y fell late, with 2 + 2
+   early. Fix: 1-fin ck device over a 2-fin b device, and the output inverter's NMOS at 4 fins
+   against 3 for the PMOS: 50.07 % (tt), 49.90 to 50.35 % over corners.
+4. **/7 duty 49.54 %, I/Q error 9.2 ps at N = 28 (first cut).** Cause: q's /7 falling edge (ck
+   falling -> rb rising -> nand) and its rising edge (ck rising -> y3 falling -> nand) ran through
+   unequal paths, and I/Q error follows div78's low time one for one. Fix: sized y3's fall
+   (2 + 1 fins), b3's evaluation (3 + 3), y3's pull-up (4) and the nand (3-fin PMOS, 2-fin NMOS)
+   with an ideal 50 % clock to /7 and /8 both within 0.05 ps.
+5. **I/Q error -3.1 ps at ss, N = 28.** Cause: at /7, q falls through the bottom device of the
+   nand's stack (rb), a slower edge than the /8 fall through the top device; div2_iq's clock
+   inverter reads the slow edge late, and at ss the div2 duty (+0.35 %) and the /7 retime add in
+   the same sense. Fix: bottom nand device 3 fins (sharper /7 edge) and the retime's rb pull-up
+   2 fins: -1.16 to +0.88 ps over corners, +0.34 ps at tt.
+6. **f_max run stopped with "Timestep too small" at the clock node.** Cause not isolated: the
+   deck drove two div78_tspc and two div2_iq from one 3-fin inverter. Fix: one driver an
+   instance and, as the load, div2_iq's clock input (an inverter of 1 + 1 fins) and 0.5 fF.
+7. **f_max passed where the output no longer switched fully.** Cause: counting vdd/2 crossings
+   only; at 52 GHz div2_tspc's q swung 0.03 to 0.64 V and still "divided". Fix: a point passes
+   only with 5 %/95 % levels and, for div2_tspc, with the div78_tspc it drives still dividing.
+
+
+## vco: ring, banks, output buffer and the ring bench (first cut)
+
+Cells: `spice/ring_core.sp`, `spice/capbank_coarse.sp`, `spice/capbank_fine.sp`,
+`spice/out_buf.sp`, parent `spice/vco.sp` (wires only). Bench: `scripts/qlk/ring.py`
+(`python3 scripts/quadlock.py ring --corner C [--temp T]`), with `find_codes(env, f)` for the
+loop bench. Plot: `scripts/plot_tuning.py` writes `docs/plots/tuning.png`.
+
+### Topology
+
+- **ring_core** (12 devices): three inverters, 48/48 fins, whose NMOS sources share a virtual
+  ground `vsn`. The footer is a 240-fin mirror of the 2-fin, 10 uA bias definition (gate at
+  `vbn`, up to 1.2 mA, the ring draws 0.76 mA, so it sits near the edge of saturation and `vsn`
+  stays at about 60 mV: lightly starved, almost rail-to-rail swing) in parallel with an 18-fin
+  device on `vctrl` (the trim part, ~1.5 % of the current at VMID). f is close to proportional to
+  the footer current over the node capacitance, so Kvco/f = gm(vctrl)/I(footer), 13 %/V at tt.
+  Stage 0 is a NAND with `en` (series enable device, and a 2-fin pull-up); stages 1, 2 carry an
+  always-on series device so all three pull-downs match. `en = 0` parks the ring at
+  out0 = 1, out1 = 0, out2 = 1 with no static current, and the ring starts from that state on
+  its own when `en` rises. 20 fF on `vsn` keeps the footer current DC through a cycle.
+  11.7 fF a node (`Cb0..2`) sets where the bands sit.
+- **capbank_coarse** (15 devices): 15 thermometer elements, one switch each (2.5 fins a fF:
+  R·C about 2 ps), element k on node n(k mod 3). Sized for an equal frequency ratio, 6.2 % a step
+  at tt, by measuring the loaded ring (see the notes on node weight below).
+- **capbank_fine** (16 devices): all elements on n1. Bits 0..5 binary; f6, f7 drive three equal
+  units of 64 LSB (ua = f6 | f7 by two parallel switches, ub = f7, uc = f6 & f7 through a static
+  NAND + inverter), so each major carry compares one unit with six bits. Each C is sized so its
+  small-signal on-minus-off capacitance at 8 GHz is its weight (the small bits are larger than
+  binary because the 0.15 fF wire on their switch node keeps part of the C when off). LSB
+  0.217 fF. `Cbal0`, `Cbal2` (7.2 fF) move part of the mid-code load onto n0 and n2.
+- **out_buf** (12 devices): in → 7/3 → 10/8 → 30/24 → clk_out; a 6/5 branch from the second
+  stage makes `div_ck`, so div2_tspc does not load clk_out; the 7/3 first stage again on `dum1`,
+  `dum2`. The 20 fF sampler is the user's load on clk_out: the benches attach it.
+- **vco**: ring out0 → out_buf `in`, out1 → `dum1`, out2 → `dum2`; both banks on out0..2.
+
+Device count of the vco: 12 + 15 + 16 + 12 = 55 transistors (div2_tspc, 19, apart).
+
+### Ring bench
+
+Each run holds several loaded vco instances (vco + 20 fF on clk_out + div2_tspc with 1.5 fF on
+its q for div78_tspc's clock), each with its own bias diode (10 uA into 2 fins, 1 pF on vbn,
+started from its DC level) and its own VCTRL, so the instances do not pull each other. f is
+counted as the logic counts it: rising crossings of vdd/2 on clk_out, 10 cycles after 16 cycles
+of settling, from `wrdata` and interpolated crossings (a count that does not fit reruns once at
+twice the length, then fails). Search: band table at fine 128 (two runs of 8), first band from
+the slow end that reaches the target, fine code by interpolation in period, refined on the two
+codes around it; a code outside 64..192 steps coarse one band toward it, at most three times.
+Hold figures: `.temp` of the other end after the header's, the same band. About 16 runs,
+4 to 5 minutes a corner.
+
+### Figures (commands as run; first cut)
+
+`python3 scripts/quadlock.py ring --corner tt` (25 C), `--corner ss` (100 C), `--corner ff`
+(0 C) on the final netlist; `--corner ss --temp 0` and `--corner ff --temp 100` on the netlist
+before out_buf's last two stages were enlarged (the ring, banks and out_buf's first stage were
+the same, so only the edge and buffer power differ; their edge figure also had a bench bug,
+not shown).
+
+| figure | tt 25 C | ss 100 C | ff 0 C | ss 0 C (*) | ff 100 C (*) |
+|---|---|---|---|---|---|
+| fine_pos_7g0 (coarse, fine) | 0.716 (7, 183) | 0.714 (0, 182) | 0.505 (15, 129) | 0.627 (1, 160) | 0.629 (14, 160) |
+| fine_pos_8g0 (coarse, fine) | 0.693 (5, 177) | 0.334 (0, 85) | 0.434 (13, 111) | 0.455 (0, 116) | 0.520 (12, 133) |
+| kvco_ghz_per_v (8 GHz codes) | 1.070 | 0.477 | 2.371 | 0.649 | 1.462 |
+| coarse_step_max_pct / min | 6.269 / 6.159 | 6.872 / 6.353 | 5.998 / 5.485 | 6.924 / 6.237 | 5.959 / 5.426 |
+| coarse_coverage | 2.618 | 2.764 | 2.425 | 2.767 | 2.411 |
+| f band 0 / band 15, fine 128 (GHz) | 11.53 / 4.40 | 7.49 / 2.71 | 16.99 / 7.01 | 7.85 / 2.84 | 16.13 / 6.69 |
+| fine_span_pct (band 15) | 15.89 | 16.13 | 15.08 | 17.07 | 14.35 |
+| fine_lsb_pct_8g0 | 0.112 | 0.189 | 0.071 | 0.205 | 0.068 |
+| ring_power_mw (ring + banks) | 0.535 | 0.357 | 0.748 | 0.375 | 0.719 |
+| out_buf_power_mw (with div2_tspc) | 0.133 | 0.129 | 0.137 | (0.118) | (0.134) |
+| duty_8g0_pct (clk_out) | 48.8 | 52.0 | 47.2 | 50.6 | 48.2 |
+| clk_out_rise_ps / fall (10-90 %, 20 fF) | 13.2 / 12.9 | 22.3 / 20.4 | 8.8 / 8.8 | (25.6 / -) | (12.6 / -) |
+| fine_pos_hold_7g0 / 8g0 (other end) | 0.571 / 0.555 (100 C) | 0.823 / 0.455 (0 C) | 0.180 / 0.160 (100 C) | 0.495 / 0.334 (100 C) | 0.982 / 0.810 (0 C) |
+| drift_pct_per_c_7g0 / 8g0 | -0.041 / -0.038 | -0.042 / -0.053 | -0.045 / -0.046 | -0.044 / -0.047 | -0.044 / -0.047 |
+
+(*) previous out_buf (30/24 last stage): the bracketed figures are that buffer's.
+
+tt at the temperature ends, final netlist, `python3 scripts/quadlock.py ring --corner tt --temp 0`
+and `--temp 100`: fine_pos_7g0 = 0.502 (8, 128) and 0.570 (7, 145); fine_pos_8g0 = 0.482 (6, 123)
+and 0.554 (5, 141); Kvco 1.18 and 0.80 GHz/V; steps 6.105..6.353 and 6.005..6.317 %; coverage
+2.620 and 2.612; span 16.12 and 15.30 %; ring 0.545 and 0.520 mW; duty 49.1 and 49.9 %;
+edges 12.9/12.4 and 14.9/14.0 ps; hold 0.279/0.293 (at 100 C) and 0.775/0.756 (at 0 C);
+drift -0.045..-0.050 %/°C.
+
+So fine_pos_7g0 and fine_pos_8g0 are inside 0.25..0.75 in all seven runs (tt 0/25/100 C,
+ss 0/100 C, ff 0/100 C); the thinnest margins are 0.716 (tt, 25 C), 0.714 (ss, 100 C) and
+0.334 (ss, 100 C).
+
+Steps are 100·(1 − f(k+1)/f(k)): the drop relative to the faster band. (Measured as a rise
+relative to the slower band, 6.5 % a step could only cover 1.065^15 = 2.57 < 2.6, so the two
+bank targets of the architecture agree only in this sense.) Coverage is f(band 0)/f(band 15) at
+fine 128.
+
+Where the margins are thin or missing (first cut, not tuned further):
+- fine_pos at tt is 0.69..0.72: the search takes the first band that reaches the target at
+  fine 128, so the target always lies between fine 128 and one step lower, position 0.5 to
+  0.5 + step/span (about 0.74 on these bands). Re-centring only acts above code 192, which is
+  itself 0.753 of the span, above the row's 0.75. At ss, 100 C both targets need band 0
+  (7.0 GHz at 0.714, 8.0 GHz at 0.334): the fast end has little room left.
+- Kvco spreads ×5 over corners (0.48 at ss, 100 C to 2.4 GHz/V at ff, 0 C): the trim device is
+  voltage-defined at a fixed VMID = vdd/2 while the fixed part is a mirrored current, so their
+  ratio swings with Vth and temperature. Against the −20 %/+25 % loop-gain budget (DR-5) this
+  is the main open item (see the report: a trim pair steering a vbn current against VMID would
+  track, but ring_core has no vmid port).
+- Coarse coverage at ff is 2.41..2.42 (< 2.6) and the largest ss step 6.9 % (> 6.5 %): the
+  bank's C scales with cscale, the ring's own device C does not.
+- Fine span at band 15 (14.3..17.1 %) against 2 × largest step + 3 %: 15.9 vs 15.5 at tt,
+  16.1 vs 16.7 at ss, 100 C (short), 14.3 vs 14.9 at ff, 100 C (short).
+- fine_lsb_pct_8g0 0.11 % at tt and 0.19..0.20 % at ss, above the architecture's 0.04..0.1 %
+  (the ΣΔ jitter line): the 8 GHz band is a low-capacitance band where the fixed fine span is a
+  large fraction.
+- Duty at ss, 100 C is 52.0 %, at the edge of 50 ± 2 %; the edge at ss, 100 C is 22.3 ps
+  (> 20 ps; 13 ps at tt).
+- Drift 0.04 to 0.053 %/°C at fixed codes, inside the 0.06 %/°C budget; over the 100 °C
+  between the ends the hold position leaves 64..192 at ff (0.98 for 7 GHz from 100 C to 0 C)
+  and at ss (0.82), and 0.98 is outside 16..240.
+
+`python3 scripts/plot_tuning.py` (tt, 25 C) wrote `docs/plots/tuning.png`: the 16 bands at fine
+0, 128 and 255, and f against VCTRL on the 8 GHz codes (coarse 5, fine 177): 7.88 to 8.11 GHz
+over VMID ± 0.15 V, that is −1.45 % / +1.45 % (the architecture's ±1.9 % is not reached), Kvco
+1.04 GHz/V over ±50 mV. The steps are equal only at fine 128: at fine 0 and 255 they alternate
+from band to band, since the fine code changes how much heavier n1 is than n0 and n2.
+
+Not measured yet: clk_out 10-90 % edge, FoM / phase noise, 256-code monotonicity sweep at every
+corner (only the carries 63/64, 127/128, 191/192 at band 15, tt, on the previous fine sizing:
++1.0, +1.0, +2.5 LSB; and in capacitance by .ac at cscale 0.8/1.0/1.2 and 2× wire: carries
++0.6..+4.5 LSB), the ring bench at `--at cwire=0.3e-15`.
+
+### Design failures (cause and fix)
+
+1. **Operating point of several vco instances did not converge.** Cause: from all-zero, Newton
+   needs gmin stepping already for one ring (stacked pull-downs on a shared `vsn`, many
+   capacitor-only switch nodes); with 8 instances gmin and source stepping both failed, and the
+   OP alone took 13 to 40 s. Fix: the bench starts with `uic` from the parked state
+   (out0 = 1, out1 = 0, out2 = 1) and vbn at its DC level from a one-device run.
+2. **A run aborted with 'timestep too small' at its last point.** Cause: tstop not a whole
+   number of steps. Fix: the bench rounds the step to whole fs and tstop up to a whole number
+   of steps.
+3. **Instances in one run pulled each other.** Cause: a shared vbn: the rings' `vsn` ripple
+   couples into the 240-fin mirror gate; counts differed by 0.15 % between windows. Fix: a bias
+   diode, 1 pF and VCTRL source per instance.
+4. **Coarse steps alternated 4.8 / 7.8 / 8.8 %.** Cause: a node's weight in the period falls
+   as the node gets heavier; the elements rotate over three nodes that are not equally loaded
+   (the fine bank's mid code, the previous elements). Fix: each element sized from the measured
+   step (three passes of the band table), the n1 elements about 1.7× the others.
+5. **Fine bank non-monotonic at 191 → 192 (−12 LSB) and +16 LSB at 127 → 128.** Causes: (a)
+   elements spread over the three nodes have different weights; (b) unit c as two switches in
+   series: with only one on, the on switch's channel (about 1.8 fF) hangs on the unit's switch
+   node, so its off-state capacitance depends on f6/f7. Fix: all fine elements on n1 (one node:
+   a higher code is always a heavier node), and unit c switched by one device through a static
+   AND. Carries then +1.0 / +1.0 / +2.5 LSB.
+6. **Frequency drifted 0.15 % over the first 15 cycles.** Cause: the switch nodes of the off
+   elements start at 0 V and pump up through the switch's conduction on each negative swing.
+   Fix (bench): 16 settling cycles before the 10 counted (within about 0.03 % of 80 cycles).
+7. **clk_out duty 46.5 %.** Cause: the ring swings from vsn (~60 mV) to vdd and rises faster
+   than it falls. Fix: out_buf's first stage 7/3 fins (from 4/3): 48.8 % at 8 GHz, tt.
+8. **clk_out 10-90 % rise 25.6 ps at ss, 0 C.** Cause: last stage 30/24 fins for 20 fF plus
+   wire. Fix: 42/34 with a 14/11 stage before it: 13.2 ps at tt, 22.3 ps at ss, 100 C (still
+   over 20 ps there).
+9. **The bench's first fall-time figure was a period minus the fall.** Cause: the 10 % and 90 %
+   falling crossings were swapped. Fixed before the final runs.

@@ -8,20 +8,20 @@ run's `spec/table.md`, and a figure that misses its row is in `signoff/pending` 
 
 ## Findings DR-1 to DR-12
 
-| finding | guard (bench: figures) | state |
+| finding | guard (bench: figures, rows) | state |
 |---|---|---|
-| DR-1 VMID carried the reference's termination current | `refpath`: `vmid_ripple_mv` at 0 dBm, row `vmid_ripple` (≤ 0.1 mV), every corner; 50 ohm to vss inside `ref_ppf` | guarded |
-| DR-2 a single-ended RC network cannot make four phases | `refpath`: the four crossings, `iq_error_ps`, `skew_i_ps`, `skew_q_ps`, every corner; RC-CR in `ref_ppf`, out/outb from each `ref_buf` | guarded |
-| DR-3 comparator errors missing from the phase-error budget | `comparator`: `cmp_offset_mv`, `cmp_kickback_mv`; comparator clocked from `ppl`, 45 deg off the detector's edges. The mismatch bench and the four-position clock test are not built | partly guarded; open (mismatch bench, clock-position test) |
-| DR-4 a dead-zone integral path could not close 25 ps | `rtl`: both gears, the reversal hold, the ΣΔ mean, fine peak-to-peak after lock, clamps (`failures`); `loop` at tt runs the real logic. The model at ss and ff is not built | partly guarded; open (model at ss/ff) |
-| DR-5 the loop-gain spread could not hold 12 to 25 MHz | `detector`: `kpdg_v_per_rad`, `g_ratio_n28`, `lf_pole_mhz`; OTA tail from `vbias` of the same bias as the ring's footer. The model's K, bandwidth and peaking per corner are not built | open (model) |
-| DR-6 bank percentages and the search's count error | `ring`: `coarse_step_max_pct`, `coarse_coverage`, `fine_span_pct`, `fine_pos_*` on the band the emulated search and re-centring end on. Model cold starts across a band are not built | partly guarded; open (model) |
-| DR-7 edge allowances exceeded the systematic line | `detector`: `shift_<edge>_ps_per_ps` for each of the eight edges; `divider`: `div78_duty_*`, `iq_error_n28_ps`, `iq_error_n32_ps` | guarded at every corner the benches run |
-| DR-8 the ring bench measured an unloaded ring | `ring` runs the vco with out_buf, its 20 fF and div2_tspc attached; the loop deck with the OTA off is not built as a separate check | partly guarded; open (loop-vs-ring count check) |
-| DR-9 a clamped fine code had no way back | the sequencer's clamp and channel-write handling (`qlk_seq`) is not built | open (not built) |
-| DR-10 the ring's jitter line | `budget.py` by source is not built | open (not built) |
-| DR-11 a missing reference froze the lock detector | the lock detector and its watchdog (`qlk_lock`) are not built | open (not built) |
-| DR-12 the search could drive the dividers past their speed | `divider`: `div2_fmax_ghz`, `div78_fmax_ghz`, every corner, against the fastest band of the `ring` bench | guarded |
+| DR-1 VMID carried the reference's termination current | `ref_ppf` terminates the pin in 50 ohm to vss; `refpath`: `vmid_ripple_mv` at 0 dBm, row `vmid_ripple` (≤ 0.1 mV), every corner | guarded |
+| DR-2 a single-ended RC network cannot make four phases | CR high-pass for I, RC low-pass for Q, out/outb from each `ref_buf`; `refpath`: the four crossings, rows `ref_iq_error`, `ref_skew_i`, `ref_skew_q`, `ref_duty_i`, `ref_duty_q`, every corner | guarded |
+| DR-3 comparator errors missing from the phase-error budget | comparator clocked from `ppl` (45 deg off the detector's edges), auto-zeroed preamp, input RC ≤ 50 MHz; `comparator`: rows `cmp_offset` (systematic), `cmp_kickback`. The offset's sigma (mismatch bench) and the four clock positions in the loop are not built | partly guarded; open: `mismatch`, `dr3_clock_position` in `signoff/pending` |
+| DR-4 a dead-zone integral path could not close 25 ps | two gears, no dead zone, ΣΔ fine LSB in `rtl/qlk_integ.sv`; `rtl`: gears, reversal hold, ΣΔ mean, fine peak-to-peak after lock, clamps (row `logic_bench`); `loop` runs the real logic on transistors. The model at ss and ff is not built | partly guarded; open: `model` |
+| DR-5 the loop-gain spread could not hold 12 to 25 MHz | `detector`: rows `det_kpdg`, `det_g_ratio`, `lf_pole`; `ring`: row `ring_kvco`. The model's K, bandwidth and peaking per corner are not built | partly guarded; open: `model`; Kvco spreads ×5 over corners (row `ring_kvco`) |
+| DR-6 bank percentages and the search's count error | thermometer coarse bank sized for equal ratio; `ring`: rows `coarse_step`, `coarse_coverage`, `fine_span`, `fine_monotonic`, `range_*` on the band the emulated search and re-centring end on. Model cold starts across a band are not built | partly guarded; open: `model` |
+| DR-7 edge allowances exceeded the systematic line | `detector`: rows `det_shift_*` for each of the eight edges (≤ 0.5 ps/ps); `divider`: rows `div78_duty_n28`, `div78_duty_n32`, `div2_duty`, `div_iq_n28`, `div_iq_n32`, `div_compl_skew` | guarded |
+| DR-8 the ring bench measured an unloaded ring | `ring` runs the vco with out_buf, the 20 fF sampler and div2_tspc attached. The loop deck with the OTA off against the ring bench's count is not built | partly guarded; open: `dr8_loop_count` |
+| DR-9 a clamped fine code had no way back | the sequencer's clamp and channel-write handling (`qlk_seq`) is not built | open: `qlk_seq` |
+| DR-10 the ring's jitter line | `ring`: row `ring_power` (≤ 2 mW); `budget.py` by source is not built | open: `budget` |
+| DR-11 a missing reference froze the lock detector | the lock detector and its watchdog (`qlk_lock`) are not built | open: `qlk_lock` |
+| DR-12 the search could drive the dividers past their speed | `divider`: rows `div2_fmax` (≥ 16 GHz, the fastest band at ff), `div78_fmax` (≥ 8 GHz), every corner | guarded |
 
 ## Cases of the second review (issue 4)
 
@@ -42,8 +42,11 @@ was run.
    bandwidth farther from 18.5 MHz (the window's centre), so either channel outside 12 to 25 MHz
    fails the row; `jtf_peaking_db` is the larger of the two. State: not built yet; on the pending
    list (`model`).
-3. **Warming up while locked drives the fine code into its clamp.** The ring bench now prints
-   `fine_pos_hold_7g0` and `fine_pos_hold_8g0`: with the band chosen at the run's temperature end,
-   the fine position the target needs at the other end (0 <-> 100 °C). The project's rows
-   `drift_hold_7g0` and `drift_hold_8g0` hold it inside the re-centring window's clamp margin
-   (16..240 of 255). State: see the rows' values in the run's table and `signoff/pending`.
+3. **Warming up while locked drives the fine code into its clamp.** The case holds for the
+   plan's budget (0.06 %/°C) against a fine LSB of 0.07 to 0.19 % on the 8 GHz band. The ring
+   bench now prints `fine_pos_hold_7g0` and `fine_pos_hold_8g0`: with the band chosen at the
+   run's temperature end, the fine position the target needs at the other end (0 <-> 100 °C).
+   The project's rows `drift_hold_7g0` and `drift_hold_8g0` hold it inside the clamp margin
+   16..240 of 255 at every corner. The ring bench measured a drift of 0.04 to 0.05 %/°C at fixed
+   codes (first cut, docs/design-notes.md). State: guarded; each row's value is in the README's
+   table, and a row that misses is in `signoff/pending`.
