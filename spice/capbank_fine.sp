@@ -11,35 +11,35 @@
 * when off.
 .subckt capbank_fine vdd vss n0 n1 n2 f0 f1 f2 f3 f4 f5 f6 f7
 Cf0  n1 xf0 {0.329f*cscale}     $ 1 LSB
-Nf0  xf0 f0 vss vss nmos_lvt nfin=1
+Nf0  xf0 f0 vss vss nmos_lvt nfin=1          $ switch of bit 0: 1 fin, R*C of its element a few ps
 Cf1  n1 xf1 {0.577f*cscale}     $ 2 LSB
-Nf1  xf1 f1 vss vss nmos_lvt nfin=1
+Nf1  xf1 f1 vss vss nmos_lvt nfin=1          $ switch of bit 1: 1 fin is enough for its element
 Cf2  n1 xf2 {1.039f*cscale}     $ 4 LSB
-Nf2  xf2 f2 vss vss nmos_lvt nfin=2
+Nf2  xf2 f2 vss vss nmos_lvt nfin=2          $ fins in step with the element's C
 Cf3  n1 xf3 {1.949f*cscale}     $ 8 LSB
-Nf3  xf3 f3 vss vss nmos_lvt nfin=4
+Nf3  xf3 f3 vss vss nmos_lvt nfin=4          $ fins in step with the element's C
 Cf4  n1 xf4 {3.770f*cscale}     $ 16 LSB
 Nf4  xf4 f4 vss vss nmos_lvt nfin=7   $ ~2 fins/fF from here up: wRC ~0.13 at 8 GHz
 Cf5  n1 xf5 {7.392f*cscale}     $ 32 LSB
-Nf5  xf5 f5 vss vss nmos_lvt nfin=14
+Nf5  xf5 f5 vss vss nmos_lvt nfin=14         $ ~2 fins a fF, as bit 4
 * unit a: in when f6 or f7
 Cua  n1 xua {14.95f*cscale}     $ 64 LSB
-Nua6 xua f6 vss vss nmos_lvt nfin=28
-Nua7 xua f7 vss vss nmos_lvt nfin=28
+Nua6 xua f6 vss vss nmos_lvt nfin=28         $ unit a on with f6: 28 fins for 15 fF (~2 fins a fF)
+Nua7 xua f7 vss vss nmos_lvt nfin=28         $ unit a on with f7 too (f6 or f7), same size
 * unit b: in when f7
 Cub  n1 xub {14.63f*cscale}     $ 64 LSB
-Nub7 xub f7 vss vss nmos_lvt nfin=28
+Nub7 xub f7 vss vss nmos_lvt nfin=28         $ unit b with f7: same switch as unit a
 * unit c: in when f6 and f7, through a static AND of the two lines.  (Two switches in series
 * would leave the unit a different off-state capacitance when only one of them is on: the
 * channel of the on switch hangs on the unit's switch node, +1.8 fF = +9 LSB at 127->128.)
 Cuc  n1 xuc {14.63f*cscale}     $ 64 LSB: same switch as unit b
-Nuc  xuc f67 vss vss nmos_lvt nfin=28
+Nuc  xuc f67 vss vss nmos_lvt nfin=28        $ unit c with f6 and f7: same switch as units a, b
 Npa1 f67b f6 vdd vdd pmos_lvt nfin=1   $ NAND2, static control: minimum size
-Npa2 f67b f7 vdd vdd pmos_lvt nfin=1
-Nna1 f67b f6 sa  vss nmos_lvt nfin=1
-Nna2 sa   f7 vss vss nmos_lvt nfin=1
+Npa2 f67b f7 vdd vdd pmos_lvt nfin=1         $ NAND2, static control: minimum size
+Nna1 f67b f6 sa  vss nmos_lvt nfin=1         $ NAND2, static control: minimum size
+Nna2 sa   f7 vss vss nmos_lvt nfin=1         $ NAND2, static control: minimum size
 Npi  f67  f67b vdd vdd pmos_lvt nfin=1 $ inverter: drives the 28-fin switch gate (~1.4 fF) in ~50 ps
-Nni  f67  f67b vss vss nmos_lvt nfin=1
+Nni  f67  f67b vss vss nmos_lvt nfin=1       $ inverter to the unit-c switch, static: minimum size
 * every element sits on n1: the ring's period depends on each node's load with a weight that
 * falls as the node gets heavier, so a bank spread over the nodes is monotonic in capacitance
 * but not in frequency (spread over n0..n2: 191->192 about -6 LSB).  On one node a higher

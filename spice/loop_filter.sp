@@ -14,9 +14,9 @@ Rlfn vctrl vss {5.6k*rscale}            $ equal to Rlfp: the DC point is vdd/2 =
 Clf  vctrl vss {1.58p*cscale}           $ pole at 36 MHz with R_lf
 * park gate: at mid-rail both devices see Vgs = 0.35 V; 4 fins each give a few kohm, so the
 * gate pulls vctrl to vmid within a few R_lf*C_lf
-Npk  vctrl park vmid vss nmos_lvt nfin=4
-NPpk  vctrl parkb vmid vdd pmos_lvt nfin=4
+Npk  vctrl park vmid vss nmos_lvt nfin=4     $ park gate, NMOS half: 4 fins, a few kohm at mid-rail
+NPpk  vctrl parkb vmid vdd pmos_lvt nfin=4   $ park gate, PMOS half: same size as the NMOS
 Nip  parkb park vss vss nmos_lvt nfin=1  $ parkb = not park, minimum size
-NPip  parkb park vdd vdd pmos_lvt nfin=1
+NPip  parkb park vdd vdd pmos_lvt nfin=1     $ parkb inverter, static: minimum size
 Cw_parkb parkb vss {cwire}
 .ends loop_filter

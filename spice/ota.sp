@@ -52,14 +52,14 @@ Ns1   out en k1 vss nmos_lvt nfin=4     $ switch of the 8th unit
 * 8th sourcing unit's gate: d1 with gsel = 1; d2 with gsel = 0, where it sources the copy of I2
 * that its sinking twin sinks, so it carries no signal but still loads `out` as before
 Nm1   g8 gsel d1 vss nmos_lvt nfin=1    $ static line, minimum size
-NPm1  g8 gselb d1 vdd pmos_lvt nfin=1
-Nm2   g8 gselb d2 vss nmos_lvt nfin=1
-NPm2  g8 gsel d2 vdd pmos_lvt nfin=1
+NPm1  g8 gselb d1 vdd pmos_lvt nfin=1        $ gsel steering gate, static: minimum size
+Nm2   g8 gselb d2 vss nmos_lvt nfin=1        $ gsel steering gate, static: minimum size
+NPm2  g8 gsel d2 vdd pmos_lvt nfin=1         $ gsel steering gate, static: minimum size
 * control, minimum sizes (static lines): enb = not en; gselb = not gsel
-Nie   enb en vss vss nmos_lvt nfin=1
-NPie  enb en vdd vdd pmos_lvt nfin=1
-Nig   gselb gsel vss vss nmos_lvt nfin=1
-NPig  gselb gsel vdd vdd pmos_lvt nfin=1
+Nie   enb en vss vss nmos_lvt nfin=1         $ enb inverter, static: minimum size
+NPie  enb en vdd vdd pmos_lvt nfin=1         $ enb inverter, static: minimum size
+Nig   gselb gsel vss vss nmos_lvt nfin=1     $ gselb inverter, static: minimum size
+NPig  gselb gsel vdd vdd pmos_lvt nfin=1     $ gselb inverter, static: minimum size
 Cw_sa sa vss {cwire}
 Cw_sb sb vss {cwire}
 Cw_d1 d1 vss {cwire}

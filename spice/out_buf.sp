@@ -9,18 +9,18 @@
 * first stage: small (about 0.7 fF on the ring node against 40..100 fF), P/N set for 50 % duty:
 * the ring swings from vsn (~65 mV) to vdd and its nodes rise faster than they fall
 Np1 b1 in vdd vdd pmos_lvt nfin=7    $ P/N = 7/3 puts the trip where clk_out has 50 % duty (4/3: 46.5 %)
-Nn1 b1 in vss vss nmos_lvt nfin=3
+Nn1 b1 in vss vss nmos_lvt nfin=3            $ first stage, small: it is the ring node's load
 Np2 b2 b1 vdd vdd pmos_lvt nfin=14   $ x2..x3 taper
-Nn2 b2 b1 vss vss nmos_lvt nfin=11
+Nn2 b2 b1 vss vss nmos_lvt nfin=11           $ taper of about 3.5 to the last stage
 Np3 clk_out b2 vdd vdd pmos_lvt nfin=42   $ 20 fF: 30/24 gave 25.6 ps 10-90 % at ss, 0 C
-Nn3 clk_out b2 vss vss nmos_lvt nfin=34
+Nn3 clk_out b2 vss vss nmos_lvt nfin=34      $ last stage: 20 fF sampler in about 13 ps at tt
 Npd div_ck b2 vdd vdd pmos_lvt nfin=6     $ div2_tspc's ck input
-Nnd div_ck b2 vss vss nmos_lvt nfin=5
+Nnd div_ck b2 vss vss nmos_lvt nfin=5        $ div_ck branch: drives div2_tspc's clock only
 * dummies: the first stage again on the other ring nodes (their outputs carry only their wire)
-Npx1 d1 dum1 vdd vdd pmos_lvt nfin=7
-Nnx1 d1 dum1 vss vss nmos_lvt nfin=3
-Npx2 d2 dum2 vdd vdd pmos_lvt nfin=7
-Nnx2 d2 dum2 vss vss nmos_lvt nfin=3
+Npx1 d1 dum1 vdd vdd pmos_lvt nfin=7         $ dummy first stage on out1: the same load as on out0
+Nnx1 d1 dum1 vss vss nmos_lvt nfin=3         $ dummy first stage on out1
+Npx2 d2 dum2 vdd vdd pmos_lvt nfin=7         $ dummy first stage on out2: the same load as on out0
+Nnx2 d2 dum2 vss vss nmos_lvt nfin=3         $ dummy first stage on out2
 Cw_b1 b1 vss {cwire}
 Cw_b2 b2 vss {cwire}
 Cw_d1 d1 vss {cwire}

@@ -29,7 +29,7 @@ N4n x4 x3 vss vss nmos_lvt nfin=4    $ drives both complement paths (~10 fins of
 N4p x4 x3 vdd vdd pmos_lvt nfin=6    $ 3:2
 * complement: path A (two inverters) -> out, path B (pass gate + inverter) -> outb
 NA1n a1 x4 vss vss nmos_lvt nfin=2   $ path A first inverter: its delay matches the pass gate
-NA1p a1 x4 vdd vdd pmos_lvt nfin=3
+NA1p a1 x4 vdd vdd pmos_lvt nfin=3   $ path A first inverter, 3:2 with NA1n for equal edges
 NA2n out a1 vss vss nmos_lvt nfin=4  $ drives ~4 fins of sampling-switch gate + wire
 NA2p out a1 vdd vdd pmos_lvt nfin=6  $ 3:2: equal rise and fall into the load
 NTn b1 vdd x4 vss nmos_lvt nfin=1    $ always-on pass gate: delay of one inverter;
@@ -38,14 +38,14 @@ NB2n outb b1 vss vss nmos_lvt nfin=4 $ same as NA2
 NB2p outb b1 vdd vdd pmos_lvt nfin=6 $ same as NA2p
 * weak cross-coupled pairs: align a1/b1 and out/outb crossings; 1 fin each, a quarter of the
 * drivers, so that they pull the crossings together without slowing the edges
-NXan a1 b1 vss vss nmos_lvt nfin=1
-NXap a1 b1 vdd vdd pmos_lvt nfin=1
-NXbn b1 a1 vss vss nmos_lvt nfin=1
-NXbp b1 a1 vdd vdd pmos_lvt nfin=1
-NYan out outb vss vss nmos_lvt nfin=1
-NYap out outb vdd vdd pmos_lvt nfin=1
-NYbn outb out vss vss nmos_lvt nfin=1
-NYbp outb out vdd vdd pmos_lvt nfin=1
+NXan a1 b1 vss vss nmos_lvt nfin=1           $ cross-coupled pair: weak, 1 fin, aligns a1/b1 edges
+NXap a1 b1 vdd vdd pmos_lvt nfin=1           $ cross-coupled pair: weak, 1 fin
+NXbn b1 a1 vss vss nmos_lvt nfin=1           $ cross-coupled pair: weak, 1 fin
+NXbp b1 a1 vdd vdd pmos_lvt nfin=1           $ cross-coupled pair: weak, 1 fin
+NYan out outb vss vss nmos_lvt nfin=1        $ output keeper pair: weak, 1 fin, aligns out/outb
+NYap out outb vdd vdd pmos_lvt nfin=1        $ output keeper pair: weak, 1 fin
+NYbn outb out vss vss nmos_lvt nfin=1        $ output keeper pair: weak, 1 fin
+NYbp outb out vdd vdd pmos_lvt nfin=1        $ output keeper pair: weak, 1 fin
 Cw_g1 g1 vss {cwire}
 Cw_x1 x1 vss {cwire}
 Cw_x2 x2 vss {cwire}

@@ -13,11 +13,11 @@ Npe  out0 en   vdd  vdd pmos_lvt nfin=2    $ standby pull-up only: small, adds ~
 Nn0  out0 out2 xs0  vss nmos_lvt nfin=48   $ same as the other stages' pull-down
 Ne0  xs0  en   vsn  vss nmos_lvt nfin=96   $ enable in series, 2x so it adds about a third to R(pull-down)
 * stages 1 and 2: inverters with an always-on series device, matching stage 0's pull-down
-Np1  out1 out0 vdd  vdd pmos_lvt nfin=48
-Nn1  out1 out0 xs1  vss nmos_lvt nfin=48
+Np1  out1 out0 vdd  vdd pmos_lvt nfin=48     $ same as stage 0: equal stages
+Nn1  out1 out0 xs1  vss nmos_lvt nfin=48     $ same as stage 0's pull-down
 Ns1  xs1  vdd  vsn  vss nmos_lvt nfin=96   $ matches Ne0
-Np2  out2 out1 vdd  vdd pmos_lvt nfin=48
-Nn2  out2 out1 xs2  vss nmos_lvt nfin=48
+Np2  out2 out1 vdd  vdd pmos_lvt nfin=48     $ same as stage 0: equal stages
+Nn2  out2 out1 xs2  vss nmos_lvt nfin=48     $ same as stage 0's pull-down
 Ns2  xs2  vdd  vsn  vss nmos_lvt nfin=96   $ matches Ne0
 * footer: fixed part from vbn, trim part from vctrl
 Nf   vsn  vbn   vss vss nmos_lvt nfin=240  $ 120x the 2-fin bias device: up to 1.2 mA, ring draws ~0.76 mA

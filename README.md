@@ -135,7 +135,7 @@ above it took 163,927 time points and 616,453 Newton iterations in 1,916 s of tr
 co-simulated logic. With the ring bench's code search before it (about 2.5 minutes), one loop
 run takes about 35 minutes of wall time on one core. `make test` runs the benches in parallel on
 the machine's cores (8 here); its spec check took 2,321 s in that run, and the whole run,
-with the planted faults, about 50 minutes.
+with the planted faults, 56 minutes.
 
 ## Sign-off
 
