@@ -34,16 +34,7 @@ module tb_qlk_integ;
     always #2 clk = ~clk;  // 250 MHz reference, 4 ns
 
     // ---- checks ----
-    int checks = 0;
-    int failures = 0;
-    task automatic check(input bit ok, input string name, input string detail);
-        checks++;
-        if (ok) $display("PASS %-24s %s", name, detail);
-        else begin
-            failures++;
-            $display("FAIL %-24s %s", name, detail);
-        end
-    endtask
+    `include "tb_check.svh"
 
     // ---- plant ----
     real y = 100.0;

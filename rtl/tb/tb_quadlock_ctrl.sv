@@ -25,16 +25,7 @@ module tb_quadlock_ctrl;
 
     always #2 clk = ~clk;  // 250 MHz reference
 
-    int checks = 0;
-    int failures = 0;
-    task automatic check(input bit ok, input string name, input string detail);
-        checks++;
-        if (ok) $display("PASS %-24s %s", name, detail);
-        else begin
-            failures++;
-            $display("FAIL %-24s %s", name, detail);
-        end
-    endtask
+    `include "tb_check.svh"
 
     real y = 0.0;
     real target = 0.0;

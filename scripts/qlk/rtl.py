@@ -63,7 +63,7 @@ def icarus(tb, folder):
     vvp = folder / f"{tb.stem}.vvp"
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         return False, "iverilog or vvp not found"
-    ok, text = run(["iverilog", "-g2012", "-Wall", "-o", str(vvp), "-s", tb.stem] + src, folder,
+    ok, text = run(["iverilog", "-g2012", "-Wall", "-I", str(tb.parent), "-o", str(vvp), "-s", tb.stem] + src, folder,
                    folder / f"{tb.stem}.icarus_build.log")
     if not ok:
         return False, text
@@ -76,7 +76,7 @@ def verilator(tb, folder):
     if shutil.which("verilator") is None:
         return False, "verilator not found"
     # no -march=native (kit notes: gcc 12.2 miscompiles under it on some hosts)
-    ok, text = run(["verilator", "--binary", "--timing", "-j", "1", "--top-module", tb.stem,
+    ok, text = run(["verilator", "--binary", "--timing", "-j", "1", "--top-module", tb.stem, f"-I{tb.parent}",
                     "-Mdir", str(obj), "-o", tb.stem] + src, folder,
                    folder / f"{tb.stem}.verilator_build.log")
     if not ok:
