@@ -113,6 +113,12 @@ signoff/pending) and fine_pos_hold_8g0 stays within 0.16 to 0.81 (met).
 
 <!-- /RESULTS -->
 
+Plots: `docs/plots/tuning.png`, the loaded ring's bands and VCTRL tuning at tt (written by
+`scripts/plot_tuning.py` from its own ring-bench runs); `docs/plots/lock_transient.png`, phase
+error, VCTRL − VMID and fine code of the whole transistor loop at tt, N = 32 (written by
+`scripts/plot_lock.py` from the run `python3 scripts/quadlock.py loop --corner tt --ndiv 32`,
+whose printed figures equal the sign-off run's above to the last digit).
+
 ## Use
 
 | command | what it does |
