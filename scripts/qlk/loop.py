@@ -28,7 +28,8 @@ SETTLE_CYCLES = 64      # after reset: acquisition from the preset state (behavi
 WINDOW_CYCLES = 32      # the locked window
 RESET_CYCLES = 6        # from a supply ramp: the reference path's AC coupling settles (2.4 time constants)
 SWEEP_T = 5e-9          # vco sweep: 15 cycles down to 3 GHz (the slowest band at ss), cycles 4 to 14 measured
-TSTEP = 2.5e-12         # 50 steps of an 8 GHz cycle (kit-notes: trap, ~50 steps a cycle)
+TSTEP = 2.0e-12         # 62 steps of an 8 GHz cycle (kit-notes: trap, ~50 steps a cycle); at 2.5 ps
+                        # the ff decks stopped with 'timestep too small' (docs/design-notes.md)
 
 
 def log(*a):
