@@ -4,10 +4,13 @@
 
 Simulates the loaded vco as it sits in the PLL with the loop open: spice/vco.sp (ring_core,
 capbank_coarse, capbank_fine, out_buf) with the ADC's 20 fF sampler on clk_out and div2_tspc on
-div_ck, VCTRL held at VMID = vdd/2, vbn from 10 uA into a diode-connected 2-fin nmos_lvt (the
-bias definition that bias_cgm builds).  The leaves come from $SIGNOFF_NETLIST, the parent vco.sp
-is included from the project.  Each vco instance of a run has its own bias diode and VCTRL, so
-the instances do not pull each other.
+div_ck, VCTRL held at VMID = vdd/2, vbn held at the level bias_cgm settles to at the run's
+corner and temperature (its operating point, found from near the running state), so the ring
+carries the bias's own spread with R and temperature as it does in pll_analog (DR-8; with an
+ideal 10 uA the ff loop needed 30 LSB and -117 mV more than the bench's codes).  vbn feeds only
+gates, so a source at that level loads nothing that the bias would see.  The leaves come from
+$SIGNOFF_NETLIST, the parent vco.sp is included from the project.  Each vco instance of a run has
+its own vbn and VCTRL source.
 
 Frequency is counted as the logic counts it: clk_out's rising crossings of vdd/2, over a fixed
 number of cycles (COUNT) after a fixed number of settling cycles (SETTLE).
@@ -54,13 +57,12 @@ def log(*a):
     print(*a, file=sys.stderr)
 
 
-def _lines(i, coarse, fine, vctrl, sep_supply=False):
+def _lines(i, coarse, fine, vctrl, vbn, sep_supply=False):
     """One loaded vco instance (or, for power, its leaves on two supplies)."""
     ts = " ".join(f"t{i}_{k}" for k in range(15))
     fs = " ".join(f"f{i}_{k}" for k in range(8))
     L = [f"* instance {i}: coarse {coarse}, fine {fine}, vctrl {vctrl}",
-         f"Ibn{i} vdd vbn{i} 10u", f"Nbn{i} vbn{i} vbn{i} 0 0 nmos_lvt nfin=2",
-         f"Cbn{i} vbn{i} 0 1p",                       # a decoupled bias line, as bias_cgm's
+         f"Vbn{i} vbn{i} 0 {vbn:.6f}",                # bias_cgm's settled vbn (vbn_dc)
          f"Vc{i} vc{i} 0 {vctrl}", f"Ven{i} en{i} 0 pwl(0 0 20p {{vdd}})"]
     if sep_supply:
         L += [f"xr{i} vddr 0 vc{i} vbn{i} en{i} o0_{i} o1_{i} o2_{i} ring_core",
@@ -84,19 +86,22 @@ _vbn_dc = {}
 
 
 def vbn_dc(env, temp=None):
-    """DC level of the bias definition (10 uA into a 2-fin diode) at this corner and temperature.
-
-    The transient starts from it (uic): a vbn off by 1 mV moves the ring by ~1 %, and the ring's
-    gate load on vbn would take ~20 cycles to settle from a guess."""
+    """vbn of bias_cgm (from $SIGNOFF_NETLIST) at this corner and temperature: its operating point
+    at full supply, started near the running state as the bias_start bench does (a vbn off by
+    1 mV moves the ring by ~1 %).  A run whose vbn is not a running bias (below 0.2 V) stops."""
     key = (str(env.header), temp)
     if key not in _vbn_dc:
-        d = ["* ring bench: bias definition", f".include {env.header}"]
+        d = ["* ring bench: bias_cgm's vbn", f".include {env.header}"]
         if temp is not None:
             d.append(f".temp {temp}")
-        d += ["Ibn vdd vbn 10u", "Vdd vdd 0 {vdd}", "Nbn vbn vbn 0 0 nmos_lvt nfin=2",
-              ".tran 1p 10p", ".meas tran vbn0 find v(vbn) at=5p", ".end"]
+        d += [f".include {env.netlist}", "Vdd vdd 0 {vdd}", "xb vdd 0 vdd vbn vbp vbias vmid bias_cgm",
+              ".nodeset v(vbn)=0.34 v(vbp)=0.36 v(vbias)=0.34 v(vmid)=0.35",
+              ".tran 1p 10p", ".meas tran vbn0 find v(vbn) at=5p", ".end"]   # from the op point
         m = common.parse_meas(common.run_ngspice("\n".join(d) + "\n", env.dir, "ring_vbn"))
-        _vbn_dc[key] = common.need(m, "vbn0")[0]
+        vbn = common.need(m, "vbn0")[0]
+        if vbn < 0.2:
+            raise common.SimError(f"ring_vbn: bias_cgm's vbn is {vbn:.4f} V: the bias is not running")
+        _vbn_dc[key] = vbn
     return _vbn_dc[key]
 
 
@@ -118,10 +123,10 @@ def simulate(env, points, tag, temp=None, power=False, _longer=None):
     ic = []
     vb = vbn_dc(env, temp)
     for i, (c, f, dv) in enumerate(points):
-        d += _lines(i, c, f, f"{{vdd/2{dv:+.4f}}}", sep_supply=power)
+        d += _lines(i, c, f, f"{{vdd/2{dv:+.4f}}}", vb, sep_supply=power)
         # start from the standby state the ring parks in (out0 = 1, out1 = 0, out2 = 1)
         n = (lambda x: f"o{x}_{i}") if power else (lambda x: f"xv{i}.out{x}")
-        ic += [f"v({n(0)})={vdd}", f"v({n(1)})=0", f"v({n(2)})={vdd}", f"v(vbn{i})={vb:.6f}"]
+        ic += [f"v({n(0)})={vdd}", f"v({n(1)})=0", f"v({n(2)})={vdd}"]
     # the slowest point sets the length: SETTLE + COUNT cycles and a margin, counted
     fmin = min(_guess(env, c, f)[0] for c, f, _ in points)
     fmax = max(_guess(env, c, f)[1] for c, f, _ in points)

@@ -91,6 +91,18 @@ Powers are of the transistor cells only (the stand-ins draw nothing from vdd).
 - **The loop deck had no sampler load.** Cause: the stand-in out_buf carried the 20 fF inside,
   the transistor out_buf leaves it to the user. Fix: the loop deck puts the 20 fF on clk_out,
   and the stand-in no longer carries it.
+- **The ff loop decks stopped with 'timestep too small'.** At a 2.5 ps maximum step both ff
+  decks of the sign-off run at commit 36ed580 stopped, N = 28 at 20.26 ns (still in reset, the
+  ring and dividers gated) and N = 32 at 40.17 ns, with the step cut to its floor (3.1e-24 s,
+  'cause unrecorded'). The N = 28 deck run again to 21 ns with every node written showed the
+  stop on a rising edge of rl (ref_buf xbl's output, the comparator's clock), which moved 0.33 V
+  in the last accepted 2.5 ps step while the comparator's internal nodes were kicked about
+  35 mV above vdd; the logic's clock (refck) and its inputs were steady there, so the
+  co-simulation bridges are not the cause, and no device was named. Cause inside ngspice's step
+  control not isolated further. Fix: the loop deck's maximum step is 2 ps (62 steps an 8 GHz
+  cycle, kit-notes asks about 50): both ff decks, run alone from the same files, then passed
+  those points (run folders /tmp/ffv/p2_28 and p2_32, outside the project), and the loop runs
+  of every corner now use it.
 
 
 
