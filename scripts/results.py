@@ -81,10 +81,7 @@ def main():
         else:
             mark = "**unmet**" if re.search(r":\s*-?\d", shown) else "**unmet**: no value"
         lines.append(f"| {name} | {limit(r)} | {r.get('unit', '')} | {shown} | {mark} |")
-    lines += ["", "Since this run, the rows drift_hold_7g0 and drift_hold_8g0 are judged at both temperature",
-              "ends (at temp = 0 and 100 C), where the range rows' ring runs already print them. In this",
-              "run's ring bench at those ends, fine_pos_hold_7g0 reaches 0.9825 at ff, 100 C (unmet, in",
-              "signoff/pending) and fine_pos_hold_8g0 stays within 0.16 to 0.81 (met).", "", END]
+    lines += ["", END]
     readme = (ROOT / "README.md").read_text()
     a, b = readme.index(BEGIN), readme.index(END) + len(END)
     (ROOT / "README.md").write_text(readme[:a] + "\n".join(lines) + readme[b:])

@@ -82,12 +82,15 @@ Powers are of the transistor cells only (the stand-ins draw nothing from vdd).
   its own; the vco sweep stopped with 'timestep too small' on that node. Fix: none on the
   stand-in; div2_tspc was swapped together with the transistor vco (step 11), which is how the
   ring bench runs it.
-- **Step 11: the phase wanders ±20 ps in lock.** Seen in the whole transistor loop (plot
-  `docs/plots/lock_transient.png`): after acquisition the phase error moves slowly between
-  about −20 and +21 ps with the fine code stepping by one or two LSB (0.11 % a step on this
-  band, ±9 mV on VCTRL). The 32-cycle window's mean is 11.8 ps, inside the 25 ps limit. Cause
-  not yet isolated (the locked gear's fallback to acquiring after 32 same-sign decisions is the
-  first suspect); open.
+- **Step 11: the phase wanders ±20 ps in lock.** Seen in the whole transistor loop: after
+  acquisition the phase error moves slowly between about −20 and +21 ps with the fine code
+  stepping by one or two LSB (0.11 % a step on this band, ±9 mV on VCTRL). The 32-cycle window's
+  mean was 11.8 ps in that run (2.5 ps step, ring codes from the ideal-bias ring bench). In the
+  sign-off run at commit 9fb6fae (2 ps step, codes from bias_cgm's vbn; plot
+  `docs/plots/lock_transient.png`) it is the same picture: from 120 ns on, −25.1 to +26.4 ps,
+  VCTRL − VMID −17 to +15 mV, fine codes 174 to 179, window mean 16.05 ps. Cause not yet
+  isolated (the locked gear's fallback to acquiring after 32 same-sign decisions is the first
+  suspect); open.
 - **The loop deck had no sampler load.** Cause: the stand-in out_buf carried the 20 fF inside,
   the transistor out_buf leaves it to the user. Fix: the loop deck puts the 20 fF on clk_out,
   and the stand-in no longer carries it.
@@ -932,8 +935,11 @@ Device count of the vco: 12 + 15 + 16 + 12 = 55 transistors (div2_tspc, 19, apar
 ### Ring bench
 
 Each run holds several loaded vco instances (vco + 20 fF on clk_out + div2_tspc with 1.5 fF on
-its q for div78_tspc's clock), each with its own bias diode (10 uA into 2 fins, 1 pF on vbn,
-started from its DC level) and its own VCTRL, so the instances do not pull each other. f is
+its q for div78_tspc's clock), each with its own vbn source and its own VCTRL, so the instances
+do not pull each other. vbn is the level bias_cgm settles to at the run's corner and temperature
+(its operating point, found from near the running state), so the ring carries the bias's spread
+as in pll_analog (failure 10 below; until commit 9fb6fae it was an ideal 10 uA into a 2-fin
+diode, and the figures table below is from that bench). f is
 counted as the logic counts it: rising crossings of vdd/2 on clk_out, 10 cycles after 16 cycles
 of settling, from `wrdata` and interpolated crossings (a count that does not fit reruns once at
 twice the length, then fails). Search: band table at fine 128 (two runs of 8), first band from
@@ -1009,10 +1015,11 @@ Where the margins are thin or missing (first cut, not tuned further):
   between the ends the hold position leaves 64..192 at ff (0.98 for 7 GHz from 100 C to 0 C)
   and at ss (0.82), and 0.98 is outside 16..240.
 
-`python3 scripts/plot_tuning.py` (tt, 25 C) wrote `docs/plots/tuning.png`: the 16 bands at fine
-0, 128 and 255, and f against VCTRL on the 8 GHz codes (coarse 5, fine 177): 7.88 to 8.11 GHz
-over VMID ± 0.15 V, that is −1.45 % / +1.45 % (the architecture's ±1.9 % is not reached), Kvco
-1.04 GHz/V over ±50 mV. The steps are equal only at fine 128: at fine 0 and 255 they alternate
+`python3 scripts/plot_tuning.py` (tt, 25 C; run again on the ring bench with bias_cgm's vbn,
+commit 9fb6fae) wrote `docs/plots/tuning.png`: the 16 bands at fine 0, 128 and 255, and f against
+VCTRL on the 8 GHz codes (coarse 5, fine 176): 7.88 to 8.12 GHz over VMID ± 0.15 V, about
+−1.5 % / +1.5 % (the architecture's ±1.9 % is not reached), Kvco 1.05 GHz/V over ±50 mV (1.04
+on the ideal-bias bench). The steps are equal only at fine 128: at fine 0 and 255 they alternate
 from band to band, since the fine code changes how much heavier n1 is than n0 and n2.
 
 Not measured yet: clk_out 10-90 % edge, FoM / phase noise, 256-code monotonicity sweep at every
@@ -1053,3 +1060,19 @@ corner (only the carries 63/64, 127/128, 191/192 at band 15, tt, on the previous
    over 20 ps there).
 9. **The bench's first fall-time figure was a period minus the fall.** Cause: the 10 % and 90 %
    falling crossings were swapped. Fixed before the final runs.
+10. **The ring bench's codes did not hold in the ff loop (DR-8).** Cause: the bench drove vbn
+    from an ideal 10 uA into a 2-fin diode, while in pll_analog vbn comes from bias_cgm, whose
+    constant-gm current goes with 1/Rs² and with temperature. At ff, 0 C bias_cgm's vbn is
+    337.3 mV against the ideal unit's 324.3 mV, so the loop's ring ran a few per cent faster
+    than the bench's codes said: the ff, N = 32 loop deck at a 2 ps step (run alone, outside the
+    project) climbed from the preset fine code 111 to 140 in 100 reference cycles and still had
+    VCTRL 117 mV below VMID and a phase error of -240 ps at its end (not locked). Fix: the
+    ring bench holds each instance's vbn at bias_cgm's own level at the run's corner and
+    temperature (a source: vbn feeds only gates). With it, `python3 scripts/quadlock.py ring
+    --corner ff` (0 C) gives 8.0 GHz on coarse 13, fine 170 (was 111), Kvco 1.36 GHz/V (was
+    2.37), hold positions 0.597 / 0.500 at 100 C (were 0.180 / 0.160; drift -0.024 / -0.025 %
+    per °C at fixed codes, was -0.045); `--corner ss` (100 C; vbn 343.8 mV against 350.6):
+    Kvco 0.515 GHz/V (was 0.477), fine codes 179 and 84 on band 0 (were 182 and 85);
+    `--corner tt` (25 C; 343.3 against 339.2 mV): Kvco 1.080 GHz/V (was 1.070), codes 182 on
+    band 7 and 176 on band 5 (were 183 and 177). The sign-off run's values are in README.md's
+    table.

@@ -14,10 +14,10 @@ run's `spec/table.md`, and a figure that misses its row is in `signoff/pending` 
 | DR-2 a single-ended RC network cannot make four phases | CR high-pass for I, RC low-pass for Q, out/outb from each `ref_buf`; `refpath`: the four crossings, rows `ref_iq_error`, `ref_skew_i`, `ref_skew_q`, `ref_duty_i`, `ref_duty_q`, every corner | guarded |
 | DR-3 comparator errors missing from the phase-error budget | comparator clocked from `ppl` (45 deg off the detector's edges), auto-zeroed preamp, input RC ≤ 50 MHz; `comparator`: rows `cmp_offset` (systematic), `cmp_kickback`. The offset's sigma (mismatch bench) and the four clock positions in the loop are not built | partly guarded; open: `mismatch`, `dr3_clock_position` in `signoff/pending` |
 | DR-4 a dead-zone integral path could not close 25 ps | two gears, no dead zone, ΣΔ fine LSB in `rtl/qlk_integ.sv`; `rtl`: gears, reversal hold, ΣΔ mean, fine peak-to-peak after lock, clamps (row `logic_bench`); `loop` runs the real logic on transistors. The model at ss and ff is not built | partly guarded; open: `model` |
-| DR-5 the loop-gain spread could not hold 12 to 25 MHz | `detector`: rows `det_kpdg`, `det_g_ratio`, `lf_pole`; `ring`: row `ring_kvco`. The model's K, bandwidth and peaking per corner are not built | partly guarded; open: `model`; Kvco spreads ×5 over corners (row `ring_kvco`) |
+| DR-5 the loop-gain spread could not hold 12 to 25 MHz | `detector`: rows `det_kpdg`, `det_g_ratio`, `lf_pole`; `ring`: row `ring_kvco`. The model's K, bandwidth and peaking per corner are not built | partly guarded; open: `model`; Kvco spreads ×2.6 over corners, 0.52 to 1.36 GHz/V on the bias_cgm-fed ring (row `ring_kvco`, unmet at ss and ff) |
 | DR-6 bank percentages and the search's count error | thermometer coarse bank sized for equal ratio; `ring`: rows `coarse_step`, `coarse_coverage`, `fine_span`, `fine_monotonic`, `range_*` on the band the emulated search and re-centring end on. Model cold starts across a band are not built | partly guarded; open: `model` |
 | DR-7 edge allowances exceeded the systematic line | `detector`: rows `det_shift_*` for each of the eight edges (≤ 0.5 ps/ps); `divider`: rows `div78_duty_n28`, `div78_duty_n32`, `div2_duty`, `div_iq_n28`, `div_iq_n32`, `div_compl_skew` | guarded |
-| DR-8 the ring bench measured an unloaded ring | `ring` runs the vco with out_buf, the 20 fF sampler and div2_tspc attached. The loop deck with the OTA off against the ring bench's count is not built | partly guarded; open: `dr8_loop_count` |
+| DR-8 the ring bench measured an unloaded ring | `ring` runs the vco with out_buf, the 20 fF sampler and div2_tspc attached, on bias_cgm's own vbn at each corner and temperature (an ideal 10 uA left the ff loop 30 LSB and 117 mV off the bench's codes: docs/design-notes.md, ring failure 10). The loop deck with the OTA off against the ring bench's count is not built | partly guarded; open: `dr8_loop_count` |
 | DR-9 a clamped fine code had no way back | the sequencer's clamp and channel-write handling (`qlk_seq`) is not built | open: `qlk_seq` |
 | DR-10 the ring's jitter line | `ring`: row `ring_power` (≤ 2 mW); `budget.py` by source is not built | open: `budget` |
 | DR-11 a missing reference froze the lock detector | the lock detector and its watchdog (`qlk_lock`) are not built | open: `qlk_lock` |
@@ -47,6 +47,12 @@ was run.
    bench now prints `fine_pos_hold_7g0` and `fine_pos_hold_8g0`: with the band chosen at the
    run's temperature end, the fine position the target needs at the other end (0 <-> 100 °C).
    The project's rows `drift_hold_7g0` and `drift_hold_8g0` hold it inside the clamp margin
-   16..240 of 255 at every corner. The ring bench measured a drift of 0.04 to 0.05 %/°C at fixed
-   codes (first cut, docs/design-notes.md). State: guarded; each row's value is in the README's
-   table, and a row that misses is in `signoff/pending`.
+   16..240 of 255 at every corner. With the ring on an ideal 10 uA bias the ring bench measured
+   0.04 to 0.05 %/°C at fixed codes and drift_hold_7g0 reached 0.98 at ff, 100 C (unmet). The
+   cause was in the measurement: in the PLL the ring's current comes from bias_cgm, whose
+   constant-gm current rises with temperature and offsets part of the ring's slowing. Since
+   commit 9fb6fae the ring bench holds vbn at bias_cgm's own level (DR-8 above); the dev runs of
+   the ring bench at tt 25 C, ss 100 C and ff 0 C give -0.007 to -0.025 %/°C, and in the
+   sign-off run named in README.md both rows are met at every corner and both ends:
+   drift_hold_7g0 0.486 to 0.783, drift_hold_8g0 0.328 to 0.701. State: fixed (the measurement);
+   guarded by the two rows.
