@@ -88,9 +88,21 @@ Powers are of the transistor cells only (the stand-ins draw nothing from vdd).
   mean was 11.8 ps in that run (2.5 ps step, ring codes from the ideal-bias ring bench). In the
   sign-off run at commit 9fb6fae (2 ps step, codes from bias_cgm's vbn; plot
   `docs/plots/lock_transient.png`) it is the same picture: from 120 ns on, −25.1 to +26.4 ps,
-  VCTRL − VMID −17 to +15 mV, fine codes 174 to 179, window mean 16.05 ps. Cause not yet
-  isolated (the locked gear's fallback to acquiring after 32 same-sign decisions is the first
-  suspect); open.
+  VCTRL − VMID −17 to +15 mV, fine codes 174 to 179, window mean 16.05 ps. Read from that
+  run's waveform (VCTRL − VMID 0.2 ns before each REF_I edge, the comparator's decision and the
+  fine code 0.3 ns after it, from 100 ns on; the gear line was not written): the decisions
+  follow the sign of VCTRL − VMID (92 % agree; the others lie within 4.3 mV of zero), in runs
+  of 9, 40 and 26 cycles of one sign. In the 40-cycle run (VCTRL − VMID −16 to −4 mV, about
+  2 LSB of the fine bank) the code climbs 174 → 177 in about 32 cycles, then 177 → 179 in a few
+  cycles, overshoots, and after the reversal stays at 179 for about 16 cycles. That is what the
+  two gears of `qlk_integ` would do in a limit cycle: the locked gear corrects 1/16 LSB a cycle,
+  so a 2 LSB error takes the RUN_UNLOCK = 32 same-sign decisions that make it fall back to the
+  acquiring gear, whose ±1 LSB steps and 16-cycle hold after a reversal overshoot by about 2 LSB
+  again. Not proven (the gear line is not in the waveform) and not fixed: RUN_UNLOCK is the
+  project's own rule, not the architecture's (section 4 gives the locked gear 1/16 LSB a cycle
+  and a static error of at most 1 ps); the next change to try is a fallback count well above
+  the acquiring gear's overshoot (2 LSB = 32 decisions), checked in the logic bench and the
+  loop at every corner. Open.
 - **The loop deck had no sampler load.** Cause: the stand-in out_buf carried the 20 fF inside,
   the transistor out_buf leaves it to the user. Fix: the loop deck puts the 20 fF on clk_out,
   and the stand-in no longer carries it.
