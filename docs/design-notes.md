@@ -103,6 +103,21 @@ Powers are of the transistor cells only (the stand-ins draw nothing from vdd).
   and a static error of at most 1 ps); the next change to try is a fallback count well above
   the acquiring gear's overshoot (2 LSB = 32 decisions), checked in the logic bench and the
   loop at every corner. Open.
+- **The loop at ss and ff, read from the sign-off run at commit 9fb6fae.** The waveforms of
+  ss (N = 28, 32) and ff, N = 28 were plotted once outside the project (phase error at each
+  REF_I edge, VCTRL and VMID, fine code, divider period). ss, N = 32 rings instead of settling:
+  after 60 ns the phase error swings −532 to +445 ps with a period of about 400 ns, VCTRL swings
+  169 to 486 mV around VMID at 343 mV and flattens at its top, and the fine code moves only 77 to
+  88. ss, N = 28 is the same swing (window: VCTRL 412 to 462 mV, phase +147 to +373 ps). First
+  reading, not analysed further: at ss the fine LSB (0.19 %) is 1.7 times tt's and Kvco
+  (0.52 GHz/V) half, so the integral path's steps are large against the proportional path.
+  ff, N = 28 pulls in by about 180 ns, then settles slowly: in the window VCTRL still climbs
+  from 333 to 370 mV toward VMID (367 mV) on the locked gear's 1/16 LSB a cycle, and the 29.5 ps
+  figure is that tail. ff, N = 32 is settled (window −1 to +3 ps). tt, N = 28 also still swings
+  in its window (−28 to +85 ps, VCTRL 335 to 415 mV), so its 2.79 ps is the mean of a moving
+  phase, not a settled error: the loop bench's lock test (divider period within 1 % and error
+  within 500 ps in the window) accepts a loop that still rings. Open: a settling test for the
+  bench, and the integral path's step against Kvco at ss.
 - **The loop deck had no sampler load.** Cause: the stand-in out_buf carried the 20 fF inside,
   the transistor out_buf leaves it to the user. Fix: the loop deck puts the 20 fF on clk_out,
   and the stand-in no longer carries it.
@@ -1026,6 +1041,9 @@ Where the margins are thin or missing (first cut, not tuned further):
 - Drift 0.04 to 0.053 %/°C at fixed codes, inside the 0.06 %/°C budget; over the 100 °C
   between the ends the hold position leaves 64..192 at ff (0.98 for 7 GHz from 100 C to 0 C)
   and at ss (0.82), and 0.98 is outside 16..240.
+- (The figures in this list are the ideal-bias bench's. With bias_cgm's vbn, failure 10 below
+  and README.md's table: Kvco 0.52 to 1.36 GHz/V, hold positions 0.33 to 0.78, 7 GHz at ff,
+  0 C on the slowest band at fine 200.)
 
 `python3 scripts/plot_tuning.py` (tt, 25 C; run again on the ring bench with bias_cgm's vbn,
 commit 9fb6fae) wrote `docs/plots/tuning.png`: the 16 bands at fine 0, 128 and 255, and f against
