@@ -2,8 +2,10 @@
 #   make loop CORNER=ss N=32   closed loop on transistors with the co-simulated logic
 #   make blocks CORNER=ff      ring, divider, detector, comparator and reference-path benches
 #   make rtl                   the logic bench under Icarus and Verilator
-#   make test                  signoff run, then the pending list (the README's test command)
-# Not built yet (signoff/pending lists them): model, standby, budget, wires2x, datasheet.
+#   make model N=28            the real-number loop around the real logic
+#   make standby               sleep, a 25 C drift, wake and relock on the model
+#   make budget                the jitter estimate by source
+#   make test                  the measurement tests, signoff run, then the pending list (the README's test command)
 
 CORNER ?= tt
 N ?= 32
@@ -11,7 +13,7 @@ PYTHON ?= python3
 CORNERS := tt ss ff
 NS := 28 32
 
-.PHONY: check-args loop blocks rtl test model standby budget wires2x datasheet ring
+.PHONY: check-args loop blocks rtl unit test model standby budget wires2x datasheet ring
 
 check-args:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: CORNER=$(CORNER) is not allowed; CORNER is one of: $(CORNERS)" >&2; exit 2;; esac
@@ -33,10 +35,22 @@ blocks: check-args
 rtl:
 	$(PYTHON) scripts/quadlock.py rtl
 
-test:
+model: check-args
+	$(PYTHON) scripts/quadlock.py model --corner $(CORNER) --ndiv $(N)
+
+standby: check-args
+	$(PYTHON) scripts/quadlock.py standby --corner $(CORNER)
+
+budget: check-args
+	$(PYTHON) scripts/budget.py --corner $(CORNER)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: unit
 	signoff run signoff/quadlock.toml
 	@echo "---- signoff/pending: what is still open ----"
 	@cat signoff/pending
 
-model standby budget wires2x datasheet:
+wires2x datasheet:
 	@echo "error: 'make $@' is not built yet; signoff/pending lists it with its reason" >&2; exit 2

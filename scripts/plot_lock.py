@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Lock transient plot: phase error at the detector, VCTRL - VMID and the fine code against time,
-from a loop run's waveform file (loop.dat in the run folder).  Writes docs/plots/lock_transient.png.
+from a loop run's waveform file (loop.dat in the run folder).  Writes doc/plots/lock_transient.png.
 
     python3 scripts/plot_lock.py RUN_FOLDER "run name for the caption"
 """

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tuning curves of the loaded vco at tt, 25 C: docs/plots/tuning.png.
+"""Tuning curves of the loaded vco at tt, 25 C: doc/plots/tuning.png.
 
     python3 scripts/plot_tuning.py [--corner tt]
 

@@ -7,7 +7,7 @@ window.  Printed, from that window only:
   spur_fref_dbc, spur_2fref_dbc, spur_4fref_dbc  larger sideband at +-f, 2f, 4f_ref, from the
       output's zero crossings (phase deviation, Fourier sidebands, small-angle PM: beta/2)
   phase_error_ps   mean REF_I rising crossing to DIV_I rising crossing at the detector, less the
-      ideal detector's balance point (0 ps: DIV_I on REF_I, docs/cells.md)
+      ideal detector's balance point (0 ps: DIV_I on REF_I, doc/cells.md)
   power_mw         mean supply power of all transistor blocks (the logic is reported apart)
 or `locked = 0` alone when the divider is not frequency-locked with a bounded phase in the window.
 """
@@ -29,7 +29,7 @@ WINDOW_CYCLES = 32      # the locked window
 RESET_CYCLES = 6        # from a supply ramp: the reference path's AC coupling settles (2.4 time constants)
 SWEEP_T = 5e-9          # vco sweep: 15 cycles down to 3 GHz (the slowest band at ss), cycles 4 to 14 measured
 TSTEP = 2.0e-12         # 62 steps of an 8 GHz cycle (kit-notes: trap, ~50 steps a cycle); at 2.5 ps
-                        # the ff decks stopped with 'timestep too small' (docs/design-notes.md)
+                        # the ff decks stopped with 'timestep too small' (doc/design-notes.md)
 
 
 def log(*a):

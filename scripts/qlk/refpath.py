@@ -7,7 +7,7 @@ leave on their coupling capacitors.  Each buffer output carries the detector's l
 inverter input (4 fins of gate) and 0.5 fF of wire.  The run settles 10 reference cycles and
 measures the next 2.
 
-Detector phases (docs/cells.md): REF_I, REF_Ib = out, outb of the I buffer (on ppi, the CR
+Detector phases (doc/cells.md): REF_I, REF_Ib = out, outb of the I buffer (on ppi, the CR
 high-pass); REF_Q, REF_Qb = out, outb of the Q buffer (on ppq, the RC low-pass, a quarter
 period behind).  REF_CK_LATE is the late buffer's out: ppl = ref/2 sits midway between ppi and
 ppq, so its rising edge falls T/8 after REF_I's, T/8 off every detector edge.

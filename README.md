@@ -33,9 +33,9 @@ corner with the logic co-simulated. Budgets are met later; what is still open is
    bias_cgm --> vbn, vbp, vbias (10 uA units), VMID (low-impedance driver)
 ```
 
-Cells, ports and conventions: `docs/cells.md`. The plan of record is the project's architecture
+Cells, ports and conventions: `doc/cells.md`. The plan of record is the project's architecture
 (*meiri-quadlock: architecture and budgets*); the design's failures and fixes are in
-`docs/design-notes.md`; the review findings and their guards in `docs/review.md`.
+`doc/design-notes.md`; the review findings and their guards in `doc/review.md`.
 
 ## Results
 
@@ -108,9 +108,9 @@ open row's reason. Unmet rows are marked **unmet**.
 
 <!-- /RESULTS -->
 
-Plots: `docs/plots/tuning.png`, the loaded ring's bands and VCTRL tuning at tt (written by
+Plots: `doc/plots/tuning.png`, the loaded ring's bands and VCTRL tuning at tt (written by
 `scripts/plot_tuning.py` from its own ring-bench runs, at commit 9fb6fae's ring bench);
-`docs/plots/lock_transient.png`, phase error, VCTRL − VMID and fine code of the whole transistor
+`doc/plots/lock_transient.png`, phase error, VCTRL − VMID and fine code of the whole transistor
 loop at tt, N = 32 (written by `scripts/plot_lock.py` from the waveform of the sign-off run named
 above, bench loop at tt, N = 32).
 
@@ -131,7 +131,7 @@ A wrong `CORNER` or `N` stops with an error naming the allowed values, before an
 One closed-loop run (`make loop CORNER=tt N=32`, the bench `loop` at tt, N = 32) simulates 102
 reference cycles (6 in reset, 64 to acquire from the preset state, 32 measured): 408.9 ns, at a
 maximum step of 2 ps (62 steps of an 8 GHz cycle; at 2.5 ps the ff decks stopped with 'timestep
-too small', docs/design-notes.md). In the sign-off run named in the table above it took 204,705
+too small', doc/design-notes.md). In the sign-off run named in the table above it took 204,705
 time points and 734,482 Newton iterations in 1,828 s of transient analysis: 8.9 ms a time point
 (2.5 ms an iteration) for the whole PLL, about 380 transistors and the co-simulated logic. With
 the ring bench's code search before it (3.2 minutes), that loop run took 33.6 minutes of wall
@@ -160,4 +160,4 @@ ngspice 45 with OSDI and XSPICE d_cosim, the ASAP7 models under `$PDK_ROOT/asap7
 behavioural stand-ins with the same names and ports; `rtl/` the logic and its bench `rtl/tb/`;
 `benches/` plain ngspice decks; `scripts/quadlock.py` the command benches (`scripts/qlk/`);
 `signoff/` the sign-off configuration, the locked limits' copy and the pending list;
-`tests/faults/` planted faults; `docs/` notes, review table and plots.
+`tests/faults/` planted faults; `doc/` notes, review table and plots.

@@ -17,7 +17,7 @@ run's `spec/table.md`, and a figure that misses its row is in `signoff/pending` 
 | DR-5 the loop-gain spread could not hold 12 to 25 MHz | `detector`: rows `det_kpdg`, `det_g_ratio`, `lf_pole`; `ring`: row `ring_kvco`. The model's K, bandwidth and peaking per corner are not built | partly guarded; open: `model`; Kvco spreads ×2.6 over corners, 0.52 to 1.36 GHz/V on the bias_cgm-fed ring (row `ring_kvco`, unmet at ss and ff) |
 | DR-6 bank percentages and the search's count error | thermometer coarse bank sized for equal ratio; `ring`: rows `coarse_step`, `coarse_coverage`, `fine_span`, `fine_monotonic`, `range_*` on the band the emulated search and re-centring end on. Model cold starts across a band are not built | partly guarded; open: `model` |
 | DR-7 edge allowances exceeded the systematic line | `detector`: rows `det_shift_*` for each of the eight edges (≤ 0.5 ps/ps); `divider`: rows `div78_duty_n28`, `div78_duty_n32`, `div2_duty`, `div_iq_n28`, `div_iq_n32`, `div_compl_skew` | guarded |
-| DR-8 the ring bench measured an unloaded ring | `ring` runs the vco with out_buf, the 20 fF sampler and div2_tspc attached, on bias_cgm's own vbn at each corner and temperature (an ideal 10 uA left the ff loop 30 LSB and 117 mV off the bench's codes: docs/design-notes.md, ring failure 10). The loop deck with the OTA off against the ring bench's count is not built | partly guarded; open: `dr8_loop_count` |
+| DR-8 the ring bench measured an unloaded ring | `ring` runs the vco with out_buf, the 20 fF sampler and div2_tspc attached, on bias_cgm's own vbn at each corner and temperature (an ideal 10 uA left the ff loop 30 LSB and 117 mV off the bench's codes: doc/design-notes.md, ring failure 10). The loop deck with the OTA off against the ring bench's count is not built | partly guarded; open: `dr8_loop_count` |
 | DR-9 a clamped fine code had no way back | the sequencer's clamp and channel-write handling (`qlk_seq`) is not built | open: `qlk_seq` |
 | DR-10 the ring's jitter line | `ring`: row `ring_power` (≤ 2 mW); `budget.py` by source is not built | open: `budget` |
 | DR-11 a missing reference froze the lock detector | the lock detector and its watchdog (`qlk_lock`) are not built | open: `qlk_lock` |

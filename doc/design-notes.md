@@ -18,7 +18,7 @@ then being the stand-in's).
 - **Detector had almost no gain.** Cause: the RC low-pass output lags the CR high-pass output
   by 90 deg, and the first wiring took the low-pass output as I, so REF_Q led REF_I while DIV_Q
   lags DIV_I; the two xor waveforms then never match. Fix: I is the high-pass output, Q the
-  low-pass output (docs/cells.md, Detector phases); `pll_analog` wires the buffers so.
+  low-pass output (doc/cells.md, Detector phases); `pll_analog` wires the buffers so.
 - **Loop slipped cycles from the preset.** Cause: the preset fine code was interpolated linearly
   in frequency between fine 0 and 255; f goes as 1/C, so the code was 1.6 % off, beyond the
   analog path's range (±1.9 % at best, less when the proportional path saturates). Fix:
@@ -87,7 +87,7 @@ Powers are of the transistor cells only (the stand-ins draw nothing from vdd).
   stepping by one or two LSB (0.11 % a step on this band, ±9 mV on VCTRL). The 32-cycle window's
   mean was 11.8 ps in that run (2.5 ps step, ring codes from the ideal-bias ring bench). In the
   sign-off run at commit 9fb6fae (2 ps step, codes from bias_cgm's vbn; plot
-  `docs/plots/lock_transient.png`) it is the same picture: from 120 ns on, −25.1 to +26.4 ps,
+  `doc/plots/lock_transient.png`) it is the same picture: from 120 ns on, −25.1 to +26.4 ps,
   VCTRL − VMID −17 to +15 mV, fine codes 174 to 179, window mean 16.05 ps. Read from that
   run's waveform (VCTRL − VMID 0.2 ns before each REF_I edge, the comparator's decision and the
   fine code 0.3 ns after it, from 100 ns on; the gear line was not written): the decisions
@@ -227,10 +227,10 @@ buffer (budget 0.3 mV). Not a bench figure; not run at ss or ff.
   Fix: the deck sets the supply's dc value to 0 for the ramp runs; with the start-up
   transistor NSi removed the bench gives start_ok = 0 (scratch check).
 - **VMID from a 2 x 100 kohm divider had 50 kohm behind it.** Cause: the loop filter returns the
-  OTA current through its 2.8 kohm to VMID (docs/design-notes.md: VMID followed VCTRL). Fix: a
+  OTA current through its 2.8 kohm to VMID (doc/design-notes.md: VMID followed VCTRL). Fix: a
   self-biased 24N/36P inverter (263 ohm, class AB), at 0.098 mW: the bias line then reads
   0.123 mW against 0.1 mW. A 16N/24P inverter would meet 0.1 mW at ~390 ohm.
-- **Q led I.** Cause: the first cut followed the first table (RC low-pass as I). docs/cells.md
+- **Q led I.** Cause: the first cut followed the first table (RC low-pass as I). doc/cells.md
   now has the CR high-pass as ppi; the cell follows it and REF_Q is the Q buffer's out.
 
 ### Open
@@ -258,7 +258,7 @@ the bench `scripts/qlk/detector.py` (`python3 scripts/quadlock.py detector --cor
 | ota | `inp inn en gsel vbias out` | 24 | first cut: 32-fin NMOS pair on a 2-fin vbias tail (10 uA), B = 1.6. Replaced by the degenerated OTA of the section "OTA with a wide linear range" |
 | loop_filter | `in park vmid vctrl` | 4 | R_lf 2.8k to vmid, C_lf 1.58 pF to vss, 100 ohm from `in`, 4-fin transmission gate and its inverter |
 
-42 transistors for the proportional path. The ports are those of `docs/cells.md`.
+42 transistors for the proportional path. The ports are those of `doc/cells.md`.
 
 - qspd: the PMOS path steers its tail by REF_I xor DIV_Q, the NMOS path by REF_Q xor DIV_I. The
   NMOS path has DIV_I at the first level (next to the tail) and REF_Q at the second. The PMOS path
@@ -318,7 +318,7 @@ How the figures are taken:
 
 - **F1: device names.** PMOS devices named `P...` made ngspice stop ("Unable to find definition of
   model"). Cause: ngspice reads P as another element type. Fix: every device starts with N
-  (`NP...` for PMOS), as `docs/cells.md` asks.
+  (`NP...` for PMOS), as `doc/cells.md` asks.
 - **F2: OTA systematic offset, 4.2 mV.** Cause: DIBL in the flip mirror. NPf sat at Vsd 0.46 V
   against its diode's 0.24 V, so the sinking side copied 14 % too much. Fix: the cascode NPc, with
   its gate on the NMOS diode node.
@@ -377,7 +377,7 @@ How the figures are taken:
        VCTRL with VMID, the integral path would null the qspd output. The OTA's offset would then
        only move VCTRL by G·Vos, which the fine code absorbs. Each comparator mV would be
        0.64/Kpd = 1.0 ps, and the qspd's ripple at the sampling instant has to be filtered (0.65 mV
-       of 2 f_ref at balance nominally, far more with tail mismatch unless item 2 is taken). This changes the architecture and is open (docs/review.md, DR-3).
+       of 2 f_ref at balance nominally, far more with tail mismatch unless item 2 is taken). This changes the architecture and is open (doc/review.md, DR-3).
 2. **Mismatch in the qspd tails breaks the 2 f_ref cancellation, and a CMFB restores it.** Scratch
    runs at tt, δ = 0, DELVTRAND on the qspd's devices only, seeds 1..20:
    - As built (R_L to vmid), each 4-fin tail copies with about 20 % σ. The tails' difference runs
@@ -388,7 +388,7 @@ How the figures are taken:
        seed, against −53 dB nominal);
      - VCTRL 2 f_ref reaches 3.8 mV (−48 dBc);
      - the qspd's own balance moves σ 2.2 mV/Kpd ≈ 2.2 ps.
-   - Proposed CMFB, which was not put into `spice/qspd.sp` because `docs/cells.md` says "vmid sets
+   - Proposed CMFB, which was not put into `spice/qspd.sp` because `doc/cells.md` says "vmid sets
      the outputs' common mode through the load resistors":
      - R_L from outp and from outn to an inner node `cm`;
      - an NMOS pair (16 fins each, 5 uA tail from vbn) compares cm with vmid, with a PMOS mirror
@@ -603,7 +603,7 @@ gm against input, as gm/gm(0), from the sweep's 5 mV steps:
      - trim the OTA while it is off during the band search.
      If the OTA is taken out of the static error, its offset still moves VCTRL by G·Vos: 40 mV σ,
      120 mV at 3σ, out of the ±0.15 V analog range. So a trim is needed either way unless the
-     offset comes down. It changes the architecture and is open (docs/review.md, DR-3).
+     offset comes down. It changes the architecture and is open (doc/review.md, DR-3).
 2. The systematic offset over corners is ±5.4 mV (F11).
 3. **G tracks a resistor ratio, not gm/I (DR-5).** G = 2B·R_lf / (2/gm1 + Rdeg) (tails and output
    conductance aside), and 2/gm1 is an eighth of the sum.
@@ -629,7 +629,7 @@ gm against input, as gm/gm(0), from the sweep's 5 mV steps:
 
 ### Files
 - `spice/cmp_sa.sp`: comparator, `.subckt cmp_sa vdd vss vctrl vmid ck az up` (ports as in
-  `docs/cells.md`). 47 FinFETs (ASAP7 LVT), 6 resistors, 6 capacitors, 27 `{cwire}` capacitors (one on every internal net).
+  `doc/cells.md`). 47 FinFETs (ASAP7 LVT), 6 resistors, 6 capacitors, 27 `{cwire}` capacitors (one on every internal net).
 - `scripts/qlk/comparator.py`: command bench, `python3 scripts/quadlock.py comparator --corner tt`.
 - `rtl/qlk_integ.sv`: integral accumulator. `rtl/quadlock_ctrl.sv`: minimal top.
 - `rtl/tb/tb_qlk_integ.sv`, `rtl/tb/tb_quadlock_ctrl.sv`: self-checking logic benches.
@@ -928,7 +928,7 @@ bench keeps the input running through standby, the harder case for "stops"), and
 Cells: `spice/ring_core.sp`, `spice/capbank_coarse.sp`, `spice/capbank_fine.sp`,
 `spice/out_buf.sp`, parent `spice/vco.sp` (wires only). Bench: `scripts/qlk/ring.py`
 (`python3 scripts/quadlock.py ring --corner C [--temp T]`), with `find_codes(env, f)` for the
-loop bench. Plot: `scripts/plot_tuning.py` writes `docs/plots/tuning.png`.
+loop bench. Plot: `scripts/plot_tuning.py` writes `doc/plots/tuning.png`.
 
 ### Topology
 
@@ -1046,7 +1046,7 @@ Where the margins are thin or missing (first cut, not tuned further):
   0 C on the slowest band at fine 200.)
 
 `python3 scripts/plot_tuning.py` (tt, 25 C; run again on the ring bench with bias_cgm's vbn,
-commit 9fb6fae) wrote `docs/plots/tuning.png`: the 16 bands at fine 0, 128 and 255, and f against
+commit 9fb6fae) wrote `doc/plots/tuning.png`: the 16 bands at fine 0, 128 and 255, and f against
 VCTRL on the 8 GHz codes (coarse 5, fine 176): 7.88 to 8.12 GHz over VMID ± 0.15 V, about
 −1.5 % / +1.5 % (the architecture's ±1.9 % is not reached), Kvco 1.05 GHz/V over ±50 mV (1.04
 on the ideal-bias bench). The steps are equal only at fine 128: at fine 0 and 255 they alternate
