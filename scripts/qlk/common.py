@@ -115,15 +115,20 @@ def run_ngspice(deck, folder, name="run", allow=(), tstop=None):
     p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = p.stdout + "\n" + p.stderr
     (folder / f"{name}.log").write_text(log)
+    check_log(log, p.returncode, allow, tstop, f"ngspice run {folder/name}.sp")
+    return log
+
+
+def check_log(log, returncode=0, allow=(), tstop=None, where="ngspice run"):
+    """Raise SimError unless the log shows a run that reached its end with no error line."""
     bad = [m.group(0) for m in FATAL.finditer(log) if not any(a in log[max(0, m.start()-200):m.end()+200] for a in allow)]
     done = bool(DONE.search(log))
     if tstop is not None:
         m = re.search(r"^qlk_tend\s*=\s*([-+0-9.eE]+)", log, re.M)
         done = bool(m) and abs(float(m.group(1)) - tstop) <= 1e-3 * tstop
-    if p.returncode != 0 or bad or not done:
+    if returncode != 0 or bad or not done:
         tail = "\n".join(log.strip().splitlines()[-15:])
-        raise SimError(f"ngspice run {folder/name}.sp did not finish cleanly (exit {p.returncode}): {bad[:3]}\n{tail}")
-    return log
+        raise SimError(f"{where} did not finish cleanly (exit {returncode}): {bad[:3]}\n{tail}")
 
 
 MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|failed)", re.M)

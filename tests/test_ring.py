@@ -1,0 +1,258 @@
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from qlk import common, ring
+
+VDD = 0.7
+A = 0.16 / 255          # period grows by 0.063 % a fine LSB: span 16 %
+F_BAND0 = 11.0e9        # band 0 at fine 0
+
+
+def make_env(tmp_path, temp=25.0, corner="tt"):
+    return SimpleNamespace(header=tmp_path / f"h_{corner}_{temp}", netlist=tmp_path / "c", corner=corner,
+                           process=corner, temp=temp, vdd=VDD, dir=tmp_path)
+
+
+@pytest.fixture(autouse=True)
+def fresh_caches(monkeypatch):
+    monkeypatch.setattr(ring, "_tables", {})
+    monkeypatch.setattr(ring, "_seen", {})
+    monkeypatch.setattr(ring, "_vbn_dc", {})
+
+
+class Ring:
+    """A ring whose period is linear in the fine code, so the bench's interpolation is exact."""
+
+    def __init__(self, env, steps=None, kv=0.125, tc=-2e-4, carry=None):
+        self.env = env
+        self.steps = steps or [0.06] * 15      # fractional drop of each coarse step
+        self.kv, self.tc, self.carry = kv, tc, carry or {}
+        self.tags = []
+
+    def f(self, coarse, fine, dv=0.0, temp=None):
+        t = self.env.temp if temp is None else temp
+        f0 = F_BAND0 * math.prod(1 - s for s in self.steps[:int(coarse)])
+        fine_eff = fine + sum(d for k, d in self.carry.items() if fine > k)
+        return f0 / (1 + A * fine_eff) * (1 + self.kv * dv) * (1 + self.tc * (t - self.env.temp))
+
+    def fine_for(self, coarse, ftarget, temp=None):
+        f128 = self.f(coarse, 128, temp=temp)
+        return ((1 + A * 128) * f128 / ftarget - 1) / A
+
+    def simulate(self, env, points, tag, temp=None, power=False, _longer=None):
+        self.tags.append(tag)
+        out = []
+        for c, fine, dv in points:
+            r = {"f": self.f(c, fine, dv, temp), "duty": 0.493}
+            if power:
+                r.update(p_ring=1.25e-3, p_buf=0.4e-3, rise=14e-12, fall=16e-12)
+            out.append(r)
+        return out
+
+
+def run_main(ring_model, monkeypatch, capsys):
+    monkeypatch.setattr(ring, "simulate", ring_model.simulate)
+    assert ring.main(ring_model.env, None) == 0
+    return common.parse_meas(capsys.readouterr().out)
+
+
+def test_main_band_choice_fine_position_and_figures(tmp_path, monkeypatch, capsys):
+    model = Ring(make_env(tmp_path))
+    out = run_main(model, monkeypatch, capsys)
+    for name, ft in (("7g0", 7.0e9), ("8g0", 8.0e9)):
+        x = model.fine_for(int(out[f"coarse_{name}"]), ft)
+        assert 64 <= round(x) <= 192
+        assert out[f"fine_pos_{name}"] == pytest.approx(x / 255, abs=1e-4)
+        assert out[f"fine_{name}"] == round(x)
+    c8, f8 = int(out["coarse_8g0"]), int(out["fine_8g0"])
+    assert out["kvco_ghz_per_v"] == pytest.approx(model.f(c8, f8) * 0.125 / 1e9, abs=1e-4)
+    assert out["coarse_step_max_pct"] == pytest.approx(6.0)
+    assert out["coarse_coverage"] == pytest.approx(1 / 0.94 ** 15, abs=1e-4)
+    assert out["fine_span_pct"] == pytest.approx(16.0, abs=1e-3)
+    assert out["fine_lsb_pct_8g0"] == pytest.approx(16.0 / 255, abs=1e-4)
+    assert out["ring_power_mw"] == pytest.approx(1.25)
+    assert out["out_buf_power_mw"] == pytest.approx(0.4)
+    assert out["clk_out_rise_ps"] == pytest.approx(14.0)
+    assert out["clk_out_fall_ps"] == pytest.approx(16.0)
+    assert out["duty_8g0_pct"] == pytest.approx(49.3)
+
+
+def test_search_recentres_from_the_first_band_reached(tmp_path, monkeypatch):
+    model = Ring(make_env(tmp_path))
+    monkeypatch.setattr(ring, "simulate", model.simulate)
+    table = ring.band_table(model.env)
+    # 8.0 GHz: band 3 is the slowest that reaches it at fine 128, but needs fine 226 there
+    assert table[3] >= 8.0e9 > table[4]
+    assert model.fine_for(3, 8.0e9) > 192
+    r = ring.search(model.env, 8.0e9, table, tag="s8")
+    assert (r["coarse"], r["fine"]) == (4, round(model.fine_for(4, 8.0e9)))
+    assert r["fine_pos"] == pytest.approx(model.fine_for(4, 8.0e9) / 255, abs=1e-5)
+
+
+def test_search_stays_on_the_last_band(tmp_path, monkeypatch):
+    model = Ring(make_env(tmp_path))
+    monkeypatch.setattr(ring, "simulate", model.simulate)
+    table = ring.band_table(model.env)
+    r = ring.search(model.env, 3.8e9, table, tag="s38")
+    assert r["coarse"] == 15 and r["fine"] > 192
+    assert r["fine_pos"] == pytest.approx(model.fine_for(15, 3.8e9) / 255, abs=1e-5)
+
+
+def test_search_reports_the_end_when_no_band_reaches(tmp_path, monkeypatch):
+    model = Ring(make_env(tmp_path))
+    monkeypatch.setattr(ring, "simulate", model.simulate)
+    table = ring.band_table(model.env)
+    assert ring.search(model.env, 14e9, table, tag="fast")["fine_pos"] == 0.0
+    assert ring.search(model.env, 3.0e9, table, tag="slow")["fine_pos"] == 1.0
+
+
+@pytest.mark.parametrize("big", [2, 12])
+def test_coarse_step_max_and_min_pick_the_worst_in_either_place(tmp_path, monkeypatch, capsys, big):
+    steps = [0.06] * 15
+    steps[big] = 0.075
+    steps[14 - big] = 0.05
+    out = run_main(Ring(make_env(tmp_path), steps=steps), monkeypatch, capsys)
+    assert out["coarse_step_max_pct"] == pytest.approx(7.5)
+    assert out["coarse_step_min_pct"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("bad", [63, 191])
+def test_fine_carry_min_finds_a_backward_carry(tmp_path, monkeypatch, capsys, bad):
+    # capacitance lost above code `bad`: the carry bad -> bad + 1 steps 2 LSB the wrong way
+    model = Ring(make_env(tmp_path), carry={bad: -3.0})
+    out = run_main(model, monkeypatch, capsys)
+    c8 = int(out["coarse_8g0"])
+    lsb = (model.f(c8, 0) - model.f(c8, 255)) / 255
+    expect = (model.f(c8, bad) - model.f(c8, bad + 1)) / lsb
+    assert expect < -1.5
+    assert out["fine_carry_min_lsb"] == pytest.approx(expect, abs=1e-3)
+
+
+def test_fine_carry_of_a_good_bank_is_about_one_lsb(tmp_path, monkeypatch, capsys):
+    out = run_main(Ring(make_env(tmp_path)), monkeypatch, capsys)
+    assert 0.8 < out["fine_carry_min_lsb"] < 1.2
+
+
+@pytest.mark.parametrize("temp,other", [(25.0, 100.0), (100.0, 0.0)])
+def test_drift_and_hold_at_the_other_temperature_end(tmp_path, monkeypatch, capsys, temp, other):
+    model = Ring(make_env(tmp_path, temp=temp), tc=-2e-4)
+    out = run_main(model, monkeypatch, capsys)
+    for name, ft in (("7g0", 7.0e9), ("8g0", 8.0e9)):
+        assert out[f"drift_pct_per_c_{name}"] == pytest.approx(-0.02, abs=1e-6)
+        c = int(out[f"coarse_{name}"])
+        x = model.fine_for(c, ft, temp=other)
+        assert out[f"fine_pos_hold_{name}"] == pytest.approx(x / 255, abs=1e-4)
+    # the ring slows when hot: holding the target needs less capacitance at 100 C
+    hotter = out["fine_pos_hold_8g0"] < out["fine_pos_8g0"]
+    assert hotter == (other > temp)
+
+
+def test_a_failed_run_prints_no_figure(tmp_path, monkeypatch, capsys):
+    model = Ring(make_env(tmp_path))
+
+    def failing(env, points, tag, temp=None, power=False, _longer=None):
+        if tag == "kvco":
+            raise common.SimError("kvco run stopped")
+        return model.simulate(env, points, tag, temp, power)
+
+    monkeypatch.setattr(ring, "simulate", failing)
+    with pytest.raises(common.SimError):
+        ring.main(model.env, None)
+    assert capsys.readouterr().out == ""
+
+
+def test_fine_code_outside_the_band_clamps_to_the_ends(tmp_path):
+    env = make_env(tmp_path)
+    known = {0: 8.4e9, 128: 7.6e9, 255: 7.1e9}
+    assert ring._solve_fine(env, 5, 8.5e9, None, dict(known), "t")[0] == 0.0
+    assert ring._solve_fine(env, 5, 7.0e9, None, dict(known), "t")[0] == 255.0
+
+
+def square(f, duty, rise, fall, tstop, dt, t0=0.0, vdd=VDD):
+    """A trapezoid clock: rising edge (0-100 %) starts at t0 + k/f."""
+    t = np.arange(0.0, tstop, dt)
+    ph = np.mod(t - t0, 1 / f)
+    high = duty / f                                 # 50 % to 50 %
+    r0, f0 = -rise / 2, high - fall / 2             # edge starts, relative to the 50 % rise
+    ph = np.where(ph > 1 / f - rise / 2, ph - 1 / f, ph)
+    v = np.clip((ph - r0) / rise, 0, 1) * np.clip(1 - (ph - f0) / fall, 0, 1)
+    return t, v * vdd
+
+
+def test_crossings_of_a_sine_both_senses():
+    f = 5e9
+    t = np.linspace(0, 1e-9, 20001)
+    up, dn = ring._crossings(t, 0.35 + 0.3 * np.sin(2 * np.pi * f * t + 0.1), 0.35)
+    assert np.diff(up) == pytest.approx(np.full(len(up) - 1, 1 / f), abs=1e-15)
+    # the sine rises through its middle at phase 0 (mod 2 pi)
+    assert (2 * np.pi * f * up[0] + 0.1) % (2 * np.pi) == pytest.approx(0, abs=1e-5)
+    assert (2 * np.pi * f * dn[0] + 0.1) % (2 * np.pi) == pytest.approx(np.pi, abs=1e-5)
+
+
+def write_ring_data(path, columns, tstop, dt):
+    t = np.arange(0.0, tstop, dt)
+    cols = [t] + [c(t) for c in columns]
+    np.savetxt(path, np.column_stack(cols), header=" ".join(["time"] + [f"v{i}" for i in range(len(columns))]),
+               comments="")
+
+
+def test_simulate_counts_frequency_duty_edges_and_power(tmp_path, monkeypatch):
+    env = make_env(tmp_path)
+    env.process = "tt"
+    monkeypatch.setattr(ring, "vbn_dc", lambda env, temp=None: 0.33)
+    spec = [(8.0e9, 0.30, 10e-12, 20e-12), (7.3e9, 0.55, 6e-12, 6e-12)]
+
+    def fake(text, folder, name, tstop=None, **kw):
+        assert text.count(" out_buf\n") == 2 and "Vbn0 vbn0 0 0.330000" in text
+        cols = []
+        for f, duty, rise, fall in spec:
+            cols.append(lambda t, f=f, duty=duty, rise=rise, fall=fall:
+                        square(f, duty, rise, fall, tstop, 0.2e-12, t0=0.3e-9)[1][:len(t)])
+        cols += [lambda t: np.full(len(t), -2.0e-3), lambda t: np.full(len(t), -0.5e-3)]
+        write_ring_data(tmp_path / f"{name}.dat", cols, tstop, 0.2e-12)
+        return ""
+
+    monkeypatch.setattr(common, "run_ngspice", fake)
+    res = ring.simulate(env, [(6, 128, 0.0), (7, 128, 0.0)], "unit", power=True)
+    for r, (f, duty, rise, fall) in zip(res, spec):
+        assert r["f"] == pytest.approx(f, rel=1e-5)
+        assert r["duty"] == pytest.approx(duty, abs=2e-4)
+        assert r["rise"] == pytest.approx(0.8 * rise, abs=0.05e-12)
+        assert r["fall"] == pytest.approx(0.8 * fall, abs=0.05e-12)
+        assert r["p_ring"] == pytest.approx(2.0e-3 * VDD)
+        assert r["p_buf"] == pytest.approx(0.5e-3 * VDD)
+
+
+def test_simulate_raises_when_the_count_does_not_fit(tmp_path, monkeypatch):
+    env = make_env(tmp_path)
+    monkeypatch.setattr(ring, "vbn_dc", lambda env, temp=None: 0.33)
+    calls = []
+
+    def fake(text, folder, name, tstop=None, **kw):
+        calls.append(tstop)
+        # a ring at a fifth of the expected frequency: too few crossings, even twice as long
+        write_ring_data(tmp_path / f"{name}.dat",
+                        [lambda t: square(1.5e9, 0.5, 10e-12, 10e-12, tstop, 0.5e-12)[1][:len(t)]], tstop, 0.5e-12)
+        return ""
+
+    monkeypatch.setattr(common, "run_ngspice", fake)
+    with pytest.raises(common.SimError, match="rising"):
+        ring.simulate(env, [(8, 128, 0.0)], "slow")
+    assert len(calls) == 2 and calls[1] == pytest.approx(2 * calls[0], rel=1e-3)
+
+
+@pytest.mark.parametrize("log,ok", [("vbn0 = 3.3e-01\nTotal analysis time\n", True),
+                                    ("vbn0 = 1.0e-02\nTotal analysis time\n", False),
+                                    ("vbn0 = failed\nTotal analysis time\n", False),
+                                    ("Total analysis time\n", False)])
+def test_vbn_dc_accepts_only_a_running_bias(tmp_path, monkeypatch, log, ok):
+    monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
+    env = make_env(tmp_path)
+    if ok:
+        assert ring.vbn_dc(env) == pytest.approx(0.33)
+    else:
+        with pytest.raises(common.SimError):
+            ring.vbn_dc(env)
