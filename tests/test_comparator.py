@@ -1,0 +1,127 @@
+from types import SimpleNamespace
+
+import pytest
+
+from qlk import common, comparator
+
+VDD = 0.7
+
+
+def make_env(tmp_path):
+    return SimpleNamespace(vdd=VDD, dir=tmp_path, header=tmp_path / "h", netlist=tmp_path / "c",
+                           netlist_text=".subckt cmp_sa vdd vss vctrl vmid ck az up\n")
+
+
+@pytest.mark.parametrize("trip", [0.37, -2.15, 0.0])
+def test_offset_bisects_to_the_trip_point(tmp_path, monkeypatch, trip):
+    calls = []
+
+    def decide(env, dv_mv, k):
+        calls.append(k)
+        return 1 if dv_mv > trip else 0
+
+    monkeypatch.setattr(comparator, "decide", decide)
+    res = 2 * comparator.SPAN_MV / 2 ** comparator.BISECT
+    assert comparator.offset(make_env(tmp_path)) == pytest.approx(trip, abs=res)
+    assert len(calls) == comparator.BISECT + 2 and len(set(calls)) == len(calls)
+
+
+def test_offset_refuses_a_comparator_the_wrong_way_round(tmp_path, monkeypatch):
+    monkeypatch.setattr(comparator, "decide", lambda env, dv, k: 1 if dv < 0.5 else 0)
+    with pytest.raises(common.SimError, match="right way round"):
+        comparator.offset(make_env(tmp_path))
+
+
+def test_offset_refuses_a_trip_outside_the_span(tmp_path, monkeypatch):
+    monkeypatch.setattr(comparator, "decide", lambda env, dv, k: 1 if dv > 12.0 else 0)
+    with pytest.raises(common.SimError):
+        comparator.offset(make_env(tmp_path))
+
+
+@pytest.mark.parametrize("log,expect", [
+    ("upv = 0.69\no1v = 0.01\no2v = 0.70\n", 1),
+    ("upv = 0.01\no1v = 0.70\no2v = 0.02\n", 0),
+])
+def test_decide_reads_the_latch(tmp_path, monkeypatch, log, expect):
+    monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
+    assert comparator.decide(make_env(tmp_path), 0.5, 3) == expect
+
+
+@pytest.mark.parametrize("log", [
+    "upv = 0.35\no1v = 0.01\no2v = 0.70\n",          # output half way
+    "upv = 0.69\no1v = 0.40\no2v = 0.45\n",          # the latch never fell
+    "upv = failed\no1v = 0.01\no2v = 0.70\n",
+    "o1v = 0.01\no2v = 0.70\n",
+])
+def test_decide_raises_on_no_clean_decision(tmp_path, monkeypatch, log):
+    monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
+    with pytest.raises(common.SimError):
+        comparator.decide(make_env(tmp_path), 0.5, 3)
+
+
+def test_decide_drives_vctrl_above_vmid_by_dv(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake(text, *a, **k):
+        seen["text"] = text
+        return "upv = 0.69\no1v = 0.01\no2v = 0.70\n"
+
+    monkeypatch.setattr(common, "run_ngspice", fake)
+    comparator.decide(make_env(tmp_path), -1.25, 0)
+    assert "vin vctrl 0 {vdd/2 + -1.250000000e-03}" in seen["text"]
+    assert "X1 vdd 0 vctrl vmid ck az up cmp_sa" in seen["text"]
+
+
+@pytest.mark.parametrize("kmax,kmin,expect", [(0.05e-3, -0.12e-3, 0.12), (0.12e-3, -0.05e-3, 0.12),
+                                              (0.08e-3, 0.02e-3, 0.08)])
+def test_kickback_is_the_larger_excursion(tmp_path, monkeypatch, kmax, kmin, expect):
+    log = f"kmax = {kmax}\nkmin = {kmin}\niavg = -2.0e-05\nkop = 1e-7\nupv = 0.69\n"
+    monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
+    kick, power = comparator.kickback_power(make_env(tmp_path))
+    assert kick == pytest.approx(expect)
+    assert power == pytest.approx(2.0e-5 * VDD * 1e3)
+
+
+@pytest.mark.parametrize("log", ["kmax = 1e-4\nkmin = -1e-4\niavg = -2e-5\nkop = 0\nupv = 0.1\n",
+                                 "kmax = failed\nkmin = -1e-4\niavg = -2e-5\nkop = 0\nupv = 0.69\n"])
+def test_kickback_raises_on_a_wrong_decision_or_failed_measure(tmp_path, monkeypatch, log):
+    monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
+    with pytest.raises(common.SimError):
+        comparator.kickback_power(make_env(tmp_path))
+
+
+@pytest.mark.parametrize("rise,fall", [(45e-12, 60e-12), (60e-12, 45e-12)])
+def test_delay_is_the_slower_direction(tmp_path, monkeypatch, rise, fall):
+    def fake(text, folder, name, **k):
+        d = rise if name == "delay_rise" else fall
+        return f"tck = 2.01e-09\ntup = {2.01e-9 + d}\n"
+
+    monkeypatch.setattr(common, "run_ngspice", fake)
+    assert comparator.delay(make_env(tmp_path), 0.3) == pytest.approx(60.0)
+
+
+def test_delay_raises_when_up_never_moves(tmp_path, monkeypatch):
+    monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: "tck = 2.01e-09\ntup = failed\n")
+    with pytest.raises(common.SimError):
+        comparator.delay(make_env(tmp_path), 0.3)
+
+
+def test_main_refuses_a_netlist_without_the_comparator(tmp_path):
+    env = make_env(tmp_path)
+    env.netlist_text = ".subckt ota vdd vss inp inn en gsel vbias out\n"
+    with pytest.raises(common.SimError):
+        comparator.main(env, None)
+
+
+@pytest.mark.xfail(strict=True, reason="DR-23: the kickback bench drives VCTRL through 10 k || 400 fF, not "
+                   "through the loop_filter cell (5.6 k || 5.6 k and 1.58 pF), so its step is about 4 times too large")
+def test_kickback_bench_uses_the_loop_filter(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake(text, *a, **k):
+        seen["text"] = text
+        return "kmax = 1e-4\nkmin = -1e-4\niavg = -2e-5\nkop = 0\nupv = 0.69\n"
+
+    monkeypatch.setattr(common, "run_ngspice", fake)
+    comparator.kickback_power(make_env(tmp_path))
+    assert "loop_filter" in seen["text"]

@@ -1,0 +1,114 @@
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from qlk import common, refpath
+
+VDD = 0.7
+T = refpath.T_REF
+EDGE = 10e-12
+
+
+def make_env(tmp_path):
+    return SimpleNamespace(vdd=VDD, dir=tmp_path, header=tmp_path / "h", netlist=tmp_path / "c",
+                           corner="tt", temp=25.0)
+
+
+def waves(clock, t, iq=1.5e-12, duty_i=0.503, duty_q=0.498, skew_i=(0.4e-12, -0.7e-12),
+          skew_q=(0.2e-12, 0.3e-12), ripple=0.1e-3):
+    ti, tq, tl = 100e-12, 100e-12 + T / 4 + iq, 100e-12 + T / 8
+
+    def comp(start, duty, s_rise, s_fall):
+        return VDD - clock(t, 1 / T, duty + (s_fall - s_rise) / T, EDGE, EDGE, start + s_rise, VDD)
+
+    return {"ri": clock(t, 1 / T, duty_i, EDGE, EDGE, ti, VDD), "rib": comp(ti, duty_i, *skew_i),
+            "rq": clock(t, 1 / T, duty_q, EDGE, EDGE, tq, VDD), "rqb": comp(tq, duty_q, *skew_q),
+            "rl": clock(t, 1 / T, 0.5, EDGE, EDGE, tl, VDD), "rlb": comp(tl, 0.5, 0.0, 0.0),
+            "vmid": VDD / 2 + ripple * np.sin(2 * np.pi / T * t + 0.3),
+            "i(vsref)": np.full(len(t), 0.5e-3)}
+
+
+def fake_run(tmp_path, clock, **kw):
+    def run(text, folder, name, tstop=None, **rest):
+        t = np.arange(0.0, tstop + 1e-12, 2e-12)
+        w = waves(clock, t, **kw)
+        cols = np.column_stack([t] + [w[s] for s in refpath.SIGNALS])
+        header = "time " + " ".join(f"v({s})" if not s.startswith("i(") else s for s in refpath.SIGNALS)
+        np.savetxt(tmp_path / "refpath.dat", cols, header=header, comments="")
+        return ""
+    return run
+
+
+def run_main(tmp_path, monkeypatch, capsys, clock, **kw):
+    monkeypatch.setattr(common, "run_ngspice", fake_run(tmp_path, clock, **kw))
+    assert refpath.main(make_env(tmp_path), None) == 0
+    return common.parse_meas(capsys.readouterr().out)
+
+
+def test_main_known_signals(tmp_path, monkeypatch, capsys, clock):
+    out = run_main(tmp_path, monkeypatch, capsys, clock)
+    assert out["ri_rise_ps"] == pytest.approx(100.0, abs=1e-3)
+    assert out["rq_rise_ps"] == pytest.approx(1101.5, abs=1e-3)
+    assert out["rl_rise_ps"] == pytest.approx(600.0, abs=1e-3)
+    assert out["iq_error_ps"] == pytest.approx(1.5, abs=1e-3)
+    assert out["skew_i_ps"] == pytest.approx(0.7, abs=1e-3)
+    assert out["skew_q_ps"] == pytest.approx(0.3, abs=1e-3)
+    assert out["duty_i_pct"] == pytest.approx(50.3, abs=1e-3)
+    assert out["duty_q_pct"] == pytest.approx(49.8, abs=1e-3)
+    assert out["vmid_ripple_mv"] == pytest.approx(0.2, rel=1e-3)
+    assert out["ref_power_mw"] == pytest.approx(0.35, rel=1e-6)
+
+
+def test_main_q_ahead_of_i_and_skew_on_the_other_edge(tmp_path, monkeypatch, capsys, clock):
+    out = run_main(tmp_path, monkeypatch, capsys, clock, iq=-2.5e-12, skew_i=(-1.2e-12, 0.1e-12),
+                   skew_q=(0.0, -0.9e-12), duty_i=0.497)
+    assert out["iq_error_ps"] == pytest.approx(-2.5, abs=1e-3)
+    assert out["skew_i_ps"] == pytest.approx(1.2, abs=1e-3)
+    assert out["skew_q_ps"] == pytest.approx(0.9, abs=1e-3)
+    assert out["duty_i_pct"] == pytest.approx(49.7, abs=1e-3)
+
+
+def test_main_raises_on_a_missing_edge(tmp_path, monkeypatch, capsys, clock):
+    def flat(text, folder, name, tstop=None, **rest):
+        fake_run(tmp_path, clock)(text, folder, name, tstop)
+        d = np.loadtxt(tmp_path / "refpath.dat", skiprows=1)
+        d[:, 1 + refpath.SIGNALS.index("rqb")] = 0.0
+        np.savetxt(tmp_path / "refpath.dat", d, header="time " + " ".join(refpath.SIGNALS), comments="")
+        return ""
+
+    monkeypatch.setattr(common, "run_ngspice", flat)
+    with pytest.raises(common.SimError, match="rqb"):
+        refpath.main(make_env(tmp_path), None)
+    assert capsys.readouterr().out == ""
+
+
+def test_load_refuses_wrong_columns_and_garbled_rows(tmp_path):
+    p = tmp_path / "refpath.dat"
+    p.write_text("time v(ri)\n" + "".join(f"{k}e-12 0.1\n" for k in range(200)))
+    with pytest.raises(common.SimError):
+        refpath.load(p)
+    p.write_text("time " + " ".join(refpath.SIGNALS) + "\n" + "0 1 2 3 4 5 6 7 x\n" * 200)
+    with pytest.raises(ValueError):
+        refpath.load(p)
+
+
+@pytest.mark.parametrize("x,expect", [(0.3e-9, 0.3e-9), (T - 1e-12, -1e-12), (-1e-12, -1e-12),
+                                      (T / 2, T / 2), (T / 2 + 1e-12, -T / 2 + 1e-12)])
+def test_wrap(x, expect):
+    assert refpath.wrap(x) == pytest.approx(expect, abs=1e-18)
+
+
+def test_one_needs_exactly_one_crossing():
+    t = [0.0, 1e-9, 2e-9, 3e-9, 4e-9]
+    with pytest.raises(common.SimError):
+        refpath.one(t, [0.0, 0.7, 0.0, 0.7, 0.0], 0.35, True, 0.0, "x")
+    with pytest.raises(common.SimError):
+        refpath.one(t, [0.0] * 5, 0.35, True, 0.0, "x")
+
+
+@pytest.mark.xfail(strict=True, reason="DR-20: the reference-path bench leaves VMID with no load but its "
+                   "decoupling (no qspd, loop filter or comparator on it), so vmid_ripple cannot fail")
+def test_refpath_bench_loads_vmid_as_the_loop_does(tmp_path):
+    text = refpath.deck(make_env(tmp_path))
+    assert all(cell in text for cell in ("qspd", "loop_filter", "cmp_sa"))
