@@ -1,0 +1,318 @@
+Design review
+=============
+
+The plan of record (*meiri-quadlock: architecture and budgets*) was read against the
+specification before any circuit existed, and read again after the first transistor loop, after
+the integral path was revised and after the first transistor cells. Each reading worked concrete
+cases through the design and kept only the faults it could show. The findings DR-1 to DR-33 are
+listed below with the case that fails, the fix taken into the architecture (or the reason there
+is none), the bench row or test that covers the fix, and its state.
+
+Bench and row names are those of ``signoff/quadlock.toml`` and ``signoff/quadlock.limits.toml``.
+A row is judged at every corner unless its entry says otherwise, and a row that misses its limit
+is listed with its value in ``signoff/pending``. Tests named ``test_*`` are the known-answer
+tests in ``tests/``, run by ``make unit``.
+
+The states are:
+
+guarded
+   the named row or test runs in ``make test`` and would fail if the case came back.
+
+partly guarded
+   part of the fix has its row or test, and the rest is named as open.
+
+open (being built)
+   the part that carries the fix (logic, real-number model, loop bench or jitter budget) is not
+   in the repository yet, and its planned guard is named.
+
+open
+   no part of the fix is in the design yet.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 25 30 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - DR-1 VMID carried the reference's termination current
+     - 0 dBm into 50 ohm returned to VMID puts 6.3 mA at 250 MHz into the bias divider.
+     - serious
+     - The pin is terminated in 50 ohm to vss inside ``ref_ppf``, ``ref_buf`` inputs are
+       AC-coupled and self-biased, and VMID is DC only and decoupled.
+     - ``refpath`` row ``vmid_ripple`` at 0 dBm. The bench leaves VMID unloaded (DR-20), which
+       ``test_refpath_bench_loads_vmid_as_the_loop_does`` keeps as a listed miss.
+     - partly guarded
+   * - DR-2 A single-ended RC network cannot make four phases
+     - One-sided polyphase drive gives 0.71, 1, 0.71 and 0 and no REF_Ib or REF_Qb.
+     - serious
+     - RC-CR network for I and Q, each ``ref_buf`` makes out and outb.
+     - ``refpath`` rows ``ref_iq_error``, ``ref_skew_i``, ``ref_skew_q``, ``ref_duty_i``,
+       ``ref_duty_q``; ``test_refpath.py``. ``ref_iq_error`` is unmet at ss and ff.
+     - guarded
+   * - DR-3 Comparator errors missing from the phase-error budget
+     - At 2.65 ps per mV a 5 mV sigma offset is 40 ps at 3 sigma.
+     - serious
+     - Kpd*G raised to about 0.4 V/rad, auto-zeroed preamp, input RC at most 50 MHz, comparator
+       clocked T/8 off the sampling grid, a 6 ps budget line.
+     - ``comparator`` rows ``cmp_offset`` and ``cmp_kickback``; ``test_comparator.py``. Not
+       built yet: the mismatch bench (row ``phase_error_mismatch``) and the loop run with the
+       comparator clock at four quarter-cycle positions.
+     - partly guarded
+   * - DR-4 A dead-zone integral path could not close 25 ps
+     - A ±1.5 LSB dead zone leaves up to ±20 ps, and at ss the steps overshoot the window.
+     - serious
+     - No dead zone. The two gears first chosen gave way to the step levels of DR-16.
+     - Planned: logic bench (row ``logic_bench``) and the model at ss and ff with the measured
+       LSB, fine code within 1 LSB peak to peak over 5 us after lock.
+     - open (being built)
+   * - DR-5 The loop-gain spread could not hold 12 to 25 MHz and 1.5 dB
+     - Kvco ±40 %, G ±20 % and N stack to ×0.48 to ×1.92 of the nominal loop gain.
+     - serious
+     - OTA gain switched by N/32, G tracking the ring's gm/I through shared bias, loop gain
+       within −20 %/+25 %, pole near 3 K.
+     - ``detector`` rows ``det_kpdg``, ``det_g_ratio``, ``lf_pole``; ``ring`` row ``ring_kvco``;
+       ``test_detector.py``. Planned: ``model`` rows ``jtf_bandwidth`` and ``jtf_peaking`` at
+       every corner with band 0 forced at ss and band 15 at ff. ``ring_kvco`` is unmet at ss
+       and ff, ``det_kpdg`` at ff.
+     - partly guarded
+   * - DR-6 Bank percentages and the search's count error
+     - A binary coarse bank covers 2.4 steps, and a 1 % count error against 0.27 % of slack
+       lands at fine position 0.21 or 0.79.
+     - serious
+     - Thermometer coarse bank sized for equal ratio, fine span sized at the highest-capacitance
+       band, re-centring from the settled fine code.
+     - ``ring`` rows ``coarse_step``, ``coarse_coverage``, ``fine_span``, ``fine_monotonic``,
+       ``range_7g0``, ``range_8g0``; ``test_ring.py``. Planned: model cold starts with the ring
+       offset in 0.1 % steps across a band.
+     - partly guarded
+   * - DR-7 Edge allowances exceeded the systematic line
+     - A 51 % divide-by-7/8 duty skews I/Q by 20 ps and moves the balance by about 10 ps.
+     - serious
+     - Each edge term budgeted at half its skew (6 ps of edges in all).
+     - ``detector`` rows ``det_shift_refi`` to ``det_shift_divqb``; ``divider`` rows
+       ``div2_duty``, ``div78_duty_n28``, ``div78_duty_n32``, ``div_iq_n28``, ``div_iq_n32``,
+       ``div_compl_skew``; fault ``div7_retime_removed``; ``test_detector.py``,
+       ``test_divider.py``.
+     - guarded
+   * - DR-8 The ring bench measured an unloaded ring
+     - A 0.2 % load shift breaks ``model_fine`` and the 0.27 % range margin.
+     - serious
+     - The ring bench runs the vco with ``out_buf``, the 20 fF sampler and ``div2_tspc``
+       attached, on ``bias_cgm``'s own vbn at each corner and temperature.
+     - ``ring`` bench; ``test_ring.py``. Not built yet: the loop deck with the OTA off and VCTRL
+       parked, counting within 0.5 LSB of the ring bench.
+     - partly guarded
+   * - DR-9 A clamped fine code had no way back
+     - At ff two 25 °C sleeps walk the fine code 72 LSB into its clamp.
+     - serious
+     - A clamp steps coarse one band toward it and re-acquires, and a channel write runs the
+       band search.
+     - Planned: model with four ±25 °C sleeps at ss and ff and channel writes 32 → 28 → 32, each
+       wake locked with fine in 16 to 240.
+     - open (being built)
+   * - DR-10 The ring's jitter line needed an unusual oscillator
+     - 0.6 ps from a ring at 0.8 mW needs a figure of merit near 162 dB.
+     - serious
+     - Ring budget 2 mW at a figure of merit of at least 155 dB, total power budget 5 mW.
+     - ``ring`` row ``ring_power``. Planned: the jitter estimate by source (row ``jitter``).
+     - partly guarded
+   * - DR-11 A missing reference froze the lock detector with LOCK set
+     - The reference stops and LOCK stays high while the ring free-runs.
+     - serious
+     - A reference watchdog clocked from the divider drops LOCK and raises loss of lock.
+     - Planned: logic bench stopping the reference while locked and in standby.
+     - open (being built)
+   * - DR-12 The search could drive the dividers past their speed
+     - At ff the fastest bands run near 16 GHz and the divide-by-7/8 near 8 GHz.
+     - serious
+     - Search from the slow end; the divider chain counts at every band it visits.
+     - ``divider`` rows ``div2_fmax`` and ``div78_fmax``; ``test_divider.py``. The search
+       order is planned in the logic bench.
+     - guarded
+   * - DR-13 A channel written in standby left the PLL unable to lock after wake
+     - Locked at 8.0 GHz, standby, N = 28 written, wake: a search with the ring gated counts zero.
+     - serious
+     - A ``search_needed`` flag set by reset and by a channel write, cleared only by a completed
+       search.
+     - Planned: logic bench and model, both sequences (channel written in standby, standby
+       entered mid-search).
+     - open (being built)
+   * - DR-14 One bandwidth figure covered two channels
+     - K is 12.5 % lower at N = 28, so a bench printing one channel hides the other.
+     - serious
+     - The model prints the bandwidth farther from 18.5 MHz and the larger peaking of the two
+       channels.
+     - Planned: ``model`` rows ``jtf_bandwidth`` and ``jtf_peaking``.
+     - open (being built)
+   * - DR-15 Warming up while locked could drive the fine code into its clamp
+     - 0.06 %/°C over 0 to 100 °C is 96 LSB, so code 190 clamps near 68 °C.
+     - serious
+     - Drift over the range held inside the clamp margin on the band chosen at either end.
+     - ``ring`` rows ``drift_hold_7g0`` and ``drift_hold_8g0`` at 0 and 100 °C;
+       ``test_ring.py``.
+     - guarded
+   * - DR-16 The integral path's two gears formed a limit cycle
+     - tt, N = 32 wandered −25 to +26 ps; ss rang at ±500 ps with VCTRL at its top.
+     - serious
+     - Step levels halving at each reversal from 1 LSB to 1/256 LSB, up one level after 64
+       same-sign decisions.
+     - Planned: ``loop`` rows ``lock_tt``, ``lock`` and ``phase_error``; logic bench around the
+       model at each corner's K and LSB.
+     - open (being built)
+   * - DR-17 The comparator's reference was not the loop filter's zero-current point
+     - The gap between VMID and the filter's rest voltage is 2.5 to 8.0 mV, 4 to 16 ps.
+     - serious
+     - Compare VCTRL with VREF_LF, a decoupled replica of the filter's divider.
+     - Not built yet: ``loop_filter`` and ``cmp_sa`` still use VMID; a row on the gap of at most
+       0.5 mV at both temperature ends.
+     - open
+   * - DR-18 The ring's Kvco followed the threshold
+     - Kvco 0.52 / 1.08 / 1.36 GHz/V at ss / tt / ff puts the ss bandwidth near 6 MHz.
+     - serious
+     - A tuning whose gain tracks the bias, with the current-defining device in saturation.
+     - ``ring`` row ``ring_kvco`` (unmet at ss and ff). The ring is unchanged.
+     - open
+   * - DR-19 The loop bench called a ringing loop locked
+     - tt, N = 28 printed 2.79 ps of static error while swinging −28 to +85 ps.
+     - serious
+     - Locked only when the last 32 cycles' phase errors lie within a 25 ps band with no
+       step-level change.
+     - Planned: ``loop`` rows ``lock_tt`` and ``lock`` with a known-answer test of the lock test
+       on a ringing and a settled record.
+     - open (being built)
+   * - DR-20 The VMID ripple row could not fail
+     - The reference-path bench left VMID unloaded and printed 0 mV at every corner.
+     - serious
+     - Measure VMID with its real loads (``qspd``, ``loop_filter``, ``cmp_sa``) or in the loop's
+       window.
+     - ``test_refpath_bench_loads_vmid_as_the_loop_does`` (listed miss).
+     - open
+   * - DR-21 The output buffer's duty and edge had no rows
+     - The edge is 22.3 ps at ss, 100 °C against 20 ps, and no row judged it.
+     - serious
+     - The specification's duty rows over the mismatch run, and an edge row.
+     - Not built yet: the ``buffer`` bench for rows ``duty_low``, ``duty_high`` and an edge row.
+       The ring bench prints ``duty_8g0_pct``, ``clk_out_rise_ps`` and ``clk_out_fall_ps``
+       unjudged.
+     - open
+   * - DR-22 The project's measurements had no tests
+     - Spur, phase, lock and duty arithmetic ran untested.
+     - serious
+     - Known-answer tests of each measurement: a factor of 2, a swapped edge or sign, unequal
+       values in both orders, a garbled input that must fail.
+     - ``test_common.py``, ``test_ring.py``, ``test_detector.py``, ``test_divider.py``,
+       ``test_refpath.py``, ``test_comparator.py``. Planned: tests of the loop, model and budget
+       measurements.
+     - partly guarded
+   * - DR-23 The kickback bench used another filter
+     - 10 kohm and 400 fF against the cell's 5.6 kohm ∥ 5.6 kohm and 1.58 pF: the step is about
+       4 times too large.
+     - lesser
+     - The bench instantiates ``loop_filter``.
+     - ``comparator`` row ``cmp_kickback``; ``test_kickback_bench_uses_the_loop_filter``
+       (listed miss). The error is pessimistic, so the row cannot pass falsely.
+     - open
+   * - DR-24 Halving at every reversal stopped frequency acquisition
+     - A 4 % residual beats VCTRL at 10 MHz and eight flips take the step to 1/256 LSB.
+     - serious
+     - Frequency first by count (band search, then a count-driven fine search), then the
+       comparator's ladder.
+     - Planned: model and logic bench cold starts with 2, 4 and 6.5 % residual at ss and ff.
+     - open (being built)
+   * - DR-25 The ladder's lag cost the relock budget
+     - At ss a 1.5 % drift relocks in about 0.94 us against 1 us.
+     - serious
+     - Wait one loop lag before each decision at 1/4 LSB and below; wake resumes the level held
+       before standby unless the count shows drift.
+     - Planned: ``model`` row ``relock`` with K at 0.8 of nominal at ss, drift both ways.
+     - open (being built)
+   * - DR-26 A closed-loop run from 1 LSB could not fit 30 minutes
+     - At 18 s of CPU a cycle, 30 minutes buys 100 cycles against 122 to 220 needed.
+     - serious
+     - The transistor loop starts from a preset state at 1/16 LSB with a 200 ps phase step;
+       acquisition from 1 LSB is judged in the model.
+     - Planned: the loop bench's measured run time at every corner in the README.
+     - open (being built)
+   * - DR-27 The overshoot comparison was decided by one integer step
+     - One 13 to 47 ps step of difference is a 20 to 50 % overshoot error.
+     - serious
+     - A 200 ps step at a preset 1/16 LSB level with a short wait, phase averaged over 8 cycles,
+       the same ΣΔ and LFSR state in model and transistors.
+     - Planned: ``loop`` row ``model_overshoot``.
+     - open (being built)
+   * - DR-28 Auto-zeroing on VMID pulled the replica reference back
+     - 20 fF charged to VMID every cycle acts like 200 kohm and keeps half of the DR-17 gap.
+     - serious
+     - The comparator zeroes on VREF_LF, and the ring bench, the preset and the model use it.
+     - Not built yet: the gap row with the comparator clocked on its real reference.
+     - open
+   * - DR-29 The OTA's input offset swamped the static phase error
+     - 20 threshold-mismatch seeds give 62 to 76 mV sigma at the OTA input, 64 to 78 ps sigma.
+     - serious
+     - OTA input sigma and systematic offset at most 2 mV, by degeneration, larger loads or an
+       offset trim set at start-up.
+     - Not built yet: the mismatch bench's OTA share, row ``phase_error_mismatch``.
+     - open
+   * - DR-30 Kvco followed temperature threefold
+     - 0.48 GHz/V at ff, 100 °C to 1.47 GHz/V at tt, 0 °C, with the row run at one temperature.
+     - serious
+     - Hold Kvco at both temperature ends, by a bias-tracking tuning or a Kvco calibration.
+     - ``ring`` row ``ring_kvco`` at each corner's own temperature only; the row at 0 and
+       100 °C is not in the configuration.
+     - open
+   * - DR-31 The output buffer's duty missed 50 ± 2 % under mismatch
+     - Up to 12 of 20 seeds fall outside 48 to 52 %.
+     - serious
+     - A duty-cycle correction loop in ``out_buf``.
+     - Not built yet: the ``buffer`` bench for rows ``duty_low`` and ``duty_high`` over 30 seeds.
+     - open
+   * - DR-32 Light bench loads hid misses
+     - ``div2_iq`` loaded by ``qspd``'s gates gives +3.4 to +5.7 ps of I/Q error against ±2 ps.
+     - serious
+     - Every block bench drives and loads its block with its real neighbours on a ``bias_cgm``
+       instance, and output ports carry their wire load.
+     - ``test_detector_bench_runs_on_bias_cgm`` and
+       ``test_divider_bench_loads_the_chain_with_qspd`` (listed misses).
+     - open
+   * - DR-33 The frequency plan's rows aimed at the wrong corners
+     - The rule span ≥ 2 × step + 3 % fails at ss where the fixed 16 % row passes.
+     - serious
+     - A row for the rule beside the 16 % row, re-centring inside codes 72 to 183, a bank plan
+       that holds the step at ss and the coverage at ff.
+     - ``ring`` rows ``coarse_step``, ``coarse_coverage``, ``fine_span``, ``range_7g0``. Not
+       built yet: the rule's row and the bank plan; planned: re-centring at 72 to 183 in the
+       logic.
+     - partly guarded
+
+Lesser findings
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 30 10
+
+   * - Case
+     - Fix
+     - Covered by
+     - State
+   * - The divider count crosses into the REF_CK domain, and zero-delay co-simulation cannot
+       show a torn read.
+     - Gray-coded crossing, or a stop-then-read handshake.
+     - Planned: logic bench with the phase of the two clocks randomised.
+     - open (being built)
+   * - The fine bank's major carry 127 → 128, where the search parks, may step backwards.
+     - Units of 64 LSB switched without a decoder, every element on one ring node.
+     - ``ring`` row ``fine_monotonic`` on the carries 63, 127 and 191 at every corner; fault
+       ``fine_msb_open``. A sweep of all 256 codes is not run.
+     - partly guarded
+   * - The loop run's length was not sized by count.
+     - Measure the time per step and size the run by reference cycles.
+     - Planned: the loop bench's run length in cycles.
+     - open (being built)
