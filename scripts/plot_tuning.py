@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""Tuning curves of the loaded vco at tt, 25 C: doc/plots/tuning.png.
-
-    python3 scripts/plot_tuning.py [--corner tt]
-
-Frequency against the coarse code at fine 0, 128 and 255, and against VCTRL (VMID +-0.15 V)
-on the codes the ring bench's search settles on for 8.0 GHz.  The points are simulated by the
-ring bench's own runs (scripts/qlk/ring.py: loaded vco, 20 fF sampler, div2_tspc, counted
-crossings of clk_out); a failed run exits non-zero and writes no plot.
-"""
 import argparse
 import sys
 from pathlib import Path
@@ -19,12 +10,12 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-OUT = common.ROOT / "docs" / "plots" / "tuning.png"
+OUT = common.ROOT / "doc" / "plots" / "tuning.png"
 DV = [-0.15, -0.10, -0.05, 0.0, 0.05, 0.10, 0.15]
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = argparse.ArgumentParser(description="Tuning curves of the loaded vco from ring-bench runs: doc/plots/tuning.png.")
     ap.add_argument("--corner", default="tt")
     a = ap.parse_args()
     env = common.Env(common.dev_env(a.corner, name="plot_tuning"))

@@ -1,15 +1,4 @@
 #!/usr/bin/env python3
-"""meiri-quadlock benches: one entry point for the command benches and the make targets.
-
-    quadlock.py ring  [--corner tt] [--temp T]     loaded-ring tuning and fine position (DR-8)
-    quadlock.py loop  [--corner tt] [--ndiv 32]    closed loop on transistors, co-simulated logic
-    quadlock.py deck  benches/X.sp [--corner tt]   a plain bench deck, outside signoff
-    quadlock.py rtl                                 the logic bench under Icarus and Verilator
-
-Under signoff the corner comes from the environment ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, ...);
-outside it, --corner builds the same run folder under build/dev/.  A simulation that fails
-exits non-zero and prints no figure.
-"""
 import argparse
 import importlib
 import os
@@ -26,7 +15,7 @@ BENCHES = {"ring": "qlk.ring", "loop": "qlk.loop", "deck": "qlk.deck", "rtl": "q
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = argparse.ArgumentParser(description="Run one meiri-quadlock bench, under signoff or at a corner of its own (build/dev/).")
     ap.add_argument("bench", choices=sorted(BENCHES))
     ap.add_argument("rest", nargs="*")
     ap.add_argument("--corner", help="tt, ss or ff: run outside signoff at this corner")

@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""Write the README's table of results from one sign-off run.
-
-    python3 scripts/results.py "RUN NAME"
-
-Reads build/signoff/quadlock/spec/values.csv (every value a row's bench printed, at each corner
-and condition) and build/signoff/quadlock/report.json (each row's state), and replaces the part
-of README.md between the RESULTS markers.  The table says which run made it; nothing in it is
-typed by hand.
-"""
 import csv
 import re
 import json
@@ -51,6 +42,7 @@ def limit(r):
 
 
 def main():
+    """README's table of results from one sign-off run's values.csv and report.json."""
     run = sys.argv[1] if len(sys.argv) > 1 else "signoff run signoff/quadlock.toml"
     vals = defaultdict(list)
     with open(OUT / "spec" / "values.csv") as fh:

@@ -1,12 +1,3 @@
-"""Corner set-up, run folders and ngspice runs shared by every bench of meiri-quadlock.
-
-Under `signoff`, a command bench gets $SIGNOFF_HEADER (models, .temp, .params) and
-$SIGNOFF_NETLIST (the listed cells) and works in $SIGNOFF_DIR.  Outside signoff,
-`dev_env(corner)` writes the same two files from signoff/quadlock.limits.toml and spice/*.sp
-into build/dev/<name>/, so a bench runs the same way while a block is being designed.
-
-A run that cannot finish raises SimError: the caller exits non-zero, never prints a figure.
-"""
 import os
 import re
 import subprocess
@@ -27,7 +18,7 @@ PARENTS = ["vco", "pll_analog"]
 
 
 class SimError(RuntimeError):
-    pass
+    """A run that cannot give its figures: the bench exits non-zero and prints none."""
 
 
 def corners():

@@ -1,20 +1,3 @@
-"""Comparator bench: cmp_sa on transistors at the corner (architecture section 2, DR-3).
-
-Clocking as in the loop, reference period T = 4 ns: az = REF_Ib (high in the second half of
-the cycle), ck = REF_CK_LATE (rises T/8 after REF_I).  Each deck starts in the zeroing phase
-(az = 1, ck = 0) so that the operating point is the zeroed state; az falls at 1.5 ns and ck rises
-at 2.0 ns, every 4 ns after that.
-
-Figures (stdout, `name = number` only):
-  cmp_offset_mv    systematic input offset: trip point of vctrl - vmid, bisection by count
-                   (BISECT decisions, each the second decision of a two-cycle run, vctrl ideal)
-  cmp_kickback_mv  largest |vctrl - drive| over the last two of KICK_CYCLES cycles, vctrl driven
-                   through the loop filter's impedance (10 k || 400 fF to the drive at VMID + 5 mV)
-  cmp_delay_ps     ck rising (50 %) to up settled (90 % rising, 10 % falling), 10 mV of overdrive
-                   beyond the trip point, the larger of the two directions
-  cmp_power_mw     supply power over the last two cycles of the kickback run (the ck and az
-                   drivers' gate charge belongs to the reference buffers, not counted here)
-"""
 import sys
 
 from . import common
@@ -37,6 +20,7 @@ def log(msg):
 
 
 def clocks():
+    # az = REF_Ib, ck = REF_CK_LATE; every deck starts in the zeroing phase
     w = T / 2 - TR
     return (f"vaz az 0 PULSE({{vdd}} 0 {T_AZ_FALL} {TR} {TR} {w} {T})\n"
             f"vck ck 0 PULSE(0 {{vdd}} {T_CK_RISE} {TR} {TR} {w} {T})\n")
@@ -83,6 +67,7 @@ def offset(env):
 
 
 def delay(env, off_mv):
+    """ck rising to up settled (90 % rising, 10 % falling) at 10 mV beyond the trip point, slower way."""
     worst = 0.0
     for sense, dv, q0 in (("rise", OVERDRIVE_MV, 0), ("fall", -OVERDRIVE_MV, 1)):
         frac = 0.9 if sense == "rise" else 0.1

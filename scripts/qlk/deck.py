@@ -1,8 +1,3 @@
-"""Run a plain bench deck outside signoff: header and cells prepended, as signoff supplies them.
-
-Prints the deck's own measures (.meas, meas, let, print names it defines) as `name = value`;
-a failed measure is an error, never a figure.
-"""
 import re
 from pathlib import Path
 from . import common

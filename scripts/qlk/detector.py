@@ -1,31 +1,3 @@
-"""Detector bench: qspd, ota and loop_filter driven by ideal pulses (DR-7 and the detector rows).
-
-    quadlock.py detector [--corner tt]
-
-Eight rail-to-rail squares at f_ref = 250 MHz with 5 ps edges drive the detector: REF_I rises at
-T0, REF_Q a quarter period later, DIV_I and DIV_Q the same delayed by d (d > 0: DIV lags). Each
-complement is the exact inverse of its signal. vbn, vbp and vbias come from ideal mirrors (10 uA
-into a diode-connected 2-fin device); VMID is an ideal vdd/2. Figures (stdout, `name = value`):
-
-  kpd_v_per_rad      V(outp)-V(outn) per radian of DIV delay, slope of d = -5, 0, +5 ps
-  kpdg_v_per_rad     VCTRL-VMID per radian (qspd + ota + loop_filter, gsel = 1), same points
-  g_ratio_n28        OTA-to-VCTRL DC gain at gsel = 0 over gsel = 1 (target 28/32 = 0.875)
-  balance_ps         DIV delay at which the qspd's differential output averages zero
-  shift_<sig>_ps_per_ps  balance shift when <sig>'s edges alone are 10 ps late, divided by 10
-  ripple_2f_db       2 f_ref amplitude at the OTA input (the qspd's differential output), full
-                     detector over one path alone, both at the balance point. One path alone:
-                     DIV_I held low, so the NMOS path follows REF_Q alone, a 50 % square with no
-                     2 f_ref term and the same mean current into each output. Taken at the OTA
-                     input because one path alone drives the OTA far past its linear range: at
-                     VCTRL its ripple would be clipped and the ratio would mean nothing
-  ripple_4f_mv       4 f_ref amplitude (peak) at VCTRL, full detector at the balance point
-  lf_pole_mhz        -3 dB frequency of VCTRL per current into the filter, OTA attached and on
-  ota_offset_mv      systematic input offset: V(inp)-V(inn) that puts VCTRL on VMID
-  det_power_mw       qspd + ota supply power at the balance point (bias references excluded)
-
-Runs are sized in reference cycles; averages and Fourier terms are taken over whole cycles.
-Any run that does not finish, or any measure that fails, raises SimError: no figure is printed.
-"""
 import cmath
 import math
 import sys
@@ -274,7 +246,8 @@ def main(env, args):
         vs = run_tran(env, f"skew_{sig}", 0.0, settle=2, avg=2, skew={sig: SKEW})["vpd"]
         shifts[sig] = -(vs - v0) / (kpd * rad) / SKEW
 
-    # ripple at the balance point: full detector, then the NMOS path held static
+    # ripple at the balance point: full detector, then the NMOS path held static.  The ratio is
+    # taken at the OTA input because one path alone drives the OTA far past its linear range.
     db = round(balance * 1e14) / 1e14
     t1, t2 = T0 + 6 * T, T0 + 10 * T
     full = run_tran(env, "ripple_full", db, settle=6, avg=4, wave=True)

@@ -1,33 +1,3 @@
-"""Divider chain bench: div2_tspc -> div78_tspc -> div2_iq on transistors.
-
-    quadlock.py divider [--corner tt]
-
-The ring's div_ck tap is stood in for by an inverter (3 fins each) fed by an ideal pulse with
-12 ps edges; each of divi, divib, divq, divqb is loaded as the detector loads it: an inverter of
-2 + 2 fins (4 fins of gate) and 0.5 fF of wire. Driver and loads have their own supply, so the
-supply current of the three cells alone gives the power.
-
-Figures (all from transistor transients, crossings at vdd/2):
-  div2_duty_pct        duty of div2_tspc's q at 7 GHz in (3.5 GHz out)
-  div78_duty_n28_pct   duty of div78_tspc's q, N = 28 (7 GHz in), and N = 32 (8 GHz in)
-  div78_duty_n32_pct
-  iq_error_n28_ps      divq rising - divi rising - T/4, mean over the settled cycles
-  iq_error_n32_ps
-  compl_skew_ps        worst |crossing of divib (divqb) - crossing of divi (divq)|, both N, both edges
-  div2_fmax_ghz        highest input point (FMAX_DIV2_GHZ, from the lowest up, all lower ones
-                       passing) at which div2_tspc divides by 2 with full logic levels (5 %/95 %
-                       of vdd) and the div78_tspc it drives (sel = 1) still divides by 8
-  div78_fmax_ghz       the same for div78_tspc's input (FMAX_DIV78_GHZ), /7 and /8 both, each
-                       loaded by div2_iq's clock input; when every point passes, or the bench's
-                       driver stops swinging fully first, the figure is a lower bound (stderr says so)
-  div_power_mw         supply power of the three cells over two settled output periods, N = 32,
-                       8 GHz in, detector loads included (the clock input's gate charge is the
-                       driver's, as it is out_buf's in the loop)
-  div_restart_ok       1 when, after en 1 -> 0 -> 1 with the input running, the chain stopped
-                       while en = 0 and then divides by 32 with I/Q in order; else 0
-
-A run that fails, or a waveform that does not give the crossings a figure needs, raises SimError.
-"""
 import sys
 from pathlib import Path
 
@@ -208,6 +178,7 @@ def run_chain(env, ndiv, restart=False):
     step = min(1e-12, 1e-9 / fin / 100)
     t, w = run_wave(env, f"chain_n{ndiv}", chain_body(env, fin, ndiv == 32, en), tstop, step, NODES)
     figs = chain_figures(env, ndiv, t, w, t_meas0, t_meas1, f"N={ndiv}")
+    # the clock input's gate charge is the driver's, as it is out_buf's in the loop
     p = avg_power(t, w["ivdd"], env.vdd, t_meas1 - 2 * tout, t_meas1)
     ok = None
     if restart:

@@ -1,23 +1,3 @@
-"""Reference-path bench: ref_ppf, three ref_buf (I, Q, late clock) and bias_cgm at one corner.
-
-The reference is a 250 MHz sine, 0 dBm available from 50 ohm (0.632 V peak open-circuit behind
-50 ohm), into ref_ppf's pin.  Its amplitude rises over the first 4 cycles (raised cosine), so
-that the AC-coupled buffers start without the offset a sine switched on at full amplitude would
-leave on their coupling capacitors.  Each buffer output carries the detector's load: a 2+2-fin
-inverter input (4 fins of gate) and 0.5 fF of wire.  The run settles 10 reference cycles and
-measures the next 2.
-
-Detector phases (doc/cells.md): REF_I, REF_Ib = out, outb of the I buffer (on ppi, the CR
-high-pass); REF_Q, REF_Qb = out, outb of the Q buffer (on ppq, the RC low-pass, a quarter
-period behind).  REF_CK_LATE is the late buffer's out: ppl = ref/2 sits midway between ppi and
-ppq, so its rising edge falls T/8 after REF_I's, T/8 off every detector edge.
-
-Figures (ps are mid-supply crossings in the last cycle, taken from the cycle's start, mod T):
-ri_rise_ps, rq_rise_ps, rib_rise_ps, rqb_rise_ps, rl_rise_ps; iq_error_ps = rq - ri - T/4;
-skew_i_ps, skew_q_ps = worst |outb's crossing - out's crossing| over both edges and both cycles;
-duty_i_pct, duty_q_pct (REF_I, REF_Q high time / T); vmid_ripple_mv (peak-to-peak over the 2
-whole cycles); ref_power_mw (supply power of ref_ppf and the three ref_buf).
-"""
 import sys
 
 from . import common
@@ -41,7 +21,8 @@ def deck(env):
 Vdd vdd 0 {{vdd}}
 Vsref vdd vdd_ref 0
 Ven en 0 {{vdd}}
-* reference: 0 dBm available from 50 ohm, amplitude raised over {RAMP} cycles
+* reference: 0 dBm available from 50 ohm, amplitude raised over {RAMP} cycles, so that the
+* coupling capacitors start without the offset of a sine switched on at full amplitude
 Bsrc src 0 V = {VOC}*sin(2*pi*{F_REF:g}*time)*(time < {t_ramp:g} ? 0.5*(1-cos(pi*time/{t_ramp:g})) : 1)
 Rsrc src ref 50
 Xppf vdd_ref 0 ref ppi ppq ppl ref_ppf
@@ -49,7 +30,7 @@ Xppf vdd_ref 0 ref ppi ppq ppl ref_ppf
 Xbi vdd_ref 0 ppi ri rib ref_buf
 * Q buffer: REF_Q = out (ppq lags ppi by 90 deg), REF_Qb = outb
 Xbq vdd_ref 0 ppq rq rqb ref_buf
-* late clock for the comparator and the logic
+* late clock for the comparator and the logic: ppl = ref/2 rises T/8 after REF_I
 Xbl vdd_ref 0 ppl rl rlb ref_buf
 Xbias vdd 0 en vbn vbp vbias vmid bias_cgm
 * detector load on each output: 4 fins of gate and 0.5 fF of wire

@@ -1,42 +1,3 @@
-"""Loaded-ring tuning and fine position (architecture sections 3 and 7, DR-6, DR-8): bench `ring`.
-
-    python3 scripts/quadlock.py ring --corner tt [--temp T]
-
-Simulates the loaded vco as it sits in the PLL with the loop open: spice/vco.sp (ring_core,
-capbank_coarse, capbank_fine, out_buf) with the ADC's 20 fF sampler on clk_out and div2_tspc on
-div_ck, VCTRL held at VMID = vdd/2, vbn held at the level bias_cgm settles to at the run's
-corner and temperature (its operating point, found from near the running state), so the ring
-carries the bias's own spread with R and temperature as it does in pll_analog (DR-8; with an
-ideal 10 uA the ff loop needed 30 LSB and -117 mV more than the bench's codes).  vbn feeds only
-gates, so a source at that level loads nothing that the bias would see.  The leaves come from
-$SIGNOFF_NETLIST, the parent vco.sp is included from the project.  Each vco instance of a run has
-its own vbn and VCTRL source.
-
-Frequency is counted as the logic counts it: clk_out's rising crossings of vdd/2, over a fixed
-number of cycles (COUNT) after a fixed number of settling cycles (SETTLE).
-
-The logic is emulated:
-  band search   fine at 128, from the slow end (band 15) toward band 0: the first band whose
-                frequency reaches the target;
-  fine code     the code where the target is reached on that band (period is close to linear in
-                the code: interpolated from the ends and the middle, then refined on two codes);
-  re-centring   a settled fine code outside 64..192 steps coarse one band toward it and the fine
-                code is found again (at most three times; a band at the end of the bank stays).
-Printed for the band the logic ends on: fine_pos_7g0, fine_pos_8g0 (fine code / 255 where the
-target is reached; 0 where even fine 0 of band 0 is too slow, 1 where even fine 255 of band 15
-is too fast) and coarse_*, fine_*.  Also:
-  kvco_ghz_per_v       slope of f against VCTRL over VMID +-25 mV, on the 8 GHz codes
-  coarse_step_max_pct  largest 100*(1 - f(k+1)/f(k)) over the 15 coarse steps, fine 128
-  coarse_coverage      f(band 0)/f(band 15), fine 128
-  fine_span_pct        100*(f(fine 0)/f(fine 255) - 1) on band 15 (the highest capacitance)
-  fine_lsb_pct_8g0     fine_span / 255 on the 8 GHz band
-  ring_power_mw        ring_core with both banks, on the 8 GHz codes (out_buf_power_mw apart)
-  duty_8g0_pct, clk_out_rise_ps, clk_out_fall_ps: clk_out at the 8 GHz codes (10-90 %, 20 fF)
-  fine_pos_hold_7g0/8g0, drift_pct_per_c_7g0/8g0: the band chosen here, the target needed at
-                       the other temperature end (100 C from a run at or below 50 C, else 0 C),
-                       set by a .temp line after the header's; the drift is at fixed codes.
-A failed simulation or measure raises SimError: no figure is printed for it.
-"""
 import math
 import sys
 
@@ -87,8 +48,12 @@ _vbn_dc = {}
 
 def vbn_dc(env, temp=None):
     """vbn of bias_cgm (from $SIGNOFF_NETLIST) at this corner and temperature: its operating point
-    at full supply, started near the running state as the bias_start bench does (a vbn off by
-    1 mV moves the ring by ~1 %).  A run whose vbn is not a running bias (below 0.2 V) stops."""
+    at full supply, started near the running state as the bias_start bench does.  A run whose vbn
+    is not a running bias (below 0.2 V) stops.
+
+    The ring runs on this level, not on an ideal 10 uA, because the bias's own spread with R and
+    temperature moves the ring (a vbn off by 1 mV moves it by about 1 %).  vbn feeds only gates,
+    so a source at that level loads nothing that the bias would see."""
     key = (str(env.header), temp)
     if key not in _vbn_dc:
         d = ["* ring bench: bias_cgm's vbn", f".include {env.header}"]
@@ -145,6 +110,7 @@ def simulate(env, points, tag, temp=None, power=False, _longer=None):
     data = np.loadtxt(env.dir / f"ring_{tag}.dat", skiprows=1, ndmin=2)
     t = data[:, 0]
     out = []
+    # counted as the logic counts: rising crossings of vdd/2 after SETTLE cycles
     for i in range(len(points)):
         up, down = _crossings(t, data[:, 1 + i], vdd / 2)
         if len(up) < SETTLE + COUNT + 1:
@@ -223,6 +189,7 @@ def _solve_fine(env, coarse, ftarget, temp, known, tag):
     if need:
         for c, r in zip(need, simulate(env, [(coarse, c, 0.0) for c in need], f"{tag}_ends", temp)):
             known[c] = r["f"]
+    # beyond the band's ends
     if ftarget > known[0]:
         return 0.0, known
     if ftarget < known[255]:
@@ -305,8 +272,7 @@ def main(env, args):
         f15_0, f15_255 = b15[0], b15[255]
     r8 = res["8g0"]
     lsb8 = 100 * (r8["f0"] / r8["f255"] - 1) / 255
-    # the fine bank's carries on the 8 GHz band (DR-6's lesser finding: the major carry 127 -> 128,
-    # where the search parks): each step in LSB of this band, +1 for an ideal bank
+    # carries on the 8 GHz band, in LSB of that band: +1 for an ideal bank
     carries = (63, 127, 191)
     cr = simulate(env, [(r8["coarse"], k + d, 0.0) for k in carries for d in (0, 1)], "carries")
     lsb_hz = (r8["f0"] - r8["f255"]) / 255
@@ -318,7 +284,7 @@ def main(env, args):
     pw = simulate(env, [(r8["coarse"], r8["fine"], 0.0)], "power", power=True)[0]
     if "rise" not in pw:
         raise common.SimError("ring power run: no 10-90 % edge of clk_out in the counted cycles")
-    # drift while locked: the band chosen here, the fine position needed at the other end
+    # drift while locked: the band chosen here, the fine position at the other temperature end
     hold = {}
     for name, ft in TARGETS.items():
         r = res[name]
