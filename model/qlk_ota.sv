@@ -1,0 +1,44 @@
+`timescale 1ps / 1fs
+
+// transconductance from the measured DC transfer into the loop filter, both gains; the curve
+// flattens at the output current limit
+module qlk_ota (
+    input  logic tick,
+    input  real  vid,
+    input  logic en,
+    input  logic gsel,
+    output real  iout          // amperes into the filter
+);
+    import qlk_model_pkg::*;
+
+    int  points;
+    real vid_table[0:127], i32_table[0:127], i28_table[0:127];
+
+    initial begin
+        points = count("ota_vid");
+        assert (points >= 3 && points <= 128 && count("ota_i_n32") == points && count("ota_i_n28") == points)
+            else $fatal(1, "ota: ota_vid, ota_i_n32 and ota_i_n28 need 3 to 128 points each");
+        for (int k = 0; k < points; k++) begin
+            vid_table[k] = value("ota_vid", k);
+            i32_table[k] = value("ota_i_n32", k);
+            i28_table[k] = value("ota_i_n28", k);
+        end
+        iout = 0.0;
+    end
+
+    function automatic real current(input real v, input logic full);
+        real w;
+        if (v <= vid_table[0])
+            return full ? i32_table[0] : i28_table[0];
+        for (int k = 1; k < points; k++)
+            if (v <= vid_table[k]) begin
+                w = (v - vid_table[k - 1]) / (vid_table[k] - vid_table[k - 1]);
+                return full ? i32_table[k - 1] + w * (i32_table[k] - i32_table[k - 1])
+                            : i28_table[k - 1] + w * (i28_table[k] - i28_table[k - 1]);
+            end
+        return full ? i32_table[points - 1] : i28_table[points - 1];
+    endfunction
+
+    always @(posedge tick)
+        iout <= en ? current(vid, gsel) : 0.0;
+endmodule
