@@ -1,84 +1,195 @@
-// quadlock_ctrl: the logic's top (architecture section 6), minimal cut.
-//
-// This cut holds the integral path only: qlk_integ runs on the fine bank from the first cycle
-// after reset, the coarse code is a preset, and the analog controls sit at their running values.
-// The sequencer (qlk_seq), band search (qlk_band), lock detector (qlk_lock) and register block
-// (qlk_regs) come in a later issue; their ports will be added after these, which keep their order
-// (the co-simulation maps ports by position).
-//
-// After reset: coarse = ovr_coarse and fine = ovr_fine when ovr_en (else 8 and 128), both shown
-// on t and f during reset and taken at the first edge. During reset the ring and the dividers
-// are gated (ring_en = div_en = 0: the ring parks, the dividers take their preset state), the
-// OTA is off and VCTRL is parked at VMID; from the first edge after reset ring_en = div_en =
-// ota_en = 1 and park = 0. gsel = n32. REF_CK domain (rising edge), active-low asynchronous reset.
 `timescale 1ns / 1ps
 
-module quadlock_ctrl (
-    input  logic        clk,         // REF_CK
+module quadlock_ctrl #(
+    parameter int          BIAS_CYCLES = 16,
+    parameter int          W = 64,
+    parameter int          QUICK = 16,
+    parameter int          SETTLE = 4,
+    parameter int          HOLD = 16,
+    parameter int          RUN = 64,
+    parameter int          DRIFT = 2,
+    parameter int          LOCK_LEVEL = 5,
+    parameter int          WATCH = 6,
+    parameter logic [14:0] SEED = 15'h2A5B
+) (
+    input  logic        clk,
+    input  logic        clk_late,
     input  logic        rst_n,
-    input  logic        cmp_up,      // cmp_sa: VCTRL > VMID
-    input  logic        n32,         // 1: N = 32 (8.0 GHz), 0: N = 28 (7.0 GHz)
-    input  logic        ovr_en,      // take the codes below at reset
-    input  logic [3:0]  ovr_coarse,
-    input  logic [7:0]  ovr_fine,
-    output logic [14:0] t,           // capbank_coarse: lines t0..t(c-1) high
-    output logic [7:0]  f,           // capbank_fine, LSB first on the bank's ports
+    input  logic        cmp_up,
+    input  logic        div_i,
+    input  logic        div_q,
+    input  logic        reg_we,
+    input  logic [3:0]  reg_addr,
+    input  logic [7:0]  reg_wdata,
+    output logic [7:0]  reg_rdata,
+    output logic [14:0] t,
+    output logic [7:0]  f,
     output logic        ota_en,
     output logic        park,
-    output logic        gsel,        // OTA gain x1 at N = 32, x28/32 at N = 28
+    output logic        gsel,
     output logic        ring_en,
     output logic        div_en,
-    output logic        gear         // 1 = locked gear
+    output logic        lock,
+    output logic        lol,
+    output logic [3:0]  level
 );
-    logic       started;
-    logic [3:0] coarse_q;
-    logic [3:0] coarse_preset;
-    logic [7:0] fine_preset;
-    logic [3:0] coarse;
+    logic              n32, standby, ovr_en, restart, channel_write, lol_clear;
+    logic [3:0]        ovr_coarse, ovr_level, wait_cycles;
+    logic [7:0]        ovr_fine;
 
-    assign coarse_preset = ovr_en ? ovr_coarse : 4'd8;
-    assign fine_preset   = ovr_en ? ovr_fine : 8'd128;
+    logic              done, error;
+    logic signed [7:0] count;
+    logic [7:0]        edges;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            started  <= 1'b0;
-            coarse_q <= 4'd8;
-        end else if (!started) begin
-            started  <= 1'b1;
-            coarse_q <= coarse_preset;
-        end
-    end
+    logic              band_clear, band_quick, band_busy, band_found, band_fail;
+    logic [3:0]        coarse;
+    logic [7:0]        band_fine;
 
-    assign coarse = started ? coarse_q : coarse_preset;
+    logic [7:0]        code, frac;
+    logic              clamp_lo, clamp_hi;
 
-    // thermometer: line i is high when i < c (the bank's elements are equal-ratio, DR-6)
-    always_comb begin
-        for (int i = 0; i < 15; i++) t[i] = (4'(i) < coarse);
-    end
+    logic [3:0]        state;
+    logic              searching, tracking, band_start, band_step_up, band_step_down, band_abort;
+    logic              override, integ_load, integ_restart, count_clear, clamp_event, cal_error;
+    logic              loss;
 
-    // read-back and clamp flags go to the register block and sequencer of the later issue
-    /* verilator lint_off PINCONNECTEMPTY */
-    qlk_integ u_integ (
+    qlk_regs u_regs (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .we           (reg_we),
+        .addr         (reg_addr),
+        .wdata        (reg_wdata),
+        .rdata        (reg_rdata),
+        .n32          (n32),
+        .standby      (standby),
+        .ovr_en       (ovr_en),
+        .restart      (restart),
+        .channel_write(channel_write),
+        .lol_clear    (lol_clear),
+        .ovr_coarse   (ovr_coarse),
+        .ovr_fine     (ovr_fine),
+        .ovr_level    (ovr_level),
+        .wait_cycles  (wait_cycles),
+        .lock         (lock),
+        .lol          (lol),
+        .cal_error    (cal_error),
+        .clamp        (clamp_lo || clamp_hi),
+        .state        (state),
+        .coarse       (coarse),
+        .fine         (code),
+        .level        (level),
+        .frac         (frac),
+        .count        (count)
+    );
+
+    qlk_count #(.W(W), .QUICK(QUICK), .SETTLE(SETTLE)) u_count (
+        .clk     (clk),
+        .clk_late(clk_late),
+        .rst_n   (rst_n),
+        .div_i   (div_i),
+        .div_q   (div_q),
+        .clear   (searching ? band_clear : count_clear),
+        .quick   (searching && band_quick),
+        .done    (done),
+        .count   (count),
+        .edges   (edges),
+        .error   (error)
+    );
+
+    qlk_band #(.QUICK(QUICK), .W(W), .DRIFT(DRIFT)) u_band (
         .clk        (clk),
         .rst_n      (rst_n),
-        .en         (1'b1),
-        .up         (cmp_up),
-        .load       (1'b0),
-        .preset     (fine_preset),
-        .gear_ovr_en(1'b0),
-        .gear_ovr   (1'b0),
-        .fine       (f),
-        .acc_o      (),
-        .clamp_lo   (),
-        .clamp_hi   (),
-        .gear       (gear)
+        .start      (band_start),
+        .step_up    (band_step_up),
+        .step_down  (band_step_down),
+        .abort      (band_abort),
+        .load       (override),
+        .load_coarse(ovr_coarse),
+        .load_fine  (ovr_fine),
+        .done       (done && searching),
+        .count      (count),
+        .edges      (edges),
+        .error      (error),
+        .clear      (band_clear),
+        .quick      (band_quick),
+        .coarse     (coarse),
+        .t          (t),
+        .fine       (band_fine),
+        .busy       (band_busy),
+        .found      (band_found),
+        .fail       (band_fail)
     );
-    /* verilator lint_on PINCONNECTEMPTY */
 
-    // gated in reset, running from the first edge, until the sequencer drives them
-    assign ota_en  = started;
-    assign park    = !started;
-    assign gsel    = n32;
-    assign ring_en = started;
-    assign div_en  = started;
+    qlk_integ #(.HOLD(HOLD), .RUN(RUN), .SEED(SEED)) u_integ (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .en         (tracking && ota_en),
+        .up         (cmp_up),
+        .load       (integ_load || band_busy),
+        .load_fine  (override ? ovr_fine : band_fine),
+        .load_level (override ? ovr_level : 4'd0),
+        .restart    (integ_restart),
+        .wait_cycles(wait_cycles),
+        .fine       (f),
+        .code       (code),
+        .frac       (frac),
+        .level      (level),
+        .clamp_lo   (clamp_lo),
+        .clamp_hi   (clamp_hi)
+    );
+
+    qlk_seq #(.BIAS_CYCLES(BIAS_CYCLES), .DRIFT(DRIFT)) u_seq (
+        .clk           (clk),
+        .rst_n         (rst_n),
+        .standby       (standby),
+        .ovr_en        (ovr_en),
+        .restart       (restart),
+        .channel_write (channel_write),
+        .band_found    (band_found),
+        .band_fail     (band_fail),
+        .coarse        (coarse),
+        .code          (code),
+        .clamp_lo      (clamp_lo),
+        .clamp_hi      (clamp_hi),
+        .done          (done),
+        .count         (count),
+        .error         (error),
+        .lock          (lock),
+        .loss          (loss),
+        .state         (state),
+        .ring_en       (ring_en),
+        .div_en        (div_en),
+        .ota_en        (ota_en),
+        .park          (park),
+        .searching     (searching),
+        .tracking      (tracking),
+        .band_start    (band_start),
+        .band_step_up  (band_step_up),
+        .band_step_down(band_step_down),
+        .band_abort    (band_abort),
+        .override      (override),
+        .integ_load    (integ_load),
+        .integ_restart (integ_restart),
+        .count_clear   (count_clear),
+        .clamp_event   (clamp_event),
+        .cal_error     (cal_error)
+    );
+
+    qlk_lock #(.LOCK_LEVEL(LOCK_LEVEL), .WATCH(WATCH)) u_lock (
+        .clk        (clk),
+        .div_clk    (div_i),
+        .rst_n      (rst_n),
+        .tracking   (tracking),
+        .done       (done),
+        .count      (count),
+        .error      (error),
+        .level      (level),
+        .clamp_event(clamp_event),
+        .lol_clear  (lol_clear || restart),
+        .lock       (lock),
+        .lol        (lol),
+        .loss       (loss)
+    );
+
+    assign gsel = n32;
 endmodule

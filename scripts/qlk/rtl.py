@@ -14,7 +14,8 @@ from pathlib import Path
 
 from . import common
 
-RTL = ["qlk_integ.sv", "quadlock_ctrl.sv"]   # design files, in dependency order
+RTL = ["qlk_integ.sv", "qlk_count.sv", "qlk_band.sv", "qlk_regs.sv", "qlk_lock.sv", "qlk_seq.sv",
+       "quadlock_ctrl.sv"]
 RESULT = re.compile(r"^RESULT checks=(\d+) failures=(\d+)\s*$", re.M)
 TIMEOUT_S = 600  # a hung build or run is a failure, not a wait
 
