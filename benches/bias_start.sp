@@ -1,10 +1,6 @@
 * meiri-quadlock bias_cgm start-up from supply ramps of 10 ps, 1 ns and 1 us
-* The settled values come from the operating point at full supply, started near the running
-* state (.nodeset), so that a bias that cannot start compares against the running state and
-* fails.  Each ramp is its own run from the 0 V operating point; en is tied to the supply (on as
-* the supply rises).  start_ok = 1 when vbn, vbp and vmid are within 2 % of the settled values
-* both 100 ns before the end of each run and at its end.  ibias_ua: the unit in a 2-fin nmos_lvt
-* mirror of vbn at Vds = vdd/2 (ibias015_ua: at Vds = 0.15 V); bias_power_mw at the same point.
+* the settled values come from the operating point started near the running state (.nodeset),
+* so that a bias that cannot start is compared with the running state and fails
 Vdd vdd 0 dc {vdd} pwl(0 0 10p {vdd})
 Xb vdd 0 vdd vbn vbp vbias vmid bias_cgm
 * probes: 2-fin mirrors of vbn at Vds = vdd/2 and 0.15 V, on their own drain supplies

@@ -1,15 +1,10 @@
 * bias_cgm: constant-gm bias (10 uA unit), start-up, power-down, and a low-impedance VMID ~ vdd/2.
-*
-* Core: N1 (2 fins, diode) and N2 (8 fins, K = 4, Rs in its source) carry equal currents set by
-* the 1:1 PMOS mirror N3/N4: Vgs1 - Vgs2 = I*Rs, so gm(N1) ~ 1/Rs x const, independent of
-* supply and process to first order (devices in moderate inversion, gm/I ~ 13 /V).
-* vbn: a 2-fin nmos_lvt with its gate here sinks the unit; vbp: a 2-fin pmos_lvt sources it;
-* vbias: the same as vbn from its own diode (N6) for the OTA tail, so that OTA gm tracks the
-* ring's starving gm/I (DR-5) without loading vbn.
+* N1 (2 fins, diode) and N2 (8 fins, K = 4, Rs in its source) carry equal currents set by the
+* 1:1 PMOS mirror N3/N4: Vgs1 - Vgs2 = I*Rs, so gm(N1) ~ 1/Rs x const, independent of supply and
+* process to first order (devices in moderate inversion, gm/I ~ 13 /V).
 * Start-up: with no current, vbn = 0, NSd is off, Rsu pulls su high and NSi pours current from
 * vbp into vbn; once vbn reaches its operating point NSd pulls su to ~20 mV and NSi is off
 * (Vgs = su - vbn ~ -0.3 V).
-* en = 0: vbn and vbias pulled to vss, vbp to vdd, su to vss, start-up opened, VMID driver off.
 .subckt bias_cgm vdd vss en vbn vbp vbias vmid
 * enable inverter
 NIn enb en vss vss nmos_lvt nfin=1      $ logic only
@@ -21,7 +16,8 @@ N2 vbp vbn ns vss nmos_lvt nfin=8       $ K = 4: dVgs = n Vt ln4 + moderate-inve
 Rs ns vss {7.1k*rscale}                 $ sets I = dVgs/Rs = 10 uA at tt (vbn ~0.34 V)
 N3 vbp vbp vdd vdd pmos_lvt nfin=2      $ PMOS diode, 2 fins: defines vbp
 N4 vbn vbp vdd vdd pmos_lvt nfin=2      $ 1:1 mirror into N1
-* separate vbias branch (same definition as vbn)
+* vbias for the OTA tail from its own diode, so that the OTA's gm tracks the ring's starving
+* gm/I (DR-5) without loading vbn
 N5 vbias vbp vdd vdd pmos_lvt nfin=2    $ copies the unit
 N6 vbias vbias vss vss nmos_lvt nfin=2  $ diode like N1
 * start-up

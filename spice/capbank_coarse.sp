@@ -1,10 +1,9 @@
 * capbank_coarse: 15 thermometer elements sized for equal frequency ratio (meiri-quadlock)
-* Ports: vdd vss n0 n1 n2 t0 .. t14.  Line tk high switches element k in: more C, lower f.
 * Element k sits on ring node n(k mod 3).  Equal ratio: each element lowers the loaded ring by
 * the same 6.2 % of its frequency (fine at 128), so 15 steps cover x2.62 at tt.  A node's weight
 * in the period falls as the node gets heavier, and n1 carries the fine bank (14 fF more than
 * n0, n2 at fine 128), so the elements on n1 are about 1.7x those on n0 and n2; each C was set
-* from the ring bench's measured steps (scripts/qlk/ring.py), not from a formula.
+* from the ring bench's measured steps, not from a formula.
 * The dC comments are the small-signal on-minus-off capacitance at 8 GHz.
 * Each switch has 2.5 fins per fF (R*C ~2 ps, wRC ~0.1 at 8 GHz); its off state leaves
 * C in series with ~0.15 fF wire + 0.011 fF/fin, about 3 to 4 % of the element.

@@ -1,5 +1,4 @@
 * capbank_fine: 8-bit fine bank, two MSBs segmented into three equal units (meiri-quadlock)
-* Ports: vdd vss n0 n1 n2 f0 .. f7 (LSB first).  A higher code adds C: lower f.
 * LSB = 0.217 fF effective: the span, 255 LSB = 55 fF, moves band 15 (the highest capacitance)
 * by 15.9 % at tt (ring bench), against 2 x 6.27 % (largest coarse step) + 3 % = 15.5 %.
 * Bits 0..5 are binary; f6, f7 drive three equal units of 64 LSB without a decoder:

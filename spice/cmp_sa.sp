@@ -1,11 +1,6 @@
-* cmp_sa: the integral path's comparator (architecture section 2, DR-3).
-* VCTRL against VMID once per reference cycle: an input RC (pole <= 50 MHz at every corner),
-* a two-stage resistively loaded NMOS preamp zeroed on VMID with output offset storage after
-* each stage while az = 1,
-* a StrongARM latch that evaluates on ck rising (ck = REF_CK_LATE, T/8 after REF_I rises,
-* az = REF_Ib), and a NOR SR latch behind two inverters that holds the decision until the next one.
-* up = 1 when vctrl > vmid.  Both inputs see the same RC and the same switches, so the switches'
-* charge injection is common mode and the systematic offset stays small.
+* cmp_sa: the integral path's comparator, an auto-zeroed preamp, a StrongARM and an SR latch (DR-3)
+* Both inputs see the same RC and the same switches, so the switches' charge injection is common
+* mode and the systematic offset stays small.
 .subckt cmp_sa vdd vss vctrl vmid ck az up
 
 * input RC, same on both sides: 12.5 k x 400 f = 5 ns, 31.8 MHz at tt, 49.7 MHz at ff (x0.64);

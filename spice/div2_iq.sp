@@ -1,13 +1,9 @@
 * div2_iq: static master-slave divide-by-2 giving I, Q and their complements at 250 MHz.
-* Two identical differential static latches, each a pair of transmission gates into a
-* cross-coupled keeper (m/mb, s/sb), each node buffered by an output inverter that also drives
-* the next latch, so master and slave see the same drive and the same load:
-*   master, transparent while ck is low:  mb <- divq,  m <- divqb   (divi = not mb, divib = not m)
-*   slave,  transparent while ck is high: sb <- divib, s <- divi    (divq = not sb, divqb = not s)
-* I changes on ck falling and Q copies it on the next ck rising: Q lags I by half a ck period,
-* a quarter of the output period. The keeper aligns each complement pair's crossings.
-* cn = not ck, cp = not cn: the master opens on cn rising (its NMOS) then cp falling (its PMOS),
-* the slave on cn falling (its PMOS) then cp rising (its NMOS), so the two openings mirror.
+* Each latch is a pair of transmission gates into a cross-coupled keeper, each node buffered by an
+* output inverter that also drives the next latch, so master and slave see the same drive and the
+* same load.  The keeper aligns each complement pair's crossings.
+* The master opens on cn rising (its NMOS) then cp falling (its PMOS), the slave on cn falling
+* (its PMOS) then cp rising (its NMOS), so the two openings mirror.
 .subckt div2_iq vdd vss ck divi divib divq divqb
 * clock phases (500 MHz; each drives 4 TG gates of 1 fin)
 Npc1 cn ck vdd vdd pmos_lvt nfin=1               $ 4 fins of TG gate at 500 MHz

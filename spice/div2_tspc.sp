@@ -1,10 +1,8 @@
 * div2_tspc: TSPC divide-by-2 with enable, first stage of the divider chain.
-* Ring tap div_ck (7.0/8.0 GHz; up to the fastest band the search visits, DR-12) in, ck/2 out.
-* Positive-edge TSPC flip-flop (transparent stage a, precharged stage b, output stage y = not of
-* the sampled input) with y fed back, so y toggles on every rising edge of ck; q = not y.
-* en = 0 holds b low, so y = 1 and q = 0 whatever ck does (standby; div78_tspc relies on ck = 0
-* there). en acts on stage 2 only: after en 0 -> 1, b stays low until ck next falls, so the
-* first edge of q comes on a rising edge of ck and is never a runt. Clock load 7 fins.
+* A positive-edge TSPC flip-flop with y fed back toggles on every rising edge of ck; q = not y.
+* en = 0 holds b low, so y = 1 and q = 0 whatever ck does (div78_tspc relies on ck = 0 in
+* standby).  en acts on stage 2 only: after en 0 -> 1, b stays low until ck next falls, so the
+* first edge of q comes on a rising edge of ck and is never a runt.
 .subckt div2_tspc vdd vss ck en q
 * enable inverter: static, minimum size
 Npen enb en vdd vdd pmos_lvt nfin=1              $ static control, minimum

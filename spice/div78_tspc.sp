@@ -15,8 +15,8 @@ Npsb selb sel vdd vdd pmos_lvt nfin=1            $ static
 Nnsb selb sel vss vss nmos_lvt nfin=1            $ static
 Npeb enb en vdd vdd pmos_lvt nfin=1              $ static
 Nneb enb en vss vss nmos_lvt nfin=1              $ static
-*
-* ---- FF0: a0 = not(z3 + y2.selb) while ck low; y0 = a0 sampled on ck rising ----
+
+* FF0: a0 = not(z3 + y2.selb) while ck low; y0 = a0 sampled on ck rising
 Np01 u01 z3 vdd vdd pmos_lvt nfin=2              $ 3-stack pull-up: 2 fins a device
 Np02 u02 y2 u01 vdd pmos_lvt nfin=2              $ parallel with Np03
 Np03 u02 selb u01 vdd pmos_lvt nfin=2            $ parallel with Np02
@@ -31,8 +31,8 @@ Np06 y0 b0 vdd vdd pmos_lvt nfin=1               $ output stage, drives FF1's fi
 Nn06 y0 ck v03 vss nmos_lvt nfin=1               $ output stage
 Nn07 v03 b0 vss vss nmos_lvt nfin=1              $ output stage
 Nn08 y0 enb vss vss nmos_lvt nfin=1              $ preset y0 = 0 (ck low, output floating)
-*
-* ---- FF1: y1 = not y0 sampled ----
+
+* FF1: y1 = not y0 sampled
 Np11 u11 y0 vdd vdd pmos_lvt nfin=2              $ 2-stack pull-up
 Np12 a1 ck u11 vdd pmos_lvt nfin=2               $ 2-stack pull-up
 Nn11 a1 y0 vss vss nmos_lvt nfin=1               $ single pull-down
@@ -43,8 +43,8 @@ Np14 y1 b1 vdd vdd pmos_lvt nfin=1               $ output stage
 Nn14 y1 ck v12 vss nmos_lvt nfin=1               $ output stage
 Nn15 v12 b1 vss vss nmos_lvt nfin=1              $ output stage
 Np15 y1 en vdd vdd pmos_lvt nfin=1               $ preset y1 = 1
-*
-* ---- FF2: y2 = not y1 sampled ----
+
+* FF2: y2 = not y1 sampled
 Np21 u21 y1 vdd vdd pmos_lvt nfin=2              $ 2-stack pull-up
 Np22 a2 ck u21 vdd pmos_lvt nfin=2               $ 2-stack pull-up
 Nn21 a2 y1 vss vss nmos_lvt nfin=1               $ single pull-down
@@ -55,8 +55,8 @@ Np24 y2 b2 vdd vdd pmos_lvt nfin=1               $ output stage, drives FF3 and 
 Nn24 y2 ck v22 vss nmos_lvt nfin=1               $ output stage
 Nn25 v22 b2 vss vss nmos_lvt nfin=1              $ output stage
 Nn26 y2 enb vss vss nmos_lvt nfin=1              $ preset y2 = 0
-*
-* ---- FF3: y3 = not y2 sampled = not q3; drives the output nand ----
+
+* FF3: y3 = not y2 sampled = not q3; drives the output nand
 Np31 u31 y2 vdd vdd pmos_lvt nfin=2              $ 2-stack pull-up
 Np32 a3 ck u31 vdd pmos_lvt nfin=2               $ 2-stack pull-up
 Nn31 a3 y2 vss vss nmos_lvt nfin=1               $ single pull-down
@@ -67,11 +67,11 @@ Np34 y3 b3 vdd vdd pmos_lvt nfin=4               $ rise of y3 = fall of q at /8 
 Nn34 y3 ck v32 vss nmos_lvt nfin=2               $ fall of y3 = rise of q (direct from ck)
 Nn35 v32 b3 vss vss nmos_lvt nfin=1              $ 2+1 stack slows the direct path to match
 Np35 y3 en vdd vdd pmos_lvt nfin=1               $ preset y3 = 1
-*
+
 * z3 = q3 for FF0 and the retime
 Npz z3 y3 vdd vdd pmos_lvt nfin=1                $ light load (3 gates)
 Nnz z3 y3 vss vss nmos_lvt nfin=1                $ light load
-* ---- retime: negative-edge TSPC, rb = not z3 sampled on ck falling ----
+* retime: negative-edge TSPC, rb = not z3 sampled on ck falling
 Nr1 ur z3 vss vss nmos_lvt nfin=2                $ 2-stack pull-down (dual of the p-type stage 1)
 Nr2 ar ck ur vss nmos_lvt nfin=2                 $ transparent while ck is high
 Nr3 ar z3 vdd vdd pmos_lvt nfin=1                $ single pull-up
@@ -83,8 +83,8 @@ Nr8 wr2 ck vdd vdd pmos_lvt nfin=1               $ 2+1 stack: sets the /7 fall a
 Nr9 rb br wr3 vss nmos_lvt nfin=1                $ fall of rb (not timing-critical)
 Nr10 wr3 selb vss vss nmos_lvt nfin=1            $ sel = 1: no pull-down
 Nr11 rb selb vdd vdd pmos_lvt nfin=1             $ sel = 1: rb held high, q = q3
-*
-* ---- output: q = nand(y3, rb) = q3 + r; drives div2_iq ----
+
+* output: q = nand(y3, rb) = q3 + r; drives div2_iq
 Npo1 q y3 vdd vdd pmos_lvt nfin=3                $ rise of q (from y3 falling), both ratios
 Npo2 q rb vdd vdd pmos_lvt nfin=2                $ rb falls only while y3 holds q high: not critical
 Nno1 q y3 vo1 vss nmos_lvt nfin=2                $ fall of q at /8 (y3 rising, top of the stack)

@@ -1,9 +1,7 @@
 * loop_filter: proportional-path RC on VCTRL, with the park switch
-*
 * The OTA's current i gives VCTRL - VMID = i*R_lf at DC, so G = gm*R_lf.
 * R_lf is the Thevenin resistance of Rlfp || Rlfn. Pole 1/(2 pi R_lf C_lf) = 1/(2 pi 2.8k 1.58p) = 36 MHz = 3 K (architecture section 4);
 * at ss (R*C x 1.44) 25 MHz, still >= 2 K.
-* park = 1 ties vctrl to vmid through a transmission gate (band search, standby).
 .subckt loop_filter vdd vss in park vmid vctrl
 Rs   in vctrl {100*rscale}              $ keeps `in` a separate node; in series with a current source it changes nothing
 * R_lf = 2.8 kohm to vdd/2, made as 5.6 kohm to each rail (Thevenin: 2.8 kohm at vdd/2, 62 uA):

@@ -1,5 +1,4 @@
 * ota: two-stage transconductance amplifier, current output into the loop filter
-*
 * Stage 1: NMOS pair with source degeneration (Rdeg between the sources, a vbias tail under each
 * source), diode loads. Stage 2: mirrors of the two diode currents, 8 equal units a side (7 + 1),
 * push-pull at `out` (a symmetrical, current-mirror OTA):

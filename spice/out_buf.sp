@@ -1,10 +1,8 @@
 * out_buf: tapered inverters from one ring node to the ADC's 20 fF sampler (meiri-quadlock)
-* Ports: vdd vss in dum1 dum2 clk_out div_ck
-* in -> s1 -> s2 -> s3 -> clk_out (taper ~x3 a stage into 20 fF + wire: 10-90 % <= 20 ps);
-* s2 also drives the div_ck branch (div2_tspc's clock, ~4 fins of gate), so the divider's load
-* does not sit on clk_out.  dum1, dum2 carry the same first stage on the other two ring nodes,
-* so the three ring nodes see the same load.  The 20 fF sampler itself is the user's load on
-* clk_out (the benches attach it).
+* The second stage also drives the div_ck branch (div2_tspc's clock, about 4 fins of gate), so
+* the divider's load does not sit on clk_out.  dum1 and dum2 carry the same first stage on the
+* other two ring nodes, so the three ring nodes see the same load.  The 20 fF sampler is the
+* user's load on clk_out (the benches attach it).
 .subckt out_buf vdd vss in dum1 dum2 clk_out div_ck
 * first stage: small (about 0.7 fF on the ring node against 40..100 fF), P/N set for 50 % duty:
 * the ring swings from vsn (~65 mV) to vdd and its nodes rise faster than they fall

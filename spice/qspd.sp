@@ -1,5 +1,4 @@
 * qspd: quadrature sampling phase detector, complementary current-steering paths with current reuse
-*
 * PMOS path: tail from vdd (vbp) steers I to outp when REF_I xor DIV_Q = 1, else to outn.
 * NMOS path: tail to vss (vbn) sinks I from outp when REF_Q xor DIV_I = 1, else from outn.
 * At balance (DIV_I rising on REF_I rising, Q a quarter period behind I) both xor waveforms are the

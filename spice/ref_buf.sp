@@ -1,18 +1,12 @@
-* ref_buf: one reference phase, sine in -> square out and outb (one instance each for I, Q and
-* the late clock).
-*
-* 1. Linear stage: AC coupling Cc into an inverter with Cf || Rf from output to input.  Rf holds
-*    the inverter at its own trip point (no DC current flows in Rf); above 1/(2 pi Rf Cf) = 16 MHz
-*    the gain is -Cc/Cf = -1, so x1 swings about +-0.16 V around the trip point and the stage
-*    stays linear (a clipped first stage would set duty = Vtrip/vdd).  Its input is a virtual
-*    ground: each ppf output sees about Cc to ground, the same on every phase.
-* 2. Squaring: three inverters, the first with the first stage's N:P ratio so that it trips
-*    where x1 is centred (duty 50 %); they sharpen the 250 MHz sine to ~10 ps edges.  The
-*    stage-1 loop gain at 250 MHz is only ~7, and its 2nd harmonic (~0.3 %) shortens the high
-*    time by ~3.5 ps; stage 3's trip, set a few mV low, gives it back (duty within 0.01 % at tt).
-* 3. Complement: out through two inverters, outb through an always-on pass gate and one
-*    inverter (the pass gate stands in for an inverter's delay); two weak cross-coupled pairs
-*    pull the crossings of a1/b1 and of out/outb together.  out is in phase with in.
+* ref_buf: one reference phase, sine in, square out and outb (one instance each for I, Q and
+* the late clock)
+* Rf holds the first inverter at its own trip point (no DC current flows in Rf).  Above
+* 1/(2 pi Rf Cf) = 16 MHz its gain is -Cc/Cf = -1, so x1 swings about +-0.16 V and the stage
+* stays linear (a clipped first stage would set the duty to Vtrip/vdd).  Its input is a virtual
+* ground, so each ppf output sees about Cc to ground, the same on every phase.
+* The first stage's loop gain at 250 MHz is only about 7, and its 2nd harmonic (about 0.3 %)
+* shortens the high time by about 3.5 ps; stage 3's trip, set a few mV low, gives it back (duty
+* within 0.01 % at tt).
 .subckt ref_buf vdd vss in out outb
 * linear stage
 Cc in g1 {400f*cscale}               $ coupling; with Cf sets gain 1 and loads the ppf with ~Cc

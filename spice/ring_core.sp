@@ -1,5 +1,4 @@
 * ring_core: three current-starved inverters, lightly starved from a shared footer (meiri-quadlock)
-* Ports: vdd vss vctrl vbn en out0 out1 out2
 * The NMOS sources share the virtual ground vsn. The footer carries the fixed part of the
 * current from vbn (a 120x mirror of the 2-fin, 10 uA bias definition, near the edge of
 * saturation, so vsn sits at about 65 mV and the swing stays almost rail to rail) and the
