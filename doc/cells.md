@@ -1,8 +1,8 @@
 # meiri-quadlock: cells, ports and netlist conventions
 
-The plan of record is *meiri-quadlock: architecture and budgets* (the project's `architecture.md`),
-section 2. This page fixes what the architecture leaves open, so that every cell, stand-in and
-bench of the project agrees.
+The analog half of meiri-quadlock is fourteen leaf cells, which the parents `vco` and
+`pll_analog` wire together as in *meiri-quadlock: architecture and budgets*, section 2. Every
+cell, its behavioural stand-in and every bench follow the conventions and port orders below.
 
 ## Netlist conventions
 - One leaf cell a file: `spice/<cell>.sp`, a single `.subckt <cell> vdd vss <signal ports>`.
@@ -32,7 +32,7 @@ bench of the project agrees.
 | ref_buf | `in out outb` | AC-coupled, self-biased linear inverter, squaring inverters, cross-coupled complement |
 | qspd | `refi refib refq refqb divi divib divq divqb vbp vbn vmid outp outn` | `vmid` sets the outputs' common mode through the load resistors |
 | ota | `inp inn en gsel vbias out` | transconductance output into the loop filter; `gsel`=1 at N = 32 (full G), 0 at N = 28 (G x 28/32) |
-| loop_filter | `in park vmid vctrl` | R to VMID and C to vss on vctrl; `park`=1 ties vctrl to vmid |
+| loop_filter | `in park vmid vctrl` | R_lf as 5.6 kohm to each rail (2.8 kohm at vdd/2) and C to vss on vctrl, so the OTA's current returns to the rails, not to VMID; `park`=1 ties vctrl to vmid |
 | ring_core | `vctrl vbn en out0 out1 out2` | three current-starved inverters; `en`=0 stops the ring (standby) |
 | capbank_coarse | `n0 n1 n2 t0 ... t14` | thermometer elements, equal frequency ratio |
 | capbank_fine | `n0 n1 n2 f0 ... f7` | 8 bits, segmented MSBs, monotonic |
@@ -42,6 +42,7 @@ bench of the project agrees.
 | cmp_sa | `vctrl vmid ck az up` | auto-zeroed preamp + StrongARM + SR latch; evaluates on `ck` rising; `az`=1 zeroes the preamp |
 | bias_cgm | `en vbn vbp vbias vmid` | constant-gm bias with start-up; VMID decoupled |
 | out_buf | `in dum1 dum2 clk_out div_ck` | tapered inverters from ring node `in` to the 20 fF sampler; `dum1`, `dum2` load the other two ring nodes with the same first stage |
+| vco (parent) | `vctrl vbn en t0 ... t14 f0 ... f7 clk_out div_ck` | ring_core, both banks and out_buf; out0 drives out_buf, out1 and out2 carry its dummy first stages |
 
 ## Detector phases
 REF_I, REF_Q and DIV_I, DIV_Q are squares with Q a quarter period behind I. The detector's
