@@ -14,10 +14,10 @@ def make_env(tmp_path):
 
 
 def chain_waves(clock, ndiv, iq_error=0.0, skews=(0.0, 0.0, 0.0, 0.0), d2=0.50, d78=0.50, di=0.50,
-                period_scale=1.0):
+                period_scale=1.0, tstop=16e-9, step=0.5e-12):
     fin = 7.0e9 if ndiv == 28 else 8.0e9
     tout = ndiv / fin * period_scale
-    t = np.arange(0.0, 16e-9, 0.5e-12)
+    t = np.arange(0.0, tstop, step)
     edge = 8e-12
     t0 = 0.5e-9
     sib_r, sib_f, sqb_r, sqb_f = skews        # complement late by s on the rise and fall of its twin
@@ -183,3 +183,67 @@ def test_run_wave_reads_columns_in_order(tmp_path, monkeypatch):
                    "4-fin inverters, not with qspd's own gates")
 def test_divider_bench_loads_the_chain_with_qspd(tmp_path):
     assert "qspd" in divider.chain_body(make_env(tmp_path), 7.0, False, "")
+
+
+@pytest.mark.parametrize("sk28,sk32", [(0.8e-12, 0.3e-12), (0.3e-12, 0.8e-12)])
+def test_main_complement_skew_is_the_worse_channel(tmp_path, monkeypatch, capsys, sk28, sk32):
+    def run_chain(env, ndiv, restart=False):
+        if ndiv == 28:
+            return (50.2, 49.95, 1.1e-12, sk28), 0.05e-3, None
+        return (50.3, 50.05, -0.4e-12, sk32), 0.06e-3, 1
+
+    monkeypatch.setattr(divider, "run_chain", run_chain)
+    monkeypatch.setattr(divider, "fmax_div2", lambda env: 22)
+    monkeypatch.setattr(divider, "fmax_div78", lambda env: 11)
+    env = make_env(tmp_path)
+    env.netlist_text = "".join(f".subckt {c} vdd vss\n" for c in divider.LOAD_CELLS)
+    assert divider.main(env, None) == 0
+    out = common.parse_meas(capsys.readouterr().out)
+    assert out["compl_skew_ps"] == pytest.approx(0.8)
+    assert out["iq_error_n28_ps"] == pytest.approx(1.1)
+    assert out["iq_error_n32_ps"] == pytest.approx(-0.4)
+    assert out["div2_duty_pct"] == pytest.approx(50.2)
+    assert out["div78_duty_n28_pct"] == pytest.approx(49.95)
+    assert out["div78_duty_n32_pct"] == pytest.approx(50.05)
+    assert out["div_power_mw"] == pytest.approx(0.06)
+    assert (out["div_restart_ok"], out["div2_fmax_ghz"], out["div78_fmax_ghz"]) == (1, 22, 11)
+
+
+def test_main_refuses_a_netlist_without_the_chain(tmp_path):
+    env = make_env(tmp_path)
+    env.netlist_text = ".subckt div2_tspc vdd vss ck en q\n"
+    with pytest.raises(common.SimError, match="div78_tspc"):
+        divider.main(env, None)
+
+
+class Restart:
+    """A chain run with en low from t_meas1 for 2 ns; fault picks what goes wrong."""
+
+    def __init__(self, clock, fault=None):
+        self.clock, self.fault = clock, fault
+
+    def run_wave(self, env, name, body, tstop, step, nodes):
+        t, w = chain_waves(self.clock, 32, tstop=tstop + 2e-12, step=1e-12)
+        t = np.array(t)
+        t_off = 0.2e-9 + 3.5 * 4e-9
+        t_back = t_off + 2.0e-9
+        standby = (t > t_off + 0.2e-9) & (t < t_back)
+        if self.fault != "keeps_running":
+            w["c2"] = np.where(standby, 0.0, w["c2"]).tolist()
+        after = t > t_back
+        if self.fault == "wrong_ratio":
+            wrong = chain_waves(self.clock, 32, period_scale=28 / 32, tstop=tstop + 2e-12, step=1e-12)[1]
+            w["divi"] = np.where(after, wrong["divi"], w["divi"]).tolist()
+        if self.fault == "q_ahead":
+            ahead = self.clock(t, 1 / 4e-9, 0.5, 8e-12, 8e-12, 0.5e-9 - 1e-9, VDD)
+            w["divq"] = np.where(after, ahead, w["divq"]).tolist()
+        w["ivdd"] = [-1e-4] * len(t)
+        return t.tolist(), w
+
+
+@pytest.mark.parametrize("fault,ok", [(None, 1), ("keeps_running", 0), ("wrong_ratio", 0), ("q_ahead", 0)])
+def test_run_chain_restart_check(tmp_path, monkeypatch, clock, fault, ok):
+    monkeypatch.setattr(divider, "run_wave", Restart(clock, fault).run_wave)
+    figs, power, restart_ok = divider.run_chain(make_env(tmp_path), 32, restart=True)
+    assert restart_ok == ok
+    assert power == pytest.approx(1e-4 * VDD)
