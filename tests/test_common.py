@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from qlk import common, deck
@@ -143,3 +145,17 @@ def test_deck_raises_on_a_failed_measure(tmp_path, monkeypatch, capsys):
 def test_deck_without_a_name_raises(tmp_path):
     with pytest.raises(common.SimError):
         deck.main(_env(tmp_path), Args([]))
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_a_real_log_with_a_failed_measure():
+    log = (CASES / "blocks_meas_failed.log").read_text()
+    m = common.parse_meas(log)
+    assert m["tup"] == pytest.approx(1.5e-9)
+    assert m["vmax"] == pytest.approx(1.0)
+    with pytest.raises(common.SimError, match="tnever"):
+        common.need(m, "tup", "tnever")
+    with pytest.raises(common.SimError, match="Error"):
+        common.check_log(log)
