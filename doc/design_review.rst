@@ -132,7 +132,7 @@ Findings
    * - DR-12 The search could drive the dividers past their speed
      - At ff the fastest bands run near 16 GHz and the divide-by-7/8 near 8 GHz.
      - serious
-     - Search from the slow end; the divider chain counts at every band it visits.
+     - Search from the slow end, with the divider chain counting at every band it visits.
      - ``divider`` rows ``div2_fmax`` and ``div78_fmax``; ``test_divider.py``. The search
        order is planned in the logic bench.
      - guarded
@@ -159,7 +159,7 @@ Findings
        ``test_ring.py``.
      - guarded
    * - DR-16 The integral path's two gears formed a limit cycle
-     - tt, N = 32 wandered −25 to +26 ps; ss rang at ±500 ps with VCTRL at its top.
+     - tt, N = 32 wandered −25 to +26 ps, and ss rang at ±500 ps with VCTRL at its top.
      - serious
      - Step levels halving at each reversal from 1 LSB to 1/256 LSB, up one level after 64
        same-sign decisions.
@@ -170,8 +170,8 @@ Findings
      - The gap between VMID and the filter's rest voltage is 2.5 to 8.0 mV, 4 to 16 ps.
      - serious
      - Compare VCTRL with VREF_LF, a decoupled replica of the filter's divider.
-     - Not built yet: ``loop_filter`` and ``cmp_sa`` still use VMID; a row on the gap of at most
-       0.5 mV at both temperature ends.
+     - Not built yet: a row on the gap of at most 0.5 mV at both temperature ends.
+       ``loop_filter`` and ``cmp_sa`` still use VMID.
      - open
    * - DR-18 The ring's Kvco followed the threshold
      - Kvco 0.52 / 1.08 / 1.36 GHz/V at ss / tt / ff puts the ss bandwidth near 6 MHz.
@@ -229,14 +229,14 @@ Findings
    * - DR-25 The ladder's lag cost the relock budget
      - At ss a 1.5 % drift relocks in about 0.94 us against 1 us.
      - serious
-     - Wait one loop lag before each decision at 1/4 LSB and below; wake resumes the level held
-       before standby unless the count shows drift.
+     - Wait one loop lag before each decision at 1/4 LSB and below, and resume at wake the level
+       held before standby unless the count shows drift.
      - Planned: ``model`` row ``relock`` with K at 0.8 of nominal at ss, drift both ways.
      - open (being built)
    * - DR-26 A closed-loop run from 1 LSB could not fit 30 minutes
      - At 18 s of CPU a cycle, 30 minutes buys 100 cycles against 122 to 220 needed.
      - serious
-     - The transistor loop starts from a preset state at 1/16 LSB with a 200 ps phase step;
+     - The transistor loop starts from a preset state at 1/16 LSB with a 200 ps phase step, and
        acquisition from 1 LSB is judged in the model.
      - Planned: the loop bench's measured run time at every corner in the README.
      - open (being built)
@@ -287,7 +287,7 @@ Findings
      - A row for the rule beside the 16 % row, re-centring inside codes 72 to 183, a bank plan
        that holds the step at ss and the coverage at ff.
      - ``ring`` rows ``coarse_step``, ``coarse_coverage``, ``fine_span``, ``range_7g0``. Not
-       built yet: the rule's row and the bank plan; planned: re-centring at 72 to 183 in the
+       built yet: the rule's row and the bank plan. Planned: re-centring at 72 to 183 in the
        logic.
      - partly guarded
 
