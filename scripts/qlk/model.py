@@ -1,0 +1,517 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import common, comparator, detector, ring
+
+ROOT = common.ROOT
+MODEL_DIR = ROOT / "model"
+RTL_DIR = ROOT / "rtl"
+TOP = "qlk_model"
+
+T_REF_PS = 4000.0
+T_STEP_PS = T_REF_PS / 64          # the model's tick, the top's T_STEP_PS
+FINE_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
+VCTRL_POINTS = [-0.3, -0.2, -0.1, -0.05, -0.02, 0.0, 0.02, 0.05, 0.1, 0.2, 0.3]
+QSPD_THETA = [-0.5, -0.375, -0.3, -0.25, -0.2, -0.125, -0.0625, -0.02, -0.005, 0.0,
+              0.005, 0.02, 0.0625, 0.125, 0.2, 0.25, 0.3, 0.375]
+DRIFT_C = 25.0
+TEMP_RANGE = (0.0, 100.0)
+LOCK_PS = 25.0
+RESET_CYCLES = 4
+BIAS_CYCLES = 16
+
+# register map (the logic's)
+CTRL, COARSE, FINE, LEVEL, WAIT = 0x0, 0x2, 0x3, 0x4, 0x5
+N32, STANDBY, OVR_EN = 0x01, 0x02, 0x04
+
+# jitter transfer: tones of TONE_AMP_PS, each settled TONE_SETTLE cycles, then read over
+# TONE_WINDOW cycles, which hold a whole number of its periods (f = m * f_ref / TONE_WINDOW)
+TONE_WINDOW = 1000
+TONE_SETTLE = 300
+TONE_AMP_PS = 40.0
+TONE_M = [8, 16, 24, 32, 40, 48, 56, 64, 68, 72, 76, 80, 84, 88, 96, 104, 112, 120, 136, 160,
+          200, 240, 320]
+JTF_LOCK_CYCLES = 2000
+BW_CENTRE_HZ = 18.5e6
+
+COLD_CYCLES = 8000
+SLEEP_CYCLES = 250
+RELOCK_AFTER = 3000
+
+RECORD_COLUMNS = ["cycle", "time_ns", "dev_ps", "err_ps", "vctrl_mv", "coarse", "fine", "level",
+                  "lock", "lol", "up", "running", "freq_hz"]
+
+
+def log(*a):
+    print(*a, file=sys.stderr)
+    sys.stderr.flush()
+
+
+# block parameters at the corner
+
+def ring_f(env, coarse, fine, dv=0.0, temp=None):
+    tag = f"m_c{coarse}_f{fine}_v{1e3 * dv:+.0f}" + ("" if temp is None else f"_t{temp:g}")
+    return ring.simulate(env, [(coarse, fine, dv)], tag, temp)[0]["f"]
+
+
+def target_band(f128, ftarget):
+    """The band search's band: from the slow end, the first band whose fine 128 reaches the target."""
+    return next((c for c in range(15, -1, -1) if f128[c] >= ftarget), 0)
+
+
+def fine_for(codes, periods, ftarget):
+    """Fractional fine code where the period curve reaches 1/ftarget (period rises with the code)."""
+    p = 1.0 / ftarget
+    if p <= periods[0]:
+        return float(codes[0])
+    for k in range(1, len(codes)):
+        if p <= periods[k]:
+            return codes[k - 1] + (codes[k] - codes[k - 1]) * (p - periods[k - 1]) / (periods[k] - periods[k - 1])
+    return float(codes[-1])
+
+
+def ring_params(env, ndivs):
+    f128 = [ring_f(env, c, 128) for c in range(16)]
+    log("model: ring at fine 128: " + ", ".join(f"{c}:{f/1e9:.4f}" for c, f in enumerate(f128)) + " GHz")
+    if any(f128[c + 1] >= f128[c] for c in range(15)):
+        raise common.SimError(f"model: ring bands not falling with the coarse code: {f128}")
+    targets = {n: target_band(f128, n * 250e6) for n in ndivs}
+    bands = sorted({0, 15, *targets.values()})
+    dp, periods = {}, {}
+    for b in bands:
+        fs = [f128[b] if c == 128 else ring_f(env, b, c) for c in FINE_CODES]
+        periods[b] = [1.0 / f for f in fs]
+        dp[b] = [p - 1.0 / f128[b] for p in periods[b]]
+        if any(y <= x for x, y in zip(periods[b], periods[b][1:])):
+            raise common.SimError(f"model: band {b}: period not rising with the fine code: {fs}")
+    temps = [env.temp] + [env.temp + s * DRIFT_C for s in (-1, 1)
+                          if TEMP_RANGE[0] <= env.temp + s * DRIFT_C <= TEMP_RANGE[1]]
+    temps.sort()
+    g, h, codes = {}, {}, {}
+    for n, b in targets.items():
+        if b in g:
+            continue
+        code = int(round(fine_for(FINE_CODES, periods[b], n * 250e6)))
+        codes[b] = code
+        f0 = ring_f(env, b, code)
+        g[b] = [1.0 if dv == 0.0 else ring_f(env, b, code, dv) / f0 for dv in VCTRL_POINTS]
+        h[b] = [1.0 if t == env.temp else ring_f(env, b, code, 0.0, t) / f0 for t in temps]
+        if any(y <= x for x, y in zip(g[b], g[b][1:])):
+            raise common.SimError(f"model: band {b}: frequency not rising with VCTRL: {g[b]}")
+        log(f"model: band {b} at fine {code}: Kvco {(g[b][6] - g[b][4]) / 0.04 * f0 / 1e9:.3f} GHz/V, "
+            f"temperature ratios " + ", ".join(f"{t:g} C: {x:.5f}" for t, x in zip(temps, h[b])))
+    # bands without their own tuning and temperature rows take the nearest target band's
+    for b in bands:
+        if b not in g:
+            near = min(g, key=lambda x: abs(x - b))
+            g[b], h[b] = g[near], h[near]
+    return {
+        "ring_f128": f128, "ring_bands": bands, "ring_codes": FINE_CODES,
+        "ring_dp": [x for b in bands for x in dp[b]], "ring_v": VCTRL_POINTS,
+        "ring_g": [x for b in bands for x in g[b]], "ring_temps": temps,
+        "ring_h": [x for b in bands for x in h[b]],
+    }, {"targets": targets, "codes": codes, "periods": periods, "f128": f128}
+
+
+def detector_tran(env, name, d, gsel, settle=6, avg=2):
+    """The detector bench's qspd, OTA and filter on its ideal pulses, at either OTA gain."""
+    t1 = detector.T0 + settle * detector.T
+    t2 = t1 + avg * detector.T
+    lines = [common.deck_head(env, f"model detector {name}").rstrip()]
+    lines += detector.bench_core(env, gsel=gsel) + detector.pulses(env.vdd, d)
+    lines += [
+        ".option method=trap",
+        "Epd vpd 0 outp outn 1",
+        "Elf vlf 0 vctrl vmid 1",
+        ".save v(vpd) v(vlf)",
+        f".meas tran vpd AVG v(vpd) from={t1:.6e} to={t2:.6e}",
+        f".meas tran vlf AVG v(vlf) from={t1:.6e} to={t2:.6e}",
+        f".tran {detector.TMAX:.3e} {t2:.6e} 0 {detector.TMAX:.3e}",
+        ".end", ""]
+    m = common.parse_meas(common.run_ngspice("\n".join(lines), env.dir, name))
+    return common.need(m, "vpd", "vlf")
+
+
+def detector_params(env):
+    dc = detector.run_dc_ac(env)
+    r_lf = dc["z0"]
+    theta, vpd, pairs = [], [], {1: [], 0: []}
+    for i, th in enumerate(QSPD_THETA):
+        d = th * detector.T
+        for gsel in (1, 0):
+            v_pd, v_lf = detector_tran(env, f"m_det{gsel}_{i:02d}", d, gsel)
+            pairs[gsel].append((v_pd, v_lf / r_lf))
+            if gsel:
+                theta.append(th)
+                vpd.append(v_pd)
+        log(f"model: detector at {th:+.4f} cycle: qspd {vpd[-1]*1e3:+.2f} mV, OTA "
+            f"{pairs[1][-1][1]*1e6:+.2f} uA (N = 32), {pairs[0][-1][1]*1e6:+.2f} uA (N = 28)")
+    # the OTA's transfer, read where the detector drives it, one point per input level
+    vid = sorted({round(v, 6) for v, _ in pairs[1]})
+    curves = {}
+    for gsel in (1, 0):
+        pts = sorted(pairs[gsel])
+        xs = np.array([p[0] for p in pts])
+        ys = np.array([p[1] for p in pts])
+        curves[gsel] = [float(np.mean(ys[np.abs(xs - v) < 1e-6])) if np.any(np.abs(xs - v) < 1e-6)
+                        else float(np.interp(v, xs, ys)) for v in vid]
+    if len(vid) < 3:
+        raise common.SimError(f"model: the detector gave {len(vid)} distinct output levels")
+    i0 = QSPD_THETA.index(0.0)
+    slope = (vpd[i0 + 1] - vpd[i0 - 1]) / (2 * math.pi * (QSPD_THETA[i0 + 1] - QSPD_THETA[i0 - 1]))
+    if slope <= 0:
+        raise common.SimError(f"model: qspd gain {slope:.4g} V/rad has the wrong sense")
+    tau = 1.0 / (2 * math.pi * dc["pole"])
+    return {
+        "qspd_theta": theta, "qspd_vpd": vpd, "ota_vid": vid,
+        "ota_i_n32": curves[1], "ota_i_n28": curves[0],
+        "lf_r_ohm": r_lf, "lf_pole_hz": dc["pole"],
+        # park gate (two 4-fin devices, a few kohm) against R_lf: a quarter of R_lf*C_lf, not measured
+        "lf_park_tau_s": tau / 4,
+    }, {"kpd": slope, "g_ratio": dc["g0"] / dc["g1"], "pole": dc["pole"], "r_lf": r_lf}
+
+
+def comparator_params(env):
+    offset = comparator.offset(env) * 1e-3
+    lines = [common.deck_head(env, "model comparator input RC").rstrip(),
+             "vdd vdd 0 {vdd}", "vmid vmid 0 {vdd/2}", "vin vctrl 0 dc {vdd/2} ac 1",
+             "vaz az 0 {vdd}", "vck ck 0 0", "X1 vdd 0 vctrl vmid ck az up cmp_sa",
+             ".control", "set wr_singlescale", "ac dec 40 1e6 1e10", "wrdata m_cmp_ac.dat vm(x1.vf)",
+             ".endc", ".end", ""]
+    common.run_ngspice("\n".join(lines), env.dir, "m_cmp_ac")
+    path = Path(env.dir) / "m_cmp_ac.dat"
+    if not path.exists():
+        raise common.SimError(f"model: no data file {path}")
+    rows = []
+    for line in path.read_text().splitlines():
+        try:
+            rows.append([float(x) for x in line.split()[:2]])
+        except ValueError:
+            continue
+    if len(rows) < 10:
+        raise common.SimError(f"model: {path}: too few points")
+    z0 = rows[0][1]
+    pole = next((fa * (fb / fa) ** (math.log(za / (z0 / math.sqrt(2))) / math.log(za / zb))
+                 for (fa, za), (fb, zb) in zip(rows, rows[1:]) if za >= z0 / math.sqrt(2) > zb), None)
+    if pole is None:
+        raise common.SimError("model: the comparator's input never falls 3 dB")
+    return {"cmp_offset_v": offset, "cmp_tau_s": 1.0 / (2 * math.pi * pole)}, {"cmp_pole": pole}
+
+
+def extract(env, ndivs=(28, 32)):
+    """Every block's parameters from its own simulations at env's corner, in env's run folder."""
+    blocks, info = {"vdd": env.vdd, "t_ref_ps": T_REF_PS, "t_step_ps": T_STEP_PS, "temp_c": env.temp}, {}
+    for fn in (ring_params, detector_params, comparator_params):
+        p, i = fn(env, ndivs) if fn is ring_params else fn(env)
+        blocks.update(p)
+        info.update(i)
+    log(f"model: qspd {info['kpd']:.4f} V/rad, OTA gain ratio {info['g_ratio']:.4f}, filter pole "
+        f"{info['pole']/1e6:.2f} MHz on {info['r_lf']:.0f} ohm, comparator offset "
+        f"{blocks['cmp_offset_v']*1e3:+.4f} mV, input pole {info['cmp_pole']/1e6:.2f} MHz")
+    return {"blocks": blocks, "info": info, "temp": env.temp}
+
+
+# build and run
+
+def sources():
+    model = sorted(MODEL_DIR.glob("qlk_*.sv"))
+    pkg = [p for p in model if p.stem == "qlk_model_pkg"]
+    logic = sorted(RTL_DIR.glob("*.sv"))
+    if not pkg or not any(p.stem == "quadlock_ctrl" for p in logic):
+        raise common.SimError(f"model: no qlk_model_pkg.sv in {MODEL_DIR} or no quadlock_ctrl.sv in {RTL_DIR}")
+    return [str(p) for p in pkg + [p for p in model if p not in pkg] + logic]
+
+
+def build(folder):
+    """The model under Verilator (one job, no -march=native); returns the executable."""
+    folder = Path(folder)
+    obj = folder / "model_obj"
+    if obj.exists():
+        shutil.rmtree(obj)
+    if shutil.which("verilator") is None:
+        raise common.SimError("model: verilator not found")
+    cmd = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", TOP, "-Mdir", str(obj),
+           "-o", TOP] + sources()
+    p = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
+    (folder / "model_build.log").write_text(" ".join(cmd) + "\n" + p.stdout + p.stderr)
+    exe = obj / TOP
+    if p.returncode != 0 or not exe.exists():
+        raise common.SimError(f"model: verilator build failed (log {folder / 'model_build.log'}):\n"
+                              + "\n".join((p.stdout + p.stderr).splitlines()[-20:]))
+    return exe
+
+
+def write_params(path, values):
+    lines = []
+    for name, v in values.items():
+        vals = list(v) if isinstance(v, (list, tuple)) else [v]
+        lines.append(f"{name} {len(vals)} " + " ".join(f"{float(x):.12g}" for x in vals))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_record(path):
+    """The monitor's record: a dict of arrays by column; a missing, empty or garbled record raises."""
+    path = Path(path)
+    if not path.exists():
+        raise common.SimError(f"model: no record {path}")
+    rows = []
+    for k, line in enumerate(path.read_text().splitlines()):
+        parts = line.split()
+        if len(parts) != len(RECORD_COLUMNS):
+            raise common.SimError(f"model: {path}:{k + 1}: {len(parts)} fields, {len(RECORD_COLUMNS)} expected")
+        try:
+            rows.append([float(x) for x in parts])
+        except ValueError:
+            raise common.SimError(f"model: {path}:{k + 1}: not a number in '{line}'")
+    if not rows:
+        raise common.SimError(f"model: {path} is empty")
+    data = np.array(rows)
+    return {name: data[:, i] for i, name in enumerate(RECORD_COLUMNS)}
+
+
+def run(exe, folder, name, params, scenario):
+    """One model run: the block parameters and a scenario; returns its record."""
+    folder = Path(folder)
+    pfile, rfile = folder / f"{name}.params", folder / f"{name}.record"
+    for f in (rfile,):
+        if f.exists():
+            f.unlink()
+    writes = scenario.get("host_writes", [])
+    if any(w[0] < 1 for w in writes) or len({w[0] for w in writes}) != len(writes):
+        raise common.SimError(f"model: {name}: register writes need distinct cycles from 1 on")
+    values = dict(params["blocks"])
+    values.update({
+        "ref_step": scenario.get("ref_step", (1e12, 0.0)),
+        "ref_offset_ppm": scenario.get("ref_offset_ppm", 0.0),
+        "ref_tones": [x for tone in scenario.get("ref_tones", []) for x in tone],
+        "div_release_ps": scenario.get("div_release_ps", 0.0),
+        "reset_cycles": scenario.get("reset_cycles", RESET_CYCLES),
+        "run_cycles": scenario["run_cycles"],
+        "host_writes": [x for w in writes for x in w],
+        "temp_steps": [x for s in scenario.get("temp_steps", []) for x in s],
+    })
+    write_params(pfile, values)
+    p = subprocess.run([str(exe), f"+params={pfile}", f"+record={rfile}"], cwd=folder,
+                       capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0 or "$finish" not in p.stdout + p.stderr:
+        raise common.SimError(f"model: run {name} failed (exit {p.returncode}):\n"
+                              + "\n".join((p.stdout + p.stderr).splitlines()[-10:]))
+    rec = read_record(rfile)
+    if len(rec["cycle"]) < scenario["run_cycles"] - 1:
+        raise common.SimError(f"model: run {name} recorded {len(rec['cycle'])} of {scenario['run_cycles']} cycles")
+    return rec
+
+
+# measurements
+
+def settle_cycle(rec, start, limit_ps=LOCK_PS):
+    """First cycle from `start` after which the lock flag stays high and |err| stays within
+    limit_ps to the end of the record; None if that never happens (or only on the last cycle)."""
+    cyc, err, lock, running = rec["cycle"], rec["err_ps"], rec["lock"], rec["running"]
+    if len(cyc) == 0:
+        raise common.SimError("model: empty record")
+    good = (lock > 0.5) & (np.abs(err) <= limit_ps) & (running > 0.5)
+    bad = np.nonzero(~good & (cyc >= start))[0]
+    first = (bad[-1] + 1) if len(bad) else int(np.searchsorted(cyc, start))
+    if first >= len(cyc) - 1:
+        return None
+    return int(cyc[first])
+
+
+def tone_response(rec, tones):
+    """Complex jitter transfer at each tone: the output edge deviation (reference deviation
+    plus the divider's error) over the reference's, both read over the tone's last whole
+    periods. tones: (start, stop, freq_hz, amp_ps) with stop - start > TONE_WINDOW."""
+    cyc, dev, err = rec["cycle"], rec["dev_ps"], rec["err_ps"]
+    if len(cyc) == 0:
+        raise common.SimError("model: empty record")
+    out = []
+    for start, stop, fm, amp in tones:
+        sel = (cyc >= stop - TONE_WINDOW) & (cyc < stop)
+        if np.count_nonzero(sel) != TONE_WINDOW:
+            raise common.SimError(f"model: the record holds {np.count_nonzero(sel)} of the "
+                                  f"{TONE_WINDOW} cycles of the {fm/1e6:g} MHz tone")
+        t = (cyc[sel] - start) * T_REF_PS * 1e-12
+        w = np.exp(-2j * math.pi * fm * t)
+        x = np.sum(dev[sel] * w)
+        y = np.sum((dev[sel] + err[sel]) * w)
+        if abs(x) < 1e-3 * amp * TONE_WINDOW:
+            raise common.SimError(f"model: no input at the {fm/1e6:g} MHz tone")
+        out.append((fm, y / x))
+    return out
+
+
+def bandwidth_peaking(points):
+    """-3 dB frequency and peaking (dB, >= 0) of a low-pass transfer sampled at rising
+    frequencies: the crossing interpolated in dB against log f, the peak by a parabola through
+    the largest sample and its neighbours in dB against log f."""
+    if len(points) < 3:
+        raise common.SimError(f"model: {len(points)} transfer points, at least 3 needed")
+    fs = np.array([p[0] for p in points], dtype=float)
+    db = np.array([20 * math.log10(abs(p[1])) for p in points])
+    if np.any(np.diff(fs) <= 0) or not np.all(np.isfinite(db)):
+        raise common.SimError("model: transfer points not at rising frequencies, or not finite")
+    below = np.nonzero(db < -3.0)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise common.SimError("model: the transfer never crosses -3 dB inside the tones")
+    k = below[0]
+    lf = np.log(fs)
+    bw = math.exp(lf[k - 1] + (lf[k] - lf[k - 1]) * (-3.0 - db[k - 1]) / (db[k] - db[k - 1]))
+    i = int(np.argmax(db))
+    peak = db[i]
+    if 0 < i < len(db) - 1:
+        a, b, c = np.polyfit(lf[i - 1:i + 2], db[i - 1:i + 2], 2)
+        if a < 0:
+            peak = max(peak, c - b * b / (4 * a))
+    return bw, max(0.0, float(peak))
+
+
+def jtf_figures(bws, peaks):
+    """Of the channels' bandwidths the one farther from 18.5 MHz, and the larger peaking."""
+    if not bws or set(bws) != set(peaks):
+        raise common.SimError(f"model: bandwidths {bws} and peakings {peaks} do not match")
+    return max(bws.values(), key=lambda b: abs(b - BW_CENTRE_HZ)), max(peaks.values())
+
+
+# scenarios
+
+def channel_bits(ndiv):
+    return N32 if ndiv == 32 else 0
+
+
+def coldstart(exe, folder, params, ndiv):
+    sc = {"run_cycles": COLD_CYCLES, "host_writes": [(1, CTRL, channel_bits(ndiv))]}
+    rec = run(exe, folder, f"coldstart_n{ndiv}", params, sc)
+    c = settle_cycle(rec, 0)
+    return rec, (None if c is None else c * T_REF_PS * 1e-6)
+
+
+def relock(exe, folder, params, ndiv, temp_to, sleep_at=COLD_CYCLES // 2):
+    """Locked from a cold start, standby, the die moved to temp_to, wake: time from the wake
+    write to the lock flag with the phase within LOCK_PS for good, in us."""
+    wake = sleep_at + SLEEP_CYCLES
+    sc = {"run_cycles": wake + RELOCK_AFTER,
+          "host_writes": [(1, CTRL, channel_bits(ndiv)), (sleep_at, CTRL, channel_bits(ndiv) | STANDBY),
+                          (wake, CTRL, channel_bits(ndiv))],
+          "temp_steps": [(sleep_at + 10, temp_to)]}
+    rec = run(exe, folder, f"relock_n{ndiv}_{temp_to:g}c", params, sc)
+    before = settle_cycle({k: v[rec["cycle"] < sleep_at] for k, v in rec.items()}, 0)
+    if before is None:
+        raise common.SimError(f"model: relock run N = {ndiv}: not locked before standby at cycle {sleep_at}")
+    c = settle_cycle(rec, wake)
+    return rec, (None if c is None else (c - wake) * T_REF_PS * 1e-6)
+
+
+def preset_writes(ndiv, coarse, fine, level, wait):
+    return [(1, COARSE, coarse), (2, FINE, fine), (3, LEVEL, level), (4, WAIT, wait),
+            (5, CTRL, channel_bits(ndiv) | OVR_EN)]
+
+
+def jtf(exe, folder, params, ndiv, coarse, fine):
+    tones, start = [], JTF_LOCK_CYCLES
+    for m in TONE_M:
+        stop = start + TONE_SETTLE + TONE_WINDOW
+        tones.append((start, stop, m * 250e6 / TONE_WINDOW, TONE_AMP_PS))
+        start = stop
+    sc = {"run_cycles": start + 1, "host_writes": preset_writes(ndiv, coarse, fine, 4, 8), "ref_tones": tones}
+    rec = run(exe, folder, f"jtf_n{ndiv}", params, sc)
+    if settle_cycle({k: v[rec["cycle"] < JTF_LOCK_CYCLES] for k, v in rec.items()}, 0) is None:
+        raise common.SimError(f"model: jitter-transfer run N = {ndiv}: not locked before the tones")
+    pts = tone_response(rec, tones)
+    for fm, h in pts:
+        log(f"model: N = {ndiv}: {fm/1e6:6.2f} MHz  {20*math.log10(abs(h)):+7.3f} dB  "
+            f"{math.degrees(np.angle(h)):+7.1f} deg")
+    return pts
+
+
+def step_response(env, ndiv, coarse, fine, step_ps=200.0, level=4, wait=2, cycles=200,
+                  params=None, folder=None):
+    """The loop bench's preset state in the model: codes, VCTRL parked at its reference through
+    bias settle, LEVEL and WAIT through the register override, the divider released with the
+    output step_ps late. Returns per reference cycle from reset release: cycle, phase_ps (the
+    divider's edge after the reference's), fine, level, lock, vctrl_mv; and the parameters."""
+    folder = Path(folder or Path(env.dir) / f"model_step_n{ndiv}")
+    folder.mkdir(parents=True, exist_ok=True)
+    params = params or extract(env, (ndiv,))
+    exe = build(folder)
+    sc = {"run_cycles": cycles, "host_writes": preset_writes(ndiv, coarse, fine, level, wait),
+          "div_release_ps": step_ps}
+    rec = run(exe, folder, f"step_n{ndiv}", params, sc)
+    return {"cycle": rec["cycle"], "phase_ps": rec["err_ps"], "fine": rec["fine"], "level": rec["level"],
+            "lock": rec["lock"], "vctrl_mv": rec["vctrl_mv"], "running": rec["running"], "params": params}
+
+
+def ndivs_of(args):
+    n = getattr(args, "ndiv", None)
+    return (n,) if n else (28, 32)
+
+
+def jitter_estimate(env, loops):
+    """scripts/budget.py's estimate at N = 32, or None when it is not there."""
+    sys.path.insert(0, str(ROOT / "scripts"))
+    try:
+        import budget
+    except ImportError as e:
+        log(f"model: no jitter figure: scripts/budget.py cannot be imported ({e})")
+        return None
+    est = budget.estimate(env, loops[32])
+    total = est.get("total_ps") if isinstance(est, dict) else None
+    if total is None or not math.isfinite(total) or total <= 0:
+        raise common.SimError(f"model: budget.estimate gave no total_ps: {est}")
+    for k, v in est.items():
+        if k != "total_ps":
+            log(f"model: jitter {k}: {v}")
+    return total
+
+
+def main(env, args):
+    folder = Path(env.dir)
+    standby_only = getattr(args, "bench", "model") == "standby"
+    ndivs = ndivs_of(args)
+    params = extract(env, ndivs)
+    exe = build(folder)
+    temps = [env.temp + s * DRIFT_C for s in (-1, 1)
+             if TEMP_RANGE[0] <= env.temp + s * DRIFT_C <= TEMP_RANGE[1]]
+
+    relocks = []
+    for n in ndivs:
+        for t in temps:
+            _, us = relock(exe, folder, params, n, t)
+            log(f"model: relock N = {n}, {env.temp:g} -> {t:g} C: "
+                + ("no lock for good in the run" if us is None else f"{us:.3f} us"))
+            relocks.append(us)
+    if standby_only:
+        if None not in relocks:
+            common.figure("relock_us", max(relocks), "{:.4f}")
+        return 0
+
+    colds, bws, peaks, loops = [], {}, {}, {}
+    for n in ndivs:
+        _, us = coldstart(exe, folder, params, n)
+        log(f"model: cold start N = {n}: " + ("no lock for good in the run" if us is None else f"{us:.3f} us"))
+        colds.append(us)
+        b = params["info"]["targets"][n]
+        code = params["info"]["codes"][b]
+        pts = jtf(exe, folder, params, n, b, code)
+        bws[n], peaks[n] = bandwidth_peaking(pts)
+        loops[n] = {"ndiv": n, "jtf": pts, "params": params}
+        log(f"model: N = {n}: jitter transfer -3 dB at {bws[n]/1e6:.3f} MHz, peaking {peaks[n]:.3f} dB")
+
+    bw, peak = jtf_figures(bws, peaks)
+    common.figure("jtf_bw_mhz", bw / 1e6, "{:.3f}")
+    common.figure("jtf_peaking_db", peak, "{:.3f}")
+    if 32 in ndivs:
+        total = jitter_estimate(env, loops)
+        if total is not None:
+            common.figure("jitter_rms_ps", total, "{:.4f}")
+    if None not in relocks:
+        common.figure("relock_us", max(relocks), "{:.4f}")
+    if None not in colds:
+        common.figure("coldstart_us", max(colds), "{:.4f}")
+    return 0

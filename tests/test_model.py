@@ -1,0 +1,149 @@
+import math
+
+import numpy as np
+import pytest
+
+from qlk import common, model
+
+
+def second_order(f, fn, zeta):
+    s = 2j * math.pi * f
+    wn = 2 * math.pi * fn
+    return wn * wn / (s * s + 2 * zeta * wn * s + wn * wn)
+
+
+def known_bw_peak(fn, zeta):
+    bw = fn * math.sqrt(1 - 2 * zeta**2 + math.sqrt(4 * zeta**4 - 4 * zeta**2 + 2))
+    peak = -20 * math.log10(2 * zeta * math.sqrt(1 - zeta**2)) if zeta < 1 / math.sqrt(2) else 0.0
+    return bw, peak
+
+
+def tone_record(fn, zeta, amp=model.TONE_AMP_PS, noise_ps=0.0):
+    """A record as the monitor writes it, the output following a known second-order transfer."""
+    tones, start = [], 100
+    for m in model.TONE_M:
+        stop = start + model.TONE_SETTLE + model.TONE_WINDOW
+        tones.append((start, stop, m * 250e6 / model.TONE_WINDOW, amp))
+        start = stop
+    cyc = np.arange(start + 1, dtype=float)
+    dev = np.zeros_like(cyc)
+    out = np.zeros_like(cyc)
+    for a, b, fm, amp_ps in tones:
+        sel = (cyc >= a) & (cyc < b)
+        t = (cyc[sel] - a) * model.T_REF_PS * 1e-12
+        h = second_order(fm, fn, zeta)
+        dev[sel] = amp_ps * np.sin(2 * math.pi * fm * t)
+        out[sel] = amp_ps * abs(h) * np.sin(2 * math.pi * fm * t + np.angle(h))
+    rng = np.random.default_rng(7)
+    err = out - dev + noise_ps * rng.standard_normal(len(cyc))
+    rec = {c: np.zeros_like(cyc) for c in model.RECORD_COLUMNS}
+    rec.update(cycle=cyc, dev_ps=dev, err_ps=err, lock=np.ones_like(cyc), running=np.ones_like(cyc))
+    return rec, tones
+
+
+@pytest.mark.parametrize("fn, zeta", [(14.15e6, 0.5), (10e6, 0.9), (12e6, 0.35)])
+def test_bandwidth_and_peaking_of_a_known_second_order(fn, zeta):
+    bw, peak = known_bw_peak(fn, zeta)
+    pts = [(f, second_order(f, fn, zeta)) for f in (m * 250e6 / model.TONE_WINDOW for m in model.TONE_M)]
+    got_bw, got_peak = model.bandwidth_peaking(pts)
+    assert got_bw == pytest.approx(bw, rel=0.02)
+    assert got_peak == pytest.approx(peak, rel=0.02, abs=0.02)
+
+
+def test_tone_response_reads_the_known_transfer_through_noise():
+    rec, tones = tone_record(14.15e6, 0.5, noise_ps=1.0)
+    pts = model.tone_response(rec, tones)
+    for fm, h in pts:
+        assert abs(h - second_order(fm, 14.15e6, 0.5)) < 0.02
+    bw, peak = model.bandwidth_peaking(pts)
+    known = known_bw_peak(14.15e6, 0.5)
+    assert bw == pytest.approx(known[0], rel=0.02)
+    assert peak == pytest.approx(known[1], rel=0.02)
+
+
+def test_tone_response_sign_of_the_error():
+    # the divider's error is added to the reference's deviation: an output that does not move
+    # (err = -dev) has no transfer, one that follows exactly (err = 0) has unity
+    rec, tones = tone_record(14.15e6, 0.5)
+    rec["err_ps"] = np.zeros_like(rec["dev_ps"])
+    assert all(abs(h - 1) < 1e-9 for _, h in model.tone_response(rec, tones))
+    rec["err_ps"] = -rec["dev_ps"]
+    assert all(abs(h) < 1e-9 for _, h in model.tone_response(rec, tones))
+
+
+def test_tone_response_refuses_a_short_or_empty_record():
+    rec, tones = tone_record(14.15e6, 0.5)
+    short = {k: v[:-500] for k, v in rec.items()}
+    with pytest.raises(common.SimError):
+        model.tone_response(short, tones)
+    with pytest.raises(common.SimError):
+        model.tone_response({k: v[:0] for k, v in rec.items()}, tones)
+
+
+def test_bandwidth_refuses_too_few_or_no_crossing():
+    with pytest.raises(common.SimError):
+        model.bandwidth_peaking([])
+    with pytest.raises(common.SimError):
+        model.bandwidth_peaking([(1e6, 1.0), (2e6, 0.99), (4e6, 0.98)])
+    with pytest.raises(common.SimError):
+        model.bandwidth_peaking([(4e6, 1.0), (2e6, 0.5), (8e6, 0.1)])
+
+
+def test_jtf_figures_pick_the_farther_bandwidth_and_larger_peaking_in_either_order():
+    assert model.jtf_figures({28: 12e6, 32: 20e6}, {28: 0.2, 32: 0.9}) == (12e6, 0.9)
+    assert model.jtf_figures({28: 20e6, 32: 12e6}, {28: 0.9, 32: 0.2}) == (12e6, 0.9)
+    assert model.jtf_figures({28: 17e6, 32: 24e6}, {28: 0.0, 32: 0.0})[0] == 24e6
+    with pytest.raises(common.SimError):
+        model.jtf_figures({}, {})
+
+
+def lock_record(n=400):
+    cyc = np.arange(n, dtype=float)
+    rec = {c: np.zeros(n) for c in model.RECORD_COLUMNS}
+    rec.update(cycle=cyc, running=np.ones(n), lock=(cyc >= 100).astype(float),
+               err_ps=np.where(cyc < 150, 200.0, 3.0))
+    return rec
+
+
+def test_settle_cycle_needs_lock_and_phase_for_good():
+    rec = lock_record()
+    assert model.settle_cycle(rec, 0) == 150
+    rec["err_ps"][300] = -30.0
+    assert model.settle_cycle(rec, 0) == 301
+    rec["lock"][350] = 0.0
+    assert model.settle_cycle(rec, 0) == 351
+    assert model.settle_cycle(rec, 360) == 360
+
+
+def test_settle_cycle_none_when_never_settled():
+    rec = lock_record()
+    rec["err_ps"][-1] = 100.0
+    assert model.settle_cycle(rec, 0) is None
+
+
+def test_read_record_refuses_missing_empty_and_garbled(tmp_path):
+    with pytest.raises(common.SimError):
+        model.read_record(tmp_path / "none.record")
+    empty = tmp_path / "empty.record"
+    empty.write_text("")
+    with pytest.raises(common.SimError):
+        model.read_record(empty)
+    good = "0 16.0 0.0 12.5 3.2 6 84 8 1 0 1 1 8.0e9\n"
+    (tmp_path / "ok.record").write_text(good * 3)
+    rec = model.read_record(tmp_path / "ok.record")
+    assert rec["err_ps"][1] == 12.5 and rec["fine"][2] == 84
+    (tmp_path / "short.record").write_text(good + "1 16.0 0.0 12.5\n")
+    with pytest.raises(common.SimError):
+        model.read_record(tmp_path / "short.record")
+    (tmp_path / "text.record").write_text(good.replace("12.5", "nan?"))
+    with pytest.raises(common.SimError):
+        model.read_record(tmp_path / "text.record")
+
+
+def test_fine_for_interpolates_in_period():
+    codes = [0, 128, 255]
+    periods = [100e-12, 110e-12, 120e-12]
+    assert model.fine_for(codes, periods, 1 / 105e-12) == pytest.approx(64.0)
+    assert model.fine_for(codes, periods, 1 / 115e-12) == pytest.approx(128 + 127 / 2)
+    assert model.fine_for(codes, periods, 1 / 90e-12) == 0.0
+    assert model.fine_for(codes, periods, 1 / 130e-12) == 255.0
