@@ -8,6 +8,7 @@ module qlk_lock #(
     input  logic              div_clk,
     input  logic              rst_n,
     input  logic              tracking,
+    input  logic              start,
     input  logic              done,
     input  logic signed [7:0] count,
     input  logic              error,
@@ -25,7 +26,7 @@ module qlk_lock #(
     logic       ref_lost;
     logic       lost_event;
 
-    // the first window after tracking starts holds the pull-in, so it only arms
+    // windows count once the sequencer restarts them after the pull-in
     assign slip       = tracking && done && armed && (count != 8'sd0 || error);
     assign lost_event = lost_sync && !lost_ack;
 
@@ -45,7 +46,7 @@ module qlk_lock #(
             loss      <= slip || lost_event;
 
             if (!tracking) armed <= 1'b0;
-            else if (done) armed <= 1'b1;
+            else if (start) armed <= 1'b1;
 
             if (!tracking || slip || clamp_event || lost_event || level < 4'(LOCK_LEVEL))
                 lock_q <= 1'b0;

@@ -2,6 +2,7 @@
 
 module qlk_seq #(
     parameter int BIAS_CYCLES = 16,
+    parameter int PULL = 16,        // cycles of phase pull-in before the first window counts
     parameter int DRIFT = 2,        // wake counts the analog path can take up (0.8 %)
     parameter int CENTRE_LO = 72,
     parameter int CENTRE_HI = 183,
@@ -47,6 +48,7 @@ module qlk_seq #(
     localparam int BW = $clog2(BIAS_CYCLES + 1);
 
     logic [BW-1:0] timer;
+    logic [4:0]    pull;
     logic          search_needed;
     logic [1:0]    recentres;
     logic          lock_seen;
@@ -96,7 +98,6 @@ module qlk_seq #(
                         state_n         = TRACK;
                         override_n      = 1'b1;
                         load_n          = 1'b1;
-                        clear_n         = 1'b1;
                         search_needed_n = 1'b0;
                     end else begin
                         state_n     = SEARCH;
@@ -109,7 +110,6 @@ module qlk_seq #(
                     if (band_found) begin
                         state_n         = TRACK;
                         load_n          = 1'b1;
-                        clear_n         = 1'b1;
                         search_needed_n = channel_write;
                     end else if (band_fail) begin
                         state_n     = FAIL;
@@ -124,7 +124,6 @@ module qlk_seq #(
                         if (ovr_en) begin
                             override_n      = 1'b1;
                             load_n          = 1'b1;
-                            clear_n         = 1'b1;
                             search_needed_n = 1'b0;
                         end else begin
                             state_n     = SEARCH;
@@ -157,7 +156,6 @@ module qlk_seq #(
                         state_n         = TRACK;
                         override_n      = 1'b1;
                         load_n          = 1'b1;
-                        clear_n         = 1'b1;
                         search_needed_n = 1'b0;
                     end else if (search_needed) begin
                         state_n     = SEARCH;
@@ -172,7 +170,6 @@ module qlk_seq #(
                 WAKE: if (done) begin
                     // a drift past the analog range restarts the ladder at 1 LSB
                     state_n   = TRACK;
-                    clear_n   = 1'b1;
                     restart_n = drifted;
                 end
                 FAIL: if (channel_write) begin
@@ -190,6 +187,7 @@ module qlk_seq #(
         if (!rst_n) begin
             state          <= BIAS;
             timer          <= BW'(BIAS_CYCLES - 1);
+            pull           <= '0;
             search_needed  <= 1'b1;
             cal_error      <= 1'b0;
             recentres      <= '0;
@@ -211,6 +209,8 @@ module qlk_seq #(
             state          <= state_n;
             timer          <= state_n == BIAS && state != BIAS ? BW'(BIAS_CYCLES - 1)
                             : timer != '0 ? timer - 1'b1 : timer;
+            pull           <= state_n == TRACK && state != TRACK ? 5'(PULL)
+                            : pull != '0 ? pull - 1'b1 : pull;
             search_needed  <= search_needed_n;
             cal_error      <= cal_error_n;
             recentres      <= recentres_n;
@@ -223,7 +223,7 @@ module qlk_seq #(
             override       <= override_n;
             integ_load     <= load_n;
             integ_restart  <= restart_n;
-            count_clear    <= clear_n;
+            count_clear    <= clear_n || (state == TRACK && pull == 5'd1);
             // one edge after the state, with the codes its commands load
             ring_en        <= state != BIAS && state != STANDBY;
             div_en         <= state != BIAS && state != STANDBY;

@@ -2,6 +2,7 @@
 
 module quadlock_ctrl #(
     parameter int          BIAS_CYCLES = 16,
+    parameter int          PULL = 16,
     parameter int          W = 64,
     parameter int          QUICK = 16,
     parameter int          SETTLE = 4,
@@ -138,7 +139,7 @@ module quadlock_ctrl #(
         .clamp_hi   (clamp_hi)
     );
 
-    qlk_seq #(.BIAS_CYCLES(BIAS_CYCLES), .DRIFT(DRIFT)) u_seq (
+    qlk_seq #(.BIAS_CYCLES(BIAS_CYCLES), .PULL(PULL), .DRIFT(DRIFT)) u_seq (
         .clk           (clk),
         .rst_n         (rst_n),
         .standby       (standby),
@@ -180,6 +181,7 @@ module quadlock_ctrl #(
         .div_clk    (div_i),
         .rst_n      (rst_n),
         .tracking   (tracking),
+        .start      (count_clear),
         .done       (done),
         .count      (count),
         .error      (error),

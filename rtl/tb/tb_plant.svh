@@ -1,7 +1,8 @@
 // Stand-in for the analog half, for the logic benches: reference clocks, a ring whose divided
 // frequency ratio r follows the codes and VCTRL, a type-I proportional path with a sampling
 // detector's periodic characteristic, the comparator and the divider's quadrature.
-// r = slow * STEP^(15 - coarse) * (1 - FINE_LSB * (fine - 128)) * (1 + RANGE * v) + drift
+// r = slow * STEP^(15 - coarse) * (1 - FINE_LSB * (fine - 128)) * (1 + RANGE * v) * M + drift,
+// M = 32/28 when gsel is low (the same ring divided by 28)
 `timescale 1ns / 1ps
 
 module qlk_plant #(
@@ -19,6 +20,7 @@ module qlk_plant #(
     input  logic        park,
     input  logic        ring_en,
     input  logic        div_en,
+    input  logic        gsel,
     output logic        clk,
     output logic        clk_late,
     output logic        cmp_up,
@@ -35,7 +37,7 @@ module qlk_plant #(
     real time_ref = 0.0;     // reference, cycles
     real v = 0.0;            // VCTRL against its reference, -1 .. 1 of the analog range
     real ratio = 0.0;
-    int  coarse = 0;
+    int  coarse;
     int  cycles = 0;
 
     initial begin
@@ -54,7 +56,9 @@ module qlk_plant #(
         real r;
         r = slow;
         for (int i = coarse; i < 15; i++) r = r * STEP;
-        r = r * (1.0 - FINE_LSB * ($itor(f) - 128.0)) * (1.0 + RANGE * v) + drift;
+        r = r * (1.0 - FINE_LSB * ($itor(f) - 128.0)) * (1.0 + RANGE * v);
+        if (!gsel) r = r * 32.0 / 28.0;
+        r = r + drift;
         return r;
     endfunction
 

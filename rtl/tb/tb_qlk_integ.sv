@@ -1,295 +1,232 @@
-// tb_qlk_integ: self-checking bench of the integral path (DR-4), Icarus and Verilator.
-//
-// A stand-in plant replaces the analog loop and the comparator: y is the ring's frequency
-// error seen through the proportional path, a first-order lag of the fine code (alpha per
-// reference cycle; 1 = no lag), and the comparator says up = (y > target), so the path must
-// bring the fine code's mean to the target. The plant updates on the falling edge, as the
-// comparator decides T/8 after the edge and the logic samples on the next rising edge.
-// Every check prints PASS or FAIL with its figures; the last line is
-// "RESULT checks=<n> failures=<n>". Fixed seed (the DUT's LFSR), lengths by cycle count.
 `timescale 1ns / 1ps
 
 module tb_qlk_integ;
-    localparam int FRAC = 4;
-    localparam int HOLD = 16;
-    localparam int RUN_UNLOCK = 32;
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       en = 1'b0;
+    logic       up = 1'b0;
+    logic       load = 1'b0;
+    logic [7:0] load_fine = 8'd100;
+    logic [3:0] load_level = 4'd0;
+    logic       restart = 1'b0;
+    logic [3:0] wait_cycles = 4'd8;
+    logic [7:0] fine, code, frac;
+    logic [3:0] level;
+    logic       clamp_lo, clamp_hi;
 
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b1;  // falls at 0.2 ns: a power-up reset edge
-    logic        en = 1'b1;
-    logic        up = 1'b0;
-    logic        load = 1'b0;
-    logic [7:0]  preset = 8'd100;
-    logic        gov_en = 1'b0;
-    logic        gov = 1'b0;
-    logic [7:0]  fine;
-    logic [11:0] acc;
-    logic        clo, chi, gear;
+    qlk_integ dut (.*);
 
-    qlk_integ #(.FRAC(FRAC), .HOLD(HOLD), .RUN_UNLOCK(RUN_UNLOCK)) dut (
-        .clk(clk), .rst_n(rst_n), .en(en), .up(up), .load(load), .preset(preset),
-        .gear_ovr_en(gov_en), .gear_ovr(gov), .fine(fine), .acc_o(acc),
-        .clamp_lo(clo), .clamp_hi(chi), .gear(gear));
+    always #2 clk = ~clk;
 
-    always #2 clk = ~clk;  // 250 MHz reference, 4 ns
-
-    // ---- checks ----
     `include "tb_check.svh"
 
-    // ---- plant ----
-    real y = 100.0;
-    real target = 0.0;
-    real alpha = 1.0;
-    bit  plant_on = 1'b0;
-    always @(negedge clk) begin
-        if (plant_on) begin
-            y = y + alpha * ($itor(fine) - y);
-            up <= (y > target);
-        end
-    end
-
-    // ---- invariants, every cycle (assertions) ----
-    int   inv_fail = 0;
-    logic [7:0] fine_prev = 8'd0;
-    bit   inv_on = 1'b0;
-    bit   load_seen = 1'b0;
-    always @(posedge clk) begin
-        load_seen = load;  // a load at this edge may jump the code
-        #1;
-        if (inv_on && rst_n && !load) begin
-            // no wrap: the fine code moves by at most 2 codes a cycle (step plus modulator carry)
-            if ((fine > fine_prev ? fine - fine_prev : fine_prev - fine) > 8'd2 && !load_seen) begin
-                inv_fail++;
-                $display("ASSERT wrap: fine %0d -> %0d at %0t", fine_prev, fine, $time);
-            end
-            // the fine code is the integer part, plus at most the modulator's carry
-            if (!(fine == acc[11:FRAC] || (gear && fine == acc[11:FRAC] + 8'd1))) begin
-                inv_fail++;
-                $display("ASSERT code: fine %0d, acc %0d/16, gear %0d at %0t", fine, acc, gear, $time);
-            end
-            if (chi && fine != 8'd255) begin
-                inv_fail++;
-                $display("ASSERT clamp_hi with fine %0d at %0t", fine, $time);
-            end
-            if (clo && fine != 8'd0) begin
-                inv_fail++;
-                $display("ASSERT clamp_lo with fine %0d at %0t", fine, $time);
-            end
-        end
-        fine_prev = fine;
-    end
-
-    // wait n rising edges, then let the registers settle
+    // inputs change on the falling edge, results are read after the rising one
     task automatic tick(input int n);
-        repeat (n) @(posedge clk);
-        #0.5;
-    endtask
-
-    // statistics of the fine code over n cycles
-    real mean_f;
-    int  fmin, fmax, imin, imax;
-    task automatic stats(input int n);
-        real s;
-        s = 0.0;
-        fmin = 255; fmax = 0; imin = 255; imax = 0;
-        for (int k = 0; k < n; k++) begin
-            tick(1);
-            s += $itor(fine);
-            if (int'(fine) < fmin) fmin = int'(fine);
-            if (int'(fine) > fmax) fmax = int'(fine);
-            if (int'(acc[11:FRAC]) < imin) imin = int'(acc[11:FRAC]);
-            if (int'(acc[11:FRAC]) > imax) imax = int'(acc[11:FRAC]);
-        end
-        mean_f = s / n;
-    endtask
-
-    // run until gear == g (at most n cycles); waited = the cycles taken, -1 if never
-    int waited;
-    task automatic wait_gear(input bit g, input int n);
-        waited = -1;
-        for (int k = 1; k <= n; k++) begin
-            tick(1);
-            if (gear == g) begin
-                waited = k;
-                break;
-            end
+        repeat (n) begin
+            @(posedge clk);
+            #0.5;
         end
     endtask
 
-    initial begin : main
-        int k0, held, ok_cnt, bad_steps, e;
-        real err;
-        string s;
-
-        // ---- 1. reset values ----
-        #0.2 rst_n = 1'b0;
-        #1;
-        check(fine == 8'd100 && acc == {8'd100, 4'd0} && gear == 1'b0 && !clo && !chi,
-              "reset_values", $sformatf("fine %0d acc %0d/16 gear %0d clamps %0d%0d (expect 100, 1600, 0, 00)",
-                                        fine, acc, gear, clo, chi));
-
-        // ---- 2. acquiring gear: +1 LSB every second cycle from the first edge ----
-        target = 120.5;
-        alpha = 1.0;
-        y = 100.0;
-        up = 1'b0;
-        plant_on = 1'b1;
-        inv_on = 1'b1;
+    task automatic preset(input logic [7:0] value, input logic [3:0] lev);
         @(negedge clk);
-        rst_n = 1'b1;
-        ok_cnt = 0;
-        k0 = 0;
-        for (int k = 1; k <= 41; k++) begin
-            tick(1);
-            if (int'(fine) == 100 + (k + 1) / 2) ok_cnt++;
-            if (fine == 8'd121 && k0 == 0) k0 = k;
-        end
-        check(ok_cnt == 41 && gear == 1'b0, "acq_slope",
-              $sformatf("%0d of 41 cycles on 100 + ceil(k/2), gear %0d", ok_cnt, gear));
+        load_fine = value;
+        load_level = lev;
+        load = 1'b1;
+        @(negedge clk);
+        load = 1'b0;
+    endtask
 
-        // ---- 3. reversal hold and the switch to the locked gear ----
-        // fine reached 121 > target at edge k0 (= 41): then an idle edge, the reversal edge
-        // (no step), HOLD held edges, and the step back on the next one
-        held = 0;
-        while (fine == 8'd121 && held < 100) begin
-            tick(1);
-            held++;
+    function automatic real acc_value();
+        return $itor(code) + $itor(frac) / 256.0;
+    endfunction
+
+    // the code must never wrap or jump: at most one whole step and a carry a cycle
+    int         jumps = 0;
+    logic [7:0] fine_last = 8'd128;
+    always @(posedge clk) begin
+        #0.1;
+        if (rst_n && !load && (fine > fine_last ? fine - fine_last : fine_last - fine) > 8'd2) begin
+            jumps++;
+            $display("ASSERT fine jumped %0d -> %0d at %0t", fine_last, fine, $time);
         end
-        held = held + (41 - k0);  // edges already spent at 121 inside the loop above
-        check(k0 == 41 && held == HOLD + 3 && fine == 8'd120 && gear == 1'b0, "acq_reversal_hold",
-              $sformatf("121 reached on edge %0d, left on the %0d-th edge after (expect %0d: idle, reversal, %0d held, step), then %0d, gear %0d",
-                        k0, held, HOLD + 3, HOLD, fine, gear));
+        fine_last = fine;
+    end
+
+    int  steps, edges_seen, first, gap_bad;
+    real held, moved, total;
+    int  fine_min, fine_max;
+
+    initial begin
+        #0.2 rst_n = 1'b0;
+        #5 rst_n = 1'b1;
         tick(1);
-        check(gear == 1'b0, "gear_not_early", $sformatf("gear %0d one cycle after the step back", gear));
-        tick(1);
-        check(gear == 1'b1, "gear_locks_2nd_reversal",
-              $sformatf("gear %0d at the second reversal (NREV = 2)", gear));
+        check(fine == 8'd128 && code == 8'd128 && frac == 8'd0 && level == 4'd0 && !clamp_lo && !clamp_hi,
+              "reset_state", $sformatf("fine %0d code %0d frac %0d level %0d", fine, code, frac, level));
 
-        // ---- 4. locked gear: 1/16 LSB every cycle ----
-        bad_steps = 0;
-        for (int k = 0; k < 200; k++) begin
-            logic [11:0] a0;
-            a0 = acc;
-            tick(1);
-            if ((acc > a0 ? acc - a0 : a0 - acc) != 12'd1) bad_steps++;
-        end
-        check(bad_steps == 0 && gear == 1'b1, "locked_step_1_16",
-              $sformatf("%0d of 200 cycles did not move the accumulator by exactly 1/16 LSB", bad_steps));
-
-        // ---- 5. sigma-delta mean and peak-to-peak after lock, lagging plant ----
-        for (int t = 0; t < 3; t++) begin
-            real tg;
-            tg = (t == 0) ? 120.3125 : (t == 1) ? 77.7 : 200.03;
-            target = tg;
-            alpha = 0.25;
-            load = 1'b1;
-            preset = 8'(int'(tg) + ((t == 1) ? -6 : 5));
-            tick(1);
-            load = 1'b0;
-            wait_gear(1'b1, 600);
-            check(waited > 0, $sformatf("lock_%0d", t), $sformatf("locked gear after %0d cycles, target %f", waited, tg));
-            tick(256);
-            stats(4096);
-            err = mean_f - tg;
-            check(err < 1.0 / 16 && err > -1.0 / 16, $sformatf("sd_mean_%0d", t),
-                  $sformatf("mean fine %f over 4096 cycles, target %f, error %f LSB (limit 1/16)", mean_f, tg, err));
-            check(imax - imin <= 1 && fmax - fmin <= 2 && gear == 1'b1, $sformatf("locked_pp_%0d", t),
-                  $sformatf("integer part %0d..%0d (pp limit 1), fine %0d..%0d (pp limit 1 + dither = 2)",
-                            imin, imax, fmin, fmax));
-        end
-
-        // ---- 6. a drift beyond the locked gear: back to acquiring, then relock ----
-        target = 140.25;
-        wait_gear(1'b0, RUN_UNLOCK + 8);
-        check(waited > 0 && waited <= RUN_UNLOCK + 2, "gear_fallback",
-              $sformatf("acquiring again %0d cycles after a 60 LSB jump (RUN_UNLOCK %0d)", waited, RUN_UNLOCK));
-        wait_gear(1'b1, 400);
-        tick(256);
-        stats(1024);
-        check(waited > 0 && (mean_f - 140.25) < 1.0 / 16 && (mean_f - 140.25) > -1.0 / 16, "relock",
-              $sformatf("relocked after %0d cycles, mean %f (target 140.25)", waited, mean_f));
-
-        // ---- 7. enable low holds the accumulator ----
-        en = 1'b0;
-        begin
-            logic [11:0] a0;
-            bit moved;
-            a0 = acc;
-            moved = 1'b0;
-            for (int k = 0; k < 64; k++) begin
-                target = (k % 2 == 1) ? 0.0 : 255.0;
-                tick(1);
-                if (acc != a0) moved = 1'b1;
-            end
-            check(!moved, "enable_hold", $sformatf("accumulator %s over 64 cycles with en = 0",
-                                                   moved ? "moved" : "held"));
-        end
+        // 1 LSB every second cycle
+        up = 1'b0;
         en = 1'b1;
+        preset(8'd100, 4'd0);
+        steps = 0;
+        gap_bad = 0;
+        for (int i = 0; i < 40; i++) begin
+            held = acc_value();
+            tick(1);
+            moved = acc_value();
+            if (moved - held == 1.0) begin
+                steps++;
+                if (i % 2 != 0) gap_bad++;
+            end else if (moved != held) gap_bad++;
+        end
+        check(steps == 20 && gap_bad == 0 && code == 8'd120 && level == 4'd0, "level0_every_second",
+              $sformatf("%0d steps of 1 LSB in 40 cycles, %0d off the pattern, code %0d", steps, gap_bad, code));
 
-        // ---- 8. clamps: top rail in both gears ----
-        alpha = 1.0;
-        target = 400.0;
-        preset = 8'd250;
-        load = 1'b1;
-        tick(1);
-        load = 1'b0;
-        tick(40);
-        check(fine == 8'd255 && chi && !clo, "clamp_hi_acquiring",
-              $sformatf("fine %0d clamp_hi %0d clamp_lo %0d", fine, chi, clo));
-        gov_en = 1'b1;
-        gov = 1'b1;
-        stats(300);
-        check(fmin == 255 && fmax == 255 && chi && gear, "clamp_hi_locked",
-              $sformatf("fine %0d..%0d over 300 locked cycles at the rail, clamp_hi %0d", fmin, fmax, chi));
-        target = 254.5;
-        tick(3);
-        check(!chi && fine >= 8'd254, "clamp_hi_release",
-              $sformatf("clamp_hi %0d after the first step down, fine %0d", chi, fine));
-        // bottom rail
-        gov_en = 1'b0;
-        target = -100.0;
-        preset = 8'd5;
-        load = 1'b1;
-        tick(1);
-        load = 1'b0;
+        // reversal at level 0: halve, no step, hold 16 cycles
+        up = 1'b1;
+        held = acc_value();
+        first = -1;
+        for (int i = 0; i < 30 && first < 0; i++) begin
+            tick(1);
+            if (acc_value() != held) first = i + 1;
+        end
+        check(level == 4'd1 && first == 18 && acc_value() == held - 0.5, "reversal_hold",
+              $sformatf("level %0d, first move %0d cycles after the reversal (expect 18), by %.3f",
+                        level, first, acc_value() - held));
+
+        // level 1 keeps every second cycle
+        held = acc_value();
+        tick(8);
+        check(acc_value() == held - 2.0 && level == 4'd1, "level1_every_second",
+              $sformatf("%.3f LSB in 8 cycles at level 1 (expect -2.0)", acc_value() - held));
+
+        // reversal at level 1: level 2 after a hold, then one step per WAIT + 1 cycles
+        up = 1'b0;
+        wait_cycles = 4'd5;
         tick(20);
-        check(fine == 8'd0 && clo && !chi, "clamp_lo_acquiring",
-              $sformatf("fine %0d clamp_lo %0d clamp_hi %0d", fine, clo, chi));
-        gov_en = 1'b1;
-        gov = 1'b1;
-        stats(300);
-        check(fmin == 0 && fmax == 0 && clo && gear, "clamp_lo_locked",
-              $sformatf("fine %0d..%0d over 300 locked cycles at the rail, clamp_lo %0d", fmin, fmax, clo));
-        target = 0.5;
-        tick(3);
-        check(!clo && fine <= 8'd1, "clamp_lo_release",
-              $sformatf("clamp_lo %0d after the first step up, fine %0d", clo, fine));
-        gov_en = 1'b0;
+        check(level == 4'd2, "reversal_level2", $sformatf("level %0d", level));
+        held = acc_value();
+        steps = 0;
+        for (int i = 0; i < 60; i++) begin
+            total = acc_value();
+            tick(1);
+            if (acc_value() != total) steps++;
+        end
+        check(steps == 10 && acc_value() - held == 2.5, "wait_before_decision",
+              $sformatf("%0d steps in 60 cycles at WAIT = 5 (expect 10), %.4f LSB (expect 2.5)",
+                        steps, acc_value() - held));
 
-        // ---- 9. load: restarts acquisition from the preset ----
-        target = 60.0;
-        preset = 8'd50;
-        load = 1'b1;
+        // reversal at level 2 and below: halve and step the other way at once
+        wait_cycles = 4'd0;
+        tick(8);
+        up = 1'b1;
+        held = acc_value();
         tick(1);
-        load = 1'b0;
-        check((fine == 8'd51 || fine == 8'd49) && gear == 1'b0 && acc[FRAC-1:0] == '0, "load_preset",
-              $sformatf("fine %0d (expect 50 +- 1 step), gear %0d", fine, gear));
+        check(level == 4'd3 && acc_value() == held - 0.125, "reversal_halves",
+              $sformatf("level %0d, step %.4f (expect level 3, -0.125)", level, acc_value() - held));
 
-        // ---- 10. reset during operation ----
-        rst_n = 1'b0;
-        preset = 8'd33;
-        #1;
-        check(fine == 8'd33 && gear == 1'b0 && !clo && !chi, "reset_async",
-              $sformatf("fine %0d gear %0d clamps %0d%0d during reset", fine, gear, clo, chi));
+        // down to 1/256 LSB and no further
+        for (int i = 0; i < 12; i++) begin
+            up = ~up;
+            tick(1);
+        end
+        held = acc_value();
+        up = ~up;
+        tick(1);
+        check(level == 4'd8 && (acc_value() - held == 1.0 / 256.0 || held - acc_value() == 1.0 / 256.0),
+              "floor_1_256", $sformatf("level %0d after 13 reversals, step %.5f", level,
+                                       acc_value() - held));
 
-        check(inv_fail == 0, "invariants", $sformatf("%0d assertion failures (wrap, code, clamp flags)", inv_fail));
+        // 64 same-sign decisions go up one level only
+        up = 1'b0;
+        wait_cycles = 4'd0;
+        en = 1'b1;
+        preset(8'd120, 4'd6);
+        tick(63);
+        check(level == 4'd6, "run_63_holds", $sformatf("level %0d after 63 decisions", level));
+        tick(1);
+        check(level == 4'd5, "run_64_up_one", $sformatf("level %0d after 64 decisions (expect 5)", level));
+        tick(64);
+        check(level == 4'd4, "run_128_up_one", $sformatf("level %0d after 128 decisions (expect 4)", level));
+
+        // restart
+        restart = 1'b1;
+        tick(1);
+        restart = 1'b0;
+        check(level == 4'd0, "restart_level0", $sformatf("level %0d", level));
+
+        // sigma-delta mean of a held fraction
+        up = 1'b0;
+        en = 1'b1;
+        preset(8'd77, 4'd8);
+        tick(60);
+        en = 1'b0;
+        total = 0.0;
+        fine_min = 255;
+        fine_max = 0;
+        for (int i = 0; i < 4096; i++) begin
+            tick(1);
+            total += $itor(fine);
+            if (fine < fine_min) fine_min = fine;
+            if (fine > fine_max) fine_max = fine;
+        end
+        check(code == 8'd77 && frac == 8'd60 && total / 4096.0 - acc_value() < 1.0 / 64.0
+              && acc_value() - total / 4096.0 < 1.0 / 64.0 && fine_min == 77 && fine_max == 78,
+              "sigma_delta_mean", $sformatf("mean %.4f against %.4f, fine %0d..%0d",
+                                             total / 4096.0, acc_value(), fine_min, fine_max));
+
+        // a whole code does not dither
+        preset(8'd200, 4'd8);
+        fine_min = 255;
+        fine_max = 0;
+        for (int i = 0; i < 256; i++) begin
+            tick(1);
+            if (fine < fine_min) fine_min = fine;
+            if (fine > fine_max) fine_max = fine;
+        end
+        check(fine_min == 200 && fine_max == 200, "whole_code_still",
+              $sformatf("fine %0d..%0d at 200.0", fine_min, fine_max));
+
+        // clamps
+        up = 1'b0;
+        en = 1'b1;
+        preset(8'd253, 4'd0);
+        tick(12);
+        check(code == 8'd255 && frac == 8'd0 && clamp_hi && !clamp_lo && fine == 8'd255, "clamp_high",
+              $sformatf("code %0d.%0d fine %0d clamp_hi %0d", code, frac, fine, clamp_hi));
+        preset(8'd255, 4'd8);
+        fine_max = 0;
+        for (int i = 0; i < 300; i++) begin
+            tick(1);
+            if (fine != 8'd255) fine_max++;
+        end
+        check(fine_max == 0 && clamp_hi && code == 8'd255, "clamp_high_fine",
+              $sformatf("%0d cycles off 255 at the top rail at 1/256 LSB", fine_max));
+        up = 1'b1;
+        tick(2);
+        check(!clamp_hi && code == 8'd254, "clamp_high_release",
+              $sformatf("clamp_hi %0d code %0d.%0d after a step down", clamp_hi, code, frac));
+        preset(8'd2, 4'd0);
+        tick(12);
+        check(code == 8'd0 && frac == 8'd0 && clamp_lo && !clamp_hi && fine == 8'd0, "clamp_low",
+              $sformatf("code %0d.%0d fine %0d clamp_lo %0d", code, frac, fine, clamp_lo));
+
+        // en low holds everything
+        en = 1'b0;
+        up = 1'b0;
+        preset(8'd90, 4'd3);
+        tick(50);
+        check(code == 8'd90 && frac == 8'd0 && level == 4'd3, "enable_holds",
+              $sformatf("code %0d.%0d level %0d after 50 cycles disabled", code, frac, level));
+
+        check(jumps == 0, "no_wrap", $sformatf("%0d jumps of more than 2 codes", jumps));
         $display("RESULT checks=%0d failures=%0d", checks, failures);
         $finish;
     end
 
-    initial begin : watchdog
-        #200000;
-        $display("FAIL watchdog: bench did not finish in 50000 cycles");
+    initial begin : timeout
+        #100000;
+        $display("FAIL timeout");
         $display("RESULT checks=%0d failures=%0d", checks + 1, failures + 1);
         $finish;
     end

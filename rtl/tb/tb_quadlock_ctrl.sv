@@ -1,147 +1,110 @@
-// tb_quadlock_ctrl: self-checking bench of the logic's top, minimal cut (Icarus and Verilator).
-//
-// Reset values, the thermometer decode of every coarse code, the presets, gsel = n32, and the
-// integral path closed through the top on a stand-in plant (the comparator says
-// up = (y > target), y a first-order lag of the fine code). Every check prints PASS or FAIL;
-// the last line is "RESULT checks=<n> failures=<n>". Lengths by cycle count.
 `timescale 1ns / 1ps
+`include "tb_plant.svh"
 
 module tb_quadlock_ctrl;
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b1;  // falls at 0.2 ns: a power-up reset edge
-    logic        cmp_up = 1'b0;
-    logic        n32 = 1'b1;
-    logic        ovr_en = 1'b0;
-    logic [3:0]  ovr_coarse = 4'd3;
-    logic [7:0]  ovr_fine = 8'd37;
-    logic [14:0] t;
-    logic [7:0]  f;
-    logic        ota_en, park, gsel, ring_en, div_en, gear;
-
-    quadlock_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .cmp_up(cmp_up), .n32(n32), .ovr_en(ovr_en),
-        .ovr_coarse(ovr_coarse), .ovr_fine(ovr_fine), .t(t), .f(f), .ota_en(ota_en),
-        .park(park), .gsel(gsel), .ring_en(ring_en), .div_en(div_en), .gear(gear));
-
-    always #2 clk = ~clk;  // 250 MHz reference
-
+    `include "tb_host.svh"
     `include "tb_check.svh"
 
-    real y = 0.0;
-    real target = 0.0;
-    real alpha = 0.25;
-    bit  plant_on = 1'b0;
-    always @(negedge clk) begin
-        if (plant_on) begin
-            y = y + alpha * ($itor(f) - y);
-            cmp_up <= (y > target);
-        end
-    end
+    logic [7:0] data, status;
+    int cycles, low, high, least, worst_time, code_low, code_high;
+    bit dropped, ok;
+    real ratio;
 
-    task automatic tick(input int n);
-        repeat (n) @(posedge clk);
-        #0.5;
-    endtask
-
-    function automatic logic [14:0] therm(input int c);
-        return 15'((32'd1 << c) - 1);
-    endfunction
-
-    initial begin : main
-        int bad;
-        real s, mean_f;
-        int fmin, fmax;
-
-        // ---- 1. reset values, no override ----
-        #0.2 rst_n = 1'b0;
-        #1;
-        check(t == therm(8) && f == 8'd128 && !ota_en && park && gsel && !ring_en && !div_en && !gear,
-              "reset_values",
-              $sformatf("t %b f %0d ota_en %0d park %0d gsel %0d ring_en %0d div_en %0d gear %0d", t, f,
-                        ota_en, park, gsel, ring_en, div_en, gear));
-        n32 = 1'b0;
-        #1;
-        check(!gsel, "gsel_n28", $sformatf("gsel %0d with n32 = 0", gsel));
-        n32 = 1'b1;
-        #1;
-        check(gsel, "gsel_n32", $sformatf("gsel %0d with n32 = 1", gsel));
-
-        // first edges after reset: the code steps from 128 at once (cmp_up = 1: down)
-        cmp_up = 1'b1;
-        @(negedge clk) rst_n = 1'b1;
+    initial begin
+        power_up(0.52);
         tick(1);
-        check(f == 8'd127 && t == therm(8), "runs_first_cycle",
-              $sformatf("f %0d after the first edge with cmp_up = 1 (expect 127), t %b", f, t));
-        tick(2);
-        check(f == 8'd126 && ota_en && !park && ring_en && div_en, "running_values",
-              $sformatf("f %0d after three edges (expect 126), ota_en %0d park %0d ring_en %0d div_en %0d",
-                        f, ota_en, park, ring_en, div_en));
 
-        // ---- 2. thermometer decode of every coarse code, and the presets ----
-        bad = 0;
-        ovr_en = 1'b1;
-        for (int c = 0; c < 16; c++) begin
-            rst_n = 1'b0;
-            ovr_coarse = 4'(c);
-            ovr_fine = 8'(37 + c);
-            #1;
-            if (t != therm(c) || f != 8'(37 + c)) begin
-                bad++;
-                $display("  code %0d in reset: t %b f %0d", c, t, f);
-            end
-            @(negedge clk) rst_n = 1'b1;
-            tick(1);
-            ovr_coarse = 4'(15 - c);  // taken at the first edge only
-            tick(3);
-            if (t != therm(c)) begin
-                bad++;
-                $display("  code %0d running: t %b", c, t);
-            end
-        end
-        check(bad == 0, "thermometer_presets",
-              $sformatf("%0d mismatches over coarse 0..15 (t0..t(c-1) high, preset kept after the first edge)", bad));
+        // registers after reset
+        reg_read(CTRL, data);
+        ok = data == 8'h01;
+        reg_read(COARSE, data);
+        ok &= data == 8'h08;
+        reg_read(FINE, data);
+        ok &= data == 8'h80;
+        reg_read(LEVEL, data);
+        ok &= data == 8'h00;
+        reg_read(WAIT, data);
+        ok &= data == 8'h08;
+        reg_read(STATUS, status);
+        ok &= status == 8'h00;
+        check(ok && gsel && !ring_en && !div_en && !ota_en && park && t == 15'h00FF && f == 8'd128,
+              "reset_registers", $sformatf("status %02h gsel %0d ring_en %0d park %0d t %04h f %0d",
+                                           status, gsel, ring_en, park, t, f));
 
-        // ---- 3. the integral path closed through the top ----
-        rst_n = 1'b0;
-        ovr_coarse = 4'd5;
-        ovr_fine = 8'd40;
-        target = 60.4;
-        y = 40.0;
-        plant_on = 1'b1;
-        #1;
-        @(negedge clk) rst_n = 1'b1;
-        bad = -1;
-        for (int k = 1; k <= 600; k++) begin
-            tick(1);
-            if (gear) begin
-                bad = k;
-                break;
-            end
-        end
-        check(bad > 0, "top_locks", $sformatf("locked gear %0d cycles after reset, from 40 to 60.4", bad));
-        tick(256);
-        s = 0.0;
-        fmin = 255;
-        fmax = 0;
-        for (int k = 0; k < 2048; k++) begin
-            tick(1);
-            s += $itor(f);
-            if (int'(f) < fmin) fmin = int'(f);
-            if (int'(f) > fmax) fmax = int'(f);
-        end
-        mean_f = s / 2048;
-        check(mean_f - 60.4 < 1.0 / 16 && mean_f - 60.4 > -1.0 / 16 && fmax - fmin <= 2 && gear,
-              "top_mean", $sformatf("mean f %f over 2048 cycles (target 60.4), f %0d..%0d, gear %0d",
-                                    mean_f, fmin, fmax, gear));
-        check(t == therm(5), "top_coarse_kept", $sformatf("t %b (coarse 5)", t));
+        // cold start from the slow end
+        wait_lock(4000, cycles);
+        reg_read(STATUS, status);
+        check(lock && status[0] && state() == TRACK && level >= 4'd5 && int'(dut.code) >= 72
+              && int'(dut.code) <= 183 && cycles + 2 < 2500, "cold_start",
+              $sformatf("lock after %0d cycles (%.2f us), coarse %0d, code %0d, level %0d, status %02h",
+                        cycles + 2, (cycles + 2) * 0.004, coarse(), dut.code, level, status));
+        hold(1000, low, high, least, dropped);
+        check(!dropped && high - low <= 2 && least >= 5, "lock_holds",
+              $sformatf("fine %0d..%0d, lowest level %0d over 1000 cycles, lock dropped %0d",
+                        low, high, least, dropped));
+        reg_read(COUNT, data);
+        reg_read(FINE, status);
+        check(data == 8'h00 && status == dut.code, "read_back",
+              $sformatf("COUNT %02h, FINE %0d against code %0d", data, status, dut.code));
 
+        // cold starts with the ring moved across a whole coarse step
+        worst_time = 0;
+        code_low = 255;
+        code_high = 0;
+        ok = 1'b1;
+        for (int i = 0; i < 5; i++) begin
+            ratio = 0.52 * (1.0 + 0.062 * i / 5.0);
+            power_up(ratio);
+            wait_lock(4000, cycles);
+            ok &= lock;
+            if (cycles > worst_time) worst_time = cycles;
+            if (int'(dut.code) < code_low) code_low = int'(dut.code);
+            if (int'(dut.code) > code_high) code_high = int'(dut.code);
+        end
+        check(ok && code_low >= 72 && code_high <= 183 && worst_time < 2500, "cold_start_across_band",
+              $sformatf("five starts, codes %0d..%0d, slowest lock %0d cycles", code_low, code_high,
+                        worst_time));
+
+        // a target below the slowest band and one above the fastest
+        power_up(1.40);
+        wait_state(FAILED, 4000, cycles);
+        tick(200);
+        reg_read(STATUS, status);
+        check(state() == FAILED && status[2] && !lock && !status[0] && !ota_en && park, "cal_error_fast",
+              $sformatf("state %0d status %02h after %0d cycles, lock %0d", state(), status, cycles, lock));
+        power_up(0.25);
+        wait_state(FAILED, 4000, cycles);
+        tick(200);
+        reg_read(STATUS, status);
+        check(state() == FAILED && status[2] && !lock && coarse() == 0, "cal_error_slow",
+              $sformatf("state %0d status %02h coarse %0d after %0d cycles", state(), status, coarse(),
+                        cycles));
+
+        // override: codes, level and wait from the registers, no search
+        power_up(0.52);
+        reg_write(COARSE, 8'd4);
+        reg_write(FINE, 8'd141);
+        reg_write(LEVEL, 8'd4);
+        reg_write(WAIT, 8'd2);
+        reg_write(CTRL, 8'h05);
+        wait_state(TRACK, 40, cycles);
+        tick(1);
+        ok = coarse() == 4 && f == 8'd141 && level == 4'd4 && ring_en && ota_en && !park;
+        reg_read(WAIT, data);
+        check(ok && data == 8'd2 && cycles + 6 <= 18, "override",
+              $sformatf("tracking %0d cycles after reset: coarse %0d fine %0d level %0d wait %0d ota_en %0d",
+                        cycles + 6, coarse(), f, level, data, ota_en));
+        wait_lock(1000, cycles);
+        check(lock && coarse() == 4, "override_locks", $sformatf("lock %0d after %0d cycles", lock, cycles));
+
+        check(rule_fail == 0, "output_rules", $sformatf("%0d cycles broke an output rule", rule_fail));
         $display("RESULT checks=%0d failures=%0d", checks, failures);
         $finish;
     end
 
-    initial begin : watchdog
-        #100000;
-        $display("FAIL watchdog: bench did not finish in 25000 cycles");
+    initial begin : timeout
+        #400000;
+        $display("FAIL timeout");
         $display("RESULT checks=%0d failures=%0d", checks + 1, failures + 1);
         $finish;
     end
