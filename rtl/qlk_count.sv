@@ -76,6 +76,7 @@ module qlk_count #(
     logic [7:0]        edge_start;
     logic              error_q;
     logic signed [8:0] sum_n;
+    logic              done_q;
     logic [LW-1:0]     length;
 
     assign length = quick ? LW'(QUICK) : LW'(W);
@@ -98,13 +99,13 @@ module qlk_count #(
             sum        <= '0;
             edge_start <= '0;
             error_q    <= 1'b0;
-            done       <= 1'b0;
+            done_q     <= 1'b0;
             count      <= '0;
             edges      <= '0;
             error      <= 1'b0;
         end else begin
             quadrant_q <= quadrant;
-            done       <= 1'b0;
+            done_q     <= 1'b0;
             if (clear) begin
                 timer    <= LW'(SETTLE);
                 settling <= 1'b1;
@@ -119,7 +120,7 @@ module qlk_count #(
                     timer <= timer - 1'b1;
                 end
             end else if (timer == LW'(1)) begin
-                done       <= 1'b1;
+                done_q     <= 1'b1;
                 count      <= sum_n[7:0];
                 edges      <= edge_now - edge_start;
                 error      <= error_q || delta == 2'd2;
@@ -134,4 +135,6 @@ module qlk_count #(
             end
         end
     end
+    // a window that ends as its reader asks for a new one is stale
+    assign done = done_q && !clear;
 endmodule

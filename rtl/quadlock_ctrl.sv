@@ -10,7 +10,7 @@ module quadlock_ctrl #(
     parameter int          RUN = 64,
     parameter int          DRIFT = 2,
     parameter int          LOCK_LEVEL = 5,
-    parameter int          WATCH = 6,
+    parameter int          WATCH = 5,
     parameter logic [14:0] SEED = 15'h2A5B
 ) (
     input  logic        clk,

@@ -167,8 +167,8 @@ module tb_qlk_integ;
         for (int i = 0; i < 4096; i++) begin
             tick(1);
             total += $itor(fine);
-            if (fine < fine_min) fine_min = fine;
-            if (fine > fine_max) fine_max = fine;
+            if (int'(fine) < fine_min) fine_min = int'(fine);
+            if (int'(fine) > fine_max) fine_max = int'(fine);
         end
         check(code == 8'd77 && frac == 8'd60 && total / 4096.0 - acc_value() < 1.0 / 64.0
               && acc_value() - total / 4096.0 < 1.0 / 64.0 && fine_min == 77 && fine_max == 78,
@@ -181,8 +181,8 @@ module tb_qlk_integ;
         fine_max = 0;
         for (int i = 0; i < 256; i++) begin
             tick(1);
-            if (fine < fine_min) fine_min = fine;
-            if (fine > fine_max) fine_max = fine;
+            if (int'(fine) < fine_min) fine_min = int'(fine);
+            if (int'(fine) > fine_max) fine_max = int'(fine);
         end
         check(fine_min == 200 && fine_max == 200, "whole_code_still",
               $sformatf("fine %0d..%0d at 200.0", fine_min, fine_max));
