@@ -25,7 +25,10 @@ module qlk_model #(
     logic [3:0] level;
     int cycle;
 
-    qlk_reference reference (.tick, .phase(ref_phase), .dev_ps, .clk, .clk_late);
+    logic reference_on = 1'b1;
+    real  unity = 1.0;
+
+    qlk_reference reference (.tick, .enable(reference_on), .phase(ref_phase), .dev_ps, .clk, .clk_late);
 
     qlk_qspd qspd (.tick, .ref_phase, .div_phase, .div_running, .vpd);
 
@@ -33,7 +36,7 @@ module qlk_model #(
 
     qlk_loop_filter loop_filter (.tick, .iin(iota), .park, .v(vctrl));
 
-    qlk_ring ring (.tick, .t, .f, .v(vctrl), .temp, .en(ring_en), .phase(ring_phase), .freq(ring_freq));
+    qlk_ring ring (.tick, .t, .f, .v(vctrl), .temp, .scale(unity), .kscale(unity), .en(ring_en), .phase(ring_phase), .freq(ring_freq));
 
     qlk_divider divider (.tick, .ring_phase, .ref_phase, .en(div_en), .gsel, .phase(div_phase),
                          .running(div_running), .div_i, .div_q);

@@ -1,8 +1,10 @@
 `timescale 1ps / 1fs
 
-// edge deviation x(t): a step, tones and a frequency offset; phase = t/T - x/T
+// edge deviation x(t): a step and tones; phase = base - x/T, base counting cycles at the
+// offset frequency while enabled (a stopped reference holds both clocks low)
 module qlk_reference (
     input  logic tick,
+    input  logic enable,
     output real  phase,      // reference cycles
     output real  dev_ps,     // edge deviation, late positive
     output logic clk,        // REF_CK, high in the first half cycle
@@ -10,7 +12,7 @@ module qlk_reference (
 );
     import qlk_model_pkg::*;
 
-    real t_ref_ps;
+    real t_ref_ps, t_step_ps;
     real step_cycle, step_ps;
     real offset_ppm;
     int  tones;
@@ -18,6 +20,7 @@ module qlk_reference (
 
     initial begin
         t_ref_ps = value("t_ref_ps", 0);
+        t_step_ps = value("t_step_ps", 0);
         step_cycle = value("ref_step", 0);
         step_ps = value("ref_step", 1);
         offset_ppm = value("ref_offset_ppm", 0);
@@ -35,18 +38,21 @@ module qlk_reference (
         clk_late = 1'b0;
     end
 
+    real base = 0.0;
     real t, cyc, x, ph;
     always @(posedge tick) begin
         t = $realtime;
         cyc = t / t_ref_ps;
+        if (enable)
+            base += t_step_ps / t_ref_ps * (1.0 + 1e-6 * offset_ppm);
         x = (cyc >= step_cycle) ? step_ps : 0.0;
         for (int k = 0; k < tones; k++)
             if (cyc >= tone_start[k] && cyc < tone_stop[k])
                 x += tone_ps[k] * $sin(6.283185307179586 * tone_hz[k] * 1e-12 * (t - tone_start[k] * t_ref_ps));
-        ph = cyc * (1.0 + 1e-6 * offset_ppm) - x / t_ref_ps;
+        ph = base - x / t_ref_ps;
         phase <= ph;
         dev_ps <= x;
-        clk <= (ph - $floor(ph)) < 0.5;
-        clk_late <= (ph - 0.125 - $floor(ph - 0.125)) < 0.5;
+        clk <= enable && (ph - $floor(ph)) < 0.5;
+        clk_late <= enable && (ph - 0.125 - $floor(ph - 0.125)) < 0.5;
     end
 endmodule

@@ -1,14 +1,17 @@
 `timescale 1ps / 1fs
 
-// f = f_t(T) * g(V) / (P128(coarse) + dP(coarse, fine)): the period is close to linear in the
-// banks' capacitance, so the fine curve is kept in period and interpolated between the bands
-// measured; g and the temperature ratio come from the target bands
+// f = scale * f_t(T) * (1 + kscale * (g(V) - 1)) / (P128(coarse) + dP(coarse, fine)): the period
+// is close to linear in the banks' capacitance, so the fine curve is kept in period and
+// interpolated between the bands measured; g and the temperature ratio come from the target
+// bands; scale and kscale move the whole ring and its VCTRL gain (both 1 in the loop)
 module qlk_ring (
     input  logic        tick,
     input  logic [14:0] t,
     input  logic [7:0]  f,
     input  real         v,          // VCTRL - VMID
     input  real         temp,
+    input  real         scale,
+    input  real         kscale,
     input  logic        en,
     output real         phase,      // ring cycles
     output real         freq        // Hz
@@ -115,7 +118,8 @@ module qlk_ring (
         assert (t == 15'((1 << c) - 1)) else $fatal(1, "ring: coarse lines %b are not a thermometer code", t);
         bracket(c);
         period = p128[c] + (1.0 - w) * fine_dp(lo, real'(f)) + w * fine_dp(hi, real'(f));
-        fr = ((1.0 - w) * tune(lo, v) + w * tune(hi, v)) * ((1.0 - w) * drift(lo, temp) + w * drift(hi, temp)) / period;
+        fr = scale * (1.0 + kscale * ((1.0 - w) * tune(lo, v) + w * tune(hi, v) - 1.0))
+            * ((1.0 - w) * drift(lo, temp) + w * drift(hi, temp)) / period;
         assert (fr > 0.0) else $fatal(1, "ring: frequency %g Hz at coarse %0d fine %0d", fr, c, f);
         freq <= fr;
         if (en)
