@@ -1,33 +1,26 @@
 * pll_analog: the analog half of meiri-quadlock, leaves wired as in the architecture's block
-* diagram (section 1). Parent only: no devices. The logic (rtl/quadlock_ctrl.sv) drives the codes
-* and enables; its clock is refck (REF_I) and its comparator input is up.
-*   ref            250 MHz sine from the pin (ref_ppf terminates it in 50 ohm to vss)
-*   t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14   coarse thermometer lines
-*   f0 f1 f2 f3 f4 f5 f6 f7           fine code, LSB first
-*   ring_en div_en ota_en park n32   logic controls (n32 = 1: N = 32, OTA gain full)
-*   clk_out        sampling clock to the ADC (20 fF sampler load inside out_buf's bench load)
-*   refck up       REF_I to the logic, the comparator's decision to the logic
+* diagram (section 1). Parent only: no devices.
 .subckt pll_analog vdd vss ref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+ f0 f1 f2 f3 f4 f5 f6 f7 ring_en div_en ota_en park n32 clk_out refck up
++ f0 f1 f2 f3 f4 f5 f6 f7 ring_en div_en ota_en park n32 clk_out refck refck_late up divi divq
 * reference path: RC-CR quadrature and three buffers (I, Q, and the late comparator clock)
 xppf vdd vss ref ppi ppq ppl ref_ppf
 xbi vdd vss ppi ri rib ref_buf
 xbq vdd vss ppq rq rqb ref_buf
-xbl vdd vss ppl rl rlb ref_buf
+xbl vdd vss ppl refck_late rlb ref_buf
 * bias and VMID, always on (kept in standby)
 xbias vdd vss vdd vbn vbp vbias vmid bias_cgm
 * proportional path: detector, OTA, loop filter
-xpd vdd vss ri rib rq rqb di dib dq dqb vbp vbn vmid pdp pdn qspd
+xpd vdd vss ri rib rq rqb divi divib divq divqb vbp vbn vmid pdp pdn qspd
 xota vdd vss pdp pdn ota_en n32 vbias ota_out ota
 xlf vdd vss ota_out park vmid vctrl loop_filter
 * integral path's comparator: clocked 45 deg late, auto-zeroed while REF_I is low
-xcmp vdd vss vctrl vmid rl rib up cmp_sa
+xcmp vdd vss vctrl vmid refck_late rib up cmp_sa
 * oscillator with its banks and output buffer
 xvco vdd vss vctrl vbn ring_en t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + f0 f1 f2 f3 f4 f5 f6 f7 clk_out div_ck vco
 * divider chain: /2, /7 or /8, /2 in quadrature
 xd2 vdd vss div_ck div_en d2 div2_tspc
 xd78 vdd vss d2 n32 div_en d16 div78_tspc
-xdiq vdd vss d16 di dib dq dqb div2_iq
+xdiq vdd vss d16 divi divib divq divqb div2_iq
 Vrefck ri refck 0
 .ends pll_analog

@@ -1,42 +1,57 @@
 """Closed loop on transistors with the co-simulated logic (architecture section 7, bench `loop`).
 
-From a preset state (coarse and fine codes from the ring bench's search for the target, VCTRL at
-VMID through the loop filter's park switch until reset ends, the dividers released with the
-ring), the whole deck runs for a fixed number of reference cycles; the last 32 are the locked
-window.  Printed, from that window only:
-  spur_fref_dbc, spur_2fref_dbc, spur_4fref_dbc  larger sideband at +-f, 2f, 4f_ref, from the
-      output's zero crossings (phase deviation, Fourier sidebands, small-angle PM: beta/2)
-  phase_error_ps   mean REF_I rising crossing to DIV_I rising crossing at the detector, less the
-      ideal detector's balance point (0 ps: DIV_I on REF_I, doc/cells.md)
-  power_mw         mean supply power of all transistor blocks (the logic is reported apart)
-or `locked = 0` alone when the divider is not frequency-locked with a bounded phase in the window.
+The whole analog half runs with quadlock_ctrl co-simulated through benches/quadlock_cosim.sv.
+After bias settle the logic's override starts phase acquisition from a preset state: the ring
+bench's coarse and fine codes for the target, VCTRL parked at the comparator's reference (VMID),
+the integral path at step level 4 (1/16 LSB) with a short wait.  The release of the ring and the
+dividers is placed so that DIV_I starts about 200 ps late on REF_I: the loop's phase step.  The
+run then lasts RUN_CYCLES reference cycles, and the last WINDOW_CYCLES are judged.
+
+Printed: locked (1 when the window's phase errors lie within 25 ps, max - min, and the step level
+holds), and only when locked: spur_fref_dbc, spur_2fref_dbc, spur_4fref_dbc, phase_error_ps,
+power_mw, the model's agreement on the same step (model_settle_error_pct,
+model_overshoot_error_pct, model_fine_error_lsb) and at tt, N = 32 fom_db.
 """
 import math
 import os
 import re
 import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import common
+from . import common, measure
 
 ROOT = common.ROOT
 FREF = 250e6
 TREF = 1 / FREF
-SETTLE_CYCLES = 64      # after reset: acquisition from the preset state (behavioural loop: ~60)
-WINDOW_CYCLES = 32      # the locked window
-RESET_CYCLES = 6        # from a supply ramp: the reference path's AC coupling settles (2.4 time constants)
+RESET_CYCLES = 2        # rst_n released mid-cycle after these
+BIAS_CYCLES = 16        # the logic's bias settle: the reference path's AC coupling settles in it
+RUN_CYCLES = 60         # after the release
+WINDOW_CYCLES = 32
+LEVEL = 4               # 1/16 LSB
+WAIT = 2                # reference cycles waited before each decision at this level
 SWEEP_T = 5e-9          # vco sweep: 15 cycles down to 3 GHz (the slowest band at ss), cycles 4 to 14 measured
-TSTEP = 2.0e-12         # 62 steps of an 8 GHz cycle (kit-notes: trap, ~50 steps a cycle); at 2.5 ps
-                        # the ff decks stopped with 'timestep too small' (doc/design-notes.md)
+TSTEP = 2.0e-12         # 62 steps of an 8 GHz cycle; at 2.5 ps the ff decks stopped with 'timestep too small'
+
+# Release of the ring and dividers after the logic's clock edge, so that DIV_I starts about 200 ps
+# late; set from the tt runs with no shift, where DIV_I started RELEASE_BASE_PS off REF_I.
+STEP_PS = 200
+RELEASE_BASE_PS = {32: 1833, 28: 1956}
+
+RECORD = ["v(refck)", "v(divi)", "v(clk_out)", "v(xpll.vctrl)", "v(xpll.vmid)", "v(up)",
+          "v(ring_en)", "i(vdd)"] + [f"v(f{k})" for k in range(8)] + [f"v(level{k})" for k in range(4)] \
+    + ["v(lock)", "v(lol)"]
 
 
 def log(*a):
     print(*a, file=sys.stderr)
+    sys.stderr.flush()
 
 
-SWAP = set()   # development: with --behav, the cells taken as transistors (swap one at a time)
+SWAP = set()   # development: with --behav, the cells taken as transistors
 
 
 def cell_lines(env, behav):
@@ -72,8 +87,6 @@ def vco_sweep(env, behav, codes, folder, fine=128, tag="sweep"):
             d.append(f"vt{i}_{k} t{i}_{k} 0 {{{'vdd' if k < c else '0'}}}")
         for k in range(8):
             d.append(f"vf{i}_{k} f{i}_{k} 0 {{{'vdd' if (f >> k) & 1 else '0'}}}")
-    # the loop's own time step, so the preset codes are those of the loop's integration
-    # from zero with the supply ramped (uic), as the loop deck starts; the ring enabled after it
     d += [".option method=trap", f".tran {TSTEP} {SWEEP_T} 0 {TSTEP} uic", ".control", "run", common.END_MARK]
     for i in range(len(codes)):
         d += [f"meas tran a{i} when v(co{i})={{vdd/2}} rise=4", f"meas tran b{i} when v(co{i})={{vdd/2}} rise=14",
@@ -85,14 +98,11 @@ def vco_sweep(env, behav, codes, folder, fine=128, tag="sweep"):
 
 
 def find_codes(env, behav, ftarget, folder):
-    """Band search from the slow end at fine 128, then the fine code by interpolation."""
+    """The ring bench's codes for ftarget; with --behav, a band search on the stand-ins."""
     if not behav:
-        try:
-            from . import ring
-            r = ring.find_codes(env, ftarget)
-            return int(r["coarse"]), int(r["fine"])
-        except ImportError:
-            pass
+        from . import ring
+        r = ring.find_codes(env, ftarget)
+        return int(r["coarse"]), int(r["fine"])
     bands = list(range(15, -1, -1))
     fr = vco_sweep(env, behav, [(c, 128) for c in bands], folder, tag="bands")
     table = dict(zip(bands, fr))
@@ -105,7 +115,13 @@ def find_codes(env, behav, ftarget, folder):
     return coarse, max(0, min(255, fine))
 
 
-def deck(env, behav, ndiv, coarse, fine, logic_lines, tstop):
+def timing(cycles=RUN_CYCLES):
+    """Reset release and stop time: the release comes BIAS_CYCLES and a few edges after reset."""
+    t_rst = (RESET_CYCLES + 0.5) * TREF
+    return t_rst, t_rst + (BIAS_CYCLES + 2 + cycles) * TREF
+
+
+def deck(env, behav, ndiv, logic_lines, tstop):
     T = " ".join(f"t{k}" for k in range(15))
     F = " ".join(f"f{k}" for k in range(8))
     d = [f"* meiri-quadlock closed loop, N = {ndiv}, {'behavioural' if behav else 'transistors'}",
@@ -116,131 +132,227 @@ def deck(env, behav, ndiv, coarse, fine, logic_lines, tstop):
          "Vdd vdd 0 pwl(0 0 100p {vdd})",
          # 250 MHz sine, 0 dBm available from 50 ohm: 0.632 V peak open-circuit behind 50 ohm
          "Vrf rfs 0 sin(0 0.6325 250meg 0 0 0)", "Rrf rfs ref 50",
-         f"xpll vdd 0 ref {T} {F} ring_en div_en ota_en park gsel clk_out refck up pll_analog",
-         "Csamp clk_out 0 20f               $ the ADC's sampler, the clock's load (specification)"]
+         f"xpll vdd 0 ref {T} {F} ring_en div_en ota_en park gsel clk_out refck clk_late up divi divq pll_analog",
+         "Csamp clk_out 0 20f               $ the ADC's sampler, the clock's load"]
     d += logic_lines
     d += [".option method=trap", f".tran {TSTEP} {tstop:.4e} 0 {TSTEP} uic", ".control", "set wr_singlescale",
           "set wr_vecnames", "run", common.END_MARK,
-          f"meas tran pavg avg i(Vdd) from={tstop - WINDOW_CYCLES*TREF:.6e} to={tstop:.6e}",
-          "wrdata loop.dat v(xpll.ri) v(xpll.di) v(clk_out) v(xpll.vctrl) v(xpll.vmid) v(up) "
-          + " ".join(f"v(f{k})" for k in range(8)),
+          "wrdata loop.dat " + " ".join(RECORD),
           "rusage trantime traniter tranpoints",
           ".endc", ".end"]
     return "\n".join(d) + "\n"
 
 
-def fixed_code_lines(coarse, fine, ndiv):
-    """Codes held by ideal sources (development only: the bench itself always co-simulates)."""
-    L = []
-    for k in range(15):
-        L.append(f"Vt{k} t{k} 0 {{{'vdd' if k < coarse else '0'}}}")
-    for k in range(8):
-        L.append(f"Vf{k} f{k} 0 {{{'vdd' if (fine >> k) & 1 else '0'}}}")
-    rel = RESET_CYCLES * TREF
-    L += [f"Vre ring_en 0 pwl(0 0 {rel:.4e} 0 {rel+20e-12:.4e} {{vdd}})",
-          f"Vde div_en 0 pwl(0 0 {rel:.4e} 0 {rel+20e-12:.4e} {{vdd}})",
-          f"Voe ota_en 0 pwl(0 0 {rel:.4e} 0 {rel+20e-12:.4e} {{vdd}})",
-          f"Vpk park 0 pwl(0 {{vdd}} {rel:.4e} {{vdd}} {rel+20e-12:.4e} 0)",
-          f"Vn32 gsel 0 {{{'vdd' if ndiv == 32 else '0'}}}"]
-    return L
-
-
-def logic_lines(folder, vdd, ndiv, coarse, fine, t_rel):
-    """The logic, co-simulated: quadlock_ctrl compiled for Icarus and run inside ngspice by d_cosim
-    (scripts/qlk/cosim.py).  Reset is held for the first reference cycles; the register block's
-    override loads the preset codes at reset (ovr_en = 1).  The logic's clock is REF_I (refck),
-    its comparator input the comparator's `up`; its gsel output drives pll_analog's n32.
-    """
+def logic_lines(folder, vdd, t_rst, **params):
+    """The logic, co-simulated: the wrapper with quadlock_ctrl, compiled with the preset."""
     from . import cosim
-    vvp = cosim.build(folder)
-    L = ["* the logic's inputs",
-         f"Vrst rst_n 0 pwl(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {{vdd}})",
-         f"Vcfg n32 0 {{{'vdd' if ndiv == 32 else '0'}}}", "Vovr ovr_en 0 {vdd}",
-         "Vclk clk refck 0", "Vcup cmp_up up 0"]
-    for k in range(4):
-        L.append(f"Voc{k} ovr_coarse{k} 0 {{{'vdd' if (coarse >> k) & 1 else '0'}}}")
-    for k in range(8):
-        L.append(f"Vof{k} ovr_fine{k} 0 {{{'vdd' if (fine >> k) & 1 else '0'}}}")
+    vvp = cosim.build(folder, **params)
+    L = ["* the logic's reset; its clock is REF_I and its comparator input the comparator's up",
+         f"Vrst rst_n 0 pwl(0 0 {t_rst:.4e} 0 {t_rst + 20e-12:.4e} {{vdd}})",
+         "Vclk clk refck 0", "Vcup cmp_up up 0", "Vdi div_i divi 0", "Vdq div_q divq 0"]
     return L + cosim.instance_lines(vvp, vdd)
 
 
-def crossings(t, v, level, rising=True):
-    s = v - level
-    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+def read_record(path):
+    """The waveform file: name -> column."""
+    path = Path(path)
+    if not path.exists():
+        raise common.SimError(f"no waveform {path}")
+    with open(path) as fh:
+        names = fh.readline().split()
+    try:
+        data = np.loadtxt(path, skiprows=1)
+    except ValueError as e:
+        raise common.SimError(f"garbled waveform {path}: {e}")
+    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 10:
+        raise common.SimError(f"garbled waveform {path}: {data.shape} for {len(names)} names")
+    return {n.lower(): data[:, i] for i, n in enumerate(names)}
 
 
-def analyse(folder, vdd, tstop, ndiv):
-    data = np.loadtxt(folder / "loop.dat", skiprows=1)
-    t = data[:, 0]
-    ri, di, clk = data[:, 1], data[:, 2], data[:, 3]
-    t0 = tstop - WINDOW_CYCLES * TREF
-    tr = crossings(t, ri, vdd / 2)
-    td = crossings(t, di, vdd / 2)
-    tr = tr[(tr >= t0) & (tr < tstop)]
-    td = td[(td >= t0 - TREF / 2) & (td < tstop + TREF / 2)]
-    res = {"n_ref": len(tr), "n_div": len(td)}
-    if len(tr) < WINDOW_CYCLES - 1 or len(td) < WINDOW_CYCLES - 1:
-        return None, res
-    per = np.diff(td)
-    errs = []
-    for x in tr:
-        j = np.argmin(np.abs(td - x))
-        errs.append(td[j] - x)
-    errs = np.array(errs)
-    res.update(div_period_max_dev=float(np.max(np.abs(per - TREF)) / TREF), phase_err_pp=float(np.ptp(errs)))
-    locked = res["div_period_max_dev"] < 0.01 and np.max(np.abs(errs)) < TREF / 8
+def cycles(rec, vdd):
+    """Per reference cycle after the release: REF_I edge, phase error, fine code, level, VCTRL - VMID.
+
+    The fine code and level are read mid-cycle; VCTRL - VMID just before the next REF_I edge.
+    Cycles whose REF_I edge has no DIV_I edge within half a period are kept with a NaN error.
+    """
+    t = rec["time"]
+    release = measure.crossings(t, rec["v(ring_en)"], vdd / 2)
+    if len(release) == 0:
+        raise ValueError("the ring was never released")
+    ref = measure.crossings(t, rec["v(refck)"], vdd / 2)
+    ref = ref[(ref > release[0]) & (ref < t[-1] - TREF / 2)]
+    div = measure.crossings(t, rec["v(divi)"], vdd / 2)
+    rt, e = measure.phase_errors(ref, div, TREF)
+    err = np.full(len(ref), np.nan)
+    err[np.searchsorted(ref, rt)] = e
+    mid = ref + TREF / 2
+    fine = measure.code(t, [rec[f"v(f{k})"] for k in range(8)], mid, vdd)
+    level = measure.code(t, [rec[f"v(level{k})"] for k in range(4)], mid, vdd)
+    before = np.minimum(ref + TREF - 0.2e-9, t[-1])
+    dv = measure.sample(t, rec["v(xpll.vctrl)"] - rec["v(xpll.vmid)"], before)
+    return {"release": float(release[0]), "ref": ref, "error": err, "fine": fine, "level": level,
+            "dv": dv}
+
+
+def analyse(rec, vdd, ndiv, window=WINDOW_CYCLES):
+    """Lock test and, when locked, the window's figures.  Returns a dict (locked first)."""
+    c = cycles(rec, vdd)
+    ref, err = c["ref"], c["error"]
+    valid = np.nonzero(np.isfinite(err))[0]
+    if len(valid) == 0:
+        raise ValueError("no cycle with a divider edge")
+    first = valid[0]
+    res = {"cycles": c, "release": c["release"], "n_cycles": len(ref), "first": int(first),
+           "step_ps": float(err[first]) * 1e12}
+    if len(ref) - first < window + 8:
+        raise ValueError(f"only {len(ref) - first} cycles after the dividers started")
+    w_err, w_lv = err[-window:], c["level"][-window:]
+    if np.any(~np.isfinite(w_err)):
+        res.update(locked=False, spread_ps=float("inf"), reason="a cycle slipped in the window")
+        return res
+    locked, spread = measure.lock_test(w_err, w_lv, window)
+    res.update(locked=locked, spread_ps=spread * 1e12, window_fine=c["fine"][-window:],
+               window_level=w_lv)
+    ph = err[first:]
+    if np.all(np.isfinite(ph)):
+        res["response"] = measure.step_response(ph, n_avg=8, window=window)
     if not locked:
-        return None, res
-    tc = crossings(t, clk, vdd / 2)
-    tc = tc[(tc >= t0) & (tc < tstop)]
-    k = np.arange(len(tc))
-    A = np.vstack([k, np.ones_like(k)]).T
-    (tout, c0), *_ = np.linalg.lstsq(A, tc, rcond=None)
-    dev = tc - (k * tout + c0)
-    phi = 2 * math.pi * dev / tout                    # output phase deviation, rad
-    span = tc[-1] - tc[0]
-    spurs = {}
-    for m in (1, 2, 4):
-        fm = m * FREF
-        # sideband of small-angle PM: beta/2, beta = peak phase deviation at fm
-        z = np.sum(phi * np.exp(-2j * math.pi * fm * tc)) * 2 / len(tc)
-        spurs[m] = 20 * math.log10(max(abs(z) / 2, 1e-12))
-    res.update(tout=tout, spurs=spurs, phase_error_ps=float(np.mean(errs)) * 1e12, span=span,
-               vctrl_mean=float(np.mean(data[(t >= t0), 4])), vmid_mean=float(np.mean(data[(t >= t0), 5])))
-    return True, res
+        return res
+    t = rec["time"]
+    t0, t1 = ref[-window - 1], ref[-1]
+    tc = measure.crossings(t, rec["v(clk_out)"], vdd / 2)
+    tc = tc[(tc >= t0) & (tc < t1)]
+    if abs(len(tc) - ndiv * window) > 1:
+        raise ValueError(f"{len(tc)} output cycles in a {window}-cycle window at N = {ndiv}")
+    res["spurs"] = measure.sidebands(tc, (1, 2, 4), FREF)
+    res["phase_error_ps"] = float(np.mean(w_err)) * 1e12
+    res["power_w"] = -vdd * measure.mean_over(t, rec["i(vdd)"], t0, t1)
+    res["fine_mean"] = float(np.mean(c["fine"][-window:]))
+    return res
+
+
+def cost(logtxt):
+    keys = {"trantime": r"Transient analysis time\s*=\s*(\S+)", "traniter": r"Transient iterations\s*=\s*(\S+)",
+            "tranpoints": r"Transient timepoints\s*=\s*(\S+)"}
+    return {k: float(m.group(1)) for k, p in keys.items() if (m := re.search(p, logtxt))}
+
+
+def model_parameters(env, ndiv):
+    """The model's block parameters at env's corner (scripts/qlk/model.py), in a process of its
+    own so that its block simulations run beside the transistor loop."""
+    from . import model
+    return model.extract(env, (ndiv,))
+
+
+def model_step(env, ndiv, params, coarse, fine, step_ps, cycles):
+    """The same preset and phase step in the model: phase (s) and fine code per cycle from the
+    divider's start, as many cycles as the transistor run has."""
+    from . import model
+    r = model.step_response(env, ndiv, coarse, fine, step_ps=step_ps, level=LEVEL, wait=WAIT,
+                            cycles=RESET_CYCLES + BIAS_CYCLES + 8 + cycles, params=params)
+    running = np.nonzero(np.asarray(r["running"]) > 0)[0]
+    if len(running) < cycles:
+        raise ValueError(f"the model ran {len(running)} cycles after its divider started, not {cycles}")
+    k = running[0] + np.arange(cycles)
+    return {"phase": np.asarray(r["phase_ps"], dtype=float)[k] * 1e-12,
+            "fine": np.asarray(r["fine"], dtype=float)[k], "level": np.asarray(r["level"])[k]}
 
 
 def main(env, args):
     behav = getattr(args, "behav", False)
-    for r in args.rest or []:
+    rest = list(getattr(args, "rest", None) or [])
+    run_cycles = RUN_CYCLES
+    release_extra = None
+    for r in rest:
         if r.startswith("swap="):
             SWAP.update(x for x in r[5:].split(",") if x)
+        elif r.startswith("cycles="):
+            run_cycles = int(r[7:])
+        elif r.startswith("release="):
+            release_extra = int(r[8:])
     ndiv = env.ndiv
     if ndiv not in (28, 32):
         raise common.SimError(f"N={ndiv} is not allowed: N is 28 or 32")
     folder = Path(env.dir)
+    wall0 = time.time()
     ftarget = ndiv * FREF
     coarse, fine = find_codes(env, behav, ftarget, folder)
-    tstop = (RESET_CYCLES + SETTLE_CYCLES + WINDOW_CYCLES) * TREF + 0.3 * TREF
-    if "fixed" in (args.rest or []):
-        logic = fixed_code_lines(coarse, fine, ndiv)
-    else:
-        logic = logic_lines(folder, env.vdd, ndiv, coarse, fine, RESET_CYCLES * TREF)
-    text = deck(env, behav, ndiv, coarse, fine, logic, tstop)
-    logtxt = common.run_ngspice(text, folder, "loop", tstop=tstop)
-    meas = common.parse_meas(logtxt)
-    pavg, = common.need(meas, "pavg")
-    ok, res = analyse(folder, env.vdd, tstop, ndiv)
-    log(f"loop: preset coarse {coarse} fine {fine}; {res}")
-    cost = re.findall(r"^\s*(Transient (?:analysis time|timepoints|iterations)[^=]*)=\s*(\S+)", logtxt, re.M)
-    log("loop: simulation cost (ngspice rusage): " + "; ".join(f"{k.strip()} {v}" for k, v in cost))
-    if not ok:
-        common.figure("locked", 0)
+    pool = None if behav else ProcessPoolExecutor(max_workers=1)
+    params_job = None if pool is None else pool.submit(model_parameters, env, ndiv)
+    release_ps = release_extra if release_extra is not None else \
+        (STEP_PS - RELEASE_BASE_PS[ndiv]) % int(round(TREF * 1e12))
+    t_rst, tstop = timing(run_cycles)
+    params = dict(COARSE=coarse, FINE=fine, LEVEL=LEVEL, WAIT=WAIT, N32=int(ndiv == 32),
+                  BIAS_CYCLES=BIAS_CYCLES, RELEASE_PS=release_ps)
+    log(f"loop: preset {params}")
+    try:
+        text = deck(env, behav, ndiv, logic_lines(folder, env.vdd, t_rst, **params), tstop)
+        wall1 = time.time()
+        logtxt = common.run_ngspice(text, folder, "loop", tstop=tstop)
+        wall2 = time.time()
+        use = cost(logtxt)
+        log(f"loop: codes {wall1 - wall0:.0f} s, ngspice {wall2 - wall1:.0f} s wall; rusage {use}")
+        try:
+            res = analyse(read_record(folder / "loop.dat"), env.vdd, ndiv)
+        except ValueError as e:
+            raise common.SimError(f"loop: {e}")
+        report(res)
+        if not res["locked"]:
+            common.figure("locked", 0, "{:d}")
+            return 0
+        common.figure("locked", 1, "{:d}")
+        common.figure("spur_fref_dbc", res["spurs"][1], "{:.2f}")
+        common.figure("spur_2fref_dbc", res["spurs"][2], "{:.2f}")
+        common.figure("spur_4fref_dbc", res["spurs"][4], "{:.2f}")
+        common.figure("phase_error_ps", abs(res["phase_error_ps"]), "{:.3f}")
+        common.figure("power_mw", res["power_w"] * 1e3, "{:.4f}")
+        if params_job is not None:
+            compare(env, ndiv, params_job, coarse, fine, res)
+        log(f"loop: whole run {time.time() - wall0:.0f} s wall")
         return 0
-    common.figure("spur_fref_dbc", res["spurs"][1], "{:.2f}")
-    common.figure("spur_2fref_dbc", res["spurs"][2], "{:.2f}")
-    common.figure("spur_4fref_dbc", res["spurs"][4], "{:.2f}")
-    common.figure("phase_error_ps", abs(res["phase_error_ps"]), "{:.3f}")
-    common.figure("power_mw", -pavg * env.vdd * 1e3, "{:.4f}")
-    return 0
+    finally:
+        if pool is not None:
+            pool.shutdown(wait=False, cancel_futures=True)
+
+
+def report(res):
+    c = res["cycles"]
+    log(f"loop: released at {res['release']*1e9:.2f} ns, {res['n_cycles']} cycles after it, dividers from "
+        f"cycle {res['first']}, initial phase error {res['step_ps']:.1f} ps")
+    log("loop: phase error (ps) per cycle: " + " ".join(f"{x*1e12:.1f}" for x in c["error"]))
+    log("loop: fine code per cycle: " + " ".join(str(x) for x in c["fine"]))
+    log("loop: level per cycle: " + " ".join(str(x) for x in c["level"]))
+    log("loop: VCTRL - VMID (mV) per cycle: " + " ".join(f"{x*1e3:.1f}" for x in c["dv"]))
+    if "response" in res:
+        log(f"loop: step response (8-cycle average): {res['response']}")
+    log(f"loop: window spread {res['spread_ps']:.2f} ps, locked {res['locked']}")
+
+
+def compare(env, ndiv, params_job, coarse, fine, res):
+    """The model's figures against this run; none printed when the model gives nothing."""
+    if "response" not in res:
+        log("loop: no model figures: the transistor run's phase has a gap")
+        return
+    try:
+        params = params_job.result()
+        n = res["n_cycles"] - res["first"]
+        m = model_step(env, ndiv, params, coarse, fine, res["step_ps"], n)
+        mr = measure.step_response(m["phase"], n_avg=8, window=WINDOW_CYCLES)
+    except (common.SimError, ValueError, KeyError, ImportError, OSError) as e:
+        log(f"loop: no model figures: {e}")
+        return
+    tr = res["response"]
+    mf = float(np.mean(m["fine"][-WINDOW_CYCLES:]))
+    log("loop: model phase error (ps) per cycle: " + " ".join(f"{x*1e12:.1f}" for x in m["phase"]))
+    log("loop: model fine code per cycle: " + " ".join(f"{x:.0f}" for x in m["fine"]))
+    log("loop: model level per cycle: " + " ".join(str(x) for x in m["level"]))
+    log(f"loop: model step response {mr}; settled fine {mf:.3f} (model) against {res['fine_mean']:.3f}")
+    try:
+        common.figure("model_settle_error_pct", measure.relative_pct(mr["settle_cycles"], tr["settle_cycles"]), "{:.2f}")
+    except ValueError as e:
+        log(f"loop: no model_settle_error_pct: {e}")
+    try:
+        common.figure("model_overshoot_error_pct", measure.relative_pct(mr["overshoot_pct"], tr["overshoot_pct"]), "{:.2f}")
+    except ValueError as e:
+        log(f"loop: no model_overshoot_error_pct: {e}")
+    common.figure("model_fine_error_lsb", abs(mf - res["fine_mean"]), "{:.3f}")

@@ -1,0 +1,102 @@
+import math
+
+import numpy as np
+import pytest
+
+from qlk import common, loop
+
+VDD = 0.7
+T = loop.TREF
+DT = 2e-12
+
+
+def square(t, edges_up, width):
+    """Logic line high from each rising edge for `width`, 5 ps edges."""
+    v = np.zeros_like(t)
+    for e in edges_up:
+        v += np.clip((t - e) / 5e-12 + 0.5, 0, 1) - np.clip((t - e - width) / 5e-12 + 0.5, 0, 1)
+    return VDD * np.clip(v, 0, 1)
+
+
+def record(errors, fine, level, ndiv=32, beta=0.0, m=2, release=10.3e-9, cycles=50):
+    """A loop record: REF_I rising at k T + 1 ns, DIV_I late by errors[k], clk_out phase
+    modulated by beta at m f_ref, fine code and level per cycle, 1.4 mA from the supply."""
+    ref_up = np.arange(1e-9, release + (cycles + 1) * T, T)
+    after = ref_up[ref_up > release][:cycles]
+    t = np.arange(0, after[-1] + 0.75 * T, DT)
+    ref_up = ref_up[ref_up < t[-1]]
+    rec = {"time": t, "v(refck)": square(t, ref_up, T / 2)}
+    rec["v(ring_en)"] = VDD * np.clip((t - release) / 20e-12, 0, 1)
+    rec["v(divi)"] = square(t, after + np.asarray(errors)[:len(after)], T / 2)
+    f0 = ndiv / T
+    ph = 2 * math.pi * f0 * t + beta * np.sin(2 * math.pi * m / T * t)
+    rec["v(clk_out)"] = VDD / 2 * (1 + np.sin(ph))
+    idx = np.clip(np.searchsorted(after, t, side="right") - 1, 0, None)
+    started = t >= after[0]
+    for k in range(8):
+        rec[f"v(f{k})"] = VDD * (((np.asarray(fine)[idx] >> k) & 1) * started)
+    for k in range(4):
+        rec[f"v(level{k})"] = VDD * (((np.asarray(level)[idx] >> k) & 1) * started)
+    rec["v(xpll.vctrl)"] = np.full_like(t, 0.36)
+    rec["v(xpll.vmid)"] = np.full_like(t, 0.35)
+    rec["i(vdd)"] = np.full_like(t, -2e-3)
+    return rec
+
+
+def settled(n=50, err=5e-12):
+    k = np.arange(n)
+    e = err + 200e-12 * np.exp(-k / 3.0) + 3e-12 * np.sin(k)
+    return e, np.full(n, 176), np.r_[np.full(10, 4), np.full(n - 10, 6)]
+
+
+def test_settled_loop_is_locked_with_its_figures():
+    e, f, lv = settled()
+    r = loop.analyse(record(e, f, lv, beta=0.02, m=2), VDD, 32)
+    assert r["locked"] and r["first"] == 0
+    assert r["step_ps"] == pytest.approx(e[0] * 1e12, abs=0.2)
+    assert r["phase_error_ps"] == pytest.approx(np.mean(e[-32:]) * 1e12, abs=0.2)
+    assert r["spurs"][2] == pytest.approx(20 * math.log10(0.01), abs=0.3)
+    assert r["spurs"][1] < -70 and r["spurs"][4] < -70
+    assert r["power_w"] == pytest.approx(VDD * 2e-3, rel=1e-6)
+    assert r["fine_mean"] == 176
+    assert list(r["cycles"]["level"][:12]) == [4] * 10 + [6] * 2
+
+
+def test_early_divider_gives_a_negative_error():
+    e, f, lv = settled(err=-8e-12)
+    r = loop.analyse(record(-np.abs(e), f, lv), VDD, 32)
+    assert r["step_ps"] < -190 and r["phase_error_ps"] < -7
+
+
+def test_ringing_loop_is_not_locked():
+    k = np.arange(50)
+    e = 150e-12 * np.cos(2 * math.pi * k / 16)
+    r = loop.analyse(record(e, np.full(50, 176), np.full(50, 5)), VDD, 32)
+    assert not r["locked"] and "spurs" not in r
+
+
+def test_level_change_in_the_window_is_not_locked():
+    e, f, lv = settled()
+    lv[40] = 7
+    r = loop.analyse(record(e, f, lv), VDD, 32)
+    assert not r["locked"]
+
+
+def test_record_without_a_release_raises():
+    e, f, lv = settled()
+    rec = record(e, f, lv)
+    rec["v(ring_en)"] = np.zeros_like(rec["time"])
+    with pytest.raises(ValueError):
+        loop.analyse(rec, VDD, 32)
+
+
+def test_short_or_garbled_waveform_file_raises(tmp_path):
+    with pytest.raises(common.SimError):
+        loop.read_record(tmp_path / "missing.dat")
+    p = tmp_path / "loop.dat"
+    p.write_text("time v(refck) v(divi)\n" + "0 0 0\n1e-12 0.1\n" * 10)
+    with pytest.raises(common.SimError):
+        loop.read_record(p)
+    e, f, lv = settled(n=30)
+    with pytest.raises(ValueError):
+        loop.analyse(record(e, f, lv, cycles=30), VDD, 32)
