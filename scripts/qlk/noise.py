@@ -361,14 +361,21 @@ def reference_noise(env):
              f"ac lin 1 {refpath.F_REF:g} {refpath.F_REF:g}", "let g_x2 = mag(v(xbi.x2))",
              "let g_ppi = mag(v(ppi))", "print g_x2 g_ppi"]
     r = run_noise(env, lines, "v(xbi.x2)", "vsrc", ["onoise_spectrum"], "reference", 1e3, 2e10, 20, at_op)
-    m = common.parse_meas(r["log"])
-    x2, g2, gp = common.need(m, "x2_op", "g_x2", "g_ppi")
+    x2, g2, gp = reference_gains(r["log"])
     if not 0.2 * env.vdd < x2 < 0.8 * env.vdd:
         raise common.SimError(f"reference noise deck: x2 rests at {x2:.3f} V, outside its linear range")
     f, v = r["frequency"], r["onoise_spectrum"]
     vrms = math.sqrt(float(np.trapezoid(v ** 2, f)))
     slope = 2 * math.pi * refpath.F_REF * refpath.VOC * g2
     return vrms / slope, vrms, slope, vrms * gp / g2
+
+
+def reference_gains(log):
+    """x2's resting level, the 250 MHz gains from the source to x2 and to ppi, from the noise log."""
+    x2, g2, gp = common.need(common.parse_meas(log), "x2_op", "g_x2", "g_ppi")
+    if g2 <= 0 or gp <= 0:
+        raise common.SimError(f"reference noise deck: gains {g2:.4g} (x2), {gp:.4g} (ppi)")
+    return x2, g2, gp
 
 
 def cell_devices(netlist_text, cell):
