@@ -3,7 +3,7 @@
 module qlk_seq #(
     parameter int BIAS_CYCLES = 16,
     parameter int PULL = 16,        // cycles of phase pull-in before the first window counts
-    parameter int DRIFT = 2,        // wake counts the analog path can take up (0.8 %)
+    parameter int WAKE_DRIFT = 0,   // wake counts that still resume the held level
     parameter int CENTRE_LO = 72,
     parameter int CENTRE_HI = 183,
     parameter int RECENTRES = 2
@@ -65,7 +65,7 @@ module qlk_seq #(
     assign clamp_event = tracking && clamped && !clamp_seen;
     assign lock_rise   = lock && !lock_seen;
     assign drift_size  = count < 0 ? 8'(-count) : 8'(count);
-    assign drifted     = error || drift_size > 8'(DRIFT);
+    assign drifted     = error || drift_size > 8'(WAKE_DRIFT);
 
     always_comb begin
         state_n         = state;
@@ -168,11 +168,17 @@ module qlk_seq #(
                     end
                 end
                 WAKE: if (done) begin
-                    // a drift past the analog range restarts the ladder at 1 LSB
+                    // one count is 4 to 10 LSB, far quicker to walk from 1 LSB than from the held level
                     state_n   = TRACK;
                     restart_n = drifted;
                 end
-                FAIL: if (channel_write) begin
+                FAIL: if (channel_write && ovr_en) begin
+                    state_n         = TRACK;
+                    override_n      = 1'b1;
+                    load_n          = 1'b1;
+                    search_needed_n = 1'b0;
+                    cal_error_n     = 1'b0;
+                end else if (channel_write) begin
                     state_n     = SEARCH;
                     start_n     = 1'b1;
                     recentres_n = '0;

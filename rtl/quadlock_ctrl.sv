@@ -9,6 +9,7 @@ module quadlock_ctrl #(
     parameter int          HOLD = 16,
     parameter int          RUN = 64,
     parameter int          DRIFT = 2,
+    parameter int          WAKE_DRIFT = 0,
     parameter int          LOCK_LEVEL = 5,
     parameter int          WATCH = 5,
     parameter logic [14:0] SEED = 15'h2A5B
@@ -139,7 +140,7 @@ module quadlock_ctrl #(
         .clamp_hi   (clamp_hi)
     );
 
-    qlk_seq #(.BIAS_CYCLES(BIAS_CYCLES), .PULL(PULL), .DRIFT(DRIFT)) u_seq (
+    qlk_seq #(.BIAS_CYCLES(BIAS_CYCLES), .PULL(PULL), .WAKE_DRIFT(WAKE_DRIFT)) u_seq (
         .clk           (clk),
         .rst_n         (rst_n),
         .standby       (standby),

@@ -109,6 +109,19 @@ module tb_qlk_sequences;
         reg_write(STATUS, 8'h02);
         check(lock, "relock_after_wake", $sformatf("lock after %0d cycles", cycles));
 
+        // a drift of one count restarts at 1 LSB too
+        tick(100);
+        reg_write(CTRL, 8'h03);
+        tick(20);
+        plant.drift = -0.004;
+        reg_write(CTRL, 8'h01);
+        watch_wake(3000, cycles, entry_level, saw_search);
+        check(lock && entry_level == 0 && !saw_search, "wake_small_drift",
+              $sformatf("lock %0d cycles after wake (%.2f us), lowest level %0d", cycles, cycles * 0.004,
+                        entry_level));
+        plant.drift = 0.0;
+        wait_lock(3000, cycles);
+
         // wake after a drift past the analog range starts the ladder again
         tick(100);
         reg_write(CTRL, 8'h03);

@@ -59,8 +59,24 @@ def benches():
     return sorted((common.ROOT / "rtl" / "tb").glob("tb_*.sv"))
 
 
+def sources(tb):
+    """Files of one bench, in compile order: the model's (package first) for tb_model_*, the RTL, the bench."""
+    model = []
+    if tb.stem.startswith("tb_model_"):
+        package = common.ROOT / "model" / "qlk_model_pkg.sv"
+        model = [package] + sorted(p for p in (common.ROOT / "model").glob("qlk_*.sv") if p != package)
+    return [str(p) for p in model] + [str(common.ROOT / "rtl" / f) for f in RTL] + [str(tb)]
+
+
+def plusargs(tb):
+    """A model bench reads its corner's parameters, tests/cases/model_<corner>.params (from its name)."""
+    if not tb.stem.startswith("tb_model_"):
+        return []
+    return [f"+params={common.ROOT / 'tests' / 'cases' / ('model_' + tb.stem[len('tb_model_'):] + '.params')}"]
+
+
 def icarus(tb, folder):
-    src = [str(common.ROOT / "rtl" / f) for f in RTL] + [str(tb)]
+    src = sources(tb)
     vvp = folder / f"{tb.stem}.vvp"
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         return False, "iverilog or vvp not found"
@@ -68,11 +84,11 @@ def icarus(tb, folder):
                    folder / f"{tb.stem}.icarus_build.log")
     if not ok:
         return False, text
-    return run(["vvp", "-n", str(vvp)], folder, folder / f"{tb.stem}.icarus_run.log")
+    return run(["vvp", "-n", str(vvp)] + plusargs(tb), folder, folder / f"{tb.stem}.icarus_run.log")
 
 
 def verilator(tb, folder):
-    src = [str(common.ROOT / "rtl" / f) for f in RTL] + [str(tb)]
+    src = sources(tb)
     obj = folder / f"{tb.stem}.obj"
     if shutil.which("verilator") is None:
         return False, "verilator not found"
@@ -82,7 +98,7 @@ def verilator(tb, folder):
                    folder / f"{tb.stem}.verilator_build.log")
     if not ok:
         return False, text
-    return run([str(obj / tb.stem)], folder, folder / f"{tb.stem}.verilator_run.log")
+    return run([str(obj / tb.stem)] + plusargs(tb), folder, folder / f"{tb.stem}.verilator_run.log")
 
 
 def main(env, args):
