@@ -93,11 +93,11 @@ def ring_params(env, ndivs):
                           if TEMP_RANGE[0] <= env.temp + s * DRIFT_C <= TEMP_RANGE[1]]
     temps.sort()
     g, h, codes = {}, {}, {}
-    for n, b in targets.items():
+    for n, b in sorted(targets.items()):
+        codes[n] = int(round(fine_for(FINE_CODES, periods[b], n * 250e6)))
         if b in g:
             continue
-        code = int(round(fine_for(FINE_CODES, periods[b], n * 250e6)))
-        codes[b] = code
+        code = codes[n]
         f0 = ring_f(env, b, code)
         g[b] = [1.0 if dv == 0.0 else ring_f(env, b, code, dv) / f0 for dv in VCTRL_POINTS]
         h[b] = [1.0 if t == env.temp else ring_f(env, b, code, 0.0, t) / f0 for t in temps]
@@ -182,7 +182,7 @@ def comparator_params(env):
              "vdd vdd 0 {vdd}", "vmid vmid 0 {vdd/2}", "vin vctrl 0 dc {vdd/2} ac 1",
              "vaz az 0 {vdd}", "vck ck 0 0", "X1 vdd 0 vctrl vmid ck az up cmp_sa",
              ".control", "set wr_singlescale", "ac dec 40 1e6 1e10", "wrdata m_cmp_ac.dat vm(x1.vf)",
-             ".endc", ".end", ""]
+             "rusage", ".endc", ".end", ""]
     common.run_ngspice("\n".join(lines), env.dir, "m_cmp_ac")
     path = Path(env.dir) / "m_cmp_ac.dat"
     if not path.exists():
@@ -214,6 +214,81 @@ def extract(env, ndivs=(28, 32)):
         f"{info['pole']/1e6:.2f} MHz on {info['r_lf']:.0f} ohm, comparator offset "
         f"{blocks['cmp_offset_v']*1e3:+.4f} mV, input pole {info['cmp_pole']/1e6:.2f} MHz")
     return {"blocks": blocks, "info": info, "temp": env.temp}
+
+
+# the logic bench's cases: block parameters typed from a run's block figures
+
+CASE_FIGURES = ["vdd", "temp_c", "coarse_coverage", "fine_span_pct", "fine_pos_8g0", "kvco_ghz_per_v",
+                "kpdg_v_per_rad", "g_ratio_n28", "lf_pole_mhz", "r_lf_ohm", "ota_max_ua",
+                "cmp_offset_mv", "cmp_tau_ns", "drift_pct_per_c"]
+CASE_BAND_8G0 = 5
+
+
+def case_params(fig):
+    """Block parameters from a few figures: equal-ratio bands with 8.0 GHz at fine_pos_8g0 of
+    band CASE_BAND_8G0, a fine span linear in period, a linear Kvco, the detector's triangle
+    of slope Kpd*G feeding an OTA that is linear up to its current limit, the filter's pole
+    on R_lf, the comparator's offset and input RC, a linear temperature drift."""
+    missing = [k for k in CASE_FIGURES if k not in fig]
+    if missing:
+        raise common.SimError(f"model: case figures missing: {', '.join(missing)}")
+    ratio = fig["coarse_coverage"] ** (1 / 15)
+    span = fig["fine_span_pct"] / 100
+    half = span / (2 + span)                      # P(0) = P128 (1 - half), P(255) = P128 (1 + half)
+    rel = lambda code: half * (code - 127.5) / 127.5
+    p8 = 1 / 8.0e9
+    p128_b = p8 / (1 + rel(255 * fig["fine_pos_8g0"]))
+    f128 = [ratio ** (CASE_BAND_8G0 - c) / p128_b for c in range(16)]
+    dp = [1 / f128[b] * rel(c) for b in (0, 15) for c in FINE_CODES]
+    g = [1 + fig["kvco_ghz_per_v"] * 1e9 / 8.0e9 * v for v in VCTRL_POINTS] * 2
+    drift = fig["drift_pct_per_c"] / 100
+    temps = [0.0, 100.0]
+    h = [1 + drift * (t - fig["temp_c"]) for t in temps] * 2
+    r = fig["r_lf_ohm"]
+    imax = fig["ota_max_ua"] * 1e-6
+    vmax = imax * r
+    return {
+        "vdd": fig["vdd"], "t_ref_ps": T_REF_PS, "t_step_ps": T_STEP_PS, "temp_c": fig["temp_c"],
+        "ring_f128": f128, "ring_bands": [0, 15], "ring_codes": FINE_CODES, "ring_dp": dp,
+        "ring_v": VCTRL_POINTS, "ring_g": g, "ring_temps": temps, "ring_h": h,
+        "qspd_theta": [-0.5, -0.25, 0.25, 0.5],
+        "qspd_vpd": [0.0, -fig["kpdg_v_per_rad"] * math.pi / 2, fig["kpdg_v_per_rad"] * math.pi / 2, 0.0],
+        "ota_vid": [-1.0, -vmax, vmax, 1.0],
+        "ota_i_n32": [-imax, -imax, imax, imax],
+        "ota_i_n28": [-imax * fig["g_ratio_n28"], -imax * fig["g_ratio_n28"],
+                      imax * fig["g_ratio_n28"], imax * fig["g_ratio_n28"]],
+        "lf_r_ohm": r, "lf_pole_hz": fig["lf_pole_mhz"] * 1e6,
+        "lf_park_tau_s": 1 / (2 * math.pi * fig["lf_pole_mhz"] * 1e6) / 4,
+        "cmp_offset_v": fig["cmp_offset_mv"] * 1e-3, "cmp_tau_s": fig["cmp_tau_ns"] * 1e-9,
+        "div_release_ps": 0.0, "ref_step": [1e12, 0.0], "ref_offset_ppm": 0.0, "ref_tones": [],
+    }
+
+
+def read_case(path):
+    """A case file: its '# figure name = value' header lines and its parameters."""
+    fig, values = {}, {}
+    for k, line in enumerate(Path(path).read_text().splitlines()):
+        if line.startswith("# figure "):
+            name, _, v = line[len("# figure "):].partition("=")
+            fig[name.strip()] = float(v.split()[0])
+        elif line.strip() and not line.startswith("#"):
+            parts = line.split()
+            n = int(parts[1])
+            if len(parts) != n + 2:
+                raise common.SimError(f"model: {path}:{k + 1}: {parts[0]} holds {len(parts) - 2} of {n} values")
+            values[parts[0]] = [float(x) for x in parts[2:]]
+    return fig, values
+
+
+def write_case(path, fig, source):
+    lines = [f"# block parameters of the model for the logic bench, from {source}",
+             "# written by scripts/qlk/model.py case_params() from these figures:"]
+    lines += [f"# figure {k} = {fig[k]:.6g}" for k in CASE_FIGURES]
+    text = "\n".join(lines) + "\n"
+    for name, v in case_params(fig).items():
+        vals = list(v) if isinstance(v, (list, tuple)) else [v]
+        text += f"{name} {len(vals)} " + " ".join(f"{float(x):.12g}" for x in vals) + "\n"
+    Path(path).write_text(text)
 
 
 # build and run
@@ -470,6 +545,15 @@ def jitter_estimate(env, loops):
     return total
 
 
+def attempt(what, fn, *a):
+    """fn(*a), or None with the reason on stderr: that figure is then not printed."""
+    try:
+        return fn(*a)
+    except common.SimError as e:
+        log(f"model: {what}: no figure: {e}")
+        return None
+
+
 def main(env, args):
     folder = Path(env.dir)
     standby_only = getattr(args, "bench", "model") == "standby"
@@ -482,7 +566,8 @@ def main(env, args):
     relocks = []
     for n in ndivs:
         for t in temps:
-            _, us = relock(exe, folder, params, n, t)
+            r = attempt(f"relock N = {n} to {t:g} C", relock, exe, folder, params, n, t)
+            us = None if r is None else r[1]
             log(f"model: relock N = {n}, {env.temp:g} -> {t:g} C: "
                 + ("no lock for good in the run" if us is None else f"{us:.3f} us"))
             relocks.append(us)
@@ -493,21 +578,28 @@ def main(env, args):
 
     colds, bws, peaks, loops = [], {}, {}, {}
     for n in ndivs:
-        _, us = coldstart(exe, folder, params, n)
+        r = attempt(f"cold start N = {n}", coldstart, exe, folder, params, n)
+        us = None if r is None else r[1]
         log(f"model: cold start N = {n}: " + ("no lock for good in the run" if us is None else f"{us:.3f} us"))
         colds.append(us)
         b = params["info"]["targets"][n]
-        code = params["info"]["codes"][b]
-        pts = jtf(exe, folder, params, n, b, code)
-        bws[n], peaks[n] = bandwidth_peaking(pts)
+        code = params["info"]["codes"][n]
+        pts = attempt(f"jitter transfer N = {n}", jtf, exe, folder, params, n, b, code)
+        if pts is None:
+            continue
+        bp = attempt(f"jitter transfer N = {n}", bandwidth_peaking, pts)
+        if bp is None:
+            continue
+        bws[n], peaks[n] = bp
         loops[n] = {"ndiv": n, "jtf": pts, "params": params}
         log(f"model: N = {n}: jitter transfer -3 dB at {bws[n]/1e6:.3f} MHz, peaking {peaks[n]:.3f} dB")
 
-    bw, peak = jtf_figures(bws, peaks)
-    common.figure("jtf_bw_mhz", bw / 1e6, "{:.3f}")
-    common.figure("jtf_peaking_db", peak, "{:.3f}")
-    if 32 in ndivs:
-        total = jitter_estimate(env, loops)
+    if len(bws) == len(ndivs):
+        bw, peak = jtf_figures(bws, peaks)
+        common.figure("jtf_bw_mhz", bw / 1e6, "{:.3f}")
+        common.figure("jtf_peaking_db", peak, "{:.3f}")
+    if 32 in loops:
+        total = attempt("jitter", jitter_estimate, env, loops)
         if total is not None:
             common.figure("jitter_rms_ps", total, "{:.4f}")
     if None not in relocks:

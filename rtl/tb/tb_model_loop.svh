@@ -1,0 +1,134 @@
+// The real-number model's blocks around quadlock_ctrl, for the tb_model_* benches: the bench
+// drives the register port, the reference, the die temperature and the ring's scales, and
+// reads the phase error at each REF_CK edge. Included inside the bench module, after
+// tb_check.svh; the parameter file comes from +params=<file>.
+    import qlk_model_pkg::*;
+
+    localparam real T_STEP_PS = 62.5;
+    localparam real LOCK_PS = 25.0;
+
+    logic tick = 1'b0;
+    always #(T_STEP_PS / 2.0) tick = ~tick;
+
+    real  ref_phase, dev_ps, vpd, iota, vctrl, ring_phase, ring_freq, div_phase;
+    real  temp, scale = 1.0, kscale = 1.0;
+    logic reference_on = 1'b1;
+    logic clk, clk_late, div_running, div_i, div_q, cmp_up;
+    logic rst_n, reg_we = 1'b0;
+    logic [3:0] reg_addr = 4'd0;
+    logic [7:0] reg_wdata = 8'd0, reg_rdata;
+    logic [14:0] t;
+    logic [7:0] f;
+    logic ota_en, park, gsel, ring_en, div_en, lock, lol;
+    logic [3:0] level;
+
+    qlk_reference reference (.tick, .enable(reference_on), .phase(ref_phase), .dev_ps, .clk, .clk_late);
+    qlk_qspd qspd (.tick, .ref_phase, .div_phase, .div_running, .vpd);
+    qlk_ota ota (.tick, .vid(vpd), .en(ota_en), .gsel, .iout(iota));
+    qlk_loop_filter loop_filter (.tick, .iin(iota), .park, .v(vctrl));
+    qlk_ring ring (.tick, .t, .f, .v(vctrl), .temp, .scale, .kscale, .en(ring_en), .phase(ring_phase),
+                   .freq(ring_freq));
+    qlk_divider divider (.tick, .ring_phase, .ref_phase, .en(div_en), .gsel, .phase(div_phase),
+                         .running(div_running), .div_i, .div_q);
+    qlk_comparator comparator (.tick, .v(vctrl), .clk_late, .up(cmp_up));
+
+    quadlock_ctrl dut (
+        .clk, .clk_late, .rst_n, .cmp_up, .div_i, .div_q, .reg_we, .reg_addr, .reg_wdata,
+        .reg_rdata, .t, .f, .ota_en, .park, .gsel, .ring_en, .div_en, .lock, .lol, .level);
+
+    real t_ref_ps, temp0, f_lsb;
+    initial begin
+        t_ref_ps = value("t_ref_ps", 0);
+        temp0 = value("temp_c", 0);
+        temp = temp0;
+        rst_n = 1'b0;
+        assert (value("t_step_ps", 0) == T_STEP_PS)
+            else $fatal(1, "bench: the parameter file's t_step_ps is not %g", T_STEP_PS);
+    end
+
+    // phase error at each REF_CK edge, divider edge after the reference's
+    real err_ps = 0.0;
+    int  cycle = 0;
+    always @(posedge clk) begin
+        cycle++;
+        err_ps = div_running ? wrap(ref_phase - div_phase) * t_ref_ps : 1e9;
+    end
+
+    function automatic int coarse_code();
+        int c = 0;
+        for (int i = 0; i < 15; i++) c += t[i];
+        return c;
+    endfunction
+
+    task automatic cycles(input int n);
+        repeat (n * 64) @(posedge tick);
+    endtask
+
+    task automatic reset_logic();
+        @(negedge clk);
+        rst_n = 1'b0;
+        cycles(4);
+        @(negedge clk);
+        rst_n = 1'b1;
+    endtask
+
+    task automatic write(input logic [3:0] addr, input logic [7:0] data);
+        @(negedge clk);
+        reg_we = 1'b1;
+        reg_addr = addr;
+        reg_wdata = data;
+        @(negedge clk);
+        reg_we = 1'b0;
+        reg_addr = 4'd0;
+    endtask
+
+    task automatic read(input logic [3:0] addr, output logic [7:0] data);
+        @(negedge clk);
+        reg_addr = addr;
+        #1;
+        data = reg_rdata;
+        reg_addr = 4'd0;
+    endtask
+
+    // lock flag high and |error| within LOCK_PS for `hold` cycles running, within `limit`
+    // cycles; taken: cycles from the call to the start of that run (limit + 1 when never)
+    task automatic settle(input int limit, input int hold, output int taken);
+        int good = 0;
+        int k = 0;
+        taken = limit + 1;
+        while (k < limit + hold) begin
+            @(posedge clk);
+            #1;
+            k++;
+            if (lock && err_ps <= LOCK_PS && err_ps >= -LOCK_PS) good++;
+            else good = 0;
+            if (good == hold) begin
+                taken = k - hold + 1;
+                break;
+            end
+            if (good == 0 && k > limit) break;
+        end
+    endtask
+
+    // after lock: no step-level increase (a lower level number) within `n` cycles, and the fine
+    // code within one LSB peak to peak over the last `window` of them
+    task automatic hold_checks(input int n, input int window, input string tag);
+        int ups, last, fmin, fmax;
+        ups = 0;
+        last = int'(level);
+        fmin = 255;
+        fmax = 0;
+        for (int k = 0; k < n; k++) begin
+            @(posedge clk);
+            #1;
+            if (int'(level) < last) ups++;
+            last = int'(level);
+            if (k >= n - window) begin
+                if (int'(f) < fmin) fmin = int'(f);
+                if (int'(f) > fmax) fmax = int'(f);
+            end
+        end
+        check(ups == 0, {tag, "_no_upshift"}, $sformatf("%0d step increases in %0d cycles after lock", ups, n));
+        check(fmax - fmin <= 1, {tag, "_fine_pp"},
+              $sformatf("fine %0d..%0d over %0d cycles", fmin, fmax, window));
+    endtask
