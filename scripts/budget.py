@@ -213,28 +213,34 @@ def typed_loop(corner, ndiv, fine_lsb_hz):
             "fine_lsb_hz": fine_lsb_hz, "tau_s": TAU_S}
 
 
+def run_corner(corner, ndiv, name=None):
+    """The estimate at a corner with the typed loop, codes and fine LSB from a ring search here.
+
+    Returns (env, loop, result)."""
+    env = common.Env(common.dev_env(corner, name=name or f"budget_n{ndiv}"))
+    found = ring.search(env, ndiv * F_REF, ring.band_table(env), tag=f"budget{ndiv}")
+    loop = typed_loop(corner, ndiv, (found["f0"] - found["f255"]) / 255)
+    loop.update(coarse=found["coarse"], fine=found["fine"], f_ring=found["known"].get(found["fine"]))
+    return env, loop, estimate(env, loop)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default="tt", choices=sorted(TYPED))
     ap.add_argument("--ndiv", type=int, default=32, choices=(28, 32))
     a = ap.parse_args()
-    env = common.Env(common.dev_env(a.corner, name=f"budget_n{a.ndiv}"))
     try:
-        found = ring.search(env, a.ndiv * F_REF, ring.band_table(env), tag=f"budget{a.ndiv}")
-        lsb = (found["f0"] - found["f255"]) / 255
-        loop = typed_loop(a.corner, a.ndiv, lsb)
-        loop.update(coarse=found["coarse"], fine=found["fine"], f_ring=found["known"].get(found["fine"]))
-        result = estimate(env, loop)
+        env, loop, result = run_corner(a.corner, a.ndiv)
     except common.SimError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
     print(f"# jitter estimate, {F_LOW/1e3:.0f} kHz to {F_HIGH/1e6:.0f} MHz at {a.ndiv * F_REF / 1e9:.1f} GHz, "
           f"corner {a.corner} ({env.process}, {env.vdd} V, {env.temp:g} C): from simulated "
           "sensitivities and device noise, not a noise simulation")
-    print(f"# loop: Kpd G {loop['kpdg_v_per_rad']} V/rad, Kvco {loop['kvco_hz_per_v']/1e9:.4g} GHz/V, "
+    print(f"# loop: Kpd G {loop['kpdg_v_per_rad']:.4g} V/rad, Kvco {loop['kvco_hz_per_v']/1e9:.4g} GHz/V, "
           f"pole {loop['pole_hz']/1e6:.2f} MHz typed from {TYPED_RUN}; tau {loop['tau_s']*1e9:g} ns "
           f"typed from the architecture's loop budget; K {loop['K']:.4g} /s")
-    print(f"# fine LSB {lsb/1e6:.3f} MHz and codes coarse {loop['coarse']}, fine {loop['fine']} "
+    print(f"# fine LSB {loop['fine_lsb_hz']/1e6:.3f} MHz and codes coarse {loop['coarse']}, fine {loop['fine']} "
           f"({loop['f_ring']/1e9:.4f} GHz) from the ring bench's search run here; Kvco from the "
           f"ring's kicks {result['parts']['kvco_isf_hz_per_v']/1e9:.3f} GHz/V")
     for k in SOURCES:
