@@ -16,6 +16,7 @@ module qlk_band #(
     input  logic              start,
     input  logic              step_up,
     input  logic              step_down,
+    input  logic              refine,
     input  logic              abort,
     input  logic              load,
     input  logic [3:0]        load_coarse,
@@ -96,10 +97,12 @@ module qlk_band #(
                 recentres <= '0;
                 clear     <= 1'b1;
                 quick     <= 1'b1;
-            end else if (step_up || step_down) begin
+            end else if (step_up || step_down || refine) begin
                 state     <= FINE;
-                coarse    <= step_up ? coarse + 1'b1 : coarse - 1'b1;
-                t         <= thermometer(step_up ? coarse + 1'b1 : coarse - 1'b1);
+                if (step_up || step_down) begin
+                    coarse <= step_up ? coarse + 1'b1 : coarse - 1'b1;
+                    t      <= thermometer(step_up ? coarse + 1'b1 : coarse - 1'b1);
+                end
                 code      <= '0;
                 bit_mask  <= 8'h80;
                 fine      <= 8'h80;

@@ -20,6 +20,7 @@ module qlk_lock #(
     output logic              loss
 );
     logic       armed;
+    logic       clean;
     logic       lock_q, lol_q;
     logic       slip;
     logic       lost_meta, lost_sync, lost_ack;
@@ -33,6 +34,7 @@ module qlk_lock #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             armed     <= 1'b0;
+            clean     <= 1'b0;
             lock_q    <= 1'b0;
             lol_q     <= 1'b0;
             lost_meta <= 1'b0;
@@ -48,9 +50,13 @@ module qlk_lock #(
             if (!tracking) armed <= 1'b0;
             else if (start) armed <= 1'b1;
 
+            // the last window counted zero; the level may reach 1/32 LSB after it
+            if (!tracking || start || lost_event) clean <= 1'b0;
+            else if (done) clean <= armed && count == 8'sd0 && !error;
+
             if (!tracking || slip || clamp_event || lost_event || level < 4'(LOCK_LEVEL))
                 lock_q <= 1'b0;
-            else if (done && armed && count == 8'sd0 && !error)
+            else if (clean)
                 lock_q <= 1'b1;
 
             if (lost_event || (lock_q && (slip || clamp_event))) lol_q <= 1'b1;

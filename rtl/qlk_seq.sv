@@ -35,6 +35,7 @@ module qlk_seq #(
     output logic              band_start,
     output logic              band_step_up,
     output logic              band_step_down,
+    output logic              band_refine,
     output logic              band_abort,
     output logic              override,
     output logic              integ_load,
@@ -53,11 +54,13 @@ module qlk_seq #(
     logic [1:0]    recentres;
     logic          lock_seen;
     logic          clamp_seen;
+    logic [1:0]    slips;
 
     logic [3:0] state_n;
     logic       search_needed_n, cal_error_n;
     logic [1:0] recentres_n;
-    logic       start_n, up_n, down_n, abort_n, override_n, load_n, restart_n, clear_n;
+    logic       start_n, up_n, down_n, refine_n, abort_n, override_n, load_n, restart_n, clear_n;
+    logic [1:0] slips_n;
     logic       clamped, lock_rise, drifted;
     logic [7:0] drift_size;
 
@@ -75,7 +78,11 @@ module qlk_seq #(
         start_n         = 1'b0;
         up_n            = 1'b0;
         down_n          = 1'b0;
+        refine_n        = 1'b0;
         abort_n         = 1'b0;
+        if (state != TRACK || (done && count == 8'sd0 && !error)) slips_n = '0;
+        else if (loss && slips != 2'd3) slips_n = slips + 1'b1;
+        else slips_n = slips;
         override_n      = 1'b0;
         load_n          = 1'b0;
         restart_n       = 1'b0;
@@ -147,6 +154,10 @@ module qlk_seq #(
                         up_n        = code > 8'(CENTRE_HI);
                         down_n      = code < 8'(CENTRE_LO);
                         recentres_n = recentres + 1'b1;
+                    end else if (loss && slips == 2'd2 && !ovr_en) begin
+                        // still slipping from 1 LSB: the comparator has no sign to give, count again
+                        state_n  = SEARCH;
+                        refine_n = 1'b1;
                     end else if (loss || clamp_event) begin
                         restart_n = 1'b1;
                     end
@@ -202,6 +213,8 @@ module qlk_seq #(
             band_start     <= 1'b0;
             band_step_up   <= 1'b0;
             band_step_down <= 1'b0;
+            band_refine    <= 1'b0;
+            slips          <= '0;
             band_abort     <= 1'b0;
             override       <= 1'b0;
             integ_load     <= 1'b0;
@@ -225,6 +238,8 @@ module qlk_seq #(
             band_start     <= start_n;
             band_step_up   <= up_n;
             band_step_down <= down_n;
+            band_refine    <= refine_n;
+            slips          <= slips_n;
             band_abort     <= abort_n;
             override       <= override_n;
             integ_load     <= load_n;

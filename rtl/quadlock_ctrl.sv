@@ -51,7 +51,8 @@ module quadlock_ctrl #(
     logic              clamp_lo, clamp_hi;
 
     logic [3:0]        state;
-    logic              searching, tracking, band_start, band_step_up, band_step_down, band_abort;
+    logic              searching, tracking, band_start, band_step_up, band_step_down, band_refine;
+    logic              band_abort;
     logic              override, integ_load, integ_restart, count_clear, clamp_event, cal_error;
     logic              loss;
 
@@ -104,6 +105,7 @@ module quadlock_ctrl #(
         .start      (band_start),
         .step_up    (band_step_up),
         .step_down  (band_step_down),
+        .refine     (band_refine),
         .abort      (band_abort),
         .load       (override),
         .load_coarse(ovr_coarse),
@@ -168,6 +170,7 @@ module quadlock_ctrl #(
         .band_start    (band_start),
         .band_step_up  (band_step_up),
         .band_step_down(band_step_down),
+        .band_refine   (band_refine),
         .band_abort    (band_abort),
         .override      (override),
         .integ_load    (integ_load),

@@ -134,6 +134,20 @@ module tb_qlk_sequences;
               $sformatf("lock %0d cycles after wake (%.2f us), lowest level %0d, code %0d -> %0d",
                         cycles, cycles * 0.004, entry_level, held_code, dut.code));
 
+        // a drift past the analog range slips from 1 LSB too, so the fine code is counted again
+        tick(100);
+        reg_write(CTRL, 8'h03);
+        tick(20);
+        plant.drift = plant.drift + 0.04;
+        held_code = int'(dut.code);
+        reg_write(CTRL, 8'h01);
+        watch_wake(4000, cycles, entry_level, saw_search);
+        check(lock && saw_search && int'(dut.code) >= 72 && int'(dut.code) <= 183, "wake_beyond_range",
+              $sformatf("lock %0d cycles after wake (%.2f us), search %0d, coarse %0d, code %0d -> %0d",
+                        cycles, cycles * 0.004, saw_search, coarse(), held_code, dut.code));
+        plant.drift = 0.0;
+        wait_lock(4000, cycles);
+
         // a channel written in standby: the wake searches first
         tick(100);
         reg_write(CTRL, 8'h03);
