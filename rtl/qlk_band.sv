@@ -1,7 +1,5 @@
 `timescale 1ns / 1ps
 
-// More thermometer lines high is more capacitance on the ring, so coarse 15 is the slowest band.
-// A positive count is a fast divider: more capacitance, a higher code.
 module qlk_band #(
     parameter int QUICK = 16,
     parameter int W = 64,
@@ -46,6 +44,7 @@ module qlk_band #(
         for (int i = 0; i < 15; i++) thermometer[i] = 4'(i) < value;
     endfunction
 
+    // a positive count is a fast divider, which wants more capacitance: a higher code;
     // an ambiguous quadrant count takes its sign from the edges
     logic signed [7:0] measured;
     always_comb begin
@@ -89,7 +88,8 @@ module qlk_band #(
                 t      <= thermometer(load_coarse);
                 fine   <= load_fine;
             end else if (start) begin
-                // from the slow end, so the dividers never count faster than the target needs
+                // every thermometer line high is the most capacitance, the slowest band: start
+                // there, so the dividers never count faster than the target needs
                 state     <= EDGE;
                 coarse    <= 4'd15;
                 t         <= thermometer(4'd15);

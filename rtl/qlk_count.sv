@@ -1,11 +1,7 @@
 `timescale 1ns / 1ps
 
-// A window of W cycles resolves one quadrant, 1/(4 W) of f_ref: 0.39 % at W = 64. The quadrant
-// count aliases once the divider slips a quadrant or more a cycle (25 % off), so the band search
-// far from the target reads the edge count instead: DIV_I edges counted in the divider's own
-// domain, crossed Gray-coded, exact at any band.
 module qlk_count #(
-    parameter int W = 64,
+    parameter int W = 64,          // one quadrant in W cycles is 1/(4 W) of f_ref: 0.39 % at 64
     parameter int QUICK = 16,
     parameter int SETTLE = 4
 ) (
@@ -35,7 +31,8 @@ module qlk_count #(
         end
     end
 
-    // DIV_I edges, Gray-coded in the divider's domain
+    // the quadrant count aliases once the divider slips a quadrant a cycle (25 % off), so the
+    // coarse search reads DIV_I edges, counted in the divider's domain and crossed Gray-coded
     logic [7:0] div_count, div_gray;
     always_ff @(posedge div_i or negedge rst_n) begin
         if (!rst_n) begin

@@ -65,7 +65,10 @@ module qlk_lock #(
     end
 
     // reference watchdog, on the divider's clock: a Gray count of reference cycles must move
-    // within WATCH divider cycles; four bits, so a divider down at f_ref/8 still sees it move
+    // within WATCH divider cycles; four bits, so a divider down at f_ref/8 still sees it move.
+    // In standby the divider is gated and nothing runs it, but the reference domain that holds
+    // the codes stops with the reference, and a wake (itself a reference-domain write) restarts
+    // the divider, which arms the watchdog again within its first edges.
     logic [3:0] ref_count, ref_gray;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

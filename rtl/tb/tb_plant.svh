@@ -1,6 +1,4 @@
-// Stand-in for the analog half, for the logic benches: reference clocks, a ring whose divided
-// frequency ratio r follows the codes and VCTRL, a type-I proportional path with a sampling
-// detector's periodic characteristic, the comparator and the divider's quadrature.
+// stand-in analog half for the logic benches, divided ring ratio:
 // r = slow * STEP^(15 - coarse) * (1 - FINE_LSB * (fine - 128)) * (1 + RANGE * v) * M + drift,
 // M = 32/28 when gsel is low (the same ring divided by 28)
 `timescale 1ns / 1ps
