@@ -3,7 +3,7 @@
 module qlk_band #(
     parameter int QUICK = 16,
     parameter int W = 64,
-    parameter int HALF_STEP = 8,   // quadrant counts in half a coarse step (3.1 %)
+    parameter int HALF_STEP = 8,   // quadrant counts in half a coarse step over W cycles (3.1 %)
     parameter int DRIFT = 2,       // counts the analog path can take up (0.8 %)
     parameter int CENTRE_LO = 72,
     parameter int CENTRE_HI = 183,
@@ -49,7 +49,7 @@ module qlk_band #(
     logic signed [7:0] measured;
     always_comb begin
         if (!error) measured = count;
-        else if (edges > 8'(W)) measured = 8'sd127;
+        else if (edges > (quick ? 8'(QUICK) : 8'(W))) measured = 8'sd127;
         else measured = -8'sd127;
     end
 
@@ -57,7 +57,28 @@ module qlk_band #(
     assign magnitude          = measured < 0 ? 8'(-measured) : 8'(measured);
     assign previous_magnitude = previous < 0 ? 8'(-previous) : 8'(previous);
 
-    localparam logic signed [7:0] HALF = 8'(HALF_STEP);
+    localparam logic signed [7:0] HALF = 8'(HALF_STEP * QUICK / W);
+
+    // bands to skip for an edge count in a 16-cycle window: ln(16 / (edges + 1)) / ln(1.065),
+    // rounded down; 6.5 % is the widest coarse step, so a skip never passes the target
+    function automatic logic [3:0] skip(input logic [7:0] counted);
+        if (QUICK != 16) return 4'd1;
+        case (counted)
+            8'd0, 8'd1, 8'd2, 8'd3, 8'd4, 8'd5: return 4'd15;
+            8'd6:    return 4'd13;
+            8'd7:    return 4'd11;
+            8'd8:    return 4'd9;
+            8'd9:    return 4'd7;
+            8'd10:   return 4'd5;
+            8'd11:   return 4'd4;
+            8'd12:   return 4'd3;
+            8'd13:   return 4'd2;
+            default: return 4'd1;
+        endcase
+    endfunction
+
+    logic [3:0] faster;
+    assign faster = coarse > skip(edges) ? coarse - skip(edges) : 4'd0;
 
     logic [7:0] trial;
     assign trial = code | bit_mask;
@@ -116,13 +137,12 @@ module qlk_band #(
                             state    <= QUAD;
                             previous <= -8'sd127;
                             clear    <= 1'b1;
-                            quick    <= 1'b0;
                         end else if (coarse == 4'd0) begin
                             state <= IDLE;
                             fail  <= 1'b1;
                         end else begin
-                            coarse <= coarse - 1'b1;
-                            t      <= thermometer(coarse - 1'b1);
+                            coarse <= faster;
+                            t      <= thermometer(faster);
                             clear  <= 1'b1;
                         end
                     end
@@ -144,6 +164,7 @@ module qlk_band #(
                             bit_mask <= 8'h80;
                             fine     <= 8'h80;
                             clear    <= 1'b1;
+                            quick    <= 1'b0;
                         end
                     end
                     FINE, VERIFY: begin
