@@ -132,3 +132,40 @@
         check(fmax - fmin <= 1, {tag, "_fine_pp"},
               $sformatf("fine %0d..%0d over %0d cycles", fmin, fmax, window));
     endtask
+
+    // DR-24: the ring scaled so that the band search ends on band 5 with the ring `residual`
+    // (a fraction) fast of the 8.0 GHz target at fine 128, then a cold start
+    task automatic cold_residual(input real residual, input int limit, input string tag);
+        int taken;
+        scale = 8.0e9 * (1.0 + residual) / value("ring_f128", 5);
+        reset_logic();
+        settle(limit, 200, taken);
+        check(taken <= limit && int'(f) >= 16 && int'(f) <= 240, tag,
+              $sformatf("residual %.1f %%: locked for good after %0d cycles, coarse %0d fine %0d",
+                        100.0 * residual, taken, coarse_code(), f));
+    endtask
+
+    // DR-9: locked, the ring moved by `factor` beyond the fine span; the clamp steps coarse
+    // and the loop locks again with the fine code inside 16..240
+    task automatic clamp_case(input real factor, input int limit, input string tag);
+        int taken, coarse_before;
+        coarse_before = coarse_code();
+        scale = scale * factor;
+        settle(limit, 200, taken);
+        check(taken <= limit && coarse_code() != coarse_before && int'(f) >= 16 && int'(f) <= 240, tag,
+              $sformatf("ring x%.2f: coarse %0d -> %0d, fine %0d, locked for good after %0d cycles",
+                        factor, coarse_before, coarse_code(), f, taken));
+    endtask
+
+    // DR-25: locked, standby, the die moved to temp_to, wake: locked for good within `limit`
+    task automatic relock_case(input real temp_to, input int limit, input string tag);
+        int taken;
+        write(4'h0, 8'h03);
+        cycles(20);
+        temp = temp_to;
+        cycles(80);
+        write(4'h0, 8'h01);
+        settle(10 * limit, 200, taken);
+        check(taken <= limit, tag, $sformatf("to %g C: locked for good %0d cycles after wake (limit %0d)",
+                                             temp_to, taken, limit));
+    endtask

@@ -1,0 +1,23 @@
+`timescale 1ps / 1fs
+
+// the logic around the model at ff (tests/cases/model_ff.params): cold starts with 2, 4 and
+// 6 % left after the band search (DR-24; 6.5 % cannot be left at ff, where the band step is
+// 6.06 %), hold (DR-4), a drift into the fine clamp (DR-9)
+module tb_model_ff;
+    `include "tb_check.svh"
+    `include "tb_model_loop.svh"
+
+    localparam int COLD_LIMIT = 2500;   // 10 us
+
+    initial begin
+        cold_residual(0.02, COLD_LIMIT, "cold_residual_2pct");
+        cold_residual(0.04, COLD_LIMIT, "cold_residual_4pct");
+        cold_residual(0.06, COLD_LIMIT, "cold_residual_6pct");
+        hold_checks(2000, 1250, "hold");
+
+        clamp_case(0.88, COLD_LIMIT, "clamp_low");
+
+        $display("RESULT checks=%0d failures=%0d", checks, failures);
+        $finish;
+    end
+endmodule
