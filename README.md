@@ -11,9 +11,8 @@ comparator and the logic's accumulator (two gears, ΣΔ-dithered LSB) make the i
 the ring oscillator's 8-bit fine bank; a 4-bit coarse bank sets the band. It is a pre-layout
 design: nothing analog is drawn.
 
-This is the first cut (issue 2): every block in transistors, locked in closed loop at the typical
-corner with the logic co-simulated. Budgets are met later; what is still open is listed in
-`signoff/pending`.
+Every block is in transistors, and the closed loop runs in ngspice with the logic co-simulated.
+What is still open is listed in `signoff/pending`, each row with its reason.
 
 ## Block diagram
 
@@ -35,7 +34,7 @@ corner with the logic co-simulated. Budgets are met later; what is still open is
 
 Cells, ports and conventions: `doc/cells.md`. The plan of record is the project's architecture
 (*meiri-quadlock: architecture and budgets*); the design's failures and fixes are in
-`doc/design-notes.md`; the review findings and their guards in `doc/review.md`.
+`doc/design-notes.md`; the review findings and their guards in `doc/design_review.rst`.
 
 ## Results
 

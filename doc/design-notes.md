@@ -377,7 +377,7 @@ How the figures are taken:
        VCTRL with VMID, the integral path would null the qspd output. The OTA's offset would then
        only move VCTRL by G·Vos, which the fine code absorbs. Each comparator mV would be
        0.64/Kpd = 1.0 ps, and the qspd's ripple at the sampling instant has to be filtered (0.65 mV
-       of 2 f_ref at balance nominally, far more with tail mismatch unless item 2 is taken). This changes the architecture and is open (doc/review.md, DR-3).
+       of 2 f_ref at balance nominally, far more with tail mismatch unless item 2 is taken). This changes the architecture and is open (doc/design_review.rst, DR-3).
 2. **Mismatch in the qspd tails breaks the 2 f_ref cancellation, and a CMFB restores it.** Scratch
    runs at tt, δ = 0, DELVTRAND on the qspd's devices only, seeds 1..20:
    - As built (R_L to vmid), each 4-fin tail copies with about 20 % σ. The tails' difference runs
@@ -603,7 +603,7 @@ gm against input, as gm/gm(0), from the sweep's 5 mV steps:
      - trim the OTA while it is off during the band search.
      If the OTA is taken out of the static error, its offset still moves VCTRL by G·Vos: 40 mV σ,
      120 mV at 3σ, out of the ±0.15 V analog range. So a trim is needed either way unless the
-     offset comes down. It changes the architecture and is open (doc/review.md, DR-3).
+     offset comes down. It changes the architecture and is open (doc/design_review.rst, DR-3).
 2. The systematic offset over corners is ±5.4 mV (F11).
 3. **G tracks a resistor ratio, not gm/I (DR-5).** G = 2B·R_lf / (2/gm1 + Rdeg) (tails and output
    conductance aside), and 2/gm1 is an eighth of the sum.
