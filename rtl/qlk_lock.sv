@@ -2,7 +2,7 @@
 
 module qlk_lock #(
     parameter int LOCK_LEVEL = 5,   // 1/32 LSB
-    parameter int WATCH = 5         // quiet divider cycles: lost 7 or 8 after the last reference edge
+    parameter int WATCH = 4         // quiet divider cycles: lost 6 or 7 after the last reference edge
 ) (
     input  logic              clk,
     input  logic              div_clk,

@@ -25,6 +25,7 @@ module qlk_seq #(
     input  logic              error,
     input  logic              lock,
     input  logic              loss,
+    input  logic [3:0]        level,
     output logic [3:0]        state,
     output logic              ring_en,
     output logic              div_en,
@@ -158,7 +159,8 @@ module qlk_seq #(
                         // still slipping from 1 LSB: the comparator has no sign to give, count again
                         state_n  = SEARCH;
                         refine_n = 1'b1;
-                    end else if (loss || clamp_event) begin
+                    end else if ((loss && level > 4'd1) || clamp_event) begin
+                        // at levels 0 and 1 a slip only says the walk is not over yet
                         restart_n = 1'b1;
                     end
                 end

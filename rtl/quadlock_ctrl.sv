@@ -11,7 +11,7 @@ module quadlock_ctrl #(
     parameter int          DRIFT = 2,
     parameter int          WAKE_DRIFT = 0,
     parameter int          LOCK_LEVEL = 5,
-    parameter int          WATCH = 5,
+    parameter int          WATCH = 4,
     parameter logic [14:0] SEED = 15'h2A5B
 ) (
     input  logic        clk,
@@ -160,6 +160,7 @@ module quadlock_ctrl #(
         .error         (error),
         .lock          (lock),
         .loss          (loss),
+        .level         (level),
         .state         (state),
         .ring_en       (ring_en),
         .div_en        (div_en),
