@@ -213,13 +213,37 @@ def typed_loop(corner, ndiv, fine_lsb_hz):
             "fine_lsb_hz": fine_lsb_hz, "tau_s": TAU_S}
 
 
-def run_corner(corner, ndiv, name=None):
-    """The estimate at a corner with the typed loop, codes and fine LSB from a ring search here.
+def measured_loop(env, ndiv, coarse, fine, fine_lsb_hz):
+    """The loop from the ring and detector benches run here: Kvco on the codes (ring bench's
+    VCTRL +-25 mV points), Kpd G from the detector bench's three delays near balance and the
+    filter pole from its AC run (the detector bench's ideal bias mirrors)."""
+    from qlk import detector
+    kv = ring.simulate(env, [(coarse, fine, -ring.DV_KVCO), (coarse, fine, ring.DV_KVCO)], "budget_kvco")
+    kvco = (kv[1]["f"] - kv[0]["f"]) / (2 * ring.DV_KVCO)
+    rad = 2 * math.pi * F_REF
+    pts = [detector.run_tran(env, f"budget_kpd_{d*1e12:+.0f}ps", d, settle=6, avg=2)
+           for d in detector.KPD_POINTS]
+    kpdg, _ = detector.fit([d * rad for d in detector.KPD_POINTS], [p["vlf"] for p in pts])
+    pole = detector.run_dc_ac(env)["pole"]
+    if kvco <= 0 or kpdg <= 0:
+        raise common.SimError(f"loop from the benches: Kvco {kvco:.4g} Hz/V, Kpd G {kpdg:.4g} V/rad")
+    kpdg *= ndiv / 32
+    return {"K": kpdg * 2 * math.pi * kvco / ndiv, "pole_hz": pole, "ndiv": ndiv, "fref": F_REF,
+            "kvco_hz_per_v": kvco, "kpdg_v_per_rad": kpdg, "fine_lsb_hz": fine_lsb_hz, "tau_s": TAU_S}
+
+
+def run_corner(corner, ndiv, name=None, measure=False):
+    """The estimate at a corner: codes and fine LSB from a ring search here, the loop typed
+    (README.md's table) or, with measure, from the ring and detector benches run here.
 
     Returns (env, loop, result)."""
     env = common.Env(common.dev_env(corner, name=name or f"budget_n{ndiv}"))
     found = ring.search(env, ndiv * F_REF, ring.band_table(env), tag=f"budget{ndiv}")
-    loop = typed_loop(corner, ndiv, (found["f0"] - found["f255"]) / 255)
+    lsb = (found["f0"] - found["f255"]) / 255
+    if measure:
+        loop = measured_loop(env, ndiv, found["coarse"], found["fine"], lsb)
+    else:
+        loop = typed_loop(corner, ndiv, lsb)
     loop.update(coarse=found["coarse"], fine=found["fine"], f_ring=found["known"].get(found["fine"]))
     return env, loop, estimate(env, loop)
 
@@ -228,17 +252,21 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default="tt", choices=sorted(TYPED))
     ap.add_argument("--ndiv", type=int, default=32, choices=(28, 32))
+    ap.add_argument("--measure-loop", action="store_true",
+                    help="take Kvco, Kpd G and the filter pole from the ring and detector benches run here")
     a = ap.parse_args()
     try:
-        env, loop, result = run_corner(a.corner, a.ndiv)
+        env, loop, result = run_corner(a.corner, a.ndiv, measure=a.measure_loop)
     except common.SimError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
     print(f"# jitter estimate, {F_LOW/1e3:.0f} kHz to {F_HIGH/1e6:.0f} MHz at {a.ndiv * F_REF / 1e9:.1f} GHz, "
           f"corner {a.corner} ({env.process}, {env.vdd} V, {env.temp:g} C): from simulated "
           "sensitivities and device noise, not a noise simulation")
+    origin = ("measured here by the ring bench (Kvco) and the detector bench (Kpd G, pole)"
+              if a.measure_loop else f"typed from {TYPED_RUN}")
     print(f"# loop: Kpd G {loop['kpdg_v_per_rad']:.4g} V/rad, Kvco {loop['kvco_hz_per_v']/1e9:.4g} GHz/V, "
-          f"pole {loop['pole_hz']/1e6:.2f} MHz typed from {TYPED_RUN}; tau {loop['tau_s']*1e9:g} ns "
+          f"pole {loop['pole_hz']/1e6:.2f} MHz {origin}; tau {loop['tau_s']*1e9:g} ns "
           f"typed from the architecture's loop budget; K {loop['K']:.4g} /s")
     print(f"# fine LSB {loop['fine_lsb_hz']/1e6:.3f} MHz and codes coarse {loop['coarse']}, fine {loop['fine']} "
           f"({loop['f_ring']/1e9:.4f} GHz) from the ring bench's search run here; Kvco from the "
