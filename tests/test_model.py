@@ -147,3 +147,17 @@ def test_fine_for_interpolates_in_period():
     assert model.fine_for(codes, periods, 1 / 115e-12) == pytest.approx(128 + 127 / 2)
     assert model.fine_for(codes, periods, 1 / 90e-12) == 0.0
     assert model.fine_for(codes, periods, 1 / 130e-12) == 255.0
+
+
+@pytest.mark.parametrize("k, tau", [(7.6e7, 1e-9), (4e7, 0.5e-9), (1.5e8, 1.5e-9)])
+def test_fit_loop_recovers_a_known_loop(k, tau):
+    fs = [m * 250e6 / model.TONE_WINDOW for m in model.TONE_M]
+    pts = list(zip(fs, model.linear_transfer(fs, k, tau, 36e6)))
+    got_k, got_tau = model.fit_loop(pts, 36e6)
+    assert got_k == pytest.approx(k, rel=0.02)
+    assert got_tau == pytest.approx(tau, rel=0.05, abs=0.05e-9)
+
+
+def test_fit_loop_refuses_too_few_points():
+    with pytest.raises(common.SimError):
+        model.fit_loop([(1e6, 1.0)], 36e6)

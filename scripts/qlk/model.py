@@ -38,6 +38,7 @@ TONE_M = [8, 16, 24, 32, 40, 48, 56, 64, 68, 72, 76, 80, 84, 88, 96, 104, 112, 1
           200, 240, 320]
 JTF_LOCK_CYCLES = 2000
 BW_CENTRE_HZ = 18.5e6
+K_NOMINAL = 7.6e7          # the loop budget's K at both N
 
 COLD_CYCLES = 8000
 SLEEP_CYCLES = 250
@@ -92,18 +93,26 @@ def ring_params(env, ndivs):
     temps = [env.temp] + [env.temp + s * DRIFT_C for s in (-1, 1)
                           if TEMP_RANGE[0] <= env.temp + s * DRIFT_C <= TEMP_RANGE[1]]
     temps.sort()
-    g, h, codes = {}, {}, {}
+    g, h, codes, f_ring, kvco, lsb = {}, {}, {}, {}, {}, {}
     for n, b in sorted(targets.items()):
         codes[n] = int(round(fine_for(FINE_CODES, periods[b], n * 250e6)))
+        k = max(1, next(i for i, c in enumerate(FINE_CODES) if c >= codes[n]))
+        slope = (periods[b][k] - periods[b][k - 1]) / (FINE_CODES[k] - FINE_CODES[k - 1])
+        lsb[n] = slope * (n * 250e6) ** 2
         if b in g:
+            f_ring[n] = ring_f(env, b, codes[n])
+            kvco[n] = kvco[next(m for m in kvco if targets[m] == b)]
             continue
         code = codes[n]
         f0 = ring_f(env, b, code)
+        f_ring[n] = f0
         g[b] = [1.0 if dv == 0.0 else ring_f(env, b, code, dv) / f0 for dv in VCTRL_POINTS]
         h[b] = [1.0 if t == env.temp else ring_f(env, b, code, 0.0, t) / f0 for t in temps]
         if any(y <= x for x, y in zip(g[b], g[b][1:])):
             raise common.SimError(f"model: band {b}: frequency not rising with VCTRL: {g[b]}")
-        log(f"model: band {b} at fine {code}: Kvco {(g[b][6] - g[b][4]) / 0.04 * f0 / 1e9:.3f} GHz/V, "
+        i0 = VCTRL_POINTS.index(0.0)
+        kvco[n] = (g[b][i0 + 1] - g[b][i0 - 1]) / (VCTRL_POINTS[i0 + 1] - VCTRL_POINTS[i0 - 1]) * f0
+        log(f"model: band {b} at fine {code}: Kvco {kvco[n] / 1e9:.3f} GHz/V, "
             f"temperature ratios " + ", ".join(f"{t:g} C: {x:.5f}" for t, x in zip(temps, h[b])))
     # bands without their own tuning and temperature rows take the nearest target band's
     for b in bands:
@@ -115,7 +124,8 @@ def ring_params(env, ndivs):
         "ring_dp": [x for b in bands for x in dp[b]], "ring_v": VCTRL_POINTS,
         "ring_g": [x for b in bands for x in g[b]], "ring_temps": temps,
         "ring_h": [x for b in bands for x in h[b]],
-    }, {"targets": targets, "codes": codes, "periods": periods, "f128": f128}
+    }, {"targets": targets, "codes": codes, "periods": periods, "f128": f128, "f_ring": f_ring,
+        "kvco": kvco, "fine_lsb_hz": lsb}
 
 
 def detector_tran(env, name, d, gsel, settle=6, avg=2):
@@ -167,13 +177,18 @@ def detector_params(env):
     if slope <= 0:
         raise common.SimError(f"model: qspd gain {slope:.4g} V/rad has the wrong sense")
     tau = 1.0 / (2 * math.pi * dc["pole"])
+    kpdg = {}
+    for gsel, n in ((1, 32), (0, 28)):
+        j = vid.index(min(vid, key=abs))
+        lo, hi = max(0, j - 1), min(len(vid) - 1, j + 1)
+        kpdg[n] = slope * (curves[gsel][hi] - curves[gsel][lo]) / (vid[hi] - vid[lo]) * r_lf
     return {
         "qspd_theta": theta, "qspd_vpd": vpd, "ota_vid": vid,
         "ota_i_n32": curves[1], "ota_i_n28": curves[0],
         "lf_r_ohm": r_lf, "lf_pole_hz": dc["pole"],
         # park gate (two 4-fin devices, a few kohm) against R_lf: a quarter of R_lf*C_lf, not measured
         "lf_park_tau_s": tau / 4,
-    }, {"kpd": slope, "g_ratio": dc["g0"] / dc["g1"], "pole": dc["pole"], "r_lf": r_lf}
+    }, {"kpd": slope, "g_ratio": dc["g0"] / dc["g1"], "pole": dc["pole"], "r_lf": r_lf, "kpdg": kpdg}
 
 
 def comparator_params(env):
@@ -447,6 +462,45 @@ def bandwidth_peaking(points):
     return bw, max(0.0, float(peak))
 
 
+def linear_transfer(f, k, tau, pole_hz):
+    """H = L / (1 + L), L = K exp(-s tau) / (s (1 + s / wp)): the loop model of the jitter budget."""
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    loop = k * np.exp(-s * tau) / (s * (1 + s / (2 * math.pi * pole_hz)))
+    return loop / (1 + loop)
+
+
+def fit_loop(points, pole_hz):
+    """K (1/s) and tau (s) of the linear loop model closest to the measured transfer (least
+    squares on the complex points, a grid refined three times)."""
+    if len(points) < 3:
+        raise common.SimError(f"model: {len(points)} transfer points, at least 3 needed for the fit")
+    fs = np.array([p[0] for p in points], dtype=float)
+    hs = np.array([p[1] for p in points], dtype=complex)
+    if not np.all(np.isfinite(hs)):
+        raise common.SimError("model: transfer points not finite")
+    k_lo, k_hi, t_lo, t_hi = 1e7, 1e9, 0.0, 5e-9
+    for _ in range(4):
+        ks = np.geomspace(k_lo, k_hi, 61)
+        ts = np.linspace(t_lo, t_hi, 61)
+        cost = np.array([[np.sum(np.abs(linear_transfer(fs, k, t, pole_hz) - hs) ** 2) for t in ts] for k in ks])
+        i, j = np.unravel_index(np.argmin(cost), cost.shape)
+        k_lo, k_hi = ks[max(i - 2, 0)], ks[min(i + 2, len(ks) - 1)]
+        t_lo, t_hi = ts[max(j - 2, 0)], ts[min(j + 2, len(ts) - 1)]
+    return float(ks[i]), float(ts[j])
+
+
+def budget_loop(params, ndiv, points):
+    """The jitter budget's loop at N = ndiv: K and tau fitted to the model's transfer, the
+    filter's pole, and the blocks' gains at the channel's codes."""
+    info = params["info"]
+    k, tau = fit_loop(points, info["pole"])
+    b = info["targets"][ndiv]
+    return {"K": k, "tau_s": tau, "pole_hz": info["pole"], "ndiv": ndiv, "fref": 250e6,
+            "kvco_hz_per_v": info["kvco"][ndiv], "kpdg_v_per_rad": info["kpdg"][ndiv],
+            "fine_lsb_hz": info["fine_lsb_hz"][ndiv], "coarse": b, "fine": info["codes"][ndiv],
+            "f_ring": info["f_ring"][ndiv]}
+
+
 def jtf_figures(bws, peaks):
     """Of the channels' bandwidths the one farther from 18.5 MHz, and the larger peaking."""
     if not bws or set(bws) != set(peaks):
@@ -540,8 +594,8 @@ def jitter_estimate(env, loops):
     if total is None or not math.isfinite(total) or total <= 0:
         raise common.SimError(f"model: budget.estimate gave no total_ps: {est}")
     for k, v in est.items():
-        if k != "total_ps":
-            log(f"model: jitter {k}: {v}")
+        if k.endswith("_ps") and k != "total_ps":
+            log(f"model: jitter estimate, {k[:-3]}: {v:.4f} ps")
     return total
 
 
@@ -591,14 +645,25 @@ def main(env, args):
         if bp is None:
             continue
         bws[n], peaks[n] = bp
-        loops[n] = {"ndiv": n, "jtf": pts, "params": params}
+        loops[n] = attempt(f"loop fit N = {n}", budget_loop, params, n, pts)
         log(f"model: N = {n}: jitter transfer -3 dB at {bws[n]/1e6:.3f} MHz, peaking {peaks[n]:.3f} dB")
+        if loops[n] is not None:
+            lp = loops[n]
+            log(f"model: N = {n}: fitted loop K {lp['K']:.4g} /s, tau {lp['tau_s']*1e9:.3f} ns; blocks: Kpd*G "
+                f"{lp['kpdg_v_per_rad']:.4f} V/rad, Kvco {lp['kvco_hz_per_v']/1e9:.4f} GHz/V give K "
+                f"{lp['kpdg_v_per_rad'] * 2 * math.pi * lp['kvco_hz_per_v'] / n:.4g} /s; fine LSB "
+                f"{lp['fine_lsb_hz']/1e6:.3f} MHz")
 
+    for n in sorted(bws):
+        common.figure(f"jtf_bw_mhz_n{n}", bws[n] / 1e6, "{:.3f}")
+        common.figure(f"jtf_peaking_db_n{n}", peaks[n], "{:.3f}")
+        if loops.get(n) is not None:
+            common.figure(f"k_ratio_n{n}", loops[n]["K"] / K_NOMINAL, "{:.4f}")
     if len(bws) == len(ndivs):
         bw, peak = jtf_figures(bws, peaks)
         common.figure("jtf_bw_mhz", bw / 1e6, "{:.3f}")
         common.figure("jtf_peaking_db", peak, "{:.3f}")
-    if 32 in loops:
+    if loops.get(32) is not None:
         total = attempt("jitter", jitter_estimate, env, loops)
         if total is not None:
             common.figure("jitter_rms_ps", total, "{:.4f}")
