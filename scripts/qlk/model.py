@@ -42,6 +42,7 @@ K_NOMINAL = 7.6e7          # the loop budget's K at both N
 
 COLD_CYCLES = 8000
 SLEEP_CYCLES = 250
+SETTLED_CYCLES = 500      # locked this long before standby
 RELOCK_AFTER = 3000
 
 RECORD_COLUMNS = ["cycle", "time_ns", "dev_ps", "err_ps", "vctrl_mv", "coarse", "fine", "level",
@@ -521,9 +522,9 @@ def coldstart(exe, folder, params, ndiv):
     return rec, (None if c is None else c * T_REF_PS * 1e-6)
 
 
-def relock(exe, folder, params, ndiv, temp_to, sleep_at=COLD_CYCLES // 2):
-    """Locked from a cold start, standby, the die moved to temp_to, wake: time from the wake
-    write to the lock flag with the phase within LOCK_PS for good, in us."""
+def relock(exe, folder, params, ndiv, temp_to, sleep_at):
+    """Locked from a cold start, standby at cycle sleep_at, the die moved to temp_to, wake:
+    time from the wake write to the lock flag with the phase within LOCK_PS for good, in us."""
     wake = sleep_at + SLEEP_CYCLES
     sc = {"run_cycles": wake + RELOCK_AFTER,
           "host_writes": [(1, CTRL, channel_bits(ndiv)), (sleep_at, CTRL, channel_bits(ndiv) | STANDBY),
@@ -617,11 +618,18 @@ def main(env, args):
     temps = [env.temp + s * DRIFT_C for s in (-1, 1)
              if TEMP_RANGE[0] <= env.temp + s * DRIFT_C <= TEMP_RANGE[1]]
 
-    relocks = []
+    colds, relocks = {}, []
     for n in ndivs:
+        r = attempt(f"cold start N = {n}", coldstart, exe, folder, params, n)
+        colds[n] = None if r is None else r[1]
+        log(f"model: cold start N = {n}: " + ("no lock for good in the run" if colds[n] is None
+                                               else f"{colds[n]:.3f} us"))
         for t in temps:
-            r = attempt(f"relock N = {n} to {t:g} C", relock, exe, folder, params, n, t)
-            us = None if r is None else r[1]
+            us = None
+            if colds[n] is not None:
+                sleep_at = int(round(colds[n] / (T_REF_PS * 1e-6))) + SETTLED_CYCLES
+                r = attempt(f"relock N = {n} to {t:g} C", relock, exe, folder, params, n, t, sleep_at)
+                us = None if r is None else r[1]
             log(f"model: relock N = {n}, {env.temp:g} -> {t:g} C: "
                 + ("no lock for good in the run" if us is None else f"{us:.3f} us"))
             relocks.append(us)
@@ -630,12 +638,8 @@ def main(env, args):
             common.figure("relock_us", max(relocks), "{:.4f}")
         return 0
 
-    colds, bws, peaks, loops = [], {}, {}, {}
+    bws, peaks, loops = {}, {}, {}
     for n in ndivs:
-        r = attempt(f"cold start N = {n}", coldstart, exe, folder, params, n)
-        us = None if r is None else r[1]
-        log(f"model: cold start N = {n}: " + ("no lock for good in the run" if us is None else f"{us:.3f} us"))
-        colds.append(us)
         b = params["info"]["targets"][n]
         code = params["info"]["codes"][n]
         pts = attempt(f"jitter transfer N = {n}", jtf, exe, folder, params, n, b, code)
@@ -669,6 +673,6 @@ def main(env, args):
             common.figure("jitter_rms_ps", total, "{:.4f}")
     if None not in relocks:
         common.figure("relock_us", max(relocks), "{:.4f}")
-    if None not in colds:
-        common.figure("coldstart_us", max(colds), "{:.4f}")
+    if None not in colds.values():
+        common.figure("coldstart_us", max(colds.values()), "{:.4f}")
     return 0
