@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from qlk import loop  # noqa: E402
+from qlk import loop, measure  # noqa: E402
 
 OUT = Path(__file__).resolve().parents[1] / "doc" / "plots" / "lock_transient.png"
 
@@ -31,8 +31,13 @@ def main():
     keep = t >= c["release"] - 4e-9
     fig, ax = plt.subplots(4, 1, figsize=(7, 7.5), sharex=True,
                            gridspec_kw={"height_ratios": [3, 2, 2, 1.2]})
-    ax[0].plot(tr, c["error"] * 1e12, ".-", ms=3, lw=0.8)
-    window = tr[-loop.WINDOW_CYCLES]
+    ax[0].plot(tr, c["error"] * 1e12, ".-", ms=3, lw=0.8, label="each cycle")
+    ok = np.isfinite(c["error"])
+    if np.sum(ok) >= 8:
+        ax[0].plot(tr[ok][7:], measure.averaged(c["error"][ok], 8) * 1e12, lw=0.8, color="C3",
+                   label="8-cycle mean")
+    ax[0].legend(fontsize=7, loc="best")
+    window = tr[-min(loop.WINDOW_CYCLES, len(tr))]
     for a in ax:
         a.axvspan(window, tr[-1] + 4, color="0.92", zorder=0)
         a.grid(alpha=0.3)
@@ -42,8 +47,8 @@ def main():
                lw=0.4)
     ax[1].set_ylabel("VCTRL - VMID\n(mV)")
     ax[2].step(tr, c["fine"], where="post", lw=0.8)
-    ax[2].plot(tr, np.convolve(c["fine"], np.ones(8) / 8, mode="same"), lw=0.8, color="C3",
-               label="8-cycle mean")
+    if len(tr) >= 8:
+        ax[2].plot(tr[7:], measure.averaged(c["fine"], 8), lw=0.8, color="C3", label="8-cycle mean")
     ax[2].legend(fontsize=7, loc="best")
     ax[2].set_ylabel("fine code")
     ax[3].step(tr, c["level"], where="post", lw=0.8)

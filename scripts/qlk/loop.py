@@ -277,7 +277,8 @@ def main(env, args):
     wall0 = time.time()
     ftarget = ndiv * FREF
     coarse, fine = find_codes(env, behav, ftarget, folder)
-    pool = None if behav else ProcessPoolExecutor(max_workers=1)
+    # development: nomodel leaves the model out (one core)
+    pool = None if behav or "nomodel" in rest else ProcessPoolExecutor(max_workers=1)
     params_job = None if pool is None else pool.submit(model_parameters, env, ndiv)
     release_ps = release_extra if release_extra is not None else \
         (STEP_PS - RELEASE_BASE_PS[ndiv]) % int(round(TREF * 1e12))
@@ -356,3 +357,16 @@ def compare(env, ndiv, params_job, coarse, fine, res):
     except ValueError as e:
         log(f"loop: no model_overshoot_error_pct: {e}")
     common.figure("model_fine_error_lsb", abs(mf - res["fine_mean"]), "{:.3f}")
+    if env.corner == "tt" and ndiv == 32:
+        from . import model
+        estimate = getattr(model, "jitter_s", None)
+        try:
+            jitter = estimate(env, params, ndiv=32) if estimate else None
+        except (common.SimError, ValueError, KeyError) as e:
+            log(f"loop: no model jitter: {e}")
+            jitter = None
+        if jitter:
+            log(f"loop: model jitter {jitter * 1e12:.4f} ps rms")
+            common.figure("fom_db", measure.fom_db(jitter, res["power_w"]), "{:.2f}")
+        else:
+            log("loop: no fom_db: the model gives no jitter estimate")
