@@ -51,6 +51,13 @@ module tb_qlk_count;
 
     int value, counted, cycles, low, high;
     bit flagged, any_flag;
+    real ratio, worst_count, worst_edges;
+    logic [31:0] seed;
+
+    function automatic real next_fraction();
+        seed = seed * 32'd1664525 + 32'd1013904223;
+        return $itor(seed[31:8]) / 16777216.0;
+    endfunction
 
     initial begin
         #0.2 rst_n = 1'b0;
@@ -113,6 +120,25 @@ module tb_qlk_count;
         measure(2.3, 1'b0, value, counted, flagged);
         check(counted >= 146 && counted <= 148, "edges_full_window",
               $sformatf("%0d edges in 64 cycles at r = 2.3 (expect 147 +- 1)", counted));
+
+        // divider started at scattered phases against the reference, a fixed sequence
+        seed = 32'd12345;
+        worst_count = 0;
+        worst_edges = 0;
+        for (int i = 0; i < 16; i++) begin
+            ring_en = 1'b0;
+            repeat (1 + int'(77.0 * next_fraction())) #0.05;
+            ring_en = 1'b1;
+            ratio = 0.9 + 0.2 * next_fraction();
+            measure(ratio, 1'b0, value, counted, flagged);
+            if (value - 256.0 * (ratio - 1.0) > worst_count) worst_count = value - 256.0 * (ratio - 1.0);
+            if (256.0 * (ratio - 1.0) - value > worst_count) worst_count = 256.0 * (ratio - 1.0) - value;
+            if (counted - 64.0 * ratio > worst_edges) worst_edges = counted - 64.0 * ratio;
+            if (64.0 * ratio - counted > worst_edges) worst_edges = 64.0 * ratio - counted;
+        end
+        check(worst_count < 1.5 && worst_edges < 1.5, "scattered_phases",
+              $sformatf("16 starts, r = 0.9 .. 1.1: count off by %.2f, edges off by %.2f at most",
+                        worst_count, worst_edges));
 
         $display("RESULT checks=%0d failures=%0d", checks, failures);
         $finish;
