@@ -1,3 +1,4 @@
+import copy
 import math
 import shutil
 import subprocess
@@ -220,7 +221,11 @@ def comparator_params(env):
 
 
 def extract(env, ndivs=(28, 32)):
-    """Every block's parameters from its own simulations at env's corner, in env's run folder."""
+    """Every block's parameters from its own simulations at env's corner, in the folder
+    model_blocks of env's run folder (so a bench running beside it shares no file)."""
+    env = copy.copy(env)
+    env.dir = Path(env.dir) / "model_blocks"
+    env.dir.mkdir(parents=True, exist_ok=True)
     blocks, info = {"vdd": env.vdd, "t_ref_ps": T_REF_PS, "t_step_ps": T_STEP_PS, "temp_c": env.temp}, {}
     for fn in (ring_params, detector_params, comparator_params):
         p, i = fn(env, ndivs) if fn is ring_params else fn(env)
