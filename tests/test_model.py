@@ -161,3 +161,34 @@ def test_fit_loop_recovers_a_known_loop(k, tau):
 def test_fit_loop_refuses_too_few_points():
     with pytest.raises(common.SimError):
         model.fit_loop([(1e6, 1.0)], 36e6)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_case_files_hold_what_their_figures_give(corner):
+    path = model.ROOT / "tests" / "cases" / f"model_{corner}.params"
+    fig, values = model.read_case(path)
+    assert set(fig) == set(model.CASE_FIGURES)
+    want = model.case_params(fig)
+    assert set(values) == set(want)
+    for name, v in want.items():
+        v = list(v) if isinstance(v, (list, tuple)) else [v]
+        assert values[name] == pytest.approx(v, rel=1e-9, abs=1e-30), name
+
+
+def test_case_params_places_8g0_at_its_fine_position():
+    fig, _ = model.read_case(model.ROOT / "tests" / "cases" / "model_ss.params")
+    p = model.case_params(fig)
+    b = model.CASE_BAND_8G0
+    codes = p["ring_codes"]
+    # band 0's row, relative to its own period, holds on every band
+    periods = [1 / p["ring_f128"][b] * (1 + d * p["ring_f128"][0]) for d in p["ring_dp"][:len(codes)]]
+    assert model.fine_for(codes, periods, 8.0e9) / 255 == pytest.approx(fig["fine_pos_8g0"], abs=0.005)
+    with pytest.raises(common.SimError):
+        model.case_params({k: v for k, v in fig.items() if k != "kvco_ghz_per_v"})
+
+
+def test_read_case_refuses_a_short_line(tmp_path):
+    bad = tmp_path / "bad.params"
+    bad.write_text("# figure vdd = 0.7\nring_f128 16 1 2 3\n")
+    with pytest.raises(common.SimError):
+        model.read_case(bad)
