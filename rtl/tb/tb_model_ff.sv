@@ -2,7 +2,7 @@
 
 // the logic around the model at ff (tests/cases/model_ff.params): cold starts with 2, 4 and
 // 6 % left after the band search (DR-24; 6.5 % cannot be left at ff, where the band step is
-// 6.06 %), hold (DR-4), a drift into the fine clamp (DR-9)
+// 6.06 %), hold (DR-4), a drift into the fine clamp and channel writes while locked (DR-9)
 module tb_model_ff;
     `include "tb_check.svh"
     `include "tb_model_loop.svh"
@@ -16,6 +16,8 @@ module tb_model_ff;
         hold_checks(2000, 1250, "hold");
 
         clamp_case(0.88, COLD_LIMIT, "clamp_low");
+        channel_case(1'b0, COLD_LIMIT, "channel_32_to_28");
+        channel_case(1'b1, COLD_LIMIT, "channel_28_to_32");
 
         $display("RESULT checks=%0d failures=%0d", checks, failures);
         $finish;

@@ -169,3 +169,14 @@
         check(taken <= limit, tag, $sformatf("to %g C: locked for good %0d cycles after wake (limit %0d)",
                                              temp_to, taken, limit));
     endtask
+
+    // DR-9: channel written while locked; the loop locks on the new channel with the fine code
+    // inside 16..240
+    task automatic channel_case(input logic n32, input int limit, input string tag);
+        int taken;
+        write(4'h0, {7'd0, n32});
+        settle(limit, 200, taken);
+        check(taken <= limit && gsel == n32 && int'(f) >= 16 && int'(f) <= 240, tag,
+              $sformatf("N = %0d: locked for good after %0d cycles, coarse %0d fine %0d",
+                        n32 ? 32 : 28, taken, coarse_code(), f));
+    endtask
