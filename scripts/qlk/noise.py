@@ -29,18 +29,6 @@ SETTLE = 16          # cycles before the first kick
 STEPS = 200          # time steps a cycle (jitter accuracy)
 WIDTH = 2e-12        # triangular kick, base width
 
-# ring_core devices: name -> (drain, gate, source, bulk, polarity); nodes as in ring_core
-RING_DEVICES = {
-    "np0": ("out0", "out2", "vdd", "vdd", "p"), "npe": ("out0", "en", "vdd", "vdd", "p"),
-    "nn0": ("out0", "out2", "xs0", "vss", "n"), "ne0": ("xs0", "en", "vsn", "vss", "n"),
-    "np1": ("out1", "out0", "vdd", "vdd", "p"), "nn1": ("out1", "out0", "xs1", "vss", "n"),
-    "ns1": ("xs1", "vdd", "vsn", "vss", "n"), "np2": ("out2", "out1", "vdd", "vdd", "p"),
-    "nn2": ("out2", "out1", "xs2", "vss", "n"), "ns2": ("xs2", "vdd", "vsn", "vss", "n"),
-    "nf": ("vsn", "vbn", "vss", "vss", "n"), "nc": ("vsn", "vctrl", "vss", "vss", "n"),
-}
-RING_FINS = {"np0": 48, "npe": 2, "nn0": 48, "ne0": 96, "np1": 48, "nn1": 48, "ns1": 96,
-             "np2": 48, "nn2": 48, "ns2": 96, "nf": 240, "nc": 18}
-
 DEVICE = re.compile(r"^\s*(N\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+([np]mos_\w+)\s+nfin\s*=\s*(\d+)", re.I)
 
 
