@@ -90,12 +90,16 @@ module qlk_integ #(
             timer_n = timer - 1'b1;
         end else if (en) begin
             if (reversal) begin
-                // halve; the coarse levels take no step and let the loop settle
                 run_n       = '0;
                 last_down_n = down;
                 if (level_q < 4'd8) level_n = level_q + 1'b1;
-                if (level_q < 4'd2) timer_n = TW'(HOLD);
-                else begin
+                if (level_q < 4'd2) begin
+                    // stepping every second cycle, the code has overshot by about WAIT / 2 steps
+                    // when the decision turns: go back that far, then hold while the loop settles
+                    take    = wait_cycles != 4'd0;
+                    step    = ((16'h0100 >> level_q) * 16'(wait_cycles)) >> 1;
+                    timer_n = TW'(HOLD);
+                end else begin
                     take    = 1'b1;
                     step    = 16'h0100 >> level_n;
                     timer_n = TW'(wait_cycles);

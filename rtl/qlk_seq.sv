@@ -3,7 +3,8 @@
 module qlk_seq #(
     parameter int BIAS_CYCLES = 16,
     parameter int PULL = 16,        // cycles of phase pull-in before the first window counts
-    parameter int WAKE_DRIFT = 0,   // wake counts that still resume the held level
+    parameter int W = 64,
+    parameter int QUICK = 16,
     parameter int CENTRE_LO = 72,
     parameter int CENTRE_HI = 183,
     parameter int RECENTRES = 2
@@ -42,6 +43,7 @@ module qlk_seq #(
     output logic              integ_load,
     output logic              integ_restart,
     output logic              count_clear,
+    output logic              count_quick,
     output logic              clamp_event,
     output logic              cal_error
 );
@@ -56,12 +58,14 @@ module qlk_seq #(
     logic          lock_seen;
     logic          clamp_seen;
     logic [1:0]    slips;
+    logic [3:0]    calm;
 
     logic [3:0] state_n;
     logic       search_needed_n, cal_error_n;
     logic [1:0] recentres_n;
     logic       start_n, up_n, down_n, refine_n, abort_n, override_n, load_n, restart_n, clear_n;
     logic [1:0] slips_n;
+    logic [3:0] calm_n;
     logic       clamped, lock_rise, drifted;
     logic [7:0] drift_size;
 
@@ -69,7 +73,7 @@ module qlk_seq #(
     assign clamp_event = tracking && clamped && !clamp_seen;
     assign lock_rise   = lock && !lock_seen;
     assign drift_size  = count < 0 ? 8'(-count) : 8'(count);
-    assign drifted     = error || drift_size > 8'(WAKE_DRIFT);
+    assign drifted     = error || drift_size != 8'd0;
 
     always_comb begin
         state_n         = state;
@@ -81,6 +85,7 @@ module qlk_seq #(
         down_n          = 1'b0;
         refine_n        = 1'b0;
         abort_n         = 1'b0;
+        calm_n          = state == WAKE ? calm : 4'd0;
         if (state != TRACK || (done && count == 8'sd0 && !error)) slips_n = '0;
         else if (loss && slips != 2'd3) slips_n = slips + 1'b1;
         else slips_n = slips;
@@ -181,9 +186,17 @@ module qlk_seq #(
                     end
                 end
                 WAKE: if (done) begin
-                    // one count is 4 to 10 LSB, far quicker to walk from 1 LSB than from the held level
-                    state_n   = TRACK;
-                    restart_n = drifted;
+                    // quick windows end the check at the first count, else add up to one full
+                    // window; one count is 4 to 10 LSB, quicker walked from 1 LSB than by the
+                    // held level's up-shifts
+                    if (drifted) begin
+                        state_n   = TRACK;
+                        restart_n = 1'b1;
+                    end else if (32'(calm) + 1 >= W / QUICK) begin
+                        state_n = TRACK;
+                    end else begin
+                        calm_n = calm + 1'b1;
+                    end
                 end
                 FAIL: if (channel_write && ovr_en) begin
                     state_n         = TRACK;
@@ -217,6 +230,7 @@ module qlk_seq #(
             band_step_down <= 1'b0;
             band_refine    <= 1'b0;
             slips          <= '0;
+            calm           <= '0;
             band_abort     <= 1'b0;
             override       <= 1'b0;
             integ_load     <= 1'b0;
@@ -242,6 +256,7 @@ module qlk_seq #(
             band_step_down <= down_n;
             band_refine    <= refine_n;
             slips          <= slips_n;
+            calm           <= calm_n;
             band_abort     <= abort_n;
             override       <= override_n;
             integ_load     <= load_n;
@@ -255,6 +270,7 @@ module qlk_seq #(
         end
     end
 
-    assign searching = state == SEARCH;
-    assign tracking  = state == TRACK;
+    assign searching   = state == SEARCH;
+    assign count_quick = state == WAKE;
+    assign tracking    = state == TRACK;
 endmodule

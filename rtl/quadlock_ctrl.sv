@@ -9,7 +9,6 @@ module quadlock_ctrl #(
     parameter int          HOLD = 16,
     parameter int          RUN = 64,
     parameter int          DRIFT = 2,
-    parameter int          WAKE_DRIFT = 0,
     parameter int          LOCK_LEVEL = 5,
     parameter int          WATCH = 4,
     parameter logic [14:0] SEED = 15'h2A5B
@@ -53,7 +52,8 @@ module quadlock_ctrl #(
     logic [3:0]        state;
     logic              searching, tracking, band_start, band_step_up, band_step_down, band_refine;
     logic              band_abort;
-    logic              override, integ_load, integ_restart, count_clear, clamp_event, cal_error;
+    logic              override, integ_load, integ_restart, count_clear, count_quick, clamp_event;
+    logic              cal_error;
     logic              loss;
 
     qlk_regs u_regs (
@@ -92,7 +92,7 @@ module quadlock_ctrl #(
         .div_i   (div_i),
         .div_q   (div_q),
         .clear   (searching ? band_clear : count_clear),
-        .quick   (searching && band_quick),
+        .quick   (searching ? band_quick : count_quick),
         .done    (done),
         .count   (count),
         .edges   (edges),
@@ -142,7 +142,7 @@ module quadlock_ctrl #(
         .clamp_hi   (clamp_hi)
     );
 
-    qlk_seq #(.BIAS_CYCLES(BIAS_CYCLES), .PULL(PULL), .WAKE_DRIFT(WAKE_DRIFT)) u_seq (
+    qlk_seq #(.BIAS_CYCLES(BIAS_CYCLES), .PULL(PULL), .W(W), .QUICK(QUICK)) u_seq (
         .clk           (clk),
         .rst_n         (rst_n),
         .standby       (standby),
@@ -177,6 +177,7 @@ module quadlock_ctrl #(
         .integ_load    (integ_load),
         .integ_restart (integ_restart),
         .count_clear   (count_clear),
+        .count_quick   (count_quick),
         .clamp_event   (clamp_event),
         .cal_error     (cal_error)
     );

@@ -41,12 +41,12 @@ module tb_qlk_integ;
         return $itor(code) + $itor(frac) / 256.0;
     endfunction
 
-    // the code must never wrap or jump: at most one whole step and a carry a cycle
+    // the code must never wrap: at most a back-step of 7.5 LSB and a carry a cycle
     int         jumps = 0;
     logic [7:0] fine_last = 8'd128;
     always @(posedge clk) begin
         #0.1;
-        if (rst_n && !load && (fine > fine_last ? fine - fine_last : fine_last - fine) > 8'd2) begin
+        if (rst_n && !load && (fine > fine_last ? fine - fine_last : fine_last - fine) > 8'd9) begin
             jumps++;
             $display("ASSERT fine jumped %0d -> %0d at %0t", fine_last, fine, $time);
         end
@@ -82,17 +82,20 @@ module tb_qlk_integ;
         check(steps == 20 && gap_bad == 0 && code == 8'd120 && level == 4'd0, "level0_every_second",
               $sformatf("%0d steps of 1 LSB in 40 cycles, %0d off the pattern, code %0d", steps, gap_bad, code));
 
-        // reversal at level 0: halve, no step, hold 16 cycles
+        // reversal at level 0: halve, back WAIT / 2 steps, hold 16 cycles
         up = 1'b1;
+        held = acc_value();
+        tick(1);
+        moved = acc_value() - held;
         held = acc_value();
         first = -1;
         for (int i = 0; i < 30 && first < 0; i++) begin
             tick(1);
-            if (acc_value() != held) first = i + 1;
+            if (acc_value() != held) first = i + 2;
         end
-        check(level == 4'd1 && first == 18 && acc_value() == held - 0.5, "reversal_hold",
-              $sformatf("level %0d, first move %0d cycles after the reversal (expect 18), by %.3f",
-                        level, first, acc_value() - held));
+        check(level == 4'd1 && moved == -4.0 && first == 18 && acc_value() == held - 0.5, "reversal_hold",
+              $sformatf("level %0d, back %.3f at the reversal (expect -4), next move %0d cycles after it (expect 18) by %.3f",
+                        level, moved, first, acc_value() - held));
 
         // level 1 keeps every second cycle
         held = acc_value();
@@ -100,11 +103,16 @@ module tb_qlk_integ;
         check(acc_value() == held - 2.0 && level == 4'd1, "level1_every_second",
               $sformatf("%.3f LSB in 8 cycles at level 1 (expect -2.0)", acc_value() - held));
 
-        // reversal at level 1: level 2 after a hold, then one step per WAIT + 1 cycles
+        // reversal at level 1: back WAIT / 2 half steps, level 2 after a hold, then one step per
+        // WAIT + 1 cycles
         up = 1'b0;
         wait_cycles = 4'd5;
-        tick(20);
-        check(level == 4'd2, "reversal_level2", $sformatf("level %0d", level));
+        held = acc_value();
+        tick(2);
+        moved = acc_value() - held;
+        tick(18);
+        check(level == 4'd2 && moved == 1.25, "reversal_level2",
+              $sformatf("level %0d, back %.3f at the reversal (expect 1.25)", level, moved));
         held = acc_value();
         steps = 0;
         for (int i = 0; i < 60; i++) begin
@@ -219,7 +227,7 @@ module tb_qlk_integ;
         check(code == 8'd90 && frac == 8'd0 && level == 4'd3, "enable_holds",
               $sformatf("code %0d.%0d level %0d after 50 cycles disabled", code, frac, level));
 
-        check(jumps == 0, "no_wrap", $sformatf("%0d jumps of more than 2 codes", jumps));
+        check(jumps == 0, "no_wrap", $sformatf("%0d jumps of more than 9 codes", jumps));
         $display("RESULT checks=%0d failures=%0d", checks, failures);
         $finish;
     end
