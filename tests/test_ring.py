@@ -64,7 +64,7 @@ def test_main_band_choice_fine_position_and_figures(tmp_path, monkeypatch, capsy
     out = run_main(model, monkeypatch, capsys)
     for name, ft in (("7g0", 7.0e9), ("8g0", 8.0e9)):
         x = model.fine_for(int(out[f"coarse_{name}"]), ft)
-        assert 64 <= round(x) <= 192
+        assert ring.FINE_LO <= round(x) <= ring.FINE_HI
         assert out[f"fine_pos_{name}"] == pytest.approx(x / 255, abs=1e-4)
         assert out[f"fine_{name}"] == round(x)
     c8, f8 = int(out["coarse_8g0"]), int(out["fine_8g0"])
@@ -86,7 +86,7 @@ def test_search_recentres_from_the_first_band_reached(tmp_path, monkeypatch):
     table = ring.band_table(model.env)
     # 8.0 GHz: band 3 is the slowest that reaches it at fine 128, but needs fine 226 there
     assert table[3] >= 8.0e9 > table[4]
-    assert model.fine_for(3, 8.0e9) > 192
+    assert model.fine_for(3, 8.0e9) > ring.FINE_HI
     r = ring.search(model.env, 8.0e9, table, tag="s8")
     assert (r["coarse"], r["fine"]) == (4, round(model.fine_for(4, 8.0e9)))
     assert r["fine_pos"] == pytest.approx(model.fine_for(4, 8.0e9) / 255, abs=1e-5)
@@ -97,7 +97,7 @@ def test_search_stays_on_the_last_band(tmp_path, monkeypatch):
     monkeypatch.setattr(ring, "simulate", model.simulate)
     table = ring.band_table(model.env)
     r = ring.search(model.env, 3.8e9, table, tag="s38")
-    assert r["coarse"] == 15 and r["fine"] > 192
+    assert r["coarse"] == 15 and r["fine"] > ring.FINE_HI
     assert r["fine_pos"] == pytest.approx(model.fine_for(15, 3.8e9) / 255, abs=1e-5)
 
 

@@ -11,7 +11,7 @@ SETTLE = 16          # cycles before the count: the off elements' switch nodes p
 COUNT = 10           # cycles counted
 DV_KVCO = 0.025      # VCTRL step either side of VMID for Kvco
 T_START = 0.25e-9    # en rises at 20 ps; the ring's first cycles
-FINE_LO, FINE_HI = 64, 192
+FINE_LO, FINE_HI = 72, 183   # re-centring window of the logic (qlk_band)
 
 
 def log(*a):
