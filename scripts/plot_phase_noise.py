@@ -23,9 +23,9 @@ def main():
     ap.add_argument("--corner", default="tt", choices=sorted(budget.TYPED))
     ap.add_argument("--ndiv", type=int, default=32, choices=(28, 32))
     a = ap.parse_args()
-    env, loop, res = budget.run_corner(a.corner, a.ndiv, name=f"plot_phase_noise_n{a.ndiv}")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=common.ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
+    env, loop, res = budget.run_corner(a.corner, a.ndiv, name=f"plot_phase_noise_n{a.ndiv}")
     spec = res["spectra"]
     f = spec["frequency"]
 
