@@ -168,7 +168,9 @@ module qlk_band #(
                         end
                     end
                     FINE, VERIFY: begin
-                        if (state == FINE && measured != 8'sd0) begin
+                        // one count either way is within 0.78 %, inside the analog range at every
+                        // corner; the last bits are below the count's resolution and cost a window each
+                        if (state == FINE && magnitude > 8'd1) begin
                             if (measured > 0) code <= trial;
                             if (bit_mask == 8'h01) begin
                                 state <= VERIFY;
