@@ -42,7 +42,7 @@ standby: check-args
 	$(PYTHON) scripts/quadlock.py standby --corner $(CORNER)
 
 budget: check-args
-	$(PYTHON) scripts/budget.py --corner $(CORNER)
+	$(PYTHON) scripts/budget.py --corner $(CORNER) --ndiv $(N)
 
 unit:
 	$(PYTHON) -m pytest -q tests
