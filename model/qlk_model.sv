@@ -38,7 +38,7 @@ module qlk_model #(
 
     qlk_ring ring (.tick, .t, .f, .v(vctrl), .temp, .scale(unity), .kscale(unity), .en(ring_en), .phase(ring_phase), .freq(ring_freq));
 
-    qlk_divider divider (.tick, .ring_phase, .ref_phase, .en(div_en), .gsel, .phase(div_phase),
+    qlk_divider divider (.tick, .ring_phase, .ring_freq, .ref_phase, .en(div_en), .gsel, .phase(div_phase),
                          .running(div_running), .div_i, .div_q);
 
     qlk_comparator comparator (.tick, .v(vctrl), .clk_late, .up(cmp_up));

@@ -14,7 +14,7 @@ module qlk_ring (
     input  real         kscale,
     input  logic        en,
     output real         phase,      // ring cycles
-    output real         freq        // Hz
+    output real         freq        // Hz, 0 while stopped
 );
     import qlk_model_pkg::*;
 
@@ -121,7 +121,7 @@ module qlk_ring (
         fr = scale * (1.0 + kscale * ((1.0 - w) * tune(lo, v) + w * tune(hi, v) - 1.0))
             * ((1.0 - w) * drift(lo, temp) + w * drift(hi, temp)) / period;
         assert (fr > 0.0) else $fatal(1, "ring: frequency %g Hz at coarse %0d fine %0d", fr, c, f);
-        freq <= fr;
+        freq <= en ? fr : 0.0;
         if (en)
             phase <= phase + fr * dt;
     end

@@ -28,7 +28,7 @@
     qlk_loop_filter loop_filter (.tick, .iin(iota), .park, .v(vctrl));
     qlk_ring ring (.tick, .t, .f, .v(vctrl), .temp, .scale, .kscale, .en(ring_en), .phase(ring_phase),
                    .freq(ring_freq));
-    qlk_divider divider (.tick, .ring_phase, .ref_phase, .en(div_en), .gsel, .phase(div_phase),
+    qlk_divider divider (.tick, .ring_phase, .ring_freq, .ref_phase, .en(div_en), .gsel, .phase(div_phase),
                          .running(div_running), .div_i, .div_q);
     qlk_comparator comparator (.tick, .v(vctrl), .clk_late, .up(cmp_up));
 
