@@ -24,7 +24,6 @@ DRIFT_C = 25.0
 TEMP_RANGE = (0.0, 100.0)
 LOCK_PS = 25.0
 RESET_CYCLES = 4
-BIAS_CYCLES = 16
 
 # register map (the logic's)
 CTRL, COARSE, FINE, LEVEL, WAIT = 0x0, 0x2, 0x3, 0x4, 0x5
