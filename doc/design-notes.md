@@ -1106,3 +1106,73 @@ corner (only the carries 63/64, 127/128, 191/192 at band 15, tt, on the previous
     `--corner tt` (25 C; 343.3 against 339.2 mV): Kvco 1.080 GHz/V (was 1.070), codes 182 on
     band 7 and 176 on band 5 (were 183 and 177). The sign-off run's values are in README.md's
     table.
+
+## Logic: sequencer, search, integral path with step levels, lock detector (rtl/)
+
+The logic bench (`python3 scripts/quadlock.py rtl`, Icarus and Verilator, the unit benches and the
+closed-loop benches around the real-number model) printed `failures = 0` at commit eef222f.
+Lint (`verilator --lint-only -Wall`) is clean; `yosys` with `read_slang` and `synth` gives 2171
+cells, 305 flip-flops and no latch.
+
+1. **A count window that ended with its reader's clear was read as the new result.** The wake
+   check read a standby count of 0 and missed a 1.5 % drift. Fix: `qlk_count` masks `done` while
+   `clear` is high.
+2. **Override codes came one edge late.** The enables rose on the edge that loaded the codes, so
+   the ring ran one cycle at coarse 8, fine 128. Fix: the enables are registered from the present
+   state and change with the codes.
+3. **The watchdog was late for DR-11.** With 6 quiet cycles, loss of lock came 9 divider edges
+   after the last reference edge (two synchroniser stages and the quiet count). Fix: WATCH = 4,
+   6 or 7 edges.
+4. **Relock at ss missed 1 us (1.42 us, 354 cycles, in the model).** Causes: the 64-cycle wake
+   check (about 70 cycles); the loop lag let level 0 overshoot by 5 LSB and level 1 by 2.5 LSB,
+   walked back at 1/4 LSB every 9 cycles (about 100 cycles); lock waited for a window boundary.
+   Attempts: WAIT of 5, 3 or 12 alone gave 308 to 324 cycles; a quarter-size back-step 268 to
+   274; a back-step of WAIT/2 old steps 188 and 230. Fix: the wake check reads 16-cycle windows
+   and ends at the first one that counts; a reversal at levels 0 and 1 steps back WAIT/2 of the
+   old steps before its 16-cycle hold; lock rises at level 5 when the last window was clean.
+   The margin is thin (230 cycles against 250) and depends on WAIT matching the loop lag.
+5. **Resuming the held level after a small wake count was slow.** At 1/4 LSB after a count of 1
+   the stand-in plant relocked in 1.40 us, from 1 LSB in 0.88 us: one count is 4 to 10 LSB, which
+   the fine levels walk slowly. Fix: any count at wake restarts the step at 1 LSB; a clean check
+   resumes the held level. This departs from the review's wording (DR-25), which resumes unless
+   the drift exceeds the analog range.
+6. **Cold start at tt took 1388 cycles (5.6 us).** The fine search spent 64-cycle windows on bits
+   below the count's resolution, where the count toggled by one, and a code of 70 forced a second
+   search. Fix: the search settles at a count of at most one either way (0.78 %, inside the analog
+   range at every corner): 965 cycles.
+7. **Bench tooling.** Icarus's `$isunknown` on a wide concatenation reported unknown for known
+   values, so the reset test uses `^{...} === 1'bx`; Verilator rejects a computed delay, so the
+   benches repeat a fixed step.
+
+In standby the divider is gated, so nothing clocks the watchdog. The codes live in the REF_CK
+domain, which freezes with nothing lost; the wake write restarts the divider, which re-arms the
+watchdog within its first edges. Loss of lock is cleared by writing STATUS bit 1 or by CTRL
+restart, because the register port has no read strobe.
+
+## Jitter budget (scripts/budget.py)
+
+The estimate is built from the ring's impulse sensitivity (charge kicks in one transient of the
+loaded vco at the 8 GHz codes), .noise of every ring_core device at 32 bias points over its cycle,
+and .noise of bias_cgm, of qspd with the OTA and filter, and of ref_ppf with ref_buf, shaped by the
+linear loop. The kicks on vsn give Kvco 1.100 / 0.518 / 1.377 GHz/V (tt / ss / ff) against the
+ring bench's 1.080 / 0.515 / 1.360. `python3 scripts/budget.py --corner C` gave 4.02 / 3.86 /
+4.28 ps rms at 8.0 GHz (commit 46dbdf3). ASAP7's model cards have no noise parameters, so flicker
+comes from BSIM-CMG's defaults.
+
+1. **The bias line sets the jitter (open).** Cause: ring_core's footer Nf mirrors bias_cgm's
+   2-fin diode 120 times, so vbn's noise (46, 33 and 10 nV/sqrt(Hz) at 1, 10 and 100 MHz at tt,
+   from N1, N3 and N4 of the constant-gm core) moves the ring at 14.6 GHz/V (6.9 at ss, 18.4 at
+   ff), and Cbn's 110 MHz corner filters none of it within the loop's band: 3.78 / 3.34 / 4.15 ps
+   of the totals. The ring with its vbn line has a figure of merit of 147 dB at 1 MHz (tt), the
+   ring's own devices 163 dB. Proposed fix: an RC low-pass into the footer's gate.
+2. **Noise decks were judged unfinished.** Cause: a .noise run from a .control block prints no
+   'Total analysis time'. Fix: the decks end with rusage.
+
+## Block benches and their tests
+
+1. **The reference-path bench's VMID ripple reads 0 (open, DR-20).** VMID carries only its own
+   decoupling there, because ref_ppf and ref_buf have no VMID port, so the row cannot fail. A
+   strict expected failure in tests/test_refpath.py keeps it listed until VMID is loaded with
+   qspd, loop_filter and cmp_sa as in pll_analog.
+2. **The tuning plot went to the old folder.** Cause: plot_tuning.py still wrote to docs/plots
+   after the documents moved. Fix: it writes doc/plots/tuning.png.
