@@ -100,3 +100,26 @@ def test_short_or_garbled_waveform_file_raises(tmp_path):
     e, f, lv = settled(n=30)
     with pytest.raises(ValueError):
         loop.analyse(record(e, f, lv, cycles=30), VDD, 32)
+
+
+def test_release_shift_for_the_phase_step():
+    e = np.full(50, 1.7e-9)
+    rec = record(e, np.full(50, 176), np.full(50, 4))
+    shift, natural = loop.release_for_step(rec, VDD)
+    assert natural == pytest.approx(1.7e-9, abs=1e-12)
+    assert shift == pytest.approx(4000 - 1500, abs=1)
+    e = np.full(50, -300e-12)
+    shift, natural = loop.release_for_step(record(e, np.full(50, 176), np.full(50, 4)), VDD)
+    assert natural == pytest.approx(-300e-12, abs=1e-12) and shift == pytest.approx(500, abs=1)
+
+
+def test_divider_start_up_toggle_is_not_a_cycle():
+    e, f, lv = settled()
+    rec = record(e, f, lv)
+    t = rec["time"]
+    release = 10.3e-9
+    rec["v(divi)"] = np.maximum(rec["v(divi)"], square(t, [release + 0.3e-9], 1e-9))
+    r = loop.analyse(rec, VDD, 32)
+    assert r["step_ps"] == pytest.approx(e[0] * 1e12, abs=0.2)
+    shift, natural = loop.release_for_step(rec, VDD)
+    assert natural == pytest.approx(e[0], abs=1e-12)

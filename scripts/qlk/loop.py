@@ -29,19 +29,20 @@ FREF = 250e6
 TREF = 1 / FREF
 RESET_CYCLES = 2        # rst_n released mid-cycle after these
 BIAS_CYCLES = 16        # the logic's bias settle: the reference path's AC coupling settles in it
-RUN_CYCLES = 60         # after the release
+RUN_CYCLES = 70         # after the release; at ss the pull-in alone takes about 25
 WINDOW_CYCLES = 32
 LEVEL = 4               # 1/16 LSB
 WAIT = 2                # reference cycles waited before each decision at this level
 SWEEP_T = 5e-9          # vco sweep: 15 cycles down to 3 GHz (the slowest band at ss), cycles 4 to 14 measured
 TSTEP = 2.0e-12         # 62 steps of an 8 GHz cycle; at 2.5 ps the ff decks stopped with 'timestep too small'
 
-# Release of the ring and dividers after the logic's clock edge, so that DIV_I starts about 200 ps
-# late; set from the tt runs with no shift, where DIV_I started RELEASE_BASE_PS off REF_I.
+# The dividers' state at the release differs from corner to corner (div2_iq has no enable, so it
+# keeps what the supply ramp left), so a short run first finds where DIV_I starts with no shift,
+# and the release is then moved so that it starts STEP_PS late.
 STEP_PS = 200
-RELEASE_BASE_PS = {32: 1833, 28: 1956}
+START_CYCLES = 3        # the short run: cycles after the release
 
-RECORD = ["v(refck)", "v(divi)", "v(clk_out)", "v(xpll.vctrl)", "v(xpll.vmid)", "v(up)",
+RECORD = ["v(refck)", "v(divi)", "v(divq)", "v(clk_out)", "v(xpll.vctrl)", "v(xpll.vmid)", "v(up)",
           "v(ring_en)", "i(vdd)"] + [f"v(f{k})" for k in range(8)] + [f"v(level{k})" for k in range(4)] \
     + ["v(lock)", "v(lol)"]
 
@@ -121,7 +122,7 @@ def timing(cycles=RUN_CYCLES):
     return t_rst, t_rst + (BIAS_CYCLES + 2 + cycles) * TREF
 
 
-def deck(env, behav, ndiv, logic_lines, tstop):
+def deck(env, behav, ndiv, logic_lines, tstop, record="loop.dat"):
     T = " ".join(f"t{k}" for k in range(15))
     F = " ".join(f"f{k}" for k in range(8))
     d = [f"* meiri-quadlock closed loop, N = {ndiv}, {'behavioural' if behav else 'transistors'}",
@@ -137,7 +138,7 @@ def deck(env, behav, ndiv, logic_lines, tstop):
     d += logic_lines
     d += [".option method=trap", f".tran {TSTEP} {tstop:.4e} 0 {TSTEP} uic", ".control", "set wr_singlescale",
           "set wr_vecnames", "run", common.END_MARK,
-          "wrdata loop.dat " + " ".join(RECORD),
+          f"wrdata {record} " + " ".join(RECORD),
           "rusage trantime traniter tranpoints",
           ".endc", ".end"]
     return "\n".join(d) + "\n"
@@ -169,6 +170,30 @@ def read_record(path):
     return {n.lower(): data[:, i] for i, n in enumerate(names)}
 
 
+def divider_edges(t, v, vdd, release):
+    """DIV_I's rising edges, less the start-up edges: of the first two after the release, one
+    that comes less than 0.95 of a period before the next is a toggle of the divider's held state."""
+    d = measure.crossings(t, v, vdd / 2)
+    after = np.nonzero(d > release)[0]
+    drop = [i for i in after[:2] if i + 1 < len(d) and d[i + 1] - d[i] < 0.95 * TREF]
+    return np.delete(d, drop)
+
+
+def release_for_step(rec, vdd, step=STEP_PS * 1e-12):
+    """From a run released with no shift: the shift (ps, 0 to T) that starts DIV_I `step` late."""
+    t = rec["time"]
+    release = measure.crossings(t, rec["v(ring_en)"], vdd / 2)
+    if len(release) == 0:
+        raise ValueError("the ring was never released")
+    div = divider_edges(t, rec["v(divi)"], vdd, release[0])
+    div = div[div > release[0]]
+    ref = measure.crossings(t, rec["v(refck)"], vdd / 2)
+    if len(div) == 0 or len(ref) == 0:
+        raise ValueError("no divider or reference edge after the release")
+    natural = div[0] - ref[np.argmin(np.abs(ref - div[0]))]
+    return int(round(((step - natural) % TREF) * 1e12)), natural
+
+
 def cycles(rec, vdd):
     """Per reference cycle after the release: REF_I edge, phase error, fine code, level, VCTRL - VMID.
 
@@ -181,7 +206,7 @@ def cycles(rec, vdd):
         raise ValueError("the ring was never released")
     ref = measure.crossings(t, rec["v(refck)"], vdd / 2)
     ref = ref[(ref > release[0]) & (ref < t[-1] - TREF / 2)]
-    div = measure.crossings(t, rec["v(divi)"], vdd / 2)
+    div = divider_edges(t, rec["v(divi)"], vdd, release[0])
     rt, e = measure.phase_errors(ref, div, TREF)
     err = np.full(len(ref), np.nan)
     err[np.searchsorted(ref, rt)] = e
@@ -277,22 +302,40 @@ def main(env, args):
     wall0 = time.time()
     ftarget = ndiv * FREF
     coarse, fine = find_codes(env, behav, ftarget, folder)
-    # development: nomodel leaves the model out (one core)
-    pool = None if behav or "nomodel" in rest else ProcessPoolExecutor(max_workers=1)
+    # development: nomodel leaves the model out, params=FILE takes the model's parameters from a
+    # pickle of model.extract made at this corner (one core either way)
+    given = next((r[7:] for r in rest if r.startswith("params=")), None)
+    pool = None if behav or given or "nomodel" in rest else ProcessPoolExecutor(max_workers=1)
     params_job = None if pool is None else pool.submit(model_parameters, env, ndiv)
-    release_ps = release_extra if release_extra is not None else \
-        (STEP_PS - RELEASE_BASE_PS[ndiv]) % int(round(TREF * 1e12))
+    if given:
+        import pickle
+        from concurrent.futures import Future
+        params_job = Future()
+        params_job.set_result(pickle.loads(Path(given).read_bytes()))
     t_rst, tstop = timing(run_cycles)
     params = dict(COARSE=coarse, FINE=fine, LEVEL=LEVEL, WAIT=WAIT, N32=int(ndiv == 32),
-                  BIAS_CYCLES=BIAS_CYCLES, RELEASE_PS=release_ps)
-    log(f"loop: preset {params}")
+                  BIAS_CYCLES=BIAS_CYCLES, RELEASE_PS=0)
     try:
+        if release_extra is None:
+            t_short = timing(START_CYCLES)[1]
+            text = deck(env, behav, ndiv, logic_lines(folder / "start", env.vdd, t_rst, **params), t_short,
+                        record="start.dat")
+            common.run_ngspice(text, folder, "start", tstop=t_short)
+            try:
+                params["RELEASE_PS"], natural = release_for_step(read_record(folder / "start.dat"), env.vdd)
+            except ValueError as e:
+                raise common.SimError(f"loop: start run: {e}")
+            log(f"loop: released with no shift, DIV_I starts {natural * 1e12:.1f} ps late "
+                f"({time.time() - wall0:.0f} s so far)")
+        else:
+            params["RELEASE_PS"] = release_extra
+        log(f"loop: preset {params}")
         text = deck(env, behav, ndiv, logic_lines(folder, env.vdd, t_rst, **params), tstop)
         wall1 = time.time()
         logtxt = common.run_ngspice(text, folder, "loop", tstop=tstop)
         wall2 = time.time()
         use = cost(logtxt)
-        log(f"loop: codes {wall1 - wall0:.0f} s, ngspice {wall2 - wall1:.0f} s wall; rusage {use}")
+        log(f"loop: codes and start run {wall1 - wall0:.0f} s, ngspice {wall2 - wall1:.0f} s wall; rusage {use}")
         try:
             res = analyse(read_record(folder / "loop.dat"), env.vdd, ndiv)
         except ValueError as e:
