@@ -581,20 +581,32 @@ def step_response(env, ndiv, coarse, fine, step_ps=200.0, level=4, wait=2, cycle
             "lock": rec["lock"], "vctrl_mv": rec["vctrl_mv"], "running": rec["running"], "params": params}
 
 
+def jitter_s(env, params, ndiv=32):
+    """The model's jitter estimate (s rms, 10 kHz to 100 MHz) at one channel from extracted
+    params: the jitter transfer run, the loop fitted to it, then scripts/budget.py."""
+    folder = Path(env.dir) / f"model_jitter_n{ndiv}"
+    folder.mkdir(parents=True, exist_ok=True)
+    exe = build(folder)
+    info = params["info"]
+    pts = jtf(exe, folder, params, ndiv, info["targets"][ndiv], info["codes"][ndiv])
+    total = jitter_estimate(env, budget_loop(params, ndiv, pts))
+    return None if total is None else total * 1e-12
+
+
 def ndivs_of(args):
     n = getattr(args, "ndiv", None)
     return (n,) if n else (28, 32)
 
 
-def jitter_estimate(env, loops):
-    """scripts/budget.py's estimate at N = 32, or None when it is not there."""
+def jitter_estimate(env, loop):
+    """scripts/budget.py's estimate for one channel's loop, or None when it is not there."""
     sys.path.insert(0, str(ROOT / "scripts"))
     try:
         import budget
     except ImportError as e:
         log(f"model: no jitter figure: scripts/budget.py cannot be imported ({e})")
         return None
-    est = budget.estimate(env, loops[32])
+    est = budget.estimate(env, loop)
     total = est.get("total_ps") if isinstance(est, dict) else None
     if total is None or not math.isfinite(total) or total <= 0:
         raise common.SimError(f"model: budget.estimate gave no total_ps: {est}")
@@ -672,7 +684,7 @@ def main(env, args):
         common.figure("jtf_bw_mhz", bw / 1e6, "{:.3f}")
         common.figure("jtf_peaking_db", peak, "{:.3f}")
     if loops.get(32) is not None:
-        total = attempt("jitter", jitter_estimate, env, loops)
+        total = attempt("jitter", jitter_estimate, env, loops[32])
         if total is not None:
             common.figure("jitter_rms_ps", total, "{:.4f}")
     if None not in relocks:
