@@ -1,8 +1,6 @@
 `timescale 1ps / 1fs
 
-// the logic around the model at ff (tests/cases/model_ff.params): cold starts with 2, 4 and
-// 6 % left after the band search (DR-24; 6.5 % cannot be left at ff, where the band step is
-// 6.06 %), hold (DR-4), a drift into the fine clamp and channel writes while locked (DR-9)
+// the logic closed around the model at ff's block figures (tests/cases/model_ff.params)
 module tb_model_ff;
     `include "tb_check.svh"
     `include "tb_model_loop.svh"
@@ -12,6 +10,7 @@ module tb_model_ff;
     initial begin
         cold_residual(0.02, COLD_LIMIT, "cold_residual_2pct");
         cold_residual(0.04, COLD_LIMIT, "cold_residual_4pct");
+        // 6.5 % cannot be left at ff, where a band step is 6.06 %
         cold_residual(0.06, COLD_LIMIT, "cold_residual_6pct");
         hold_checks(2000, 1250, "hold");
 

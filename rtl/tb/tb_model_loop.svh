@@ -1,7 +1,5 @@
-// The real-number model's blocks around quadlock_ctrl, for the tb_model_* benches: the bench
-// drives the register port, the reference, the die temperature and the ring's scales, and
-// reads the phase error at each REF_CK edge. Included inside the bench module, after
-// tb_check.svh; the parameter file comes from +params=<file>.
+// the model's blocks around quadlock_ctrl for the tb_model_* benches, included after tb_check.svh;
+// the bench drives the registers, the reference, the die temperature and the ring's scales
     import qlk_model_pkg::*;
 
     localparam real T_STEP_PS = 62.5;

@@ -1,8 +1,6 @@
 `timescale 1ps / 1fs
 
-// the logic around the model at ss (tests/cases/model_ss.params): cold starts with 2, 4 and
-// 6.5 % left after the band search (DR-24), hold (DR-4), relock both ways with the ring's
-// VCTRL gain at 0.8 (DR-25), a drift into the fine clamp (DR-9)
+// the logic closed around the model at ss's block figures (tests/cases/model_ss.params)
 module tb_model_ss;
     `include "tb_check.svh"
     `include "tb_model_loop.svh"

@@ -1,8 +1,6 @@
 `timescale 1ps / 1fs
 
-// the logic around the model at tt (tests/cases/model_tt.params): cold start and hold,
-// the channel written in standby and standby entered mid-search (DR-13), the reference
-// stopped while locked and in standby (DR-11), and a calibration that cannot succeed
+// the logic closed around the model at tt's block figures (tests/cases/model_tt.params)
 module tb_model_tt;
     `include "tb_check.svh"
     `include "tb_model_loop.svh"
