@@ -2,7 +2,8 @@
 
 // the real-number loop around the logic: every analog block steps on one tick of t_step_ps
 module qlk_model #(
-    parameter real T_STEP_PS = 62.5    // a 64th of the reference period
+    parameter real T_STEP_PS = 62.5,   // a 64th of the reference period
+    parameter int  BIAS_CYCLES = 0     // 0: the logic's own bias settle
 );
     import qlk_model_pkg::*;
 
@@ -43,9 +44,15 @@ module qlk_model #(
 
     qlk_comparator comparator (.tick, .v(vctrl), .clk_late, .up(cmp_up));
 
-    quadlock_ctrl logic_top (
-        .clk, .clk_late, .rst_n, .cmp_up, .div_i, .div_q, .reg_we, .reg_addr, .reg_wdata,
-        .reg_rdata, .t, .f, .ota_en, .park, .gsel, .ring_en, .div_en, .lock, .lol, .level);
+    if (BIAS_CYCLES > 0) begin : settle_set
+        quadlock_ctrl #(.BIAS_CYCLES(BIAS_CYCLES)) logic_top (
+            .clk, .clk_late, .rst_n, .cmp_up, .div_i, .div_q, .reg_we, .reg_addr, .reg_wdata,
+            .reg_rdata, .t, .f, .ota_en, .park, .gsel, .ring_en, .div_en, .lock, .lol, .level);
+    end else begin : settle_own
+        quadlock_ctrl logic_top (
+            .clk, .clk_late, .rst_n, .cmp_up, .div_i, .div_q, .reg_we, .reg_addr, .reg_wdata,
+            .reg_rdata, .t, .f, .ota_en, .park, .gsel, .ring_en, .div_en, .lock, .lol, .level);
+    end
 
     qlk_host host (.clk, .rst_n, .reg_we, .reg_addr, .reg_wdata, .temp, .cycle);
 

@@ -322,8 +322,9 @@ def sources():
     return [str(p) for p in pkg + [p for p in model if p not in pkg] + logic]
 
 
-def build(folder):
-    """The model under Verilator (one job, no -march=native); returns the executable."""
+def build(folder, bias_cycles=None):
+    """The model under Verilator (one job, no -march=native); returns the executable.
+    bias_cycles: the logic's bias settle, when not its own default."""
     folder = Path(folder)
     obj = folder / "model_obj"
     if obj.exists():
@@ -331,7 +332,7 @@ def build(folder):
     if shutil.which("verilator") is None:
         raise common.SimError("model: verilator not found")
     cmd = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", TOP, "-Mdir", str(obj),
-           "-o", TOP] + sources()
+           "-o", TOP] + ([f"-GBIAS_CYCLES={int(bias_cycles)}"] if bias_cycles else []) + sources()
     p = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
     (folder / "model_build.log").write_text(" ".join(cmd) + "\n" + p.stdout + p.stderr)
     exe = obj / TOP
@@ -565,15 +566,16 @@ def jtf(exe, folder, params, ndiv, coarse, fine):
 
 
 def step_response(env, ndiv, coarse, fine, step_ps=200.0, level=4, wait=2, cycles=200,
-                  params=None, folder=None):
+                  params=None, folder=None, bias_cycles=16):
     """The loop bench's preset state in the model: codes, VCTRL parked at its reference through
-    bias settle, LEVEL and WAIT through the register override, the divider released with the
-    output step_ps late. Returns per reference cycle from reset release: cycle, phase_ps (the
-    divider's edge after the reference's), fine, level, lock, vctrl_mv; and the parameters."""
+    bias settle (bias_cycles, the loop bench's), LEVEL and WAIT through the register override,
+    the divider released with the output step_ps late. Returns per reference cycle from reset
+    release: cycle, phase_ps (the divider's edge after the reference's), fine, level, lock,
+    vctrl_mv; and the parameters."""
     folder = Path(folder or Path(env.dir) / f"model_step_n{ndiv}")
     folder.mkdir(parents=True, exist_ok=True)
     params = params or extract(env, (ndiv,))
-    exe = build(folder)
+    exe = build(folder, bias_cycles)
     sc = {"run_cycles": cycles, "host_writes": preset_writes(ndiv, coarse, fine, level, wait),
           "div_release_ps": step_ps}
     rec = run(exe, folder, f"step_n{ndiv}", params, sc)
