@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module qlk_seq #(
-    parameter int BIAS_CYCLES = 16,
+    parameter int BIAS_CYCLES = 512,
     parameter int PULL = 16,        // cycles of phase pull-in before the first window counts
     parameter int W = 64,
     parameter int QUICK = 16,

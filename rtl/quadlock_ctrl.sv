@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module quadlock_ctrl #(
-    parameter int          BIAS_CYCLES = 16,
+    parameter int          BIAS_CYCLES = 512,   // ring_core's footer filter settles to half a fine LSB in 410 cycles at ss
     parameter int          PULL = 16,
     parameter int          W = 64,
     parameter int          QUICK = 16,

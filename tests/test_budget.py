@@ -142,3 +142,22 @@ def test_cell_missing_from_netlist_raises():
 def test_missing_loop_key_raises():
     with pytest.raises(ValueError):
         budget.estimate(None, {"K": 1e8})
+
+
+@pytest.mark.parametrize("log,ok", [("vbn_op = 0.3391\ngate_op = 0.3391\n", True),
+                                    ("vbn_op = 0.3391\ngate_op = 0.3300\n", False),
+                                    ("vbn_op = 0.3391\n", False),
+                                    ("vbn_op = 0.0100\ngate_op = 0.0100\n", False)])
+def test_footer_gate_noise_needs_the_gate_at_vbn(monkeypatch, log, ok):
+    f, v = np.array([1e3, 1e10]), np.array([1e-7, 1e-9])
+
+    def fake(env, lines, output, *a, **k):
+        assert output == "v(xr.vbn_filtered)" and any(" ring_core" in x for x in lines)
+        return {"frequency": f, "onoise_spectrum": v, "log": log}
+
+    monkeypatch.setattr(noise, "run_noise", fake)
+    if ok:
+        assert noise.bias_noise(None)[1][0] == pytest.approx(1e-7)
+    else:
+        with pytest.raises(common.SimError):
+            noise.bias_noise(None)

@@ -207,6 +207,7 @@ def test_simulate_counts_frequency_duty_edges_and_power(tmp_path, monkeypatch):
 
     def fake(text, folder, name, tstop=None, **kw):
         assert text.count(" out_buf\n") == 2 and "Vbn0 vbn0 0 0.330000" in text
+        assert "v(xr0.vbn_filtered)=0.330000" in text and "v(xr1.vbn_filtered)=0.330000" in text
         cols = []
         for f, duty, rise, fall in spec:
             cols.append(lambda t, f=f, duty=duty, rise=rise, fall=fall:

@@ -10,7 +10,8 @@
     logic        ota_en, park, gsel, ring_en, div_en, lock, lol;
     logic [3:0]  level;
 
-    quadlock_ctrl dut (.*);
+    // the stand-in plant has no bias filter to wait for
+    quadlock_ctrl #(.BIAS_CYCLES(16)) dut (.*);
     qlk_plant plant (.*);
 
     localparam logic [3:0] CTRL = 4'h0, STATUS = 4'h1, COARSE = 4'h2, FINE = 4'h3, LEVEL = 4'h4,

@@ -33,7 +33,12 @@ module tb_model_tt;
         // DR-13: standby entered mid-search, then wake
         reset_logic();
         write(4'h0, 8'h01);
-        cycles(40);
+        // bias settle first, then 24 cycles into the search
+        for (int n = 0; n < 1000; n++) begin
+            read(4'h1, status);
+            if (status[7:4] != 4'd0) break;
+        end
+        cycles(24);
         read(4'h1, status);
         check(status[7:4] == 4'd1, "search_running", $sformatf("state %0d before standby", status[7:4]));
         write(4'h0, 8'h03);

@@ -29,6 +29,8 @@ SETTLE = 16          # cycles before the first kick
 STEPS = 200          # time steps a cycle (jitter accuracy)
 WIDTH = 2e-12        # triangular kick, base width
 
+FOOTER_GATE = "vbn_filtered"   # Nf's gate in ring_core: vbn through the cell's RC low-pass
+
 DEVICE = re.compile(r"^\s*(N\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+([np]mos_\w+)\s+nfin\s*=\s*(\d+)", re.I)
 
 
@@ -64,7 +66,8 @@ def isf_run(env, coarse, fine, vbn, f_ring, nodes, tag):
     ic = []
     for i in range(len(nodes) + 1):
         d += ring._lines(i, coarse, fine, "{vdd/2}", vbn)
-        ic += [f"v(xv{i}.out0)={env.vdd}", f"v(xv{i}.out1)=0", f"v(xv{i}.out2)={env.vdd}"]
+        ic += [f"v(xv{i}.out0)={env.vdd}", f"v(xv{i}.out1)=0", f"v(xv{i}.out2)={env.vdd}",
+               f"v({ring.footer_gate(i)})={vbn:.6f}"]
     for i, name in enumerate(nodes, start=1):
         node, charge = KICK_NODES[name]
         d.append(f"Ik{i} 0 xv{i}.{node} PWL({_kick_pwl(kicks, charge)})")
@@ -194,7 +197,7 @@ def device_noise(env, devices, points):
                       f"F{j}_{n} 0 sum Vi{j}_{n} 1"]
             vec += [f"onoise_{inst}", f"onoise_{inst}_1overf"]
     lines += ["Rsum sum 0 1 noisy=0", "Vin vin 0 0 AC 1", "Rin vin 0 1 noisy=0"]
-    gates = [n for n in names if devices[n][1] in ("vbn", "vctrl")]
+    gates = [n for n in names if devices[n][1] in (FOOTER_GATE, "vctrl")]
     at_op = []
     for j in range(len(points)):
         for n in gates:
@@ -261,7 +264,8 @@ def ring_noise(env, coarse, fine, vbn, f_ring, parallel=2):
     for th in theta:
         tj = start + th * period
         v = {n: float(np.interp(tj, t, probes[:, k])) for k, n in enumerate(PROBES)}
-        v.update({"vdd": env.vdd, "vss": 0.0, "en": env.vdd, "vbn": vbn, "vctrl": env.vdd / 2})
+        v.update({"vdd": env.vdd, "vss": 0.0, "en": env.vdd, "vbn": vbn, FOOTER_GATE: vbn,
+                  "vctrl": env.vdd / 2})
         points.append(v)
     devices = ring_devices(env.netlist_text)
     missing = {x for d in devices.values() for x in d[:4]} - set(points[0])
@@ -283,21 +287,31 @@ def ring_noise(env, coarse, fine, vbn, f_ring, parallel=2):
         fl.append((c, e))
         share[n] = (w, c * c)
     by_gate = {devices[n][1]: n for n in gm}
-    c_vbn = float(np.mean(s_at["vsn"] * gm[by_gate["vbn"]])) if "vbn" in by_gate else 0.0
-    c_vctrl = float(np.mean(s_at["vsn"] * gm[by_gate["vctrl"]])) if "vctrl" in by_gate else 0.0
+    missing = [g for g in (FOOTER_GATE, "vctrl") if g not in by_gate]
+    if missing:
+        raise common.SimError(f"ring_core: no device gated by {', '.join(missing)}")
+    c_vbn = float(np.mean(s_at["vsn"] * gm[by_gate[FOOTER_GATE]]))
+    c_vctrl = float(np.mean(s_at["vsn"] * gm[by_gate["vctrl"]]))
     return {"white": w_total, "flicker": fl, "c_vbn": c_vbn, "c_vctrl": c_vctrl, "f": 1 / period,
             "sensitivity": sens, "share": share, "theta": theta, "points": points}
 
 
 def bias_noise(env):
-    """Noise density of bias_cgm's vbn (V/sqrt(Hz)) against frequency, at its operating point."""
+    """Noise density at the ring's footer gate (V/sqrt(Hz)) against frequency: bias_cgm's vbn
+    through ring_core's low-pass, its resistor's noise included, at the operating point.  The
+    ring is parked (en = 0) so that it has one; parked, its devices reach that node only through
+    Nf's gate capacitance against the filter's."""
     lines = ["Vdd vdd 0 {vdd} AC 1", "xb vdd 0 vdd vbn vbp vbias vmid bias_cgm",
-             ".nodeset v(vbn)=0.34 v(vbp)=0.36 v(vbias)=0.34 v(vmid)=0.35"]
-    r = run_noise(env, lines, "v(vbn)", "vdd", ["onoise_spectrum"], "vbn", 1e3, 1e10, 10,
-                  ["let vbn_op = v(vbn)", "print vbn_op"])
-    vbn = common.need(common.parse_meas(r["log"]), "vbn_op")[0]
+             ".nodeset v(vbn)=0.34 v(vbp)=0.36 v(vbias)=0.34 v(vmid)=0.35",
+             "Ven en 0 0", "Vc vc 0 {vdd/2}", "xr vdd 0 vc vbn en o0 o1 o2 ring_core"]
+    gate = f"xr.{FOOTER_GATE}"
+    r = run_noise(env, lines, f"v({gate})", "vdd", ["onoise_spectrum"], "vbn", 1e3, 1e10, 10,
+                  ["let vbn_op = v(vbn)", f"let gate_op = v({gate})", "print vbn_op gate_op"])
+    vbn, gate_op = common.need(common.parse_meas(r["log"]), "vbn_op", "gate_op")
     if vbn < 0.2:
         raise common.SimError(f"bias noise run: vbn {vbn:.4f} V, the bias is not running")
+    if abs(gate_op - vbn) > 1e-3:
+        raise common.SimError(f"bias noise run: the footer gate sits at {gate_op:.4f} V, vbn at {vbn:.4f} V")
     return r["frequency"], r["onoise_spectrum"]
 
 

@@ -43,6 +43,12 @@ def _lines(i, coarse, fine, vctrl, vbn, sep_supply=False):
     return L
 
 
+def footer_gate(i, sep_supply=False):
+    """ring_core's filtered footer gate in instance i: uic would start its capacitor at 0 V, so
+    every deck that starts the ring with uic sets it at vbn's level."""
+    return f"xr{i}.vbn_filtered" if sep_supply else f"xv{i}.xring.vbn_filtered"
+
+
 _vbn_dc = {}
 
 
@@ -91,7 +97,8 @@ def simulate(env, points, tag, temp=None, power=False, _longer=None):
         d += _lines(i, c, f, f"{{vdd/2{dv:+.4f}}}", vb, sep_supply=power)
         # start from the standby state the ring parks in (out0 = 1, out1 = 0, out2 = 1)
         n = (lambda x: f"o{x}_{i}") if power else (lambda x: f"xv{i}.out{x}")
-        ic += [f"v({n(0)})={vdd}", f"v({n(1)})=0", f"v({n(2)})={vdd}"]
+        ic += [f"v({n(0)})={vdd}", f"v({n(1)})=0", f"v({n(2)})={vdd}",
+               f"v({footer_gate(i, power)})={vb:.6f}"]
     # the slowest point sets the length: SETTLE + COUNT cycles and a margin, counted
     fmin = min(_guess(env, c, f)[0] for c, f, _ in points)
     fmax = max(_guess(env, c, f)[1] for c, f, _ in points)
