@@ -123,3 +123,16 @@ def test_divider_start_up_toggle_is_not_a_cycle():
     assert r["step_ps"] == pytest.approx(e[0] * 1e12, abs=0.2)
     shift, natural = loop.release_for_step(rec, VDD)
     assert natural == pytest.approx(e[0], abs=1e-12)
+
+
+def test_presets_hold_the_footer_gate_and_the_bias_lines(monkeypatch):
+    env = type("Env", (), {"vdd": VDD})()
+    monkeypatch.setattr(loop, "bias_levels", lambda env: {"vbn": 0.339, "vbp": 0.334, "vbias": 0.338})
+    monkeypatch.setattr(loop, "SWAP", set())
+    ic = loop.presets(env, behav=False)
+    assert "v(xpll.xvco.xring.vbn_filtered)=0.339000" in ic and "v(xpll.vbn)=0.339000" in ic
+    assert "v(xpll.vbp)=-0.366000" in ic and "v(xpll.vbias)=0.338000" in ic
+    # stand-ins: the ideal bias needs nothing, a behavioural ring has no filter node
+    assert loop.presets(env, behav=True) == []
+    monkeypatch.setattr(loop, "SWAP", {"ring_core"})
+    assert loop.presets(env, behav=True) == [f"v(xpll.xvco.xring.vbn_filtered)={loop.behav_vbn():.6f}"]

@@ -70,14 +70,71 @@ def parents():
     return f".include {vco_file()}\n.include {ROOT/'spice'/'pll_analog.sp'}"
 
 
+def ring_on_transistors(behav):
+    return not behav or "ring_core" in SWAP
+
+
+def behav_vbn():
+    """vbn of the behavioural bias_cgm (its ideal source), read from the stand-in."""
+    text = (ROOT / "spice" / "behav" / "bias_cgm.sp").read_text()
+    m = re.search(r"^Vbn0\s+\S+\s+\S+\s+([0-9.]+)\s*$", text, re.M)
+    if not m:
+        raise common.SimError("spice/behav/bias_cgm.sp: no Vbn0 level")
+    return float(m.group(1))
+
+
+def footer_preset(env, behav):
+    """The level at which the decks start ring_core's filtered footer gate (uic would start it at
+    0 V, and from there it takes 2 to 3 us): the vbn that the deck's bias gives."""
+    if behav and "bias_cgm" not in SWAP:
+        return behav_vbn()
+    from . import ring
+    return ring.vbn_dc(env)
+
+
+def bias_levels(env):
+    """vbn, vbp and vbias of bias_cgm at the corner (V), from its operating point at full supply."""
+    d = ["* loop bench: bias_cgm's levels", f".include {env.header}", f".include {env.netlist}",
+         "Vdd vdd 0 {vdd}", "xb vdd 0 vdd vbn vbp vbias vmid bias_cgm",
+         ".nodeset v(vbn)=0.34 v(vbp)=0.36 v(vbias)=0.34 v(vmid)=0.35", ".tran 1p 10p"]
+    d += [f".meas tran {n}0 find v({n}) at=5p" for n in ("vbn", "vbp", "vbias")] + [".end"]
+    m = common.parse_meas(common.run_ngspice("\n".join(d) + "\n", env.dir, "loop_bias"))
+    vbn, vbp, vbias = common.need(m, "vbn0", "vbp0", "vbias0")
+    if vbn < 0.2:
+        raise common.SimError(f"loop_bias: bias_cgm's vbn is {vbn:.4f} V: the bias is not running")
+    return {"vbn": vbn, "vbp": vbp, "vbias": vbias}
+
+
+def presets(env, behav):
+    """.ic entries of the loop deck: the footer gate behind ring_core's low-pass (tau 0.3 us at
+    tt) and, on transistors, the bias lines.  Without the bias lines the footer's capacitor drains
+    into vbn while the bias starts, about 5 mV at tt, which takes a microsecond to come back."""
+    out = []
+    if behav and "bias_cgm" not in SWAP:
+        vbn = behav_vbn()
+    else:
+        b = bias_levels(env)
+        vbn = b["vbn"]
+        # vbp's decoupling is to vdd, which the deck ramps from zero: preset across it
+        out += [f"v(xpll.vbn)={vbn:.6f}", f"v(xpll.vbp)={b['vbp'] - env.vdd:.6f}",
+                f"v(xpll.vbias)={b['vbias']:.6f}"]
+    if ring_on_transistors(behav):
+        out.append(f"v(xpll.xvco.xring.vbn_filtered)={vbn:.6f}")
+    return out
+
+
 def vco_sweep(env, behav, codes, folder, fine=128, tag="sweep"):
-    """Free-running frequency of the loaded vco (with div2_tspc on div_ck) at each (coarse, fine)."""
+    """Free-running frequency of the loaded vco (with div2_tspc on div_ck) at each (coarse, fine).
+
+    vbn is a source at the level of the loop deck's bias when the ring is on transistors."""
+    vbn = footer_preset(env, behav) if ring_on_transistors(behav) else 0.3
     d = [f"* vco sweep {tag}", f".include {env.header}", cell_lines(env, behav),
-         f".include {vco_file()}", "vdd vdd 0 pwl(0 0 100p {vdd})", "vbn vbn 0 0",
-         "ibn vdd vbn 10u", "Nbn vbn vbn 0 0 nmos_lvt nfin=2", "vmid vctrl 0 {vdd/2}"]
-    if behav and "ring_core" not in SWAP:
-        d = [x for x in d if not x.startswith(("ibn", "Nbn", "vbn"))] + ["vbn vbn 0 0.3"]
+         f".include {vco_file()}", "vdd vdd 0 pwl(0 0 100p {vdd})", f"vbn vbn 0 {vbn:.6f}",
+         "vmid vctrl 0 {vdd/2}"]
+    ic = []
     for i, (c, f) in enumerate(codes):
+        if ring_on_transistors(behav):
+            ic.append(f"v(xv{i}.xring.vbn_filtered)={vbn:.6f}")
         ts = " ".join(f"t{i}_{k}" for k in range(15))
         fs = " ".join(f"f{i}_{k}" for k in range(8))
         d.append(f"ven{i} en{i} 0 pwl(0 0 150p 0 170p {{vdd}})")
@@ -88,6 +145,8 @@ def vco_sweep(env, behav, codes, folder, fine=128, tag="sweep"):
             d.append(f"vt{i}_{k} t{i}_{k} 0 {{{'vdd' if k < c else '0'}}}")
         for k in range(8):
             d.append(f"vf{i}_{k} f{i}_{k} 0 {{{'vdd' if (f >> k) & 1 else '0'}}}")
+    if ic:
+        d.append(".ic " + " ".join(ic))
     d += [".option method=trap", f".tran {TSTEP} {SWEEP_T} 0 {TSTEP} uic", ".control", "run", common.END_MARK]
     for i in range(len(codes)):
         d += [f"meas tran a{i} when v(co{i})={{vdd/2}} rise=4", f"meas tran b{i} when v(co{i})={{vdd/2}} rise=14",
@@ -136,6 +195,9 @@ def deck(env, behav, ndiv, logic_lines, tstop, record="loop.dat"):
          f"xpll vdd 0 ref {T} {F} ring_en div_en ota_en park gsel clk_out refck clk_late up divi divq pll_analog",
          "Csamp clk_out 0 20f               $ the ADC's sampler, the clock's load"]
     d += logic_lines
+    ic = presets(env, behav)
+    if ic:
+        d.append(".ic " + " ".join(ic))
     d += [".option method=trap", f".tran {TSTEP} {tstop:.4e} 0 {TSTEP} uic", ".control", "set wr_singlescale",
           "set wr_vecnames", "run", common.END_MARK,
           f"wrdata {record} " + " ".join(RECORD),
@@ -262,11 +324,18 @@ def cost(logtxt):
     return {k: float(m.group(1)) for k, p in keys.items() if (m := re.search(p, logtxt))}
 
 
-def model_parameters(env, ndiv):
-    """The model's block parameters at env's corner (scripts/qlk/model.py), in a process of its
-    own so that its block simulations run beside the transistor loop."""
+def model_side(env, ndiv, params=None):
+    """The model's block parameters at env's corner and, at tt, N = 32, its jitter estimate
+    (scripts/qlk/model.py).  Run in a process of its own beside the transistor loop."""
     from . import model
-    return model.extract(env, (ndiv,))
+    params = params or model.extract(env, (ndiv,))
+    jitter = None
+    if env.corner == "tt" and ndiv == 32:
+        try:
+            jitter = model.jitter_s(env, params, ndiv=32)
+        except (common.SimError, ValueError, KeyError, AttributeError) as e:
+            log(f"loop: no model jitter: {e}")
+    return {"params": params, "jitter": jitter}
 
 
 def model_step(env, ndiv, params, coarse, fine, step_ps, cycles):
@@ -305,13 +374,14 @@ def main(env, args):
     # development: nomodel leaves the model out, params=FILE takes the model's parameters from a
     # pickle of model.extract made at this corner (one core either way)
     given = next((r[7:] for r in rest if r.startswith("params=")), None)
-    pool = None if behav or given or "nomodel" in rest else ProcessPoolExecutor(max_workers=1)
-    params_job = None if pool is None else pool.submit(model_parameters, env, ndiv)
-    if given:
-        import pickle
-        from concurrent.futures import Future
-        params_job = Future()
-        params_job.set_result(pickle.loads(Path(given).read_bytes()))
+    pool = None if behav or "nomodel" in rest else ProcessPoolExecutor(max_workers=1)
+    model_job = None
+    if pool is not None:
+        preset = None
+        if given:
+            import pickle
+            preset = pickle.loads(Path(given).read_bytes())
+        model_job = pool.submit(model_side, env, ndiv, preset)
     t_rst, tstop = timing(run_cycles)
     params = dict(COARSE=coarse, FINE=fine, LEVEL=LEVEL, WAIT=WAIT, N32=int(ndiv == 32),
                   BIAS_CYCLES=BIAS_CYCLES, RELEASE_PS=0)
@@ -350,8 +420,8 @@ def main(env, args):
         common.figure("spur_4fref_dbc", res["spurs"][4], "{:.2f}")
         common.figure("phase_error_ps", abs(res["phase_error_ps"]), "{:.3f}")
         common.figure("power_mw", res["power_w"] * 1e3, "{:.4f}")
-        if params_job is not None:
-            compare(env, ndiv, params_job, coarse, fine, res)
+        if model_job is not None:
+            compare(env, ndiv, model_job, coarse, fine, res)
         log(f"loop: whole run {time.time() - wall0:.0f} s wall")
         return 0
     finally:
@@ -372,13 +442,14 @@ def report(res):
     log(f"loop: window spread {res['spread_ps']:.2f} ps, locked {res['locked']}")
 
 
-def compare(env, ndiv, params_job, coarse, fine, res):
+def compare(env, ndiv, model_job, coarse, fine, res):
     """The model's figures against this run; none printed when the model gives nothing."""
     if "response" not in res:
         log("loop: no model figures: the transistor run's phase has a gap")
         return
     try:
-        params = params_job.result()
+        side = model_job.result()
+        params = side["params"]
         n = res["n_cycles"] - res["first"]
         m = model_step(env, ndiv, params, coarse, fine, res["step_ps"], n)
         mr = measure.step_response(m["phase"], n_avg=8, window=WINDOW_CYCLES)
@@ -401,15 +472,8 @@ def compare(env, ndiv, params_job, coarse, fine, res):
         log(f"loop: no model_overshoot_error_pct: {e}")
     common.figure("model_fine_error_lsb", abs(mf - res["fine_mean"]), "{:.3f}")
     if env.corner == "tt" and ndiv == 32:
-        from . import model
-        estimate = getattr(model, "jitter_s", None)
-        try:
-            jitter = estimate(env, params, ndiv=32) if estimate else None
-        except (common.SimError, ValueError, KeyError) as e:
-            log(f"loop: no model jitter: {e}")
-            jitter = None
-        if jitter:
-            log(f"loop: model jitter {jitter * 1e12:.4f} ps rms")
-            common.figure("fom_db", measure.fom_db(jitter, res["power_w"]), "{:.2f}")
+        if side["jitter"]:
+            log(f"loop: model jitter {side['jitter'] * 1e12:.4f} ps rms")
+            common.figure("fom_db", measure.fom_db(side["jitter"], res["power_w"]), "{:.2f}")
         else:
             log("loop: no fom_db: the model gives no jitter estimate")
