@@ -7,9 +7,13 @@ ADC's 20 fF sampler. It is designed on the ASAP7 predictive kit's low-threshold 
 phase detector: complementary NMOS and PMOS sampling paths, driven by I/Q reference and I/Q
 divider phases, whose ripple cancels, so that the control line's ripple moves from 2 f_ref to
 4 f_ref. An OTA into an RC filter makes the proportional path; an auto-zeroed StrongARM
-comparator and the logic's accumulator (two gears, ΣΔ-dithered LSB) make the integral path on
-the ring oscillator's 8-bit fine bank; a 4-bit coarse bank sets the band. It is a pre-layout
-design: nothing analog is drawn.
+comparator and the logic's accumulator make the integral path on the ring oscillator's 8-bit fine
+bank, with a step that halves at each reversal from 1 LSB down to 1/256 LSB and a ΣΔ-dithered
+least bit. A 4-bit coarse bank sets the band. Frequency is acquired first, by counting the
+divider's quadrature against the reference: a band search and a search of the fine code run with
+the OTA off and VCTRL parked, and only then does the integral path start. A standby state gates
+the ring and the dividers, keeps the bias and every code, and relocks fast at wake. It is a
+pre-layout design: nothing analog is drawn.
 
 Every block is in transistors, and the closed loop runs in ngspice with the logic co-simulated.
 What is still open is listed in `signoff/pending`, each row with its reason.
@@ -20,10 +24,10 @@ What is still open is listed in `signoff/pending`, each row with its reason.
  REF 250 MHz sine, 0 dBm from 50 ohm
    |  50 ohm to vss at the pin
  ref_ppf (CR: I, RC: Q, ref/2: late) --> ref_buf x3 --> REF_I/Ib, REF_Q/Qb ------------------+
-                                          | REF_I (logic clock), REF_L (comparator clock)       |
+                                          | REF_I (REF_CK), REF_L (REF_CK_LATE)                 |
                                           v                                                     v
             +--------------- logic <------ cmp_sa (auto-zeroed; VCTRL vs VMID)          qspd <-- DIV_I/Ib, DIV_Q/Qb
-            | t[14:0] coarse  (SV, co-simulated)                      ^                    |              ^
+            | t[14:0] coarse  (SV)  <-- DIV_I, DIV_Q (quadrant count)  ^                   |              ^
             | f[7:0] fine     ota_en, park, gsel, ring_en, div_en     |              ota + loop_filter    |
             v                                                         |                    | VCTRL        |
    vco = ring_core + capbank_coarse + capbank_fine <-----------------+--------------------+              |
@@ -31,6 +35,120 @@ What is still open is listed in `signoff/pending`, each row with its reason.
             +--> div2_tspc --> div78_tspc --> div2_iq ---------------------------------------------------+
    bias_cgm --> vbn, vbp, vbias (10 uA units), VMID (low-impedance driver)
 ```
+
+## Signal interface
+
+| signal | direction | description |
+|---|---|---|
+| REF | in | 250 MHz sine, 0 dBm from a 50 ohm source; terminated in 50 ohm to vss on chip |
+| CLK_OUT | out | 7.0 or 8.0 GHz sampling clock into the ADC's 20 fF sampler |
+| rst_n | in | asynchronous reset of the logic, active low; the start-up sequence runs from its release |
+| reg_we, reg_addr[3:0], reg_wdata[7:0] | in | register writes, on the rising edge of REF_CK |
+| reg_rdata[7:0] | out | register read data, combinational on reg_addr |
+| lock | out | lock flag (STATUS bit 0) |
+| lol | out | loss of lock, sticky (STATUS bit 1) |
+| vdd, vss | supply | 0.7 V ±5 % |
+
+REF_CK is REF_I squared by the reference path and is also the register clock. The logic's
+internal ports (codes, enables, the comparator's decision, the divider's quadrature) are listed in
+`rtl/quadlock_ctrl.sv`; the analog half's in `spice/pll_analog.sp`.
+
+## Registers
+
+The register port is in the REF_CK domain. A write lands on the rising edge of REF_CK while
+`reg_we` is high, and `reg_rdata` follows `reg_addr` without a clock. Every register is 8 bits
+wide; unused bits read as 0 and ignore writes.
+
+| addr | name | access | reset | bits |
+|---|---|---|---|---|
+| 0x0 | CTRL | rw | 0x01 | [0] n32, [1] standby, [2] ovr_en, [3] restart (write only, self-clearing) |
+| 0x1 | STATUS | ro, bit 1 write-one-to-clear | 0x00 | [0] lock, [1] lol, [2] cal_error, [3] clamp, [7:4] sequencer state |
+| 0x2 | COARSE | rw | 0x08 | [3:0] write: override coarse code; read: coarse code in use |
+| 0x3 | FINE | rw | 0x80 | [7:0] write: override fine code; read: integer part of the fine accumulator |
+| 0x4 | LEVEL | rw | 0x00 | [3:0] write: override step level; read: step level in use |
+| 0x5 | WAIT | rw | 0x08 | [3:0] reference cycles waited before each decision at levels 2 to 8 |
+| 0x6 | FRAC | ro | 0x00 | [7:0] fractional bits of the fine accumulator |
+| 0x7 | COUNT | ro | 0x00 | [7:0] signed quadrant count of the last window, saturating at +-127 |
+
+### CTRL
+
+- **n32** selects the channel: 1 divides by 32 (8.0 GHz), 0 by 28 (7.0 GHz). It drives `gsel`
+  directly. A write that changes it marks the band search as needed; while tracking, the search
+  starts at once, and in standby it runs at wake.
+- **standby** gates the ring and the dividers, turns the OTA off and parks VCTRL. The coarse
+  code, the fine accumulator and the step level are kept. Clearing it wakes the loop.
+- **ovr_en** replaces the band and fine searches: at the end of bias settle (and at any later
+  point where a search would start) the coarse code, fine code and step level are taken from
+  COARSE, FINE and LEVEL, and tracking starts with the OTA on. Re-centring and the coarse step
+  after a clamp are skipped while it is set; a clamp then restarts the step at 1 LSB.
+- **restart** runs the start-up sequence again from bias settle. It clears lol and cal_error
+  and marks the band search as needed.
+
+### STATUS
+
+| state | name | ring, dividers | OTA | VCTRL |
+|---|---|---|---|---|
+| 0 | bias settle | gated | off | parked |
+| 1 | search | running | off | parked |
+| 2 | tracking | running | on | free |
+| 3 | standby | gated | off | parked |
+| 4 | wake check | running | off | parked |
+| 5 | calibration failed | running | off | parked |
+
+- **lock** is set when the step level is 5 (1/32 LSB) or finer and the last full count window,
+  started after the phase pull-in, counted zero. It falls on a count error, a non-zero window, a
+  clamp, a missing reference, a step level coarser than 5, or when tracking ends.
+- **lol** is sticky. It is set when a locked loop sees a count error, a non-zero window or a
+  clamp, and whenever the reference watchdog finds no reference edge in 8 divider cycles.
+  Writing STATUS with bit 1 set clears it, as does CTRL restart. The port has no read strobe,
+  so a read does not clear it.
+- **cal_error** is set when no band and fine code bring the count within the analog range
+  (a target outside every band), or when a clamp asks for a coarse code beyond 0 or 15. The
+  sequencer then waits in state 5 with the ring running at the last codes and no lock flag. A
+  channel write or a restart leaves it.
+- **clamp** shows that the fine accumulator sits at 0 or 255.0 after a refused step.
+
+### Sequences
+
+After reset the ring and dividers stay gated for the bias settle. The band search then starts
+at coarse 15, the slowest band, with the fine code at 128, the OTA off and VCTRL parked. A
+DIV_I edge count over 16 cycles skips every band that the ring is certainly too slow for, and
+quadrant counts over 16 cycles pick the nearest band. A successive approximation of the fine
+code on the sign of 64-cycle quadrant counts follows, and it stops at a count of 0 or 1 either
+way. A fine code outside 72 to 183 steps the coarse code one band toward it and searches the
+fine code again (at most twice). Tracking then starts at 1 LSB with the OTA on. When lock rises
+with the fine code outside 72 to 183, or when the fine code clamps, the coarse code moves one
+band toward it and the fine search runs again.
+
+Standby keeps the codes and the step level. At wake the ring runs with VCTRL parked while
+quadrant counts over 16 cycles are read. The first window that counts ends the check and
+tracking restarts at 1 LSB; four clean windows resume the held level. A band search that was
+needed at standby (a channel write, or standby entered during a search) runs first.
+
+While tracking, a window that counts at level 2 or finer restarts the step at 1 LSB. Three
+slipping windows in a row run the fine search again at the current band.
+
+### Step levels
+
+The integral path moves the fine accumulator (8 integer bits and 8 fractional bits) by
+2^-level LSB. The step starts at 1 LSB (level 0) and halves at each reversal of the
+comparator's decision down to 1/256 LSB (level 8). At levels 0 and 1 it steps every second
+cycle. Since the decision turns about one loop lag (WAIT cycles) after the code has crossed, a
+reversal there steps back WAIT/2 of the old steps and then holds 16 cycles. At levels 2 to 8
+it waits WAIT cycles after each step, and a reversal steps back once at the halved size. After
+64 decisions of one sign the step doubles by one level. A first-order sigma-delta modulator with a 15-bit LFSR dither
+puts the fractional part on the fine code's least bit.
+
+### Timing
+
+| sequence | reference cycles |
+|---|---|
+| bias settle | 512 (parameter BIAS_CYCLES): ring_core's footer filter settles to half a fine LSB in 410 cycles at ss |
+| count window | 64 (W) after 4 cycles of settling; 16 (QUICK) in the band choice and the wake check |
+| pull-in before the first counted window in tracking | 16 (PULL) |
+| reference watchdog | lol within 8 divider cycles of the last reference edge |
+
+A window of 64 cycles resolves one quadrant of slip, 1/256 of f_ref (0.39 %).
 
 Cells, ports and conventions: `doc/cells.md`. The plan of record is the project's architecture
 (*meiri-quadlock: architecture and budgets*); the design's failures and fixes are in
@@ -117,11 +235,15 @@ above, bench loop at tt, N = 32).
 
 | command | what it does |
 |---|---|
-| `make test` | the test command: `signoff run signoff/quadlock.toml`, then prints `signoff/pending` |
-| `make loop CORNER=tt N=32` | the closed loop on transistors with the co-simulated logic (CORNER: tt, ss, ff; N: 28, 32) |
+| `make test` | the test command: the measurements' tests (`make unit`, pytest), `signoff run signoff/quadlock.toml`, then prints `signoff/pending` |
+| `make loop CORNER=tt N=32` | the closed loop on transistors with the co-simulated logic from its preset state (CORNER: tt, ss, ff; N: 28, 32) |
 | `make blocks CORNER=ff` | ring, divider, detector, comparator and reference-path benches |
-| `make rtl` | the logic bench under Icarus and Verilator |
-| `make model`, `standby`, `budget`, `wires2x`, `datasheet` | not built yet: they stop with an error, and `signoff/pending` lists them |
+| `make model CORNER=tt N=28` | the real-number model around the real logic: the blocks are simulated at the corner first, then jitter transfer, cold start and relock |
+| `make standby CORNER=tt` | sleep, a 25 °C drift, wake and relock on the model |
+| `make budget CORNER=tt` | the jitter estimate by source, 10 kHz to 100 MHz at 8.0 GHz (about 5 minutes; `--measure-loop` takes the loop from the ring and detector benches run there) |
+| `make rtl` | the logic bench under Icarus and Verilator, with the closed-loop cases around the model |
+| `make unit` | the known-answer tests of the project's measurements |
+| `make wires2x`, `datasheet` | not built yet: they stop with an error, and `signoff/pending` lists them |
 
 A wrong `CORNER` or `N` stops with an error naming the allowed values, before anything runs.
 
@@ -150,13 +272,16 @@ in `signoff/pending` with its value and reason.
 ## Requirements
 
 ngspice 45 with OSDI and XSPICE d_cosim, the ASAP7 models under `$PDK_ROOT/asap7`, Icarus Verilog
-13, Verilator 5, GNU make, Python 3.11 with numpy and matplotlib (`requirements.txt`), and
+13, Verilator 5, GNU make, Python 3.11 with numpy, matplotlib and pytest (`requirements.txt`), and
 `signoff`. `.ci/run` installs what is missing and runs `make test`.
 
 ## Repository
 
 `spice/` cells (one leaf a file) and the parents `vco.sp`, `pll_analog.sp`; `spice/behav/`
-behavioural stand-ins with the same names and ports; `rtl/` the logic and its bench `rtl/tb/`;
-`benches/` plain ngspice decks; `scripts/quadlock.py` the command benches (`scripts/qlk/`);
-`signoff/` the sign-off configuration, the locked limits' copy and the pending list;
-`tests/faults/` planted faults; `doc/` notes, review table and plots.
+behavioural stand-ins with the same names and ports; `rtl/` the logic and its benches `rtl/tb/`;
+`model/` the real-number blocks around the logic; `benches/` plain ngspice decks and the
+co-simulation wrapper; `scripts/quadlock.py` the command benches (`scripts/qlk/`),
+`scripts/budget.py` the jitter estimate; `signoff/` the sign-off configuration, the locked
+limits' copy and the pending list; `tests/` the measurements' known-answer tests (`tests/cases/`
+inputs the project writes) and `tests/faults/` the planted faults; `doc/` design notes, review
+table and plots.
