@@ -1176,3 +1176,33 @@ comes from BSIM-CMG's defaults.
    qspd, loop_filter and cmp_sa as in pll_analog.
 2. **The tuning plot went to the old folder.** Cause: plot_tuning.py still wrote to docs/plots
    after the documents moved. Fix: it writes doc/plots/tuning.png.
+
+## Real-number model (model/, scripts/qlk/model.py)
+
+The model steps at T_ref/64 around the real logic; Icarus and Verilator give byte-identical
+records. Its block parameters come from the corner's own ring, detector and comparator runs in
+the same bench run. The loop gain fitted to the model's jitter transfer agrees with the gain
+computed from the block figures within 2 % at tt and ff and 12 % at ss.
+
+1. **Parameter names with an underscore were not found under Icarus.** Cause: the reader's
+   blank test compared a byte with string literals, and under Icarus 13 that test was also true
+   for '_', so `t_ref_ps` was read as `t`. Fix: compare with the byte codes 32, 9, 10 and 13.
+2. **The divider showed 62.5 ps of phase that the circuit does not have.** Cause: every block
+   steps on one tick and reads the others' outputs from the tick before, so the divider's phase
+   was the ring's one tick late; a 0 ps step read 60 ps after release. Fix: the divider carries
+   the ring's phase over that tick at the ring's frequency, and ring and divider start from the
+   enabling tick's values.
+3. **The comparator's input-RC deck was judged unfinished.** Cause: an analysis run from a
+   `.control` block prints no 'Total analysis time'. Fix: `rusage` at the end of the block.
+4. **Relock above 1 us with the first whole logic.** From the model's record at tt: after wake
+   the OTA stayed off and VCTRL parked for a 64-cycle count while the phase ran 1.1 ns away, then
+   the step restarted at 1 LSB: 0.89 to 1.14 us at tt, 1.18 to 1.31 us at ff. Fix in the logic
+   (wake on 16-cycle windows, see the logic's entry 4): 0.64 to 0.84 us.
+5. **Cold start at ss, N = 32 took 19.8 us with the first whole logic.** The acquisition rang
+   with VCTRL saturating at ±180 mV after the fine search. With the fine search settling at a
+   count of one and the back-step at the coarse levels, 2.6 to 4.6 us.
+
+The jitter transfer's bandwidth at ss misses the specification's 12 MHz because the ring's Kvco
+there is 0.455 GHz/V on band 0, which puts K at 0.45 of nominal (DR-18); that is the ring's
+tuning, not the model. The model's loop-filter park time constant is taken as a quarter of
+R_lf·C_lf, not measured.
