@@ -21,10 +21,6 @@ guarded
 partly guarded
    part of the fix has its row or test, and the rest is named as open.
 
-open (being built)
-   the part that carries the fix (logic, real-number model, loop bench or jitter budget) is not
-   in the repository yet, and its planned guard is named.
-
 open
    no part of the fix is in the design yet.
 
@@ -69,18 +65,20 @@ Findings
      - A ±1.5 LSB dead zone leaves up to ±20 ps, and at ss the steps overshoot the window.
      - serious
      - No dead zone. The two gears first chosen gave way to the step levels of DR-16.
-     - Planned: logic bench (row ``logic_bench``) and the model at ss and ff with the measured
-       LSB, fine code within 1 LSB peak to peak over 5 us after lock.
-     - open (being built)
+     - ``rtl`` row ``logic_bench``: ``tb_model_tt``, ``tb_model_ss`` and ``tb_model_ff`` hold the
+       loop around the model at each corner's K and LSB for 2000 cycles after lock and check the
+       fine code within 1 LSB peak to peak over 1250 cycles (5 us); ``tb_qlk_integ`` checks the
+       ladder and the ΣΔ mean.
+     - guarded
    * - DR-5 The loop-gain spread could not hold 12 to 25 MHz and 1.5 dB
      - Kvco ±40 %, G ±20 % and N stack to ×0.48 to ×1.92 of the nominal loop gain.
      - serious
      - OTA gain switched by N/32, G tracking the ring's gm/I through shared bias, loop gain
        within −20 %/+25 %, pole near 3 K.
      - ``detector`` rows ``det_kpdg``, ``det_g_ratio``, ``lf_pole``; ``ring`` row ``ring_kvco``;
-       ``test_detector.py``. Planned: ``model`` rows ``jtf_bandwidth`` and ``jtf_peaking`` at
-       every corner with band 0 forced at ss and band 15 at ff. ``ring_kvco`` is unmet at ss
-       and ff, ``det_kpdg`` at ff.
+       ``test_detector.py``; ``model`` rows ``jtf_bandwidth`` and ``jtf_peaking`` at every corner
+       (``test_model.py``). Not built: the runs with band 0 forced at ss and band 15 at ff.
+       ``ring_kvco`` is unmet at ss and ff, ``det_kpdg`` at ff and ``jtf_bandwidth`` at ss.
      - partly guarded
    * - DR-6 Bank percentages and the search's count error
      - A binary coarse bank covers 2.4 steps, and a 1 % count error against 0.27 % of slack
@@ -89,8 +87,9 @@ Findings
      - Thermometer coarse bank sized for equal ratio, fine span sized at the highest-capacitance
        band, re-centring from the settled fine code.
      - ``ring`` rows ``coarse_step``, ``coarse_coverage``, ``fine_span``, ``fine_monotonic``,
-       ``range_7g0``, ``range_8g0``; ``test_ring.py``. Planned: model cold starts with the ring
-       offset in 0.1 % steps across a band.
+       ``range_7g0``, ``range_8g0``; ``test_ring.py``; ``tb_quadlock_ctrl`` cold starts at five
+       ring offsets across a band on the stand-in plant. Not built: model cold starts in 0.1 %
+       steps across a band.
      - partly guarded
    * - DR-7 Edge allowances exceeded the systematic line
      - A 51 % divide-by-7/8 duty skews I/Q by 20 ps and moves the balance by about 10 ps.
@@ -114,43 +113,49 @@ Findings
      - serious
      - A clamp steps coarse one band toward it and re-acquires, and a channel write runs the
        band search.
-     - Planned: model with four ±25 °C sleeps at ss and ff and channel writes 32 → 28 → 32, each
-       wake locked with fine in 16 to 240.
-     - open (being built)
+     - ``rtl`` row ``logic_bench``: ``tb_model_ff`` drives the fine code into either clamp and
+       writes the channel 32 → 28 → 32 while locked, each time locking again;
+       ``tb_qlk_sequences`` checks the coarse step after a clamp. Not built: four successive
+       ±25 °C sleeps.
+     - partly guarded
    * - DR-10 The ring's jitter line needed an unusual oscillator
      - 0.6 ps from a ring at 0.8 mW needs a figure of merit near 162 dB.
      - serious
      - Ring budget 2 mW at a figure of merit of at least 155 dB, total power budget 5 mW.
-     - ``ring`` row ``ring_power``. Planned: the jitter estimate by source (row ``jitter``).
-     - partly guarded
+     - ``ring`` row ``ring_power``; ``model`` row ``jitter`` from ``scripts/budget.py`` by source
+       (``test_budget.py``). The ring's own devices reach 163 dB at 1 MHz (tt); with its bias line
+       the ring reached 147 dB until ring_core's footer gate got its RC filter.
+     - guarded
    * - DR-11 A missing reference froze the lock detector with LOCK set
      - The reference stops and LOCK stays high while the ring free-runs.
      - serious
      - A reference watchdog clocked from the divider drops LOCK and raises loss of lock.
-     - Planned: logic bench stopping the reference while locked and in standby.
-     - open (being built)
+     - ``rtl`` row ``logic_bench``: ``tb_qlk_sequences`` stops the reference while locked, in
+       standby and right after wake; ``tb_model_tt`` while locked, codes kept.
+     - guarded
    * - DR-12 The search could drive the dividers past their speed
      - At ff the fastest bands run near 16 GHz and the divide-by-7/8 near 8 GHz.
      - serious
      - Search from the slow end, with the divider chain counting at every band it visits.
-     - ``divider`` rows ``div2_fmax`` and ``div78_fmax``; ``test_divider.py``. The search
-       order is planned in the logic bench.
+     - ``divider`` rows ``div2_fmax`` and ``div78_fmax``; ``test_divider.py``; ``tb_quadlock_ctrl``
+       (the search starts at coarse 15, the slowest band).
      - guarded
    * - DR-13 A channel written in standby left the PLL unable to lock after wake
      - Locked at 8.0 GHz, standby, N = 28 written, wake: a search with the ring gated counts zero.
      - serious
      - A ``search_needed`` flag set by reset and by a channel write, cleared only by a completed
        search.
-     - Planned: logic bench and model, both sequences (channel written in standby, standby
-       entered mid-search).
-     - open (being built)
+     - ``rtl`` row ``logic_bench``: ``tb_qlk_sequences`` and ``tb_model_tt``, both sequences
+       (channel written in standby, standby entered mid-search).
+     - guarded
    * - DR-14 One bandwidth figure covered two channels
      - K is 12.5 % lower at N = 28, so a bench printing one channel hides the other.
      - serious
      - The model prints the bandwidth farther from 18.5 MHz and the larger peaking of the two
        channels.
-     - Planned: ``model`` rows ``jtf_bandwidth`` and ``jtf_peaking``.
-     - open (being built)
+     - ``model`` rows ``jtf_bandwidth`` and ``jtf_peaking``; ``test_model.py`` picks the worse
+       channel in both orders.
+     - guarded
    * - DR-15 Warming up while locked could drive the fine code into its clamp
      - 0.06 %/°C over 0 to 100 °C is 96 LSB, so code 190 clamps near 68 °C.
      - serious
@@ -163,9 +168,10 @@ Findings
      - serious
      - Step levels halving at each reversal from 1 LSB to 1/256 LSB, up one level after 64
        same-sign decisions.
-     - Planned: ``loop`` rows ``lock_tt``, ``lock`` and ``phase_error``; logic bench around the
-       model at each corner's K and LSB.
-     - open (being built)
+     - ``loop`` rows ``lock_tt``, ``lock`` and ``phase_error``; ``rtl`` row ``logic_bench``
+       (no step-level increase within 2000 cycles after lock at tt, ss and ff); fault
+       ``acc_sign_inverted``.
+     - guarded
    * - DR-17 The comparator's reference was not the loop filter's zero-current point
      - The gap between VMID and the filter's rest voltage is 2.5 to 8.0 mV, 4 to 16 ps.
      - serious
@@ -184,9 +190,9 @@ Findings
      - serious
      - Locked only when the last 32 cycles' phase errors lie within a 25 ps band with no
        step-level change.
-     - Planned: ``loop`` rows ``lock_tt`` and ``lock`` with a known-answer test of the lock test
-       on a ringing and a settled record.
-     - open (being built)
+     - ``loop`` rows ``lock_tt`` and ``lock``; ``test_loop_measure.py`` runs the lock test on a
+       ringing record, a settled one and one whose level changes in the window.
+     - guarded
    * - DR-20 The VMID ripple row could not fail
      - The reference-path bench left VMID unloaded and printed 0 mV at every corner.
      - serious
@@ -208,9 +214,10 @@ Findings
      - Known-answer tests of each measurement: a factor of 2, a swapped edge or sign, unequal
        values in both orders, a garbled input that must fail.
      - ``test_common.py``, ``test_ring.py``, ``test_detector.py``, ``test_divider.py``,
-       ``test_refpath.py``, ``test_comparator.py``. Planned: tests of the loop, model and budget
-       measurements.
-     - partly guarded
+       ``test_refpath.py``, ``test_comparator.py``, ``test_loop_measure.py``, ``test_loop_bench.py``,
+       ``test_model.py``, ``test_budget.py``. The co-simulation's self-check was rewritten for
+       the whole logic.
+     - guarded
    * - DR-23 The kickback bench used another filter
      - 10 kohm and 400 fF against the cell's 5.6 kohm ∥ 5.6 kohm and 1.58 pF: the step is about
        4 times too large.
@@ -224,29 +231,35 @@ Findings
      - serious
      - Frequency first by count (band search, then a count-driven fine search), then the
        comparator's ladder.
-     - Planned: model and logic bench cold starts with 2, 4 and 6.5 % residual at ss and ff.
-     - open (being built)
+     - ``rtl`` row ``logic_bench``: ``tb_model_ss`` and ``tb_model_ff`` cold starts with 2, 4 and
+       6.5 % residual (6 % at ff, where one band step is 6.06 %); ``model`` row ``coldstart``.
+     - guarded
    * - DR-25 The ladder's lag cost the relock budget
      - At ss a 1.5 % drift relocks in about 0.94 us against 1 us.
      - serious
      - Wait one loop lag before each decision at 1/4 LSB and below, and resume at wake the level
        held before standby unless the count shows drift.
-     - Planned: ``model`` row ``relock`` with K at 0.8 of nominal at ss, drift both ways.
-     - open (being built)
+     - ``model`` row ``relock``; ``tb_model_ss`` relocks with the VCTRL gain at 0.8 and a 1.5 %
+       drift both ways within 250 cycles (230 measured). The wake rule departs from the fix: any
+       count at wake restarts the step at 1 LSB, because one count is 4 to 10 LSB, which the fine
+       levels walk slowly.
+     - guarded
    * - DR-26 A closed-loop run from 1 LSB could not fit 30 minutes
      - At 18 s of CPU a cycle, 30 minutes buys 100 cycles against 122 to 220 needed.
      - serious
      - The transistor loop starts from a preset state at 1/16 LSB with a 200 ps phase step, and
        acquisition from 1 LSB is judged in the model.
-     - Planned: the loop bench's measured run time at every corner in the README.
-     - open (being built)
+     - The loop bench's run time, measured in the README (about 31 minutes a run on a shared
+       machine, a minute over the 30).
+     - partly guarded
    * - DR-27 The overshoot comparison was decided by one integer step
      - One 13 to 47 ps step of difference is a 20 to 50 % overshoot error.
      - serious
      - A 200 ps step at a preset 1/16 LSB level with a short wait, phase averaged over 8 cycles,
        the same ΣΔ and LFSR state in model and transistors.
-     - Planned: ``loop`` row ``model_overshoot``.
-     - open (being built)
+     - ``loop`` row ``model_overshoot`` (unmet: the transistors' overshoot is 0.1 to 2 % of the
+       step, so a few ps of difference is a large relative error).
+     - guarded
    * - DR-28 Auto-zeroing on VMID pulled the replica reference back
      - 20 fF charged to VMID every cycle acts like 200 kohm and keeps half of the DR-17 gap.
      - serious
@@ -286,9 +299,9 @@ Findings
      - serious
      - A row for the rule beside the 16 % row, re-centring inside codes 72 to 183, a bank plan
        that holds the step at ss and the coverage at ff.
-     - ``ring`` rows ``coarse_step``, ``coarse_coverage``, ``fine_span``, ``range_7g0``. Not
-       built yet: the rule's row and the bank plan. Planned: re-centring at 72 to 183 in the
-       logic.
+     - ``ring`` rows ``coarse_step``, ``coarse_coverage``, ``fine_span``, ``range_7g0``. The
+       logic and the ring bench re-centre inside 72 to 183. Not built yet: the rule's row and the
+       bank plan.
      - partly guarded
 
 Lesser findings
@@ -305,8 +318,9 @@ Lesser findings
    * - The divider count crosses into the REF_CK domain, and zero-delay co-simulation cannot
        show a torn read.
      - Gray-coded crossing, or a stop-then-read handshake.
-     - Planned: logic bench with the phase of the two clocks randomised.
-     - open (being built)
+     - ``tb_qlk_count`` counts with the divider started at 16 scattered phases of the reference;
+       the edge count crosses Gray-coded.
+     - guarded
    * - The fine bank's major carry 127 → 128, where the search parks, may step backwards.
      - Units of 64 LSB switched without a decoder, every element on one ring node.
      - ``ring`` row ``fine_monotonic`` on the carries 63, 127 and 191 at every corner; fault
@@ -314,5 +328,5 @@ Lesser findings
      - partly guarded
    * - The loop run's length was not sized by count.
      - Measure the time per step and size the run by reference cycles.
-     - Planned: the loop bench's run length in cycles.
-     - open (being built)
+     - The loop bench runs 70 reference cycles after the release, by count.
+     - guarded
