@@ -1,16 +1,7 @@
-"""Closed loop on transistors with the co-simulated logic (architecture section 7, bench `loop`).
+"""Closed loop on transistors with the co-simulated logic, from a preset state with a phase step.
 
-The whole analog half runs with quadlock_ctrl co-simulated through benches/quadlock_cosim.sv.
-After bias settle the logic's override starts phase acquisition from a preset state: the ring
-bench's coarse and fine codes for the target, VCTRL parked at the comparator's reference (VMID),
-the integral path at step level 4 (1/16 LSB) with a short wait.  The release of the ring and the
-dividers is placed so that DIV_I starts about 200 ps late on REF_I: the loop's phase step.  The
-run then lasts RUN_CYCLES reference cycles, and the last WINDOW_CYCLES are judged.
-
-Printed: locked (1 when the window's phase errors lie within 25 ps, max - min, and the step level
-holds), and only when locked: spur_fref_dbc, spur_2fref_dbc, spur_4fref_dbc, phase_error_ps,
-power_mw, the model's agreement on the same step (model_settle_error_pct,
-model_overshoot_error_pct, model_fine_error_lsb) and at tt, N = 32 fom_db.
+A run counts as locked only when the phase errors of its last WINDOW_CYCLES reference cycles lie
+within 25 ps and the step level holds; the other figures are printed only then.
 """
 import math
 import os
