@@ -34,6 +34,20 @@ def from_logs(r):
     return "; ".join(out)
 
 
+def source(r):
+    """Where a row's figure comes from: the model, the schematic (transistors) or the logic bench."""
+    bench, fig = r["figure"].split(".", 1)
+    if bench == "model":
+        return "model"
+    if fig.startswith("model_"):
+        return "model against schematic"
+    if fig == "fom_db":
+        return "model jitter, schematic power"
+    if bench in ("rtl", "flow"):
+        return "logic"
+    return "schematic"
+
+
 def limit(r):
     lo, hi = r.get("min"), r.get("max")
     if lo is not None and hi is not None:
@@ -60,7 +74,7 @@ def main():
              "report.json of that run are the source. Where a row has no value, its bench is not",
              "built yet or the run gave none (the state says which). `signoff/pending` gives each",
              "open row's reason. Unmet rows are marked **unmet**.", "",
-             "| row | limit | unit | values (corner, condition) | state |", "|---|---|---|---|---|"]
+             "| row | limit | unit | from | values (corner, condition) | state |", "|---|---|---|---|---|---|"]
     for r in rows():
         name = r["name"]
         v = vals.get(name, [])
@@ -72,7 +86,7 @@ def main():
             mark = "**unmet**: not built yet"
         else:
             mark = "**unmet**" if re.search(r":\s*-?\d", shown) else "**unmet**: no value"
-        lines.append(f"| {name} | {limit(r)} | {r.get('unit', '')} | {shown} | {mark} |")
+        lines.append(f"| {name} | {limit(r)} | {r.get('unit', '')} | {source(r)} | {shown} | {mark} |")
     lines += ["", END]
     readme = (ROOT / "README.md").read_text()
     a, b = readme.index(BEGIN), readme.index(END) + len(END)

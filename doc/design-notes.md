@@ -1159,12 +1159,18 @@ ring bench's 1.080 / 0.515 / 1.360. `python3 scripts/budget.py --corner C` gave 
 4.28 ps rms at 8.0 GHz (commit 46dbdf3). ASAP7's model cards have no noise parameters, so flicker
 comes from BSIM-CMG's defaults.
 
-1. **The bias line sets the jitter (open).** Cause: ring_core's footer Nf mirrors bias_cgm's
+1. **The bias line set the jitter.** Cause: ring_core's footer Nf mirrors bias_cgm's
    2-fin diode 120 times, so vbn's noise (46, 33 and 10 nV/sqrt(Hz) at 1, 10 and 100 MHz at tt,
    from N1, N3 and N4 of the constant-gm core) moves the ring at 14.6 GHz/V (6.9 at ss, 18.4 at
    ff), and Cbn's 110 MHz corner filters none of it within the loop's band: 3.78 / 3.34 / 4.15 ps
    of the totals. The ring with its vbn line has a figure of merit of 147 dB at 1 MHz (tt), the
-   ring's own devices 163 dB. Proposed fix: an RC low-pass into the footer's gate.
+   ring's own devices 163 dB. Fix: ring_core's footer gate behind 16 kohm and 5 pF (with the
+   bias's 4 to 30 kohm, tau 0.1 to 0.23 us, corner about 1 MHz). With 10 pF a scratch clone gave
+   2.03 / 2.58 / 2.01 ps at tt / ss / ff but needed about 800 cycles of bias settle at ss; 5 pF
+   needs 410, so the sequencer's bias settle became 512 cycles. The model bench's jitter in the
+   sign-off run at ced6b0a: 2.20 / 2.87 / 2.32 ps; `python3 scripts/budget.py --corner tt` after
+   it: 2.22 ps, bias 1.76 ps. Decks that start the ring with uic preset the filter node, and the
+   loop deck presets the bias lines too.
 2. **Noise decks were judged unfinished.** Cause: a .noise run from a .control block prints no
    'Total analysis time'. Fix: the decks end with rusage.
 
