@@ -80,7 +80,12 @@ def main():
         v = vals.get(name, [])
         shown = "; ".join(f"{w}: {float(x):.4g}" for w, x in v if x not in ("", None)) or from_logs(r) or "—"
         st = state.get(name, "not run")
-        if st == "pass":
+        if r.get("stretch"):
+            nums = [float(x) for _, x in v if x not in ("", None)]
+            inside = nums and all((r.get("min") is None or x >= r["min"]) and
+                                  (r.get("max") is None or x <= r["max"]) for x in nums)
+            mark = "stretch: met" if inside else "stretch: not met"
+        elif st == "pass":
             mark = "met"
         elif "no [[bench]]" in text.get(name, ""):
             mark = "**unmet**: not built yet"
