@@ -249,8 +249,9 @@ Findings
      - serious
      - The transistor loop starts from a preset state at 1/16 LSB with a 200 ps phase step, and
        acquisition from 1 LSB is judged in the model.
-     - The loop bench's run time, measured in the README (about 31 minutes a run on a shared
-       machine, a minute over the 30).
+     - The loop bench's run time, measured in the README: 37.5 to 39.6 minutes a run in the
+       clean-clone sign-off run at ced6b0a (about 31 alone), over the 30 (``loop_time`` in
+       ``signoff/pending``).
      - partly guarded
    * - DR-27 The overshoot comparison was decided by one integer step
      - One 13 to 47 ps step of difference is a 20 to 50 % overshoot error.

@@ -26,7 +26,7 @@ Rbf  vbn  vbn_filtered {16k*rscale}        $ 16 nV/sqrt(Hz), a third of vbn's ow
 Cbf  vbn_filtered vss {5p*cscale}          $ with R and the bias's 4 to 30 kohm: tau 0.1 to 0.23 us, corner ~1 MHz;
 *                                            10 pF took 0.2 ps more off the jitter but doubled the start-up settle
 Nf   vsn  vbn_filtered vss vss nmos_lvt nfin=240  $ 120x the 2-fin bias device: up to 1.2 mA, ring draws ~0.76 mA
-Nc   vsn  vctrl vss vss nmos_lvt nfin=18   $ ~1.5 % of the footer current at VMID: Kvco ~1.0 GHz/V at 8 GHz
+Nc   vsn  vctrl vss vss nmos_lvt nfin=18   $ sized for Kvco ~1.0 GHz/V at 8 GHz, tt; its share of the footer current measured 6 to 9 %
 Cvs  vsn  vss {20f*cscale}                 $ holds vsn through a cycle: footer current stays DC
 * band load: with the banks' off state and out_buf's input, puts band 0 (fine 128) near 11.5 GHz
 * at tt, so that 7.0 and 8.0 GHz sit inside bands 6 to 9 and the x0.65 / x1.6 corners stay in range
