@@ -50,4 +50,6 @@ Cw_nb nb vss {cwire}
 Cw_sn sn vss {cwire}
 Cw_ma ma vss {cwire}
 Cw_mb mb vss {cwire}
+Cw_outp outp vss {cwire}
+Cw_outn outn vss {cwire}
 .ends qspd
