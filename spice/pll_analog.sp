@@ -4,13 +4,13 @@
 + f0 f1 f2 f3 f4 f5 f6 f7 ring_en div_en ota_en park n32 clk_out refck refck_late up divi divq
 * reference path: RC-CR quadrature and three buffers (I, Q, and the late comparator clock)
 xppf vdd vss ref ppi ppq ppl ref_ppf
-xbi vdd vss ppi ri rib ref_buf
+xbi vdd vss ppi refck rib ref_buf
 xbq vdd vss ppq rq rqb ref_buf
 xbl vdd vss ppl refck_late rlb ref_buf
 * bias and VMID, always on (kept in standby)
 xbias vdd vss vdd vbn vbp vbias vmid bias_cgm
 * proportional path: detector, OTA, loop filter
-xpd vdd vss ri rib rq rqb divi divib divq divqb vbp vbn vmid pdp pdn qspd
+xpd vdd vss refck rib rq rqb divi divib divq divqb vbp vbn vmid pdp pdn qspd
 xota vdd vss pdp pdn ota_en n32 vbias ota_out ota
 xlf vdd vss ota_out park vref_lf vctrl loop_filter
 * integral path's comparator: clocked 45 deg late, auto-zeroed while REF_I is low
@@ -22,5 +22,4 @@ xvco vdd vss vctrl vbn ring_en t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 xd2 vdd vss div_ck div_en d2 div2_tspc
 xd78 vdd vss d2 n32 div_en d16 div78_tspc
 xdiq vdd vss d16 divi divib divq divqb div2_iq
-Vrefck ri refck 0
 .ends pll_analog
