@@ -52,5 +52,8 @@ test: unit
 	@echo "---- signoff/pending: what is still open ----"
 	@cat signoff/pending
 
-wires2x datasheet:
+wires2x:
+	$(PYTHON) scripts/wires2x.py --jobs $(or $(JOBS),1) $(if $(BENCHES),--bench $(BENCHES))
+
+datasheet:
 	@echo "error: 'make $@' is not built yet; signoff/pending lists it with its reason" >&2; exit 2
