@@ -85,8 +85,19 @@ module quadlock_cosim #(
 
     // The release of the ring, dividers, OTA and park switch is moved RELEASE_PS after the
     // logic's edge: where the dividers start against the reference sets the loop's phase step.
-    assign #(RELEASE_PS / 1000.0) ota_en  = ota_en_now;
-    assign #(RELEASE_PS / 1000.0) park    = park_now;
-    assign #(RELEASE_PS / 1000.0) ring_en = ring_en_now;
-    assign #(RELEASE_PS / 1000.0) div_en  = div_en_now;
+    // div2_iq has no enable and holds what the supply ramp left: with DIV_Q high at the release
+    // DIV_I rises half a reference cycle later, so the shift is then half a cycle longer.
+    localparam int PERIOD_PS = 4000;
+    real  shift_ns = RELEASE_PS / 1000.0;
+    logic ring_en_was = 1'b0;
+
+    always @(ota_en_now, park_now, ring_en_now, div_en_now) begin
+        if (ring_en_now && !ring_en_was)
+            shift_ns = ((RELEASE_PS + (div_q ? PERIOD_PS / 2 : 0)) % PERIOD_PS) / 1000.0;
+        ring_en_was = ring_en_now;
+        ota_en  <= #(shift_ns) ota_en_now;
+        park    <= #(shift_ns) park_now;
+        ring_en <= #(shift_ns) ring_en_now;
+        div_en  <= #(shift_ns) div_en_now;
+    end
 endmodule

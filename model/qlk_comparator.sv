@@ -1,10 +1,10 @@
 `timescale 1ps / 1fs
 
-// VCTRL through the input RC against VMID plus the offset, decided on REF_CK_LATE rising and
+// VCTRL through the input RC against VREF_LF plus the offset, decided on REF_CK_LATE rising and
 // held until the next decision
 module qlk_comparator (
     input  logic tick,
-    input  real  v,           // VCTRL - VMID
+    input  real  v,           // VCTRL - VREF_LF
     input  logic clk_late,
     output logic up           // VCTRL above its reference
 );

@@ -1,6 +1,6 @@
 `timescale 1ps / 1fs
 
-// C dV/dt = i - V/R, exact over one step; V is VCTRL - VMID
+// C dV/dt = i - V/R, exact over one step; V is VCTRL - VREF_LF, the filter at rest being 0
 module qlk_loop_filter (
     input  logic tick,
     input  real  iin,
@@ -29,6 +29,6 @@ module qlk_loop_filter (
         else
             v <= v * decay + iin * r_lf * (1.0 - decay);
         assert (v > -vdd / 2 && v < vdd / 2)
-            else $fatal(1, "loop filter: VCTRL - VMID = %g V is outside the rails", v);
+            else $fatal(1, "loop filter: VCTRL - VREF_LF = %g V is outside the rails", v);
     end
 endmodule

@@ -8,7 +8,7 @@ module qlk_ring (
     input  logic        tick,
     input  logic [14:0] t,
     input  logic [7:0]  f,
-    input  real         v,          // VCTRL - VMID
+    input  real         v,          // VCTRL - VREF_LF (the ring bench tunes from vdd/2, VREF_LF)
     input  real         temp,
     input  real         scale,
     input  real         kscale,

@@ -38,7 +38,7 @@ def record(errors, fine, level, ndiv=32, beta=0.0, m=2, release=10.3e-9, cycles=
     for k in range(4):
         rec[f"v(level{k})"] = VDD * (((np.asarray(level)[idx] >> k) & 1) * started)
     rec["v(xpll.vctrl)"] = np.full_like(t, 0.36)
-    rec["v(xpll.vmid)"] = np.full_like(t, 0.35)
+    rec["v(xpll.vref_lf)"] = np.full_like(t, 0.35)
     rec["i(vdd)"] = np.full_like(t, -2e-3)
     return rec
 
@@ -103,14 +103,12 @@ def test_short_or_garbled_waveform_file_raises(tmp_path):
 
 
 def test_release_shift_for_the_phase_step():
-    e = np.full(50, 1.7e-9)
-    rec = record(e, np.full(50, 176), np.full(50, 4))
-    shift, natural = loop.release_for_step(rec, VDD)
-    assert natural == pytest.approx(1.7e-9, abs=1e-12)
-    assert shift == pytest.approx(4000 - 1500, abs=1)
-    e = np.full(50, -300e-12)
-    shift, natural = loop.release_for_step(record(e, np.full(50, 176), np.full(50, 4)), VDD)
-    assert natural == pytest.approx(-300e-12, abs=1e-12) and shift == pytest.approx(500, abs=1)
+    # DIV_I starts START_PS after an unshifted release: the shift adds the rest of the step
+    assert loop.release_ps(32) == 200 - loop.START_PS[32]
+    assert loop.release_ps(28) == 200 - loop.START_PS[28]
+    assert loop.release_ps(32, step=loop.START_PS[32] - 100) == 3900
+    with pytest.raises(ValueError):
+        loop.release_ps(30)
 
 
 def test_divider_start_up_toggle_is_not_a_cycle():
@@ -121,17 +119,17 @@ def test_divider_start_up_toggle_is_not_a_cycle():
     rec["v(divi)"] = np.maximum(rec["v(divi)"], square(t, [release + 0.3e-9], 1e-9))
     r = loop.analyse(rec, VDD, 32)
     assert r["step_ps"] == pytest.approx(e[0] * 1e12, abs=0.2)
-    shift, natural = loop.release_for_step(rec, VDD)
-    assert natural == pytest.approx(e[0], abs=1e-12)
 
 
 def test_presets_hold_the_footer_gate_and_the_bias_lines(monkeypatch):
     env = type("Env", (), {"vdd": VDD})()
-    monkeypatch.setattr(loop, "bias_levels", lambda env: {"vbn": 0.339, "vbp": 0.334, "vbias": 0.338})
+    monkeypatch.setattr(loop, "bias_levels", lambda env: {"vbn": 0.339, "vbp": 0.334, "vbias": 0.338,
+                                                          "vref_lf": 0.3502})
     monkeypatch.setattr(loop, "SWAP", set())
     ic = loop.presets(env, behav=False)
     assert "v(xpll.xvco.xring.vbn_filtered)=0.339000" in ic and "v(xpll.vbn)=0.339000" in ic
     assert "v(xpll.vbp)=-0.366000" in ic and "v(xpll.vbias)=0.338000" in ic
+    assert "v(xpll.vref_lf)=0.350200" in ic and "v(xpll.vctrl)=0.350200" in ic
     # stand-ins: the ideal bias needs nothing, a behavioural ring has no filter node
     assert loop.presets(env, behav=True) == []
     monkeypatch.setattr(loop, "SWAP", {"ring_core"})

@@ -192,3 +192,10 @@ def test_read_case_refuses_a_short_line(tmp_path):
     bad.write_text("# figure vdd = 0.7\nring_f128 16 1 2 3\n")
     with pytest.raises(common.SimError):
         model.read_case(bad)
+
+
+def test_ring_table_takes_the_measured_codes_and_the_line_between_them():
+    assert model.window_codes(2) == [0, 1, 2, 3, 4, 5, 6]
+    assert model.window_codes(253) == [249, 250, 251, 252, 253, 254, 255]
+    got = model.fill_periods({0: 1.0, 32: 2.0, 20: 1.8}, [0, 10, 20, 26, 32])
+    assert got == pytest.approx([1.0, 1.4, 1.8, 1.9, 2.0])

@@ -27,13 +27,15 @@ WAIT = 2                # reference cycles waited before each decision at this l
 SWEEP_T = 5e-9          # vco sweep: 15 cycles down to 3 GHz (the slowest band at ss), cycles 4 to 14 measured
 TSTEP = 2.0e-12         # 62 steps of an 8 GHz cycle; at 2.5 ps the ff decks stopped with 'timestep too small'
 
-# The dividers' state at the release differs from corner to corner (div2_iq has no enable, so it
-# keeps what the supply ramp left), so a short run first finds where DIV_I starts with no shift,
-# and the release is then moved so that it starts STEP_PS late.
+# Where DIV_I starts against the reference: div2_iq has no enable and keeps what the supply ramp
+# left, and with DIV_Q high at the release DIV_I rises half a reference cycle later; the wrapper
+# reads DIV_Q at the release and moves it by half a cycle then.  START_PS is where DIV_I starts
+# after a release with no shift and DIV_Q low (runs at tt and ss: -134 and -111 ps at N = 32,
+# -27 and +1 ps at N = 28), so the step is STEP_PS within about 60 ps at every corner.
 STEP_PS = 200
-START_CYCLES = 3        # the short run: cycles after the release
+START_PS = {32: -120, 28: -15}
 
-RECORD = ["v(refck)", "v(divi)", "v(divq)", "v(clk_out)", "v(xpll.vctrl)", "v(xpll.vmid)", "v(up)",
+RECORD = ["v(refck)", "v(divi)", "v(divq)", "v(clk_out)", "v(xpll.vctrl)", "v(xpll.vref_lf)", "v(up)",
           "v(ring_en)", "i(vdd)"] + [f"v(f{k})" for k in range(8)] + [f"v(level{k})" for k in range(4)] \
     + ["v(lock)", "v(lol)"]
 
@@ -84,22 +86,28 @@ def footer_preset(env, behav):
 
 
 def bias_levels(env):
-    """vbn, vbp and vbias of bias_cgm at the corner (V), from its operating point at full supply."""
-    d = ["* loop bench: bias_cgm's levels", f".include {env.header}", f".include {env.netlist}",
+    """vbn, vbp and vbias of bias_cgm and VREF_LF, the loop filter's zero-current voltage, at the
+    corner (V), from their operating point at full supply (the filter with no current in)."""
+    d = ["* loop bench: bias_cgm's levels and VREF_LF", f".include {env.header}", f".include {env.netlist}",
          "Vdd vdd 0 {vdd}", "xb vdd 0 vdd vbn vbp vbias vmid bias_cgm",
+         "xlf vdd 0 lfin 0 vref_lf vctrl loop_filter",
          ".nodeset v(vbn)=0.34 v(vbp)=0.36 v(vbias)=0.34 v(vmid)=0.35", ".tran 1p 10p"]
-    d += [f".meas tran {n}0 find v({n}) at=5p" for n in ("vbn", "vbp", "vbias")] + [".end"]
+    names = ("vbn", "vbp", "vbias", "vref_lf", "vctrl")
+    d += [f".meas tran {n}0 find v({n}) at=5p" for n in names] + [".end"]
     m = common.parse_meas(common.run_ngspice("\n".join(d) + "\n", env.dir, "loop_bias"))
-    vbn, vbp, vbias = common.need(m, "vbn0", "vbp0", "vbias0")
+    vbn, vbp, vbias, vref, vctrl = common.need(m, *(f"{n}0" for n in names))
     if vbn < 0.2:
         raise common.SimError(f"loop_bias: bias_cgm's vbn is {vbn:.4f} V: the bias is not running")
-    return {"vbn": vbn, "vbp": vbp, "vbias": vbias}
+    if abs(vref - vctrl) > 2e-3:
+        raise common.SimError(f"loop_bias: VREF_LF {vref:.4f} V is not the filter's rest {vctrl:.4f} V")
+    return {"vbn": vbn, "vbp": vbp, "vbias": vbias, "vref_lf": vref}
 
 
 def presets(env, behav):
     """.ic entries of the loop deck: the footer gate behind ring_core's low-pass (tau 0.3 us at
-    tt) and, on transistors, the bias lines.  Without the bias lines the footer's capacitor drains
-    into vbn while the bias starts, about 5 mV at tt, which takes a microsecond to come back."""
+    tt) and, on transistors, the bias lines, VREF_LF (28 kohm and 2 pF: 56 ns) and VCTRL parked
+    on it.  Without the bias lines the footer's capacitor drains into vbn while the bias starts,
+    about 5 mV at tt, which takes a microsecond to come back."""
     out = []
     if behav and "bias_cgm" not in SWAP:
         vbn = behav_vbn()
@@ -108,7 +116,8 @@ def presets(env, behav):
         vbn = b["vbn"]
         # vbp's decoupling is to vdd, which the deck ramps from zero: preset across it
         out += [f"v(xpll.vbn)={vbn:.6f}", f"v(xpll.vbp)={b['vbp'] - env.vdd:.6f}",
-                f"v(xpll.vbias)={b['vbias']:.6f}"]
+                f"v(xpll.vbias)={b['vbias']:.6f}", f"v(xpll.vref_lf)={b['vref_lf']:.6f}",
+                f"v(xpll.vctrl)={b['vref_lf']:.6f}"]
     if ring_on_transistors(behav):
         out.append(f"v(xpll.xvco.xring.vbn_filtered)={vbn:.6f}")
     return out
@@ -166,6 +175,13 @@ def find_codes(env, behav, ftarget, folder):
     return coarse, max(0, min(255, fine))
 
 
+def release_ps(ndiv, step=STEP_PS):
+    """The wrapper's RELEASE_PS (0 to T) that starts DIV_I `step` ps late."""
+    if ndiv not in START_PS:
+        raise ValueError(f"no start position for N = {ndiv}")
+    return int(round((step - START_PS[ndiv]) % (TREF * 1e12)))
+
+
 def timing(cycles=RUN_CYCLES):
     """Reset release and stop time: the release comes BIAS_CYCLES and a few edges after reset."""
     t_rst = (RESET_CYCLES + 0.5) * TREF
@@ -189,7 +205,8 @@ def deck(env, behav, ndiv, logic_lines, tstop, record="loop.dat"):
     ic = presets(env, behav)
     if ic:
         d.append(".ic " + " ".join(ic))
-    d += [".option method=trap", f".tran {TSTEP} {tstop:.4e} 0 {TSTEP} uic", ".control", "set wr_singlescale",
+    d += [".save " + " ".join(RECORD),
+          ".option method=trap", f".tran {TSTEP} {tstop:.4e} 0 {TSTEP} uic", ".control", "set wr_singlescale",
           "set wr_vecnames", "run", common.END_MARK,
           f"wrdata {record} " + " ".join(RECORD),
           "rusage trantime traniter tranpoints",
@@ -232,23 +249,8 @@ def divider_edges(t, v, vdd, release):
     return np.delete(d, drop)
 
 
-def release_for_step(rec, vdd, step=STEP_PS * 1e-12):
-    """From a run released with no shift: the shift (ps, 0 to T) that starts DIV_I `step` late."""
-    t = rec["time"]
-    release = measure.crossings(t, rec["v(ring_en)"], vdd / 2)
-    if len(release) == 0:
-        raise ValueError("the ring was never released")
-    div = divider_edges(t, rec["v(divi)"], vdd, release[0])
-    div = div[div > release[0]]
-    ref = measure.crossings(t, rec["v(refck)"], vdd / 2)
-    if len(div) == 0 or len(ref) == 0:
-        raise ValueError("no divider or reference edge after the release")
-    natural = div[0] - ref[np.argmin(np.abs(ref - div[0]))]
-    return int(round(((step - natural) % TREF) * 1e12)), natural
-
-
 def cycles(rec, vdd):
-    """Per reference cycle after the release: REF_I edge, phase error, fine code, level, VCTRL - VMID.
+    """Per reference cycle after the release: REF_I edge, phase error, fine code, level, VCTRL - VREF_LF.
 
     The fine code and level are read mid-cycle; VCTRL - VMID just before the next REF_I edge.
     Cycles whose REF_I edge has no DIV_I edge within half a period are kept with a NaN error.
@@ -267,7 +269,7 @@ def cycles(rec, vdd):
     fine = measure.code(t, [rec[f"v(f{k})"] for k in range(8)], mid, vdd)
     level = measure.code(t, [rec[f"v(level{k})"] for k in range(4)], mid, vdd)
     before = np.minimum(ref + TREF - 0.2e-9, t[-1])
-    dv = measure.sample(t, rec["v(xpll.vctrl)"] - rec["v(xpll.vmid)"], before)
+    dv = measure.sample(t, rec["v(xpll.vctrl)"] - rec["v(xpll.vref_lf)"], before)
     return {"release": float(release[0]), "ref": ref, "error": err, "fine": fine, "level": level,
             "dv": dv}
 
@@ -315,26 +317,29 @@ def cost(logtxt):
     return {k: float(m.group(1)) for k, p in keys.items() if (m := re.search(p, logtxt))}
 
 
-def model_side(env, ndiv, params=None):
-    """The model's block parameters at env's corner and, at tt, N = 32, its jitter estimate
+def model_side(env, ndiv, coarse, fine, params=None):
+    """The model's block parameters at env's corner with the ring measured around the run's codes,
+    the model built for the run's bias settle and, at tt, N = 32, its jitter estimate
     (scripts/qlk/model.py).  Run in a process of its own beside the transistor loop."""
     from . import model
-    params = params or model.extract(env, (ndiv,))
+    params = params or model.extract(env, (ndiv,), {ndiv: (coarse, fine)})
+    exe = model.build(Path(env.dir) / f"model_step_n{ndiv}", BIAS_CYCLES)
     jitter = None
     if env.corner == "tt" and ndiv == 32:
         try:
             jitter = model.jitter_s(env, params, ndiv=32)
         except (common.SimError, ValueError, KeyError, AttributeError) as e:
             log(f"loop: no model jitter: {e}")
-    return {"params": params, "jitter": jitter}
+    return {"params": params, "jitter": jitter, "exe": exe}
 
 
-def model_step(env, ndiv, params, coarse, fine, step_ps, cycles):
+def model_step(env, ndiv, side, coarse, fine, step_ps, cycles):
     """The same preset and phase step in the model: phase (s) and fine code per cycle from the
     divider's start, as many cycles as the transistor run has."""
     from . import model
     r = model.step_response(env, ndiv, coarse, fine, step_ps=step_ps, level=LEVEL, wait=WAIT,
-                            cycles=RESET_CYCLES + BIAS_CYCLES + 8 + cycles, params=params)
+                            cycles=RESET_CYCLES + BIAS_CYCLES + 8 + cycles, params=side["params"],
+                            bias_cycles=BIAS_CYCLES, exe=side["exe"])
     running = np.nonzero(np.asarray(r["running"]) > 0)[0]
     if len(running) < cycles:
         raise ValueError(f"the model ran {len(running)} cycles after its divider started, not {cycles}")
@@ -372,31 +377,21 @@ def main(env, args):
         if given:
             import pickle
             preset = pickle.loads(Path(given).read_bytes())
-        model_job = pool.submit(model_side, env, ndiv, preset)
+        model_job = pool.submit(model_side, env, ndiv, coarse, fine, preset)
     t_rst, tstop = timing(run_cycles)
     params = dict(COARSE=coarse, FINE=fine, LEVEL=LEVEL, WAIT=WAIT, N32=int(ndiv == 32),
-                  BIAS_CYCLES=BIAS_CYCLES, RELEASE_PS=0)
+                  BIAS_CYCLES=BIAS_CYCLES,
+                  RELEASE_PS=release_ps(ndiv) if release_extra is None else release_extra)
     try:
-        if release_extra is None:
-            t_short = timing(START_CYCLES)[1]
-            text = deck(env, behav, ndiv, logic_lines(folder / "start", env.vdd, t_rst, **params), t_short,
-                        record="start.dat")
-            common.run_ngspice(text, folder, "start", tstop=t_short)
-            try:
-                params["RELEASE_PS"], natural = release_for_step(read_record(folder / "start.dat"), env.vdd)
-            except ValueError as e:
-                raise common.SimError(f"loop: start run: {e}")
-            log(f"loop: released with no shift, DIV_I starts {natural * 1e12:.1f} ps late "
-                f"({time.time() - wall0:.0f} s so far)")
-        else:
-            params["RELEASE_PS"] = release_extra
         log(f"loop: preset {params}")
         text = deck(env, behav, ndiv, logic_lines(folder, env.vdd, t_rst, **params), tstop)
         wall1 = time.time()
         logtxt = common.run_ngspice(text, folder, "loop", tstop=tstop)
         wall2 = time.time()
         use = cost(logtxt)
-        log(f"loop: codes and start run {wall1 - wall0:.0f} s, ngspice {wall2 - wall1:.0f} s wall; rusage {use}")
+        per_point = use["trantime"] / use["tranpoints"] * 1e3 if use.get("tranpoints") else float("nan")
+        log(f"loop: codes and presets {wall1 - wall0:.0f} s, ngspice {wall2 - wall1:.0f} s wall; rusage {use}; "
+            f"{per_point:.2f} ms a time point")
         try:
             res = analyse(read_record(folder / "loop.dat"), env.vdd, ndiv)
         except ValueError as e:
@@ -427,7 +422,7 @@ def report(res):
     log("loop: phase error (ps) per cycle: " + " ".join(f"{x*1e12:.1f}" for x in c["error"]))
     log("loop: fine code per cycle: " + " ".join(str(x) for x in c["fine"]))
     log("loop: level per cycle: " + " ".join(str(x) for x in c["level"]))
-    log("loop: VCTRL - VMID (mV) per cycle: " + " ".join(f"{x*1e3:.1f}" for x in c["dv"]))
+    log("loop: VCTRL - VREF_LF (mV) per cycle: " + " ".join(f"{x*1e3:.1f}" for x in c["dv"]))
     if "response" in res:
         log(f"loop: step response (8-cycle average): {res['response']}")
     log(f"loop: window spread {res['spread_ps']:.2f} ps, locked {res['locked']}")
@@ -440,9 +435,8 @@ def compare(env, ndiv, model_job, coarse, fine, res):
         return
     try:
         side = model_job.result()
-        params = side["params"]
         n = res["n_cycles"] - res["first"]
-        m = model_step(env, ndiv, params, coarse, fine, res["step_ps"], n)
+        m = model_step(env, ndiv, side, coarse, fine, res["step_ps"], n)
         mr = measure.step_response(m["phase"], n_avg=8, window=WINDOW_CYCLES)
     except (common.SimError, ValueError, KeyError, ImportError, OSError) as e:
         log(f"loop: no model figures: {e}")

@@ -17,6 +17,9 @@ TOP = "qlk_model"
 T_REF_PS = 4000.0
 T_STEP_PS = T_REF_PS / 64          # the model's tick, the top's T_STEP_PS
 FINE_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
+# the fine bank's bit weights are not binary (code 176 sits 0.44 % off the line through 160 and
+# 192 at ss), so around preset codes every code is measured
+WINDOW = 4
 VCTRL_POINTS = [-0.3, -0.2, -0.1, -0.05, -0.02, 0.0, 0.02, 0.05, 0.1, 0.2, 0.3]
 QSPD_THETA = [-0.5, -0.375, -0.3, -0.25, -0.2, -0.125, -0.0625, -0.02, -0.005, 0.0,
               0.005, 0.02, 0.0625, 0.125, 0.2, 0.25, 0.3, 0.375]
@@ -77,35 +80,63 @@ def fine_for(codes, periods, ftarget):
     return float(codes[-1])
 
 
-def ring_params(env, ndivs):
+def window_codes(fine):
+    """The codes measured one by one around a preset fine code."""
+    return [k for k in range(fine - WINDOW, fine + WINDOW + 1) if 0 <= k <= 255]
+
+
+def fill_periods(samples, codes):
+    """Period at each of codes from {code: period}, linear between the measured codes."""
+    known = sorted(samples)
+    return [samples[k] if k in samples else float(np.interp(k, known, [samples[c] for c in known]))
+            for k in codes]
+
+
+def ring_params(env, ndivs, preset=None):
+    """The ring's table. preset: {ndiv: (coarse, fine)} of the loop bench (the ring bench's
+    search), whose band is then the target band and whose codes around the fine code are each
+    measured; other bands take those codes on the line between their own samples."""
+    preset = {n: c for n, c in (preset or {}).items() if n in ndivs}
     f128 = [ring_f(env, c, 128) for c in range(16)]
     log("model: ring at fine 128: " + ", ".join(f"{c}:{f/1e9:.4f}" for c, f in enumerate(f128)) + " GHz")
     if any(f128[c + 1] >= f128[c] for c in range(15)):
         raise common.SimError(f"model: ring bands not falling with the coarse code: {f128}")
-    targets = {n: target_band(f128, n * 250e6) for n in ndivs}
+    targets = {n: preset[n][0] if n in preset else target_band(f128, n * 250e6) for n in ndivs}
     bands = sorted({0, 15, *targets.values()})
-    dp, periods = {}, {}
+    samples = {}
     for b in bands:
         fs = [f128[b] if c == 128 else ring_f(env, b, c) for c in FINE_CODES]
-        periods[b] = [1.0 / f for f in fs]
-        dp[b] = [p - 1.0 / f128[b] for p in periods[b]]
-        if any(y <= x for x, y in zip(periods[b], periods[b][1:])):
+        if any(y >= x for x, y in zip(fs, fs[1:])):
             raise common.SimError(f"model: band {b}: period not rising with the fine code: {fs}")
+        samples[b] = {c: 1.0 / f for c, f in zip(FINE_CODES, fs)}
+    extra = sorted({(b, k) for b, f in preset.values() for k in window_codes(f)} - 
+                   {(b, k) for b in bands for k in FINE_CODES})
+    if extra:
+        fs = ring.simulate(env, [(b, k, 0.0) for b, k in extra], "m_window")
+        for (b, k), r in zip(extra, fs):
+            samples[b][k] = 1.0 / r["f"]
+        log("model: ring around the preset codes: " + ", ".join(
+            f"{b}/{k}:{r['f']/1e9:.4f}" for (b, k), r in zip(extra, fs)) + " GHz")
+    table = sorted(set(FINE_CODES) | {k for _, k in extra})
+    periods = {b: fill_periods(samples[b], table) for b in bands}
+    dp = {b: [p - 1.0 / f128[b] for p in periods[b]] for b in bands}
     temps = [env.temp] + [env.temp + s * DRIFT_C for s in (-1, 1)
                           if TEMP_RANGE[0] <= env.temp + s * DRIFT_C <= TEMP_RANGE[1]]
     temps.sort()
     g, h, codes, f_ring, kvco, lsb = {}, {}, {}, {}, {}, {}
     for n, b in sorted(targets.items()):
-        codes[n] = int(round(fine_for(FINE_CODES, periods[b], n * 250e6)))
-        k = max(1, next(i for i, c in enumerate(FINE_CODES) if c >= codes[n]))
-        slope = (periods[b][k] - periods[b][k - 1]) / (FINE_CODES[k] - FINE_CODES[k - 1])
-        lsb[n] = slope * (n * 250e6) ** 2
+        own = [samples[b][c] for c in FINE_CODES]
+        codes[n] = preset[n][1] if n in preset else int(round(fine_for(FINE_CODES, own, n * 250e6)))
+        near = [c for c in table if c in samples[b]]
+        lo = max([c for c in near if c < codes[n]] or [near[0]])
+        hi = min([c for c in near if c > codes[n]] or [near[-1]])
+        lsb[n] = (samples[b][hi] - samples[b][lo]) / (hi - lo) * (n * 250e6) ** 2
         if b in g:
-            f_ring[n] = ring_f(env, b, codes[n])
+            f_ring[n] = 1.0 / samples[b][codes[n]] if codes[n] in samples[b] else ring_f(env, b, codes[n])
             kvco[n] = kvco[next(m for m in kvco if targets[m] == b)]
             continue
         code = codes[n]
-        f0 = ring_f(env, b, code)
+        f0 = 1.0 / samples[b][code] if code in samples[b] else ring_f(env, b, code)
         f_ring[n] = f0
         g[b] = [1.0 if dv == 0.0 else ring_f(env, b, code, dv) / f0 for dv in VCTRL_POINTS]
         h[b] = [1.0 if t == env.temp else ring_f(env, b, code, 0.0, t) / f0 for t in temps]
@@ -121,7 +152,7 @@ def ring_params(env, ndivs):
             near = min(g, key=lambda x: abs(x - b))
             g[b], h[b] = g[near], h[near]
     return {
-        "ring_f128": f128, "ring_bands": bands, "ring_codes": FINE_CODES,
+        "ring_f128": f128, "ring_bands": bands, "ring_codes": table,
         "ring_dp": [x for b in bands for x in dp[b]], "ring_v": VCTRL_POINTS,
         "ring_g": [x for b in bands for x in g[b]], "ring_temps": temps,
         "ring_h": [x for b in bands for x in h[b]],
@@ -195,8 +226,8 @@ def detector_params(env):
 def comparator_params(env):
     offset = comparator.offset(env) * 1e-3
     lines = [common.deck_head(env, "model comparator input RC").rstrip(),
-             "vdd vdd 0 {vdd}", "vmid vmid 0 {vdd/2}", "vin vctrl 0 dc {vdd/2} ac 1",
-             "vaz az 0 {vdd}", "vck ck 0 0", "X1 vdd 0 vctrl vmid ck az up cmp_sa",
+             "vdd vdd 0 {vdd}", "vref vref 0 {vdd/2}", "vin vctrl 0 dc {vdd/2} ac 1",
+             "vaz az 0 {vdd}", "vck ck 0 0", "X1 vdd 0 vctrl vref ck az up cmp_sa",
              ".control", "set wr_singlescale", "ac dec 40 1e6 1e10", "wrdata m_cmp_ac.dat vm(x1.vf)",
              "rusage", ".endc", ".end", ""]
     common.run_ngspice("\n".join(lines), env.dir, "m_cmp_ac")
@@ -219,15 +250,16 @@ def comparator_params(env):
     return {"cmp_offset_v": offset, "cmp_tau_s": 1.0 / (2 * math.pi * pole)}, {"cmp_pole": pole}
 
 
-def extract(env, ndivs=(28, 32)):
+def extract(env, ndivs=(28, 32), preset=None):
     """Every block's parameters from its own simulations at env's corner, in the folder
-    model_blocks of env's run folder (so a bench running beside it shares no file)."""
+    model_blocks of env's run folder (so a bench running beside it shares no file).
+    preset: {ndiv: (coarse, fine)}, the codes a loop run starts from (see ring_params)."""
     env = copy.copy(env)
     env.dir = Path(env.dir) / "model_blocks"
     env.dir.mkdir(parents=True, exist_ok=True)
     blocks, info = {"vdd": env.vdd, "t_ref_ps": T_REF_PS, "t_step_ps": T_STEP_PS, "temp_c": env.temp}, {}
     for fn in (ring_params, detector_params, comparator_params):
-        p, i = fn(env, ndivs) if fn is ring_params else fn(env)
+        p, i = fn(env, ndivs, preset) if fn is ring_params else fn(env)
         blocks.update(p)
         info.update(i)
     log(f"model: qspd {info['kpd']:.4f} V/rad, OTA gain ratio {info['g_ratio']:.4f}, filter pole "
@@ -566,16 +598,16 @@ def jtf(exe, folder, params, ndiv, coarse, fine):
 
 
 def step_response(env, ndiv, coarse, fine, step_ps=200.0, level=4, wait=2, cycles=200,
-                  params=None, folder=None, bias_cycles=16):
+                  params=None, folder=None, bias_cycles=16, exe=None):
     """The loop bench's preset state in the model: codes, VCTRL parked at its reference through
     bias settle (bias_cycles, the loop bench's), LEVEL and WAIT through the register override,
     the divider released with the output step_ps late. Returns per reference cycle from reset
     release: cycle, phase_ps (the divider's edge after the reference's), fine, level, lock,
-    vctrl_mv; and the parameters."""
+    vctrl_mv; and the parameters. exe: the model already built with bias_cycles."""
     folder = Path(folder or Path(env.dir) / f"model_step_n{ndiv}")
     folder.mkdir(parents=True, exist_ok=True)
-    params = params or extract(env, (ndiv,))
-    exe = build(folder, bias_cycles)
+    params = params or extract(env, (ndiv,), {ndiv: (coarse, fine)})
+    exe = exe or build(folder, bias_cycles)
     sc = {"run_cycles": cycles, "host_writes": preset_writes(ndiv, coarse, fine, level, wait),
           "div_release_ps": step_ps}
     rec = run(exe, folder, f"step_n{ndiv}", params, sc)
