@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -134,3 +135,19 @@ def test_presets_hold_the_footer_gate_and_the_bias_lines(monkeypatch):
     assert loop.presets(env, behav=True) == []
     monkeypatch.setattr(loop, "SWAP", {"ring_core"})
     assert loop.presets(env, behav=True) == [f"v(xpll.xvco.xring.vbn_filtered)={loop.behav_vbn():.6f}"]
+
+
+@pytest.mark.parametrize("div_q, shift", [(0, 700), (1, 2700)])
+def test_wrapper_moves_the_release_by_half_a_cycle_with_div_q_high(tmp_path, div_q, shift):
+    import subprocess
+    from qlk import cosim, rtl
+    vvp = tmp_path / "tb.vvp"
+    src = [str(cosim.RTL_DIR / f) for f in rtl.RTL] + [str(cosim.WRAPPER),
+                                                     str(common.ROOT / "tests" / "cases" / "cosim_release_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "cosim_release_tb"] + src,
+                   check=True, capture_output=True)
+    out = subprocess.run(["vvp", "-n", str(vvp), f"+div_q={div_q}"], capture_output=True, text=True,
+                         check=True).stdout
+    m = re.search(r"release_ps = (\d+) park = (\d)", out)
+    assert m, out
+    assert abs(int(m.group(1)) - shift) <= 1 and m.group(2) == "0"
