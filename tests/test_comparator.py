@@ -9,7 +9,7 @@ VDD = 0.7
 
 def make_env(tmp_path):
     return SimpleNamespace(vdd=VDD, dir=tmp_path, header=tmp_path / "h", netlist=tmp_path / "c",
-                           netlist_text=".subckt cmp_sa vdd vss vctrl vmid ck az up\n")
+                           netlist_text=".subckt cmp_sa vdd vss vctrl vref ck az up\n")
 
 
 @pytest.mark.parametrize("trip", [0.37, -2.15, 0.0])
@@ -59,7 +59,7 @@ def test_decide_raises_on_no_clean_decision(tmp_path, monkeypatch, log):
         comparator.decide(make_env(tmp_path), 0.5, 3)
 
 
-def test_decide_drives_vctrl_above_vmid_by_dv(tmp_path, monkeypatch):
+def test_decide_drives_vctrl_above_vref_by_dv(tmp_path, monkeypatch):
     seen = {}
 
     def fake(text, *a, **k):
@@ -69,7 +69,8 @@ def test_decide_drives_vctrl_above_vmid_by_dv(tmp_path, monkeypatch):
     monkeypatch.setattr(common, "run_ngspice", fake)
     comparator.decide(make_env(tmp_path), -1.25, 0)
     assert "vin vctrl 0 {vdd/2 + -1.250000000e-03}" in seen["text"]
-    assert "X1 vdd 0 vctrl vmid ck az up cmp_sa" in seen["text"]
+    assert "vref vref 0 {vdd/2}" in seen["text"]
+    assert "X1 vdd 0 vctrl vref ck az up cmp_sa" in seen["text"]
 
 
 @pytest.mark.parametrize("kmax,kmin,expect", [(0.05e-3, -0.12e-3, 0.12), (0.12e-3, -0.05e-3, 0.12),
@@ -113,8 +114,6 @@ def test_main_refuses_a_netlist_without_the_comparator(tmp_path):
         comparator.main(env, None)
 
 
-@pytest.mark.xfail(strict=True, reason="DR-23: the kickback bench drives VCTRL through 10 k || 400 fF, not "
-                   "through the loop_filter cell (5.6 k || 5.6 k and 1.58 pF), so its step is about 4 times too large")
 def test_kickback_bench_uses_the_loop_filter(tmp_path, monkeypatch):
     seen = {}
 
@@ -124,4 +123,51 @@ def test_kickback_bench_uses_the_loop_filter(tmp_path, monkeypatch):
 
     monkeypatch.setattr(common, "run_ngspice", fake)
     comparator.kickback_power(make_env(tmp_path))
-    assert "loop_filter" in seen["text"]
+    assert "Xf vddl 0 lfin park vref vctrl loop_filter" in seen["text"]
+    assert "X1 vdd 0 vctrl vref ck az up cmp_sa" in seen["text"]
+    # the drive sits KICK_DRIVE_MV above the filter's rest: 5 mV on 2.8 kohm
+    assert f"Idrv 0 lfin {5e-3 / 2.8e3:.6e}" in seen["text"]
+
+
+GAP_LOG = "vc = 0.35012\nvr = 0.34990\nvm = 0.35235\nvbn = 0.34\no1min = 0.01\no2min = 0.69\n"
+
+
+@pytest.mark.parametrize("vc,vr,expect", [(0.35012, 0.34990, 0.22), (0.34990, 0.35012, -0.22),
+                                          (0.3500, 0.3500, 0.0)])
+def test_vref_gap_is_vctrl_minus_vref(tmp_path, monkeypatch, vc, vr, expect):
+    log = f"vc = {vc}\nvr = {vr}\nvm = 0.3524\nvbn = 0.34\no1min = 0.01\no2min = 0.69\n"
+    monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
+    assert comparator.vref_gap(make_env(tmp_path)) == pytest.approx(expect, abs=1e-9)
+
+
+def test_vref_gap_deck_clocks_the_comparator_on_the_filters_reference(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake(text, *a, **k):
+        seen["text"] = text
+        return GAP_LOG
+
+    monkeypatch.setattr(common, "run_ngspice", fake)
+    comparator.vref_gap(make_env(tmp_path))
+    text = seen["text"]
+    assert "Xf vdd 0 lfin park vref vctrl loop_filter" in text
+    assert "X1 vdd 0 vctrl vref ck az up cmp_sa" in text
+    assert "ven en 0 0" in text and "vpark park 0 0" in text
+    assert f"vck ck 0 PULSE(0 {{vdd}} {comparator.T_CK_RISE}" in text
+    # the average starts after the settling cycles and spans GAP_AVG whole periods
+    t0 = comparator.T_CK_RISE + comparator.GAP_SETTLE * comparator.T
+    t1 = t0 + comparator.GAP_AVG * comparator.T
+    assert f"AVG v(vctrl) FROM={t0:.6e} TO={t1:.6e}" in text
+
+
+@pytest.mark.parametrize("log", [
+    GAP_LOG.replace("vc = 0.35012", "vc = failed"),
+    GAP_LOG.replace("vr = 0.34990\n", ""),
+    GAP_LOG.replace("o1min = 0.01", "o1min = 0.5"),       # the comparator never decided
+    GAP_LOG.replace("vbn = 0.34", "vbn = 0.02"),          # the bias never started
+    "garbled output\n",
+])
+def test_vref_gap_raises_on_a_failed_or_unclocked_run(tmp_path, monkeypatch, log):
+    monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
+    with pytest.raises(common.SimError):
+        comparator.vref_gap(make_env(tmp_path))

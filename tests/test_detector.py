@@ -175,7 +175,21 @@ def test_run_dc_ac_raises(tmp_path, monkeypatch, fault):
         detector.run_dc_ac(make_env(tmp_path))
 
 
-@pytest.mark.xfail(strict=True, reason="DR-32: the detector bench biases qspd and the OTA from ideal "
-                   "10 uA mirrors, not from a bias_cgm instance as in pll_analog")
 def test_detector_bench_runs_on_bias_cgm(tmp_path):
-    assert any("bias_cgm" in line for line in detector.bench_core(make_env(tmp_path)))
+    lines = detector.bench_core(make_env(tmp_path))
+    assert "Xb vddb 0 vddb vbn vbp vbias vmid bias_cgm" in lines
+    assert "Xq vddq 0 refi refib refq refqb divi divib divq divqb vbp vbn vmid outp outn qspd" in lines
+    assert "Xl vddl 0 lfin park vref vctrl loop_filter" in lines
+    # no ideal mirror or VMID source is left beside it
+    assert not any(line.split()[0].lower() in ("ibn", "ibp", "ibb", "vmid") for line in lines)
+
+
+@pytest.mark.parametrize("vbn,fails", [(0.34, False), (0.01, True)])
+def test_run_tran_refuses_a_bias_that_is_not_running(tmp_path, monkeypatch, vbn, fails):
+    log = f"vpd = 1e-3\nvcm = 0\nvlf = 5e-4\niq = -2e-5\nio = -1.5e-4\nvbn = {vbn}\n"
+    monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
+    if fails:
+        with pytest.raises(common.SimError, match="not running"):
+            detector.run_tran(make_env(tmp_path), "t", 0.0, settle=1, avg=1)
+    else:
+        assert detector.run_tran(make_env(tmp_path), "t", 0.0, settle=1, avg=1)["vpd"] == 1e-3

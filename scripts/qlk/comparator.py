@@ -12,6 +12,9 @@ SPAN_MV = 10.0      # the offset search starts at +-SPAN_MV
 OVERDRIVE_MV = 10.0
 KICK_CYCLES = 8
 KICK_DRIVE_MV = 5.0
+R_LF = 2.8e3        # loop_filter's Thevenin resistance, to set the kickback run's drive current
+GAP_SETTLE = 100    # cycles: the reference's 56 ns replica settles (tau x 7) before the average
+GAP_AVG = 16        # cycles averaged
 
 
 def log(msg):
@@ -29,17 +32,18 @@ def clocks():
 def deck(env, title, body, tstop):
     return (common.deck_head(env, title)
             + ".option method=trap\n"
-            + "vdd vdd 0 {vdd}\nvmid vmid 0 {vdd/2}\n"
+            + "vdd vdd 0 {vdd}\n"
             + clocks()
-            + "X1 vdd 0 vctrl vmid ck az up cmp_sa\n"
+            + "X1 vdd 0 vctrl vref ck az up cmp_sa\n"
             + body
             + f".tran {STEP} {tstop} 0 {STEP}\n.end\n")
 
 
 def decide(env, dv_mv, k):
-    """The comparator's second decision with vctrl = vmid + dv_mv (ideal source): 1 or 0."""
+    """The comparator's second decision with vctrl = vref + dv_mv (ideal sources): 1 or 0."""
     t_read = T_CK_RISE + T + 1.8e-9
-    body = (f"vin vctrl 0 {{vdd/2 + {dv_mv * 1e-3:.9e}}}\n"
+    body = ("vref vref 0 {vdd/2}\n"
+            f"vin vctrl 0 {{vdd/2 + {dv_mv * 1e-3:.9e}}}\n"
             f".meas tran upv FIND v(up) AT={t_read}\n"
             f".meas tran o1v FIND v(x1.o1) AT={t_read}\n"
             f".meas tran o2v FIND v(x1.o2) AT={t_read}\n")
@@ -71,7 +75,8 @@ def delay(env, off_mv):
     worst = 0.0
     for sense, dv, q0 in (("rise", OVERDRIVE_MV, 0), ("fall", -OVERDRIVE_MV, 1)):
         frac = 0.9 if sense == "rise" else 0.1
-        body = (f"vin vctrl 0 {{vdd/2 + {(off_mv + dv) * 1e-3:.9e}}}\n"
+        body = ("vref vref 0 {vdd/2}\n"
+                f"vin vctrl 0 {{vdd/2 + {(off_mv + dv) * 1e-3:.9e}}}\n"
                 f".ic v(x1.q)={q0 * env.vdd} v(x1.qb)={(1 - q0) * env.vdd}\n"
                 f".meas tran tck WHEN v(ck)={env.vdd / 2} RISE=1\n"
                 f".meas tran tup WHEN v(up)={frac * env.vdd} {sense.upper()}=1\n")
@@ -85,11 +90,17 @@ def delay(env, off_mv):
 
 
 def kickback_power(env):
+    """VCTRL's largest excursion (mV) from a twin loop_filter without the comparator, and power.
+
+    Both filters carry the same current into `in`, KICK_DRIVE_MV above their rest, as an OTA
+    would; the comparator reads VCTRL against its own filter's VREF, so it decides up."""
     t0, t1 = (KICK_CYCLES - 2) * T, KICK_CYCLES * T
-    body = (f"vdrv vdrv 0 {{vdd/2 + {KICK_DRIVE_MV * 1e-3}}}\n"
-            "* the loop filter's impedance seen from VCTRL, to the drive\n"
-            "Rlf vctrl vdrv {10k*rscale}\nClf vctrl vdrv {400f*cscale}\n"
-            "Bkick kick 0 V=v(vctrl)-v(vdrv)\n"
+    i_drive = KICK_DRIVE_MV * 1e-3 / R_LF
+    body = ("vdl vddl 0 {vdd}\nvpark park 0 0\n"
+            f"Idrv 0 lfin {i_drive:.6e}\nIdrv0 0 lfin0 {i_drive:.6e}\n"
+            "Xf vddl 0 lfin park vref vctrl loop_filter\n"
+            "Xf0 vddl 0 lfin0 park vref0 vctrl0 loop_filter\n"
+            "Bkick kick 0 V=v(vctrl)-v(vctrl0)\n"
             f".ic v(x1.q)=0 v(x1.qb)={env.vdd}\n"
             f".meas tran kmax MAX v(kick) FROM={t0} TO={t1}\n"
             f".meas tran kmin MIN v(kick) FROM={t0} TO={t1}\n"
@@ -100,9 +111,42 @@ def kickback_power(env):
     kmax, kmin, iavg, upv, kop = common.need(common.parse_meas(lg), "kmax", "kmin", "iavg", "upv", "kop")
     if upv < 0.9 * env.vdd:
         raise common.SimError(f"kickback run: up = {upv:.3f} V at +{KICK_DRIVE_MV} mV, expected 1")
-    log(f"kickback: vctrl - drive from {kmin*1e3:+.4f} to {kmax*1e3:+.4f} mV "
+    log(f"kickback: vctrl - its twin from {kmin*1e3:+.4f} to {kmax*1e3:+.4f} mV "
         f"(at the operating point, leakage only: {kop*1e3:+.4f} mV)")
     return max(abs(kmax), abs(kmin)) * 1e3, -iavg * env.vdd * 1e3
+
+
+def vref_gap(env):
+    """VCTRL - VREF (mV) at the comparator's pins: the filter with the OTA off, the comparator
+    clocked at f_ref on its real reference. A gap needs an OTA current to hold it in lock."""
+    t0 = T_CK_RISE + GAP_SETTLE * T
+    t1 = t0 + GAP_AVG * T
+    lines = [common.deck_head(env, "cmp_sa reference gap").rstrip(), ".option method=trap",
+             "vdd vdd 0 {vdd}", clocks().rstrip(),
+             "Xb vdd 0 vdd vbn vbp vbias vmid bias_cgm",
+             # the running state of bias_cgm's loop (its other solution carries no current)
+             ".nodeset v(vbn)=0.34 v(vbp)=0.36 v(vbias)=0.34 v(vmid)=0.35",
+             "ven en 0 0", "vgsel gsel 0 {vdd}", "vpark park 0 0",
+             "Xo vdd 0 vmid vmid en gsel vbias lfin ota",
+             "Xf vdd 0 lfin park vref vctrl loop_filter",
+             "X1 vdd 0 vctrl vref ck az up cmp_sa",
+             f".meas tran vc AVG v(vctrl) FROM={t0:.6e} TO={t1:.6e}",
+             f".meas tran vr AVG v(vref) FROM={t0:.6e} TO={t1:.6e}",
+             f".meas tran vm AVG v(vmid) FROM={t0:.6e} TO={t1:.6e}",
+             f".meas tran vbn AVG v(vbn) FROM={t0:.6e} TO={t1:.6e}",
+             f".meas tran o1min MIN v(x1.o1) FROM={t1 - T:.6e} TO={t1:.6e}",
+             f".meas tran o2min MIN v(x1.o2) FROM={t1 - T:.6e} TO={t1:.6e}",
+             f".tran {4 * STEP} {t1:.6e} 0 {4 * STEP}", ".end", ""]
+    lg = common.run_ngspice("\n".join(lines), env.dir, "vref_gap")
+    vc, vr, vm, vbn, o1, o2 = common.need(common.parse_meas(lg), "vc", "vr", "vm", "vbn", "o1min", "o2min")
+    if vbn < 0.2:
+        raise common.SimError(f"reference gap run: bias_cgm's vbn is {vbn:.3f} V, the bias is not running")
+    # clocked: one side of the StrongARM falls in each decision
+    if min(o1, o2) > 0.2 * env.vdd:
+        raise common.SimError(f"reference gap run: the comparator did not decide (o1 {o1:.3f}, o2 {o2:.3f} V)")
+    log(f"reference: VREF {vr*1e3:.3f} mV, VMID {vm*1e3:.3f} mV (VREF - VMID {(vr-vm)*1e3:+.3f} mV); "
+        f"VCTRL - VREF {(vc-vr)*1e3:+.4f} mV")
+    return (vc - vr) * 1e3
 
 
 def main(env, args):
@@ -111,8 +155,10 @@ def main(env, args):
     off = offset(env)
     dly = delay(env, off)
     kick, pwr = kickback_power(env)
+    gap = vref_gap(env)
     common.figure("cmp_offset_mv", off)
     common.figure("cmp_kickback_mv", kick)
     common.figure("cmp_delay_ps", dly)
     common.figure("cmp_power_mw", pwr)
+    common.figure("vref_gap_mv", gap)
     return 0

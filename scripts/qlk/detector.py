@@ -14,6 +14,9 @@ SIGS = ["refi", "refib", "refq", "refqb", "divi", "divib", "divq", "divqb"]
 SKEW = 10e-12       # DR-7: each edge late by 10 ps in turn
 KPD_POINTS = [-5e-12, 0.0, 5e-12]    # near balance: the OTA input stays within 5 mV of its centre
 CHECK_POINTS = [-20e-12, 20e-12]     # linearity check, reported on stderr only
+# the running state of bias_cgm's loop (its other solution carries no current)
+NODESET = ".nodeset v(vbn)=0.34 v(vbp)=0.36 v(vbias)=0.34 v(vmid)=0.35"
+VBN_MIN = 0.2       # below it the bias is not running
 
 
 def say(msg):
@@ -41,18 +44,18 @@ def pulses(vdd, d, skew=None, nmos_static=False):
 
 
 def bench_core(env, gsel=1):
-    """Supplies, ideal bias mirrors and the three cells: qspd outp to ota inp, ota out to the filter."""
+    """Supplies, a bias_cgm instance and the three cells: qspd outp to ota inp, ota out to the filter.
+
+    qspd's tails mirror bias_cgm's vbp and vbn, the OTA's tail its vbias, and qspd's loads return
+    to its VMID, as in pll_analog; each cell has a supply of its own for its power."""
     v = env.vdd
     return [
         f"Vdq vddq 0 {v}", f"Vdo vddo 0 {v}", f"Vdl vddl 0 {v}", f"Vdb vddb 0 {v}",
-        f"Vmid vmid 0 {v/2}",
-        "Ibn vddb vbn 10u", "Nbn vbn vbn 0 0 nmos_lvt nfin=2",
-        "Ibp vbp 0 10u", "Nbp vbp vbp vddb vddb pmos_lvt nfin=2",
-        "Ibb vddb vbias 10u", "Nbb vbias vbias 0 0 nmos_lvt nfin=2",
+        "Xb vddb 0 vddb vbn vbp vbias vmid bias_cgm", NODESET,
         f"Ven en 0 {v}", f"Vgsel gsel 0 {v if gsel else 0}", "Vpark park 0 0",
         "Xq vddq 0 refi refib refq refqb divi divib divq divqb vbp vbn vmid outp outn qspd",
         "Xo vddo 0 outp outn en gsel vbias lfin ota",
-        "Xl vddl 0 lfin park vmid vctrl loop_filter",
+        "Xl vddl 0 lfin park vref vctrl loop_filter",
     ]
 
 
@@ -65,7 +68,7 @@ def run_tran(env, name, d, settle, avg, skew=None, nmos_static=False, wave=False
     lines += [
         ".option method=trap",
         "Epd vpd 0 outp outn 1",
-        "Elf vlf 0 vctrl vmid 1",
+        "Elf vlf 0 vctrl vref 1",
         "Bcm vcm 0 V=(v(outp)+v(outn))/2-v(vmid)",
         ".save v(vpd) v(vlf) v(vcm) i(vdq) i(vdo)",
         f".meas tran vpd AVG v(vpd) from={t1:.6e} to={t2:.6e}",
@@ -73,6 +76,7 @@ def run_tran(env, name, d, settle, avg, skew=None, nmos_static=False, wave=False
         f".meas tran vlf AVG v(vlf) from={t1:.6e} to={t2:.6e}",
         f".meas tran iq AVG i(vdq) from={t1:.6e} to={t2:.6e}",
         f".meas tran io AVG i(vdo) from={t1:.6e} to={t2:.6e}",
+        f".meas tran vbn AVG v(vbn) from={t1:.6e} to={t2:.6e}",
         ".control",
         "set wr_singlescale",
         f"tran {TMAX:.3e} {t2:.6e} 0 {TMAX:.3e}",
@@ -82,7 +86,9 @@ def run_tran(env, name, d, settle, avg, skew=None, nmos_static=False, wave=False
     lines += [".endc", ".end", ""]
     log = common.run_ngspice("\n".join(lines), env.dir, name)
     m = common.parse_meas(log)
-    vpd, vcm, vlf, iq, io = common.need(m, "vpd", "vcm", "vlf", "iq", "io")
+    vpd, vcm, vlf, iq, io, vbn = common.need(m, "vpd", "vcm", "vlf", "iq", "io", "vbn")
+    if vbn < VBN_MIN:
+        raise common.SimError(f"detector {name}: bias_cgm's vbn is {vbn:.3f} V, the bias is not running")
     out = {"vpd": vpd, "vcm": vcm, "vlf": vlf, "pq": -iq * env.vdd, "po": -io * env.vdd}
     if wave:
         out["wave"] = read_wave(Path(env.dir) / f"{name}.dat", t1, t2)
@@ -144,38 +150,38 @@ def run_dc_ac(env):
     v = env.vdd
     lines = [common.deck_head(env, "detector ota dc and filter ac").rstrip()]
     lines += [
-        f"Vdo vddo 0 {v}", f"Vdl vddl 0 {v}", f"Vdb vddb 0 {v}", f"Vmid vmid 0 {v/2}",
-        "Ibb vddb vbias 10u", "Nbb vbias vbias 0 0 nmos_lvt nfin=2",
+        f"Vdo vddo 0 {v}", f"Vdl vddl 0 {v}", f"Vdb vddb 0 {v}",
+        "Xb vddb 0 vddb vbn vbp vbias vmid bias_cgm", NODESET,
         "Vid vd 0 0", "Ep inp vmid vd 0 0.5", "En inn vmid vd 0 -0.5",
         f"Ven en 0 {v}", f"Vgsel gsel 0 {v}", "Vpark park 0 0",
         "Iac 0 lfin DC 0 AC 1",
         "Xo vddo 0 inp inn en gsel vbias lfin ota",
-        "Xl vddl 0 lfin park vmid vctrl loop_filter",
+        "Xl vddl 0 lfin park vref vctrl loop_filter",
         ".control",
         "set wr_singlescale",
         "dc vid -0.02 0.02 0.0005",
-        "let vlf = v(vctrl)-v(vmid)",
+        "let vlf = v(vctrl)-v(vref)",
         "wrdata dc1.dat vlf",
         "alter vgsel dc=0",
         "dc vid -0.02 0.02 0.0005",
-        "let vlf = v(vctrl)-v(vmid)",
+        "let vlf = v(vctrl)-v(vref)",
         "wrdata dc0.dat vlf",
         f"alter vgsel dc={v}",
         "ac dec 40 1e6 1e10",
         "wrdata ac.dat vm(vctrl)",
-        # enable and park, OTA driven to full scale: off must leave VCTRL on VMID, park must hold it
+        # enable and park, OTA driven to full scale: off must leave VCTRL on VREF, park must hold it
         "alter vid dc=0.1",
         "op",
-        "let lf_full = v(vctrl)-v(vmid)",
+        "let lf_full = v(vctrl)-v(vref)",
         "print lf_full",
         "alter ven dc=0",
         "op",
-        "let lf_en0 = v(vctrl)-v(vmid)",
+        "let lf_en0 = v(vctrl)-v(vref)",
         "print lf_en0",
         f"alter ven dc={v}",
         f"alter vpark dc={v}",
         "op",
-        "let lf_park = v(vctrl)-v(vmid)",
+        "let lf_park = v(vctrl)-v(vref)",
         "print lf_park",
         "rusage",
         ".endc", ".end", ""]
@@ -203,7 +209,7 @@ def run_dc_ac(env):
                 x0 = xa - ya * (xb - xa) / (yb - ya)
                 near = [(x, y) for x, y in rows if abs(x - x0) <= 2.0e-3]
                 return x0, fit([x for x, _ in near], [y for _, y in near])[0]
-        raise common.SimError("OTA output never crosses VMID within +-20 mV of input")
+        raise common.SimError("VCTRL never crosses VREF within +-20 mV of OTA input")
 
     off1, g1 = zero_and_slope([r[:2] for r in table("dc1.dat")])
     off0, g0 = zero_and_slope([r[:2] for r in table("dc0.dat")])
@@ -228,7 +234,7 @@ def main(env, args):
     for d in sorted(KPD_POINTS + CHECK_POINTS):
         r = run_tran(env, f"kpd_{d*1e12:+.0f}ps", d, settle=6, avg=2)
         pts[d] = r
-        say(f"d = {d*1e12:+.1f} ps: vpd {r['vpd']*1e3:.3f} mV, vctrl-vmid {r['vlf']*1e3:.3f} mV, "
+        say(f"d = {d*1e12:+.1f} ps: vpd {r['vpd']*1e3:.3f} mV, vctrl-vref {r['vlf']*1e3:.3f} mV, "
             f"cm {r['vcm']*1e3:.2f} mV")
     kpd, c_pd = fit([d * rad for d in KPD_POINTS], [pts[d]["vpd"] for d in KPD_POINTS])
     kpdg, _ = fit([d * rad for d in KPD_POINTS], [pts[d]["vlf"] for d in KPD_POINTS])
@@ -266,7 +272,7 @@ def main(env, args):
     dc = run_dc_ac(env)
     say(f"OTA + filter DC gain {dc['g1']:.4f} V/V (gsel=1), {dc['g0']:.4f} (gsel=0); "
         f"offset {dc['off1']*1e3:.3f} / {dc['off0']*1e3:.3f} mV; R_lf seen {dc['z0']:.1f} ohm")
-    say(f"OTA at full scale: VCTRL-VMID {dc['full']*1e3:.2f} mV on, {dc['en0']*1e6:.2f} uV with en = 0, "
+    say(f"OTA at full scale: VCTRL-VREF {dc['full']*1e3:.2f} mV on, {dc['en0']*1e6:.2f} uV with en = 0, "
         f"{dc['park']*1e3:.3f} mV parked")
     say(f"power at balance: qspd {full['pq']*1e3:.4f} mW, ota {full['po']*1e3:.4f} mW")
 
