@@ -125,12 +125,13 @@ def test_divider_start_up_toggle_is_not_a_cycle():
 def test_presets_hold_the_footer_gate_and_the_bias_lines(monkeypatch):
     env = type("Env", (), {"vdd": VDD})()
     monkeypatch.setattr(loop, "bias_levels", lambda env: {"vbn": 0.339, "vbp": 0.334, "vbias": 0.338,
-                                                          "vref_lf": 0.3502})
+                                                          "vref_lf": 0.3502, "ref_g1": 0.3523, "ref_x1": 0.3524})
     monkeypatch.setattr(loop, "SWAP", set())
     ic = loop.presets(env, behav=False)
     assert "v(xpll.xvco.xring.vbn_filtered)=0.339000" in ic and "v(xpll.vbn)=0.339000" in ic
     assert "v(xpll.vbp)=-0.366000" in ic and "v(xpll.vbias)=0.338000" in ic
     assert "v(xpll.vref_lf)=0.350200" in ic and "v(xpll.vctrl)=0.350200" in ic
+    assert "v(xpll.xbl.g1)=0.352300" in ic and "v(xpll.xbq.x1)=0.352400" in ic
     # stand-ins: the ideal bias needs nothing, a behavioural ring has no filter node
     assert loop.presets(env, behav=True) == []
     monkeypatch.setattr(loop, "SWAP", {"ring_core"})

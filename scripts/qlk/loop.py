@@ -19,7 +19,7 @@ ROOT = common.ROOT
 FREF = 250e6
 TREF = 1 / FREF
 RESET_CYCLES = 2        # rst_n released mid-cycle after these
-BIAS_CYCLES = 16        # the logic's bias settle: the reference path's AC coupling settles in it
+BIAS_CYCLES = 8         # the logic's bias settle: the five register writes land in it
 RUN_CYCLES = 70         # after the release; at ss the pull-in alone takes about 25
 WINDOW_CYCLES = 32
 LEVEL = 4               # 1/16 LSB
@@ -86,28 +86,31 @@ def footer_preset(env, behav):
 
 
 def bias_levels(env):
-    """vbn, vbp and vbias of bias_cgm and VREF_LF, the loop filter's zero-current voltage, at the
-    corner (V), from their operating point at full supply (the filter with no current in)."""
-    d = ["* loop bench: bias_cgm's levels and VREF_LF", f".include {env.header}", f".include {env.netlist}",
-         "Vdd vdd 0 {vdd}", "xb vdd 0 vdd vbn vbp vbias vmid bias_cgm",
-         "xlf vdd 0 lfin 0 vref_lf vctrl loop_filter",
+    """vbn, vbp and vbias of bias_cgm, VREF_LF (the loop filter's zero-current voltage) and
+    ref_buf's self-biased input stage (g1, x1) at the corner (V), from their operating point at
+    full supply (the filter with no current in)."""
+    d = ["* loop bench: bias_cgm's levels, VREF_LF and ref_buf's input stage", f".include {env.header}",
+         f".include {env.netlist}", "Vdd vdd 0 {vdd}", "xb vdd 0 vdd vbn vbp vbias vmid bias_cgm",
+         "xlf vdd 0 lfin 0 vref_lf vctrl loop_filter", "xrb vdd 0 0 rbo rbob ref_buf",
          ".nodeset v(vbn)=0.34 v(vbp)=0.36 v(vbias)=0.34 v(vmid)=0.35", ".tran 1p 10p"]
-    names = ("vbn", "vbp", "vbias", "vref_lf", "vctrl")
-    d += [f".meas tran {n}0 find v({n}) at=5p" for n in names] + [".end"]
+    names = ("vbn", "vbp", "vbias", "vref_lf", "vctrl", "xrb.g1", "xrb.x1")
+    d += [f".meas tran {n.replace('.', '_')}0 find v({n}) at=5p" for n in names] + [".end"]
     m = common.parse_meas(common.run_ngspice("\n".join(d) + "\n", env.dir, "loop_bias"))
-    vbn, vbp, vbias, vref, vctrl = common.need(m, *(f"{n}0" for n in names))
+    vbn, vbp, vbias, vref, vctrl, g1, x1 = common.need(m, *(f"{n.replace('.', '_')}0" for n in names))
     if vbn < 0.2:
         raise common.SimError(f"loop_bias: bias_cgm's vbn is {vbn:.4f} V: the bias is not running")
     if abs(vref - vctrl) > 2e-3:
         raise common.SimError(f"loop_bias: VREF_LF {vref:.4f} V is not the filter's rest {vctrl:.4f} V")
-    return {"vbn": vbn, "vbp": vbp, "vbias": vbias, "vref_lf": vref}
+    return {"vbn": vbn, "vbp": vbp, "vbias": vbias, "vref_lf": vref, "ref_g1": g1, "ref_x1": x1}
 
 
 def presets(env, behav):
     """.ic entries of the loop deck: the footer gate behind ring_core's low-pass (tau 0.3 us at
-    tt) and, on transistors, the bias lines, VREF_LF (28 kohm and 2 pF: 56 ns) and VCTRL parked
-    on it.  Without the bias lines the footer's capacitor drains into vbn while the bias starts,
-    about 5 mV at tt, which takes a microsecond to come back."""
+    tt) and, on transistors, the bias lines, VREF_LF (28 kohm and 2 pF: 56 ns), VCTRL parked
+    on it, and the three ref_buf input stages at their trip point.  Without the bias lines the
+    footer's capacitor drains into vbn while the bias starts, about 5 mV at tt, which takes a
+    microsecond to come back; from 0 V ref_buf's self-bias (Rf Cf = 10 ns) moves REF_I's edges
+    for about 18 reference cycles, with the preset for 8."""
     out = []
     if behav and "bias_cgm" not in SWAP:
         vbn = behav_vbn()
@@ -118,6 +121,7 @@ def presets(env, behav):
         out += [f"v(xpll.vbn)={vbn:.6f}", f"v(xpll.vbp)={b['vbp'] - env.vdd:.6f}",
                 f"v(xpll.vbias)={b['vbias']:.6f}", f"v(xpll.vref_lf)={b['vref_lf']:.6f}",
                 f"v(xpll.vctrl)={b['vref_lf']:.6f}"]
+        out += [f"v(xpll.{x}.{n})={b['ref_' + n]:.6f}" for x in ("xbi", "xbq", "xbl") for n in ("g1", "x1")]
     if ring_on_transistors(behav):
         out.append(f"v(xpll.xvco.xring.vbn_filtered)={vbn:.6f}")
     return out
