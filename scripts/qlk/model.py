@@ -169,7 +169,7 @@ def detector_tran(env, name, d, gsel, settle=6, avg=2):
     lines += [
         ".option method=trap",
         "Epd vpd 0 outp outn 1",
-        "Elf vlf 0 vctrl vmid 1",
+        "Elf vlf 0 vctrl vref 1",
         ".save v(vpd) v(vlf)",
         f".meas tran vpd AVG v(vpd) from={t1:.6e} to={t2:.6e}",
         f".meas tran vlf AVG v(vlf) from={t1:.6e} to={t2:.6e}",
