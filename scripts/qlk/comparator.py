@@ -13,7 +13,7 @@ OVERDRIVE_MV = 10.0
 KICK_CYCLES = 8
 KICK_DRIVE_MV = 5.0
 R_LF = 2.8e3        # loop_filter's Thevenin resistance, to set the kickback run's drive current
-GAP_SETTLE = 100    # cycles: the reference's 56 ns replica settles (tau x 7) before the average
+GAP_SETTLE = 60     # cycles: VREF's 56 ns settles (tau x 4.3, 1.4 % of the gap left) before the average
 GAP_AVG = 16        # cycles averaged
 
 
@@ -136,7 +136,8 @@ def vref_gap(env):
              f".meas tran vbn AVG v(vbn) FROM={t0:.6e} TO={t1:.6e}",
              f".meas tran o1min MIN v(x1.o1) FROM={t1 - T:.6e} TO={t1:.6e}",
              f".meas tran o2min MIN v(x1.o2) FROM={t1 - T:.6e} TO={t1:.6e}",
-             f".tran {4 * STEP} {t1:.6e} 0 {4 * STEP}", ".end", ""]
+             # 8 ps steps lose the latch's regeneration beside bias_cgm and the OTA (time step too small)
+             f".tran {2 * STEP} {t1:.6e} 0 {2 * STEP}", ".end", ""]
     lg = common.run_ngspice("\n".join(lines), env.dir, "vref_gap")
     vc, vr, vm, vbn, o1, o2 = common.need(common.parse_meas(lg), "vc", "vr", "vm", "vbn", "o1min", "o2min")
     if vbn < 0.2:
