@@ -143,11 +143,12 @@ def point_text(point):
 
 
 def compare(rows, benches, values, loads=LOADS):
-    """Table lines (dicts) for every row of `benches`, and the list of figures that are missing.
+    """Table lines (dicts) for every row of `benches`, and the figures that are missing as
+    {(bench, load): [row and condition, ...]}.
 
     values: {load: {(row, point): value}} with each load's own cwire in its points.
     """
-    lines, missing = [], []
+    lines, missing = [], {}
     for row in rows:
         if bench_of(row) not in benches:
             continue
@@ -157,7 +158,7 @@ def compare(rows, benches, values, loads=LOADS):
                 key = (row["name"], point | ({("cwire", number(at))} if at else frozenset()))
                 got[load] = values.get(load, {}).get(key)
                 if got[load] is None:
-                    missing.append(f"{row['name']} {point_text(point)} at cwire {load} fF")
+                    missing.setdefault((bench_of(row), load), []).append(row["name"] + (f" {point_text(point)}" if point else ""))
             nominal, doubled = (got[k] for k in loads)
             m = [None if v is None else margin(row, v) for v in (nominal, doubled)]
             lines.append({"row": row["name"], "where": point_text(point), "limit": limit_text(row),
@@ -173,6 +174,28 @@ def table(lines):
         out.append(f"| {x['row']} | {x['where']} | {x['limit']} | {x['unit']} | {fmt(x['value'][0])} | "
                    f"{fmt(x['margin'][0])} | {fmt(x['value'][1])} | {fmt(x['margin'][1])} | {x['flag']} |")
     return out
+
+
+def why(log):
+    """signoff's own words on a run that gave no value, from its log."""
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError:
+        return ""
+    said = [line for line in text.splitlines() if "not measured" in line or "runs failed" in line]
+    return said[0].strip() if said else ""
+
+
+def revision():
+    """The commit the study ran on, and whether the tree held changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit (no git)"
+    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
 
 
 def folder(out, bench, load):
@@ -219,7 +242,8 @@ def main(argv=None):
         out.mkdir(parents=True, exist_ok=True)
         jobs = [(b, load) for b in chosen for load in LOADS]
         if a.tabulate:
-            found = {(b, load): (folder(out, b, load) / "spec" / "values.csv", None) for b, load in jobs}
+            found = {(b, load): (folder(out, b, load) / "spec" / "values.csv", folder(out, b, load).with_suffix(".log"))
+                     for b, load in jobs}
         else:
             signoff = shutil.which("signoff")
             if signoff is None:
@@ -237,7 +261,7 @@ def main(argv=None):
     except StudyError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
-    text = [f"Wire-load study at {CORNER}: `python3 scripts/wires2x.py"
+    text = [f"Wire-load study at {CORNER} on {revision()}: `python3 scripts/wires2x.py"
             + "".join(f" --bench {b}" for b in a.bench) + "` (benches: " + ", ".join(chosen) + "). "
             "A margin is the distance to the nearer limit in the row's unit, negative outside.", ""]
     text += table(lines)
@@ -245,8 +269,10 @@ def main(argv=None):
     print("\n".join(text))
     for f in failed:
         print(f"error: {f}", file=sys.stderr)
-    for m in missing:
-        print(f"error: no figure for {m}", file=sys.stderr)
+    for (b, load), names in missing.items():
+        log = found.get((b, load), (None, None))[1]
+        print(f"error: {b} at cwire {load} fF gave no figure for {', '.join(names)}"
+              + (f"; see {log}" if log else "") + (f"\n  {why(log)}" if log and why(log) else ""), file=sys.stderr)
     turned = [x for x in lines if x["flag"].startswith("NEGATIVE")]
     for x in turned:
         print(f"note: {x['row']} {x['where']}: margin {fmt(x['margin'][0])} -> {fmt(x['margin'][1])} {x['unit']}",

@@ -116,7 +116,7 @@ def test_a_failed_run_fails_the_study(fake_signoff, tmp_path, monkeypatch, capsy
     monkeypatch.setenv("FAKE_FAIL", "comparator")
     assert wires2x.main(["--config", CONFIG, "--out", str(tmp_path / "s")]) == 1
     err = capsys.readouterr().err
-    assert "comparator at cwire 0.15 fF" in err and "no figure for offset" in err
+    assert "comparator at cwire 0.15 fF" in err and "no figure for offset, kickback" in err
     assert "| offset | - | -1 to 1 | mV | missing |" in (tmp_path / "s" / "table.md").read_text()
 
 
@@ -140,7 +140,8 @@ def test_a_missing_or_garbled_figure_fails(tmp_path):
         wires2x.read_values(bad)
     rows, _ = wires2x.load_config(wires2x.ROOT / CONFIG)
     lines, missing = wires2x.compare(rows, {"ring"}, {"0.15": {}, "0.3": {}})
-    assert len(lines) == 2 and len(missing) == 4 and lines[0]["flag"] == "missing"
+    assert len(lines) == 2 and lines[0]["flag"] == "missing"
+    assert missing == {("ring", "0.15"): ["kvco temp=0", "kvco temp=100"], ("ring", "0.3"): ["kvco temp=0", "kvco temp=100"]}
 
 
 def test_unknown_bench_and_unreadable_config(fake_signoff, tmp_path):
