@@ -179,10 +179,13 @@ def test_run_wave_reads_columns_in_order(tmp_path, monkeypatch):
     assert t[-1] == pytest.approx(1e-9) and w["ck"][7] == 7 and w["c2"][7] == -7
 
 
-@pytest.mark.xfail(strict=True, reason="DR-32: the divider bench loads divi, divib, divq, divqb with "
-                   "4-fin inverters, not with qspd's own gates")
 def test_divider_bench_loads_the_chain_with_qspd(tmp_path):
-    assert "qspd" in divider.chain_body(make_env(tmp_path), 7.0, False, "")
+    body = divider.chain_body(make_env(tmp_path), 7.0, False, "")
+    qspd = [line.split() for line in body.splitlines() if line.split()[-1:] == ["qspd"]]
+    assert len(qspd) == 1 and qspd[0][7:11] == ["divi", "divib", "divq", "divqb"]
+    chain = [line.split()[-1] for line in body.splitlines() if line.split()[-1:] in (["div2_tspc"], ["div78_tspc"], ["div2_iq"])]
+    assert chain == ["div2_tspc", "div78_tspc", "div2_iq"]
+    assert "XPdi vddb 0 divi qlk_data_pin" in body and "XPdq vddb 0 divq qlk_data_pin" in body
 
 
 @pytest.mark.parametrize("sk28,sk32", [(0.8e-12, 0.3e-12), (0.3e-12, 0.8e-12)])

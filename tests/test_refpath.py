@@ -31,6 +31,8 @@ def waves(clock, t, iq=1.5e-12, duty_i=0.503, duty_q=0.498, skew_i=(0.4e-12, -0.
 
 def fake_run(tmp_path, clock, **kw):
     def run(text, folder, name, tstop=None, **rest):
+        if name == "refpath_op":
+            return op_log({"vbn": 0.34, "vmid": 0.35, "xbi.g1": 0.35, "vref_lf": 0.35})
         t = np.arange(0.0, tstop + 1e-12, 2e-12)
         w = waves(clock, t, **kw)
         cols = np.column_stack([t] + [w[s] for s in refpath.SIGNALS])
@@ -71,6 +73,8 @@ def test_main_q_ahead_of_i_and_skew_on_the_other_edge(tmp_path, monkeypatch, cap
 
 def test_main_raises_on_a_missing_edge(tmp_path, monkeypatch, capsys, clock):
     def flat(text, folder, name, tstop=None, **rest):
+        if name == "refpath_op":
+            return fake_run(tmp_path, clock)(text, folder, name)
         fake_run(tmp_path, clock)(text, folder, name, tstop)
         d = np.loadtxt(tmp_path / "refpath.dat", skiprows=1)
         d[:, 1 + refpath.SIGNALS.index("rqb")] = 0.0
@@ -107,8 +111,68 @@ def test_one_needs_exactly_one_crossing():
         refpath.one(t, [0.0] * 5, 0.35, True, 0.0, "x")
 
 
-@pytest.mark.xfail(strict=True, reason="DR-20: the reference-path bench leaves VMID with no load but its "
-                   "decoupling (no qspd, loop filter or comparator on it), so vmid_ripple cannot fail")
 def test_refpath_bench_loads_vmid_as_the_loop_does(tmp_path):
+    text = refpath.deck(make_env(tmp_path), {"vmid": 0.35})
+    parent = refpath.PARENT.read_text()
+    nets = {"vmid", "refck", "rib", "rq", "rqb", "refck_late", "rlb"}
+    touching = [(n, nodes, c) for n, nodes, c in refpath.parent_instances(parent) if nets & set(nodes)]
+    assert {c for _, _, c in touching} >= {"qspd", "ref_buf", "bias_cgm", "cmp_sa"}
+    for name, nodes, cell in touching:
+        assert any(line.split()[:1] == [name] and line.split()[-1] == cell for line in text.splitlines()), name
+    assert "uic" in text and ".ic v(vmid)=0.35" in text
+
+
+def test_refpath_operating_point_run_leaves_the_comparator_out(tmp_path):
     text = refpath.deck(make_env(tmp_path))
-    assert all(cell in text for cell in ("qspd", "loop_filter", "cmp_sa"))
+    assert "cmp_sa" not in text.split(".control")[0].split("qlk_data_pin")[-1]
+    assert "\nop\n" in text and "uic" not in text
+
+
+PARENT = """* a parent
+.subckt pll_analog vdd vss ref a b
++ c d
+xone vdd vss ref a cell_a $ a comment
+* a comment line
+xtwo vdd vss a b
++ c d cell_b
+xthree vdd vss d cell_a
+.ends pll_analog
+"""
+
+
+def test_parent_instances_joins_continuations_and_skips_the_header():
+    inst = refpath.parent_instances(PARENT)
+    assert inst == [("xone", ["vdd", "vss", "ref", "a"], "cell_a"),
+                    ("xtwo", ["vdd", "vss", "a", "b", "c", "d"], "cell_b"),
+                    ("xthree", ["vdd", "vss", "d"], "cell_a")]
+
+
+def test_neighbours_grounds_vss_and_renames():
+    text = refpath.neighbours(PARENT, ("cell_a",), {"cell_a": "vdd_a"}, {"d": "dd"})
+    assert text.split("\n")[:2] == ["xone vdd_a 0 ref a cell_a", "xthree vdd_a 0 dd cell_a"]
+
+
+@pytest.mark.parametrize("text,match", [(PARENT, "cell_c"), ("* nothing\n", "no pll_analog"),
+                                        (PARENT.replace("xtwo", "Rtwo"), "unexpected")])
+def test_neighbours_refuses_a_missing_cell_or_a_garbled_parent(text, match):
+    with pytest.raises(common.SimError, match=match):
+        refpath.neighbours(text, ("cell_a", "cell_c"))
+
+
+def op_log(values):
+    return "".join(f"{k} = {v:e}\n" for k, v in values.items()) + "n.xbias.n1#di = 1.0e-08\nTotal analysis time = 1\n"
+
+
+def test_start_point_reads_every_plain_node(tmp_path, monkeypatch):
+    values = {"vbn": 0.34, "vmid": 0.352, "xbi.g1": 0.351, "vref_lf": 0.35, "vdd": 0.7}
+    monkeypatch.setattr(common, "run_ngspice", lambda text, folder, name, **kw: op_log(values))
+    found = refpath.start_point(make_env(tmp_path))
+    assert found == pytest.approx(values)
+
+
+@pytest.mark.parametrize("values,match", [({"vbn": 0.05, "vmid": 0.35, "xbi.g1": 0.35, "vref_lf": 0.35}, "not running"),
+                                          ({"vbn": 0.34, "vmid": 0.35, "vref_lf": 0.35}, "xbi.g1")])
+def test_start_point_refuses_a_dead_bias_or_a_missing_node(tmp_path, monkeypatch, values, match):
+    monkeypatch.setattr(common, "run_ngspice", lambda text, folder, name, **kw: op_log(values))
+    with pytest.raises(common.SimError, match=match):
+        refpath.start_point(make_env(tmp_path))

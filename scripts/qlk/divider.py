@@ -1,13 +1,13 @@
 import sys
 from pathlib import Path
 
-from . import common
+from . import common, refpath
 
 # input points, by count; every point below the reported one passes too (the low ones check that
 # the dynamic nodes hold at the slow bands)
 FMAX_DIV2_GHZ = [4, 10, 16, 22, 28, 34, 40, 46, 52]          # div2_tspc input
 FMAX_DIV78_GHZ = [2, 5, 8, 11, 14, 18, 22, 26, 30, 35, 40]  # div78_tspc input
-LOAD_CELLS = ("div2_tspc", "div78_tspc", "div2_iq")
+LOAD_CELLS = ("div2_tspc", "div78_tspc", "div2_iq", "bias_cgm", "qspd", "ota", "loop_filter")
 
 
 def log(msg):
@@ -30,11 +30,26 @@ def driver(fin_ghz, node="ck"):
             f"Ndrvn {node} pin 0 0 nmos_lvt nfin=3\n")
 
 
-def detector_load(node):
-    """One detector input: 4 fins of gate and 0.5 fF of wire."""
-    return (f"Nl{node}p l{node} {node} vddb vddb pmos_lvt nfin=2\n"
-            f"Nl{node}n l{node} {node} 0 0 nmos_lvt nfin=2\n"
-            f"Cl{node} {node} 0 0.5f\n")
+# the chain and its loads as pll_analog wires them: the detector (with the bias, OTA and filter
+# that set its nodes) on the quadrature, under the bench's net names
+CHAIN = ("div2_tspc", "div78_tspc", "div2_iq")
+LOADS = ("bias_cgm", "qspd", "ota", "loop_filter")
+RENAME = {"div_ck": "ck", "d2": "c2", "d16": "c78", "div_en": "en", "n32": "sel"}
+
+
+def neighbours(env):
+    """pll_analog's divider chain on the chain's supply and its neighbours on the bench's, the
+    detector's reference inputs driven by ideal 250 MHz quadrature, the logic's pins on DIV_I and
+    DIV_Q."""
+    supply = dict({c: "vdd" for c in CHAIN}, **{c: "vddb" for c in LOADS})
+    t = 4e-9
+    ref = []
+    for k, (name, inverse) in enumerate((("refck", 0), ("rib", 1), ("rq", 0), ("rqb", 1))):
+        td = (k // 2) * t / 4 + (t / 2 if inverse else 0.0)
+        ref.append(f"V{name} {name} 0 pulse(0 {{vdd}} {td:.4g} 10p 10p {t / 2 - 10e-12:.6g} {t:.6g})")
+    return (refpath.neighbours(refpath.PARENT.read_text(), CHAIN + LOADS, supply, RENAME)
+            + "\n".join(ref) + "\nVota ota_en 0 {vdd}\nVpark park 0 0\n" + refpath.LOGIC_PINS
+            + "XPdi vddb 0 divi qlk_data_pin\nXPdq vddb 0 divq qlk_data_pin\n" + refpath.NODESET + "\n")
 
 
 def run_wave(env, name, body, tstop, step, nodes):
@@ -106,11 +121,7 @@ def nearest(x, ts):
 
 
 def chain_body(env, fin_ghz, sel, en_src):
-    return (driver(fin_ghz) + f"Vsel sel 0 {'{vdd}' if sel else 0}\n" + en_src
-            + "Xd2 vdd 0 ck en c2 div2_tspc\n"
-            + "Xd78 vdd 0 c2 sel en c78 div78_tspc\n"
-            + "Xiq vdd 0 c78 divi divib divq divqb div2_iq\n"
-            + "".join(detector_load(n) for n in ("divi", "divib", "divq", "divqb")))
+    return driver(fin_ghz) + f"Vsel sel 0 {'{vdd}' if sel else 0}\n" + en_src + neighbours(env)
 
 
 NODES = ["ck", "c2", "c78", "divi", "divib", "divq", "divqb", "ivdd"]

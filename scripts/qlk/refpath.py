@@ -9,52 +9,144 @@ MEASURE = 2          # reference cycles measured
 RAMP = 4             # reference cycles of amplitude ramp
 VOC = 0.632          # open-circuit peak of 0 dBm available from 50 ohm
 STEP = 1e-12         # max time step: ~1/5 of the fastest (ff) output edge; 2 ps stopped at ff (design notes)
+PARENT = common.ROOT / "spice" / "pll_analog.sp"
 
-SIGNALS = ["ri", "rib", "rq", "rqb", "rl", "rlb", "vmid", "i(vsref)"]
+# figure name -> the bench's node (pll_analog's net names)
+NODES = {"ri": "refck", "rib": "rib", "rq": "rq", "rqb": "rqb", "rl": "refck_late", "rlb": "rlb",
+         "vmid": "vmid", "i(vsref)": "i(vsref)"}
+SIGNALS = list(NODES)
+# every cell on a reference-path output or on VMID in pll_analog
+NEIGHBOURS = ("ref_ppf", "ref_buf", "bias_cgm", "qspd", "ota", "loop_filter", "cmp_sa")
+REFERENCE_CELLS = ("ref_ppf", "ref_buf")
+NODESET = ".nodeset v(vbn)=0.34 v(vbp)=0.36 v(vbias)=0.34 v(vmid)=0.35"
 
 
-def deck(env):
+def parent_instances(text):
+    """pll_analog's instances, continuation lines joined: a list of (name, nodes, cell)."""
+    body, inside, header = [], False, False
+    for raw in text.split("\n"):
+        line = raw.split("$")[0].rstrip()
+        low = line.strip().lower()
+        if low.startswith(".subckt pll_analog "):
+            inside = header = True
+            continue
+        if inside and low.startswith(".ends"):
+            break
+        if not inside or not low or low.startswith("*"):
+            continue
+        if header and low.startswith("+"):
+            continue
+        header = False
+        if low.startswith("+"):
+            if not body:
+                raise common.SimError("pll_analog: a continuation line with nothing to continue")
+            body[-1] += " " + line.strip()[1:]
+        else:
+            body.append(line.strip())
+    if not inside or not body:
+        raise common.SimError("no pll_analog subcircuit with instances in the parent netlist")
+    out = []
+    for line in body:
+        p = line.split()
+        if not p[0].lower().startswith("x") or len(p) < 4:
+            raise common.SimError(f"pll_analog: unexpected line '{line}' (a parent holds instances only)")
+        out.append((p[0], p[1:-1], p[-1]))
+    return out
+
+
+def neighbours(text, cells, supply=None, rename=None):
+    """pll_analog's instance lines of the given cells for a bench's top level: vss is ground,
+    supply maps a cell to its own vdd node and rename a net to the bench's name. Each cell must be
+    there."""
+    supply, rename = supply or {}, rename or {}
+    inst = parent_instances(text)
+    missing = [c for c in cells if c not in {cell for _, _, cell in inst}]
+    if missing:
+        raise common.SimError(f"pll_analog has no instance of {', '.join(missing)}")
+    lines = []
+    for name, nodes, cell in inst:
+        if cell not in cells:
+            continue
+        nodes = ["0" if n == "vss" else supply.get(cell, n) if n == "vdd" else rename.get(n, n) for n in nodes]
+        lines.append(" ".join([name] + nodes + [cell]))
+    return "\n".join(lines) + "\n"
+
+
+LOGIC_PINS = """* the logic's inputs: one pin of a DFFHQNx1 each (clock 2 + 2 fins, data 3 + 3), the first
+* gate of the synthesised logic on each net, and its wire
+.subckt qlk_clock_pin vdd vss g
+Nn o g vss vss nmos_lvt nfin=2
+Np o g vdd vdd pmos_lvt nfin=2
+Cw g vss {cwire}
+.ends qlk_clock_pin
+.subckt qlk_data_pin vdd vss g
+Nn o g vss vss nmos_lvt nfin=3
+Np o g vdd vdd pmos_lvt nfin=3
+Cw g vss {cwire}
+.ends qlk_data_pin
+"""
+
+
+def deck(env, preset=None):
+    """The bench's transient; preset: node -> volts, its start (uic), from start_point(). Without
+    it the deck is the operating-point run that finds them, with no comparator (see start_point)."""
     t_stop = (SETTLE + MEASURE) * T_REF
     t_ramp = RAMP * T_REF
-    return common.deck_head(env, "meiri-quadlock reference path: ref_ppf, 3 x ref_buf, bias_cgm") + f"""
+    cells = NEIGHBOURS if preset is not None else tuple(c for c in NEIGHBOURS if c != "cmp_sa")
+    parts = neighbours(PARENT.read_text(), cells, {c: "vdd_ref" for c in REFERENCE_CELLS})
+    if preset is None:
+        analysis = "op\nprint all\nrusage"
+        start = NODESET
+    else:
+        analysis = (f"tran 1p {t_stop:g} 0 {STEP:g} uic\n{common.END_MARK}\nset wr_singlescale\nset wr_vecnames\n"
+                    f"wrdata refpath.dat {' '.join(NODES[s] if s.startswith('i(') else 'v(%s)' % NODES[s] for s in SIGNALS)}")
+        start = ".ic " + " ".join(f"v({n})={v:.6g}" for n, v in sorted(preset.items()))
+    return common.deck_head(env, "meiri-quadlock reference path and VMID with pll_analog's neighbours") + f"""
 * supplies: the reference path's supply runs through Vsref to measure its power
 Vdd vdd 0 {{vdd}}
 Vsref vdd vdd_ref 0
-Ven en 0 {{vdd}}
 * reference: 0 dBm available from 50 ohm, amplitude raised over {RAMP} cycles, so that the
 * coupling capacitors start without the offset of a sine switched on at full amplitude
 Bsrc src 0 V = {VOC}*sin(2*pi*{F_REF:g}*time)*(time < {t_ramp:g} ? 0.5*(1-cos(pi*time/{t_ramp:g})) : 1)
 Rsrc src ref 50
-Xppf vdd_ref 0 ref ppi ppq ppl ref_ppf
-* I buffer: REF_I = out, REF_Ib = outb
-Xbi vdd_ref 0 ppi ri rib ref_buf
-* Q buffer: REF_Q = out (ppq lags ppi by 90 deg), REF_Qb = outb
-Xbq vdd_ref 0 ppq rq rqb ref_buf
-* late clock for the comparator and the logic: ppl = ref/2 rises T/8 after REF_I
-Xbl vdd_ref 0 ppl rl rlb ref_buf
-Xbias vdd 0 en vbn vbp vbias vmid bias_cgm
-* detector load on each output: 4 fins of gate and 0.5 fF of wire
-.subckt qlk_refload vdd vss g
-Nn o g vss vss nmos_lvt nfin=2
-Np o g vdd vdd pmos_lvt nfin=2
-Cw g vss 0.5f
-.ends qlk_refload
-XLi vdd 0 ri qlk_refload
-XLib vdd 0 rib qlk_refload
-XLq vdd 0 rq qlk_refload
-XLqb vdd 0 rqb qlk_refload
-XLl vdd 0 rl qlk_refload
-XLlb vdd 0 rlb qlk_refload
+* pll_analog's reference path, bias, detector, OTA, loop filter and comparator
+{parts}* the divider in lock: DIV_I on REF_I and DIV_Q on REF_Q, copies that load nothing
+Edi divi 0 refck 0 1
+Edib divib 0 rib 0 1
+Edq divq 0 rq 0 1
+Edqb divqb 0 rqb 0 1
+* the logic's controls in lock: OTA on, N = 32, VCTRL free
+Vota ota_en 0 {{vdd}}
+Vn32 n32 0 {{vdd}}
+Vpark park 0 0
+{LOGIC_PINS}XPck vdd 0 refck qlk_clock_pin
+XPcl vdd 0 refck_late qlk_clock_pin
+XPup vdd 0 up qlk_data_pin
+{start}
 .option method=trap
 .control
-tran 1p {t_stop:g} 0 {STEP:g}
-{common.END_MARK}
-set wr_singlescale
-set wr_vecnames
-wrdata refpath.dat {' '.join('v(%s)' % s if not s.startswith('i(') else s for s in SIGNALS)}
+{analysis}
 .endc
 .end
 """
+
+
+def start_point(env):
+    """Every node's operating point, to start the transient from (uic). The comparator is left out
+    of this run: with the reference at rest every ref_buf sits at its trip point, and the clocked
+    comparator's operating point does not converge (its nodes start at 0 V and settle within the
+    first cycles). The ref_bufs' self-bias (Rf*Cf = 10 ns) and the replica of the loop filter
+    (56 ns) start settled."""
+    log = common.run_ngspice(deck(env), env.dir, "refpath_op")
+    # the supplies too: uic takes every node without a value as 0 V, which would charge vbp's and
+    # VREF_LF's decoupling to vdd by the whole supply
+    found = {k: v for k, v in common.parse_meas(log).items() if v is not None and "#" not in k}
+    for n in ("vbn", "vmid", "xbi.g1", "vref_lf"):
+        if n not in found:
+            raise common.SimError(f"refpath operating point: no value for {n}")
+    if found["vbn"] < 0.2:
+        raise common.SimError(f"refpath operating point: bias_cgm's vbn is {found['vbn']:.3f} V, the bias is not running")
+    return found
 
 
 def load(path):
@@ -96,7 +188,7 @@ def wrap(x):
 
 
 def main(env, args):
-    common.run_ngspice(deck(env), env.dir, "refpath", tstop=(SETTLE + MEASURE) * T_REF)
+    common.run_ngspice(deck(env, start_point(env)), env.dir, "refpath", tstop=(SETTLE + MEASURE) * T_REF)
     t, v = load(env.dir / "refpath.dat")
     if t[-1] < (SETTLE + MEASURE) * T_REF * 0.999:
         raise common.SimError(f"refpath run stopped at {t[-1]*1e9:.2f} ns")
