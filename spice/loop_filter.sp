@@ -11,6 +11,7 @@ Rs   in vctrl {100*rscale}              $ keeps `in` a separate node; in series 
 * that compares with VMID needs a standing OTA current (a static phase error) to hold the gap.
 Rlfp vctrl vdd {5.6k*rscale}            $ G = gm*R_lf; low R keeps kT/C and the resistor noise small
 Rlfn vctrl vss {5.6k*rscale}            $ equal to Rlfp: the zero-current point is vdd/2, not VMID
+Clf  vctrl vss {1.58p*cscale}           $ pole at 36 MHz with R_lf
 * VREF: the same divider ten times higher, same resistor type and ratio, so it tracks the
 * filter's zero-current point over supply, corner and temperature at 6 uA. The comparator zeroes
 * on VREF too, so it draws no charge from it in lock; the cap takes its kickback.
