@@ -70,7 +70,7 @@ def run_tran(env, name, d, settle, avg, skew=None, nmos_static=False, wave=False
         "Epd vpd 0 outp outn 1",
         "Elf vlf 0 vctrl vref 1",
         "Bcm vcm 0 V=(v(outp)+v(outn))/2-v(vmid)",
-        ".save v(vpd) v(vlf) v(vcm) i(vdq) i(vdo)",
+        ".save v(vpd) v(vlf) v(vcm) v(vbn) i(vdq) i(vdo)",
         f".meas tran vpd AVG v(vpd) from={t1:.6e} to={t2:.6e}",
         f".meas tran vcm AVG v(vcm) from={t1:.6e} to={t2:.6e}",
         f".meas tran vlf AVG v(vlf) from={t1:.6e} to={t2:.6e}",
