@@ -6,15 +6,20 @@
 * net average current into outp is I*4d/T and out of outn the same, so
 *   Kpd = (V(outp)-V(outn)) per radian = 4*I*R_L/pi = 4*19u*32k/pi = 0.77 V/rad ideally;
 * the tails' output resistance (about 65 to 90 kohm at 20 uA) shunts R_L and 0.63 V/rad is measured.
-* Tail mismatch moves only the common mode (dI*R_L/2), never the balance point.
+* A difference dI between the tails flows into VMID: the common mode moves by dI*R_L/2 and the
+* balance only a little. On bias_cgm's vbp and vbn the tails differ by +1.4 % at ss (100 C) and
+* -1.3 % at ff (0 C) (common mode +4.4 / -4.1 mV), and the balance reads +0.42 / -0.04 ps
+* (tt: +0.23 ps, tails within 0.1 %).
 * Headroom at 0.7 V: tail 0.25 to 0.28 V, two switches 0.07 to 0.1 V, output at VMID = 0.35 V.
-* The tails' difference is most of the 2 f_ref ripple that is left.
+* The tails' difference is most of the 2 f_ref ripple that is left: 34 dB (ss) and 33 dB (ff)
+* below one path alone on bias_cgm, 56 dB at tt.
 .subckt qspd vdd vss refi refib refq refqb divi divib divq divqb vbp vbn vmid outp outn
 * PMOS path. Tail: 2x the 2-fin vbp reference (10 uA) = 20 uA.
 Ntp  sp vbp   vdd vdd pmos_lvt nfin=4   $ 20 uA at Vsd 0.28 V, same density as the vbp diode
 * switches: PMOS 10 fins at both levels; NMOS 8 fins at the first level and 2 at the second.
-* This split of the 0.35 V makes the two tails copy their references alike (within 0.2 % with the
-* outputs at VMID), and it sets the balance point (below).
+* This split of the 0.35 V makes the two tails copy equal reference currents alike (within 0.2 %
+* with the outputs at VMID), and it sets the balance point (below). bias_cgm's vbp and vbn units
+* themselves differ by up to 1.4 % at ss and ff (its vbn copies vbp through a 1:1 mirror).
 * first level, REF_I
 Npa  na refib sp  vdd pmos_lvt nfin=10  $ on while REF_I = 1
 Npb  nb refi  sp  vdd pmos_lvt nfin=10  $ on while REF_I = 0
