@@ -21,7 +21,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/quadlock.toml"
 CORNER = "tt"
 LOADS = {"0.15": None, "0.3": "0.3e-15"}   # fF: the corner's own cwire, then doubled
-SKIPPED = {"model": "the real-number model's rows, not a wired circuit's"}
+SKIPPED = {"model": "the real-number model's rows, not a wired circuit's",
+           "bias_start": "its deck names no wire load of its own, and signoff sets a parameter only in a deck that uses it"}
 FIRST = ("loop", "mismatch", "buffer", "ring")   # longest first, so two at a time end together
 
 
@@ -214,8 +215,9 @@ def run_one(config, bench, load, out, signoff):
         p = subprocess.run(cmd, cwd=ROOT, stdout=fh, stderr=subprocess.STDOUT, text=True)
     # 1 is also a missed row: the figures decide; above 1 signoff could not run at all
     if p.returncode not in (0, 1):
-        raise StudyError(f"{' '.join(cmd)} exited {p.returncode}; see {log}")
-    return run / "spec" / "values.csv", log
+        said = log.read_text(errors="replace").strip().splitlines()
+        return None, log, f"signoff exited {p.returncode}" + (f": {said[-1]}" if said else "")
+    return run / "spec" / "values.csv", log, None
 
 
 def main(argv=None):
@@ -242,7 +244,7 @@ def main(argv=None):
         out.mkdir(parents=True, exist_ok=True)
         jobs = [(b, load) for b in chosen for load in LOADS]
         if a.tabulate:
-            found = {(b, load): (folder(out, b, load) / "spec" / "values.csv", folder(out, b, load).with_suffix(".log"))
+            found = {(b, load): (folder(out, b, load) / "spec" / "values.csv", folder(out, b, load).with_suffix(".log"), None)
                      for b, load in jobs}
         else:
             signoff = shutil.which("signoff")
@@ -252,11 +254,13 @@ def main(argv=None):
                 futures = {job: pool.submit(run_one, config, *job, out, signoff) for job in jobs}
                 found = {job: f.result() for job, f in futures.items()}
         values, failed = {load: {} for load in LOADS}, []
-        for (b, load), (csv_path, log) in found.items():
+        for (b, load), (csv_path, log, problem) in found.items():
             try:
+                if problem:
+                    raise StudyError(problem)
                 values[load].update(read_values(csv_path))
             except StudyError as e:
-                failed.append(f"{b} at cwire {load} fF: {e}" + (f"; see {log}" if log else ""))
+                failed.append(f"{b} at cwire {load} fF: {e}; see {log}")
         lines, missing = compare(rows, set(chosen), values)
     except StudyError as e:
         print(f"error: {e}", file=sys.stderr)
@@ -270,7 +274,7 @@ def main(argv=None):
     for f in failed:
         print(f"error: {f}", file=sys.stderr)
     for (b, load), names in missing.items():
-        log = found.get((b, load), (None, None))[1]
+        log = found.get((b, load), (None, None, None))[1]
         print(f"error: {b} at cwire {load} fF gave no figure for {', '.join(names)}"
               + (f"; see {log}" if log else "") + (f"\n  {why(log)}" if log and why(log) else ""), file=sys.stderr)
     turned = [x for x in lines if x["flag"].startswith("NEGATIVE")]

@@ -122,7 +122,8 @@ def test_a_failed_run_fails_the_study(fake_signoff, tmp_path, monkeypatch, capsy
 
 def test_signoff_that_cannot_run_fails(fake_signoff, tmp_path, monkeypatch):
     monkeypatch.setenv("FAKE_RC", "2")
-    assert wires2x.main(["--config", CONFIG, "--out", str(tmp_path / "s"), "--bench", "ring"]) == 1
+    assert wires2x.main(["--config", CONFIG, "--out", str(tmp_path / "s"), "--bench", "ring,comparator"]) == 1
+    assert "| kickback | - | ≤ 0.2 | mV | missing |" in (tmp_path / "s" / "table.md").read_text()
 
 
 def test_a_missing_or_garbled_figure_fails(tmp_path):
