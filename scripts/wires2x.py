@@ -50,9 +50,9 @@ def bench_of(row):
     return row["figure"].split(".", 1)[0]
 
 
-def default_benches(benches):
-    """Every bench that a transistor corner bears on, but the model's."""
-    return [b["name"] for b in benches if "no_corners" not in b and b["name"] not in SKIPPED]
+def corner_benches(benches):
+    """Every bench that a transistor corner bears on."""
+    return [b["name"] for b in benches if "no_corners" not in b]
 
 
 def number(text):
@@ -235,11 +235,11 @@ def main(argv=None):
     out = Path(a.out) if Path(a.out).is_absolute() else ROOT / a.out
     try:
         rows, benches = load_config(config)
-        known = default_benches(benches)
-        chosen = [b for arg in a.bench for b in arg.split(",") if b] or known
+        known = corner_benches(benches)
+        chosen = [b for arg in a.bench for b in arg.split(",") if b] or [b for b in known if b not in SKIPPED]
         unknown = [b for b in chosen if b not in known]
         if unknown:
-            ap.error(f"no such bench here: {', '.join(unknown)}; the benches are: {', '.join(known)}")
+            ap.error(f"no bench with corners named {', '.join(unknown)}; they are: {', '.join(known)}")
         chosen = sorted(dict.fromkeys(chosen), key=lambda b: (FIRST.index(b) if b in FIRST else len(FIRST), b))
         out.mkdir(parents=True, exist_ok=True)
         jobs = [(b, load) for b in chosen for load in LOADS]
