@@ -21,6 +21,7 @@ def fresh_caches(monkeypatch):
     monkeypatch.setattr(ring, "_tables", {})
     monkeypatch.setattr(ring, "_seen", {})
     monkeypatch.setattr(ring, "_vbn_dc", {})
+    monkeypatch.setattr(ring, "_levels", {})
 
 
 class Ring:
@@ -46,7 +47,7 @@ class Ring:
         self.tags.append(tag)
         out = []
         for c, fine, dv in points:
-            r = {"f": self.f(c, fine, dv, temp), "duty": 0.493}
+            r = {"f": self.f(c, fine, dv, temp), "duty": 0.493, "vsn": 0.15, "vsn_ripple": 0.014}
             if power:
                 r.update(p_ring=1.25e-3, p_buf=0.4e-3, rise=14e-12, fall=16e-12)
             out.append(r)
@@ -72,6 +73,9 @@ def test_main_band_choice_fine_position_and_figures(tmp_path, monkeypatch, capsy
     assert out["coarse_step_max_pct"] == pytest.approx(6.0)
     assert out["coarse_coverage"] == pytest.approx(1 / 0.94 ** 15, abs=1e-4)
     assert out["fine_span_pct"] == pytest.approx(16.0, abs=1e-3)
+    assert out["fine_rule_margin_pct"] == pytest.approx(16.0 - 2 * 6.0 - 3.0, abs=1e-3)
+    assert out["vsn_mv"] == pytest.approx(150.0)
+    assert out["vsn_ripple_mv"] == pytest.approx(14.0)
     assert out["fine_lsb_pct_8g0"] == pytest.approx(16.0 / 255, abs=1e-4)
     assert out["ring_power_mw"] == pytest.approx(1.25)
     assert out["out_buf_power_mw"] == pytest.approx(0.4)
@@ -117,6 +121,7 @@ def test_coarse_step_max_and_min_pick_the_worst_in_either_place(tmp_path, monkey
     out = run_main(Ring(make_env(tmp_path), steps=steps), monkeypatch, capsys)
     assert out["coarse_step_max_pct"] == pytest.approx(7.5)
     assert out["coarse_step_min_pct"] == pytest.approx(5.0)
+    assert out["fine_rule_margin_pct"] == pytest.approx(out["fine_span_pct"] - 15.0 - 3.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("bad", [63, 191])
@@ -203,15 +208,20 @@ def test_simulate_counts_frequency_duty_edges_and_power(tmp_path, monkeypatch):
     env = make_env(tmp_path)
     env.process = "tt"
     monkeypatch.setattr(ring, "vbn_dc", lambda env, temp=None: 0.33)
+    monkeypatch.setattr(ring, "bias_levels", lambda env, temp=None, dv=0.0: {"vd": 0.35, "ga": 0.41})
     spec = [(8.0e9, 0.30, 10e-12, 20e-12), (7.3e9, 0.55, 6e-12, 6e-12)]
+    sag = [(0.150, 0.012), (0.120, 0.020)]          # vsn: mean and peak-to-peak over a cycle
 
     def fake(text, folder, name, tstop=None, **kw):
         assert text.count(" out_buf\n") == 2 and "Vbn0 vbn0 0 0.330000" in text
-        assert "v(xr0.vbn_filtered)=0.330000" in text and "v(xr1.vbn_filtered)=0.330000" in text
+        assert "v(xr0.vd)=0.350000" in text and "v(xr1.ga)=0.410000" in text
+        assert "Vc0 vc0 0 0.350000" in text
         cols = []
         for f, duty, rise, fall in spec:
             cols.append(lambda t, f=f, duty=duty, rise=rise, fall=fall:
                         square(f, duty, rise, fall, tstop, 0.2e-12, t0=0.3e-9)[1][:len(t)])
+        for (f, *_), (mean, pp) in zip(spec, sag):
+            cols.append(lambda t, f=f, mean=mean, pp=pp: mean + pp / 2 * np.sin(2 * np.pi * 3 * f * t))
         cols += [lambda t: np.full(len(t), -2.0e-3), lambda t: np.full(len(t), -0.5e-3)]
         write_ring_data(tmp_path / f"{name}.dat", cols, tstop, 0.2e-12)
         return ""
@@ -225,11 +235,15 @@ def test_simulate_counts_frequency_duty_edges_and_power(tmp_path, monkeypatch):
         assert r["fall"] == pytest.approx(0.8 * fall, abs=0.05e-12)
         assert r["p_ring"] == pytest.approx(2.0e-3 * VDD)
         assert r["p_buf"] == pytest.approx(0.5e-3 * VDD)
+    for r, (mean, pp) in zip(res, sag):
+        assert r["vsn"] == pytest.approx(mean, abs=0.2e-3)
+        assert r["vsn_ripple"] == pytest.approx(pp, rel=2e-3)
 
 
 def test_simulate_raises_when_the_count_does_not_fit(tmp_path, monkeypatch):
     env = make_env(tmp_path)
     monkeypatch.setattr(ring, "vbn_dc", lambda env, temp=None: 0.33)
+    monkeypatch.setattr(ring, "bias_levels", lambda env, temp=None, dv=0.0: {"vd": 0.35})
     calls = []
 
     def fake(text, folder, name, tstop=None, **kw):
@@ -257,3 +271,60 @@ def test_vbn_dc_accepts_only_a_running_bias(tmp_path, monkeypatch, log, ok):
     else:
         with pytest.raises(common.SimError):
             ring.vbn_dc(env)
+
+
+def test_ripple_is_the_largest_swing_within_one_cycle_not_the_drift():
+    f = 8e9
+    t = np.arange(0, 10 / f, 1e-14)
+    # a 10 mV sawtooth a cycle, one cycle of 16 mV, riding on a 40 mV drift over the record
+    saw = 0.010 * np.mod(t * f, 1.0)
+    saw[(t >= 4 / f) & (t < 5 / f)] *= 1.6
+    v = 0.15 + saw + 0.040 * t / t[-1]
+    mean, pp = ring.ripple(t, v, f)
+    assert pp == pytest.approx(0.016 + 0.004, abs=2e-4)
+    assert mean == pytest.approx(0.15 + 0.0053 + 0.020, abs=3e-4)
+
+
+@pytest.mark.parametrize("n,f", [(1, 8e9), (50, 8e9), (1000, 0.0)])
+def test_ripple_of_a_record_shorter_than_a_cycle_raises(n, f):
+    t = np.linspace(0, 50e-12, n)
+    with pytest.raises(common.SimError):
+        ring.ripple(t, np.zeros(n), f)
+
+
+@pytest.mark.parametrize("steps", [[6.0, 6.8, 5.9], [6.8, 5.9, 6.0]])
+def test_rule_margin_takes_the_largest_step_in_either_place(steps):
+    assert ring.rule_margin(16.13, steps) == pytest.approx(16.13 - 13.6 - 3.0)
+    assert ring.rule_margin(16.13, steps) < 0
+
+
+@pytest.mark.parametrize("span,steps", [(16.0, []), (None, [6.0]), (16.0, [6.0, float("nan")])])
+def test_rule_margin_of_garbled_figures_raises(span, steps):
+    with pytest.raises(ValueError):
+        ring.rule_margin(span, steps)
+
+
+def test_vref_lf_is_the_divider_value():
+    assert ring.vref_lf(0.7) == pytest.approx(0.35)
+    assert ring.vref_lf(0.665, rp=3.0, rn=1.0) == pytest.approx(0.16625)
+    assert ring.vref_lf(0.735, rp=1.0, rn=3.0) == pytest.approx(0.55125)
+    with pytest.raises(ValueError):
+        ring.vref_lf(0.7, rp=0.0)
+
+
+def test_presets_cross_the_vdd_capacitors_on_a_supply_ramp(tmp_path, monkeypatch):
+    env = make_env(tmp_path)
+    monkeypatch.setattr(ring, "bias_levels", lambda env, temp=None, dv=0.0: {"vd": 0.35, "ga": 0.41, "gb": 0.40})
+    steady = ring.presets(env, "xpll.xvco.xring")
+    assert steady == ["v(xpll.xvco.xring.vd)=0.350000", "v(xpll.xvco.xring.ga)=0.410000",
+                      "v(xpll.xvco.xring.gb)=0.400000"]
+    ramp = ring.presets(env, "x.xring", vdd_at_start=0.0)
+    assert ramp == ["v(x.xring.vd)=0.350000", "v(x.xring.ga)=-0.290000", "v(x.xring.gb)=-0.300000"]
+
+
+@pytest.mark.parametrize("log", ["vd0 = 3.5e-01\nTotal analysis time\n", "Total analysis time\n"])
+def test_bias_levels_need_every_node(tmp_path, monkeypatch, log):
+    monkeypatch.setattr(ring, "vbn_dc", lambda env, temp=None: 0.33)
+    monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
+    with pytest.raises(common.SimError):
+        ring.bias_levels(make_env(tmp_path))

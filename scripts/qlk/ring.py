@@ -14,6 +14,14 @@ T_START = 0.25e-9    # en rises at 20 ps; the ring's first cycles
 FINE_LO, FINE_HI = 72, 183   # re-centring window of the logic (qlk_band)
 
 
+def vref_lf(vdd, rp=1.0, rn=1.0):
+    """VREF_LF, the loop filter's zero-current voltage: its divider's vdd * Rn / (Rp + Rn), with
+    equal resistors vdd / 2.  The ring bench holds VCTRL there and measures Kvco around it."""
+    if rp <= 0 or rn <= 0 or vdd <= 0:
+        raise ValueError(f"vref_lf: vdd {vdd}, Rp {rp}, Rn {rn} must be positive")
+    return vdd * rn / (rp + rn)
+
+
 def log(*a):
     print(*a, file=sys.stderr)
 
@@ -43,10 +51,50 @@ def _lines(i, coarse, fine, vctrl, vbn, sep_supply=False):
     return L
 
 
-def footer_gate(i, sep_supply=False):
-    """ring_core's filtered footer gate in instance i: uic would start its capacitor at 0 V, so
-    every deck that starts the ring with uic sets it at vbn's level."""
-    return f"xr{i}.vbn_filtered" if sep_supply else f"xv{i}.xring.vbn_filtered"
+# ring_core's inner bias nodes: the footer's filter and its two V-to-I loops
+BIAS_NODES = ("vd", "ta", "la", "xa", "ga", "nd", "vfix", "tb", "lb", "xb", "gb", "nt")
+
+
+def ring_path(i, sep_supply=False):
+    """Hierarchical name of ring_core in instance i of the bench."""
+    return f"xr{i}" if sep_supply else f"xv{i}.xring"
+
+
+_levels = {}
+
+
+def bias_levels(env, temp=None, dv=0.0):
+    """ring_core's inner bias nodes (V) at its operating point, parked (en low) with VCTRL at
+    VREF_LF + dv: a deck that starts the ring with uic presets them, else its footer's filter
+    (tau 80 ns at tt) and the loops' capacitors start at 0 V."""
+    key = (str(env.header), str(env.netlist), temp, round(dv, 6))
+    if key not in _levels:
+        vb = vbn_dc(env, temp)
+        d = ["* ring bench: ring_core's bias levels", f".include {env.header}"]
+        if temp is not None:
+            d.append(f".temp {temp}")
+        d += [f".include {env.netlist}", "Vdd vdd 0 {vdd}", f"Vbn vbn 0 {vb:.6f}",
+              f"Vc vc 0 {vref_lf(env.vdd) + dv:.6f}", "xr vdd 0 vc vbn 0 o0 o1 o2 ring_core",
+              ".tran 1p 10p"]
+        d += [f".meas tran {n}0 find v(xr.{n}) at=5p" for n in BIAS_NODES] + [".end"]
+        m = common.parse_meas(common.run_ngspice("\n".join(d) + "\n", env.dir, f"ring_levels{dv*1e3:+.0f}"))
+        _levels[key] = dict(zip(BIAS_NODES, common.need(m, *(f"{n}0" for n in BIAS_NODES))))
+    return dict(_levels[key])
+
+
+TO_VDD = ("ga", "gb")     # PMOS gates held to vdd by their capacitors
+
+
+def presets(env, path, temp=None, dv=0.0, vdd_at_start=None):
+    """.ic entries for the bias nodes of the ring_core instance at `path` (e.g. xpll.xvco.xring).
+
+    uic sets a capacitor from the .ic values of its two nodes, taking 0 V for a node not listed:
+    a deck whose supply starts at 0 V (a ramp) passes vdd_at_start=0, and the gates that are
+    decoupled to vdd are then preset across their capacitors; a deck on a steady supply lists
+    its supply node at vdd in the same .ic line."""
+    lv = bias_levels(env, temp, dv)
+    shift = 0.0 if vdd_at_start is None else env.vdd - vdd_at_start
+    return [f"v({path}.{n})={v - (shift if n in TO_VDD else 0.0):.6f}" for n, v in lv.items()]
 
 
 _vbn_dc = {}
@@ -91,14 +139,14 @@ def simulate(env, points, tag, temp=None, power=False, _longer=None):
     d += ["Vdd vdd 0 {vdd}"]
     if power:
         d += ["Vddr vddr 0 {vdd}", "Vddb vddb 0 {vdd}"]
-    ic = []
+    ic = [f"v(vdd)={vdd}"] + ([f"v(vddr)={vdd}", f"v(vddb)={vdd}"] if power else [])
     vb = vbn_dc(env, temp)
     for i, (c, f, dv) in enumerate(points):
-        d += _lines(i, c, f, f"{{vdd/2{dv:+.4f}}}", vb, sep_supply=power)
+        d += _lines(i, c, f, f"{vref_lf(vdd) + dv:.6f}", vb, sep_supply=power)
         # start from the standby state the ring parks in (out0 = 1, out1 = 0, out2 = 1)
         n = (lambda x: f"o{x}_{i}") if power else (lambda x: f"xv{i}.out{x}")
-        ic += [f"v({n(0)})={vdd}", f"v({n(1)})=0", f"v({n(2)})={vdd}",
-               f"v({footer_gate(i, power)})={vb:.6f}"]
+        ic += [f"v({n(0)})={vdd}", f"v({n(1)})=0", f"v({n(2)})={vdd}"]
+        ic += presets(env, ring_path(i, power), temp, dv)
     # the slowest point sets the length: SETTLE + COUNT cycles and a margin, counted
     fmin = min(_guess(env, c, f)[0] for c, f, _ in points)
     fmax = max(_guess(env, c, f)[1] for c, f, _ in points)
@@ -110,6 +158,7 @@ def simulate(env, points, tag, temp=None, power=False, _longer=None):
           f".tran {step:.3e} {tstop:.4e} 0 {step:.3e} uic", ".control", "set wr_singlescale",
           "set wr_vecnames", "run", common.END_MARK]
     vecs = [f"v(co{i})" for i in range(len(points))]
+    vecs += [f"v({ring_path(i, power)}.vsn)" for i in range(len(points))]
     if power:
         vecs += ["i(Vddr)", "i(Vddb)"]
     d += [f"wrdata ring_{tag}.dat " + " ".join(vecs), ".endc", ".end"]
@@ -137,13 +186,28 @@ def simulate(env, points, tag, temp=None, power=False, _longer=None):
         fall = [e - dn90[dn90 < e][-1] for e in dn10 if a <= e <= b and (dn90 < e).any()]
         if rise and fall:
             r["rise"], r["fall"] = float(np.mean(rise)), float(np.mean(fall))
+        sel = (t >= a) & (t <= b)
+        n = len(points)
+        r["vsn"], r["vsn_ripple"] = ripple(t[sel], data[sel, 1 + n + i], fr)
         if power:
-            sel = (t >= a) & (t <= b)
-            r["p_ring"] = -np.trapezoid(data[sel, 1 + len(points)], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd
-            r["p_buf"] = -np.trapezoid(data[sel, 2 + len(points)], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd
+            r["p_ring"] = -np.trapezoid(data[sel, 1 + 2 * n], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd
+            r["p_buf"] = -np.trapezoid(data[sel, 2 + 2 * n], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd
         out.append(r)
         _seen[(env.corner, temp, points[i][0], points[i][1])] = fr
     return out
+
+
+def ripple(t, v, f):
+    """Mean and ripple of a node over whole cycles of frequency f: the ripple is the largest
+    peak-to-peak within one cycle, so that a slow drift across the record does not count."""
+    if len(t) < 2 or f <= 0 or t[-1] - t[0] < 1 / f:
+        raise common.SimError(f"ripple: a record of {len(t)} points over {t[-1] - t[0] if len(t) else 0:.3e} s "
+                              f"holds no whole cycle of {f:.4e} Hz")
+    mean = np.trapezoid(v, t) / (t[-1] - t[0])
+    k = np.floor((t - t[0]) * f).astype(int)
+    whole = k < int(np.floor((t[-1] - t[0]) * f + 1e-9))
+    pp = [np.ptp(v[(k == j) & whole]) for j in np.unique(k[whole])]
+    return float(mean), float(max(pp))
 
 
 def _crossings(t, v, level):
@@ -257,6 +321,14 @@ def find_codes(env, f_target_hz):
     return {"coarse": r["coarse"], "fine": r["fine"], "fine_pos": r["fine_pos"], "f": f}
 
 
+def rule_margin(span_pct, steps_pct):
+    """The fine span's margin over the rule span >= 2 x largest coarse step + 3 % (percent)."""
+    steps = list(steps_pct)
+    if not steps or span_pct is None or any(x is None or not math.isfinite(x) for x in steps + [span_pct]):
+        raise ValueError(f"rule margin: span {span_pct}, steps {steps}")
+    return span_pct - 2 * max(steps) - 3.0
+
+
 def main(env, args):
     t_here = env.temp
     t_other = 100.0 if t_here <= 50 else 0.0
@@ -316,10 +388,14 @@ def main(env, args):
     common.figure("coarse_coverage", table[0] / table[15], "{:.4f}")
     common.figure("f_band0_ghz", table[0] / 1e9, "{:.4f}")
     common.figure("f_band15_ghz", table[15] / 1e9, "{:.4f}")
-    common.figure("fine_span_pct", 100 * (f15_0 / f15_255 - 1), "{:.3f}")
+    span = 100 * (f15_0 / f15_255 - 1)
+    common.figure("fine_span_pct", span, "{:.3f}")
+    common.figure("fine_rule_margin_pct", rule_margin(span, steps), "{:.3f}")
     common.figure("fine_lsb_pct_8g0", lsb8, "{:.4f}")
     common.figure("fine_carry_min_lsb", min(carry_lsb), "{:.3f}")
     common.figure("ring_power_mw", pw["p_ring"] * 1e3, "{:.4f}")
+    common.figure("vsn_mv", pw["vsn"] * 1e3, "{:.2f}")
+    common.figure("vsn_ripple_mv", pw["vsn_ripple"] * 1e3, "{:.2f}")
     common.figure("out_buf_power_mw", pw["p_buf"] * 1e3, "{:.4f}")
     common.figure("duty_8g0_pct", 100 * pw["duty"], "{:.3f}")
     common.figure("clk_out_rise_ps", pw["rise"] * 1e12, "{:.3f}")
