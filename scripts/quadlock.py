@@ -11,7 +11,8 @@ from qlk import common  # noqa: E402
 BENCHES = {"ring": "qlk.ring", "loop": "qlk.loop", "deck": "qlk.deck", "rtl": "qlk.rtl",
            "refpath": "qlk.refpath", "detector": "qlk.detector", "divider": "qlk.divider",
            "comparator": "qlk.comparator", "cosim": "qlk.cosim",
-           "model": "qlk.model", "standby": "qlk.model"}
+           "model": "qlk.model", "standby": "qlk.model", "buffer": "qlk.buffer",
+           "mismatch": "qlk.mismatch"}
 
 
 def main():
