@@ -122,20 +122,23 @@ def test_divider_start_up_toggle_is_not_a_cycle():
     assert r["step_ps"] == pytest.approx(e[0] * 1e12, abs=0.2)
 
 
-def test_presets_hold_the_footer_gate_and_the_bias_lines(monkeypatch):
+def test_presets_hold_the_bias_lines_vref_lf_ref_buf_and_the_ring(monkeypatch):
+    from qlk import ring
     env = type("Env", (), {"vdd": VDD})()
     monkeypatch.setattr(loop, "bias_levels", lambda env: {"vbn": 0.339, "vbp": 0.334, "vbias": 0.338,
                                                           "vref_lf": 0.3502, "ref_g1": 0.3523, "ref_x1": 0.3524})
+    monkeypatch.setattr(ring, "presets", lambda env, path, vdd_at_start=None: [f"v({path}.ga)={-0.2 - vdd_at_start}"])
     monkeypatch.setattr(loop, "SWAP", set())
     ic = loop.presets(env, behav=False)
-    assert "v(xpll.xvco.xring.vbn_filtered)=0.339000" in ic and "v(xpll.vbn)=0.339000" in ic
-    assert "v(xpll.vbp)=-0.366000" in ic and "v(xpll.vbias)=0.338000" in ic
+    assert "v(xpll.vbn)=0.339000" in ic and "v(xpll.vbp)=-0.366000" in ic and "v(xpll.vbias)=0.338000" in ic
     assert "v(xpll.vref_lf)=0.350200" in ic and "v(xpll.vctrl)=0.350200" in ic
     assert "v(xpll.xbl.g1)=0.352300" in ic and "v(xpll.xbq.x1)=0.352400" in ic
-    # stand-ins: the ideal bias needs nothing, a behavioural ring has no filter node
+    # the deck ramps vdd from 0 V: the ring's gates decoupled to vdd are preset across their caps
+    assert "v(xpll.xvco.xring.ga)=-0.2" in ic
+    # stand-ins: the ideal bias needs nothing, a behavioural ring has no bias nodes
     assert loop.presets(env, behav=True) == []
     monkeypatch.setattr(loop, "SWAP", {"ring_core"})
-    assert loop.presets(env, behav=True) == [f"v(xpll.xvco.xring.vbn_filtered)={loop.behav_vbn():.6f}"]
+    assert loop.presets(env, behav=True) == ["v(xpll.xvco.xring.ga)=-0.2"]
 
 
 @pytest.mark.parametrize("div_q, shift", [(0, 700), (1, 2700)])

@@ -77,8 +77,7 @@ def behav_vbn():
 
 
 def footer_preset(env, behav):
-    """The level at which the decks start ring_core's filtered footer gate (uic would start it at
-    0 V, and from there it takes 2 to 3 us): the vbn that the deck's bias gives."""
+    """vbn for the vco sweep's source: the level that the deck's bias gives."""
     if behav and "bias_cgm" not in SWAP:
         return behav_vbn()
     from . import ring
@@ -105,25 +104,22 @@ def bias_levels(env):
 
 
 def presets(env, behav):
-    """.ic entries of the loop deck: the footer gate behind ring_core's low-pass (tau 0.3 us at
-    tt) and, on transistors, the bias lines, VREF_LF (28 kohm and 2 pF: 56 ns), VCTRL parked
-    on it, and the three ref_buf input stages at their trip point.  Without the bias lines the
-    footer's capacitor drains into vbn while the bias starts, about 5 mV at tt, which takes a
-    microsecond to come back; from 0 V ref_buf's self-bias (Rf Cf = 10 ns) moves REF_I's edges
-    for about 18 reference cycles, with the preset for 8."""
+    """.ic entries of the loop deck: ring_core's bias nodes (its footer's filter and V-to-I loops,
+    as the ring bench sets them) and, on transistors, the bias lines, VREF_LF (28 kohm and 2 pF:
+    56 ns), VCTRL parked on it, and the three ref_buf input stages at their trip point.  Without
+    the bias lines the ring's tails start from a moving vbn; from 0 V ref_buf's self-bias
+    (Rf Cf = 10 ns) moves REF_I's edges for about 18 reference cycles, with the preset for 8."""
     out = []
-    if behav and "bias_cgm" not in SWAP:
-        vbn = behav_vbn()
-    else:
+    if not behav or "bias_cgm" in SWAP:
         b = bias_levels(env)
-        vbn = b["vbn"]
         # vbp's decoupling is to vdd, which the deck ramps from zero: preset across it
-        out += [f"v(xpll.vbn)={vbn:.6f}", f"v(xpll.vbp)={b['vbp'] - env.vdd:.6f}",
+        out += [f"v(xpll.vbn)={b['vbn']:.6f}", f"v(xpll.vbp)={b['vbp'] - env.vdd:.6f}",
                 f"v(xpll.vbias)={b['vbias']:.6f}", f"v(xpll.vref_lf)={b['vref_lf']:.6f}",
                 f"v(xpll.vctrl)={b['vref_lf']:.6f}"]
         out += [f"v(xpll.{x}.{n})={b['ref_' + n]:.6f}" for x in ("xbi", "xbq", "xbl") for n in ("g1", "x1")]
     if ring_on_transistors(behav):
-        out.append(f"v(xpll.xvco.xring.vbn_filtered)={vbn:.6f}")
+        from . import ring
+        out += ring.presets(env, "xpll.xvco.xring", vdd_at_start=0.0)
     return out
 
 
@@ -138,7 +134,8 @@ def vco_sweep(env, behav, codes, folder, fine=128, tag="sweep"):
     ic = []
     for i, (c, f) in enumerate(codes):
         if ring_on_transistors(behav):
-            ic.append(f"v(xv{i}.xring.vbn_filtered)={vbn:.6f}")
+            from . import ring
+            ic += ring.presets(env, f"xv{i}.xring", vdd_at_start=0.0)
         ts = " ".join(f"t{i}_{k}" for k in range(15))
         fs = " ".join(f"f{i}_{k}" for k in range(8))
         d.append(f"ven{i} en{i} 0 pwl(0 0 150p 0 170p {{vdd}})")
