@@ -53,4 +53,8 @@ Cw_sup sup vss {cwire}
 Cw_su su vss {cwire}
 Cw_gmn gmn vss {cwire}
 Cw_gmp gmp vss {cwire}
+Cw_vbn vbn vss {cwire}
+Cw_vbp vbp vss {cwire}
+Cw_vbias vbias vss {cwire}
+Cw_vmid vmid vss {cwire}
 .ends bias_cgm

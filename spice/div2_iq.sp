@@ -20,11 +20,12 @@ Npm3 m mb vdd vdd pmos_lvt nfin=1                $ minimum: holds, loses to the 
 Nnm3 m mb vss vss nmos_lvt nfin=1                $ minimum
 Npm4 mb m vdd vdd pmos_lvt nfin=1                $ minimum
 Nnm4 mb m vss vss nmos_lvt nfin=1                $ minimum
-* master outputs: detector (about 4 fins + 0.5 fF) and the slave's TG
-Npm5 divi mb vdd vdd pmos_lvt nfin=2             $ drives ~1 fF and overpowers the slave keeper
-Nnm5 divi mb vss vss nmos_lvt nfin=2             $ as Npm5
-Npm6 divib m vdd vdd pmos_lvt nfin=2             $ as Npm5
-Nnm6 divib m vss vss nmos_lvt nfin=2             $ as Npm5
+* outputs: the detector's gates, the logic's data pin and the other latch's TG; P:N 5:4 with the
+* weak pairs below keeps each complement pair's crossings within 1 ps at every corner
+Npm5 divi mb vdd vdd pmos_lvt nfin=5             $ drives ~2 fF of gates and overpowers the slave keeper
+Nnm5 divi mb vss vss nmos_lvt nfin=4             $ 4 fins: P:N 5:4 for equal crossings
+Npm6 divib m vdd vdd pmos_lvt nfin=5             $ as Npm5
+Nnm6 divib m vss vss nmos_lvt nfin=4             $ as Nnm5
 * slave: transmission gates (NMOS gate cp, PMOS gate cn)
 Nns1 sb cp divib vss nmos_lvt nfin=1             $ as the master's
 Nps1 sb cn divib vdd pmos_lvt nfin=1             $ as the master's
@@ -35,15 +36,41 @@ Nps3 s sb vdd vdd pmos_lvt nfin=1                $ minimum
 Nns3 s sb vss vss nmos_lvt nfin=1                $ minimum
 Nps4 sb s vdd vdd pmos_lvt nfin=1                $ minimum
 Nns4 sb s vss vss nmos_lvt nfin=1                $ minimum
-* slave outputs
-Nps5 divq sb vdd vdd pmos_lvt nfin=2             $ as the master's
-Nns5 divq sb vss vss nmos_lvt nfin=2             $ as the master's
-Nps6 divqb s vdd vdd pmos_lvt nfin=2             $ as the master's
-Nns6 divqb s vss vss nmos_lvt nfin=2             $ as the master's
+* slave outputs, as the master's
+Nps5 divq sb vdd vdd pmos_lvt nfin=5             $ as Npm5 (4 fins left the Q pair 1.4 ps apart at ss)
+Nns5 divq sb vss vss nmos_lvt nfin=4             $ as Nnm5
+Nps6 divqb s vdd vdd pmos_lvt nfin=5             $ as Nps5
+Nns6 divqb s vss vss nmos_lvt nfin=4             $ as Nnm5
+* weak cross-coupled pairs on the outputs pull each complement pair's crossings together
+Nki_n divi divib vss vss nmos_lvt nfin=2         $ half the drivers' 4 fins: aligns without slowing much
+Nki_p divi divib vdd vdd pmos_lvt nfin=2         $ as Nki_n
+Nkib_n divib divi vss vss nmos_lvt nfin=2        $ as Nki_n
+Nkib_p divib divi vdd vdd pmos_lvt nfin=2        $ as Nki_n
+Nkq_n divq divqb vss vss nmos_lvt nfin=2         $ as Nki_n
+Nkq_p divq divqb vdd vdd pmos_lvt nfin=2         $ as Nki_n
+Nkqb_n divqb divq vss vss nmos_lvt nfin=2        $ as Nki_n
+Nkqb_p divqb divq vdd vdd pmos_lvt nfin=2        $ as Nki_n
+* dummy gates: in pll_analog the detector's PMOS second level (2 x 10 fins) is on DIV_Q and DIV_Qb,
+* its NMOS first level (8 fins) on DIV_I and DIV_Ib, the logic's data pin (3 + 3 fins) on DIV_I and
+* DIV_Q; the dummies give each output the other side's load (unloaded: I/Q +3 ps, skew 4.7 ps)
+Ndpi vdd divi vdd vdd pmos_lvt nfin=14           $ 14 of the 20: 20 left DIV_Q 1 ps early at ss
+Ndpib vdd divib vdd vdd pmos_lvt nfin=14         $ as Ndpi
+Ndnq vss divq vss vss nmos_lvt nfin=8            $ as the detector's NMOS switch on divi
+Ndnqb vss divqb vss vss nmos_lvt nfin=8          $ as Ndnq
+Nlib_n lib divib vss vss nmos_lvt nfin=3         $ as the logic's data pin on divi
+Nlib_p lib divib vdd vdd pmos_lvt nfin=3         $ as Nlib_n
+Nlqb_n lqb divqb vss vss nmos_lvt nfin=3         $ as the logic's data pin on divq
+Nlqb_p lqb divqb vdd vdd pmos_lvt nfin=3         $ as Nlqb_n
 Cw_cn cn vss {cwire}
 Cw_cp cp vss {cwire}
 Cw_m m vss {cwire}
 Cw_mb mb vss {cwire}
 Cw_s s vss {cwire}
 Cw_sb sb vss {cwire}
+Cw_divi divi vss {cwire}
+Cw_divib divib vss {cwire}
+Cw_divq divq vss {cwire}
+Cw_divqb divqb vss {cwire}
+Cw_lib lib vss {cwire}
+Cw_lqb lqb vss {cwire}
 .ends div2_iq

@@ -32,4 +32,5 @@ Cw_s1 s1 vss {cwire}
 Cw_s2 s2 vss {cwire}
 Cw_s3 s3 vss {cwire}
 Cw_s4 s4 vss {cwire}
+Cw_q q vss {cwire}
 .ends div2_tspc

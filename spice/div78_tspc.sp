@@ -126,4 +126,5 @@ Cw_wr2 wr2 vss {cwire}
 Cw_wr3 wr3 vss {cwire}
 Cw_rb rb vss {cwire}
 Cw_vo1 vo1 vss {cwire}
+Cw_q q vss {cwire}
 .ends div78_tspc
