@@ -1,6 +1,6 @@
-* cmp_sa, behavioural stand-in: a clocked decision of vctrl > vmid on ck's rising edge, held
-.subckt cmp_sa vdd vss vctrl vmid ck az up
-Bd d vss V = 0.5*v(vdd)+1e3*(v(vctrl)-v(vmid))
+* cmp_sa, behavioural stand-in: a clocked decision of vctrl > vref_lf on ck's rising edge, held
+.subckt cmp_sa vdd vss vctrl vref_lf ck az up
+Bd d vss V = 0.5*v(vdd)+1e3*(v(vctrl)-v(vref_lf))
 Aad [d ck] [dd dck] adcb
 Af dd dck NULL NULL q qn dff
 Ada [q] [up] dacb
