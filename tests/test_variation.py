@@ -94,3 +94,12 @@ print @n0[ids] @n1[ids] @np0[ids] @np1[ids]
     ids = {k: abs(float(v)) for k, v in re.findall(r"@(\w+)\[ids\] = (\S+)", p.stdout)}
     assert len(ids) == 4, p.stdout[-500:]
     assert ids["n1"] > 1.2 * ids["n0"] and ids["np1"] > 1.1 * ids["np0"]
+
+
+def test_perturb_sets_one_device_only():
+    text = variation.perturb(CELLS, "pair", 1, 0.0123, "_p1")
+    assert ".subckt pair_p1" in text and ".ends pair_p1" in text
+    assert re.findall(r"delvtrand=(\S+)", text) == ["1.230000e-02"]
+    assert "delvtrand" in text.split("+ nfin=2 m=4")[1].splitlines()[0]
+    with pytest.raises(ValueError):
+        variation.perturb(CELLS, "pair", 3, 0.01, "_p")

@@ -158,3 +158,26 @@ def _recall(st, copied, suffix):
         return st
     words[at] = words[at].lower() + suffix
     return [" ".join(words)]
+
+
+def perturb(text, cell, index, value, suffix):
+    """A copy of one cell, renamed cell + suffix, with delvtrand=value on its index-th transistor only."""
+    devs = devices(text, cell)
+    if not 0 <= index < len(devs):
+        raise ValueError(f"{cell} has {len(devs)} transistors, no index {index}")
+    out, k = [], 0
+    for st in subcircuits(text)[cell.lower()]:
+        head = st[0]
+        if _SUBCKT.match(head):
+            st = [re.sub(r"(\.subckt\s+)\S+", lambda m: m.group(1) + cell.lower() + suffix, head, count=1,
+                         flags=re.I)] + st[1:]
+        elif _ENDS.match(head):
+            st = [f".ends {cell.lower()}{suffix}"]
+        else:
+            code = _code(st).strip()
+            if code and code[0] in "nN":
+                if k == index:
+                    st = _append(st, f"delvtrand={value:.6e}")
+                k += 1
+        out.extend(st)
+    return "\n".join(out) + "\n"

@@ -1,0 +1,575 @@
+"""Static phase error under threshold mismatch, over the fixed seeds, with each block's share.
+
+The phase error of a seed is the delay of DIV_I's rising edge after REF_I's at the detector
+where the integral path leaves the loop: the comparator trips, so VCTRL sits its offset above
+VREF_LF, and the OTA delivers the current that holds it there.  Three kinds of deck give it:
+
+- edges: the seed's two ref_buf (I, Q; driven by a nominal ref_ppf) and its div2_iq (driven by an
+  ideal 500 MHz clock), loaded by a nominal qspd's gates; every edge's time is read.
+- chains: qspd, OTA and bias_cgm driven by ideal pulses placed at those edges, the OTA's output
+  held at vdd/2 (VREF_LF) by a source that reads its current.  The total runs one chain a seed
+  with everything varied; the qspd and bias shares run one block varied in an otherwise nominal
+  chain; nominal chains with DIV late by +-DELTA give the slope (current per second of DIV
+  delay) and, one edge at a time, each edge's weight, from which the reference-buffer and
+  divider shares are formed (seed's edge offsets from nominal times weights).
+- the OTA's input offset (a DC sweep per copy) and the comparator's trip point (a bisection per
+  copy); each turns into ps through the detector's slope, and the comparator's through the
+  filter's resistance seen at VCTRL as well, both measured in this run.
+
+So the total is one run with every block varied: phase = t(DIV_I) - t(REF_I) at the chain's
+edges - (I0 - v_cmp / R_seen) / slope, with I0 the chain's current at those edges.  A share is
+the same figure with its block alone varied, less the nominal; shares are not summed into the
+total (their root-sum-square is printed beside it as a check).
+"""
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import common, variation
+
+CELLS = ["qspd", "ota", "cmp_sa", "bias_cgm", "ref_buf", "div2_iq"]
+NEIGHBOURS = ["ref_ppf", "loop_filter"]
+F_REF = 250e6
+T = 1 / F_REF
+OTA_SPAN = 0.30          # V: the OTA sweep covers its whole linear range and then some
+OTA_STEP = 3e-3
+OTA_TEMPS = (0, 100)
+
+
+def log(msg):
+    print(msg, file=sys.stderr)
+    sys.stderr.flush()
+
+
+def ports(text, cell):
+    """Port names of a subcircuit (its .subckt line and continuations, before any params)."""
+    st = variation.subcircuits(text).get(cell.lower())
+    if st is None:
+        raise common.SimError(f"cell {cell} is not in the netlist")
+    words = " ".join(ln.strip().lstrip("+") for ln in st[0]).split()[2:]
+    return [w.lower() for w in words if "=" not in w and w.lower() != "params:"]
+
+
+def instance(text, name, cell, nets, model=None):
+    """An X line for `cell` (or its copy `model`) that wires each port by its name through `nets`."""
+    out = []
+    for p in ports(text, cell):
+        if p not in nets:
+            raise common.SimError(f"{cell}: port '{p}' is not one this bench knows how to wire")
+        out.append(nets[p])
+    return f"X{name} " + " ".join(out) + f" {model or cell}"
+
+
+def copies(text, cell, seeds, instance_no=0):
+    """The varied copies of one cell for the seeds: suffix _s<seed> (_s<seed>i<n> for another instance)."""
+    out = []
+    for s in seeds:
+        seed = s if instance_no == 0 else [s, instance_no]
+        out.append(variation.vary(text, CELLS, seed, suffix(s, instance_no), only=[cell]))
+    return "".join(out)
+
+
+def suffix(seed, instance_no=0):
+    return f"_s{seed}" + (f"i{instance_no}" if instance_no else "")
+
+
+def zero_crossing(x, y):
+    """The x where y crosses zero (linear between points); SimError when it does not, or twice."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    s = np.sign(y)
+    idx = np.nonzero(s[:-1] * s[1:] <= 0)[0]
+    idx = [i for i in idx if not (y[i] == 0 and y[i + 1] == 0)]
+    if len(idx) == 0:
+        raise common.SimError(f"no zero crossing in [{x[0]:.4g}, {x[-1]:.4g}]")
+    first = {round(float(x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i])) if y[i + 1] != y[i] else float(x[i]), 12)
+             for i in idx}
+    if max(first) - min(first) > 2 * abs(x[1] - x[0]):
+        raise common.SimError(f"several zero crossings: {sorted(first)}")
+    i = idx[0]
+    return float(x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i])) if y[i + 1] != y[i] else float(x[i])
+
+
+def three_sigma(values):
+    """|mean| + 3 sigma (sample standard deviation) of the values."""
+    v = np.asarray(values, float)
+    if v.size < 2 or not np.all(np.isfinite(v)):
+        raise common.SimError(f"statistic of {v.size} values, or a value that is not finite")
+    return abs(float(np.mean(v))) + 3 * float(np.std(v, ddof=1))
+
+
+def read_table(path, ncols):
+    """Rows of floats from a wrdata file with `ncols` columns; SimError when short or garbled."""
+    p = Path(path)
+    if not p.exists():
+        raise common.SimError(f"no data file {p}")
+    rows = []
+    for line in p.read_text().splitlines():
+        w = line.split()
+        if not w:
+            continue
+        try:
+            r = [float(v) for v in w]
+        except ValueError:
+            continue
+        if len(r) != ncols:
+            raise common.SimError(f"{p}: a row of {len(r)} columns, expected {ncols}")
+        rows.append(r)
+    if len(rows) < 3:
+        raise common.SimError(f"{p}: {len(rows)} rows")
+    return np.array(rows)
+
+
+def ota_offsets(env, seeds, gsels=(1, 0), temps=OTA_TEMPS):
+    """Input offsets (V) of the nominal OTA and of each seed's copy, and the resistance (ohm) seen at
+    VCTRL (loop_filter with the OTA on): {(gsel, temp): (array, r_seen)}.
+
+    Output held at vdd/2 (VREF_LF, where the integral path holds VCTRL), inn on bias_cgm's VMID
+    (the detector's outputs rest there), the offset is inp - inn at zero output current.
+    temp None is the corner's own temperature."""
+    text = env.netlist_text
+    lines = [common.deck_head(env, "mismatch: OTA input offset").rstrip(), copies(text, "ota", seeds),
+             "Vdd vdd 0 {vdd}", "Vref vref 0 {vdd/2}", "Vgsel gsel 0 {vdd}",
+             instance(text, "b", "bias_cgm", {"vdd": "vdd", "vss": "0", "en": "vdd", "vbn": "vbn",
+                                             "vbp": "vbp", "vbias": "vbias", "vmid": "vmid"}),
+             "Vd vd 0 0", "Ep inp vmid vd 0 1"]
+    models = [("ota", "o0")] + [(f"ota{suffix(s)}", f"o{s}") for s in seeds]
+    # the filter's resistance seen at VCTRL with the OTA on: nominal OTA into loop_filter
+    lines += [instance(text, "of", "ota", {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "vmid", "en": "vdd",
+                                            "gsel": "gsel", "vbias": "vbias", "out": "lfin"}),
+              "Vpark park 0 0",
+              instance(text, "lf", "loop_filter", {"vdd": "vdd", "vss": "0", "in": "lfin", "park": "park",
+                                                    "vmid": "vlf_ref", "vref": "vlf_ref", "vref_lf": "vlf_ref",
+                                                    "vctrl": "vctrl"}),
+              "Elf dlf 0 vctrl vlf_ref 1"]
+    for model, node in models:
+        lines.append(instance(text, node, "ota", {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "vmid",
+                                                   "en": "vdd", "gsel": "gsel", "vbias": "vbias",
+                                                   "out": node}, model))
+        lines.append(f"V{node} {node} vref 0")
+    currents = " ".join(f"i(v{node})" for _, node in models) + " v(dlf)"
+    ctl = [".control", "set wr_singlescale"]
+    cases = [(g, t) for g in gsels for t in (None,) + tuple(temps)]
+    for k, (g, t) in enumerate(cases):
+        ctl.append(f"alter vgsel dc={env.vdd if g else 0}")
+        ctl.append(f"option temp={t if t is not None else env.temp}")
+        ctl.append(f"dc vd {-OTA_SPAN} {OTA_SPAN} {OTA_STEP}")
+        ctl.append(f"wrdata ota_{k}.dat {currents}")
+    ctl += ["rusage", ".endc", ".end", ""]
+    folder = Path(env.dir) / "mismatch_ota"
+    common.run_ngspice("\n".join(lines + ctl), folder, "ota")
+    out = {}
+    for k, case in enumerate(cases):
+        tab = read_table(folder / f"ota_{k}.dat", 2 + len(models))
+        x = tab[:, 0]
+        offs = np.array([zero_crossing(x, tab[:, j + 1]) for j in range(len(models))])
+        # resistance seen at VCTRL: filter voltage over the nominal OTA's short-circuit current
+        near = np.abs(x - offs[0]) <= 5e-3
+        g_lf = np.polyfit(x[near], tab[near, -1], 1)[0]
+        g_sc = np.polyfit(x[near], tab[near, 1], 1)[0]
+        if g_lf <= 0 or g_sc <= 0:
+            raise common.SimError(f"OTA the wrong way round: {g_lf:.4g} V/V into the filter, {g_sc:.4g} A/V")
+        out[case] = (offs, g_lf / g_sc)
+    return out
+
+
+VOC = 0.632              # open-circuit peak of 0 dBm available from 50 ohm
+REF_RAMP = 2             # reference cycles of amplitude ramp: the coupling capacitors start at rest
+REF_CYCLES = 5           # the last is read: seeds' offsets from nominal move < 0.1 ps after the 4th
+DIV_CYCLES = 2
+REF_STEP = 1e-12         # largest step: with 2 ps (trap or gear) the buffers' first edges stop the run
+DIV_STEP = 2e-12
+SIGS = ["refi", "refib", "refq", "refqb", "divi", "divib", "divq", "divqb"]
+TR = 5e-12               # 0-100 % edges of the chains' ideal pulses
+LOAD = """.subckt qlk_gate vdd vss g
+* one detector input: 4 fins of gate and 0.5 fF of wire
+Nn o g vss vss nmos_lvt nfin=2
+Np o g vdd vdd pmos_lvt nfin=2
+Cw g vss 0.5f
+.ends qlk_gate"""
+BIAS = ("vbn", "vbp", "vbias", "vmid")
+BIAS_NETS = {"vdd": "vdd", "vss": "0", "en": "vdd", "vbn": "vbn", "vbp": "vbp", "vbias": "vbias", "vmid": "vmid"}
+
+
+def run_op(env, body, name, options=""):
+    """An operating point of `body`: node -> volts (lower case), from 'print all'."""
+    deck = "\n".join([common.deck_head(env, f"mismatch: {name}").rstrip(), body, options, ".control", "op",
+                      "print all", "rusage", ".endc", ".end", ""])
+    log_text = common.run_ngspice(deck, Path(env.dir) / "mismatch_op", name)
+    out = {}
+    for k, v in re.findall(r"^\s*(?:v\()?([\w.#]+)\)?\s*=\s*([-+0-9.eE]+)\s*$", log_text, re.M):
+        out[k.lower()] = float(v)
+    return out
+
+
+def ref_unit(text, tag, model, both):
+    """One reference unit: a ref_ppf from its own 50 ohm, the buffer under test on its I output
+    and, with both, a nominal Q buffer (else about a buffer's input on Q: 400 fF into a virtual
+    ground); outputs on detector gates.  Returns (lines, output nets)."""
+    lines = [f"Rsrc_{tag} src ref_{tag} 50",
+             instance(text, f"ppf_{tag}", "ref_ppf", {"vdd": "vdd", "vss": "0", "ref": f"ref_{tag}",
+                                                      "ppi": f"ppi_{tag}", "ppq": f"ppq_{tag}", "ppl": f"ppl_{tag}"})]
+    outs = [("bi", f"ppi_{tag}", "refi", "refib", model)]
+    if both:
+        outs.append(("bq", f"ppq_{tag}", "refq", "refqb", "ref_buf"))
+    else:
+        lines.append(f"Cq_{tag} ppq_{tag} 0 {{400f*cscale}}")
+    nets = []
+    for inst, inp, o, ob, m in outs:
+        lines.append(instance(text, f"{inst}_{tag}", "ref_buf", {"vdd": "vdd", "vss": "0", "in": inp,
+                                                                "out": f"{o}_{tag}", "outb": f"{ob}_{tag}"}, m))
+        for g in (o, ob):
+            lines.append(f"Xl{g}_{tag} vdd 0 {g}_{tag} qlk_gate")
+            nets.append(g)
+    return lines, nets
+
+
+def ref_edges(env):
+    """Nominal REF edges {(signal, sense): s} and each transistor's weight: a list, per device,
+    of {(out|outb, sense): seconds per volt of its DELVTRAND}."""
+    text = env.netlist_text
+    sigmas = [float(variation.sigma(f)) for _, f in variation.devices(text, "ref_buf")]
+    models = "".join(variation.perturb(text, "ref_buf", k, v, f"_p{k}") for k, v in enumerate(sigmas))
+    units = [("n", "ref_buf", True), ("r", "ref_buf", False)] + \
+        [(f"p{k}", f"ref_buf_p{k}", False) for k in range(len(sigmas))]
+    head = [LOAD, models, "Vdd vdd 0 {vdd}"]
+    t_stop, t_read = REF_CYCLES * T, (REF_CYCLES - 1) * T
+    # a buffer at rest is a chain of inverters at their trip points: the nominal unit's operating
+    # point needs a 1 Tohm shunt on every node (1 pA) and more iterations, and a copy's often
+    # does not converge at all; every unit starts from the nominal's (uic).  Only a first-stage
+    # device moves the self-bias, which then settles with Rf*Cf
+    lines, _ = ref_unit(text, "0", "ref_buf", True)
+    op = run_op(env, "\n".join(head + ["Vsrc src 0 0"] + lines), "ref_nominal", ".option rshunt=1e12 itl1=2000")
+    op = {k: v for k, v in op.items() if "#" not in k and k not in ("vdd", "src") and re.search(r"_0(\.|$)", k)}
+    body, meas, start = [], [], {}
+    for tag, model, both in units:
+        lines, nets = ref_unit(text, tag, model, both)
+        for k, v in op.items():
+            if both or not re.match(r"(xbq|refq|xlrefq|ppq)", k):
+                start[re.sub(r"_0(\.|$)", rf"_{tag}\1", k)] = v
+        body += lines
+        for g in nets:
+            for x in ("rise", "fall"):
+                meas.append(f".meas tran e_{g}_{x}_{tag} WHEN v({g}_{tag})={env.vdd / 2:.6g} {x.upper()}=1 "
+                            f"TD={t_read:.6e}")
+    deck = "\n".join([common.deck_head(env, "mismatch: reference buffer edges").rstrip()] + head + [
+        f"Bsrc src 0 V = {VOC}*sin(2*pi*{F_REF:g}*time)*(time < {REF_RAMP * T:g} ? "
+        f"0.5*(1-cos(pi*time/{REF_RAMP * T:g})) : 1)"] + body + meas + [
+        ".ic " + " ".join(f"v({k})={v:.9g}" for k, v in sorted(start.items())),
+        ".option method=trap", ".control", f"tran {REF_STEP:g} {t_stop:.6e} 0 {REF_STEP:g} uic",
+        common.END_MARK, "rusage", ".endc", ".end", ""])
+    m = common.parse_meas(common.run_ngspice(deck, Path(env.dir) / "mismatch_edges", "ref", tstop=t_stop))
+    names = [f"e_{g}_{x}_n" for g in SIGS[:4] for x in ("rise", "fall")]
+    names += [f"e_{g}_{x}_{u[0]}" for u in units[1:] for g in ("refi", "refib") for x in ("rise", "fall")]
+    common.need(m, *names)
+    nominal = {(g, x): m[f"e_{g}_{x}_n"] for g in SIGS[:4] for x in ("rise", "fall")}
+    weights = []
+    for k, sg in enumerate(sigmas):
+        weights.append({(o, x): wrap(m[f"e_{g}_{x}_p{k}"] - m[f"e_{g}_{x}_r"], T) / sg
+                        for o, g in (("out", "refi"), ("outb", "refib")) for x in ("rise", "fall")})
+    return nominal, weights
+
+
+def ref_deviations(text, weights, seed):
+    """The seed's REF edge offsets (s): each buffer's draws times the transistors' weights."""
+    out = {}
+    for inst, (o, ob) in ((1, ("refi", "refib")), (2, ("refq", "refqb"))):
+        draws = variation.draws(text, CELLS, [seed, inst])["ref_buf"]
+        if len(draws) != len(weights):
+            raise common.SimError("ref_buf's transistors changed between the weights and the draws")
+        for name, port in ((o, "out"), (ob, "outb")):
+            for x in ("rise", "fall"):
+                out[(name, x)] = sum(dv * w[(port, x)] for (_, _, dv), w in zip(draws, weights))
+    return out
+
+
+def div_edges(env, seeds):
+    """{seed: {(signal, sense): s}}: each seed's div2_iq (0: nominal) behind a 3-fin driver of an
+    ideal 500 MHz clock, outputs on detector gates; the last of DIV_CYCLES reference cycles."""
+    text = env.netlist_text
+    t_stop, t_read = DIV_CYCLES * T, (DIV_CYCLES - 1) * T
+    lines = [common.deck_head(env, "mismatch: divider edges").rstrip(), LOAD,
+             copies(text, "div2_iq", [s for s in seeds if s]), "Vdd vdd 0 {vdd}",
+             f"Vpin pin 0 PULSE(0 {{vdd}} 0.25n 12p 12p {T / 4 - 12e-12:.6e} {T / 2:.6e})"]
+    sigs = SIGS[4:]
+    for s in seeds:
+        n = {g: f"{g}_{s}" for g in sigs}
+        lines += [f"Ndp_{s} ck_{s} pin vdd vdd pmos_lvt nfin=3", f"Ndn_{s} ck_{s} pin 0 0 nmos_lvt nfin=3",
+                  instance(text, f"dq_{s}", "div2_iq", {"vdd": "vdd", "vss": "0", "ck": f"ck_{s}", **n},
+                           f"div2_iq{suffix(s)}" if s else "div2_iq")]
+        for g in sigs:
+            lines.append(f"Xl{g}_{s} vdd 0 {n[g]} qlk_gate")
+            for x in ("rise", "fall"):
+                lines.append(f".meas tran e_{g}_{x}_{s} WHEN v({n[g]})={env.vdd / 2:.6g} {x.upper()}=1 "
+                             f"TD={t_read:.6e}")
+    lines += [".option method=trap", ".control", f"tran {DIV_STEP:g} {t_stop:.6e} 0 {DIV_STEP:g}",
+              common.END_MARK, "rusage", ".endc", ".end", ""]
+    m = common.parse_meas(common.run_ngspice("\n".join(lines), Path(env.dir) / "mismatch_edges", "div",
+                                             tstop=t_stop))
+    common.need(m, *[f"e_{g}_{x}_{s}" for s in seeds for g in sigs for x in ("rise", "fall")])
+    return {s: {(g, x): m[f"e_{g}_{x}_{s}"] for g in sigs for x in ("rise", "fall")} for s in seeds}
+
+
+def bias_levels(env, seeds):
+    """{seed: {line: volts}} of bias_cgm (0: nominal) at its operating point, each enabled alone."""
+    text = env.netlist_text
+    body = [copies(text, "bias_cgm", [s for s in seeds if s]), "Vdd vdd 0 {vdd}"]
+    for s in seeds:
+        nets = dict(BIAS_NETS, **{k: f"{k}_{s}" for k in BIAS})
+        body.append(instance(text, f"b{s}", "bias_cgm", nets, f"bias_cgm{suffix(s)}" if s else "bias_cgm"))
+    body.append(".nodeset " + " ".join(f"v(vbn_{s})=0.34 v(vbp_{s})=0.36 v(vbias_{s})=0.34 v(vmid_{s})={env.vdd / 2:g}"
+                                        for s in seeds))
+    op = run_op(env, "\n".join(body), "bias")
+    out = {}
+    for s in seeds:
+        try:
+            out[s] = {k: op[f"{k}_{s}"] for k in BIAS}
+        except KeyError as k:
+            raise common.SimError(f"bias copy {s}: no level {k}")
+        if not 0.15 < out[s]["vbn"] < env.vdd - 0.15:
+            raise common.SimError(f"bias copy {s} did not start: vbn = {out[s]['vbn']:.3f} V")
+    return out
+
+
+CHAIN_T0 = 1e-9          # first nominal REF_I rising edge
+CHAIN_SETTLE = 1         # reference cycles before the average: the detector's 0.5 ns output pole
+CHAIN_AVG = 1            # whole reference cycles averaged
+CHAIN_STEP = 10e-12      # largest time step; the pulses' corners are breakpoints
+DELTA = 5e-12            # DIV late or early, and each single edge late, for the weights
+DBIAS = 2e-3             # V on one bias line, for its weight
+
+
+def wrap(x, period):
+    """x folded into [-period/2, period/2)."""
+    return (x + period / 2) % period - period / 2
+
+
+def offsets(nominal, seed):
+    """Each edge's deviation (s) from the nominal's, a divider edge folded over 2 ns (its two phases)."""
+    out = {}
+    for (g, sense), t in seed.items():
+        period = T / 2 if g.startswith("div") else T
+        out[(g, sense)] = wrap(t - nominal[(g, sense)], period)
+    return out
+
+
+def placement(nominal):
+    """Nominal edge times within a cycle: REF edges from REF_I's rise, DIV edges from DIV_I's rise."""
+    out = {}
+    for (g, sense), t in nominal.items():
+        base = nominal[("refi", "rise")] if g.startswith("ref") else nominal[("divi", "rise")]
+        out[(g, sense)] = (t - base) % T
+    return out
+
+
+def pulses(tag, vdd, place, d=0.0, shift=None):
+    """Ideal pulses for one chain: REF_I rises at CHAIN_T0, DIV_I at CHAIN_T0 + d; shift: edge -> extra delay."""
+    shift = shift or {}
+    lines = []
+    for g in SIGS:
+        base = CHAIN_T0 + (d if g.startswith("div") else 0.0)
+        rise = base + place[(g, "rise")] + shift.get((g, "rise"), 0.0)
+        fall = base + place[(g, "fall")] + shift.get((g, "fall"), 0.0)
+        width = (fall - rise) % T
+        lines.append(f"V{g}_{tag} {g}_{tag} 0 PULSE(0 {vdd} {rise - TR / 2:.6e} {TR:.3e} {TR:.3e} "
+                     f"{width - TR:.6e} {T:.6e})")
+    return lines
+
+
+def chain(text, tag, vdd, place, gsel, d=0.0, shift=None, qspd="qspd", bias=None):
+    """Detector and OTA of one chain on ideal bias lines (bias: line -> extra volts); the OTA's
+    output held at vdd/2 (VREF_LF) through V<tag>."""
+    n = {g: f"{g}_{tag}" for g in SIGS}
+    b = {k: k for k in BIAS}
+    lines = pulses(tag, vdd, place, d, shift)
+    for k, dv in (bias or {}).items():
+        b[k] = f"{k}_{tag}"
+        lines.append(f"V{k}_{tag} {k}_{tag} {k} {dv:.6e}")
+    return lines + [
+        instance(text, f"pd_{tag}", "qspd", {"vdd": "vdd", "vss": "0", "outp": f"op_{tag}",
+                                             "outn": f"on_{tag}", **n, **b}, qspd),
+        instance(text, f"o_{tag}", "ota", {"vdd": "vdd", "vss": "0", "inp": f"op_{tag}", "inn": f"on_{tag}",
+                                           "en": "vdd", "gsel": gsel, "vbias": b["vbias"],
+                                           "out": f"out_{tag}"}),
+        f"V{tag} out_{tag} vref 0",
+        f"Ed{tag} pd_{tag} 0 op_{tag} on_{tag} 1"]
+
+
+def chains(env, nominal, seeds, levels):
+    """Average OTA current (A, into VREF_LF) and detector output (V) of every chain.
+
+    Chains: 'nom'; 'late' and 'early' (DIV by +-DELTA); 'w_<sig>_<sense>' (that edge DELTA late);
+    'l_<line>' (that bias line DBIAS up); 'q<seed>' (the seed's qspd); all at the nominal edges,
+    on ideal bias lines at the nominal bias_cgm's levels."""
+    text = env.netlist_text
+    place = placement(nominal)
+    gsel = "vdd" if env.ndiv == 32 else "0"
+    plan = [("nom", {}), ("late", {"d": DELTA}), ("early", {"d": -DELTA})]
+    plan += [(f"w_{g}_{x}", {"shift": {(g, x): DELTA}}) for g in SIGS for x in ("rise", "fall")]
+    plan += [(f"l_{k}", {"bias": {k: DBIAS}}) for k in BIAS]
+    plan += [(f"q{s}", {"qspd": f"qspd{suffix(s)}"}) for s in seeds]
+    t1 = CHAIN_T0 + CHAIN_SETTLE * T
+    t2 = t1 + CHAIN_AVG * T
+    lines = [common.deck_head(env, "mismatch: detector and OTA chains").rstrip(), copies(text, "qspd", seeds),
+             "Vdd vdd 0 {vdd}", "Vref vref 0 {vdd/2}"] + [f"V{k} {k} 0 {levels[k]:.6e}" for k in BIAS]
+    for tag, kw in plan:
+        lines += chain(text, tag, env.vdd, place, gsel, **kw)
+        lines.append(f".meas tran i_{tag} AVG i(v{tag}) FROM={t1:.6e} TO={t2:.6e}")
+        lines.append(f".meas tran v_{tag} AVG v(pd_{tag}) FROM={t1:.6e} TO={t2:.6e}")
+    lines += [".option method=trap", ".control", f"tran {CHAIN_STEP:g} {t2:.6e} 0 {CHAIN_STEP:g}",
+              common.END_MARK, "rusage", ".endc", ".end", ""]
+    log_text = common.run_ngspice("\n".join(lines), Path(env.dir) / "mismatch_chains", "chains", tstop=t2)
+    m = common.parse_meas(log_text)
+    tags = [t for t, _ in plan]
+    i = common.need(m, *[f"i_{t}" for t in tags])
+    v = common.need(m, *[f"v_{t}" for t in tags])
+    return {t: (a, b) for t, a, b in zip(tags, i, v)}
+
+
+CMP_SPAN = 6e-3          # V: the trip search starts at +-CMP_SPAN about VREF_LF
+CMP_BISECT = 5           # decisions a copy: 12 mV / 2^5 = 0.375 mV, the midpoint within 0.19 mV (0.3 ps)
+CMP_STEP = 5e-12
+CMP_AZ_FALL = 0.3e-9     # az (REF_Ib) falls, then ck (REF_CK_LATE) rises T/8 later
+CMP_CK_RISE = 0.8e-9
+CMP_READ = CMP_CK_RISE + 0.5e-9     # the latch decides in under 70 ps at 10 mV (comparator bench)
+
+
+def cmp_deck(env, seeds, dv):
+    """Each copy (0: nominal) decides once with vctrl = vref + dv[seed]; the first decision after a
+    zeroing phase that starts settled (the operating point is taken with az high)."""
+    text = env.netlist_text
+    w = T / 2 - 20e-12
+    lines = [common.deck_head(env, "mismatch: comparator decisions").rstrip(),
+             copies(text, "cmp_sa", [s for s in seeds if s]),
+             "Vdd vdd 0 {vdd}", "Vref vref 0 {vdd/2}",
+             f"Vaz az 0 PULSE({{vdd}} 0 {CMP_AZ_FALL} 20p 20p {w:.6e} {T:.6e})",
+             f"Vck ck 0 PULSE(0 {{vdd}} {CMP_CK_RISE} 20p 20p {w:.6e} {T:.6e})"]
+    for s in seeds:
+        lines += [f"Vin{s} vc{s} vref {dv[s]:.9e}",
+                  instance(text, f"c{s}", "cmp_sa", {"vdd": "vdd", "vss": "0", "vctrl": f"vc{s}", "vref": "vref",
+                                                      "vref_lf": "vref", "vmid": "vref", "ck": "ck", "az": "az",
+                                                      "up": f"up{s}"}, f"cmp_sa{suffix(s)}" if s else "cmp_sa"),
+                  f".meas tran up{s} FIND v(up{s}) AT={CMP_READ:.6e}"]
+    lines += [".option method=trap", ".control", f"tran {CMP_STEP:g} {CMP_READ + 0.1e-9:.6e} 0 {CMP_STEP:g}",
+              "rusage", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def cmp_offsets(env, seeds):
+    """Trip point (V, vctrl - vref where up turns 1) of the nominal comparator and each seed's copy."""
+    seeds = [0] + list(seeds)
+    lo = {s: -CMP_SPAN for s in seeds}
+    hi = {s: CMP_SPAN for s in seeds}
+    for k in range(CMP_BISECT):
+        mid = {s: 0.5 * (lo[s] + hi[s]) for s in seeds}
+        log_text = common.run_ngspice(cmp_deck(env, seeds, mid), Path(env.dir) / "mismatch_cmp", f"step{k}")
+        up = common.need(common.parse_meas(log_text), *[f"up{s}" for s in seeds])
+        for s, u in zip(seeds, up):
+            if 0.1 * env.vdd < u < 0.9 * env.vdd:
+                raise common.SimError(f"comparator copy {s}: no clean decision (up = {u:.3f} V)")
+            if u > env.vdd / 2:
+                hi[s] = mid[s]
+            else:
+                lo[s] = mid[s]
+    lsb = 2 * CMP_SPAN / 2 ** CMP_BISECT
+    out = []
+    for s in seeds:
+        if hi[s] > CMP_SPAN - 1.5 * lsb or lo[s] < -CMP_SPAN + 1.5 * lsb:
+            raise common.SimError(f"comparator copy {s}: trip at the end of +-{CMP_SPAN * 1e3:.0f} mV "
+                                  "(outside the search, or the comparator is the wrong way round)")
+        out.append(0.5 * (lo[s] + hi[s]))
+    return np.array(out)
+
+
+def worst_offset(cases):
+    """The largest |mean| + 3 sigma over the cases (arrays: nominal first, then the seeds), and
+    separately the largest sigma and the largest |mean|."""
+    if not cases:
+        raise common.SimError("no OTA offsets")
+    seeds = [np.asarray(v, float)[1:] for v in cases.values()]
+    return {"three_sigma": max(three_sigma(v) for v in seeds),
+            "sigma": max(float(np.std(v, ddof=1)) for v in seeds),
+            "mean": max(abs(float(np.mean(v))) for v in seeds)}
+
+
+def phases(ch, deviations, bias_dev, ota_off, r_seen, cmp_off, seeds):
+    """Per-seed phase error (s) and shares from the measured parts.
+
+    ch: chains() result; deviations: {seed: {edge: s}} from nominal; bias_dev: {seed: {line: V}}
+    from nominal; ota_off, cmp_off: arrays (nominal first, then the seeds in order) of the OTA's
+    input offset and the comparator's trip (V); r_seen: ohm at VCTRL.
+    Returns (nominal, totals, shares, parts), shares {block: array over seeds}."""
+    i_nom = ch["nom"][0]
+    slope = (ch["late"][0] - ch["early"][0]) / (2 * DELTA)        # A per second of DIV delay
+    kpd = (ch["late"][1] - ch["early"][1]) / (2 * DELTA)          # V per second of DIV delay
+    if slope <= 0 or kpd <= 0:
+        raise common.SimError(f"detector the wrong way round: {slope:.4g} A/s, {kpd:.4g} V/s")
+    weight = {(g, x): -(ch[f"w_{g}_{x}"][0] - i_nom) / (DELTA * slope) for g in SIGS for x in ("rise", "fall")}
+    line = {k: -(ch[f"l_{k}"][0] - i_nom) / (DBIAS * slope) for k in BIAS}
+    nominal = (cmp_off[0] / r_seen - i_nom) / slope
+    shares = {k: [] for k in ("qspd", "ota", "comparator", "bias", "reference", "divider")}
+    for j, s in enumerate(seeds):
+        dv = deviations[s]
+        shares["qspd"].append(-(ch[f"q{s}"][0] - i_nom) / slope)
+        shares["bias"].append(sum(line[k] * bias_dev[s][k] for k in BIAS))
+        shares["ota"].append((ota_off[j + 1] - ota_off[0]) / kpd)
+        shares["comparator"].append((cmp_off[j + 1] - cmp_off[0]) / (r_seen * slope))
+        shares["reference"].append(sum(weight[e] * dv[e] for e in weight if e[0].startswith("ref"))
+                                   - dv[("refi", "rise")])
+        shares["divider"].append(sum(weight[e] * dv[e] for e in weight if e[0].startswith("div"))
+                                 + dv[("divi", "rise")])
+    shares = {k: np.array(v) for k, v in shares.items()}
+    totals = nominal + sum(shares.values())
+    return nominal, totals, shares, {"slope": slope, "kpd": kpd, "weight": weight, "line": line}
+
+
+def main(env, args):
+    missing = [c for c in CELLS + NEIGHBOURS if c not in variation.subcircuits(env.netlist_text)]
+    if missing:
+        raise common.SimError(f"cells missing from {env.netlist}: {', '.join(missing)}")
+    text = env.netlist_text
+    seeds = list(variation.SEEDS)
+    gsel = 1 if env.ndiv == 32 else 0
+
+    ota = ota_offsets(env, seeds)
+    ota_here, r_seen = ota[(gsel, None)]
+    for (g, t), (v, _) in sorted(ota.items(), key=lambda kv: (kv[0][0], -1 if kv[0][1] is None else kv[0][1])):
+        log(f"OTA offset, gsel {g}, {env.temp if t is None else t:g} C: nominal {v[0] * 1e3:+.3f} mV, "
+            f"seeds mean {np.mean(v[1:]) * 1e3:+.3f} mV, sigma {np.std(v[1:], ddof=1) * 1e3:.3f} mV")
+    levels = bias_levels(env, [0] + seeds)
+    bias_dev = {s: {k: levels[s][k] - levels[0][k] for k in BIAS} for s in seeds}
+    for k in BIAS:
+        log(f"bias {k}: nominal {levels[0][k]:.4f} V, sigma {np.std([bias_dev[s][k] for s in seeds], ddof=1) * 1e3:.3f} mV")
+    cmp_off = cmp_offsets(env, seeds)
+    log(f"comparator trip: nominal {cmp_off[0] * 1e3:+.3f} mV, seeds mean {np.mean(cmp_off[1:]) * 1e3:+.3f} mV, "
+        f"sigma {np.std(cmp_off[1:], ddof=1) * 1e3:.3f} mV; R seen at VCTRL {r_seen:.0f} ohm")
+    ref_nominal, ref_weights = ref_edges(env)
+    div = div_edges(env, [0] + seeds)
+    nominal_edges = dict(ref_nominal, **div[0])
+    deviations = {s: dict(ref_deviations(text, ref_weights, s), **offsets(div[0], div[s])) for s in seeds}
+    ch = chains(env, nominal_edges, seeds, levels[0])
+    nominal, totals, shares, parts = phases(ch, deviations, bias_dev, ota_here, r_seen, cmp_off, seeds)
+
+    log(f"detector slope {parts['kpd'] * T / (2 * math.pi):.4f} V/rad at its output, "
+        f"{parts['slope'] * 1e-12 * 1e6:.4f} uA/ps at the OTA's output")
+    log("balance shift per ps of lateness: " + ", ".join(f"{g} {x} {w:+.3f}" for (g, x), w in parts["weight"].items()))
+    log("balance shift per mV on a bias line: " + ", ".join(f"{k} {w * 1e9:+.3f} ps" for k, w in parts["line"].items()))
+    for j, s in enumerate(seeds):
+        log(f"seed {s:2d}: {totals[j] * 1e12:+8.2f} ps: " + " ".join(f"{k} {v[j] * 1e12:+.2f}" for k, v in shares.items()))
+    rss = math.sqrt(sum(float(np.var(v, ddof=1)) for v in shares.values()))
+    log(f"sigma of the total {np.std(totals, ddof=1) * 1e12:.2f} ps; root-sum-square of the shares' sigmas "
+        f"{rss * 1e12:.2f} ps")
+    common.figure("phase_error_3sigma_ps", three_sigma(totals) * 1e12)
+    common.figure("phase_error_mean_ps", float(np.mean(totals)) * 1e12)
+    common.figure("phase_error_sigma_ps", float(np.std(totals, ddof=1)) * 1e12)
+    common.figure("nominal_ps", nominal * 1e12)
+    for k, v in shares.items():
+        common.figure(f"share_{k}_ps", three_sigma(v) * 1e12)
+    worst = worst_offset({k: v for k, (v, _) in ota.items()})
+    common.figure("ota_offset_3sigma_mv", worst["three_sigma"] * 1e3)
+    common.figure("ota_offset_sigma_mv", worst["sigma"] * 1e3)
+    common.figure("ota_offset_mean_mv", worst["mean"] * 1e3)
+    common.figure("cmp_offset_3sigma_mv", three_sigma(cmp_off[1:]) * 1e3)
+    return 0

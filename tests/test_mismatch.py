@@ -1,0 +1,128 @@
+import numpy as np
+import pytest
+
+from qlk import common, mismatch
+
+CELLS = """.subckt cmp_sa vdd vss vctrl vref_lf ck az up
+N1 up ck vss vss nmos_lvt nfin=2
+.ends cmp_sa
+.subckt ota vdd vss inp inn en gsel vbias out
+N1 out inp vss vss nmos_lvt nfin=4
+.ends ota
+"""
+
+
+def test_zero_crossing_interpolates_and_refuses_none_or_several():
+    x = np.linspace(-0.3, 0.3, 601)
+    assert mismatch.zero_crossing(x, 2e-4 * (x - 0.0123)) == pytest.approx(0.0123, abs=1e-9)
+    assert mismatch.zero_crossing(x, -2e-4 * (x + 0.05)) == pytest.approx(-0.05, abs=1e-9)
+    with pytest.raises(common.SimError, match="no zero"):
+        mismatch.zero_crossing(x, 1 + x ** 2)
+    with pytest.raises(common.SimError, match="several"):
+        mismatch.zero_crossing(x, np.cos(20 * x))
+
+
+def test_three_sigma_is_mean_plus_three_sample_sigmas():
+    v = np.array([1.0, 3.0])              # mean 2, sample sigma sqrt(2)
+    assert mismatch.three_sigma(v) == pytest.approx(2 + 3 * 2 ** 0.5)
+    assert mismatch.three_sigma(-v) == pytest.approx(2 + 3 * 2 ** 0.5)
+    for bad in ([1.0], [1.0, float("nan")]):
+        with pytest.raises(common.SimError):
+            mismatch.three_sigma(bad)
+
+
+def test_worst_offset_takes_the_larger_in_either_order():
+    small = np.array([0.0, 1e-3, -1e-3, 0.5e-3])
+    large = np.array([0.0, 5e-3, -4e-3, 2e-3])
+    for cases in ({"a": small, "b": large}, {"a": large, "b": small}):
+        w = mismatch.worst_offset(cases)
+        assert w["three_sigma"] == pytest.approx(mismatch.three_sigma(large[1:]))
+        assert w["sigma"] == pytest.approx(np.std(large[1:], ddof=1))
+    with pytest.raises(common.SimError):
+        mismatch.worst_offset({})
+
+
+def test_offsets_fold_the_divider_over_its_two_phases_and_keep_the_sign():
+    T = mismatch.T
+    nominal = {("refi", "rise"): 3.7923e-9, ("divi", "rise"): 2.2835e-9, ("divi", "fall"): 0.2837e-9}
+    seed = {("refi", "rise"): 3.7923e-9 - 3e-12,
+            ("divi", "rise"): 0.2835e-9 + 1.3e-12,           # the other phase, 1.3 ps late
+            ("divi", "fall"): 2.2837e-9 - 0.4e-12}
+    d = mismatch.offsets(nominal, seed)
+    assert d[("refi", "rise")] == pytest.approx(-3e-12, abs=1e-16)
+    assert d[("divi", "rise")] == pytest.approx(1.3e-12, abs=1e-16)
+    assert d[("divi", "fall")] == pytest.approx(-0.4e-12, abs=1e-16)
+    p = mismatch.placement(nominal)
+    assert p[("refi", "rise")] == 0 and p[("divi", "rise")] == 0
+    assert p[("divi", "fall")] == pytest.approx((0.2837e-9 - 2.2835e-9) % T)
+
+
+def linear_chains(i0, slope, kpd, weight, qspd, line):
+    """chains() of a linear detector: current i0 + slope * (DIV delay) + sum of edge terms."""
+    d = mismatch.DELTA
+    ch = {"nom": (i0, 0.0), "late": (i0 + slope * d, kpd * d), "early": (i0 - slope * d, -kpd * d)}
+    for e, w in weight.items():
+        ch[f"w_{e[0]}_{e[1]}"] = (i0 - w * slope * d, 0.0)
+    for s, dt in qspd.items():
+        ch[f"q{s}"] = (i0 - slope * dt, 0.0)
+    for k in mismatch.BIAS:
+        ch[f"l_{k}"] = (i0 - line.get(k, 0.0) * slope * mismatch.DBIAS, 0.0)
+    return ch
+
+
+def test_phases_give_each_share_its_known_sign_and_size():
+    slope, kpd, r_seen, i0 = 2e-6 / 1e-12, 0.6e-3 / 1e-12, 2800.0, 1e-6
+    weight = {(g, x): 0.0 for g in mismatch.SIGS for x in ("rise", "fall")}
+    weight[("refi", "rise")] = 0.4
+    weight[("divi", "rise")] = -0.3
+    seeds = [1, 2]
+    ch = linear_chains(i0, slope, kpd, weight, {1: 2e-12, 2: -1e-12}, {"vbias": 0.25e-9})   # s per V
+    bias_dev = {1: {"vbn": 0.0, "vbp": 0.0, "vbias": 2e-3, "vmid": 0.0}, 2: dict.fromkeys(mismatch.BIAS, 0.0)}
+    zero = {e: 0.0 for e in weight}
+    dev = {1: {**zero, ("refi", "rise"): 10e-12}, 2: {**zero, ("divi", "rise"): 4e-12}}
+    ota = np.array([0.0, 1.2e-3, -0.6e-3])            # V at the OTA input
+    cmp_off = np.array([0.0, 2.8e-3, 0.0])            # V at VCTRL
+    nominal, totals, shares, parts = mismatch.phases(ch, dev, bias_dev, ota, r_seen, cmp_off, seeds)
+    assert parts["slope"] == pytest.approx(slope) and parts["kpd"] == pytest.approx(kpd)
+    assert nominal == pytest.approx(-i0 / slope)
+    assert shares["qspd"] == pytest.approx([2e-12, -1e-12])
+    assert shares["bias"] == pytest.approx([0.5e-12, 0.0], abs=1e-18)
+    assert shares["ota"] == pytest.approx([2e-12, -1e-12])              # 1.2 mV / 0.6 mV per ps
+    assert shares["comparator"] == pytest.approx([0.5e-12, 0.0], abs=1e-18)   # 1 uA / 2 uA per ps
+    assert shares["reference"] == pytest.approx([0.4 * 10e-12 - 10e-12, 0.0], abs=1e-18)
+    assert shares["divider"] == pytest.approx([0.0, -0.3 * 4e-12 + 4e-12], abs=1e-18)
+    assert totals == pytest.approx(nominal + sum(v for v in shares.values()))
+
+
+def test_phases_refuse_a_detector_the_wrong_way_round():
+    weight = {(g, x): 0.0 for g in mismatch.SIGS for x in ("rise", "fall")}
+    ch = linear_chains(0.0, -1e6, 1e9, weight, {}, {})
+    with pytest.raises(common.SimError, match="wrong way"):
+        mismatch.phases(ch, {}, {}, np.zeros(1), 2800.0, np.zeros(1), [])
+
+
+def test_instance_wires_by_port_name_and_refuses_an_unknown_port():
+    line = mismatch.instance(CELLS, "c1", "cmp_sa", {"vdd": "vdd", "vss": "0", "vctrl": "vc", "vref_lf": "vr",
+                                                       "vmid": "vr", "ck": "ck", "az": "az", "up": "u"}, "cmp_sa_s1")
+    assert line == "Xc1 vdd 0 vc vr ck az u cmp_sa_s1"
+    with pytest.raises(common.SimError, match="port 'vref_lf'"):
+        mismatch.instance(CELLS, "c1", "cmp_sa", {"vdd": "vdd", "vss": "0", "vctrl": "vc", "ck": "ck",
+                                                   "az": "az", "up": "u"})
+    with pytest.raises(common.SimError, match="not in the netlist"):
+        mismatch.instance(CELLS, "q", "qspd", {})
+
+
+def test_read_table_refuses_missing_short_or_garbled_files(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text("".join(f"{i} {i * 2}\n" for i in range(5)))
+    assert mismatch.read_table(good, 2).shape == (5, 2)
+    bad = tmp_path / "bad.dat"
+    bad.write_text("0 1\n1 2\n2 3 4\n")
+    with pytest.raises(common.SimError):
+        mismatch.read_table(bad, 2)
+    with pytest.raises(common.SimError):
+        mismatch.read_table(tmp_path / "none.dat", 2)
+    short = tmp_path / "short.dat"
+    short.write_text("0 1\n")
+    with pytest.raises(common.SimError):
+        mismatch.read_table(short, 2)
