@@ -19,9 +19,9 @@ from . import common, measure, ring, variation
 ROOT = common.ROOT
 FREF = 250e6
 VCO_CELLS = ["ring_core", "capbank_coarse", "capbank_fine", "out_buf", "vco"]
-SETTLE_CYCLES = 40    # out_buf's duty loop from standby: within 0.1 % of its final duty in about 21 at tt
-COUNT = 12            # cycles measured after the settle
-STEPS_A_CYCLE = 32
+SETTLE_CYCLES = 36    # out_buf's duty loop from standby: within 0.1 % in about 20 at tt, 36 for the worst seed at ss
+COUNT = 10            # cycles measured after the settle
+STEPS_A_CYCLE = 28    # the longest step; trtol=1 adds points on the edges
 EN_RISE = 20e-12
 FREQ_SETTLE, FREQ_COUNT = 8, 10
 FINE_POINTS = (0, 64, 192, 255)
@@ -136,7 +136,7 @@ def deck(env, coarse, fine, vbn, fclk, seeds, state):
     step = round(1 / (STEPS_A_CYCLE * 1.05 * fclk) * 1e15) * 1e-15
     tstop = math.ceil((EN_RISE + (SETTLE_CYCLES + COUNT + 3) / (0.95 * fclk)) / step) * step
     vecs = ["v(con)"] + [f"v(cos{s})" for s in seeds]
-    d += [f".save {' '.join(vecs)}", ".option method=trap", f".tran {step:.3e} {tstop:.4e} 0 {step:.3e} uic",
+    d += [f".save {' '.join(vecs)}", ".option method=trap trtol=1", f".tran {step:.3e} {tstop:.4e} 0 {step:.3e} uic",
           ".control",
           "set wr_singlescale", "set wr_vecnames", "run", common.END_MARK,
           "wrdata buffer.dat " + " ".join(vecs), ".endc", ".end"]
@@ -154,7 +154,7 @@ def frequencies(env, points, tag, vbn, bounds, state):
     step = round(1 / (30 * bounds[1]) * 1e15) * 1e-15
     tstop = math.ceil((EN_RISE + (FREQ_SETTLE + FREQ_COUNT + 2) / bounds[0]) / step) * step
     vecs = " ".join(f"v(co{i})" for i in range(len(points)))
-    d += [f".save {vecs}", ".option method=trap", f".tran {step:.3e} {tstop:.4e} 0 {step:.3e} uic", ".control",
+    d += [f".save {vecs}", ".option method=trap trtol=1", f".tran {step:.3e} {tstop:.4e} 0 {step:.3e} uic", ".control",
           "set wr_singlescale", "set wr_vecnames", "run", common.END_MARK, f"wrdata {tag}.dat {vecs}",
           ".endc", ".end"]
     common.run_ngspice("\n".join(d) + "\n", env.dir, tag, tstop=tstop)
