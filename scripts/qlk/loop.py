@@ -322,8 +322,12 @@ def model_side(env, ndiv, coarse, fine, params=None):
     """The model's block parameters at env's corner with the ring measured around the run's codes,
     the model built for the run's bias settle and, at tt, N = 32, its jitter estimate
     (scripts/qlk/model.py).  Run in a process of its own beside the transistor loop."""
+    import pickle
     from . import model
-    params = params or model.extract(env, (ndiv,), {ndiv: (coarse, fine)})
+    if params is None:
+        params = model.extract(env, (ndiv,), {ndiv: (coarse, fine)})
+        # for a rerun of the comparison alone (params=FILE)
+        (Path(env.dir) / f"model_params_n{ndiv}.pickle").write_bytes(pickle.dumps(params))
     exe = model.build(Path(env.dir) / f"model_step_n{ndiv}", BIAS_CYCLES)
     jitter = None
     if env.corner == "tt" and ndiv == 32:

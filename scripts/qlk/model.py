@@ -358,6 +358,7 @@ def build(folder, bias_cycles=None):
     """The model under Verilator (one job, no -march=native); returns the executable.
     bias_cycles: the logic's bias settle, when not its own default."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     obj = folder / "model_obj"
     if obj.exists():
         shutil.rmtree(obj)
