@@ -328,3 +328,15 @@ def test_bias_levels_need_every_node(tmp_path, monkeypatch, log):
     monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
     with pytest.raises(common.SimError):
         ring.bias_levels(make_env(tmp_path))
+
+
+def test_search_bounces_back_and_stops_after_two_moves_as_the_logic(tmp_path, monkeypatch):
+    # 12 % steps, wider than the re-centring window: above it on band 3, below it on band 4
+    model = Ring(make_env(tmp_path), steps=[0.12] * 15)
+    monkeypatch.setattr(ring, "simulate", model.simulate)
+    table = ring.band_table(model.env)
+    target = table[3] * 0.955
+    assert table[4] < target
+    assert model.fine_for(3, target) > ring.FINE_HI and model.fine_for(4, target) < ring.FINE_LO
+    r = ring.search(model.env, target, table, tag="bounce")
+    assert (r["coarse"], r["fine"]) == (3, round(model.fine_for(3, target)))

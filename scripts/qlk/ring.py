@@ -12,6 +12,7 @@ COUNT = 10           # cycles counted
 DV_KVCO = 0.025      # VCTRL step either side of VMID for Kvco
 T_START = 0.25e-9    # en rises at 20 ps; the ring's first cycles
 FINE_LO, FINE_HI = 72, 183   # re-centring window of the logic (qlk_band)
+RECENTRES = 2                # re-centring moves the logic allows a search
 
 
 def vref_lf(vdd, rp=1.0, rn=1.0):
@@ -291,16 +292,20 @@ def _solve_fine(env, coarse, ftarget, temp, known, tag):
 
 
 def search(env, ftarget, table, temp=None, tag="t"):
-    """Band search, fine code and re-centring as the logic does them; returns a result dict."""
+    """Band search, fine code and re-centring as the logic does them (qlk_band): the slowest band
+    that reaches the target at fine 128, then at most RECENTRES moves of one band toward a fine
+    code outside FINE_LO..FINE_HI; returns a result dict."""
     coarse = next((c for c in range(15, -1, -1) if table[c] >= ftarget), 0)
     fines = {}
-    for _ in range(4):
+    for moves in range(RECENTRES + 1):
         known = fines.setdefault(coarse, {128: table[coarse]} if coarse in table else {})
         x, known = _solve_fine(env, coarse, ftarget, temp, known, f"{tag}_c{coarse}")
         code = int(round(x))
-        if code > FINE_HI and coarse < 15 and (coarse + 1) not in fines:
+        if moves == RECENTRES:
+            break
+        if code > FINE_HI and coarse < 15:
             coarse += 1
-        elif code < FINE_LO and coarse > 0 and (coarse - 1) not in fines:
+        elif code < FINE_LO and coarse > 0:
             coarse -= 1
         else:
             break
