@@ -3,8 +3,8 @@
 The loaded vco (ring_core, both capbanks, out_buf with the sampler and div2_tspc on div_ck) runs
 at the code for N x 250 MHz with VCTRL at vdd/2, once without mismatch and once for each fixed
 seed with DELVTRAND on every transistor of the vco cells, all in one deck.  Every copy starts
-from standby (en low, operating point) as the product does after bias settle, so out_buf's duty
-loop slews from its standby level and settles inside the run.
+from the parked state (en low) as the product does after bias settle, so out_buf's duty loop
+slews from its standby level and settles inside the run.
 """
 import copy
 import math
