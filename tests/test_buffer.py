@@ -174,3 +174,41 @@ def test_presets_rename_the_parked_instance():
     ic = buffer.presets(state, "s12")
     assert ic == ["v(xvs12.xob.vc)=0.0008", "v(xvs12.xring.out0)=0.7", "v(xds12.y)=0.7",
                   "v(cos12)=1e-06", "v(dks12)=0"]
+
+
+def test_a_time_step_too_small_is_run_once_more_on_shorter_steps(tmp_path, monkeypatch, capsys, clock):
+    env = SimpleNamespace(ndiv=32, corner="ff", temp=0.0, vdd=VDD, dir=tmp_path, netlist=tmp_path / "c",
+                          header=tmp_path / "h", netlist_text="")
+    monkeypatch.setattr(buffer.variation, "SEEDS", (1,))
+    monkeypatch.setattr(buffer, "find_code", lambda e, f, v, st: (10, 150, {150: F}))
+    monkeypatch.setattr(buffer.ring, "vbn_dc", lambda e: 0.33)
+    monkeypatch.setattr(buffer, "standby_state", lambda e, v: {})
+    steps = []
+    monkeypatch.setattr(buffer, "deck", lambda *a: (steps.append(a[-1] if len(a) > 7 else buffer.STEPS_A_CYCLE)
+                                                    or "", 1.0))
+    runs = []
+
+    def fake_run(text, folder, name, tstop=None):
+        runs.append(name)
+        if len(runs) == 1:
+            raise common.SimError("ngspice run did not finish cleanly (exit 1): ['Timestep too small']")
+        n = buffer.SETTLE_CYCLES + buffer.COUNT + 4
+        t = np.linspace(0, n / F, n * 200 + 1)
+        c = clock(t, F, 0.5, 12e-12, 12e-12, high=VDD)
+        np.savetxt(folder / "buffer.dat", np.column_stack([t, c, c]), header="time a b", comments="")
+        return ""
+
+    monkeypatch.setattr(buffer.common, "run_ngspice", fake_run)
+    assert buffer.main(env, None) == 0
+    assert steps == [buffer.STEPS_A_CYCLE, 1.5 * buffer.STEPS_A_CYCLE] and len(runs) == 2
+    capsys.readouterr()
+
+    def always_too_small(text, folder, name, tstop=None):
+        raise common.SimError("ngspice run did not finish cleanly (exit 1): ['Timestep too small']")
+
+    monkeypatch.setattr(buffer.common, "run_ngspice", always_too_small)
+    env.dir = tmp_path / "second"
+    env.dir.mkdir()
+    with pytest.raises(common.SimError):
+        buffer.main(env, None)
+    assert capsys.readouterr().out == ""

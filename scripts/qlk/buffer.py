@@ -83,6 +83,24 @@ def instance(name, cell, coarse, fine, vbn):
     return d
 
 
+_retried = set()
+
+
+def run_once_more(run, tag):
+    """Run; False when it stopped on a time step too small for the first time (the caller then
+    runs it once more on shorter steps: BSIM-CMG's Newton fails on some edges at ff, 0 C, at a
+    4.9 ps longest step and passes at 3.5 ps).  A second such stop, or any other failure, raises."""
+    try:
+        run()
+        return True
+    except common.SimError as e:
+        if "Timestep too small" not in str(e) or tag in _retried:
+            raise
+        _retried.add(tag)
+        log(f"buffer: {tag}: time step too small; once more with the longest step at 2/3")
+        return False
+
+
 def standby_state(env, vbn):
     """Node voltages of one parked vco instance (en low) at its operating point, as
     {node inside instance "0": V}.  The decks start every copy there with uic: an operating point
@@ -121,7 +139,7 @@ def presets(state, name):
     return out
 
 
-def deck(env, coarse, fine, vbn, fclk, seeds, state):
+def deck(env, coarse, fine, vbn, fclk, seeds, state, steps=STEPS_A_CYCLE):
     """The nominal copy (name n) and one copy a seed (names s1, s2, ...), and the run's length
     for a clock near fclk."""
     text = env.netlist_text + "\n" + (ROOT / "spice" / "vco.sp").read_text()
@@ -133,7 +151,7 @@ def deck(env, coarse, fine, vbn, fclk, seeds, state):
     d += instance("n", "vco", coarse, fine, vbn) + [".ic " + " ".join(presets(state, "n"))]
     for s in seeds:
         d += instance(f"s{s}", f"vco_s{s}", coarse, fine, vbn) + [".ic " + " ".join(presets(state, f"s{s}"))]
-    step = round(1 / (STEPS_A_CYCLE * 1.05 * fclk) * 1e15) * 1e-15
+    step = round(1 / (steps * 1.05 * fclk) * 1e15) * 1e-15
     tstop = math.ceil((EN_RISE + (SETTLE_CYCLES + COUNT + 3) / (0.95 * fclk)) / step) * step
     vecs = ["v(con)"] + [f"v(cos{s})" for s in seeds]
     d += [f".save {' '.join(vecs)}", ".option method=trap trtol=1", f".tran {step:.3e} {tstop:.4e} 0 {step:.3e} uic",
@@ -143,7 +161,7 @@ def deck(env, coarse, fine, vbn, fclk, seeds, state):
     return "\n".join(d) + "\n", tstop
 
 
-def frequencies(env, points, tag, vbn, bounds, state):
+def frequencies(env, points, tag, vbn, bounds, state, steps=30):
     """f of the nominal loaded vco at each (coarse, fine): one deck from standby's operating
     point, counted over FREQ_COUNT cycles after FREQ_SETTLE.  bounds: (low, high) on f."""
     d = [f"* buffer bench: code search, {tag}", f".include {env.header}", f".include {env.netlist}",
@@ -151,13 +169,15 @@ def frequencies(env, points, tag, vbn, bounds, state):
          f"Ven en 0 pwl(0 0 {EN_RISE:.3e} {{vdd}})"]
     for i, (c, f) in enumerate(points):
         d += instance(f"{i}", "vco", c, f, vbn) + [".ic " + " ".join(presets(state, f"{i}"))]
-    step = round(1 / (30 * bounds[1]) * 1e15) * 1e-15
+    step = round(1 / (steps * bounds[1]) * 1e15) * 1e-15
     tstop = math.ceil((EN_RISE + (FREQ_SETTLE + FREQ_COUNT + 2) / bounds[0]) / step) * step
     vecs = " ".join(f"v(co{i})" for i in range(len(points)))
     d += [f".save {vecs}", ".option method=trap trtol=1", f".tran {step:.3e} {tstop:.4e} 0 {step:.3e} uic", ".control",
           "set wr_singlescale", "set wr_vecnames", "run", common.END_MARK, f"wrdata {tag}.dat {vecs}",
           ".endc", ".end"]
-    common.run_ngspice("\n".join(d) + "\n", env.dir, tag, tstop=tstop)
+    if not run_once_more(lambda: common.run_ngspice("\n".join(d) + "\n", env.dir, tag, tstop=tstop),
+                         str(env.dir / tag)):
+        return frequencies(env, points, tag, vbn, bounds, state, steps * 1.5)
     data = np.loadtxt(env.dir / f"{tag}.dat", skiprows=1, ndmin=2)
     out = []
     for i in range(len(points)):
@@ -249,7 +269,9 @@ def main(env, args):
     log(f"buffer: {ftarget/1e9:.1f} GHz on coarse {coarse}, fine {fine}")
     seeds = list(variation.SEEDS)
     text, tstop = deck(env, coarse, fine, vbn, ftarget, seeds, state)
-    common.run_ngspice(text, env.dir, "buffer", tstop=tstop)
+    if not run_once_more(lambda: common.run_ngspice(text, env.dir, "buffer", tstop=tstop), str(env.dir / "buffer")):
+        text, tstop = deck(env, coarse, fine, vbn, ftarget, seeds, state, STEPS_A_CYCLE * 1.5)
+        common.run_ngspice(text, env.dir, "buffer", tstop=tstop)
     data = np.loadtxt(env.dir / "buffer.dat", skiprows=1, ndmin=2)
     t = data[:, 0]
     start = EN_RISE + SETTLE_CYCLES / ftarget
