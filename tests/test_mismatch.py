@@ -126,3 +126,76 @@ def test_read_table_refuses_missing_short_or_garbled_files(tmp_path):
     short.write_text("0 1\n")
     with pytest.raises(common.SimError):
         mismatch.read_table(short, 2)
+
+
+def test_ref_deviations_weigh_each_instances_own_draws():
+    from qlk import variation
+    text = "".join(f".subckt {c} vdd vss a\nN1 a a vss vss nmos_lvt nfin=2\nN2 a a vdd vdd pmos_lvt nfin=8\n.ends {c}\n"
+                   for c in mismatch.CELLS)
+    w = [{("out", "rise"): 1e-9, ("out", "fall"): 0.0, ("outb", "rise"): 0.0, ("outb", "fall"): -2e-9},
+         {("out", "rise"): 0.0, ("out", "fall"): 3e-9, ("outb", "rise"): 0.0, ("outb", "fall"): 0.0}]
+    d = mismatch.ref_deviations(text, w, 7)
+    one = [v for _, _, v in variation.draws(text, mismatch.CELLS, [7, 1])["ref_buf"]]
+    two = [v for _, _, v in variation.draws(text, mismatch.CELLS, [7, 2])["ref_buf"]]
+    assert one != two
+    assert d[("refi", "rise")] == pytest.approx(1e-9 * one[0])
+    assert d[("refi", "fall")] == pytest.approx(3e-9 * one[1])
+    assert d[("refib", "fall")] == pytest.approx(-2e-9 * one[0])
+    assert d[("refq", "rise")] == pytest.approx(1e-9 * two[0])
+    with pytest.raises(common.SimError, match="changed"):
+        mismatch.ref_deviations(text, w[:1], 7)
+
+
+def fake_parts(monkeypatch, seeds_seen):
+    """main() on fakes of its simulations: a linear detector and small offsets."""
+    from qlk import variation
+    text = "".join(f".subckt {c} vdd vss a\nN1 a a vss vss nmos_lvt nfin=2\n.ends {c}\n"
+                   for c in mismatch.CELLS + mismatch.NEIGHBOURS)
+    n = len(variation.SEEDS)
+    rng = np.random.default_rng(3)
+    ota = {(g, t): (np.r_[0.0, rng.normal(0, 1e-3, n)], 2700.0) for g in (1, 0) for t in (None, 0, 100)}
+    monkeypatch.setattr(mismatch, "ota_offsets", lambda env, seeds: ota)
+    levels = {s: {k: 0.35 + (1e-3 * s if k == "vbias" else 0.0) for k in mismatch.BIAS} for s in [0] + list(variation.SEEDS)}
+    monkeypatch.setattr(mismatch, "bias_levels", lambda env, seeds: levels)
+    monkeypatch.setattr(mismatch, "cmp_offsets", lambda env, seeds: np.r_[0.0, rng.normal(0, 1e-3, n)])
+    nominal = {(g, x): (0.0 if x == "rise" else 2e-9) + (1e-9 if g in ("refq", "refqb") else 0.0)
+               for g in mismatch.SIGS[:4] for x in ("rise", "fall")}
+    weights = [{(o, x): 1e-9 for o in ("out", "outb") for x in ("rise", "fall")}]
+    monkeypatch.setattr(mismatch, "ref_edges", lambda env: (nominal, weights))
+    div = {s: {(g, x): 5e-10 + s * 1e-13 for g in mismatch.SIGS[4:] for x in ("rise", "fall")}
+           for s in [0] + list(variation.SEEDS)}
+    monkeypatch.setattr(mismatch, "div_edges", lambda env, seeds: div)
+    weight = {(g, x): 0.0 for g in mismatch.SIGS for x in ("rise", "fall")}
+
+    def chains(env, nominal_edges, seeds, lv):
+        seeds_seen.extend(seeds)
+        assert set(nominal_edges) == {(g, x) for g in mismatch.SIGS for x in ("rise", "fall")}
+        return linear_chains(0.0, 2e6, 6e8, weight, {s: 0.0 for s in seeds}, {})
+    monkeypatch.setattr(mismatch, "chains", chains)
+    return SimpleEnv(text)
+
+
+class SimpleEnv:
+    def __init__(self, text):
+        self.netlist_text, self.netlist, self.ndiv, self.temp = text, "cells.spice", 32, 25.0
+
+
+def test_main_prints_every_figure_from_its_parts(monkeypatch, capsys):
+    seen = []
+    env = fake_parts(monkeypatch, seen)
+    assert mismatch.main(env, None) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    names = {"phase_error_3sigma_ps", "phase_error_mean_ps", "phase_error_sigma_ps", "nominal_ps",
+             "ota_offset_3sigma_mv", "ota_offset_sigma_mv", "ota_offset_mean_mv", "cmp_offset_3sigma_mv"}
+    names |= {f"share_{k}_ps" for k in ("qspd", "ota", "comparator", "bias", "reference", "divider")}
+    assert set(out) == names
+    assert seen == list(range(1, 31))
+    # divider seeds 0.1 ps a seed late on every edge: the share is DIV_I's own lateness
+    assert float(out["share_divider_ps"]) == pytest.approx(mismatch.three_sigma(np.arange(1, 31) * 0.1), rel=1e-6)
+
+
+def test_main_refuses_a_netlist_without_a_cell(monkeypatch):
+    env = fake_parts(monkeypatch, [])
+    env.netlist_text = env.netlist_text.replace(".subckt div2_iq", ".subckt div2_other")
+    with pytest.raises(common.SimError, match="div2_iq"):
+        mismatch.main(env, None)

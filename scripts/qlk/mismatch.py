@@ -1,26 +1,3 @@
-"""Static phase error under threshold mismatch, over the fixed seeds, with each block's share.
-
-The phase error of a seed is the delay of DIV_I's rising edge after REF_I's at the detector
-where the integral path leaves the loop: the comparator trips, so VCTRL sits its offset above
-VREF_LF, and the OTA delivers the current that holds it there.  Three kinds of deck give it:
-
-- edges: the seed's two ref_buf (I, Q; driven by a nominal ref_ppf) and its div2_iq (driven by an
-  ideal 500 MHz clock), loaded by a nominal qspd's gates; every edge's time is read.
-- chains: qspd, OTA and bias_cgm driven by ideal pulses placed at those edges, the OTA's output
-  held at vdd/2 (VREF_LF) by a source that reads its current.  The total runs one chain a seed
-  with everything varied; the qspd and bias shares run one block varied in an otherwise nominal
-  chain; nominal chains with DIV late by +-DELTA give the slope (current per second of DIV
-  delay) and, one edge at a time, each edge's weight, from which the reference-buffer and
-  divider shares are formed (seed's edge offsets from nominal times weights).
-- the OTA's input offset (a DC sweep per copy) and the comparator's trip point (a bisection per
-  copy); each turns into ps through the detector's slope, and the comparator's through the
-  filter's resistance seen at VCTRL as well, both measured in this run.
-
-So the total is one run with every block varied: phase = t(DIV_I) - t(REF_I) at the chain's
-edges - (I0 - v_cmp / R_seen) / slope, with I0 the chain's current at those edges.  A share is
-the same figure with its block alone varied, less the nominal; shares are not summed into the
-total (their root-sum-square is printed beside it as a check).
-"""
 import math
 import re
 import sys
@@ -34,8 +11,8 @@ CELLS = ["qspd", "ota", "cmp_sa", "bias_cgm", "ref_buf", "div2_iq"]
 NEIGHBOURS = ["ref_ppf", "loop_filter"]
 F_REF = 250e6
 T = 1 / F_REF
-OTA_SPAN = 0.30          # V: the OTA sweep covers its whole linear range and then some
-OTA_STEP = 3e-3
+OTA_SPAN = 0.12          # V: 10 sigma of the offset; the transfer is near linear there, so 6 mV steps
+OTA_STEP = 6e-3
 OTA_TEMPS = (0, 100)
 
 
@@ -166,7 +143,7 @@ def ota_offsets(env, seeds, gsels=(1, 0), temps=OTA_TEMPS):
         x = tab[:, 0]
         offs = np.array([zero_crossing(x, tab[:, j + 1]) for j in range(len(models))])
         # resistance seen at VCTRL: filter voltage over the nominal OTA's short-circuit current
-        near = np.abs(x - offs[0]) <= 5e-3
+        near = np.abs(x - offs[0]) <= 2.5 * OTA_STEP
         g_lf = np.polyfit(x[near], tab[near, -1], 1)[0]
         g_sc = np.polyfit(x[near], tab[near, 1], 1)[0]
         if g_lf <= 0 or g_sc <= 0:
@@ -285,28 +262,40 @@ def ref_deviations(text, weights, seed):
     return out
 
 
+def div_unit(text, s):
+    """One divider: a 3-fin driver of the ideal clock, the seed's div2_iq (0: nominal), detector gates."""
+    n = {g: f"{g}_{s}" for g in SIGS[4:]}
+    lines = [f"Ndp_{s} ck_{s} pin vdd vdd pmos_lvt nfin=3", f"Ndn_{s} ck_{s} pin 0 0 nmos_lvt nfin=3",
+             instance(text, f"dq_{s}", "div2_iq", {"vdd": "vdd", "vss": "0", "ck": f"ck_{s}", **n},
+                      f"div2_iq{suffix(s)}" if s else "div2_iq")]
+    return lines + [f"Xl{g}_{s} vdd 0 {n[g]} qlk_gate" for g in SIGS[4:]]
+
+
 def div_edges(env, seeds):
     """{seed: {(signal, sense): s}}: each seed's div2_iq (0: nominal) behind a 3-fin driver of an
-    ideal 500 MHz clock, outputs on detector gates; the last of DIV_CYCLES reference cycles."""
+    ideal 500 MHz clock, outputs on detector gates; the last of DIV_CYCLES reference cycles.
+    The copies' latches hold at rest: their joint operating point does not converge, so every
+    copy starts from the nominal's (uic), which also starts them all in one phase."""
     text = env.netlist_text
     t_stop, t_read = DIV_CYCLES * T, (DIV_CYCLES - 1) * T
-    lines = [common.deck_head(env, "mismatch: divider edges").rstrip(), LOAD,
-             copies(text, "div2_iq", [s for s in seeds if s]), "Vdd vdd 0 {vdd}",
-             f"Vpin pin 0 PULSE(0 {{vdd}} 0.25n 12p 12p {T / 4 - 12e-12:.6e} {T / 2:.6e})"]
+    head = [LOAD, copies(text, "div2_iq", [s for s in seeds if s]), "Vdd vdd 0 {vdd}"]
+    clock = f"Vpin pin 0 PULSE(0 {{vdd}} 0.25n 12p 12p {T / 4 - 12e-12:.6e} {T / 2:.6e})"
+    op = run_op(env, "\n".join(head + [clock] + div_unit(text, 0)), "div_nominal", ".option rshunt=1e12 itl1=2000")
+    op = {k: v for k, v in op.items() if "#" not in k and k not in ("vdd", "pin") and re.search(r"_0(\.|$)", k)}
+    lines, start = head + [clock], {}
     sigs = SIGS[4:]
     for s in seeds:
-        n = {g: f"{g}_{s}" for g in sigs}
-        lines += [f"Ndp_{s} ck_{s} pin vdd vdd pmos_lvt nfin=3", f"Ndn_{s} ck_{s} pin 0 0 nmos_lvt nfin=3",
-                  instance(text, f"dq_{s}", "div2_iq", {"vdd": "vdd", "vss": "0", "ck": f"ck_{s}", **n},
-                           f"div2_iq{suffix(s)}" if s else "div2_iq")]
+        lines += div_unit(text, s)
+        start.update({re.sub(r"_0(\.|$)", rf"_{s}\1", k): v for k, v in op.items()})
         for g in sigs:
-            lines.append(f"Xl{g}_{s} vdd 0 {n[g]} qlk_gate")
             for x in ("rise", "fall"):
-                lines.append(f".meas tran e_{g}_{x}_{s} WHEN v({n[g]})={env.vdd / 2:.6g} {x.upper()}=1 "
+                lines.append(f".meas tran e_{g}_{x}_{s} WHEN v({g}_{s})={env.vdd / 2:.6g} {x.upper()}=1 "
                              f"TD={t_read:.6e}")
-    lines += [".option method=trap", ".control", f"tran {DIV_STEP:g} {t_stop:.6e} 0 {DIV_STEP:g}",
+    lines += [".ic " + " ".join(f"v({k})={v:.9g}" for k, v in sorted(start.items())),
+              ".option method=trap", ".control", f"tran {DIV_STEP:g} {t_stop:.6e} 0 {DIV_STEP:g} uic",
               common.END_MARK, "rusage", ".endc", ".end", ""]
-    m = common.parse_meas(common.run_ngspice("\n".join(lines), Path(env.dir) / "mismatch_edges", "div",
+    m = common.parse_meas(common.run_ngspice("\n".join([common.deck_head(env, "mismatch: divider edges").rstrip()]
+                                                        + lines), Path(env.dir) / "mismatch_edges", "div",
                                              tstop=t_stop))
     common.need(m, *[f"e_{g}_{x}_{s}" for s in seeds for g in sigs for x in ("rise", "fall")])
     return {s: {(g, x): m[f"e_{g}_{x}_{s}"] for g in sigs for x in ("rise", "fall")} for s in seeds}
@@ -497,6 +486,15 @@ def worst_offset(cases):
 def phases(ch, deviations, bias_dev, ota_off, r_seen, cmp_off, seeds):
     """Per-seed phase error (s) and shares from the measured parts.
 
+    The phase error is DIV_I's rising edge after REF_I's at the detector where the integral path
+    leaves the loop: the comparator trips, VCTRL sits its trip above VREF_LF, and the OTA
+    delivers v_cmp / R_seen to hold it there.  Each block's share is its seed's offset from the
+    nominal turned into ps with sensitivities measured in the same run at the corner: qspd by
+    its varied copy in a chain, OTA offset / Kpd, comparator trip / (R_seen * slope), bias
+    lines and edges by their weights (the balance shift per volt or per second of lateness,
+    measured one at a time on nominal chains).  The total of a seed is the nominal plus the sum
+    of its shares (not one run with everything varied).
+
     ch: chains() result; deviations: {seed: {edge: s}} from nominal; bias_dev: {seed: {line: V}}
     from nominal; ota_off, cmp_off: arrays (nominal first, then the seeds in order) of the OTA's
     input offset and the comparator's trip (V); r_seen: ohm at VCTRL.
@@ -547,8 +545,8 @@ def main(env, args):
         f"sigma {np.std(cmp_off[1:], ddof=1) * 1e3:.3f} mV; R seen at VCTRL {r_seen:.0f} ohm")
     ref_nominal, ref_weights = ref_edges(env)
     div = div_edges(env, [0] + seeds)
-    nominal_edges = dict(ref_nominal, **div[0])
-    deviations = {s: dict(ref_deviations(text, ref_weights, s), **offsets(div[0], div[s])) for s in seeds}
+    nominal_edges = {**ref_nominal, **div[0]}
+    deviations = {s: {**ref_deviations(text, ref_weights, s), **offsets(div[0], div[s])} for s in seeds}
     ch = chains(env, nominal_edges, seeds, levels[0])
     nominal, totals, shares, parts = phases(ch, deviations, bias_dev, ota_here, r_seen, cmp_off, seeds)
 
