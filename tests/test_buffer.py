@@ -38,7 +38,7 @@ def test_spread_picks_the_worst_in_either_order():
 
 
 def test_short_record_fails(clock):
-    t, v = record(clock, 0.5, 10e-12, 10e-12, cycles=10)
+    t, v = record(clock, 0.5, 10e-12, 10e-12, cycles=buffer.COUNT - 2)
     with pytest.raises(ValueError):
         buffer.clock_figures(t, v, VDD, start=1 / F)
 
@@ -63,6 +63,7 @@ def test_deck_varies_every_vco_device(tmp_path):
     env = SimpleNamespace(netlist_text=text, header=tmp_path / "h", netlist=tmp_path / "c")
     seeds = [1, 2, 3]
     deck, tstop = buffer.deck(env, 6, 130, 0.33, 8.2e9, seeds, {"xv0.xob.vc": 0.001, "co0": 0.0})
+    assert ".tran 2.500e-12 " in deck
     fins = sum(len(variation.devices(text, c)) for c in buffer.VCO_CELLS[:-1])
     assert deck.count("delvtrand=") == fins * len(seeds)
     for s in seeds:
@@ -156,7 +157,7 @@ def test_a_loop_still_settling_shows_in_the_settle_figure(tmp_path, monkeypatch,
     def fake_run(text, folder, name, tstop=None):
         n = buffer.SETTLE_CYCLES + buffer.COUNT + 4
         t = np.linspace(0, n / f, n * 200 + 1)
-        late = t > buffer.EN_RISE + buffer.SETTLE_CYCLES / f
+        late = t > buffer.EN_RISE + (buffer.SETTLE_CYCLES + 0.5) / f
         seed = np.where(late, clock(t, f, 0.50, 12e-12, 12e-12, high=VDD), clock(t, f, 0.48, 12e-12, 12e-12, high=VDD))
         np.savetxt(folder / "buffer.dat", np.column_stack([t, clock(t, f, 0.5, 12e-12, 12e-12, high=VDD), seed]),
                    header="time a b", comments="")
@@ -184,7 +185,7 @@ def test_a_time_step_too_small_is_run_once_more_on_shorter_steps(tmp_path, monke
     monkeypatch.setattr(buffer.ring, "vbn_dc", lambda e: 0.33)
     monkeypatch.setattr(buffer, "standby_state", lambda e, v: {})
     steps = []
-    monkeypatch.setattr(buffer, "deck", lambda *a: (steps.append(a[-1] if len(a) > 7 else buffer.STEPS_A_CYCLE)
+    monkeypatch.setattr(buffer, "deck", lambda *a: (steps.append(a[7] if len(a) > 7 else buffer.STEP_MAX)
                                                     or "", 1.0))
     runs = []
 
@@ -200,7 +201,7 @@ def test_a_time_step_too_small_is_run_once_more_on_shorter_steps(tmp_path, monke
 
     monkeypatch.setattr(buffer.common, "run_ngspice", fake_run)
     assert buffer.main(env, None) == 0
-    assert steps == [buffer.STEPS_A_CYCLE, 1.5 * buffer.STEPS_A_CYCLE] and len(runs) == 2
+    assert steps == [buffer.STEP_MAX, pytest.approx(buffer.STEP_MAX * 2 / 3)] and len(runs) == 2
     capsys.readouterr()
 
     def always_too_small(text, folder, name, tstop=None):

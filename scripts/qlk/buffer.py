@@ -19,9 +19,9 @@ from . import common, measure, ring, variation
 ROOT = common.ROOT
 FREF = 250e6
 VCO_CELLS = ["ring_core", "capbank_coarse", "capbank_fine", "out_buf", "vco"]
-SETTLE_CYCLES = 36    # out_buf's duty loop from standby: within 0.1 % in about 20 at tt, 36 for the worst seed at ss
-COUNT = 10            # cycles measured after the settle
-STEPS_A_CYCLE = 28    # the longest step; trtol=1 adds points on the edges
+SETTLE_CYCLES = 34    # out_buf's duty loop from standby: within 0.1 % in about 20 at tt, 36 for the worst seed at ss
+COUNT = 8             # cycles measured after the settle
+STEP_MAX = 2.5e-12    # a fixed step: trtol=1 put 4100 points on 6.5 ns at ff (12 minutes)
 EN_RISE = 20e-12
 FREQ_SETTLE, FREQ_COUNT = 8, 10
 FINE_POINTS = (0, 64, 192, 255)
@@ -88,8 +88,9 @@ _retried = set()
 
 def run_once_more(run, tag):
     """Run; False when it stopped on a time step too small for the first time (the caller then
-    runs it once more on shorter steps: BSIM-CMG's Newton fails on some edges at ff, 0 C, at a
-    4.9 ps longest step and passes at 3.5 ps).  A second such stop, or any other failure, raises."""
+    runs it once more on shorter steps: BSIM-CMG's Newton failed on some edges at ff, 0 C, at
+    3.7 and 4.9 ps steps and passed at 2.5 and 3.5 ps).  A second such stop, or any other
+    failure, raises."""
     try:
         run()
         return True
@@ -139,7 +140,7 @@ def presets(state, name):
     return out
 
 
-def deck(env, coarse, fine, vbn, fclk, seeds, state, steps=STEPS_A_CYCLE):
+def deck(env, coarse, fine, vbn, fclk, seeds, state, step=STEP_MAX):
     """The nominal copy (name n) and one copy a seed (names s1, s2, ...), and the run's length
     for a clock near fclk."""
     text = env.netlist_text + "\n" + (ROOT / "spice" / "vco.sp").read_text()
@@ -151,10 +152,10 @@ def deck(env, coarse, fine, vbn, fclk, seeds, state, steps=STEPS_A_CYCLE):
     d += instance("n", "vco", coarse, fine, vbn) + [".ic " + " ".join(presets(state, "n"))]
     for s in seeds:
         d += instance(f"s{s}", f"vco_s{s}", coarse, fine, vbn) + [".ic " + " ".join(presets(state, f"s{s}"))]
-    step = round(1 / (steps * 1.05 * fclk) * 1e15) * 1e-15
+    step = round(step * 1e15) * 1e-15
     tstop = math.ceil((EN_RISE + (SETTLE_CYCLES + COUNT + 3) / (0.95 * fclk)) / step) * step
     vecs = ["v(con)"] + [f"v(cos{s})" for s in seeds]
-    d += [f".save {' '.join(vecs)}", ".option method=trap trtol=1", f".tran {step:.3e} {tstop:.4e} 0 {step:.3e} uic",
+    d += [f".save {' '.join(vecs)}", ".option method=trap", f".tran {step:.3e} {tstop:.4e} 0 {step:.3e} uic",
           ".control",
           "set wr_singlescale", "set wr_vecnames", "run", common.END_MARK,
           "wrdata buffer.dat " + " ".join(vecs), ".endc", ".end"]
@@ -270,7 +271,7 @@ def main(env, args):
     seeds = list(variation.SEEDS)
     text, tstop = deck(env, coarse, fine, vbn, ftarget, seeds, state)
     if not run_once_more(lambda: common.run_ngspice(text, env.dir, "buffer", tstop=tstop), str(env.dir / "buffer")):
-        text, tstop = deck(env, coarse, fine, vbn, ftarget, seeds, state, STEPS_A_CYCLE * 1.5)
+        text, tstop = deck(env, coarse, fine, vbn, ftarget, seeds, state, STEP_MAX * 2 / 3)
         common.run_ngspice(text, env.dir, "buffer", tstop=tstop)
     data = np.loadtxt(env.dir / "buffer.dat", skiprows=1, ndmin=2)
     t = data[:, 0]
