@@ -7,7 +7,7 @@ from . import common, refpath
 # the dynamic nodes hold at the slow bands)
 FMAX_DIV2_GHZ = [4, 10, 16, 22, 28, 34, 40, 46, 52]          # div2_tspc input
 FMAX_DIV78_GHZ = [2, 5, 8, 11, 14, 18, 22, 26, 30, 35, 40]  # div78_tspc input
-LOAD_CELLS = ("div2_tspc", "div78_tspc", "div2_iq", "bias_cgm", "qspd", "ota", "loop_filter")
+LOAD_CELLS = ("div2_tspc", "div78_tspc", "div2_iq", "bias_cgm", "qspd")
 
 
 def log(msg):
@@ -30,10 +30,11 @@ def driver(fin_ghz, node="ck"):
             f"Ndrvn {node} pin 0 0 nmos_lvt nfin=3\n")
 
 
-# the chain and its loads as pll_analog wires them: the detector (with the bias, OTA and filter
-# that set its nodes) on the quadrature, under the bench's net names
+# the chain and its loads as pll_analog wires them: the detector, biased by bias_cgm, on the
+# quadrature, under the bench's net names (the OTA's gates on the detector's outputs do not reach
+# the divider, and its operating point made the deck's fail to converge at ff)
 CHAIN = ("div2_tspc", "div78_tspc", "div2_iq")
-LOADS = ("bias_cgm", "qspd", "ota", "loop_filter")
+LOADS = ("bias_cgm", "qspd")
 RENAME = {"div_ck": "ck", "d2": "c2", "d16": "c78", "div_en": "en", "n32": "sel"}
 
 
@@ -48,7 +49,7 @@ def neighbours(env):
         td = (k // 2) * t / 4 + (t / 2 if inverse else 0.0)
         ref.append(f"V{name} {name} 0 pulse(0 {{vdd}} {td:.4g} 10p 10p {t / 2 - 10e-12:.6g} {t:.6g})")
     return (refpath.neighbours(refpath.PARENT.read_text(), CHAIN + LOADS, supply, RENAME)
-            + "\n".join(ref) + "\nVota ota_en 0 {vdd}\nVpark park 0 0\n" + refpath.LOGIC_PINS
+            + "\n".join(ref) + "\n" + refpath.LOGIC_PINS
             + "XPdi vddb 0 divi qlk_data_pin\nXPdq vddb 0 divq qlk_data_pin\n" + refpath.NODESET + "\n")
 
 

@@ -95,8 +95,9 @@ def deck(env, preset=None):
     cells = NEIGHBOURS if preset is not None else tuple(c for c in NEIGHBOURS if c != "cmp_sa")
     parts = neighbours(PARENT.read_text(), cells, {c: "vdd_ref" for c in REFERENCE_CELLS})
     if preset is None:
+        # each buffer's output pair is a latch at its trip point: the operating point needs a side
         analysis = "op\nprint all\nrusage"
-        start = NODESET
+        start = NODESET + " v(refck)=0 v(rib)={vdd} v(rq)=0 v(rqb)={vdd} v(refck_late)=0 v(rlb)={vdd}"
     else:
         analysis = (f"tran 1p {t_stop:g} 0 {STEP:g} uic\n{common.END_MARK}\nset wr_singlescale\nset wr_vecnames\n"
                     f"wrdata refpath.dat {' '.join(NODES[s] if s.startswith('i(') else 'v(%s)' % NODES[s] for s in SIGNALS)}")
