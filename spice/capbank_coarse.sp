@@ -27,8 +27,8 @@ Cc3  n0 xc3  {5.170f*cscale}   $ metal part of a 7.39 fF element
 Nm3  xc3  n0 xc3  vss nmos_lvt nfin=40   $ MOS part, 30 %: 0.055 fF a fin at tt
 Nc3  xc3  t3  vss vss nmos_lvt nfin=18   $ switch: 2.5 fins/fF
 Cw_xc3  xc3  vss {cwire}
-Cc4  n1 xc4  {9.658f*cscale}   $ metal part of a 12.07 fF element
-Nm4  xc4  n1 xc4  vss nmos_lvt nfin=44   $ MOS part, 20 %: 0.055 fF a fin at tt
+Cc4  n1 xc4  {9.468f*cscale}   $ metal part of a 11.84 fF element
+Nm4  xc4  n1 xc4  vss nmos_lvt nfin=43   $ MOS part, 20 %: 0.055 fF a fin at tt
 Nc4  xc4  t4  vss vss nmos_lvt nfin=30   $ switch: 2.5 fins/fF
 Cw_xc4  xc4  vss {cwire}
 Cc5  n2 xc5  {4.917f*cscale}   $ metal part of a 7.02 fF element
@@ -39,8 +39,8 @@ Cc6  n0 xc6  {6.232f*cscale}   $ metal part of a 8.90 fF element
 Nm6  xc6  n0 xc6  vss nmos_lvt nfin=49   $ MOS part, 30 %: 0.055 fF a fin at tt
 Nc6  xc6  t6  vss vss nmos_lvt nfin=22   $ switch: 2.5 fins/fF
 Cw_xc6  xc6  vss {cwire}
-Cc7  n1 xc7  {11.306f*cscale}   $ metal part of a 14.13 fF element
-Nm7  xc7  n1 xc7  vss nmos_lvt nfin=51   $ MOS part, 20 %: 0.055 fF a fin at tt
+Cc7  n1 xc7  {11.085f*cscale}   $ metal part of a 13.86 fF element
+Nm7  xc7  n1 xc7  vss nmos_lvt nfin=50   $ MOS part, 20 %: 0.055 fF a fin at tt
 Nc7  xc7  t7  vss vss nmos_lvt nfin=35   $ switch: 2.5 fins/fF
 Cw_xc7  xc7  vss {cwire}
 Cc8  n2 xc8  {5.917f*cscale}   $ metal part of a 8.45 fF element
@@ -51,9 +51,9 @@ Cc9  n0 xc9  {7.442f*cscale}   $ metal part of a 10.63 fF element
 Nm9  xc9  n0 xc9  vss nmos_lvt nfin=58   $ MOS part, 30 %: 0.055 fF a fin at tt
 Nc9  xc9  t9  vss vss nmos_lvt nfin=27   $ switch: 2.5 fins/fF
 Cw_xc9  xc9  vss {cwire}
-Cc10 n1 xc10 {13.447f*cscale}   $ metal part of a 16.81 fF element
-Nm10 xc10 n1 xc10 vss nmos_lvt nfin=61   $ MOS part, 20 %: 0.055 fF a fin at tt
-Nc10 xc10 t10 vss vss nmos_lvt nfin=42   $ switch: 2.5 fins/fF
+Cc10 n1 xc10 {13.183f*cscale}   $ metal part of a 16.48 fF element
+Nm10 xc10 n1 xc10 vss nmos_lvt nfin=60   $ MOS part, 20 %: 0.055 fF a fin at tt
+Nc10 xc10 t10 vss vss nmos_lvt nfin=41   $ switch: 2.5 fins/fF
 Cw_xc10 xc10 vss {cwire}
 Cc11 n2 xc11 {7.251f*cscale}   $ metal part of a 10.36 fF element
 Nm11 xc11 n2 xc11 vss nmos_lvt nfin=56   $ MOS part, 30 %: 0.055 fF a fin at tt
@@ -63,9 +63,9 @@ Cc12 n0 xc12 {8.969f*cscale}   $ metal part of a 12.81 fF element
 Nm12 xc12 n0 xc12 vss nmos_lvt nfin=70   $ MOS part, 30 %: 0.055 fF a fin at tt
 Nc12 xc12 t12 vss vss nmos_lvt nfin=32   $ switch: 2.5 fins/fF
 Cw_xc12 xc12 vss {cwire}
-Cc13 n1 xc13 {15.966f*cscale}   $ metal part of a 19.96 fF element
-Nm13 xc13 n1 xc13 vss nmos_lvt nfin=73   $ MOS part, 20 %: 0.055 fF a fin at tt
-Nc13 xc13 t13 vss vss nmos_lvt nfin=50   $ switch: 2.5 fins/fF
+Cc13 n1 xc13 {15.653f*cscale}   $ metal part of a 19.57 fF element
+Nm13 xc13 n1 xc13 vss nmos_lvt nfin=71   $ MOS part, 20 %: 0.055 fF a fin at tt
+Nc13 xc13 t13 vss vss nmos_lvt nfin=49   $ switch: 2.5 fins/fF
 Cw_xc13 xc13 vss {cwire}
 Cc14 n2 xc14 {8.838f*cscale}   $ metal part of a 12.63 fF element
 Nm14 xc14 n2 xc14 vss nmos_lvt nfin=69   $ MOS part, 30 %: 0.055 fF a fin at tt
