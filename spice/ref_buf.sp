@@ -4,9 +4,11 @@
 * 1/(2 pi Rf Cf) = 16 MHz its gain is -Cc/Cf = -1, so x1 swings about +-0.16 V and the stage
 * stays linear (a clipped first stage would set the duty to Vtrip/vdd).  Its input is a virtual
 * ground, so each ppf output sees about Cc to ground, the same on every phase.
-* The first stage's loop gain at 250 MHz is only about 7, and its 2nd harmonic (about 0.3 %)
-* shortens the high time by about 3.5 ps; stage 3's trip, set a few mV low, gives it back (duty
-* within 0.01 % at tt).
+* The squaring stages' delay falls as their input slope rises, so a phase with more amplitude
+* (I at ss, Q at ff: the network's outputs part by w*R*C) comes out early: 2.9 / -3.2 ps of I/Q
+* error at ss / ff. Cx lets stage 1 slew for a large input, a lag that grows with the amplitude and
+* takes back most of it (ss / ff -0.2 / -1.8 ps on light loads); stage 2 at twice the size slopes
+* x2 harder. The duty then sits where stage 3's trip puts it.
 .subckt ref_buf vdd vss in out outb
 * linear stage
 Cc in g1 {400f*cscale}               $ coupling; with Cf sets gain 1 and loads the ppf with ~Cc
@@ -14,11 +16,12 @@ Cf x1 g1 {400f*cscale}               $ feedback C: gain -Cc/Cf; Rf noise at x1 i
 Rf x1 g1 {25k*rscale}                $ self-bias; Rf*Cf = 10 ns: 16 MHz corner (3.6 deg lead, common to all phases)
 N1n x1 g1 vss vss nmos_lvt nfin=32   $ gm ~5 mS (N+P) at ~180 uA: loop gain ~7 at 250 MHz with 400 fF caps
 N1p x1 g1 vdd vdd pmos_lvt nfin=48   $ P:N = 3:2 puts the trip point near vdd/2
+Cx x1 vss {300f*cscale}              $ slew lag growing with amplitude (above); 400 fF pulled tt's duty to 49.87 %
 * squaring inverters: stage 2 at 3:2 (the trip point x1 is centred on)
-N2n x2 x1 vss vss nmos_lvt nfin=8    $ its noise adds to x1's: 8 fins keep the buffer at ~0.2 mV rms input-referred
-N2p x2 x1 vdd vdd pmos_lvt nfin=12   $ 3:2 like N1: trips where x1 is centred
-N3n x3 x2 vss vss nmos_lvt nfin=5    $ 5:6, not 4:6: trip ~9 mV low cancels the ~3.5 ps duty error from stage 1's 2nd harmonic
-N3p x3 x2 vdd vdd pmos_lvt nfin=6    $ x2 still slow: 6 fins keep stage 3 noise small
+N2n x2 x1 vss vss nmos_lvt nfin=16   $ 16: less delay change with x1's slope than 8 (ss/ff I/Q spread 4.3 against 6.1 ps)
+N2p x2 x1 vdd vdd pmos_lvt nfin=24   $ 3:2 like N1: trips where x1 is centred (a fin of N1p moves the ss/ff spread 2.9 ps)
+N3n x3 x2 vss vss nmos_lvt nfin=11   $ 11:12: trip a little low, for 50 % duty with Cx (5:6 left tt at 49.87 %, 6:6 ss at 50.12 %)
+N3p x3 x2 vdd vdd pmos_lvt nfin=12   $ twice the old 6 fins, so the trip can be set in half fins
 N4n x4 x3 vss vss nmos_lvt nfin=4    $ drives both complement paths (~10 fins of load)
 N4p x4 x3 vdd vdd pmos_lvt nfin=6    $ 3:2
 * complement: path A (two inverters) -> out, path B (pass gate + inverter) -> outb
