@@ -31,7 +31,9 @@ TSTEP = 2.0e-12         # 62 steps of an 8 GHz cycle; at 2.5 ps the ff decks sto
 # left, and with DIV_Q high at the release DIV_I rises half a reference cycle later; the wrapper
 # reads DIV_Q at the release and moves it by half a cycle then.  START_PS is where DIV_I starts
 # after a release with no shift and DIV_Q low (runs at tt and ss: -134 and -111 ps at N = 32,
-# -27 and +1 ps at N = 28), so the step is STEP_PS within about 60 ps at every corner.
+# -27 and +1 ps at N = 28); the cells' delays move it, so the step is STEP_PS within about 100 ps
+# (200.7 and 217.7 ps, then 282.5 ps at ss, N = 28 with the slew-limited ref_buf), and the model
+# is given the step measured.
 STEP_PS = 200
 START_PS = {32: -120, 28: -15}
 
