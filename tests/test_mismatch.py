@@ -61,8 +61,11 @@ def linear_chains(i0, slope, kpd, weight, qspd, line):
     """chains() of a linear detector: current i0 + slope * (DIV delay) + sum of edge terms."""
     d = mismatch.DELTA
     ch = {"nom": (i0, 0.0), "late": (i0 + slope * d, kpd * d), "early": (i0 - slope * d, -kpd * d)}
-    for e, w in weight.items():
-        ch[f"w_{e[0]}_{e[1]}"] = (i0 - w * slope * d, 0.0)
+    for g, x, gb, xb in mismatch.EVENTS:
+        wc = weight[(g, x)] + weight[(gb, xb)]
+        wk = (weight[(g, x)] - weight[(gb, xb)]) / 2
+        ch[f"c_{g}_{x}"] = (i0 - wc * slope * d, 0.0)
+        ch[f"k_{g}_{x}"] = (i0 - wk * slope * d, 0.0)
     for s, dt in qspd.items():
         ch[f"q{s}"] = (i0 - slope * dt, 0.0)
     for k in mismatch.BIAS:

@@ -330,6 +330,13 @@ DELTA = 5e-12            # DIV late or early, and each single edge late, for the
 DBIAS = 2e-3             # V on one bias line, for its weight
 
 
+# a signal's edge with its complement's coincident one: they move together under mismatch, and
+# one of them alone leaves both switches of a pair on or off for a moment, which the detector
+# does not weigh as half the pair's shift (single-edge weights add to 0.78, not 1)
+EVENTS = [(g, x, g + "b", "fall" if x == "rise" else "rise") for g in ("refi", "refq", "divi", "divq")
+          for x in ("rise", "fall")]
+
+
 def wrap(x, period):
     """x folded into [-period/2, period/2)."""
     return (x + period / 2) % period - period / 2
@@ -389,14 +396,16 @@ def chain(text, tag, vdd, place, gsel, d=0.0, shift=None, qspd="qspd", bias=None
 def chains(env, nominal, seeds, levels):
     """Average OTA current (A, into VREF_LF) and detector output (V) of every chain.
 
-    Chains: 'nom'; 'late' and 'early' (DIV by +-DELTA); 'w_<sig>_<sense>' (that edge DELTA late);
+    Chains: 'nom'; 'late' and 'early' (DIV by +-DELTA); 'c_<sig>_<sense>' (that edge and its
+    complement's DELTA late), 'k_<sig>_<sense>' (the edge DELTA/2 late, the complement's early);
     'l_<line>' (that bias line DBIAS up); 'q<seed>' (the seed's qspd); all at the nominal edges,
     on ideal bias lines at the nominal bias_cgm's levels."""
     text = env.netlist_text
     place = placement(nominal)
     gsel = "vdd" if env.ndiv == 32 else "0"
     plan = [("nom", {}), ("late", {"d": DELTA}), ("early", {"d": -DELTA})]
-    plan += [(f"w_{g}_{x}", {"shift": {(g, x): DELTA}}) for g in SIGS for x in ("rise", "fall")]
+    plan += [(f"c_{g}_{x}", {"shift": {(g, x): DELTA, (gb, xb): DELTA}}) for g, x, gb, xb in EVENTS]
+    plan += [(f"k_{g}_{x}", {"shift": {(g, x): DELTA / 2, (gb, xb): -DELTA / 2}}) for g, x, gb, xb in EVENTS]
     plan += [(f"l_{k}", {"bias": {k: DBIAS}}) for k in BIAS]
     plan += [(f"q{s}", {"qspd": f"qspd{suffix(s)}"}) for s in seeds]
     t1 = CHAIN_T0 + CHAIN_SETTLE * T
@@ -504,7 +513,8 @@ def phases(ch, deviations, bias_dev, ota_off, r_seen, cmp_off, seeds):
     kpd = (ch["late"][1] - ch["early"][1]) / (2 * DELTA)          # V per second of DIV delay
     if slope <= 0 or kpd <= 0:
         raise common.SimError(f"detector the wrong way round: {slope:.4g} A/s, {kpd:.4g} V/s")
-    weight = {(g, x): -(ch[f"w_{g}_{x}"][0] - i_nom) / (DELTA * slope) for g in SIGS for x in ("rise", "fall")}
+    weight = {(g, x): (-(ch[f"c_{g}_{x}"][0] - i_nom) / (DELTA * slope),
+                       -(ch[f"k_{g}_{x}"][0] - i_nom) / (DELTA * slope)) for g, x, _, _ in EVENTS}
     line = {k: -(ch[f"l_{k}"][0] - i_nom) / (DBIAS * slope) for k in BIAS}
     nominal = (cmp_off[0] / r_seen - i_nom) / slope
     shares = {k: [] for k in ("qspd", "ota", "comparator", "bias", "reference", "divider")}
@@ -514,10 +524,12 @@ def phases(ch, deviations, bias_dev, ota_off, r_seen, cmp_off, seeds):
         shares["bias"].append(sum(line[k] * bias_dev[s][k] for k in BIAS))
         shares["ota"].append((ota_off[j + 1] - ota_off[0]) / kpd)
         shares["comparator"].append((cmp_off[j + 1] - cmp_off[0]) / (r_seen * slope))
-        shares["reference"].append(sum(weight[e] * dv[e] for e in weight if e[0].startswith("ref"))
-                                   - dv[("refi", "rise")])
-        shares["divider"].append(sum(weight[e] * dv[e] for e in weight if e[0].startswith("div"))
-                                 + dv[("divi", "rise")])
+        moved = {"ref": 0.0, "div": 0.0}
+        for g, x, gb, xb in EVENTS:
+            wc, wk = weight[(g, x)]
+            moved[g[:3]] += wc * (dv[(g, x)] + dv[(gb, xb)]) / 2 + wk * (dv[(g, x)] - dv[(gb, xb)])
+        shares["reference"].append(moved["ref"] - dv[("refi", "rise")])
+        shares["divider"].append(moved["div"] + dv[("divi", "rise")])
     shares = {k: np.array(v) for k, v in shares.items()}
     totals = nominal + sum(shares.values())
     return nominal, totals, shares, {"slope": slope, "kpd": kpd, "weight": weight, "line": line}
@@ -552,7 +564,8 @@ def main(env, args):
 
     log(f"detector slope {parts['kpd'] * T / (2 * math.pi):.4f} V/rad at its output, "
         f"{parts['slope'] * 1e-12 * 1e6:.4f} uA/ps at the OTA's output")
-    log("balance shift per ps of lateness: " + ", ".join(f"{g} {x} {w:+.3f}" for (g, x), w in parts["weight"].items()))
+    log("balance shift per ps of an edge and its complement's lateness, and per ps of their skew: " + ", ".join(
+        f"{g} {x} {wc:+.3f} {wk:+.3f}" for (g, x), (wc, wk) in parts["weight"].items()))
     log("balance shift per mV on a bias line: " + ", ".join(f"{k} {w * 1e9:+.3f} ps" for k, w in parts["line"].items()))
     for j, s in enumerate(seeds):
         log(f"seed {s:2d}: {totals[j] * 1e12:+8.2f} ps: " + " ".join(f"{k} {v[j] * 1e12:+.2f}" for k, v in shares.items()))
