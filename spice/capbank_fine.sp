@@ -42,8 +42,8 @@ Nni  f67  f67b vss vss nmos_lvt nfin=1       $ inverter to the unit-c switch, st
 * every element sits on n1: the ring's period depends on each node's load with a weight that
 * falls as the node gets heavier, so a bank spread over the nodes is monotonic in capacitance
 * but not in frequency (spread over n0..n2: 191->192 about -6 LSB).  On one node a higher
-* code always means a heavier node, so a lower frequency (carries at band 15, tt: +1.0, +1.0,
-* +2.5 LSB; in capacitance the carries stay >= +0.6 LSB at cscale 0.8..1.2 and 2x wire).
+* code always means a heavier node, so a lower frequency (carries on the 8 GHz band: +0.8 LSB
+* or more at every corner; in capacitance they stay >= +0.6 LSB at cscale 0.8..1.2, 2x wire).
 * Cbal0, Cbal2 take part of the mid-code load onto the other nodes (n1 is 14 fF heavier
 * than them at code 128)
 Cbal0 n0 vss {7.2f*cscale}

@@ -6,16 +6,16 @@
 * (Mt/Rt) / (Mf*vdd/2/Rf + Mt*vctrl/Rt) times d(ln f)/d(ln I) (0.55 to 0.62, as vsn gives back part
 * of a current step): the resistors' spread cancels in the ratio, the threshold and temperature
 * enter only through that last factor.  The first cut's triode footer and its trim device on a
-* bare gate gave Kvco 0.48 to 1.47 GHz/V; this gives 0.87 to 1.08 over the corners' both ends.
-* The fixed part's mirror gate sits behind an RC low-pass: the ring moves about 12 GHz per volt
-* of it, and the noise of its OTA, divider and resistor above the loop's reach would set the
-* jitter.  The trim path is not filtered: it is inside the loop (10-90 % in 0.3 to 0.4 ns).
+* bare gate gave Kvco 0.48 to 1.47 GHz/V; this gives 0.86 to 1.14 over the corners' both ends.
+* The fixed part's mirror gate sits behind an RC low-pass: with Nf's gm/I near 17 /V the ring
+* moves some 80 GHz per volt of it, and the noise of its OTA, divider and resistor above the
+* loop's reach would set the jitter.  The trim path is not filtered: it is inside the loop (10-90 % in 0.3 to 0.4 ns).
 * Stage 0 is a NAND with en: en=0 parks the ring at out0=1, out1=0, out2=1 with no current in it.
 .subckt ring_core vdd vss vctrl vbn en out0 out1 out2
 * stage 0: NAND(out2, en)
 Np0  out0 out2 vdd  vdd pmos_lvt nfin=48   $ 48 fins: about 7 fF of self load per node; not starved
 Npe  out0 en   vdd  vdd pmos_lvt nfin=2    $ standby pull-up only: small, adds ~0.1 fF to out0
-Nn0  out0 out2 xs0  vss nmos_lvt nfin=64   $ 64 fins: carries 0.6 mA (tt) with vsn at 120 to 170 mV
+Nn0  out0 out2 xs0  vss nmos_lvt nfin=64   $ 64 fins: carries 0.65 mA (tt) with vsn at 117 to 171 mV
 Ne0  xs0  en   vsn  vss nmos_lvt nfin=128  $ enable in series, 2x so it adds about a third to R(pull-down)
 * stages 1 and 2: inverters with an always-on series device, matching stage 0's pull-down
 Np1  out1 out0 vdd  vdd pmos_lvt nfin=48   $ same as stage 0: equal stages
@@ -54,9 +54,9 @@ Rt   xb   vss  {61k*rscale}                $ Mt/Rt against Mf/Rf sets Kvco/f: ab
 Nmb  nt   gb   vdd  vdd pmos_lvt nfin=4    $ 1:1 copy of Nxb
 Ntd  nt   nt   vss  vss nmos_lvt nfin=4    $ diode of the trim part, 1.4 uA a fin
 Nc   vsn  nt   vss  vss nmos_lvt nfin=29   $ 7.25 x Ntd: 5 % of the footer, 0.13 mA/V of gain
-Cvs  vsn  vss  {1p*cscale}                 $ holds vsn through a cycle: 13 to 16 mV peak to peak
-* band load: with the banks' off state and out_buf's input, puts band 0 (fine 128) near 11.3 GHz
-* at tt, so that 7.0 and 8.0 GHz sit inside bands 5 to 9 and the x0.66 / x1.56 corners stay in range
+Cvs  vsn  vss  {1p*cscale}                 $ holds vsn through a cycle: 7 to 19 mV peak to peak
+* band load: with the banks' off state and out_buf's input, puts band 0 (fine 128) near 11.5 GHz
+* at tt: 8.0 and 7.0 GHz land on bands 5 and 7 at tt, 0 and 2 at ss, 11 and 13 at ff
 Cb0  out0 vss {7f*cscale}
 Cb1  out1 vss {7f*cscale}
 Cb2  out2 vss {7f*cscale}

@@ -224,7 +224,7 @@ def _crossings(t, v, level):
 _seen = {}
 
 
-PROCESS_SPEED = {"tt": 1.0, "ss": 0.62, "ff": 1.55}   # the ring at fixed codes, from this bench
+PROCESS_SPEED = {"tt": 1.0, "ss": 0.70, "ff": 1.47}   # the ring at fixed codes, from this bench
 
 
 def _guess(env, coarse, fine):
