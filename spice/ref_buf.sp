@@ -20,7 +20,7 @@ Cx x1 vss {300f*cscale}              $ slew lag growing with amplitude (above); 
 * squaring inverters: stage 2 at 3:2 (the trip point x1 is centred on)
 N2n x2 x1 vss vss nmos_lvt nfin=16   $ 16: less delay change with x1's slope than 8 (ss/ff I/Q spread 4.3 against 6.1 ps)
 N2p x2 x1 vdd vdd pmos_lvt nfin=24   $ 3:2 like N1: trips where x1 is centred (a fin of N1p moves the ss/ff spread 2.9 ps)
-N3n x3 x2 vss vss nmos_lvt nfin=11   $ 11:12: trip a little low, for 50 % duty with Cx (5:6 left tt at 49.87 %, 6:6 ss at 50.12 %)
+N3n x3 x2 vss vss nmos_lvt nfin=11   $ 11:12: trip a little low, for 50 % duty with Cx (5:6 left tt at 49.90 %, 6:6 ss at 50.12 %)
 N3p x3 x2 vdd vdd pmos_lvt nfin=12   $ twice the old 6 fins, so the trip can be set in half fins
 N4n x4 x3 vss vss nmos_lvt nfin=4    $ drives both complement paths (~10 fins of load)
 N4p x4 x3 vdd vdd pmos_lvt nfin=6    $ 3:2
