@@ -224,7 +224,7 @@ def _crossings(t, v, level):
 _seen = {}
 
 
-PROCESS_SPEED = {"tt": 1.0, "ss": 0.70, "ff": 1.47}   # the ring at fixed codes, from this bench
+PROCESS_SPEED = {"tt": 1.0, "ss": 0.62, "ff": 1.55}   # bounds on the ring at fixed codes (measured 0.70 and 1.47 of tt); they set the runs' length and step
 
 
 def _guess(env, coarse, fine):
