@@ -428,7 +428,7 @@ def chains(env, nominal, seeds, levels):
 
 CMP_SPAN = 6e-3          # V: the trip search starts at +-CMP_SPAN about VREF_LF
 CMP_BISECT = 5           # decisions a copy: 12 mV / 2^5 = 0.375 mV, the midpoint within 0.19 mV (0.3 ps)
-CMP_STEP = 5e-12
+CMP_STEP = 2e-12         # 5 ps stops a ff deck at the latch (time step too small), as the comparator bench found
 CMP_AZ_FALL = 0.3e-9     # az (REF_Ib) falls, then ck (REF_CK_LATE) rises T/8 later
 CMP_CK_RISE = 0.8e-9
 CMP_READ = CMP_CK_RISE + 0.5e-9     # the latch decides in under 70 ps at 10 mV (comparator bench)
