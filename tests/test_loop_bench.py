@@ -126,13 +126,15 @@ def test_presets_hold_the_bias_lines_vref_lf_ref_buf_and_the_ring(monkeypatch):
     from qlk import ring
     env = type("Env", (), {"vdd": VDD})()
     monkeypatch.setattr(loop, "bias_levels", lambda env: {"vbn": 0.339, "vbp": 0.334, "vbias": 0.338,
-                                                          "vref_lf": 0.3502, "ref_g1": 0.3523, "ref_x1": 0.3524})
+                                                          "vref_lf": 0.3502, "ref_g1": 0.3523, "ref_x1": 0.3524,
+                                                          "cmp_vf": 0.3501, "cmp_vfm": 0.3502})
     monkeypatch.setattr(ring, "presets", lambda env, path, vdd_at_start=None: [f"v({path}.ga)={-0.2 - vdd_at_start}"])
     monkeypatch.setattr(loop, "SWAP", set())
     ic = loop.presets(env, behav=False)
     assert "v(xpll.vbn)=0.339000" in ic and "v(xpll.vbp)=-0.366000" in ic and "v(xpll.vbias)=0.338000" in ic
     assert "v(xpll.vref_lf)=0.350200" in ic and "v(xpll.vctrl)=0.350200" in ic
     assert "v(xpll.xbl.g1)=0.352300" in ic and "v(xpll.xbq.x1)=0.352400" in ic
+    assert "v(xpll.xcmp.vf)=0.350100" in ic and "v(xpll.xcmp.vfm)=0.350200" in ic
     # the deck ramps vdd from 0 V: the ring's gates decoupled to vdd are preset across their caps
     assert "v(xpll.xvco.xring.ga)=-0.2" in ic
     # stand-ins: the ideal bias needs nothing, a behavioural ring has no bias nodes

@@ -93,16 +93,18 @@ def bias_levels(env):
     d = ["* loop bench: bias_cgm's levels, VREF_LF and ref_buf's input stage", f".include {env.header}",
          f".include {env.netlist}", "Vdd vdd 0 {vdd}", "xb vdd 0 vdd vbn vbp vbias vmid bias_cgm",
          "xlf vdd 0 lfin 0 vref_lf vctrl loop_filter", "xrb vdd 0 0 rbo rbob ref_buf",
+         "xc vdd 0 vctrl vref_lf 0 vdd up cmp_sa",   # zeroing, not clocked: its DC point converges
          ".nodeset v(vbn)=0.34 v(vbp)=0.36 v(vbias)=0.34 v(vmid)=0.35", ".tran 1p 10p"]
-    names = ("vbn", "vbp", "vbias", "vref_lf", "vctrl", "xrb.g1", "xrb.x1")
+    names = ("vbn", "vbp", "vbias", "vref_lf", "vctrl", "xrb.g1", "xrb.x1", "xc.vf", "xc.vfm")
     d += [f".meas tran {n.replace('.', '_')}0 find v({n}) at=5p" for n in names] + [".end"]
     m = common.parse_meas(common.run_ngspice("\n".join(d) + "\n", env.dir, "loop_bias"))
-    vbn, vbp, vbias, vref, vctrl, g1, x1 = common.need(m, *(f"{n.replace('.', '_')}0" for n in names))
+    vbn, vbp, vbias, vref, vctrl, g1, x1, vf, vfm = common.need(m, *(f"{n.replace('.', '_')}0" for n in names))
     if vbn < 0.2:
         raise common.SimError(f"loop_bias: bias_cgm's vbn is {vbn:.4f} V: the bias is not running")
     if abs(vref - vctrl) > 2e-3:
         raise common.SimError(f"loop_bias: VREF_LF {vref:.4f} V is not the filter's rest {vctrl:.4f} V")
-    return {"vbn": vbn, "vbp": vbp, "vbias": vbias, "vref_lf": vref, "ref_g1": g1, "ref_x1": x1}
+    return {"vbn": vbn, "vbp": vbp, "vbias": vbias, "vref_lf": vref, "ref_g1": g1, "ref_x1": x1,
+            "cmp_vf": vf, "cmp_vfm": vfm}
 
 
 def presets(env, behav):
@@ -110,7 +112,8 @@ def presets(env, behav):
     as the ring bench sets them) and, on transistors, the bias lines, VREF_LF (28 kohm and 2 pF:
     56 ns), VCTRL parked on it, and the three ref_buf input stages at their trip point.  Without
     the bias lines the ring's tails start from a moving vbn; from 0 V ref_buf's self-bias
-    (Rf Cf = 10 ns) moves REF_I's edges for about 18 reference cycles, with the preset for 8."""
+    (Rf Cf = 10 ns) moves REF_I's edges for about 18 reference cycles, with the preset for 8;
+    the comparator's input capacitors are preset as well (see below)."""
     out = []
     if not behav or "bias_cgm" in SWAP:
         b = bias_levels(env)
@@ -119,6 +122,9 @@ def presets(env, behav):
                 f"v(xpll.vbias)={b['vbias']:.6f}", f"v(xpll.vref_lf)={b['vref_lf']:.6f}",
                 f"v(xpll.vctrl)={b['vref_lf']:.6f}"]
         out += [f"v(xpll.{x}.{n})={b['ref_' + n]:.6f}" for x in ("xbi", "xbq", "xbl") for n in ("g1", "x1")]
+        # cmp_sa's input capacitors (400 fF each), charged from 0 V, took 55 mV off VREF_LF's 2 pF,
+        # which then came back with 28 kohm over 60 ns, through the release
+        out += [f"v(xpll.xcmp.{n})={b['cmp_' + n]:.6f}" for n in ("vf", "vfm")]
     if ring_on_transistors(behav):
         from . import ring
         out += ring.presets(env, "xpll.xvco.xring", vdd_at_start=0.0)
