@@ -5,6 +5,7 @@
 #   make model N=28            the real-number loop around the real logic
 #   make standby               sleep, a 25 C drift, wake and relock on the model
 #   make budget                the jitter estimate by source
+#   make wires2x JOBS=2        block benches and the loop at tt with the wire loads doubled, margins side by side
 #   make test                  the measurement tests, signoff run, then the pending list (the README's test command)
 
 CORNER ?= tt

@@ -3,6 +3,9 @@
 * so that a bias that cannot start is compared with the running state and fails
 Vdd vdd 0 dc {vdd} pwl(0 0 10p {vdd})
 Xb vdd 0 vdd vbn vbp vbias vmid bias_cgm
+* the wire from the bias to its farthest load (the ring's tails and the detector)
+Cw_vmid vmid 0 {cwire}
+Cw_vbn vbn 0 {cwire}
 * probes: 2-fin mirrors of vbn at Vds = vdd/2 and 0.15 V, on their own drain supplies
 Vdm dm 0 {vdd/2}
 Nm dm vbn 0 0 nmos_lvt nfin=2

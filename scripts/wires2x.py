@@ -21,8 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/quadlock.toml"
 CORNER = "tt"
 LOADS = {"0.15": None, "0.3": "0.3e-15"}   # fF: the corner's own cwire, then doubled
-SKIPPED = {"model": "the real-number model's rows, not a wired circuit's",
-           "bias_start": "its deck names no wire load of its own, and signoff sets a parameter only in a deck that uses it"}
+SKIPPED = {"model": "the real-number model's rows, not a wired circuit's"}
 FIRST = ("loop", "mismatch", "buffer", "ring")   # longest first, so two at a time end together
 
 
