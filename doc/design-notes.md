@@ -40,6 +40,7 @@ then being the stand-in's).
   5.6 kohm to each rail (Thevenin 2.8 kohm at vdd/2, 62 uA), so the OTA's current returns to the
   rails; VMID became a self-biased inverter driver (263 ohm at tt) for the comparator and the
   detector's common mode.
+  (superseded: see Corners, mismatch and wire loads)
 
 ## Swapping the cells into the loop
 
@@ -258,6 +259,8 @@ the bench `scripts/qlk/detector.py` (`python3 scripts/quadlock.py detector --cor
 | ota | `inp inn en gsel vbias out` | 24 | first cut: 32-fin NMOS pair on a 2-fin vbias tail (10 uA), B = 1.6. Replaced by the degenerated OTA of the section "OTA with a wide linear range" |
 | loop_filter | `in park vmid vctrl` | 4 | R_lf 2.8k to vmid, C_lf 1.58 pF to vss, 100 ohm from `in`, 4-fin transmission gate and its inverter |
 
+(superseded: see Corners, mismatch and wire loads)
+
 42 transistors for the proportional path. The ports are those of `doc/cells.md`.
 
 - qspd: the PMOS path steers its tail by REF_I xor DIV_Q, the NMOS path by REF_Q xor DIV_I. The
@@ -274,6 +277,7 @@ the bench `scripts/qlk/detector.py` (`python3 scripts/quadlock.py detector --cor
   - Full scale is about ±14 uA, which is ±38 mV on VCTRL. gm stays within 10 % of its centre
     value only for |inp − inn| < 20 mV, which is ±32 mrad (±20 ps) of phase.
 - loop_filter: pole 1/(2π·2.8k·1.58p) = 36 MHz. The park gate's on-resistance is about 2 kohm.
+  (superseded: see Corners, mismatch and wire loads)
 
 ### Figures (ideal pulses, ideal mirrors, ideal VMID; first-cut OTA)
 
@@ -464,6 +468,8 @@ each rail (2.8 kohm at vdd/2) with 1.58 pF.
 | 8th-unit gate steering | 4 minimum devices, two transmission gates | gsel (F10) |
 | en and gsel inverters | 4 minimum devices | static lines |
 
+(superseded: see Corners, mismatch and wire loads)
+
 - i(out) = B·(I1 − I2), where I1 − I2 = (v(inp) − v(inn)) / (1/gm1 + Rdeg/2).
   - The tails sit at Vds 0.14 V, near their knee. At tt they carry 26 uA each, not the 30 uA
     they carry in saturation.
@@ -649,6 +655,7 @@ Clocking as in the loop: az = REF_Ib (high in the second half of the cycle), ck 
 (rises T/8 after REF_I). The preamp is released when REF_I rises and the latch decides 0.5 ns
 later. up = 1 when vctrl > vmid, checked at +-50, +-150 and +-300 mV as well (tt, in a scratch
 run).
+(superseded: see Corners, mismatch and wire loads)
 
 Bench (`scripts/qlk/comparator.py`), reference period 4 ns, 20 ps clock edges, 2 ps step:
 - `cmp_offset_mv`: bisection over 14 decisions from +-10 mV, so the resolution is 1.2 uV. Each
@@ -943,9 +950,11 @@ loop bench. Plot: `scripts/plot_tuning.py` writes `doc/plots/tuning.png`.
   out0 = 1, out1 = 0, out2 = 1 with no static current, and the ring starts from that state on
   its own when `en` rises. 20 fF on `vsn` keeps the footer current DC through a cycle.
   11.7 fF a node (`Cb0..2`) sets where the bands sit.
+  (superseded: see Corners, mismatch and wire loads)
 - **capbank_coarse** (15 devices): 15 thermometer elements, one switch each (2.5 fins a fF:
   R·C about 2 ps), element k on node n(k mod 3). Sized for an equal frequency ratio, 6.2 % a step
   at tt, by measuring the loaded ring (see the notes on node weight below).
+  (superseded: see Corners, mismatch and wire loads)
 - **capbank_fine** (16 devices): all elements on n1. Bits 0..5 binary; f6, f7 drive three equal
   units of 64 LSB (ua = f6 | f7 by two parallel switches, ub = f7, uc = f6 & f7 through a static
   NAND + inverter), so each major carry compares one unit with six bits. Each C is sized so its
@@ -955,6 +964,7 @@ loop bench. Plot: `scripts/plot_tuning.py` writes `doc/plots/tuning.png`.
 - **out_buf** (12 devices): in → 7/3 → 10/8 → 30/24 → clk_out; a 6/5 branch from the second
   stage makes `div_ck`, so div2_tspc does not load clk_out; the 7/3 first stage again on `dum1`,
   `dum2`. The 20 fF sampler is the user's load on clk_out: the benches attach it.
+  (superseded: see Corners, mismatch and wire loads)
 - **vco**: ring out0 → out_buf `in`, out1 → `dum1`, out2 → `dum2`; both banks on out0..2.
 
 Device count of the vco: 12 + 15 + 16 + 12 = 55 transistors (div2_tspc, 19, apart).
@@ -974,6 +984,8 @@ the slow end that reaches the target, fine code by interpolation in period, refi
 codes around it; a code outside 64..192 steps coarse one band toward it, at most three times.
 Hold figures: `.temp` of the other end after the header's, the same band. About 16 runs,
 4 to 5 minutes a corner.
+(superseded for the count, now after 60 cycles, and the re-centring: see Corners, mismatch and
+wire loads)
 
 ### Figures (commands as run; first cut)
 
@@ -1083,11 +1095,14 @@ corner (only the carries 63/64, 127/128, 191/192 at band 15, tt, on the previous
 6. **Frequency drifted 0.15 % over the first 15 cycles.** Cause: the switch nodes of the off
    elements start at 0 V and pump up through the switch's conduction on each negative swing.
    Fix (bench): 16 settling cycles before the 10 counted (within about 0.03 % of 80 cycles).
+   (superseded: see Corners, mismatch and wire loads)
 7. **clk_out duty 46.5 %.** Cause: the ring swings from vsn (~60 mV) to vdd and rises faster
    than it falls. Fix: out_buf's first stage 7/3 fins (from 4/3): 48.8 % at 8 GHz, tt.
+   (superseded: see Corners, mismatch and wire loads)
 8. **clk_out 10-90 % rise 25.6 ps at ss, 0 C.** Cause: last stage 30/24 fins for 20 fF plus
    wire. Fix: 42/34 with a 14/11 stage before it: 13.2 ps at tt, 22.3 ps at ss, 100 C (still
    over 20 ps there).
+   (superseded: see Corners, mismatch and wire loads)
 9. **The bench's first fall-time figure was a period minus the fall.** Cause: the 10 % and 90 %
    falling crossings were swapped. Fixed before the final runs.
 10. **The ring bench's codes did not hold in the ff loop (DR-8).** Cause: the bench drove vbn
@@ -1259,3 +1274,269 @@ bench's own output):
 The model's overshoot misses its row everywhere in these runs (28 to 376 %): the transistor
 loop's overshoot in the 8-cycle mean is only 0.1 to 2 % of the step, so a few ps of difference is
 a large relative error.
+
+## Corners, mismatch and wire loads
+
+Blocks checked at both temperature ends of every corner, under threshold mismatch and with their
+real neighbours and doubled wire loads. Figures are from working runs of this round
+(`python3 scripts/quadlock.py BENCH --corner C [--temp T]` in build/dev/ or a scratch copy, or
+`signoff sim signoff/quadlock.toml BENCH --corner C` from a clone), not from the sign-off run.
+
+### Design failures (cause and fix)
+
+1. **Kvco followed the threshold and the temperature (DR-18, DR-30).** At coarse 8, fine 128
+   Kvco/f was 18.9 / 6.4 %/V at tt 0 / 100 C (ss 17.1 / 6.6, ff 16.9 / 5.7). Cause: the triode
+   footer on vbn (vsn about 65 mV) gave most of a trim step back, and the trim device Nc on VCTRL
+   followed its threshold and mobility. Fix (94c14c7): the footer works in saturation and carries
+   the sum of two V-to-I converters, vdd/2 over Rf (mirrored x28.6) and VCTRL over Rt (x7.25);
+   vsn on 1 pF. The resistors' spread cancels in Kvco/f; d(ln f)/d(ln I), 0.55 to 0.62, is what
+   is left of the temperature. First trial at 0.46 mA: Kvco/f only 8.5 to 10.5 %/V, so the trim was raised x1.35.
+   Ring bench, signoff sim ... ring at both ends: Kvco 1.135 / 0.946 (tt 0 / 100 C), 1.061 / 0.864
+   (ss), 1.092 / 0.938 GHz/V (ff), against 0.48 to 1.47 before; ring power 0.33 to 0.67 mW, vsn
+   117 to 171 mV with 7 to 20 mV peak to peak; drift +0.008 to +0.018 %/C at fixed codes.
+2. **Capacitors to vdd started 0.7 V off under uic.** Kvco read 0.003 to 0.7 GHz/V; in the
+   reference-path bench VMID drifted 0.6 mV over 48 ns (vmid_ripple 0.33 mV at tt). Cause: with
+   uic ngspice charges a capacitor from the .ic values of its nodes and takes 0 V for vdd when it
+   is not listed. Fix: the supplies are in the .ic lines; presets() shifts the vdd-side gates.
+   vmid_ripple then 0.0025 mV at tt (build/dev/nets_refpath_tt_25).
+3. **No operating point for the new ring at ff 0 C** (gmin and source stepping failed, "Timestep
+   too small" at the first point). Fix: the ring bench keeps uic, with presets from a parked
+   ring's operating point.
+4. **The ring bench's search stepped past a band it had visited.** Fix (803a6c3): it re-centres at
+   most twice and may step back, as the logic (qlk_band) does; tests/test_ring.py holds a case
+   with 12 % steps.
+5. **The ring bench counted too early.** With out_buf's duty loop the ring's frequency moves by
+   0.4 to 0.5 % until about cycle 50 (ss, codes (1, 167): 7.041 GHz counted after 16 cycles,
+   7.015 after 60, 7.015 after 150; tt (5, 166): 7.960 / 7.921 / 7.920). The loop's preset codes
+   were 2 to 3.5 fine LSB off what the loop's ring needed and the integral path was still walking
+   in the loop's window: 30.5 ps at ss, N = 28 (clone at c6aa4b3, folder loop_n28_ss_100) and
+   60.1 ps at tt, N = 32 (clone at c93721a). Fix (1b46520): the ring bench counts after 60 cycles
+   (scripts/qlk/ring.py SETTLE), as does the jitter budget's sensitivity run. The loop runs have
+   not been repeated on it.
+6. **The comparator's reference was VMID, not the filter's rest (DR-17, DR-28).** VREF_LF − VMID
+   read −0.53 (tt 0 C), −2.45 (tt 25 C), −7.95 (tt 100 C), −3.26 (ss 0 C) and −10.49 mV (ss
+   100 C). Fix (eccb07d, 7397f3a): a decoupled replica of the filter's divider inside loop_filter
+   (56 kohm to each rail, ten times Rlfp and Rlfn, 2 pF: 28 kohm, 56 ns, 6.2 uA) makes VREF_LF;
+   the park switch parks VCTRL on it and cmp_sa compares with it and zeroes on it. Resting the
+   filter on VMID was not taken: it would send the OTA's acquisition current through bias_cgm's
+   VMID, an inverter's trip point 0.5 to 10.5 mV off vdd/2.
+7. **The reference-gap deck stopped with "time step too small"** (xb.enb, xo.p7, lfin) at the
+   comparator's first decision at tt 0 C, ff 0 C and ff 100 C with an 8 ps largest step; gear did
+   not help. Cause: the StrongARM regenerates far faster than 8 ps. Fix (d7e1d5c): 4 ps, 60
+   settling cycles instead of 100; the deck gained bias_cgm's .nodeset and a check that vbn runs.
+8. **C_lf dropped from loop_filter in the VREF edit.** Detector runs stopped at "filter response
+   never falls 3 dB"; VCTRL's 2 f_ref ripple read 278 uV against 32 uV. Fix (7928633): Clf
+   restored (1.58 pF); gap and kickback taken again.
+9. **The OTA's input offset was 60 mV sigma (DR-29).** Mismatch sweep at tt, 30 seeds: nominal
+   +0.29 mV, mean −14.7 mV, sigma 59.9 mV (64.3 at gsel 0). Cause: every current-defining device
+   carries 26 or 52 uA and the degenerated pair refers a current error through I/Gm = 0.23 V,
+   so 1 % of any current is 2.3 mV at the input. Fix, partial (ef074d8): each current-defining
+   device an 8-high stack of 8x fins, Rdeg 16.9k for the same G: sigma 11.2 / 12.1 mV. Open:
+   see the attempts below.
+10. **The mismatch bench ran far over budget.** 3 seeds of ref_buf + div2_iq over 8 cycles took
+    205 s; 31 comparators 128 s a step; 109 chains with a bias_cgm each 321 s. Fix: ref_buf by
+    per-transistor weights (32 buffers), bias_cgm by an operating point of 30 copies and the
+    balance shift per volt of each line, the 16 edges by their balance shift per second, the
+    comparator's first decision after a settled zeroing (1.3 ns a deck), 5 bisection steps, an
+    OTA sweep of ±0.12 V in 6 mV steps. Still 16 to 26 minutes a corner (time-out 40 minutes,
+    4eef13f); the chains (13.7 minutes at ss) could drop the OTA (about 1650 devices, not 5800).
+11. **ref_buf and div2_iq copies had no operating point** (trip points and latches at rest;
+    singular matrix), and a supply ramp left ref_buf's 10 ns self-bias unsettled (duty 37.8 %).
+    Fix (3cc4e0f): the nominal unit's operating point with 1 Tohm shunts and itl1 = 2000, every
+    copy started from it with uic. The ref_buf transient needs 1 ps steps (5 ps trap and 2 ps gear
+    stopped at 1.9 ns).
+12. **Single-edge weights did not add up.** The eight REF weights gave +0.775 and the DIV weights
+    −0.783 where a common shift must give +1 and −1. Cause: one edge alone leaves both switches of
+    a steering pair on for a moment. Fix (bb9398c): weights for an edge with its complement's
+    (mean lateness and skew); they now add to +0.998 and −1.000.
+13. **Comparator decks at ff stopped at the latch** with a 5 ps step. Fix (078b270): 2 ps.
+14. **out_buf's duty missed 50 ± 2 % (DR-31).** 48.8 / 51.9 / 47.9 % at tt / ss 100 C / ff 0 C,
+    sigma about 1 %, 4 to 12 of 20 seeds outside 48 to 52 %. Cause: the ring node's slow,
+    asymmetric edges (vsn to vdd) map the first stage's trip into duty with a gain that moves with
+    the corner; the 3-fin NMOS alone has 16 mV sigma. Fix (25c8423): a duty loop inside out_buf,
+    ports unchanged: clk_out averaged by two 15 kohm RC sections, compared with a 20k/20k vdd/2
+    divider (100 fF) by a 256-fin NMOS pair with degenerated 64-fin PMOS loads, integrated on
+    40 fF behind 10 kohm; vc starves the first stage's 4-fin pull-down and 8-fin pull-up legs,
+    each beside an always-on 1- or 2-fin device, so standby keeps clk_out low.
+15. **The first duty loop rang and crept.** From 50 mV off: 52.6 → 49.0 → 50.0 → 49.7 %, within
+    0.05 % after about 12 ns; 0.4 % creep over 30 ns from uic. Cause: the 2 ns averaging pole
+    near crossover and a 100 kohm reference recovering from kickback with 7 ns. Fix: the values
+    above (10 kohm reference, two averaging sections): within 0.05 % in 2.6 ns at tt, 8 GHz.
+16. **clk_out's edge 22.8 / 20.9 ps at ss 100 C (DR-21).** Fix: second stage 20/16 and last
+    56/45 (18.3 ps in a trial), then 19.0 to 19.3 ps over the bench's seeds; 24/19 and 66/53
+    (e4fb950): 17.2 ps at ss 100 C, N = 32.
+17. **A far seed settled late at ss 100 C** (seed 11: 58.4 → 49.5 % in 6-cycle windows;
+    duty_settle_pct 1.57). Cause: vc slews from standby at tail current over about 60 fF. Fix
+    (e4fb950): tail 16 uA (Rb 25 kohm, Rs 12.5 kohm): within 0.1 % by cycle 36.
+18. **Buffer bench: too few cycles, no operating point, 400 MB a run.** The length came from the
+    band's fine-0 frequency ("0 rising crossings after 15.734 ns", ss, N = 28); 31 copies spent
+    5 minutes in stepping and failed at tt ("trouble with node xvn.out0"); every vector was
+    saved. Fix: length from the target frequency less 5 %; one parked copy solved, every copy
+    started from it with uic (out_buf at its standby levels); .save of the clock outputs only.
+19. **Buffer bench at ff 0 C: "Timestep too small" at 0.77 ns (node dkn)** with a fixed 3.7 ps
+    step. trtol=1 ran it but took 709 s of CPU at ff, N = 32. Fix (1211892, d3162a1): a fixed
+    2.5 ps step with trap's truncation control, 34 settle and 8 counted cycles, and one rerun at
+    2/3 of the step if a run still stops. The two agree within 0.03 % of duty; the fixed step
+    reads the 7.6 ps edges 0.3 ps slow.
+20. **Reference-path deck with cmp_sa had no operating point** (every ref_buf at its trip point,
+    so cmp_sa's clock sits at mid-rail). Fix (6040938): an operating point without cmp_sa, then
+    the transient from it with uic. With the stronger output latches of attempt A at ff the
+    operating point failed again; nodesets put each out/outb pair on one side (a58fc45).
+21. **signoff found no neighbours.** signoff passes only a bench's listed cells in
+    $SIGNOFF_NETLIST: refpath and divider missed qspd, the OTA, loop_filter, cmp_sa (8041193,
+    6ec783b); `make wires2x BENCHES=comparator,detector` on f59d057 stopped on "unknown subckt"
+    for loop_filter and bias_cgm. Fix: the cell lists carry the neighbours.
+22. **div2_iq under the detector's own gates (DR-32).** With real loads div_iq read +3.08 / +3.18
+    ps (N = 28 / 32) and the complement skew 4.74 ps at tt. Cause: DIV_Q/Qb carry qspd's PMOS
+    second level (2 x 10 fins), DIV_I/Ib its NMOS first level (8 fins), against 2-fin outputs.
+    Fix (edc4e7c): dummy gates for equal loads (PMOS 14 fins on DIV_I/Ib, 8 NMOS fins on DIV_Q/Qb),
+    master and slave outputs 5:4, weak 2-fin cross-coupled pairs. Chain bench N = 28: I/Q +0.11 /
+    −1.08 / +0.53 ps, skew 0.75 / 0.92 / 0.62 ps (tt / ss / ff).
+23. **ref_iq_error at ss and ff (DR-32).** Real loads: −1.47 / +0.86 / −4.32 ps (tt / ss / ff).
+    Cause: the squaring stages' delay follows their input slope (I and Q amplitudes part by
+    ω·R·C: 0.131 against 0.204 V at ff), plus about −1.4 ps from REF_Q's lighter load at the
+    detector. Attempts that failed, ff: stronger outputs −4.17 ps; linear gain 1.5 −4.45 ps; gain
+   2 −6.58 ps (x1 clips); gain 0.75 −4.36 ps with ref_duty_i 50.107 %. Fix (4b09c20):
+    300 fF slew capacitor on x1, stage 2 at 16/24 fins, stage 3 at 11:12, Rq 0.8 % above Ri:
+    +0.79 / +0.14 / −0.85 ps; all six refpath rows met at ff under signoff sim from a clone.
+24. **The model did not settle at ss, N = 28 (model_settle 250 %).** Cause: the model's fine
+    curve interpolated between codes 0, 32, ..., 255 while the fine bits are not binary (bit 4
+    weighs 41 % of bit 5): code 179 read 6.967 GHz in the model against 7.0037 GHz. Fix (7219239):
+    the model measures the ring code by code within 4 codes of the loop's preset code. Rerun
+    (clone at 8041193): model_settle 9.09 %, model_fine_error 0.188 LSB.
+25. **One loop run took 37.5 to 39.6 minutes.** Causes: a 23-cycle start run only to find DIV_I's
+    start; 16 bias-settle cycles for ref_buf's self-bias (REF_I moved 146 ps over 18 cycles).
+    Fix (7219239, 6f5b290): no start run (the wrapper reads DIV_Q at the release and adds half a
+    cycle when high); ref_buf's input stages preset at their trip point, 8 settle cycles; only
+    recorded vectors saved. Not timed in CI yet.
+26. **VREF_LF sagged through the release.** A parked loop deck (ss 100 C, N = 28) read VREF_LF
+    0.2959 V at 10 ns and 0.3197 V at 40 ns against 0.3325 V. Cause: cmp_sa's 400 fF input
+    capacitors start at 0 V under uic and take 55 mV off the replica's 2 pF. Fix (be31bec): vf and
+    vfm preset at their operating point: VREF_LF 0.33258 V from 10 to 40 ns. Not rerun in a loop.
+27. **The wire study's bias_start run was refused** at 0.3 fF ("never uses {cwire}"), and the first
+    cut of the study lost the other benches' table. Fix: a refused run is listed and the others
+    tabulated (c7a2147); bias_start's deck carries its own wire loads (c986692).
+28. **vmid_ripple had no figure when small.** 0.002249 mV at ss 0 C, 0.665 V was left "not
+    measured" by signoff's unit-prefix guard. Fix (c986692): microvolt figures printed as their
+    rows' unit (VMID ripple, kickback, reference gap).
+
+### Rows still unmet: attempts
+
+**coarse_step at ss** (≤ 6.5 %). The banks' metal follows cscale while the ring's own load is
+device capacitance, which moves the other way (NMOS gate at 0.55 V: 0.056 / 0.065 / 0.080 fF a
+fin at ss / tt / ff). New footer on the old banks (build/dev/ringr7_b1_*): largest step 7.23 /
+7.94 / 6.68 % (tt / ss 0 C / ff 0 C), coverage 2.82 / 3.01 / 2.60.
+- Attempt 1: elements from a fit of the period against each node's capacitance, all metal; fit
+  error 1.1 %, not run alone.
+- Attempt 2: those elements with 35 % as NMOS capacitor: tt 5.92 to 6.58 %, ss 0 C 5.81 to
+  6.61 %, coverage 2.611 / 2.579.
+- Attempt 3: corrected for 6.3 %, 35 % MOS: tt 6.25 to 6.42 % (2.667), ff 0 C 6.15 to 6.76 %
+  (2.761): the MOS share overshoots at ff.
+- Attempt 4: 25 % MOS everywhere: ss 100 C 6.09 to 6.62 % (2.686), ff 0 C 6.01 to 6.51 % (2.649).
+- Attempt 5: 30 % MOS on n0 and n2, 20 % on n1, four elements 1 % smaller (803a6c3): signoff sim
+  from a clone: tt 0 C 6.427 % / 2.646, tt 100 C 6.536 / 2.649, ss 100 C 6.609 / 2.687, ff 0 C
+  6.462 / 2.645.
+- Attempt 6 (9a50193): ss 100 C 6.529 % / 2.675, ff 0 C 6.596 % / 2.633.
+- Attempt 7 (49c0333): ss 100 C 6.526 % / 2.665, ff 0 C 6.596 % / 2.623.
+- Kept: 803a6c3's plan (c8af631). Best: 6.609 % at ss with ff 6.462 %. The bench knew a step to
+  about 0.15 % (10 cycles after 16); not tried: a longer count (now 60 settle cycles, item 5
+  above) and single-element trims.
+
+**phase_error_mismatch (25 ps) with ota_offset (≤ 6 mV).** OTA by construction (tt, 30 seeds):
+- Attempt 1: loads, flip and output units x16 fins, pair x4: sigma 63.7 mV (weak inversion
+  raises gm/I 2.5x), nominal 40.9 mV.
+- Attempt 2: 4-high stacks of 4x fins: sigma 22.9 / 24.5 mV (gsel 1 / 0), nominal −0.22 mV.
+- Attempt 3 (kept, ef074d8): 8-high stacks of 8x fins, Rdeg 16.9k: 11.2 / 12.1 mV. Over 0 and
+  100 C: means −0.14 to −2.10 mV, sigma 10.00 to 14.08 mV; ota_offset 40.0 / 35.7 / 42.4 mV
+  (tt / ss / ff). Sigma falls as 1/√area; 2 mV needs about 2000x the first cut's area. Only an
+  offset trim set at start-up through the comparator holds it; it needs trim ports on the OTA, a
+  sequencer state and the model's trim: not built.
+- Mismatch bench, committed method: tt 92.8 ps (mean −5.6, sigma 29.1; nominal +0.57), ff
+  106.5 ps; ss 94.5 ps with the first edge-weight form. Shares at tt (|mean| + 3 sigma): qspd
+  6.2, OTA 36.5, comparator 3.7, bias 9.1, reference buffers 72.6, divider 2.5 ps. ref_buf's
+  squaring stages' trip mismatch dominates (seeds 1 and 2: 41 ps of I/Q error); not mended.
+
+**Duty at ff 100 C** (outside CI's corners). `quadlock.py buffer --corner ff --ndiv 28 --temp 100`:
+nominal 48.73 %, seeds 47.67 to 49.81 %, duty_low missed by 0.33 % (N = 32: 48.05 to 49.93 %).
+Cause: the loop centres clk_out's area; the edges' shapes differ by about 0.9 ps a period.
+- Attempt 1: sense path at 5 kohm / 45 fF twice, 30 fF at va: va − vr 11.5 → 2.1 mV, duty 49.25 →
+  49.27 % (single copy).
+- Attempt 2: reference at 0.502 vdd: nominal 48.88 %, seeds 47.77 to 49.98 %; the shift ff needs
+  would put ss 0 C's highest seed near 51.7 %.
+- No third attempt. To try: sense a complementary clock and integrate the difference. Elsewhere
+  the bench met 48 to 52 % (tt 0/25/100 C, ss 0/100 C, ff 0 C; seeds 48.86 to 51.20 %, edge 7.6
+  to 17.2 ps; working tree of 03:15 to 04:30 UTC, ring tuning then in progress); signoff sim buffer at tt, N = 32 (clone at 4eef13f): 49.061 / 50.668 %, 10.82 ps.
+  ss 0 C seed 11 settles late (71.4 → 50.2 %), read about 0.1 % high at cycle 34.
+
+### The crossings
+
+Each block's shortest bench (comparator, bias_start, refpath, detector, divider, ring) once,
+outside CI, on the tree from 03:47 UTC (head e4fb950 and later commits as they landed), by a
+scratch runner with six [[corner]] stanzas appended to a scratch copy of the configuration:
+
+    signoff sim CONFIG BENCH --corner x_CROSSING -j 1 --out DIR --at temp=T
+
+| crossing | process | vdd | temp | rscale = cscale |
+|---|---|---|---|---|
+| ss_cold_lowv | ss | 0.665 V | 0 C | 1.2 |
+| ff_hot_lowv | ff | 0.665 V | 100 C | 0.8 |
+| ss_passives_0p8 | ss | 0.665 V | 100 C | 0.8 |
+| ff_passives_1p2 | ff | 0.735 V | 0 C | 1.2 |
+
+Not run: tt_passives_0p8 and tt_passives_1p2 (tt, 0.70 V, 25 C, R and C x 0.8 / x 1.2): 17 to 20
+minutes a crossing on the loaded machine left no time. Misses (listed, not mended):
+
+| crossing | row | value | limit | likely cause |
+|---|---|---|---|---|
+| ss_cold_lowv | ref_iq_error | −2.714 ps | ±2 | amplitude split ω·R·C, ref_buf's delay on amplitude, lower gain |
+| ss_cold_lowv | ref_duty_i | 49.761 % | 49.9 to 50.1 | REF_I's trip against its input's level; REF_Q inside |
+| ss_cold_lowv | div_compl_skew | 1.042 ps | ≤ 1 | slow edges at low supply |
+| ss_cold_lowv | coarse_step | 6.666 % | ≤ 6.5 | bank C x 1.2, ring device C not; 8.0 GHz on band 0 |
+| ss_cold_lowv | vmid_ripple | no figure | ≤ 0.1 mV | unit guard (item 28, since fixed) |
+| ff_hot_lowv | ref_duty_i | 50.122 % | 49.9 to 50.1 | as at ss cold, the other way |
+| ff_hot_lowv | coarse_coverage | 2.5961 | ≥ 2.6 | bank against device capacitance |
+| ss_passives_0p8 | det_ripple_2f | −20.45 dB | ≤ −30 | I and Q ripples no longer cancel; detector 0.146 mW, OTA offset −3.6 mV |
+| ss_passives_0p8 | ref_iq_error | −2.676 ps | ±2 | as at ss cold |
+| ss_passives_0p8 | coarse_coverage | 2.5358 | ≥ 2.6 | bank against device capacitance |
+| ss_passives_0p8 | ring_kvco | 0.4739 GHz/V | 0.8 to 1.25 | vsn 73.8 mV (120 to 127 elsewhere): footer likely out of saturation |
+| ff_passives_1p2 | coarse_step | 6.962 % | ≤ 6.5 | bank C x 1.2 against the ff ring |
+| ff_passives_1p2 | det_ripple_2f | −25.93 dB | ≤ −30 | passives against the transistor corner (0.082 mW, not compression) |
+
+Thin there: det_kpdg 0.324 V/rad and ring_kvco 1.206 GHz/V at ff_passives_1p2, coarse_step
+6.47 % at ff_hot_lowv. bias_startup and the comparator's rows (offset, kickback, reference gap
+0.107 to 0.185 mV) hold at every crossing run.
+
+### The wire study
+
+`make wires2x` (a036d8b) reruns the block benches and the loop at tt with every local net's wire
+load at 0.15 and 0.3 fF and prints each row's margin side by side. Trials so far, blocks only,
+each from a clean clone:
+
+| run | commit | what moved at 0.3 fF (0.15 fF → 0.3 fF) |
+|---|---|---|
+| `BENCHES=bias_start,refpath,divider` | f59d057 (light loads) | div2_duty 50.068 → 50.771 %; div_iq_n28 0.341 → −1.380 ps; div_compl_skew 0.248 → 0.420 ps; div78_fmax 30 → 22 GHz; ref rows within 0.02 ps and 0.01 %; bias_start refused (item 27) |
+| `BENCHES=ring` | fef31ae (first-cut ring) | coarse_coverage 2.6178 → 2.5483 (negative); fine_span 15.889 → 15.473 % (negative at both); range_7g0 at 0 C 0.4392 → 0.676; ring_kvco 1.076 → 1.074 GHz/V |
+| `BENCHES=comparator` | e4fb950 | cmp_kickback 0.0091 → 0.0074 mV; cmp_vref_gap 0.1151 → 0.1012 (0 C), 0.2281 → 0.2163 mV (100 C) |
+
+The ring trial predates the saturated footer and the new banks; the refpath and divider trial
+predates their real neighbours (vmid_ripple read 0 at both loads there). The fixed wire
+capacitance on the ring's nodes shrinks both the coverage and the fine span; they need margin for
+it (about 0.07 and 0.4 % on those cells). The detector's runs were not made. The whole run with
+the loop has not been made yet: no table of the loop's margins (static phase error, lock, spurs,
+power) at 0.3 fF exists.
+
+### Still open
+
+- The loop's static phase error on the new cells: 30.5 ps (ss, N = 28) and 60.1 ps (tt, N = 32)
+  in runs made before the 60-cycle ring count and the VREF_LF preset (items 5 and 26); not rerun.
+  The ss parked deck also read the loop's ring 12.5 MHz (0.18 %, about 1.2 fine LSB) fast of the
+  ring bench at the same codes.
+- The model gave no figures at tt, N = 32: "band 0: period not rising with the fine code" (the
+  ring bench's count at band 0, fine 0, 11.84 GHz against 14.02 GHz at fine 32, is wrong; the
+  check stays).
+- The fine LSB on the 8 GHz band is 0.131 to 0.141 % at tt and 0.26 % at ss 0 C (0.19 % before):
+  the sigma-delta's share of the jitter grows with it.
+- ref_duty_i misses 50 ± 0.1 % at the temperature crossings by hand (ss 0 C 49.81 %, ff 100 C
+  50.20 %); the drawn buffer already missed ff 100 C.
+- det_ripple_2f at ss 100 C has 3 to 4 dB of margin (−34.2 dB): bias_cgm's vbp and vbn units
+  differ by +1.4 % at ss and −1.3 % at ff.
