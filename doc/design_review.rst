@@ -8,6 +8,11 @@ cases through the design and kept only the faults it could show. The findings DR
 listed below with the case that fails, the fix taken into the architecture (or the reason there
 is none), the bench row or test that covers the fix, and its state.
 
+The states were last read after the work on corners, mismatch and doubled wire loads. Its
+figures come from working runs (a bench at one corner, or ``signoff sim`` of one bench from a
+clone), not from a sign-off run; *meiri-quadlock: design notes*, section "Corners, mismatch and
+wire loads", records them with their runs.
+
 Bench and row names are those of ``signoff/quadlock.toml`` and ``signoff/quadlock.limits.toml``.
 A row is judged at every corner unless its entry says otherwise, and a row that misses its limit
 is listed with its value in ``signoff/pending``. Tests named ``test_*`` are the known-answer
@@ -42,24 +47,31 @@ Findings
      - serious
      - The pin is terminated in 50 ohm to vss inside ``ref_ppf``, ``ref_buf`` inputs are
        AC-coupled and self-biased, and VMID is DC only and decoupled.
-     - ``refpath`` row ``vmid_ripple`` at 0 dBm. The bench leaves VMID unloaded (DR-20), which
-       ``test_refpath_bench_loads_vmid_as_the_loop_does`` keeps as a listed miss.
-     - partly guarded
+     - ``refpath`` row ``vmid_ripple`` at 0 dBm, with VMID on its real loads (``qspd``'s load
+       resistors; ``loop_filter`` and ``cmp_sa`` now take VREF_LF): 0.0025 / 0.0059 / 0.0072 mV at
+       tt / ss / ff (working runs of this round); ``test_refpath_bench_loads_vmid_as_the_loop_does``
+       passes.
+     - guarded
    * - DR-2 A single-ended RC network cannot make four phases
      - One-sided polyphase drive gives 0.71, 1, 0.71 and 0 and no REF_Ib or REF_Qb.
      - serious
      - RC-CR network for I and Q, each ``ref_buf`` makes out and outb.
      - ``refpath`` rows ``ref_iq_error``, ``ref_skew_i``, ``ref_skew_q``, ``ref_duty_i``,
-       ``ref_duty_q``; ``test_refpath.py``. ``ref_iq_error`` is unmet at ss and ff.
+       ``ref_duty_q``; ``test_refpath.py``. With the real loads and the mended ``ref_buf`` (slew
+       capacitor on the first stage, doubled second stage, Rq 0.8 % up) ``ref_iq_error`` reads +0.79
+       / +0.14 / −0.85 ps at tt / ss / ff (working runs of this round). Listed, outside CI's
+       corners: −2.71 ps at ss, 0 °C, 0.665 V and −2.68 ps at ss, 100 °C, 0.665 V with R and C ×
+       0.8; ``ref_duty_i`` 49.81 % at ss, 0 °C and 50.20 % at ff, 100 °C (by hand).
      - guarded
    * - DR-3 Comparator errors missing from the phase-error budget
      - At 2.65 ps per mV a 5 mV sigma offset is 40 ps at 3 sigma.
      - serious
      - Kpd*G raised to about 0.4 V/rad, auto-zeroed preamp, input RC at most 50 MHz, comparator
        clocked T/8 off the sampling grid, a 6 ps budget line.
-     - ``comparator`` rows ``cmp_offset`` and ``cmp_kickback``; ``test_comparator.py``. Not
-       built yet: the mismatch bench (row ``phase_error_mismatch``) and the loop run with the
-       comparator clock at four quarter-cycle positions.
+     - ``comparator`` rows ``cmp_offset`` and ``cmp_kickback``; ``test_comparator.py``; the
+       ``mismatch`` bench's comparator share of ``phase_error_mismatch``, 3.7 ps at tt and 2.6 ps at
+       ff (working runs of this round). Not built yet: the loop run with the comparator clock at
+       four quarter-cycle positions.
      - partly guarded
    * - DR-4 A dead-zone integral path could not close 25 ps
      - A ±1.5 LSB dead zone leaves up to ±20 ps, and at ss the steps overshoot the window.
@@ -75,10 +87,11 @@ Findings
      - serious
      - OTA gain switched by N/32, G tracking the ring's gm/I through shared bias, loop gain
        within −20 %/+25 %, pole near 3 K.
-     - ``detector`` rows ``det_kpdg``, ``det_g_ratio``, ``lf_pole``; ``ring`` row ``ring_kvco``;
-       ``test_detector.py``; ``model`` rows ``jtf_bandwidth`` and ``jtf_peaking`` at every corner
-       (``test_model.py``). Not built: the runs with band 0 forced at ss and band 15 at ff.
-       ``ring_kvco`` is unmet at ss and ff, ``det_kpdg`` at ff and ``jtf_bandwidth`` at ss.
+     - ``detector`` rows ``det_kpdg``, ``det_g_ratio``, ``lf_pole``; ``ring`` row ``ring_kvco`` at 0
+       and 100 °C; ``test_detector.py``; ``model`` rows ``jtf_bandwidth`` and ``jtf_peaking`` at
+       every corner (``test_model.py``). ``ring_kvco`` reads 0.864 to 1.135 GHz/V and ``det_kpdg``
+       0.389 to 0.420 V/rad over the corners (working runs of this round); ``jtf_bandwidth`` has not
+       been rerun on the new ring. Not built: the runs with band 0 forced at ss and band 15 at ff.
      - partly guarded
    * - DR-6 Bank percentages and the search's count error
      - A binary coarse bank covers 2.4 steps, and a 1 % count error against 0.27 % of slack
@@ -86,10 +99,10 @@ Findings
      - serious
      - Thermometer coarse bank sized for equal ratio, fine span sized at the highest-capacitance
        band, re-centring from the settled fine code.
-     - ``ring`` rows ``coarse_step``, ``coarse_coverage``, ``fine_span``, ``fine_monotonic``,
-       ``range_7g0``, ``range_8g0``; ``test_ring.py``; ``tb_quadlock_ctrl`` cold starts at five
-       ring offsets across a band on the stand-in plant. Not built: model cold starts in 0.1 %
-       steps across a band.
+     - ``ring`` rows ``coarse_step``, ``coarse_coverage``, ``fine_span``, ``fine_rule``,
+       ``fine_monotonic``, ``range_7g0``, ``range_8g0``; ``test_ring.py``; ``tb_quadlock_ctrl`` cold
+       starts at five ring offsets across a band on the stand-in plant. ``coarse_step`` is unmet at
+       ss (DR-33). Not built: model cold starts in 0.1 % steps across a band.
      - partly guarded
    * - DR-7 Edge allowances exceeded the systematic line
      - A 51 % divide-by-7/8 duty skews I/Q by 20 ps and moves the balance by about 10 ps.
@@ -105,8 +118,11 @@ Findings
      - serious
      - The ring bench runs the vco with ``out_buf``, the 20 fF sampler and ``div2_tspc``
        attached, on ``bias_cgm``'s own vbn at each corner and temperature.
-     - ``ring`` bench; ``test_ring.py``. Not built yet: the loop deck with the OTA off and VCTRL
-       parked, counting within 0.5 LSB of the ring bench.
+     - ``ring`` bench; ``test_ring.py``. The bench counts after 60 cycles, once ``out_buf``'s duty
+       loop has settled (it moves the ring by 0.4 to 0.5 % until about cycle 50). Not built yet: the
+       loop deck with the OTA off and VCTRL parked, counting within 0.5 LSB of the ring bench; a
+       parked deck at ss, 100 °C read the loop's ring 12.5 MHz (0.18 %, about 1.2 LSB) fast of the
+       ring bench before that change.
      - partly guarded
    * - DR-9 A clamped fine code had no way back
      - At ff two 25 °C sleeps walk the fine code 72 LSB into its clamp.
@@ -176,15 +192,20 @@ Findings
      - The gap between VMID and the filter's rest voltage is 2.5 to 8.0 mV, 4 to 16 ps.
      - serious
      - Compare VCTRL with VREF_LF, a decoupled replica of the filter's divider.
-     - Not built yet: a row on the gap of at most 0.5 mV at both temperature ends.
-       ``loop_filter`` and ``cmp_sa`` still use VMID.
-     - open
+     - ``loop_filter`` makes VREF_LF from a decoupled replica of its divider (56 kohm to each rail,
+       2 pF); the park switch and ``cmp_sa`` use it. ``comparator`` row ``cmp_vref_gap`` at 0 and
+       100 °C, measured with the comparator clocked: +0.107 to +0.237 mV at the six corner ends
+       (working runs of this round), 0.107 to 0.185 mV at the crossings.
+     - guarded
    * - DR-18 The ring's Kvco followed the threshold
      - Kvco 0.52 / 1.08 / 1.36 GHz/V at ss / tt / ff puts the ss bandwidth near 6 MHz.
      - serious
      - A tuning whose gain tracks the bias, with the current-defining device in saturation.
-     - ``ring`` row ``ring_kvco`` (unmet at ss and ff). The ring is unchanged.
-     - open
+     - The footer works in saturation and carries vdd/2 over Rf plus VCTRL over Rt, each held by an
+       OTA. ``ring`` row ``ring_kvco`` at 0 and 100 °C: 1.135 / 0.946 (tt), 1.061 / 0.864 (ss),
+       1.092 / 0.938 GHz/V (ff) at 0 / 100 °C (working runs of this round). Listed, outside CI's
+       corners: 0.474 GHz/V at ss, 100 °C, 0.665 V with R and C × 0.8, where vsn falls to 73.8 mV.
+     - guarded
    * - DR-19 The loop bench called a ringing loop locked
      - tt, N = 28 printed 2.79 ps of static error while swinging −28 to +85 ps.
      - serious
@@ -198,16 +219,19 @@ Findings
      - serious
      - Measure VMID with its real loads (``qspd``, ``loop_filter``, ``cmp_sa``) or in the loop's
        window.
-     - ``test_refpath_bench_loads_vmid_as_the_loop_does`` (listed miss).
-     - open
+     - ``refpath`` row ``vmid_ripple`` with VMID's real loads: 0.0025 / 0.0059 / 0.0072 mV (working
+       runs of this round); ``test_refpath_bench_loads_vmid_as_the_loop_does`` passes. The figure is
+       printed in the row's unit so that signoff's unit guard takes microvolts.
+     - guarded
    * - DR-21 The output buffer's duty and edge had no rows
      - The edge is 22.3 ps at ss, 100 °C against 20 ps, and no row judged it.
      - serious
      - The specification's duty rows over the mismatch run, and an edge row.
-     - Not built yet: the ``buffer`` bench for rows ``duty_low``, ``duty_high`` and an edge row.
-       The ring bench prints ``duty_8g0_pct``, ``clk_out_rise_ps`` and ``clk_out_fall_ps``
-       unjudged.
-     - open
+     - ``buffer`` bench (loaded ring, ``out_buf``, 20 fF sampler, 30 seeds at each N): rows
+       ``duty_low``, ``duty_high`` and ``clk_out_edge`` (≤ 20 ps) at N = 28 and 32. Edge 7.6 to
+       17.2 ps over the corners (working runs of this round); ``out_buf``'s last stages are 24/19 and
+       66/53.
+     - guarded
    * - DR-22 The project's measurements had no tests
      - Spur, phase, lock and duty arithmetic ran untested.
      - serious
@@ -223,9 +247,10 @@ Findings
        4 times too large.
      - lesser
      - The bench instantiates ``loop_filter``.
-     - ``comparator`` row ``cmp_kickback``; ``test_kickback_bench_uses_the_loop_filter``
-       (listed miss). The error is pessimistic, so the row cannot pass falsely.
-     - open
+     - ``comparator`` row ``cmp_kickback`` through ``loop_filter`` itself: 0.0091 / 0.0084 / 0.0094 mV
+       at tt / ss / ff in working runs of this round (the stand-in read about 3.4 times more);
+       ``test_kickback_bench_uses_the_loop_filter`` passes.
+     - guarded
    * - DR-24 Halving at every reversal stopped frequency acquisition
      - A 4 % residual beats VCTRL at 10 MHz and eight flips take the step to 1/256 LSB.
      - serious
@@ -251,7 +276,8 @@ Findings
        acquisition from 1 LSB is judged in the model.
      - The loop bench's run time, measured in the README: 37.5 to 39.6 minutes a run in the
        clean-clone sign-off run at ced6b0a (about 31 alone), over the 30 (``loop_time`` in
-       ``signoff/pending``).
+       ``signoff/pending``). Since then the start run is gone (the wrapper reads DIV_Q at the
+       release) and the bias settle is 8 cycles instead of 16; not timed in a sign-off run yet.
      - partly guarded
    * - DR-27 The overshoot comparison was decided by one integer step
      - One 13 to 47 ps step of difference is a 20 to 50 % overshoot error.
@@ -265,44 +291,64 @@ Findings
      - 20 fF charged to VMID every cycle acts like 200 kohm and keeps half of the DR-17 gap.
      - serious
      - The comparator zeroes on VREF_LF, and the ring bench, the preset and the model use it.
-     - Not built yet: the gap row with the comparator clocked on its real reference.
-     - open
+     - ``cmp_sa`` zeroes on VREF_LF; the ring bench holds VCTRL at VREF_LF, the loop deck presets it
+       (and ``cmp_sa``'s input capacitors at their operating point) and the model reads the OTA's
+       transfer as VCTRL − VREF_LF. ``comparator`` row ``cmp_vref_gap`` at 0 and 100 °C with the
+       comparator clocked on its real reference (DR-17).
+     - guarded
    * - DR-29 The OTA's input offset swamped the static phase error
      - 20 threshold-mismatch seeds give 62 to 76 mV sigma at the OTA input, 64 to 78 ps sigma.
      - serious
      - OTA input sigma and systematic offset at most 2 mV, by degeneration, larger loads or an
        offset trim set at start-up.
-     - Not built yet: the mismatch bench's OTA share, row ``phase_error_mismatch``.
-     - open
+     - ``mismatch`` bench (30 fixed seeds): rows ``phase_error_mismatch`` and ``ota_offset``. Every
+       current-defining OTA device is an 8-high stack of 8× the fins: sigma 10.0 to 14.1 mV (from
+       60 mV). Unmet (working runs of this round): ``phase_error_mismatch`` 92.8 ps at tt, 106.5 ps at
+       ff (94.5 ps at ss with an earlier edge weighting), ``ota_offset`` 40.0 / 35.7 / 42.4 mV.
+       Open: the OTA needs an offset trim set at start-up through the comparator (not built);
+       ``ref_buf``'s squaring stages give the largest share, 72.6 ps at tt (not mended).
+     - partly guarded
    * - DR-30 Kvco followed temperature threefold
      - 0.48 GHz/V at ff, 100 °C to 1.47 GHz/V at tt, 0 °C, with the row run at one temperature.
      - serious
      - Hold Kvco at both temperature ends, by a bias-tracking tuning or a Kvco calibration.
-     - ``ring`` row ``ring_kvco`` at each corner's own temperature only; the row at 0 and
-       100 °C is not in the configuration.
-     - open
+     - ``ring`` row ``ring_kvco`` at ``temp = [0, 100]`` at every corner: 0.864 to 1.135 GHz/V
+       (working runs of this round), against 0.48 to 1.47 on the first cut (DR-18).
+     - guarded
    * - DR-31 The output buffer's duty missed 50 ± 2 % under mismatch
      - Up to 12 of 20 seeds fall outside 48 to 52 %.
      - serious
      - A duty-cycle correction loop in ``out_buf``.
-     - Not built yet: the ``buffer`` bench for rows ``duty_low`` and ``duty_high`` over 30 seeds.
-     - open
+     - A duty-cycle correction loop in ``out_buf`` (clk_out averaged against vdd/2, correcting legs
+       on the first stage). ``buffer`` rows ``duty_low`` and ``duty_high`` over 30 seeds at each N:
+       48.86 to 51.20 % at tt, ss 0 and 100 °C, ff 0 °C (working runs of this round). Listed,
+       outside CI's corners: ff, 100 °C, N = 28 gives 47.67 % (the loop centres clk_out's area, not
+       its mid-level crossing); two attempts recorded.
+     - guarded
    * - DR-32 Light bench loads hid misses
      - ``div2_iq`` loaded by ``qspd``'s gates gives +3.4 to +5.7 ps of I/Q error against ±2 ps.
      - serious
      - Every block bench drives and loads its block with its real neighbours on a ``bias_cgm``
        instance, and output ports carry their wire load.
-     - ``test_detector_bench_runs_on_bias_cgm`` and
-       ``test_divider_bench_loads_the_chain_with_qspd`` (listed misses).
-     - open
+     - Block benches on ``pll_analog``'s own neighbours and a ``bias_cgm`` instance, wire loads on
+       the leaves' output ports, REF_I a net in ``pll_analog``. ``div2_iq`` mended (equal dummy
+       loads, 5:4 outputs, weak pairs): ``div_iq_n28`` +0.11 / −1.08 / +0.53 ps, ``div_compl_skew``
+       0.75 / 0.92 / 0.62 ps; ``det_kpdg`` on ``bias_cgm`` 0.395 / 0.367 / 0.392 V/rad before the
+       stacked OTA (tt / ss / ff, working runs of this round).
+       ``test_detector_bench_runs_on_bias_cgm`` and ``test_divider_bench_loads_the_chain_with_qspd``
+       pass.
+     - guarded
    * - DR-33 The frequency plan's rows aimed at the wrong corners
      - The rule span ≥ 2 × step + 3 % fails at ss where the fixed 16 % row passes.
      - serious
      - A row for the rule beside the 16 % row, re-centring inside codes 72 to 183, a bank plan
        that holds the step at ss and the coverage at ff.
-     - ``ring`` rows ``coarse_step``, ``coarse_coverage``, ``fine_span``, ``range_7g0``. The
-       logic and the ring bench re-centre inside 72 to 183. Not built yet: the rule's row and the
-       bank plan.
+     - ``ring`` rows ``coarse_step``, ``coarse_coverage``, ``fine_span``, ``fine_rule`` (span − 2 ×
+       largest step − 3 % ≥ 0 at each corner), ``range_7g0``. The logic and the ring bench re-centre
+       inside 72 to 183. The bank elements are part metal, part MOS capacitor: coverage 2.64 to 2.69
+       at every corner end (working runs of this round). Open: ``coarse_step`` at ss, 100 °C,
+       6.609 % against 6.5 (two trims gave 6.53 % at ss and 6.60 % at ff); the margin is within the
+       bench's resolution of about 0.15 % a step at its earlier 10-cycle count.
      - partly guarded
 
 Lesser findings
