@@ -120,7 +120,8 @@ def log_interp(f, fs, vs):
 def spectra(parts, loop, f=GRID):
     """Output phase density (rad^2/Hz, one-sided) of every source, from measured parts.
 
-    parts: ring_white (rad^2/s^2/Hz), ring_flicker [(c, slope)], c_vbn (rad/s/V), vbn (f, V/rtHz),
+    parts: ring_white (rad^2/s^2/Hz), ring_flicker [(c, slope)], c_vbn and c_trim (rad/s/V at
+    the footer's two gates), vbn and trim (f, V/rtHz at those gates),
     detector (f, V/rtHz at VCTRL), reference_edge_s, divider_edge_s."""
     n = loop["ndiv"]
     w2 = (2 * math.pi * f) ** 2
@@ -129,11 +130,12 @@ def spectra(parts, loop, f=GRID):
     for c, slope in parts["ring_flicker"]:
         ring_open = ring_open + c * c * (1e6 / f) ** slope / w2
     vbn = log_interp(f, *parts["vbn"]) ** 2
+    trim = log_interp(f, *parts["trim"]) ** 2
     det = log_interp(f, *parts["detector"]) ** 2
     det_theta = det * np.abs(1 + 1j * f / loop["pole_hz"]) ** 2 / loop["kpdg_v_per_rad"] ** 2
     return {
         "ring": ring_open * e2,
-        "bias": parts["c_vbn"] ** 2 * vbn / w2 * e2,
+        "bias": (parts["c_vbn"] ** 2 * vbn + parts["c_trim"] ** 2 * trim) / w2 * e2,
         "reference": n * n * sampled_density(f, parts["reference_edge_s"], loop["fref"], REFERENCE_EDGES) * h2,
         "detector": n * n * det_theta * h2,
         "sigma_delta": sigma_delta_density(f, loop["fine_lsb_hz"], loop["fref"]) * e2,
@@ -164,9 +166,11 @@ def measure_parts(env, loop, log=None):
     say(f"ring at coarse {coarse}, fine {fine}: {f_ring/1e9:.4f} GHz, vbn {vbn*1e3:.1f} mV")
     r = noise.ring_noise(env, coarse, fine, vbn, f_ring)
     say(f"ring sensitivity: Kvco from the kicks on vsn {abs(r['c_vctrl'])/2/math.pi/1e9:.3f} GHz/V, "
-        f"vbn to frequency {abs(r['c_vbn'])/2/math.pi/1e9:.2f} GHz/V")
+        f"footer gate to frequency {abs(r['c_vbn'])/2/math.pi/1e9:.2f} GHz/V, "
+        f"trim gate {abs(r['c_trim'])/2/math.pi/1e9:.2f} GHz/V")
     parts = {"ring_white": r["white"], "ring_flicker": r["flicker"], "c_vbn": r["c_vbn"],
-             "vbn": noise.bias_noise(env), "detector": noise.detector_noise(env, loop["ndiv"]),
+             "c_trim": r["c_trim"], "vbn": noise.bias_noise(env, noise.FOOTER_GATE),
+             "trim": noise.bias_noise(env, noise.TRIM_GATE), "detector": noise.detector_noise(env, loop["ndiv"]),
              "divider_edge_s": divider_edge_jitter(env.vdd, env.temp), "coarse": coarse,
              "fine": fine, "f_ring": f_ring, "kvco_isf_hz_per_v": abs(r["c_vctrl"]) / (2 * math.pi)}
     edge, vrms, slope, referred = noise.reference_noise(env)

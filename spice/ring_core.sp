@@ -39,8 +39,11 @@ Nxa  xa   ga   vdd  vdd pmos_lvt nfin=16   $ 20 uA at 1.25 uA a fin, as the load
 Rf   xa   vss  {17.5k*rscale}              $ vdd/2 / 17.5 kohm = 20 uA
 Nma  nd   ga   vdd  vdd pmos_lvt nfin=16   $ 1:1 copy of Nxa
 Nd   nd   nd   vss  vss nmos_lvt nfin=12   $ diode of the fixed part: 1.7 uA a fin, as Nf
-Rbf  nd   vfix {16k*rscale}                $ 16 nV/sqrt(Hz); with Cbf a 2 MHz corner
-Cbf  vfix vss  {5p*cscale}                 $ 10 pF took 0.2 ps more off the jitter but doubled the start-up settle
+Rbf  nd   vfix {16k*rscale}                $ 16 nV/sqrt(Hz); with Cbf a 250 kHz corner
+Cbf  vfix vss  {40p*cscale}                $ Nf moves the ring ~100 GHz/V: below the loop's bandwidth the filter's kT/C sets the jitter; 5 pF gave 4.6 ps
+Nbyp nd   enb  vfix vss nmos_lvt nfin=32   $ shorts Rbf while the ring is off (bias settle, standby): Cbf settles through Nd's 1/gm in ~0.2 us
+Nie  enb  en   vss  vss nmos_lvt nfin=1    $ en inverter for the bypass gate, minimum size
+NPie enb  en   vdd  vdd pmos_lvt nfin=1    $ en inverter
 Nf   vsn  vfix vss  vss nmos_lvt nfin=343  $ 28.6 x Nd: 0.57 mA at tt; saturated down to vsn ~0.1 V
 * trim part: OTA b holds xb at vctrl, so Nxb carries vctrl/Rt; Nmb copies it into the diode Ntd
 Ntb  tb   vbn  vss  vss nmos_lvt nfin=2    $ tail as Nta
@@ -71,6 +74,7 @@ Cw_xa xa vss {cwire}
 Cw_ga ga vss {cwire}
 Cw_nd nd vss {cwire}
 Cw_vfix vfix vss {cwire}
+Cw_enb enb vss {cwire}
 Cw_tb tb vss {cwire}
 Cw_lb lb vss {cwire}
 Cw_xb xb vss {cwire}

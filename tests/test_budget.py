@@ -69,8 +69,9 @@ def test_loop_delay_and_pole_add_peaking():
 
 
 def parts(**over):
-    p = {"ring_white": 3e5, "ring_flicker": [(150.0, 1.0)], "c_vbn": 9e10,
+    p = {"ring_white": 3e5, "ring_flicker": [(150.0, 1.0)], "c_vbn": 9e10, "c_trim": 2e10,
          "vbn": (np.array([1e3, 1e10]), np.array([1e-8, 1e-8])),
+         "trim": (np.array([1e3, 1e10]), np.array([3e-8, 3e-8])),
          "detector": (np.array([1e3, 1e10]), np.array([5e-8, 5e-8])),
          "reference_edge_s": 1e-12, "divider_edge_s": 0.3e-12}
     p.update(over)
@@ -99,7 +100,7 @@ def test_ring_line_scales_with_its_noise():
 def test_kick_response_sign_and_size():
     f0, steps = 8e9, 400
     period = 1 / f0
-    t = np.arange(0, 60 * period, period / steps)
+    t = np.arange(0, (noise.SETTLE + 20) * period, period / steps)
     kicks = [noise.SETTLE * period + 0.1e-12 + k * noise.GAP * period + k * period / 4 for k in range(4)]
     delay = np.zeros_like(t)
     for tk in kicks:
@@ -144,20 +145,22 @@ def test_missing_loop_key_raises():
         budget.estimate(None, {"K": 1e8})
 
 
-@pytest.mark.parametrize("log,ok", [("vbn_op = 0.3391\ngate_op = 0.3391\n", True),
-                                    ("vbn_op = 0.3391\ngate_op = 0.3300\n", False),
+@pytest.mark.parametrize("node", ["vfix", "nt"])
+@pytest.mark.parametrize("log,ok", [("vbn_op = 0.3391\ngate_op = 0.2950\n", True),
+                                    ("vbn_op = 0.3391\ngate_op = 0.0200\n", False),
+                                    ("vbn_op = 0.3391\ngate_op = 0.6900\n", False),
                                     ("vbn_op = 0.3391\n", False),
-                                    ("vbn_op = 0.0100\ngate_op = 0.0100\n", False)])
-def test_footer_gate_noise_needs_the_gate_at_vbn(monkeypatch, log, ok):
+                                    ("vbn_op = 0.0100\ngate_op = 0.2950\n", False)])
+def test_footer_gate_noise_needs_a_running_bias_and_converter(monkeypatch, log, ok, node):
     f, v = np.array([1e3, 1e10]), np.array([1e-7, 1e-9])
 
     def fake(env, lines, output, *a, **k):
-        assert output == "v(xr.vbn_filtered)" and any(" ring_core" in x for x in lines)
+        assert output == f"v(xr.{node})" and any(" ring_core" in x for x in lines)
         return {"frequency": f, "onoise_spectrum": v, "log": log}
 
     monkeypatch.setattr(noise, "run_noise", fake)
     if ok:
-        assert noise.bias_noise(None)[1][0] == pytest.approx(1e-7)
+        assert noise.bias_noise(None, node)[1][0] == pytest.approx(1e-7)
     else:
         with pytest.raises(common.SimError):
-            noise.bias_noise(None)
+            noise.bias_noise(None, node)

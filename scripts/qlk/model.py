@@ -102,7 +102,10 @@ def ring_params(env, ndivs, preset=None):
     if any(f128[c + 1] >= f128[c] for c in range(15)):
         raise common.SimError(f"model: ring bands not falling with the coarse code: {f128}")
     targets = {n: preset[n][0] if n in preset else target_band(f128, n * 250e6) for n in ndivs}
-    bands = sorted({0, 15, *targets.values()})
+    # sampled bands: the slowest, the targets and one faster than the fastest target, which is as far
+    # as the search (from the slow end) and re-centring go; faster bands take that band's curve (at
+    # tt, band 0 at fine 0 is near 14 GHz, where clk_out no longer follows the ring)
+    bands = sorted({max(0, min(targets.values()) - 1), 15, *targets.values()})
     samples = {}
     for b in bands:
         fs = [f128[b] if c == 128 else ring_f(env, b, c) for c in FINE_CODES]

@@ -25,20 +25,25 @@ KICK_NODES = {"out0": ("out0", 0.05e-15), "out1": ("out1", 0.05e-15), "out2": ("
               "xs2": ("xring.xs2", 0.01e-15), "vsn": ("xring.vsn", 0.05e-15)}
 KICKS = 32           # kicks a node, spread over one cycle
 GAP = 3              # cycles from one kick to the next: the ring's amplitude settles within two
-SETTLE = 16          # cycles before the first kick
+SETTLE = 40          # cycles before the first kick: out_buf's duty loop moves the ring until about cycle 40
 STEPS = 200          # time steps a cycle (jitter accuracy)
 WIDTH = 2e-12        # triangular kick, base width
 
-FOOTER_GATE = "vbn_filtered"   # Nf's gate in ring_core: vbn through the cell's RC low-pass
+FOOTER_GATE = "vfix"   # Nf's gate in ring_core: the fixed V-to-I's mirror through the cell's RC low-pass
+TRIM_GATE = "nt"       # Nc's gate: the trim V-to-I's mirror, VCTRL over Rt, unfiltered
+KICKED = {"out0", "out1", "out2", "xs0", "xs1", "xs2", "vsn"}
 
 DEVICE = re.compile(r"^\s*(N\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+([np]mos_\w+)\s+nfin\s*=\s*(\d+)", re.I)
 
 
 def ring_devices(netlist_text):
-    """ring_core's transistors from the netlist."""
-    out = cell_devices(netlist_text, "ring_core")
+    """ring_core's transistors on the ring's own nodes (drain or source on a kicked node): the
+    inverters, their series devices and the footer.  The V-to-I converters' noise reaches the ring
+    through the footer's gates, and bias_noise measures it there."""
+    out = {n: d for n, d in cell_devices(netlist_text, "ring_core").items()
+           if d[0] in KICKED or d[2] in KICKED}
     if len(out) < 6:
-        raise common.SimError(f"ring_core: only {len(out)} transistors read from the netlist")
+        raise common.SimError(f"ring_core: only {len(out)} transistors on the ring's nodes read from the netlist")
     return out
 
 
@@ -63,11 +68,11 @@ def isf_run(env, coarse, fine, vbn, f_ring, nodes, tag):
     tstop = math.ceil(tstop / step) * step
     d = [f"* ring sensitivity: loaded vco at coarse {coarse}, fine {fine}", f".include {env.header}",
          f".include {env.netlist}", f".include {ROOT / 'spice' / 'vco.sp'}", "Vdd vdd 0 {vdd}"]
-    ic = []
+    ic = [f"v(vdd)={env.vdd}"]
     for i in range(len(nodes) + 1):
-        d += ring._lines(i, coarse, fine, "{vdd/2}", vbn)
-        ic += [f"v(xv{i}.out0)={env.vdd}", f"v(xv{i}.out1)=0", f"v(xv{i}.out2)={env.vdd}",
-               f"v({ring.footer_gate(i)})={vbn:.6f}"]
+        d += ring._lines(i, coarse, fine, f"{ring.vref_lf(env.vdd):.6f}", vbn)
+        ic += [f"v(xv{i}.out0)={env.vdd}", f"v(xv{i}.out1)=0", f"v(xv{i}.out2)={env.vdd}"]
+        ic += ring.presets(env, ring.ring_path(i))
     for i, name in enumerate(nodes, start=1):
         node, charge = KICK_NODES[name]
         d.append(f"Ik{i} 0 xv{i}.{node} PWL({_kick_pwl(kicks, charge)})")
@@ -197,7 +202,7 @@ def device_noise(env, devices, points):
                       f"F{j}_{n} 0 sum Vi{j}_{n} 1"]
             vec += [f"onoise_{inst}", f"onoise_{inst}_1overf"]
     lines += ["Rsum sum 0 1 noisy=0", "Vin vin 0 0 AC 1", "Rin vin 0 1 noisy=0"]
-    gates = [n for n in names if devices[n][1] in (FOOTER_GATE, "vctrl")]
+    gates = [n for n in names if devices[n][1] in (FOOTER_GATE, TRIM_GATE)]
     at_op = []
     for j in range(len(points)):
         for n in gates:
@@ -241,7 +246,10 @@ def ring_noise(env, coarse, fine, vbn, f_ring, parallel=2):
     Returns a dict: white (rad^2/s^2 per Hz: S_phi(f) = white / (2 pi f)^2), flicker (a list of
     (c, slope): S_phi(f) = c^2 (1 MHz / f)^slope / (2 pi f)^2, one for each device), c_vbn and
     c_vctrl (rad/s per volt on Nf's and Nc's gates, averaged over the cycle), the sensitivity of
-    each node against phase, and each device's share."""
+    each node against phase, and each device's share.  c_vbn is the sensitivity to Nf's gate
+    (FOOTER_GATE); c_vctrl is the sensitivity to Nc's gate times d v(nt) / d VCTRL, read from the
+    trim V-to-I's operating points 25 mV either side of VREF_LF; c_trim is the sensitivity to Nc's
+    gate itself."""
     from concurrent.futures import ThreadPoolExecutor
     groups = [["out0", "out1", "out2"], ["xs0", "xs1", "xs2", "vsn"]]
     with ThreadPoolExecutor(max_workers=max(1, parallel)) as pool:
@@ -260,12 +268,13 @@ def ring_noise(env, coarse, fine, vbn, f_ring, parallel=2):
     period = float(np.median(np.diff(c0[SETTLE:])))
     start = c0[-3]
     theta = (np.arange(POINTS) + 0.5) / POINTS
+    levels = ring.bias_levels(env)
     points = []
     for th in theta:
         tj = start + th * period
         v = {n: float(np.interp(tj, t, probes[:, k])) for k, n in enumerate(PROBES)}
-        v.update({"vdd": env.vdd, "vss": 0.0, "en": env.vdd, "vbn": vbn, FOOTER_GATE: vbn,
-                  "vctrl": env.vdd / 2})
+        v.update({"vdd": env.vdd, "vss": 0.0, "en": env.vdd, FOOTER_GATE: levels[FOOTER_GATE],
+                  TRIM_GATE: levels[TRIM_GATE]})
         points.append(v)
     devices = ring_devices(env.netlist_text)
     missing = {x for d in devices.values() for x in d[:4]} - set(points[0])
@@ -287,31 +296,38 @@ def ring_noise(env, coarse, fine, vbn, f_ring, parallel=2):
         fl.append((c, e))
         share[n] = (w, c * c)
     by_gate = {devices[n][1]: n for n in gm}
-    missing = [g for g in (FOOTER_GATE, "vctrl") if g not in by_gate]
+    missing = [g for g in (FOOTER_GATE, TRIM_GATE) if g not in by_gate]
     if missing:
         raise common.SimError(f"ring_core: no device gated by {', '.join(missing)}")
     c_vbn = float(np.mean(s_at["vsn"] * gm[by_gate[FOOTER_GATE]]))
-    c_vctrl = float(np.mean(s_at["vsn"] * gm[by_gate["vctrl"]]))
-    return {"white": w_total, "flicker": fl, "c_vbn": c_vbn, "c_vctrl": c_vctrl, "f": 1 / period,
+    c_trim = float(np.mean(s_at["vsn"] * gm[by_gate[TRIM_GATE]]))
+    dv = 0.025
+    gain = (ring.bias_levels(env, dv=dv)[TRIM_GATE] - ring.bias_levels(env, dv=-dv)[TRIM_GATE]) / (2 * dv)
+    if not gain > 0:
+        raise common.SimError(f"ring_core: Nc's gate does not rise with VCTRL ({gain:.4f} V/V)")
+    c_vctrl = c_trim * gain
+    return {"white": w_total, "flicker": fl, "c_vbn": c_vbn, "c_trim": c_trim, "c_vctrl": c_vctrl, "f": 1 / period,
             "sensitivity": sens, "share": share, "theta": theta, "points": points}
 
 
-def bias_noise(env):
-    """Noise density at the ring's footer gate (V/sqrt(Hz)) against frequency: bias_cgm's vbn
-    through ring_core's low-pass, its resistor's noise included, at the operating point.  The
-    ring is parked (en = 0) so that it has one; parked, its devices reach that node only through
-    Nf's gate capacitance against the filter's."""
+def bias_noise(env, node=FOOTER_GATE):
+    """Noise density (V/sqrt(Hz)) against frequency at one of the ring's footer gates: Nf's
+    (FOOTER_GATE: the fixed V-to-I, its divider, OTA and Rf, through the cell's RC low-pass) or
+    Nc's (TRIM_GATE: the trim V-to-I and Rt, VCTRL held), with bias_cgm's vbn on the converters'
+    tails, at the operating point.  en is high, as in a running ring, so that the filter's bypass
+    is open; the ring's DC point is then its balanced one, which .noise needs and a transient never
+    visits, and which loads the footer's gates only through Nf's and Nc's gate capacitance."""
     lines = ["Vdd vdd 0 {vdd} AC 1", "xb vdd 0 vdd vbn vbp vbias vmid bias_cgm",
              ".nodeset v(vbn)=0.34 v(vbp)=0.36 v(vbias)=0.34 v(vmid)=0.35",
-             "Ven en 0 0", "Vc vc 0 {vdd/2}", "xr vdd 0 vc vbn en o0 o1 o2 ring_core"]
-    gate = f"xr.{FOOTER_GATE}"
-    r = run_noise(env, lines, f"v({gate})", "vdd", ["onoise_spectrum"], "vbn", 1e3, 1e10, 10,
+             "Ven en 0 {vdd}", "Vc vc 0 {vdd/2}", "xr vdd 0 vc vbn en o0 o1 o2 ring_core"]
+    gate = f"xr.{node}"
+    r = run_noise(env, lines, f"v({gate})", "vdd", ["onoise_spectrum"], f"footer_{node}", 1e3, 1e10, 10,
                   ["let vbn_op = v(vbn)", f"let gate_op = v({gate})", "print vbn_op gate_op"])
     vbn, gate_op = common.need(common.parse_meas(r["log"]), "vbn_op", "gate_op")
     if vbn < 0.2:
         raise common.SimError(f"bias noise run: vbn {vbn:.4f} V, the bias is not running")
-    if abs(gate_op - vbn) > 1e-3:
-        raise common.SimError(f"bias noise run: the footer gate sits at {gate_op:.4f} V, vbn at {vbn:.4f} V")
+    if not 0.1 < gate_op < 0.6:
+        raise common.SimError(f"bias noise run: the footer gate {node} sits at {gate_op:.4f} V: its V-to-I is not running")
     return r["frequency"], r["onoise_spectrum"]
 
 

@@ -7,7 +7,7 @@ from . import common
 
 ROOT = common.ROOT
 TARGETS = {"7g0": 7.0e9, "8g0": 8.0e9}
-SETTLE = 60          # cycles before the count: out_buf's duty loop moves the ring by 0.4 to 0.5 % until about cycle 50
+SETTLE = 40          # cycles before the count: out_buf's duty loop moves the ring by 0.4 to 0.5 % in its first 16 cycles, < 0.03 % after 40
 COUNT = 10           # cycles counted
 DV_KVCO = 0.025      # VCTRL step either side of VMID for Kvco
 T_START = 0.25e-9    # en rises at 20 ps; the ring's first cycles
