@@ -1,4 +1,5 @@
 import os
+import threading
 import re
 import subprocess
 import sys
@@ -80,7 +81,16 @@ class Env:
 
 
 def write_spiceinit(folder):
-    Path(folder, ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n")
+    """The folder's ngspice start-up file, replaced whole: runs in parallel threads share the
+    folder, and a file truncated under a starting ngspice left it without the model (seen in the
+    jitter budget's two sensitivity runs)."""
+    text = f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n"
+    path = Path(folder, ".spiceinit")
+    if path.exists() and path.read_text() == text:
+        return
+    tmp = Path(folder, f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    tmp.write_text(text)
+    os.replace(tmp, path)
 
 
 DONE = re.compile(r"^\s*(Total analysis time|Total elapsed time)", re.M)
