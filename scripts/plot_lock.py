@@ -43,9 +43,9 @@ def main():
         a.grid(alpha=0.3)
     ax[0].axhline(0, color="k", lw=0.5)
     ax[0].set_ylabel("phase error (ps)\nDIV_I - REF_I")
-    ax[1].plot((t[keep] - c["release"]) * 1e9, (rec["v(xpll.vctrl)"][keep] - rec["v(xpll.vmid)"][keep]) * 1e3,
+    ax[1].plot((t[keep] - c["release"]) * 1e9, (rec["v(xpll.vctrl)"][keep] - rec["v(xpll.vref_lf)"][keep]) * 1e3,
                lw=0.4)
-    ax[1].set_ylabel("VCTRL - VMID\n(mV)")
+    ax[1].set_ylabel("VCTRL - VREF_LF\n(mV)")
     ax[2].step(tr, c["fine"], where="post", lw=0.8)
     if len(tr) >= 8:
         ax[2].plot(tr[7:], measure.averaged(c["fine"], 8), lw=0.8, color="C3", label="8-cycle mean")
