@@ -34,6 +34,42 @@ def from_logs(r):
     return "; ".join(out)
 
 
+def run_folders(r):
+    """The run folders a row is judged in: each corner of the row, with its temperatures or N."""
+    at = r.get("at", {})
+    out = []
+    for c in r.get("corners", ["tt", "ss", "ff"]):
+        if "temp" in at:
+            out += [f"{c}_temp_{t}" for t in at["temp"]]
+        elif "ndiv" in at:
+            out += [f"{c}_ndiv_{n}" for n in (at["ndiv"] if isinstance(at["ndiv"], list) else [at["ndiv"]])]
+        else:
+            out.append(c)
+    return out
+
+
+def logs_values(r):
+    """A row's values read from the command logs of a run whose report was not written (the run
+    stopped, or was read before its faults ended): (where, value or None) for each run folder."""
+    bench, fig = r["figure"].split(".", 1)
+    out = []
+    for f in run_folders(r):
+        log, val = OUT / "spec" / bench / f / "command.log", None
+        if log.exists():
+            for line in log.read_text(errors="replace").splitlines():
+                if line.startswith(fig + " = "):
+                    val = float(line.split("=", 1)[1])
+        out.append((f.replace("_ndiv_", " ndiv=").replace("_temp_", " temp="), val))
+    return out
+
+
+def logs_state(r, vals):
+    if any(v is None for _, v in vals):
+        return "no value"
+    ok = all((r.get("min") is None or v >= r["min"]) and (r.get("max") is None or v <= r["max"]) for _, v in vals)
+    return "pass" if ok else "fail"
+
+
 def source(r):
     """Where a row's figure comes from: the model, the schematic (transistors) or the logic bench."""
     bench, fig = r["figure"].split(".", 1)
@@ -59,26 +95,40 @@ def main():
     """README's table of results from one sign-off run's values.csv and report.json."""
     run = sys.argv[1] if len(sys.argv) > 1 else "signoff run signoff/quadlock.toml"
     vals = defaultdict(list)
-    with open(OUT / "spec" / "values.csv") as fh:
-        for v in csv.DictReader(fh):
-            vals[v["row"]].append((v["where"], v["value"]))
-    rep = json.loads((OUT / "report.json").read_text())
     state, text = {}, {}
-    for name, chk in (rep["checks"].items() if isinstance(rep["checks"], dict) else []):
-        if name == "spec":
-            for it in chk["items"]:
-                state[it["name"]] = it["status"]
-                text[it["name"]] = it.get("text", "")
+    from_report = (OUT / "report.json").exists()
+    if from_report:
+        with open(OUT / "spec" / "values.csv") as fh:
+            for v in csv.DictReader(fh):
+                vals[v["row"]].append((v["where"], v["value"]))
+        rep = json.loads((OUT / "report.json").read_text())
+        for name, chk in (rep["checks"].items() if isinstance(rep["checks"], dict) else []):
+            if name == "spec":
+                for it in chk["items"]:
+                    state[it["name"]] = it["status"]
+                    text[it["name"]] = it.get("text", "")
+        source_words = ["report.json of that run are the source."]
+    else:
+        for r in rows():
+            got = logs_values(r)
+            vals[r["name"]] = got if any(v is not None for _, v in got) else []
+            bench = r["figure"].split(".", 1)[0]
+            state[r["name"]] = logs_state(r, got) if (OUT / "spec" / bench).exists() else "not run"
+            text[r["name"]] = "" if (OUT / "spec" / bench).exists() else "no [[bench]]" if bench in ("flow",) else ""
+        source_words = ["the command logs of that run's benches are the source (its report.json was not",
+                        "written when this table was made: the planted faults were still running)."]
     lines = [BEGIN, "",
-             f"Every figure below comes from one run of `make test` ({run}); values.csv and",
-             "report.json of that run are the source. Where a row has no value, its bench is not",
+             f"Every figure below comes from one run of `make test` ({run}); values.csv and"
+             if from_report else f"Every figure below comes from one run of `make test` ({run});",
+             *source_words, "Where a row has no value, its bench is not",
              "built yet or the run gave none (the state says which). `signoff/pending` gives each",
              "open row's reason. Unmet rows are marked **unmet**.", "",
              "| row | limit | unit | from | values (corner, condition) | state |", "|---|---|---|---|---|---|"]
     for r in rows():
         name = r["name"]
         v = vals.get(name, [])
-        shown = "; ".join(f"{w}: {float(x):.4g}" for w, x in v if x not in ("", None)) or from_logs(r) or "—"
+        shown = "; ".join(f"{w}: {float(x):.4g}" if x not in ("", None) else f"{w}: no value"
+                          for w, x in v) or from_logs(r) or "—"
         st = state.get(name, "not run")
         if r.get("stretch"):
             nums = [float(x) for _, x in v if x not in ("", None)]
@@ -87,6 +137,8 @@ def main():
             mark = "stretch: met" if inside else "stretch: not met"
         elif st == "pass":
             mark = "met"
+        elif st == "no value":
+            mark = "**unmet**: a run gave no value"
         elif "no [[bench]]" in text.get(name, ""):
             mark = "**unmet**: not built yet"
         else:

@@ -163,8 +163,18 @@ def ring_params(env, ndivs, preset=None):
         "kvco": kvco, "fine_lsb_hz": lsb}
 
 
-def detector_tran(env, name, d, gsel, settle=6, avg=2):
-    """The detector bench's qspd, OTA and filter on its ideal pulses, at either OTA gain."""
+def detector_tran(env, name, d, gsel, settle=6, avg=2, tmax=None):
+    """The detector bench's qspd, OTA and filter on its ideal pulses, at either OTA gain.  A run
+    stopped by a time step too small runs once more on half the largest step (ff: bias_cgm's enb
+    at one phase point)."""
+    if tmax is None:
+        try:
+            return detector_tran(env, name, d, gsel, settle, avg, detector.TMAX)
+        except common.SimError as e:
+            if "Timestep too small" not in str(e):
+                raise
+            log(f"model: {name}: time step too small; once more on {detector.TMAX / 2:.3e} s")
+            return detector_tran(env, name, d, gsel, settle, avg, detector.TMAX / 2)
     t1 = detector.T0 + settle * detector.T
     t2 = t1 + avg * detector.T
     lines = [common.deck_head(env, f"model detector {name}").rstrip()]
@@ -176,7 +186,7 @@ def detector_tran(env, name, d, gsel, settle=6, avg=2):
         ".save v(vpd) v(vlf)",
         f".meas tran vpd AVG v(vpd) from={t1:.6e} to={t2:.6e}",
         f".meas tran vlf AVG v(vlf) from={t1:.6e} to={t2:.6e}",
-        f".tran {detector.TMAX:.3e} {t2:.6e} 0 {detector.TMAX:.3e}",
+        f".tran {tmax:.3e} {t2:.6e} 0 {tmax:.3e}",
         ".end", ""]
     m = common.parse_meas(common.run_ngspice("\n".join(lines), env.dir, name))
     return common.need(m, "vpd", "vlf")
