@@ -54,11 +54,12 @@ def logs_values(r):
     bench, fig = r["figure"].split(".", 1)
     out = []
     for f in run_folders(r):
-        log, val = OUT / "spec" / bench / f / "command.log", None
-        if log.exists():
-            for line in log.read_text(errors="replace").splitlines():
-                if line.startswith(fig + " = "):
-                    val = float(line.split("=", 1)[1])
+        val = None
+        for log in (OUT / "spec" / bench / f / "command.log", OUT / "spec" / bench / f / "run.log"):
+            if log.exists():
+                for line in log.read_text(errors="replace").splitlines():
+                    if line.strip().startswith(fig + " = "):
+                        val = float(line.split("=", 1)[1])
         out.append((f.replace("_ndiv_", " ndiv=").replace("_temp_", " temp="), val))
     return out
 
@@ -132,7 +133,7 @@ def main():
         st = state.get(name, "not run")
         if r.get("stretch"):
             nums = [float(x) for _, x in v if x not in ("", None)]
-            inside = nums and all((r.get("min") is None or x >= r["min"]) and
+            inside = nums and len(nums) == len(v) and all((r.get("min") is None or x >= r["min"]) and
                                   (r.get("max") is None or x <= r["max"]) for x in nums)
             mark = "stretch: met" if inside else "stretch: not met"
         elif st == "pass":

@@ -1310,9 +1310,13 @@ real neighbours and doubled wire loads. Figures are from working runs of this ro
    7.015 after 60, 7.015 after 150; tt (5, 166): 7.960 / 7.921 / 7.920). The loop's preset codes
    were 2 to 3.5 fine LSB off what the loop's ring needed and the integral path was still walking
    in the loop's window: 30.5 ps at ss, N = 28 (clone at c6aa4b3, folder loop_n28_ss_100) and
-   60.1 ps at tt, N = 32 (clone at c93721a). Fix (1b46520): the ring bench counts after 60 cycles
-   (scripts/qlk/ring.py SETTLE), as does the jitter budget's sensitivity run. The loop runs have
-   not been repeated on it.
+   60.1 ps at tt, N = 32 (clone at c93721a). Fix (1b46520, then a5f406d): the ring bench counts
+   after 40 cycles (scripts/qlk/ring.py SETTLE; on the ring of a5f406d: tt (5, 166) 7.9104 /
+   7.9110 / 7.9097 GHz after 40 / 60 / 80 cycles, ss (1, 167) 7.0123 / 7.0106 / 7.0105), and so
+   does the jitter budget's sensitivity run (scripts/qlk/noise.py SETTLE). Loop runs on the tree of
+   1b46520 with 60 cycles (`python3 scripts/quadlock.py loop`, clones of 1b46520): tt, N = 32
+   codes (5, 157), locked, 9.76 ps, spurs -70.4 / -70.2 / -79.7 dBc, 2,288 s wall; ss, N = 28 codes
+   (1, 168), locked, 2.91 ps, model_settle_error 9.09 %, model_fine_error 0.031 LSB, 2,339 s wall.
 6. **The comparator's reference was VMID, not the filter's rest (DR-17, DR-28).** VREF_LF − VMID
    read −0.53 (tt 0 C), −2.45 (tt 25 C), −7.95 (tt 100 C), −3.26 (ss 0 C) and −10.49 mV (ss
    100 C). Fix (eccb07d, 7397f3a): a decoupled replica of the filter's divider inside loop_filter
@@ -1419,6 +1423,41 @@ real neighbours and doubled wire loads. Figures are from working runs of this ro
 28. **vmid_ripple had no figure when small.** 0.002249 mV at ss 0 C, 0.665 V was left "not
     measured" by signoff's unit-prefix guard. Fix (c986692): microvolt figures printed as their
     rows' unit (VMID ripple, kickback, reference gap).
+
+29. **The saturated footer made the bias line's noise the jitter.** The jitter budget at tt, N = 32
+    (`python3 scripts/budget.py --corner tt --ndiv 32` at 1b46520, after the budget's scripts
+    followed the new footer) gave 4.92 ps against 4 ps, 4.61 ps of it from the fixed part's gate
+    vfix: Nf, saturated at gm/I near 17 /V, moves the ring about 100 GHz per volt of its gate
+    (15 GHz/V for the triode footer), and below the loop's bandwidth a type-I loop leaves that
+    noise flat at (c / K)^2 S_v. Fix (a5f406d): Cbf 5 -> 40 pF (corner 2 MHz -> 250 kHz), with a
+    32-fin bypass across Rbf while en is low, so that the filter settles with the bias through
+    Nd's 1/gm in about 0.2 us and not through 16 kohm x 40 pF. Budget on it: tt 2.66 ps (bias
+    2.03), ss 3.94 ps (bias 3.05) in working runs; the rest of the bias term is the V-to-I's
+    flicker below 100 kHz (vfix 40 nV/sqrt(Hz) at 10 kHz, 20 at 100 kHz at tt).
+30. **The model refused the ring table at tt.** At band 0, fine 0 (about 14 GHz at tt) clk_out no
+    longer follows the ring (the count read 8.44 GHz after a retry), so the table was not
+    monotonic and the loop bench printed no model figures at tt, N = 32 (working run at 1b46520).
+    Fix (a5f406d): the model samples the slowest band, the targets and one band faster than the
+    fastest target, as far as the search and re-centring go; faster bands take that band's curve.
+31. **The loop bench's lock test failed on settled loops.** In the clean-clone sign-off run of
+    a5f406d, four of the six loop runs (tt N = 32, ss N = 28 and 32, ff N = 28) printed locked = 0
+    with the last 32 cycles' phase errors within 4.3 to 13.7 ps and final errors of 0.5 to 2.5 ps:
+    with the ring bench's codes now within a fraction of an LSB, the integral path reverses early
+    and its step level descends (5 -> 8 at tt, N = 32, cycles 42 to 60; 6 -> 8 at ss, N = 32)
+    inside the judged window, and the test asks for a constant level (DR-19). The runs' other
+    figures (spurs, phase error, power, the model comparison) are printed only when locked, so
+    those rows have no value there. Not mended: a run about 25 cycles longer (35 % more time, with
+    a loop run already over its 30 minutes) lets the ladder reach its last level first.
+32. **The model's detector run stopped at ff.** One phase point (m_det1_15) stopped with "time step
+    too small" at bias_cgm's enb with a 10 ps largest step, in the model bench and the loop bench
+    at ff (sign-off run of a5f406d), so neither printed model figures at ff. Fix (after that run):
+    such a run runs once more on half the step; the stopped deck ran through on 5 ps. The sign-off
+    run with the fix was not made in this round.
+33. **Parallel runs in one folder read a truncated ngspice start-up file.** The jitter budget's two
+    sensitivity runs at tt, N = 32 in that sign-off run stopped with "Unknown model type
+    bsimcmg_va": each run rewrote `.spiceinit`, and one started while the other had truncated it.
+    Fix (40b7b7c): the file is replaced whole, and only when it differs; a test reads it under
+    three parallel writers.
 
 ### Rows still unmet: attempts
 
