@@ -26,9 +26,9 @@ What is still open is listed in `signoff/pending`, each row with its reason.
  ref_ppf (CR: I, RC: Q, ref/2: late) --> ref_buf x3 --> REF_I/Ib, REF_Q/Qb ------------------+
                                           | REF_I (REF_CK), REF_L (REF_CK_LATE)                 |
                                           v                                                     v
-            +--------------- logic <------ cmp_sa (auto-zeroed; VCTRL vs VMID)          qspd <-- DIV_I/Ib, DIV_Q/Qb
+            +--------------- logic <------ cmp_sa (auto-zeroed; VCTRL vs VREF_LF)       qspd <-- DIV_I/Ib, DIV_Q/Qb
             | t[14:0] coarse  (SV)  <-- DIV_I, DIV_Q (quadrant count)  ^                   |              ^
-            | f[7:0] fine     ota_en, park, gsel, ring_en, div_en     |              ota + loop_filter    |
+            | f[7:0] fine     ota_en, park, gsel, ring_en, div_en     |    ota + loop_filter (VREF_LF)    |
             v                                                         |                    | VCTRL        |
    vco = ring_core + capbank_coarse + capbank_fine <-----------------+--------------------+              |
             +--> out_buf --> CLK_OUT (20 fF ADC sampler)                                                  |
