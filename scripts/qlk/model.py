@@ -173,7 +173,7 @@ def detector_tran(env, name, d, gsel, settle=6, avg=2, tmax=None):
         except common.SimError as e:
             if "Timestep too small" not in str(e):
                 raise
-            log(f"model: {name}: time step too small; once more on {detector.TMAX / 2:.3e} s")
+            log(f"model: {name}: stopped on its time step; once more on {detector.TMAX / 2:.3e} s")
             return detector_tran(env, name, d, gsel, settle, avg, detector.TMAX / 2)
     t1 = detector.T0 + settle * detector.T
     t2 = t1 + avg * detector.T
