@@ -1453,7 +1453,7 @@ real neighbours and doubled wire loads. Figures are from working runs of this ro
     at ff (sign-off run of a5f406d), so neither printed model figures at ff. Fix (after that run):
     such a run runs once more on half the step; the stopped deck ran through on 5 ps. The sign-off
     run with the fix was not made in this round; `python3 scripts/quadlock.py model --corner ff` on
-    the fixed tree (clone of 142a72f's parent) retried m_det0_15 and printed jtf_bw_mhz 15.590 (N = 28;
+    the fixed tree (a clone of 7151594) retried m_det0_15 and printed jtf_bw_mhz 15.590 (N = 28;
     18.992 at N = 32) and jtf_peaking_db 0.000.
 33. **Parallel runs in one folder read a truncated ngspice start-up file.** The jitter budget's two
     sensitivity runs at tt, N = 32 in that sign-off run stopped with "Unknown model type
