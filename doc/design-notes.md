@@ -1454,7 +1454,7 @@ real neighbours and doubled wire loads. Figures are from working runs of this ro
     such a run runs once more on half the step; the stopped deck ran through on 5 ps. The sign-off
     run with the fix was not made in this round; `python3 scripts/quadlock.py model --corner ff` on
     the fixed tree (a clone of 7151594) retried m_det0_15 and printed jtf_bw_mhz 15.590 (N = 28;
-    18.992 at N = 32) and jtf_peaking_db 0.000.
+    18.992 at N = 32), jtf_peaking_db 0.000, jitter_rms_ps 2.469, relock_us 0.968 and coldstart_us 4.096.
 33. **Parallel runs in one folder read a truncated ngspice start-up file.** The jitter budget's two
     sensitivity runs at tt, N = 32 in that sign-off run stopped with "Unknown model type
     bsimcmg_va": each run rewrote `.spiceinit`, and one started while the other had truncated it.
