@@ -1,7 +1,12 @@
-"""Closed loop on transistors with the co-simulated logic, from a preset state with a phase step.
+"""Closed loop with the co-simulated logic, from a preset state with a phase step.
 
-A run counts as locked only when the phase errors of its last WINDOW_CYCLES reference cycles lie
-within 25 ps and the step level holds; the other figures are printed only then.
+One transistor run to settling takes about 50 minutes a corner, so two runs stand in for it: the
+settling run, with the ring, its banks, out_buf and the dividers as one phase-domain cell fitted
+to the ring bench at the corner (spice/behav/phase) and every other block on transistors; and the
+check run, ten reference cycles on transistors alone, started in lock from the settling run's end
+with a deliberate phase offset.  locked is 1 only when the settling run passes the lock test (the
+phase errors of its last WINDOW_CYCLES cycles within 25 ps, the step level held) and the check run
+counts N output cycles in each reference cycle and corrects its offset with the right sign.
 """
 import math
 import os
@@ -21,6 +26,19 @@ TREF = 1 / FREF
 RESET_CYCLES = 2        # rst_n released mid-cycle after these
 BIAS_CYCLES = 8         # the logic's bias settle: the five register writes land in it
 RUN_CYCLES = 70         # after the release; at ss the pull-in alone takes about 25
+SETTLE_CYCLES = 120     # the settling run: the step level reached 8 about 60 cycles in at tt, later at ss
+CHECK_CYCLES = 10       # the check run's reference cycles, counted from the second after the release
+# The settling run keeps the transistor deck's 2 ps step ceiling: its cost is that of the blocks
+# left on transistors.  No 8 GHz wave, but ref_buf's edges (its keeper pairs regenerate) stopped
+# runs with 'timestep too small' when a step of 5 ps or more came before them (at 1.8 to 18.9 ns),
+# and breakpoints every 2 ps about each edge cut the steps to 0.7 ps
+SETTLE_TMAX = 2.0e-12      # TSTEP
+OFFSET_PS = 60          # the check run starts this far late of the settled phase
+FIT_CODES = (-2, -1, 1, 2)                  # fine codes about the preset, the ring bench at the corner
+FIT_DV = (-0.08, -0.04, 0.04, 0.08, 0.16)   # VCTRL about vdd/2: the pull-in reached +125 mV at ss
+PHASE_CELLS = ["ring_core", "capbank_coarse", "capbank_fine", "out_buf", "div2_tspc", "div78_tspc",
+               "div2_iq"]
+PHASE_DIR = ROOT / "spice" / "behav" / "phase"
 WINDOW_CYCLES = 32
 LEVEL = 4               # 1/16 LSB
 WAIT = 2                # reference cycles waited before each decision at this level
@@ -36,6 +54,13 @@ TSTEP = 2.0e-12         # 62 steps of an 8 GHz cycle; at 2.5 ps the ff decks sto
 # is given the step measured.
 STEP_PS = 200
 START_PS = {32: -120, 28: -15}
+# the check run aims nearer: starts read from the whole transistor runs of commit a5f406d (STEP_PS 200
+# gave 96.6 / 374.1 / 100.1 ps at N = 32, 93.6 / 271.7 / 103.3 ps at N = 28, tt / ss / ff)
+START_CHECK_PS = {("tt", 32): -223, ("ss", 32): 54, ("ff", 32): -220,
+                  ("tt", 28): -121, ("ss", 28): 57, ("ff", 28): -112}
+# the phase cell's DIV_I rises an eighth of a reference cycle after the release, which comes
+# about 30 ps (the bridges) after a REF_I edge
+START_PHASE_PS = 530
 
 RECORD = ["v(refck)", "v(divi)", "v(divq)", "v(clk_out)", "v(xpll.vctrl)", "v(xpll.vref_lf)", "v(up)",
           "v(ring_en)", "i(vdd)"] + [f"v(f{k})" for k in range(8)] + [f"v(level{k})" for k in range(4)] \
@@ -107,7 +132,7 @@ def bias_levels(env):
             "cmp_vf": vf, "cmp_vfm": vfm}
 
 
-def presets(env, behav):
+def presets(env, behav, ring_cell=None):
     """.ic entries of the loop deck: ring_core's bias nodes (its footer's filter and V-to-I loops,
     as the ring bench sets them) and, on transistors, the bias lines, VREF_LF (28 kohm and 2 pF:
     56 ns), VCTRL parked on it, and the three ref_buf input stages at their trip point.  Without
@@ -125,7 +150,7 @@ def presets(env, behav):
         # cmp_sa's input capacitors (400 fF each), charged from 0 V, took 55 mV off VREF_LF's 2 pF,
         # which then came back with 28 kohm over 60 ns, through the release
         out += [f"v(xpll.xcmp.{n})={b['cmp_' + n]:.6f}" for n in ("vf", "vfm")]
-    if ring_on_transistors(behav):
+    if ring_on_transistors(behav) if ring_cell is None else ring_cell:
         from . import ring
         out += ring.presets(env, "xpll.xvco.xring", vdd_at_start=0.0)
     return out
@@ -166,12 +191,13 @@ def vco_sweep(env, behav, codes, folder, fine=128, tag="sweep"):
     return [common.need(m, f"fr{i}")[0] for i in range(len(codes))]
 
 
-def find_codes(env, behav, ftarget, folder):
-    """The ring bench's codes for ftarget; with --behav, a band search on the stand-ins."""
+def find_codes(env, behav, ftarget, folder, with_f=False):
+    """The ring bench's codes for ftarget (and with_f, the ring's frequency there); with --behav,
+    a band search on the stand-ins."""
     if not behav:
         from . import ring
         r = ring.find_codes(env, ftarget)
-        return int(r["coarse"]), int(r["fine"])
+        return (int(r["coarse"]), int(r["fine"])) + ((float(r["f"]),) if with_f else ())
     bands = list(range(15, -1, -1))
     fr = vco_sweep(env, behav, [(c, 128) for c in bands], folder, tag="bands")
     table = dict(zip(bands, fr))
@@ -184,11 +210,14 @@ def find_codes(env, behav, ftarget, folder):
     return coarse, max(0, min(255, fine))
 
 
-def release_ps(ndiv, step=STEP_PS):
-    """The wrapper's RELEASE_PS (0 to T) that starts DIV_I `step` ps late."""
-    if ndiv not in START_PS:
-        raise ValueError(f"no start position for N = {ndiv}")
-    return int(round((step - START_PS[ndiv]) % (TREF * 1e12)))
+def release_ps(ndiv, step=STEP_PS, start=None):
+    """The wrapper's RELEASE_PS (0 to T) that starts DIV_I `step` ps late; start: where DIV_I
+    starts after an unshifted release (ps), else START_PS's."""
+    if start is None:
+        if ndiv not in START_PS:
+            raise ValueError(f"no start position for N = {ndiv}")
+        start = START_PS[ndiv]
+    return int(round((step - start) % (TREF * 1e12)))
 
 
 def timing(cycles=RUN_CYCLES):
@@ -220,6 +249,89 @@ def deck(env, behav, ndiv, logic_lines, tstop, record="loop.dat"):
           f"wrdata {record} " + " ".join(RECORD),
           "rusage trantime traniter tranpoints",
           ".endc", ".end"]
+    return "\n".join(d) + "\n"
+
+
+def ring_fit(env, coarse, fine, f_preset):
+    """The phase cell's parameters at env's corner: the loaded ring's frequency (ring bench,
+    model.ring_f) at the fine codes about the preset, and its ratio over VCTRL at the preset code.
+    Returns the .param values and Kvco (Hz/V) at the preset."""
+    from . import model
+    codes = {fine: f_preset}
+    for k in FIT_CODES:
+        if 0 <= fine + k <= 255:
+            codes[fine + k] = model.ring_f(env, coarse, fine + k)
+    ratio = {0.0: 1.0}
+    for dv in FIT_DV:
+        ratio[dv] = model.ring_f(env, coarse, fine, dv) / f_preset
+    return fit_params(env.vdd, codes, ratio, f_preset)
+
+
+def fit_params(vdd, codes, ratio, f_preset):
+    """.param values of spice/behav/phase/vco.sp from {fine code: Hz} and {VCTRL - vdd/2: ratio};
+    the ring bench's VCTRL is vdd/2 (VREF_LF's divider).  A ring that does not slow with the code
+    or speed up with VCTRL raises."""
+    cs, dvs = sorted(codes), sorted(ratio)
+    if len(cs) != 5 or len(dvs) != 6:
+        raise common.SimError(f"loop: the phase cell takes 5 codes and 6 VCTRL points, not {len(cs)} and {len(dvs)}")
+    fs, gs = [codes[c] for c in cs], [ratio[v] for v in dvs]
+    if any(b >= a for a, b in zip(fs, fs[1:])):
+        raise common.SimError(f"loop: the ring does not slow with the fine code: {codes}")
+    if any(b <= a for a, b in zip(gs, gs[1:])):
+        raise common.SimError(f"loop: the ring does not speed up with VCTRL: {ratio}")
+    out = {}
+    for i, c in enumerate(cs):
+        out[f"ring_c{i + 1}"], out[f"ring_f{i + 1}"] = c, fs[i] / 1e9
+    for i, v in enumerate(dvs):
+        out[f"ring_v{i + 1}"], out[f"ring_g{i + 1}"] = vdd / 2 + v, gs[i]
+    i0 = dvs.index(0.0)
+    kvco = (gs[i0 + 1] - gs[i0 - 1]) / (dvs[i0 + 1] - dvs[i0 - 1]) * f_preset
+    return out, kvco
+
+
+def cells_without(text, cells):
+    """The netlist text less the .subckt blocks of `cells`; a cell missing from it raises."""
+    out, skip, seen = [], False, set()
+    for line in text.splitlines():
+        w = line.split()
+        if w and w[0].lower() == ".subckt" and len(w) > 1 and w[1].lower() in cells:
+            skip = True
+            seen.add(w[1].lower())
+        if not skip:
+            out.append(line)
+        if skip and w and w[0].lower() == ".ends":
+            skip = False
+    if skip or seen != set(cells):
+        raise common.SimError(f"loop: cells {sorted(set(cells) - seen)} not found whole in the netlist")
+    return "\n".join(out) + "\n"
+
+
+SETTLE_RECORD = [r for r in RECORD if r not in ("v(clk_out)", "i(vdd)")] + ["v(xpll.div_ck)"] \
+    + [f"v(t{k})" for k in range(15)]
+
+
+def settle_deck(env, ndiv, logic, tstop, fit, folder):
+    """The settling run: the phase cells in place of the ring, its banks, out_buf and the
+    dividers, the other blocks from the corner's netlist."""
+    (Path(folder) / "cells_settle.spice").write_text(cells_without(env.netlist_text, PHASE_CELLS))
+    T = " ".join(f"t{k}" for k in range(15))
+    F = " ".join(f"f{k}" for k in range(8))
+    d = [f"* meiri-quadlock closed loop, N = {ndiv}, settling run (phase-domain ring and dividers)",
+         f".include {env.header}", f".include {Path(folder) / 'cells_settle.spice'}"]
+    d += [f".include {PHASE_DIR / (c + '.sp')}" for c in ("vco", "div2_tspc", "div78_tspc", "div2_iq")]
+    d += [f".include {ROOT / 'spice' / 'pll_analog.sp'}",
+          ".param " + " ".join(f"{k}={v:.9g}" for k, v in fit.items()) + f" ring_fnom={ndiv * FREF / 1e9:.9g}",
+          "Vdd vdd 0 pwl(0 0 100p {vdd})",
+          "Vrf rfs 0 sin(0 0.6325 250meg 0 0 0)", "Rrf rfs ref 50",
+          f"xpll vdd 0 ref {T} {F} ring_en div_en ota_en park gsel clk_out refck clk_late up divi divq pll_analog",
+          "Csamp clk_out 0 20f               $ the ADC's sampler, the clock's load"]
+    d += logic
+    d.append(".ic " + " ".join(presets(env, False, ring_cell=False)))
+    d += [".save " + " ".join(SETTLE_RECORD),
+          ".option method=trap", f".tran {TSTEP} {tstop:.4e} 0 {SETTLE_TMAX} uic", ".control",
+          "set wr_singlescale", "set wr_vecnames", "run", common.END_MARK,
+          "wrdata loop.dat " + " ".join(SETTLE_RECORD),
+          "rusage trantime traniter tranpoints", ".endc", ".end"]
     return "\n".join(d) + "\n"
 
 
@@ -283,8 +395,12 @@ def cycles(rec, vdd):
             "dv": dv}
 
 
-def analyse(rec, vdd, ndiv, window=WINDOW_CYCLES):
-    """Lock test and, when locked, the window's figures.  Returns a dict (locked first)."""
+def analyse(rec, vdd, ndiv, window=WINDOW_CYCLES, phase=False):
+    """Lock test and, when locked, the window's figures.  Returns a dict (locked first).
+
+    phase: the output's rising edges are where the ring's recorded phase v(xpll.div_ck) (the
+    settling run's, in cycles) passes whole cycles, not clk_out's crossings, and the record has
+    no supply current (no power)."""
     c = cycles(rec, vdd)
     ref, err = c["ref"], c["error"]
     valid = np.nonzero(np.isfinite(err))[0]
@@ -309,15 +425,90 @@ def analyse(rec, vdd, ndiv, window=WINDOW_CYCLES):
         return res
     t = rec["time"]
     t0, t1 = ref[-window - 1], ref[-1]
-    tc = measure.crossings(t, rec["v(clk_out)"], vdd / 2)
+    if phase:
+        tc = phase_edges(t, rec["v(xpll.div_ck)"], t0, t1)
+    else:
+        tc = measure.crossings(t, rec["v(clk_out)"], vdd / 2)
     tc = tc[(tc >= t0) & (tc < t1)]
     if abs(len(tc) - ndiv * window) > 1:
         raise ValueError(f"{len(tc)} output cycles in a {window}-cycle window at N = {ndiv}")
     res["spurs"] = measure.sidebands(tc, (1, 2, 4), FREF)
     res["phase_error_ps"] = float(np.mean(w_err)) * 1e12
-    res["power_w"] = -vdd * measure.mean_over(t, rec["i(vdd)"], t0, t1)
+    if not phase:
+        res["power_w"] = -vdd * measure.mean_over(t, rec["i(vdd)"], t0, t1)
     res["fine_mean"] = float(np.mean(c["fine"][-window:]))
+    res["dv_mean"] = float(np.mean(c["dv"][-window:]))
     return res
+
+
+def phase_edges(t, phase, t0, t1):
+    """Rising edges of a ring from its phase record (cycles): the times where the phase passes a
+    whole number of cycles between t0 and t1 (linear between the points)."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(phase, dtype=float)
+    if t.ndim != 1 or x.shape != t.shape or len(t) < 3 or not np.all(np.isfinite(x)) \
+            or not np.all(np.isfinite(t)):
+        raise ValueError("garbled phase record")
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise ValueError("edge interval outside the phase record")
+    j0 = max(int(np.searchsorted(t, t0, "right")) - 1, 0)
+    j1 = min(int(np.searchsorted(t, t1, "left")) + 1, len(t))
+    ts, xs = t[j0:j1], x[j0:j1]
+    if np.any(np.diff(xs) < 0) or xs[-1] - xs[0] < 1:
+        raise ValueError("the phase does not rise over the interval: the ring stopped or ran back")
+    keep = np.r_[True, np.diff(xs) > 0]      # points closer than the record's digits
+    ts, xs = ts[keep], xs[keep]
+    k = np.arange(math.ceil(xs[0]), math.floor(xs[-1]) + 1)
+    e = np.interp(k, xs, ts)
+    return e[(e >= t0) & (e < t1)]
+
+
+def cycle_counts(ref_edges, clock_edges):
+    """Output cycles in each reference cycle: clock edges from one reference edge to the next,
+    both boundaries moved by the same amount to lie half an output period from the clock edges
+    at the first (so that an edge close to a reference edge is not counted twice or never)."""
+    r = np.asarray(ref_edges, dtype=float)
+    c = np.asarray(clock_edges, dtype=float)
+    if len(r) < 2 or len(c) < 4 or not np.all(np.isfinite(r)) or not np.all(np.isfinite(c)):
+        raise ValueError("too few or garbled edges to count")
+    if np.any(np.diff(r) <= 0) or np.any(np.diff(c) <= 0):
+        raise ValueError("edges out of order")
+    if c[0] > r[0] or c[-1] < r[-1]:
+        raise ValueError("the clock's edges do not span the reference cycles")
+    period = float(np.median(np.diff(c)))
+    before = c[c <= r[0]][-1]
+    shift = before + period / 2 - r[0]
+    b = r + shift
+    return np.diff(np.searchsorted(c, b))
+
+
+def correction(errors, dv, settled_ps, settled_dv, kvco_sign, min_offset_ps=15.0):
+    """The check run's correction: its first phase error's offset from the settled phase must
+    shrink to half or less by the last three cycles, and VCTRL - VREF_LF (less its settled value)
+    must move in its first three cycles the way that takes the offset out: up (a faster ring for
+    a positive Kvco) when the divider is late.  errors (s) and dv (V) per cycle from the first
+    with a divider edge.  Returns a dict with ok and the figures; a record too short raises."""
+    e = np.asarray(errors, dtype=float)
+    v = np.asarray(dv, dtype=float)
+    if len(e) < 6 or len(v) != len(e) or not np.all(np.isfinite(e)) or not np.all(np.isfinite(v)):
+        raise ValueError("too few or garbled cycles for the correction")
+    if kvco_sign not in (-1, 1):
+        raise ValueError("Kvco's sign must be +1 or -1")
+    offset = e[0] * 1e12 - settled_ps
+    final = float(np.mean(e[-3:])) * 1e12 - settled_ps
+    move = float(np.mean(v[:3]) - settled_dv)
+    out = {"offset_ps": offset, "final_ps": final, "dv_move_mv": move * 1e3}
+    if abs(offset) < min_offset_ps:
+        out.update(ok=False, reason=f"the starting offset {offset:.1f} ps is too small to show a sign")
+        return out
+    shrinks = abs(final) <= 0.5 * abs(offset)
+    right = np.sign(move) == np.sign(offset) * kvco_sign and abs(move) >= 1e-3
+    out["ok"] = bool(shrinks and right)
+    if not shrinks:
+        out["reason"] = f"the offset went from {offset:.1f} to {final:.1f} ps"
+    elif not right:
+        out["reason"] = f"VCTRL moved {move * 1e3:+.1f} mV for an offset of {offset:+.1f} ps"
+    return out
 
 
 def cost(logtxt):
@@ -362,8 +553,180 @@ def model_step(env, ndiv, side, coarse, fine, step_ps, cycles):
 
 
 def main(env, args):
+    """The two runs; with --behav (stand-ins) or `whole`, one run as far as RUN_CYCLES."""
     behav = getattr(args, "behav", False)
     rest = list(getattr(args, "rest", None) or [])
+    if behav or "whole" in rest:
+        return whole_run(env, behav, rest)
+    return two_runs(env, rest)
+
+
+def run_cost(logtxt, wall):
+    use = cost(logtxt)
+    pts = use.get("tranpoints")
+    per = use["trantime"] / pts * 1e3 if pts and "trantime" in use else float("nan")
+    return f"{pts or float('nan'):.0f} points, {per:.2f} ms a point, {wall:.0f} s wall"
+
+
+def two_runs(env, rest):
+    ndiv = env.ndiv
+    if ndiv not in (28, 32):
+        raise common.SimError(f"N={ndiv} is not allowed: N is 28 or 32")
+    settle_cycles = next((int(r[7:]) for r in rest if r.startswith("cycles=")), SETTLE_CYCLES)
+    folder = Path(env.dir)
+    wall0 = time.time()
+    coarse, fine, f_preset = find_codes(env, False, ndiv * FREF, folder, with_f=True)
+    wall1 = time.time()
+    log(f"loop: codes {coarse}/{fine} ({f_preset / 1e9:.4f} GHz) in {wall1 - wall0:.0f} s")
+    given = next((r[7:] for r in rest if r.startswith("params=")), None)
+    pool = None if "nomodel" in rest else ProcessPoolExecutor(max_workers=1)
+    model_job = None
+    if pool is not None:
+        preset = None
+        if given:
+            import pickle
+            preset = pickle.loads(Path(given).read_bytes())
+        model_job = pool.submit(model_side, env, ndiv, coarse, fine, preset)
+    try:
+        fit, kvco = ring_fit(env, coarse, fine, f_preset)
+        wall2 = time.time()
+        log(f"loop: phase cell fitted to the ring bench in {wall2 - wall1:.0f} s: Kvco {kvco / 1e9:.3f} GHz/V; "
+            + " ".join(f"{k}={v:.6g}" for k, v in fit.items()))
+
+        # the settling run
+        t_rst, tstop = timing(settle_cycles)
+        params = dict(COARSE=coarse, FINE=fine, LEVEL=LEVEL, WAIT=WAIT, N32=int(ndiv == 32),
+                      BIAS_CYCLES=BIAS_CYCLES, RELEASE_PS=release_ps(ndiv, start=START_PHASE_PS))
+        log(f"loop: settling run, preset {params}")
+        logic = logic_lines(folder, env.vdd, t_rst, **params)
+        text = settle_deck(env, ndiv, logic, tstop, fit, folder)
+        w = time.time()
+        logtxt = common.run_ngspice(text, folder, "loop", tstop=tstop)
+        log(f"loop: settling run {run_cost(logtxt, time.time() - w)}")
+        rec = read_record(folder / "loop.dat")
+        try:
+            res = analyse(rec, env.vdd, ndiv, phase=True)
+            held = coarse_held(rec, env.vdd, coarse, res["release"])
+        except ValueError as e:
+            raise common.SimError(f"loop: settling run: {e}")
+        report(res, "settling run")
+        if not held:
+            log("loop: locked = 0: the settling run left its coarse band, where the phase cell is not fitted")
+            common.figure("locked", 0, "{:d}")
+            return 0
+        if not res["locked"]:
+            log(f"loop: locked = 0: the settling run's window spread is {res['spread_ps']:.2f} ps with levels "
+                f"{sorted(set(int(x) for x in res['window_level']))}")
+            common.figure("locked", 0, "{:d}")
+            return 0
+
+        # the check run: transistors, started in lock with a deliberate offset
+        cfolder = folder / "check"
+        level = int(res["window_level"][-1])
+        cfine = int(round(res["fine_mean"]))
+        start = START_CHECK_PS.get((env.corner, ndiv), START_PS[ndiv])
+        t_rst, tstop = timing(CHECK_CYCLES + 3)
+        cparams = dict(COARSE=coarse, FINE=cfine, LEVEL=level, WAIT=WAIT, N32=int(ndiv == 32),
+                       BIAS_CYCLES=BIAS_CYCLES,
+                       RELEASE_PS=release_ps(ndiv, step=res["phase_error_ps"] + OFFSET_PS, start=start))
+        log(f"loop: check run, preset {cparams} (the settling run's fine code, level and phase "
+            f"{res['phase_error_ps']:.1f} ps, aimed {OFFSET_PS} ps late of it)")
+        text = deck(env, False, ndiv, logic_lines(cfolder, env.vdd, t_rst, **cparams), tstop)
+        w = time.time()
+        logtxt = common.run_ngspice(text, cfolder, "loop", tstop=tstop)
+        log(f"loop: check run {run_cost(logtxt, time.time() - w)}")
+        try:
+            chk = check_run(read_record(cfolder / "loop.dat"), env.vdd, ndiv, res["phase_error_ps"],
+                            res["dv_mean"], kvco)
+        except ValueError as e:
+            raise common.SimError(f"loop: check run: {e}")
+        c = chk["cycles"]
+        log("loop: check run: phase error (ps) per cycle: " + " ".join(f"{x*1e12:.1f}" for x in c["error"]))
+        log("loop: check run: VCTRL - VREF_LF (mV) per cycle: " + " ".join(f"{x*1e3:.1f}" for x in c["dv"]))
+        log("loop: check run: fine code per cycle: " + " ".join(str(x) for x in c["fine"]))
+        log(f"loop: check run: output cycles in each reference cycle {list(chk['counts'])} (N = {ndiv})")
+        k = chk["correction"]
+        log(f"loop: check run: offset {k['offset_ps']:+.1f} ps from the settled phase, {k['final_ps']:+.1f} ps "
+            f"after {CHECK_CYCLES} cycles; VCTRL - VREF_LF moved {k['dv_move_mv']:+.1f} mV "
+            f"(Kvco {kvco / 1e9:+.3f} GHz/V); count {'right' if chk['count_ok'] else 'WRONG'}, "
+            f"sign {'right' if k['ok'] else 'WRONG: ' + k.get('reason', '')}")
+        if not (chk["count_ok"] and k["ok"]):
+            log("loop: locked = 0: the settling run locked but the check run "
+                + ("counts wrong" if not chk["count_ok"] else "does not correct with the right sign"))
+            common.figure("locked", 0, "{:d}")
+            return 0
+        log(f"loop: locked = 1 (settling run: window spread {res['spread_ps']:.2f} ps at level {level}; "
+            f"check run: count and sign right)")
+        common.figure("locked", 1, "{:d}")
+        log(f"loop: spurs {', '.join(f'{m} fref {v:.2f} dBc' for m, v in res['spurs'].items())} and phase error "
+            f"{res['phase_error_ps']:.3f} ps from the settling run; power {chk['power_w'] * 1e3:.4f} mW from the "
+            f"check run")
+        common.figure("spur_fref_dbc", res["spurs"][1], "{:.2f}")
+        common.figure("spur_2fref_dbc", res["spurs"][2], "{:.2f}")
+        common.figure("spur_4fref_dbc", res["spurs"][4], "{:.2f}")
+        common.figure("phase_error_ps", abs(res["phase_error_ps"]), "{:.3f}")
+        common.figure("power_mw", chk["power_w"] * 1e3, "{:.4f}")
+        res["power_w"] = chk["power_w"]
+        if model_job is not None:
+            w = time.time()
+            compare(env, ndiv, model_job, coarse, fine, res, run="settling run")
+            log(f"loop: model side waited for {time.time() - w:.0f} s after the check run")
+        log(f"loop: whole bench {time.time() - wall0:.0f} s wall")
+        return 0
+    finally:
+        stop(pool)
+
+
+def stop(pool):
+    """Shut the model's process down; one still running is ended (else the interpreter waits
+    for it at exit, after a run that no longer needs it)."""
+    if pool is None:
+        return
+    procs = list(getattr(pool, "_processes", {}).values())
+    pool.shutdown(wait=False, cancel_futures=True)
+    for proc in procs:
+        if proc.is_alive():
+            proc.terminate()
+
+
+def coarse_held(rec, vdd, coarse, release):
+    """The coarse lines after the release all read the preset band (thermometer: line i high
+    when i < coarse)."""
+    t = rec["time"]
+    sel = t > release
+    for k in range(15):
+        v = rec[f"v(t{k})"][sel]
+        want = k < coarse
+        if np.any((v > vdd / 2) != want):
+            return False
+    return True
+
+
+def check_run(rec, vdd, ndiv, settled_ps, settled_dv, kvco, cycles_n=CHECK_CYCLES):
+    """The check run's record: per cycle from the first with a divider edge, the output cycles
+    counted in each of the cycles_n reference cycles after it, the correction and the power
+    over those cycles."""
+    c = cycles(rec, vdd)
+    valid = np.nonzero(np.isfinite(c["error"]))[0]
+    if len(valid) == 0:
+        raise ValueError("no cycle with a divider edge")
+    first = valid[0]
+    if len(c["ref"]) < first + cycles_n + 1:
+        raise ValueError(f"only {len(c['ref']) - first} cycles after the dividers started, {cycles_n + 1} needed")
+    sl = slice(first, first + cycles_n + 1)
+    if np.any(~np.isfinite(c["error"][sl])):
+        raise ValueError("a cycle slipped")
+    t = rec["time"]
+    ref = c["ref"][sl]
+    counts = cycle_counts(ref, measure.crossings(t, rec["v(clk_out)"], vdd / 2))
+    corr = correction(c["error"][sl], c["dv"][sl], settled_ps, settled_dv, 1 if kvco > 0 else -1)
+    power = -vdd * measure.mean_over(t, rec["i(vdd)"], ref[0], ref[-1])
+    cut = {k: c[k][sl] for k in ("error", "dv", "fine", "level")}
+    return {"cycles": cut, "counts": counts, "count_ok": bool(np.all(counts == ndiv)),
+            "correction": corr, "power_w": power}
+
+
+def whole_run(env, behav, rest):
     run_cycles = RUN_CYCLES
     release_extra = None
     for r in rest:
@@ -428,20 +791,20 @@ def main(env, args):
             pool.shutdown(wait=False, cancel_futures=True)
 
 
-def report(res):
+def report(res, run="transistor run"):
     c = res["cycles"]
-    log(f"loop: released at {res['release']*1e9:.2f} ns, {res['n_cycles']} cycles after it, dividers from "
+    log(f"loop: {run}: released at {res['release']*1e9:.2f} ns, {res['n_cycles']} cycles after it, dividers from "
         f"cycle {res['first']}, initial phase error {res['step_ps']:.1f} ps")
-    log("loop: phase error (ps) per cycle: " + " ".join(f"{x*1e12:.1f}" for x in c["error"]))
-    log("loop: fine code per cycle: " + " ".join(str(x) for x in c["fine"]))
-    log("loop: level per cycle: " + " ".join(str(x) for x in c["level"]))
-    log("loop: VCTRL - VREF_LF (mV) per cycle: " + " ".join(f"{x*1e3:.1f}" for x in c["dv"]))
+    log(f"loop: {run}: phase error (ps) per cycle: " + " ".join(f"{x*1e12:.1f}" for x in c["error"]))
+    log(f"loop: {run}: fine code per cycle: " + " ".join(str(x) for x in c["fine"]))
+    log(f"loop: {run}: level per cycle: " + " ".join(str(x) for x in c["level"]))
+    log(f"loop: {run}: VCTRL - VREF_LF (mV) per cycle: " + " ".join(f"{x*1e3:.1f}" for x in c["dv"]))
     if "response" in res:
-        log(f"loop: step response (8-cycle average): {res['response']}")
-    log(f"loop: window spread {res['spread_ps']:.2f} ps, locked {res['locked']}")
+        log(f"loop: {run}: step response (8-cycle average): {res['response']}")
+    log(f"loop: {run}: window spread {res['spread_ps']:.2f} ps, lock test {res['locked']}")
 
 
-def compare(env, ndiv, model_job, coarse, fine, res):
+def compare(env, ndiv, model_job, coarse, fine, res, run="transistor run"):
     """The model's figures against this run; none printed when the model gives nothing."""
     if "response" not in res:
         log("loop: no model figures: the transistor run's phase has a gap")
@@ -459,7 +822,8 @@ def compare(env, ndiv, model_job, coarse, fine, res):
     log("loop: model phase error (ps) per cycle: " + " ".join(f"{x*1e12:.1f}" for x in m["phase"]))
     log("loop: model fine code per cycle: " + " ".join(f"{x:.0f}" for x in m["fine"]))
     log("loop: model level per cycle: " + " ".join(str(x) for x in m["level"]))
-    log(f"loop: model step response {mr}; settled fine {mf:.3f} (model) against {res['fine_mean']:.3f}")
+    log(f"loop: model step response {mr}; settled fine {mf:.3f} (model) against {res['fine_mean']:.3f} "
+        f"({run}); the model's figures below are against the {run}")
     try:
         common.figure("model_settle_error_pct", measure.relative_pct(mr["settle_cycles"], tr["settle_cycles"]), "{:.2f}")
     except ValueError as e:
