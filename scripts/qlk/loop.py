@@ -616,7 +616,8 @@ def two_runs(env, rest):
             return 0
         if not res["locked"]:
             log(f"loop: locked = 0: the settling run's window spread is {res['spread_ps']:.2f} ps with levels "
-                f"{sorted(set(int(x) for x in res['window_level']))}")
+                f"{sorted(set(int(x) for x in res.get('window_level', [])))}"
+                + (f" ({res['reason']})" if "reason" in res else ""))
             common.figure("locked", 0, "{:d}")
             return 0
 
