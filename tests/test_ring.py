@@ -1,4 +1,6 @@
 import math
+import re
+import time
 from types import SimpleNamespace
 
 import numpy as np
@@ -43,7 +45,7 @@ class Ring:
         f128 = self.f(coarse, 128, temp=temp)
         return ((1 + A * 128) * f128 / ftarget - 1) / A
 
-    def simulate(self, env, points, tag, temp=None, power=False, _longer=None):
+    def simulate(self, env, points, tag, temp=None, power=False, _longer=None, one_deck=False):
         self.tags.append(tag)
         out = []
         for c, fine, dv in points:
@@ -158,7 +160,7 @@ def test_drift_and_hold_at_the_other_temperature_end(tmp_path, monkeypatch, caps
 def test_a_failed_run_prints_no_figure(tmp_path, monkeypatch, capsys):
     model = Ring(make_env(tmp_path))
 
-    def failing(env, points, tag, temp=None, power=False, _longer=None):
+    def failing(env, points, tag, temp=None, power=False, _longer=None, one_deck=False):
         if tag == "kvco":
             raise common.SimError("kvco run stopped")
         return model.simulate(env, points, tag, temp, power)
@@ -212,22 +214,30 @@ def test_simulate_counts_frequency_duty_edges_and_power(tmp_path, monkeypatch):
     spec = [(8.0e9, 0.30, 10e-12, 20e-12), (7.3e9, 0.55, 6e-12, 6e-12)]
     sag = [(0.150, 0.012), (0.120, 0.020)]          # vsn: mean and peak-to-peak over a cycle
 
+    decks = {}
+
     def fake(text, folder, name, tstop=None, **kw):
-        assert text.count(" out_buf\n") == 2 and "Vbn0 vbn0 0 0.330000" in text
-        assert "v(xr0.vd)=0.350000" in text and "v(xr1.ga)=0.410000" in text
+        # one point a deck, each deck its own files
+        assert text.count(" out_buf\n") == 1 and "Vbn0 vbn0 0 0.330000" in text
+        assert "v(xr0.vd)=0.350000" in text and "v(xr0.ga)=0.410000" in text
         assert "Vc0 vc0 0 0.350000" in text
-        cols = []
-        for f, duty, rise, fall in spec:
-            cols.append(lambda t, f=f, duty=duty, rise=rise, fall=fall:
-                        square(f, duty, rise, fall, tstop, 0.2e-12, t0=0.3e-9)[1][:len(t)])
-        for (f, *_), (mean, pp) in zip(spec, sag):
-            cols.append(lambda t, f=f, mean=mean, pp=pp: mean + pp / 2 * np.sin(2 * np.pi * 3 * f * t))
-        cols += [lambda t: np.full(len(t), -2.0e-3), lambda t: np.full(len(t), -0.5e-3)]
+        decks[name] = text
+        k = int(name.rsplit("_", 1)[1])
+        (f, duty, rise, fall), (mean, pp) = spec[k], sag[k]
+        cols = [lambda t: square(f, duty, rise, fall, tstop, 0.2e-12, t0=0.3e-9)[1][:len(t)],
+                lambda t: mean + pp / 2 * np.sin(2 * np.pi * 3 * f * t),
+                lambda t: np.full(len(t), -2.0e-3), lambda t: np.full(len(t), -0.5e-3)]
         write_ring_data(tmp_path / f"{name}.dat", cols, tstop, 0.2e-12)
         return ""
 
     monkeypatch.setattr(common, "run_ngspice", fake)
     res = ring.simulate(env, [(6, 128, 0.0), (7, 128, 0.0)], "unit", power=True)
+    assert sorted(decks) == ["ring_unit_0", "ring_unit_1"]
+    assert "Vt0_5 t0_5 0 {vdd}" in decks["ring_unit_0"] and "Vt0_6 t0_6 0 {0}" in decks["ring_unit_0"]
+    assert "Vt0_6 t0_6 0 {vdd}" in decks["ring_unit_1"]
+    # both keep the step and length of the pair, as in one deck
+    tran = {n: next(l for l in d.splitlines() if l.startswith(".tran")) for n, d in decks.items()}
+    assert tran["ring_unit_0"] == tran["ring_unit_1"]
     for r, (f, duty, rise, fall) in zip(res, spec):
         assert r["f"] == pytest.approx(f, rel=1e-5)
         assert r["duty"] == pytest.approx(duty, abs=2e-4)
@@ -340,3 +350,75 @@ def test_search_bounces_back_and_stops_after_two_moves_as_the_logic(tmp_path, mo
     assert model.fine_for(3, target) > ring.FINE_HI and model.fine_for(4, target) < ring.FINE_LO
     r = ring.search(model.env, target, table, tag="bounce")
     assert (r["coarse"], r["fine"]) == (3, round(model.fine_for(3, target)))
+
+
+def test_together_takes_steps_from_the_runs_before_it_not_beside_it(tmp_path):
+    env = make_env(tmp_path)
+    ring._seen[("tt", None, 5, 100)] = 8.0e9
+
+    def finished_beside():
+        ring._seen[("tt", None, 5, 100)] = 9.0e9      # as a run beside records its count
+        return None
+
+    def later():
+        time.sleep(0.05)
+        return ring._guess(env, 5, 100)
+
+    _, bounds = ring.together([finished_beside, later])
+    assert bounds == pytest.approx((0.95 * 8.0e9, 1.05 * 8.0e9))
+    assert ring._guess(env, 5, 100) == pytest.approx((0.95 * 9.0e9, 1.05 * 9.0e9))
+
+
+def test_decks_and_results_do_not_depend_on_runs_at_once(tmp_path, monkeypatch):
+    model = Ring(make_env(tmp_path))
+    monkeypatch.setattr(ring, "vbn_dc", lambda env, temp=None: 0.33)
+    monkeypatch.setattr(ring, "bias_levels", lambda env, temp=None, dv=0.0: {"vd": 0.35})
+
+    def fake(text, folder, name, tstop=None, **kw):
+        c, f, dv = re.search(r"coarse (\d+), fine (\d+), dvctrl ([-+.\d]+)", text).groups()
+        fr = model.f(int(c), int(f), float(dv))
+        time.sleep(0.002 * ((int(f) + int(c)) % 5))     # runs end in a shuffled order
+        decks[name] = text
+        write_ring_data(tmp_path / f"{name}.dat",
+                        [lambda t: square(fr, 0.5, 20e-12, 20e-12, tstop, 2e-12)[1][:len(t)],
+                         lambda t: np.full(len(t), 0.15)], tstop, 2e-12)
+        return ""
+
+    monkeypatch.setattr(common, "run_ngspice", fake)
+    seen = []
+    for runs in (1, 3):
+        decks = {}
+        ring._seen.clear()
+        ring._tables.clear()
+        before = common.PARALLEL_RUNS
+        common.set_parallel_runs(runs)
+        try:
+            table = ring.band_table(model.env)
+            found = ring.together([lambda ft=ft: ring.search(model.env, ft, table, tag=f"s{ft:.0e}")
+                                   for ft in (7.0e9, 8.0e9)])
+        finally:
+            common.set_parallel_runs(before)
+        seen.append((dict(decks), table, [(r["coarse"], r["fine"], r["fine_pos"]) for r in found]))
+    assert seen[0] == seen[1]
+    assert len(seen[0][0]) >= 20
+
+
+def test_one_deck_keeps_a_difference_on_one_time_grid(tmp_path, monkeypatch):
+    env = make_env(tmp_path)
+    monkeypatch.setattr(ring, "vbn_dc", lambda env, temp=None: 0.33)
+    monkeypatch.setattr(ring, "bias_levels", lambda env, temp=None, dv=0.0: {"vd": 0.35})
+    freqs = [7.9e9, 8.1e9]
+    decks = {}
+
+    def fake(text, folder, name, tstop=None, **kw):
+        decks[name] = text
+        cols = [lambda t, f=f: square(f, 0.5, 20e-12, 20e-12, tstop, 2e-12)[1][:len(t)] for f in freqs]
+        cols += [lambda t: np.full(len(t), 0.15)] * 2
+        write_ring_data(tmp_path / f"{name}.dat", cols, tstop, 2e-12)
+        return ""
+
+    monkeypatch.setattr(common, "run_ngspice", fake)
+    res = ring.simulate(env, [(5, 100, -0.025), (5, 100, 0.025)], "kv", one_deck=True)
+    assert list(decks) == ["ring_kv"]
+    assert "Vc0 vc0 0 0.325000" in decks["ring_kv"] and "Vc1 vc1 0 0.375000" in decks["ring_kv"]
+    assert [r["f"] for r in res] == pytest.approx(freqs, rel=1e-5)

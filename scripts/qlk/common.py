@@ -1,9 +1,11 @@
+import heapq
 import os
 import threading
 import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -20,6 +22,106 @@ PARENTS = ["vco", "pll_analog"]
 
 class SimError(RuntimeError):
     """A run that cannot give its figures: the bench exits non-zero and prints none."""
+
+
+# simulator processes of one bench at once, each on one thread (CI's cores are shared)
+PARALLEL_RUNS = max(1, int(os.environ.get("QUADLOCK_PARALLEL_RUNS", "3")))
+
+
+class Slots:
+    """n slots for simulator processes; a waiter of a lower priority number goes first, and
+    waiters of one priority go in the order they asked."""
+
+    def __init__(self, n):
+        self.free = n
+        self.waiting = []
+        self.turn = 0
+        self.cond = threading.Condition()
+
+    def acquire(self, priority):
+        with self.cond:
+            self.turn += 1
+            me = (priority, self.turn)
+            heapq.heappush(self.waiting, me)
+            while self.free == 0 or self.waiting[0] != me:
+                self.cond.wait()
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            self.cond.notify_all()
+
+    def release(self):
+        with self.cond:
+            self.free += 1
+            self.cond.notify_all()
+
+
+_slots = Slots(PARALLEL_RUNS)
+_here = threading.local()
+URGENT, NORMAL = 0, 1
+
+
+def set_parallel_runs(n):
+    """At most n simulator processes at once from here on (a process beside a bench's own runs,
+    e.g. the loop's model, passes 1)."""
+    global PARALLEL_RUNS, _slots
+    PARALLEL_RUNS = max(1, int(n))
+    _slots = Slots(PARALLEL_RUNS)
+
+
+def priority():
+    """This thread's priority for slots (URGENT or NORMAL)."""
+    return getattr(_here, "priority", NORMAL)
+
+
+class urgent:
+    """Runs started inside (and in the threads side_by_side starts from here) take the next
+    free slot before any NORMAL waiter: the runs that a long run waits on."""
+
+    def __enter__(self):
+        self.before = priority()
+        _here.priority = URGENT
+        return self
+
+    def __exit__(self, *exc):
+        _here.priority = self.before
+        return False
+
+
+class slot:
+    """Held while one simulator process runs: at most PARALLEL_RUNS of them in the bench's
+    process, however the runs are nested."""
+
+    def __enter__(self):
+        self.held = _slots
+        self.held.acquire(priority())
+        return self
+
+    def __exit__(self, *exc):
+        self.held.release()
+        return False
+
+
+def side_by_side(calls, limit=None):
+    """The results of independent calls (functions of no argument), in the calls' order, at most
+    `limit` (PARALLEL_RUNS) of them running at once.  Every call runs to its end before the
+    first failure in the calls' order is raised, so no simulator is left running behind it."""
+    calls = list(calls)
+    limit = PARALLEL_RUNS if limit is None else max(1, int(limit))
+    if limit == 1 or len(calls) < 2:
+        return [c() for c in calls]
+    level = priority()
+
+    def inherit(call):
+        _here.priority = level
+        return call()
+
+    with ThreadPoolExecutor(max_workers=min(limit, len(calls))) as pool:
+        futures = [pool.submit(inherit, c) for c in calls]
+        failures = [f.exception() for f in futures]
+    for e in failures:
+        if e is not None:
+            raise e
+    return [f.result() for f in futures]
 
 
 def corners():
@@ -113,7 +215,8 @@ def run_ngspice(deck, folder, name="run", allow=(), tstop=None):
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck)
-    p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    with slot():
+        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = p.stdout + "\n" + p.stderr
     (folder / f"{name}.log").write_text(log)
     check_log(log, p.returncode, allow, tstop, f"ngspice run {folder/name}.sp")

@@ -1,13 +1,15 @@
+import contextlib
 import copy
 import math
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import common, comparator, detector, ring
+from . import common, comparator, detector, noise, ring
 
 ROOT = common.ROOT
 MODEL_DIR = ROOT / "model"
@@ -92,12 +94,18 @@ def fill_periods(samples, codes):
             for k in codes]
 
 
-def ring_params(env, ndivs, preset=None):
+def ring_params(env, ndivs, preset=None, ready=None):
     """The ring's table. preset: {ndiv: (coarse, fine)} of the loop bench (the ring bench's
     search), whose band is then the target band and whose codes around the fine code are each
-    measured; other bands take those codes on the line between their own samples."""
+    measured; other bands take those codes on the line between their own samples.
+    ready(ndiv, coarse, fine, f): called as soon as a channel's codes and the ring's frequency
+    at them are known, while the rest is still measured (the jitter budget starts from there).
+    Independent runs go side by side (ring.together)."""
     preset = {n: c for n, c in (preset or {}).items() if n in ndivs}
-    f128 = [ring_f(env, c, 128) for c in range(16)]
+    # with ready, the runs up to N = 32's codes come first to a free slot: the budget waits on them
+    first = common.urgent if ready is not None else contextlib.nullcontext
+    with first():
+        f128 = ring.together([lambda c=c: ring_f(env, c, 128) for c in range(16)])
     log("model: ring at fine 128: " + ", ".join(f"{c}:{f/1e9:.4f}" for c, f in enumerate(f128)) + " GHz")
     if any(f128[c + 1] >= f128[c] for c in range(15)):
         raise common.SimError(f"model: ring bands not falling with the coarse code: {f128}")
@@ -106,12 +114,31 @@ def ring_params(env, ndivs, preset=None):
     # as the search (from the slow end) and re-centring go; faster bands take that band's curve (at
     # tt, band 0 at fine 0 is near 14 GHz, where clk_out no longer follows the ring)
     bands = sorted({max(0, min(targets.values()) - 1), 15, *targets.values()})
-    samples = {}
-    for b in bands:
-        fs = [f128[b] if c == 128 else ring_f(env, b, c) for c in FINE_CODES]
+    samples, codes, f_ring = {}, {}, {}
+
+    def at_codes(n):
+        """A channel's fine code (the search's, or the preset) and the ring's frequency there."""
+        b = targets[n]
+        own = [samples[b][c] for c in FINE_CODES]
+        codes[n] = preset[n][1] if n in preset else int(round(fine_for(FINE_CODES, own, n * 250e6)))
+        f_ring[n] = 1.0 / samples[b][codes[n]] if codes[n] in samples[b] else ring_f(env, b, codes[n])
+        if ready is not None:
+            ready(n, b, codes[n], f_ring[n])
+
+    def band(b):
+        with first() if b == targets.get(32) else contextlib.nullcontext():
+            fs = ring.together([lambda c=c: f128[b] if c == 128 else ring_f(env, b, c) for c in FINE_CODES])
         if any(y >= x for x, y in zip(fs, fs[1:])):
             raise common.SimError(f"model: band {b}: period not rising with the fine code: {fs}")
         samples[b] = {c: 1.0 / f for c, f in zip(FINE_CODES, fs)}
+        if not preset:
+            for n in sorted(n for n in targets if targets[n] == b):
+                with first() if n == 32 else contextlib.nullcontext():
+                    at_codes(n)
+
+    # the channels' own bands first, N = 32's first of all: its codes start the jitter budget
+    order = sorted(bands, key=lambda b: (b not in targets.values(), b != targets.get(32), b))
+    ring.together([lambda b=b: band(b) for b in order])
     extra = sorted({(b, k) for b, f in preset.values() for k in window_codes(f)} - 
                    {(b, k) for b in bands for k in FINE_CODES})
     if extra:
@@ -120,29 +147,34 @@ def ring_params(env, ndivs, preset=None):
             samples[b][k] = 1.0 / r["f"]
         log("model: ring around the preset codes: " + ", ".join(
             f"{b}/{k}:{r['f']/1e9:.4f}" for (b, k), r in zip(extra, fs)) + " GHz")
+    if preset:
+        ring.together([lambda n=n: at_codes(n) for n in sorted(targets)])
     table = sorted(set(FINE_CODES) | {k for _, k in extra})
     periods = {b: fill_periods(samples[b], table) for b in bands}
     dp = {b: [p - 1.0 / f128[b] for p in periods[b]] for b in bands}
     temps = [env.temp] + [env.temp + s * DRIFT_C for s in (-1, 1)
                           if TEMP_RANGE[0] <= env.temp + s * DRIFT_C <= TEMP_RANGE[1]]
     temps.sort()
-    g, h, codes, f_ring, kvco, lsb = {}, {}, {}, {}, {}, {}
+    # VCTRL and temperature rows on each target band, at its first channel's codes
+    own_rows = {}
     for n, b in sorted(targets.items()):
-        own = [samples[b][c] for c in FINE_CODES]
-        codes[n] = preset[n][1] if n in preset else int(round(fine_for(FINE_CODES, own, n * 250e6)))
+        own_rows.setdefault(b, n)
+    runs = [(b, dv, None) for b in own_rows for dv in VCTRL_POINTS if dv != 0.0]
+    runs += [(b, 0.0, t) for b in own_rows for t in temps if t != env.temp]
+    got = dict(zip(runs, ring.together([lambda b=b, dv=dv, t=t: ring_f(env, b, codes[own_rows[b]], dv, t)
+                                        for b, dv, t in runs])))
+    g, h, kvco, lsb = {}, {}, {}, {}
+    for n, b in sorted(targets.items()):
         near = [c for c in table if c in samples[b]]
         lo = max([c for c in near if c < codes[n]] or [near[0]])
         hi = min([c for c in near if c > codes[n]] or [near[-1]])
         lsb[n] = (samples[b][hi] - samples[b][lo]) / (hi - lo) * (n * 250e6) ** 2
         if b in g:
-            f_ring[n] = 1.0 / samples[b][codes[n]] if codes[n] in samples[b] else ring_f(env, b, codes[n])
             kvco[n] = kvco[next(m for m in kvco if targets[m] == b)]
             continue
-        code = codes[n]
-        f0 = 1.0 / samples[b][code] if code in samples[b] else ring_f(env, b, code)
-        f_ring[n] = f0
-        g[b] = [1.0 if dv == 0.0 else ring_f(env, b, code, dv) / f0 for dv in VCTRL_POINTS]
-        h[b] = [1.0 if t == env.temp else ring_f(env, b, code, 0.0, t) / f0 for t in temps]
+        code, f0 = codes[n], f_ring[n]
+        g[b] = [1.0 if dv == 0.0 else got[(b, dv, None)] / f0 for dv in VCTRL_POINTS]
+        h[b] = [1.0 if t == env.temp else got[(b, 0.0, t)] / f0 for t in temps]
         if any(y <= x for x, y in zip(g[b], g[b][1:])):
             raise common.SimError(f"model: band {b}: frequency not rising with VCTRL: {g[b]}")
         i0 = VCTRL_POINTS.index(0.0)
@@ -196,10 +228,13 @@ def detector_params(env):
     dc = detector.run_dc_ac(env)
     r_lf = dc["z0"]
     theta, vpd, pairs = [], [], {1: [], 0: []}
+    runs = [(i, th, gsel) for i, th in enumerate(QSPD_THETA) for gsel in (1, 0)]
+    got = dict(zip(runs, common.side_by_side(
+        [lambda i=i, th=th, gsel=gsel: detector_tran(env, f"m_det{gsel}_{i:02d}", th * detector.T, gsel)
+         for i, th, gsel in runs])))
     for i, th in enumerate(QSPD_THETA):
-        d = th * detector.T
         for gsel in (1, 0):
-            v_pd, v_lf = detector_tran(env, f"m_det{gsel}_{i:02d}", d, gsel)
+            v_pd, v_lf = got[(i, th, gsel)]
             pairs[gsel].append((v_pd, v_lf / r_lf))
             if gsel:
                 theta.append(th)
@@ -263,16 +298,18 @@ def comparator_params(env):
     return {"cmp_offset_v": offset, "cmp_tau_s": 1.0 / (2 * math.pi * pole)}, {"cmp_pole": pole}
 
 
-def extract(env, ndivs=(28, 32), preset=None):
+def extract(env, ndivs=(28, 32), preset=None, ready=None):
     """Every block's parameters from its own simulations at env's corner, in the folder
     model_blocks of env's run folder (so a bench running beside it shares no file).
-    preset: {ndiv: (coarse, fine)}, the codes a loop run starts from (see ring_params)."""
+    preset: {ndiv: (coarse, fine)}, the codes a loop run starts from; ready: see ring_params."""
     env = copy.copy(env)
     env.dir = Path(env.dir) / "model_blocks"
     env.dir.mkdir(parents=True, exist_ok=True)
     blocks, info = {"vdd": env.vdd, "t_ref_ps": T_REF_PS, "t_step_ps": T_STEP_PS, "temp_c": env.temp}, {}
-    for fn in (ring_params, detector_params, comparator_params):
-        p, i = fn(env, ndivs, preset) if fn is ring_params else fn(env)
+    # the three blocks side by side: their runs share no file and no cache
+    parts = common.side_by_side([lambda: ring_params(env, ndivs, preset, ready),
+                                 lambda: detector_params(env), lambda: comparator_params(env)], limit=3)
+    for p, i in parts:
         blocks.update(p)
         info.update(i)
     log(f"model: qspd {info['kpd']:.4f} V/rad, OTA gain ratio {info['g_ratio']:.4f}, filter pole "
@@ -379,7 +416,8 @@ def build(folder, bias_cycles=None):
         raise common.SimError("model: verilator not found")
     cmd = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", TOP, "-Mdir", str(obj),
            "-o", TOP] + ([f"-GBIAS_CYCLES={int(bias_cycles)}"] if bias_cycles else []) + sources()
-    p = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
+    with common.slot():
+        p = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
     (folder / "model_build.log").write_text(" ".join(cmd) + "\n" + p.stdout + p.stderr)
     exe = obj / TOP
     if p.returncode != 0 or not exe.exists():
@@ -677,8 +715,21 @@ def main(env, args):
     folder = Path(env.dir)
     standby_only = getattr(args, "bench", "model") == "standby"
     ndivs = ndivs_of(args)
-    params = extract(env, ndivs)
-    exe = build(folder)
+    ready = None
+    if standby_only or 32 not in ndivs:
+        log("model: no jitter budget in this run (it prints no jitter figure): the budget's ring "
+            "sensitivity and noise runs are left out")
+    elif (ROOT / "scripts" / "budget.py").exists():
+        # the budget's ring sensitivity runs (minutes) need only N = 32's codes: start them then
+        def ready(n, coarse, fine, f):
+            if n == 32:
+                log(f"model: N = 32 at coarse {coarse}, fine {fine}: the jitter budget's ring "
+                    f"sensitivity runs start beside the rest")
+                noise.start_ring_noise(env, coarse, fine, ring.vbn_dc(env), f)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        built = pool.submit(build, folder)
+        params = extract(env, ndivs, ready=ready)
+        exe = built.result()
     temps = [env.temp + s * DRIFT_C for s in (-1, 1)
              if TEMP_RANGE[0] <= env.temp + s * DRIFT_C <= TEMP_RANGE[1]]
 

@@ -11,6 +11,8 @@ built from these two parts.
 """
 import math
 import re
+import threading
+from concurrent.futures import Future
 from pathlib import Path
 
 import numpy as np
@@ -240,7 +242,52 @@ def _periodic(phase, values, at):
     return np.interp(at, p, v)
 
 
+_ring_noise = {}
+_ring_noise_lock = threading.Lock()
+
+
+def _noise_key(env, coarse, fine, vbn, f_ring):
+    return (str(env.header), str(env.netlist), str(env.dir), int(coarse), int(fine), float(vbn), float(f_ring))
+
+
+def start_ring_noise(env, coarse, fine, vbn, f_ring):
+    """Start ring_noise for these arguments in a thread of its own and return at once: a later
+    ring_noise call with the same arguments waits for this one's result (or its error)."""
+    key = _noise_key(env, coarse, fine, vbn, f_ring)
+    with _ring_noise_lock:
+        if key in _ring_noise:
+            return _ring_noise[key]
+        future = _ring_noise[key] = Future()
+
+    def work():
+        try:
+            with common.urgent():          # the longest runs of the bench: first to a free slot
+                future.set_result(_ring_noise_runs(env, coarse, fine, vbn, f_ring))
+        except BaseException as e:
+            future.set_exception(e)
+
+    threading.Thread(target=work, name="ring_noise").start()
+    return future
+
+
 def ring_noise(env, coarse, fine, vbn, f_ring, parallel=2):
+    """ring_noise_runs' result for these arguments, run once a process (start_ring_noise may have
+    started it already)."""
+    key = _noise_key(env, coarse, fine, vbn, f_ring)
+    with _ring_noise_lock:
+        future = _ring_noise.get(key)
+        mine = future is None
+        if mine:
+            future = _ring_noise[key] = Future()
+    if mine:
+        try:
+            future.set_result(_ring_noise_runs(env, coarse, fine, vbn, f_ring, parallel))
+        except BaseException as e:
+            future.set_exception(e)
+    return future.result()
+
+
+def _ring_noise_runs(env, coarse, fine, vbn, f_ring, parallel=2):
     """Phase-noise coefficients of the free-running ring at the given codes.
 
     Returns a dict: white (rad^2/s^2 per Hz: S_phi(f) = white / (2 pi f)^2), flicker (a list of
@@ -250,10 +297,9 @@ def ring_noise(env, coarse, fine, vbn, f_ring, parallel=2):
     (FOOTER_GATE); c_vctrl is the sensitivity to Nc's gate times d v(nt) / d VCTRL, read from the
     trim V-to-I's operating points 25 mV either side of VREF_LF; c_trim is the sensitivity to Nc's
     gate itself."""
-    from concurrent.futures import ThreadPoolExecutor
     groups = [["out0", "out1", "out2"], ["xs0", "xs1", "xs2", "vsn"]]
-    with ThreadPoolExecutor(max_workers=max(1, parallel)) as pool:
-        runs = list(pool.map(lambda g: isf_run(env, coarse, fine, vbn, f_ring, g, "_".join(g)), groups))
+    runs = common.side_by_side([lambda g=g: isf_run(env, coarse, fine, vbn, f_ring, g, "_".join(g))
+                                for g in groups], limit=parallel)
     level = env.vdd / 2
     sens, periods = {}, []
     for group, (t, co, probes, kicks) in zip(groups, runs):

@@ -1,5 +1,6 @@
 import math
 import sys
+import threading
 
 import numpy as np
 
@@ -62,6 +63,7 @@ def ring_path(i, sep_supply=False):
 
 
 _levels = {}
+_lock = threading.RLock()        # the caches below, filled by one thread at a time
 
 
 def bias_levels(env, temp=None, dv=0.0):
@@ -69,18 +71,19 @@ def bias_levels(env, temp=None, dv=0.0):
     VREF_LF + dv: a deck that starts the ring with uic presets them, else its footer's filter
     (tau 80 ns at tt) and the loops' capacitors start at 0 V."""
     key = (str(env.header), str(env.netlist), temp, round(dv, 6))
-    if key not in _levels:
-        vb = vbn_dc(env, temp)
-        d = ["* ring bench: ring_core's bias levels", f".include {env.header}"]
-        if temp is not None:
-            d.append(f".temp {temp}")
-        d += [f".include {env.netlist}", "Vdd vdd 0 {vdd}", f"Vbn vbn 0 {vb:.6f}",
-              f"Vc vc 0 {vref_lf(env.vdd) + dv:.6f}", "xr vdd 0 vc vbn 0 o0 o1 o2 ring_core",
-              ".tran 1p 10p"]
-        d += [f".meas tran {n}0 find v(xr.{n}) at=5p" for n in BIAS_NODES] + [".end"]
-        m = common.parse_meas(common.run_ngspice("\n".join(d) + "\n", env.dir, f"ring_levels{dv*1e3:+.0f}"))
-        _levels[key] = dict(zip(BIAS_NODES, common.need(m, *(f"{n}0" for n in BIAS_NODES))))
-    return dict(_levels[key])
+    with _lock:
+        if key not in _levels:
+            vb = vbn_dc(env, temp)
+            d = ["* ring bench: ring_core's bias levels", f".include {env.header}"]
+            if temp is not None:
+                d.append(f".temp {temp}")
+            d += [f".include {env.netlist}", "Vdd vdd 0 {vdd}", f"Vbn vbn 0 {vb:.6f}",
+                  f"Vc vc 0 {vref_lf(env.vdd) + dv:.6f}", "xr vdd 0 vc vbn 0 o0 o1 o2 ring_core",
+                  ".tran 1p 10p"]
+            d += [f".meas tran {n}0 find v(xr.{n}) at=5p" for n in BIAS_NODES] + [".end"]
+            m = common.parse_meas(common.run_ngspice("\n".join(d) + "\n", env.dir, f"ring_levels{dv*1e3:+.0f}"))
+            _levels[key] = dict(zip(BIAS_NODES, common.need(m, *(f"{n}0" for n in BIAS_NODES))))
+        return dict(_levels[key])
 
 
 TO_VDD = ("ga", "gb")     # PMOS gates held to vdd by their capacitors
@@ -110,28 +113,63 @@ def vbn_dc(env, temp=None):
     temperature moves the ring (a vbn off by 1 mV moves it by about 1 %).  vbn feeds only gates,
     so a source at that level loads nothing that the bias would see."""
     key = (str(env.header), temp)
-    if key not in _vbn_dc:
-        d = ["* ring bench: bias_cgm's vbn", f".include {env.header}"]
-        if temp is not None:
-            d.append(f".temp {temp}")
-        d += [f".include {env.netlist}", "Vdd vdd 0 {vdd}", "xb vdd 0 vdd vbn vbp vbias vmid bias_cgm",
-              ".nodeset v(vbn)=0.34 v(vbp)=0.36 v(vbias)=0.34 v(vmid)=0.35",
-              ".tran 1p 10p", ".meas tran vbn0 find v(vbn) at=5p", ".end"]   # from the op point
-        m = common.parse_meas(common.run_ngspice("\n".join(d) + "\n", env.dir, "ring_vbn"))
-        vbn = common.need(m, "vbn0")[0]
-        if vbn < 0.2:
-            raise common.SimError(f"ring_vbn: bias_cgm's vbn is {vbn:.4f} V: the bias is not running")
-        _vbn_dc[key] = vbn
-    return _vbn_dc[key]
+    with _lock:
+        if key not in _vbn_dc:
+            d = ["* ring bench: bias_cgm's vbn", f".include {env.header}"]
+            if temp is not None:
+                d.append(f".temp {temp}")
+            d += [f".include {env.netlist}", "Vdd vdd 0 {vdd}", "xb vdd 0 vdd vbn vbp vbias vmid bias_cgm",
+                  ".nodeset v(vbn)=0.34 v(vbp)=0.36 v(vbias)=0.34 v(vmid)=0.35",
+                  ".tran 1p 10p", ".meas tran vbn0 find v(vbn) at=5p", ".end"]   # from the op point
+            m = common.parse_meas(common.run_ngspice("\n".join(d) + "\n", env.dir, "ring_vbn"))
+            vbn = common.need(m, "vbn0")[0]
+            if vbn < 0.2:
+                raise common.SimError(f"ring_vbn: bias_cgm's vbn is {vbn:.4f} V: the bias is not running")
+            _vbn_dc[key] = vbn
+        return _vbn_dc[key]
 
 
-def simulate(env, points, tag, temp=None, power=False, _longer=None):
-    """Frequency (and duty) of each point = (coarse, fine, dvctrl); one ngspice run.
+def simulate(env, points, tag, temp=None, power=False, _longer=None, one_deck=False):
+    """Frequency (and duty) of each point = (coarse, fine, dvctrl).
 
+    Each point runs in a deck of its own, side by side with the others (common.side_by_side):
+    one ring in a deck takes far fewer time steps than several, whose edges all cut the shared
+    step.  The points of one call keep the step and the length that the fastest and the slowest
+    of them set.  one_deck: all points in one deck, for points whose difference is the figure
+    (Kvco, the carries): on one time grid the grid's error cancels in the difference.
     Returns a list of dicts with f, duty (and, with power=True, ring and buffer power in W).
     """
+    points = list(points)
+    # the slowest point sets the length: SETTLE + COUNT cycles and a margin, counted
+    fmin = min(_guess(env, c, f)[0] for c, f, _ in points)
+    fmax = max(_guess(env, c, f)[1] for c, f, _ in points)
+    length = (T_START + (SETTLE + COUNT + 2) / fmin) * (_longer or 1.0)
+    step = min(2.5e-12, 1 / (45 * fmax))          # >= 45 steps a cycle (trap)
+    step = round(step * 1e15) * 1e-15              # whole fs, and tstop a whole number of steps
+    vb = vbn_dc(env, temp)
+    for p in points:
+        presets(env, ring_path(0, power), temp, p[2])   # bias levels before the runs share them
+    if one_deck or len(points) == 1:
+        decks = [(f"ring_{tag}", points)]
+    else:
+        decks = [(f"ring_{tag}_{i}", [p]) for i, p in enumerate(points)]
+    runs = common.side_by_side([lambda n=n, pts=pts: _deck(env, pts, n, temp, power, vb, step, length, bool(_longer))
+                                for n, pts in decks])
+    out = [r for rs in runs for r in rs]
+    with _lock:
+        for p, r in zip(points, out):
+            _seen[(env.corner, temp, p[0], p[1])] = r["f"]
+    return out
+
+
+def _deck(env, points, name, temp, power, vb, step, length, longer):
+    """One deck of the loaded vco at each point, its run and count; once more twice as long
+    when a count does not fit."""
+    tstop = math.ceil(length / step) * step        # a last step cut short can abort the run
     vdd = env.vdd
-    d = [f"* ring bench: loaded vco, {tag}", f".include {env.header}"]
+    title = (f"coarse {points[0][0]}, fine {points[0][1]}, dvctrl {points[0][2]:+.3f}"
+             if len(points) == 1 else f"{len(points)} instances")
+    d = [f"* ring bench: loaded vco, {name[5:]}: {title}", f".include {env.header}"]
     if temp is not None:
         d.append(f".temp {temp}")                  # after the header's: the other temperature end
     d += [f".include {env.netlist}"]
@@ -141,41 +179,33 @@ def simulate(env, points, tag, temp=None, power=False, _longer=None):
     if power:
         d += ["Vddr vddr 0 {vdd}", "Vddb vddb 0 {vdd}"]
     ic = [f"v(vdd)={vdd}"] + ([f"v(vddr)={vdd}", f"v(vddb)={vdd}"] if power else [])
-    vb = vbn_dc(env, temp)
     for i, (c, f, dv) in enumerate(points):
         d += _lines(i, c, f, f"{vref_lf(vdd) + dv:.6f}", vb, sep_supply=power)
         # start from the standby state the ring parks in (out0 = 1, out1 = 0, out2 = 1)
         n = (lambda x: f"o{x}_{i}") if power else (lambda x: f"xv{i}.out{x}")
         ic += [f"v({n(0)})={vdd}", f"v({n(1)})=0", f"v({n(2)})={vdd}"]
         ic += presets(env, ring_path(i, power), temp, dv)
-    # the slowest point sets the length: SETTLE + COUNT cycles and a margin, counted
-    fmin = min(_guess(env, c, f)[0] for c, f, _ in points)
-    fmax = max(_guess(env, c, f)[1] for c, f, _ in points)
-    tstop = (T_START + (SETTLE + COUNT + 2) / fmin) * (_longer or 1.0)
-    step = min(2.5e-12, 1 / (45 * fmax))          # >= 45 steps a cycle (trap)
-    step = round(step * 1e15) * 1e-15              # whole fs, and tstop a whole number of steps:
-    tstop = math.ceil(tstop / step) * step         # a last step cut short can abort the run
     d += [".ic " + " ".join(ic), ".option method=trap",
           f".tran {step:.3e} {tstop:.4e} 0 {step:.3e} uic", ".control", "set wr_singlescale",
           "set wr_vecnames", "run", common.END_MARK]
-    vecs = [f"v(co{i})" for i in range(len(points))]
-    vecs += [f"v({ring_path(i, power)}.vsn)" for i in range(len(points))]
+    k = len(points)
+    vecs = [f"v(co{i})" for i in range(k)] + [f"v({ring_path(i, power)}.vsn)" for i in range(k)]
     if power:
         vecs += ["i(Vddr)", "i(Vddb)"]
-    d += [f"wrdata ring_{tag}.dat " + " ".join(vecs), ".endc", ".end"]
-    common.run_ngspice("\n".join(d) + "\n", env.dir, f"ring_{tag}", tstop=tstop)
-    data = np.loadtxt(env.dir / f"ring_{tag}.dat", skiprows=1, ndmin=2)
+    d += [f"wrdata {name}.dat " + " ".join(vecs), ".endc", ".end"]
+    common.run_ngspice("\n".join(d) + "\n", env.dir, name, tstop=tstop)
+    data = np.loadtxt(env.dir / f"{name}.dat", skiprows=1, ndmin=2)
     t = data[:, 0]
     out = []
     # counted as the logic counts: rising crossings of vdd/2 after SETTLE cycles
-    for i in range(len(points)):
+    for i in range(k):
         up, down = _crossings(t, data[:, 1 + i], vdd / 2)
         if len(up) < SETTLE + COUNT + 1:
-            if _longer:
-                raise common.SimError(f"ring {tag}: instance {i} {points[i]}: {len(up)} rising "
-                                      f"crossings of clk_out in {tstop*1e9:.2f} ns, {SETTLE + COUNT + 1} needed")
-            log(f"ring: {tag}: the count did not fit in {tstop*1e9:.2f} ns; once more, twice as long")
-            return simulate(env, points, tag, temp, power, _longer=2.0)
+            if longer:
+                raise common.SimError(f"{name}: instance {i} {points[i]}: {len(up)} rising crossings of "
+                                      f"clk_out in {tstop*1e9:.2f} ns, {SETTLE + COUNT + 1} needed")
+            log(f"ring: {name[5:]}: the count did not fit in {tstop*1e9:.2f} ns; once more, twice as long")
+            return _deck(env, points, name, temp, power, vb, step, 2 * length, True)
         a, b = up[SETTLE], up[SETTLE + COUNT]
         h = down[down > a][0]
         fr = COUNT / (b - a)
@@ -188,13 +218,12 @@ def simulate(env, points, tag, temp=None, power=False, _longer=None):
         if rise and fall:
             r["rise"], r["fall"] = float(np.mean(rise)), float(np.mean(fall))
         sel = (t >= a) & (t <= b)
-        n = len(points)
-        r["vsn"], r["vsn_ripple"] = ripple(t[sel], data[sel, 1 + n + i], fr)
+        r["vsn"], r["vsn_ripple"] = ripple(t[sel], data[sel, 1 + k + i], fr)
         if power:
-            r["p_ring"] = -np.trapezoid(data[sel, 1 + 2 * n], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd
-            r["p_buf"] = -np.trapezoid(data[sel, 2 + 2 * n], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd
+            span = t[sel][-1] - t[sel][0]
+            r["p_ring"] = -np.trapezoid(data[sel, 1 + 2 * k], t[sel]) / span * vdd
+            r["p_buf"] = -np.trapezoid(data[sel, 2 + 2 * k], t[sel]) / span * vdd
         out.append(r)
-        _seen[(env.corner, temp, points[i][0], points[i][1])] = fr
     return out
 
 
@@ -222,6 +251,26 @@ def _crossings(t, v, level):
 
 
 _seen = {}
+_view = threading.local()        # a thread's frozen copy of _seen, set by together()
+
+
+def together(calls):
+    """The results of calls (functions of no argument that run this bench's simulations), run
+    side by side.  Each call takes its runs' steps and lengths from the frequencies measured
+    before all of them, never from another call's runs, so its results do not depend on which
+    call finishes first."""
+    with _lock:
+        snapshot = dict(_seen)
+
+    def frozen(call):
+        before, _view.seen = getattr(_view, "seen", None), snapshot
+        try:
+            return call()
+        finally:
+            _view.seen = before
+
+    calls = list(calls)
+    return common.side_by_side([lambda c=c: frozen(c) for c in calls], limit=max(1, len(calls)))
 
 
 PROCESS_SPEED = {"tt": 1.0, "ss": 0.62, "ff": 1.55}   # bounds on the ring at fixed codes (measured 0.70 and 1.47 of tt); they set the runs' length and step
@@ -230,29 +279,31 @@ PROCESS_SPEED = {"tt": 1.0, "ss": 0.62, "ff": 1.55}   # bounds on the ring at fi
 def _guess(env, coarse, fine):
     """Bounds (low, high) on f, for the run's length and step: from a run of this corner at
     these codes if there was one, else from the tt curve scaled by the process."""
-    for (cn, _t, c, f), fr in _seen.items():
-        if cn == env.corner and c == coarse and f == fine:
-            return 0.95 * fr, 1.05 * fr
+    seen = getattr(_view, "seen", None)
+    with _lock:
+        for (cn, _t, c, f), fr in (_seen if seen is None else seen).items():
+            if cn == env.corner and c == coarse and f == fine:
+                return 0.95 * fr, 1.05 * fr
     f = 11.4e9 / 1.0675 ** coarse / (1 + 0.19 * 1.0675 ** (coarse - 15) * (fine - 128) / 255)
     f *= PROCESS_SPEED.get(env.process, 1.0)
     return 0.8 * f, 1.2 * f
 
 
 _tables = {}
+_table_lock = threading.Lock()
 
 
 def band_table(env, temp=None):
-    """f at fine 128 for all 16 bands (two runs: fast and slow half); kept for this process."""
+    """f at fine 128 for all 16 bands (the fast and the slow half each on the step of its
+    fastest band); kept for this process."""
     key = (str(env.header), str(env.netlist), temp)
-    if key in _tables:
+    with _table_lock:
+        if key not in _tables:
+            groups = (range(0, 8), range(8, 16))
+            res = together([lambda g=g: simulate(env, [(c, 128, 0.0) for c in g], f"bands{g[0]}", temp)
+                            for g in groups])
+            _tables[key] = {c: r["f"] for g, rs in zip(groups, res) for c, r in zip(g, rs)}
         return dict(_tables[key])
-    table = {}
-    for grp in (range(0, 8), range(8, 16)):
-        res = simulate(env, [(c, 128, 0.0) for c in grp], f"bands{grp[0]}", temp)
-        for c, r in zip(grp, res):
-            table[c] = r["f"]
-    _tables[key] = dict(table)
-    return table
 
 
 def _solve_fine(env, coarse, ftarget, temp, known, tag):
@@ -341,41 +392,55 @@ def main(env, args):
     table = band_table(env)
     log("ring: bands at fine 128: " + ", ".join(f"{c}:{table[c]/1e9:.4f}" for c in range(16)) + " GHz")
     steps = [100 * (1 - table[k + 1] / table[k]) for k in range(15)]
-    res = {}
-    for name, ft in TARGETS.items():
-        res[name] = search(env, ft, table, tag=name)
-        r = res[name]
+    # the two targets' searches side by side, then every run that needs only their codes
+    res = dict(zip(TARGETS, together([lambda n=n, ft=ft: search(env, ft, table, tag=n)
+                                      for n, ft in TARGETS.items()])))
+    for name, r in res.items():
         log(f"ring: {name}: coarse {r['coarse']}, fine {r['fine']} (pos {r['fine_pos']:.3f}); "
             f"fine 0..255 {r['f0']/1e9:.4f}..{r['f255']/1e9:.4f} GHz")
+    r8 = res["8g0"]
+    carries = (63, 127, 191)
+
+    def hold_at(name, ft):
+        """Drift while locked: the band chosen here, the fine position at the other temperature end."""
+        r = res[name]
+        fixed = simulate(env, [(r["coarse"], r["fine"], 0.0)], f"hold_{name}_fixed", temp=t_other)[0]["f"]
+        x, _ = _solve_fine(env, r["coarse"], ft, t_other, {r["fine"]: fixed}, f"hold_{name}")
+        return x, fixed
+
     # span on the highest-capacitance band, LSB on the 8 GHz band
     b15 = res["7g0"]["known"] if res["7g0"]["coarse"] == 15 else None
+    calls = {
+        # carries on the 8 GHz band, in LSB of that band: +1 for an ideal bank
+        "carries": lambda: simulate(env, [(r8["coarse"], k + d, 0.0) for k in carries for d in (0, 1)], "carries",
+                                    one_deck=True),
+        # Kvco and power on the 8 GHz codes
+        "kvco": lambda: simulate(env, [(r8["coarse"], r8["fine"], -DV_KVCO), (r8["coarse"], r8["fine"], DV_KVCO)], "kvco",
+                                 one_deck=True),
+        "power": lambda: simulate(env, [(r8["coarse"], r8["fine"], 0.0)], "power", power=True)[0],
+    }
+    calls.update({f"hold_{name}": lambda n=name, ft=ft: hold_at(n, ft) for name, ft in TARGETS.items()})
     if b15 is None:
-        e = simulate(env, [(15, 0, 0.0), (15, 255, 0.0)], "span15")
-        f15_0, f15_255 = e[0]["f"], e[1]["f"]
+        calls["span15"] = lambda: simulate(env, [(15, 0, 0.0), (15, 255, 0.0)], "span15")
+    out = dict(zip(calls, together(calls.values())))
+    if b15 is None:
+        f15_0, f15_255 = out["span15"][0]["f"], out["span15"][1]["f"]
     else:
         f15_0, f15_255 = b15[0], b15[255]
-    r8 = res["8g0"]
     lsb8 = 100 * (r8["f0"] / r8["f255"] - 1) / 255
-    # carries on the 8 GHz band, in LSB of that band: +1 for an ideal bank
-    carries = (63, 127, 191)
-    cr = simulate(env, [(r8["coarse"], k + d, 0.0) for k in carries for d in (0, 1)], "carries")
+    cr = out["carries"]
     lsb_hz = (r8["f0"] - r8["f255"]) / 255
     carry_lsb = [(cr[2 * j]["f"] - cr[2 * j + 1]["f"]) / lsb_hz for j in range(len(carries))]
     log("ring: carries on the 8 GHz band: " + ", ".join(f"{k}->{k+1}: {c:+.2f} LSB" for k, c in zip(carries, carry_lsb)))
-    # Kvco and power on the 8 GHz codes
-    kv = simulate(env, [(r8["coarse"], r8["fine"], -DV_KVCO), (r8["coarse"], r8["fine"], DV_KVCO)], "kvco")
+    kv = out["kvco"]
     kvco = (kv[1]["f"] - kv[0]["f"]) / (2 * DV_KVCO)
-    pw = simulate(env, [(r8["coarse"], r8["fine"], 0.0)], "power", power=True)[0]
+    pw = out["power"]
     if "rise" not in pw:
         raise common.SimError("ring power run: no 10-90 % edge of clk_out in the counted cycles")
-    # drift while locked: the band chosen here, the fine position at the other temperature end
     hold = {}
     for name, ft in TARGETS.items():
         r = res[name]
-        known = {}
-        fixed = simulate(env, [(r["coarse"], r["fine"], 0.0)], f"hold_{name}_fixed", temp=t_other)[0]["f"]
-        known[r["fine"]] = fixed
-        x, known = _solve_fine(env, r["coarse"], ft, t_other, known, f"hold_{name}")
+        x, fixed = out[f"hold_{name}"]
         f_here = r["known"].get(r["fine"], ft)
         hold[name] = (x / 255, 100 * (fixed / f_here - 1) / (t_other - t_here))
         log(f"ring: {name} at {t_other:g} C on coarse {r['coarse']}: fine {x:.1f}, fixed-code f "
