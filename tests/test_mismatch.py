@@ -156,7 +156,7 @@ def fake_parts(monkeypatch, seeds_seen):
                    for c in mismatch.CELLS + mismatch.NEIGHBOURS)
     n = len(variation.SEEDS)
     rng = np.random.default_rng(3)
-    ota = {(g, t): (np.r_[0.0, rng.normal(0, 1e-3, n)], 2700.0) for g in (1, 0) for t in (None, 0, 100)}
+    ota = {(g, t): (np.r_[0.0, rng.normal(0, 1e-3, n)], 2700.0) for g in (1, 0) for t in (25.0, 0.0, 100.0)}
     monkeypatch.setattr(mismatch, "ota_offsets", lambda env, seeds: ota)
     levels = {s: {k: 0.35 + (1e-3 * s if k == "vbias" else 0.0) for k in mismatch.BIAS} for s in [0] + list(variation.SEEDS)}
     monkeypatch.setattr(mismatch, "bias_levels", lambda env, seeds: levels)
@@ -202,3 +202,50 @@ def test_main_refuses_a_netlist_without_a_cell(monkeypatch):
     env.netlist_text = env.netlist_text.replace(".subckt div2_iq", ".subckt div2_other")
     with pytest.raises(common.SimError, match="div2_iq"):
         mismatch.main(env, None)
+
+
+def test_ota_temps_take_the_corners_own_temperature_once():
+    class Env:
+        temp = 100.0
+    assert mismatch.ota_temps(Env()) == [100.0, 0.0]
+    Env.temp = 25.0
+    assert mismatch.ota_temps(Env()) == [25.0, 0.0, 100.0]
+    Env.temp = 0.0
+    assert mismatch.ota_temps(Env(), (100, 0)) == [0.0, 100.0]
+
+
+def test_copy_starts_map_one_copy_onto_every_copy_and_keep_shared_nodes():
+    op = {"o_0": 0.35, "xo_0.n1": 0.2, "xo_0.n1#d": 0.1, "vbias": 0.34, "o_01": 7.0}
+    start = mismatch.copy_starts(op, [0, 3, 10])
+    assert start["o_3"] == 0.35 and start["o_10"] == 0.35 and start["o_0"] == 0.35
+    assert start["xo_3.n1"] == 0.2 and start["xo_10.n1"] == 0.2
+    assert start["vbias"] == 0.34
+    assert not any("#" in k for k in start)
+    assert "o_31" not in start and start["o_01"] == 7.0        # _01 is not copy 0
+    chain = mismatch.copy_starts({"op_nom": 0.3, "xpd_nom.sp": 0.5}, ["nom", "q2"], "nom")
+    assert chain == {"op_nom": 0.3, "op_q2": 0.3, "xpd_nom.sp": 0.5, "xpd_q2.sp": 0.5}
+
+
+def test_card_lists_every_node_once_and_refuses_none():
+    text = mismatch.card(".nodeset", {f"n{i}": i * 0.1 for i in range(10)})
+    lines = text.splitlines()
+    assert lines[0].startswith(".nodeset v(") and lines[1].startswith("+ v(")
+    assert sum(line.count("v(") for line in lines) == 10
+    assert "v(n9)=0.9" in text
+    with pytest.raises(common.SimError):
+        mismatch.card(".ic", {})
+
+
+def test_rebase_moves_a_later_deck_by_its_own_nom():
+    first = {"nom": (1.0e-7, 0.010), "q1": (1.5e-7, 0.012)}
+    later = {"nom": (1.2e-7, 0.011), "late": (2.2e-7, 0.031)}
+    for out in (mismatch.rebase([first, later]),):
+        assert out["nom"] == first["nom"] and out["q1"] == first["q1"]
+        assert out["late"][0] == pytest.approx(2.0e-7) and out["late"][1] == pytest.approx(0.030)
+    swapped = mismatch.rebase([later, first])
+    assert swapped["nom"] == later["nom"]
+    assert swapped["q1"][0] == pytest.approx(1.7e-7)
+    with pytest.raises(common.SimError, match="nom"):
+        mismatch.rebase([first, {"late": (0.0, 0.0)}])
+    with pytest.raises(common.SimError, match="two decks"):
+        mismatch.rebase([first, {"nom": (0.0, 0.0), "q1": (0.0, 0.0)}])

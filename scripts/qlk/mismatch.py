@@ -53,6 +53,31 @@ def suffix(seed, instance_no=0):
     return f"_s{seed}" + (f"i{instance_no}" if instance_no else "")
 
 
+def copy_starts(op, tags, tag=0):
+    """Start values for a deck of copies from one copy's operating point `op` (node -> volts): a
+    node of copy `tag` (its name ends in _<tag> or holds _<tag>.) once under each name in `tags`,
+    a shared node as it is; device-internal nodes (with '#') are left out."""
+    own = re.compile(rf"_{re.escape(str(tag))}(\.|$)")
+    out = {}
+    for k, v in op.items():
+        if "#" in k:
+            continue
+        if own.search(k):
+            for t in tags:
+                out[own.sub(lambda m: f"_{t}{m.group(1)}", k)] = v
+        else:
+            out[k] = v
+    return out
+
+
+def card(keyword, values):
+    """A .nodeset or .ic card, eight nodes a line."""
+    if not values:
+        raise common.SimError(f"{keyword} with no nodes")
+    items = [f"v({k})={v:.9g}" for k, v in sorted(values.items())]
+    return "\n".join(("+ " if i else f"{keyword} ") + " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
+
+
 def zero_crossing(x, y):
     """The x where y crosses zero (linear between points); SimError when it does not, or twice."""
     x, y = np.asarray(x, float), np.asarray(y, float)
@@ -99,49 +124,64 @@ def read_table(path, ncols):
     return np.array(rows)
 
 
+def ota_temps(env, temps=OTA_TEMPS):
+    """The corner's temperature and the others of `temps`, each once, in that order."""
+    return [env.temp] + [float(t) for t in temps if float(t) != env.temp]
+
+
 def ota_offsets(env, seeds, gsels=(1, 0), temps=OTA_TEMPS):
     """Input offsets (V) of the nominal OTA and of each seed's copy, and the resistance (ohm) seen at
-    VCTRL (loop_filter with the OTA on): {(gsel, temp): (array, r_seen)}.
+    VCTRL (loop_filter with the OTA on): {(gsel, temp): (array, r_seen)}, each temperature of
+    ota_temps() once.
 
     Output held at vdd/2 (VREF_LF, where the integral path holds VCTRL), inn on bias_cgm's VMID
-    (the detector's outputs rest there), the offset is inp - inn at zero output current.
-    temp None is the corner's own temperature."""
+    (the detector's outputs rest there), the offset is inp - inn at zero output current."""
     text = env.netlist_text
-    lines = [common.deck_head(env, "mismatch: OTA input offset").rstrip(), copies(text, "ota", seeds),
-             "Vdd vdd 0 {vdd}", "Vref vref 0 {vdd/2}", "Vgsel gsel 0 {vdd}",
-             instance(text, "b", "bias_cgm", {"vdd": "vdd", "vss": "0", "en": "vdd", "vbn": "vbn",
-                                             "vbp": "vbp", "vbias": "vbias", "vmid": "vmid"}),
-             "Vd vd 0 0", "Ep inp vmid vd 0 1"]
-    models = [("ota", "o0")] + [(f"ota{suffix(s)}", f"o{s}") for s in seeds]
+    shared = ["Vdd vdd 0 {vdd}", "Vref vref 0 {vdd/2}",
+              instance(text, "b", "bias_cgm", {"vdd": "vdd", "vss": "0", "en": "vdd", "vbn": "vbn",
+                                              "vbp": "vbp", "vbias": "vbias", "vmid": "vmid"}),
+              f"Vd vd 0 {-OTA_SPAN}", "Ep inp vmid vd 0 1"]
     # the filter's resistance seen at VCTRL with the OTA on: nominal OTA into loop_filter
-    lines += [instance(text, "of", "ota", {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "vmid", "en": "vdd",
-                                            "gsel": "gsel", "vbias": "vbias", "out": "lfin"}),
-              "Vpark park 0 0",
-              instance(text, "lf", "loop_filter", {"vdd": "vdd", "vss": "0", "in": "lfin", "park": "park",
-                                                    "vmid": "vlf_ref", "vref": "vlf_ref", "vref_lf": "vlf_ref",
-                                                    "vctrl": "vctrl"}),
-              "Elf dlf 0 vctrl vlf_ref 1"]
-    for model, node in models:
-        lines.append(instance(text, node, "ota", {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "vmid",
-                                                   "en": "vdd", "gsel": "gsel", "vbias": "vbias",
-                                                   "out": node}, model))
-        lines.append(f"V{node} {node} vref 0")
-    currents = " ".join(f"i(v{node})" for _, node in models) + " v(dlf)"
-    ctl = [".control", "set wr_singlescale"]
-    cases = [(g, t) for g in gsels for t in (None,) + tuple(temps)]
-    for k, (g, t) in enumerate(cases):
-        ctl.append(f"alter vgsel dc={env.vdd if g else 0}")
-        ctl.append(f"option temp={t if t is not None else env.temp}")
-        ctl.append(f"dc vd {-OTA_SPAN} {OTA_SPAN} {OTA_STEP}")
-        ctl.append(f"wrdata ota_{k}.dat {currents}")
-    ctl += ["rusage", ".endc", ".end", ""]
+    shared += [instance(text, "of", "ota", {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "vmid", "en": "vdd",
+                                             "gsel": "gsel", "vbias": "vbias", "out": "lfin"}),
+               "Vpark park 0 0",
+               instance(text, "lf", "loop_filter", {"vdd": "vdd", "vss": "0", "in": "lfin", "park": "park",
+                                                     "vmid": "vlf_ref", "vref": "vlf_ref", "vref_lf": "vlf_ref",
+                                                     "vctrl": "vctrl"}),
+               "Elf dlf 0 vctrl vlf_ref 1"]
+    tags = [0] + list(seeds)
+
+    def unit(s):
+        return [instance(text, f"o_{s}", "ota", {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "vmid",
+                                                  "en": "vdd", "gsel": "gsel", "vbias": "vbias",
+                                                  "out": f"o_{s}"}, f"ota{suffix(s)}" if s else "ota"),
+                f"Vo_{s} o_{s} vref 0"]
+
+    # every sweep's first point from the nominal copy's at that gsel: from scratch it took
+    # dynamic gmin stepping, most of the run's time
     folder = Path(env.dir) / "mismatch_ota"
-    common.run_ngspice("\n".join(lines + ctl), folder, "ota")
+    cases = []
+    for g in gsels:
+        level = [f"Vgsel gsel 0 {env.vdd if g else 0}"]
+        op = run_op(env, "\n".join(shared + level + unit(0)), f"ota_nominal_g{g}")
+        lines = [common.deck_head(env, "mismatch: OTA input offset").rstrip(), copies(text, "ota", seeds)]
+        lines += shared + level
+        for s in tags:
+            lines += unit(s)
+        lines.append(card(".nodeset", copy_starts(op, tags)))
+        ctl = [".control", "set wr_singlescale"]
+        for t in ota_temps(env, temps):
+            ctl.append(f"option temp={t:g}")
+            ctl.append(f"dc vd {-OTA_SPAN} {OTA_SPAN} {OTA_STEP}")
+            ctl.append(f"wrdata ota_{len(cases)}.dat " + " ".join(f"i(vo_{s})" for s in tags) + " v(dlf)")
+            cases.append((g, t))
+        ctl += ["rusage", ".endc", ".end", ""]
+        common.run_ngspice("\n".join(lines + ctl), folder, f"ota_g{g}")
     out = {}
     for k, case in enumerate(cases):
-        tab = read_table(folder / f"ota_{k}.dat", 2 + len(models))
+        tab = read_table(folder / f"ota_{k}.dat", 2 + len(tags))
         x = tab[:, 0]
-        offs = np.array([zero_crossing(x, tab[:, j + 1]) for j in range(len(models))])
+        offs = np.array([zero_crossing(x, tab[:, j + 1]) for j in range(len(tags))])
         # resistance seen at VCTRL: filter voltage over the nominal OTA's short-circuit current
         near = np.abs(x - offs[0]) <= 2.5 * OTA_STEP
         g_lf = np.polyfit(x[near], tab[near, -1], 1)[0]
@@ -154,9 +194,11 @@ def ota_offsets(env, seeds, gsels=(1, 0), temps=OTA_TEMPS):
 
 VOC = 0.632              # open-circuit peak of 0 dBm available from 50 ohm
 REF_RAMP = 2             # reference cycles of amplitude ramp: the coupling capacitors start at rest
-REF_CYCLES = 5           # the last is read: seeds' offsets from nominal move < 0.1 ps after the 4th
-DIV_CYCLES = 2
-REF_STEP = 1e-12         # largest step: with 2 ps (trap or gear) the buffers' first edges stop the run
+REF_CYCLES = 5           # the last is read; from the 4th to the 5th the weights of N1n and N1p still move
+                         # 0.8 and 0.7 ps (their self-bias settles with Rf*Cf = 10 ns), the others < 0.1 ps
+DIV_SETTLE = 1           # clock cycles (500 MHz) before the read reference cycle: the next one reads the
+                         # same edge offsets to the printed 0.01 ps
+REF_STEP = 2e-12         # largest step: against 1 ps no transistor's edge shift moved by more than the printed 0.1 ps
 DIV_STEP = 2e-12
 SIGS = ["refi", "refib", "refq", "refqb", "divi", "divib", "divq", "divqb"]
 TR = 5e-12               # 0-100 % edges of the chains' ideal pulses
@@ -165,6 +207,7 @@ LOAD = """.subckt qlk_gate vdd vss g
 Nn o g vss vss nmos_lvt nfin=2
 Np o g vdd vdd pmos_lvt nfin=2
 Cw g vss 0.5f
+Co o vss 0.1f             $ else o has no capacitance of its own: a 2 ps step stopped there at ff
 .ends qlk_gate"""
 BIAS = ("vbn", "vbp", "vbias", "vmid")
 BIAS_NETS = {"vdd": "vdd", "vss": "0", "en": "vdd", "vbn": "vbn", "vbp": "vbp", "vbias": "vbias", "vmid": "vmid"}
@@ -273,11 +316,12 @@ def div_unit(text, s):
 
 def div_edges(env, seeds):
     """{seed: {(signal, sense): s}}: each seed's div2_iq (0: nominal) behind a 3-fin driver of an
-    ideal 500 MHz clock, outputs on detector gates; the last of DIV_CYCLES reference cycles.
+    ideal 500 MHz clock, outputs on detector gates; the reference cycle after DIV_SETTLE clock cycles.
     The copies' latches hold at rest: their joint operating point does not converge, so every
     copy starts from the nominal's (uic), which also starts them all in one phase."""
     text = env.netlist_text
-    t_stop, t_read = DIV_CYCLES * T, (DIV_CYCLES - 1) * T
+    t_read = DIV_SETTLE * T / 2
+    t_stop = t_read + T
     head = [LOAD, copies(text, "div2_iq", [s for s in seeds if s]), "Vdd vdd 0 {vdd}"]
     clock = f"Vpin pin 0 PULSE(0 {{vdd}} 0.25n 12p 12p {T / 4 - 12e-12:.6e} {T / 2:.6e})"
     op = run_op(env, "\n".join(head + [clock] + div_unit(text, 0)), "div_nominal", ".option rshunt=1e12 itl1=2000")
@@ -325,7 +369,8 @@ def bias_levels(env, seeds):
 CHAIN_T0 = 1e-9          # first nominal REF_I rising edge
 CHAIN_SETTLE = 1         # reference cycles before the average: the detector's 0.5 ns output pole
 CHAIN_AVG = 1            # whole reference cycles averaged
-CHAIN_STEP = 10e-12      # largest time step; the pulses' corners are breakpoints
+CHAIN_STEP = 40e-12      # largest time step: the pulses' corners are breakpoints and the error control
+                         # sets the step at the edges (against 10 ps no balance moved by 1 fs)
 DELTA = 5e-12            # DIV late or early, and each single edge late, for the weights
 DBIAS = 2e-3             # V on one bias line, for its weight
 
@@ -410,47 +455,86 @@ def chains(env, nominal, seeds, levels):
     plan += [(f"q{s}", {"qspd": f"qspd{suffix(s)}"}) for s in seeds]
     t1 = CHAIN_T0 + CHAIN_SETTLE * T
     t2 = t1 + CHAIN_AVG * T
-    lines = [common.deck_head(env, "mismatch: detector and OTA chains").rstrip(), copies(text, "qspd", seeds),
-             "Vdd vdd 0 {vdd}", "Vref vref 0 {vdd/2}"] + [f"V{k} {k} 0 {levels[k]:.6e}" for k in BIAS]
-    for tag, kw in plan:
-        lines += chain(text, tag, env.vdd, place, gsel, **kw)
-        lines.append(f".meas tran i_{tag} AVG i(v{tag}) FROM={t1:.6e} TO={t2:.6e}")
-        lines.append(f".meas tran v_{tag} AVG v(pd_{tag}) FROM={t1:.6e} TO={t2:.6e}")
-    lines += [".option method=trap", ".control", f"tran {CHAIN_STEP:g} {t2:.6e} 0 {CHAIN_STEP:g}",
-              common.END_MARK, "rusage", ".endc", ".end", ""]
-    log_text = common.run_ngspice("\n".join(lines), Path(env.dir) / "mismatch_chains", "chains", tstop=t2)
-    m = common.parse_meas(log_text)
-    tags = [t for t, _ in plan]
-    i = common.need(m, *[f"i_{t}" for t in tags])
-    v = common.need(m, *[f"v_{t}" for t in tags])
-    return {t: (a, b) for t, a, b in zip(tags, i, v)}
+    shared = ["Vdd vdd 0 {vdd}", "Vref vref 0 {vdd/2}"] + [f"V{k} {k} 0 {levels[k]:.6e}" for k in BIAS]
+    # every chain's operating point from the nominal one's: from scratch it took dynamic gmin
+    # stepping, a fifth of the run
+    op = run_op(env, "\n".join(shared + chain(text, "nom", env.vdd, place, gsel)), "chain_nominal")
+    # the chains on the nominal's edges and those with an edge moved in two decks, each with its
+    # own nom: a deck's time points follow the edges of all its chains, and the moved edges
+    # nearly double them (1049 against 560 at tt)
+    moved = [(t, kw) for t, kw in plan if "d" in kw or "shift" in kw]
+    decks = {"chains": [(t, kw) for t, kw in plan if (t, kw) not in moved], "chains_moved": plan[:1] + moved}
+    out = []
+    for name, group in decks.items():
+        lines = [common.deck_head(env, "mismatch: detector and OTA chains").rstrip()]
+        if any("qspd" in kw for _, kw in group):
+            lines.append(copies(text, "qspd", seeds))
+        lines += shared
+        for tag, kw in group:
+            lines += chain(text, tag, env.vdd, place, gsel, **kw)
+            lines.append(f".meas tran i_{tag} AVG i(v{tag}) FROM={t1:.6e} TO={t2:.6e}")
+            lines.append(f".meas tran v_{tag} AVG v(pd_{tag}) FROM={t1:.6e} TO={t2:.6e}")
+        lines += [card(".nodeset", copy_starts(op, [t for t, _ in group], "nom")),
+                  ".option method=trap", ".control", f"tran {CHAIN_STEP:g} {t2:.6e} 0 {CHAIN_STEP:g}",
+                  common.END_MARK, "rusage", ".endc", ".end", ""]
+        log_text = common.run_ngspice("\n".join(lines), Path(env.dir) / "mismatch_chains", name, tstop=t2)
+        m = common.parse_meas(log_text)
+        tags = [t for t, _ in group]
+        i = common.need(m, *[f"i_{t}" for t in tags])
+        v = common.need(m, *[f"v_{t}" for t in tags])
+        out.append({t: (a, b) for t, a, b in zip(tags, i, v)})
+    return rebase(out)
+
+
+def rebase(decks):
+    """One table {chain: (current, voltage)} from several decks that each hold 'nom': a later
+    deck's chains moved by the difference between its own nom and the first deck's."""
+    if not decks or any("nom" not in d for d in decks):
+        raise common.SimError("a chain deck without its nom chain")
+    first = decks[0]["nom"]
+    out = {}
+    for d in decks:
+        base = d["nom"]
+        for t, (i, v) in d.items():
+            if t in out and t != "nom":
+                raise common.SimError(f"chain {t} in two decks")
+            out.setdefault(t, (i - base[0] + first[0], v - base[1] + first[1]))
+    return out
 
 
 CMP_SPAN = 6e-3          # V: the trip search starts at +-CMP_SPAN about VREF_LF
 CMP_BISECT = 5           # decisions a copy: 12 mV / 2^5 = 0.375 mV, the midpoint within 0.19 mV (0.3 ps)
 CMP_STEP = 2e-12         # 5 ps stops a ff deck at the latch (time step too small), as the comparator bench found
-CMP_AZ_FALL = 0.3e-9     # az (REF_Ib) falls, then ck (REF_CK_LATE) rises T/8 later
-CMP_CK_RISE = 0.8e-9
+CMP_AZ_FALL = 0.1e-9     # az (REF_Ib) falls, then ck (REF_CK_LATE) rises T/8 later; before it the
+                         # copies rest at their operating point
+CMP_CK_RISE = CMP_AZ_FALL + T / 8
 CMP_READ = CMP_CK_RISE + 0.5e-9     # the latch decides in under 70 ps at 10 mV (comparator bench)
 
 
-def cmp_deck(env, seeds, dv):
+CMP_SHARED = ["Vdd vdd 0 {vdd}", "Vref vref 0 {vdd/2}",
+              f"Vaz az 0 PULSE({{vdd}} 0 {CMP_AZ_FALL} 20p 20p {T / 2 - 20e-12:.6e} {T:.6e})",
+              f"Vck ck 0 PULSE(0 {{vdd}} {CMP_CK_RISE} 20p 20p {T / 2 - 20e-12:.6e} {T:.6e})"]
+
+
+def cmp_unit(text, s, dv):
+    return [f"Vin_{s} vc_{s} vref {dv:.9e}",
+            instance(text, f"c_{s}", "cmp_sa", {"vdd": "vdd", "vss": "0", "vctrl": f"vc_{s}", "vref": "vref",
+                                                 "vref_lf": "vref", "vmid": "vref", "ck": "ck", "az": "az",
+                                                 "up": f"up_{s}"}, f"cmp_sa{suffix(s)}" if s else "cmp_sa")]
+
+
+def cmp_deck(env, seeds, dv, start=None):
     """Each copy (0: nominal) decides once with vctrl = vref + dv[seed]; the first decision after a
-    zeroing phase that starts settled (the operating point is taken with az high)."""
+    zeroing phase that starts settled (the operating point is taken with az high); start: node ->
+    volts for a .nodeset."""
     text = env.netlist_text
-    w = T / 2 - 20e-12
     lines = [common.deck_head(env, "mismatch: comparator decisions").rstrip(),
-             copies(text, "cmp_sa", [s for s in seeds if s]),
-             "Vdd vdd 0 {vdd}", "Vref vref 0 {vdd/2}",
-             f"Vaz az 0 PULSE({{vdd}} 0 {CMP_AZ_FALL} 20p 20p {w:.6e} {T:.6e})",
-             f"Vck ck 0 PULSE(0 {{vdd}} {CMP_CK_RISE} 20p 20p {w:.6e} {T:.6e})"]
+             copies(text, "cmp_sa", [s for s in seeds if s])] + CMP_SHARED
     for s in seeds:
-        lines += [f"Vin{s} vc{s} vref {dv[s]:.9e}",
-                  instance(text, f"c{s}", "cmp_sa", {"vdd": "vdd", "vss": "0", "vctrl": f"vc{s}", "vref": "vref",
-                                                      "vref_lf": "vref", "vmid": "vref", "ck": "ck", "az": "az",
-                                                      "up": f"up{s}"}, f"cmp_sa{suffix(s)}" if s else "cmp_sa"),
-                  f".meas tran up{s} FIND v(up{s}) AT={CMP_READ:.6e}"]
-    lines += [".option method=trap", ".control", f"tran {CMP_STEP:g} {CMP_READ + 0.1e-9:.6e} 0 {CMP_STEP:g}",
+        lines += cmp_unit(text, s, dv[s]) + [f".meas tran up{s} FIND v(up_{s}) AT={CMP_READ:.6e}"]
+    if start:
+        lines.append(card(".nodeset", start))
+    lines += [".option method=trap", ".control", f"tran {CMP_STEP:g} {CMP_READ + 5 * CMP_STEP:.6e} 0 {CMP_STEP:g}",
               "rusage", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -460,9 +544,13 @@ def cmp_offsets(env, seeds):
     seeds = [0] + list(seeds)
     lo = {s: -CMP_SPAN for s in seeds}
     hi = {s: CMP_SPAN for s in seeds}
+    # each step's operating point from the nominal copy's: from scratch it took dynamic gmin
+    # stepping, a third of each step
+    op = run_op(env, "\n".join(CMP_SHARED + cmp_unit(env.netlist_text, 0, 0.0)), "cmp_nominal")
+    start = copy_starts(op, seeds)
     for k in range(CMP_BISECT):
         mid = {s: 0.5 * (lo[s] + hi[s]) for s in seeds}
-        log_text = common.run_ngspice(cmp_deck(env, seeds, mid), Path(env.dir) / "mismatch_cmp", f"step{k}")
+        log_text = common.run_ngspice(cmp_deck(env, seeds, mid, start), Path(env.dir) / "mismatch_cmp", f"step{k}")
         up = common.need(common.parse_meas(log_text), *[f"up{s}" for s in seeds])
         for s, u in zip(seeds, up):
             if 0.1 * env.vdd < u < 0.9 * env.vdd:
@@ -544,9 +632,9 @@ def main(env, args):
     gsel = 1 if env.ndiv == 32 else 0
 
     ota = ota_offsets(env, seeds)
-    ota_here, r_seen = ota[(gsel, None)]
-    for (g, t), (v, _) in sorted(ota.items(), key=lambda kv: (kv[0][0], -1 if kv[0][1] is None else kv[0][1])):
-        log(f"OTA offset, gsel {g}, {env.temp if t is None else t:g} C: nominal {v[0] * 1e3:+.3f} mV, "
+    ota_here, r_seen = ota[(gsel, env.temp)]
+    for (g, t), (v, _) in sorted(ota.items()):
+        log(f"OTA offset, gsel {g}, {t:g} C: nominal {v[0] * 1e3:+.3f} mV, "
             f"seeds mean {np.mean(v[1:]) * 1e3:+.3f} mV, sigma {np.std(v[1:], ddof=1) * 1e3:.3f} mV")
     levels = bias_levels(env, [0] + seeds)
     bias_dev = {s: {k: levels[s][k] - levels[0][k] for k in BIAS} for s in seeds}
