@@ -20,4 +20,29 @@ Bph div_ck vss V = {ring_fnom} * (time * 1e9 - v(tp)) + v(dev)
 Rhold clk_out vss 1k               $ no 8 GHz wave: the sampler's 20 fF sits at 0 V
 Cvctrl vctrl vss 0.5f              $ ring_core's Nbb gate, 8 fins
 Cvbn vbn vss 0.3f                  $ ring_core's two 2-fin tails
+* the banks' switch gates on the logic's lines: unloaded, a line's dac_bridge stopped a run
+* with 'timestep too small' (trouble with its branch) at the 120th reference edge
+Cg_t0 t0 vss 1f
+Cg_t1 t1 vss 1f
+Cg_t2 t2 vss 1f
+Cg_t3 t3 vss 1f
+Cg_t4 t4 vss 1f
+Cg_t5 t5 vss 1f
+Cg_t6 t6 vss 1f
+Cg_t7 t7 vss 1f
+Cg_t8 t8 vss 1f
+Cg_t9 t9 vss 1f
+Cg_t10 t10 vss 1f
+Cg_t11 t11 vss 1f
+Cg_t12 t12 vss 1f
+Cg_t13 t13 vss 1f
+Cg_t14 t14 vss 1f
+Cg_f0 f0 vss 1f
+Cg_f1 f1 vss 1f
+Cg_f2 f2 vss 1f
+Cg_f3 f3 vss 1f
+Cg_f4 f4 vss 1f
+Cg_f5 f5 vss 1f
+Cg_f6 f6 vss 1f
+Cg_f7 f7 vss 1f
 .ends vco
