@@ -20,8 +20,7 @@ Bph div_ck vss V = {ring_fnom} * (time * 1e9 - v(tp)) + v(dev)
 Rhold clk_out vss 1k               $ no 8 GHz wave: the sampler's 20 fF sits at 0 V
 Cvctrl vctrl vss 0.5f              $ ring_core's Nbb gate, 8 fins
 Cvbn vbn vss 0.3f                  $ ring_core's two 2-fin tails
-* the banks' switch gates on the logic's lines: unloaded, a line's dac_bridge stopped a run
-* with 'timestep too small' (trouble with its branch) at the 120th reference edge
+* the banks' switch gates on the logic's lines, about 1 fF a line
 Cg_t0 t0 vss 1f
 Cg_t1 t1 vss 1f
 Cg_t2 t2 vss 1f
