@@ -339,8 +339,11 @@ def logic_lines(folder, vdd, t_rst, **params):
     """The logic, co-simulated: the wrapper with quadlock_ctrl, compiled with the preset."""
     from . import cosim
     vvp = cosim.build(folder, **params)
+    # rst_n falls at 40 ps: the registers clocked by DIV_I reset only on that edge, else they
+    # stay unknown where the dividers do not toggle during reset (the phase cells): the lock
+    # flag went unknown at its first rise and ota_en 23 cycles later, which stopped the run
     L = ["* the logic's reset; its clock is REF_I and its comparator input the comparator's up",
-         f"Vrst rst_n 0 pwl(0 0 {t_rst:.4e} 0 {t_rst + 20e-12:.4e} {{vdd}})",
+         f"Vrst rst_n 0 pwl(0 {{vdd}} 20p {{vdd}} 40p 0 {t_rst:.4e} 0 {t_rst + 20e-12:.4e} {{vdd}})",
          "Vclk clk refck 0", "Vcup cmp_up up 0", "Vdi div_i divi 0", "Vdq div_q divq 0"]
     return L + cosim.instance_lines(vvp, vdd)
 
