@@ -21,16 +21,17 @@ def test_side_by_side_keeps_the_calls_order_whatever_finishes_first():
 @pytest.mark.parametrize("limit", [1, 2, 3])
 def test_side_by_side_runs_at_most_limit_at_once(limit):
     lock, now, most = threading.Lock(), [0], [0]
+    inside = threading.Barrier(limit, timeout=5)     # breaks unless limit calls are in at once
 
     def call():
         with lock:
             now[0] += 1
             most[0] = max(most[0], now[0])
-        time.sleep(0.02)
+        inside.wait()
         with lock:
             now[0] -= 1
 
-    common.side_by_side([call] * 7, limit=limit)
+    common.side_by_side([call] * (2 * limit), limit=limit)
     assert most[0] == limit
 
 
@@ -57,18 +58,19 @@ def test_slots_hold_nested_calls_to_the_limit():
     common.set_parallel_runs(2)
     try:
         lock, now, most = threading.Lock(), [0], [0]
+        inside = threading.Barrier(2, timeout=5)
 
         def run():
             with common.slot():
                 with lock:
                     now[0] += 1
                     most[0] = max(most[0], now[0])
-                time.sleep(0.02)
+                inside.wait()
                 with lock:
                     now[0] -= 1
 
-        # three groups of three side by side: nine callers, two slots
-        common.side_by_side([lambda: common.side_by_side([run] * 3, limit=3)] * 3, limit=3)
+        # three groups of two side by side: six callers, two slots
+        common.side_by_side([lambda: common.side_by_side([run] * 2, limit=2)] * 3, limit=3)
         assert most[0] == 2
     finally:
         common.set_parallel_runs(before)
@@ -78,28 +80,34 @@ def test_an_urgent_run_takes_the_next_free_slot():
     before = common.PARALLEL_RUNS
     common.set_parallel_runs(1)
     try:
-        order, holding = [], threading.Event()
+        order = []
+
+        def queued(n):
+            end = time.time() + 5
+            while len(common._slots.waiting) < n and time.time() < end:
+                time.sleep(0.005)
 
         def holder():
             with common.slot():
-                holding.set()
-                time.sleep(0.15)
+                queued(4)                               # three normal runs and the urgent one wait
 
         def run(name, urgent):
-            holding.wait()
-            time.sleep(0.01 if not urgent else 0.05)     # the urgent one asks last
+            if urgent:
+                queued(3)                               # it asks last
             with common.urgent() if urgent else contextlib.nullcontext():
                 with common.slot():
                     order.append(name)
 
-        threads = [threading.Thread(target=holder)]
-        threads += [threading.Thread(target=run, args=(f"normal{k}", False)) for k in range(3)]
+        first = threading.Thread(target=holder)
+        first.start()
+        while common._slots.free:
+            time.sleep(0.005)
+        threads = [threading.Thread(target=run, args=(f"normal{k}", False)) for k in range(3)]
         threads += [threading.Thread(target=run, args=("urgent", True))]
         for t in threads:
             t.start()
-        for t in threads:
+        for t in [first] + threads:
             t.join()
         assert order[0] == "urgent" and sorted(order[1:]) == ["normal0", "normal1", "normal2"]
     finally:
         common.set_parallel_runs(before)
-
