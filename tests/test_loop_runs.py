@@ -179,3 +179,13 @@ def test_coarse_band_held():
     rec["v(t5)"] = np.where(t > 8e-9, VDD, 0.0)
     assert not loop.coarse_held(rec, VDD, 5, 2e-9)
 
+
+
+def test_counts_follow_a_correcting_phase():
+    # the clock's phase against the reference moves 100 ps in ten cycles (more than half a period)
+    ref = 1e-9 + T * np.arange(11)
+    k = np.arange(700)
+    t0 = ref[0] - 2e-9 + 62e-12
+    clk = t0 + k / (32 / T)
+    clk = clk - 100e-12 * np.clip((clk - ref[0]) / (10 * T), 0, 1)
+    assert list(loop.cycle_counts(ref, clk)) == [32] * 10

@@ -467,9 +467,9 @@ def phase_edges(t, phase, t0, t1):
 
 
 def cycle_counts(ref_edges, clock_edges):
-    """Output cycles in each reference cycle: clock edges from one reference edge to the next,
-    both boundaries moved by the same amount to lie half an output period from the clock edges
-    at the first (so that an edge close to a reference edge is not counted twice or never)."""
+    """Output cycles in each reference cycle: the clock edges from the one nearest a reference
+    edge to the one nearest the next (a phase that moves by less than half an output period a
+    reference cycle is counted right; fixed boundaries miscounted a 66 ps correction)."""
     r = np.asarray(ref_edges, dtype=float)
     c = np.asarray(clock_edges, dtype=float)
     if len(r) < 2 or len(c) < 4 or not np.all(np.isfinite(r)) or not np.all(np.isfinite(c)):
@@ -478,11 +478,9 @@ def cycle_counts(ref_edges, clock_edges):
         raise ValueError("edges out of order")
     if c[0] > r[0] or c[-1] < r[-1]:
         raise ValueError("the clock's edges do not span the reference cycles")
-    period = float(np.median(np.diff(c)))
-    before = c[c <= r[0]][-1]
-    shift = before + period / 2 - r[0]
-    b = r + shift
-    return np.diff(np.searchsorted(c, b))
+    j = np.clip(np.searchsorted(c, r), 1, len(c) - 1)
+    j = np.where(np.abs(c[j - 1] - r) <= np.abs(c[j] - r), j - 1, j)
+    return np.diff(j)
 
 
 def correction(errors, dv, settled_ps, settled_dv, kvco_sign, min_offset_ps=15.0):
