@@ -26,7 +26,10 @@ TREF = 1 / FREF
 RESET_CYCLES = 2        # rst_n released mid-cycle after these
 BIAS_CYCLES = 8         # the logic's bias settle: the five register writes land in it
 RUN_CYCLES = 70         # after the release; at ss the pull-in alone takes about 25
-SETTLE_CYCLES = 130     # the settling run: the step level reached 8 at cycle 63 at tt, 93 at ss (N = 28)
+SETTLE_CYCLES = 100     # the settling run: the step level reached 8 at cycle 63 at tt, 93 at ss (N = 28)
+# longer settling runs (tt, ss) stopped with 'timestep too small' at 479.9 to 480.2 ns (about 240,200
+# points) on div2_iq's phase-domain DIV_Q source, whatever its edge or the lines' loads: 100 cycles
+# end at 450 ns, which is short of the 125 that ss needs for its window
 CHECK_CYCLES = 10       # the check run's reference cycles, counted from the second after the release
 # The settling run keeps the transistor deck's 2 ps step ceiling: its cost is that of the blocks
 # left on transistors.  No 8 GHz wave, but ref_buf's edges (its keeper pairs regenerate) stopped
