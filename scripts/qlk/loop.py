@@ -30,7 +30,7 @@ SETTLE_CYCLES = 100     # the settling run: the step level reached 8 at cycle 63
 # longer settling runs (tt, ss) stopped with 'timestep too small' at 479.9 to 480.2 ns (about 240,200
 # points) on div2_iq's phase-domain DIV_Q source, whatever its edge or the lines' loads: 100 cycles
 # end at 450 ns, which is short of the 125 that ss needs for its window
-CHECK_CYCLES = 10       # the check run's reference cycles, counted from the second after the release
+CHECK_CYCLES = 10       # the check run's reference cycles, from the first with a DIV_I edge
 # The settling run keeps the transistor deck's 2 ps step ceiling: its cost is that of the blocks
 # left on transistors.  No 8 GHz wave, but ref_buf's edges (its keeper pairs regenerate) stopped
 # runs with 'timestep too small' when a step of 5 ps or more came before them (at 1.8 to 18.9 ns),
