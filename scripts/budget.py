@@ -222,7 +222,7 @@ def measured_loop(env, ndiv, coarse, fine, fine_lsb_hz):
     VCTRL +-25 mV points), Kpd G from the detector bench's three delays near balance and the
     filter pole from its AC run (the detector bench's ideal bias mirrors)."""
     from qlk import detector
-    kv = ring.simulate(env, [(coarse, fine, -ring.DV_KVCO), (coarse, fine, ring.DV_KVCO)], "budget_kvco")
+    kv = ring.simulate(env, [(coarse, fine, -ring.DV_KVCO), (coarse, fine, ring.DV_KVCO)], "budget_kvco", one_deck=True)
     kvco = (kv[1]["f"] - kv[0]["f"]) / (2 * ring.DV_KVCO)
     rad = 2 * math.pi * F_REF
     pts = [detector.run_tran(env, f"budget_kpd_{d*1e12:+.0f}ps", d, settle=6, avg=2)

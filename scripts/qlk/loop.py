@@ -527,6 +527,7 @@ def model_side(env, ndiv, coarse, fine, params=None):
     (scripts/qlk/model.py).  Run in a process of its own beside the transistor loop."""
     import pickle
     from . import model
+    common.set_parallel_runs(1)   # beside the loop's own runs: one core
     if params is None:
         params = model.extract(env, (ndiv,), {ndiv: (coarse, fine)})
         # for a rerun of the comparison alone (params=FILE)
