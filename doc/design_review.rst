@@ -212,7 +212,11 @@ Findings
      - Locked only when the last 32 cycles' phase errors lie within a 25 ps band with no
        step-level change.
      - ``loop`` rows ``lock_tt`` and ``lock``; ``test_loop_measure.py`` runs the lock test on a
-       ringing record, a settled one and one whose level changes in the window.
+       ringing record, a settled one and one whose level changes in the window. Since the loop
+       bench became the specification's two runs, the test judges the settling run (ring and
+       dividers as phase-domain cells fitted at the corner, every other block on transistors),
+       and ``locked`` also needs the ten-cycle transistor run's count and correction sign
+       (``test_loop_runs.py``).
      - guarded
    * - DR-20 The VMID ripple row could not fail
      - The reference-path bench left VMID unloaded and printed 0 mV at every corner.
@@ -274,10 +278,13 @@ Findings
      - serious
      - The transistor loop starts from a preset state at 1/16 LSB with a 200 ps phase step, and
        acquisition from 1 LSB is judged in the model.
-     - The loop bench's run time, measured in the README: 37.5 to 39.6 minutes a run in the
-       clean-clone sign-off run at ced6b0a (about 31 alone), over the 30 (``loop_time`` in
-       ``signoff/pending``). Since then the start run is gone (the wrapper reads DIV_Q at the
-       release) and the bias settle is 8 cycles instead of 16; not timed in a sign-off run yet.
+     - The whole transistor run took 52 to 55 minutes a corner in the clean-clone sign-off run of
+       a5f406d, so the loop bench is now the specification's two runs: a settling run with the
+       ring and dividers as phase-domain cells fitted to the ring bench at the corner, and ten
+       reference cycles of the whole transistor loop started in lock, which must count N and
+       correct with the right sign. Their times are in the README's simulation cost. Open: the
+       settling run stops at 480 ns, so it runs 100 cycles, and at ss the step level settles
+       only near cycle 93 (*meiri-quadlock: design notes*, "CI time and the loop's two runs").
      - partly guarded
    * - DR-27 The overshoot comparison was decided by one integer step
      - One 13 to 47 ps step of difference is a 20 to 50 % overshoot error.

@@ -15,7 +15,10 @@ the OTA off and VCTRL parked, and only then does the integral path start. A stan
 the ring and the dividers, keeps the bias and every code, and relocks fast at wake. It is a
 pre-layout design: nothing analog is drawn.
 
-Every block is in transistors, and the closed loop runs in ngspice with the logic co-simulated.
+Every block is in transistors. The closed loop runs in ngspice with the logic co-simulated, as
+the specification's two runs: a settling run with the ring, its banks, out_buf and the dividers
+as phase-domain cells fitted to the ring bench at the corner (every other block on
+transistors), then ten reference cycles of the whole transistor loop started in lock.
 What is still open is listed in `signoff/pending`, each row with its reason.
 
 ## Block diagram
@@ -262,7 +265,7 @@ level moving 5 → 8 inside the judged window).
 | command | what it does |
 |---|---|
 | `make test` | the test command: the measurements' tests (`make unit`, pytest), `signoff run signoff/quadlock.toml`, then prints `signoff/pending` |
-| `make loop CORNER=tt N=32` | the closed loop on transistors with the co-simulated logic from its preset state (CORNER: tt, ss, ff; N: 28, 32) |
+| `make loop CORNER=tt N=32` | the closed loop with the co-simulated logic from its preset state: the settling run (ring and dividers as phase-domain cells fitted at the corner, the rest on transistors) and ten cycles of the whole transistor loop started in lock (CORNER: tt, ss, ff; N: 28, 32) |
 | `make blocks CORNER=ff` | ring, divider, detector, comparator and reference-path benches |
 | `make model CORNER=tt N=28` | the real-number model around the real logic: the blocks are simulated at the corner first, then jitter transfer, cold start and relock |
 | `make standby CORNER=tt` | sleep, a 25 °C drift, wake and relock on the model |

@@ -1524,8 +1524,10 @@ scratch runner with six [[corner]] stanzas appended to a scratch copy of the con
 | ss_passives_0p8 | ss | 0.665 V | 100 C | 0.8 |
 | ff_passives_1p2 | ff | 0.735 V | 0 C | 1.2 |
 
-Not run: tt_passives_0p8 and tt_passives_1p2 (tt, 0.70 V, 25 C, R and C x 0.8 / x 1.2): 17 to 20
-minutes a crossing on the loaded machine left no time. Misses (listed, not mended):
+The two tt crossings, tt_passives_0p8 and tt_passives_1p2 (tt, 0.70 V, 25 C, R and C x 0.8 / x
+1.2), ran later, on a clone of f2af24e (the ring footer's 40 pF filter in), by the same runner
+(scratch copy /tmp/lead/cross/crossings.py, runs 09:24 to 10:28 UTC, 30 and 23 minutes). The four
+above predate that filter and were not repeated. Misses (listed, not mended):
 
 | crossing | row | value | limit | likely cause |
 |---|---|---|---|---|
@@ -1542,10 +1544,14 @@ minutes a crossing on the loaded machine left no time. Misses (listed, not mende
 | ss_passives_0p8 | ring_kvco | 0.4739 GHz/V | 0.8 to 1.25 | vsn 73.8 mV (120 to 127 elsewhere): footer likely out of saturation |
 | ff_passives_1p2 | coarse_step | 6.962 % | ≤ 6.5 | bank C x 1.2 against the ff ring |
 | ff_passives_1p2 | det_ripple_2f | −25.93 dB | ≤ −30 | passives against the transistor corner (0.082 mW, not compression) |
+| tt_passives_0p8 | coarse_coverage | 2.5603 | ≥ 2.6 | bank against device capacitance (metal part x 0.8) |
+| tt_passives_1p2 | ref_duty_i | 49.828 % | 49.9 to 50.1 | REF_I's trip against its input's level (R and C x 1.2) |
+| tt_passives_1p2 | coarse_step | 6.619 % | ≤ 6.5 | bank C x 1.2 against the ring's device capacitance |
 
 Thin there: det_kpdg 0.324 V/rad and ring_kvco 1.206 GHz/V at ff_passives_1p2, coarse_step
-6.47 % at ff_hot_lowv. bias_startup and the comparator's rows (offset, kickback, reference gap
-0.107 to 0.185 mV) hold at every crossing run.
+6.47 % at ff_hot_lowv; at tt_passives_0p8 det_ripple_2f −31.07 dB, det_kpdg 0.469 V/rad and
+range_8g0 0.671; at tt_passives_1p2 lf_pole 25.38 MHz (limit 24.2). bias_startup and the
+comparator's rows (offset, kickback, reference gap 0.096 to 0.185 mV) hold at every crossing run.
 
 ### The wire study
 
@@ -1581,3 +1587,104 @@ power) at 0.3 fF exists.
   50.20 %); the drawn buffer already missed ff 100 C.
 - det_ripple_2f at ss 100 C has 3 to 4 dB of margin (−34.2 dB): bias_cgm's vbp and vbn units
   differ by +1.4 % at ss and −1.3 % at ff.
+
+## CI time and the loop's two runs
+
+The clean-clone `.ci/run` of f2af24e did not finish within CI's 7,200 s. Where its time went, read
+from the file times of the sign-off run of a5f406d (build/signoff/quadlock/spec/*/): the six loop
+runs took 50 to 55 minutes each (the codes 423 to 639 s, an 82-cycle transient of 165,000 to
+175,000 points at 15 to 17 ms a point, and the model's extraction, 34 minutes, in a second process
+beside it); the ring bench about 20 ngspice runs one after another (9 to 16 minutes a point, nine
+points); the model bench about 100 single ring runs one after another (13 to 22 minutes a
+corner); the mismatch bench 19 to 39 minutes a corner; and after the spec stage each planted
+fault reruns its row's bench at the three corners one after another (`-j 1`): fine_msb_open the
+ring bench, standby_clears_fine the model bench (30 to 60 minutes).
+
+34. **The loop bench: one transistor run per corner did not fit.** Beside its time, four of its
+    six runs failed DR-19's lock test only because the step level still rose inside the window
+    (item 31). Fix (354d4e6 to a8c6a57): the specification's two runs. The *settling run* is the
+    loop deck with ring_core, its banks, out_buf and the three dividers as phase-domain cells
+    (spice/behav/phase/), every other block (ref_ppf, ref_buf, qspd, ota, loop_filter, cmp_sa,
+    bias_cgm) on transistors and the logic co-simulated; the ring's frequency is a table over the
+    fine code times a table over VCTRL, fitted at the run's corner and band from nine runs of the
+    ring bench's loaded vco (codes -2 to +2 about the preset; VCTRL -80 to +160 mV). The ring's
+    phase is held as its deviation from N f_ref's ramp on a 1 pF integrator (never whole: at
+    reltol 1e-3 thousands of cycles lose whole cycles); DIV_I and DIV_Q are tanh edges of the
+    phase. DR-19's lock test, the spurs (the ring's edges where its phase passes whole cycles),
+    the phase error and the model comparison come from it. The *check run* is ten reference
+    cycles on the whole transistor deck, started from the settling run's fine code, level and
+    phase and aimed 60 ps late: it must count N clk_out cycles in each reference cycle and take
+    the offset out with the right sign (VCTRL moving the way that speeds a late divider);
+    power comes from it. `locked = 1` only when all three hold. The old single run stays as
+    `quadlock.py loop whole`. Working run, tt, N = 32 (loaded machine): codes 104 s, fit 110 s,
+    settling run 225,218 points at 5.38 ms (1,214 s), locked at level 8 from cycle 63 (window
+    3.92 ps), phase error +1.72 ps, spurs -67.8 / -65.9 / -75.1 dBc; check run 51,043 points at
+    10.28 ms (525 s): 32 cycles in each, offset +62.0 -> -1.6 ps, VCTRL +26.1 mV, 1.422 mW;
+    32.6 minutes in all against 52 to 55.
+35. **The settling run keeps a 2 ps step ceiling.** With 5 ps or more it stopped with "timestep
+    too small" at ref_buf's edges (1.80 ns at 20 ps, 2.38 ns at 10 ps, 2.88 ns at 7 ps, 18.9 ns at
+    5 ps); gear, itl4 = 60, rshunt, cshunt and reltol = 1e-4 stopped at the same edges, and
+    breakpoints about each edge cut the step to 0.74 ps. The reference-path bench's own deck
+    (refpath.sp of the a5f406d run, no logic) stops the same way at 36 to 49 ps with a 10 or 20 ps
+    ceiling ("trouble with node ref"), with trtol = 1, tstep 0.1 ps, xmu = 0.4, gear or gmin =
+    1e-10, and runs with 2 ps: the transistor blocks, not the phase cells or the logic, set it.
+    So the settling run saves only the devices it leaves out (5.4 against 10.3 ms a point). Open.
+36. **The settling run stops at 480 ns.** Three runs (tt and ss, 130 cycles) stopped with
+    "timestep too small" at 479.9 to 480.2 ns, after 240,191 to 240,246 points, on a DIV_Q or
+    DIV_I source of the phase divider (or the logic's bridge on ota_en), whatever the edge rate or
+    the lines' loads; the phase cells alone run 600 ns, and the co-simulated logic alone (the
+    co-simulation's smoke deck at a 2 ps ceiling) ran 700 ns and 357,564 points without a stop.
+    Cause not found. The settling run is 100 cycles (450 ns), which locks at tt, N = 32 (level 8
+    from cycle 63) but not at ss, N = 28, where the level reaches 8 only at cycle 93 (working
+    run to 480 ns). Open: found, the settling run can run the ~125 cycles that ss needs.
+37. **Registers that reset only on a reset edge.** The first settling runs showed the lock flag
+    at the bridge's unknown level from its first rise (cycle 96). Cause: qlk_lock's watchdog
+    registers, clocked by DIV_I with an asynchronous reset on negedge rst_n, saw no falling edge
+    (rst_n held at 0 V from time 0 under d_cosim) and no DIV_I edge during reset (the phase
+    divider does not toggle while the supply ramps, the transistor one does). Fix (2a4fa36, the
+    bench): rst_n starts high and falls at 40 ps. In silicon an asserted reset holds them; the
+    logic would not depend on the simulator's edge if those registers also took a reset clocked
+    by the reference domain (not made).
+38. **The phase divider through 200 ohm rang.** DIV_Q alternated by +-80 uV from step to step
+    under trap with 200 ohm into qspd's gates (0.2 ps). Fix: the sources drive the gates directly.
+39. **The check run miscounted a correction.** Fixed count windows (half an output period from
+    the first edges) read 33 in the last cycle at tt, N = 32, where the correction moved clk_out by
+    66 ps, more than half an 8 GHz period. Fix (76b89a2): each reference cycle is counted from the
+    clock edge nearest its reference edge to the one nearest the next.
+40. **A failed loop bench left its model running.** The interpreter waited for the process pool
+    at exit: minutes of two cores after a failure. Fix: the pool's worker is ended when the bench
+    returns; the model's process beside the loop takes one core (6252b6d).
+41. **Ring and model benches one run after another.** Fix (7d2a314): independent ngspice runs go
+    side by side, at most three at once, each on one thread (common.side_by_side, common.slot);
+    one ring a deck (a deck of eight rings cost about 18 single rings: every ring's edges cut the
+    shared step); each batch takes its step and length from frequencies measured before it, so no
+    result depends on how many run at once (a test compares every deck and result at one and
+    three). Working runs at tt: ring bench 11:22 -> 3:39, model bench 25:51 -> 7:23, ring.find_codes
+    7:10 -> 1:56; every figure equal but f_band0_ghz 11.4308 -> 11.4309 (tt) and coarse_step_min
+    5.959 -> 5.958 % (ff), a single-ring deck's grid.
+42. **Differences of two frequencies on two time grids.** Splitting the Kvco pair and the carries
+    into single decks moved kvco_ghz_per_v 1.0795 -> 1.0793 and fine_carry_min_lsb 1.035 ->
+    1.036 at tt: on two grids the grids' errors (about 1e-5 of f) no longer cancel. Fix: those two
+    stay on one deck (one_deck=True), as does the jitter budget's Kvco pair (6252b6d).
+43. **The mismatch bench spent its time on operating points and step caps.** At tt 778 s of its
+    1,835 s went on 53 chains in one deck (175 s of it gmin stepping at the operating point), 435 s
+    on reference edges at a 1 ps cap, 221 s on OTA sweeps each started from scratch (the corner's
+    own temperature swept twice at ss and ff), 215 s on a 4 ns settle cycle where 2 ns settles,
+    181 s on comparator steps with gmin stepping. Fix (dbf67f3): every copy starts from the
+    nominal's operating point (.nodeset), the chains at a 40 ps cap in two decks (on a 12-chain
+    deck 10, 20 and 40 ps gave the same balances within 0.7 fs), reference edges at 2 ps (every
+    edge shift within the printed 0.1 ps of the 1 ps run), one OTA deck a gsel and each
+    temperature once, the divider read after one clock cycle, the comparator's rest before
+    zeroing 0.1 ns. 454 / 449 / 301 s of CPU at tt / ss / ff (loaded machine); phase_error_3sigma
+    92.88 -> 92.91 ps (tt), 86.58 -> 86.44 ps (ss), ota_offset unchanged to the digit.
+    At ff the 2 ps cap first stopped at the bench's own detector-gate load, which had no
+    capacitance: 0.1 fF added there.
+44. **The reference share may read a few percent high.** In cycles 3 to 5 of one tt run ref_buf's
+    first-stage N1n and N1p still moved 0.8 and 0.7 ps a cycle (under 0.1 ps for every other
+    device): each unit starts from the nominal's rest point, and those two shift their stage's
+    self-bias, which settles with a 10 ns time constant; extrapolated, 5 to 12 % of their shifts
+    are left, and they carry most of the reference share. Not mended: each unit from its own
+    operating point (26 small runs) is the likely fix (one of all 26 together did not converge).
+45. **A stale pending row fails the sign-off.** A pending row whose item passes is itself a
+    failure ("nothing fails under the pending row ...: remove the row"), seen by adding one to a
+    scratch clone's list. So signoff/pending is written from a whole run of the same commit.
