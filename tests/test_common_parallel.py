@@ -111,3 +111,32 @@ def test_an_urgent_run_takes_the_next_free_slot():
         assert order[0] == "urgent" and sorted(order[1:]) == ["normal0", "normal1", "normal2"]
     finally:
         common.set_parallel_runs(before)
+
+
+def test_slots_take_more_only_while_cores_are_idle(monkeypatch):
+    idle = [0]
+    monkeypatch.setattr(common, "idle_cores", lambda: idle[0])
+    s = common.Slots(2, most=4)
+    s.acquire(common.NORMAL)
+    s.acquire(common.NORMAL)
+    assert not s.room()                  # two in use, no idle core: the third waits
+    idle[0] = 3
+    assert s.room()
+    s.acquire(common.NORMAL)
+    s.acquire(common.NORMAL)
+    assert not s.room()                  # four in use: the most, whatever is idle
+    s.release()
+    idle[0] = 0
+    assert not s.room()                  # three in use, above n, and no idle core
+    s.release()
+    s.release()
+    assert s.room()                      # one in use: below n
+
+
+def test_fixed_slots_never_take_more(monkeypatch):
+    monkeypatch.setattr(common, "idle_cores", lambda: 8)
+    s = common.Slots(1)
+    s.acquire(common.NORMAL)
+    assert not s.room()
+    s.release()
+    assert s.room()

@@ -24,38 +24,63 @@ class SimError(RuntimeError):
     """A run that cannot give its figures: the bench exits non-zero and prints none."""
 
 
-# simulator processes of one bench at once, each on one thread (CI's cores are shared)
+# simulator processes of one bench at once, each on one thread (CI's cores are shared); unless
+# fixed, a bench takes up to MORE_RUNS while the machine has idle cores (a planted fault's rerun
+# of one bench, or the last benches of a run), as the load average tells
 PARALLEL_RUNS = max(1, int(os.environ.get("QUADLOCK_PARALLEL_RUNS", "3")))
+FIXED_RUNS = "QUADLOCK_PARALLEL_RUNS" in os.environ
+MORE_RUNS = 6
+
+
+def idle_cores():
+    """Cores the machine leaves idle (cores less the one-minute load average), 0 if unknown."""
+    try:
+        return max(0, int((os.cpu_count() or 1) - os.getloadavg()[0]))
+    except OSError:
+        return 0
 
 
 class Slots:
-    """n slots for simulator processes; a waiter of a lower priority number goes first, and
-    waiters of one priority go in the order they asked."""
+    """n slots for simulator processes, more (up to most) while cores are idle; a waiter of a
+    lower priority number goes first, and waiters of one priority go in the order they asked."""
 
-    def __init__(self, n):
-        self.free = n
+    def __init__(self, n, most=None):
+        self.n = n
+        self.most = max(n, most or n)
+        self.used = 0
         self.waiting = []
         self.turn = 0
         self.cond = threading.Condition()
+
+    @property
+    def free(self):
+        """Slots free below n."""
+        return max(0, self.n - self.used)
+
+    def room(self):
+        if self.used < self.n:
+            return True
+        return self.used < self.most and idle_cores() > 0
 
     def acquire(self, priority):
         with self.cond:
             self.turn += 1
             me = (priority, self.turn)
             heapq.heappush(self.waiting, me)
-            while self.free == 0 or self.waiting[0] != me:
-                self.cond.wait()
+            # idle cores show only in the load average: look again now and then
+            while not self.room() or self.waiting[0] != me:
+                self.cond.wait(timeout=None if self.most == self.n else 2.0)
             heapq.heappop(self.waiting)
-            self.free -= 1
+            self.used += 1
             self.cond.notify_all()
 
     def release(self):
         with self.cond:
-            self.free += 1
+            self.used -= 1
             self.cond.notify_all()
 
 
-_slots = Slots(PARALLEL_RUNS)
+_slots = Slots(PARALLEL_RUNS, None if FIXED_RUNS else MORE_RUNS)
 _here = threading.local()
 URGENT, NORMAL = 0, 1
 
@@ -65,7 +90,7 @@ def set_parallel_runs(n):
     e.g. the loop's model, passes 1)."""
     global PARALLEL_RUNS, _slots
     PARALLEL_RUNS = max(1, int(n))
-    _slots = Slots(PARALLEL_RUNS)
+    _slots = Slots(PARALLEL_RUNS)   # fixed: no more on idle cores
 
 
 def priority():
@@ -89,7 +114,7 @@ class urgent:
 
 class slot:
     """Held while one simulator process runs: at most PARALLEL_RUNS of them in the bench's
-    process, however the runs are nested."""
+    process (up to MORE_RUNS while cores are idle), however the runs are nested."""
 
     def __enter__(self):
         self.held = _slots
@@ -103,10 +128,10 @@ class slot:
 
 def side_by_side(calls, limit=None):
     """The results of independent calls (functions of no argument), in the calls' order, at most
-    `limit` (PARALLEL_RUNS) of them running at once.  Every call runs to its end before the
+    `limit` (the slots' most) of them running at once.  Every call runs to its end before the
     first failure in the calls' order is raised, so no simulator is left running behind it."""
     calls = list(calls)
-    limit = PARALLEL_RUNS if limit is None else max(1, int(limit))
+    limit = _slots.most if limit is None else max(1, int(limit))
     if limit == 1 or len(calls) < 2:
         return [c() for c in calls]
     level = priority()

@@ -1636,7 +1636,12 @@ ring bench, standby_clears_fine the model bench (30 to 60 minutes).
     co-simulation's smoke deck at a 2 ps ceiling) ran 700 ns and 357,564 points without a stop.
     Cause not found. The settling run is 100 cycles (450 ns), which locks at tt, N = 32 (level 8
     from cycle 63) but not at ss, N = 28, where the level reaches 8 only at cycle 93 (working
-    run to 480 ns). Open: found, the settling run can run the ~125 cycles that ss needs.
+    run to 480 ns). Open: found, the settling run can run the ~125 cycles that ss needs. A
+    mechanism that fits, not tested: the phase cells' sources are functions of `time` and of a
+    phase in whole cycles (about 3,000 at 480 ns), whose rounding grows with the run; once a step
+    is cut to a femtosecond, the gate capacitors' currents C dV/h from that rounding pass abstol
+    (1 pA), so the cut steps never converge. Keeping the phase wrapped (modulo 224 cycles, a
+    multiple of both divide ratios) bounds one of the two.
 37. **Registers that reset only on a reset edge.** The first settling runs showed the lock flag
     at the bridge's unknown level from its first rise (cycle 96). Cause: qlk_lock's watchdog
     registers, clocked by DIV_I with an asynchronous reset on negedge rst_n, saw no falling edge
