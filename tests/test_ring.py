@@ -422,3 +422,31 @@ def test_one_deck_keeps_a_difference_on_one_time_grid(tmp_path, monkeypatch):
     assert list(decks) == ["ring_kv"]
     assert "Vc0 vc0 0 0.325000" in decks["ring_kv"] and "Vc1 vc1 0 0.375000" in decks["ring_kv"]
     assert [r["f"] for r in res] == pytest.approx(freqs, rel=1e-5)
+
+
+def test_corner_temp_reads_the_corners_own_temperature(tmp_path):
+    from qlk import ring
+    lim = tmp_path / "limits.toml"
+    lim.write_text('[[corner]]\nname = "tt"\ntemp = 25\n\n[[corner]]\nname = "ss"\ntemp = 100\n')
+    assert ring.corner_temp("ss", lim) == 100.0
+    assert ring.corner_temp("tt", lim) == 25.0
+    assert ring.corner_temp("x_cross", lim) is None
+
+
+def test_corner_temp_fails_on_a_missing_or_garbled_file(tmp_path):
+    from qlk import common, ring
+    with pytest.raises(common.SimError):
+        ring.corner_temp("tt", tmp_path / "none.toml")
+    bad = tmp_path / "bad.toml"
+    bad.write_text("[[corner]\nname = ")
+    with pytest.raises(common.SimError):
+        ring.corner_temp("tt", bad)
+
+
+@pytest.mark.parametrize("corner,temp,full", [("tt", 100.0, False), ("tt", 25.0, True), ("ss", 100.0, True)])
+def test_a_temperature_end_leaves_out_the_corners_own_rows(tmp_path, monkeypatch, capsys, corner, temp, full):
+    out = run_main(Ring(make_env(tmp_path, temp=temp, corner=corner)), monkeypatch, capsys)
+    for name in ("fine_pos_7g0", "fine_pos_8g0", "kvco_ghz_per_v", "fine_pos_hold_7g0", "fine_pos_hold_8g0"):
+        assert name in out
+    for name in ("fine_carry_min_lsb", "ring_power_mw", "fine_span_pct", "coarse_step_max_pct"):
+        assert (name in out) == full

@@ -1,6 +1,7 @@
 import math
 import sys
 import threading
+from pathlib import Path
 
 import numpy as np
 
@@ -385,10 +386,26 @@ def rule_margin(span_pct, steps_pct):
     return span_pct - 2 * max(steps) - 3.0
 
 
+def corner_temp(corner, limits=ROOT / "signoff" / "quadlock.limits.toml"):
+    """The corner's own temperature in the specification's limits file, None if it names no such
+    corner (a crossing's scratch corner, say)."""
+    import tomllib
+    try:
+        corners = tomllib.loads(Path(limits).read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise common.SimError(f"ring: cannot read the corners of {limits}: {e}") from None
+    return next((float(c["temp"]) for c in corners if c.get("name") == corner and "temp" in c), None)
+
+
 def main(env, args):
     t_here = env.temp
     t_other = 100.0 if t_here <= 50 else 0.0
-    log(f"ring: corner {env.corner}, {t_here:g} C (hold at {t_other:g} C), netlist {env.netlist}")
+    own = corner_temp(env.corner)
+    # at a temperature end other than the corner's own, only the rows stated at both ends
+    # (range, drift_hold, ring_kvco) are judged: the carries, power and span runs are left out
+    full = own is None or own == t_here
+    log(f"ring: corner {env.corner}, {t_here:g} C (hold at {t_other:g} C), netlist {env.netlist}"
+        + ("" if full else f"; the corner's own {own:g} C judges the carries, power and span"))
     table = band_table(env)
     log("ring: bands at fine 128: " + ", ".join(f"{c}:{table[c]/1e9:.4f}" for c in range(16)) + " GHz")
     steps = [100 * (1 - table[k + 1] / table[k]) for k in range(15)]
@@ -411,18 +428,40 @@ def main(env, args):
     # span on the highest-capacitance band, LSB on the 8 GHz band
     b15 = res["7g0"]["known"] if res["7g0"]["coarse"] == 15 else None
     calls = {
-        # carries on the 8 GHz band, in LSB of that band: +1 for an ideal bank
-        "carries": lambda: simulate(env, [(r8["coarse"], k + d, 0.0) for k in carries for d in (0, 1)], "carries",
-                                    one_deck=True),
-        # Kvco and power on the 8 GHz codes
+        # Kvco on the 8 GHz codes
         "kvco": lambda: simulate(env, [(r8["coarse"], r8["fine"], -DV_KVCO), (r8["coarse"], r8["fine"], DV_KVCO)], "kvco",
                                  one_deck=True),
-        "power": lambda: simulate(env, [(r8["coarse"], r8["fine"], 0.0)], "power", power=True)[0],
     }
+    if full:
+        # carries on the 8 GHz band, in LSB of that band: +1 for an ideal bank; power on its codes
+        calls["carries"] = lambda: simulate(env, [(r8["coarse"], k + d, 0.0) for k in carries for d in (0, 1)],
+                                            "carries", one_deck=True)
+        calls["power"] = lambda: simulate(env, [(r8["coarse"], r8["fine"], 0.0)], "power", power=True)[0]
     calls.update({f"hold_{name}": lambda n=name, ft=ft: hold_at(n, ft) for name, ft in TARGETS.items()})
-    if b15 is None:
+    if b15 is None and full:
         calls["span15"] = lambda: simulate(env, [(15, 0, 0.0), (15, 255, 0.0)], "span15")
     out = dict(zip(calls, together(calls.values())))
+    kv = out["kvco"]
+    kvco = (kv[1]["f"] - kv[0]["f"]) / (2 * DV_KVCO)
+    hold = {}
+    for name, ft in TARGETS.items():
+        r = res[name]
+        x, fixed = out[f"hold_{name}"]
+        f_here = r["known"].get(r["fine"], ft)
+        hold[name] = (x / 255, 100 * (fixed / f_here - 1) / (t_other - t_here))
+        log(f"ring: {name} at {t_other:g} C on coarse {r['coarse']}: fine {x:.1f}, fixed-code f "
+            f"{fixed/1e9:.4f} GHz")
+    if not full:
+        common.figure("fine_pos_7g0", res["7g0"]["fine_pos"], "{:.4f}")
+        common.figure("fine_pos_8g0", res["8g0"]["fine_pos"], "{:.4f}")
+        for name in TARGETS:
+            common.figure(f"coarse_{name}", res[name]["coarse"], "{:d}")
+            common.figure(f"fine_{name}", res[name]["fine"], "{:d}")
+        common.figure("kvco_ghz_per_v", kvco / 1e9, "{:.4f}")
+        for name in TARGETS:
+            common.figure(f"fine_pos_hold_{name}", hold[name][0], "{:.4f}")
+            common.figure(f"drift_pct_per_c_{name}", hold[name][1], "{:.5f}")
+        return 0
     if b15 is None:
         f15_0, f15_255 = out["span15"][0]["f"], out["span15"][1]["f"]
     else:
@@ -432,19 +471,9 @@ def main(env, args):
     lsb_hz = (r8["f0"] - r8["f255"]) / 255
     carry_lsb = [(cr[2 * j]["f"] - cr[2 * j + 1]["f"]) / lsb_hz for j in range(len(carries))]
     log("ring: carries on the 8 GHz band: " + ", ".join(f"{k}->{k+1}: {c:+.2f} LSB" for k, c in zip(carries, carry_lsb)))
-    kv = out["kvco"]
-    kvco = (kv[1]["f"] - kv[0]["f"]) / (2 * DV_KVCO)
     pw = out["power"]
     if "rise" not in pw:
         raise common.SimError("ring power run: no 10-90 % edge of clk_out in the counted cycles")
-    hold = {}
-    for name, ft in TARGETS.items():
-        r = res[name]
-        x, fixed = out[f"hold_{name}"]
-        f_here = r["known"].get(r["fine"], ft)
-        hold[name] = (x / 255, 100 * (fixed / f_here - 1) / (t_other - t_here))
-        log(f"ring: {name} at {t_other:g} C on coarse {r['coarse']}: fine {x:.1f}, fixed-code f "
-            f"{fixed/1e9:.4f} GHz")
 
     common.figure("fine_pos_7g0", res["7g0"]["fine_pos"], "{:.4f}")
     common.figure("fine_pos_8g0", res["8g0"]["fine_pos"], "{:.4f}")
