@@ -77,11 +77,18 @@ def source(r):
     if bench == "model":
         return "model"
     if fig.startswith("model_"):
-        return "model against schematic"
+        return "model against the settling run"
     if fig == "fom_db":
         return "model jitter, schematic power"
     if bench in ("rtl", "flow"):
         return "logic"
+    if bench == "loop":
+        # the loop's two runs: the settling run has the ring and dividers in the phase domain
+        if fig == "locked":
+            return "settling run and schematic check run"
+        if fig == "power_mw":
+            return "schematic check run"
+        return "settling run (ring and dividers phase-domain, the rest schematic)"
     return "schematic"
 
 

@@ -1693,3 +1693,21 @@ ring bench, standby_clears_fine the model bench (30 to 60 minutes).
 45. **A stale pending row fails the sign-off.** A pending row whose item passes is itself a
     failure ("nothing fails under the pending row ...: remove the row"), seen by adding one to a
     scratch clone's list. So signoff/pending is written from a whole run of the same commit.
+46. **Bench time budgets set from runs on a quieter machine.** In the clean-clone run of 6252b6d
+    three of the buffer bench's six runs passed its 15-minute time-out (the others took 10 to 11
+    minutes) and the mismatch bench took 15 to 16 of its 20: under the whole run's load (a load
+    average of 13 to 20 on 8 cores, each ring and model bench running three simulators) a bench
+    runs two to three times slower than alone, and a time-out voids the spec check (ERROR). Fix
+    (2d6b52e): buffer and mismatch 40 minutes, loop 120 (its runs took 38 to 65). The buffer's
+    three missing points ran afterwards with `signoff sim` on a clone of the same commit.
+47. **The two runs in the clean-clone sign-off run of 6252b6d.** The settling run's lock test
+    passed at tt, N = 32 (window 3.92 ps at level 8) and ff, N = 28 (2.40 ps), and both check runs
+    counted N in each of their ten cycles and corrected with the right sign (offsets +62.0 ->
+    -1.6 ps and +63.9 -> +2.3 ps; VCTRL +26.1 and +24.3 mV); phase error 1.723 / 4.129 ps, spurs
+    -67.78 / -65.89 / -75.12 dBc and -67.93 / -68.06 / -93.67 dBc (f_ref, 2 f_ref, 4 f_ref),
+    power 1.422 mW at tt, N = 32, model settle 0 / 0 %, overshoot 75.35 / 15.76 %, fine 0.062 /
+    0.000 LSB. It failed, with the step level still changing in the window, at tt, N = 28
+    (3.91 ps, levels 6 to 8), ss, N = 28 (8.04 ps, 5 to 8), ss, N = 32 (9.33 ps, 6 to 8) and ff,
+    N = 32 (1.81 ps, 7 and 8): every one had settled in phase, and each needs the longer settling
+    run that item 36 stops. A settling run took 1,850 to 2,011 s (225,134 to 225,224 points at
+    8.2 to 8.9 ms), a check run 1,152 and 1,359 s (51,048 and 52,966 points at 22.5 and 25.6 ms).
