@@ -1711,3 +1711,10 @@ ring bench, standby_clears_fine the model bench (30 to 60 minutes).
     N = 32 (1.81 ps, 7 and 8): every one had settled in phase, and each needs the longer settling
     run that item 36 stops. A settling run took 1,850 to 2,011 s (225,134 to 225,224 points at
     8.2 to 8.9 ms), a check run 1,152 and 1,359 s (51,048 and 52,966 points at 22.5 and 25.6 ms).
+48. **The planted faults' reruns left most cores idle.** In the run of 6252b6d the fault stage took
+    2,105 s, nearly all of it standby_clears_fine's three model benches one after another at three
+    simulators each (the ff one 20 minutes, the machine's load falling below 3). Fix (f748f54): a
+    bench takes up to six simulators while the load average leaves cores idle, three otherwise.
+    `python3 scripts/quadlock.py model --corner ff` on a clone of 69e04c3 on an idle machine: 6:57
+    of wall time (29 min of CPU), every figure equal to that run's (jitter_rms_ps 2.4690, relock_us
+    0.9680, coldstart_us 4.0960, jtf_bw_mhz 15.590).
