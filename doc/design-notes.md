@@ -1640,8 +1640,11 @@ ring bench, standby_clears_fine the model bench (30 to 60 minutes).
     mechanism that fits, not tested: the phase cells' sources are functions of `time` and of a
     phase in whole cycles (about 3,000 at 480 ns), whose rounding grows with the run; once a step
     is cut to a femtosecond, the gate capacitors' currents C dV/h from that rounding pass abstol
-    (1 pA), so the cut steps never converge. Keeping the phase wrapped (modulo 224 cycles, a
-    multiple of both divide ratios) bounds one of the two.
+    (1 pA), so the cut steps never converge. Tried: the phase wrapped modulo 224 cycles (a
+    multiple of both divide ratios, wrapping at 112 so that the held phase before the release
+    does not sit on a wrap) in a scratch clone of 1c78bf7, ss, N = 28, 130 cycles: it stopped at
+    the same 480.194 ns after the same 240,246 points on the same source, so the phase's size is
+    not the cause (a wrap at 0 stopped at 32 ns, the held phase flipping across it).
 37. **Registers that reset only on a reset edge.** The first settling runs showed the lock flag
     at the bridge's unknown level from its first rise (cycle 96). Cause: qlk_lock's watchdog
     registers, clocked by DIV_I with an asynchronous reset on negedge rst_n, saw no falling edge
