@@ -650,7 +650,7 @@ def two_runs(env, rest):
         log("loop: check run: phase error (ps) per cycle: " + " ".join(f"{x*1e12:.1f}" for x in c["error"]))
         log("loop: check run: VCTRL - VREF_LF (mV) per cycle: " + " ".join(f"{x*1e3:.1f}" for x in c["dv"]))
         log("loop: check run: fine code per cycle: " + " ".join(str(x) for x in c["fine"]))
-        log(f"loop: check run: output cycles in each reference cycle {list(chk['counts'])} (N = {ndiv})")
+        log(f"loop: check run: output cycles in each reference cycle {[int(x) for x in chk['counts']]} (N = {ndiv})")
         k = chk["correction"]
         log(f"loop: check run: offset {k['offset_ps']:+.1f} ps from the settled phase, {k['final_ps']:+.1f} ps "
             f"after {CHECK_CYCLES} cycles; VCTRL - VREF_LF moved {k['dv_move_mv']:+.1f} mV "
