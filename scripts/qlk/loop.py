@@ -26,16 +26,19 @@ TREF = 1 / FREF
 RESET_CYCLES = 2        # rst_n released mid-cycle after these
 BIAS_CYCLES = 8         # the logic's bias settle: the five register writes land in it
 RUN_CYCLES = 70         # after the release; at ss the pull-in alone takes about 25
-SETTLE_CYCLES = 100     # the settling run: the step level reached 8 at cycle 63 at tt, 93 at ss (N = 28)
-# longer settling runs (tt, ss) stopped with 'timestep too small' at 479.9 to 480.2 ns (about 240,200
-# points) on div2_iq's phase-domain DIV_Q source, whatever its edge or the lines' loads: 100 cycles
-# end at 450 ns, which is short of the 125 that ss needs for its window
+SETTLE_CYCLES = 130     # the settling run: the step level reached 8 at cycle 63 at tt, 93 at ss (N = 28),
+                        # and the lock test judges the last 32 cycles at one level
 CHECK_CYCLES = 10       # the check run's reference cycles, from the first with a DIV_I edge
-# The settling run keeps the transistor deck's 2 ps step ceiling: its cost is that of the blocks
-# left on transistors.  No 8 GHz wave, but ref_buf's edges (its keeper pairs regenerate) stopped
-# runs with 'timestep too small' when a step of 5 ps or more came before them (at 1.8 to 18.9 ns),
-# and breakpoints every 2 ps about each edge cut the steps to 0.7 ps
-SETTLE_TMAX = 2.0e-12      # TSTEP
+# The settling run's step ceiling is 3 ps: no 8 GHz wave, but ref_buf's edges (its keeper pairs
+# regenerate) stopped runs with 'timestep too small' at 4 ps and more (at 0.1 to 18.9 ns).  At 3 ps
+# tt, N = 32 gave the 2 ps run's figures (window 4.02 against 3.92 ps, phase error 1.64 against 1.72,
+# spurs within 0.2 dB) on 150,000 points instead of 225,000.
+SETTLE_TMAX = 3.0e-12
+# XSPICE puts breakpoints closer than 10 delmin (1e-10 of the step ceiling, 3e-22 s) apart as two:
+# past 476.8 ns, where a double's spacing grows to 1.06e-22 s, that is about two spacings, and
+# runs stopped with 'timestep too small' (timestep 2.5e-24) at 480.194 ns on the DIV_Q phase
+# source.  minbreak 0.1 fs, the value ngspice takes without XSPICE, lets runs of 130 cycles end.
+SETTLE_OPTIONS = "method=trap minbreak=1e-16"
 OFFSET_PS = 60          # the check run starts this far late of the settled phase
 FIT_CODES = (-2, -1, 1, 2)                  # fine codes about the preset, the ring bench at the corner
 FIT_DV = (-0.08, -0.04, 0.04, 0.08, 0.16)   # VCTRL about vdd/2: the pull-in reached +125 mV at ss
@@ -331,8 +334,9 @@ def settle_deck(env, ndiv, logic, tstop, fit, folder):
     d += logic
     d.append(".ic " + " ".join(presets(env, False, ring_cell=False)))
     d += [".save " + " ".join(SETTLE_RECORD),
-          ".option method=trap", f".tran {TSTEP} {tstop:.4e} 0 {SETTLE_TMAX} uic", ".control",
-          "set wr_singlescale", "set wr_vecnames", "run", common.END_MARK,
+          f".option {SETTLE_OPTIONS}", f".tran {TSTEP} {tstop:.4e} 0 {SETTLE_TMAX} uic", ".control",
+          # 12 digits: steps of under a fs before a breakpoint printed as one time at 9
+          "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run", common.END_MARK,
           "wrdata loop.dat " + " ".join(SETTLE_RECORD),
           "rusage trantime traniter tranpoints", ".endc", ".end"]
     return "\n".join(d) + "\n"
