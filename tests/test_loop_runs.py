@@ -58,6 +58,23 @@ def test_counts_of_a_locked_clock(lag):
     assert sorted(c) == [31] + [32] * 9
 
 
+@pytest.mark.parametrize("drift", [30e-12, -30e-12])
+@pytest.mark.parametrize("ndiv", [28, 32])
+def test_counts_where_the_offset_crosses_half_a_period(drift, ndiv):
+    """The clock's edges start just inside half an output period of the reference edges and
+    drift across it: N in every cycle, both ways (the nearest edge alone gave N - 1 or N + 1)."""
+    ref = 1e-9 + T * np.arange(11)
+    tout = T / ndiv
+    start = np.sign(drift) * (tout / 2 - 10e-12)
+    clk = ref[0] - 2e-9 + start + np.arange(800) * tout
+    clk = clk + drift * np.clip((clk - ref[0]) / (10 * T), 0, 1)
+    assert list(loop.cycle_counts(ref, clk)) == [ndiv] * 10
+    # one output cycle more inside the fifth reference cycle is still counted there
+    extra = np.sort(np.r_[clk, ref[4] + T / 2 + 0.25 * tout])
+    c = loop.cycle_counts(ref, extra)
+    assert list(c) == [ndiv] * 4 + [ndiv + 1] + [ndiv] * 5
+
+
 def test_counts_with_too_few_or_unspanned_edges_raise():
     ref = 1e-9 + T * np.arange(11)
     clk = np.arange(1000) / (32 / T)
