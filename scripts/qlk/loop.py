@@ -29,12 +29,12 @@ RUN_CYCLES = 70         # after the release; at ss the pull-in alone takes about
 SETTLE_CYCLES = 130     # the settling run: the step level reached 8 at cycle 63 at tt, 93 at ss (N = 28),
                         # and the lock test judges the last 32 cycles at one level
 CHECK_CYCLES = 10       # the check run's reference cycles, from the first with a DIV_I edge
-# The settling run's step ceiling is 3 ps: no 8 GHz wave, but ref_buf's edges (its keeper pairs
-# regenerate) stopped runs with 'timestep too small' at 4 ps and more (at 0.1 to 18.9 ns).  At 3 ps
-# tt, N = 32 gave the 2 ps run's figures (window 4.02 against 3.92 ps, phase error 1.64 against 1.72,
-# spurs within 0.2 dB) on 150,000 points instead of 225,000.
-SETTLE_TMAX = 3.0e-12
-# XSPICE puts breakpoints closer than 10 delmin (1e-10 of the step ceiling, 3e-22 s) apart as two:
+# The settling run keeps the transistor deck's 2 ps step ceiling: no 8 GHz wave, but ref_buf's
+# edges (its keeper pairs regenerate) stopped runs with 'timestep too small' at larger ones: at
+# 3 ps both ff runs at 8.24 ns (tt, N = 32 ran and gave the 2 ps run's figures, window 4.02
+# against 3.92 ps, on 150,000 points instead of 225,000), at 4 ps and more at 0.1 to 18.9 ns
+SETTLE_TMAX = 2.0e-12
+# XSPICE puts breakpoints closer than 10 delmin (1e-10 of the step ceiling, 2e-22 s) apart as two:
 # past 476.8 ns, where a double's spacing grows to 1.06e-22 s, that is about two spacings, and
 # runs stopped with 'timestep too small' (timestep 2.5e-24) at 480.194 ns on the DIV_Q phase
 # source.  minbreak 0.1 fs, the value ngspice takes without XSPICE, lets runs of 130 cycles end.
