@@ -5,7 +5,7 @@
 #   make model N=28            the real-number loop around the real logic
 #   make standby               sleep, a 25 C drift, wake and relock on the model
 #   make budget                the jitter estimate by source
-#   make wires2x JOBS=2        block benches and the loop at tt with the wire loads doubled, margins side by side
+#   make wires2x JOBS=4 POINTS=2  block benches and the loop at tt with the wire loads doubled, margins side by side
 #   make test                  the measurement tests, signoff run, then the pending list (the README's test command)
 
 CORNER ?= tt
@@ -54,7 +54,7 @@ test: unit
 	@cat signoff/pending
 
 wires2x:
-	$(PYTHON) scripts/wires2x.py --jobs $(or $(JOBS),1) $(if $(BENCHES),--bench $(BENCHES))
+	$(PYTHON) scripts/wires2x.py --jobs $(or $(JOBS),1) --points $(or $(POINTS),1) $(if $(BENCHES),--bench $(BENCHES))
 
 datasheet:
 	@echo "error: 'make $@' is not built yet; signoff/pending lists it with its reason" >&2; exit 2

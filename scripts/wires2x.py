@@ -202,10 +202,11 @@ def folder(out, bench, load):
     return Path(out) / f"{bench}_cwire_{load.replace('.', 'p')}"
 
 
-def run_one(config, bench, load, out, signoff):
-    """One `signoff sim` of one bench at tt and one load; its log beside its run folder."""
+def run_one(config, bench, load, out, signoff, points=1):
+    """One `signoff sim` of one bench at tt and one load, `points` of its conditions at once (the
+    loop's and the buffer's two N); its log beside its run folder."""
     run = folder(out, bench, load)
-    cmd = [signoff, "sim", str(config), bench, "--corner", CORNER, "-j", "1", "--out", str(run)]
+    cmd = [signoff, "sim", str(config), bench, "--corner", CORNER, "-j", str(points), "--out", str(run)]
     if LOADS[load]:
         cmd += ["--at", f"cwire={LOADS[load]}"]
     log = run.with_suffix(".log")
@@ -224,12 +225,14 @@ def main(argv=None):
     ap.add_argument("--bench", action="append", default=[],
                     help="only these benches (repeat, or commas between); default: every block bench and the loop")
     ap.add_argument("--jobs", type=int, default=1, help="benches at once (one ngspice thread each; the loop uses two)")
+    ap.add_argument("--points", type=int, default=1,
+                    help="a bench's conditions at once (the loop's two N: its longest run halves)")
     ap.add_argument("--out", default="build/wires2x", help="run folders and table.md")
     ap.add_argument("--config", default=CONFIG)
     ap.add_argument("--tabulate", action="store_true", help="run nothing: tabulate the run folders already in --out")
     a = ap.parse_args(argv)
-    if a.jobs < 1:
-        ap.error("--jobs is 1 or more")
+    if a.jobs < 1 or a.points < 1:
+        ap.error("--jobs and --points are 1 or more")
     config = Path(a.config) if Path(a.config).is_absolute() else ROOT / a.config
     out = Path(a.out) if Path(a.out).is_absolute() else ROOT / a.out
     try:
@@ -250,7 +253,7 @@ def main(argv=None):
             if signoff is None:
                 raise StudyError("the sign-off command 'signoff' is not on PATH")
             with ThreadPoolExecutor(max_workers=a.jobs) as pool:
-                futures = {job: pool.submit(run_one, config, *job, out, signoff) for job in jobs}
+                futures = {job: pool.submit(run_one, config, *job, out, signoff, a.points) for job in jobs}
                 found = {job: f.result() for job, f in futures.items()}
         values, failed = {load: {} for load in LOADS}, []
         for (b, load), (csv_path, log, problem) in found.items():

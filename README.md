@@ -276,7 +276,7 @@ run named above): the step of 196 ps settles in about 11 cycles, and the level r
 | `make budget CORNER=tt` | the jitter estimate by source, 10 kHz to 100 MHz at 8.0 GHz (about 5 minutes; `--measure-loop` takes the loop from the ring and detector benches run there) |
 | `make rtl` | the logic bench under Icarus and Verilator, with the closed-loop cases around the model |
 | `make unit` | the known-answer tests of the project's measurements |
-| `make wires2x` | block benches and the loop at tt with each local net's wire load at 0.15 fF and at 0.3 fF; each row's margin at both side by side, also in build/wires2x/table.md (`JOBS=2` two benches at once, `BENCHES=ring,divider` a few) |
+| `make wires2x` | block benches and the loop at tt with each local net's wire load at 0.15 fF and at 0.3 fF; each row's margin at both side by side, also in build/wires2x/table.md (`JOBS=4` four bench runs at once, `POINTS=2` a bench's two N at once, `BENCHES=ring,divider` a few) |
 | `make datasheet` | not built yet: it stops with an error, and `signoff/pending` lists it |
 
 A wrong `CORNER` or `N` stops with an error naming the allowed values, before anything runs.
