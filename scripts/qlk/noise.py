@@ -25,6 +25,11 @@ ROOT = common.ROOT
 KICK_NODES = {"out0": ("out0", 0.05e-15), "out1": ("out1", 0.05e-15), "out2": ("out2", 0.05e-15),
               "xs0": ("xring.xs0", 0.01e-15), "xs1": ("xring.xs1", 0.01e-15),
               "xs2": ("xring.xs2", 0.01e-15), "vsn": ("xring.vsn", 0.05e-15)}
+# the kicked copies, a transient a group, each beside its own reference copy.  The step is fixed, so
+# a run's time goes with its copies: four runs of two or three vcos side by side end in about 0.6 of
+# the time of two runs of four and five (the longest chain of the model bench on idle cores), for
+# 11 copies' simulator time instead of 9
+ISF_GROUPS = [["out0", "out1"], ["out2", "xs0"], ["xs1", "xs2"], ["vsn"]]
 KICKS = 32           # kicks a node, spread over one cycle
 GAP = 3              # cycles from one kick to the next: the ring's amplitude settles within two
 SETTLE = 40          # cycles before the first kick: out_buf's duty loop moves the ring until about cycle 40
@@ -270,7 +275,7 @@ def start_ring_noise(env, coarse, fine, vbn, f_ring):
     return future
 
 
-def ring_noise(env, coarse, fine, vbn, f_ring, parallel=2):
+def ring_noise(env, coarse, fine, vbn, f_ring, parallel=len(ISF_GROUPS)):
     """ring_noise_runs' result for these arguments, run once a process (start_ring_noise may have
     started it already)."""
     key = _noise_key(env, coarse, fine, vbn, f_ring)
@@ -287,7 +292,7 @@ def ring_noise(env, coarse, fine, vbn, f_ring, parallel=2):
     return future.result()
 
 
-def _ring_noise_runs(env, coarse, fine, vbn, f_ring, parallel=2):
+def _ring_noise_runs(env, coarse, fine, vbn, f_ring, parallel=len(ISF_GROUPS)):
     """Phase-noise coefficients of the free-running ring at the given codes.
 
     Returns a dict: white (rad^2/s^2 per Hz: S_phi(f) = white / (2 pi f)^2), flicker (a list of
@@ -297,7 +302,7 @@ def _ring_noise_runs(env, coarse, fine, vbn, f_ring, parallel=2):
     (FOOTER_GATE); c_vctrl is the sensitivity to Nc's gate times d v(nt) / d VCTRL, read from the
     trim V-to-I's operating points 25 mV either side of VREF_LF; c_trim is the sensitivity to Nc's
     gate itself."""
-    groups = [["out0", "out1", "out2"], ["xs0", "xs1", "xs2", "vsn"]]
+    groups = ISF_GROUPS
     runs = common.side_by_side([lambda g=g: isf_run(env, coarse, fine, vbn, f_ring, g, "_".join(g))
                                 for g in groups], limit=parallel)
     level = env.vdd / 2
