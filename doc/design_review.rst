@@ -282,9 +282,10 @@ Findings
        a5f406d, so the loop bench is now the specification's two runs: a settling run with the
        ring and dividers as phase-domain cells fitted to the ring bench at the corner, and ten
        reference cycles of the whole transistor loop started in lock, which must count N and
-       correct with the right sign. Their times are in the README's simulation cost. Open: the
-       settling run stops at 480 ns, so it runs 100 cycles, and at ss the step level settles
-       only near cycle 93 (*meiri-quadlock: design notes*, "CI time and the loop's two runs").
+       correct with the right sign. Their times are in the README's simulation cost. The
+       settling run's stop at 480 ns was XSPICE's breakpoint spacing meeting a double's (item 49
+       of *meiri-quadlock: design notes*, "CI time and the loop's two runs"); with minbreak set
+       it runs 130 cycles, which the level's settling near cycle 93 at ss needs.
      - partly guarded
    * - DR-27 The overshoot comparison was decided by one integer step
      - One 13 to 47 ps step of difference is a 20 to 50 % overshoot error.

@@ -1629,7 +1629,7 @@ ring bench, standby_clears_fine the model bench (30 to 60 minutes).
     ceiling ("trouble with node ref"), with trtol = 1, tstep 0.1 ps, xmu = 0.4, gear or gmin =
     1e-10, and runs with 2 ps: the transistor blocks, not the phase cells or the logic, set it.
     So the settling run saves only the devices it leaves out (5.4 against 10.3 ms a point). Open.
-36. **The settling run stops at 480 ns.** Three runs (tt and ss, 130 cycles) stopped with
+36. **The settling run stops at 480 ns** (cause and fix: item 49). Three runs (tt and ss, 130 cycles) stopped with
     "timestep too small" at 479.9 to 480.2 ns, after 240,191 to 240,246 points, on a DIV_Q or
     DIV_I source of the phase divider (or the logic's bridge on ota_en), whatever the edge rate or
     the lines' loads; the phase cells alone run 600 ns, and the co-simulated logic alone (the
@@ -1721,3 +1721,34 @@ ring bench, standby_clears_fine the model bench (30 to 60 minutes).
     `python3 scripts/quadlock.py model --corner ff` on a clone of 69e04c3 on an idle machine: 6:57
     of wall time (29 min of CPU), every figure equal to that run's (jitter_rms_ps 2.4690, relock_us
     0.9680, coldstart_us 4.0960, jtf_bw_mhz 15.590).
+49. **The 480 ns stop was XSPICE's breakpoint spacing against a double's.** In ngspice with XSPICE
+    two breakpoints are kept apart when they are at least 10 delmin apart, and delmin is 1e-11 of
+    the step ceiling: 2e-22 s at 2 ps. A double's spacing at a time t is 2^-52 t; past 476.8 ns
+    (2^-21 s) it is 1.06e-22 s, so breakpoints about two spacings apart still count as two. The
+    log's last step, 2.5e-24 s at 480.194 ns, is 1.6e-22 s (about 1.5 spacings) cut by 8 twice,
+    below delmin: read so, a step between two such breakpoints did not converge, and DIV_Q's
+    source, named in the log, is where it fell (a wrapped phase stopped at the same point). Fix
+    (c66c804): the settling run sets `minbreak=1e-16` (0.1 fs, what ngspice takes without XSPICE)
+    and runs 130 cycles; its record is written at 12 digits (`set numdgt=12`), since steps of under
+    a femtosecond before a breakpoint printed as one time at 9. Runs in scratch clones of c66c804
+    with 130 cycles at 2 ps, model left out: ss, N = 28 (285,164 points, window 6.84 ps), ss,
+    N = 32 (285,157, 7.61 ps, phase error 1.04 ps) and tt, N = 28 (285,204, 3.83 ps) passed the
+    lock test at level 8, where 100 cycles had failed with the level still changing.
+50. **The nearest output edge changed sides.** The check run at ss, N = 28 of that trial counted
+    28, 28, 28, 28, 29, 28, ... while its phase error moved smoothly from +60 to -8 ps: the
+    offset of the nearest clk_out edge from the REF_I edge crossed half a 7 GHz period (71 ps) as
+    the correction moved the clock, and the nearest edge jumped to the next one. Fix (fb80e39):
+    the nearest edge is followed from cycle to cycle; where its offset jumps by more than half an
+    output period the edge beside it is taken, so a phase that moves by less than half a period a
+    cycle is counted right while an output cycle more or less in a reference cycle is still
+    counted (tests both ways at N = 28 and 32). The same record recounted: 28 in all ten cycles.
+51. **A 3 ps step ceiling.** At 3 ps the settling run at tt, N = 32 (100 cycles) gave the 2 ps
+    run's figures (window 4.02 against 3.92 ps, phase error 1.64 against 1.72 ps, spurs within
+    0.2 dB) on 150,251 points instead of 225,224, but both ff runs stopped at 8.24 ns ('timestep
+    too small', ref_buf's start-up) and a 4 ps tt run at 0.12 ns. The ceiling stays 2 ps (ca8ae4b),
+    so 130 cycles cost 285,000 points, 26 % more than 100.
+52. **The model bench's longest chain was two kick runs.** On idle cores the ring's impulse
+    sensitivity runs (one transient of four vcos and one of five, each kicked copy beside a
+    reference copy) took 275 and 340 s of a 413 s bench. Its step is fixed, so a run's time goes
+    with its copies: the kicked copies now run in four groups of one or two beside their own
+    reference (0c02bf3), about 0.6 of the longest run for 11 copies' simulator time instead of 9.
