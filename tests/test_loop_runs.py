@@ -58,7 +58,7 @@ def test_counts_of_a_locked_clock(lag):
     assert sorted(c) == [31] + [32] * 9
 
 
-@pytest.mark.parametrize("drift", [30e-12, -30e-12])
+@pytest.mark.parametrize("drift", [30e-12, -30e-12, 213e-12, -213e-12])
 @pytest.mark.parametrize("ndiv", [28, 32])
 def test_counts_where_the_offset_crosses_half_a_period(drift, ndiv):
     """The clock's edges start just inside half an output period of the reference edges and

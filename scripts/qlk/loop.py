@@ -477,10 +477,11 @@ def cycle_counts(ref_edges, clock_edges):
     """Output cycles in each reference cycle: the clock edges from the one nearest a reference
     edge to the one nearest the next, that nearest edge followed through the run: where the
     clock's offset from the reference edge jumps by more than half an output period from one
-    cycle to the next, the nearest edge has changed sides and the edge beside it is taken.  A
-    phase that moves by less than half an output period a reference cycle is counted right (fixed
-    boundaries miscounted a 66 ps correction; the nearest edge alone counted N + 1 and N - 1 where
-    the offset crossed half a period, at ss, N = 28)."""
+    cycle to the next, the nearest edge has changed sides and the edge as many periods back or on
+    is taken.  A phase that moves by less than half an output period a reference cycle is counted
+    right however far it moves in all (fixed boundaries miscounted a 66 ps correction; the nearest
+    edge alone counted 29 where the offset crossed half a period at ss, N = 28, and a one-edge
+    step counted 33 where a 191 ps correction moved it by two periods)."""
     r = np.asarray(ref_edges, dtype=float)
     c = np.asarray(clock_edges, dtype=float)
     if len(r) < 2 or len(c) < 4 or not np.all(np.isfinite(r)) or not np.all(np.isfinite(c)):
@@ -494,10 +495,7 @@ def cycle_counts(ref_edges, clock_edges):
     for k in range(1, len(j)):
         period = c[j[k]] - c[j[k] - 1] if j[k] > 0 else c[1] - c[0]
         jump = (c[j[k]] - r[k]) - (c[j[k - 1]] - r[k - 1])
-        if jump > period / 2 and j[k] > 0:
-            j[k] -= 1
-        elif jump < -period / 2 and j[k] < len(c) - 1:
-            j[k] += 1
+        j[k] = min(max(j[k] - int(round(jump / period)), 0), len(c) - 1)
     return np.diff(j)
 
 
