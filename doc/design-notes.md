@@ -1744,9 +1744,12 @@ ring bench, standby_clears_fine the model bench (30 to 60 minutes).
     counted (tests both ways at N = 28 and 32). The same record recounted: 28 in all ten cycles.
 51. **A 3 ps step ceiling.** At 3 ps the settling run at tt, N = 32 (100 cycles) gave the 2 ps
     run's figures (window 4.02 against 3.92 ps, phase error 1.64 against 1.72 ps, spurs within
-    0.2 dB) on 150,251 points instead of 225,224, but both ff runs stopped at 8.24 ns ('timestep
-    too small', ref_buf's start-up) and a 4 ps tt run at 0.12 ns. The ceiling stays 2 ps (ca8ae4b),
-    so 130 cycles cost 285,000 points, 26 % more than 100.
+    0.2 dB) on 150,251 points instead of 225,224, and with 130 cycles ss, N = 28 and 32 and tt,
+    N = 28 passed the lock test (windows 6.94, 7.60 and 4.12 ps, about 190,200 points each), but
+    both ff runs stopped at 8.24 ns ('timestep too small', before the release) and a 4 ps tt run
+    at 0.12 ns. The ceiling stays 2 ps at every corner (ca8ae4b), so 130 cycles cost 285,000
+    points, 26 % more than 100; 3 ps at tt and ss alone would save a third of their settling runs
+    (not made: a ceiling chosen by corner, for a cause at ff not found).
 52. **The model bench's longest chain was two kick runs.** On idle cores the ring's impulse
     sensitivity runs (one transient of four vcos and one of five, each kicked copy beside a
     reference copy) took 275 and 340 s of a 413 s bench. Its step is fixed, so a run's time goes
