@@ -285,8 +285,9 @@ Findings
        correct with the right sign. Their times are in the README's simulation cost. The
        settling run's stop at 480 ns was XSPICE's breakpoint spacing meeting a double's (item 49
        of *meiri-quadlock: design notes*, "CI time and the loop's two runs"); with minbreak set
-       it runs 130 cycles, which the level's settling near cycle 93 at ss needs.
-     - partly guarded
+       it runs 130 cycles, which the level's settling near cycle 93 at ss needs, and in the
+       clean-clone sign-off run of 6387f7f the loop locked at all six points.
+     - guarded
    * - DR-27 The overshoot comparison was decided by one integer step
      - One 13 to 47 ps step of difference is a 20 to 50 % overshoot error.
      - serious

@@ -1555,22 +1555,115 @@ comparator's rows (offset, kickback, reference gap 0.096 to 0.185 mV) hold at ev
 
 ### The wire study
 
-`make wires2x` (a036d8b) reruns the block benches and the loop at tt with every local net's wire
-load at 0.15 and 0.3 fF and prints each row's margin side by side. Trials so far, blocks only,
-each from a clean clone:
+`make wires2x` reruns the block benches and the loop at tt with every local net's wire load at
+0.15 fF and at 0.3 fF, and prints each row's margin side by side (the model bench is left out: its
+rows are the real-number model's). The whole study was run once, in three parts, each in a clean
+clone, and tabulated together with `python3 scripts/wires2x.py --tabulate --out DIR`:
 
-| run | commit | what moved at 0.3 fF (0.15 fF → 0.3 fF) |
-|---|---|---|
-| `BENCHES=bias_start,refpath,divider` | f59d057 (light loads) | div2_duty 50.068 → 50.771 %; div_iq_n28 0.341 → −1.380 ps; div_compl_skew 0.248 → 0.420 ps; div78_fmax 30 → 22 GHz; ref rows within 0.02 ps and 0.01 %; bias_start refused (item 27) |
-| `BENCHES=ring` | fef31ae (first-cut ring) | coarse_coverage 2.6178 → 2.5483 (negative); fine_span 15.889 → 15.473 % (negative at both); range_7g0 at 0 C 0.4392 → 0.676; ring_kvco 1.076 → 1.074 GHz/V |
-| `BENCHES=comparator` | e4fb950 | cmp_kickback 0.0091 → 0.0074 mV; cmp_vref_gap 0.1151 → 0.1012 (0 C), 0.2281 → 0.2163 mV (100 C) |
+- the block benches (mismatch, buffer, ring, refpath, bias_start, detector, comparator, divider)
+  at both loads: `python3 scripts/wires2x.py --jobs 2 --bench mismatch,buffer,ring,refpath,bias_start,detector,comparator,divider`
+  on a719043;
+- the loop at 0.15 fF: `python3 scripts/wires2x.py --jobs 2 --points 2 --bench loop` on 0c02bf3
+  (its 0.3 fF half counted 33 in one cycle of the check run at N = 32, where a 191 ps correction
+  moved the clock by two output periods: item 50's one-edge step, mended in 66d54b0; the same
+  record recounted by 66d54b0 gives 32 in all ten cycles);
+- the loop at 0.3 fF again: `signoff sim signoff/quadlock.toml loop --corner tt -j 2 --at cwire=0.3e-15`
+  on 66d54b0.
 
-The ring trial predates the saturated footer and the new banks; the refpath and divider trial
-predates their real neighbours (vmid_ripple read 0 at both loads there). The fixed wire
-capacitance on the ring's nodes shrinks both the coverage and the fine span; they need margin for
-it (about 0.07 and 0.4 % on those cells). The detector's runs were not made. The whole run with
-the loop has not been made yet: no table of the loop's margins (static phase error, lock, spurs,
-power) at 0.3 fF exists.
+Between a719043 and 66d54b0 no file that a block bench reads changed (the loop bench, the jitter
+budget's kick runs, which only the model uses, wires2x.py, tests and documents did), and the 0.15 fF
+loop's check records recounted by 66d54b0 give the same counts. A margin is the distance to the
+nearer limit in the row's unit, negative outside:
+
+| row | at | limit | unit | value 0.15 fF | margin 0.15 fF | value 0.3 fF | margin 0.3 fF | flag |
+|---|---|---|---|---|---|---|---|---|
+| range_7g0 | temp=0 | 0.25 to 0.75 | of span | 0.6088 | 0.1412 | 0.5623 | 0.1877 |  |
+| range_7g0 | temp=100 | 0.25 to 0.75 | of span | 0.6581 | 0.0919 | 0.6095 | 0.1405 |  |
+| range_8g0 | temp=0 | 0.25 to 0.75 | of span | 0.5979 | 0.1521 | 0.5341 | 0.2159 |  |
+| range_8g0 | temp=100 | 0.25 to 0.75 | of span | 0.6634 | 0.0866 | 0.5948 | 0.1552 |  |
+| spur_fref | ndiv=28 | ≤ -35 | dBc | -72.31 | 37.31 | -86.73 | 51.73 |  |
+| spur_fref | ndiv=32 | ≤ -35 | dBc | -61.09 | 26.09 | -62.33 | 27.33 |  |
+| spur_2fref | ndiv=28 | ≤ -35 | dBc | -79.05 | 44.05 | -73.15 | 38.15 |  |
+| spur_2fref | ndiv=32 | ≤ -35 | dBc | -77.29 | 42.29 | -80.4 | 45.4 |  |
+| spur_4fref | ndiv=28 | ≤ -35 | dBc | -102.4 | 67.4 | -86.12 | 51.12 |  |
+| spur_4fref | ndiv=32 | ≤ -35 | dBc | -76.43 | 41.43 | -77.73 | 42.73 |  |
+| phase_error | ndiv=28 | ≤ 25 | ps | 1.769 | 23.231 | 1.885 | 23.115 |  |
+| phase_error | ndiv=32 | ≤ 25 | ps | 1.723 | 23.277 | 1.968 | 23.032 |  |
+| phase_error_mismatch | - | ≤ 25 | ps | 92.91 | -67.91 | 94.017 | -69.017 | negative at both |
+| lock_tt | ndiv=28 | ≥ 1 | flag | 1 | 0 | 1 | 0 |  |
+| lock_tt | ndiv=32 | ≥ 1 | flag | 1 | 0 | 1 | 0 |  |
+| lock | ndiv=28 | ≥ 1 | flag | 1 | 0 | 1 | 0 |  |
+| lock | ndiv=32 | ≥ 1 | flag | 1 | 0 | 1 | 0 |  |
+| power | ndiv=32 | ≤ 20 | mW | 1.4219 | 18.578 | 1.4291 | 18.571 |  |
+| duty_low | ndiv=28 | ≥ 48 | % | 49.242 | 1.242 | 49.236 | 1.236 |  |
+| duty_low | ndiv=32 | ≥ 48 | % | 48.981 | 0.981 | 49.013 | 1.013 |  |
+| duty_high | ndiv=28 | ≤ 52 | % | 50.88 | 1.12 | 50.893 | 1.107 |  |
+| duty_high | ndiv=32 | ≤ 52 | % | 50.789 | 1.211 | 50.8 | 1.2 |  |
+| model_settle | ndiv=28 | ≤ 20 | % | 9.09 | 10.91 | 0 | 20 |  |
+| model_settle | ndiv=32 | ≤ 20 | % | 0 | 20 | 0 | 20 |  |
+| model_overshoot | ndiv=28 | ≤ 20 | % | 51.97 | -31.97 | 90.18 | -70.18 | negative at both |
+| model_overshoot | ndiv=32 | ≤ 20 | % | 77.46 | -57.46 | 43.25 | -23.25 | negative at both |
+| model_fine | ndiv=28 | ≤ 2 | LSB | 0 | 2 | 0.031 | 1.969 |  |
+| model_fine | ndiv=32 | ≤ 2 | LSB | 0.062 | 1.938 | 0 | 2 |  |
+| fom | ndiv=32 | ≤ -218 | dB | -230.36 | 12.36 | -230.37 | 12.37 |  |
+| spur_2fref_stretch | ndiv=28 | ≤ -45 | dBc | -79.05 | 34.05 | -73.15 | 28.15 |  |
+| spur_2fref_stretch | ndiv=32 | ≤ -45 | dBc | -77.29 | 32.29 | -80.4 | 35.4 |  |
+| coarse_step | - | ≤ 6.5 | % | 6.392 | 0.108 | 6.194 | 0.306 |  |
+| coarse_coverage | - | ≥ 2.6 | ratio | 2.6444 | 0.0444 | 2.5664 | -0.0336 | NEGATIVE at 0.3 fF |
+| fine_span | - | ≥ 16 | % | 20.804 | 4.804 | 20.264 | 4.264 |  |
+| fine_rule | - | ≥ 0 | % | 5.02 | 5.02 | 4.877 | 4.877 |  |
+| fine_monotonic | - | ≥ 0 | LSB | 1.035 | 1.035 | 3.21 | 3.21 |  |
+| ring_kvco | temp=0 | 0.8 to 1.25 | GHz/V | 1.1236 | 0.1264 | 1.1116 | 0.1384 |  |
+| ring_kvco | temp=100 | 0.8 to 1.25 | GHz/V | 0.9422 | 0.1422 | 0.937 | 0.137 |  |
+| ring_power | - | ≤ 2 | mW | 0.4585 | 1.5415 | 0.4586 | 1.5414 |  |
+| drift_hold_7g0 | temp=0 | 0.0627 to 0.9412 | of span | 0.6581 | 0.2831 | 0.6095 | 0.3317 |  |
+| drift_hold_7g0 | temp=100 | 0.0627 to 0.9412 | of span | 0.6088 | 0.3324 | 0.5623 | 0.3789 |  |
+| drift_hold_8g0 | temp=0 | 0.0627 to 0.9412 | of span | 0.6634 | 0.2778 | 0.5948 | 0.3464 |  |
+| drift_hold_8g0 | temp=100 | 0.0627 to 0.9412 | of span | 0.598 | 0.3432 | 0.5341 | 0.4071 |  |
+| ref_iq_error | - | -2 to 2 | ps | 0.79287 | 1.2071 | 0.48697 | 1.513 |  |
+| ref_skew_i | - | ≤ 1 | ps | 0.2531 | 0.7469 | 0.34501 | 0.65499 |  |
+| ref_skew_q | - | ≤ 1 | ps | 0.24181 | 0.75819 | 0.24919 | 0.75081 |  |
+| ref_duty_i | - | 49.9 to 50.1 | % | 49.936 | 0.0359 | 49.942 | 0.0419 |  |
+| ref_duty_q | - | 49.9 to 50.1 | % | 49.941 | 0.0412 | 49.946 | 0.0459 |  |
+| vmid_ripple | - | ≤ 0.1 | mV | 0.002457 | 0.097543 | 0.002892 | 0.097108 |  |
+| bias_startup | - | ≥ 1 | pass | 1 | 0 | 1 | 0 |  |
+| det_ripple_2f | - | ≤ -30 | dB | -56.493 | 26.493 | -56.728 | 26.728 |  |
+| det_kpdg | - | 0.32 to 0.5 | V/rad | 0.40639 | 0.086386 | 0.40615 | 0.086153 |  |
+| det_g_ratio | - | 0.86 to 0.89 | ratio | 0.87427 | 0.014271 | 0.87427 | 0.014271 |  |
+| lf_pole | - | ≥ 24.2 | MHz | 36.496 | 12.296 | 36.48 | 12.28 |  |
+| ota_offset | - | ≤ 6 | mV | 40.007 | -34.007 | 40.007 | -34.007 | negative at both |
+| det_shift_refi | - | -0.5 to 0.5 | ps/ps | 0.1663 | 0.3337 | 0.15385 | 0.34615 |  |
+| det_shift_refib | - | -0.5 to 0.5 | ps/ps | 0.16627 | 0.33373 | 0.15383 | 0.34617 |  |
+| det_shift_refq | - | -0.5 to 0.5 | ps/ps | 0.21487 | 0.28513 | 0.21065 | 0.28935 |  |
+| det_shift_refqb | - | -0.5 to 0.5 | ps/ps | 0.21489 | 0.28511 | 0.21067 | 0.28933 |  |
+| det_shift_divi | - | -0.5 to 0.5 | ps/ps | -0.1714 | 0.3286 | -0.15891 | 0.34109 |  |
+| det_shift_divib | - | -0.5 to 0.5 | ps/ps | -0.17143 | 0.32857 | -0.15893 | 0.34108 |  |
+| det_shift_divq | - | -0.5 to 0.5 | ps/ps | -0.17892 | 0.32108 | -0.17816 | 0.32183 |  |
+| det_shift_divqb | - | -0.5 to 0.5 | ps/ps | -0.17891 | 0.3211 | -0.17815 | 0.32185 |  |
+| cmp_offset | - | -1 to 1 | mV | 0.00061035 | 0.99939 | 0.00061035 | 0.99939 |  |
+| cmp_kickback | - | ≤ 0.2 | mV | 0.0091119 | 0.19089 | 0.0074104 | 0.19259 |  |
+| cmp_vref_gap | temp=0 | -0.5 to 0.5 | mV | 0.1151 | 0.3849 | 0.1012 | 0.3988 |  |
+| cmp_vref_gap | temp=100 | -0.5 to 0.5 | mV | 0.2281 | 0.2719 | 0.2163 | 0.2837 |  |
+| div2_duty | - | 49 to 51 | % | 49.978 | 0.9777 | 50.584 | 0.4164 |  |
+| div78_duty_n28 | - | 49.8 to 50.2 | % | 49.954 | 0.154 | 50.022 | 0.1776 |  |
+| div78_duty_n32 | - | 49.8 to 50.2 | % | 49.969 | 0.1688 | 50.025 | 0.1749 |  |
+| div_iq_n28 | - | -2 to 2 | ps | 0.13405 | 1.866 | -1.4125 | 0.5875 |  |
+| div_iq_n32 | - | -2 to 2 | ps | 0.13206 | 1.8679 | -1.0243 | 0.9757 |  |
+| div_compl_skew | - | ≤ 1 | ps | 0.74083 | 0.25917 | 1.0388 | -0.03883 | NEGATIVE at 0.3 fF |
+| div2_fmax | - | ≥ 16 | GHz | 34 | 18 | 40 | 24 |  |
+| div78_fmax | - | ≥ 8 | GHz | 30 | 22 | 22 | 14 |  |
+| div_restart | - | ≥ 1 | pass | 1 | 0 | 1 | 0 |  |
+| clk_out_edge | ndiv=28 | ≤ 20 | ps | 10.692 | 9.308 | 10.796 | 9.204 |  |
+| clk_out_edge | ndiv=32 | ≤ 20 | ps | 10.721 | 9.279 | 10.809 | 9.191 |  |
+
+Tabulated by `python3 scripts/wires2x.py --tabulate --out DIR` on 1abd351 over the three parts'
+folders. Two margins turn negative at 0.3 fF, both listed in `signoff/pending` and not mended:
+coarse_coverage (2.644 to 2.566 against 2.6: the wire capacitance on the ring's nodes narrows
+each band) and div_compl_skew (0.741 to 1.039 ps against 1 ps). The rows negative at both loads
+are the pending spec rows (phase_error_mismatch, ota_offset, model_overshoot). The loop locked at
+both N and both loads; its static phase error moves by 0.1 to 0.25 ps and power by 0.5 %. The
+earlier single-bench trials (ring on the first-cut banks, divider and refpath before their real
+neighbours) are superseded by this run.
 
 ### Still open
 
@@ -1755,3 +1848,17 @@ ring bench, standby_clears_fine the model bench (30 to 60 minutes).
     reference copy) took 275 and 340 s of a 413 s bench. Its step is fixed, so a run's time goes
     with its copies: the kicked copies now run in four groups of one or two beside their own
     reference (0c02bf3), about 0.6 of the longest run for 11 copies' simulator time instead of 9.
+53. **The two runs in the clean-clone sign-off run of 6387f7f.** With 130 cycles every settling
+    run passed the lock test at level 8 (windows 3.83 / 3.92 ps at tt, N = 28 / 32, 6.84 / 7.61 ps
+    at ss, 2.03 / 1.81 ps at ff) and every check run counted N in each of its ten cycles and
+    corrected with the right sign (offsets +59.5 to +68.0 ps, -10.9 to +2.4 ps after ten cycles,
+    VCTRL +21.4 to +26.1 mV). Phase error 0.47 to 4.05 ps, spurs -61.1 dBc (f_ref, tt, N = 32) or
+    lower, model settle 0 to 9.1 % and fine 0 to 0.28 LSB. model_overshoot missed at tt and ss
+    (item 54). A settling run took 2,416 to 2,654 s (285,157 to 285,287 points at 8.5 to 9.3 ms), a
+    check run 814 to 963 s, a whole loop bench 3,945 to 4,383 s, with the wire study's loop runs
+    on the same machine for most of the spec stage.
+54. **The model is better damped than the transistors after a phase step.** In that run the
+    settling run overshot by 6.0 / 1.3 % of the 200 ps step at tt (N = 28 / 32) and 8.8 / 9.3 %
+    at ss, the model by 2.9 / 0.3 % and 5.1 / 5.4 % (about 7 ps less at ss); at ff both were
+    within 0.3 % (errors 12.4 and 19.0 %, met). Settling time agreed within a cycle everywhere. A
+    loop delay or a pole that the model lacks would do this; not analysed, no attempt made.
