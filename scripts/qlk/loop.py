@@ -29,12 +29,14 @@ RUN_CYCLES = 70         # after the release; at ss the pull-in alone takes about
 SETTLE_CYCLES = 130     # the settling run: the step level reached 8 at cycle 63 at tt, 93 at ss (N = 28),
                         # and the lock test judges the last 32 cycles at one level
 CHECK_CYCLES = 10       # the check run's reference cycles, from the first with a DIV_I edge
-# The settling run keeps the transistor deck's 2 ps step ceiling: no 8 GHz wave, but ref_buf's
-# edges (its keeper pairs regenerate) stopped runs with 'timestep too small' at larger ones: at
-# 3 ps both ff runs at 8.24 ns (tt, N = 32 ran and gave the 2 ps run's figures, window 4.02
-# against 3.92 ps, on 150,000 points instead of 225,000), at 4 ps and more at 0.1 to 18.9 ns
-SETTLE_TMAX = 2.0e-12
-# XSPICE puts breakpoints closer than 10 delmin (1e-10 of the step ceiling, 2e-22 s) apart as two:
+# The settling run's step ceiling, by corner: no 8 GHz wave, but ref_buf's edges (its keeper pairs
+# regenerate) stop runs with 'timestep too small' when the ceiling is too large.  At 3 ps both ff
+# runs stopped at 8.24 ns, before the release; tt and ss ran 130 cycles at 3 ps and passed the lock
+# test (tt, N = 32, 100 cycles: window 4.02 against 3.92 ps, phase error 1.64 against 1.72 ps,
+# spurs within 0.2 dB of the 2 ps run) on 190,000 points instead of 285,000.  At 4 ps and more
+# runs stopped at 0.1 to 18.9 ns.  ff keeps the transistor deck's 2 ps.
+SETTLE_TMAX = {"tt": 3.0e-12, "ss": 3.0e-12, "ff": 2.0e-12}
+# XSPICE puts breakpoints closer than 10 delmin (1e-10 of the step ceiling, 2e-22 s at 2 ps) apart as two:
 # past 476.8 ns, where a double's spacing grows to 1.06e-22 s, that is about two spacings, and
 # runs stopped with 'timestep too small' (timestep 2.5e-24) at 480.194 ns on the DIV_Q phase
 # source.  minbreak 0.1 fs, the value ngspice takes without XSPICE, lets runs of 130 cycles end.
@@ -334,7 +336,7 @@ def settle_deck(env, ndiv, logic, tstop, fit, folder):
     d += logic
     d.append(".ic " + " ".join(presets(env, False, ring_cell=False)))
     d += [".save " + " ".join(SETTLE_RECORD),
-          f".option {SETTLE_OPTIONS}", f".tran {TSTEP} {tstop:.4e} 0 {SETTLE_TMAX} uic", ".control",
+          f".option {SETTLE_OPTIONS}", f".tran {TSTEP} {tstop:.4e} 0 {SETTLE_TMAX.get(env.corner, 2.0e-12)} uic", ".control",
           # 12 digits: steps of under a fs before a breakpoint printed as one time at 9
           "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run", common.END_MARK,
           "wrdata loop.dat " + " ".join(SETTLE_RECORD),

@@ -1840,9 +1840,14 @@ ring bench, standby_clears_fine the model bench (30 to 60 minutes).
     0.2 dB) on 150,251 points instead of 225,224, and with 130 cycles ss, N = 28 and 32 and tt,
     N = 28 passed the lock test (windows 6.94, 7.60 and 4.12 ps, about 190,200 points each), but
     both ff runs stopped at 8.24 ns ('timestep too small', before the release) and a 4 ps tt run
-    at 0.12 ns. The ceiling stays 2 ps at every corner (ca8ae4b), so 130 cycles cost 285,000
-    points, 26 % more than 100; 3 ps at tt and ss alone would save a third of their settling runs
-    (not made: a ceiling chosen by corner, for a cause at ff not found).
+    at 0.12 ns. The ceiling stayed 2 ps at every corner (ca8ae4b) for the sign-off run of 6387f7f,
+    where 130 cycles cost 285,000 points, 26 % more than 100, and the whole .ci/run took 8,154 s
+    (item 53), close to CI's 7,200 s once the wire study's runs beside it are taken out. So after
+    that run the ceiling is 3 ps at tt and ss and 2 ps at ff (a ceiling by corner, for a cause at
+    ff not found): about 95,000 points fewer in each of four settling runs. The check runs start
+    from the same presets at 3 ps as at 2 ps (the same fine code, level and release in the trial
+    runs at ss, N = 28 and 32 and tt, N = 28), so only the settling run's own figures move; not
+    run in a whole sign-off run.
 52. **The model bench's longest chain was two kick runs.** On idle cores the ring's impulse
     sensitivity runs (one transient of four vcos and one of five, each kicked copy beside a
     reference copy) took 275 and 340 s of a 413 s bench. Its step is fixed, so a run's time goes
