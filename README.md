@@ -247,7 +247,12 @@ comparison come from the settling run, power from the transistor run. All six se
 passed the lock test at step level 8 (the last 32 cycles within 1.81 to 7.61 ps) and all six
 check runs counted N in each of their ten cycles and corrected with the right sign. The run
 shared the machine with the wire study's four and then two loop runs (`make wires2x`, outside CI)
-for most of its spec stage, so its times are longer than CI's alone.
+for most of its spec stage, so its times are longer than CI's alone. After it, commit 47438d7
+raised the settling run's step ceiling from 2 to 3 ps at tt and ss (ff stops at 3 ps) to cut CI's
+time: the loop's figures above at tt and ss are the 2 ps runs'. In trial runs at 3 ps (scratch
+clones of c66c804, the model left out) the lock window moved by 0.01 to 0.29 ps, the phase error
+by under 0.1 ps and the spurs by up to 0.2 dB (0.7 dB at 4 f_ref, tt, N = 28), and the check runs
+started from the same presets. No whole sign-off run has been made at 47438d7.
 
 Plots: `doc/plots/phase_noise.png`, phase noise at 8.0 GHz by source at tt, the jitter
 budget's estimate (written by `scripts/plot_phase_noise.py`, run folder named in its caption; it
@@ -281,7 +286,8 @@ A wrong `CORNER` or `N` stops with an error naming the allowed values, before an
 One closed-loop run (`make loop CORNER=tt N=32`, the bench `loop`) is the specification's two
 runs. Before them the ring bench's search finds the codes and nine runs of the loaded vco fit the
 phase-domain cells (the codes -2 to +2 about the preset, VCTRL -80 to +160 mV). The settling run
-simulates 130 reference cycles after the release at a maximum step of 2 ps with the ring, its
+simulates 130 reference cycles after the release at a maximum step of 3 ps at tt and ss and 2 ps
+at ff (2 ps at every corner in the run below) with the ring, its
 banks, out_buf and the dividers as phase-domain cells and every other block on transistors; the
 last 32 cycles are judged. Only when that run passes the lock test does the check run follow: ten
 reference cycles of the whole transistor loop after its 2 reset and 8 bias-settle cycles. The

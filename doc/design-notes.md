@@ -1842,7 +1842,8 @@ ring bench, standby_clears_fine the model bench (30 to 60 minutes).
     both ff runs stopped at 8.24 ns ('timestep too small', before the release) and a 4 ps tt run
     at 0.12 ns. The ceiling stayed 2 ps at every corner (ca8ae4b) for the sign-off run of 6387f7f,
     where 130 cycles cost 285,000 points, 26 % more than 100, and the whole .ci/run took 8,154 s
-    (item 53), close to CI's 7,200 s once the wire study's runs beside it are taken out. So after
+    (item 53) with the wire study's runs beside it; taken out, the estimate is still near CI's
+    7,200 s. So after
     that run the ceiling is 3 ps at tt and ss and 2 ps at ff (a ceiling by corner, for a cause at
     ff not found): about 95,000 points fewer in each of four settling runs. The check runs start
     from the same presets at 3 ps as at 2 ps (the same fine code, level and release in the trial
