@@ -252,7 +252,13 @@ raised the settling run's step ceiling from 2 to 3 ps at tt and ss (ff stops at 
 time: the loop's figures above at tt and ss are the 2 ps runs'. In trial runs at 3 ps (scratch
 clones of c66c804, the model left out) the lock window moved by 0.01 to 0.29 ps, the phase error
 by under 0.1 ps and the spurs by up to 0.2 dB (0.7 dB at 4 f_ref, tt, N = 28), and the check runs
-started from the same presets. No whole sign-off run has been made at 47438d7.
+started from the same presets. No whole sign-off run has been made at 47438d7; `signoff sim
+signoff/quadlock.toml loop --corner tt -j 2` and `--corner ss` on a clone of 6121bd7 (19:40 to
+20:09 UTC, the machine otherwise idle) locked at all four points (windows 4.12 / 3.92 ps at tt,
+N = 28 / 32, 6.94 / 7.60 ps at ss) and printed phase error 1.690 / 1.651 / 0.415 / 0.996 ps, spurs
+at f_ref -72.41 / -61.11 / -64.13 / -73.88 dBc, power 1.4219 mW at tt, N = 32 (as above), model
+overshoot 51.93 / 77.43 / 42.04 / 42.02 % (unmet as above), model settle and fine as above and fom
+-230.36 dB; a loop bench took 1,384 to 1,717 s there.
 
 Plots: `doc/plots/phase_noise.png`, phase noise at 8.0 GHz by source at tt, the jitter
 budget's estimate (written by `scripts/plot_phase_noise.py`, run folder named in its caption; it
