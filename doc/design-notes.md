@@ -1847,8 +1847,10 @@ ring bench, standby_clears_fine the model bench (30 to 60 minutes).
     that run the ceiling is 3 ps at tt and ss and 2 ps at ff (a ceiling by corner, for a cause at
     ff not found): about 95,000 points fewer in each of four settling runs. The check runs start
     from the same presets at 3 ps as at 2 ps (the same fine code, level and release in the trial
-    runs at ss, N = 28 and 32 and tt, N = 28), so only the settling run's own figures move; not
-    run in a whole sign-off run.
+    runs at ss, N = 28 and 32 and tt, N = 28), so only the settling run's own figures move. Not
+    run in a whole sign-off run; `signoff sim ... loop` at tt and at ss on 6121bd7 locked at all
+    four points with power equal to the 2 ps runs' and the other figures within 0.1 ps and 0.7 dB
+    (README, Results).
 52. **The model bench's longest chain was two kick runs.** On idle cores the ring's impulse
     sensitivity runs (one transient of four vcos and one of five, each kicked copy beside a
     reference copy) took 275 and 340 s of a 413 s bench. Its step is fixed, so a run's time goes
