@@ -206,3 +206,32 @@ def test_counts_follow_a_correcting_phase():
     clk = t0 + k / (32 / T)
     clk = clk - 100e-12 * np.clip((clk - ref[0]) / (10 * T), 0, 1)
     assert list(loop.cycle_counts(ref, clk)) == [32] * 10
+
+
+def test_check_run_counts_the_divider_through_a_slewing_phase():
+    """A correction that moves the clock by about two output periods against the reference (the
+    loop at 0.3 fF: 191 ps) still has N output cycles in each DIV_I cycle; a divider that counts
+    N + 1 once is caught in that cycle."""
+    from test_loop_bench import square
+    rec = check_record(60e-12)
+    t = rec["time"]
+    release = 10.3e-9
+    slew = 200e-12 * np.clip((t - release - T) / (8 * T), 0, 1)   # the clock runs ahead of its nominal
+    ph = 2 * math.pi * 32 / T * (t + slew)
+    rec["v(clk_out)"] = VDD / 2 * (1 + np.sin(ph))
+    up = loop.measure.crossings(t, rec["v(clk_out)"], VDD / 2)
+    first = np.nonzero(up > release + 0.5 * T)[0][0]
+
+    def divi(extra_at=None):
+        idx = first + 32 * np.arange(13)
+        if extra_at is not None:
+            idx[extra_at:] += 1
+        idx = idx[idx < len(up)]
+        return square(t, up[idx] + 30e-12, T / 2)
+
+    rec["v(divi)"] = divi()
+    r = loop.check_run(rec, VDD, 32, 5.0, 0.0, kvco=1.1e9)
+    assert list(r["counts"]) == [32] * 10
+    rec["v(divi)"] = divi(extra_at=6)
+    r = loop.check_run(rec, VDD, 32, 5.0, 0.0, kvco=1.1e9)
+    assert 33 in list(r["counts"]) and not r["count_ok"]

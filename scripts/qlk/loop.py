@@ -6,7 +6,7 @@ to the ring bench at the corner (spice/behav/phase) and every other block on tra
 check run, ten reference cycles on transistors alone, started in lock from the settling run's end
 with a deliberate phase offset.  locked is 1 only when the settling run passes the lock test (the
 phase errors of its last WINDOW_CYCLES cycles within 25 ps, the step level held) and the check run
-counts N output cycles in each reference cycle and corrects its offset with the right sign.
+counts N output cycles in each DIV_I cycle and corrects its offset with the right sign.
 """
 import math
 import os
@@ -665,7 +665,7 @@ def two_runs(env, rest):
         log("loop: check run: phase error (ps) per cycle: " + " ".join(f"{x*1e12:.1f}" for x in c["error"]))
         log("loop: check run: VCTRL - VREF_LF (mV) per cycle: " + " ".join(f"{x*1e3:.1f}" for x in c["dv"]))
         log("loop: check run: fine code per cycle: " + " ".join(str(x) for x in c["fine"]))
-        log(f"loop: check run: output cycles in each reference cycle {[int(x) for x in chk['counts']]} (N = {ndiv})")
+        log(f"loop: check run: output cycles in each DIV_I cycle {[int(x) for x in chk['counts']]} (N = {ndiv})")
         k = chk["correction"]
         log(f"loop: check run: offset {k['offset_ps']:+.1f} ps from the settled phase, {k['final_ps']:+.1f} ps "
             f"after {CHECK_CYCLES} cycles; VCTRL - VREF_LF moved {k['dv_move_mv']:+.1f} mV "
@@ -725,8 +725,11 @@ def coarse_held(rec, vdd, coarse, release):
 
 def check_run(rec, vdd, ndiv, settled_ps, settled_dv, kvco, cycles_n=CHECK_CYCLES):
     """The check run's record: per cycle from the first with a divider edge, the output cycles
-    counted in each of the cycles_n reference cycles after it, the correction and the power
-    over those cycles."""
+    counted in each of the cycles_n DIV_I cycles after it (from the clk_out edge nearest one DIV_I
+    edge to the one nearest the next: the divider's own count, which a correction that slews the
+    clock's phase against the reference does not move), the correction and the power over those
+    cycles.  That the count is N in every divider cycle and the phase error shrinks with no slip
+    shows the loop at N f_ref."""
     c = cycles(rec, vdd)
     valid = np.nonzero(np.isfinite(c["error"]))[0]
     if len(valid) == 0:
@@ -739,7 +742,8 @@ def check_run(rec, vdd, ndiv, settled_ps, settled_dv, kvco, cycles_n=CHECK_CYCLE
         raise ValueError("a cycle slipped")
     t = rec["time"]
     ref = c["ref"][sl]
-    counts = cycle_counts(ref, measure.crossings(t, rec["v(clk_out)"], vdd / 2))
+    div = ref + c["error"][sl]          # DIV_I's edges: each reference edge plus its phase error
+    counts = cycle_counts(div, measure.crossings(t, rec["v(clk_out)"], vdd / 2))
     corr = correction(c["error"][sl], c["dv"][sl], settled_ps, settled_dv, 1 if kvco > 0 else -1)
     power = -vdd * measure.mean_over(t, rec["i(vdd)"], ref[0], ref[-1])
     cut = {k: c[k][sl] for k in ("error", "dv", "fine", "level")}

@@ -1835,6 +1835,15 @@ ring bench, standby_clears_fine the model bench (30 to 60 minutes).
     output period the edge beside it is taken, so a phase that moves by less than half a period a
     cycle is counted right while an output cycle more or less in a reference cycle is still
     counted (tests both ways at N = 28 and 32). The same record recounted: 28 in all ten cycles.
+    Read again at the stop's review: counted in reference cycles, a count that follows the phase
+    (66d54b0 steps by as many periods as the offset jumped) reads N wherever the clock's phase
+    slews, so it no longer says what the divider did, and a divider that counts N + 1 once, with
+    the clock unchanged, read N in every reference cycle (a test made so passed on that code).
+    Since then the check run counts clk_out's edges in each DIV_I cycle (DIV_I's edges are the
+    reference edges plus their phase errors): the divider's own count, which a slewing phase does
+    not move; that the phase error shrinks with no slip is the correction's part. All sixteen check
+    records at hand (the sign-off run of 6387f7f, the two signoff sim runs at 3 ps, the wire study)
+    recounted this way give N in each of their ten cycles.
 51. **A 3 ps step ceiling.** At 3 ps the settling run at tt, N = 32 (100 cycles) gave the 2 ps
     run's figures (window 4.02 against 3.92 ps, phase error 1.64 against 1.72 ps, spurs within
     0.2 dB) on 150,251 points instead of 225,224, and with 130 cycles ss, N = 28 and 32 and tt,
