@@ -245,7 +245,9 @@ dividers as phase-domain cells fitted at the corner and every other block on tra
 ten cycles of the whole transistor loop started in lock); spurs, phase error and the model
 comparison come from the settling run, power from the transistor run. All six settling runs
 passed the lock test at step level 8 (the last 32 cycles within 1.81 to 7.61 ps) and all six
-check runs counted N in each of their ten cycles and corrected with the right sign. The run
+check runs counted N in each of their ten cycles and corrected with the right sign (counted
+there in reference cycles; since 998e8fa the bench counts in DIV_I cycles, the divider's own
+count, and the six records recounted so give N in every cycle). The run
 shared the machine with the wire study's four and then two loop runs (`make wires2x`, outside CI)
 for most of its spec stage, so its times are longer than CI's alone. After it, commit 47438d7
 raised the settling run's step ceiling from 2 to 3 ps at tt and ss (ff stops at 3 ps) to cut CI's
