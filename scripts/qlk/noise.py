@@ -28,7 +28,8 @@ KICK_NODES = {"out0": ("out0", 0.05e-15), "out1": ("out1", 0.05e-15), "out2": ("
 # the kicked copies, a transient a group, each beside its own reference copy.  The step is fixed, so
 # a run's time goes with its copies: four runs of two or three vcos side by side end in about 0.6 of
 # the time of two runs of four and five (the longest chain of the model bench on idle cores), for
-# 11 copies' simulator time instead of 9
+# 11 copies' simulator time instead of 9 (at ff in the fault stage of 6387f7f's sign-off run: 136 to
+# 199 s, against 275 and 340 s for the two runs on idle cores at 69e04c3)
 ISF_GROUPS = [["out0", "out1"], ["out2", "xs0"], ["xs1", "xs2"], ["vsn"]]
 KICKS = 32           # kicks a node, spread over one cycle
 GAP = 3              # cycles from one kick to the next: the ring's amplitude settles within two
