@@ -19,3 +19,10 @@ def trapezoid(t, f, duty, rise, fall, t0=0.0, high=1.0):
 @pytest.fixture
 def clock():
     return trapezoid
+
+
+@pytest.fixture(autouse=True)
+def own_cores(tmp_path, monkeypatch):
+    """Each test takes simulator cores from a folder of its own, never the machine's shared one."""
+    from qlk import common
+    monkeypatch.setattr(common, "CORES", common.Cores(n=64, folder=tmp_path / "cores"))

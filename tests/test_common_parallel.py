@@ -140,3 +140,78 @@ def test_fixed_slots_never_take_more(monkeypatch):
     assert not s.room()
     s.release()
     assert s.room()
+
+
+def test_cores_are_shared_by_processes_to_their_number(tmp_path):
+    import multiprocessing as mp
+    cores = common.Cores(n=2, folder=tmp_path)
+    a, b = cores.acquire(common.NORMAL), cores.acquire(common.NORMAL)
+    ctx = mp.get_context("spawn")
+    q = ctx.Queue()
+    p = ctx.Process(target=_take_one, args=(str(tmp_path), q))
+    p.start()
+    assert q.get(timeout=10) == "asking"
+    time.sleep(0.5)
+    assert q.empty()                        # both cores held here: the other process waits
+    cores.release(a)
+    assert q.get(timeout=10) == "got"
+    p.join(10)
+    cores.release(b)
+
+
+def _take_one(folder, q):
+    from qlk import common as c
+    cores = c.Cores(n=2, folder=folder)
+    q.put("asking")
+    fd = cores.acquire(c.NORMAL)
+    q.put("got")
+    cores.release(fd)
+
+
+def test_a_core_is_freed_when_its_process_dies(tmp_path):
+    import multiprocessing as mp
+    ctx = mp.get_context("spawn")
+    q = ctx.Queue()
+    p = ctx.Process(target=_hold_and_die, args=(str(tmp_path), q))
+    p.start()
+    assert q.get(timeout=10) == "held"
+    p.kill()
+    p.join(10)
+    fd = common.Cores(n=1, folder=tmp_path).acquire(common.NORMAL)
+    os_close_ok = fd >= 0
+    common.Cores(n=1, folder=tmp_path).release(fd)
+    assert os_close_ok
+
+
+def _hold_and_die(folder, q):
+    from qlk import common as c
+    c.Cores(n=1, folder=folder).acquire(c.NORMAL)
+    q.put("held")
+    time.sleep(60)
+
+
+def test_a_normal_waiter_gives_way_to_an_urgent_one(tmp_path):
+    cores = common.Cores(n=1, folder=tmp_path)
+    held = cores.acquire(common.NORMAL)
+    order = []
+
+    def take(name, level):
+        fd = cores.acquire(level)
+        order.append(name)
+        time.sleep(0.05)
+        cores.release(fd)
+
+    normal = threading.Thread(target=take, args=("normal", common.NORMAL))
+    normal.start()
+    time.sleep(0.3)                         # the normal waiter asks first
+    urgent = threading.Thread(target=take, args=("urgent", common.URGENT))
+    urgent.start()
+    end = time.time() + 5
+    while not cores.urgent_waiting() and time.time() < end:
+        time.sleep(0.01)
+    assert cores.urgent_waiting()
+    cores.release(held)
+    normal.join(10)
+    urgent.join(10)
+    assert order == ["urgent", "normal"]
+    assert not cores.urgent_waiting()       # the marker goes with its waiter

@@ -115,7 +115,8 @@ def standby_state(env, vbn):
     folder.mkdir(parents=True, exist_ok=True)
     common.write_spiceinit(folder)
     (folder / "standby.sp").write_text("\n".join(d) + "\n")
-    p = subprocess.run(["ngspice", "-b", "standby.sp"], cwd=folder, capture_output=True, text=True)
+    with common.slot():
+        p = subprocess.run(["ngspice", "-b", "standby.sp"], cwd=folder, capture_output=True, text=True)
     log = p.stdout + "\n" + p.stderr
     (folder / "standby.log").write_text(log)
     if p.returncode != 0 or "standby op done" not in log or common.FATAL.search(log):

@@ -1,5 +1,8 @@
+import fcntl
 import heapq
 import os
+import tempfile
+import time
 import threading
 import re
 import subprocess
@@ -112,16 +115,94 @@ class urgent:
         return False
 
 
+class Cores:
+    """The machine's cores as lock files, one a core, shared by every bench process at once: a
+    simulator runs only while it holds one, so the benches that signoff runs side by side never
+    start more simulators than there are cores.  An URGENT waiter (the loop's long runs) leaves a
+    marker file that NORMAL waiters give way to.  A lock dies with its process."""
+
+    def __init__(self, n=None, folder=None):
+        self.n = max(1, int(n or os.environ.get("QUADLOCK_CORES") or os.cpu_count() or 1))
+        self.folder = Path(folder or os.environ.get("QUADLOCK_CORE_DIR")
+                           or Path(tempfile.gettempdir()) / f"quadlock-cores-{os.getuid()}")
+
+    def _open(self, name):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        return os.open(self.folder / name, os.O_RDWR | os.O_CREAT, 0o666)
+
+    def _try(self, fd):
+        try:
+            fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return True
+        except BlockingIOError:
+            return False
+
+    def urgent_waiting(self):
+        """True while some live URGENT waiter holds its marker."""
+        if not self.folder.exists():
+            return False
+        for path in self.folder.glob("urgent.*"):
+            try:
+                fd = os.open(path, os.O_RDWR)
+            except FileNotFoundError:
+                continue
+            try:
+                if not self._try(fd):
+                    return True
+                path.unlink(missing_ok=True)   # its waiter is gone
+            finally:
+                os.close(fd)
+        return False
+
+    def acquire(self, level=None):
+        """Block until a core is free; return its open, locked file."""
+        level = priority() if level is None else level
+        marker = None
+        if level == URGENT:
+            marker = self.folder / f"urgent.{os.getpid()}.{threading.get_ident()}"
+            mfd = self._open(marker.name)
+            fcntl.flock(mfd, fcntl.LOCK_EX)
+        try:
+            pause = 0.05
+            while True:
+                if level == URGENT or not self.urgent_waiting():
+                    for k in range(self.n):
+                        fd = self._open(f"core.{k}")
+                        if self._try(fd):
+                            return fd
+                        os.close(fd)
+                time.sleep(pause)
+                pause = min(0.5, pause * 1.5) if level != URGENT else 0.05
+        finally:
+            if marker is not None:
+                marker.unlink(missing_ok=True)
+                os.close(mfd)
+
+    def release(self, fd):
+        fcntl.flock(fd, fcntl.LOCK_UN)
+        os.close(fd)
+
+
+CORES = Cores()
+
+
 class slot:
     """Held while one simulator process runs: at most PARALLEL_RUNS of them in the bench's
-    process (up to MORE_RUNS while cores are idle), however the runs are nested."""
+    process (up to MORE_RUNS while cores are idle), however the runs are nested, and one of the
+    machine's cores (Cores) for each."""
 
     def __enter__(self):
         self.held = _slots
         self.held.acquire(priority())
+        try:
+            self.core = CORES.acquire()
+        except BaseException:
+            self.held.release()
+            raise
         return self
 
     def __exit__(self, *exc):
+        CORES.release(self.core)
         self.held.release()
         return False
 

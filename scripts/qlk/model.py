@@ -476,8 +476,9 @@ def run(exe, folder, name, params, scenario):
         "temp_steps": [x for s in scenario.get("temp_steps", []) for x in s],
     })
     write_params(pfile, values)
-    p = subprocess.run([str(exe), f"+params={pfile}", f"+record={rfile}"], cwd=folder,
-                       capture_output=True, text=True)
+    with common.slot():
+        p = subprocess.run([str(exe), f"+params={pfile}", f"+record={rfile}"], cwd=folder,
+                           capture_output=True, text=True)
     (folder / f"{name}.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or "$finish" not in p.stdout + p.stderr:
         raise common.SimError(f"model: run {name} failed (exit {p.returncode}):\n"

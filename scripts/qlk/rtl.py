@@ -28,8 +28,9 @@ def log(msg):
 def run(cmd, cwd, logfile):
     """Run cmd; return (ok, text). Never raises: a tool that cannot run is reported as a failure."""
     try:
-        p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT_S,
-                           env=dict(os.environ, OBJCACHE=""))
+        with common.slot():
+            p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT_S,
+                               env=dict(os.environ, OBJCACHE=""))
         text = p.stdout + p.stderr
         ok = p.returncode == 0
     except (OSError, subprocess.TimeoutExpired) as e:
