@@ -578,7 +578,9 @@ def main(env, args):
     rest = list(getattr(args, "rest", None) or [])
     if behav or "whole" in rest:
         return whole_run(env, behav, rest)
-    return two_runs(env, rest)
+    # the loop's chain of runs is the sign-off's longest: each of its runs takes the next free core
+    with common.urgent():
+        return two_runs(env, rest)
 
 
 def run_cost(logtxt, wall):
