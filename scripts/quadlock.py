@@ -40,11 +40,14 @@ def main():
     if a.ndiv is not None:
         env = dict(env, SIGNOFF_NDIV=str(a.ndiv))
     mod = importlib.import_module(BENCHES[a.bench])
+    bench_env = common.Env(env)
     try:
-        return mod.main(common.Env(env), a) or 0
+        return mod.main(bench_env, a) or 0
     except common.SimError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
+    finally:
+        common.ledger_self(bench_env.dir, f"{a.bench} bench")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,6 @@ slews from its standby level and settles inside the run.
 import copy
 import math
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -116,7 +115,7 @@ def standby_state(env, vbn):
     common.write_spiceinit(folder)
     (folder / "standby.sp").write_text("\n".join(d) + "\n")
     with common.slot():
-        p = subprocess.run(["ngspice", "-b", "standby.sp"], cwd=folder, capture_output=True, text=True)
+        p = common.run_process(["ngspice", "-b", "standby.sp"], cwd=folder, name="standby")
     log = p.stdout + "\n" + p.stderr
     (folder / "standby.log").write_text(log)
     if p.returncode != 0 or "standby op done" not in log or common.FATAL.search(log):

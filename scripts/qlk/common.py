@@ -301,6 +301,61 @@ def write_spiceinit(folder):
     os.replace(tmp, path)
 
 
+LEDGER = "simulators.tsv"   # one line a simulator process: program, run, user s, sys s, wall s
+
+
+def run_process(cmd, cwd=None, name=None, env=None, timeout=None):
+    """Run one simulator process and return it as subprocess.run does (stdout, stderr as text).
+    Its own CPU time (user and system, from the kernel at its end) and wall time are appended to
+    the ledger of its folder (LEDGER), which scripts/cputime.py adds up by bench."""
+    t0 = time.time()
+    proc = subprocess.Popen(cmd, cwd=cwd, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    out, err = [], []
+    readers = [threading.Thread(target=lambda f=f, b=b: b.append(f.read()), daemon=True)
+               for f, b in ((proc.stdout, out), (proc.stderr, err))]
+    for r in readers:
+        r.start()
+    try:
+        deadline = None if timeout is None else t0 + timeout
+        while True:
+            pid, status, usage = os.wait4(proc.pid, os.WNOHANG if deadline else 0)
+            if pid:
+                break
+            if time.time() > deadline:
+                proc.kill()
+                pid, status, usage = os.wait4(proc.pid, 0)
+                raise subprocess.TimeoutExpired(cmd, timeout)
+            time.sleep(0.05)
+    finally:
+        for r in readers:
+            r.join()
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    wall = time.time() - t0
+    ledger_line(cwd or ".", Path(cmd[0]).name, name or " ".join(Path(c).name for c in cmd[1:3]),
+                usage.ru_utime, usage.ru_stime, wall)
+    return subprocess.CompletedProcess(cmd, proc.returncode, "".join(out), "".join(err))
+
+
+def ledger_line(folder, program, name, user, system, wall):
+    line = "\t".join([program, name, f"{user:.3f}", f"{system:.3f}", f"{wall:.3f}"]) + "\n"
+    fd = os.open(Path(folder) / LEDGER, os.O_WRONLY | os.O_CREAT | os.O_APPEND, 0o644)
+    try:
+        os.write(fd, line.encode())
+    finally:
+        os.close(fd)
+
+
+_START = time.time()
+
+
+def ledger_self(folder, name):
+    """The bench's own Python process (its analysis, not its simulators) into the ledger."""
+    import resource
+    u = resource.getrusage(resource.RUSAGE_SELF)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    ledger_line(folder, "python3", name, u.ru_utime, u.ru_stime, time.time() - _START)
+
+
 DONE = re.compile(r"^\s*(Total analysis time|Total elapsed time)", re.M)
 FATAL = re.compile(r"(^|\s)(Error|error:|Fatal|fatal|Timestep too small|aborted|doAnalyses|"
                    r"simulation\(s\) aborted|no such vector|could not find)", re.M)
@@ -322,7 +377,7 @@ def run_ngspice(deck, folder, name="run", allow=(), tstop=None):
     write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck)
     with slot():
-        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+        p = run_process(["ngspice", "-b", f"{name}.sp"], cwd=folder, name=name)
     log = p.stdout + "\n" + p.stderr
     (folder / f"{name}.log").write_text(log)
     check_log(log, p.returncode, allow, tstop, f"ngspice run {folder/name}.sp")

@@ -2,7 +2,6 @@ import contextlib
 import copy
 import math
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -417,7 +416,7 @@ def build(folder, bias_cycles=None):
     cmd = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", TOP, "-Mdir", str(obj),
            "-o", TOP] + ([f"-GBIAS_CYCLES={int(bias_cycles)}"] if bias_cycles else []) + sources()
     with common.slot():
-        p = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
+        p = common.run_process(cmd, cwd=folder, name="model build")
     (folder / "model_build.log").write_text(" ".join(cmd) + "\n" + p.stdout + p.stderr)
     exe = obj / TOP
     if p.returncode != 0 or not exe.exists():
@@ -477,8 +476,7 @@ def run(exe, folder, name, params, scenario):
     })
     write_params(pfile, values)
     with common.slot():
-        p = subprocess.run([str(exe), f"+params={pfile}", f"+record={rfile}"], cwd=folder,
-                           capture_output=True, text=True)
+        p = common.run_process([str(exe), f"+params={pfile}", f"+record={rfile}"], cwd=folder, name=name)
     (folder / f"{name}.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or "$finish" not in p.stdout + p.stderr:
         raise common.SimError(f"model: run {name} failed (exit {p.returncode}):\n"

@@ -29,8 +29,8 @@ def run(cmd, cwd, logfile):
     """Run cmd; return (ok, text). Never raises: a tool that cannot run is reported as a failure."""
     try:
         with common.slot():
-            p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT_S,
-                               env=dict(os.environ, OBJCACHE=""))
+            p = common.run_process(cmd, cwd=cwd, name=Path(logfile).stem, timeout=TIMEOUT_S,
+                                   env=dict(os.environ, OBJCACHE=""))
         text = p.stdout + p.stderr
         ok = p.returncode == 0
     except (OSError, subprocess.TimeoutExpired) as e:
