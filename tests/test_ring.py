@@ -45,7 +45,7 @@ class Ring:
         f128 = self.f(coarse, 128, temp=temp)
         return ((1 + A * 128) * f128 / ftarget - 1) / A
 
-    def simulate(self, env, points, tag, temp=None, power=False, _longer=None, one_deck=False):
+    def simulate(self, env, points, tag, temp=None, power=False, _longer=None, one_deck=False, sized=None):
         self.tags.append(tag)
         out = []
         for c, fine, dv in points:
@@ -160,7 +160,7 @@ def test_drift_and_hold_at_the_other_temperature_end(tmp_path, monkeypatch, caps
 def test_a_failed_run_prints_no_figure(tmp_path, monkeypatch, capsys):
     model = Ring(make_env(tmp_path))
 
-    def failing(env, points, tag, temp=None, power=False, _longer=None, one_deck=False):
+    def failing(env, points, tag, temp=None, power=False, _longer=None, one_deck=False, sized=None):
         if tag == "kvco":
             raise common.SimError("kvco run stopped")
         return model.simulate(env, points, tag, temp, power)
@@ -450,3 +450,87 @@ def test_a_temperature_end_leaves_out_the_corners_own_rows(tmp_path, monkeypatch
         assert name in out
     for name in ("fine_carry_min_lsb", "ring_power_mw", "fine_span_pct", "coarse_step_max_pct"):
         assert (name in out) == full
+
+
+@pytest.mark.parametrize("targets", [(7.0e9, 8.0e9), (8.0e9, 7.0e9), (14e9, 3.0e9)])
+def test_bands_near_bracket_each_target_as_the_whole_table(tmp_path, monkeypatch, targets):
+    model = Ring(make_env(tmp_path), steps=[0.05 + 0.002 * k for k in range(15)])
+    monkeypatch.setattr(ring, "simulate", model.simulate)
+    table, band = ring.bands_near(model.env, targets)
+    whole = {c: model.f(c, 128) for c in range(16)}
+    assert len(table) <= 6
+    for ft in targets:
+        expect = next((c for c in range(15, -1, -1) if whole[c] >= ft), 0)
+        got = next((c for c in range(15, -1, -1) if table.get(c, 0.0) >= ft), 0)
+        assert got == expect
+        assert all(table[c] == whole[c] for c in table)
+    assert band(12) == whole[12] and 12 in ring.bands_near(model.env, [model.f(12, 128)])[0]
+
+
+def test_bands_near_walks_from_a_wrong_guess(tmp_path, monkeypatch):
+    # a ring 30 % slower than the guess: 7.0 GHz lies three bands faster than guessed
+    model = Ring(make_env(tmp_path))
+    slow = lambda env, points, tag, temp=None, **k: [dict(r, f=0.7 * r["f"]) for r in model.simulate(env, points, tag, temp)]
+    monkeypatch.setattr(ring, "simulate", slow)
+    table, _ = ring.bands_near(model.env, [7.0e9])
+    c = next(c for c in range(15, -1, -1) if table.get(c, 0.0) >= 7.0e9)
+    assert 0.7 * model.f(c, 128) >= 7.0e9 > 0.7 * model.f(c + 1, 128)
+
+
+def test_bands_near_runs_each_band_on_the_whole_tables_grid(tmp_path, monkeypatch):
+    env = make_env(tmp_path)
+    grids = {}
+    monkeypatch.setattr(ring, "simulate", lambda env, points, tag, temp=None, sized=None, **k:
+                        [grids.setdefault(points[0][0], sized) and {"f": 11e9 * 0.94 ** points[0][0]}])
+    ring.bands_near(env, [8.0e9])
+    assert grids
+    for c, g in grids.items():
+        half = ring.BAND_GROUPS[c // 8]
+        assert g == ring.grid(env, [(k, 128, 0.0) for k in half])
+
+
+def test_search_runs_a_band_that_a_move_reaches_off_the_table(tmp_path, monkeypatch):
+    model = Ring(make_env(tmp_path))
+    monkeypatch.setattr(ring, "simulate", model.simulate)
+    asked = []
+
+    def band(c):
+        asked.append(c)
+        return model.f(c, 128)
+
+    # 8.0 GHz needs fine 226 on band 3: the move goes to band 4, not in the table
+    r = ring.search(model.env, 8.0e9, {3: model.f(3, 128)}, tag="off", band=band)
+    assert asked == [4]
+    assert (r["coarse"], r["fine"]) == (4, round(model.fine_for(4, 8.0e9)))
+
+
+@pytest.mark.parametrize("coarse,ft", [(5, 8.0e9), (7, 7.0e9), (5, 9.9e9), (5, 6.0e9)])
+def test_solve_near_gives_the_fine_solve_at_the_other_temperature(tmp_path, monkeypatch, coarse, ft):
+    model = Ring(make_env(tmp_path), tc=-4.5e-4)
+    monkeypatch.setattr(ring, "simulate", model.simulate)
+    here = ring._solve_fine(model.env, coarse, 8.0e9, None, {}, "here")[1]
+    code = int(round(ring._solve_fine(model.env, coarse, 8.0e9, None, dict(here), "here")[0]))
+    fixed = model.f(coarse, code, temp=100.0)
+    x, known = ring._solve_near(model.env, coarse, ft, 100.0, here, {code: fixed}, "near")
+    expect = min(255.0, max(0.0, model.fine_for(coarse, ft, temp=100.0)))
+    assert x == pytest.approx(expect, abs=1e-6)
+    assert x == pytest.approx(ring._solve_fine(model.env, coarse, ft, 100.0, {}, "whole")[0], abs=1e-6)
+    assert (0 not in known or x < 2) and (255 not in known or x > 253)
+
+
+def test_solve_near_needs_a_point_and_a_curve(tmp_path):
+    env = make_env(tmp_path)
+    with pytest.raises(common.SimError):
+        ring._solve_near(env, 5, 8.0e9, 100.0, {}, {150: 8.0e9}, "none")
+    with pytest.raises(common.SimError):
+        ring._solve_near(env, 5, 8.0e9, 100.0, {0: 9e9, 255: 7e9}, {}, "none")
+
+
+def test_a_temperature_end_runs_a_few_bands_and_no_end_codes_for_the_hold(tmp_path, monkeypatch, capsys):
+    model = Ring(make_env(tmp_path, temp=0.0))
+    full = run_main(Ring(make_env(tmp_path, temp=0.0, corner="x_cross")), monkeypatch, capsys)
+    out = run_main(model, monkeypatch, capsys)
+    for name in ("fine_pos_7g0", "fine_pos_8g0", "kvco_ghz_per_v", "fine_pos_hold_7g0", "fine_pos_hold_8g0"):
+        assert out[name] == pytest.approx(full[name], abs=1e-6)
+    assert len([t for t in model.tags if t.startswith("bands")]) <= 6
+    assert not any(t.startswith("hold") and "ends" in t for t in model.tags)

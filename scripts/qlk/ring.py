@@ -130,7 +130,18 @@ def vbn_dc(env, temp=None):
         return _vbn_dc[key]
 
 
-def simulate(env, points, tag, temp=None, power=False, _longer=None, one_deck=False):
+def grid(env, points, _longer=None):
+    """Time step and length of a run of these points: the slowest point sets the length
+    (SETTLE + COUNT cycles and a margin, counted), the fastest the step."""
+    fmin = min(_guess(env, c, f)[0] for c, f, _ in points)
+    fmax = max(_guess(env, c, f)[1] for c, f, _ in points)
+    length = (T_START + (SETTLE + COUNT + 2) / fmin) * (_longer or 1.0)
+    step = min(2.5e-12, 1 / (45 * fmax))          # >= 45 steps a cycle (trap)
+    step = round(step * 1e15) * 1e-15              # whole fs, and tstop a whole number of steps
+    return step, length
+
+
+def simulate(env, points, tag, temp=None, power=False, _longer=None, one_deck=False, sized=None):
     """Frequency (and duty) of each point = (coarse, fine, dvctrl).
 
     Each point runs in a deck of its own, side by side with the others (common.side_by_side):
@@ -138,15 +149,12 @@ def simulate(env, points, tag, temp=None, power=False, _longer=None, one_deck=Fa
     step.  The points of one call keep the step and the length that the fastest and the slowest
     of them set.  one_deck: all points in one deck, for points whose difference is the figure
     (Kvco, the carries): on one time grid the grid's error cancels in the difference.
+    sized: the (step, length) of grid() for another set of points, so that a point runs on the
+    grid it would have had among them.
     Returns a list of dicts with f, duty (and, with power=True, ring and buffer power in W).
     """
     points = list(points)
-    # the slowest point sets the length: SETTLE + COUNT cycles and a margin, counted
-    fmin = min(_guess(env, c, f)[0] for c, f, _ in points)
-    fmax = max(_guess(env, c, f)[1] for c, f, _ in points)
-    length = (T_START + (SETTLE + COUNT + 2) / fmin) * (_longer or 1.0)
-    step = min(2.5e-12, 1 / (45 * fmax))          # >= 45 steps a cycle (trap)
-    step = round(step * 1e15) * 1e-15              # whole fs, and tstop a whole number of steps
+    step, length = sized or grid(env, points, _longer)
     vb = vbn_dc(env, temp)
     for p in points:
         presets(env, ring_path(0, power), temp, p[2])   # bias levels before the runs share them
@@ -294,17 +302,81 @@ _tables = {}
 _table_lock = threading.Lock()
 
 
+BAND_GROUPS = (range(0, 8), range(8, 16))
+
+
 def band_table(env, temp=None):
     """f at fine 128 for all 16 bands (the fast and the slow half each on the step of its
     fastest band); kept for this process."""
     key = (str(env.header), str(env.netlist), temp)
     with _table_lock:
         if key not in _tables:
-            groups = (range(0, 8), range(8, 16))
             res = together([lambda g=g: simulate(env, [(c, 128, 0.0) for c in g], f"bands{g[0]}", temp)
-                            for g in groups])
-            _tables[key] = {c: r["f"] for g, rs in zip(groups, res) for c, r in zip(g, rs)}
+                            for g in BAND_GROUPS])
+            _tables[key] = {c: r["f"] for g, rs in zip(BAND_GROUPS, res) for c, r in zip(g, rs)}
         return dict(_tables[key])
+
+
+def bands_near(env, targets, temp=None):
+    """f at fine 128 on the bands that the search for each target reads, not all 16: the
+    slowest band that reaches it and the next slower one, walked to from the tt curve's guess.
+    Returns (table, band): band(c) runs one more band on demand (a re-centring move off the
+    table).  Each band runs on the step and length of its half of band_table(), so it counts
+    the same f as there.  The walk takes f to fall with the code, as every coarse step of the
+    corner's own run does (coarse_step_min_pct)."""
+    with _lock:
+        grids = {c: grid(env, [(k, 128, 0.0) for k in g]) for g in BAND_GROUPS for c in g}
+    table, lock = {}, threading.Lock()
+
+    def run(bands):
+        new = sorted(set(bands) - set(table))
+        fs = together([lambda c=c: simulate(env, [(c, 128, 0.0)], f"bands_{c}", temp, sized=grids[c])[0]["f"]
+                       for c in new])
+        table.update(zip(new, fs))
+
+    def band(c):
+        with lock:
+            if c not in table:
+                run([c])
+            return table[c]
+
+    def model(c):
+        lo, hi = _guess(env, c, 128)
+        return (lo + hi) / 2
+
+    at = {ft: next((c for c in range(15, -1, -1) if model(c) >= ft), 0) for ft in targets}
+
+    def wanted(ft):
+        """The next band to run for ft, None once its band is bracketed."""
+        c = at[ft]
+        while True:
+            if c not in table:
+                return c
+            if table[c] < ft:
+                if c == 0:
+                    return None
+                c -= 1
+            elif c == 15:
+                return None
+            elif c + 1 not in table:
+                return c + 1
+            elif table[c + 1] >= ft:
+                c += 1
+            else:
+                return None
+            at[ft] = c
+
+    with lock:
+        first = {b for c in at.values() for b in (c, min(c + 1, 15))}
+        run(first)
+        for _ in range(16):
+            more = {b for b in map(wanted, targets) if b is not None}
+            if not more:
+                break
+            run(more)
+        else:
+            raise common.SimError(f"band search: no bracket for {sorted(targets)} in {table}")
+    return dict(table), band
 
 
 def _solve_fine(env, coarse, ftarget, temp, known, tag):
@@ -343,13 +415,79 @@ def _solve_fine(env, coarse, ftarget, temp, known, tag):
     raise common.SimError(f"fine code for {ftarget/1e9:.3f} GHz: no bracket in {known}")
 
 
-def search(env, ftarget, table, temp=None, tag="t"):
+def _in_period(known, ftarget):
+    """Fractional code where f = ftarget, linear in period between the first two codes of
+    `known` (code -> f) that bracket it; None when none do."""
+    codes = sorted(known)
+    for lo, hi in zip(codes, codes[1:]):
+        if known[lo] >= ftarget >= known[hi]:
+            tl, th = 1 / known[lo], 1 / known[hi]
+            return lo + (hi - lo) * (1 / ftarget - tl) / (th - tl)
+    return None
+
+
+def _on_curve(curve, code):
+    """f at `code` on a curve (code -> f), linear in period between its codes, held beyond them."""
+    codes = sorted(curve)
+    if code <= codes[0]:
+        return curve[codes[0]]
+    if code >= codes[-1]:
+        return curve[codes[-1]]
+    lo = max(c for c in codes if c <= code)
+    hi = min(c for c in codes if c >= code)
+    if lo == hi:
+        return curve[lo]
+    tl, th = 1 / curve[lo], 1 / curve[hi]
+    return 1 / (tl + (th - tl) * (code - lo) / (hi - lo))
+
+
+def _solve_near(env, coarse, ftarget, temp, curve, known, tag, rounds=4):
+    """Fractional fine code where f = ftarget on `coarse` at temp, as _solve_fine finds it (linear
+    in period between two adjacent codes that bracket the target, or an end code beyond it), but
+    started from `curve`: the band's f against code at another temperature (code -> f), scaled
+    through the measured point of `known` nearest the target.  The curve only places the codes
+    to run; the result reads measured points alone.  Returns (code, known)."""
+    known = dict(known)
+    if not known or not curve:
+        raise common.SimError(f"{tag}: no measured point or curve to start the fine code from")
+    for _ in range(rounds):
+        ref = min(known, key=lambda k: abs(known[k] - ftarget))
+        scale = known[ref] / _on_curve(curve, ref)
+        est = {k: f * scale for k, f in curve.items()}
+        est.update(known)
+        if ftarget > est[min(est)]:
+            x = 0.0
+        elif ftarget < est[max(est)]:
+            x = 255.0
+        else:
+            x = _in_period(est, ftarget)
+        if x is None:
+            raise common.SimError(f"fine code for {ftarget/1e9:.3f} GHz: frequency not monotonic in {est}")
+        c0 = min(254, max(0, int(math.floor(x))))
+        pts = [c for c in (c0, c0 + 1) if c not in known]
+        if pts:
+            for c, r in zip(pts, simulate(env, [(coarse, c, 0.0) for c in pts], f"{tag}_fine{c0}", temp)):
+                known[c] = r["f"]
+        if c0 == 0 and ftarget > known[0]:
+            return 0.0, known
+        if c0 == 254 and ftarget < known[255]:
+            return 255.0, known
+        if known[c0] >= ftarget >= known[c0 + 1]:
+            return _in_period({c0: known[c0], c0 + 1: known[c0 + 1]}, ftarget), known
+    raise common.SimError(f"fine code for {ftarget/1e9:.3f} GHz on coarse {coarse}: no two adjacent codes "
+                          f"bracket it after {rounds} rounds ({known})")
+
+
+def search(env, ftarget, table, temp=None, tag="t", band=None):
     """Band search, fine code and re-centring as the logic does them (qlk_band): the slowest band
     that reaches the target at fine 128, then at most RECENTRES moves of one band toward a fine
-    code outside FINE_LO..FINE_HI; returns a result dict."""
-    coarse = next((c for c in range(15, -1, -1) if table[c] >= ftarget), 0)
+    code outside FINE_LO..FINE_HI; returns a result dict.  table may hold only the bands about
+    the target (bands_near), whose band(c) gives a band that a move reaches off it."""
+    coarse = next((c for c in range(15, -1, -1) if table.get(c, 0.0) >= ftarget), 0)
     fines = {}
     for moves in range(RECENTRES + 1):
+        if coarse not in table and band is not None:
+            table = {**table, coarse: band(coarse)}
         known = fines.setdefault(coarse, {128: table[coarse]} if coarse in table else {})
         x, known = _solve_fine(env, coarse, ftarget, temp, known, f"{tag}_c{coarse}")
         code = int(round(x))
@@ -406,11 +544,15 @@ def main(env, args):
     full = own is None or own == t_here
     log(f"ring: corner {env.corner}, {t_here:g} C (hold at {t_other:g} C), netlist {env.netlist}"
         + ("" if full else f"; the corner's own {own:g} C judges the carries, power and span"))
-    table = band_table(env)
-    log("ring: bands at fine 128: " + ", ".join(f"{c}:{table[c]/1e9:.4f}" for c in range(16)) + " GHz")
-    steps = [100 * (1 - table[k + 1] / table[k]) for k in range(15)]
+    if full:
+        table, band = band_table(env), None
+        steps = [100 * (1 - table[k + 1] / table[k]) for k in range(15)]
+    else:
+        # no row reads the steps here: only the bands about the targets
+        table, band = bands_near(env, TARGETS.values())
+    log("ring: bands at fine 128: " + ", ".join(f"{c}:{table[c]/1e9:.4f}" for c in sorted(table)) + " GHz")
     # the two targets' searches side by side, then every run that needs only their codes
-    res = dict(zip(TARGETS, together([lambda n=n, ft=ft: search(env, ft, table, tag=n)
+    res = dict(zip(TARGETS, together([lambda n=n, ft=ft: search(env, ft, table, tag=n, band=band)
                                       for n, ft in TARGETS.items()])))
     for name, r in res.items():
         log(f"ring: {name}: coarse {r['coarse']}, fine {r['fine']} (pos {r['fine_pos']:.3f}); "
@@ -422,7 +564,8 @@ def main(env, args):
         """Drift while locked: the band chosen here, the fine position at the other temperature end."""
         r = res[name]
         fixed = simulate(env, [(r["coarse"], r["fine"], 0.0)], f"hold_{name}_fixed", temp=t_other)[0]["f"]
-        x, _ = _solve_fine(env, r["coarse"], ft, t_other, {r["fine"]: fixed}, f"hold_{name}")
+        # the band's curve here places the first codes there: the ends are not run again
+        x, _ = _solve_near(env, r["coarse"], ft, t_other, r["known"], {r["fine"]: fixed}, f"hold_{name}")
         return x, fixed
 
     # span on the highest-capacitance band, LSB on the 8 GHz band
