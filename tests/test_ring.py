@@ -534,3 +534,16 @@ def test_a_temperature_end_runs_a_few_bands_and_no_end_codes_for_the_hold(tmp_pa
         assert out[name] == pytest.approx(full[name], abs=1e-6)
     assert len([t for t in model.tags if t.startswith("bands")]) <= 6
     assert not any(t.startswith("hold") and "ends" in t for t in model.tags)
+
+
+@pytest.mark.parametrize("ft", [7.0e9, 8.0e9])
+def test_find_codes_reads_the_bands_about_the_target_as_the_whole_table(tmp_path, monkeypatch, ft):
+    model = Ring(make_env(tmp_path))
+    monkeypatch.setattr(ring, "simulate", model.simulate)
+    whole = ring.search(model.env, ft, {c: model.f(c, 128) for c in range(16)}, tag="whole")
+    model.tags.clear()
+    got = ring.find_codes(model.env, ft)
+    assert (got["coarse"], got["fine"]) == (whole["coarse"], whole["fine"])
+    assert got["fine_pos"] == pytest.approx(whole["fine_pos"], abs=1e-9)
+    assert got["f"] == pytest.approx(model.f(whole["coarse"], whole["fine"]))
+    assert len([t for t in model.tags if t.startswith("bands")]) <= 4

@@ -508,8 +508,8 @@ def find_codes(env, f_target_hz):
 
     Returns dict(coarse, fine, fine_pos, f): f is the measured frequency at those codes.
     """
-    table = band_table(env)
-    r = search(env, f_target_hz, table, tag=f"find{f_target_hz/1e9:.1f}")
+    table, band = bands_near(env, [f_target_hz])
+    r = search(env, f_target_hz, table, tag=f"find{f_target_hz/1e9:.1f}", band=band)
     f = r["known"].get(r["fine"])
     if f is None:
         f = simulate(env, [(r["coarse"], r["fine"], 0.0)], "find_check")[0]["f"]
