@@ -143,7 +143,7 @@ def test_fine_carry_of_a_good_bank_is_about_one_lsb(tmp_path, monkeypatch, capsy
     assert 0.8 < out["fine_carry_min_lsb"] < 1.2
 
 
-@pytest.mark.parametrize("temp,other", [(25.0, 100.0), (100.0, 0.0)])
+@pytest.mark.parametrize("temp,other", [(0.0, 100.0), (100.0, 0.0)])
 def test_drift_and_hold_at_the_other_temperature_end(tmp_path, monkeypatch, capsys, temp, other):
     model = Ring(make_env(tmp_path, temp=temp), tc=-2e-4)
     out = run_main(model, monkeypatch, capsys)
@@ -443,13 +443,43 @@ def test_corner_temp_fails_on_a_missing_or_garbled_file(tmp_path):
         ring.corner_temp("tt", bad)
 
 
-@pytest.mark.parametrize("corner,temp,full", [("tt", 100.0, False), ("tt", 25.0, True), ("ss", 100.0, True)])
-def test_a_temperature_end_leaves_out_the_corners_own_rows(tmp_path, monkeypatch, capsys, corner, temp, full):
-    out = run_main(Ring(make_env(tmp_path, temp=temp, corner=corner)), monkeypatch, capsys)
-    for name in ("fine_pos_7g0", "fine_pos_8g0", "kvco_ghz_per_v", "fine_pos_hold_7g0", "fine_pos_hold_8g0"):
+@pytest.mark.parametrize("corner,temp,full,holds", [("tt", 100.0, False, True), ("tt", 25.0, True, False),
+                                                     ("ss", 100.0, True, True), ("ff", 0.0, True, True),
+                                                     ("x_cross", 25.0, True, True)])
+def test_a_temperature_end_leaves_out_the_corners_own_rows(tmp_path, monkeypatch, capsys, corner, temp, full, holds):
+    model = Ring(make_env(tmp_path, temp=temp, corner=corner))
+    out = run_main(model, monkeypatch, capsys)
+    for name in ("fine_pos_7g0", "fine_pos_8g0", "kvco_ghz_per_v"):
         assert name in out
     for name in ("fine_carry_min_lsb", "ring_power_mw", "fine_span_pct", "coarse_step_max_pct"):
         assert (name in out) == full
+    # the hold rows are stated at 0 and 100 C: a run at 25 C runs no hold
+    for name in ("fine_pos_hold_7g0", "fine_pos_hold_8g0", "drift_pct_per_c_7g0"):
+        assert (name in out) == holds
+    assert any(t.startswith("hold") for t in model.tags) == holds
+
+
+def test_row_temps_reads_the_rows_and_their_includes(tmp_path):
+    (tmp_path / "locked.toml").write_text('[[spec]]\nname = "r"\nfigure = "ring.fine_pos_7g0"\nat = {temp = [0, 100]}\n')
+    cfg = tmp_path / "c.toml"
+    cfg.write_text(f'include = "{tmp_path / "locked.toml"}"\n[[spec]]\nname = "h"\nfigure = "ring.fine_pos_hold_7g0"\n'
+                   'at = {temp = [-40, 125]}\n[[spec]]\nname = "p"\nfigure = "ring.ring_power_mw"\nmax = 2\n')
+    assert ring.row_temps("fine_pos_hold_7g0", cfg) == {-40.0, 125.0}
+    assert ring.row_temps("fine_pos_7g0", cfg) == {0.0, 100.0}
+    assert ring.row_temps("ring_power_mw", cfg) == set()
+    assert ring.row_temps("fine_pos_hold_8g0") == {0.0, 100.0}
+
+
+def test_row_temps_fails_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(common.SimError):
+        ring.row_temps("fine_pos_hold_7g0", tmp_path / "none.toml")
+    bad = tmp_path / "bad.toml"
+    bad.write_text('include = "nowhere.toml"\n')
+    with pytest.raises(common.SimError):
+        ring.row_temps("fine_pos_hold_7g0", bad)
+    bad.write_text("[[spec]\nfigure = ")
+    with pytest.raises(common.SimError):
+        ring.row_temps("fine_pos_hold_7g0", bad)
 
 
 @pytest.mark.parametrize("targets", [(7.0e9, 8.0e9), (8.0e9, 7.0e9), (14e9, 3.0e9)])

@@ -535,6 +535,27 @@ def corner_temp(corner, limits=ROOT / "signoff" / "quadlock.limits.toml"):
     return next((float(c["temp"]) for c in corners if c.get("name") == corner and "temp" in c), None)
 
 
+def row_temps(figure, config=ROOT / "signoff" / "quadlock.toml"):
+    """The temperatures that the sign-off's rows on ring.<figure> are stated at (their
+    at = {temp = [...]}), from the configuration and the files it includes; empty when no such
+    row names one (it is then judged at the corner's own temperature)."""
+    import tomllib
+    temps, files = set(), [Path(config)]
+    while files:
+        path = files.pop()
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as e:
+            raise common.SimError(f"ring: cannot read the rows of {path}: {e}") from None
+        inc = data.get("include", [])
+        files += [ROOT / i for i in ([inc] if isinstance(inc, str) else inc)]
+        for row in data.get("spec", []):
+            if row.get("figure") == f"ring.{figure}":
+                t = row.get("at", {}).get("temp", [])
+                temps |= {float(x) for x in (t if isinstance(t, list) else [t])}
+    return temps
+
+
 def main(env, args):
     t_here = env.temp
     t_other = 100.0 if t_here <= 50 else 0.0
@@ -542,7 +563,12 @@ def main(env, args):
     # at a temperature end other than the corner's own, only the rows stated at both ends
     # (range, drift_hold, ring_kvco) are judged: the carries, power and span runs are left out
     full = own is None or own == t_here
-    log(f"ring: corner {env.corner}, {t_here:g} C (hold at {t_other:g} C), netlist {env.netlist}"
+    # the drift_hold rows are stated at the temperature ends: a run between them holds nothing
+    ends = row_temps("fine_pos_hold_7g0") | row_temps("fine_pos_hold_8g0")
+    holds = own is None or not ends or t_here in ends
+    log(f"ring: corner {env.corner}, {t_here:g} C"
+        + (f" (hold at {t_other:g} C)" if holds else f" (no hold: the rows are stated at {sorted(ends)} C)")
+        + f", netlist {env.netlist}"
         + ("" if full else f"; the corner's own {own:g} C judges the carries, power and span"))
     if full:
         table, band = band_table(env), None
@@ -580,14 +606,15 @@ def main(env, args):
         calls["carries"] = lambda: simulate(env, [(r8["coarse"], k + d, 0.0) for k in carries for d in (0, 1)],
                                             "carries", one_deck=True)
         calls["power"] = lambda: simulate(env, [(r8["coarse"], r8["fine"], 0.0)], "power", power=True)[0]
-    calls.update({f"hold_{name}": lambda n=name, ft=ft: hold_at(n, ft) for name, ft in TARGETS.items()})
+    if holds:
+        calls.update({f"hold_{name}": lambda n=name, ft=ft: hold_at(n, ft) for name, ft in TARGETS.items()})
     if b15 is None and full:
         calls["span15"] = lambda: simulate(env, [(15, 0, 0.0), (15, 255, 0.0)], "span15")
     out = dict(zip(calls, together(calls.values())))
     kv = out["kvco"]
     kvco = (kv[1]["f"] - kv[0]["f"]) / (2 * DV_KVCO)
     hold = {}
-    for name, ft in TARGETS.items():
+    for name, ft in TARGETS.items() if holds else ():
         r = res[name]
         x, fixed = out[f"hold_{name}"]
         f_here = r["known"].get(r["fine"], ft)
@@ -601,7 +628,7 @@ def main(env, args):
             common.figure(f"coarse_{name}", res[name]["coarse"], "{:d}")
             common.figure(f"fine_{name}", res[name]["fine"], "{:d}")
         common.figure("kvco_ghz_per_v", kvco / 1e9, "{:.4f}")
-        for name in TARGETS:
+        for name in hold:
             common.figure(f"fine_pos_hold_{name}", hold[name][0], "{:.4f}")
             common.figure(f"drift_pct_per_c_{name}", hold[name][1], "{:.5f}")
         return 0
@@ -642,7 +669,7 @@ def main(env, args):
     common.figure("duty_8g0_pct", 100 * pw["duty"], "{:.3f}")
     common.figure("clk_out_rise_ps", pw["rise"] * 1e12, "{:.3f}")
     common.figure("clk_out_fall_ps", pw["fall"] * 1e12, "{:.3f}")
-    for name in TARGETS:
+    for name in hold:
         common.figure(f"fine_pos_hold_{name}", hold[name][0], "{:.4f}")
         common.figure(f"drift_pct_per_c_{name}", hold[name][1], "{:.5f}")
     return 0
