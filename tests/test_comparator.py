@@ -171,3 +171,41 @@ def test_vref_gap_raises_on_a_failed_or_unclocked_run(tmp_path, monkeypatch, log
     monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
     with pytest.raises(common.SimError):
         comparator.vref_gap(make_env(tmp_path))
+
+
+@pytest.mark.parametrize("corner,temp,own,gap", [("tt", 25.0, True, False), ("tt", 0.0, False, True),
+                                                 ("tt", 100.0, False, True), ("ss", 100.0, True, True),
+                                                 ("ff", 0.0, True, True), ("x_cross", 25.0, True, True)])
+def test_main_runs_what_its_temperature_judges(tmp_path, monkeypatch, capsys, corner, temp, own, gap):
+    env = make_env(tmp_path)
+    env.corner, env.temp = corner, temp
+    ran = []
+    monkeypatch.setattr(comparator, "offset", lambda env: ran.append("offset") or 0.25)
+    monkeypatch.setattr(comparator, "delay", lambda env, off: ran.append("delay") or 40.0)
+    monkeypatch.setattr(comparator, "kickback_power", lambda env: ran.append("kick") or (0.01, 0.012))
+    monkeypatch.setattr(comparator, "vref_gap", lambda env: ran.append("gap") or 0.12)
+    assert comparator.main(env, None) == 0
+    out = common.parse_meas(capsys.readouterr().out)
+    assert ("cmp_offset_mv" in out) == own and ("cmp_kickback_mv" in out) == own
+    assert ("vref_gap_mv" in out) == gap
+    assert ran == ["offset", "delay", "kick"] * own + ["gap"] * gap
+    if own:
+        assert (out["cmp_offset_mv"], out["cmp_kickback_mv"], out["cmp_delay_ps"]) == (0.25, 0.01, 40.0)
+    if gap:
+        assert out["vref_gap_mv"] == 0.12
+
+
+def test_main_prints_nothing_when_the_gap_run_fails(tmp_path, monkeypatch, capsys):
+    env = make_env(tmp_path)
+    env.corner, env.temp = "ss", 100.0
+    monkeypatch.setattr(comparator, "offset", lambda env: 0.25)
+    monkeypatch.setattr(comparator, "delay", lambda env, off: 40.0)
+    monkeypatch.setattr(comparator, "kickback_power", lambda env: (0.01, 0.012))
+
+    def fails(env):
+        raise common.SimError("vref_gap stopped")
+
+    monkeypatch.setattr(comparator, "vref_gap", fails)
+    with pytest.raises(common.SimError):
+        comparator.main(env, None)
+    assert capsys.readouterr().out == ""

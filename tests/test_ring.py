@@ -464,22 +464,22 @@ def test_row_temps_reads_the_rows_and_their_includes(tmp_path):
     cfg = tmp_path / "c.toml"
     cfg.write_text(f'include = "{tmp_path / "locked.toml"}"\n[[spec]]\nname = "h"\nfigure = "ring.fine_pos_hold_7g0"\n'
                    'at = {temp = [-40, 125]}\n[[spec]]\nname = "p"\nfigure = "ring.ring_power_mw"\nmax = 2\n')
-    assert ring.row_temps("fine_pos_hold_7g0", cfg) == {-40.0, 125.0}
-    assert ring.row_temps("fine_pos_7g0", cfg) == {0.0, 100.0}
-    assert ring.row_temps("ring_power_mw", cfg) == set()
-    assert ring.row_temps("fine_pos_hold_8g0") == {0.0, 100.0}
+    assert ring.row_temps("ring.fine_pos_hold_7g0", cfg) == {-40.0, 125.0}
+    assert ring.row_temps("ring.fine_pos_7g0", cfg) == {0.0, 100.0}
+    assert ring.row_temps("ring.ring_power_mw", cfg) == set()
+    assert ring.row_temps("ring.fine_pos_hold_8g0") == {0.0, 100.0}
 
 
 def test_row_temps_fails_on_a_missing_or_garbled_file(tmp_path):
     with pytest.raises(common.SimError):
-        ring.row_temps("fine_pos_hold_7g0", tmp_path / "none.toml")
+        ring.row_temps("ring.fine_pos_hold_7g0", tmp_path / "none.toml")
     bad = tmp_path / "bad.toml"
     bad.write_text('include = "nowhere.toml"\n')
     with pytest.raises(common.SimError):
-        ring.row_temps("fine_pos_hold_7g0", bad)
+        ring.row_temps("ring.fine_pos_hold_7g0", bad)
     bad.write_text("[[spec]\nfigure = ")
     with pytest.raises(common.SimError):
-        ring.row_temps("fine_pos_hold_7g0", bad)
+        ring.row_temps("ring.fine_pos_hold_7g0", bad)
 
 
 @pytest.mark.parametrize("targets", [(7.0e9, 8.0e9), (8.0e9, 7.0e9), (14e9, 3.0e9)])

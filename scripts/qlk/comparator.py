@@ -151,15 +151,28 @@ def vref_gap(env):
 
 
 def main(env, args):
+    from . import ring
     if "cmp_sa" not in env.netlist_text:
         raise common.SimError("cmp_sa is not in the netlist")
-    off = offset(env)
-    dly = delay(env, off)
-    kick, pwr = kickback_power(env)
-    gap = vref_gap(env)
-    common.figure("cmp_offset_mv", off)
-    common.figure("cmp_kickback_mv", kick)
-    common.figure("cmp_delay_ps", dly)
-    common.figure("cmp_power_mw", pwr)
-    common.figure("vref_gap_mv", gap)
+    # offset and kickback rows are judged at the corner's own temperature, the reference gap's
+    # at the temperatures its row states: a run runs only what is judged at its temperature
+    own = ring.corner_temp(env.corner)
+    gap_temps = ring.row_temps("comparator.vref_gap_mv")
+    at_own = own is None or own == env.temp
+    at_gap = own is None or not gap_temps or env.temp in gap_temps
+    log(f"comparator: corner {env.corner}, {env.temp:g} C: "
+        + ", ".join(n for n, run in (("offset, delay, kickback and power", at_own), ("reference gap", at_gap)) if run))
+    if at_own:
+        off = offset(env)
+        dly = delay(env, off)
+        kick, pwr = kickback_power(env)
+    if at_gap:
+        gap = vref_gap(env)
+    if at_own:
+        common.figure("cmp_offset_mv", off)
+        common.figure("cmp_kickback_mv", kick)
+        common.figure("cmp_delay_ps", dly)
+        common.figure("cmp_power_mw", pwr)
+    if at_gap:
+        common.figure("vref_gap_mv", gap)
     return 0

@@ -536,7 +536,7 @@ def corner_temp(corner, limits=ROOT / "signoff" / "quadlock.limits.toml"):
 
 
 def row_temps(figure, config=ROOT / "signoff" / "quadlock.toml"):
-    """The temperatures that the sign-off's rows on ring.<figure> are stated at (their
+    """The temperatures that the sign-off's rows on `figure` (bench.name) are stated at (their
     at = {temp = [...]}), from the configuration and the files it includes; empty when no such
     row names one (it is then judged at the corner's own temperature)."""
     import tomllib
@@ -550,7 +550,7 @@ def row_temps(figure, config=ROOT / "signoff" / "quadlock.toml"):
         inc = data.get("include", [])
         files += [ROOT / i for i in ([inc] if isinstance(inc, str) else inc)]
         for row in data.get("spec", []):
-            if row.get("figure") == f"ring.{figure}":
+            if row.get("figure") == figure:
                 t = row.get("at", {}).get("temp", [])
                 temps |= {float(x) for x in (t if isinstance(t, list) else [t])}
     return temps
@@ -564,7 +564,7 @@ def main(env, args):
     # (range, drift_hold, ring_kvco) are judged: the carries, power and span runs are left out
     full = own is None or own == t_here
     # the drift_hold rows are stated at the temperature ends: a run between them holds nothing
-    ends = row_temps("fine_pos_hold_7g0") | row_temps("fine_pos_hold_8g0")
+    ends = row_temps("ring.fine_pos_hold_7g0") | row_temps("ring.fine_pos_hold_8g0")
     holds = own is None or not ends or t_here in ends
     log(f"ring: corner {env.corner}, {t_here:g} C"
         + (f" (hold at {t_other:g} C)" if holds else f" (no hold: the rows are stated at {sorted(ends)} C)")
