@@ -63,7 +63,8 @@ def run_main(ring_model, monkeypatch, capsys):
 
 
 def test_main_band_choice_fine_position_and_figures(tmp_path, monkeypatch, capsys):
-    model = Ring(make_env(tmp_path))
+    # a scratch corner: every row at its temperature
+    model = Ring(make_env(tmp_path, corner="x_cross"))
     out = run_main(model, monkeypatch, capsys)
     for name, ft in (("7g0", 7.0e9), ("8g0", 8.0e9)):
         x = model.fine_for(int(out[f"coarse_{name}"]), ft)
@@ -158,7 +159,7 @@ def test_drift_and_hold_at_the_other_temperature_end(tmp_path, monkeypatch, caps
 
 
 def test_a_failed_run_prints_no_figure(tmp_path, monkeypatch, capsys):
-    model = Ring(make_env(tmp_path))
+    model = Ring(make_env(tmp_path, corner="x_cross"))
 
     def failing(env, points, tag, temp=None, power=False, _longer=None, one_deck=False, sized=None):
         if tag == "kvco":
@@ -449,14 +450,15 @@ def test_corner_temp_fails_on_a_missing_or_garbled_file(tmp_path):
 def test_a_temperature_end_leaves_out_the_corners_own_rows(tmp_path, monkeypatch, capsys, corner, temp, full, holds):
     model = Ring(make_env(tmp_path, temp=temp, corner=corner))
     out = run_main(model, monkeypatch, capsys)
-    for name in ("fine_pos_7g0", "fine_pos_8g0", "kvco_ghz_per_v"):
-        assert name in out
+    assert "fine_pos_8g0" in out and "coarse_8g0" in out
     for name in ("fine_carry_min_lsb", "ring_power_mw", "fine_span_pct", "coarse_step_max_pct"):
         assert (name in out) == full
-    # the hold rows are stated at 0 and 100 C: a run at 25 C runs no hold
-    for name in ("fine_pos_hold_7g0", "fine_pos_hold_8g0", "drift_pct_per_c_7g0"):
+    # the range, Kvco and hold rows are stated at 0 and 100 C: a run at 25 C runs none of them
+    for name in ("fine_pos_hold_7g0", "fine_pos_hold_8g0", "drift_pct_per_c_7g0", "fine_pos_7g0", "kvco_ghz_per_v"):
         assert (name in out) == holds
     assert any(t.startswith("hold") for t in model.tags) == holds
+    assert any(t.startswith("7g0") for t in model.tags) == holds
+    assert ("kvco" in model.tags) == holds
 
 
 def test_row_temps_reads_the_rows_and_their_includes(tmp_path):

@@ -563,11 +563,20 @@ def main(env, args):
     # at a temperature end other than the corner's own, only the rows stated at both ends
     # (range, drift_hold, ring_kvco) are judged: the carries, power and span runs are left out
     full = own is None or own == t_here
-    # the drift_hold rows are stated at the temperature ends: a run between them holds nothing
-    ends = row_temps("ring.fine_pos_hold_7g0") | row_temps("ring.fine_pos_hold_8g0")
-    holds = own is None or not ends or t_here in ends
+    # the range, Kvco and drift_hold rows are stated at the temperature ends: a run between them
+    # (tt's own 25 C) runs only the 8 GHz search that the carries and power stand on
+    stated = {n: row_temps(f"ring.{n}") for n in ("fine_pos_7g0", "fine_pos_8g0", "kvco_ghz_per_v",
+                                                  "fine_pos_hold_7g0", "fine_pos_hold_8g0")}
+
+    def judged(*names):
+        return own is None or any(not stated[n] or t_here in stated[n] for n in names)
+
+    holds = judged("fine_pos_hold_7g0", "fine_pos_hold_8g0")
+    with_kvco = judged("kvco_ghz_per_v")
+    targets = {n: ft for n, ft in TARGETS.items() if n == "8g0" or judged("fine_pos_7g0", "fine_pos_hold_7g0")}
     log(f"ring: corner {env.corner}, {t_here:g} C"
-        + (f" (hold at {t_other:g} C)" if holds else f" (no hold: the rows are stated at {sorted(ends)} C)")
+        + (f" (hold at {t_other:g} C)" if holds else " (no hold, Kvco or 7.0 GHz search: their rows are stated at "
+                                                     f"{sorted(stated['fine_pos_hold_7g0'])} C)")
         + f", netlist {env.netlist}"
         + ("" if full else f"; the corner's own {own:g} C judges the carries, power and span"))
     if full:
@@ -575,11 +584,11 @@ def main(env, args):
         steps = [100 * (1 - table[k + 1] / table[k]) for k in range(15)]
     else:
         # no row reads the steps here: only the bands about the targets
-        table, band = bands_near(env, TARGETS.values())
+        table, band = bands_near(env, targets.values())
     log("ring: bands at fine 128: " + ", ".join(f"{c}:{table[c]/1e9:.4f}" for c in sorted(table)) + " GHz")
-    # the two targets' searches side by side, then every run that needs only their codes
-    res = dict(zip(TARGETS, together([lambda n=n, ft=ft: search(env, ft, table, tag=n, band=band)
-                                      for n, ft in TARGETS.items()])))
+    # the targets' searches side by side, then every run that needs only their codes
+    res = dict(zip(targets, together([lambda n=n, ft=ft: search(env, ft, table, tag=n, band=band)
+                                      for n, ft in targets.items()])))
     for name, r in res.items():
         log(f"ring: {name}: coarse {r['coarse']}, fine {r['fine']} (pos {r['fine_pos']:.3f}); "
             f"fine 0..255 {r['f0']/1e9:.4f}..{r['f255']/1e9:.4f} GHz")
@@ -595,26 +604,27 @@ def main(env, args):
         return x, fixed
 
     # span on the highest-capacitance band, LSB on the 8 GHz band
-    b15 = res["7g0"]["known"] if res["7g0"]["coarse"] == 15 else None
-    calls = {
+    b15 = res["7g0"]["known"] if "7g0" in res and res["7g0"]["coarse"] == 15 else None
+    calls = {}
+    if with_kvco:
         # Kvco on the 8 GHz codes
-        "kvco": lambda: simulate(env, [(r8["coarse"], r8["fine"], -DV_KVCO), (r8["coarse"], r8["fine"], DV_KVCO)], "kvco",
-                                 one_deck=True),
-    }
+        calls["kvco"] = lambda: simulate(env, [(r8["coarse"], r8["fine"], -DV_KVCO), (r8["coarse"], r8["fine"], DV_KVCO)],
+                                         "kvco", one_deck=True)
     if full:
         # carries on the 8 GHz band, in LSB of that band: +1 for an ideal bank; power on its codes
         calls["carries"] = lambda: simulate(env, [(r8["coarse"], k + d, 0.0) for k in carries for d in (0, 1)],
                                             "carries", one_deck=True)
         calls["power"] = lambda: simulate(env, [(r8["coarse"], r8["fine"], 0.0)], "power", power=True)[0]
     if holds:
-        calls.update({f"hold_{name}": lambda n=name, ft=ft: hold_at(n, ft) for name, ft in TARGETS.items()})
+        calls.update({f"hold_{name}": lambda n=name, ft=ft: hold_at(n, ft) for name, ft in targets.items()})
     if b15 is None and full:
         calls["span15"] = lambda: simulate(env, [(15, 0, 0.0), (15, 255, 0.0)], "span15")
     out = dict(zip(calls, together(calls.values())))
-    kv = out["kvco"]
-    kvco = (kv[1]["f"] - kv[0]["f"]) / (2 * DV_KVCO)
+    if with_kvco:
+        kv = out["kvco"]
+        kvco = (kv[1]["f"] - kv[0]["f"]) / (2 * DV_KVCO)
     hold = {}
-    for name, ft in TARGETS.items() if holds else ():
+    for name, ft in targets.items() if holds else ():
         r = res[name]
         x, fixed = out[f"hold_{name}"]
         f_here = r["known"].get(r["fine"], ft)
@@ -622,12 +632,13 @@ def main(env, args):
         log(f"ring: {name} at {t_other:g} C on coarse {r['coarse']}: fine {x:.1f}, fixed-code f "
             f"{fixed/1e9:.4f} GHz")
     if not full:
-        common.figure("fine_pos_7g0", res["7g0"]["fine_pos"], "{:.4f}")
-        common.figure("fine_pos_8g0", res["8g0"]["fine_pos"], "{:.4f}")
-        for name in TARGETS:
+        for name in res:
+            common.figure(f"fine_pos_{name}", res[name]["fine_pos"], "{:.4f}")
+        for name in res:
             common.figure(f"coarse_{name}", res[name]["coarse"], "{:d}")
             common.figure(f"fine_{name}", res[name]["fine"], "{:d}")
-        common.figure("kvco_ghz_per_v", kvco / 1e9, "{:.4f}")
+        if with_kvco:
+            common.figure("kvco_ghz_per_v", kvco / 1e9, "{:.4f}")
         for name in hold:
             common.figure(f"fine_pos_hold_{name}", hold[name][0], "{:.4f}")
             common.figure(f"drift_pct_per_c_{name}", hold[name][1], "{:.5f}")
@@ -645,13 +656,13 @@ def main(env, args):
     if "rise" not in pw:
         raise common.SimError("ring power run: no 10-90 % edge of clk_out in the counted cycles")
 
-    common.figure("fine_pos_7g0", res["7g0"]["fine_pos"], "{:.4f}")
-    common.figure("fine_pos_8g0", res["8g0"]["fine_pos"], "{:.4f}")
-    common.figure("coarse_7g0", res["7g0"]["coarse"], "{:d}")
-    common.figure("fine_7g0", res["7g0"]["fine"], "{:d}")
-    common.figure("coarse_8g0", res["8g0"]["coarse"], "{:d}")
-    common.figure("fine_8g0", res["8g0"]["fine"], "{:d}")
-    common.figure("kvco_ghz_per_v", kvco / 1e9, "{:.4f}")
+    for name in res:
+        common.figure(f"fine_pos_{name}", res[name]["fine_pos"], "{:.4f}")
+    for name in res:
+        common.figure(f"coarse_{name}", res[name]["coarse"], "{:d}")
+        common.figure(f"fine_{name}", res[name]["fine"], "{:d}")
+    if with_kvco:
+        common.figure("kvco_ghz_per_v", kvco / 1e9, "{:.4f}")
     common.figure("coarse_step_max_pct", max(steps), "{:.3f}")
     common.figure("coarse_step_min_pct", min(steps), "{:.3f}")
     common.figure("coarse_coverage", table[0] / table[15], "{:.4f}")
