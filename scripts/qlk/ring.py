@@ -565,8 +565,8 @@ def main(env, args):
     full = own is None or own == t_here
     # the range, Kvco and drift_hold rows are stated at the temperature ends: a run between them
     # (tt's own 25 C) runs only the 8 GHz search that the carries and power stand on
-    stated = {n: row_temps(f"ring.{n}") for n in ("fine_pos_7g0", "fine_pos_8g0", "kvco_ghz_per_v",
-                                                  "fine_pos_hold_7g0", "fine_pos_hold_8g0")}
+    stated = {n: row_temps(f"ring.{n}") for n in ("fine_pos_7g0", "kvco_ghz_per_v", "fine_pos_hold_7g0",
+                                                  "fine_pos_hold_8g0")}
 
     def judged(*names):
         return own is None or any(not stated[n] or t_here in stated[n] for n in names)
