@@ -45,7 +45,7 @@ class Ring:
         f128 = self.f(coarse, 128, temp=temp)
         return ((1 + A * 128) * f128 / ftarget - 1) / A
 
-    def simulate(self, env, points, tag, temp=None, power=False, _longer=None, one_deck=False):
+    def simulate(self, env, points, tag, temp=None, power=False, _longer=None, one_deck=False, sized=None):
         self.tags.append(tag)
         out = []
         for c, fine, dv in points:
@@ -63,7 +63,8 @@ def run_main(ring_model, monkeypatch, capsys):
 
 
 def test_main_band_choice_fine_position_and_figures(tmp_path, monkeypatch, capsys):
-    model = Ring(make_env(tmp_path))
+    # a scratch corner: every row at its temperature
+    model = Ring(make_env(tmp_path, corner="x_cross"))
     out = run_main(model, monkeypatch, capsys)
     for name, ft in (("7g0", 7.0e9), ("8g0", 8.0e9)):
         x = model.fine_for(int(out[f"coarse_{name}"]), ft)
@@ -143,7 +144,7 @@ def test_fine_carry_of_a_good_bank_is_about_one_lsb(tmp_path, monkeypatch, capsy
     assert 0.8 < out["fine_carry_min_lsb"] < 1.2
 
 
-@pytest.mark.parametrize("temp,other", [(25.0, 100.0), (100.0, 0.0)])
+@pytest.mark.parametrize("temp,other", [(0.0, 100.0), (100.0, 0.0)])
 def test_drift_and_hold_at_the_other_temperature_end(tmp_path, monkeypatch, capsys, temp, other):
     model = Ring(make_env(tmp_path, temp=temp), tc=-2e-4)
     out = run_main(model, monkeypatch, capsys)
@@ -158,9 +159,9 @@ def test_drift_and_hold_at_the_other_temperature_end(tmp_path, monkeypatch, caps
 
 
 def test_a_failed_run_prints_no_figure(tmp_path, monkeypatch, capsys):
-    model = Ring(make_env(tmp_path))
+    model = Ring(make_env(tmp_path, corner="x_cross"))
 
-    def failing(env, points, tag, temp=None, power=False, _longer=None, one_deck=False):
+    def failing(env, points, tag, temp=None, power=False, _longer=None, one_deck=False, sized=None):
         if tag == "kvco":
             raise common.SimError("kvco run stopped")
         return model.simulate(env, points, tag, temp, power)
@@ -443,10 +444,138 @@ def test_corner_temp_fails_on_a_missing_or_garbled_file(tmp_path):
         ring.corner_temp("tt", bad)
 
 
-@pytest.mark.parametrize("corner,temp,full", [("tt", 100.0, False), ("tt", 25.0, True), ("ss", 100.0, True)])
-def test_a_temperature_end_leaves_out_the_corners_own_rows(tmp_path, monkeypatch, capsys, corner, temp, full):
-    out = run_main(Ring(make_env(tmp_path, temp=temp, corner=corner)), monkeypatch, capsys)
-    for name in ("fine_pos_7g0", "fine_pos_8g0", "kvco_ghz_per_v", "fine_pos_hold_7g0", "fine_pos_hold_8g0"):
-        assert name in out
+@pytest.mark.parametrize("corner,temp,full,holds", [("tt", 100.0, False, True), ("tt", 25.0, True, False),
+                                                     ("ss", 100.0, True, True), ("ff", 0.0, True, True),
+                                                     ("x_cross", 25.0, True, True)])
+def test_a_temperature_end_leaves_out_the_corners_own_rows(tmp_path, monkeypatch, capsys, corner, temp, full, holds):
+    model = Ring(make_env(tmp_path, temp=temp, corner=corner))
+    out = run_main(model, monkeypatch, capsys)
+    assert "fine_pos_8g0" in out and "coarse_8g0" in out
     for name in ("fine_carry_min_lsb", "ring_power_mw", "fine_span_pct", "coarse_step_max_pct"):
         assert (name in out) == full
+    # the range, Kvco and hold rows are stated at 0 and 100 C: a run at 25 C runs none of them
+    for name in ("fine_pos_hold_7g0", "fine_pos_hold_8g0", "drift_pct_per_c_7g0", "fine_pos_7g0", "kvco_ghz_per_v"):
+        assert (name in out) == holds
+    assert any(t.startswith("hold") for t in model.tags) == holds
+    assert any(t.startswith("7g0") for t in model.tags) == holds
+    assert ("kvco" in model.tags) == holds
+
+
+def test_row_temps_reads_the_rows_and_their_includes(tmp_path):
+    (tmp_path / "locked.toml").write_text('[[spec]]\nname = "r"\nfigure = "ring.fine_pos_7g0"\nat = {temp = [0, 100]}\n')
+    cfg = tmp_path / "c.toml"
+    cfg.write_text(f'include = "{tmp_path / "locked.toml"}"\n[[spec]]\nname = "h"\nfigure = "ring.fine_pos_hold_7g0"\n'
+                   'at = {temp = [-40, 125]}\n[[spec]]\nname = "p"\nfigure = "ring.ring_power_mw"\nmax = 2\n')
+    assert ring.row_temps("ring.fine_pos_hold_7g0", cfg) == {-40.0, 125.0}
+    assert ring.row_temps("ring.fine_pos_7g0", cfg) == {0.0, 100.0}
+    assert ring.row_temps("ring.ring_power_mw", cfg) == set()
+    assert ring.row_temps("ring.fine_pos_hold_8g0") == {0.0, 100.0}
+
+
+def test_row_temps_fails_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(common.SimError):
+        ring.row_temps("ring.fine_pos_hold_7g0", tmp_path / "none.toml")
+    bad = tmp_path / "bad.toml"
+    bad.write_text('include = "nowhere.toml"\n')
+    with pytest.raises(common.SimError):
+        ring.row_temps("ring.fine_pos_hold_7g0", bad)
+    bad.write_text("[[spec]\nfigure = ")
+    with pytest.raises(common.SimError):
+        ring.row_temps("ring.fine_pos_hold_7g0", bad)
+
+
+@pytest.mark.parametrize("targets", [(7.0e9, 8.0e9), (8.0e9, 7.0e9), (14e9, 3.0e9)])
+def test_bands_near_bracket_each_target_as_the_whole_table(tmp_path, monkeypatch, targets):
+    model = Ring(make_env(tmp_path), steps=[0.05 + 0.002 * k for k in range(15)])
+    monkeypatch.setattr(ring, "simulate", model.simulate)
+    table, band = ring.bands_near(model.env, targets)
+    whole = {c: model.f(c, 128) for c in range(16)}
+    assert len(table) <= 6
+    for ft in targets:
+        expect = next((c for c in range(15, -1, -1) if whole[c] >= ft), 0)
+        got = next((c for c in range(15, -1, -1) if table.get(c, 0.0) >= ft), 0)
+        assert got == expect
+        assert all(table[c] == whole[c] for c in table)
+    assert band(12) == whole[12] and 12 in ring.bands_near(model.env, [model.f(12, 128)])[0]
+
+
+def test_bands_near_walks_from_a_wrong_guess(tmp_path, monkeypatch):
+    # a ring 30 % slower than the guess: 7.0 GHz lies three bands faster than guessed
+    model = Ring(make_env(tmp_path))
+    slow = lambda env, points, tag, temp=None, **k: [dict(r, f=0.7 * r["f"]) for r in model.simulate(env, points, tag, temp)]
+    monkeypatch.setattr(ring, "simulate", slow)
+    table, _ = ring.bands_near(model.env, [7.0e9])
+    c = next(c for c in range(15, -1, -1) if table.get(c, 0.0) >= 7.0e9)
+    assert 0.7 * model.f(c, 128) >= 7.0e9 > 0.7 * model.f(c + 1, 128)
+
+
+def test_bands_near_runs_each_band_on_the_whole_tables_grid(tmp_path, monkeypatch):
+    env = make_env(tmp_path)
+    grids = {}
+    monkeypatch.setattr(ring, "simulate", lambda env, points, tag, temp=None, sized=None, **k:
+                        [grids.setdefault(points[0][0], sized) and {"f": 11e9 * 0.94 ** points[0][0]}])
+    ring.bands_near(env, [8.0e9])
+    assert grids
+    for c, g in grids.items():
+        half = ring.BAND_GROUPS[c // 8]
+        assert g == ring.grid(env, [(k, 128, 0.0) for k in half])
+
+
+def test_search_runs_a_band_that_a_move_reaches_off_the_table(tmp_path, monkeypatch):
+    model = Ring(make_env(tmp_path))
+    monkeypatch.setattr(ring, "simulate", model.simulate)
+    asked = []
+
+    def band(c):
+        asked.append(c)
+        return model.f(c, 128)
+
+    # 8.0 GHz needs fine 226 on band 3: the move goes to band 4, not in the table
+    r = ring.search(model.env, 8.0e9, {3: model.f(3, 128)}, tag="off", band=band)
+    assert asked == [4]
+    assert (r["coarse"], r["fine"]) == (4, round(model.fine_for(4, 8.0e9)))
+
+
+@pytest.mark.parametrize("coarse,ft", [(5, 8.0e9), (7, 7.0e9), (5, 9.9e9), (5, 6.0e9)])
+def test_solve_near_gives_the_fine_solve_at_the_other_temperature(tmp_path, monkeypatch, coarse, ft):
+    model = Ring(make_env(tmp_path), tc=-4.5e-4)
+    monkeypatch.setattr(ring, "simulate", model.simulate)
+    here = ring._solve_fine(model.env, coarse, 8.0e9, None, {}, "here")[1]
+    code = int(round(ring._solve_fine(model.env, coarse, 8.0e9, None, dict(here), "here")[0]))
+    fixed = model.f(coarse, code, temp=100.0)
+    x, known = ring._solve_near(model.env, coarse, ft, 100.0, here, {code: fixed}, "near")
+    expect = min(255.0, max(0.0, model.fine_for(coarse, ft, temp=100.0)))
+    assert x == pytest.approx(expect, abs=1e-6)
+    assert x == pytest.approx(ring._solve_fine(model.env, coarse, ft, 100.0, {}, "whole")[0], abs=1e-6)
+    assert (0 not in known or x < 2) and (255 not in known or x > 253)
+
+
+def test_solve_near_needs_a_point_and_a_curve(tmp_path):
+    env = make_env(tmp_path)
+    with pytest.raises(common.SimError):
+        ring._solve_near(env, 5, 8.0e9, 100.0, {}, {150: 8.0e9}, "none")
+    with pytest.raises(common.SimError):
+        ring._solve_near(env, 5, 8.0e9, 100.0, {0: 9e9, 255: 7e9}, {}, "none")
+
+
+def test_a_temperature_end_runs_a_few_bands_and_no_end_codes_for_the_hold(tmp_path, monkeypatch, capsys):
+    model = Ring(make_env(tmp_path, temp=0.0))
+    full = run_main(Ring(make_env(tmp_path, temp=0.0, corner="x_cross")), monkeypatch, capsys)
+    out = run_main(model, monkeypatch, capsys)
+    for name in ("fine_pos_7g0", "fine_pos_8g0", "kvco_ghz_per_v", "fine_pos_hold_7g0", "fine_pos_hold_8g0"):
+        assert out[name] == pytest.approx(full[name], abs=1e-6)
+    assert len([t for t in model.tags if t.startswith("bands")]) <= 6
+    assert not any(t.startswith("hold") and "ends" in t for t in model.tags)
+
+
+@pytest.mark.parametrize("ft", [7.0e9, 8.0e9])
+def test_find_codes_reads_the_bands_about_the_target_as_the_whole_table(tmp_path, monkeypatch, ft):
+    model = Ring(make_env(tmp_path))
+    monkeypatch.setattr(ring, "simulate", model.simulate)
+    whole = ring.search(model.env, ft, {c: model.f(c, 128) for c in range(16)}, tag="whole")
+    model.tags.clear()
+    got = ring.find_codes(model.env, ft)
+    assert (got["coarse"], got["fine"]) == (whole["coarse"], whole["fine"])
+    assert got["fine_pos"] == pytest.approx(whole["fine_pos"], abs=1e-9)
+    assert got["f"] == pytest.approx(model.f(whole["coarse"], whole["fine"]))
+    assert len([t for t in model.tags if t.startswith("bands")]) <= 4
