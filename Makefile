@@ -2,6 +2,7 @@
 #   make loop CORNER=ss N=32   closed loop on transistors with the co-simulated logic
 #   make blocks CORNER=ff      ring, divider, detector, comparator and reference-path benches
 #   make rtl                   the logic bench under Icarus and Verilator
+#   make flow                  the logic through the stock ORFS asap7 flow, timed at the slow and fast corners
 #   make model N=28            the real-number loop around the real logic
 #   make standby               sleep, a 25 C drift, wake and relock on the model
 #   make budget                the jitter estimate by source
@@ -14,7 +15,7 @@ PYTHON ?= python3
 CORNERS := tt ss ff
 NS := 28 32
 
-.PHONY: check-args loop blocks rtl unit test model standby budget wires2x datasheet ring
+.PHONY: check-args loop blocks rtl flow unit test model standby budget wires2x datasheet ring
 
 check-args:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: CORNER=$(CORNER) is not allowed; CORNER is one of: $(CORNERS)" >&2; exit 2;; esac
@@ -35,6 +36,9 @@ blocks: check-args
 
 rtl:
 	$(PYTHON) scripts/quadlock.py rtl
+
+flow:
+	$(PYTHON) scripts/quadlock.py flow
 
 model: check-args
 	$(PYTHON) scripts/quadlock.py model --corner $(CORNER) --ndiv $(N)

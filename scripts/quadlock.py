@@ -12,7 +12,7 @@ BENCHES = {"ring": "qlk.ring", "loop": "qlk.loop", "deck": "qlk.deck", "rtl": "q
            "refpath": "qlk.refpath", "detector": "qlk.detector", "divider": "qlk.divider",
            "comparator": "qlk.comparator", "cosim": "qlk.cosim",
            "model": "qlk.model", "standby": "qlk.model", "buffer": "qlk.buffer",
-           "mismatch": "qlk.mismatch"}
+           "mismatch": "qlk.mismatch", "flow": "qlk.flow"}
 
 
 def main():
