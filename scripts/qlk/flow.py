@@ -16,8 +16,8 @@ DESIGN = "quadlock_ctrl"
 ROUTE_THREADS = 2
 STEPS = [("cts", 1), ("route", ROUTE_THREADS), ("finish", 1)]
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
-LVS_NOTE = ("LVS is not run: the asap7 platform sets no CDL_FILE and no KLAYOUT_LVS_FILE, so the stock "
-            "'make lvs' stops at the cells' missing CDL netlists; no LVS figure is printed")
+LVS_NOTE = ("LVS is not run: the stock 'make lvs' stops in cdl.tcl (can't read ::env(CDL_FILE)), as the asap7 "
+            "platform sets no CDL_FILE and no KLAYOUT_LVS_FILE; no LVS figure is printed")
 
 UNIT = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
