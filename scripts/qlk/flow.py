@@ -3,7 +3,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -162,8 +161,9 @@ def make(home, work, targets, logfile, threads=1):
     """Run the ORFS Makefile on the design, results under `work`; return its output."""
     cmd = ["make", "-C", str(home), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
            f"NUM_CORES={threads}"] + targets
+    Path(work).mkdir(parents=True, exist_ok=True)
     with cores(threads):
-        p = subprocess.run(cmd, capture_output=True, text=True)
+        p = common.run_process(cmd, cwd=work, name=" ".join(targets)[:60])
     text = p.stdout + p.stderr
     Path(logfile).write_text(text)
     if p.returncode != 0:
@@ -191,7 +191,7 @@ def timing(work, corner, libs, rcx, results):
                TIMING_SPEF=str(work / f"timing_{corner}.spef"))
     cmd = ["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", str(FLOW / "timing.tcl")]
     with common.slot():
-        p = subprocess.run(cmd, capture_output=True, text=True, env=env, cwd=work)
+        p = common.run_process(cmd, cwd=work, name=f"timing {corner}", env=env)
     text = p.stdout + p.stderr
     (work / f"timing_{corner}.rpt").write_text(text)
     if p.returncode != 0:
