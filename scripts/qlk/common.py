@@ -28,11 +28,12 @@ class SimError(RuntimeError):
 
 
 # simulator processes of one bench at once, each on one thread (CI's cores are shared); unless
-# fixed, a bench takes up to MORE_RUNS while the machine has idle cores (a planted fault's rerun
-# of one bench, or the last benches of a run), as the load average tells
+# fixed, a bench takes up to MORE_RUNS, as many as the machine has cores, while the load average
+# shows idle ones (a planted fault's rerun of one bench, or the last benches of a run); the
+# machine's cores (Cores) bound every bench's simulators together
 PARALLEL_RUNS = max(1, int(os.environ.get("QUADLOCK_PARALLEL_RUNS", "3")))
 FIXED_RUNS = "QUADLOCK_PARALLEL_RUNS" in os.environ
-MORE_RUNS = 6
+MORE_RUNS = max(6, os.cpu_count() or 1)
 
 
 def idle_cores():
