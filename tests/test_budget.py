@@ -164,3 +164,32 @@ def test_footer_gate_noise_needs_a_running_bias_and_converter(monkeypatch, log, 
     else:
         with pytest.raises(common.SimError):
             noise.bias_noise(None, node)
+
+
+def test_kick_response_against_a_reference_on_other_time_points():
+    f0, steps = 8e9, 400
+    period = 1 / f0
+    t = np.arange(0, (noise.SETTLE + 20) * period, period / steps)
+    tk = t + 0.3 * period / steps             # the kicked copy's run: other time points
+    kicks = [noise.SETTLE * period + 0.1e-12 + k * noise.GAP * period + k * period / 4 for k in range(4)]
+    delay = np.zeros_like(tk)
+    for x in kicks:
+        delay[tk > x] += 50e-15
+    ref = np.sin(2 * math.pi * f0 * t)
+    late = np.sin(2 * math.pi * f0 * (tk - delay))
+    _, s, _ = noise.kick_response(t, ref, late, kicks, 1e-16, 0.0, t_kicked=tk)
+    assert s == pytest.approx(np.full(4, -2 * math.pi * 50e-15 / period / 1e-16), rel=1e-3)
+    early = np.sin(2 * math.pi * f0 * (tk + delay))
+    _, s, _ = noise.kick_response(t, ref, early, kicks, 1e-16, 0.0, t_kicked=tk)
+    assert s == pytest.approx(np.full(4, 2 * math.pi * 50e-15 / period / 1e-16), rel=1e-3)
+
+
+@pytest.mark.parametrize("groups", [[["out0", "out1", "out2", "xs0", "xs1", "xs2", "vsn"]],
+                                    [[noise.REFERENCE, "out0"], [noise.REFERENCE, "out1", "out2", "xs0", "xs1", "xs2", "vsn"]],
+                                    [[noise.REFERENCE, "out0", "out1", "out2", "xs0", "xs1", "xs2"]],
+                                    [[noise.REFERENCE, "out0", "out0", "out1", "out2", "xs0", "xs1", "xs2", "vsn"]]])
+def test_kick_groups_need_one_reference_and_each_node_once(monkeypatch, groups):
+    monkeypatch.setattr(noise, "ISF_GROUPS", groups)
+    monkeypatch.setattr(noise, "isf_run", lambda *a: pytest.fail("a run started"))
+    with pytest.raises(common.SimError, match="groups"):
+        noise._ring_noise_runs(None, 11, 163, 0.337, 8.0e9)

@@ -1,9 +1,9 @@
 """Ring sensitivity and device noise for the jitter budget (scripts/budget.py).
 
-The ring's impulse sensitivity comes from one transient of the loaded vco at the 8 GHz codes:
-beside an untouched reference copy, each copy takes small charge kicks on one node, one kick
-every few cycles, each at a different phase of the cycle, and the lasting shift of its clk_out
-crossings against the reference gives d(phase)/d(charge) at that phase.  The devices' noise comes
+The ring's impulse sensitivity comes from transients of the loaded vco at the 8 GHz codes: each
+kicked copy takes small charge kicks on one node, one kick every few cycles, each at a different
+phase of the cycle, and the lasting shift of its clk_out crossings against an untouched
+reference copy gives d(phase)/d(charge) at that phase.  The devices' noise comes
 from .noise at bias points taken from the reference copy's waveform over one cycle: every ring
 device is set up alone at each point, its drain held by a voltage source whose current is its
 short-circuit noise.  ngspice devices are silent in transient, so everything here is an estimate
@@ -25,12 +25,11 @@ ROOT = common.ROOT
 KICK_NODES = {"out0": ("out0", 0.05e-15), "out1": ("out1", 0.05e-15), "out2": ("out2", 0.05e-15),
               "xs0": ("xring.xs0", 0.01e-15), "xs1": ("xring.xs1", 0.01e-15),
               "xs2": ("xring.xs2", 0.01e-15), "vsn": ("xring.vsn", 0.05e-15)}
-# the kicked copies, a transient a group, each beside its own reference copy.  The step is fixed, so
-# a run's time goes with its copies: four runs of two or three vcos side by side end in about 0.6 of
-# the time of two runs of four and five (the longest chain of the model bench on idle cores), for
-# 11 copies' simulator time instead of 9 (at ff in the fault stage of 6387f7f's sign-off run: 136 to
-# 199 s, against 275 and 340 s for the two runs on idle cores at 69e04c3)
-ISF_GROUPS = [["out0", "out1"], ["out2", "xs0"], ["xs1", "xs2"], ["vsn"]]
+# the copies, a transient a group, and one reference copy for all: the step is fixed and every run
+# has the kicks' breakpoints, so the runs share their time points (ff: a reference in each run gave
+# the ring and bias terms within 0.01 %, for 11 copies' simulator time instead of 8)
+REFERENCE = "reference"
+ISF_GROUPS = [[REFERENCE, "out0", "out1"], ["out2", "xs0", "xs1"], ["xs2", "vsn"]]
 KICKS = 32           # kicks a node, spread over one cycle
 GAP = 3              # cycles from one kick to the next: the ring's amplitude settles within two
 SETTLE = 40          # cycles before the first kick: out_buf's duty loop moves the ring until about cycle 40
@@ -64,10 +63,11 @@ def _kick_pwl(times, charge):
     return " ".join(pts)
 
 
-def isf_run(env, coarse, fine, vbn, f_ring, nodes, tag):
-    """One transient: a reference vco and one kicked copy for each of `nodes`.
+def isf_run(env, coarse, fine, vbn, f_ring, copies, tag):
+    """One transient: a vco for each of `copies`, kicked on that node, or untouched for REFERENCE.
 
-    Returns (time, clk_out of each copy, ring node voltages of the reference, kick times)."""
+    Returns (time, clk_out of each copy, ring node voltages of the reference copy or None, kick
+    times)."""
     period = 1 / f_ring
     step = round(period / STEPS * 1e16) * 1e-16
     t_first = ring.T_START + SETTLE * period
@@ -77,26 +77,27 @@ def isf_run(env, coarse, fine, vbn, f_ring, nodes, tag):
     d = [f"* ring sensitivity: loaded vco at coarse {coarse}, fine {fine}", f".include {env.header}",
          f".include {env.netlist}", f".include {ROOT / 'spice' / 'vco.sp'}", "Vdd vdd 0 {vdd}"]
     ic = [f"v(vdd)={env.vdd}"]
-    for i in range(len(nodes) + 1):
+    for i, name in enumerate(copies):
         d += ring._lines(i, coarse, fine, f"{ring.vref_lf(env.vdd):.6f}", vbn)
         ic += [f"v(xv{i}.out0)={env.vdd}", f"v(xv{i}.out1)=0", f"v(xv{i}.out2)={env.vdd}"]
         ic += ring.presets(env, ring.ring_path(i))
-    for i, name in enumerate(nodes, start=1):
-        node, charge = KICK_NODES[name]
-        d.append(f"Ik{i} 0 xv{i}.{node} PWL({_kick_pwl(kicks, charge)})")
-    probes = ["v(xv0.out0)", "v(xv0.out1)", "v(xv0.out2)", "v(xv0.xring.xs0)", "v(xv0.xring.xs1)",
-              "v(xv0.xring.xs2)", "v(xv0.xring.vsn)"]
+        if name != REFERENCE:
+            node, charge = KICK_NODES[name]
+            d.append(f"Ik{i} 0 xv{i}.{node} PWL({_kick_pwl(kicks, charge)})")
+    r = copies.index(REFERENCE) if REFERENCE in copies else None
+    probes = [] if r is None else [f"v(xv{r}.{n})" for n in ("out0", "out1", "out2")] + \
+        [f"v(xv{r}.xring.{n})" for n in ("xs0", "xs1", "xs2", "vsn")]
+    n = len(copies)
     d += [".ic " + " ".join(ic), ".option method=trap reltol=1e-4",
           f".tran {step:.4e} {tstop:.5e} 0 {step:.4e} uic", ".control", "set wr_singlescale",
           "set wr_vecnames", "run", common.END_MARK,
-          f"wrdata isf_{tag}.dat " + " ".join([f"v(co{i})" for i in range(len(nodes) + 1)] + probes),
+          f"wrdata isf_{tag}.dat " + " ".join([f"v(co{i})" for i in range(n)] + probes),
           ".endc", ".end"]
     common.run_ngspice("\n".join(d) + "\n", env.dir, f"isf_{tag}", tstop=tstop)
     data = np.loadtxt(env.dir / f"isf_{tag}.dat", skiprows=1, ndmin=2)
-    if data.shape[1] != len(nodes) + 2 + len(probes):
+    if data.shape[1] != n + 1 + len(probes):
         raise common.SimError(f"isf_{tag}.dat: {data.shape[1]} columns")
-    n = len(nodes) + 1
-    return data[:, 0], data[:, 1:1 + n], data[:, 1 + n:], kicks
+    return data[:, 0], data[:, 1:1 + n], (data[:, 1 + n:] if probes else None), kicks
 
 
 def rising(t, v, level):
@@ -120,12 +121,13 @@ def rising(t, v, level):
     return np.array(out)
 
 
-def kick_response(t, ref, kicked, kicks, charge, level):
+def kick_response(t, ref, kicked, kicks, charge, level, t_kicked=None):
     """d(phase)/d(charge) (rad/C) at each kick, and each kick's phase in the reference's cycle.
 
     The phase is taken from the crossings of clk_out: the kicked copy's delay against the
-    reference, just before the kick and just before the next one (GAP cycles later)."""
-    c0, c1 = rising(t, ref, level), rising(t, kicked, level)
+    reference, just before the kick and just before the next one (GAP cycles later).  t_kicked:
+    the kicked copy's time points, when it ran in another transient than the reference."""
+    c0, c1 = rising(t, ref, level), rising(t if t_kicked is None else t_kicked, kicked, level)
     n = min(len(c0), len(c1))
     if n < SETTLE + GAP * len(kicks):
         raise common.SimError(f"ring sensitivity run: {n} crossings of clk_out, too few")
@@ -304,19 +306,26 @@ def _ring_noise_runs(env, coarse, fine, vbn, f_ring, parallel=len(ISF_GROUPS)):
     trim V-to-I's operating points 25 mV either side of VREF_LF; c_trim is the sensitivity to Nc's
     gate itself."""
     groups = ISF_GROUPS
+    kicked = sorted(n for g in groups for n in g if n != REFERENCE)
+    if sum(g.count(REFERENCE) for g in groups) != 1 or kicked != sorted(KICK_NODES):
+        raise common.SimError(f"ring sensitivity: groups {groups} need one reference copy and each node once")
     runs = common.side_by_side([lambda g=g: isf_run(env, coarse, fine, vbn, f_ring, g, "_".join(g))
                                 for g in groups], limit=parallel)
     level = env.vdd / 2
+    k = next(k for k, g in enumerate(groups) if REFERENCE in g)
+    t, co, probes, kicks = runs[k]
+    ref = co[:, groups[k].index(REFERENCE)]
     sens, periods = {}, []
-    for group, (t, co, probes, kicks) in zip(groups, runs):
-        for i, name in enumerate(group, start=1):
-            ph, s, per = kick_response(t, co[:, 0], co[:, i], kicks, KICK_NODES[name][1], level)
+    for group, (tg, cg, _p, _k) in zip(groups, runs):
+        for i, name in enumerate(group):
+            if name == REFERENCE:
+                continue
+            ph, s, per = kick_response(t, ref, cg[:, i], kicks, KICK_NODES[name][1], level, t_kicked=tg)
             sens[name] = (ph, s)
             periods.append(per)
 
     # bias points: the reference copy over its last whole cycle before the final kick settles
-    t, co, probes, kicks = runs[0]
-    c0 = rising(t, co[:, 0], level)
+    c0 = rising(t, ref, level)
     period = float(np.median(np.diff(c0[SETTLE:])))
     start = c0[-3]
     theta = (np.arange(POINTS) + 0.5) / POINTS
