@@ -3,7 +3,9 @@
 // f = scale * f_t(T) * (1 + kscale * (g(V) - 1)) / (P128(coarse) + dP(coarse, fine)): the period
 // is close to linear in the banks' capacitance, so the fine curve is kept in period and
 // interpolated between the bands measured; g and the temperature ratio come from the target
-// bands; scale and kscale move the whole ring and its VCTRL gain (both 1 in the loop)
+// bands; scale and kscale move the whole ring and its VCTRL gain (both 1 in the loop).  A table may
+// hold only what a run visits (the loop bench's preset codes): a band whose ring_f128 is 0, a fine
+// code outside ring_codes or, with one temperature, another temperature stops the run
 module qlk_ring (
     input  logic        tick,
     input  logic [14:0] t,
@@ -33,7 +35,7 @@ module qlk_ring (
         dt = 1e-12 * value("t_step_ps", 0);
         assert (count("ring_f128") == 16) else $fatal(1, "ring: ring_f128 needs 16 bands");
         for (int c = 0; c < 16; c++)
-            p128[c] = 1.0 / value("ring_f128", c);
+            p128[c] = value("ring_f128", c) > 0.0 ? 1.0 / value("ring_f128", c) : 0.0;
         nbands = count("ring_bands");
         ncodes = count("ring_codes");
         nv = count("ring_v");
@@ -73,6 +75,8 @@ module qlk_ring (
     endfunction
 
     function automatic real fine_dp(input int b, input real x);
+        assert (x >= code[0] && x <= code[ncodes - 1])
+            else $fatal(1, "ring: fine code %0g outside the table's codes %0g to %0g", x, code[0], code[ncodes - 1]);
         if (x <= code[0]) return dp[b][0];
         for (int k = 1; k < ncodes; k++)
             if (x <= code[k])
@@ -89,6 +93,8 @@ module qlk_ring (
     endfunction
 
     function automatic real drift(input int b, input real x);
+        assert (ntemps > 1 || x == temps[0])
+            else $fatal(1, "ring: temperature %0g C, the table holds %0g C alone", x, temps[0]);
         if (ntemps == 1 || x <= temps[0]) return h[b][0];
         for (int k = 1; k < ntemps; k++)
             if (x <= temps[k])
@@ -116,13 +122,16 @@ module qlk_ring (
     always @(posedge tick) begin
         c = coarse_of(t);
         assert (t == 15'((1 << c) - 1)) else $fatal(1, "ring: coarse lines %b are not a thermometer code", t);
-        bracket(c);
-        period = p128[c] + (1.0 - w) * fine_dp(lo, real'(f)) + w * fine_dp(hi, real'(f));
-        fr = scale * (1.0 + kscale * ((1.0 - w) * tune(lo, v) + w * tune(hi, v) - 1.0))
-            * ((1.0 - w) * drift(lo, temp) + w * drift(hi, temp)) / period;
-        assert (fr > 0.0) else $fatal(1, "ring: frequency %g Hz at coarse %0d fine %0d", fr, c, f);
-        freq <= en ? fr : 0.0;
-        if (en)
+        if (en) begin
+            assert (p128[c] > 0.0) else $fatal(1, "ring: band %0d is not in the table", c);
+            bracket(c);
+            period = p128[c] + (1.0 - w) * fine_dp(lo, real'(f)) + w * fine_dp(hi, real'(f));
+            fr = scale * (1.0 + kscale * ((1.0 - w) * tune(lo, v) + w * tune(hi, v) - 1.0))
+                * ((1.0 - w) * drift(lo, temp) + w * drift(hi, temp)) / period;
+            assert (fr > 0.0) else $fatal(1, "ring: frequency %g Hz at coarse %0d fine %0d", fr, c, f);
+            freq <= fr;
             phase <= phase + fr * dt;
+        end else
+            freq <= 0.0;
     end
 endmodule

@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -199,3 +200,66 @@ def test_ring_table_takes_the_measured_codes_and_the_line_between_them():
     assert model.window_codes(253) == [249, 250, 251, 252, 253, 254, 255]
     got = model.fill_periods({0: 1.0, 32: 2.0, 20: 1.8}, [0, 10, 20, 26, 32])
     assert got == pytest.approx([1.0, 1.4, 1.8, 1.9, 2.0])
+
+
+def synthetic_ring(monkeypatch, slope=1e-3):
+    """The ring as model.ring_f sees it: band b at 10 GHz / 1.07**b, period rising by `slope`
+    a fine code from fine 128, frequency rising by half of VCTRL; every run recorded."""
+    asked = []
+
+    def f(b, k, dv=0.0):
+        return 10e9 / 1.07 ** b / (1 + slope * (k - 128)) * (1 + 0.5 * dv)
+
+    def ring_f(env, b, k, dv=0.0, temp=None):
+        asked.append((b, k, dv, temp))
+        return f(b, k, dv)
+
+    def simulate(env, points, tag, temp=None, **kw):
+        asked.extend((b, k, dv, temp) for b, k, dv in points)
+        return [{"f": f(b, k, dv)} for b, k, dv in points]
+
+    monkeypatch.setattr(model, "ring_f", ring_f)
+    monkeypatch.setattr(model.ring, "simulate", simulate)
+    monkeypatch.setattr(model.ring, "together", lambda calls: [c() for c in calls])
+    return f, asked
+
+
+def test_a_preset_table_holds_the_preset_band_and_window_alone(monkeypatch):
+    f, asked = synthetic_ring(monkeypatch)
+    env = SimpleNamespace(temp=25.0)
+    blocks, info = model.ring_params(env, (32,), {32: (11, 163)})
+    assert {b for b, *_ in asked} == {11}
+    assert all(t is None for *_, t in asked)
+    assert blocks["ring_bands"] == [11]
+    assert blocks["ring_codes"] == list(range(159, 168))
+    assert [c for c, x in enumerate(blocks["ring_f128"]) if x != 0.0] == [11]
+    assert blocks["ring_f128"][11] == pytest.approx(f(11, 128))
+    assert blocks["ring_temps"] == [25.0] and blocks["ring_h"] == [1.0]
+    # period offsets from fine 128 at the window's codes
+    p128 = 1 / f(11, 128)
+    assert blocks["ring_dp"] == pytest.approx([p128 * 1e-3 * (k - 128) for k in range(159, 168)], rel=1e-9)
+    assert info["f_ring"][32] == pytest.approx(f(11, 163))
+    assert info["kvco"][32] == pytest.approx(0.5 * f(11, 163), rel=1e-9)
+    assert info["fine_lsb_hz"][32] == pytest.approx(p128 * 1e-3 * 8e9 ** 2, rel=1e-9)
+    assert sorted({k for _, k, dv, _ in asked if dv == 0.0}) == [128] + list(range(159, 168))
+
+
+def test_a_preset_table_at_the_end_of_the_fine_range(monkeypatch):
+    synthetic_ring(monkeypatch)
+    blocks, info = model.ring_params(SimpleNamespace(temp=0.0), (28,), {28: (3, 253)})
+    assert blocks["ring_codes"] == list(range(249, 256))
+    assert info["codes"][28] == 253
+
+
+def test_a_preset_table_refuses_a_period_that_does_not_rise(monkeypatch):
+    synthetic_ring(monkeypatch, slope=-1e-3)
+    with pytest.raises(common.SimError, match="period not rising"):
+        model.ring_params(SimpleNamespace(temp=25.0), (32,), {32: (11, 163)})
+
+
+def test_without_a_preset_the_table_holds_every_band(monkeypatch):
+    f, asked = synthetic_ring(monkeypatch)
+    blocks, info = model.ring_params(SimpleNamespace(temp=25.0), (28, 32))
+    assert all(x > 0 for x in blocks["ring_f128"])
+    assert blocks["ring_temps"] == [0.0, 25.0, 50.0]
+    assert 15 in blocks["ring_bands"] and blocks["ring_codes"] == model.FINE_CODES

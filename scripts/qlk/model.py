@@ -96,65 +96,70 @@ def fill_periods(samples, codes):
 
 def ring_params(env, ndivs, preset=None, ready=None):
     """The ring's table. preset: {ndiv: (coarse, fine)} of the loop bench (the ring bench's
-    search), whose band is then the target band and whose codes around the fine code are each
-    measured; other bands take those codes on the line between their own samples.
+    search); with a preset for every channel the table is preset_table's, else a preset's band is
+    the target band and its codes around the fine code are each measured, other bands taking
+    those codes on the line between their own samples.
     ready(ndiv, coarse, fine, f): called as soon as a channel's codes and the ring's frequency
     at them are known, while the rest is still measured (the jitter budget starts from there).
     Independent runs go side by side (ring.together)."""
     preset = {n: c for n, c in (preset or {}).items() if n in ndivs}
-    # with ready, the runs up to N = 32's codes come first to a free slot: the budget waits on them
-    first = common.urgent if ready is not None else contextlib.nullcontext
-    with first():
-        f128 = ring.together([lambda c=c: ring_f(env, c, 128) for c in range(16)])
-    log("model: ring at fine 128: " + ", ".join(f"{c}:{f/1e9:.4f}" for c, f in enumerate(f128)) + " GHz")
-    if any(f128[c + 1] >= f128[c] for c in range(15)):
-        raise common.SimError(f"model: ring bands not falling with the coarse code: {f128}")
-    targets = {n: preset[n][0] if n in preset else target_band(f128, n * 250e6) for n in ndivs}
-    # sampled bands: the slowest, the targets and one faster than the fastest target, which is as far
-    # as the search (from the slow end) and re-centring go; faster bands take that band's curve (at
-    # tt, band 0 at fine 0 is near 14 GHz, where clk_out no longer follows the ring)
-    bands = sorted({max(0, min(targets.values()) - 1), 15, *targets.values()})
-    samples, codes, f_ring = {}, {}, {}
+    if preset and set(preset) == set(ndivs):
+        f128, targets, bands, samples, codes, f_ring, table = preset_table(env, preset)
+        temps = [env.temp]
+    else:
+        # with ready, the runs up to N = 32's codes come first to a free slot: the budget waits on them
+        first = common.urgent if ready is not None else contextlib.nullcontext
+        with first():
+            f128 = ring.together([lambda c=c: ring_f(env, c, 128) for c in range(16)])
+        log("model: ring at fine 128: " + ", ".join(f"{c}:{f/1e9:.4f}" for c, f in enumerate(f128)) + " GHz")
+        if any(f128[c + 1] >= f128[c] for c in range(15)):
+            raise common.SimError(f"model: ring bands not falling with the coarse code: {f128}")
+        targets = {n: preset[n][0] if n in preset else target_band(f128, n * 250e6) for n in ndivs}
+        # sampled bands: the slowest, the targets and one faster than the fastest target, which is as far
+        # as the search (from the slow end) and re-centring go; faster bands take that band's curve (at
+        # tt, band 0 at fine 0 is near 14 GHz, where clk_out no longer follows the ring)
+        bands = sorted({max(0, min(targets.values()) - 1), 15, *targets.values()})
+        samples, codes, f_ring = {}, {}, {}
 
-    def at_codes(n):
-        """A channel's fine code (the search's, or the preset) and the ring's frequency there."""
-        b = targets[n]
-        own = [samples[b][c] for c in FINE_CODES]
-        codes[n] = preset[n][1] if n in preset else int(round(fine_for(FINE_CODES, own, n * 250e6)))
-        f_ring[n] = 1.0 / samples[b][codes[n]] if codes[n] in samples[b] else ring_f(env, b, codes[n])
-        if ready is not None:
-            ready(n, b, codes[n], f_ring[n])
+        def at_codes(n):
+            """A channel's fine code (the search's, or the preset) and the ring's frequency there."""
+            b = targets[n]
+            own = [samples[b][c] for c in FINE_CODES]
+            codes[n] = preset[n][1] if n in preset else int(round(fine_for(FINE_CODES, own, n * 250e6)))
+            f_ring[n] = 1.0 / samples[b][codes[n]] if codes[n] in samples[b] else ring_f(env, b, codes[n])
+            if ready is not None:
+                ready(n, b, codes[n], f_ring[n])
 
-    def band(b):
-        with first() if b == targets.get(32) else contextlib.nullcontext():
-            fs = ring.together([lambda c=c: f128[b] if c == 128 else ring_f(env, b, c) for c in FINE_CODES])
-        if any(y >= x for x, y in zip(fs, fs[1:])):
-            raise common.SimError(f"model: band {b}: period not rising with the fine code: {fs}")
-        samples[b] = {c: 1.0 / f for c, f in zip(FINE_CODES, fs)}
-        if not preset:
-            for n in sorted(n for n in targets if targets[n] == b):
-                with first() if n == 32 else contextlib.nullcontext():
-                    at_codes(n)
+        def band(b):
+            with first() if b == targets.get(32) else contextlib.nullcontext():
+                fs = ring.together([lambda c=c: f128[b] if c == 128 else ring_f(env, b, c) for c in FINE_CODES])
+            if any(y >= x for x, y in zip(fs, fs[1:])):
+                raise common.SimError(f"model: band {b}: period not rising with the fine code: {fs}")
+            samples[b] = {c: 1.0 / f for c, f in zip(FINE_CODES, fs)}
+            if not preset:
+                for n in sorted(n for n in targets if targets[n] == b):
+                    with first() if n == 32 else contextlib.nullcontext():
+                        at_codes(n)
 
-    # the channels' own bands first, N = 32's first of all: its codes start the jitter budget
-    order = sorted(bands, key=lambda b: (b not in targets.values(), b != targets.get(32), b))
-    ring.together([lambda b=b: band(b) for b in order])
-    extra = sorted({(b, k) for b, f in preset.values() for k in window_codes(f)} - 
-                   {(b, k) for b in bands for k in FINE_CODES})
-    if extra:
-        fs = ring.simulate(env, [(b, k, 0.0) for b, k in extra], "m_window")
-        for (b, k), r in zip(extra, fs):
-            samples[b][k] = 1.0 / r["f"]
-        log("model: ring around the preset codes: " + ", ".join(
-            f"{b}/{k}:{r['f']/1e9:.4f}" for (b, k), r in zip(extra, fs)) + " GHz")
-    if preset:
-        ring.together([lambda n=n: at_codes(n) for n in sorted(targets)])
-    table = sorted(set(FINE_CODES) | {k for _, k in extra})
+        # the channels' own bands first, N = 32's first of all: its codes start the jitter budget
+        order = sorted(bands, key=lambda b: (b not in targets.values(), b != targets.get(32), b))
+        ring.together([lambda b=b: band(b) for b in order])
+        extra = sorted({(b, k) for b, f in preset.values() for k in window_codes(f)} - 
+                       {(b, k) for b in bands for k in FINE_CODES})
+        if extra:
+            fs = ring.simulate(env, [(b, k, 0.0) for b, k in extra], "m_window")
+            for (b, k), r in zip(extra, fs):
+                samples[b][k] = 1.0 / r["f"]
+            log("model: ring around the preset codes: " + ", ".join(
+                f"{b}/{k}:{r['f']/1e9:.4f}" for (b, k), r in zip(extra, fs)) + " GHz")
+        if preset:
+            ring.together([lambda n=n: at_codes(n) for n in sorted(targets)])
+        table = sorted(set(FINE_CODES) | {k for _, k in extra})
+        temps = [env.temp] + [env.temp + s * DRIFT_C for s in (-1, 1)
+                              if TEMP_RANGE[0] <= env.temp + s * DRIFT_C <= TEMP_RANGE[1]]
+        temps.sort()
     periods = {b: fill_periods(samples[b], table) for b in bands}
     dp = {b: [p - 1.0 / f128[b] for p in periods[b]] for b in bands}
-    temps = [env.temp] + [env.temp + s * DRIFT_C for s in (-1, 1)
-                          if TEMP_RANGE[0] <= env.temp + s * DRIFT_C <= TEMP_RANGE[1]]
-    temps.sort()
     # VCTRL and temperature rows on each target band, at its first channel's codes
     own_rows = {}
     for n, b in sorted(targets.items()):
@@ -193,6 +198,35 @@ def ring_params(env, ndivs, preset=None, ready=None):
         "ring_h": [x for b in bands for x in h[b]],
     }, {"targets": targets, "codes": codes, "periods": periods, "f128": f128, "f_ring": f_ring,
         "kvco": kvco, "fine_lsb_hz": lsb}
+
+
+def preset_table(env, preset):
+    """The ring's table for runs that start from preset codes and stay there (the loop bench's
+    scenarios): the preset bands alone, each at fine 128 and at every code of the windows about
+    the preset fine codes, measured by the runs the whole table takes for them.  The other bands'
+    ring_f128 stay 0: the model stops if its ring runs there, or leaves the codes or the
+    temperature of the table.  Returns (f128, targets, bands, samples, codes, f_ring, table)."""
+    targets = {n: b for n, (b, _) in preset.items()}
+    codes = {n: f for n, (_, f) in preset.items()}
+    bands = sorted(set(targets.values()))
+    table = sorted({k for f in codes.values() for k in window_codes(f)})
+    measured = dict(zip(bands, ring.together([lambda b=b: ring_f(env, b, 128) for b in bands])))
+    log("model: ring at fine 128 on the preset bands: " + ", ".join(f"{b}:{f/1e9:.4f}" for b, f in measured.items()) + " GHz")
+    f128 = [measured.get(c, 0.0) for c in range(16)]
+    own = [(b, k) for b in bands for k in table if k in FINE_CODES and k != 128]
+    fs = dict(zip(own, ring.together([lambda b=b, k=k: ring_f(env, b, k) for b, k in own])))
+    extra = sorted({(b, k) for b in bands for k in table} - {(b, k) for b in bands for k in FINE_CODES})
+    if extra:
+        fs.update(zip(extra, (r["f"] for r in ring.simulate(env, [(b, k, 0.0) for b, k in extra], "m_window"))))
+    samples = {b: {k: 1.0 / (f128[b] if k == 128 else fs[(b, k)]) for k in table} for b in bands}
+    log("model: ring around the preset codes: " + ", ".join(
+        f"{b}/{k}:{1 / samples[b][k] / 1e9:.4f}" for b in bands for k in table) + " GHz")
+    for b in bands:
+        ps = [samples[b][k] for k in table]
+        if any(y <= x for x, y in zip(ps, ps[1:])):
+            raise common.SimError(f"model: band {b}: period not rising with the fine code: {ps}")
+    f_ring = {n: 1.0 / samples[targets[n]][codes[n]] for n in preset}
+    return f128, targets, bands, samples, codes, f_ring, table
 
 
 def detector_tran(env, name, d, gsel, settle=6, avg=2, tmax=None):
