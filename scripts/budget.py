@@ -5,7 +5,7 @@
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
 here is an estimate built from simulated sensitivities and device noise (scripts/qlk/noise.py):
-the ring's impulse sensitivity from charge kicks in one transient of the loaded ring, the devices'
+the ring's impulse sensitivity from charge kicks in transients of the loaded ring, the devices'
 noise from .noise at bias points over its cycle, and .noise of the bias, the detector and the
 reference path at their operating points.  The loop shapes each source through the linear model
 L(s) = K exp(-s tau) / (s (1 + s / wp)): the reference side (reference path, detector, dividers)
