@@ -263,3 +263,42 @@ def test_without_a_preset_the_table_holds_every_band(monkeypatch):
     assert all(x > 0 for x in blocks["ring_f128"])
     assert blocks["ring_temps"] == [0.0, 25.0, 50.0]
     assert 15 in blocks["ring_bands"] and blocks["ring_codes"] == model.FINE_CODES
+
+
+def synthetic_detector(monkeypatch):
+    """qspd at 0.1 V a cycle of phase, the OTA and filter at 2 mS (N = 32) or 1.5 mS (N = 28) into
+    2 kohm; every transient recorded by its OTA gain."""
+    runs = []
+
+    def tran(env, name, d, gsel):
+        runs.append(gsel)
+        v = 0.1 * d / model.detector.T
+        return v, (2e-3 if gsel else 1.5e-3) * v * 2000.0
+
+    monkeypatch.setattr(model.detector, "run_dc_ac", lambda env: {"z0": 2000.0, "pole": 50e6, "g0": 1.5, "g1": 2.0})
+    monkeypatch.setattr(model, "detector_tran", tran)
+    monkeypatch.setattr(model.common, "side_by_side", lambda calls, limit=None: [c() for c in calls])
+    return runs
+
+
+def test_detector_params_at_both_gains(monkeypatch):
+    runs = synthetic_detector(monkeypatch)
+    blocks, info = model.detector_params(None)
+    assert sorted(runs) == [0] * len(model.QSPD_THETA) + [1] * len(model.QSPD_THETA)
+    slope = 0.1 / (2 * math.pi)
+    assert info["kpdg"][32] == pytest.approx(slope * 2e-3 * 2000, rel=1e-6)
+    assert info["kpdg"][28] == pytest.approx(slope * 1.5e-3 * 2000, rel=1e-6)
+    assert blocks["ota_i_n28"] == pytest.approx([1.5e-3 * v for v in blocks["ota_vid"]], rel=1e-6)
+
+
+def test_detector_params_at_n32_alone_leave_the_n28_gain_out(monkeypatch):
+    runs = synthetic_detector(monkeypatch)
+    blocks, info = model.detector_params(None, (32,))
+    assert runs == [1] * len(model.QSPD_THETA)
+    assert set(info["kpdg"]) == {32}
+    assert info["kpdg"][32] == pytest.approx(0.1 / (2 * math.pi) * 2e-3 * 2000, rel=1e-6)
+    assert blocks["ota_i_n28"] == [0.0] * len(blocks["ota_vid"])
+    assert blocks["ota_i_n32"] == pytest.approx([2e-3 * v for v in blocks["ota_vid"]], rel=1e-6)
+    runs.clear()
+    model.detector_params(None, (28,))
+    assert sorted(runs) == [0] * len(model.QSPD_THETA) + [1] * len(model.QSPD_THETA)

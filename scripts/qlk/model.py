@@ -258,27 +258,32 @@ def detector_tran(env, name, d, gsel, settle=6, avg=2, tmax=None):
     return common.need(m, "vpd", "vlf")
 
 
-def detector_params(env):
+def detector_params(env, ndivs=(28, 32)):
+    """qspd's curve (from the OTA's N = 32 runs) and the OTA's transfer at the gain of each of
+    ndivs; the N = 28 gain's runs are left out without N = 28, and its curve is then all 0, which
+    the model refuses to run on."""
     dc = detector.run_dc_ac(env)
     r_lf = dc["z0"]
+    gsels = (1, 0) if 28 in ndivs else (1,)
     theta, vpd, pairs = [], [], {1: [], 0: []}
-    runs = [(i, th, gsel) for i, th in enumerate(QSPD_THETA) for gsel in (1, 0)]
+    runs = [(i, th, gsel) for i, th in enumerate(QSPD_THETA) for gsel in gsels]
     got = dict(zip(runs, common.side_by_side(
         [lambda i=i, th=th, gsel=gsel: detector_tran(env, f"m_det{gsel}_{i:02d}", th * detector.T, gsel)
          for i, th, gsel in runs])))
     for i, th in enumerate(QSPD_THETA):
-        for gsel in (1, 0):
+        for gsel in gsels:
             v_pd, v_lf = got[(i, th, gsel)]
             pairs[gsel].append((v_pd, v_lf / r_lf))
             if gsel:
                 theta.append(th)
                 vpd.append(v_pd)
         log(f"model: detector at {th:+.4f} cycle: qspd {vpd[-1]*1e3:+.2f} mV, OTA "
-            f"{pairs[1][-1][1]*1e6:+.2f} uA (N = 32), {pairs[0][-1][1]*1e6:+.2f} uA (N = 28)")
+            f"{pairs[1][-1][1]*1e6:+.2f} uA (N = 32)"
+            + (f", {pairs[0][-1][1]*1e6:+.2f} uA (N = 28)" if 0 in gsels else ""))
     # the OTA's transfer, read where the detector drives it, one point per input level
     vid = sorted({round(v, 6) for v, _ in pairs[1]})
-    curves = {}
-    for gsel in (1, 0):
+    curves = {0: [0.0] * len(vid)}
+    for gsel in gsels:
         pts = sorted(pairs[gsel])
         xs = np.array([p[0] for p in pts])
         ys = np.array([p[1] for p in pts])
@@ -292,7 +297,7 @@ def detector_params(env):
         raise common.SimError(f"model: qspd gain {slope:.4g} V/rad has the wrong sense")
     tau = 1.0 / (2 * math.pi * dc["pole"])
     kpdg = {}
-    for gsel, n in ((1, 32), (0, 28)):
+    for gsel, n in ((1, 32), (0, 28))[:len(gsels)]:
         j = vid.index(min(vid, key=abs))
         lo, hi = max(0, j - 1), min(len(vid) - 1, j + 1)
         kpdg[n] = slope * (curves[gsel][hi] - curves[gsel][lo]) / (vid[hi] - vid[lo]) * r_lf
@@ -342,7 +347,7 @@ def extract(env, ndivs=(28, 32), preset=None, ready=None):
     blocks, info = {"vdd": env.vdd, "t_ref_ps": T_REF_PS, "t_step_ps": T_STEP_PS, "temp_c": env.temp}, {}
     # the three blocks side by side: their runs share no file and no cache
     parts = common.side_by_side([lambda: ring_params(env, ndivs, preset, ready),
-                                 lambda: detector_params(env), lambda: comparator_params(env)], limit=3)
+                                 lambda: detector_params(env, ndivs), lambda: comparator_params(env)], limit=3)
     for p, i in parts:
         blocks.update(p)
         info.update(i)
