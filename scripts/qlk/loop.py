@@ -203,8 +203,7 @@ def find_codes(env, behav, ftarget, folder, with_f=False):
     """The ring bench's codes for ftarget (and with_f, the ring's frequency there); with --behav,
     a band search on the stand-ins."""
     if not behav:
-        from . import ring
-        r = ring.find_codes(env, ftarget)
+        r = band_search(env, ftarget)
         return (int(r["coarse"]), int(r["fine"])) + ((float(r["f"]),) if with_f else ())
     bands = list(range(15, -1, -1))
     fr = vco_sweep(env, behav, [(c, 128) for c in bands], folder, tag="bands")
@@ -216,6 +215,72 @@ def find_codes(env, behav, ftarget, folder, with_f=False):
     log(f"loop: bands {', '.join(f'{c}:{table[c]/1e9:.3f}' for c in bands)} GHz; coarse {coarse}, "
         f"fine 0..255 {f0/1e9:.3f}..{f255/1e9:.3f} GHz, fine {fine}")
     return coarse, max(0, min(255, fine))
+
+
+# a first guess at the band for the target: band 0 at fine 128 (ring bench: 11.43 GHz at tt, 7.97 at
+# ss; ff about 1.47 times tt) and about 6.75 % a band; the runs below correct a wrong guess
+BAND0_HZ = {"tt": 11.43e9, "ss": 7.97e9, "ff": 16.8e9}
+BAND_RATIO = 1.0675
+
+
+def band_guess(process, ftarget):
+    """The band the guess puts the target on: the slowest whose fine-128 guess reaches it."""
+    f0 = BAND0_HZ.get(process, BAND0_HZ["tt"])
+    return min(15, max(0, int(math.floor(math.log(f0 / ftarget) / math.log(BAND_RATIO)))))
+
+
+def next_bands(f128, ftarget):
+    """Bands still to measure at fine 128, from {band: Hz} measured, before the ring bench's search
+    (ring.search) can run on them alone: the slowest band that reaches the target, the band
+    after it (short of the target) and the band before it (where a re-centring moves first).
+    Empty when those are measured; None when the measured bands do not slow with the band."""
+    bands = sorted(f128)
+    if any(f128[b] >= f128[a] for a, b in zip(bands, bands[1:]) if b == a + 1):
+        return None
+    reach = [b for b in bands if f128[b] >= ftarget]
+    if not reach:
+        return [bands[0] - 1] if bands[0] > 0 else []
+    c = max(reach)
+    want = [b for b in (c + 1, c - 1) if 0 <= b <= 15 and b not in f128]
+    return want
+
+
+def band_search(env, ftarget):
+    """The ring bench's search (ring.search: band, fine code, re-centring) with the fine-128
+    frequency measured only on the bands about the target: the full table's other bands lie
+    beyond the band after the target's on a ring that slows with the band, so they do not move
+    the choice, and they stand as NaN, which no comparison passes: a re-centring onto one of
+    them finds no bracket and raises, and the search then runs on the full table
+    (ring.find_codes's, sixteen runs).  Returns ring.search's result with f at the codes."""
+    from . import ring
+    f128 = {}
+    want = [b for b in range(band_guess(env.process, ftarget) - 1, band_guess(env.process, ftarget) + 2)
+            if 0 <= b <= 15]
+    tag = f"find{ftarget / 1e9:.1f}"
+    r = None
+    for _ in range(16):
+        runs = common.side_by_side([lambda b=b: ring.simulate(env, [(b, 128, 0.0)], f"{tag}_band{b}")[0]["f"]
+                                    for b in want])
+        f128.update(zip(want, runs))
+        want = next_bands(f128, ftarget)
+        if not want:
+            break
+    if want is None:
+        log(f"loop: bands at fine 128 do not slow with the band ({f128}): the full table")
+    elif not want:
+        table = {b: f128.get(b, math.nan) for b in range(16)}
+        try:
+            r = ring.search(env, ftarget, table, tag=tag)
+        except common.SimError as e:
+            log(f"loop: the search left the bands measured ({e}): the full table")
+    if r is None:
+        r = ring.search(env, ftarget, ring.band_table(env), tag=tag + "_all")
+    f = r["known"].get(r["fine"])
+    if f is None:
+        f = ring.simulate(env, [(r["coarse"], r["fine"], 0.0)], f"{tag}_check")[0]["f"]
+    log(f"loop: bands at fine 128 {', '.join(f'{b}:{f128[b] / 1e9:.4f}' for b in sorted(f128))} GHz; "
+        f"coarse {r['coarse']}, fine {r['fine']} (pos {r['fine_pos']:.3f})")
+    return dict(r, f=f)
 
 
 def release_ps(ndiv, step=STEP_PS, start=None):
@@ -263,16 +328,16 @@ def deck(env, behav, ndiv, logic_lines, tstop, record="loop.dat"):
 def ring_fit(env, coarse, fine, f_preset):
     """The phase cell's parameters at env's corner: the loaded ring's frequency (ring bench,
     model.ring_f) at the fine codes about the preset, and its ratio over VCTRL at the preset code.
-    Returns the .param values and Kvco (Hz/V) at the preset."""
+    Returns the .param values and Kvco (Hz/V) at the preset.  The nine runs go side by side; a
+    code the search measured is run again, since the search's run may take another step (at tt
+    2.29 against 2.5 ps, 0.14 % apart at codes 155 and 157 for 8 GHz)."""
     from . import model
-    codes = {fine: f_preset}
-    for k in FIT_CODES:
-        if 0 <= fine + k <= 255:
-            codes[fine + k] = model.ring_f(env, coarse, fine + k)
+    codes = [fine + k for k in FIT_CODES if 0 <= fine + k <= 255]
+    runs = common.side_by_side([lambda c=c: model.ring_f(env, coarse, c) for c in codes]
+                               + [lambda dv=dv: model.ring_f(env, coarse, fine, dv) for dv in FIT_DV])
     ratio = {0.0: 1.0}
-    for dv in FIT_DV:
-        ratio[dv] = model.ring_f(env, coarse, fine, dv) / f_preset
-    return fit_params(env.vdd, codes, ratio, f_preset)
+    ratio.update({dv: f / f_preset for dv, f in zip(FIT_DV, runs[len(codes):])})
+    return fit_params(env.vdd, {**dict(zip(codes, runs[:len(codes)])), fine: f_preset}, ratio, f_preset)
 
 
 def fit_params(vdd, codes, ratio, f_preset):
@@ -583,6 +648,13 @@ def main(env, args):
         return two_runs(env, rest)
 
 
+def cpu_s():
+    """User and system CPU time of this process and of the simulators it has waited for (s)."""
+    import resource
+    return sum(getattr(resource.getrusage(w), k) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for k in ("ru_utime", "ru_stime"))
+
+
 def run_cost(logtxt, wall):
     use = cost(logtxt)
     pts = use.get("tranpoints")
@@ -597,9 +669,12 @@ def two_runs(env, rest):
     settle_cycles = next((int(r[7:]) for r in rest if r.startswith("cycles=")), SETTLE_CYCLES)
     folder = Path(env.dir)
     wall0 = time.time()
+    cpu0 = cpu_s()
     coarse, fine, f_preset = find_codes(env, False, ndiv * FREF, folder, with_f=True)
     wall1 = time.time()
-    log(f"loop: codes {coarse}/{fine} ({f_preset / 1e9:.4f} GHz) in {wall1 - wall0:.0f} s")
+    cpu1 = cpu_s()
+    log(f"loop: codes {coarse}/{fine} ({f_preset / 1e9:.4f} GHz) in {wall1 - wall0:.0f} s wall, "
+        f"{cpu1 - cpu0:.0f} s CPU")
     given = next((r[7:] for r in rest if r.startswith("params=")), None)
     pool = None if "nomodel" in rest else ProcessPoolExecutor(max_workers=1)
     model_job = None
@@ -612,7 +687,9 @@ def two_runs(env, rest):
     try:
         fit, kvco = ring_fit(env, coarse, fine, f_preset)
         wall2 = time.time()
-        log(f"loop: phase cell fitted to the ring bench in {wall2 - wall1:.0f} s: Kvco {kvco / 1e9:.3f} GHz/V; "
+        cpu2 = cpu_s()
+        log(f"loop: phase cell fitted to the ring bench in {wall2 - wall1:.0f} s wall, {cpu2 - cpu1:.0f} s CPU: "
+            f"Kvco {kvco / 1e9:.3f} GHz/V; "
             + " ".join(f"{k}={v:.6g}" for k, v in fit.items()))
 
         # the settling run
@@ -694,7 +771,8 @@ def two_runs(env, rest):
             w = time.time()
             compare(env, ndiv, model_job, coarse, fine, res, run="settling run")
             log(f"loop: model side waited for {time.time() - w:.0f} s after the check run")
-        log(f"loop: whole bench {time.time() - wall0:.0f} s wall")
+        log(f"loop: whole bench {time.time() - wall0:.0f} s wall, {cpu_s() - cpu0:.0f} s CPU in this process "
+            f"and its simulators")
         return 0
     finally:
         stop(pool)
