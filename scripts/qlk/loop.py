@@ -249,8 +249,7 @@ def next_bands(f128, ftarget):
     if not reach:
         return [bands[0] - 1] if bands[0] > 0 else []
     c = max(reach)
-    want = [b for b in (c + 1, c - 1) if 0 <= b <= 15 and b not in f128]
-    return want
+    return [b for b in (c + 1, c - 1) if 0 <= b <= 15 and b not in f128]
 
 
 def band_search(env, ftarget):
@@ -350,8 +349,8 @@ def ring_fit(env, coarse, fine, f_preset):
     """The phase cell's parameters at env's corner: the loaded ring's frequency (ring bench,
     model.ring_f) at the fine codes about the preset, and its ratio over VCTRL at the preset code.
     Returns the .param values and Kvco (Hz/V) at the preset.  The nine runs go side by side; a
-    code the search measured is run again, since the search's run may take another step (at tt
-    2.29 against 2.5 ps, 0.14 % apart at codes 155 and 157 for 8 GHz)."""
+    code the search measured is run again, since the search's run may take another step (at tt,
+    8 GHz, 2.275 against 2.5 ps: 0.014 to 0.018 % apart at codes 155, 157 and 158)."""
     from . import model
     codes = [fine + k for k in FIT_CODES if 0 <= fine + k <= 255]
     runs = common.side_by_side([lambda c=c: model.ring_f(env, coarse, c) for c in codes]
