@@ -42,6 +42,14 @@ SETTLE_TMAX = {"tt": 3.0e-12, "ss": 3.0e-12, "ff": 2.0e-12}
 # source.  minbreak 0.1 fs, the value ngspice takes without XSPICE, lets runs of 130 cycles end.
 SETTLE_OPTIONS = "method=trap minbreak=1e-16"
 OFFSET_PS = 60          # the check run starts this far late of the settled phase
+# the check run's bias settle, as short as the override's five writes allow: they land on the
+# sixth edge after the reset and the sequencer takes them on the seventh (it releases on the
+# eighth); at 6 it starts a band search instead
+CHECK_BIAS_CYCLES = 7
+# the check run's reference starts at 180 deg, falling: REF_I came within 0.3 ps of its settled
+# edge by the fifth edge (ss, N = 28), where the deck at 0 deg took fourteen; its reset ends a
+# quarter cycle before the first rising crossing, 2 ns in
+CHECK_PHASE_DEG = 180.0
 FIT_CODES = (-2, -1, 1, 2)                  # fine codes about the preset, the ring bench at the corner
 FIT_DV = (-0.08, -0.04, 0.04, 0.08, 0.16)   # VCTRL about vdd/2: the pull-in reached +125 mV at ss
 PHASE_CELLS = ["ring_core", "capbank_coarse", "capbank_fine", "out_buf", "div2_tspc", "div78_tspc",
@@ -203,8 +211,7 @@ def find_codes(env, behav, ftarget, folder, with_f=False):
     """The ring bench's codes for ftarget (and with_f, the ring's frequency there); with --behav,
     a band search on the stand-ins."""
     if not behav:
-        from . import ring
-        r = ring.find_codes(env, ftarget)
+        r = band_search(env, ftarget)
         return (int(r["coarse"]), int(r["fine"])) + ((float(r["f"]),) if with_f else ())
     bands = list(range(15, -1, -1))
     fr = vco_sweep(env, behav, [(c, 128) for c in bands], folder, tag="bands")
@@ -216,6 +223,71 @@ def find_codes(env, behav, ftarget, folder, with_f=False):
     log(f"loop: bands {', '.join(f'{c}:{table[c]/1e9:.3f}' for c in bands)} GHz; coarse {coarse}, "
         f"fine 0..255 {f0/1e9:.3f}..{f255/1e9:.3f} GHz, fine {fine}")
     return coarse, max(0, min(255, fine))
+
+
+# a first guess at the band for the target: band 0 at fine 128 (ring bench: 11.43 GHz at tt, 7.97 at
+# ss; ff about 1.47 times tt) and about 6.75 % a band; the runs below correct a wrong guess
+BAND0_HZ = {"tt": 11.43e9, "ss": 7.97e9, "ff": 16.8e9}
+BAND_RATIO = 1.0675
+
+
+def band_guess(process, ftarget):
+    """The band the guess puts the target on: the slowest whose fine-128 guess reaches it."""
+    f0 = BAND0_HZ.get(process, BAND0_HZ["tt"])
+    return min(15, max(0, int(math.floor(math.log(f0 / ftarget) / math.log(BAND_RATIO)))))
+
+
+def next_bands(f128, ftarget):
+    """Bands still to measure at fine 128, from {band: Hz} measured, before the ring bench's search
+    (ring.search) can run on them alone: the slowest band that reaches the target, the band
+    after it (short of the target) and the band before it (where a re-centring moves first).
+    Empty when those are measured; None when the measured bands do not slow with the band."""
+    bands = sorted(f128)
+    if any(f128[b] >= f128[a] for a, b in zip(bands, bands[1:]) if b == a + 1):
+        return None
+    reach = [b for b in bands if f128[b] >= ftarget]
+    if not reach:
+        return [bands[0] - 1] if bands[0] > 0 else []
+    c = max(reach)
+    return [b for b in (c + 1, c - 1) if 0 <= b <= 15 and b not in f128]
+
+
+def band_search(env, ftarget):
+    """The ring bench's search (ring.search: band, fine code, re-centring) with the fine-128
+    frequency measured only on the bands about the target: the full table's other bands lie
+    beyond the band after the target's on a ring that slows with the band, so they do not move
+    the choice, and they stand as NaN, which no comparison passes: a re-centring onto one of
+    them finds no bracket and raises, and the search then runs on the full table
+    (ring.find_codes's, sixteen runs).  Returns ring.search's result with f at the codes."""
+    from . import ring
+    f128 = {}
+    want = [b for b in range(band_guess(env.process, ftarget) - 1, band_guess(env.process, ftarget) + 2)
+            if 0 <= b <= 15]
+    tag = f"find{ftarget / 1e9:.1f}"
+    r = None
+    for _ in range(16):
+        runs = common.side_by_side([lambda b=b: ring.simulate(env, [(b, 128, 0.0)], f"{tag}_band{b}")[0]["f"]
+                                    for b in want])
+        f128.update(zip(want, runs))
+        want = next_bands(f128, ftarget)
+        if not want:
+            break
+    if want is None:
+        log(f"loop: bands at fine 128 do not slow with the band ({f128}): the full table")
+    elif not want:
+        table = {b: f128.get(b, math.nan) for b in range(16)}
+        try:
+            r = ring.search(env, ftarget, table, tag=tag)
+        except common.SimError as e:
+            log(f"loop: the search left the bands measured ({e}): the full table")
+    if r is None:
+        r = ring.search(env, ftarget, ring.band_table(env), tag=tag + "_all")
+    f = r["known"].get(r["fine"])
+    if f is None:
+        f = ring.simulate(env, [(r["coarse"], r["fine"], 0.0)], f"{tag}_check")[0]["f"]
+    log(f"loop: bands at fine 128 {', '.join(f'{b}:{f128[b] / 1e9:.4f}' for b in sorted(f128))} GHz; "
+        f"coarse {r['coarse']}, fine {r['fine']} (pos {r['fine_pos']:.3f})")
+    return dict(r, f=f)
 
 
 def release_ps(ndiv, step=STEP_PS, start=None):
@@ -234,7 +306,20 @@ def timing(cycles=RUN_CYCLES):
     return t_rst, t_rst + (BIAS_CYCLES + 2 + cycles) * TREF
 
 
-def deck(env, behav, ndiv, logic_lines, tstop, record="loop.dat"):
+def check_timing(phase_deg=CHECK_PHASE_DEG, cycles=CHECK_CYCLES):
+    """Reset release and stop time of the check run, whose reference starts at phase_deg.  The
+    reset ends a quarter cycle before the first rising zero crossing of the reference at least
+    half a cycle in (REF_I's edges lie within an eighth of a cycle of those crossings); the
+    sequencer releases on the eighth edge after it (CHECK_BIAS_CYCLES + 1), and the record
+    ends 20.5 cycles after that crossing, 13.4 or more after the release's edge: the first
+    judged cycle, ten more and half a cycle for the last count need at most 12.5."""
+    z = ((-phase_deg / 360.0) % 1.0) * TREF
+    if z < TREF / 2:
+        z += TREF
+    return z - TREF / 4, z + (CHECK_BIAS_CYCLES + cycles + 3.5) * TREF
+
+
+def deck(env, behav, ndiv, logic_lines, tstop, record="loop.dat", phase_deg=0.0):
     T = " ".join(f"t{k}" for k in range(15))
     F = " ".join(f"f{k}" for k in range(8))
     d = [f"* meiri-quadlock closed loop, N = {ndiv}, {'behavioural' if behav else 'transistors'}",
@@ -244,7 +329,7 @@ def deck(env, behav, ndiv, logic_lines, tstop, record="loop.dat"):
          # starts from zero with the supply ramped in 100 ps (uic)
          "Vdd vdd 0 pwl(0 0 100p {vdd})",
          # 250 MHz sine, 0 dBm available from 50 ohm: 0.632 V peak open-circuit behind 50 ohm
-         "Vrf rfs 0 sin(0 0.6325 250meg 0 0 0)", "Rrf rfs ref 50",
+         f"Vrf rfs 0 sin(0 0.6325 250meg 0 0 {phase_deg:.6g})", "Rrf rfs ref 50",
          f"xpll vdd 0 ref {T} {F} ring_en div_en ota_en park gsel clk_out refck clk_late up divi divq pll_analog",
          "Csamp clk_out 0 20f               $ the ADC's sampler, the clock's load"]
     d += logic_lines
@@ -263,16 +348,16 @@ def deck(env, behav, ndiv, logic_lines, tstop, record="loop.dat"):
 def ring_fit(env, coarse, fine, f_preset):
     """The phase cell's parameters at env's corner: the loaded ring's frequency (ring bench,
     model.ring_f) at the fine codes about the preset, and its ratio over VCTRL at the preset code.
-    Returns the .param values and Kvco (Hz/V) at the preset."""
+    Returns the .param values and Kvco (Hz/V) at the preset.  The nine runs go side by side; a
+    code the search measured is run again, since the search's run may take another step (at tt,
+    8 GHz, 2.275 against 2.5 ps: 0.014 to 0.018 % apart at codes 155, 157 and 158)."""
     from . import model
-    codes = {fine: f_preset}
-    for k in FIT_CODES:
-        if 0 <= fine + k <= 255:
-            codes[fine + k] = model.ring_f(env, coarse, fine + k)
+    codes = [fine + k for k in FIT_CODES if 0 <= fine + k <= 255]
+    runs = common.side_by_side([lambda c=c: model.ring_f(env, coarse, c) for c in codes]
+                               + [lambda dv=dv: model.ring_f(env, coarse, fine, dv) for dv in FIT_DV])
     ratio = {0.0: 1.0}
-    for dv in FIT_DV:
-        ratio[dv] = model.ring_f(env, coarse, fine, dv) / f_preset
-    return fit_params(env.vdd, codes, ratio, f_preset)
+    ratio.update({dv: f / f_preset for dv, f in zip(FIT_DV, runs[len(codes):])})
+    return fit_params(env.vdd, {**dict(zip(codes, runs[:len(codes)])), fine: f_preset}, ratio, f_preset)
 
 
 def fit_params(vdd, codes, ratio, f_preset):
@@ -583,6 +668,13 @@ def main(env, args):
         return two_runs(env, rest)
 
 
+def cpu_s():
+    """User and system CPU time of this process and of the simulators it has waited for (s)."""
+    import resource
+    return sum(getattr(resource.getrusage(w), k) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for k in ("ru_utime", "ru_stime"))
+
+
 def run_cost(logtxt, wall):
     use = cost(logtxt)
     pts = use.get("tranpoints")
@@ -597,9 +689,12 @@ def two_runs(env, rest):
     settle_cycles = next((int(r[7:]) for r in rest if r.startswith("cycles=")), SETTLE_CYCLES)
     folder = Path(env.dir)
     wall0 = time.time()
+    cpu0 = cpu_s()
     coarse, fine, f_preset = find_codes(env, False, ndiv * FREF, folder, with_f=True)
     wall1 = time.time()
-    log(f"loop: codes {coarse}/{fine} ({f_preset / 1e9:.4f} GHz) in {wall1 - wall0:.0f} s")
+    cpu1 = cpu_s()
+    log(f"loop: codes {coarse}/{fine} ({f_preset / 1e9:.4f} GHz) in {wall1 - wall0:.0f} s wall, "
+        f"{cpu1 - cpu0:.0f} s CPU")
     given = next((r[7:] for r in rest if r.startswith("params=")), None)
     pool = None if "nomodel" in rest else ProcessPoolExecutor(max_workers=1)
     model_job = None
@@ -612,7 +707,9 @@ def two_runs(env, rest):
     try:
         fit, kvco = ring_fit(env, coarse, fine, f_preset)
         wall2 = time.time()
-        log(f"loop: phase cell fitted to the ring bench in {wall2 - wall1:.0f} s: Kvco {kvco / 1e9:.3f} GHz/V; "
+        cpu2 = cpu_s()
+        log(f"loop: phase cell fitted to the ring bench in {wall2 - wall1:.0f} s wall, {cpu2 - cpu1:.0f} s CPU: "
+            f"Kvco {kvco / 1e9:.3f} GHz/V; "
             + " ".join(f"{k}={v:.6g}" for k, v in fit.items()))
 
         # the settling run
@@ -623,8 +720,9 @@ def two_runs(env, rest):
         logic = logic_lines(folder, env.vdd, t_rst, **params)
         text = settle_deck(env, ndiv, logic, tstop, fit, folder)
         w = time.time()
+        c = cpu_s()
         logtxt = common.run_ngspice(text, folder, "loop", tstop=tstop)
-        log(f"loop: settling run {run_cost(logtxt, time.time() - w)}")
+        log(f"loop: settling run {run_cost(logtxt, time.time() - w)}, {cpu_s() - c:.0f} s CPU")
         rec = read_record(folder / "loop.dat")
         try:
             res = analyse(rec, env.vdd, ndiv, phase=True)
@@ -644,25 +742,8 @@ def two_runs(env, rest):
             return 0
 
         # the check run: transistors, started in lock with a deliberate offset
-        cfolder = folder / "check"
         level = int(res["window_level"][-1])
-        cfine = int(round(res["fine_mean"]))
-        start = START_CHECK_PS.get((env.corner, ndiv), START_PS[ndiv])
-        t_rst, tstop = timing(CHECK_CYCLES + 3)
-        cparams = dict(COARSE=coarse, FINE=cfine, LEVEL=level, WAIT=WAIT, N32=int(ndiv == 32),
-                       BIAS_CYCLES=BIAS_CYCLES,
-                       RELEASE_PS=release_ps(ndiv, step=res["phase_error_ps"] + OFFSET_PS, start=start))
-        log(f"loop: check run, preset {cparams} (the settling run's fine code, level and phase "
-            f"{res['phase_error_ps']:.1f} ps, aimed {OFFSET_PS} ps late of it)")
-        text = deck(env, False, ndiv, logic_lines(cfolder, env.vdd, t_rst, **cparams), tstop)
-        w = time.time()
-        logtxt = common.run_ngspice(text, cfolder, "loop", tstop=tstop)
-        log(f"loop: check run {run_cost(logtxt, time.time() - w)}")
-        try:
-            chk = check_run(read_record(cfolder / "loop.dat"), env.vdd, ndiv, res["phase_error_ps"],
-                            res["dv_mean"], kvco)
-        except ValueError as e:
-            raise common.SimError(f"loop: check run: {e}")
+        chk = check(env, folder / "check", coarse, res, kvco)
         c = chk["cycles"]
         log("loop: check run: phase error (ps) per cycle: " + " ".join(f"{x*1e12:.1f}" for x in c["error"]))
         log("loop: check run: VCTRL - VREF_LF (mV) per cycle: " + " ".join(f"{x*1e3:.1f}" for x in c["dv"]))
@@ -694,10 +775,36 @@ def two_runs(env, rest):
             w = time.time()
             compare(env, ndiv, model_job, coarse, fine, res, run="settling run")
             log(f"loop: model side waited for {time.time() - w:.0f} s after the check run")
-        log(f"loop: whole bench {time.time() - wall0:.0f} s wall")
+        log(f"loop: whole bench {time.time() - wall0:.0f} s wall, {cpu_s() - cpu0:.0f} s CPU in this process "
+            f"and its simulators")
         return 0
     finally:
         stop(pool)
+
+
+def check(env, folder, coarse, res, kvco):
+    """The check run from the settling run's result res (its last level, fine code, phase and
+    VCTRL): the whole transistor deck, released on the logic's eighth edge with the settling run's
+    fine code and level and aimed OFFSET_PS late of its phase; returns check_run's result."""
+    ndiv = env.ndiv
+    start = START_CHECK_PS.get((env.corner, ndiv), START_PS[ndiv])
+    t_rst, tstop = check_timing()
+    params = dict(COARSE=coarse, FINE=int(round(res["fine_mean"])), LEVEL=int(res["window_level"][-1]),
+                  WAIT=WAIT, N32=int(ndiv == 32), BIAS_CYCLES=CHECK_BIAS_CYCLES,
+                  RELEASE_PS=release_ps(ndiv, step=res["phase_error_ps"] + OFFSET_PS, start=start))
+    log(f"loop: check run, preset {params} (the settling run's fine code, level and phase "
+        f"{res['phase_error_ps']:.1f} ps, aimed {OFFSET_PS} ps late of it); the reference from "
+        f"{CHECK_PHASE_DEG:.0f} deg, reset to {t_rst * 1e9:.2f} ns, {tstop * 1e9:.2f} ns in all")
+    text = deck(env, False, ndiv, logic_lines(folder, env.vdd, t_rst, **params), tstop, phase_deg=CHECK_PHASE_DEG)
+    w = time.time()
+    c = cpu_s()
+    logtxt = common.run_ngspice(text, folder, "loop", tstop=tstop)
+    log(f"loop: check run {run_cost(logtxt, time.time() - w)}, {cpu_s() - c:.0f} s CPU")
+    try:
+        return check_run(read_record(Path(folder) / "loop.dat"), env.vdd, ndiv, res["phase_error_ps"],
+                         res["dv_mean"], kvco)
+    except ValueError as e:
+        raise common.SimError(f"loop: check run: {e}")
 
 
 def stop(pool):
