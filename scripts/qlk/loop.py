@@ -627,18 +627,21 @@ def model_side(env, ndiv, coarse, fine, params=None):
     (scripts/qlk/model.py).  Run in a process of its own beside the transistor loop."""
     import pickle
     from . import model
-    common.set_parallel_runs(1)   # beside the loop's own runs: one core
-    if params is None:
-        params = model.extract(env, (ndiv,), {ndiv: (coarse, fine)})
-        # for a rerun of the comparison alone (params=FILE)
-        (Path(env.dir) / f"model_params_n{ndiv}.pickle").write_bytes(pickle.dumps(params))
-    exe = model.build(Path(env.dir) / f"model_step_n{ndiv}", BIAS_CYCLES)
-    jitter = None
-    if env.corner == "tt" and ndiv == 32:
-        try:
-            jitter = model.jitter_s(env, params, ndiv=32)
-        except (common.SimError, ValueError, KeyError, AttributeError) as e:
-            log(f"loop: no model jitter: {e}")
+    # three simulators beside the loop's own runs, first to free cores as they are: at tt, N = 32
+    # the jitter's kick runs made it the bench's longest part (753 s waited for it on one core)
+    common.set_parallel_runs(3)
+    with common.urgent():
+        if params is None:
+            params = model.extract(env, (ndiv,), {ndiv: (coarse, fine)})
+            # for a rerun of the comparison alone (params=FILE)
+            (Path(env.dir) / f"model_params_n{ndiv}.pickle").write_bytes(pickle.dumps(params))
+        exe = model.build(Path(env.dir) / f"model_step_n{ndiv}", BIAS_CYCLES)
+        jitter = None
+        if env.corner == "tt" and ndiv == 32:
+            try:
+                jitter = model.jitter_s(env, params, ndiv=32)
+            except (common.SimError, ValueError, KeyError, AttributeError) as e:
+                log(f"loop: no model jitter: {e}")
     return {"params": params, "jitter": jitter, "exe": exe}
 
 
