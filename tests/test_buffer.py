@@ -70,8 +70,36 @@ def test_deck_varies_every_vco_device(tmp_path):
         assert f" vco_s{s}\n" in deck and f".subckt out_buf_s{s} " in deck
     assert " vco\n" in deck                                   # the nominal copy
     assert "v(xvs3.xob.vc)=0.001" in deck and "v(cos2)=0" in deck and " uic" in deck  # from standby
+    assert "wrdata buffer.dat v(con) v(cos1) v(cos2) v(cos3)\n" in deck
+    alone, _ = buffer.deck(env, 6, 130, 0.33, 8.2e9, [2], {"co0": 0.0}, nominal=False, name="buffer_s2")
+    assert " vco\n" not in alone and " vco_s2\n" in alone and "wrdata buffer_s2.dat v(cos2)\n" in alone
+    whole = text + "\n" + (common.ROOT / "spice" / "vco.sp").read_text()
+    copy2 = variation.vary(whole, buffer.VCO_CELLS, 2, "_s2")          # the seed's own draws in either deck
+    assert copy2 in alone and copy2 in deck
+    with pytest.raises(common.SimError):
+        buffer.deck(env, 6, 130, 0.33, 8.2e9, [], {}, nominal=False)
     cycles = (tstop - buffer.EN_RISE) * 8.2e9 * 0.97            # a seed 3 % slow still has its cycles
     assert buffer.SETTLE_CYCLES + buffer.COUNT < cycles < 1.1 * (buffer.SETTLE_CYCLES + buffer.COUNT + 3)
+
+
+def fake_deck(*a, **k):
+    return "", 2 * (buffer.SETTLE_CYCLES + buffer.COUNT) / F
+
+
+def copy_runs(columns, f=F, cycles=None, seen=None):
+    """A fake run_ngspice writing <name>.dat with each copy's column from columns(t, copy) (copy
+    'n' or an int seed), the copies read from the deck's name as run_copies gives it."""
+    def run(text, folder, name, tstop=None):
+        copies = [None if c == "n" else int(c[1:]) for c in name.split("_")[1:]]
+        if seen is not None:
+            seen.append(copies)
+        n = cycles or 2 * (buffer.SETTLE_CYCLES + buffer.COUNT)
+        t = np.linspace(0, n / f, n * 200 + 1)
+        cols = [columns(t, c) for c in copies]
+        np.savetxt(folder / f"{name}.dat", np.column_stack([t] + cols),
+                   header="time " + " ".join(f"c{k}" for k in range(len(cols))), comments="")
+        return ""
+    return run
 
 
 def test_main_prints_figures_and_fails_on_a_bad_run(tmp_path, monkeypatch, capsys, clock):
@@ -81,30 +109,71 @@ def test_main_prints_figures_and_fails_on_a_bad_run(tmp_path, monkeypatch, capsy
     monkeypatch.setattr(buffer, "find_code", lambda e, f, v, st: (6, 130, {130: F}))
     monkeypatch.setattr(buffer.ring, "vbn_dc", lambda e: 0.33)
     monkeypatch.setattr(buffer, "standby_state", lambda e, v: {})
-    monkeypatch.setattr(buffer, "deck", lambda *a: ("", 2 * (buffer.SETTLE_CYCLES + buffer.COUNT) / F))
-
-    def fake_run(text, folder, name, tstop=None):
-        n = 2 * (buffer.SETTLE_CYCLES + buffer.COUNT)
-        t = np.linspace(0, n / F, n * 200 + 1)
-        cols = [clock(t, F, d, 12e-12, 14e-12, high=VDD) for d in (0.50, 0.49, 0.515)]
-        np.savetxt(folder / "buffer.dat", np.column_stack([t] + cols), header="time a b c", comments="")
-        return ""
-
-    monkeypatch.setattr(buffer.common, "run_ngspice", fake_run)
+    monkeypatch.setattr(buffer, "deck", fake_deck)
+    duty = {None: 0.50, 1: 0.49, 2: 0.515}
+    seen = []
+    monkeypatch.setattr(buffer.common, "run_ngspice",
+                        copy_runs(lambda t, c: clock(t, F, duty[c], 12e-12, 14e-12, high=VDD), seen=seen))
     assert buffer.main(env, None) == 0
+    assert sorted(seen, key=str) == sorted([[None]] + [[s] for s in (1, 2)], key=str)
     m = common.parse_meas(capsys.readouterr().out)
     assert m["duty_min_pct"] == pytest.approx(49.0, abs=0.1)
     assert m["duty_max_pct"] == pytest.approx(51.5, abs=0.1)
+    assert m["duty_nominal_pct"] == pytest.approx(50.0, abs=0.1)
     assert m["edge_max_ps"] == pytest.approx(0.8 * 14, rel=0.03)
     assert m["duty_settle_pct"] < 0.05
 
     def failed_run(text, folder, name, tstop=None):
-        raise common.SimError("ngspice run did not finish cleanly")
+        if name == "buffer_s2":
+            raise common.SimError("ngspice run did not finish cleanly")
+        return copy_runs(lambda t, c: clock(t, F, 0.5, 12e-12, 14e-12, high=VDD))(text, folder, name, tstop)
 
     monkeypatch.setattr(buffer.common, "run_ngspice", failed_run)
     with pytest.raises(common.SimError):
         buffer.main(env, None)
     assert "duty_min_pct" not in capsys.readouterr().out
+
+
+def test_the_worst_seed_is_found_in_any_deck(tmp_path, monkeypatch, capsys, clock):
+    env = SimpleNamespace(ndiv=32, corner="tt", temp=25.0, vdd=VDD, dir=tmp_path, netlist=tmp_path / "c",
+                          header=tmp_path / "h", netlist_text="")
+    monkeypatch.setattr(buffer.variation, "SEEDS", (1, 2, 3, 4, 5))
+    monkeypatch.setattr(buffer, "SEEDS_A_DECK", 2)
+    monkeypatch.setattr(buffer, "find_code", lambda e, f, v, st: (6, 130, {130: F}))
+    monkeypatch.setattr(buffer.ring, "vbn_dc", lambda e: 0.33)
+    monkeypatch.setattr(buffer, "standby_state", lambda e, v: {})
+    monkeypatch.setattr(buffer, "deck", fake_deck)
+    for duty in ({None: 0.5, 1: 0.505, 2: 0.50, 3: 0.47, 4: 0.50, 5: 0.525},
+                 {None: 0.5, 1: 0.47, 2: 0.525, 3: 0.505, 4: 0.50, 5: 0.50}):
+        monkeypatch.setattr(buffer.common, "run_ngspice",
+                            copy_runs(lambda t, c: clock(t, F, duty[c], 12e-12, 12e-12, high=VDD)))
+        assert buffer.main(env, None) == 0
+        m = common.parse_meas(capsys.readouterr().out)
+        assert m["duty_min_pct"] == pytest.approx(47.0, abs=0.1)
+        assert m["duty_max_pct"] == pytest.approx(52.5, abs=0.1)
+
+
+def test_decks_hold_every_seed_once_and_the_nominal_alone():
+    assert buffer.decks([1, 2, 3], 1) == [[None], [1], [2], [3]]
+    assert buffer.decks(list(range(1, 31)), 8)[1:] == [list(range(1, 9)), list(range(9, 17)),
+                                                        list(range(17, 25)), list(range(25, 31))]
+    with pytest.raises(ValueError):
+        buffer.decks([1, 2], 0)
+
+
+def test_a_deck_with_a_missing_column_fails(tmp_path, monkeypatch):
+    env = SimpleNamespace(dir=tmp_path)
+    monkeypatch.setattr(buffer, "deck", fake_deck)
+
+    def short(text, folder, name, tstop=None):
+        t = np.linspace(0, 1e-9, 101)
+        np.savetxt(folder / f"{name}.dat", np.column_stack([t, t]), header="time a", comments="")
+        return ""
+
+    monkeypatch.setattr(buffer.common, "run_ngspice", short)
+    assert list(buffer.run_copies(env, 6, 130, 0.33, F, [1], {})) == [1]
+    with pytest.raises(common.SimError, match="columns"):
+        buffer.run_copies(env, 6, 130, 0.33, F, [1, 2], {})
 
 
 def test_n_outside_the_channels_fails(tmp_path):
@@ -152,18 +221,16 @@ def test_a_loop_still_settling_shows_in_the_settle_figure(tmp_path, monkeypatch,
     monkeypatch.setattr(buffer, "find_code", lambda e, ft, v, st: (6, 130, {130: f}))
     monkeypatch.setattr(buffer.ring, "vbn_dc", lambda e: 0.33)
     monkeypatch.setattr(buffer, "standby_state", lambda e, v: {})
-    monkeypatch.setattr(buffer, "deck", lambda *a: ("", 0))
+    monkeypatch.setattr(buffer, "deck", lambda *a, **k: ("", 0))
 
-    def fake_run(text, folder, name, tstop=None):
-        n = buffer.SETTLE_CYCLES + buffer.COUNT + 4
-        t = np.linspace(0, n / f, n * 200 + 1)
+    def column(t, copy):
+        if copy is None:
+            return clock(t, f, 0.5, 12e-12, 12e-12, high=VDD)
         late = t > buffer.EN_RISE + (buffer.SETTLE_CYCLES + 0.5) / f
-        seed = np.where(late, clock(t, f, 0.50, 12e-12, 12e-12, high=VDD), clock(t, f, 0.48, 12e-12, 12e-12, high=VDD))
-        np.savetxt(folder / "buffer.dat", np.column_stack([t, clock(t, f, 0.5, 12e-12, 12e-12, high=VDD), seed]),
-                   header="time a b", comments="")
-        return ""
+        return np.where(late, clock(t, f, 0.50, 12e-12, 12e-12, high=VDD), clock(t, f, 0.48, 12e-12, 12e-12, high=VDD))
 
-    monkeypatch.setattr(buffer.common, "run_ngspice", fake_run)
+    monkeypatch.setattr(buffer.common, "run_ngspice",
+                        copy_runs(column, f=f, cycles=buffer.SETTLE_CYCLES + buffer.COUNT + 4))
     assert buffer.main(env, None) == 0
     m = common.parse_meas(capsys.readouterr().out)
     assert m["duty_settle_pct"] == pytest.approx(2.0, abs=0.2)
@@ -180,32 +247,32 @@ def test_presets_rename_the_parked_instance():
 def test_a_time_step_too_small_is_run_once_more_on_shorter_steps(tmp_path, monkeypatch, capsys, clock):
     env = SimpleNamespace(ndiv=32, corner="ff", temp=0.0, vdd=VDD, dir=tmp_path, netlist=tmp_path / "c",
                           header=tmp_path / "h", netlist_text="")
-    monkeypatch.setattr(buffer.variation, "SEEDS", (1,))
+    monkeypatch.setattr(buffer.variation, "SEEDS", (1, 2))
     monkeypatch.setattr(buffer, "find_code", lambda e, f, v, st: (10, 150, {150: F}))
     monkeypatch.setattr(buffer.ring, "vbn_dc", lambda e: 0.33)
     monkeypatch.setattr(buffer, "standby_state", lambda e, v: {})
-    steps = []
-    monkeypatch.setattr(buffer, "deck", lambda *a: (steps.append(a[7] if len(a) > 7 else buffer.STEP_MAX)
-                                                    or "", 1.0))
+    steps = {}
+    monkeypatch.setattr(buffer, "deck", lambda *a, **k: (steps.setdefault(k["name"], []).append(a[7]) or "", 1.0))
     runs = []
+    good = copy_runs(lambda t, c: clock(t, F, 0.5, 12e-12, 12e-12, high=VDD), cycles=buffer.SETTLE_CYCLES + buffer.COUNT + 4)
 
     def fake_run(text, folder, name, tstop=None):
         runs.append(name)
-        if len(runs) == 1:
+        if name == "buffer_s2" and runs.count(name) == 1:
             raise common.SimError("ngspice run did not finish cleanly (exit 1): ['Timestep too small']")
-        n = buffer.SETTLE_CYCLES + buffer.COUNT + 4
-        t = np.linspace(0, n / F, n * 200 + 1)
-        c = clock(t, F, 0.5, 12e-12, 12e-12, high=VDD)
-        np.savetxt(folder / "buffer.dat", np.column_stack([t, c, c]), header="time a b", comments="")
-        return ""
+        return good(text, folder, name, tstop)
 
     monkeypatch.setattr(buffer.common, "run_ngspice", fake_run)
     assert buffer.main(env, None) == 0
-    assert steps == [buffer.STEP_MAX, pytest.approx(buffer.STEP_MAX * 2 / 3)] and len(runs) == 2
+    assert steps["buffer_s2"] == [buffer.STEP_MAX, pytest.approx(buffer.STEP_MAX * 2 / 3)]
+    assert steps["buffer_n"] == steps["buffer_s1"] == [buffer.STEP_MAX]
+    assert sorted(runs) == ["buffer_n", "buffer_s1", "buffer_s2", "buffer_s2"]
     capsys.readouterr()
 
     def always_too_small(text, folder, name, tstop=None):
-        raise common.SimError("ngspice run did not finish cleanly (exit 1): ['Timestep too small']")
+        if name == "buffer_s1":
+            raise common.SimError("ngspice run did not finish cleanly (exit 1): ['Timestep too small']")
+        return good(text, folder, name, tstop)
 
     monkeypatch.setattr(buffer.common, "run_ngspice", always_too_small)
     env.dir = tmp_path / "second"

@@ -2,9 +2,9 @@
 
 The loaded vco (ring_core, both capbanks, out_buf with the sampler and div2_tspc on div_ck) runs
 at the code for N x 250 MHz with VCTRL at vdd/2, once without mismatch and once for each fixed
-seed with DELVTRAND on every transistor of the vco cells, all in one deck.  Every copy starts
-from the parked state (en low) as the product does after bias settle, so out_buf's duty loop
-slews from its standby level and settles inside the run.
+seed with DELVTRAND on every transistor of the vco cells, SEEDS_A_DECK seeds a deck and the
+decks side by side.  Every copy starts from the parked state (en low) as the product does after
+bias settle, so out_buf's duty loop slews from its standby level and settles inside the run.
 """
 import copy
 import math
@@ -25,6 +25,7 @@ STEP_MAX = 2.5e-12    # a fixed step: trtol=1 put 4100 points on 6.5 ns at ff (1
 EN_RISE = 20e-12
 FREQ_SETTLE, FREQ_COUNT = 8, 10
 FINE_POINTS = (0, 64, 192, 255)
+SEEDS_A_DECK = 1      # copies at their own frequencies: in one deck every copy iterates as often as the worst
 
 
 def log(*a):
@@ -141,26 +142,55 @@ def presets(state, name):
     return out
 
 
-def deck(env, coarse, fine, vbn, fclk, seeds, state, step=STEP_MAX):
-    """The nominal copy (name n) and one copy a seed (names s1, s2, ...), and the run's length
-    for a clock near fclk."""
+def deck(env, coarse, fine, vbn, fclk, seeds, state, step=STEP_MAX, nominal=True, name="buffer"):
+    """The nominal copy (name n) if asked and one copy a seed (names s1, s2, ...), and the run's
+    length for a clock near fclk; the record goes to <name>.dat, a column a copy in that order."""
     text = env.netlist_text + "\n" + (ROOT / "spice" / "vco.sp").read_text()
     d = [f"* buffer bench: loaded vco at coarse {coarse}, fine {fine}, {len(seeds)} mismatch seeds",
          f".include {env.header}", f".include {env.netlist}", f".include {ROOT / 'spice' / 'vco.sp'}"]
     for s in seeds:
         d.append(variation.vary(text, VCO_CELLS, s, f"_s{s}"))
     d += ["Vdd vdd 0 {vdd}", "Vc vc 0 {vdd/2}", f"Ven en 0 pwl(0 0 {EN_RISE:.3e} {{vdd}})"]
-    d += instance("n", "vco", coarse, fine, vbn) + [".ic " + " ".join(presets(state, "n"))]
+    if nominal:
+        d += instance("n", "vco", coarse, fine, vbn) + [".ic " + " ".join(presets(state, "n"))]
     for s in seeds:
         d += instance(f"s{s}", f"vco_s{s}", coarse, fine, vbn) + [".ic " + " ".join(presets(state, f"s{s}"))]
+    if not nominal and not seeds:
+        raise common.SimError("buffer: a deck with no copy")
     step = round(step * 1e15) * 1e-15
     tstop = math.ceil((EN_RISE + (SETTLE_CYCLES + COUNT + 3) / (0.95 * fclk)) / step) * step
-    vecs = ["v(con)"] + [f"v(cos{s})" for s in seeds]
+    vecs = (["v(con)"] if nominal else []) + [f"v(cos{s})" for s in seeds]
     d += [f".save {' '.join(vecs)}", ".option method=trap", f".tran {step:.3e} {tstop:.4e} 0 {step:.3e} uic",
           ".control",
           "set wr_singlescale", "set wr_vecnames", "run", common.END_MARK,
-          "wrdata buffer.dat " + " ".join(vecs), ".endc", ".end"]
+          f"wrdata {name}.dat " + " ".join(vecs), "rusage", ".endc", ".end"]
     return "\n".join(d) + "\n", tstop
+
+
+def decks(seeds, size=SEEDS_A_DECK):
+    """The copies of each deck: the nominal's alone (None), then the seeds, `size` a deck."""
+    if size < 1:
+        raise ValueError(f"{size} seeds a deck")
+    return [[None]] + [list(seeds[i:i + size]) for i in range(0, len(seeds), size)]
+
+
+def run_copies(env, coarse, fine, vbn, fclk, copies, state):
+    """Time and one clock column a copy (None: the nominal) of one deck, run once more on
+    shorter steps if it stopped on a time step too small."""
+    seeds = [c for c in copies if c is not None]
+    name = "buffer_" + "_".join("n" if c is None else f"s{c}" for c in copies)
+
+    def make(step):
+        return deck(env, coarse, fine, vbn, fclk, seeds, state, step, nominal=None in copies, name=name)
+
+    text, tstop = make(STEP_MAX)
+    if not run_once_more(lambda: common.run_ngspice(text, env.dir, name, tstop=tstop), str(env.dir / name)):
+        text, tstop = make(STEP_MAX * 2 / 3)
+        common.run_ngspice(text, env.dir, name, tstop=tstop)
+    data = np.loadtxt(env.dir / f"{name}.dat", skiprows=1, ndmin=2)
+    if data.shape[1] != 1 + len(copies):
+        raise common.SimError(f"buffer: {name}.dat has {data.shape[1]} columns, {1 + len(copies)} expected")
+    return {c: (data[:, 0], data[:, 1 + k]) for k, c in enumerate(copies)}
 
 
 def frequencies(env, points, tag, vbn, bounds, state, steps=30):
@@ -176,7 +206,7 @@ def frequencies(env, points, tag, vbn, bounds, state, steps=30):
     vecs = " ".join(f"v(co{i})" for i in range(len(points)))
     d += [f".save {vecs}", ".option method=trap trtol=1", f".tran {step:.3e} {tstop:.4e} 0 {step:.3e} uic", ".control",
           "set wr_singlescale", "set wr_vecnames", "run", common.END_MARK, f"wrdata {tag}.dat {vecs}",
-          ".endc", ".end"]
+          "rusage", ".endc", ".end"]
     if not run_once_more(lambda: common.run_ngspice("\n".join(d) + "\n", env.dir, tag, tstop=tstop),
                          str(env.dir / tag)):
         return frequencies(env, points, tag, vbn, bounds, state, steps * 1.5)
@@ -270,20 +300,18 @@ def main(env, args):
     coarse, fine, known = find_code(env, ftarget, vbn, state)
     log(f"buffer: {ftarget/1e9:.1f} GHz on coarse {coarse}, fine {fine}")
     seeds = list(variation.SEEDS)
-    text, tstop = deck(env, coarse, fine, vbn, ftarget, seeds, state)
-    if not run_once_more(lambda: common.run_ngspice(text, env.dir, "buffer", tstop=tstop), str(env.dir / "buffer")):
-        text, tstop = deck(env, coarse, fine, vbn, ftarget, seeds, state, STEP_MAX * 2 / 3)
-        common.run_ngspice(text, env.dir, "buffer", tstop=tstop)
-    data = np.loadtxt(env.dir / "buffer.dat", skiprows=1, ndmin=2)
-    t = data[:, 0]
+    records = {}
+    for got in common.side_by_side([lambda g=g: run_copies(env, coarse, fine, vbn, ftarget, g, state)
+                                    for g in decks(seeds)]):
+        records.update(got)
     start = EN_RISE + SETTLE_CYCLES / ftarget
     try:
-        nominal = clock_figures(t, data[:, 1], env.vdd, start)
-        per_seed = [clock_figures(t, data[:, 2 + k], env.vdd, start) for k in range(len(seeds))]
+        nominal = clock_figures(*records[None], env.vdd, start)
+        per_seed = [clock_figures(*records[s], env.vdd, start) for s in seeds]
         low, high, edge = spread(per_seed)
         before = EN_RISE + (SETTLE_CYCLES - COUNT) / ftarget
-        drift = max(abs(r["duty"] - clock_figures(t, data[:, 2 + k], env.vdd, before)["duty"])
-                    for k, r in enumerate(per_seed))
+        drift = max(abs(r["duty"] - clock_figures(*records[s], env.vdd, before)["duty"])
+                    for s, r in zip(seeds, per_seed))
     except ValueError as e:
         raise common.SimError(f"buffer: {e}") from None
     for s, r in zip(seeds, per_seed):
