@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -249,3 +252,243 @@ def test_rebase_moves_a_later_deck_by_its_own_nom():
         mismatch.rebase([first, {"late": (0.0, 0.0)}])
     with pytest.raises(common.SimError, match="two decks"):
         mismatch.rebase([first, {"nom": (0.0, 0.0), "q1": (0.0, 0.0)}])
+
+
+def fake_ota_runs(offsets, r_seen, decks):
+    """A run_ngspice for ota_offsets: each wrdata line's columns, copy s crossing zero at
+    offsets[s] (V) with 1e-4 A/V, v(dlf) at r_seen times the nominal's current."""
+    def run(deck, folder, name="run", allow=(), tstop=None):
+        decks[name] = deck
+        x = np.arange(-mismatch.OTA_SPAN, mismatch.OTA_SPAN + 1e-9, mismatch.OTA_STEP)
+        for line in deck.splitlines():
+            if line.startswith("wrdata "):
+                words = line.split()
+                cols = [x]
+                for w in words[2:]:
+                    if w == "v(dlf)":
+                        cols.append(r_seen * 1e-4 * (x - offsets[0]))
+                    else:
+                        cols.append(1e-4 * (x - offsets[int(w[5:-1])]))
+                Path(folder).mkdir(parents=True, exist_ok=True)
+                np.savetxt(Path(folder) / words[1], np.column_stack(cols))
+        return ""
+    return run
+
+
+def test_ota_offsets_keep_every_copy_in_order_whatever_the_decks(tmp_path, monkeypatch):
+    cells = "".join(f".subckt {c} vdd vss inp inn en gsel vbias out\nN1 out inp vss vss nmos_lvt nfin=2\n.ends {c}\n"
+                    for c in ("ota",))
+    cells += ".subckt bias_cgm vdd vss en vbn vbp vbias vmid\nN1 vbn en vss vss nmos_lvt nfin=2\n.ends bias_cgm\n"
+    cells += ".subckt loop_filter vdd vss in park vmid vref vref_lf vctrl\nR1 in vctrl 1k\n.ends loop_filter\n"
+    cells += "".join(f".subckt {c} vdd vss a\nN1 a a vss vss nmos_lvt nfin=2\n.ends {c}\n"
+                     for c in mismatch.CELLS if c not in ("ota", "bias_cgm"))
+
+    class Env:
+        netlist_text, dir, temp, vdd = cells, tmp_path, 25.0, 0.7
+        header, netlist = tmp_path / "h", tmp_path / "c"
+
+    offsets = {0: 0.2e-3, 1: -13.1e-3, 2: 7.4e-3, 3: 0.9e-3, 4: -2.2e-3}
+    op = {"o_0": 0.35, "xo_0.n1": 0.2, "vbias": 0.34, "lfin": 0.35, "xof.n1": 0.1, "xlf.a": 0.3, "vctrl": 0.35}
+    monkeypatch.setattr(mismatch, "run_op", lambda env, body, name, options="": dict(op))
+    for size in (1, 3, 5):
+        decks = {}
+        monkeypatch.setattr(mismatch.common, "run_ngspice", fake_ota_runs(offsets, 2741.0, decks))
+        out = mismatch.ota_offsets(Env(), [1, 2, 3, 4], size=size)
+        assert sorted(out) == [(0, 0.0), (0, 25.0), (0, 100.0), (1, 0.0), (1, 25.0), (1, 100.0)]
+        for v, r in out.values():
+            assert v == pytest.approx([offsets[s] for s in range(5)], abs=1e-9)
+            assert r == pytest.approx(2741.0, rel=1e-6)
+        assert len(decks) == 2 * -(-5 // size)
+        for name, deck in decks.items():
+            nominal = "Xo_0 " in deck
+            assert ("Xlf " in deck) == nominal and ("v(lfin)" in deck) == nominal and ("v(xof.n1)" in deck) == nominal
+            assert "v(vbias)=0.34" in deck and deck.count("Xb ") == 1
+    with pytest.raises(common.SimError):
+        mismatch.ota_offsets(Env(), [1], size=0)
+
+
+def test_ota_offsets_fail_on_a_missing_sweep(tmp_path, monkeypatch):
+    class Env:
+        netlist_text = (".subckt ota vdd vss inp inn en gsel vbias out\nN1 out inp vss vss nmos_lvt nfin=2\n.ends ota\n"
+                        ".subckt bias_cgm vdd vss en vbn vbp vbias vmid\nN1 vbn en vss vss nmos_lvt nfin=2\n.ends bias_cgm\n"
+                        ".subckt loop_filter vdd vss in park vmid vref vref_lf vctrl\nR1 in vctrl 1k\n.ends loop_filter\n"
+                        + "".join(f".subckt {c} vdd vss a\nN1 a a vss vss nmos_lvt nfin=2\n.ends {c}\n"
+                                  for c in mismatch.CELLS if c not in ("ota", "bias_cgm")))
+        dir, temp, vdd = tmp_path, 25.0, 0.7
+        header, netlist = tmp_path / "h", tmp_path / "c"
+
+    monkeypatch.setattr(mismatch, "run_op", lambda env, body, name, options="": {"o_0": 0.35, "vbias": 0.34})
+    good = fake_ota_runs({0: 0.0, 1: 1e-3, 2: -1e-3}, 2741.0, {})
+
+    def lose_one(deck, folder, name="run", allow=(), tstop=None):
+        if name != "ota_g0_2":
+            return good(deck, folder, name)
+        return ""
+
+    monkeypatch.setattr(mismatch.common, "run_ngspice", lose_one)
+    with pytest.raises(common.SimError, match="no data file"):
+        mismatch.ota_offsets(Env(), [1, 2], size=1)
+
+
+def test_chains_in_several_decks_give_each_chain_against_its_own_nom(tmp_path, monkeypatch):
+    cells = (".subckt qspd vdd vss refi refib refq refqb divi divib divq divqb vbp vbn vmid outp outn\n"
+             "N1 outp refi vss vss nmos_lvt nfin=2\n.ends qspd\n"
+             ".subckt ota vdd vss inp inn en gsel vbias out\nN1 out inp vss vss nmos_lvt nfin=2\n.ends ota\n")
+    cells += "".join(f".subckt {c} vdd vss a\nN1 a a vss vss nmos_lvt nfin=2\n.ends {c}\n"
+                     for c in mismatch.CELLS if c not in ("qspd", "ota"))
+
+    class Env:
+        netlist_text, dir, vdd, ndiv = cells, tmp_path, 0.7, 32
+        header, netlist = tmp_path / "h", tmp_path / "c"
+
+    nominal = {(g, x): (0.3e-9 if x == "rise" else 2.3e-9) for g in mismatch.SIGS for x in ("rise", "fall")}
+    levels = dict.fromkeys(mismatch.BIAS, 0.35)
+    monkeypatch.setattr(mismatch, "run_op", lambda env, body, name, options="": {"op_nom": 0.3, "xpd_nom.sp": 0.5})
+    truth = {}
+    decks = {}
+
+    def run(deck, folder, name="run", allow=(), tstop=None):
+        decks[name] = deck
+        shift = 1e-9 * len(decks)                      # each deck's own grid error, the same on its chains
+        out = []
+        for tag in re.findall(r"^\.meas tran i_(\S+) ", deck, re.M):
+            truth.setdefault(tag, 1e-7 * (sum(map(ord, tag)) % 17))
+            out.append(f"i_{tag} = {truth[tag] + shift:.9e}\nv_{tag} = {2 * truth[tag] + shift:.9e}")
+        return "\n".join(out)
+
+    monkeypatch.setattr(mismatch.common, "run_ngspice", run)
+    seeds = list(range(1, 11))
+    ch = mismatch.chains(Env(), nominal, seeds, levels)
+    names = {"nom", "late", "early"} | {f"q{s}" for s in seeds} | {f"l_{k}" for k in mismatch.BIAS}
+    names |= {f"{p}_{g}_{x}" for p in "ck" for g, x, _, _ in mismatch.EVENTS}
+    assert set(ch) == names
+    for t in names:
+        assert ch[t][0] - ch["nom"][0] == pytest.approx(truth[t] - truth["nom"], abs=1e-15)
+        assert ch[t][1] - ch["nom"][1] == pytest.approx(2 * (truth[t] - truth["nom"]), abs=1e-15)
+    assert len(decks) > 2 and all(re.search(r"^Xpd_nom ", d, re.M) for d in decks.values())
+    for d in decks.values():
+        held = set(re.findall(r"^\.subckt qspd_s(\d+) ", d, re.M))
+        used = set(re.findall(r"^Xpd_q(\d+) ", d, re.M))
+        assert held == used
+        moved = bool(re.search(r"^Xpd_(late|early|c_|k_)", d, re.M))
+        assert not (moved and re.search(r"^Xpd_(q\d|l_)", d, re.M))
+
+
+def test_ref_weights_against_each_decks_own_reference_unit(tmp_path, monkeypatch):
+    from qlk import variation
+    cells = (".subckt ref_ppf vdd vss ref ppi ppq ppl\nR1 ref ppi 1k\n.ends ref_ppf\n"
+             ".subckt ref_buf vdd vss in out outb\n"
+             + "".join(f"N{k} out in vss vss nmos_lvt nfin={2 + k}\n" for k in range(7)) + ".ends ref_buf\n")
+    cells += "".join(f".subckt {c} vdd vss a\nN1 a a vss vss nmos_lvt nfin=2\n.ends {c}\n"
+                     for c in mismatch.CELLS if c != "ref_buf")
+
+    class Env:
+        netlist_text, dir, vdd = cells, tmp_path, 0.7
+        header, netlist = tmp_path / "h", tmp_path / "c"
+
+    sigmas = [float(variation.sigma(2 + k)) for k in range(7)]
+    late = {k: (k - 3) * 1e-9 for k in range(7)}          # s per V on every edge of unit p<k>
+    monkeypatch.setattr(mismatch, "run_op", lambda env, body, name, options="": {"ref_0": 0.3, "xbi_0.x1": 0.35})
+
+    def run(deck, folder, name="run", allow=(), tstop=None):
+        grid = 1e-13 * int(name.split("_")[1])             # each deck's own grid error
+        out = []
+        for g, x, tag in re.findall(r"^\.meas tran e_(\w+?)_(rise|fall)_(\w+) ", deck, re.M):
+            t = 3e-9 + (0.1e-9 if x == "fall" else 0.0) + grid
+            if tag.startswith("p"):
+                t += late[int(tag[1:])] * sigmas[int(tag[1:])]
+            out.append(f"e_{g}_{x}_{tag} = {t + 16e-9:.12e}")
+        assert name != "ref_0" or "Xbq_n " in deck
+        return "\n".join(out)
+
+    monkeypatch.setattr(mismatch.common, "run_ngspice", run)
+    for size in (1, 3, 7):
+        nominal, weights = mismatch.ref_edges(Env(), size=size)
+        assert set(nominal) == {(g, x) for g in mismatch.SIGS[:4] for x in ("rise", "fall")}
+        assert nominal[("refi", "fall")] - nominal[("refi", "rise")] == pytest.approx(0.1e-9, abs=1e-18)
+        assert len(weights) == 7
+        for k, w in enumerate(weights):
+            assert set(w) == {(o, x) for o in ("out", "outb") for x in ("rise", "fall")}
+            assert all(v == pytest.approx(late[k], abs=1e-15) for v in w.values())
+    with pytest.raises(common.SimError):
+        mismatch.ref_edges(Env(), size=0)
+
+
+def cmp_cells():
+    return (".subckt cmp_sa vdd vss vctrl vref_lf ck az up\nN1 up ck vss vss nmos_lvt nfin=2\n.ends cmp_sa\n"
+            + "".join(f".subckt {c} vdd vss a\nN1 a a vss vss nmos_lvt nfin=2\n.ends {c}\n"
+                      for c in mismatch.CELLS if c != "cmp_sa"))
+
+
+def test_comparator_trips_found_in_decks_of_any_size(tmp_path, monkeypatch):
+    class Env:
+        netlist_text, dir, vdd = cmp_cells(), tmp_path, 0.7
+        header, netlist = tmp_path / "h", tmp_path / "c"
+
+    trips = {s: (0.37 * ((7 * s) % 11) - 1.9) * 1e-3 for s in range(11)}
+    monkeypatch.setattr(mismatch, "run_op", lambda env, body, name, options="": {"up_0": 0.0, "xc_0.n1": 0.3})
+    sizes = []
+
+    def run(deck, folder, name="run", allow=(), tstop=None):
+        dv = {int(s): float(v) for s, v in re.findall(r"^Vin_(\d+) vc_\d+ vref (\S+)", deck, re.M)}
+        sizes.append(len(dv))
+        return "\n".join(f"up{s} = {0.7 if v > trips[s] else 0.0}" for s, v in dv.items())
+
+    monkeypatch.setattr(mismatch.common, "run_ngspice", run)
+    lsb = 2 * mismatch.CMP_SPAN / 2 ** mismatch.CMP_BISECT
+    for size in (1, 4, 11):
+        sizes.clear()
+        got = mismatch.cmp_offsets(Env(), list(range(1, 11)), size=size)
+        assert got == pytest.approx([trips[s] for s in range(11)], abs=lsb / 2)
+        assert max(sizes) == size and len(sizes) == mismatch.CMP_BISECT * -(-11 // size)
+
+    def undecided(deck, folder, name="run", allow=(), tstop=None):
+        return run(deck, folder, name).replace("up3 = 0.0", "up3 = 0.35").replace("up3 = 0.7", "up3 = 0.35")
+
+    monkeypatch.setattr(mismatch.common, "run_ngspice", undecided)
+    with pytest.raises(common.SimError, match="copy 3"):
+        mismatch.cmp_offsets(Env(), list(range(1, 11)), size=4)
+
+
+def test_divider_edges_from_decks_of_any_size(tmp_path, monkeypatch):
+    cells = ".subckt div2_iq vdd vss ck divi divib divq divqb\nN1 divi ck vss vss nmos_lvt nfin=2\n.ends div2_iq\n"
+    cells += "".join(f".subckt {c} vdd vss a\nN1 a a vss vss nmos_lvt nfin=2\n.ends {c}\n"
+                     for c in mismatch.CELLS if c != "div2_iq")
+
+    class Env:
+        netlist_text, dir, vdd = cells, tmp_path, 0.7
+        header, netlist = tmp_path / "h", tmp_path / "c"
+
+    monkeypatch.setattr(mismatch, "run_op", lambda env, body, name, options="": {"ck_0": 0.7, "xdq_0.m": 0.1})
+    counts = []
+
+    def run(deck, folder, name="run", allow=(), tstop=None):
+        found = re.findall(r"^\.meas tran (e_(\w+?)_(rise|fall)_(\d+)) ", deck, re.M)
+        counts.append(len({s for *_, s in found}))
+        assert all(f"v(ck_{s})=0.7" in deck for *_, s in found)
+        return "\n".join(f"{n} = {2e-9 + int(s) * 1e-13 + (1e-10 if x == 'fall' else 0):.9e}" for n, g, x, s in found)
+
+    monkeypatch.setattr(mismatch.common, "run_ngspice", run)
+    for size in (1, 3):
+        counts.clear()
+        got = mismatch.div_edges(Env(), list(range(7)), size=size)
+        assert sorted(got) == list(range(7)) and max(counts) == size
+        for s in range(7):
+            assert got[s][("divq", "rise")] == pytest.approx(2e-9 + s * 1e-13, abs=1e-18)
+            assert got[s][("divib", "fall")] == pytest.approx(2.1e-9 + s * 1e-13, abs=1e-18)
+
+    def short(deck, folder, name="run", allow=(), tstop=None):
+        return run(deck, folder, name).replace("e_divq_rise_5 =", "e_divq_rise_5 = failed\nx =")
+
+    monkeypatch.setattr(mismatch.common, "run_ngspice", short)
+    with pytest.raises(common.SimError, match="e_divq_rise_5"):
+        mismatch.div_edges(Env(), list(range(7)), size=3)
+
+
+def test_groups_keep_order_and_refuse_no_size():
+    assert mismatch.groups(range(5), 2) == [[0, 1], [2, 3], [4]]
+    with pytest.raises(common.SimError):
+        mismatch.groups([1], 0)
+    assert mismatch.joined([{1: "a"}, {2: "b"}]) == {1: "a", 2: "b"}
+    with pytest.raises(common.SimError, match="two decks"):
+        mismatch.joined([{1: "a"}, {1: "b"}])

@@ -14,6 +14,7 @@ T = 1 / F_REF
 OTA_SPAN = 0.12          # V: 10 sigma of the offset; the transfer is near linear there, so 6 mV steps
 OTA_STEP = 6e-3
 OTA_TEMPS = (0, 100)
+OTA_A_DECK = 1           # copies a deck: a copy's time grows with its deck's size (doc/design-notes.md)
 
 
 def log(msg):
@@ -51,6 +52,24 @@ def copies(text, cell, seeds, instance_no=0):
 
 def suffix(seed, instance_no=0):
     return f"_s{seed}" + (f"i{instance_no}" if instance_no else "")
+
+
+def groups(tags, size):
+    """The copies `size` a deck, in order."""
+    if size < 1:
+        raise common.SimError(f"{size} copies a deck")
+    tags = list(tags)
+    return [tags[i:i + size] for i in range(0, len(tags), size)]
+
+
+def joined(parts):
+    """One dict from the decks' dicts, each copy once."""
+    out = {}
+    for d in parts:
+        if set(d) & set(out):
+            raise common.SimError(f"copies {sorted(set(d) & set(out))} in two decks")
+        out.update(d)
+    return out
 
 
 def copy_starts(op, tags, tag=0):
@@ -129,27 +148,32 @@ def ota_temps(env, temps=OTA_TEMPS):
     return [env.temp] + [float(t) for t in temps if float(t) != env.temp]
 
 
-def ota_offsets(env, seeds, gsels=(1, 0), temps=OTA_TEMPS):
+def ota_offsets(env, seeds, gsels=(1, 0), temps=OTA_TEMPS, size=None):
     """Input offsets (V) of the nominal OTA and of each seed's copy, and the resistance (ohm) seen at
     VCTRL (loop_filter with the OTA on): {(gsel, temp): (array, r_seen)}, each temperature of
     ota_temps() once.
 
     Output held at vdd/2 (VREF_LF, where the integral path holds VCTRL), inn on bias_cgm's VMID
-    (the detector's outputs rest there), the offset is inp - inn at zero output current."""
+    (the detector's outputs rest there), the offset is inp - inn at zero output current.  The
+    copies run `size` (OTA_A_DECK) a deck, each deck with its own bias_cgm, the decks side by side;
+    the nominal's deck also holds the filter."""
     text = env.netlist_text
     shared = ["Vdd vdd 0 {vdd}", "Vref vref 0 {vdd/2}",
               instance(text, "b", "bias_cgm", {"vdd": "vdd", "vss": "0", "en": "vdd", "vbn": "vbn",
                                               "vbp": "vbp", "vbias": "vbias", "vmid": "vmid"}),
               f"Vd vd 0 {-OTA_SPAN}", "Ep inp vmid vd 0 1"]
     # the filter's resistance seen at VCTRL with the OTA on: nominal OTA into loop_filter
-    shared += [instance(text, "of", "ota", {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "vmid", "en": "vdd",
-                                             "gsel": "gsel", "vbias": "vbias", "out": "lfin"}),
-               "Vpark park 0 0",
-               instance(text, "lf", "loop_filter", {"vdd": "vdd", "vss": "0", "in": "lfin", "park": "park",
-                                                     "vmid": "vlf_ref", "vref": "vlf_ref", "vref_lf": "vlf_ref",
-                                                     "vctrl": "vctrl"}),
-               "Elf dlf 0 vctrl vlf_ref 1"]
+    filt = [instance(text, "of", "ota", {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "vmid", "en": "vdd",
+                                          "gsel": "gsel", "vbias": "vbias", "out": "lfin"}),
+            "Vpark park 0 0",
+            instance(text, "lf", "loop_filter", {"vdd": "vdd", "vss": "0", "in": "lfin", "park": "park",
+                                                  "vmid": "vlf_ref", "vref": "vlf_ref", "vref_lf": "vlf_ref",
+                                                  "vctrl": "vctrl"}),
+            "Elf dlf 0 vctrl vlf_ref 1"]
     tags = [0] + list(seeds)
+    decks = groups(tags, OTA_A_DECK if size is None else size)
+    here = ota_temps(env, temps)
+    cases = [(g, t) for g in gsels for t in here]
 
     def unit(s):
         return [instance(text, f"o_{s}", "ota", {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "vmid",
@@ -160,36 +184,55 @@ def ota_offsets(env, seeds, gsels=(1, 0), temps=OTA_TEMPS):
     # every sweep's first point from the nominal copy's at that gsel: from scratch it took
     # dynamic gmin stepping, most of the run's time
     folder = Path(env.dir) / "mismatch_ota"
-    cases = []
-    for g in gsels:
-        level = [f"Vgsel gsel 0 {env.vdd if g else 0}"]
-        op = run_op(env, "\n".join(shared + level + unit(0)), f"ota_nominal_g{g}")
-        lines = [common.deck_head(env, "mismatch: OTA input offset").rstrip(), copies(text, "ota", seeds)]
-        lines += shared + level
-        for s in tags:
+    ops = {g: run_op(env, "\n".join(shared + filt + [f"Vgsel gsel 0 {env.vdd if g else 0}"] + unit(0)),
+                     f"ota_nominal_g{g}") for g in gsels}
+
+    def run(g, n, group):
+        with_filter = 0 in group
+        start = copy_starts(ops[g], group)
+        if not with_filter:
+            start = {k: v for k, v in start.items() if not filter_node(k)}
+        lines = [common.deck_head(env, "mismatch: OTA input offset").rstrip(),
+                 copies(text, "ota", [s for s in group if s])]
+        lines += shared + (filt if with_filter else []) + [f"Vgsel gsel 0 {env.vdd if g else 0}"]
+        for s in group:
             lines += unit(s)
-        lines.append(card(".nodeset", copy_starts(op, tags)))
+        lines.append(card(".nodeset", start))
         ctl = [".control", "set wr_singlescale"]
-        for t in ota_temps(env, temps):
+        for t in here:
             ctl.append(f"option temp={t:g}")
             ctl.append(f"dc vd {-OTA_SPAN} {OTA_SPAN} {OTA_STEP}")
-            ctl.append(f"wrdata ota_{len(cases)}.dat " + " ".join(f"i(vo_{s})" for s in tags) + " v(dlf)")
-            cases.append((g, t))
+            ctl.append(f"wrdata ota_{cases.index((g, t))}_{n}.dat " + " ".join(f"i(vo_{s})" for s in group)
+                       + (" v(dlf)" if with_filter else ""))
         ctl += ["rusage", ".endc", ".end", ""]
-        common.run_ngspice("\n".join(lines + ctl), folder, f"ota_g{g}")
+        common.run_ngspice("\n".join(lines + ctl), folder, f"ota_g{g}_{n}")
+
+    common.side_by_side([lambda g=g, n=n, group=group: run(g, n, group)
+                         for g in gsels for n, group in enumerate(decks)])
     out = {}
     for k, case in enumerate(cases):
-        tab = read_table(folder / f"ota_{k}.dat", 2 + len(tags))
-        x = tab[:, 0]
-        offs = np.array([zero_crossing(x, tab[:, j + 1]) for j in range(len(tags))])
+        tabs = [read_table(folder / f"ota_{k}_{n}.dat", 1 + len(group) + (0 in group))
+                for n, group in enumerate(decks)]
+        x = tabs[0][:, 0]
+        if any(len(t) != len(x) or not np.allclose(t[:, 0], x, rtol=0, atol=1e-9) for t in tabs):
+            raise common.SimError(f"OTA sweeps of case {case} on different points")
+        offs = np.array([zero_crossing(x, t[:, j + 1]) for t, group in zip(tabs, decks) for j in range(len(group))])
         # resistance seen at VCTRL: filter voltage over the nominal OTA's short-circuit current
         near = np.abs(x - offs[0]) <= 2.5 * OTA_STEP
-        g_lf = np.polyfit(x[near], tab[near, -1], 1)[0]
-        g_sc = np.polyfit(x[near], tab[near, 1], 1)[0]
+        g_lf = np.polyfit(x[near], tabs[0][near, -1], 1)[0]
+        g_sc = np.polyfit(x[near], tabs[0][near, 1], 1)[0]
         if g_lf <= 0 or g_sc <= 0:
             raise common.SimError(f"OTA the wrong way round: {g_lf:.4g} V/V into the filter, {g_sc:.4g} A/V")
         out[case] = (offs, g_lf / g_sc)
     return out
+
+
+FILTER_NETS = ("lfin", "park", "vlf_ref", "vctrl", "dlf")
+
+
+def filter_node(name):
+    """True for a node of the OTA bench's filter part (its OTA xof, loop_filter xlf and their nets)."""
+    return name.startswith(("xof.", "xlf.")) or name in FILTER_NETS
 
 
 VOC = 0.632              # open-circuit peak of 0 dBm available from 50 ohm
@@ -198,8 +241,10 @@ REF_CYCLES = 5           # the last is read; from the 4th to the 5th the weights
                          # 0.8 and 0.7 ps (their self-bias settles with Rf*Cf = 10 ns), the others < 0.1 ps
 DIV_SETTLE = 1           # clock cycles (500 MHz) before the read reference cycle: the next one reads the
                          # same edge offsets to the printed 0.01 ps
+REF_A_DECK = 4           # perturbed units a deck, beside the deck's own reference unit
 REF_STEP = 2e-12         # largest step: against 1 ps no transistor's edge shift moved by more than the printed 0.1 ps
 DIV_STEP = 2e-12
+DIV_A_DECK = 1           # copies a deck
 SIGS = ["refi", "refib", "refq", "refqb", "divi", "divib", "divq", "divqb"]
 TR = 5e-12               # 0-100 % edges of the chains' ideal pulses
 LOAD = """.subckt qlk_gate vdd vss g
@@ -246,50 +291,59 @@ def ref_unit(text, tag, model, both):
     return lines, nets
 
 
-def ref_edges(env):
+def ref_edges(env, size=None):
     """Nominal REF edges {(signal, sense): s} and each transistor's weight: a list, per device,
-    of {(out|outb, sense): seconds per volt of its DELVTRAND}."""
+    of {(out|outb, sense): seconds per volt of its DELVTRAND}.  The perturbed units run `size`
+    (REF_A_DECK) a deck, each deck with its own reference unit r, the decks side by side."""
     text = env.netlist_text
     sigmas = [float(variation.sigma(f)) for _, f in variation.devices(text, "ref_buf")]
-    models = "".join(variation.perturb(text, "ref_buf", k, v, f"_p{k}") for k, v in enumerate(sigmas))
-    units = [("n", "ref_buf", True), ("r", "ref_buf", False)] + \
-        [(f"p{k}", f"ref_buf_p{k}", False) for k in range(len(sigmas))]
-    head = [LOAD, models, "Vdd vdd 0 {vdd}"]
+    models = [variation.perturb(text, "ref_buf", k, v, f"_p{k}") for k, v in enumerate(sigmas)]
     t_stop, t_read = REF_CYCLES * T, (REF_CYCLES - 1) * T
     # a buffer at rest is a chain of inverters at their trip points: the nominal unit's operating
     # point needs a 1 Tohm shunt on every node (1 pA) and more iterations, and a copy's often
     # does not converge at all; every unit starts from the nominal's (uic).  Only a first-stage
     # device moves the self-bias, which then settles with Rf*Cf
     lines, _ = ref_unit(text, "0", "ref_buf", True)
-    op = run_op(env, "\n".join(head + ["Vsrc src 0 0"] + lines), "ref_nominal", ".option rshunt=1e12 itl1=2000")
+    op = run_op(env, "\n".join([LOAD, "".join(models), "Vdd vdd 0 {vdd}", "Vsrc src 0 0"] + lines), "ref_nominal",
+                ".option rshunt=1e12 itl1=2000")
     op = {k: v for k, v in op.items() if "#" not in k and k not in ("vdd", "src") and re.search(r"_0(\.|$)", k)}
-    body, meas, start = [], [], {}
-    for tag, model, both in units:
-        lines, nets = ref_unit(text, tag, model, both)
-        for k, v in op.items():
-            if both or not re.match(r"(xbq|refq|xlrefq|ppq)", k):
-                start[re.sub(r"_0(\.|$)", rf"_{tag}\1", k)] = v
-        body += lines
-        for g in nets:
-            for x in ("rise", "fall"):
-                meas.append(f".meas tran e_{g}_{x}_{tag} WHEN v({g}_{tag})={env.vdd / 2:.6g} {x.upper()}=1 "
-                            f"TD={t_read:.6e}")
-    deck = "\n".join([common.deck_head(env, "mismatch: reference buffer edges").rstrip()] + head + [
-        f"Bsrc src 0 V = {VOC}*sin(2*pi*{F_REF:g}*time)*(time < {REF_RAMP * T:g} ? "
-        f"0.5*(1-cos(pi*time/{REF_RAMP * T:g})) : 1)"] + body + meas + [
-        ".ic " + " ".join(f"v({k})={v:.9g}" for k, v in sorted(start.items())),
-        ".option method=trap", ".control", f"tran {REF_STEP:g} {t_stop:.6e} 0 {REF_STEP:g} uic",
-        common.END_MARK, "rusage", ".endc", ".end", ""])
-    m = common.parse_meas(common.run_ngspice(deck, Path(env.dir) / "mismatch_edges", "ref", tstop=t_stop))
-    names = [f"e_{g}_{x}_n" for g in SIGS[:4] for x in ("rise", "fall")]
-    names += [f"e_{g}_{x}_{u[0]}" for u in units[1:] for g in ("refi", "refib") for x in ("rise", "fall")]
-    common.need(m, *names)
-    nominal = {(g, x): m[f"e_{g}_{x}_n"] for g in SIGS[:4] for x in ("rise", "fall")}
-    weights = []
-    for k, sg in enumerate(sigmas):
-        weights.append({(o, x): wrap(m[f"e_{g}_{x}_p{k}"] - m[f"e_{g}_{x}_r"], T) / sg
-                        for o, g in (("out", "refi"), ("outb", "refib")) for x in ("rise", "fall")})
-    return nominal, weights
+
+    def run(n, ks):
+        units = ([("n", "ref_buf", True)] if n == 0 else []) + [("r", "ref_buf", False)] + \
+            [(f"p{k}", f"ref_buf_p{k}", False) for k in ks]
+        body, meas, start = [], [], {}
+        for tag, model, both in units:
+            lines, nets = ref_unit(text, tag, model, both)
+            for k, v in op.items():
+                if both or not re.match(r"(xbq|refq|xlrefq|ppq)", k):
+                    start[re.sub(r"_0(\.|$)", rf"_{tag}\1", k)] = v
+            body += lines
+            for g in nets:
+                for x in ("rise", "fall"):
+                    meas.append(f".meas tran e_{g}_{x}_{tag} WHEN v({g}_{tag})={env.vdd / 2:.6g} {x.upper()}=1 "
+                                f"TD={t_read:.6e}")
+        deck = "\n".join([common.deck_head(env, "mismatch: reference buffer edges").rstrip(), LOAD,
+                          "".join(models[k] for k in ks), "Vdd vdd 0 {vdd}",
+                          f"Bsrc src 0 V = {VOC}*sin(2*pi*{F_REF:g}*time)*(time < {REF_RAMP * T:g} ? "
+                          f"0.5*(1-cos(pi*time/{REF_RAMP * T:g})) : 1)"] + body + meas + [
+            ".ic " + " ".join(f"v({k})={v:.9g}" for k, v in sorted(start.items())),
+            ".option method=trap", ".control", f"tran {REF_STEP:g} {t_stop:.6e} 0 {REF_STEP:g} uic",
+            common.END_MARK, "rusage", ".endc", ".end", ""])
+        m = common.parse_meas(common.run_ngspice(deck, Path(env.dir) / "mismatch_edges", f"ref_{n}", tstop=t_stop))
+        names = [f"e_{g}_{x}_n" for g in SIGS[:4] for x in ("rise", "fall")] if n == 0 else []
+        names += [f"e_{g}_{x}_{u[0]}" for u in units if u[0] != "n" for g in ("refi", "refib") for x in ("rise", "fall")]
+        common.need(m, *names)
+        return m
+
+    decks = groups(range(len(sigmas)), REF_A_DECK if size is None else size)
+    runs = common.side_by_side([lambda n=n, ks=ks: run(n, ks) for n, ks in enumerate(decks)])
+    nominal = {(g, x): runs[0][f"e_{g}_{x}_n"] for g in SIGS[:4] for x in ("rise", "fall")}
+    weights = {}
+    for m, ks in zip(runs, decks):
+        for k in ks:
+            weights[k] = {(o, x): wrap(m[f"e_{g}_{x}_p{k}"] - m[f"e_{g}_{x}_r"], T) / sigmas[k]
+                          for o, g in (("out", "refi"), ("outb", "refib")) for x in ("rise", "fall")}
+    return nominal, [weights[k] for k in range(len(sigmas))]
 
 
 def ref_deviations(text, weights, seed):
@@ -314,35 +368,41 @@ def div_unit(text, s):
     return lines + [f"Xl{g}_{s} vdd 0 {n[g]} qlk_gate" for g in SIGS[4:]]
 
 
-def div_edges(env, seeds):
+def div_edges(env, seeds, size=None):
     """{seed: {(signal, sense): s}}: each seed's div2_iq (0: nominal) behind a 3-fin driver of an
     ideal 500 MHz clock, outputs on detector gates; the reference cycle after DIV_SETTLE clock cycles.
     The copies' latches hold at rest: their joint operating point does not converge, so every
-    copy starts from the nominal's (uic), which also starts them all in one phase."""
+    copy starts from the nominal's (uic), which also starts them all in one phase.  `size`
+    (DIV_A_DECK) copies a deck, the decks side by side."""
     text = env.netlist_text
     t_read = DIV_SETTLE * T / 2
     t_stop = t_read + T
-    head = [LOAD, copies(text, "div2_iq", [s for s in seeds if s]), "Vdd vdd 0 {vdd}"]
     clock = f"Vpin pin 0 PULSE(0 {{vdd}} 0.25n 12p 12p {T / 4 - 12e-12:.6e} {T / 2:.6e})"
-    op = run_op(env, "\n".join(head + [clock] + div_unit(text, 0)), "div_nominal", ".option rshunt=1e12 itl1=2000")
+    op = run_op(env, "\n".join([LOAD, "Vdd vdd 0 {vdd}", clock] + div_unit(text, 0)), "div_nominal",
+                ".option rshunt=1e12 itl1=2000")
     op = {k: v for k, v in op.items() if "#" not in k and k not in ("vdd", "pin") and re.search(r"_0(\.|$)", k)}
-    lines, start = head + [clock], {}
     sigs = SIGS[4:]
-    for s in seeds:
-        lines += div_unit(text, s)
-        start.update({re.sub(r"_0(\.|$)", rf"_{s}\1", k): v for k, v in op.items()})
-        for g in sigs:
-            for x in ("rise", "fall"):
-                lines.append(f".meas tran e_{g}_{x}_{s} WHEN v({g}_{s})={env.vdd / 2:.6g} {x.upper()}=1 "
-                             f"TD={t_read:.6e}")
-    lines += [".ic " + " ".join(f"v({k})={v:.9g}" for k, v in sorted(start.items())),
-              ".option method=trap", ".control", f"tran {DIV_STEP:g} {t_stop:.6e} 0 {DIV_STEP:g} uic",
-              common.END_MARK, "rusage", ".endc", ".end", ""]
-    m = common.parse_meas(common.run_ngspice("\n".join([common.deck_head(env, "mismatch: divider edges").rstrip()]
-                                                        + lines), Path(env.dir) / "mismatch_edges", "div",
-                                             tstop=t_stop))
-    common.need(m, *[f"e_{g}_{x}_{s}" for s in seeds for g in sigs for x in ("rise", "fall")])
-    return {s: {(g, x): m[f"e_{g}_{x}_{s}"] for g in sigs for x in ("rise", "fall")} for s in seeds}
+
+    def run(n, group):
+        lines, start = [LOAD, copies(text, "div2_iq", [s for s in group if s]), "Vdd vdd 0 {vdd}", clock], {}
+        for s in group:
+            lines += div_unit(text, s)
+            start.update({re.sub(r"_0(\.|$)", rf"_{s}\1", k): v for k, v in op.items()})
+            for g in sigs:
+                for x in ("rise", "fall"):
+                    lines.append(f".meas tran e_{g}_{x}_{s} WHEN v({g}_{s})={env.vdd / 2:.6g} {x.upper()}=1 "
+                                 f"TD={t_read:.6e}")
+        lines += [".ic " + " ".join(f"v({k})={v:.9g}" for k, v in sorted(start.items())),
+                  ".option method=trap", ".control", f"tran {DIV_STEP:g} {t_stop:.6e} 0 {DIV_STEP:g} uic",
+                  common.END_MARK, "rusage", ".endc", ".end", ""]
+        m = common.parse_meas(common.run_ngspice("\n".join([common.deck_head(env, "mismatch: divider edges").rstrip()]
+                                                            + lines), Path(env.dir) / "mismatch_edges", f"div_{n}",
+                                                 tstop=t_stop))
+        common.need(m, *[f"e_{g}_{x}_{s}" for s in group for g in sigs for x in ("rise", "fall")])
+        return {s: {(g, x): m[f"e_{g}_{x}_{s}"] for g in sigs for x in ("rise", "fall")} for s in group}
+
+    decks = groups(seeds, DIV_A_DECK if size is None else size)
+    return joined(common.side_by_side([lambda n=n, g=g: run(n, g) for n, g in enumerate(decks)]))
 
 
 def bias_levels(env, seeds):
@@ -373,6 +433,7 @@ CHAIN_STEP = 40e-12      # largest time step: the pulses' corners are breakpoint
                          # sets the step at the edges (against 10 ps no balance moved by 1 fs)
 DELTA = 5e-12            # DIV late or early, and each single edge late, for the weights
 DBIAS = 2e-3             # V on one bias line, for its weight
+CHAINS_A_DECK = 4        # chains a deck, beside the deck's own nom
 
 
 # a signal's edge with its complement's coincident one: they move together under mismatch, and
@@ -459,16 +520,20 @@ def chains(env, nominal, seeds, levels):
     # every chain's operating point from the nominal one's: from scratch it took dynamic gmin
     # stepping, a fifth of the run
     op = run_op(env, "\n".join(shared + chain(text, "nom", env.vdd, place, gsel)), "chain_nominal")
-    # the chains on the nominal's edges and those with an edge moved in two decks, each with its
-    # own nom: a deck's time points follow the edges of all its chains, and the moved edges
-    # nearly double them (1049 against 560 at tt)
+    # the chains on the nominal's edges and those with an edge moved in separate decks, each with
+    # its own nom: a deck's time points follow the edges of all its chains, and the moved edges
+    # nearly double them (1049 against 560 at tt).  The moved chains stay in one deck: split, each
+    # deck had fewer points (614 to 749) and the slope moved by 0.25 %
     moved = [(t, kw) for t, kw in plan if "d" in kw or "shift" in kw]
-    decks = {"chains": [(t, kw) for t, kw in plan if (t, kw) not in moved], "chains_moved": plan[:1] + moved}
-    out = []
-    for name, group in decks.items():
+    rest = [(t, kw) for t, kw in plan[1:] if (t, kw) not in moved]
+    decks = {f"chains_{n}": plan[:1] + g for n, g in enumerate(groups(rest, CHAINS_A_DECK))}
+    decks["chains_moved"] = plan[:1] + moved
+
+    def run(name, group):
         lines = [common.deck_head(env, "mismatch: detector and OTA chains").rstrip()]
-        if any("qspd" in kw for _, kw in group):
-            lines.append(copies(text, "qspd", seeds))
+        own = [s for s in seeds if any(kw.get("qspd") == f"qspd{suffix(s)}" for _, kw in group)]
+        if own:
+            lines.append(copies(text, "qspd", own))
         lines += shared
         for tag, kw in group:
             lines += chain(text, tag, env.vdd, place, gsel, **kw)
@@ -482,8 +547,9 @@ def chains(env, nominal, seeds, levels):
         tags = [t for t, _ in group]
         i = common.need(m, *[f"i_{t}" for t in tags])
         v = common.need(m, *[f"v_{t}" for t in tags])
-        out.append({t: (a, b) for t, a, b in zip(tags, i, v)})
-    return rebase(out)
+        return {t: (a, b) for t, a, b in zip(tags, i, v)}
+
+    return rebase(common.side_by_side([lambda n=n, g=g: run(n, g) for n, g in decks.items()]))
 
 
 def rebase(decks):
@@ -509,6 +575,8 @@ CMP_AZ_FALL = 0.1e-9     # az (REF_Ib) falls, then ck (REF_CK_LATE) rises T/8 la
                          # copies rest at their operating point
 CMP_CK_RISE = CMP_AZ_FALL + T / 8
 CMP_READ = CMP_CK_RISE + 0.5e-9     # the latch decides in under 70 ps at 10 mV (comparator bench)
+CMP_A_DECK = 31          # copies a deck, all in one: in decks of 4 the nominal's first decision (dv = 0,
+                         # about its trip) came out the other way
 
 
 CMP_SHARED = ["Vdd vdd 0 {vdd}", "Vref vref 0 {vdd/2}",
@@ -539,33 +607,42 @@ def cmp_deck(env, seeds, dv, start=None):
     return "\n".join(lines)
 
 
-def cmp_offsets(env, seeds):
-    """Trip point (V, vctrl - vref where up turns 1) of the nominal comparator and each seed's copy."""
+def cmp_offsets(env, seeds, size=None):
+    """Trip point (V, vctrl - vref where up turns 1) of the nominal comparator and each seed's copy,
+    `size` (CMP_A_DECK) copies a deck, each deck's bisection beside the others'."""
     seeds = [0] + list(seeds)
-    lo = {s: -CMP_SPAN for s in seeds}
-    hi = {s: CMP_SPAN for s in seeds}
     # each step's operating point from the nominal copy's: from scratch it took dynamic gmin
     # stepping, a third of each step
     op = run_op(env, "\n".join(CMP_SHARED + cmp_unit(env.netlist_text, 0, 0.0)), "cmp_nominal")
-    start = copy_starts(op, seeds)
-    for k in range(CMP_BISECT):
-        mid = {s: 0.5 * (lo[s] + hi[s]) for s in seeds}
-        log_text = common.run_ngspice(cmp_deck(env, seeds, mid, start), Path(env.dir) / "mismatch_cmp", f"step{k}")
-        up = common.need(common.parse_meas(log_text), *[f"up{s}" for s in seeds])
-        for s, u in zip(seeds, up):
-            if 0.1 * env.vdd < u < 0.9 * env.vdd:
-                raise common.SimError(f"comparator copy {s}: no clean decision (up = {u:.3f} V)")
-            if u > env.vdd / 2:
-                hi[s] = mid[s]
-            else:
-                lo[s] = mid[s]
+
+    def bisect(n, group):
+        lo = {s: -CMP_SPAN for s in group}
+        hi = {s: CMP_SPAN for s in group}
+        start = copy_starts(op, group)
+        for k in range(CMP_BISECT):
+            mid = {s: 0.5 * (lo[s] + hi[s]) for s in group}
+            log_text = common.run_ngspice(cmp_deck(env, group, mid, start), Path(env.dir) / "mismatch_cmp",
+                                          f"deck{n}_step{k}")
+            up = common.need(common.parse_meas(log_text), *[f"up{s}" for s in group])
+            for s, u in zip(group, up):
+                if 0.1 * env.vdd < u < 0.9 * env.vdd:
+                    raise common.SimError(f"comparator copy {s}: no clean decision (up = {u:.3f} V)")
+                if u > env.vdd / 2:
+                    hi[s] = mid[s]
+                else:
+                    lo[s] = mid[s]
+        return {s: (lo[s], hi[s]) for s in group}
+
+    decks = groups(seeds, CMP_A_DECK if size is None else size)
+    ends = joined(common.side_by_side([lambda n=n, g=g: bisect(n, g) for n, g in enumerate(decks)]))
     lsb = 2 * CMP_SPAN / 2 ** CMP_BISECT
     out = []
     for s in seeds:
-        if hi[s] > CMP_SPAN - 1.5 * lsb or lo[s] < -CMP_SPAN + 1.5 * lsb:
+        lo, hi = ends[s]
+        if hi > CMP_SPAN - 1.5 * lsb or lo < -CMP_SPAN + 1.5 * lsb:
             raise common.SimError(f"comparator copy {s}: trip at the end of +-{CMP_SPAN * 1e3:.0f} mV "
                                   "(outside the search, or the comparator is the wrong way round)")
-        out.append(0.5 * (lo[s] + hi[s]))
+        out.append(0.5 * (lo + hi))
     return np.array(out)
 
 
