@@ -357,6 +357,7 @@ def test_chains_in_several_decks_give_each_chain_against_its_own_nom(tmp_path, m
         return "\n".join(out)
 
     monkeypatch.setattr(mismatch.common, "run_ngspice", run)
+    monkeypatch.setattr(mismatch, "CHAINS_A_DECK", 4)
     seeds = list(range(1, 11))
     ch = mismatch.chains(Env(), nominal, seeds, levels)
     names = {"nom", "late", "early"} | {f"q{s}" for s in seeds} | {f"l_{k}" for k in mismatch.BIAS}

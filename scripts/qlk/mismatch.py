@@ -433,7 +433,8 @@ CHAIN_STEP = 40e-12      # largest time step: the pulses' corners are breakpoint
                          # sets the step at the edges (against 10 ps no balance moved by 1 fs)
 DELTA = 5e-12            # DIV late or early, and each single edge late, for the weights
 DBIAS = 2e-3             # V on one bias line, for its weight
-CHAINS_A_DECK = 4        # chains a deck, beside the deck's own nom
+CHAINS_A_DECK = 34       # chains a deck beside its own nom, all in one: in decks of four they took 70.2 s
+                         # against 59.7 s run beside it, 63.4 against 87.5 s under a heavier load
 
 
 # a signal's edge with its complement's coincident one: they move together under mismatch, and
