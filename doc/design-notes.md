@@ -1879,3 +1879,117 @@ ring bench, standby_clears_fine the model bench (30 to 60 minutes).
     at ss, the model by 2.9 / 0.3 % and 5.1 / 5.4 % (about 7 ps less at ss); at ff both were
     within 0.3 % (errors 12.4 and 19.0 %, met). Settling time agreed within a cycle everywhere. A
     loop delay or a pole that the model lacks would do this; not analysed, no attempt made.
+
+## CI within 60 minutes, and the logic's flow
+
+The clean-clone `.ci/run` took 79 min 43 s on an otherwise idle 8-core machine (582 minutes of
+CPU, up to 21 simulators at once). The cuts below were each made on one bench at one corner, with
+the machine shared by other working runs, so their CPU figures are user and system seconds from
+`/usr/bin/time` and their wall times are not comparable; point and Newton-iteration counts, which
+do not depend on the load, back the larger claims. Every figure named was compared before and
+after at that corner; the whole run's before and after is in the README.
+
+55. **More simulators than cores.** signoff runs benches side by side and each bench started up to
+    three simulators of its own (six on idle cores), so the machine carried up to 21 at once.
+    Fix: every simulator the project starts takes one of the machine's cores first
+    (`common.Cores`, one lock file a core under the temporary folder, shared by every bench
+    process; a lock dies with its process), the loop bench's runs and its model side ahead of
+    other waiters; a bench may take as many simulators as there are cores while cores are idle.
+    The CPU of each simulator process (user and system, from the kernel at its end) goes into its
+    folder's `simulators.tsv`, the bench's own Python beside it; `scripts/cputime.py` adds them up
+    by bench and point from a sign-off run's folder, and `make test` prints that table.
+56. **The loop's codes searched all sixteen bands.** `ring.find_codes` measured fine 128 on every
+    band before searching: 22 runs, 111,000 to 152,000 points, 311 to 548 s of CPU. Fix (f6208cc):
+    only the bands about the target, then `ring.search` with the others as NaN (a re-centring onto
+    one falls back to the whole table): 8 or 9 runs, 30,000 to 37,000 points, 82 to 142 s. The
+    codes equal the whole table's at all six points (tt 7/157 and 5/156, ss 1/168 and 0/126, ff
+    13/169 and 11/164, N = 28 / 32, runs of the merged code). The ring bench's own
+    `find_codes` (for `make budget`) got the same cut another way (item 60) and gives 11/163 at
+    ff, N = 32: one code off the whole table's, so the loop keeps its own search.
+57. **The ring bench's step follows the runs before it.** Its step comes from a guess of f that
+    depends on which codes already ran in the process: at tt, 8 GHz the same codes read 0.014 to
+    0.018 % apart at 2.275 and 2.5 ps. So the loop's fit does not reuse the search's runs; its nine
+    runs now go side by side. At tt, N = 32 that moved code 158's fit point from 7.97859 to
+    7.98003 GHz and the settling run's figures by at most 0.03 ps (window 3.94 against 3.92 ps,
+    phase error 1.681 against 1.651 ps, spur at f_ref -61.08 against -61.11 dBc).
+58. **The check run spent 45 % of its points before its release.** At ss, N = 28, 23,141 of 51,048
+    points came before the release at 46.2 ns. Fix (d404d40): the reference starts at 180°, the
+    reset ends at 1 ns and the bias settle is 7 cycles (the override's last write lands on the
+    sixth edge; 6 starts a band search, shown by an Icarus bench in tests/cases), so the release
+    comes on the eighth edge at 30 ns and the run ends at 84 ns: 42,051 points, every figure and
+    the ten cycles' counts equal (28 in each, offset +61.5 -> -8.2 ps against +59.6 -> -8.0 ps).
+    Tried and dropped: ref_ppf and ref_buf started from the settling run's end (`wrnodev`); under
+    the supply ramp REF_I then settled more slowly than from the trip-point presets.
+59. **The loop's model measured a whole ring table for a run at fixed codes.** `model.extract`
+    with the loop's preset ran 59 ring runs; the step response and jitter transfer visit only the
+    preset band, fine codes within ±1 of the preset and the corner's temperature (records
+    byte-identical with every other table entry set wrong). Fix (8588388, 3513352): the preset
+    band alone (20 runs), and at N = 32 no OTA transients at the N = 28 gain; the model's ring
+    stops on a band, code or temperature its table does not hold, and its OTA on a gain whose
+    curve it lacks. At ff, N = 32 the extract went from about 980 to 435 s of CPU. At tt, N = 32
+    the loop then waited 753 s after its check run for the jitter's kick runs on the model side's
+    one core: the model side now takes three simulators (first to free cores).
+60. **The ring bench's temperature ends ran the corner's whole search again.** A run at a
+    temperature end other than the corner's own ran all 16 bands at fine 128, which no row reads
+    there, and each hold's fine code at the other end started from new end-code runs. Fix
+    (4f89332): only the bands about the two targets, each on its half-table's step and length,
+    and the hold from the band's curve scaled through its fixed-code run. tt, 0 °C: 179,000 ->
+    92,000 points, 425 -> 265 s of CPU, every figure equal; ss, 0 °C and ff, 100 °C equal to the
+    README but drift_hold_8g0 at ff, 100 °C 0.6412 -> 0.6413 (its two codes now run in different
+    pairs). At tt's own 25 °C, where the range, Kvco and hold rows are not stated, only the 8 GHz
+    search runs (the carries, LSB and power stand on it): 551 -> 384 s, the figures still printed
+    equal (fine_pos_7g0, kvco and the holds are no longer printed there).
+61. **The comparator bench ran every part at all nine points.** The offset, delay and kickback rows
+    are judged at the corner's own temperature, cmp_vref_gap only at 0 and 100 °C. Fix (55f8651):
+    each run does what its temperature judges. tt: 239 -> 75 s; tt, 0 °C: 186 s, vref_gap
+    0.1151 mV as before.
+62. **The divider's 2 ps cap on the f_max runs is needed.** 50 steps an input period (10 ps at
+    2 GHz) stopped div78_tspc's 2 GHz run with "Timestep too small" at 0.524 ns on node ck (tt).
+    Not changed.
+63. **The model bench's CPU by part.** At ff (a307b22, load about 8): 2,075 s of CPU: kick runs 840 s
+    (4 runs), ring table 696 s (72 runs), detector transients 423 s (36 runs, two at ff rerun at
+    5 ps), comparator offset search 49 s, Verilator build 39 s, six model runs 6.4 s. Each kick run
+    carried its own reference copy, 11 copies for 7 kicked nodes; all runs have the same time
+    points, and their references agree to 0.1 fs a crossing. Fix (800943f): one reference copy,
+    three runs of 3, 3 and 2 vcos: 840 -> 652 s, jitter 2.4689 ps and every term equal (ring
+    0.8107 -> 0.8108, bias 2.1520 -> 2.1519 ps). Fewer kicks (16), a shorter gap and settle, or 100
+    steps a cycle each moved the bias term by 0.5 to 1 % (jitter 2.449 to 2.459 against 2.469 ps):
+    not taken. The ring-table runs are 14 % longer on average than their count needs, as
+    `ring._guess` bounds them at 0.8 and 1.2 of the tt curve: open.
+64. **Copies in one deck iterate as often as the worst.** The buffer bench ran the nominal and its
+    30 seeds as 31 free-running vcos (7.59 to 8.44 GHz) in one deck: 2,398 points, 11,989 Newton
+    iterations and 372 s, against 8,899 iterations and 6.1 s for the nominal alone, since every
+    point iterates each copy until the slowest converges. Fix (8d0d081): one copy a deck, side by
+    side, a deck that stops rerunning alone at 2/3 of the step: tt, N = 32 360 -> 234 s of CPU, every
+    figure equal to the printed digit (duty 48.98 / 50.79 %, edge 10.72 ps). In the mismatch bench
+    a copy's time grew with its deck even at equal iterations (the divider 3.0 s a copy among 31,
+    2.1 s alone); the OTA sweeps and dividers now go one a deck and the perturbed reference units
+    four a deck beside their own reference (a997303, 216d53a): tt about 452 -> 370 s,
+    phase_error_3sigma 92.91 -> 92.93 ps, the reference share +0.02 ps, ota_offset equal. Kept in
+    one deck: the moved chains (split, the detector slope moved 0.25 %), the comparator (in decks of
+    four the nominal's first decision, at its trip, went the other way) and the nominal-edge
+    chains (no gain).
+65. **The logic's flow spends most of its time in the detailed router.** `signoff sim` of the flow
+    bench on a clean clone of 42c4851: 1,298 s of CPU, 938 s of it in the detailed router, whose
+    passes left 611 -> 39 -> 29 -> 2 -> 2 -> 0 violations (the last pass 172 s for two). Lower
+    placement densities (0.50, 0.40) and one-site padding did not shorten routing. Kept: the
+    router on two threads holding two cores, every other step on one, `SKIP_REPORT_METRICS = 1`.
+    With four routing threads the bench stalled holding three cores (the fourth waited for the
+    load average to show an idle core): the bench fixes its simulators at two.
+66. **The reset's release was timed into REF_CK_LATE.** rst_n's 800 ps budget after REF_CK against
+    REF_CK_LATE 500 ps later gave -294 ps of recovery slack at slow on the late registers, and the
+    flow added hold buffers on rst_n for DIV_I's removal checks. Neither is a real path: the
+    sequencer holds div_en low through the 512 bias cycles after reset, so no DIV_I edge meets the
+    release, and the late registers sample a stopped divider then. Fix: a false path from rst_n to
+    clk_late and div_i, with that reason in the SDC.
+67. **ORFS read no clock period.** ORFS takes ABC's period from the first `set clk_period N` or
+    `-period N` in the SDC; a period written as a variable left clock_period.txt empty and ABC ran
+    with no delay target. Fix: the SDC sets `clk_period 4000`.
+68. **Two Liberty corners in one session mix arcs.** The fast library's XOR, XNOR and half-adder
+    arcs find no match in the slow one (STA-1111 at every step), so the flow's own two-corner
+    timing is not the figure. The bench times each corner in a session of its own
+    (`flow/timing.tcl`) on the routed database with fresh RCX parasitics, propagated clocks and a
+    5 % derate: slow 0.3451 / 0.0539 ns, fast 0.7938 / 0.0145 ns (setup / hold).
+69. **The layout fault.** `DETAILED_ROUTE_END_ITERATION = 1` still runs two router passes and left
+    39 violations in 873 s; 0 runs one pass, leaves 611 and costs 596 s, so the planted patch
+    (`route_one_pass`) uses 0: `flow_drc` reads 611.
