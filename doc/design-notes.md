@@ -1902,10 +1902,11 @@ after at that corner; the whole run's before and after is in the README.
     band before searching: 22 runs, 111,000 to 152,000 points, 311 to 548 s of CPU. Fix (f6208cc):
     only the bands about the target, then `ring.search` with the others as NaN (a re-centring onto
     one falls back to the whole table): 8 or 9 runs, 30,000 to 37,000 points, 82 to 142 s. The
-    codes equal the whole table's at all six points (tt 7/157 and 5/156, ss 1/168 and 0/126, ff
-    13/169 and 11/164, N = 28 / 32, runs of the merged code). The ring bench's own
-    `find_codes` (for `make budget`) got the same cut another way (item 60) and gives 11/163 at
-    ff, N = 32: one code off the whole table's, so the loop keeps its own search.
+    codes equal the whole table's at the four points compared (ss 1/168, tt 5/156, ff 13/169 and
+    11/164 at N = 28, 32, 28, 32). The ring bench's own `find_codes` (for `make budget`) got the
+    same cut another way (item 60); run side by side on the merged code at all six points, the two
+    agree (tt 7/157, ss 0/126 at the two points not compared above) but at ff, N = 32, where the
+    ring bench's gives 11/163, one code off the whole table's, so the loop keeps its own search.
 57. **The ring bench's step follows the runs before it.** Its step comes from a guess of f that
     depends on which codes already ran in the process: at tt, 8 GHz the same codes read 0.014 to
     0.018 % apart at 2.275 and 2.5 ps. So the loop's fit does not reuse the search's runs; its nine
