@@ -4,7 +4,7 @@ Design review
 The plan of record (*meiri-quadlock: architecture and budgets*) was read against the
 specification before any circuit existed, and read again after the first transistor loop, after
 the integral path was revised and after the first transistor cells. Each reading worked concrete
-cases through the design and kept only the faults it could show. The findings DR-1 to DR-33 are
+cases through the design and kept only the faults it could show. The findings DR-1 to DR-47 are
 listed below with the case that fails, the fix taken into the architecture (or the reason there
 is none), the bench row or test that covers the fix, and its state.
 
@@ -359,6 +359,109 @@ Findings
        6.609 % against 6.5 (two trims gave 6.53 % at ss and 6.60 % at ff); the margin is within the
        bench's resolution of about 0.15 % a step at its earlier 10-cycle count.
      - partly guarded
+   * - DR-34 The OTA's offset was the static phase error
+     - The comparator nulls VCTRL − VREF_LF, so the OTA's 11 to 13 mV σ input offset is 36.5 ps of
+       the 92.9 ps (|mean| + 3σ, tt) under mismatch.
+     - serious
+     - The comparator senses the detector's differential output through an isolating RC, so
+       that the OTA's offset moves VCTRL and not the phase.
+     - Not built: the comparator still senses VCTRL against VREF_LF. ``mismatch`` rows
+       ``phase_error_mismatch`` and ``ota_offset`` stay unmet and listed in ``signoff/pending``.
+     - open
+   * - DR-35 ref_buf's squaring stage turned threshold mismatch into edge shift
+     - Stage 2's trip-point mismatch on x1's 0.25 mV/ps slope moves each REF edge about 20 ps σ:
+       72.5 ps of the 92.9 ps.
+     - serious
+     - A slow duty loop in each buffer nulling the averaged out − outb into stage 2's bias.
+     - Not built. The ``mismatch`` bench prints the reference share; ``phase_error_mismatch`` is
+       listed unmet.
+     - open
+   * - DR-36 The model was better damped than the transistors
+     - After the 200 ps step the settling run overshoots 6.0 / 1.3 / 8.8 / 9.3 % of the step, the
+       model 2.9 / 0.3 / 5.1 / 5.4 % (tt and ss, N = 28 and 32).
+     - serious
+     - The same start in both (release phase, override load, first decision, ΣΔ and LFSR), then
+       the lag found by swapping one block at a time for its stand-in.
+     - ``loop`` row ``model_overshoot``, unmet at tt and ss and listed in ``signoff/pending``; no
+       attempt recorded yet.
+     - open
+   * - DR-37 CI stood near its hard limit
+     - The clean-clone ``.ci/run`` took 8,154 s with a wire study beside it and 79 min 43 s alone,
+       on 582 minutes of CPU, with up to 21 simulators at once on 8 cores.
+     - serious
+     - CPU time of every bench run measured in CI's own run; the largest entries cut; never more
+       simulators than cores; the longest benches first.
+     - STATE37
+     - STATUS37
+   * - DR-38 No circuit fault moved a model row
+     - The four circuit faults fail ring, detector, bias and divider rows only.
+     - serious
+     - A fifth circuit fault, a slip in a cell the model takes its parameters from, failing a
+       model row.
+     - Not built; listed in ``signoff/pending`` (``fault_model_row``).
+     - open
+   * - DR-39 ``make blocks`` left out the buffer bench
+     - The target ran ring, divider, detector, comparator and reference path only.
+     - lesser
+     - The buffer bench added; the reference path stays.
+     - ``test_blocks_runs_the_five_benches_of_daily_use_and_the_reference_path`` (``make -n
+       blocks CORNER=ff`` names the buffer bench at N = 32).
+     - guarded
+   * - DR-40 Plots and crossings were stale
+     - ``tuning.png`` is the first cut's ring, ``phase_noise.png`` predates the footer filter, and
+       the crossing rows come from runs before the 40 pF footer filter.
+     - lesser
+     - Redraw from named runs of the landed design, and rerun the crossings.
+     - Not done; the README says which run each plot comes from, and the crossing rows in
+       ``signoff/pending`` say their runs predate the filter.
+     - open
+   * - DR-41 Margins thin at the edges of their rows
+     - Relock at ff 0.968 µs against 1 µs; ``coarse_coverage`` and ``div_compl_skew`` negative at
+       doubled wire loads.
+     - lesser
+     - Widen each margin in the design; ``make budget`` measures its loop as the model bench does.
+     - The rows themselves; the two wire-study misses are listed in ``signoff/pending``.
+     - open
+   * - DR-42 The fine bank's ΣΔ puts idle tones on the clock
+     - In lock at ss, N = 28 the fine code steps one LSB one cycle in six: a 7 ps peak-to-peak
+       sawtooth with sidebands near −27 dBc at 35 to 42 MHz.
+     - serious
+     - A ΣΔ output step at least 8× smaller in frequency.
+     - Not part of the specification's rows; no fractional-spur figure yet.
+     - open
+   * - DR-43 A self-biased squaring stage cuts the edge shift only 2.5×
+     - At tt a 5 mV shift on stage 2's NMOS moves REF_I's edges by −9.8 / +10.7 ps as landed and
+       −3.8 / +4.4 ps self-biased.
+     - serious
+     - A slow duty loop per buffer, or stage 2 at about six times its fins.
+     - Not built (as DR-35).
+     - open
+   * - DR-44 The detector's output common mode follows its tails' mismatch
+     - 1σ on each qspd tail moves the output common mode by 53 to 79 mV.
+     - serious
+     - A slow common-mode loop on the NMOS tail; the comparator zeroed at its inputs' common mode.
+     - Not built; no common-mode spread row yet.
+     - open
+   * - DR-45 A kickback row at the detector's outputs let the comparator's null move 13× further
+     - A 0.2 mV limit at outp − outn admits 2.7 ps through the comparator's series R.
+     - serious
+     - The threshold measured through the real R and C from two 32 kohm sources.
+     - Not built (goes with DR-34).
+     - open
+   * - DR-46 A parked wake count reads the OTA's offset as drift
+     - With a 3σ OTA offset at ff a 64-cycle parked count reads about one quadrant, restarting the
+       ladder at 1 LSB.
+     - serious
+     - Park only in standby; at wake the OTA runs with VCTRL free.
+     - Not built; the model's standby cases carry no OTA offset yet.
+     - open
+   * - DR-47 The loop bench's length
+     - At the 3 ps ceiling from the 1/16 LSB preset, ss reaches level 8 at cycle 93, so the
+       window needs about 125 cycles.
+     - lesser
+     - The settling run is 130 cycles; a short run beside a level-8 run stays an option.
+     - STATE47
+     - STATUS47
 
 Lesser findings
 ---------------

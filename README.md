@@ -276,13 +276,15 @@ run named above): the step of 196 ps settles in about 11 cycles, VCTRL − VREF_
 
 | command | what it does |
 |---|---|
-| `make test` | the test command: the measurements' tests (`make unit`, pytest), `signoff run signoff/quadlock.toml`, then prints `signoff/pending` |
+| `make test` | the test command: the measurements' tests (`make unit`, pytest), `signoff run signoff/quadlock.toml`, the run's CPU and wall time by bench (`make cputime`), then `signoff/pending` |
 | `make loop CORNER=tt N=32` | the closed loop with the co-simulated logic from its preset state: the settling run (ring and dividers as phase-domain cells fitted at the corner, the rest on transistors) and ten cycles of the whole transistor loop started in lock (CORNER: tt, ss, ff; N: 28, 32) |
-| `make blocks CORNER=ff` | ring, divider, detector, comparator and reference-path benches |
+| `make blocks CORNER=ff` | ring, divider, detector, comparator, buffer (at `N`, default 32) and reference-path benches |
 | `make model CORNER=tt N=28` | the real-number model around the real logic: the blocks are simulated at the corner first, then jitter transfer, cold start and relock |
 | `make standby CORNER=tt` | sleep, a 25 °C drift, wake and relock on the model |
 | `make budget CORNER=tt` | the jitter estimate by source, 10 kHz to 100 MHz at 8.0 GHz (about 5 minutes; `--measure-loop` takes the loop from the ring and detector benches run there) |
 | `make rtl` | the logic bench under Icarus and Verilator, with the closed-loop cases around the model |
+| `make flow` | the logic (`quadlock_ctrl`) through the stock ORFS asap7 flow at REF_CK's 4 ns, then timed at the slow and fast Liberty corners with a 5 % derate; prints setup and hold slack, routing violations, area and power |
+| `make cputime` | CPU and wall time of every bench run of the last `signoff run`, by bench and point, from the simulators' own CPU |
 | `make unit` | the known-answer tests of the project's measurements |
 | `make wires2x` | block benches and the loop at tt with each local net's wire load at 0.15 fF and at 0.3 fF; each row's margin at both side by side, also in build/wires2x/table.md (`JOBS=4` four bench runs at once, `POINTS=2` a bench's two N at once, `BENCHES=ring,divider` a few) |
 | `make datasheet` | not built yet: it stops with an error, and `signoff/pending` lists it |
@@ -335,16 +337,19 @@ since, so the same run would print SIGNOFF OPEN.
 ## Requirements
 
 ngspice 45 with OSDI and XSPICE d_cosim, the ASAP7 models under `$PDK_ROOT/asap7`, Icarus Verilog
-13, Verilator 5, GNU make, Python 3.11 with numpy, matplotlib and pytest (`requirements.txt`), and
-`signoff`. `.ci/run` installs what is missing and runs `make test`.
+13, Verilator 5, GNU make, Python 3.11 with numpy, matplotlib and pytest (`requirements.txt`),
+OpenROAD Flow Scripts at `$FLOW_HOME` with Yosys (its built-in slang front end), OpenROAD and
+KLayout, and `signoff`. `.ci/run` installs what a package can give and runs `make test`; it stops
+naming the flow's tools where they are missing, since no package gives them.
 
 ## Repository
 
 `spice/` cells (one leaf a file) and the parents `vco.sp`, `pll_analog.sp`; `spice/behav/`
 behavioural stand-ins with the same names and ports; `rtl/` the logic and its benches `rtl/tb/`;
 `model/` the real-number blocks around the logic; `benches/` plain ngspice decks and the
-co-simulation wrapper; `scripts/quadlock.py` the command benches (`scripts/qlk/`),
-`scripts/budget.py` the jitter estimate; `signoff/` the sign-off configuration, the locked
+co-simulation wrapper; `flow/` the logic's ORFS configuration, SDC and timing script;
+`scripts/quadlock.py` the command benches (`scripts/qlk/`), `scripts/budget.py` the jitter
+estimate, `scripts/cputime.py` the CPU table; `signoff/` the sign-off configuration, the locked
 limits' copy and the pending list; `tests/` the measurements' known-answer tests (`tests/cases/`
 inputs the project writes) and `tests/faults/` the planted faults; `doc/` design notes, review
 table and plots.
