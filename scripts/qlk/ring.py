@@ -516,6 +516,17 @@ def find_codes(env, f_target_hz):
     return {"coarse": r["coarse"], "fine": r["fine"], "fine_pos": r["fine_pos"], "f": f}
 
 
+def print_searches(res, kvco=None):
+    """The searches' fine positions and codes, and Kvco where it was run."""
+    for name in res:
+        common.figure(f"fine_pos_{name}", res[name]["fine_pos"], "{:.4f}")
+    for name in res:
+        common.figure(f"coarse_{name}", res[name]["coarse"], "{:d}")
+        common.figure(f"fine_{name}", res[name]["fine"], "{:d}")
+    if kvco is not None:
+        common.figure("kvco_ghz_per_v", kvco / 1e9, "{:.4f}")
+
+
 def rule_margin(span_pct, steps_pct):
     """The fine span's margin over the rule span >= 2 x largest coarse step + 3 % (percent)."""
     steps = list(steps_pct)
@@ -632,13 +643,7 @@ def main(env, args):
         log(f"ring: {name} at {t_other:g} C on coarse {r['coarse']}: fine {x:.1f}, fixed-code f "
             f"{fixed/1e9:.4f} GHz")
     if not full:
-        for name in res:
-            common.figure(f"fine_pos_{name}", res[name]["fine_pos"], "{:.4f}")
-        for name in res:
-            common.figure(f"coarse_{name}", res[name]["coarse"], "{:d}")
-            common.figure(f"fine_{name}", res[name]["fine"], "{:d}")
-        if with_kvco:
-            common.figure("kvco_ghz_per_v", kvco / 1e9, "{:.4f}")
+        print_searches(res, kvco if with_kvco else None)
         for name in hold:
             common.figure(f"fine_pos_hold_{name}", hold[name][0], "{:.4f}")
             common.figure(f"drift_pct_per_c_{name}", hold[name][1], "{:.5f}")
@@ -656,13 +661,7 @@ def main(env, args):
     if "rise" not in pw:
         raise common.SimError("ring power run: no 10-90 % edge of clk_out in the counted cycles")
 
-    for name in res:
-        common.figure(f"fine_pos_{name}", res[name]["fine_pos"], "{:.4f}")
-    for name in res:
-        common.figure(f"coarse_{name}", res[name]["coarse"], "{:d}")
-        common.figure(f"fine_{name}", res[name]["fine"], "{:d}")
-    if with_kvco:
-        common.figure("kvco_ghz_per_v", kvco / 1e9, "{:.4f}")
+    print_searches(res, kvco if with_kvco else None)
     common.figure("coarse_step_max_pct", max(steps), "{:.3f}")
     common.figure("coarse_step_min_pct", min(steps), "{:.3f}")
     common.figure("coarse_coverage", table[0] / table[15], "{:.4f}")
