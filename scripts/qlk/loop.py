@@ -8,6 +8,7 @@ with a deliberate phase offset.  locked is 1 only when the settling run passes t
 phase errors of its last WINDOW_CYCLES cycles within 25 ps, the step level held) and the check run
 counts N output cycles in each DIV_I cycle and corrects its offset with the right sign.
 """
+import contextlib
 import math
 import os
 import re
@@ -627,10 +628,10 @@ def model_side(env, ndiv, coarse, fine, params=None):
     (scripts/qlk/model.py).  Run in a process of its own beside the transistor loop."""
     import pickle
     from . import model
-    # three simulators beside the loop's own runs, first to free cores as they are: at tt, N = 32
-    # the jitter's kick runs made it the bench's longest part (753 s waited for it on one core)
+    # three simulators beside the loop's own runs; at tt, N = 32 the jitter's kick runs make it the
+    # bench's longest part (753 s waited for it on one core), so there it goes first to free cores
     common.set_parallel_runs(3)
-    with common.urgent():
+    with common.urgent() if (env.corner, ndiv) == ("tt", 32) else contextlib.nullcontext():
         if params is None:
             params = model.extract(env, (ndiv,), {ndiv: (coarse, fine)})
             # for a rerun of the comparison alone (params=FILE)
