@@ -391,8 +391,14 @@ Findings
      - serious
      - CPU time of every bench run measured in CI's own run; the largest entries cut; never more
        simulators than cores; the longest benches first.
-     - STATE37
-     - STATUS37
+     - Every simulator takes one of the machine's cores (``common.Cores``), the loop's runs
+       first; each simulator's CPU is written beside its run and ``make test`` prints the table by
+       bench and point (``scripts/cputime.py``, ``test_cputime``), which the README keeps from the
+       clean-clone run named there. The cuts of the loop's codes and check run, the model's kick
+       runs and the loop's model side, the ring's temperature ends, the comparator, buffer and
+       mismatch decks are in *meiri-quadlock: design notes*, items 55 to 64. Open: that run took
+       more than 60 minutes (``ci_time`` in ``signoff/pending``).
+     - partly guarded
    * - DR-38 No circuit fault moved a model row
      - The four circuit faults fail ring, detector, bias and divider rows only.
      - serious
@@ -402,7 +408,7 @@ Findings
      - open
    * - DR-39 ``make blocks`` left out the buffer bench
      - The target ran ring, divider, detector, comparator and reference path only.
-     - lesser
+     - serious
      - The buffer bench added; the reference path stays.
      - ``test_blocks_runs_the_five_benches_of_daily_use_and_the_reference_path`` (``make -n
        blocks CORNER=ff`` names the buffer bench at N = 32).
@@ -410,7 +416,7 @@ Findings
    * - DR-40 Plots and crossings were stale
      - ``tuning.png`` is the first cut's ring, ``phase_noise.png`` predates the footer filter, and
        the crossing rows come from runs before the 40 pF footer filter.
-     - lesser
+     - serious
      - Redraw from named runs of the landed design, and rerun the crossings.
      - Not done; the README says which run each plot comes from, and the crossing rows in
        ``signoff/pending`` say their runs predate the filter.
@@ -418,7 +424,7 @@ Findings
    * - DR-41 Margins thin at the edges of their rows
      - Relock at ff 0.968 µs against 1 µs; ``coarse_coverage`` and ``div_compl_skew`` negative at
        doubled wire loads.
-     - lesser
+     - serious
      - Widen each margin in the design; ``make budget`` measures its loop as the model bench does.
      - The rows themselves; the two wire-study misses are listed in ``signoff/pending``.
      - open
@@ -460,8 +466,9 @@ Findings
        window needs about 125 cycles.
      - lesser
      - The settling run is 130 cycles; a short run beside a level-8 run stays an option.
-     - STATE47
-     - STATUS47
+     - The README's CPU table from the clean-clone run gives each loop point's CPU and wall time
+       beside every other bench's; the two-run proposal is not built.
+     - guarded
 
 Lesser findings
 ---------------

@@ -1920,7 +1920,12 @@ after at that corner; the whole run's before and after is in the README.
     comes on the eighth edge at 30 ns and the run ends at 84 ns: 42,051 points, every figure and
     the ten cycles' counts equal (28 in each, offset +61.5 -> -8.2 ps against +59.6 -> -8.0 ps).
     Tried and dropped: ref_ppf and ref_buf started from the settling run's end (`wrnodev`); under
-    the supply ramp REF_I then settled more slowly than from the trip-point presets.
+    the supply ramp REF_I then settled more slowly than from the trip-point presets. Reverted
+    (f45265a): in the clean-clone run of ee4cc72 both ff check runs stopped with "Timestep too
+    small" at 29.8 ns, just before the new release at 30 ns, on the logic's output bridge
+    (aqlk_out), so the ff loop points gave no figures; the cut had been run at ss and tt only. The
+    check run is again the one of 6387f7f (2 reset and 8 bias cycles, 51,000 points); cause at ff
+    not found.
 59. **The loop's model measured a whole ring table for a run at fixed codes.** `model.extract`
     with the loop's preset ran 59 ring runs; the step response and jitter transfer visit only the
     preset band, fine codes within ±1 of the preset and the corner's temperature (records
