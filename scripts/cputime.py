@@ -16,6 +16,7 @@ from pathlib import Path
 LEDGER = "simulators.tsv"
 STARTS = ("command.log.cmd", "run.log.cmd")
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.M)
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
 
 class TimeError(RuntimeError):
@@ -58,9 +59,10 @@ def run_times(folder):
     source = "ledger"
     if ledgers == 0:
         log = start_file.with_suffix("")
-        times = ELAPSED.findall(log.read_text()) if log.exists() else []
+        text = log.read_text() if log.exists() else ""
+        times = ELAPSED.findall(text) or ANALYSIS.findall(text)
         if not times:
-            raise TimeError(f"{folder}: no simulator ledger and no ngspice elapsed time in {log.name}")
+            raise TimeError(f"{folder}: no simulator ledger and no ngspice elapsed or analysis time in {log.name}")
         runs, cpu, source = len(times), sum(float(t) for t in times), "ngspice log"
     return {"runs": runs, "cpu_s": cpu, "wall_s": end - start, "start": start, "end": end, "source": source}
 
@@ -74,16 +76,14 @@ def bench_runs(root):
     for s in STARTS:
         for cmd in sorted(root.rglob(s)):
             rel = cmd.parent.relative_to(root).parts
+            # a bench run is spec/BENCH/POINT (a planted fault's: faults/NAME/run/spec/BENCH/POINT);
+            # signoff's own logs of a fault's patch and run stand above them
             if "spec" in rel and len(rel) - rel[::-1].index("spec") + 1 < len(rel):
                 k = len(rel) - 1 - rel[::-1].index("spec")
                 key = ("/".join(rel[:k]) or "spec", rel[k + 1], "/".join(rel[k + 2:]))
-            elif len(rel) >= 2:
-                key = ("/".join(rel[:-2]) or "other", rel[-2], rel[-1])
-            else:
-                raise TimeError(f"{cmd}: a command line outside any BENCH/POINT folder")
-            found[key] = run_times(cmd.parent)
+                found[key] = run_times(cmd.parent)
     if not found:
-        raise TimeError(f"{root}: no bench run found (no BENCH/POINT/{STARTS[0]})")
+        raise TimeError(f"{root}: no bench run found (no spec/BENCH/POINT/{STARTS[0]})")
     return found
 
 

@@ -57,6 +57,13 @@ def test_a_plain_deck_is_timed_from_its_ngspice_log(tmp_path):
     assert t["cpu_s"] == pytest.approx(2.75) and t["source"] == "ngspice log"
 
 
+def test_a_plain_deck_with_only_its_analysis_time(tmp_path):
+    folder = _run(tmp_path, "bias_start", "ff", None, 1.7e9, 1.7e9 + 60, deck=True)
+    (folder / "run.log").write_text("Total analysis time (seconds) = 50.5\n")
+    t = cputime.bench_runs(tmp_path)[("spec", "bias_start", "ff")]
+    assert t["cpu_s"] == pytest.approx(50.5) and t["runs"] == 1
+
+
 def test_a_garbled_ledger_line_fails(tmp_path):
     _run(tmp_path, "ring", "tt", ["ngspice\tband\tten\t0.0\t11.0"], 1.7e9, 1.7e9 + 1)
     with pytest.raises(cputime.TimeError, match="not a ledger line"):
