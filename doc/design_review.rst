@@ -282,7 +282,7 @@ Findings
        a5f406d, so the loop bench is now the specification's two runs: a settling run with the
        ring and dividers as phase-domain cells fitted to the ring bench at the corner, and ten
        reference cycles of the whole transistor loop started in lock, which must count N and
-       correct with the right sign. Their times are in the README's simulation cost. The
+       correct with the right sign. Their times are in the README's section "CI time". The
        settling run's stop at 480 ns was XSPICE's breakpoint spacing meeting a double's (item 49
        of *meiri-quadlock: design notes*, "CI time and the loop's two runs"); with minbreak set
        it runs 130 cycles, which the level's settling near cycle 93 at ss needs, and in the

@@ -15,9 +15,12 @@ export CORNER = WC
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+# 20 ps of repair margin over the bench's 5 % derate at the slow corner's 4 ns
 export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 20
 
+# routes clean in six router passes; placement densities of 0.50 and 0.40 left 637 and 532
+# violations after the first pass against 611 at 0.60, and took as many passes
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2

@@ -20,7 +20,8 @@ set host_inputs [get_ports {rst_n reg_we reg_addr[*] reg_wdata[*]}]
 set_input_delay -max [expr $clk_period * 0.2] -clock clk $host_inputs
 set_input_delay -min 0 -clock clk $host_inputs
 
-# the comparator decides on REF_CK_LATE
+# the comparator decides on REF_CK_LATE; 1 ns is a budget, not cmp_sa's measured delay (about 50 ps
+# at tt in the comparator bench)
 set_input_delay -max 1000 -clock clk_late [get_ports cmp_up]
 set_input_delay -min 0 -clock clk_late [get_ports cmp_up]
 
@@ -32,13 +33,15 @@ set_output_delay -max [expr $clk_period * 0.2] -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]
 
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
-# capacitor bank switches and level shifters of the analog cells
+# capacitor bank switches and level shifters of the analog cells: 4 fF is an estimate, their gate
+# loads are not extracted
 set_load 4 [all_outputs]
 
-# div_i is asynchronous to the reference. Every path between them ends on the first stage of a
-# two-flop synchroniser, and the multi-bit ones are Gray counts (DIV_I edges into REF_CK, the
-# watchdog's reference count into DIV_I), so each is bounded to one divider period for its bits'
-# skew, and has no hold check.
+# div_i is asynchronous to the reference. The counts cross on two-flop synchronisers, and the
+# multi-bit ones are Gray counts (DIV_I edges into REF_CK, the watchdog's reference count into
+# DIV_I), so each path is bounded to one divider period for its bits' skew, and has no hold check.
+# One path has no synchroniser: the watchdog's ref_lost, a DIV_I register, reaches lock, lol and
+# reg_rdata through gates; the bound below is all that times it.
 set_max_delay $div_period -ignore_clock_latency -from [get_clocks div_i] -to [get_clocks {clk clk_late}]
 set_max_delay $div_period -ignore_clock_latency -from [get_clocks {clk clk_late}] -to [get_clocks div_i]
 set_false_path -hold -from [get_clocks div_i] -to [get_clocks {clk clk_late}]
