@@ -77,6 +77,7 @@ def plusargs(tb):
 
 
 def icarus(tb, folder):
+    folder.mkdir(parents=True, exist_ok=True)
     src = sources(tb)
     vvp = folder / f"{tb.stem}.vvp"
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
@@ -89,6 +90,7 @@ def icarus(tb, folder):
 
 
 def verilator(tb, folder):
+    folder.mkdir(parents=True, exist_ok=True)
     src = sources(tb)
     obj = folder / f"{tb.stem}.obj"
     if shutil.which("verilator") is None:
@@ -112,9 +114,11 @@ def main(env, args):
     if not tbs:
         log("no logic benches in rtl/tb -> 1 failure")
         failures += 1
-    for tb in tbs:
-        for sim, fn in (("icarus", icarus), ("verilator", verilator)):
-            ok, text = fn(tb, folder)
-            failures += judge(tb.stem, sim, ok, text)
+    # each bench under each simulator in its own folder, side by side on the bench's cores
+    jobs = [(tb, sim, fn) for tb in tbs for sim, fn in (("icarus", icarus), ("verilator", verilator))]
+    results = common.side_by_side([lambda tb=tb, sim=sim, fn=fn: fn(tb, folder / f"{tb.stem}.{sim}")
+                                   for tb, sim, fn in jobs])
+    for (tb, sim, _), (ok, text) in zip(jobs, results):
+        failures += judge(tb.stem, sim, ok, text)
     common.figure("failures", failures, "{:d}")
     return 0
