@@ -277,8 +277,12 @@ def fmax_div78(env):
 
 def main(env, args):
     check_cells(env)
-    (d2_28, d78_28, iq28, sk28), _, _ = run_chain(env, 28)
-    (_, d78_32, iq32, sk32), p32, ok = run_chain(env, 32, restart=True)
+    # four independent runs or searches side by side; each search keeps its own order
+    chain28, chain32, fmax2, fmax78 = common.side_by_side(
+        [lambda: run_chain(env, 28), lambda: run_chain(env, 32, restart=True),
+         lambda: fmax_div2(env), lambda: fmax_div78(env)])
+    (d2_28, d78_28, iq28, sk28), _, _ = chain28
+    (_, d78_32, iq32, sk32), p32, ok = chain32
     common.figure("div2_duty_pct", d2_28)
     common.figure("div78_duty_n28_pct", d78_28)
     common.figure("div78_duty_n32_pct", d78_32)
@@ -287,6 +291,6 @@ def main(env, args):
     common.figure("compl_skew_ps", max(sk28, sk32) * 1e12)
     common.figure("div_power_mw", p32 * 1e3)
     common.figure("div_restart_ok", ok, "{:d}")
-    common.figure("div2_fmax_ghz", fmax_div2(env))
-    common.figure("div78_fmax_ghz", fmax_div78(env))
+    common.figure("div2_fmax_ghz", fmax2)
+    common.figure("div78_fmax_ghz", fmax78)
     return 0
