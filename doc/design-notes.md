@@ -1999,3 +1999,12 @@ after at that corner; the whole run's before and after is in the README.
 69. **The layout fault.** `DETAILED_ROUTE_END_ITERATION = 1` still runs two router passes and left
     39 violations in 873 s; 0 runs one pass, leaves 611 and costs 596 s, so the planted patch
     (`route_one_pass`) uses 0: `flow_drc` reads 611.
+70. **Two benches ran their runs one after another.** In the clean-clone run of ee4cc72 the logic
+    bench ran its fourteen builds and runs in turn (612 s wall for 453 s of CPU; under its planted
+    fault acc_sign_inverted, 868 s, the fault stage's second longest point), and the divider bench
+    its two chains and two f_max searches (330 s wall at tt, 904 s at ss under its fault, waiting
+    for cores). Fix: both run their independent parts side by side on the bench's cores, each
+    simulator still taking a core first; each logic bench under each simulator in a folder of its
+    own. Working runs (machine loaded by other runs): the logic bench 182 s wall, failures = 0 with
+    every bench's checks as before; the divider at tt gives every figure of the README's table to
+    its last digit. CPU is unchanged: this shortens the stages' tails, not the floor.
