@@ -236,9 +236,10 @@ def test_simulate_counts_frequency_duty_edges_and_power(tmp_path, monkeypatch):
     assert sorted(decks) == ["ring_unit_0", "ring_unit_1"]
     assert "Vt0_5 t0_5 0 {vdd}" in decks["ring_unit_0"] and "Vt0_6 t0_6 0 {0}" in decks["ring_unit_0"]
     assert "Vt0_6 t0_6 0 {vdd}" in decks["ring_unit_1"]
-    # both keep the step and length of the pair, as in one deck
-    tran = {n: next(l for l in d.splitlines() if l.startswith(".tran")) for n, d in decks.items()}
-    assert tran["ring_unit_0"] == tran["ring_unit_1"]
+    # both keep the step of the pair, as in one deck; the slower band runs longer
+    tran = {n: next(l for l in d.splitlines() if l.startswith(".tran")).split() for n, d in decks.items()}
+    assert tran["ring_unit_0"][1] == tran["ring_unit_1"][1] == tran["ring_unit_0"][4]
+    assert float(tran["ring_unit_1"][2]) > float(tran["ring_unit_0"][2])
     for r, (f, duty, rise, fall) in zip(res, spec):
         assert r["f"] == pytest.approx(f, rel=1e-5)
         assert r["duty"] == pytest.approx(duty, abs=2e-4)
@@ -459,6 +460,119 @@ def test_a_temperature_end_leaves_out_the_corners_own_rows(tmp_path, monkeypatch
     assert any(t.startswith("hold") for t in model.tags) == holds
     assert any(t.startswith("7g0") for t in model.tags) == holds
     assert ("kvco" in model.tags) == holds
+
+
+@pytest.mark.parametrize("folder,temp,kind", [("ss", 100.0, "corner"), ("ss_temp_100", 100.0, "stated"),
+                                              ("ss_temp_0", 0.0, "stated"), ("ss_temp_0", 100.0, None),
+                                              ("ring_ss_100.0", 100.0, None), ("tt", 100.0, None),
+                                              ("ss_temp_x", 100.0, None), ("ss_temp_100_b", 100.0, None)])
+def test_point_reads_signoffs_folder(tmp_path, folder, temp, kind):
+    env = make_env(tmp_path, temp=temp, corner="ss")
+    env.dir = tmp_path / folder
+    assert ring.point(env) == kind
+
+
+@pytest.mark.parametrize("corner,temp,folder,full,holds", [("ss", 100.0, "ss", True, False),
+                                                            ("ss", 100.0, "ss_temp_100", False, True),
+                                                            ("ff", 0.0, "ff", True, False),
+                                                            ("ff", 0.0, "ff_temp_0", False, True),
+                                                            ("ff", 100.0, "ff_temp_100", False, True),
+                                                            ("tt", 25.0, "tt", True, False)])
+def test_the_corners_own_point_and_its_stated_twin_split_the_rows(tmp_path, monkeypatch, capsys, corner, temp,
+                                                                   folder, full, holds):
+    env = make_env(tmp_path, temp=temp, corner=corner)
+    env.dir = tmp_path / folder
+    model = Ring(env)
+    out = run_main(model, monkeypatch, capsys)
+    assert "fine_pos_8g0" in out and "coarse_8g0" in out
+    for name in ("fine_carry_min_lsb", "ring_power_mw", "fine_span_pct", "coarse_step_max_pct", "coarse_coverage"):
+        assert (name in out) == full
+    for name in ("fine_pos_hold_7g0", "fine_pos_hold_8g0", "drift_pct_per_c_8g0", "fine_pos_7g0", "kvco_ghz_per_v"):
+        assert (name in out) == holds
+    assert ("kvco" in model.tags) == holds
+    assert ("carries" in model.tags) == full
+    # the whole table in its two halves, else a few bands about the targets
+    assert ({"bands0", "bands8"} <= set(model.tags)) == full
+    assert any(t.startswith("bands_") for t in model.tags) == (not full)
+
+
+def test_curve_puts_the_fine_banks_period_on_every_band():
+    # the same added period a code: a larger share of the fast band's period
+    for c in (0, 15):
+        assert ring._curve(c, 0) > ring._curve(c, 128) > ring._curve(c, 255)
+    span = {c: 1 / ring._curve(c, 255) - 1 / ring._curve(c, 0) for c in (0, 7, 15)}
+    assert span[0] == pytest.approx(span[15], rel=1e-9) == pytest.approx(span[7], rel=1e-9)
+    assert ring._curve(0, 0) / ring._curve(0, 255) == pytest.approx(1.2533 / 0.7467, rel=1e-3)
+    assert ring._curve(15, 128) == pytest.approx(11.4e9 / 1.0675 ** 15)
+
+
+def test_reach_scales_the_nearest_run_with_a_margin_by_its_distance(tmp_path):
+    env = make_env(tmp_path, corner="ss")
+    env.process = "ss"
+    assert ring.reach(env, 5, 128) == pytest.approx(0.85 * 0.69 * ring._curve(5, 128))
+    ring._seen[("ff", None, 5, 128)] = 20e9               # another corner's run counts for nothing
+    assert ring.reach(env, 5, 128) == pytest.approx(0.85 * 0.69 * ring._curve(5, 128))
+    ring._seen[("ss", 0.0, 5, 128)] = 6.0e9
+    assert ring.reach(env, 5, 128) == pytest.approx(0.95 * 6.0e9)
+    assert ring.reach(env, 5, 100) == pytest.approx(0.88 * 6.0e9 * ring._curve(5, 100) / ring._curve(5, 128))
+    ring._seen[("ss", None, 3, 128)] = 7.0e9
+    assert ring.reach(env, 5, 128) == pytest.approx(0.95 * 6.0e9)      # its own codes at the other end
+    assert ring.reach(env, 5, 100) == pytest.approx(0.90 * 7.0e9 * ring._curve(5, 100) / ring._curve(3, 128))
+    ring._seen[("ss", None, 5, 0)] = 8.0e9
+    assert ring.reach(env, 5, 255) == pytest.approx(0.92 * 8.0e9 * ring._curve(5, 255) / ring._curve(5, 0))
+    ring._seen[("ss", None, 5, 255)] = 5.5e9
+    assert ring.reach(env, 5, 255) == pytest.approx(0.95 * 5.5e9)
+    assert ring.reach(env, 5, 250) == pytest.approx(0.92 * 5.5e9 * ring._curve(5, 250) / ring._curve(5, 255))
+    assert ring.reach(env, 5, 128, temp=0.0) == pytest.approx(0.95 * 6.0e9)
+    ring._seen[("ss", None, 5, 128)] = 6.1e9
+    assert ring.reach(env, 5, 128) == pytest.approx(0.95 * 6.1e9)
+    assert ring.reach(env, 5, 128, temp=0.0) == pytest.approx(0.95 * 6.0e9)
+    env.process = "sf"                                   # no speed of its own: the step's bound
+    ring._seen.clear()
+    assert ring.reach(env, 5, 128) == pytest.approx(ring._guess(env, 5, 128)[0])
+
+
+def test_run_length_counts_the_slowest_point(tmp_path):
+    env = make_env(tmp_path, corner="tt")
+    ring._seen[("tt", None, 5, 0)] = 9.0e9
+    ring._seen[("tt", None, 5, 255)] = 7.0e9
+    need = ring.SETTLE + ring.COUNT + 2
+    # a fast code's late start: 0.4 ns from 7 GHz, 1.8 ns from 9 GHz
+    slow = ring.T_START + need / (0.95 * 7.0e9)                  # 6.65 GHz at the low bound
+    fast = ring.T_START + 0.4e-9 + need / (0.95 * 9.0e9)
+    ring._seen[("tt", None, 0, 0)] = 10.0e9
+    assert ring.run_length(env, [(0, 0, 0.0)]) == pytest.approx(ring.T_START + 1.8e-9 + need / (0.95 * 10.0e9))
+    ring._seen[("tt", None, 15, 255)] = 3.0e9
+    assert ring.run_length(env, [(15, 255, 0.0)]) == pytest.approx(ring.T_START + need / (0.95 * 3.0e9))
+    assert ring.run_length(env, [(5, 0, 0.0)]) == pytest.approx(fast)
+    assert ring.run_length(env, [(5, 255, 0.0)]) == pytest.approx(slow)
+    both = ring.run_length(env, [(5, 255, 0.0), (5, 0, 0.0)])
+    assert both == ring.run_length(env, [(5, 0, 0.0), (5, 255, 0.0)]) == pytest.approx(max(fast, slow))
+
+
+def test_a_run_stops_once_its_own_count_is_in(tmp_path, monkeypatch):
+    # a fast and a slow point side by side: the fast deck is not as long as the slow one
+    model = Ring(make_env(tmp_path))
+    monkeypatch.setattr(ring, "vbn_dc", lambda env, temp=None: 0.33)
+    monkeypatch.setattr(ring, "bias_levels", lambda env, temp=None, dv=0.0: {"vd": 0.35})
+    stops = {}
+
+    def fake(text, folder, name, tstop=None, **kw):
+        c, f, dv = re.search(r"coarse (\d+), fine (\d+), dvctrl ([-+.\d]+)", text).groups()
+        fr = model.f(int(c), int(f), float(dv))
+        stops[name] = (tstop, fr)
+        write_ring_data(tmp_path / f"{name}.dat",
+                        [lambda t: square(fr, 0.5, 20e-12, 20e-12, tstop, 2e-12)[1][:len(t)],
+                         lambda t: np.full(len(t), 0.15)], tstop, 2e-12)
+        return ""
+
+    monkeypatch.setattr(common, "run_ngspice", fake)
+    res = ring.simulate(model.env, [(0, 0, 0.0), (15, 255, 0.0)], "pair")
+    assert [r["f"] for r in res] == pytest.approx([model.f(0, 0), model.f(15, 255)], rel=1e-4)
+    (t_fast, f_fast), (t_slow, f_slow) = stops["ring_pair_0"], stops["ring_pair_1"]
+    assert t_slow > 1.5 * t_fast
+    for t, f in ((t_fast, f_fast), (t_slow, f_slow)):
+        assert (ring.SETTLE + ring.COUNT + 1) / f < t < 2 * (ring.SETTLE + ring.COUNT + 1) / f
 
 
 def test_row_temps_reads_the_rows_and_their_includes(tmp_path):

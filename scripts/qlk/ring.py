@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 import threading
 from pathlib import Path
@@ -130,15 +131,11 @@ def vbn_dc(env, temp=None):
         return _vbn_dc[key]
 
 
-def grid(env, points, _longer=None):
-    """Time step and length of a run of these points: the slowest point sets the length
-    (SETTLE + COUNT cycles and a margin, counted), the fastest the step."""
-    fmin = min(_guess(env, c, f)[0] for c, f, _ in points)
+def grid(env, points):
+    """Time step of a run of these points, which its fastest sets."""
     fmax = max(_guess(env, c, f)[1] for c, f, _ in points)
-    length = (T_START + (SETTLE + COUNT + 2) / fmin) * (_longer or 1.0)
     step = min(2.5e-12, 1 / (45 * fmax))          # >= 45 steps a cycle (trap)
-    step = round(step * 1e15) * 1e-15              # whole fs, and tstop a whole number of steps
-    return step, length
+    return round(step * 1e15) * 1e-15              # whole fs, and tstop a whole number of steps
 
 
 def simulate(env, points, tag, temp=None, power=False, _longer=None, one_deck=False, sized=None):
@@ -146,15 +143,16 @@ def simulate(env, points, tag, temp=None, power=False, _longer=None, one_deck=Fa
 
     Each point runs in a deck of its own, side by side with the others (common.side_by_side):
     one ring in a deck takes far fewer time steps than several, whose edges all cut the shared
-    step.  The points of one call keep the step and the length that the fastest and the slowest
-    of them set.  one_deck: all points in one deck, for points whose difference is the figure
-    (Kvco, the carries): on one time grid the grid's error cancels in the difference.
-    sized: the (step, length) of grid() for another set of points, so that a point runs on the
-    grid it would have had among them.
+    step.  The points of one call keep the step that the fastest of them sets; each deck runs as
+    long as its own slowest point needs (run_length), since a run up to any time does not depend
+    on where it stops.  one_deck: all points in one deck, for points whose difference is the
+    figure (Kvco, the carries): on one time grid the grid's error cancels in the difference.
+    sized: the step of grid() for another set of points, so that a point runs on the step it
+    would have had among them.
     Returns a list of dicts with f, duty (and, with power=True, ring and buffer power in W).
     """
     points = list(points)
-    step, length = sized or grid(env, points, _longer)
+    step = sized or grid(env, points)
     vb = vbn_dc(env, temp)
     for p in points:
         presets(env, ring_path(0, power), temp, p[2])   # bias levels before the runs share them
@@ -162,8 +160,10 @@ def simulate(env, points, tag, temp=None, power=False, _longer=None, one_deck=Fa
         decks = [(f"ring_{tag}", points)]
     else:
         decks = [(f"ring_{tag}_{i}", [p]) for i, p in enumerate(points)]
-    runs = common.side_by_side([lambda n=n, pts=pts: _deck(env, pts, n, temp, power, vb, step, length, bool(_longer))
-                                for n, pts in decks])
+    # lengths before the runs: a deck must not follow the counts of those beside it
+    sized_decks = [(n, pts, run_length(env, pts, temp) * (_longer or 1.0)) for n, pts in decks]
+    runs = common.side_by_side([lambda n=n, pts=pts, t=t: _deck(env, pts, n, temp, power, vb, step, t, bool(_longer))
+                                for n, pts, t in sized_decks])
     out = [r for rs in runs for r in rs]
     with _lock:
         for p, r in zip(points, out):
@@ -282,11 +282,11 @@ def together(calls):
     return common.side_by_side([lambda c=c: frozen(c) for c in calls], limit=max(1, len(calls)))
 
 
-PROCESS_SPEED = {"tt": 1.0, "ss": 0.62, "ff": 1.55}   # bounds on the ring at fixed codes (measured 0.70 and 1.47 of tt); they set the runs' length and step
+PROCESS_SPEED = {"tt": 1.0, "ss": 0.62, "ff": 1.55}   # bounds on the ring at fixed codes (measured 0.70 and 1.47 of tt); they set the runs' step
 
 
 def _guess(env, coarse, fine):
-    """Bounds (low, high) on f, for the run's length and step: from a run of this corner at
+    """Bounds (low, high) on f, for the run's step: from a run of this corner at
     these codes if there was one, else from the tt curve scaled by the process."""
     seen = getattr(_view, "seen", None)
     with _lock:
@@ -296,6 +296,58 @@ def _guess(env, coarse, fine):
     f = 11.4e9 / 1.0675 ** coarse / (1 + 0.19 * 1.0675 ** (coarse - 15) * (fine - 128) / 255)
     f *= PROCESS_SPEED.get(env.process, 1.0)
     return 0.8 * f, 1.2 * f
+
+
+# the ring at fine 128 over the tt curve at every point of the ee4cc72 run: tt 1.00 to 1.01,
+# ss 0.690 to 0.699, ff 1.46 to 1.50; they set the runs' length only, never their step
+RUN_SPEED = {"tt": 1.0, "ss": 0.69, "ff": 1.46}
+
+
+def _curve(coarse, fine):
+    """f of the tt ring at these codes: the fine bank adds the same period on every band, so its
+    share of the period grows toward the fast bands (+34 / -20 % from fine 128 to the ends on band 0,
+    +11 / -9 % on band 15; the ring of ee4cc72 at ss: +36 / -17 % and +12 / -8 %)."""
+    return 11.4e9 / 1.0675 ** coarse / (1 + 0.19 * 1.0675 ** (15 - coarse) * (fine - 128) / 255)
+
+
+def reach(env, coarse, fine, temp=None):
+    """A low bound on f at these codes for the run's length: the curve scaled through the nearest
+    run of this corner (the same codes, else the same band, else the nearest band, each first at
+    this temperature), with a margin that widens as that run lies further off; the process's
+    speed alone before any run."""
+    seen = getattr(_view, "seen", None)
+    with _lock:
+        runs = [(k, fr) for k, fr in (_seen if seen is None else seen).items() if k[0] == env.corner]
+    if runs:
+        (_, t, c, f), fr = min(runs, key=lambda r: (r[0][2:] != (coarse, fine), r[0][1] != temp,
+                                                   abs(r[0][2] - coarse), abs(r[0][3] - fine)))
+        if (c, f) == (coarse, fine):
+            margin = 0.95           # a VCTRL step of the model's table moves f by up to 2 %, 100 C by 1.5 %
+        elif t != temp:
+            margin = 0.88
+        elif c == coarse:
+            margin = 0.92
+        else:
+            margin = 0.90
+        return margin * fr * _curve(coarse, fine) / _curve(c, f)
+    if env.process not in RUN_SPEED:
+        return _guess(env, coarse, fine)[0]
+    return 0.85 * RUN_SPEED[env.process] * _curve(coarse, fine)
+
+
+# clk_out's first edges lag at fast codes: in the ee4cc72 run the 51st rising edge came after
+# 50 periods and at most 0.15 ns below 7.9 GHz, 0.36 ns up to 9.2 GHz, 1.52 ns above (ss, 0 C,
+# band 0, fine 0 at 10.9 GHz); (f above, time allowed)
+LATE_START = ((9.0e9, 1.8e-9), (7.0e9, 0.4e-9))
+
+
+def run_length(env, points, temp=None):
+    """Length of a run of these points: SETTLE + COUNT cycles and a margin of each, and the late
+    start of a fast one."""
+    def one(f):
+        late = next((t for above, t in LATE_START if f > above), 0.0)
+        return T_START + late + (SETTLE + COUNT + 2) / f
+    return max(one(reach(env, c, k, temp)) for c, k, _ in points)
 
 
 _tables = {}
@@ -321,8 +373,8 @@ def bands_near(env, targets, temp=None):
     """f at fine 128 on the bands that the search for each target reads, not all 16: the
     slowest band that reaches it and the next slower one, walked to from the tt curve's guess.
     Returns (table, band): band(c) runs one more band on demand (a re-centring move off the
-    table).  Each band runs on the step and length of its half of band_table(), so it counts
-    the same f as there.  The walk takes f to fall with the code, as every coarse step of the
+    table).  Each band runs on the step of its half of band_table(), so it counts the same f
+    as there.  The walk takes f to fall with the code, as every coarse step of the
     corner's own run does (coarse_step_min_pct)."""
     with _lock:
         grids = {c: grid(env, [(k, 128, 0.0) for k in g]) for g in BAND_GROUPS for c in g}
@@ -567,29 +619,47 @@ def row_temps(figure, config=ROOT / "signoff" / "quadlock.toml"):
     return temps
 
 
+def point(env):
+    """Which of sign-off's points this run is, from its folder: "corner" for the corner's own
+    (spec/ring/ss), "stated" for a row's stated temperature (spec/ring/ss_temp_100), None for a
+    run outside sign-off, which runs every row its temperature bears.  sign-off names no point in
+    the environment; a folder named otherwise runs every row (more, never less)."""
+    name = Path(env.dir).name
+    if name == env.corner:
+        return "corner"
+    m = re.fullmatch(re.escape(env.corner) + r"_temp_(-?\d+(?:\.\d+)?)", name)
+    if m and float(m.group(1)) == env.temp:
+        return "stated"
+    return None
+
+
 def main(env, args):
     t_here = env.temp
     t_other = 100.0 if t_here <= 50 else 0.0
     own = corner_temp(env.corner)
-    # at a temperature end other than the corner's own, only the rows stated at both ends
-    # (range, drift_hold, ring_kvco) are judged: the carries, power and span runs are left out
-    full = own is None or own == t_here
+    kind = point(env)
+    # the carries, power and span rows are judged at the corner's own point only: not at a
+    # temperature end, nor at sign-off's point for a row stated at the corner's own temperature
+    # (ss at 100 C, ff at 0 C run twice: once for these rows, once for the stated ones)
+    full = own is None or (own == t_here and kind != "stated")
     # the range, Kvco and drift_hold rows are stated at the temperature ends: a run between them
-    # (tt's own 25 C) runs only the 8 GHz search that the carries and power stand on
+    # (tt's own 25 C) or at the corner's own point runs only the 8 GHz search that the carries
+    # and power stand on
     stated = {n: row_temps(f"ring.{n}") for n in ("fine_pos_7g0", "kvco_ghz_per_v", "fine_pos_hold_7g0",
                                                   "fine_pos_hold_8g0")}
 
     def judged(*names):
-        return own is None or any(not stated[n] or t_here in stated[n] for n in names)
+        return own is None or any((t_here in stated[n] and kind != "corner") or (not stated[n] and kind != "stated")
+                                  for n in names)
 
     holds = judged("fine_pos_hold_7g0", "fine_pos_hold_8g0")
     with_kvco = judged("kvco_ghz_per_v")
     targets = {n: ft for n, ft in TARGETS.items() if n == "8g0" or judged("fine_pos_7g0", "fine_pos_hold_7g0")}
-    log(f"ring: corner {env.corner}, {t_here:g} C"
+    log(f"ring: corner {env.corner}, {t_here:g} C" + (f", sign-off's {kind} point" if kind else "")
         + (f" (hold at {t_other:g} C)" if holds else " (no hold, Kvco or 7.0 GHz search: their rows are stated at "
-                                                     f"{sorted(stated['fine_pos_hold_7g0'])} C)")
+                                                     f"{sorted(stated['fine_pos_hold_7g0'])} C, on points of their own)")
         + f", netlist {env.netlist}"
-        + ("" if full else f"; the corner's own {own:g} C judges the carries, power and span"))
+        + ("" if full else f"; the corner's own point ({own:g} C) judges the carries, power and span"))
     if full:
         table, band = band_table(env), None
         steps = [100 * (1 - table[k + 1] / table[k]) for k in range(15)]
