@@ -1,3 +1,4 @@
+import math
 from types import SimpleNamespace
 
 import pytest
@@ -129,15 +130,48 @@ def test_kickback_bench_uses_the_loop_filter(tmp_path, monkeypatch):
     assert f"Idrv 0 lfin {5e-3 / 2.8e3:.6e}" in seen["text"]
 
 
-GAP_LOG = "vc = 0.35012\nvr = 0.34990\nvm = 0.35235\nvbn = 0.34\no1min = 0.01\no2min = 0.69\n"
+def window_means(final, step, tau, window=comparator.GAP_WINDOW * comparator.T, start=32e-9):
+    """Means over three successive windows of final + step * exp(-t / tau)."""
+    return [final + step * tau / window * math.exp(-(start + k * window) / tau) * (1 - math.exp(-window / tau))
+            for k in range(3)]
 
 
-@pytest.mark.parametrize("vc,vr,expect", [(0.35012, 0.34990, 0.22), (0.34990, 0.35012, -0.22),
-                                          (0.3500, 0.3500, 0.0)])
-def test_vref_gap_is_vctrl_minus_vref(tmp_path, monkeypatch, vc, vr, expect):
-    log = f"vc = {vc}\nvr = {vr}\nvm = 0.3524\nvbn = 0.34\no1min = 0.01\no2min = 0.69\n"
+def gap_log(x, vbn=0.34, o1=0.01, o2=0.69):
+    return "".join(f"gap{k} = {v:.9e}\n" for k, v in enumerate(x)) + \
+        f"vr = 0.34989\nvm = 0.3504\nvbn = {vbn}\no1min = {o1}\no2min = {o2}\n"
+
+
+GAP_LOG = gap_log(window_means(0.1167e-3, -80e-6, 70e-9))
+
+
+@pytest.mark.parametrize("final,step,tau", [(0.1167e-3, -80e-6, 70e-9), (-0.2300e-3, 60e-6, 45e-9),
+                                            (0.2300e-3, 120e-6, 105e-9)])
+def test_settled_extrapolates_one_pole_to_its_end(final, step, tau):
+    window = comparator.GAP_WINDOW * comparator.T
+    x = window_means(final, step, tau)
+    assert abs(x[2] - final) > 1e-6          # the last window alone is microvolts short
+    end, fitted = comparator.settled(*x, window)
+    assert end == pytest.approx(final, abs=1e-10)
+    assert fitted == pytest.approx(tau, rel=1e-6)
+
+
+@pytest.mark.parametrize("x", [
+    (100e-6, 110e-6, 125e-6),            # growing steps: no settle
+    (100e-6, 110e-6, 105e-6),            # steps change sign: ringing, not one pole
+    (100e-6, 100e-6, 101e-6),            # no first step
+    window_means(0.1e-3, -80e-6, 5e-9),  # a 5 ns pole: the fast modes, not VREF's
+    window_means(0.1e-3, -80e-6, 400e-9),
+])
+def test_settled_refuses_what_is_not_vrefs_pole(x):
+    with pytest.raises(common.SimError):
+        comparator.settled(*x, comparator.GAP_WINDOW * comparator.T)
+
+
+@pytest.mark.parametrize("final", [0.1167e-3, -0.1167e-3, 0.0])
+def test_vref_gap_is_the_settled_vctrl_minus_vref(tmp_path, monkeypatch, final):
+    log = gap_log(window_means(final, -80e-6, 70e-9))
     monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
-    assert comparator.vref_gap(make_env(tmp_path)) == pytest.approx(expect, abs=1e-9)
+    assert comparator.vref_gap(make_env(tmp_path)) == pytest.approx(final * 1e3, abs=1e-7)
 
 
 def test_vref_gap_deck_clocks_the_comparator_on_the_filters_reference(tmp_path, monkeypatch):
@@ -154,17 +188,22 @@ def test_vref_gap_deck_clocks_the_comparator_on_the_filters_reference(tmp_path, 
     assert "X1 vdd 0 vctrl vref ck az up cmp_sa" in text
     assert "ven en 0 0" in text and "vpark park 0 0" in text
     assert f"vck ck 0 PULSE(0 {{vdd}} {comparator.T_CK_RISE}" in text
-    # the average starts after the settling cycles and spans GAP_AVG whole periods
-    t0 = comparator.T_CK_RISE + comparator.GAP_SETTLE * comparator.T
-    t1 = t0 + comparator.GAP_AVG * comparator.T
-    assert f"AVG v(vctrl) FROM={t0:.6e} TO={t1:.6e}" in text
+    # three successive windows of whole periods after the settling cycles, and the run ends with the last
+    T, W = comparator.T, comparator.GAP_WINDOW
+    for k in range(3):
+        t0 = comparator.T_CK_RISE + (comparator.GAP_SETTLE + k * W) * T
+        assert f"gap{k} AVG par('v(vctrl)-v(vref)') FROM={t0:.6e} TO={t0 + W * T:.6e}" in text
+    t1 = comparator.T_CK_RISE + (comparator.GAP_SETTLE + 3 * W) * T
+    assert f".tran {2 * comparator.STEP} {t1:.6e} 0" in text
 
 
 @pytest.mark.parametrize("log", [
-    GAP_LOG.replace("vc = 0.35012", "vc = failed"),
-    GAP_LOG.replace("vr = 0.34990\n", ""),
-    GAP_LOG.replace("o1min = 0.01", "o1min = 0.5"),       # the comparator never decided
-    GAP_LOG.replace("vbn = 0.34", "vbn = 0.02"),          # the bias never started
+    GAP_LOG.replace("gap0 = ", "gap0 = failed\nx = "),
+    GAP_LOG.replace("vr = 0.34989\n", ""),
+    "".join(l + "\n" for l in GAP_LOG.splitlines() if not l.startswith("gap2")),
+    gap_log(window_means(0.1e-3, -80e-6, 70e-9), o1=0.5),     # the comparator never decided
+    gap_log(window_means(0.1e-3, -80e-6, 70e-9), vbn=0.02),   # the bias never started
+    gap_log((100e-6, 110e-6, 105e-6)),                         # not one exponential
     "garbled output\n",
 ])
 def test_vref_gap_raises_on_a_failed_or_unclocked_run(tmp_path, monkeypatch, log):

@@ -1,3 +1,4 @@
+import math
 import sys
 
 from . import common
@@ -13,8 +14,9 @@ OVERDRIVE_MV = 10.0
 KICK_CYCLES = 8
 KICK_DRIVE_MV = 5.0
 R_LF = 2.8e3        # loop_filter's Thevenin resistance, to set the kickback run's drive current
-GAP_SETTLE = 60     # cycles: VREF's 56 ns settles (tau x 4.3, 1.4 % of the gap left) before the average
-GAP_AVG = 16        # cycles averaged
+GAP_SETTLE = 8      # cycles before the first window: the input RCs' and VCTRL's 5 ns poles die out
+GAP_WINDOW = 8      # cycles a window; three windows along VREF's pole, extrapolated to its end
+GAP_TAU = (30e-9, 150e-9)   # VREF's pole, 28 kohm on about 2.4 pF: 45 (ff) to 95 ns (ss) seen
 
 
 def log(msg):
@@ -116,11 +118,27 @@ def kickback_power(env):
     return max(abs(kmax), abs(kmin)) * 1e3, -iavg * env.vdd * 1e3
 
 
+def settled(x1, x2, x3, window):
+    """The end of a single-pole settle from its means over three successive equal windows
+    (Aitken's delta-squared), and the pole's time constant. Means that do not step towards one
+    level by a ratio that a pole in GAP_TAU gives are not one exponential: SimError."""
+    d1, d2 = x2 - x1, x3 - x2
+    if d1 == 0 or not 0 < d2 / d1 < 1:
+        raise common.SimError(f"reference gap: window means {x1:.7g}, {x2:.7g}, {x3:.7g} do not settle "
+                              "as one exponential")
+    ratio = d2 / d1
+    tau = -window / math.log(ratio)
+    if not GAP_TAU[0] <= tau <= GAP_TAU[1]:
+        raise common.SimError(f"reference gap: the windows settle with tau {tau * 1e9:.1f} ns, outside "
+                              f"VREF's {GAP_TAU[0] * 1e9:g} to {GAP_TAU[1] * 1e9:g} ns")
+    return x3 + d2 * ratio / (1 - ratio), tau
+
+
 def vref_gap(env):
     """VCTRL - VREF (mV) at the comparator's pins: the filter with the OTA off, the comparator
     clocked at f_ref on its real reference. A gap needs an OTA current to hold it in lock."""
-    t0 = T_CK_RISE + GAP_SETTLE * T
-    t1 = t0 + GAP_AVG * T
+    starts = [T_CK_RISE + (GAP_SETTLE + k * GAP_WINDOW) * T for k in range(3)]
+    t1 = starts[-1] + GAP_WINDOW * T
     lines = [common.deck_head(env, "cmp_sa reference gap").rstrip(), ".option method=trap",
              "vdd vdd 0 {vdd}", clocks().rstrip(),
              "Xb vdd 0 vdd vbn vbp vbias vmid bias_cgm",
@@ -129,25 +147,30 @@ def vref_gap(env):
              "ven en 0 0", "vgsel gsel 0 {vdd}", "vpark park 0 0",
              "Xo vdd 0 vmid vmid en gsel vbias lfin ota",
              "Xf vdd 0 lfin park vref vctrl loop_filter",
-             "X1 vdd 0 vctrl vref ck az up cmp_sa",
-             f".meas tran vc AVG v(vctrl) FROM={t0:.6e} TO={t1:.6e}",
-             f".meas tran vr AVG v(vref) FROM={t0:.6e} TO={t1:.6e}",
-             f".meas tran vm AVG v(vmid) FROM={t0:.6e} TO={t1:.6e}",
-             f".meas tran vbn AVG v(vbn) FROM={t0:.6e} TO={t1:.6e}",
-             f".meas tran o1min MIN v(x1.o1) FROM={t1 - T:.6e} TO={t1:.6e}",
-             f".meas tran o2min MIN v(x1.o2) FROM={t1 - T:.6e} TO={t1:.6e}",
-             # 8 ps steps lose the latch's regeneration beside bias_cgm and the OTA (time step too small)
-             f".tran {2 * STEP} {t1:.6e} 0 {2 * STEP}", ".end", ""]
+             "X1 vdd 0 vctrl vref ck az up cmp_sa"]
+    # the difference itself: 7 digits of VCTRL and VREF alone leave 0.1 uV, too coarse to extrapolate
+    lines += [f".meas tran gap{k} AVG par('v(vctrl)-v(vref)') FROM={t:.6e} TO={t + GAP_WINDOW * T:.6e}"
+              for k, t in enumerate(starts)]
+    lines += [f".meas tran vr AVG v(vref) FROM={starts[-1]:.6e} TO={t1:.6e}",
+              f".meas tran vm AVG v(vmid) FROM={starts[-1]:.6e} TO={t1:.6e}",
+              f".meas tran vbn AVG v(vbn) FROM={starts[0]:.6e} TO={t1:.6e}",
+              f".meas tran o1min MIN v(x1.o1) FROM={t1 - T:.6e} TO={t1:.6e}",
+              f".meas tran o2min MIN v(x1.o2) FROM={t1 - T:.6e} TO={t1:.6e}",
+              # 8 ps steps lose the latch's regeneration beside bias_cgm and the OTA (time step too small)
+              f".tran {2 * STEP} {t1:.6e} 0 {2 * STEP}", ".end", ""]
     lg = common.run_ngspice("\n".join(lines), env.dir, "vref_gap")
-    vc, vr, vm, vbn, o1, o2 = common.need(common.parse_meas(lg), "vc", "vr", "vm", "vbn", "o1min", "o2min")
+    x1, x2, x3, vr, vm, vbn, o1, o2 = common.need(common.parse_meas(lg), "gap0", "gap1", "gap2", "vr", "vm",
+                                                   "vbn", "o1min", "o2min")
     if vbn < 0.2:
         raise common.SimError(f"reference gap run: bias_cgm's vbn is {vbn:.3f} V, the bias is not running")
     # clocked: one side of the StrongARM falls in each decision
     if min(o1, o2) > 0.2 * env.vdd:
         raise common.SimError(f"reference gap run: the comparator did not decide (o1 {o1:.3f}, o2 {o2:.3f} V)")
+    gap, tau = settled(x1, x2, x3, GAP_WINDOW * T)
     log(f"reference: VREF {vr*1e3:.3f} mV, VMID {vm*1e3:.3f} mV (VREF - VMID {(vr-vm)*1e3:+.3f} mV); "
-        f"VCTRL - VREF {(vc-vr)*1e3:+.4f} mV")
-    return (vc - vr) * 1e3
+        f"VCTRL - VREF over the windows {x1*1e3:+.5f}, {x2*1e3:+.5f}, {x3*1e3:+.5f} mV, "
+        f"settled {gap*1e3:+.5f} mV (tau {tau*1e9:.1f} ns)")
+    return gap * 1e3
 
 
 def main(env, args):
