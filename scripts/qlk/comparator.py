@@ -14,8 +14,8 @@ OVERDRIVE_MV = 10.0
 KICK_CYCLES = 8
 KICK_DRIVE_MV = 5.0
 R_LF = 2.8e3        # loop_filter's Thevenin resistance, to set the kickback run's drive current
-GAP_SETTLE = 8      # cycles before the first window: the input RCs' and VCTRL's 5 ns poles die out
-GAP_WINDOW = 8      # cycles a window; three windows along VREF's pole, extrapolated to its end
+GAP_SETTLE = 20     # cycles before the first window: a second mode, 10 to 13 ns, dies out (8 left 1.6 uV at ss)
+GAP_WINDOW = 4      # cycles a window; three windows along VREF's pole, extrapolated to its end
 GAP_TAU = (30e-9, 150e-9)   # VREF's pole, 28 kohm on about 2.4 pF: 45 (ff) to 95 ns (ss) seen
 
 
