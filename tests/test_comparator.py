@@ -234,6 +234,27 @@ def test_main_runs_what_its_temperature_judges(tmp_path, monkeypatch, capsys, co
         assert out["vref_gap_mv"] == 0.12
 
 
+@pytest.mark.parametrize("corner,temp,folder,own,gap", [("ss", 100.0, "ss", True, False),
+                                                        ("ss", 100.0, "ss_temp_100", False, True),
+                                                        ("ff", 0.0, "ff", True, False),
+                                                        ("ff", 0.0, "ff_temp_0", False, True),
+                                                        ("ff", 100.0, "ff_temp_100", False, True),
+                                                        ("ff", 0.0, "ff_temp_100", True, True)])
+def test_main_runs_what_its_signoff_point_judges(tmp_path, monkeypatch, capsys, corner, temp, folder, own, gap):
+    env = make_env(tmp_path)
+    env.corner, env.temp, env.dir = corner, temp, tmp_path / folder
+    env.dir.mkdir()
+    ran = []
+    monkeypatch.setattr(comparator, "offset", lambda env: ran.append("offset") or 0.25)
+    monkeypatch.setattr(comparator, "delay", lambda env, off: ran.append("delay") or 40.0)
+    monkeypatch.setattr(comparator, "kickback_power", lambda env: ran.append("kick") or (0.01, 0.012))
+    monkeypatch.setattr(comparator, "vref_gap", lambda env: ran.append("gap") or 0.12)
+    assert comparator.main(env, None) == 0
+    out = common.parse_meas(capsys.readouterr().out)
+    assert ("cmp_offset_mv" in out) == own and ("vref_gap_mv" in out) == gap
+    assert ran == ["offset", "delay", "kick"] * own + ["gap"] * gap
+
+
 def test_main_prints_nothing_when_the_gap_run_fails(tmp_path, monkeypatch, capsys):
     env = make_env(tmp_path)
     env.corner, env.temp = "ss", 100.0

@@ -181,8 +181,10 @@ def main(env, args):
     # at the temperatures its row states: a run runs only what is judged at its temperature
     own = ring.corner_temp(env.corner)
     gap_temps = ring.row_temps("comparator.vref_gap_mv")
-    at_own = own is None or own == env.temp
-    at_gap = own is None or not gap_temps or env.temp in gap_temps
+    # ss at 100 C and ff at 0 C are two of signoff's points each: the corner's own and the gap row's
+    kind = ring.point(env)
+    at_own = own is None or (own == env.temp and kind != "stated")
+    at_gap = own is None or not gap_temps or (env.temp in gap_temps and kind != "corner")
     log(f"comparator: corner {env.corner}, {env.temp:g} C: "
         + ", ".join(n for n, run in (("offset, delay, kickback and power", at_own), ("reference gap", at_gap)) if run))
     if at_own:
