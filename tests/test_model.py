@@ -210,8 +210,10 @@ def synthetic_ring(monkeypatch, slope=1e-3):
     def f(b, k, dv=0.0):
         return 10e9 / 1.07 ** b / (1 + slope * (k - 128)) * (1 + 0.5 * dv)
 
-    def ring_f(env, b, k, dv=0.0, temp=None):
+    def ring_f(env, b, k, dv=0.0, temp=None, f_low=None):
         asked.append((b, k, dv, temp))
+        if f_low is not None:
+            assert f_low < f(b, k, dv), (b, k, dv, f_low)
         return f(b, k, dv)
 
     def simulate(env, points, tag, temp=None, **kw):
@@ -221,6 +223,7 @@ def synthetic_ring(monkeypatch, slope=1e-3):
     monkeypatch.setattr(model, "ring_f", ring_f)
     monkeypatch.setattr(model.ring, "simulate", simulate)
     monkeypatch.setattr(model.ring, "together", lambda calls: [c() for c in calls])
+    monkeypatch.setattr(model.ring, "grid", lambda env, points, _longer=None: (1e-12, 1e-8))
     return f, asked
 
 
@@ -302,3 +305,29 @@ def test_detector_params_at_n32_alone_leave_the_n28_gain_out(monkeypatch):
     runs.clear()
     model.detector_params(None, (28,))
     assert sorted(runs) == [0] * len(model.QSPD_THETA) + [1] * len(model.QSPD_THETA)
+
+
+def test_a_ring_run_is_cut_to_its_bound_on_grids_step(monkeypatch):
+    seen = []
+    monkeypatch.setattr(model.ring, "grid", lambda env, points, _longer=None: (2e-12, 10e-9))
+    monkeypatch.setattr(model.ring, "simulate", lambda env, points, tag, temp=None, sized=None:
+                        seen.append(sized) or [{"f": 8e9}])
+    model.ring_f(None, 5, 156)
+    model.ring_f(None, 5, 156, f_low=8e9)
+    model.ring_f(None, 5, 156, f_low=2e9)
+    assert seen[0] is None
+    assert seen[1] == (2e-12, pytest.approx(model.ring.T_START + 52 / 8e9))
+    assert seen[2] == (2e-12, 10e-9)
+    with pytest.raises(common.SimError, match="bound"):
+        model.run_length(0.0)
+
+
+def test_ring_bounds_lie_below_the_measured_ring():
+    # ss, band 0: the period 20 % up from fine 128 to 255; band 5 at tt: 1.2 % up at fine 160
+    assert model.fine_low(10e9, 255) < 10e9 / 1.20 and model.fine_low(10e9, 255) > 0.7 * 10e9
+    assert 10e9 / 1.012 > model.fine_low(10e9, 160) > 0.9 * 10e9
+    assert model.fine_low(10e9, 0) == pytest.approx(9.8e9)
+    # VCTRL -0.3 V reads 0.962 of the rest frequency, +0.3 V 1.049; the temperature ends 0.5 %
+    assert 0.8e9 < model.tuned_low(1e9, -0.3) < 0.962e9
+    assert model.tuned_low(1e9, 0.3) == pytest.approx(0.98e9)
+    assert model.tuned_low(1e9, 0.0, True) < model.tuned_low(1e9, 0.0) < 0.995e9
