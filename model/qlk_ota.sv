@@ -1,8 +1,8 @@
 `timescale 1ps / 1fs
 
 // transconductance from the measured DC transfer into the loop filter, both gains; the curve
-// flattens at the output current limit.  An N = 28 curve of zeros was not measured (a run at
-// N = 32 alone): the OTA stops if it is enabled at that gain
+// flattens at the output current limit.  A curve of zeros was not measured (a run at one N
+// alone): the OTA stops if it is enabled at that gain
 module qlk_ota (
     input  logic tick,
     input  real  vid,
@@ -14,7 +14,7 @@ module qlk_ota (
 
     int  points;
     real vid_table[0:127], i32_table[0:127], i28_table[0:127];
-    logic has_n28;
+    logic has_n28, has_n32;
 
     initial begin
         points = count("ota_vid");
@@ -26,8 +26,11 @@ module qlk_ota (
             i28_table[k] = value("ota_i_n28", k);
         end
         has_n28 = 1'b0;
-        for (int k = 0; k < points; k++)
+        has_n32 = 1'b0;
+        for (int k = 0; k < points; k++) begin
             if (i28_table[k] != 0.0) has_n28 = 1'b1;
+            if (i32_table[k] != 0.0) has_n32 = 1'b1;
+        end
         iout = 0.0;
     end
 
@@ -46,6 +49,7 @@ module qlk_ota (
 
     always @(posedge tick) begin
         assert (!en || gsel || has_n28) else $fatal(1, "ota: enabled at the N = 28 gain, which this table does not hold");
+        assert (!en || !gsel || has_n32) else $fatal(1, "ota: enabled at the N = 32 gain, which this table does not hold");
         iout <= en ? current(vid, gsel) : 0.0;
     end
 endmodule

@@ -1,7 +1,9 @@
 `timescale 1ps / 1fs
 
 // sampled at each quarter of the reference cycle, where the four reference phases switch the
-// paths; between samples the output holds. theta > 0: the divider lags
+// paths; between samples the output holds. theta > 0: the divider lags.  A curve from -0.5 cycle
+// on is periodic; one that starts later holds part of the cycle (runs that start in lock), and a
+// phase outside it stops the run
 module qlk_qspd (
     input  logic tick,
     input  real  ref_phase,
@@ -31,6 +33,10 @@ module qlk_qspd (
     function automatic real curve(input real theta);
         real x;
         x = wrap(theta);
+        if (theta_table[0] > -0.5)
+            assert (x >= theta_table[0] && x <= theta_table[points - 1])
+                else $fatal(1, "qspd: phase %0g cycle outside the curve's %0g to %0g", x, theta_table[0],
+                            theta_table[points - 1]);
         if (x <= theta_table[0])
             return vpd_table[0] + (vpd_table[points - 1] - vpd_table[0])
                 * (theta_table[0] - x) / (theta_table[0] + 1.0 - theta_table[points - 1]);

@@ -303,8 +303,25 @@ def test_detector_params_at_n32_alone_leave_the_n28_gain_out(monkeypatch):
     assert blocks["ota_i_n28"] == [0.0] * len(blocks["ota_vid"])
     assert blocks["ota_i_n32"] == pytest.approx([2e-3 * v for v in blocks["ota_vid"]], rel=1e-6)
     runs.clear()
-    model.detector_params(None, (28,))
-    assert sorted(runs) == [0] * len(model.QSPD_THETA) + [1] * len(model.QSPD_THETA)
+    blocks, info = model.detector_params(None, (28,))
+    assert runs == [0] * len(model.QSPD_THETA)
+    assert set(info["kpdg"]) == {28}
+    assert info["kpdg"][28] == pytest.approx(0.1 / (2 * math.pi) * 1.5e-3 * 2000, rel=1e-6)
+    assert blocks["ota_i_n32"] == [0.0] * len(blocks["ota_vid"])
+    assert blocks["ota_i_n28"] == pytest.approx([1.5e-3 * v for v in blocks["ota_vid"]], rel=1e-6)
+    with pytest.raises(common.SimError, match="no OTA gain"):
+        model.detector_params(None, (30,))
+
+
+def test_detector_params_near_balance_hold_the_phases_about_it(monkeypatch):
+    runs = synthetic_detector(monkeypatch)
+    blocks, info = model.detector_params(None, (32,), near=True)
+    assert blocks["qspd_theta"] == [-0.125, -0.0625, -0.02, -0.005, 0.0, 0.005, 0.02, 0.0625, 0.125]
+    assert runs == [1] * 9
+    assert blocks["qspd_vpd"] == pytest.approx([0.1 * t for t in blocks["qspd_theta"]], rel=1e-9)
+    assert info["kpdg"][32] == pytest.approx(0.1 / (2 * math.pi) * 2e-3 * 2000, rel=1e-6)
+    full, _ = model.detector_params(None, (32,))
+    assert full["qspd_theta"] == model.QSPD_THETA and full["qspd_theta"][0] == -0.5
 
 
 def test_a_ring_run_is_cut_to_its_bound_on_grids_step(monkeypatch):

@@ -24,6 +24,10 @@ WINDOW = 4
 VCTRL_POINTS = [-0.3, -0.2, -0.1, -0.05, -0.02, 0.0, 0.02, 0.05, 0.1, 0.2, 0.3]
 QSPD_THETA = [-0.5, -0.375, -0.3, -0.25, -0.2, -0.125, -0.0625, -0.02, -0.005, 0.0,
               0.005, 0.02, 0.0625, 0.125, 0.2, 0.25, 0.3, 0.375]
+# runs from preset codes (the loop bench's step response and jitter transfer) read the curve within
+# 0.05 cycle of balance (the records of ee4cc72: 0.047 cycle at most, 200 ps steps, 40 ps tones),
+# which the points to +-0.0625 cycle bracket; the model stops a run that leaves the curve
+QSPD_NEAR = 0.125
 DRIFT_C = 25.0
 TEMP_RANGE = (0.0, 100.0)
 LOCK_PS = 25.0
@@ -301,31 +305,36 @@ def detector_tran(env, name, d, gsel, settle=6, avg=2, tmax=None):
     return common.need(m, "vpd", "vlf")
 
 
-def detector_params(env, ndivs=(28, 32)):
-    """qspd's curve (from the OTA's N = 32 runs) and the OTA's transfer at the gain of each of
-    ndivs; the N = 28 gain's runs are left out without N = 28, and its curve is then all 0, which
-    the model refuses to run on."""
+def detector_params(env, ndivs=(28, 32), near=False):
+    """qspd's curve and the OTA's transfer at the gain of each of ndivs.  The curve comes from the
+    N = 32 gain's runs, or the N = 28 gain's without N = 32 (qspd's output at the two gains agrees
+    to 1e-5 of its value at tt); a gain left out has a curve of 0, which the model refuses to run
+    on.  near: the phases within QSPD_NEAR alone, for runs that start in lock (see there)."""
     dc = detector.run_dc_ac(env)
     r_lf = dc["z0"]
-    gsels = (1, 0) if 28 in ndivs else (1,)
+    gains = {32: 1, 28: 0}
+    gsels = tuple(gains[n] for n in (32, 28) if n in ndivs)
+    if not gsels:
+        raise common.SimError(f"model: no OTA gain for N = {ndivs}")
+    own = gsels[0]
+    phases = [(i, th) for i, th in enumerate(QSPD_THETA) if not near or abs(th) <= QSPD_NEAR]
     theta, vpd, pairs = [], [], {1: [], 0: []}
-    runs = [(i, th, gsel) for i, th in enumerate(QSPD_THETA) for gsel in gsels]
+    runs = [(i, th, gsel) for i, th in phases for gsel in gsels]
     got = dict(zip(runs, common.side_by_side(
         [lambda i=i, th=th, gsel=gsel: detector_tran(env, f"m_det{gsel}_{i:02d}", th * detector.T, gsel)
          for i, th, gsel in runs])))
-    for i, th in enumerate(QSPD_THETA):
+    for i, th in phases:
         for gsel in gsels:
             v_pd, v_lf = got[(i, th, gsel)]
             pairs[gsel].append((v_pd, v_lf / r_lf))
-            if gsel:
+            if gsel == own:
                 theta.append(th)
                 vpd.append(v_pd)
-        log(f"model: detector at {th:+.4f} cycle: qspd {vpd[-1]*1e3:+.2f} mV, OTA "
-            f"{pairs[1][-1][1]*1e6:+.2f} uA (N = 32)"
-            + (f", {pairs[0][-1][1]*1e6:+.2f} uA (N = 28)" if 0 in gsels else ""))
+        log(f"model: detector at {th:+.4f} cycle: qspd {vpd[-1]*1e3:+.2f} mV, OTA " + ", ".join(
+            f"{pairs[g][-1][1]*1e6:+.2f} uA (N = {n})" for n, g in gains.items() if g in gsels))
     # the OTA's transfer, read where the detector drives it, one point per input level
-    vid = sorted({round(v, 6) for v, _ in pairs[1]})
-    curves = {0: [0.0] * len(vid)}
+    vid = sorted({round(v, 6) for v, _ in pairs[own]})
+    curves = {1: [0.0] * len(vid), 0: [0.0] * len(vid)}
     for gsel in gsels:
         pts = sorted(pairs[gsel])
         xs = np.array([p[0] for p in pts])
@@ -334,16 +343,17 @@ def detector_params(env, ndivs=(28, 32)):
                         else float(np.interp(v, xs, ys)) for v in vid]
     if len(vid) < 3:
         raise common.SimError(f"model: the detector gave {len(vid)} distinct output levels")
-    i0 = QSPD_THETA.index(0.0)
-    slope = (vpd[i0 + 1] - vpd[i0 - 1]) / (2 * math.pi * (QSPD_THETA[i0 + 1] - QSPD_THETA[i0 - 1]))
+    i0 = theta.index(0.0)
+    slope = (vpd[i0 + 1] - vpd[i0 - 1]) / (2 * math.pi * (theta[i0 + 1] - theta[i0 - 1]))
     if slope <= 0:
         raise common.SimError(f"model: qspd gain {slope:.4g} V/rad has the wrong sense")
     tau = 1.0 / (2 * math.pi * dc["pole"])
     kpdg = {}
-    for gsel, n in ((1, 32), (0, 28))[:len(gsels)]:
-        j = vid.index(min(vid, key=abs))
-        lo, hi = max(0, j - 1), min(len(vid) - 1, j + 1)
-        kpdg[n] = slope * (curves[gsel][hi] - curves[gsel][lo]) / (vid[hi] - vid[lo]) * r_lf
+    for n, gsel in gains.items():
+        if gsel in gsels:
+            j = vid.index(min(vid, key=abs))
+            lo, hi = max(0, j - 1), min(len(vid) - 1, j + 1)
+            kpdg[n] = slope * (curves[gsel][hi] - curves[gsel][lo]) / (vid[hi] - vid[lo]) * r_lf
     return {
         "qspd_theta": theta, "qspd_vpd": vpd, "ota_vid": vid,
         "ota_i_n32": curves[1], "ota_i_n28": curves[0],
@@ -390,7 +400,8 @@ def extract(env, ndivs=(28, 32), preset=None, ready=None):
     blocks, info = {"vdd": env.vdd, "t_ref_ps": T_REF_PS, "t_step_ps": T_STEP_PS, "temp_c": env.temp}, {}
     # the three blocks side by side: their runs share no file and no cache
     parts = common.side_by_side([lambda: ring_params(env, ndivs, preset, ready),
-                                 lambda: detector_params(env, ndivs), lambda: comparator_params(env)], limit=3)
+                                 lambda: detector_params(env, ndivs, near=bool(preset)),
+                                 lambda: comparator_params(env)], limit=3)
     for p, i in parts:
         blocks.update(p)
         info.update(i)
