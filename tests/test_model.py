@@ -317,7 +317,9 @@ def test_detector_params_near_balance_hold_the_phases_about_it(monkeypatch):
     runs = synthetic_detector(monkeypatch)
     blocks, info = model.detector_params(None, (32,), near=True)
     assert blocks["qspd_theta"] == [-0.125, -0.0625, -0.02, -0.005, 0.0, 0.005, 0.02, 0.0625, 0.125]
-    assert runs == [1] * 9
+    assert runs == [1] * 10
+    # the OTA keeps the -0.5 cycle run's point: qspd's output there is next to zero input
+    assert blocks["ota_vid"] == pytest.approx([-0.05] + [0.1 * t for t in blocks["qspd_theta"]])
     assert blocks["qspd_vpd"] == pytest.approx([0.1 * t for t in blocks["qspd_theta"]], rel=1e-9)
     assert info["kpdg"][32] == pytest.approx(0.1 / (2 * math.pi) * 2e-3 * 2000, rel=1e-6)
     full, _ = model.detector_params(None, (32,))

@@ -26,7 +26,9 @@ QSPD_THETA = [-0.5, -0.375, -0.3, -0.25, -0.2, -0.125, -0.0625, -0.02, -0.005, 0
               0.005, 0.02, 0.0625, 0.125, 0.2, 0.25, 0.3, 0.375]
 # runs from preset codes (the loop bench's step response and jitter transfer) read the curve within
 # 0.05 cycle of balance (the records of ee4cc72: 0.047 cycle at most, 200 ps steps, 40 ps tones),
-# which the points to +-0.0625 cycle bracket; the model stops a run that leaves the curve
+# which the points to +-0.0625 cycle bracket; the model stops a run that leaves the curve.  The
+# run at -0.5 cycle stays for the OTA alone: qspd's output there (0.2 mV) is the OTA's point next
+# to zero input
 QSPD_NEAR = 0.125
 DRIFT_C = 25.0
 TEMP_RANGE = (0.0, 100.0)
@@ -317,7 +319,7 @@ def detector_params(env, ndivs=(28, 32), near=False):
     if not gsels:
         raise common.SimError(f"model: no OTA gain for N = {ndivs}")
     own = gsels[0]
-    phases = [(i, th) for i, th in enumerate(QSPD_THETA) if not near or abs(th) <= QSPD_NEAR]
+    phases = [(i, th) for i, th in enumerate(QSPD_THETA) if not near or abs(th) <= QSPD_NEAR or th == -0.5]
     theta, vpd, pairs = [], [], {1: [], 0: []}
     runs = [(i, th, gsel) for i, th in phases for gsel in gsels]
     got = dict(zip(runs, common.side_by_side(
@@ -327,10 +329,10 @@ def detector_params(env, ndivs=(28, 32), near=False):
         for gsel in gsels:
             v_pd, v_lf = got[(i, th, gsel)]
             pairs[gsel].append((v_pd, v_lf / r_lf))
-            if gsel == own:
+            if gsel == own and (not near or abs(th) <= QSPD_NEAR):
                 theta.append(th)
                 vpd.append(v_pd)
-        log(f"model: detector at {th:+.4f} cycle: qspd {vpd[-1]*1e3:+.2f} mV, OTA " + ", ".join(
+        log(f"model: detector at {th:+.4f} cycle: qspd {got[(i, th, own)][0]*1e3:+.2f} mV, OTA " + ", ".join(
             f"{pairs[g][-1][1]*1e6:+.2f} uA (N = {n})" for n, g in gains.items() if g in gsels))
     # the OTA's transfer, read where the detector drives it, one point per input level
     vid = sorted({round(v, 6) for v, _ in pairs[own]})
