@@ -5,7 +5,8 @@
 // interpolated between the bands measured; g and the temperature ratio come from the target
 // bands; scale and kscale move the whole ring and its VCTRL gain (both 1 in the loop).  A table may
 // hold only what a run visits (the loop bench's preset codes): a band whose ring_f128 is 0, a fine
-// code outside ring_codes or, with one temperature, another temperature stops the run
+// code outside ring_codes, a VCTRL outside a ring_v that ends short of 0.3 V either side or, with
+// one temperature, another temperature stops the run
 module qlk_ring (
     input  logic        tick,
     input  logic [14:0] t,
@@ -85,6 +86,9 @@ module qlk_ring (
     endfunction
 
     function automatic real tune(input int b, input real x);
+        if (vv[0] > -0.3 || vv[nv - 1] < 0.3)
+            assert (x >= vv[0] && x <= vv[nv - 1])
+                else $fatal(1, "ring: VCTRL %0g V from VREF_LF outside the table's %0g to %0g", x, vv[0], vv[nv - 1]);
         if (x <= vv[0]) return g[b][0];
         for (int k = 1; k < nv; k++)
             if (x <= vv[k])

@@ -238,6 +238,9 @@ def test_a_preset_table_holds_the_preset_band_and_window_alone(monkeypatch):
     assert [c for c, x in enumerate(blocks["ring_f128"]) if x != 0.0] == [11]
     assert blocks["ring_f128"][11] == pytest.approx(f(11, 128))
     assert blocks["ring_temps"] == [25.0] and blocks["ring_h"] == [1.0]
+    assert blocks["ring_v"] == model.VCTRL_NEAR
+    assert blocks["ring_g"] == pytest.approx([1 + 0.5 * v for v in model.VCTRL_NEAR])
+    assert sorted(dv for *_, dv, _ in asked if dv != 0.0) == sorted(v for v in model.VCTRL_NEAR if v != 0.0)
     # period offsets from fine 128 at the window's codes
     p128 = 1 / f(11, 128)
     assert blocks["ring_dp"] == pytest.approx([p128 * 1e-3 * (k - 128) for k in range(159, 168)], rel=1e-9)
@@ -266,6 +269,7 @@ def test_without_a_preset_the_table_holds_every_band(monkeypatch):
     assert all(x > 0 for x in blocks["ring_f128"])
     assert blocks["ring_temps"] == [0.0, 25.0, 50.0]
     assert 15 in blocks["ring_bands"] and blocks["ring_codes"] == model.FINE_CODES
+    assert blocks["ring_v"] == model.VCTRL_POINTS and len(blocks["ring_g"]) == len(blocks["ring_bands"]) * 11
 
 
 def synthetic_detector(monkeypatch):

@@ -22,6 +22,10 @@ FINE_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
 # 192 at ss), so around preset codes every code is measured
 WINDOW = 4
 VCTRL_POINTS = [-0.3, -0.2, -0.1, -0.05, -0.02, 0.0, 0.02, 0.05, 0.1, 0.2, 0.3]
+# runs from preset codes: VCTRL - VREF_LF stays within -28 to +83 mV (the step responses at the
+# three corners and the jitter transfer at tt, N = 32, on the tables of ee4cc72); the model stops
+# a run that leaves a table short of VCTRL_POINTS' ends
+VCTRL_NEAR = [-0.1, -0.05, -0.02, 0.0, 0.02, 0.05, 0.1, 0.2]
 QSPD_THETA = [-0.5, -0.375, -0.3, -0.25, -0.2, -0.125, -0.0625, -0.02, -0.005, 0.0,
               0.005, 0.02, 0.0625, 0.125, 0.2, 0.25, 0.3, 0.375]
 # runs from preset codes (the loop bench's step response and jitter transfer) read the curve within
@@ -146,9 +150,11 @@ def ring_params(env, ndivs, preset=None, ready=None):
     at them are known, while the rest is still measured (the jitter budget starts from there).
     Independent runs go side by side (ring.together)."""
     preset = {n: c for n, c in (preset or {}).items() if n in ndivs}
+    vpoints = VCTRL_POINTS
     if preset and set(preset) == set(ndivs):
         f128, targets, bands, samples, codes, f_ring, table = preset_table(env, preset)
         temps = [env.temp]
+        vpoints = VCTRL_NEAR
     else:
         # with ready, the runs up to N = 32's codes come first to a free slot: the budget waits on them
         first = common.urgent if ready is not None else contextlib.nullcontext
@@ -209,7 +215,7 @@ def ring_params(env, ndivs, preset=None, ready=None):
     own_rows = {}
     for n, b in sorted(targets.items()):
         own_rows.setdefault(b, n)
-    runs = [(b, dv, None) for b in own_rows for dv in VCTRL_POINTS if dv != 0.0]
+    runs = [(b, dv, None) for b in own_rows for dv in vpoints if dv != 0.0]
     runs += [(b, 0.0, t) for b in own_rows for t in temps if t != env.temp]
     got = dict(zip(runs, ring.together([lambda b=b, dv=dv, t=t: ring_f(
         env, b, codes[own_rows[b]], dv, t, f_low=tuned_low(f_ring[own_rows[b]], dv, t is not None))
@@ -224,12 +230,12 @@ def ring_params(env, ndivs, preset=None, ready=None):
             kvco[n] = kvco[next(m for m in kvco if targets[m] == b)]
             continue
         code, f0 = codes[n], f_ring[n]
-        g[b] = [1.0 if dv == 0.0 else got[(b, dv, None)] / f0 for dv in VCTRL_POINTS]
+        g[b] = [1.0 if dv == 0.0 else got[(b, dv, None)] / f0 for dv in vpoints]
         h[b] = [1.0 if t == env.temp else got[(b, 0.0, t)] / f0 for t in temps]
         if any(y <= x for x, y in zip(g[b], g[b][1:])):
             raise common.SimError(f"model: band {b}: frequency not rising with VCTRL: {g[b]}")
-        i0 = VCTRL_POINTS.index(0.0)
-        kvco[n] = (g[b][i0 + 1] - g[b][i0 - 1]) / (VCTRL_POINTS[i0 + 1] - VCTRL_POINTS[i0 - 1]) * f0
+        i0 = vpoints.index(0.0)
+        kvco[n] = (g[b][i0 + 1] - g[b][i0 - 1]) / (vpoints[i0 + 1] - vpoints[i0 - 1]) * f0
         log(f"model: band {b} at fine {code}: Kvco {kvco[n] / 1e9:.3f} GHz/V, "
             f"temperature ratios " + ", ".join(f"{t:g} C: {x:.5f}" for t, x in zip(temps, h[b])))
     # bands without their own tuning and temperature rows take the nearest target band's
@@ -239,7 +245,7 @@ def ring_params(env, ndivs, preset=None, ready=None):
             g[b], h[b] = g[near], h[near]
     return {
         "ring_f128": f128, "ring_bands": bands, "ring_codes": table,
-        "ring_dp": [x for b in bands for x in dp[b]], "ring_v": VCTRL_POINTS,
+        "ring_dp": [x for b in bands for x in dp[b]], "ring_v": vpoints,
         "ring_g": [x for b in bands for x in g[b]], "ring_temps": temps,
         "ring_h": [x for b in bands for x in h[b]],
     }, {"targets": targets, "codes": codes, "periods": periods, "f128": f128, "f_ring": f_ring,
