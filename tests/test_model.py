@@ -210,8 +210,10 @@ def synthetic_ring(monkeypatch, slope=1e-3):
     def f(b, k, dv=0.0):
         return 10e9 / 1.07 ** b / (1 + slope * (k - 128)) * (1 + 0.5 * dv)
 
-    def ring_f(env, b, k, dv=0.0, temp=None):
+    def ring_f(env, b, k, dv=0.0, temp=None, f_low=None):
         asked.append((b, k, dv, temp))
+        if f_low is not None:
+            assert f_low < f(b, k, dv), (b, k, dv, f_low)
         return f(b, k, dv)
 
     def simulate(env, points, tag, temp=None, **kw):
@@ -221,6 +223,7 @@ def synthetic_ring(monkeypatch, slope=1e-3):
     monkeypatch.setattr(model, "ring_f", ring_f)
     monkeypatch.setattr(model.ring, "simulate", simulate)
     monkeypatch.setattr(model.ring, "together", lambda calls: [c() for c in calls])
+    monkeypatch.setattr(model.ring, "grid", lambda env, points, _longer=None: (1e-12, 1e-8))
     return f, asked
 
 
@@ -235,6 +238,9 @@ def test_a_preset_table_holds_the_preset_band_and_window_alone(monkeypatch):
     assert [c for c, x in enumerate(blocks["ring_f128"]) if x != 0.0] == [11]
     assert blocks["ring_f128"][11] == pytest.approx(f(11, 128))
     assert blocks["ring_temps"] == [25.0] and blocks["ring_h"] == [1.0]
+    assert blocks["ring_v"] == model.VCTRL_NEAR
+    assert blocks["ring_g"] == pytest.approx([1 + 0.5 * v for v in model.VCTRL_NEAR])
+    assert sorted(dv for *_, dv, _ in asked if dv != 0.0) == sorted(v for v in model.VCTRL_NEAR if v != 0.0)
     # period offsets from fine 128 at the window's codes
     p128 = 1 / f(11, 128)
     assert blocks["ring_dp"] == pytest.approx([p128 * 1e-3 * (k - 128) for k in range(159, 168)], rel=1e-9)
@@ -263,6 +269,7 @@ def test_without_a_preset_the_table_holds_every_band(monkeypatch):
     assert all(x > 0 for x in blocks["ring_f128"])
     assert blocks["ring_temps"] == [0.0, 25.0, 50.0]
     assert 15 in blocks["ring_bands"] and blocks["ring_codes"] == model.FINE_CODES
+    assert blocks["ring_v"] == model.VCTRL_POINTS and len(blocks["ring_g"]) == len(blocks["ring_bands"]) * 11
 
 
 def synthetic_detector(monkeypatch):
@@ -300,5 +307,50 @@ def test_detector_params_at_n32_alone_leave_the_n28_gain_out(monkeypatch):
     assert blocks["ota_i_n28"] == [0.0] * len(blocks["ota_vid"])
     assert blocks["ota_i_n32"] == pytest.approx([2e-3 * v for v in blocks["ota_vid"]], rel=1e-6)
     runs.clear()
-    model.detector_params(None, (28,))
-    assert sorted(runs) == [0] * len(model.QSPD_THETA) + [1] * len(model.QSPD_THETA)
+    blocks, info = model.detector_params(None, (28,))
+    assert runs == [0] * len(model.QSPD_THETA)
+    assert set(info["kpdg"]) == {28}
+    assert info["kpdg"][28] == pytest.approx(0.1 / (2 * math.pi) * 1.5e-3 * 2000, rel=1e-6)
+    assert blocks["ota_i_n32"] == [0.0] * len(blocks["ota_vid"])
+    assert blocks["ota_i_n28"] == pytest.approx([1.5e-3 * v for v in blocks["ota_vid"]], rel=1e-6)
+    with pytest.raises(common.SimError, match="no OTA gain"):
+        model.detector_params(None, (30,))
+
+
+def test_detector_params_near_balance_hold_the_phases_about_it(monkeypatch):
+    runs = synthetic_detector(monkeypatch)
+    blocks, info = model.detector_params(None, (32,), near=True)
+    assert blocks["qspd_theta"] == [-0.125, -0.0625, -0.02, -0.005, 0.0, 0.005, 0.02, 0.0625, 0.125]
+    assert runs == [1] * 10
+    # the OTA keeps the -0.5 cycle run's point: qspd's output there is next to zero input
+    assert blocks["ota_vid"] == pytest.approx([-0.05] + [0.1 * t for t in blocks["qspd_theta"]])
+    assert blocks["qspd_vpd"] == pytest.approx([0.1 * t for t in blocks["qspd_theta"]], rel=1e-9)
+    assert info["kpdg"][32] == pytest.approx(0.1 / (2 * math.pi) * 2e-3 * 2000, rel=1e-6)
+    full, _ = model.detector_params(None, (32,))
+    assert full["qspd_theta"] == model.QSPD_THETA and full["qspd_theta"][0] == -0.5
+
+
+def test_a_ring_run_is_cut_to_its_bound_on_grids_step(monkeypatch):
+    seen = []
+    monkeypatch.setattr(model.ring, "grid", lambda env, points, _longer=None: (2e-12, 10e-9))
+    monkeypatch.setattr(model.ring, "simulate", lambda env, points, tag, temp=None, sized=None:
+                        seen.append(sized) or [{"f": 8e9}])
+    model.ring_f(None, 5, 156)
+    model.ring_f(None, 5, 156, f_low=8e9)
+    model.ring_f(None, 5, 156, f_low=2e9)
+    assert seen[0] is None
+    assert seen[1] == (2e-12, pytest.approx(model.ring.T_START + 52 / 8e9))
+    assert seen[2] == (2e-12, 10e-9)
+    with pytest.raises(common.SimError, match="bound"):
+        model.run_length(0.0)
+
+
+def test_ring_bounds_lie_below_the_measured_ring():
+    # ss, band 0: the period 20 % up from fine 128 to 255; band 5 at tt: 1.2 % up at fine 160
+    assert model.fine_low(10e9, 255) < 10e9 / 1.20 and model.fine_low(10e9, 255) > 0.7 * 10e9
+    assert 10e9 / 1.012 > model.fine_low(10e9, 160) > 0.9 * 10e9
+    assert model.fine_low(10e9, 0) == pytest.approx(9.8e9)
+    # VCTRL -0.3 V reads 0.962 of the rest frequency, +0.3 V 1.049; the temperature ends 0.5 %
+    assert 0.8e9 < model.tuned_low(1e9, -0.3) < 0.962e9
+    assert model.tuned_low(1e9, 0.3) == pytest.approx(0.98e9)
+    assert model.tuned_low(1e9, 0.0, True) < model.tuned_low(1e9, 0.0) < 0.995e9

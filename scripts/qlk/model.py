@@ -22,8 +22,18 @@ FINE_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
 # 192 at ss), so around preset codes every code is measured
 WINDOW = 4
 VCTRL_POINTS = [-0.3, -0.2, -0.1, -0.05, -0.02, 0.0, 0.02, 0.05, 0.1, 0.2, 0.3]
+# runs from preset codes: VCTRL - VREF_LF stays within -28 to +83 mV (the step responses at the
+# three corners and the jitter transfer at tt, N = 32, on the tables of ee4cc72); the model stops
+# a run that leaves a table short of VCTRL_POINTS' ends
+VCTRL_NEAR = [-0.1, -0.05, -0.02, 0.0, 0.02, 0.05, 0.1, 0.2]
 QSPD_THETA = [-0.5, -0.375, -0.3, -0.25, -0.2, -0.125, -0.0625, -0.02, -0.005, 0.0,
               0.005, 0.02, 0.0625, 0.125, 0.2, 0.25, 0.3, 0.375]
+# runs from preset codes (the loop bench's step response and jitter transfer) read the curve within
+# 0.05 cycle of balance (the records of ee4cc72: 0.047 cycle at most, 200 ps steps, 40 ps tones),
+# which the points to +-0.0625 cycle bracket; the model stops a run that leaves the curve.  The
+# run at -0.5 cycle stays for the OTA alone: qspd's output there (0.2 mV) is the OTA's point next
+# to zero input
+QSPD_NEAR = 0.125
 DRIFT_C = 25.0
 TEMP_RANGE = (0.0, 100.0)
 LOCK_PS = 25.0
@@ -60,9 +70,47 @@ def log(*a):
 
 # block parameters at the corner
 
-def ring_f(env, coarse, fine, dv=0.0, temp=None):
+# bounds on the ring from a run already made, for the length of the runs after it: the period
+# rises by at most 20 % from fine 128 to 255 (ss, band 0), the frequency falls by at most 4 % at
+# VCTRL -0.3 V and moves 0.5 % over 25 C
+FINE_PERIOD_RISE = 0.3
+VCTRL_FALL = 0.5           # a volt
+TEMP_MOVE = 0.03
+BOUND_MARGIN = 0.02
+
+
+def run_length(f_low):
+    """Length of a ring run whose frequency is at least f_low: ring.grid's count and margin."""
+    if not f_low > 0:
+        raise common.SimError(f"model: no ring run length for a bound of {f_low} Hz")
+    return ring.T_START + (ring.SETTLE + ring.COUNT + 2) / f_low
+
+
+def fine_low(f128, code):
+    """A lower bound on the ring's frequency at a fine code of the band whose fine 128 runs at f128."""
+    return f128 / (1 + FINE_PERIOD_RISE * max(0, code - 128) / 127) * (1 - BOUND_MARGIN)
+
+
+def tuned_low(f0, dv=0.0, temp_step=False):
+    """A lower bound on the ring at VCTRL dv (or at a temperature end) from its frequency f0 at rest."""
+    f = f0 * (1 - VCTRL_FALL * max(0.0, -dv)) * (1 - (TEMP_MOVE if temp_step else 0.0))
+    return f * (1 - BOUND_MARGIN)
+
+
+def sized(env, points, f_low):
+    """ring.grid's step for these points and a length from f_low (never longer than grid's):
+    the step, which sets the frequency read, stays the one the points would have had, and a run
+    whose count does not fit reruns twice as long."""
+    if f_low is None:
+        return None
+    step, length = ring.grid(env, points)
+    return step, min(length, run_length(f_low))
+
+
+def ring_f(env, coarse, fine, dv=0.0, temp=None, f_low=None):
     tag = f"m_c{coarse}_f{fine}_v{1e3 * dv:+.0f}" + ("" if temp is None else f"_t{temp:g}")
-    return ring.simulate(env, [(coarse, fine, dv)], tag, temp)[0]["f"]
+    points = [(coarse, fine, dv)]
+    return ring.simulate(env, points, tag, temp, sized=sized(env, points, f_low))[0]["f"]
 
 
 def target_band(f128, ftarget):
@@ -102,9 +150,11 @@ def ring_params(env, ndivs, preset=None, ready=None):
     at them are known, while the rest is still measured (the jitter budget starts from there).
     Independent runs go side by side (ring.together)."""
     preset = {n: c for n, c in (preset or {}).items() if n in ndivs}
+    vpoints = VCTRL_POINTS
     if preset and set(preset) == set(ndivs):
         f128, targets, bands, samples, codes, f_ring, table = preset_table(env, preset)
         temps = [env.temp]
+        vpoints = VCTRL_NEAR
     else:
         # with ready, the runs up to N = 32's codes come first to a free slot: the budget waits on them
         first = common.urgent if ready is not None else contextlib.nullcontext
@@ -125,13 +175,15 @@ def ring_params(env, ndivs, preset=None, ready=None):
             b = targets[n]
             own = [samples[b][c] for c in FINE_CODES]
             codes[n] = preset[n][1] if n in preset else int(round(fine_for(FINE_CODES, own, n * 250e6)))
-            f_ring[n] = 1.0 / samples[b][codes[n]] if codes[n] in samples[b] else ring_f(env, b, codes[n])
+            f_ring[n] = (1.0 / samples[b][codes[n]] if codes[n] in samples[b] else
+                         ring_f(env, b, codes[n], f_low=fine_low(f128[b], codes[n])))
             if ready is not None:
                 ready(n, b, codes[n], f_ring[n])
 
         def band(b):
             with first() if b == targets.get(32) else contextlib.nullcontext():
-                fs = ring.together([lambda c=c: f128[b] if c == 128 else ring_f(env, b, c) for c in FINE_CODES])
+                fs = ring.together([lambda c=c: f128[b] if c == 128 else ring_f(env, b, c, f_low=fine_low(f128[b], c))
+                                    for c in FINE_CODES])
             if any(y >= x for x, y in zip(fs, fs[1:])):
                 raise common.SimError(f"model: band {b}: period not rising with the fine code: {fs}")
             samples[b] = {c: 1.0 / f for c, f in zip(FINE_CODES, fs)}
@@ -163,10 +215,11 @@ def ring_params(env, ndivs, preset=None, ready=None):
     own_rows = {}
     for n, b in sorted(targets.items()):
         own_rows.setdefault(b, n)
-    runs = [(b, dv, None) for b in own_rows for dv in VCTRL_POINTS if dv != 0.0]
+    runs = [(b, dv, None) for b in own_rows for dv in vpoints if dv != 0.0]
     runs += [(b, 0.0, t) for b in own_rows for t in temps if t != env.temp]
-    got = dict(zip(runs, ring.together([lambda b=b, dv=dv, t=t: ring_f(env, b, codes[own_rows[b]], dv, t)
-                                        for b, dv, t in runs])))
+    got = dict(zip(runs, ring.together([lambda b=b, dv=dv, t=t: ring_f(
+        env, b, codes[own_rows[b]], dv, t, f_low=tuned_low(f_ring[own_rows[b]], dv, t is not None))
+        for b, dv, t in runs])))
     g, h, kvco, lsb = {}, {}, {}, {}
     for n, b in sorted(targets.items()):
         near = [c for c in table if c in samples[b]]
@@ -177,12 +230,12 @@ def ring_params(env, ndivs, preset=None, ready=None):
             kvco[n] = kvco[next(m for m in kvco if targets[m] == b)]
             continue
         code, f0 = codes[n], f_ring[n]
-        g[b] = [1.0 if dv == 0.0 else got[(b, dv, None)] / f0 for dv in VCTRL_POINTS]
+        g[b] = [1.0 if dv == 0.0 else got[(b, dv, None)] / f0 for dv in vpoints]
         h[b] = [1.0 if t == env.temp else got[(b, 0.0, t)] / f0 for t in temps]
         if any(y <= x for x, y in zip(g[b], g[b][1:])):
             raise common.SimError(f"model: band {b}: frequency not rising with VCTRL: {g[b]}")
-        i0 = VCTRL_POINTS.index(0.0)
-        kvco[n] = (g[b][i0 + 1] - g[b][i0 - 1]) / (VCTRL_POINTS[i0 + 1] - VCTRL_POINTS[i0 - 1]) * f0
+        i0 = vpoints.index(0.0)
+        kvco[n] = (g[b][i0 + 1] - g[b][i0 - 1]) / (vpoints[i0 + 1] - vpoints[i0 - 1]) * f0
         log(f"model: band {b} at fine {code}: Kvco {kvco[n] / 1e9:.3f} GHz/V, "
             f"temperature ratios " + ", ".join(f"{t:g} C: {x:.5f}" for t, x in zip(temps, h[b])))
     # bands without their own tuning and temperature rows take the nearest target band's
@@ -192,7 +245,7 @@ def ring_params(env, ndivs, preset=None, ready=None):
             g[b], h[b] = g[near], h[near]
     return {
         "ring_f128": f128, "ring_bands": bands, "ring_codes": table,
-        "ring_dp": [x for b in bands for x in dp[b]], "ring_v": VCTRL_POINTS,
+        "ring_dp": [x for b in bands for x in dp[b]], "ring_v": vpoints,
         "ring_g": [x for b in bands for x in g[b]], "ring_temps": temps,
         "ring_h": [x for b in bands for x in h[b]],
     }, {"targets": targets, "codes": codes, "periods": periods, "f128": f128, "f_ring": f_ring,
@@ -213,10 +266,13 @@ def preset_table(env, preset):
     log("model: ring at fine 128 on the preset bands: " + ", ".join(f"{b}:{f/1e9:.4f}" for b, f in measured.items()) + " GHz")
     f128 = [measured.get(c, 0.0) for c in range(16)]
     own = [(b, k) for b in bands for k in table if k in FINE_CODES and k != 128]
-    fs = dict(zip(own, ring.together([lambda b=b, k=k: ring_f(env, b, k) for b, k in own])))
+    fs = dict(zip(own, ring.together([lambda b=b, k=k: ring_f(env, b, k, f_low=fine_low(f128[b], k))
+                                      for b, k in own])))
     extra = sorted({(b, k) for b in bands for k in table} - {(b, k) for b in bands for k in FINE_CODES})
     if extra:
-        fs.update(zip(extra, (r["f"] for r in ring.simulate(env, [(b, k, 0.0) for b, k in extra], "m_window"))))
+        points = [(b, k, 0.0) for b, k in extra]
+        size = sized(env, points, min(fine_low(f128[b], k) for b, k in extra))
+        fs.update(zip(extra, (r["f"] for r in ring.simulate(env, points, "m_window", sized=size))))
     samples = {b: {k: 1.0 / (f128[b] if k == 128 else fs[(b, k)]) for k in table} for b in bands}
     log("model: ring around the preset codes: " + ", ".join(
         f"{b}/{k}:{1 / samples[b][k] / 1e9:.4f}" for b in bands for k in table) + " GHz")
@@ -257,31 +313,36 @@ def detector_tran(env, name, d, gsel, settle=6, avg=2, tmax=None):
     return common.need(m, "vpd", "vlf")
 
 
-def detector_params(env, ndivs=(28, 32)):
-    """qspd's curve (from the OTA's N = 32 runs) and the OTA's transfer at the gain of each of
-    ndivs; the N = 28 gain's runs are left out without N = 28, and its curve is then all 0, which
-    the model refuses to run on."""
+def detector_params(env, ndivs=(28, 32), near=False):
+    """qspd's curve and the OTA's transfer at the gain of each of ndivs.  The curve comes from the
+    N = 32 gain's runs, or the N = 28 gain's without N = 32 (qspd's output at the two gains agrees
+    to 1e-5 of its value at tt); a gain left out has a curve of 0, which the model refuses to run
+    on.  near: the phases within QSPD_NEAR alone, for runs that start in lock (see there)."""
     dc = detector.run_dc_ac(env)
     r_lf = dc["z0"]
-    gsels = (1, 0) if 28 in ndivs else (1,)
+    gains = {32: 1, 28: 0}
+    gsels = tuple(gains[n] for n in (32, 28) if n in ndivs)
+    if not gsels:
+        raise common.SimError(f"model: no OTA gain for N = {ndivs}")
+    own = gsels[0]
+    phases = [(i, th) for i, th in enumerate(QSPD_THETA) if not near or abs(th) <= QSPD_NEAR or th == -0.5]
     theta, vpd, pairs = [], [], {1: [], 0: []}
-    runs = [(i, th, gsel) for i, th in enumerate(QSPD_THETA) for gsel in gsels]
+    runs = [(i, th, gsel) for i, th in phases for gsel in gsels]
     got = dict(zip(runs, common.side_by_side(
         [lambda i=i, th=th, gsel=gsel: detector_tran(env, f"m_det{gsel}_{i:02d}", th * detector.T, gsel)
          for i, th, gsel in runs])))
-    for i, th in enumerate(QSPD_THETA):
+    for i, th in phases:
         for gsel in gsels:
             v_pd, v_lf = got[(i, th, gsel)]
             pairs[gsel].append((v_pd, v_lf / r_lf))
-            if gsel:
+            if gsel == own and (not near or abs(th) <= QSPD_NEAR):
                 theta.append(th)
                 vpd.append(v_pd)
-        log(f"model: detector at {th:+.4f} cycle: qspd {vpd[-1]*1e3:+.2f} mV, OTA "
-            f"{pairs[1][-1][1]*1e6:+.2f} uA (N = 32)"
-            + (f", {pairs[0][-1][1]*1e6:+.2f} uA (N = 28)" if 0 in gsels else ""))
+        log(f"model: detector at {th:+.4f} cycle: qspd {got[(i, th, own)][0]*1e3:+.2f} mV, OTA " + ", ".join(
+            f"{pairs[g][-1][1]*1e6:+.2f} uA (N = {n})" for n, g in gains.items() if g in gsels))
     # the OTA's transfer, read where the detector drives it, one point per input level
-    vid = sorted({round(v, 6) for v, _ in pairs[1]})
-    curves = {0: [0.0] * len(vid)}
+    vid = sorted({round(v, 6) for v, _ in pairs[own]})
+    curves = {1: [0.0] * len(vid), 0: [0.0] * len(vid)}
     for gsel in gsels:
         pts = sorted(pairs[gsel])
         xs = np.array([p[0] for p in pts])
@@ -290,16 +351,17 @@ def detector_params(env, ndivs=(28, 32)):
                         else float(np.interp(v, xs, ys)) for v in vid]
     if len(vid) < 3:
         raise common.SimError(f"model: the detector gave {len(vid)} distinct output levels")
-    i0 = QSPD_THETA.index(0.0)
-    slope = (vpd[i0 + 1] - vpd[i0 - 1]) / (2 * math.pi * (QSPD_THETA[i0 + 1] - QSPD_THETA[i0 - 1]))
+    i0 = theta.index(0.0)
+    slope = (vpd[i0 + 1] - vpd[i0 - 1]) / (2 * math.pi * (theta[i0 + 1] - theta[i0 - 1]))
     if slope <= 0:
         raise common.SimError(f"model: qspd gain {slope:.4g} V/rad has the wrong sense")
     tau = 1.0 / (2 * math.pi * dc["pole"])
     kpdg = {}
-    for gsel, n in ((1, 32), (0, 28))[:len(gsels)]:
-        j = vid.index(min(vid, key=abs))
-        lo, hi = max(0, j - 1), min(len(vid) - 1, j + 1)
-        kpdg[n] = slope * (curves[gsel][hi] - curves[gsel][lo]) / (vid[hi] - vid[lo]) * r_lf
+    for n, gsel in gains.items():
+        if gsel in gsels:
+            j = vid.index(min(vid, key=abs))
+            lo, hi = max(0, j - 1), min(len(vid) - 1, j + 1)
+            kpdg[n] = slope * (curves[gsel][hi] - curves[gsel][lo]) / (vid[hi] - vid[lo]) * r_lf
     return {
         "qspd_theta": theta, "qspd_vpd": vpd, "ota_vid": vid,
         "ota_i_n32": curves[1], "ota_i_n28": curves[0],
@@ -346,7 +408,8 @@ def extract(env, ndivs=(28, 32), preset=None, ready=None):
     blocks, info = {"vdd": env.vdd, "t_ref_ps": T_REF_PS, "t_step_ps": T_STEP_PS, "temp_c": env.temp}, {}
     # the three blocks side by side: their runs share no file and no cache
     parts = common.side_by_side([lambda: ring_params(env, ndivs, preset, ready),
-                                 lambda: detector_params(env, ndivs), lambda: comparator_params(env)], limit=3)
+                                 lambda: detector_params(env, ndivs, near=bool(preset)),
+                                 lambda: comparator_params(env)], limit=3)
     for p, i in parts:
         blocks.update(p)
         info.update(i)
