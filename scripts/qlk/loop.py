@@ -43,6 +43,20 @@ SETTLE_TMAX = {"tt": 3.0e-12, "ss": 3.0e-12, "ff": 2.0e-12}
 # source.  minbreak 0.1 fs, the value ngspice takes without XSPICE, lets runs of 130 cycles end.
 SETTLE_OPTIONS = "method=trap minbreak=1e-16"
 OFFSET_PS = 60          # the check run starts this far late of the settled phase
+# the check run's bias settle, as short as the override's five writes allow: they land on the
+# sixth edge after the reset and the sequencer takes them on the seventh (it releases on the
+# eighth); at 6 it starts a band search instead
+CHECK_BIAS_CYCLES = 7
+# the check run's reference starts at 180 deg, falling: REF_I came within 0.3 ps of its settled
+# edge by the fifth edge (ss, N = 28), where the deck at 0 deg took fourteen; its reset ends a
+# quarter cycle before the first rising crossing, 2 ns in
+CHECK_PHASE_DEG = 180.0
+# The logic's delayed events (the wrapper's release, #RELEASE_PS) fall on whole picoseconds,
+# while the analog time drifts off them as it sums its steps (-5.7e-21 s at 29.8 ns).  At ff both
+# check runs stopped with 'timestep too small' at the release, 29.817 and 29.926 ns: the release
+# landed 5.7e-21 s after an accepted point, and no step that short converged at the output
+# bridge.  minbreak 0.1 fs, as in the settling run, takes such a breakpoint as the point itself.
+CHECK_OPTIONS = "method=trap minbreak=1e-16"
 FIT_CODES = (-2, -1, 1, 2)                  # fine codes about the preset, the ring bench at the corner
 FIT_DV = (-0.08, -0.04, 0.04, 0.08, 0.16)   # VCTRL about vdd/2: the pull-in reached +125 mV at ss
 PHASE_CELLS = ["ring_core", "capbank_coarse", "capbank_fine", "out_buf", "div2_tspc", "div78_tspc",
@@ -299,7 +313,20 @@ def timing(cycles=RUN_CYCLES):
     return t_rst, t_rst + (BIAS_CYCLES + 2 + cycles) * TREF
 
 
-def deck(env, behav, ndiv, logic_lines, tstop, record="loop.dat"):
+def check_timing(phase_deg=CHECK_PHASE_DEG, cycles=CHECK_CYCLES):
+    """Reset release and stop time of the check run, whose reference starts at phase_deg.  The
+    reset ends a quarter cycle before the first rising zero crossing of the reference at least
+    half a cycle in (REF_I's edges lie within an eighth of a cycle of those crossings); the
+    sequencer releases on the eighth edge after it (CHECK_BIAS_CYCLES + 1), and the record
+    ends 20.5 cycles after that crossing, 13.4 or more after the release's edge: the first
+    judged cycle, ten more and half a cycle for the last count need at most 12.5."""
+    z = ((-phase_deg / 360.0) % 1.0) * TREF
+    if z < TREF / 2:
+        z += TREF
+    return z - TREF / 4, z + (CHECK_BIAS_CYCLES + cycles + 3.5) * TREF
+
+
+def deck(env, behav, ndiv, logic_lines, tstop, record="loop.dat", phase_deg=0.0, options="method=trap"):
     T = " ".join(f"t{k}" for k in range(15))
     F = " ".join(f"f{k}" for k in range(8))
     d = [f"* meiri-quadlock closed loop, N = {ndiv}, {'behavioural' if behav else 'transistors'}",
@@ -309,7 +336,7 @@ def deck(env, behav, ndiv, logic_lines, tstop, record="loop.dat"):
          # starts from zero with the supply ramped in 100 ps (uic)
          "Vdd vdd 0 pwl(0 0 100p {vdd})",
          # 250 MHz sine, 0 dBm available from 50 ohm: 0.632 V peak open-circuit behind 50 ohm
-         "Vrf rfs 0 sin(0 0.6325 250meg 0 0 0)", "Rrf rfs ref 50",
+         f"Vrf rfs 0 sin(0 0.6325 250meg 0 0 {phase_deg:.6g})", "Rrf rfs ref 50",
          f"xpll vdd 0 ref {T} {F} ring_en div_en ota_en park gsel clk_out refck clk_late up divi divq pll_analog",
          "Csamp clk_out 0 20f               $ the ADC's sampler, the clock's load"]
     d += logic_lines
@@ -317,7 +344,7 @@ def deck(env, behav, ndiv, logic_lines, tstop, record="loop.dat"):
     if ic:
         d.append(".ic " + " ".join(ic))
     d += [".save " + " ".join(RECORD),
-          ".option method=trap", f".tran {TSTEP} {tstop:.4e} 0 {TSTEP} uic", ".control", "set wr_singlescale",
+          f".option {options}", f".tran {TSTEP} {tstop:.4e} 0 {TSTEP} uic", ".control", "set wr_singlescale",
           "set wr_vecnames", "run", common.END_MARK,
           f"wrdata {record} " + " ".join(RECORD),
           "rusage trantime traniter tranpoints",
@@ -703,8 +730,9 @@ def two_runs(env, rest):
         logic = logic_lines(folder, env.vdd, t_rst, **params)
         text = settle_deck(env, ndiv, logic, tstop, fit, folder)
         w = time.time()
+        c = cpu_s()
         logtxt = common.run_ngspice(text, folder, "loop", tstop=tstop)
-        log(f"loop: settling run {run_cost(logtxt, time.time() - w)}")
+        log(f"loop: settling run {run_cost(logtxt, time.time() - w)}, {cpu_s() - c:.0f} s CPU")
         rec = read_record(folder / "loop.dat")
         try:
             res = analyse(rec, env.vdd, ndiv, phase=True)
@@ -724,25 +752,8 @@ def two_runs(env, rest):
             return 0
 
         # the check run: transistors, started in lock with a deliberate offset
-        cfolder = folder / "check"
         level = int(res["window_level"][-1])
-        cfine = int(round(res["fine_mean"]))
-        start = START_CHECK_PS.get((env.corner, ndiv), START_PS[ndiv])
-        t_rst, tstop = timing(CHECK_CYCLES + 3)
-        cparams = dict(COARSE=coarse, FINE=cfine, LEVEL=level, WAIT=WAIT, N32=int(ndiv == 32),
-                       BIAS_CYCLES=BIAS_CYCLES,
-                       RELEASE_PS=release_ps(ndiv, step=res["phase_error_ps"] + OFFSET_PS, start=start))
-        log(f"loop: check run, preset {cparams} (the settling run's fine code, level and phase "
-            f"{res['phase_error_ps']:.1f} ps, aimed {OFFSET_PS} ps late of it)")
-        text = deck(env, False, ndiv, logic_lines(cfolder, env.vdd, t_rst, **cparams), tstop)
-        w = time.time()
-        logtxt = common.run_ngspice(text, cfolder, "loop", tstop=tstop)
-        log(f"loop: check run {run_cost(logtxt, time.time() - w)}")
-        try:
-            chk = check_run(read_record(cfolder / "loop.dat"), env.vdd, ndiv, res["phase_error_ps"],
-                            res["dv_mean"], kvco)
-        except ValueError as e:
-            raise common.SimError(f"loop: check run: {e}")
+        chk = check(env, folder / "check", coarse, res, kvco)
         c = chk["cycles"]
         log("loop: check run: phase error (ps) per cycle: " + " ".join(f"{x*1e12:.1f}" for x in c["error"]))
         log("loop: check run: VCTRL - VREF_LF (mV) per cycle: " + " ".join(f"{x*1e3:.1f}" for x in c["dv"]))
@@ -779,6 +790,32 @@ def two_runs(env, rest):
         return 0
     finally:
         stop(pool)
+
+
+def check(env, folder, coarse, res, kvco):
+    """The check run from the settling run's result res (its last level, fine code, phase and
+    VCTRL): the whole transistor deck, released on the logic's eighth edge with the settling run's
+    fine code and level and aimed OFFSET_PS late of its phase; returns check_run's result."""
+    ndiv = env.ndiv
+    start = START_CHECK_PS.get((env.corner, ndiv), START_PS[ndiv])
+    t_rst, tstop = check_timing()
+    params = dict(COARSE=coarse, FINE=int(round(res["fine_mean"])), LEVEL=int(res["window_level"][-1]),
+                  WAIT=WAIT, N32=int(ndiv == 32), BIAS_CYCLES=CHECK_BIAS_CYCLES,
+                  RELEASE_PS=release_ps(ndiv, step=res["phase_error_ps"] + OFFSET_PS, start=start))
+    log(f"loop: check run, preset {params} (the settling run's fine code, level and phase "
+        f"{res['phase_error_ps']:.1f} ps, aimed {OFFSET_PS} ps late of it); the reference from "
+        f"{CHECK_PHASE_DEG:.0f} deg, reset to {t_rst * 1e9:.2f} ns, {tstop * 1e9:.2f} ns in all")
+    text = deck(env, False, ndiv, logic_lines(folder, env.vdd, t_rst, **params), tstop, phase_deg=CHECK_PHASE_DEG,
+                options=CHECK_OPTIONS)
+    w = time.time()
+    c = cpu_s()
+    logtxt = common.run_ngspice(text, folder, "loop", tstop=tstop)
+    log(f"loop: check run {run_cost(logtxt, time.time() - w)}, {cpu_s() - c:.0f} s CPU")
+    try:
+        return check_run(read_record(Path(folder) / "loop.dat"), env.vdd, ndiv, res["phase_error_ps"],
+                         res["dv_mean"], kvco)
+    except ValueError as e:
+        raise common.SimError(f"loop: check run: {e}")
 
 
 def stop(pool):
