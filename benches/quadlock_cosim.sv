@@ -10,7 +10,11 @@ module quadlock_cosim #(
     parameter int WAIT = 2,
     parameter int N32 = 1,
     parameter int BIAS_CYCLES = 16,
-    parameter int RELEASE_PS = 0
+    parameter int RELEASE_PS = 0,
+    // 1: each write is on the port from the reset on, so the first lands on the first edge, and
+    // the control word (override enable) goes first: the codes and level land by the fourth edge
+    // and the wait on the fifth, so a bias settle of 4 cycles takes them
+    parameter int EARLY = 0
 ) (
     input  logic        clk,
     input  logic        clk_late,
@@ -38,25 +42,35 @@ module quadlock_cosim #(
     logic [2:0] step;
     logic       ota_en_now, park_now, ring_en_now, div_en_now;
 
+    localparam logic [7:0] CONTROL = {5'b0, 1'b1, 1'b0, 1'(N32)};
+
     // register writes, one a cycle
+    logic       write_we;
+    logic [3:0] write_addr;
+    logic [7:0] write_data;
+
+    always_comb begin
+        write_we = step < WRITES;
+        case (EARLY == 0 ? step : step == 3'd0 ? 3'd4 : step - 3'd1)
+            3'd0: begin write_addr = 4'h2; write_data = 8'(COARSE); end
+            3'd1: begin write_addr = 4'h3; write_data = 8'(FINE); end
+            3'd2: begin write_addr = 4'h4; write_data = 8'(LEVEL); end
+            3'd3: begin write_addr = 4'h5; write_data = 8'(WAIT); end
+            default: begin write_addr = 4'h0; write_data = CONTROL; end
+        endcase
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step <= '0;
             reg_we <= 1'b0;
             reg_addr <= '0;
             reg_wdata <= '0;
-        end else if (step < WRITES) begin
-            step <= step + 1'b1;
-            reg_we <= 1'b1;
-            case (step)
-                3'd0: begin reg_addr <= 4'h2; reg_wdata <= 8'(COARSE); end
-                3'd1: begin reg_addr <= 4'h3; reg_wdata <= 8'(FINE); end
-                3'd2: begin reg_addr <= 4'h4; reg_wdata <= 8'(LEVEL); end
-                3'd3: begin reg_addr <= 4'h5; reg_wdata <= 8'(WAIT); end
-                default: begin reg_addr <= 4'h0; reg_wdata <= {5'b0, 1'b1, 1'b0, 1'(N32)}; end
-            endcase
         end else begin
-            reg_we <= 1'b0;
+            if (step < WRITES) step <= step + 1'b1;
+            reg_we <= write_we;
+            reg_addr <= write_addr;
+            reg_wdata <= write_data;
         end
     end
 
@@ -67,9 +81,9 @@ module quadlock_cosim #(
         .cmp_up   (cmp_up),
         .div_i    (div_i),
         .div_q    (div_q),
-        .reg_we   (reg_we),
-        .reg_addr (reg_addr),
-        .reg_wdata(reg_wdata),
+        .reg_we   (EARLY != 0 ? write_we : reg_we),
+        .reg_addr (EARLY != 0 ? write_addr : reg_addr),
+        .reg_wdata(EARLY != 0 ? write_data : reg_wdata),
         .reg_rdata(reg_rdata),
         .t        (t),
         .f        (f),

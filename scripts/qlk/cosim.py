@@ -22,7 +22,7 @@ TOP = "quadlock_cosim"
 INPUTS = [("clk", 1), ("clk_late", 1), ("rst_n", 1), ("cmp_up", 1), ("div_i", 1), ("div_q", 1)]
 OUTPUTS = [("t", 15), ("f", 8), ("ota_en", 1), ("park", 1), ("gsel", 1), ("ring_en", 1),
            ("div_en", 1), ("lock", 1), ("lol", 1), ("level", 4)]
-PARAMETERS = ("COARSE", "FINE", "LEVEL", "WAIT", "N32", "BIAS_CYCLES", "RELEASE_PS")
+PARAMETERS = ("COARSE", "FINE", "LEVEL", "WAIT", "N32", "BIAS_CYCLES", "RELEASE_PS", "EARLY")
 
 
 def log(msg):

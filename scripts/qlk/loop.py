@@ -43,13 +43,15 @@ SETTLE_TMAX = {"tt": 3.0e-12, "ss": 3.0e-12, "ff": 2.0e-12}
 # source.  minbreak 0.1 fs, the value ngspice takes without XSPICE, lets runs of 130 cycles end.
 SETTLE_OPTIONS = "method=trap minbreak=1e-16"
 OFFSET_PS = 60          # the check run starts this far late of the settled phase
-# the check run's bias settle, as short as the override's five writes allow: they land on the
-# sixth edge after the reset and the sequencer takes them on the seventh (it releases on the
-# eighth); at 6 it starts a band search instead
-CHECK_BIAS_CYCLES = 7
+# the check run's bias settle, as short as the override's five writes allow: with the wrapper's
+# EARLY writes the override enable lands on the first edge after the reset, the codes and level
+# by the fourth, the wait on the fifth, where the sequencer loads the codes and releases (the
+# wait is first read on the sixth); the settling run's writes (second to sixth edges) need 7
+CHECK_BIAS_CYCLES = 4
 # the check run's reference starts at 180 deg, falling: REF_I came within 0.3 ps of its settled
-# edge by the fifth edge (ss, N = 28), where the deck at 0 deg took fourteen; its reset ends a
-# quarter cycle before the first rising crossing, 2 ns in
+# edge by the fifth edge (ss, N = 28), where the deck at 0 deg took fourteen, and within 0.6 ps
+# by the second at ff, N = 28 and 0.4 ps by the third at tt, N = 32; its reset ends a quarter
+# cycle before the first rising crossing, 2 ns in
 CHECK_PHASE_DEG = 180.0
 # The logic's delayed events (the wrapper's release, #RELEASE_PS) fall on whole picoseconds,
 # while the analog time drifts off them as it sums its steps (-5.7e-21 s at 29.8 ns).  At ff both
@@ -317,9 +319,10 @@ def check_timing(phase_deg=CHECK_PHASE_DEG, cycles=CHECK_CYCLES):
     """Reset release and stop time of the check run, whose reference starts at phase_deg.  The
     reset ends a quarter cycle before the first rising zero crossing of the reference at least
     half a cycle in (REF_I's edges lie within an eighth of a cycle of those crossings); the
-    sequencer releases on the eighth edge after it (CHECK_BIAS_CYCLES + 1), and the record
-    ends 20.5 cycles after that crossing, 13.4 or more after the release's edge: the first
-    judged cycle, ten more and half a cycle for the last count need at most 12.5."""
+    sequencer releases on edge CHECK_BIAS_CYCLES + 1 after it, and the record ends
+    CHECK_BIAS_CYCLES + cycles + 3.5 cycles after that crossing, 13.4 or more after the
+    release's edge: the first judged cycle, ten more and half a cycle for the last count need
+    at most 12.5."""
     z = ((-phase_deg / 360.0) % 1.0) * TREF
     if z < TREF / 2:
         z += TREF
@@ -794,13 +797,14 @@ def two_runs(env, rest):
 
 def check(env, folder, coarse, res, kvco):
     """The check run from the settling run's result res (its last level, fine code, phase and
-    VCTRL): the whole transistor deck, released on the logic's eighth edge with the settling run's
-    fine code and level and aimed OFFSET_PS late of its phase; returns check_run's result."""
+    VCTRL): the whole transistor deck, released on the logic's edge CHECK_BIAS_CYCLES + 1 with the
+    settling run's fine code and level and aimed OFFSET_PS late of its phase; returns check_run's
+    result."""
     ndiv = env.ndiv
     start = START_CHECK_PS.get((env.corner, ndiv), START_PS[ndiv])
     t_rst, tstop = check_timing()
     params = dict(COARSE=coarse, FINE=int(round(res["fine_mean"])), LEVEL=int(res["window_level"][-1]),
-                  WAIT=WAIT, N32=int(ndiv == 32), BIAS_CYCLES=CHECK_BIAS_CYCLES,
+                  WAIT=WAIT, N32=int(ndiv == 32), BIAS_CYCLES=CHECK_BIAS_CYCLES, EARLY=1,
                   RELEASE_PS=release_ps(ndiv, step=res["phase_error_ps"] + OFFSET_PS, start=start))
     log(f"loop: check run, preset {params} (the settling run's fine code, level and phase "
         f"{res['phase_error_ps']:.1f} ps, aimed {OFFSET_PS} ps late of it); the reference from "
