@@ -30,18 +30,22 @@ RUN_CYCLES = 70         # after the release; at ss the pull-in alone takes about
 SETTLE_CYCLES = 130     # the settling run: the step level reached 8 at cycle 63 at tt, 93 at ss (N = 28),
                         # and the lock test judges the last 32 cycles at one level
 CHECK_CYCLES = 10       # the check run's reference cycles, from the first with a DIV_I edge
-# The settling run's step ceiling, by corner: no 8 GHz wave, but ref_buf's edges (its keeper pairs
-# regenerate) stop runs with 'timestep too small' when the ceiling is too large.  At 3 ps both ff
-# runs stopped at 8.24 ns, before the release; tt and ss ran 130 cycles at 3 ps and passed the lock
-# test (tt, N = 32, 100 cycles: window 4.02 against 3.92 ps, phase error 1.64 against 1.72 ps,
-# spurs within 0.2 dB of the 2 ps run) on 190,000 points instead of 285,000.  At 4 ps and more
-# runs stopped at 0.1 to 18.9 ns.  ff keeps the transistor deck's 2 ps.
-SETTLE_TMAX = {"tt": 3.0e-12, "ss": 3.0e-12, "ff": 2.0e-12}
+# The settling run's step ceiling.  ngspice's charge tolerance chgtol, 1e-14 C, is a hundred times
+# a fin's gate charge, so the devices' charges never cut the step: it followed the ceiling alone,
+# stepped across ref_buf's regenerating edges above 3 ps (2 ps at ff) and stopped with 'timestep
+# too small'.  At chgtol 1e-17 the truncation error cuts the step below 1 ps at the edges and the
+# ceiling holds only between them; 1e-16 stopped at 0.14 ns at ff, and the refpath deck needed the
+# trtol of 1 that XSPICE sets here.  At 20 ps a rejected step went back behind the logic's time.
+SETTLE_TMAX = 10e-12
 # XSPICE puts breakpoints closer than 10 delmin (1e-10 of the step ceiling, 2e-22 s at 2 ps) apart as two:
 # past 476.8 ns, where a double's spacing grows to 1.06e-22 s, that is about two spacings, and
 # runs stopped with 'timestep too small' (timestep 2.5e-24) at 480.194 ns on the DIV_Q phase
 # source.  minbreak 0.1 fs, the value ngspice takes without XSPICE, lets runs of 130 cycles end.
-SETTLE_OPTIONS = "method=trap minbreak=1e-16"
+SETTLE_OPTIONS = "method=trap minbreak=1e-16 chgtol=1e-17"
+# breakpoints every 2 ps through the supply ramp and the first ns: at a 10 ps ceiling the uic start
+# stopped at 0.19 ns at ss (0.18 ns at chgtol 1e-18)
+START_BREAK_PS = 2
+START_BREAKS = 500
 OFFSET_PS = 60          # the check run starts this far late of the settled phase
 FIT_CODES = (-2, -1, 1, 2)                  # fine codes about the preset, the ring bench at the corner
 FIT_DV = (-0.08, -0.04, 0.04, 0.08, 0.16)   # VCTRL about vdd/2: the pull-in reached +125 mV at ss
@@ -398,10 +402,14 @@ def settle_deck(env, ndiv, logic, tstop, fit, folder):
           "Vrf rfs 0 sin(0 0.6325 250meg 0 0 0)", "Rrf rfs ref 50",
           f"xpll vdd 0 ref {T} {F} ring_en div_en ota_en park gsel clk_out refck clk_late up divi divq pll_analog",
           "Csamp clk_out 0 20f               $ the ADC's sampler, the clock's load"]
+    corners = [f"{START_BREAK_PS * k}p 0" for k in range(START_BREAKS + 1)]
+    d += [("Vbreak breaks 0 pwl(" if k == 0 else "+ ") + " ".join(corners[k:k + 20])
+          for k in range(0, len(corners), 20)]
+    d[-1] += ")"
     d += logic
     d.append(".ic " + " ".join(presets(env, False, ring_cell=False)))
     d += [".save " + " ".join(SETTLE_RECORD),
-          f".option {SETTLE_OPTIONS}", f".tran {TSTEP} {tstop:.4e} 0 {SETTLE_TMAX.get(env.corner, 2.0e-12)} uic", ".control",
+          f".option {SETTLE_OPTIONS}", f".tran {TSTEP} {tstop:.4e} 0 {SETTLE_TMAX} uic", ".control",
           # 12 digits: steps of under a fs before a breakpoint printed as one time at 9
           "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run", common.END_MARK,
           "wrdata loop.dat " + " ".join(SETTLE_RECORD),
