@@ -1925,7 +1925,7 @@ after at that corner; the whole run's before and after is in the README.
     small" at 29.8 ns, just before the new release at 30 ns, on the logic's output bridge
     (aqlk_out), so the ff loop points gave no figures; the cut had been run at ss and tt only. The
     check run is again the one of 6387f7f (2 reset and 8 bias cycles, 51,000 points); cause at ff
-    not found.
+    found and the cut restored later (items 73 and 74).
 59. **The loop's model measured a whole ring table for a run at fixed codes.** `model.extract`
     with the loop's preset ran 59 ring runs; the step response and jitter transfer visit only the
     preset band, fine codes within ±1 of the preset and the corner's temperature (records
@@ -2008,3 +2008,115 @@ after at that corner; the whole run's before and after is in the README.
     own. Working runs (machine loaded by other runs): the logic bench 182 s wall, failures = 0 with
     every bench's checks as before; the divider at tt gives every figure of the README's table to
     its last digit. CPU is unchanged: this shortens the stages' tails, not the floor.
+71. **The ring bench ran ss at 100 C and ff at 0 C whole twice, and its runs lasted 1.45 times their
+    count.** signoff runs a corner's own temperature twice where rows are stated at it: spec/ring/ss
+    judges the coarse, span, carry and power rows, spec/ring/ss_temp_100 the range, Kvco and hold
+    rows; each point ran all 44 runs (ff 47). A run's length came from the slowest point of its call
+    and 0.8 of the tt curve (ss scaled by 0.62 against 0.69 measured): on average a run reached its
+    last counted edge at 0.69 of its length, band runs at 0.43 to 0.80. Fix (fa6206a): each point
+    reads which of signoff's points it is from its run folder's name and runs that point's rows; a
+    folder of any other name (a working run, or another naming by signoff) runs every row, so a
+    wrong reading costs CPU and never drops a figure. Each deck stops at its own point's bound: a
+    curve whose fine bank adds the same period on every band, scaled through the corner's nearest
+    run, with margins of 0.95 to 0.85 and 0.4 / 1.8 ns above 7 / 9 GHz for clk_out's late first
+    edges (up to 1.52 ns at ss, 0 C, band 0, fine 0). A run up to any time is the same whatever its
+    stop (the ss band 8 deck to 12.0 and to 24.75 ns gave every point equal); the step rule is
+    unchanged. `signoff sim` of the ring at its nine points printed every figure equal to the
+    ee4cc72 run's to the last digit: 1,310,884 -> 842,452 time points, 4,694 -> 2,974 s of CPU
+    (ss_temp_100 893 -> 228 s, ff_temp_0 761 -> 307 s, ss 656 -> 439 s). Found, not changed: 8 of
+    the 271 runs of that bench ran 36.6 to 44.1 steps a cycle against the 45 that `_guess`'s comment
+    promises (ss fine-0 end runs of bands 0 and 1, the ss carry deck); mending it moves figures.
+72. **The reference gap waited out VREF's time constant.** `vref_gap` averaged cycles 60 to 76 of
+    one 76-cycle run from the unclocked operating point: 78,338 points and 213 s of CPU at tt, 0 C.
+    VCTRL - VREF settles with VREF_LF's single time constant (28 kohm on about 2.4 pF: 45 ns at ff,
+    70 ns at tt, 100 ns at ss) after a second mode of 10 to 13 ns, and that window was still
+    1.6 uV (tt, 0 C) to 6.1 uV (ss, 100 C) short of the settled value. Fix (e2b5df2, e722f9c): 20
+    settling cycles, then the means of VCTRL - VREF over three 4-cycle windows, extrapolated to the
+    settle's end (Aitken's delta-squared); the run stops if the steps do not shrink towards one
+    level or their time constant lies outside 30 to 150 ns. 32 cycles: 33,282 points, 86 s at
+    tt, 0 C. Against the ends of 80- to 120-cycle runs: tt 0 C 0.11672 / 0.11670 mV, ss 0 C
+    0.11205 / 0.11217, ss 100 C 0.24317 / 0.24319, ff 100 C 0.20740 / 0.20740; the same fit over
+    cycles 60 to 76 gives the old figures within 0.08 uV at all six points, so the figure moves by
+    the old window's settling error (0.1 to 6.1 uV, against a +-0.5 mV limit). Eight settling
+    cycles with 8-cycle windows left 1.6 uV at ss, 0 C. Tried and dropped: VCTRL and VREF held by
+    ideal sources for 12 cycles with the levels from the comparator's average pin currents through
+    the filter's 2.8 and 28 kohm: VCTRL came out right, VREF 13 uV high at tt, 0 C (the
+    comparator's current on VREF_LF changes by about 0.5 nA with the 0.1 mV gap). The comparator
+    also reads signoff's point from its run folder as the ring bench does (item 71), so ss at
+    100 C and ff at 0 C run each part once.
+73. **The check run's shorter start stopped at ff at its release.** The wrapper releases the ring
+    on the logic's whole picoseconds, while the analog time, summed from 2 ps steps, drifts off
+    them (-5.7e-21 s at 29.8 ns). At ff both releases (29.817 and 29.926 ns) fell 5.7e-21 s after
+    an accepted point; the output bridges forced a step that short, which did not converge
+    ("timestep too small", timestep 2.5e-24, aqlk_out). Found by rerunning the stopped deck of the
+    ee4cc72 run alone with numdgt 17 and eprint. Fix (3cd1db9): the shorter start of d404d40 back,
+    with minbreak 0.1 fs in the check deck as in the settling run (item 49); the 2 ps ceiling is
+    unchanged. ff, N = 28: 43,858 points, offset +62.1 -> +2.7 ps against +63.9 -> +2.4 on the
+    reverted deck, power 2.0561 mW both. Item 58's open cause is this.
+74. **The check run's register writes landed from the second edge.** The wrapper's five writes
+    were registered and ended with the override enable, so the bias settle could not be shorter
+    than 7 cycles. Fix (81ce49a): with the wrapper parameter `EARLY` the writes are on the port
+    from the reset on, the control word first, and the bias settle is 4 cycles: the release comes
+    on the fifth edge (18 ns) and the run is 72 ns (102 before d404d40). Check runs alone on the
+    ee4cc72 settling records: ff, N = 28 52,966 -> 37,857 points (166,486 -> 123,212 iterations),
+    ff, N = 32 53,041 -> 37,914, tt, N = 32 42,048 -> 36,048 (power 1.421887 -> 1.421837 mW),
+    tt, N = 28 42,051 -> 36,051 (1.4028 -> 1.4027 mW), ss, N = 28 42,051 -> 36,052 (1.0849 ->
+    1.0847 mW); N counted in each of the ten DIV_I cycles with the right sign at all five. The
+    settling run keeps the old writes (its wrapper output under Icarus is line for line as before).
+    At ss, N = 28 the phase error per cycle moved by up to 6.5 ps (61.9 41.4 ... -8.0 -8.2 ->
+    60.3 47.8 ... -7.9 -13.8 ps): it follows `EARLY`, not the start's length (bias settles of 5
+    and 6 with it give the new path, `EARLY = 0` with 12 the old), through one comparator decision
+    after the release (fine 168, 167, 168 against 168 throughout); cause open. REF_I is within
+    0.6 ps of its settled edge by the second or third edge, so the five writes, not the reference,
+    now set the time before the release; the ring and bias started from an operating point were
+    not tried.
+75. **The loop's model measured the detector and VCTRL where its runs never go.** The loop bench's
+    model side ran qspd and the OTA at 18 phases, and at N = 28 at both OTA gains (36 transients,
+    459 to 476 s of CPU a point), and 10 VCTRL ring runs; its step response (200 ps) and jitter
+    transfer (40 ps tones) keep the phase within 0.048 cycle and VCTRL within -28 to +83 mV of
+    VREF_LF on the ee4cc72 run's tables at tt, ss and ff. Fix (d6ed176, f42b3e5, 16aaab7): from
+    preset codes the model measures the nine phases within 0.125 cycle and the run at -0.5 cycle
+    (qspd's 0.2 mV there is the OTA's point next to zero input; without it the tt, N = 32 record
+    moved by 0.013 ps), at N = 28 alone only the N = 28 gain (qspd's output at the two gains
+    agrees to 1e-5), and VCTRL at -0.1 to +0.2 V; the model stops a run whose phase or VCTRL
+    leaves such a table, and its OTA at a gain with no curve. On the ee4cc72 tables cut the same
+    way, the step records at all six points and tt, N = 32's jitter-transfer record are
+    byte-identical; the loop's model side at tt (after its own code search): N = 32 548 -> 334 s
+    of CPU with the step record byte-identical and Kpd.G bit-equal, N = 28 763 -> 330 s with the
+    record within 0.004 ps (model_settle 9.09, model_overshoot 51.93, model_fine 0.000 as before).
+    The loop's model side at ss and ff was not run on the new code.
+76. **The model's ring-table runs ran past their count.** Their length came from 0.8 of the tt
+    curve times the process, up to 25 % (41 % at ss) longer than their count needs. Fix (858ab87):
+    a run after its band's fine 128, or after the channel's code, takes its length from that run
+    (the bound allows the period 30 % more from fine 128 to 255; 20 % measured at ss, band 0); the
+    step stays `ring.grid`'s. Planned time steps: tt 286,450 -> 269,256, ss 318,236 -> 286,706,
+    ff 252,753 -> 243,113; the model bench's parameter files and records are byte-identical to the
+    ee4cc72 run's at all three corners (jtf, jitter, relock and cold start as in the README).
+    Tried and dropped: the detector transients started with VCTRL set by .ic to its settled value
+    (the cycle average still approaches at 0.4 a cycle, the OTA leaving its static operating point
+    at once; about one cycle gained, and the OTA current is 0.16 % short after the six settle
+    cycles at tt, so fewer cycles would move Kpd.G); the kick runs with one vco a deck (89 and
+    94 s against 80 to 91 s a copy in decks of 2 and 3).
+77. **The settling run's step followed its ceiling alone.** ngspice's charge tolerance chgtol
+    (1e-14 C, about a hundred times a fin's gate charge) never let the devices' charges cut the
+    step, so it held the ceiling through ref_buf's edges: the ee4cc72 ff deck at a 3 ps ceiling
+    stopped at 8.2426 ns on 3 ps steps with refck_late at 0.38 V mid-edge, and smaller steps down
+    to 3.75e-24 s did not converge there; hence the 2 and 3 ps ceilings of items 35 and 51. Fix
+    (1b58af9): chgtol = 1e-17 and a 10 ps ceiling at every corner; the error control now cuts the
+    step below 1 ps at the edges (about 40 steps each, 280 a reference cycle) and the ceiling holds
+    between them. At 10 ps the uic start stopped at 0.19 ns at ss, so a PWL source of the deck's
+    own puts a breakpoint every 2 ps through the first ns (about 2,000 points). Against a 0.5 ps
+    run (ff, N = 28, first 14 ns) refck's edges are within 29 fs; the 2 ps run was 204 fs off.
+    Hand runs of the ee4cc72 decks: ff 28 285,247 -> 150,443 points, 1,572 -> 1,016 s of CPU;
+    ff 32 285,244 -> 147,513, 1,541 -> 984 s (without the start's breakpoints); tt 32 190,321 ->
+    140,491, 1,119 -> 989 s; ss 28 190,183 -> 122,931, 1,102 -> 750 s; ss 32 190,174 -> 123,080,
+    1,090 -> 818 s. The lock test, levels, fine codes per cycle and settle cycles are equal; windows
+    moved by up to 0.19 ps (ff 28 2.03 -> 2.22), phase error by up to 0.09 ps, spurs by at most
+    0.8 dB, model_overshoot by up to 0.17 % (model step response from the old logs). tt, N = 28
+    was not run in full before the CI run. Limits found: chgtol 1e-16 stopped at 0.14 ns at ff; at
+    a 20 ps ceiling a rejected step went back behind the co-simulated logic ("time reversal" in
+    the Icarus shim); 15 ps ran ff, N = 28 in full on 136,363 points with the same figures, not
+    taken (one point only). The reference-path deck at 10 ps with chgtol 1e-17 and trtol 1 ran
+    48 ns on 12,043 points against 48,013 at 1 ps, edges within 0.10 ps: not applied to its bench
+    (needs its run at all three corners). Why steps of every size fail after a step across an edge
+    was not found.
