@@ -396,8 +396,11 @@ Findings
        bench and point (``scripts/cputime.py``, ``test_cputime``), which the README keeps from the
        clean-clone run named there. The cuts of the loop's codes and check run, the model's kick
        runs and the loop's model side, the ring's temperature ends, the comparator, buffer and
-       mismatch decks are in *meiri-quadlock: design notes*, items 55 to 64. Open: that run took
-       more than 60 minutes (``ci_time`` in ``signoff/pending``).
+       mismatch decks are in *meiri-quadlock: design notes*, items 55 to 64; the second round
+       (the settling run's charge tolerance and 10 ps ceiling, the check run's start, the loop's
+       model side, the ring's run lengths and its two points at one temperature, the reference
+       gap's extrapolated settle, the logic and divider benches side by side) in items 70 to 77.
+       Open: the clean-clone runs took more than 60 minutes (``ci_time`` in ``signoff/pending``).
      - partly guarded
    * - DR-38 No circuit fault moved a model row
      - The four circuit faults fail ring, detector, bias and divider rows only.
@@ -467,7 +470,9 @@ Findings
      - lesser
      - The settling run is 130 cycles; a short run beside a level-8 run stays an option.
      - The README's CPU table from the clean-clone run gives each loop point's CPU and wall time
-       beside every other bench's; the two-run proposal is not built.
+       beside every other bench's; the two-run proposal is not built. The settling run's points
+       were cut instead by its step control (chgtol 1e-17 under a 10 ps ceiling, *meiri-quadlock:
+       design notes*, item 77), its 130 cycles kept.
      - guarded
 
 Lesser findings
