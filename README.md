@@ -438,9 +438,10 @@ that calls the bench's own functions, while the run's planted faults ran beside 
 
 Each cut was made on one bench at one corner on this machine while other working runs shared it,
 so the CPU figures below (user and system seconds) are of those runs, before on the commit the
-work started from (a307b22) and after on the cut; every figure that a cut touched was compared
+work started from (a307b22 for the first ten rows, 5a27761 or the ee4cc72 run's decks for the
+rest) and after on the cut; every figure that a cut touched was compared
 there (`doc/design-notes.md`, section "CI within 60 minutes, and the logic's flow", items 55 to
-69), and the whole run's figures are compared with the table of results of 6387f7f below.
+77), and the whole run's figures are compared with the table of results of 6387f7f below.
 
 | bench | cut | before → after, one run |
 |---|---|---|
@@ -454,6 +455,13 @@ there (`doc/design-notes.md`, section "CI within 60 minutes, and the logic's flo
 | buffer | one copy a deck, side by side (8d0d081) | 360 → 234 s (tt, N = 32) |
 | mismatch | OTA sweeps and dividers one a deck, reference units four a deck (a997303, 216d53a) | about 452 → 370 s (tt) |
 | fault | `standby_clears_fine` judged on the logic bench (one run) instead of the model's relock row | three model benches one after another → one logic bench |
+| loop | settling run: chgtol 1e-17 under a 10 ps ceiling at every corner, breakpoints every 2 ps through its first ns (1b58af9; item 77) | ff, N = 28: 285,247 → 150,443 points, 1,572 → 1,016 s; tt, N = 32: 190,321 → 140,491 points, 1,119 → 989 s (ee4cc72's decks by hand) |
+| loop | check run: d404d40's start back with minbreak 0.1 fs (3cd1db9), the override's writes from the reset on and 4 bias cycles (81ce49a; items 73, 74) | ff, N = 28: 52,966 → 37,857 points, 651 → 517 s; tt, N = 32: 42,048 → 36,048 points |
+| loop | model side from preset codes: nine detector phases and one gain, VCTRL −0.1 to +0.2 V (d6ed176, f42b3e5, 16aaab7; item 75) | extraction 548 → 334 s (tt, N = 32), 763 → 330 s (tt, N = 28) |
+| model | ring-table runs as long as their count (858ab87; item 76) | ring time steps 286,450 → 269,256 (tt) |
+| ring | each deck as long as its own point; ss at 100 °C and ff at 0 °C each part once (fa6206a; item 71) | nine points 1,310,884 → 842,452 time points, 4,694 → 2,974 s |
+| comparator | the reference gap extrapolated from three 4-cycle windows after 20 (e2b5df2, e722f9c; item 72); ss at 100 °C and ff at 0 °C each part once (2f4fe23) | gap run 78,338 → 33,282 points, 212.8 → 85.9 s (tt, 0 °C) |
+| rtl, divider | independent runs side by side (632a7c7 and the commit after; item 70) | wall only: logic bench 612 → 182 s |
 
 Added: the flow bench (about 1,300 s of CPU, 600 s more for its planted fault's rerun).
 
