@@ -210,10 +210,8 @@ def synthetic_ring(monkeypatch, slope=1e-3):
     def f(b, k, dv=0.0):
         return 10e9 / 1.07 ** b / (1 + slope * (k - 128)) * (1 + 0.5 * dv)
 
-    def ring_f(env, b, k, dv=0.0, temp=None, f_low=None):
+    def ring_f(env, b, k, dv=0.0, temp=None):
         asked.append((b, k, dv, temp))
-        if f_low is not None:
-            assert f_low < f(b, k, dv), (b, k, dv, f_low)
         return f(b, k, dv)
 
     def simulate(env, points, tag, temp=None, **kw):
@@ -330,27 +328,11 @@ def test_detector_params_near_balance_hold_the_phases_about_it(monkeypatch):
     assert full["qspd_theta"] == model.QSPD_THETA and full["qspd_theta"][0] == -0.5
 
 
-def test_a_ring_run_is_cut_to_its_bound_on_grids_step(monkeypatch):
+def test_a_ring_run_takes_the_ring_benchs_own_step_and_length(monkeypatch):
     seen = []
-    monkeypatch.setattr(model.ring, "grid", lambda env, points, _longer=None: (2e-12, 10e-9))
-    monkeypatch.setattr(model.ring, "simulate", lambda env, points, tag, temp=None, sized=None:
-                        seen.append(sized) or [{"f": 8e9}])
-    model.ring_f(None, 5, 156)
-    model.ring_f(None, 5, 156, f_low=8e9)
-    model.ring_f(None, 5, 156, f_low=2e9)
-    assert seen[0] is None
-    assert seen[1] == (2e-12, pytest.approx(model.ring.T_START + 52 / 8e9))
-    assert seen[2] == (2e-12, 10e-9)
-    with pytest.raises(common.SimError, match="bound"):
-        model.run_length(0.0)
-
-
-def test_ring_bounds_lie_below_the_measured_ring():
-    # ss, band 0: the period 20 % up from fine 128 to 255; band 5 at tt: 1.2 % up at fine 160
-    assert model.fine_low(10e9, 255) < 10e9 / 1.20 and model.fine_low(10e9, 255) > 0.7 * 10e9
-    assert 10e9 / 1.012 > model.fine_low(10e9, 160) > 0.9 * 10e9
-    assert model.fine_low(10e9, 0) == pytest.approx(9.8e9)
-    # VCTRL -0.3 V reads 0.962 of the rest frequency, +0.3 V 1.049; the temperature ends 0.5 %
-    assert 0.8e9 < model.tuned_low(1e9, -0.3) < 0.962e9
-    assert model.tuned_low(1e9, 0.3) == pytest.approx(0.98e9)
-    assert model.tuned_low(1e9, 0.0, True) < model.tuned_low(1e9, 0.0) < 0.995e9
+    monkeypatch.setattr(model.ring, "simulate", lambda env, points, tag, temp=None, **kw:
+                        seen.append((points, tag, temp, kw)) or [{"f": 8e9}])
+    assert model.ring_f(None, 5, 156) == 8e9
+    assert model.ring_f(None, 5, 156, -0.1, 100) == 8e9
+    assert seen[0] == ([(5, 156, 0.0)], "m_c5_f156_v+0", None, {})
+    assert seen[1] == ([(5, 156, -0.1)], "m_c5_f156_v-100_t100", 100, {})

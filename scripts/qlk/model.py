@@ -70,47 +70,11 @@ def log(*a):
 
 # block parameters at the corner
 
-# bounds on the ring from a run already made, for the length of the runs after it: the period
-# rises by at most 20 % from fine 128 to 255 (ss, band 0), the frequency falls by at most 4 % at
-# VCTRL -0.3 V and moves 0.5 % over 25 C
-FINE_PERIOD_RISE = 0.3
-VCTRL_FALL = 0.5           # a volt
-TEMP_MOVE = 0.03
-BOUND_MARGIN = 0.02
-
-
-def run_length(f_low):
-    """Length of a ring run whose frequency is at least f_low: ring.grid's count and margin."""
-    if not f_low > 0:
-        raise common.SimError(f"model: no ring run length for a bound of {f_low} Hz")
-    return ring.T_START + (ring.SETTLE + ring.COUNT + 2) / f_low
-
-
-def fine_low(f128, code):
-    """A lower bound on the ring's frequency at a fine code of the band whose fine 128 runs at f128."""
-    return f128 / (1 + FINE_PERIOD_RISE * max(0, code - 128) / 127) * (1 - BOUND_MARGIN)
-
-
-def tuned_low(f0, dv=0.0, temp_step=False):
-    """A lower bound on the ring at VCTRL dv (or at a temperature end) from its frequency f0 at rest."""
-    f = f0 * (1 - VCTRL_FALL * max(0.0, -dv)) * (1 - (TEMP_MOVE if temp_step else 0.0))
-    return f * (1 - BOUND_MARGIN)
-
-
-def sized(env, points, f_low):
-    """ring.grid's step for these points and a length from f_low (never longer than grid's):
-    the step, which sets the frequency read, stays the one the points would have had, and a run
-    whose count does not fit reruns twice as long."""
-    if f_low is None:
-        return None
-    step, length = ring.grid(env, points)
-    return step, min(length, run_length(f_low))
-
-
-def ring_f(env, coarse, fine, dv=0.0, temp=None, f_low=None):
+def ring_f(env, coarse, fine, dv=0.0, temp=None):
+    """The ring's frequency at these codes; ring.simulate bounds the run's length by its nearest
+    run already made at this corner (ring.reach)."""
     tag = f"m_c{coarse}_f{fine}_v{1e3 * dv:+.0f}" + ("" if temp is None else f"_t{temp:g}")
-    points = [(coarse, fine, dv)]
-    return ring.simulate(env, points, tag, temp, sized=sized(env, points, f_low))[0]["f"]
+    return ring.simulate(env, [(coarse, fine, dv)], tag, temp)[0]["f"]
 
 
 def target_band(f128, ftarget):
@@ -176,13 +140,13 @@ def ring_params(env, ndivs, preset=None, ready=None):
             own = [samples[b][c] for c in FINE_CODES]
             codes[n] = preset[n][1] if n in preset else int(round(fine_for(FINE_CODES, own, n * 250e6)))
             f_ring[n] = (1.0 / samples[b][codes[n]] if codes[n] in samples[b] else
-                         ring_f(env, b, codes[n], f_low=fine_low(f128[b], codes[n])))
+                         ring_f(env, b, codes[n]))
             if ready is not None:
                 ready(n, b, codes[n], f_ring[n])
 
         def band(b):
             with first() if b == targets.get(32) else contextlib.nullcontext():
-                fs = ring.together([lambda c=c: f128[b] if c == 128 else ring_f(env, b, c, f_low=fine_low(f128[b], c))
+                fs = ring.together([lambda c=c: f128[b] if c == 128 else ring_f(env, b, c)
                                     for c in FINE_CODES])
             if any(y >= x for x, y in zip(fs, fs[1:])):
                 raise common.SimError(f"model: band {b}: period not rising with the fine code: {fs}")
@@ -218,7 +182,7 @@ def ring_params(env, ndivs, preset=None, ready=None):
     runs = [(b, dv, None) for b in own_rows for dv in vpoints if dv != 0.0]
     runs += [(b, 0.0, t) for b in own_rows for t in temps if t != env.temp]
     got = dict(zip(runs, ring.together([lambda b=b, dv=dv, t=t: ring_f(
-        env, b, codes[own_rows[b]], dv, t, f_low=tuned_low(f_ring[own_rows[b]], dv, t is not None))
+        env, b, codes[own_rows[b]], dv, t)
         for b, dv, t in runs])))
     g, h, kvco, lsb = {}, {}, {}, {}
     for n, b in sorted(targets.items()):
@@ -266,13 +230,12 @@ def preset_table(env, preset):
     log("model: ring at fine 128 on the preset bands: " + ", ".join(f"{b}:{f/1e9:.4f}" for b, f in measured.items()) + " GHz")
     f128 = [measured.get(c, 0.0) for c in range(16)]
     own = [(b, k) for b in bands for k in table if k in FINE_CODES and k != 128]
-    fs = dict(zip(own, ring.together([lambda b=b, k=k: ring_f(env, b, k, f_low=fine_low(f128[b], k))
+    fs = dict(zip(own, ring.together([lambda b=b, k=k: ring_f(env, b, k)
                                       for b, k in own])))
     extra = sorted({(b, k) for b in bands for k in table} - {(b, k) for b in bands for k in FINE_CODES})
     if extra:
         points = [(b, k, 0.0) for b, k in extra]
-        size = sized(env, points, min(fine_low(f128[b], k) for b, k in extra))
-        fs.update(zip(extra, (r["f"] for r in ring.simulate(env, points, "m_window", sized=size))))
+        fs.update(zip(extra, (r["f"] for r in ring.simulate(env, points, "m_window"))))
     samples = {b: {k: 1.0 / (f128[b] if k == 128 else fs[(b, k)]) for k in table} for b in bands}
     log("model: ring around the preset codes: " + ", ".join(
         f"{b}/{k}:{1 / samples[b][k] / 1e9:.4f}" for b in bands for k in table) + " GHz")
