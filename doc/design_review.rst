@@ -377,13 +377,14 @@ Findings
        listed unmet.
      - open
    * - DR-36 The model was better damped than the transistors
-     - After the 200 ps step the settling run overshoots 6.0 / 1.3 / 8.8 / 9.3 % of the step, the
-       model 2.9 / 0.3 / 5.1 / 5.4 % (tt and ss, N = 28 and 32).
+     - After the 190 ps step the settling run overshoots 6.0 / 1.3 / 8.8 / 9.4 % of the step, the
+       model 2.9 / 0.3 / 5.1 / 5.4 % (tt and ss, N = 28 and 32; clean-clone run of 7682471); at ff,
+       N = 32 0.170 against 0.267 % (design notes item 79).
      - serious
      - The same start in both (release phase, override load, first decision, ΣΔ and LFSR), then
        the lag found by swapping one block at a time for its stand-in.
-     - ``loop`` row ``model_overshoot``, unmet at tt and ss and listed in ``signoff/pending``; no
-       attempt recorded yet.
+     - ``loop`` row ``model_overshoot``, unmet at tt, ss and ff, N = 32 and listed in
+       ``signoff/pending``; no attempt recorded yet.
      - open
    * - DR-37 CI stood near its hard limit
      - The clean-clone ``.ci/run`` took 8,154 s with a wire study beside it and 79 min 43 s alone,
@@ -400,8 +401,10 @@ Findings
        (the settling run's charge tolerance and 10 ps ceiling, the check run's start, the loop's
        model side, the ring's run lengths and its two points at one temperature, the reference
        gap's extrapolated settle, the logic and divider benches side by side) in items 70 to 77.
-       Open: the clean-clone runs took more than 60 minutes (``ci_time`` in ``signoff/pending``).
-     - partly guarded
+       The clean-clone run of 7682471 took 43.3 minutes on 317 minutes of CPU (README, CI time);
+       the same settling deck ran at half that speed on the morning's machine, so the margin
+       depends on the machine (README, CI time).
+     - guarded
    * - DR-38 No circuit fault moved a model row
      - The four circuit faults fail ring, detector, bias and divider rows only.
      - serious

@@ -2120,3 +2120,25 @@ after at that corner; the whole run's before and after is in the README.
     48 ns on 12,043 points against 48,013 at 1 ps, edges within 0.10 ps: not applied to its bench
     (needs its run at all three corners). Why steps of every size fail after a step across an edge
     was not found.
+78. **Two cuts merged into a model that could not run.** The ring cut (fa6206a) made
+    `ring.grid` return the step alone and let `ring.simulate` bound each deck's length itself
+    (`ring.reach`, `ring.run_length`); the model's ring-table cut (item 76), merged after it,
+    still unpacked `grid` as a step and a length, so the model bench and every loop point's model
+    side stopped with a TypeError in the clean-clone run of bacaf7d (09:13 to 10:19 UTC, 3,937 s,
+    29,288 s of CPU), and no loop or model row had a value there. Each branch's tests passed on
+    its own branch; the merge's were not run before CI. Fix (7682471): the model's own bounds go
+    and its ring runs take the ring bench's step and per-deck length; a test pins the call. The
+    model bench at tt (`scripts/quadlock.py model --corner tt`, 15:04 to 15:08 UTC) gave the
+    same jtf_bandwidth and jtf_peaking as the ee4cc72 run (20.19 MHz, 0.02 dB); the loop at tt,
+    N = 32 ran its model side through and was stopped in its settling run to start CI.
+79. **model_overshoot at ff, N = 32 moved from met to unmet with the settling run's deck.** In the
+    clean-clone run of 7682471 the row reads 57.13 % at ff, N = 32 against 19.04 % in the run of
+    6387f7f (limit 20 %): the settling run overshoots by 0.170 % of its 190.8 ps step (0.32 ps) and
+    the model by 0.267 % (0.48 ps). The model side of 5a27761, before the model-side cuts (items 75,
+    76 and 78), run at ff, N = 32 on the same codes (11/164) against that run's settling record
+    (`loop.model_side`, `loop.analyse` and `loop.compare` called by a working script, 16:15 to 16:25
+    UTC), gives the same model response, 0.2671 %, and the same 57.13 %; so the move is on the
+    transistor side, about 0.1 ps of the 8-cycle average, from the settling deck of item 77 (the
+    ff, N = 32 deck was compared there without its start's breakpoints), within the 0.19 ps that
+    its windows moved. At ff both overshoots are a few tenths of a ps, so the row is their relative
+    difference at the resolution of the runs; the row stays pending with its values.
