@@ -212,17 +212,23 @@ def test_vref_gap_raises_on_a_failed_or_unclocked_run(tmp_path, monkeypatch, log
         comparator.vref_gap(make_env(tmp_path))
 
 
+def fake_parts(monkeypatch):
+    """The bench's four parts as stand-ins that record their calls, in order."""
+    ran = []
+    monkeypatch.setattr(comparator, "offset", lambda env: ran.append("offset") or 0.25)
+    monkeypatch.setattr(comparator, "delay", lambda env, off: ran.append("delay") or 40.0)
+    monkeypatch.setattr(comparator, "kickback_power", lambda env: ran.append("kick") or (0.01, 0.012))
+    monkeypatch.setattr(comparator, "vref_gap", lambda env: ran.append("gap") or 0.12)
+    return ran
+
+
 @pytest.mark.parametrize("corner,temp,own,gap", [("tt", 25.0, True, False), ("tt", 0.0, False, True),
                                                  ("tt", 100.0, False, True), ("ss", 100.0, True, True),
                                                  ("ff", 0.0, True, True), ("x_cross", 25.0, True, True)])
 def test_main_runs_what_its_temperature_judges(tmp_path, monkeypatch, capsys, corner, temp, own, gap):
     env = make_env(tmp_path)
     env.corner, env.temp = corner, temp
-    ran = []
-    monkeypatch.setattr(comparator, "offset", lambda env: ran.append("offset") or 0.25)
-    monkeypatch.setattr(comparator, "delay", lambda env, off: ran.append("delay") or 40.0)
-    monkeypatch.setattr(comparator, "kickback_power", lambda env: ran.append("kick") or (0.01, 0.012))
-    monkeypatch.setattr(comparator, "vref_gap", lambda env: ran.append("gap") or 0.12)
+    ran = fake_parts(monkeypatch)
     assert comparator.main(env, None) == 0
     out = common.parse_meas(capsys.readouterr().out)
     assert ("cmp_offset_mv" in out) == own and ("cmp_kickback_mv" in out) == own
@@ -244,11 +250,7 @@ def test_main_runs_what_its_signoff_point_judges(tmp_path, monkeypatch, capsys, 
     env = make_env(tmp_path)
     env.corner, env.temp, env.dir = corner, temp, tmp_path / folder
     env.dir.mkdir()
-    ran = []
-    monkeypatch.setattr(comparator, "offset", lambda env: ran.append("offset") or 0.25)
-    monkeypatch.setattr(comparator, "delay", lambda env, off: ran.append("delay") or 40.0)
-    monkeypatch.setattr(comparator, "kickback_power", lambda env: ran.append("kick") or (0.01, 0.012))
-    monkeypatch.setattr(comparator, "vref_gap", lambda env: ran.append("gap") or 0.12)
+    ran = fake_parts(monkeypatch)
     assert comparator.main(env, None) == 0
     out = common.parse_meas(capsys.readouterr().out)
     assert ("cmp_offset_mv" in out) == own and ("vref_gap_mv" in out) == gap
