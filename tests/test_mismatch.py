@@ -192,7 +192,7 @@ def test_main_prints_every_figure_from_its_parts(monkeypatch, capsys):
     assert mismatch.main(env, None) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     names = {"phase_error_3sigma_ps", "phase_error_mean_ps", "phase_error_sigma_ps", "nominal_ps",
-             "ota_offset_3sigma_mv", "ota_offset_sigma_mv", "ota_offset_mean_mv", "cmp_offset_3sigma_mv"}
+             "ota_offset_3sigma_mv", "ota_offset_sigma_max_mv", "ota_offset_abs_mean_max_mv", "cmp_offset_3sigma_mv"}
     names |= {f"share_{k}_ps" for k in ("qspd", "ota", "comparator", "bias", "reference", "divider")}
     assert set(out) == names
     assert seen == list(range(1, 31))

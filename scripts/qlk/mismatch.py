@@ -746,7 +746,8 @@ def main(env, args):
         common.figure(f"share_{k}_ps", three_sigma(v) * 1e12)
     worst = worst_offset({k: v for k, (v, _) in ota.items()})
     common.figure("ota_offset_3sigma_mv", worst["three_sigma"] * 1e3)
-    common.figure("ota_offset_sigma_mv", worst["sigma"] * 1e3)
-    common.figure("ota_offset_mean_mv", worst["mean"] * 1e3)
+    # the largest sigma and the largest |mean| over the gains and temperatures, each on its own
+    common.figure("ota_offset_sigma_max_mv", worst["sigma"] * 1e3)
+    common.figure("ota_offset_abs_mean_max_mv", worst["mean"] * 1e3)
     common.figure("cmp_offset_3sigma_mv", three_sigma(cmp_off[1:]) * 1e3)
     return 0

@@ -466,7 +466,7 @@ loop's spurs by up to 0.8 dB and its phase error by up to 0.08 ps; phase_error_m
 | loop | settling run: chgtol 1e-17 under a 10 ps ceiling at every corner, breakpoints every 2 ps through its first ns (1b58af9; item 77) | ff, N = 28: 285,247 → 150,443 points, 1,572 → 1,016 s; tt, N = 32: 190,321 → 140,491 points, 1,119 → 989 s (ee4cc72's decks by hand) |
 | loop | check run: d404d40's start back with minbreak 0.1 fs (3cd1db9), the override's writes from the reset on and 4 bias cycles (81ce49a; items 73, 74) | ff, N = 28: 52,966 → 37,857 points, 651 → 517 s; tt, N = 32: 42,048 → 36,048 points |
 | loop | model side from preset codes: nine detector phases and one gain, VCTRL −0.1 to +0.2 V (d6ed176, f42b3e5, 16aaab7; item 75) | extraction 548 → 334 s (tt, N = 32), 763 → 330 s (tt, N = 28) |
-| model | ring-table runs as long as their count (858ab87; item 76) | ring time steps 286,450 → 269,256 (tt) |
+| model | ring-table runs as long as their count (858ab87; item 76); since 7682471 (item 78) the ring bench's own bound on each deck instead | planned ring time steps 286,450 → 269,256 (tt) with 858ab87's bounds; with the ring bench's, in the run named under Results: 273,035 (tt), 273,943 (ss, 286,706 with 858ab87's), 258,574 (ff, 243,113 with 858ab87's, 252,753 before it) |
 | ring | each deck as long as its own point; ss at 100 °C and ff at 0 °C each part once (fa6206a; item 71) | nine points 1,310,884 → 842,452 time points, 4,694 → 2,974 s |
 | comparator | the reference gap extrapolated from three 4-cycle windows after 20 (e2b5df2, e722f9c; item 72); ss at 100 °C and ff at 0 °C each part once (2f4fe23) | gap run 78,338 → 33,282 points, 212.8 → 85.9 s (tt, 0 °C) |
 | rtl, divider | independent runs side by side (632a7c7 and the commit after; item 70) | wall only: logic bench 612 → 182 s |

@@ -2128,6 +2128,12 @@ after at that corner; the whole run's before and after is in the README.
     29,288 s of CPU), and no loop or model row had a value there. Each branch's tests passed on
     its own branch; the merge's were not run before CI. Fix (7682471): the model's own bounds go
     and its ring runs take the ring bench's step and per-deck length; a test pins the call. The
+    ring bench's bound is looser than item 76's at tt and ff and tighter at ss: the model bench's
+    planned ring time steps (tstop over step, summed over its ring decks) in the clean-clone run
+    of 7682471 are 273,035 (tt), 273,943 (ss) and 258,574 (ff), against item 76's 269,256,
+    286,706 and 243,113 (252,753 at ff before it; item 76's sums were taken on working runs, on
+    the set of decks of that commit), so at ff item 76's cut looks lost; no ring run of that bench
+    had to run again twice as long (no such line in its logs). The
     model bench at tt (`scripts/quadlock.py model --corner tt`, 15:04 to 15:08 UTC) gave the
     same jtf_bandwidth and jtf_peaking as the ee4cc72 run (20.19 MHz, 0.02 dB); the loop at tt,
     N = 32 ran its model side through and was stopped in its settling run to start CI.
