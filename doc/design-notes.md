@@ -2148,3 +2148,15 @@ after at that corner; the whole run's before and after is in the README.
     ff, N = 32 deck was compared there without its start's breakpoints), within the 0.19 ps that
     its windows moved. At ff both overshoots are a few tenths of a ps, so the row is their relative
     difference at the resolution of the runs; the row stays pending with its values.
+80. **VCTRL dips at the release, most in the check run (seen, not explained).** In the records of
+    the clean-clone run of 7682471, VCTRL − VREF_LF is within 0.1 mV of zero just before the
+    release and then falls, against the correction's sign, for about 1 ns: by 19.5 to 25.1 mV,
+    0.7 to 1.1 ns after the release, in five of the six check runs (ss, N = 28, released at
+    20.20 ns instead of about 18 ns, only 1.6 mV), and by 4.3 to 8.1 mV, 0.4 to 0.5 ns after it,
+    in every settling run; in the check runs it then rises to the correction's peak of +24 to
+    +30 mV, ripple included (read from loop.dat
+    with `loop.cycles`, and the tt, N = 32 check run plotted with `scripts/plot_lock.py` to a
+    scratch file). The check run's power window starts at its first cycle with a divider edge,
+    after the dip, and its counts and signs are right at every point, so no figure is known to
+    move; whether the dip is the OTA's enable, the park switch's charge or the check run's
+    4-cycle bias settle was not examined.
