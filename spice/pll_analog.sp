@@ -13,8 +13,8 @@ xbias vdd vss vdd vbn vbp vbias vmid bias_cgm
 xpd vdd vss refck rib rq rqb divi divib divq divqb vbp vbn vmid pdp pdn qspd
 xota vdd vss pdp pdn ota_en n32 vbias ota_out ota
 xlf vdd vss ota_out park vref_lf vctrl loop_filter
-* integral path's comparator: clocked 45 deg late, auto-zeroed while REF_I is low
-xcmp vdd vss vctrl vref_lf refck_late rib up cmp_sa
+* integral path's comparator on the detector's outputs: clocked 45 deg late, auto-zeroed while REF_I is low
+xcmp vdd vss pdp pdn refck_late rib up cmp_sa
 * oscillator with its banks and output buffer
 xvco vdd vss vctrl vbn ring_en t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + f0 f1 f2 f3 f4 f5 f6 f7 clk_out div_ck vco

@@ -1,6 +1,8 @@
 import math
+from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from qlk import common, comparator
@@ -10,86 +12,125 @@ VDD = 0.7
 
 def make_env(tmp_path):
     return SimpleNamespace(vdd=VDD, dir=tmp_path, header=tmp_path / "h", netlist=tmp_path / "c",
-                           netlist_text=".subckt cmp_sa vdd vss vctrl vref ck az up\n")
+                           netlist_text=".subckt cmp_sa vdd vss inp inn ck az up\n")
 
 
-@pytest.mark.parametrize("trip", [0.37, -2.15, 0.0])
-def test_offset_bisects_to_the_trip_point(tmp_path, monkeypatch, trip):
-    calls = []
-
-    def decide(env, dv_mv, k):
-        calls.append(k)
-        return 1 if dv_mv > trip else 0
-
-    monkeypatch.setattr(comparator, "decide", decide)
-    res = 2 * comparator.SPAN_MV / 2 ** comparator.BISECT
-    assert comparator.offset(make_env(tmp_path)) == pytest.approx(trip, abs=res)
-    assert len(calls) == comparator.BISECT + 2 and len(set(calls)) == len(calls)
+def servo_log(thr=0.2e-3, vmax=0.3e-3, vmin=0.1e-3, upmax=0.69, upmin=0.01, kmax=4e-6, kmin=-5e-6,
+              kavg=1e-7, iavg=-1.8e-5):
+    return (f"thr = {thr}\nvdmax = {vmax}\nvdmin = {vmin}\nupmax = {upmax}\nupmin = {upmin}\n"
+            f"kmax = {kmax}\nkmin = {kmin}\nkavg = {kavg}\niavg = {iavg}\n")
 
 
-def test_offset_refuses_a_comparator_the_wrong_way_round(tmp_path, monkeypatch):
-    monkeypatch.setattr(comparator, "decide", lambda env, dv, k: 1 if dv < 0.5 else 0)
-    with pytest.raises(common.SimError, match="right way round"):
-        comparator.offset(make_env(tmp_path))
-
-
-def test_offset_refuses_a_trip_outside_the_span(tmp_path, monkeypatch):
-    monkeypatch.setattr(comparator, "decide", lambda env, dv, k: 1 if dv > 12.0 else 0)
-    with pytest.raises(common.SimError):
-        comparator.offset(make_env(tmp_path))
-
-
-@pytest.mark.parametrize("log,expect", [
-    ("upv = 0.69\no1v = 0.01\no2v = 0.70\n", 1),
-    ("upv = 0.01\no1v = 0.70\no2v = 0.02\n", 0),
-])
-def test_decide_reads_the_latch(tmp_path, monkeypatch, log, expect):
-    monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
-    assert comparator.decide(make_env(tmp_path), 0.5, 3) == expect
+@pytest.mark.parametrize("thr,kmax,kmin,kick", [(0.2e-3, 4e-6, -5e-6, 5e-3), (-0.31e-3, 5e-6, -4e-6, 5e-3)])
+def test_threshold_is_the_servos_average_with_the_larger_kick(tmp_path, monkeypatch, thr, kmax, kmin, kick):
+    monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: servo_log(thr=thr, kmax=kmax, kmin=kmin))
+    got = comparator.threshold(make_env(tmp_path), 16, 20.0)
+    assert got["mv"] == pytest.approx(thr * 1e3)
+    assert got["kick_mv"] == pytest.approx(kick)
+    assert got["power_mw"] == pytest.approx(1.8e-5 * VDD * 1e3)
 
 
 @pytest.mark.parametrize("log", [
-    "upv = 0.35\no1v = 0.01\no2v = 0.70\n",          # output half way
-    "upv = 0.69\no1v = 0.40\no2v = 0.45\n",          # the latch never fell
-    "upv = failed\no1v = 0.01\no2v = 0.70\n",
-    "o1v = 0.01\no2v = 0.70\n",
+    servo_log(upmax=0.69, upmin=0.65),                 # up never fell in the window: not at the threshold
+    servo_log(upmax=0.05, upmin=0.01),                 # up never rose
+    servo_log(vmax=1.8e-3, vmin=-0.5e-3),              # the source still walking: no limit cycle
+    servo_log(thr="failed"),
+    servo_log().replace("kavg", "kxx"),
 ])
-def test_decide_raises_on_no_clean_decision(tmp_path, monkeypatch, log):
+def test_threshold_refuses_a_servo_that_did_not_hold_or_a_failed_measure(tmp_path, monkeypatch, log):
     monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
     with pytest.raises(common.SimError):
-        comparator.decide(make_env(tmp_path), 0.5, 3)
+        comparator.threshold(make_env(tmp_path), 16)
 
 
-def test_decide_drives_vctrl_above_vref_by_dv(tmp_path, monkeypatch):
-    seen = {}
-
-    def fake(text, *a, **k):
-        seen["text"] = text
-        return "upv = 0.69\no1v = 0.01\no2v = 0.70\n"
-
-    monkeypatch.setattr(common, "run_ngspice", fake)
-    comparator.decide(make_env(tmp_path), -1.25, 0)
-    assert "vin vctrl 0 {vdd/2 + -1.250000000e-03}" in seen["text"]
-    assert "vref vref 0 {vdd/2}" in seen["text"]
-    assert "X1 vdd 0 vctrl vref ck az up cmp_sa" in seen["text"]
-
-
-@pytest.mark.parametrize("kmax,kmin,expect", [(0.05e-3, -0.12e-3, 0.12), (0.12e-3, -0.05e-3, 0.12),
-                                              (0.08e-3, 0.02e-3, 0.08)])
-def test_kickback_is_the_larger_excursion(tmp_path, monkeypatch, kmax, kmin, expect):
-    log = f"kmax = {kmax}\nkmin = {kmin}\niavg = -2.0e-05\nkop = 1e-7\nupv = 0.69\n"
-    monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
-    kick, power = comparator.kickback_power(make_env(tmp_path))
-    assert kick == pytest.approx(expect)
-    assert power == pytest.approx(2.0e-5 * VDD * 1e3)
+def test_servo_deck_steps_down_while_up_and_drives_both_sides_about_the_common_mode(tmp_path):
+    deck = comparator.servo_deck(make_env(tmp_path), -20.0, 16)
+    assert "vcm cm 0 {vdd/2 + -2.000000e-02}" in deck
+    assert "Bp_0 sp_0 0 V = v(cm) + v(vd_0) / 2" in deck and "Bn_0 sn_0 0 V = v(cm) - v(vd_0) / 2" in deck
+    assert "Rsp_0 sp_0 inp_0 {32k*rscale}" in deck and "Rsn_0 sn_0 inn_0 {32k*rscale}" in deck
+    assert "X1 vdd 0 inp_0 inn_0 ck az up_0 cmp_sa" in deck
+    # the current out of vd is positive while up is high: vd falls when inp is above inn
+    assert "Bint_0 vd_0 0 I = " in deck and "tanh((v(up_0) - 0.35) * 100)" in deck
+    t0, t1 = comparator.window(16)
+    assert t0 == pytest.approx(comparator.T_CK_RISE + (comparator.COARSE + 16) * comparator.T)
+    assert f".meas tran thr AVG v(vd_0) FROM={t0:.6e} TO={t1:.6e}" in deck
+    assert f".tran {comparator.STEP} {t1:.6e}" in deck
 
 
-@pytest.mark.parametrize("log", ["kmax = 1e-4\nkmin = -1e-4\niavg = -2e-5\nkop = 0\nupv = 0.1\n",
-                                 "kmax = failed\nkmin = -1e-4\niavg = -2e-5\nkop = 0\nupv = 0.69\n"])
-def test_kickback_raises_on_a_wrong_decision_or_failed_measure(tmp_path, monkeypatch, log):
-    monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
+def test_gain_is_a_whole_step_a_cycle_in_each_gear():
+    g = comparator.gain(10, 0.4, 0.1)
+    assert f"{0.4e-3 / comparator.T:.6e}" in g and f"{0.1e-3 / comparator.T:.6e}" in g
+    assert f"{comparator.T_CK_RISE + 10 * comparator.T:.6e}" in g
+
+
+@pytest.mark.parametrize("pole,cycles", [(12.6e6, 16), (8.75e6, 23), (19.6e6, 11)])
+def test_settle_cycles_hold_five_time_constants(pole, cycles):
+    assert comparator.settle_cycles(pole) == cycles
+    assert comparator.settle_cycles(pole) * comparator.T >= 5 / (2 * math.pi * pole)
     with pytest.raises(common.SimError):
-        comparator.kickback_power(make_env(tmp_path))
+        comparator.settle_cycles(0.0)
+
+
+def test_threshold_as_a_phase_through_kpd():
+    # 0.63 V/rad at 250 MHz: 1 mV is 1.0106 ps
+    assert comparator.mv_to_ps(1.0) == pytest.approx(1e-3 / 0.63 / (2 * math.pi * 250e6) * 1e12)
+    assert comparator.mv_to_ps(-0.5) == pytest.approx(-0.50530, rel=1e-4)
+
+
+def rc_rows(pole, r_load, f=np.logspace(5, 9, 161)):
+    """AC rows of a detector output of R_L = 32 k loaded by R_s + 1/sC_s (complex), unloaded = 1."""
+    r_l = comparator.R_L
+    c = 1 / (2 * math.pi * pole * (r_load + r_l))
+    z = r_load + 1 / (1j * 2 * math.pi * f * c)
+    loaded = np.abs(z / (z + r_l))
+    filtered = np.abs(1 / (1 + 1j * 2 * math.pi * f * c * (r_load + r_l)))
+    return np.column_stack([f, loaded, np.ones_like(f), filtered])
+
+
+@pytest.mark.parametrize("pole,r_s", [(12.6e6, 750e3), (8.8e6, 480e3)])
+def test_pole_and_loss_of_a_known_rc(pole, r_s):
+    rows = rc_rows(pole, r_s)
+    got_pole, loss = comparator.pole_and_loss(rows)
+    assert got_pole == pytest.approx(pole, rel=2e-3)
+    f, r_l = 20e6, comparator.R_L
+    c = 1 / (2 * math.pi * pole * (r_s + r_l))
+    z = r_s + 1 / (1j * 2 * math.pi * f * c)
+    assert loss == pytest.approx(1 - abs(z / (z + r_l)), abs=2e-4)
+
+
+def test_pole_and_loss_refuse_rows_without_a_pole_or_out_of_order():
+    rows = rc_rows(12.6e6, 750e3)
+    flat = rows.copy()
+    flat[:, 3] = 1.0
+    with pytest.raises(common.SimError, match="3 dB"):
+        comparator.pole_and_loss(flat)
+    with pytest.raises(common.SimError):
+        comparator.pole_and_loss(rows[::-1])
+    with pytest.raises(common.SimError):
+        comparator.pole_and_loss(rows[rows[:, 0] < 1e7])      # does not reach 20 MHz
+
+
+def test_read_ac_refuses_missing_short_or_garbled_files(tmp_path):
+    with pytest.raises(common.SimError, match="no data file"):
+        comparator.read_ac(tmp_path / "none.dat")
+    short = tmp_path / "short.dat"
+    np.savetxt(short, rc_rows(12.6e6, 750e3)[:5])
+    with pytest.raises(common.SimError):
+        comparator.read_ac(short)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("\n".join("1e6 0.9 1.0" for _ in range(20)) + "\n")
+    with pytest.raises(common.SimError, match="columns"):
+        comparator.read_ac(garbled)
+    good = tmp_path / "good.dat"
+    np.savetxt(good, rc_rows(12.6e6, 750e3))
+    assert comparator.read_ac(good).shape == (161, 4)
+
+
+def test_ac_deck_loads_one_pair_of_sources_and_compares_with_the_other(tmp_path):
+    deck = comparator.ac_deck(make_env(tmp_path))
+    assert "vsp sp 0 dc {vdd/2} ac 0.5" in deck and "vsn sn 0 dc {vdd/2} ac 0.5 180" in deck
+    assert "X1 vdd 0 inp inn ck az up cmp_sa" in deck
+    assert "Rop sp op {32k*rscale}" in deck and "Ed d 0 inp inn 1" in deck and "Eo o 0 op on 1" in deck
 
 
 @pytest.mark.parametrize("rise,fall", [(45e-12, 60e-12), (60e-12, 45e-12)])
@@ -100,6 +141,20 @@ def test_delay_is_the_slower_direction(tmp_path, monkeypatch, rise, fall):
 
     monkeypatch.setattr(common, "run_ngspice", fake)
     assert comparator.delay(make_env(tmp_path), 0.3) == pytest.approx(60.0)
+
+
+def test_delay_drives_inp_above_inn_by_the_threshold_and_overdrive(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake(text, folder, name, **k):
+        seen[name] = text
+        return "tck = 2.01e-09\ntup = 2.06e-09\n"
+
+    monkeypatch.setattr(common, "run_ngspice", fake)
+    comparator.delay(make_env(tmp_path), 0.3)
+    assert "vinp inp 0 {vdd/2 + 5.150000000e-03}" in seen["delay_rise"]
+    assert "vinn inn 0 {vdd/2 - 5.150000000e-03}" in seen["delay_rise"]
+    assert "vinp inp 0 {vdd/2 + -4.850000000e-03}" in seen["delay_fall"]
 
 
 def test_delay_raises_when_up_never_moves(tmp_path, monkeypatch):
@@ -115,159 +170,74 @@ def test_main_refuses_a_netlist_without_the_comparator(tmp_path):
         comparator.main(env, None)
 
 
-def test_kickback_bench_uses_the_loop_filter(tmp_path, monkeypatch):
-    seen = {}
-
-    def fake(text, *a, **k):
-        seen["text"] = text
-        return "kmax = 1e-4\nkmin = -1e-4\niavg = -2e-5\nkop = 0\nupv = 0.69\n"
-
-    monkeypatch.setattr(common, "run_ngspice", fake)
-    comparator.kickback_power(make_env(tmp_path))
-    assert "Xf vddl 0 lfin park vref vctrl loop_filter" in seen["text"]
-    assert "X1 vdd 0 vctrl vref ck az up cmp_sa" in seen["text"]
-    # the drive sits KICK_DRIVE_MV above the filter's rest: 5 mV on 2.8 kohm
-    assert f"Idrv 0 lfin {5e-3 / 2.8e3:.6e}" in seen["text"]
-
-
-def window_means(final, step, tau, window=comparator.GAP_WINDOW * comparator.T, start=32e-9):
-    """Means over three successive windows of final + step * exp(-t / tau)."""
-    return [final + step * tau / window * math.exp(-(start + k * window) / tau) * (1 - math.exp(-window / tau))
-            for k in range(3)]
-
-
-def gap_log(x, vbn=0.34, o1=0.01, o2=0.69):
-    return "".join(f"gap{k} = {v:.9e}\n" for k, v in enumerate(x)) + \
-        f"vr = 0.34989\nvm = 0.3504\nvbn = {vbn}\no1min = {o1}\no2min = {o2}\n"
-
-
-GAP_LOG = gap_log(window_means(0.1167e-3, -80e-6, 70e-9))
-
-
-@pytest.mark.parametrize("final,step,tau", [(0.1167e-3, -80e-6, 70e-9), (-0.2300e-3, 60e-6, 45e-9),
-                                            (0.2300e-3, 120e-6, 105e-9)])
-def test_settled_extrapolates_one_pole_to_its_end(final, step, tau):
-    window = comparator.GAP_WINDOW * comparator.T
-    x = window_means(final, step, tau)
-    assert abs(x[2] - final) > 1e-6          # the last window alone is microvolts short
-    end, fitted = comparator.settled(*x, window)
-    assert end == pytest.approx(final, abs=1e-10)
-    assert fitted == pytest.approx(tau, rel=1e-6)
-
-
-@pytest.mark.parametrize("x", [
-    (100e-6, 110e-6, 125e-6),            # growing steps: no settle
-    (100e-6, 110e-6, 105e-6),            # steps change sign: ringing, not one pole
-    (100e-6, 100e-6, 101e-6),            # no first step
-    window_means(0.1e-3, -80e-6, 5e-9),  # a 5 ns pole: the fast modes, not VREF's
-    window_means(0.1e-3, -80e-6, 400e-9),
-])
-def test_settled_refuses_what_is_not_vrefs_pole(x):
-    with pytest.raises(common.SimError):
-        comparator.settled(*x, comparator.GAP_WINDOW * comparator.T)
-
-
-@pytest.mark.parametrize("final", [0.1167e-3, -0.1167e-3, 0.0])
-def test_vref_gap_is_the_settled_vctrl_minus_vref(tmp_path, monkeypatch, final):
-    log = gap_log(window_means(final, -80e-6, 70e-9))
-    monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
-    assert comparator.vref_gap(make_env(tmp_path)) == pytest.approx(final * 1e3, abs=1e-7)
-
-
-def test_vref_gap_deck_clocks_the_comparator_on_the_filters_reference(tmp_path, monkeypatch):
-    seen = {}
-
-    def fake(text, *a, **k):
-        seen["text"] = text
-        return GAP_LOG
-
-    monkeypatch.setattr(common, "run_ngspice", fake)
-    comparator.vref_gap(make_env(tmp_path))
-    text = seen["text"]
-    assert "Xf vdd 0 lfin park vref vctrl loop_filter" in text
-    assert "X1 vdd 0 vctrl vref ck az up cmp_sa" in text
-    assert "ven en 0 0" in text and "vpark park 0 0" in text
-    assert f"vck ck 0 PULSE(0 {{vdd}} {comparator.T_CK_RISE}" in text
-    # three successive windows of whole periods after the settling cycles, and the run ends with the last
-    T, W = comparator.T, comparator.GAP_WINDOW
-    for k in range(3):
-        t0 = comparator.T_CK_RISE + (comparator.GAP_SETTLE + k * W) * T
-        assert f"gap{k} AVG par('v(vctrl)-v(vref)') FROM={t0:.6e} TO={t0 + W * T:.6e}" in text
-    t1 = comparator.T_CK_RISE + (comparator.GAP_SETTLE + 3 * W) * T
-    assert f".tran {2 * comparator.STEP} {t1:.6e} 0" in text
-
-
-@pytest.mark.parametrize("log", [
-    GAP_LOG.replace("gap0 = ", "gap0 = failed\nx = "),
-    GAP_LOG.replace("vr = 0.34989\n", ""),
-    "".join(l + "\n" for l in GAP_LOG.splitlines() if not l.startswith("gap2")),
-    gap_log(window_means(0.1e-3, -80e-6, 70e-9), o1=0.5),     # the comparator never decided
-    gap_log(window_means(0.1e-3, -80e-6, 70e-9), vbn=0.02),   # the bias never started
-    gap_log((100e-6, 110e-6, 105e-6)),                         # not one exponential
-    "garbled output\n",
-])
-def test_vref_gap_raises_on_a_failed_or_unclocked_run(tmp_path, monkeypatch, log):
-    monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
-    with pytest.raises(common.SimError):
-        comparator.vref_gap(make_env(tmp_path))
-
-
 def fake_parts(monkeypatch):
-    """The bench's four parts as stand-ins that record their calls, in order."""
+    """The bench's parts as stand-ins that record their calls, in order."""
     ran = []
-    monkeypatch.setattr(comparator, "offset", lambda env: ran.append("offset") or 0.25)
-    monkeypatch.setattr(comparator, "delay", lambda env, off: ran.append("delay") or 40.0)
-    monkeypatch.setattr(comparator, "kickback_power", lambda env: ran.append("kick") or (0.01, 0.012))
-    monkeypatch.setattr(comparator, "vref_gap", lambda env: ran.append("gap") or 0.12)
+    values = {0.0: 0.12, -20.0: -0.05, 20.0: 0.21}
+    monkeypatch.setattr(comparator, "pole_loss", lambda env: ran.append("ac") or (12.6e6, 0.032))
+
+    def threshold(env, settle, cm_mv=0.0):
+        ran.append(f"thr{cm_mv:+g}")
+        assert settle == 16
+        return {"mv": values[cm_mv], "kick_mv": 0.004 + cm_mv * 1e-5, "kick_mean_mv": 0.0, "power_mw": 0.012}
+
+    monkeypatch.setattr(comparator, "threshold", threshold)
+    monkeypatch.setattr(comparator, "delay", lambda env, thr: ran.append("delay") or 40.0)
     return ran
 
 
-@pytest.mark.parametrize("corner,temp,own,gap", [("tt", 25.0, True, False), ("tt", 0.0, False, True),
+OWN = ["thr-20", "thr+20", "delay"]
+
+
+@pytest.mark.parametrize("corner,temp,own,thr", [("tt", 25.0, True, False), ("tt", 0.0, False, True),
                                                  ("tt", 100.0, False, True), ("ss", 100.0, True, True),
                                                  ("ff", 0.0, True, True), ("x_cross", 25.0, True, True)])
-def test_main_runs_what_its_temperature_judges(tmp_path, monkeypatch, capsys, corner, temp, own, gap):
+def test_main_runs_what_its_temperature_judges(tmp_path, monkeypatch, capsys, corner, temp, own, thr):
     env = make_env(tmp_path)
     env.corner, env.temp = corner, temp
     ran = fake_parts(monkeypatch)
     assert comparator.main(env, None) == 0
     out = common.parse_meas(capsys.readouterr().out)
-    assert ("cmp_offset_mv" in out) == own and ("cmp_kickback_mv" in out) == own
-    assert ("vref_gap_mv" in out) == gap
-    assert ran == ["offset", "delay", "kick"] * own + ["gap"] * gap
+    assert ("cmp_threshold_cm_low_mv" in out) == own and ("cmp_kpd_loss_pct" in out) == own
+    assert ("cmp_threshold_mv" in out) == thr and ("cmp_threshold_ps" in out) == thr
+    # the threshold runs go side by side: their order is not fixed
+    assert ran[0] == "ac" and sorted(ran) == sorted(["ac"] + ["thr+0"] * thr + OWN * own)
+    assert not own or ran[-1] == "delay"
     if own:
-        assert (out["cmp_offset_mv"], out["cmp_kickback_mv"], out["cmp_delay_ps"]) == (0.25, 0.01, 40.0)
-    if gap:
-        assert out["vref_gap_mv"] == 0.12
+        assert (out["cmp_threshold_cm_low_mv"], out["cmp_threshold_cm_high_mv"]) == (-0.05, 0.21)
+        assert (out["cmp_pole_mhz"], out["cmp_kpd_loss_pct"], out["cmp_delay_ps"]) == (12.6, 3.2, 40.0)
+        assert out["cmp_kick_mv"] == pytest.approx(0.0042)
+    if thr:
+        assert out["cmp_threshold_mv"] == 0.12
+        assert out["cmp_threshold_ps"] == pytest.approx(comparator.mv_to_ps(0.12), rel=1e-5)
 
 
-@pytest.mark.parametrize("corner,temp,folder,own,gap", [("ss", 100.0, "ss", True, False),
+@pytest.mark.parametrize("corner,temp,folder,own,thr", [("ss", 100.0, "ss", True, False),
                                                         ("ss", 100.0, "ss_temp_100", False, True),
                                                         ("ff", 0.0, "ff", True, False),
                                                         ("ff", 0.0, "ff_temp_0", False, True),
                                                         ("ff", 100.0, "ff_temp_100", False, True),
                                                         ("ff", 0.0, "ff_temp_100", True, True)])
-def test_main_runs_what_its_signoff_point_judges(tmp_path, monkeypatch, capsys, corner, temp, folder, own, gap):
+def test_main_runs_what_its_signoff_point_judges(tmp_path, monkeypatch, capsys, corner, temp, folder, own, thr):
     env = make_env(tmp_path)
     env.corner, env.temp, env.dir = corner, temp, tmp_path / folder
     env.dir.mkdir()
     ran = fake_parts(monkeypatch)
     assert comparator.main(env, None) == 0
     out = common.parse_meas(capsys.readouterr().out)
-    assert ("cmp_offset_mv" in out) == own and ("vref_gap_mv" in out) == gap
-    assert ran == ["offset", "delay", "kick"] * own + ["gap"] * gap
+    assert ("cmp_threshold_cm_high_mv" in out) == own and ("cmp_threshold_mv" in out) == thr
+    assert ran[0] == "ac" and sorted(ran) == sorted(["ac"] + ["thr+0"] * thr + OWN * own)
 
 
-def test_main_prints_nothing_when_the_gap_run_fails(tmp_path, monkeypatch, capsys):
+def test_main_prints_nothing_when_a_run_fails(tmp_path, monkeypatch, capsys):
     env = make_env(tmp_path)
     env.corner, env.temp = "ss", 100.0
-    monkeypatch.setattr(comparator, "offset", lambda env: 0.25)
-    monkeypatch.setattr(comparator, "delay", lambda env, off: 40.0)
-    monkeypatch.setattr(comparator, "kickback_power", lambda env: (0.01, 0.012))
+    fake_parts(monkeypatch)
 
-    def fails(env):
-        raise common.SimError("vref_gap stopped")
+    def fails(env, thr):
+        raise common.SimError("delay stopped")
 
-    monkeypatch.setattr(comparator, "vref_gap", fails)
+    monkeypatch.setattr(comparator, "delay", fails)
     with pytest.raises(common.SimError):
         comparator.main(env, None)
     assert capsys.readouterr().out == ""

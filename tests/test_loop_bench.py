@@ -127,7 +127,8 @@ def test_presets_hold_the_bias_lines_vref_lf_ref_buf_and_the_ring(monkeypatch):
     env = type("Env", (), {"vdd": VDD})()
     monkeypatch.setattr(loop, "bias_levels", lambda env: {"vbn": 0.339, "vbp": 0.334, "vbias": 0.338,
                                                           "vref_lf": 0.3502, "ref_g1": 0.3523, "ref_x1": 0.3524,
-                                                          "cmp_vf": 0.3501, "cmp_vfm": 0.3502})
+                                                          "cmp_vf": 0.3501, "cmp_vfm": 0.3502, "cmp_vcm": 0.3503,
+                                                          "cmp_vh": 0.3498})
     monkeypatch.setattr(ring, "presets", lambda env, path, vdd_at_start=None: [f"v({path}.ga)={-0.2 - vdd_at_start}"])
     monkeypatch.setattr(loop, "SWAP", set())
     ic = loop.presets(env, behav=False)
@@ -135,12 +136,19 @@ def test_presets_hold_the_bias_lines_vref_lf_ref_buf_and_the_ring(monkeypatch):
     assert "v(xpll.vref_lf)=0.350200" in ic and "v(xpll.vctrl)=0.350200" in ic
     assert "v(xpll.xbl.g1)=0.352300" in ic and "v(xpll.xbq.x1)=0.352400" in ic
     assert "v(xpll.xcmp.vf)=0.350100" in ic and "v(xpll.xcmp.vfm)=0.350200" in ic
+    assert "v(xpll.xcmp.vcm)=0.350300" in ic and "v(xpll.xcmp.vh)=0.349800" in ic
     # the deck ramps vdd from 0 V: the ring's gates decoupled to vdd are preset across their caps
     assert "v(xpll.xvco.xring.ga)=-0.2" in ic
     # stand-ins: the ideal bias needs nothing, a behavioural ring has no bias nodes
     assert loop.presets(env, behav=True) == []
     monkeypatch.setattr(loop, "SWAP", {"ring_core"})
     assert loop.presets(env, behav=True) == ["v(xpll.xvco.xring.ga)=-0.2"]
+    # the stand-in comparator has the input RC but no common-mode node or half supply
+    monkeypatch.setattr(loop, "SWAP", {"bias_cgm"})
+    ic = loop.presets(env, behav=True)
+    assert "v(xpll.xcmp.vf)=0.350100" in ic and not any("xcmp.vcm" in x or "xcmp.vh" in x for x in ic)
+    monkeypatch.setattr(loop, "SWAP", {"bias_cgm", "cmp_sa"})
+    assert "v(xpll.xcmp.vcm)=0.350300" in loop.presets(env, behav=True)
 
 
 @pytest.mark.parametrize("div_q, shift", [(0, 700), (1, 2700)])

@@ -6,7 +6,7 @@ import pytest
 
 from qlk import common, mismatch
 
-CELLS = """.subckt cmp_sa vdd vss vctrl vref_lf ck az up
+CELLS = """.subckt cmp_sa vdd vss inp inn ck az up
 N1 up ck vss vss nmos_lvt nfin=2
 .ends cmp_sa
 .subckt ota vdd vss inp inn en gsel vbias out
@@ -60,41 +60,44 @@ def test_offsets_fold_the_divider_over_its_two_phases_and_keep_the_sign():
     assert p[("divi", "fall")] == pytest.approx((0.2837e-9 - 2.2835e-9) % T)
 
 
-def linear_chains(i0, slope, kpd, weight, qspd, line):
-    """chains() of a linear detector: current i0 + slope * (DIV delay) + sum of edge terms."""
+def linear_chains(v0, kpd, weight, qspd, line, ota=None, cm=None):
+    """chains() of a linear detector: output v0 + kpd * (DIV delay) + sum of edge terms; the OTA
+    chains move it by ota[seed] (V), the qspd chains' common mode is cm[seed] (V)."""
     d = mismatch.DELTA
-    ch = {"nom": (i0, 0.0), "late": (i0 + slope * d, kpd * d), "early": (i0 - slope * d, -kpd * d)}
+    ota, cm = ota or {}, cm or {}
+    ch = {"nom": (1e-6, v0, 0.0), "late": (0.0, v0 + kpd * d, 0.0), "early": (0.0, v0 - kpd * d, 0.0)}
     for g, x, gb, xb in mismatch.EVENTS:
         wc = weight[(g, x)] + weight[(gb, xb)]
         wk = (weight[(g, x)] - weight[(gb, xb)]) / 2
-        ch[f"c_{g}_{x}"] = (i0 - wc * slope * d, 0.0)
-        ch[f"k_{g}_{x}"] = (i0 - wk * slope * d, 0.0)
+        ch[f"c_{g}_{x}"] = (0.0, v0 - wc * kpd * d, 0.0)
+        ch[f"k_{g}_{x}"] = (0.0, v0 - wk * kpd * d, 0.0)
     for s, dt in qspd.items():
-        ch[f"q{s}"] = (i0 - slope * dt, 0.0)
+        ch[f"q{s}"] = (0.0, v0 - kpd * dt, cm.get(s, 0.0))
+        ch[f"o{s}"] = (0.0, v0 + ota.get(s, 0.0), 0.0)
     for k in mismatch.BIAS:
-        ch[f"l_{k}"] = (i0 - line.get(k, 0.0) * slope * mismatch.DBIAS, 0.0)
+        ch[f"l_{k}"] = (0.0, v0 - line.get(k, 0.0) * kpd * mismatch.DBIAS, 0.0)
     return ch
 
 
 def test_phases_give_each_share_its_known_sign_and_size():
-    slope, kpd, r_seen, i0 = 2e-6 / 1e-12, 0.6e-3 / 1e-12, 2800.0, 1e-6
+    kpd, v0 = 0.6e-3 / 1e-12, 0.3e-3          # V per s of DIV delay; the nominal chain's output
     weight = {(g, x): 0.0 for g in mismatch.SIGS for x in ("rise", "fall")}
     weight[("refi", "rise")] = 0.4
     weight[("divi", "rise")] = -0.3
     seeds = [1, 2]
-    ch = linear_chains(i0, slope, kpd, weight, {1: 2e-12, 2: -1e-12}, {"vbias": 0.25e-9})   # s per V
+    ch = linear_chains(v0, kpd, weight, {1: 2e-12, 2: -1e-12}, {"vbias": 0.25e-9},    # s per V
+                       ota={1: 0.0, 2: 1.2e-3})
     bias_dev = {1: {"vbn": 0.0, "vbp": 0.0, "vbias": 2e-3, "vmid": 0.0}, 2: dict.fromkeys(mismatch.BIAS, 0.0)}
     zero = {e: 0.0 for e in weight}
     dev = {1: {**zero, ("refi", "rise"): 10e-12}, 2: {**zero, ("divi", "rise"): 4e-12}}
-    ota = np.array([0.0, 1.2e-3, -0.6e-3])            # V at the OTA input
-    cmp_off = np.array([0.0, 2.8e-3, 0.0])            # V at VCTRL
-    nominal, totals, shares, parts = mismatch.phases(ch, dev, bias_dev, ota, r_seen, cmp_off, seeds)
-    assert parts["slope"] == pytest.approx(slope) and parts["kpd"] == pytest.approx(kpd)
-    assert nominal == pytest.approx(-i0 / slope)
+    cmp_thr = np.array([0.9e-3, 2.1e-3, 0.9e-3])     # V referred to the detector's balance
+    nominal, totals, shares, parts = mismatch.phases(ch, dev, bias_dev, cmp_thr, seeds)
+    assert parts["kpd"] == pytest.approx(kpd)
+    assert nominal == pytest.approx((0.9e-3 - v0) / kpd)                 # 1 ps: the null sits above the output
     assert shares["qspd"] == pytest.approx([2e-12, -1e-12])
     assert shares["bias"] == pytest.approx([0.5e-12, 0.0], abs=1e-18)
-    assert shares["ota"] == pytest.approx([2e-12, -1e-12])              # 1.2 mV / 0.6 mV per ps
-    assert shares["comparator"] == pytest.approx([0.5e-12, 0.0], abs=1e-18)   # 1 uA / 2 uA per ps
+    assert shares["ota"] == pytest.approx([0.0, -2e-12], abs=1e-18)     # only through the detector's output
+    assert shares["comparator"] == pytest.approx([2e-12, 0.0], abs=1e-18)   # 1.2 mV / 0.6 mV per ps
     assert shares["reference"] == pytest.approx([0.4 * 10e-12 - 10e-12, 0.0], abs=1e-18)
     assert shares["divider"] == pytest.approx([0.0, -0.3 * 4e-12 + 4e-12], abs=1e-18)
     assert totals == pytest.approx(nominal + sum(v for v in shares.values()))
@@ -102,17 +105,26 @@ def test_phases_give_each_share_its_known_sign_and_size():
 
 def test_phases_refuse_a_detector_the_wrong_way_round():
     weight = {(g, x): 0.0 for g in mismatch.SIGS for x in ("rise", "fall")}
-    ch = linear_chains(0.0, -1e6, 1e9, weight, {}, {})
+    ch = linear_chains(0.0, -1e9, weight, {}, {})
     with pytest.raises(common.SimError, match="wrong way"):
-        mismatch.phases(ch, {}, {}, np.zeros(1), 2800.0, np.zeros(1), [])
+        mismatch.phases(ch, {}, {}, np.zeros(1), [])
+
+
+def test_vctrl_shift_is_the_offset_times_its_own_gain_in_the_worst_case():
+    small = (np.array([0.0, 10e-3, -10e-3, 5e-3]), 2700.0, 0.64)
+    large = (np.array([0.0, 10e-3, -10e-3, 5e-3]), 2700.0, 0.80)
+    for cases in ({"a": small, "b": large}, {"a": large, "b": small}):
+        assert mismatch.vctrl_shift(cases) == pytest.approx(0.8 * mismatch.three_sigma(small[0][1:]))
+    with pytest.raises(common.SimError):
+        mismatch.vctrl_shift({})
 
 
 def test_instance_wires_by_port_name_and_refuses_an_unknown_port():
-    line = mismatch.instance(CELLS, "c1", "cmp_sa", {"vdd": "vdd", "vss": "0", "vctrl": "vc", "vref_lf": "vr",
+    line = mismatch.instance(CELLS, "c1", "cmp_sa", {"vdd": "vdd", "vss": "0", "inp": "ip", "inn": "in",
                                                        "vmid": "vr", "ck": "ck", "az": "az", "up": "u"}, "cmp_sa_s1")
-    assert line == "Xc1 vdd 0 vc vr ck az u cmp_sa_s1"
-    with pytest.raises(common.SimError, match="port 'vref_lf'"):
-        mismatch.instance(CELLS, "c1", "cmp_sa", {"vdd": "vdd", "vss": "0", "vctrl": "vc", "ck": "ck",
+    assert line == "Xc1 vdd 0 ip in ck az u cmp_sa_s1"
+    with pytest.raises(common.SimError, match="port 'inn'"):
+        mismatch.instance(CELLS, "c1", "cmp_sa", {"vdd": "vdd", "vss": "0", "inp": "ip", "ck": "ck",
                                                    "az": "az", "up": "u"})
     with pytest.raises(common.SimError, match="not in the netlist"):
         mismatch.instance(CELLS, "q", "qspd", {})
@@ -159,7 +171,7 @@ def fake_parts(monkeypatch, seeds_seen):
                    for c in mismatch.CELLS + mismatch.NEIGHBOURS)
     n = len(variation.SEEDS)
     rng = np.random.default_rng(3)
-    ota = {(g, t): (np.r_[0.0, rng.normal(0, 1e-3, n)], 2700.0) for g in (1, 0) for t in (25.0, 0.0, 100.0)}
+    ota = {(g, t): (np.r_[0.0, rng.normal(0, 1e-3, n)], 2700.0, 0.64) for g in (1, 0) for t in (25.0, 0.0, 100.0)}
     monkeypatch.setattr(mismatch, "ota_offsets", lambda env, seeds: ota)
     levels = {s: {k: 0.35 + (1e-3 * s if k == "vbias" else 0.0) for k in mismatch.BIAS} for s in [0] + list(variation.SEEDS)}
     monkeypatch.setattr(mismatch, "bias_levels", lambda env, seeds: levels)
@@ -176,7 +188,8 @@ def fake_parts(monkeypatch, seeds_seen):
     def chains(env, nominal_edges, seeds, lv):
         seeds_seen.extend(seeds)
         assert set(nominal_edges) == {(g, x) for g in mismatch.SIGS for x in ("rise", "fall")}
-        return linear_chains(0.0, 2e6, 6e8, weight, {s: 0.0 for s in seeds}, {})
+        return linear_chains(0.0, 6e8, weight, {s: 0.0 for s in seeds}, {},
+                             cm={s: 1e-3 * (s % 3 - 1) for s in seeds})
     monkeypatch.setattr(mismatch, "chains", chains)
     return SimpleEnv(text)
 
@@ -192,12 +205,16 @@ def test_main_prints_every_figure_from_its_parts(monkeypatch, capsys):
     assert mismatch.main(env, None) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     names = {"phase_error_3sigma_ps", "phase_error_mean_ps", "phase_error_sigma_ps", "nominal_ps",
-             "ota_offset_3sigma_mv", "ota_offset_sigma_max_mv", "ota_offset_abs_mean_max_mv", "cmp_offset_3sigma_mv"}
+             "ota_offset_3sigma_mv", "ota_offset_sigma_max_mv", "ota_offset_abs_mean_max_mv", "vctrl_shift_3sigma_mv",
+             "cmp_threshold_3sigma_mv", "cm_spread_3sigma_mv"}
     names |= {f"share_{k}_ps" for k in ("qspd", "ota", "comparator", "bias", "reference", "divider")}
     assert set(out) == names
     assert seen == list(range(1, 31))
     # divider seeds 0.1 ps a seed late on every edge: the share is DIV_I's own lateness
     assert float(out["share_divider_ps"]) == pytest.approx(mismatch.three_sigma(np.arange(1, 31) * 0.1), rel=1e-6)
+    assert float(out["share_ota_ps"]) == 0.0
+    assert float(out["cm_spread_3sigma_mv"]) == pytest.approx(
+        mismatch.three_sigma([s % 3 - 1 for s in range(1, 31)]), rel=1e-5)
 
 
 def test_main_refuses_a_netlist_without_a_cell(monkeypatch):
@@ -295,9 +312,10 @@ def test_ota_offsets_keep_every_copy_in_order_whatever_the_decks(tmp_path, monke
         monkeypatch.setattr(mismatch.common, "run_ngspice", fake_ota_runs(offsets, 2741.0, decks))
         out = mismatch.ota_offsets(Env(), [1, 2, 3, 4], size=size)
         assert sorted(out) == [(0, 0.0), (0, 25.0), (0, 100.0), (1, 0.0), (1, 25.0), (1, 100.0)]
-        for v, r in out.values():
+        for v, r, g in out.values():
             assert v == pytest.approx([offsets[s] for s in range(5)], abs=1e-9)
             assert r == pytest.approx(2741.0, rel=1e-6)
+            assert g == pytest.approx(2741.0 * 1e-4, rel=1e-6)
         assert len(decks) == 2 * -(-5 // size)
         for name, deck in decks.items():
             nominal = "Xo_0 " in deck
@@ -353,24 +371,31 @@ def test_chains_in_several_decks_give_each_chain_against_its_own_nom(tmp_path, m
         out = []
         for tag in re.findall(r"^\.meas tran i_(\S+) ", deck, re.M):
             truth.setdefault(tag, 1e-7 * (sum(map(ord, tag)) % 17))
-            out.append(f"i_{tag} = {truth[tag] + shift:.9e}\nv_{tag} = {2 * truth[tag] + shift:.9e}")
+            out.append(f"i_{tag} = {truth[tag] + shift:.9e}\nv_{tag} = {2 * truth[tag] + shift:.9e}\n"
+                       f"m_{tag} = {3 * truth[tag] + shift:.9e}")
         return "\n".join(out)
 
     monkeypatch.setattr(mismatch.common, "run_ngspice", run)
     monkeypatch.setattr(mismatch, "CHAINS_A_DECK", 4)
     seeds = list(range(1, 11))
     ch = mismatch.chains(Env(), nominal, seeds, levels)
-    names = {"nom", "late", "early"} | {f"q{s}" for s in seeds} | {f"l_{k}" for k in mismatch.BIAS}
+    names = {"nom", "late", "early"} | {f"q{s}" for s in seeds} | {f"o{s}" for s in seeds}
+    names |= {f"l_{k}" for k in mismatch.BIAS}
     names |= {f"{p}_{g}_{x}" for p in "ck" for g, x, _, _ in mismatch.EVENTS}
     assert set(ch) == names
     for t in names:
         assert ch[t][0] - ch["nom"][0] == pytest.approx(truth[t] - truth["nom"], abs=1e-15)
         assert ch[t][1] - ch["nom"][1] == pytest.approx(2 * (truth[t] - truth["nom"]), abs=1e-15)
+        assert ch[t][2] - ch["nom"][2] == pytest.approx(3 * (truth[t] - truth["nom"]), abs=1e-15)
     assert len(decks) > 2 and all(re.search(r"^Xpd_nom ", d, re.M) for d in decks.values())
     for d in decks.values():
-        held = set(re.findall(r"^\.subckt qspd_s(\d+) ", d, re.M))
-        used = set(re.findall(r"^Xpd_q(\d+) ", d, re.M))
-        assert held == used
+        for cell, inst, tag in (("qspd", "pd", "q"), ("ota", "o", "o")):
+            held = set(re.findall(rf"^\.subckt {cell}_s(\d+) ", d, re.M))
+            used = set(re.findall(rf"^X{inst}_{tag}(\d+) ", d, re.M))
+            assert held == used
+        # every chain's common mode against its own VMID line
+        assert all(re.search(rf"^Bc{t} cm_{t} 0 V = \(v\(op_{t}\) \+ v\(on_{t}\)\) / 2 - v\(vmid(_{t})?\)", d, re.M)
+                   for t in re.findall(r"^\.meas tran i_(\S+) ", d, re.M))
         moved = bool(re.search(r"^Xpd_(late|early|c_|k_)", d, re.M))
         assert not (moved and re.search(r"^Xpd_(q\d|l_)", d, re.M))
 
@@ -416,39 +441,55 @@ def test_ref_weights_against_each_decks_own_reference_unit(tmp_path, monkeypatch
 
 
 def cmp_cells():
-    return (".subckt cmp_sa vdd vss vctrl vref_lf ck az up\nN1 up ck vss vss nmos_lvt nfin=2\n.ends cmp_sa\n"
+    return (".subckt cmp_sa vdd vss inp inn ck az up\nN1 up ck vss vss nmos_lvt nfin=2\n.ends cmp_sa\n"
             + "".join(f".subckt {c} vdd vss a\nN1 a a vss vss nmos_lvt nfin=2\n.ends {c}\n"
                       for c in mismatch.CELLS if c != "cmp_sa"))
 
 
-def test_comparator_trips_found_in_decks_of_any_size(tmp_path, monkeypatch):
+def servo_result(deck, thresholds, bad=None):
+    """A log of cmp_deck's measures: each copy's servo holding its threshold in a 0.2 mV limit cycle."""
+    bad = bad or {}
+    out = []
+    for s in (int(x) for x in re.findall(r"^\.meas tran thr(\d+) ", deck, re.M)):
+        t = thresholds[s]
+        umin = bad.get(s, 0.01)
+        out.append(f"thr{s} = {t:.9e}\nvmax{s} = {t + 1e-4:.9e}\nvmin{s} = {t - 1e-4:.9e}\n"
+                   f"umax{s} = 0.69\numin{s} = {umin}")
+    return "\n".join(out)
+
+
+def test_comparator_thresholds_found_in_decks_of_any_size(tmp_path, monkeypatch):
     class Env:
         netlist_text, dir, vdd = cmp_cells(), tmp_path, 0.7
         header, netlist = tmp_path / "h", tmp_path / "c"
 
     trips = {s: (0.37 * ((7 * s) % 11) - 1.9) * 1e-3 for s in range(11)}
-    monkeypatch.setattr(mismatch, "run_op", lambda env, body, name, options="": {"up_0": 0.0, "xc_0.n1": 0.3})
     sizes = []
 
     def run(deck, folder, name="run", allow=(), tstop=None):
-        dv = {int(s): float(v) for s, v in re.findall(r"^Vin_(\d+) vc_\d+ vref (\S+)", deck, re.M)}
-        sizes.append(len(dv))
-        return "\n".join(f"up{s} = {0.7 if v > trips[s] else 0.0}" for s, v in dv.items())
+        sizes.append(len(re.findall(r"^Xc_\d+ ", deck, re.M)))
+        # each copy's own servo on its own R_L sources, about VMID
+        for s in re.findall(r"^Xc_(\d+) ", deck, re.M):
+            assert re.search(rf"^Xc_{s} vdd 0 inp_{s} inn_{s} ck az up_{s} cmp_sa(_s{s})?$", deck, re.M)
+            assert f"Bp_{s} sp_{s} 0 V = v(vcm) + v(vd_{s}) / 2" in deck
+        assert "Vcm vcm 0 {vdd/2}" in deck and tstop is not None
+        return servo_result(deck, trips)
 
     monkeypatch.setattr(mismatch.common, "run_ngspice", run)
-    lsb = 2 * mismatch.CMP_SPAN / 2 ** mismatch.CMP_BISECT
     for size in (1, 4, 11):
         sizes.clear()
-        got = mismatch.cmp_offsets(Env(), list(range(1, 11)), size=size)
-        assert got == pytest.approx([trips[s] for s in range(11)], abs=lsb / 2)
-        assert max(sizes) == size and len(sizes) == mismatch.CMP_BISECT * -(-11 // size)
+        got = mismatch.cmp_offsets(Env(), list(range(1, 11)), size=size, settle=16)
+        assert got == pytest.approx([trips[s] for s in range(11)], abs=1e-12)
+        assert max(sizes) == size and len(sizes) == -(-11 // size)
 
-    def undecided(deck, folder, name="run", allow=(), tstop=None):
-        return run(deck, folder, name).replace("up3 = 0.0", "up3 = 0.35").replace("up3 = 0.7", "up3 = 0.35")
-
-    monkeypatch.setattr(mismatch.common, "run_ngspice", undecided)
+    monkeypatch.setattr(mismatch.common, "run_ngspice",
+                        lambda deck, folder, name="run", allow=(), tstop=None: servo_result(deck, trips, {3: 0.6}))
     with pytest.raises(common.SimError, match="copy 3"):
-        mismatch.cmp_offsets(Env(), list(range(1, 11)), size=4)
+        mismatch.cmp_offsets(Env(), list(range(1, 11)), size=4, settle=16)
+    monkeypatch.setattr(mismatch.common, "run_ngspice",
+                        lambda deck, folder, name="run", allow=(), tstop=None: servo_result(deck, trips).replace("thr5 =", "thr5x ="))
+    with pytest.raises(common.SimError, match="thr5"):
+        mismatch.cmp_offsets(Env(), list(range(1, 11)), size=4, settle=16)
 
 
 def test_divider_edges_from_decks_of_any_size(tmp_path, monkeypatch):

@@ -1,5 +1,8 @@
 import math
 import sys
+from pathlib import Path
+
+import numpy as np
 
 from . import common
 
@@ -8,15 +11,20 @@ TR = 20e-12         # clock edges
 T_AZ_FALL = 1.5e-9  # az falls (REF_I rises) ...
 T_CK_RISE = 2.0e-9  # ... and ck rises T/8 later
 STEP = 2e-12        # about 1/10 of an edge, 1/2000 of the period
-BISECT = 14         # decisions of the offset search: 20 mV / 2^14 = 1.2 uV resolution
-SPAN_MV = 10.0      # the offset search starts at +-SPAN_MV
+R_L = 32e3          # qspd's load on each output: the comparator's source resistance
+KPD = 0.63          # V/rad, the detector's gain, to give the threshold as a phase
+F_REF = 1 / T
+CM_ENDS_MV = (-20.0, 20.0)  # the detector's output common mode about VMID that its own loop allows
 OVERDRIVE_MV = 10.0
-KICK_CYCLES = 8
-KICK_DRIVE_MV = 5.0
-R_LF = 2.8e3        # loop_filter's Thevenin resistance, to set the kickback run's drive current
-GAP_SETTLE = 20     # cycles before the first window: a second mode, 10 to 13 ns, dies out (8 left 1.6 uV at ss)
-GAP_WINDOW = 4      # cycles a window; three windows along VREF's pole, extrapolated to its end
-GAP_TAU = (30e-9, 150e-9)   # VREF's pole, 28 kohm on about 2.4 pF: 45 (ff) to 95 ns (ss) seen
+F_LOSS = 20e6       # the detector's Kpd is judged at the loop's bandwidth end
+
+# the servo: an ideal integrator steps the differential source by the decision each cycle,
+# COARSE_MV a cycle for COARSE cycles (+-3 mV of reach), then FINE_MV; read as its average over
+# AVERAGE cycles after five of the input RC's (R_s + R_L) C_s more (settle_cycles).  The limit
+# cycle about the threshold is +-0.1 mV at FINE_MV; a 40-cycle average read the same threshold
+# within 0.3 uV at tt
+COARSE, AVERAGE = 12, 24
+COARSE_MV, FINE_MV = 0.25, 0.05
 
 
 def log(msg):
@@ -31,59 +39,106 @@ def clocks():
             f"vck ck 0 PULSE(0 {{vdd}} {T_CK_RISE} {TR} {TR} {w} {T})\n")
 
 
-def deck(env, title, body, tstop):
-    return (common.deck_head(env, title)
-            + ".option method=trap\n"
-            + "vdd vdd 0 {vdd}\n"
-            + clocks()
-            + "X1 vdd 0 vctrl vref ck az up cmp_sa\n"
-            + body
-            + f".tran {STEP} {tstop} 0 {STEP}\n.end\n")
+def mv_to_ps(mv):
+    """A voltage at the detector's outputs (mV) as a phase (ps) through Kpd."""
+    return mv * 1e-3 / KPD / (2 * math.pi * F_REF) * 1e12
 
 
-def decide(env, dv_mv, k):
-    """The comparator's second decision with vctrl = vref + dv_mv (ideal sources): 1 or 0."""
-    t_read = T_CK_RISE + T + 1.8e-9
-    body = ("vref vref 0 {vdd/2}\n"
-            f"vin vctrl 0 {{vdd/2 + {dv_mv * 1e-3:.9e}}}\n"
-            f".meas tran upv FIND v(up) AT={t_read}\n"
-            f".meas tran o1v FIND v(x1.o1) AT={t_read}\n"
-            f".meas tran o2v FIND v(x1.o2) AT={t_read}\n")
-    lg = common.run_ngspice(deck(env, f"cmp_sa offset step {k}", body, t_read + 0.1e-9),
-                            env.dir, f"offset_{k:02d}")
-    upv, o1, o2 = common.need(common.parse_meas(lg), "upv", "o1v", "o2v")
-    # a decision is a full-swing latch: anything in between is a run that did not decide
-    if min(o1, o2) > 0.2 * env.vdd or not (upv < 0.1 * env.vdd or upv > 0.9 * env.vdd):
-        raise common.SimError(f"no clean decision at {dv_mv:+.4f} mV (up={upv:.3f}, o1={o1:.3f}, o2={o2:.3f})")
-    return 1 if upv > env.vdd / 2 else 0
+def settle_cycles(pole):
+    """Whole reference cycles that hold five of the input RC's time constants (pole in Hz)."""
+    if not pole > 0:
+        raise common.SimError(f"input pole {pole!r} Hz")
+    return math.ceil(5 / (2 * math.pi * pole) / T)
 
 
-def offset(env):
-    lo, hi = -SPAN_MV, SPAN_MV
-    if decide(env, hi, 0) != 1 or decide(env, lo, 1) != 0:
-        raise common.SimError(f"comparator does not resolve +-{SPAN_MV} mV the right way round")
-    for k in range(BISECT):
-        mid = 0.5 * (lo + hi)
-        if decide(env, mid, k + 2):
-            hi = mid
-        else:
-            lo = mid
-        log(f"offset search {k}: [{lo:+.4f}, {hi:+.4f}] mV")
-    return 0.5 * (lo + hi)
+def window(settle, coarse=COARSE, average=AVERAGE):
+    """Start and end of the servo's averaging window (s)."""
+    t0 = T_CK_RISE + (coarse + settle) * T
+    return t0, t0 + average * T
 
 
-def delay(env, off_mv):
-    """ck rising to up settled (90 % rising, 10 % falling) at 10 mV beyond the trip point, slower way."""
+def gain(coarse=COARSE, coarse_mv=COARSE_MV, fine_mv=FINE_MV):
+    """The integrator's current on 1 F (V/s at a whole decision): a held decision moves the
+    source by a whole step a cycle."""
+    t_fine = T_CK_RISE + coarse * T
+    return (f"(time < {T_CK_RISE:.4e} ? 0 : (time < {t_fine:.6e} ? {coarse_mv * 1e-3 / T:.6e} "
+            f": {fine_mv * 1e-3 / T:.6e}))")
+
+
+def servo_unit(tag, vdd, cm, cell_line, servo_gain):
+    """One servoed comparator: its integrator vd_<tag> (down while up_<tag> = 1), two R_L
+    sources about node `cm` into inp_<tag> and inn_<tag>, the cell's X line (wired to those,
+    up_<tag>, ck and az), and kick_<tag>, the differential drop on R_L (the kick at the
+    detector's outputs)."""
+    return [f"Cint_{tag} vd_{tag} 0 1", f"Rint_{tag} vd_{tag} 0 1e12",
+            f"Bint_{tag} vd_{tag} 0 I = {servo_gain} * tanh((v(up_{tag}) - {vdd / 2:.6g}) * 100)",
+            f"Bp_{tag} sp_{tag} 0 V = v({cm}) + v(vd_{tag}) / 2",
+            f"Bn_{tag} sn_{tag} 0 V = v({cm}) - v(vd_{tag}) / 2",
+            f"Rsp_{tag} sp_{tag} inp_{tag} {{32k*rscale}}", f"Rsn_{tag} sn_{tag} inn_{tag} {{32k*rscale}}",
+            cell_line,
+            f"Bkick_{tag} kick_{tag} 0 V = v(inp_{tag}) - v(sp_{tag}) - v(inn_{tag}) + v(sn_{tag})"]
+
+
+def servo_deck(env, cm_mv, settle):
+    """The comparator from two R_L sources about VMID + cm_mv, the differential source stepped
+    by the decision each cycle."""
+    t0, t1 = window(settle)
+    w = f"FROM={t0:.6e} TO={t1:.6e}"
+    body = ["vcm cm 0 {vdd/2 + " + f"{cm_mv * 1e-3:.6e}" + "}"]
+    body += servo_unit(0, env.vdd, "cm", "X1 vdd 0 inp_0 inn_0 ck az up_0 cmp_sa", gain())
+    body += [f".meas tran thr AVG v(vd_0) {w}", f".meas tran vdmax MAX v(vd_0) {w}",
+             f".meas tran vdmin MIN v(vd_0) {w}", f".meas tran upmax MAX v(up_0) {w}",
+             f".meas tran upmin MIN v(up_0) {w}", f".meas tran kmax MAX v(kick_0) {w}",
+             f".meas tran kmin MIN v(kick_0) {w}", f".meas tran kavg AVG v(kick_0) {w}",
+             f".meas tran iavg AVG i(vdd) {w}"]
+    return (common.deck_head(env, f"cmp_sa threshold at VMID {cm_mv:+g} mV")
+            + ".option method=trap\n" + "vdd vdd 0 {vdd}\n" + clocks() + "\n".join(body)
+            + f"\n.tran {STEP} {t1:.6e} 0 {STEP}\n.end\n")
+
+
+def threshold(env, settle, cm_mv=0.0):
+    """The differential source voltage (mV, inp side high) where the decisions turn, at a
+    common mode of VMID + cm_mv: offset, net kick and sampled ripple together; with the kick
+    at the detector's outputs (largest |excursion|, mean; mV) and the power (mW)."""
+    deck = servo_deck(env, cm_mv, settle)
+    name = f"threshold_cm{cm_mv:+g}".replace("+", "p").replace("-", "m")
+    lg = common.run_ngspice(deck, env.dir, name)
+    thr, vmax, vmin, upmax, upmin, kmax, kmin, kavg, iavg = common.need(
+        common.parse_meas(lg), "thr", "vdmax", "vdmin", "upmax", "upmin", "kmax", "kmin", "kavg", "iavg")
+    return judge(env, cm_mv, thr, vmax, vmin, upmax, upmin, kmax, kmin, kavg, iavg)
+
+
+def judge(env, cm_mv, thr, vmax, vmin, upmax, upmin, kmax, kmin, kavg, iavg):
+    # a servo that holds the threshold decides both ways in its window
+    if upmax < 0.9 * env.vdd or upmin > 0.1 * env.vdd:
+        raise common.SimError(f"threshold at VMID {cm_mv:+g} mV: up from {upmin:.3f} to {upmax:.3f} V in the "
+                              "window, the servo did not reach the threshold")
+    if (vmax - vmin) * 1e3 > 20 * FINE_MV:
+        raise common.SimError(f"threshold at VMID {cm_mv:+g} mV: the source swings {(vmax - vmin) * 1e3:.3f} mV "
+                              "in the window, not a limit cycle about one threshold")
+    log(f"threshold at VMID {cm_mv:+g} mV: {thr * 1e3:+.4f} mV ({mv_to_ps(thr * 1e3):+.3f} ps), source "
+        f"{vmin * 1e3:+.3f} to {vmax * 1e3:+.3f} mV; kick at the detector's outputs {kmin * 1e3:+.4f} to "
+        f"{kmax * 1e3:+.4f} mV, mean {kavg * 1e3:+.5f} mV; {-iavg * env.vdd * 1e3:.4f} mW")
+    return {"mv": thr * 1e3, "kick_mv": max(abs(kmax), abs(kmin)) * 1e3, "kick_mean_mv": kavg * 1e3,
+            "power_mw": -iavg * env.vdd * 1e3}
+
+
+def delay(env, thr_mv):
+    """ck rising to up settled (90 % rising, 10 % falling) at 10 mV beyond the threshold, slower way.
+    Ideal sources on inp and inn: the operating point has the input RC settled."""
     worst = 0.0
     for sense, dv, q0 in (("rise", OVERDRIVE_MV, 0), ("fall", -OVERDRIVE_MV, 1)):
         frac = 0.9 if sense == "rise" else 0.1
-        body = ("vref vref 0 {vdd/2}\n"
-                f"vin vctrl 0 {{vdd/2 + {(off_mv + dv) * 1e-3:.9e}}}\n"
+        half = (thr_mv + dv) * 1e-3 / 2
+        body = (f"vinp inp 0 {{vdd/2 + {half:.9e}}}\n"
+                f"vinn inn 0 {{vdd/2 - {half:.9e}}}\n"
+                "X1 vdd 0 inp inn ck az up cmp_sa\n"
                 f".ic v(x1.q)={q0 * env.vdd} v(x1.qb)={(1 - q0) * env.vdd}\n"
                 f".meas tran tck WHEN v(ck)={env.vdd / 2} RISE=1\n"
                 f".meas tran tup WHEN v(up)={frac * env.vdd} {sense.upper()}=1\n")
-        lg = common.run_ngspice(deck(env, f"cmp_sa delay {sense}", body, T_CK_RISE + 1.5e-9),
-                                env.dir, f"delay_{sense}")
+        deck = (common.deck_head(env, f"cmp_sa delay {sense}") + ".option method=trap\n" + "vdd vdd 0 {vdd}\n"
+                + clocks() + body + f".tran {STEP} {T_CK_RISE + 1.5e-9} 0 {STEP}\n.end\n")
+        lg = common.run_ngspice(deck, env.dir, f"delay_{sense}")
         tck, tup = common.need(common.parse_meas(lg), "tck", "tup")
         d = (tup - tck) * 1e12
         log(f"delay {sense}: {d:.1f} ps")
@@ -91,113 +146,105 @@ def delay(env, off_mv):
     return worst
 
 
-def kickback_power(env):
-    """VCTRL's largest excursion (mV) from a twin loop_filter without the comparator, and power.
-
-    Both filters carry the same current into `in`, KICK_DRIVE_MV above their rest, as an OTA
-    would; the comparator reads VCTRL against its own filter's VREF, so it decides up."""
-    t0, t1 = (KICK_CYCLES - 2) * T, KICK_CYCLES * T
-    i_drive = KICK_DRIVE_MV * 1e-3 / R_LF
-    body = ("vdl vddl 0 {vdd}\nvpark park 0 0\n"
-            f"Idrv 0 lfin {i_drive:.6e}\nIdrv0 0 lfin0 {i_drive:.6e}\n"
-            "Xf vddl 0 lfin park vref vctrl loop_filter\n"
-            "Xf0 vddl 0 lfin0 park vref0 vctrl0 loop_filter\n"
-            "Bkick kick 0 V=v(vctrl)-v(vctrl0)\n"
-            f".ic v(x1.q)=0 v(x1.qb)={env.vdd}\n"
-            f".meas tran kmax MAX v(kick) FROM={t0} TO={t1}\n"
-            f".meas tran kmin MIN v(kick) FROM={t0} TO={t1}\n"
-            f".meas tran iavg AVG i(vdd) FROM={t0} TO={t1}\n"
-            f".meas tran kop FIND v(kick) AT={STEP}\n"
-            f".meas tran upv FIND v(up) AT={t1 - 0.1e-9}\n")
-    lg = common.run_ngspice(deck(env, "cmp_sa kickback and power", body, t1), env.dir, "kickback")
-    kmax, kmin, iavg, upv, kop = common.need(common.parse_meas(lg), "kmax", "kmin", "iavg", "upv", "kop")
-    if upv < 0.9 * env.vdd:
-        raise common.SimError(f"kickback run: up = {upv:.3f} V at +{KICK_DRIVE_MV} mV, expected 1")
-    log(f"kickback: vctrl - its twin from {kmin*1e3:+.4f} to {kmax*1e3:+.4f} mV "
-        f"(at the operating point, leakage only: {kop*1e3:+.4f} mV)")
-    return max(abs(kmax), abs(kmin)) * 1e3, -iavg * env.vdd * 1e3
+def ac_deck(env):
+    """The comparator (zeroing, not clocked) on two R_L sources driven differentially, beside the
+    same sources unloaded."""
+    return (common.deck_head(env, "cmp_sa input pole and the detector's Kpd under its load")
+            + "vdd vdd 0 {vdd}\nvaz az 0 {vdd}\nvck ck 0 0\n"
+            + "vsp sp 0 dc {vdd/2} ac 0.5\nvsn sn 0 dc {vdd/2} ac 0.5 180\n"
+            + "Rsp sp inp {32k*rscale}\nRsn sn inn {32k*rscale}\n"
+            + "X1 vdd 0 inp inn ck az up cmp_sa\n"
+            + "Rop sp op {32k*rscale}\nRon sn on {32k*rscale}\n"
+            + "Ed d 0 inp inn 1\nEo o 0 op on 1\nEf f 0 x1.vf x1.vfm 1\n"
+            + ".control\nset wr_singlescale\nac dec 40 1e5 1e9\nwrdata cmp_ac.dat vm(d) vm(o) vm(f)\n"
+            + "rusage\n.endc\n.end\n")
 
 
-def settled(x1, x2, x3, window):
-    """The end of a single-pole settle from its means over three successive equal windows
-    (Aitken's delta-squared), and the pole's time constant. Means that do not step towards one
-    level by a ratio that a pole in GAP_TAU gives are not one exponential: SimError."""
-    d1, d2 = x2 - x1, x3 - x2
-    if d1 == 0 or not 0 < d2 / d1 < 1:
-        raise common.SimError(f"reference gap: window means {x1:.7g}, {x2:.7g}, {x3:.7g} do not settle "
-                              "as one exponential")
-    ratio = d2 / d1
-    tau = -window / math.log(ratio)
-    if not GAP_TAU[0] <= tau <= GAP_TAU[1]:
-        raise common.SimError(f"reference gap: the windows settle with tau {tau * 1e9:.1f} ns, outside "
-                              f"VREF's {GAP_TAU[0] * 1e9:g} to {GAP_TAU[1] * 1e9:g} ns")
-    return x3 + d2 * ratio / (1 - ratio), tau
+def read_ac(path):
+    """Rows (frequency, |loaded|, |unloaded|, |filtered|) of the AC run; SimError when short or garbled."""
+    p = Path(path)
+    if not p.exists():
+        raise common.SimError(f"no data file {p}")
+    rows = []
+    for line in p.read_text().splitlines():
+        w = line.split()
+        if not w:
+            continue
+        try:
+            r = [float(x) for x in w]
+        except ValueError:
+            continue
+        if len(r) != 4:
+            raise common.SimError(f"{p}: a row of {len(r)} columns, expected 4")
+        rows.append(r)
+    if len(rows) < 10:
+        raise common.SimError(f"{p}: {len(rows)} rows")
+    return np.array(rows)
 
 
-def vref_gap(env):
-    """VCTRL - VREF (mV) at the comparator's pins: the filter with the OTA off, the comparator
-    clocked at f_ref on its real reference. A gap needs an OTA current to hold it in lock."""
-    starts = [T_CK_RISE + (GAP_SETTLE + k * GAP_WINDOW) * T for k in range(3)]
-    t1 = starts[-1] + GAP_WINDOW * T
-    lines = [common.deck_head(env, "cmp_sa reference gap").rstrip(), ".option method=trap",
-             "vdd vdd 0 {vdd}", clocks().rstrip(),
-             "Xb vdd 0 vdd vbn vbp vbias vmid bias_cgm",
-             # the running state of bias_cgm's loop (its other solution carries no current)
-             ".nodeset v(vbn)=0.34 v(vbp)=0.36 v(vbias)=0.34 v(vmid)=0.35",
-             "ven en 0 0", "vgsel gsel 0 {vdd}", "vpark park 0 0",
-             "Xo vdd 0 vmid vmid en gsel vbias lfin ota",
-             "Xf vdd 0 lfin park vref vctrl loop_filter",
-             "X1 vdd 0 vctrl vref ck az up cmp_sa"]
-    # the difference itself: 7 digits of VCTRL and VREF alone leave 0.1 uV, too coarse to extrapolate
-    lines += [f".meas tran gap{k} AVG par('v(vctrl)-v(vref)') FROM={t:.6e} TO={t + GAP_WINDOW * T:.6e}"
-              for k, t in enumerate(starts)]
-    lines += [f".meas tran vr AVG v(vref) FROM={starts[-1]:.6e} TO={t1:.6e}",
-              f".meas tran vm AVG v(vmid) FROM={starts[-1]:.6e} TO={t1:.6e}",
-              f".meas tran vbn AVG v(vbn) FROM={starts[0]:.6e} TO={t1:.6e}",
-              f".meas tran o1min MIN v(x1.o1) FROM={t1 - T:.6e} TO={t1:.6e}",
-              f".meas tran o2min MIN v(x1.o2) FROM={t1 - T:.6e} TO={t1:.6e}",
-              # 8 ps steps lose the latch's regeneration beside bias_cgm and the OTA (time step too small)
-              f".tran {2 * STEP} {t1:.6e} 0 {2 * STEP}", ".end", ""]
-    lg = common.run_ngspice("\n".join(lines), env.dir, "vref_gap")
-    x1, x2, x3, vr, vm, vbn, o1, o2 = common.need(common.parse_meas(lg), "gap0", "gap1", "gap2", "vr", "vm",
-                                                   "vbn", "o1min", "o2min")
-    if vbn < 0.2:
-        raise common.SimError(f"reference gap run: bias_cgm's vbn is {vbn:.3f} V, the bias is not running")
-    # clocked: one side of the StrongARM falls in each decision
-    if min(o1, o2) > 0.2 * env.vdd:
-        raise common.SimError(f"reference gap run: the comparator did not decide (o1 {o1:.3f}, o2 {o2:.3f} V)")
-    gap, tau = settled(x1, x2, x3, GAP_WINDOW * T)
-    log(f"reference: VREF {vr*1e3:.3f} mV, VMID {vm*1e3:.3f} mV (VREF - VMID {(vr-vm)*1e3:+.3f} mV); "
-        f"VCTRL - VREF over the windows {x1*1e3:+.5f}, {x2*1e3:+.5f}, {x3*1e3:+.5f} mV, "
-        f"settled {gap*1e3:+.5f} mV (tau {tau*1e9:.1f} ns)")
-    return gap * 1e3
+def pole_and_loss(rows, f_loss=F_LOSS):
+    """The input RC's -3 dB frequency (Hz, of the filtered difference against the source) and the
+    detector's loss at f_loss (fraction of its unloaded output)."""
+    f, loaded, unloaded, filtered = rows.T
+    if not np.all(np.diff(f) > 0) or not f[0] < f_loss < f[-1]:
+        raise common.SimError("AC rows not rising in frequency or not spanning the loss frequency")
+    passed = filtered / unloaded
+    if not 0.5 < passed[0] <= 1.001:
+        raise common.SimError(f"the comparator's input passes {passed[0]:.3f} of the source at {f[0]:.3g} Hz")
+    below = np.nonzero(passed < passed[0] / math.sqrt(2))[0]
+    if len(below) == 0 or below[0] == 0:
+        raise common.SimError("the comparator's input never falls 3 dB")
+    k = below[0]
+    target = passed[0] / math.sqrt(2)
+    x = (math.log(passed[k - 1]) - math.log(target)) / (math.log(passed[k - 1]) - math.log(passed[k]))
+    pole = f[k - 1] * (f[k] / f[k - 1]) ** x
+    ratio = np.interp(math.log(f_loss), np.log(f), loaded / unloaded)
+    return pole, 1 - float(ratio)
+
+
+def pole_loss(env):
+    common.run_ngspice(ac_deck(env), env.dir, "cmp_ac")
+    pole, loss = pole_and_loss(read_ac(Path(env.dir) / "cmp_ac.dat"))
+    log(f"input pole {pole / 1e6:.2f} MHz from {R_L / 1e3:g} kohm; the detector's Kpd at {F_LOSS / 1e6:g} MHz "
+        f"{loss * 100:.3f} % down under the comparator's load")
+    return pole, loss
 
 
 def main(env, args):
     from . import ring
     if "cmp_sa" not in env.netlist_text:
         raise common.SimError("cmp_sa is not in the netlist")
-    # offset and kickback rows are judged at the corner's own temperature, the reference gap's
-    # at the temperatures its row states: a run runs only what is judged at its temperature
+    # the common-mode ends, pole, loss, delay, kick and power (the last three from the two ends'
+    # runs) are judged at the corner's own temperature, the threshold at VMID at the temperatures
+    # its row states
     own = ring.corner_temp(env.corner)
-    gap_temps = ring.row_temps("comparator.vref_gap_mv")
-    # ss at 100 C and ff at 0 C are two of signoff's points each: the corner's own and the gap row's
+    thr_temps = ring.row_temps("comparator.cmp_threshold_mv")
     kind = ring.point(env)
     at_own = own is None or (own == env.temp and kind != "stated")
-    at_gap = own is None or not gap_temps or (env.temp in gap_temps and kind != "corner")
+    at_thr = own is None or not thr_temps or (env.temp in thr_temps and kind != "corner")
     log(f"comparator: corner {env.corner}, {env.temp:g} C: "
-        + ", ".join(n for n, run in (("offset, delay, kickback and power", at_own), ("reference gap", at_gap)) if run))
+        + ", ".join(n for n, run in (("common-mode ends, pole, loss, delay and power", at_own),
+                                     ("threshold", at_thr)) if run))
+    # the servo settles for five of the input RC's time constants at this corner
+    pole, loss = pole_loss(env)
+    settle = settle_cycles(pole)
+    runs = ([lambda: threshold(env, settle, 0.0)] if at_thr else []) + \
+        ([lambda: threshold(env, settle, CM_ENDS_MV[0]), lambda: threshold(env, settle, CM_ENDS_MV[1])]
+         if at_own else [])
+    got = common.side_by_side(runs, limit=2)
+    mid = got.pop(0) if at_thr else None
     if at_own:
-        off = offset(env)
-        dly = delay(env, off)
-        kick, pwr = kickback_power(env)
-    if at_gap:
-        gap = vref_gap(env)
+        low, high = got
+        dly = delay(env, 0.5 * (low["mv"] + high["mv"]))
+    if at_thr:
+        common.figure("cmp_threshold_mv", mid["mv"])
+        common.figure("cmp_threshold_ps", mv_to_ps(mid["mv"]))
     if at_own:
-        common.figure("cmp_offset_mv", off)
-        common.figure("cmp_kickback_mv", kick)
+        common.figure("cmp_threshold_cm_low_mv", low["mv"])
+        common.figure("cmp_threshold_cm_high_mv", high["mv"])
+        common.figure("cmp_pole_mhz", pole / 1e6)
+        common.figure("cmp_kpd_loss_pct", loss * 100)
+        common.figure("cmp_kick_mv", max(low["kick_mv"], high["kick_mv"]))
         common.figure("cmp_delay_ps", dly)
-        common.figure("cmp_power_mw", pwr)
-    if at_gap:
-        common.figure("vref_gap_mv", gap)
+        common.figure("cmp_power_mw", 0.5 * (low["power_mw"] + high["power_mw"]))
     return 0

@@ -141,24 +141,27 @@ def footer_preset(env, behav):
 
 
 def bias_levels(env):
-    """vbn, vbp and vbias of bias_cgm, VREF_LF (the loop filter's zero-current voltage) and
-    ref_buf's self-biased input stage (g1, x1) at the corner (V), from their operating point at
-    full supply (the filter with no current in)."""
+    """vbn, vbp, vbias and VMID of bias_cgm, VREF_LF (the loop filter's zero-current voltage),
+    ref_buf's self-biased input stage (g1, x1) and cmp_sa's input RC, common mode and half
+    supply with its inputs on VMID (the detector's outputs at rest) at the corner (V), from
+    their operating point at full supply (the filter with no current in)."""
     d = ["* loop bench: bias_cgm's levels, VREF_LF and ref_buf's input stage", f".include {env.header}",
          f".include {env.netlist}", "Vdd vdd 0 {vdd}", "xb vdd 0 vdd vbn vbp vbias vmid bias_cgm",
          "xlf vdd 0 lfin 0 vref_lf vctrl loop_filter", "xrb vdd 0 0 rbo rbob ref_buf",
-         "xc vdd 0 vctrl vref_lf 0 vdd up cmp_sa",   # zeroing, not clocked: its DC point converges
+         "xc vdd 0 vmid vmid 0 vdd up cmp_sa",   # zeroing, not clocked: its DC point converges
          ".nodeset v(vbn)=0.34 v(vbp)=0.36 v(vbias)=0.34 v(vmid)=0.35", ".tran 1p 10p"]
-    names = ("vbn", "vbp", "vbias", "vref_lf", "vctrl", "xrb.g1", "xrb.x1", "xc.vf", "xc.vfm")
+    names = ("vbn", "vbp", "vbias", "vmid", "vref_lf", "vctrl", "xrb.g1", "xrb.x1", "xc.vf", "xc.vfm", "xc.vcm",
+             "xc.vh")
     d += [f".meas tran {n.replace('.', '_')}0 find v({n}) at=5p" for n in names] + [".end"]
     m = common.parse_meas(common.run_ngspice("\n".join(d) + "\n", env.dir, "loop_bias"))
-    vbn, vbp, vbias, vref, vctrl, g1, x1, vf, vfm = common.need(m, *(f"{n.replace('.', '_')}0" for n in names))
+    vbn, vbp, vbias, vmid, vref, vctrl, g1, x1, vf, vfm, vcm, vh = common.need(
+        m, *(f"{n.replace('.', '_')}0" for n in names))
     if vbn < 0.2:
         raise common.SimError(f"loop_bias: bias_cgm's vbn is {vbn:.4f} V: the bias is not running")
     if abs(vref - vctrl) > 2e-3:
         raise common.SimError(f"loop_bias: VREF_LF {vref:.4f} V is not the filter's rest {vctrl:.4f} V")
-    return {"vbn": vbn, "vbp": vbp, "vbias": vbias, "vref_lf": vref, "ref_g1": g1, "ref_x1": x1,
-            "cmp_vf": vf, "cmp_vfm": vfm}
+    return {"vbn": vbn, "vbp": vbp, "vbias": vbias, "vmid": vmid, "vref_lf": vref, "ref_g1": g1, "ref_x1": x1,
+            "cmp_vf": vf, "cmp_vfm": vfm, "cmp_vcm": vcm, "cmp_vh": vh}
 
 
 def presets(env, behav, ring_cell=None):
@@ -176,9 +179,10 @@ def presets(env, behav, ring_cell=None):
                 f"v(xpll.vbias)={b['vbias']:.6f}", f"v(xpll.vref_lf)={b['vref_lf']:.6f}",
                 f"v(xpll.vctrl)={b['vref_lf']:.6f}"]
         out += [f"v(xpll.{x}.{n})={b['ref_' + n]:.6f}" for x in ("xbi", "xbq", "xbl") for n in ("g1", "x1")]
-        # cmp_sa's input capacitors (400 fF each), charged from 0 V, took 55 mV off VREF_LF's 2 pF,
-        # which then came back with 28 kohm over 60 ns, through the release
-        out += [f"v(xpll.xcmp.{n})={b['cmp_' + n]:.6f}" for n in ("vf", "vfm")]
+        # cmp_sa's input RC (12.5 ns), its common-mode node (250 ns) and half supply (56 ns) would
+        # still be charging from 0 V through the release: they start at the detector's rest
+        cmp_nodes = ("vf", "vfm", "vcm", "vh") if not behav or "cmp_sa" in SWAP else ("vf", "vfm")
+        out += [f"v(xpll.xcmp.{n})={b['cmp_' + n]:.6f}" for n in cmp_nodes]
     if ring_on_transistors(behav) if ring_cell is None else ring_cell:
         from . import ring
         out += ring.presets(env, "xpll.xvco.xring", vdd_at_start=0.0)

@@ -149,9 +149,9 @@ def ota_temps(env, temps=OTA_TEMPS):
 
 
 def ota_offsets(env, seeds, gsels=(1, 0), temps=OTA_TEMPS, size=None):
-    """Input offsets (V) of the nominal OTA and of each seed's copy, and the resistance (ohm) seen at
-    VCTRL (loop_filter with the OTA on): {(gsel, temp): (array, r_seen)}, each temperature of
-    ota_temps() once.
+    """Input offsets (V) of the nominal OTA and of each seed's copy, the resistance (ohm) seen at
+    VCTRL (loop_filter with the OTA on) and the OTA-to-VCTRL gain (V/V):
+    {(gsel, temp): (array, r_seen, gain)}, each temperature of ota_temps() once.
 
     Output held at vdd/2 (VREF_LF, where the integral path holds VCTRL), inn on bias_cgm's VMID
     (the detector's outputs rest there), the offset is inp - inn at zero output current.  The
@@ -223,7 +223,7 @@ def ota_offsets(env, seeds, gsels=(1, 0), temps=OTA_TEMPS, size=None):
         g_sc = np.polyfit(x[near], tabs[0][near, 1], 1)[0]
         if g_lf <= 0 or g_sc <= 0:
             raise common.SimError(f"OTA the wrong way round: {g_lf:.4g} V/V into the filter, {g_sc:.4g} A/V")
-        out[case] = (offs, g_lf / g_sc)
+        out[case] = (offs, g_lf / g_sc, g_lf)
     return out
 
 
@@ -481,7 +481,7 @@ def pulses(tag, vdd, place, d=0.0, shift=None):
     return lines
 
 
-def chain(text, tag, vdd, place, gsel, d=0.0, shift=None, qspd="qspd", bias=None):
+def chain(text, tag, vdd, place, gsel, d=0.0, shift=None, qspd="qspd", bias=None, ota="ota"):
     """Detector and OTA of one chain on ideal bias lines (bias: line -> extra volts); the OTA's
     output held at vdd/2 (VREF_LF) through V<tag>."""
     n = {g: f"{g}_{tag}" for g in SIGS}
@@ -495,18 +495,21 @@ def chain(text, tag, vdd, place, gsel, d=0.0, shift=None, qspd="qspd", bias=None
                                              "outn": f"on_{tag}", **n, **b}, qspd),
         instance(text, f"o_{tag}", "ota", {"vdd": "vdd", "vss": "0", "inp": f"op_{tag}", "inn": f"on_{tag}",
                                            "en": "vdd", "gsel": gsel, "vbias": b["vbias"],
-                                           "out": f"out_{tag}"}),
+                                           "out": f"out_{tag}"}, ota),
         f"V{tag} out_{tag} vref 0",
-        f"Ed{tag} pd_{tag} 0 op_{tag} on_{tag} 1"]
+        f"Ed{tag} pd_{tag} 0 op_{tag} on_{tag} 1",
+        f"Bc{tag} cm_{tag} 0 V = (v(op_{tag}) + v(on_{tag})) / 2 - v({b['vmid']})"]
 
 
 def chains(env, nominal, seeds, levels):
-    """Average OTA current (A, into VREF_LF) and detector output (V) of every chain.
+    """Average OTA current (A, into VREF_LF), detector output (V) and the detector's output common
+    mode less VMID (V) of every chain.
 
     Chains: 'nom'; 'late' and 'early' (DIV by +-DELTA); 'c_<sig>_<sense>' (that edge and its
     complement's DELTA late), 'k_<sig>_<sense>' (the edge DELTA/2 late, the complement's early);
-    'l_<line>' (that bias line DBIAS up); 'q<seed>' (the seed's qspd); all at the nominal edges,
-    on ideal bias lines at the nominal bias_cgm's levels."""
+    'l_<line>' (that bias line DBIAS up); 'q<seed>' (the seed's qspd); 'o<seed>' (the seed's
+    OTA on the nominal qspd); all at the nominal edges, on ideal bias lines at the nominal
+    bias_cgm's levels."""
     text = env.netlist_text
     place = placement(nominal)
     gsel = "vdd" if env.ndiv == 32 else "0"
@@ -515,6 +518,7 @@ def chains(env, nominal, seeds, levels):
     plan += [(f"k_{g}_{x}", {"shift": {(g, x): DELTA / 2, (gb, xb): -DELTA / 2}}) for g, x, gb, xb in EVENTS]
     plan += [(f"l_{k}", {"bias": {k: DBIAS}}) for k in BIAS]
     plan += [(f"q{s}", {"qspd": f"qspd{suffix(s)}"}) for s in seeds]
+    plan += [(f"o{s}", {"ota": f"ota{suffix(s)}"}) for s in seeds]
     t1 = CHAIN_T0 + CHAIN_SETTLE * T
     t2 = t1 + CHAIN_AVG * T
     shared = ["Vdd vdd 0 {vdd}", "Vref vref 0 {vdd/2}"] + [f"V{k} {k} 0 {levels[k]:.6e}" for k in BIAS]
@@ -532,14 +536,16 @@ def chains(env, nominal, seeds, levels):
 
     def run(name, group):
         lines = [common.deck_head(env, "mismatch: detector and OTA chains").rstrip()]
-        own = [s for s in seeds if any(kw.get("qspd") == f"qspd{suffix(s)}" for _, kw in group)]
-        if own:
-            lines.append(copies(text, "qspd", own))
+        for cell in ("qspd", "ota"):
+            own = [s for s in seeds if any(kw.get(cell) == f"{cell}{suffix(s)}" for _, kw in group)]
+            if own:
+                lines.append(copies(text, cell, own))
         lines += shared
         for tag, kw in group:
             lines += chain(text, tag, env.vdd, place, gsel, **kw)
             lines.append(f".meas tran i_{tag} AVG i(v{tag}) FROM={t1:.6e} TO={t2:.6e}")
             lines.append(f".meas tran v_{tag} AVG v(pd_{tag}) FROM={t1:.6e} TO={t2:.6e}")
+            lines.append(f".meas tran m_{tag} AVG v(cm_{tag}) FROM={t1:.6e} TO={t2:.6e}")
         lines += [card(".nodeset", copy_starts(op, [t for t, _ in group], "nom")),
                   ".option method=trap", ".control", f"tran {CHAIN_STEP:g} {t2:.6e} 0 {CHAIN_STEP:g}",
                   common.END_MARK, "rusage", ".endc", ".end", ""]
@@ -548,103 +554,107 @@ def chains(env, nominal, seeds, levels):
         tags = [t for t, _ in group]
         i = common.need(m, *[f"i_{t}" for t in tags])
         v = common.need(m, *[f"v_{t}" for t in tags])
-        return {t: (a, b) for t, a, b in zip(tags, i, v)}
+        c = common.need(m, *[f"m_{t}" for t in tags])
+        return {t: (a, b, cm) for t, a, b, cm in zip(tags, i, v, c)}
 
     return rebase(common.side_by_side([lambda n=n, g=g: run(n, g) for n, g in decks.items()]))
 
 
 def rebase(decks):
-    """One table {chain: (current, voltage)} from several decks that each hold 'nom': a later
-    deck's chains moved by the difference between its own nom and the first deck's."""
+    """One table {chain: (current, voltage, ...)} from several decks that each hold 'nom': a later
+    deck's chains moved, figure by figure, by the difference between its own nom and the first
+    deck's."""
     if not decks or any("nom" not in d for d in decks):
         raise common.SimError("a chain deck without its nom chain")
     first = decks[0]["nom"]
     out = {}
     for d in decks:
         base = d["nom"]
-        for t, (i, v) in d.items():
+        for t, val in d.items():
             if t in out and t != "nom":
                 raise common.SimError(f"chain {t} in two decks")
-            out.setdefault(t, (i - base[0] + first[0], v - base[1] + first[1]))
+            out.setdefault(t, tuple(x - b + f for x, b, f in zip(val, base, first)))
     return out
 
 
-CMP_SPAN = 6e-3          # V: the trip search starts at +-CMP_SPAN about VREF_LF
-CMP_BISECT = 5           # decisions a copy: 12 mV / 2^5 = 0.375 mV, the midpoint within 0.19 mV (0.3 ps)
-CMP_STEP = 2e-12         # 5 ps stops a ff deck at the latch (time step too small), as the comparator bench found
-CMP_AZ_FALL = 0.1e-9     # az (REF_Ib) falls, then ck (REF_CK_LATE) rises T/8 later; before it the
-                         # copies rest at their operating point
-CMP_CK_RISE = CMP_AZ_FALL + T / 8
-CMP_READ = CMP_CK_RISE + 0.5e-9     # the latch decides in under 70 ps at 10 mV (comparator bench)
-CMP_A_DECK = 31          # copies a deck, all in one: in decks of 4 the nominal's first decision (dv = 0,
-                         # about its trip) came out the other way
+# the comparator's threshold referred to the detector's balance, one servo a copy (the comparator
+# bench's): the differential source of two R_L sources stepped by the copy's decision each cycle,
+# CMP_COARSE_MV a cycle for CMP_COARSE cycles (+-4 mV of reach), then CMP_FINE_MV for five of the
+# input RC's time constants and CMP_AVERAGE cycles more, read as its average there
+CMP_COARSE, CMP_COARSE_MV = 10, 0.4
+CMP_FINE_MV = 0.1        # limit cycle about +-0.4 mV (the RC's lag in steps), averaged to a few tenths of it
+CMP_AVERAGE = 16
+CMP_A_DECK = 8           # copies a deck, the decks side by side: each copy has its own servo
 
 
-CMP_SHARED = ["Vdd vdd 0 {vdd}", "Vref vref 0 {vdd/2}",
-              f"Vaz az 0 PULSE({{vdd}} 0 {CMP_AZ_FALL} 20p 20p {T / 2 - 20e-12:.6e} {T:.6e})",
-              f"Vck ck 0 PULSE(0 {{vdd}} {CMP_CK_RISE} 20p 20p {T / 2 - 20e-12:.6e} {T:.6e})"]
+def cmp_unit(text, s, servo_gain, vdd):
+    """One servoed comparator copy (0: nominal) about VMID (vcm)."""
+    from . import comparator
+    line = instance(text, f"c_{s}", "cmp_sa", {"vdd": "vdd", "vss": "0", "inp": f"inp_{s}", "inn": f"inn_{s}",
+                                                "ck": "ck", "az": "az", "up": f"up_{s}"},
+                    f"cmp_sa{suffix(s)}" if s else "cmp_sa")
+    return comparator.servo_unit(s, vdd, "vcm", line, servo_gain)
 
 
-def cmp_unit(text, s, dv):
-    return [f"Vin_{s} vc_{s} vref {dv:.9e}",
-            instance(text, f"c_{s}", "cmp_sa", {"vdd": "vdd", "vss": "0", "vctrl": f"vc_{s}", "vref": "vref",
-                                                 "vref_lf": "vref", "vmid": "vref", "ck": "ck", "az": "az",
-                                                 "up": f"up_{s}"}, f"cmp_sa{suffix(s)}" if s else "cmp_sa")]
-
-
-def cmp_deck(env, seeds, dv, start=None):
-    """Each copy (0: nominal) decides once with vctrl = vref + dv[seed]; the first decision after a
-    zeroing phase that starts settled (the operating point is taken with az high); start: node ->
-    volts for a .nodeset."""
+def cmp_deck(env, seeds, settle):
+    """Each copy's servo over the whole run, its source averaged over the window."""
+    from . import comparator
     text = env.netlist_text
-    lines = [common.deck_head(env, "mismatch: comparator decisions").rstrip(),
-             copies(text, "cmp_sa", [s for s in seeds if s])] + CMP_SHARED
+    servo_gain = comparator.gain(CMP_COARSE, CMP_COARSE_MV, CMP_FINE_MV)
+    t0, t1 = comparator.window(settle, CMP_COARSE, CMP_AVERAGE)
+    w = f"FROM={t0:.6e} TO={t1:.6e}"
+    lines = [common.deck_head(env, "mismatch: comparator thresholds").rstrip(),
+             copies(text, "cmp_sa", [s for s in seeds if s]), "Vdd vdd 0 {vdd}", "Vcm vcm 0 {vdd/2}",
+             comparator.clocks().rstrip()]
     for s in seeds:
-        lines += cmp_unit(text, s, dv[s]) + [f".meas tran up{s} FIND v(up_{s}) AT={CMP_READ:.6e}"]
-    if start:
-        lines.append(card(".nodeset", start))
-    lines += [".option method=trap", ".control", f"tran {CMP_STEP:g} {CMP_READ + 5 * CMP_STEP:.6e} 0 {CMP_STEP:g}",
-              "rusage", ".endc", ".end", ""]
-    return "\n".join(lines)
+        lines += cmp_unit(text, s, servo_gain, env.vdd)
+        lines += [f".meas tran thr{s} AVG v(vd_{s}) {w}", f".meas tran vmax{s} MAX v(vd_{s}) {w}",
+                  f".meas tran vmin{s} MIN v(vd_{s}) {w}", f".meas tran umax{s} MAX v(up_{s}) {w}",
+                  f".meas tran umin{s} MIN v(up_{s}) {w}"]
+    lines += [".option method=trap", ".control", f"tran {comparator.STEP:g} {t1:.6e} 0 {comparator.STEP:g}",
+              common.END_MARK, "rusage", ".endc", ".end", ""]
+    return "\n".join(lines), t1
 
 
-def cmp_offsets(env, seeds, size=None):
-    """Trip point (V, vctrl - vref where up turns 1) of the nominal comparator and each seed's copy,
-    `size` (CMP_A_DECK) copies a deck, each deck's bisection beside the others'."""
+def cmp_offsets(env, seeds, size=None, settle=None):
+    """Threshold (V, inp - inn of the sources where the decisions turn, referred to the detector's
+    balance) of the nominal comparator and each seed's copy, `size` (CMP_A_DECK) copies a deck,
+    the decks side by side.  settle: cycles for five of the input RC's time constants (from the
+    nominal's AC run when None)."""
+    from . import comparator
     seeds = [0] + list(seeds)
-    # each step's operating point from the nominal copy's: from scratch it took dynamic gmin
-    # stepping, a third of each step
-    op = run_op(env, "\n".join(CMP_SHARED + cmp_unit(env.netlist_text, 0, 0.0)), "cmp_nominal")
+    if settle is None:
+        pole, _ = comparator.pole_loss(_in(env, "mismatch_cmp"))
+        settle = comparator.settle_cycles(pole)
 
-    def bisect(n, group):
-        lo = {s: -CMP_SPAN for s in group}
-        hi = {s: CMP_SPAN for s in group}
-        start = copy_starts(op, group)
-        for k in range(CMP_BISECT):
-            mid = {s: 0.5 * (lo[s] + hi[s]) for s in group}
-            log_text = common.run_ngspice(cmp_deck(env, group, mid, start), Path(env.dir) / "mismatch_cmp",
-                                          f"deck{n}_step{k}")
-            up = common.need(common.parse_meas(log_text), *[f"up{s}" for s in group])
-            for s, u in zip(group, up):
-                if 0.1 * env.vdd < u < 0.9 * env.vdd:
-                    raise common.SimError(f"comparator copy {s}: no clean decision (up = {u:.3f} V)")
-                if u > env.vdd / 2:
-                    hi[s] = mid[s]
-                else:
-                    lo[s] = mid[s]
-        return {s: (lo[s], hi[s]) for s in group}
+    def run(n, group):
+        deck, t1 = cmp_deck(env, group, settle)
+        m = common.parse_meas(common.run_ngspice(deck, Path(env.dir) / "mismatch_cmp", f"deck{n}", tstop=t1))
+        out = {}
+        for s in group:
+            thr, vmax, vmin, umax, umin = common.need(m, f"thr{s}", f"vmax{s}", f"vmin{s}", f"umax{s}", f"umin{s}")
+            # a servo at its threshold decides both ways in the window, in a limit cycle of a few steps
+            if umax < 0.9 * env.vdd or umin > 0.1 * env.vdd:
+                raise common.SimError(f"comparator copy {s}: up from {umin:.3f} to {umax:.3f} V in the window, "
+                                      "the servo did not reach the threshold")
+            if vmax - vmin > 20 * CMP_FINE_MV * 1e-3:
+                raise common.SimError(f"comparator copy {s}: the source swings {(vmax - vmin) * 1e3:.3f} mV in "
+                                      "the window, not a limit cycle about one threshold")
+            out[s] = thr
+        return out
 
     decks = groups(seeds, CMP_A_DECK if size is None else size)
-    ends = joined(common.side_by_side([lambda n=n, g=g: bisect(n, g) for n, g in enumerate(decks)]))
-    lsb = 2 * CMP_SPAN / 2 ** CMP_BISECT
-    out = []
-    for s in seeds:
-        lo, hi = ends[s]
-        if hi > CMP_SPAN - 1.5 * lsb or lo < -CMP_SPAN + 1.5 * lsb:
-            raise common.SimError(f"comparator copy {s}: trip at the end of +-{CMP_SPAN * 1e3:.0f} mV "
-                                  "(outside the search, or the comparator is the wrong way round)")
-        out.append(0.5 * (lo + hi))
-    return np.array(out)
+    got = joined(common.side_by_side([lambda n=n, g=g: run(n, g) for n, g in enumerate(decks)]))
+    return np.array([got[s] for s in seeds])
+
+
+def _in(env, folder):
+    """env with its run folder moved to a subfolder."""
+    import copy
+    e = copy.copy(env)
+    e.dir = Path(env.dir) / folder
+    e.dir.mkdir(parents=True, exist_ok=True)
+    return e
 
 
 def worst_offset(cases):
@@ -658,38 +668,38 @@ def worst_offset(cases):
             "mean": max(abs(float(np.mean(v))) for v in seeds)}
 
 
-def phases(ch, deviations, bias_dev, ota_off, r_seen, cmp_off, seeds):
+def phases(ch, deviations, bias_dev, cmp_thr, seeds):
     """Per-seed phase error (s) and shares from the measured parts.
 
     The phase error is DIV_I's rising edge after REF_I's at the detector where the integral path
-    leaves the loop: the comparator trips, VCTRL sits its trip above VREF_LF, and the OTA
-    delivers v_cmp / R_seen to hold it there.  Each block's share is its seed's offset from the
-    nominal turned into ps with sensitivities measured in the same run at the corner: qspd by
-    its varied copy in a chain, OTA offset / Kpd, comparator trip / (R_seen * slope), bias
-    lines and edges by their weights (the balance shift per volt or per second of lateness,
-    measured one at a time on nominal chains).  The total of a seed is the nominal plus the sum
-    of its shares (not one run with everything varied).
+    leaves the loop: the comparator nulls the detector, so its averaged output outp - outn sits
+    at the comparator's threshold referred to the detector's balance.  Each block's share is its
+    seed's offset from the nominal turned into ps with sensitivities measured in the same run at
+    the corner, all on the detector's output voltage: qspd by its varied copy in a chain, the
+    OTA by its varied copy on the nominal qspd (the OTA's output is held, as the loop holds it,
+    so its offset moves VCTRL and not the detector: the share shows that), comparator threshold
+    / Kpd, bias lines and edges by their weights (the balance shift per volt or per second of
+    lateness, measured one at a time on nominal chains).  The total of a seed is the nominal plus
+    the sum of its shares (not one run with everything varied).
 
     ch: chains() result; deviations: {seed: {edge: s}} from nominal; bias_dev: {seed: {line: V}}
-    from nominal; ota_off, cmp_off: arrays (nominal first, then the seeds in order) of the OTA's
-    input offset and the comparator's trip (V); r_seen: ohm at VCTRL.
-    Returns (nominal, totals, shares, parts), shares {block: array over seeds}."""
-    i_nom = ch["nom"][0]
-    slope = (ch["late"][0] - ch["early"][0]) / (2 * DELTA)        # A per second of DIV delay
+    from nominal; cmp_thr: array (nominal first, then the seeds in order) of the comparator's
+    threshold (V).  Returns (nominal, totals, shares, parts), shares {block: array over seeds}."""
+    v_nom = ch["nom"][1]
     kpd = (ch["late"][1] - ch["early"][1]) / (2 * DELTA)          # V per second of DIV delay
-    if slope <= 0 or kpd <= 0:
-        raise common.SimError(f"detector the wrong way round: {slope:.4g} A/s, {kpd:.4g} V/s")
-    weight = {(g, x): (-(ch[f"c_{g}_{x}"][0] - i_nom) / (DELTA * slope),
-                       -(ch[f"k_{g}_{x}"][0] - i_nom) / (DELTA * slope)) for g, x, _, _ in EVENTS}
-    line = {k: -(ch[f"l_{k}"][0] - i_nom) / (DBIAS * slope) for k in BIAS}
-    nominal = (cmp_off[0] / r_seen - i_nom) / slope
+    if kpd <= 0:
+        raise common.SimError(f"detector the wrong way round: {kpd:.4g} V/s")
+    weight = {(g, x): (-(ch[f"c_{g}_{x}"][1] - v_nom) / (DELTA * kpd),
+                       -(ch[f"k_{g}_{x}"][1] - v_nom) / (DELTA * kpd)) for g, x, _, _ in EVENTS}
+    line = {k: -(ch[f"l_{k}"][1] - v_nom) / (DBIAS * kpd) for k in BIAS}
+    nominal = (cmp_thr[0] - v_nom) / kpd
     shares = {k: [] for k in ("qspd", "ota", "comparator", "bias", "reference", "divider")}
     for j, s in enumerate(seeds):
         dv = deviations[s]
-        shares["qspd"].append(-(ch[f"q{s}"][0] - i_nom) / slope)
+        shares["qspd"].append(-(ch[f"q{s}"][1] - v_nom) / kpd)
+        shares["ota"].append(-(ch[f"o{s}"][1] - v_nom) / kpd)
         shares["bias"].append(sum(line[k] * bias_dev[s][k] for k in BIAS))
-        shares["ota"].append((ota_off[j + 1] - ota_off[0]) / kpd)
-        shares["comparator"].append((cmp_off[j + 1] - cmp_off[0]) / (r_seen * slope))
+        shares["comparator"].append((cmp_thr[j + 1] - cmp_thr[0]) / kpd)
         moved = {"ref": 0.0, "div": 0.0}
         for g, x, gb, xb in EVENTS:
             wc, wk = weight[(g, x)]
@@ -698,41 +708,55 @@ def phases(ch, deviations, bias_dev, ota_off, r_seen, cmp_off, seeds):
         shares["divider"].append(moved["div"] + dv[("divi", "rise")])
     shares = {k: np.array(v) for k, v in shares.items()}
     totals = nominal + sum(shares.values())
-    return nominal, totals, shares, {"slope": slope, "kpd": kpd, "weight": weight, "line": line}
+    return nominal, totals, shares, {"kpd": kpd, "weight": weight, "line": line}
+
+
+def vctrl_shift(cases):
+    """VCTRL's largest shift from the OTA's offset (V): |mean| + 3 sigma over the seeds of the
+    input offset times that case's OTA-to-VCTRL gain, the worst case. cases: {case: (offsets,
+    r_seen, gain)}, offsets nominal first."""
+    if not cases:
+        raise common.SimError("no OTA offsets")
+    return max(three_sigma(np.asarray(v, float)[1:] * g) for v, _, g in cases.values())
 
 
 def main(env, args):
+    from . import comparator
     missing = [c for c in CELLS + NEIGHBOURS if c not in variation.subcircuits(env.netlist_text)]
     if missing:
         raise common.SimError(f"cells missing from {env.netlist}: {', '.join(missing)}")
     text = env.netlist_text
     seeds = list(variation.SEEDS)
-    gsel = 1 if env.ndiv == 32 else 0
 
     ota = ota_offsets(env, seeds)
-    ota_here, r_seen = ota[(gsel, env.temp)]
-    for (g, t), (v, _) in sorted(ota.items()):
+    for (g, t), (v, _, gain) in sorted(ota.items()):
         log(f"OTA offset, gsel {g}, {t:g} C: nominal {v[0] * 1e3:+.3f} mV, "
-            f"seeds mean {np.mean(v[1:]) * 1e3:+.3f} mV, sigma {np.std(v[1:], ddof=1) * 1e3:.3f} mV")
+            f"seeds mean {np.mean(v[1:]) * 1e3:+.3f} mV, sigma {np.std(v[1:], ddof=1) * 1e3:.3f} mV; "
+            f"gain to VCTRL {gain:.4f}, VCTRL moved by {three_sigma(v[1:] * gain) * 1e3:.2f} mV (|mean| + 3 sigma)")
     levels = bias_levels(env, [0] + seeds)
     bias_dev = {s: {k: levels[s][k] - levels[0][k] for k in BIAS} for s in seeds}
     for k in BIAS:
         log(f"bias {k}: nominal {levels[0][k]:.4f} V, sigma {np.std([bias_dev[s][k] for s in seeds], ddof=1) * 1e3:.3f} mV")
-    cmp_off = cmp_offsets(env, seeds)
-    log(f"comparator trip: nominal {cmp_off[0] * 1e3:+.3f} mV, seeds mean {np.mean(cmp_off[1:]) * 1e3:+.3f} mV, "
-        f"sigma {np.std(cmp_off[1:], ddof=1) * 1e3:.3f} mV; R seen at VCTRL {r_seen:.0f} ohm")
+    cmp_thr = cmp_offsets(env, seeds)
+    log(f"comparator threshold: nominal {cmp_thr[0] * 1e3:+.4f} mV, seeds mean {np.mean(cmp_thr[1:]) * 1e3:+.4f} mV, "
+        f"sigma {np.std(cmp_thr[1:], ddof=1) * 1e3:.4f} mV")
     ref_nominal, ref_weights = ref_edges(env)
     div = div_edges(env, [0] + seeds)
     nominal_edges = {**ref_nominal, **div[0]}
     deviations = {s: {**ref_deviations(text, ref_weights, s), **offsets(div[0], div[s])} for s in seeds}
     ch = chains(env, nominal_edges, seeds, levels[0])
-    nominal, totals, shares, parts = phases(ch, deviations, bias_dev, ota_here, r_seen, cmp_off, seeds)
+    nominal, totals, shares, parts = phases(ch, deviations, bias_dev, cmp_thr, seeds)
 
-    log(f"detector slope {parts['kpd'] * T / (2 * math.pi):.4f} V/rad at its output, "
-        f"{parts['slope'] * 1e-12 * 1e6:.4f} uA/ps at the OTA's output")
+    log(f"detector slope {parts['kpd'] * T / (2 * math.pi):.4f} V/rad at its output")
     log("balance shift per ps of an edge and its complement's lateness, and per ps of their skew: " + ", ".join(
         f"{g} {x} {wc:+.3f} {wk:+.3f}" for (g, x), (wc, wk) in parts["weight"].items()))
     log("balance shift per mV on a bias line: " + ", ".join(f"{k} {w * 1e9:+.3f} ps" for k, w in parts["line"].items()))
+    cm = np.array([ch[f"q{s}"][2] for s in seeds])
+    log(f"detector output common mode less VMID: nominal {ch['nom'][2] * 1e3:+.3f} mV, seeds' qspd mean "
+        f"{np.mean(cm) * 1e3:+.3f} mV, sigma {np.std(cm, ddof=1) * 1e3:.3f} mV")
+    ota_v = np.array([ch[f"o{s}"][1] - ch["nom"][1] for s in seeds])
+    log(f"detector output moved by the seeds' OTAs: mean {np.mean(ota_v) * 1e6:+.3f} uV, "
+        f"largest {np.max(np.abs(ota_v)) * 1e6:.3f} uV")
     for j, s in enumerate(seeds):
         log(f"seed {s:2d}: {totals[j] * 1e12:+8.2f} ps: " + " ".join(f"{k} {v[j] * 1e12:+.2f}" for k, v in shares.items()))
     rss = math.sqrt(sum(float(np.var(v, ddof=1)) for v in shares.values()))
@@ -744,10 +768,12 @@ def main(env, args):
     common.figure("nominal_ps", nominal * 1e12)
     for k, v in shares.items():
         common.figure(f"share_{k}_ps", three_sigma(v) * 1e12)
-    worst = worst_offset({k: v for k, (v, _) in ota.items()})
+    worst = worst_offset({k: v for k, (v, _, _) in ota.items()})
     common.figure("ota_offset_3sigma_mv", worst["three_sigma"] * 1e3)
     # the largest sigma and the largest |mean| over the gains and temperatures, each on its own
     common.figure("ota_offset_sigma_max_mv", worst["sigma"] * 1e3)
     common.figure("ota_offset_abs_mean_max_mv", worst["mean"] * 1e3)
-    common.figure("cmp_offset_3sigma_mv", three_sigma(cmp_off[1:]) * 1e3)
+    common.figure("vctrl_shift_3sigma_mv", vctrl_shift(ota) * 1e3)
+    common.figure("cmp_threshold_3sigma_mv", three_sigma(cmp_thr[1:]) * 1e3)
+    common.figure("cm_spread_3sigma_mv", three_sigma(cm) * 1e3)
     return 0

@@ -335,29 +335,10 @@ def detector_params(env, ndivs=(28, 32), near=False):
 
 
 def comparator_params(env):
-    offset = comparator.offset(env) * 1e-3
-    lines = [common.deck_head(env, "model comparator input RC").rstrip(),
-             "vdd vdd 0 {vdd}", "vref vref 0 {vdd/2}", "vin vctrl 0 dc {vdd/2} ac 1",
-             "vaz az 0 {vdd}", "vck ck 0 0", "X1 vdd 0 vctrl vref ck az up cmp_sa",
-             ".control", "set wr_singlescale", "ac dec 40 1e6 1e10", "wrdata m_cmp_ac.dat vm(x1.vf)",
-             "rusage", ".endc", ".end", ""]
-    common.run_ngspice("\n".join(lines), env.dir, "m_cmp_ac")
-    path = Path(env.dir) / "m_cmp_ac.dat"
-    if not path.exists():
-        raise common.SimError(f"model: no data file {path}")
-    rows = []
-    for line in path.read_text().splitlines():
-        try:
-            rows.append([float(x) for x in line.split()[:2]])
-        except ValueError:
-            continue
-    if len(rows) < 10:
-        raise common.SimError(f"model: {path}: too few points")
-    z0 = rows[0][1]
-    pole = next((fa * (fb / fa) ** (math.log(za / (z0 / math.sqrt(2))) / math.log(za / zb))
-                 for (fa, za), (fb, zb) in zip(rows, rows[1:]) if za >= z0 / math.sqrt(2) > zb), None)
-    if pole is None:
-        raise common.SimError("model: the comparator's input never falls 3 dB")
+    """The comparator on the detector's output: its threshold referred to the detector's balance
+    (V, the comparator bench's servo at VMID) and its input RC's time constant from R_L."""
+    pole, _ = comparator.pole_loss(env)
+    offset = comparator.threshold(env, comparator.settle_cycles(pole), 0.0)["mv"] * 1e-3
     return {"cmp_offset_v": offset, "cmp_tau_s": 1.0 / (2 * math.pi * pole)}, {"cmp_pole": pole}
 
 

@@ -1,6 +1,10 @@
-* cmp_sa, behavioural stand-in: a clocked decision of vctrl > vref_lf on ck's rising edge, held
-.subckt cmp_sa vdd vss vctrl vref_lf ck az up
-Bd d vss V = 0.5*v(vdd)+1e3*(v(vctrl)-v(vref_lf))
+* cmp_sa, behavioural stand-in: inp > inn through the cell's input RC, decided on ck's rising edge, held
+.subckt cmp_sa vdd vss inp inn ck az up
+Rin inp vf {750k*rscale}
+Cin vf vss {16f*cscale}
+Rim inn vfm {750k*rscale}
+Cim vfm vss {16f*cscale}
+Bd d vss V = 0.5*v(vdd)+1e3*(v(vf)-v(vfm))
 Aad [d ck] [dd dck] adcb
 Af dd dck NULL NULL q qn dff
 Ada [q] [up] dacb
