@@ -1,12 +1,12 @@
 `timescale 1ps / 1fs
 
-// VCTRL through the input RC against VREF_LF plus the offset, decided on REF_CK_LATE rising and
-// held until the next decision
+// the detector's output (outp - outn) through the input RC against the threshold referred to the
+// detector's balance, decided on REF_CK_LATE rising and held until the next decision
 module qlk_comparator (
     input  logic tick,
-    input  real  v,           // VCTRL - VREF_LF
+    input  real  v,           // outp - outn
     input  logic clk_late,
-    output logic up           // VCTRL above its reference
+    output logic up           // outp above outn: the divider lags
 );
     import qlk_model_pkg::*;
 

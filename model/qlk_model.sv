@@ -28,12 +28,15 @@ module qlk_model #(
 
     logic reference_on = 1'b1;
     real  unity = 1.0;
+    real  ota_offset;
+
+    initial ota_offset = value("ota_offset_v", 0);
 
     qlk_reference reference (.tick, .enable(reference_on), .phase(ref_phase), .dev_ps, .clk, .clk_late);
 
     qlk_qspd qspd (.tick, .ref_phase, .div_phase, .div_running, .vpd);
 
-    qlk_ota ota (.tick, .vid(vpd), .en(ota_en), .gsel, .iout(iota));
+    qlk_ota ota (.tick, .vid(vpd), .en(ota_en), .gsel, .vos(ota_offset), .iout(iota));
 
     qlk_loop_filter loop_filter (.tick, .iin(iota), .park, .v(vctrl));
 
@@ -42,7 +45,7 @@ module qlk_model #(
     qlk_divider divider (.tick, .ring_phase, .ring_freq, .ref_phase, .en(div_en), .gsel, .phase(div_phase),
                          .running(div_running), .div_i, .div_q);
 
-    qlk_comparator comparator (.tick, .v(vctrl), .clk_late, .up(cmp_up));
+    qlk_comparator comparator (.tick, .v(vpd), .clk_late, .up(cmp_up));
 
     if (BIAS_CYCLES > 0) begin : settle_set
         quadlock_ctrl #(.BIAS_CYCLES(BIAS_CYCLES)) logic_top (

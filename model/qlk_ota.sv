@@ -2,12 +2,14 @@
 
 // transconductance from the measured DC transfer into the loop filter, both gains; the curve
 // flattens at the output current limit.  A curve of zeros was not measured (a run at one N
-// alone): the OTA stops if it is enabled at that gain
+// alone): the OTA stops if it is enabled at that gain.  vos is the input offset, added to the
+// detector's output, so that with the detector at its balance VCTRL sits G*vos off VREF_LF
 module qlk_ota (
     input  logic tick,
     input  real  vid,
     input  logic en,
     input  logic gsel,
+    input  real  vos,          // input offset, volts
     output real  iout          // amperes into the filter
 );
     import qlk_model_pkg::*;
@@ -50,6 +52,6 @@ module qlk_ota (
     always @(posedge tick) begin
         assert (!en || gsel || has_n28) else $fatal(1, "ota: enabled at the N = 28 gain, which this table does not hold");
         assert (!en || !gsel || has_n32) else $fatal(1, "ota: enabled at the N = 32 gain, which this table does not hold");
-        iout <= en ? current(vid, gsel) : 0.0;
+        iout <= en ? current(vid + vos, gsel) : 0.0;
     end
 endmodule

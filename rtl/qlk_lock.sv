@@ -9,6 +9,7 @@ module qlk_lock #(
     input  logic              rst_n,
     input  logic              tracking,
     input  logic              start,
+    input  logic              resume,       // a clean wake check: its count stands for the window
     input  logic              done,
     input  logic signed [7:0] count,
     input  logic              error,
@@ -47,11 +48,13 @@ module qlk_lock #(
             lost_ack  <= lost_sync;
             loss      <= slip || lost_event;
 
-            if (!tracking) armed <= 1'b0;
+            if (resume) armed <= 1'b1;
+            else if (!tracking) armed <= 1'b0;
             else if (start) armed <= 1'b1;
 
             // the last window counted zero; the level may reach 1/32 LSB after it
-            if (!tracking || start || lost_event) clean <= 1'b0;
+            if (resume) clean <= 1'b1;
+            else if (!tracking || start || lost_event) clean <= 1'b0;
             else if (done) clean <= armed && count == 8'sd0 && !error;
 
             if (!tracking || slip || clamp_event || lost_event || level < 4'(LOCK_LEVEL))

@@ -22,6 +22,7 @@ module qlk_seq #(
     input  logic              clamp_lo,
     input  logic              clamp_hi,
     input  logic              done,
+    input  logic              cmp_up,
     input  logic signed [7:0] count,
     input  logic              error,
     input  logic              lock,
@@ -43,6 +44,7 @@ module qlk_seq #(
     output logic              integ_load,
     output logic              integ_restart,
     output logic              count_clear,
+    output logic              lock_resume,
     output logic              count_quick,
     output logic              clamp_event,
     output logic              cal_error
@@ -59,14 +61,16 @@ module qlk_seq #(
     logic          clamp_seen;
     logic [1:0]    slips;
     logic [3:0]    calm;
+    logic          seen_up, seen_down;
 
     logic [3:0] state_n;
     logic       search_needed_n, cal_error_n;
     logic [1:0] recentres_n;
     logic       start_n, up_n, down_n, refine_n, abort_n, override_n, load_n, restart_n, clear_n;
+    logic       resume_n;
     logic [1:0] slips_n;
     logic [3:0] calm_n;
-    logic       clamped, lock_rise, drifted;
+    logic       clamped, lock_rise, drifted, one_sided;
     logic [7:0] drift_size;
 
     assign clamped     = clamp_lo || clamp_hi;
@@ -74,6 +78,8 @@ module qlk_seq #(
     assign lock_rise   = lock && !lock_seen;
     assign drift_size  = count < 0 ? 8'(-count) : 8'(count);
     assign drifted     = error || drift_size != 8'd0;
+    // the comparator gave one sign through a whole window: the detector sits off its balance
+    assign one_sided   = !(seen_up && seen_down);
 
     always_comb begin
         state_n         = state;
@@ -93,6 +99,7 @@ module qlk_seq #(
         load_n          = 1'b0;
         restart_n       = 1'b0;
         clear_n         = 1'b0;
+        resume_n        = 1'b0;
 
         if (restart) begin
             state_n         = BIAS;
@@ -182,18 +189,24 @@ module qlk_seq #(
                         cal_error_n = 1'b0;
                     end else begin
                         state_n = WAKE;
-                        clear_n = 1'b1;
                     end
                 end
-                WAKE: if (done) begin
-                    // quick windows end the check at the first count, else add up to one full
-                    // window; one count is 4 to 10 LSB, quicker walked from 1 LSB than by the
-                    // held level's up-shifts
-                    if (drifted) begin
+                WAKE: if (done && pull == '0) begin
+                    // the OTA runs and VCTRL is free from the wake on, so the count after the
+                    // pull-in sees only drift beyond the analog range, never the OTA's offset.
+                    // A drift inside the range shows as a comparator that stays on one side: the
+                    // held level walks the several LSB of a 25 C drift far too slowly, so it
+                    // restarts too. The first window may still hold the pull-in's tail and is
+                    // not judged by sign. Quick windows end the check at the first count or
+                    // one-sided window, else add up to one full window, which is then the lock
+                    // detector's clean count
+                    if (drifted || (calm != '0 && one_sided)) begin
                         state_n   = TRACK;
                         restart_n = 1'b1;
+                        clear_n   = 1'b1;
                     end else if (32'(calm) + 1 >= W / QUICK) begin
-                        state_n = TRACK;
+                        state_n  = TRACK;
+                        resume_n = 1'b1;
                     end else begin
                         calm_n = calm + 1'b1;
                     end
@@ -231,11 +244,14 @@ module qlk_seq #(
             band_refine    <= 1'b0;
             slips          <= '0;
             calm           <= '0;
+            seen_up        <= 1'b0;
+            seen_down      <= 1'b0;
             band_abort     <= 1'b0;
             override       <= 1'b0;
             integ_load     <= 1'b0;
             integ_restart  <= 1'b0;
             count_clear    <= 1'b0;
+            lock_resume    <= 1'b0;
             ring_en        <= 1'b0;
             div_en         <= 1'b0;
             ota_en         <= 1'b0;
@@ -244,7 +260,9 @@ module qlk_seq #(
             state          <= state_n;
             timer          <= state_n == BIAS && state != BIAS ? BW'(BIAS_CYCLES - 1)
                             : timer != '0 ? timer - 1'b1 : timer;
-            pull           <= state_n == TRACK && state != TRACK ? 5'(PULL)
+            // the wake's pull-in serves the tracking that follows it
+            pull           <= (state_n == TRACK && state != TRACK && state != WAKE)
+                              || (state_n == WAKE && state != WAKE) ? 5'(PULL)
                             : pull != '0 ? pull - 1'b1 : pull;
             search_needed  <= search_needed_n;
             cal_error      <= cal_error_n;
@@ -257,16 +275,25 @@ module qlk_seq #(
             band_refine    <= refine_n;
             slips          <= slips_n;
             calm           <= calm_n;
+            // the comparator's signs in each wake window
+            if (state != WAKE || pull != '0 || done) begin
+                seen_up   <= 1'b0;
+                seen_down <= 1'b0;
+            end else begin
+                seen_up   <= seen_up || cmp_up;
+                seen_down <= seen_down || !cmp_up;
+            end
             band_abort     <= abort_n;
             override       <= override_n;
             integ_load     <= load_n;
             integ_restart  <= restart_n;
-            count_clear    <= clear_n || (state == TRACK && pull == 5'd1);
+            count_clear    <= clear_n || ((state == TRACK || state == WAKE) && pull == 5'd1);
+            lock_resume    <= resume_n;
             // one edge after the state, with the codes its commands load
             ring_en        <= state != BIAS && state != STANDBY;
             div_en         <= state != BIAS && state != STANDBY;
-            ota_en         <= state == TRACK;
-            park           <= state != TRACK;
+            ota_en         <= state == TRACK || state == WAKE;
+            park           <= state != TRACK && state != WAKE;
         end
     end
 

@@ -53,6 +53,7 @@ module quadlock_ctrl #(
     logic              searching, tracking, band_start, band_step_up, band_step_down, band_refine;
     logic              band_abort;
     logic              override, integ_load, integ_restart, count_clear, count_quick, clamp_event;
+    logic              lock_resume;
     logic              cal_error;
     logic              loss;
 
@@ -156,6 +157,7 @@ module quadlock_ctrl #(
         .clamp_lo      (clamp_lo),
         .clamp_hi      (clamp_hi),
         .done          (done),
+        .cmp_up        (cmp_up),
         .count         (count),
         .error         (error),
         .lock          (lock),
@@ -177,6 +179,7 @@ module quadlock_ctrl #(
         .integ_load    (integ_load),
         .integ_restart (integ_restart),
         .count_clear   (count_clear),
+        .lock_resume   (lock_resume),
         .count_quick   (count_quick),
         .clamp_event   (clamp_event),
         .cal_error     (cal_error)
@@ -188,6 +191,7 @@ module quadlock_ctrl #(
         .rst_n      (rst_n),
         .tracking   (tracking),
         .start      (count_clear),
+        .resume     (lock_resume),
         .done       (done),
         .count      (count),
         .error      (error),

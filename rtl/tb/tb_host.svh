@@ -105,7 +105,7 @@
                 rule_fail++;
                 if (rule_fail < 4) $display("ASSERT ring_en %0d div_en %0d at %0t", ring_en, div_en, $time);
             end
-            if (state() == previous_state && state() != TRACK && (ota_en || !park)) begin
+            if (state() == previous_state && state() != TRACK && state() != WAKE && (ota_en || !park)) begin
                 rule_fail++;
                 if (rule_fail < 4) $display("ASSERT loop closed in state %0d at %0t", state(), $time);
             end

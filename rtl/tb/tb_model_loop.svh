@@ -9,7 +9,7 @@
     always #(T_STEP_PS / 2.0) tick = ~tick;
 
     real  ref_phase, dev_ps, vpd, iota, vctrl, ring_phase, ring_freq, div_phase;
-    real  temp, scale = 1.0, kscale = 1.0;
+    real  temp, scale = 1.0, kscale = 1.0, ota_offset = 0.0;
     logic reference_on = 1'b1;
     logic clk, clk_late, div_running, div_i, div_q, cmp_up;
     logic rst_n, reg_we = 1'b0;
@@ -22,13 +22,13 @@
 
     qlk_reference reference (.tick, .enable(reference_on), .phase(ref_phase), .dev_ps, .clk, .clk_late);
     qlk_qspd qspd (.tick, .ref_phase, .div_phase, .div_running, .vpd);
-    qlk_ota ota (.tick, .vid(vpd), .en(ota_en), .gsel, .iout(iota));
+    qlk_ota ota (.tick, .vid(vpd), .en(ota_en), .gsel, .vos(ota_offset), .iout(iota));
     qlk_loop_filter loop_filter (.tick, .iin(iota), .park, .v(vctrl));
     qlk_ring ring (.tick, .t, .f, .v(vctrl), .temp, .scale, .kscale, .en(ring_en), .phase(ring_phase),
                    .freq(ring_freq));
     qlk_divider divider (.tick, .ring_phase, .ring_freq, .ref_phase, .en(div_en), .gsel, .phase(div_phase),
                          .running(div_running), .div_i, .div_q);
-    qlk_comparator comparator (.tick, .v(vctrl), .clk_late, .up(cmp_up));
+    qlk_comparator comparator (.tick, .v(vpd), .clk_late, .up(cmp_up));
 
     quadlock_ctrl dut (
         .clk, .clk_late, .rst_n, .cmp_up, .div_i, .div_q, .reg_we, .reg_addr, .reg_wdata,
@@ -166,6 +166,36 @@
         settle(10 * limit, 200, taken);
         check(taken <= limit, tag, $sformatf("to %g C: locked for good %0d cycles after wake (limit %0d)",
                                              temp_to, taken, limit));
+    endtask
+
+    // DR-46: locked with the OTA's offset at `offset` (V), standby, the die moved to temp_to, wake:
+    // locked for good within `limit`; resumed: the held step level kept through the wake, else
+    // restarted at 1 LSB
+    task automatic wake_case(input real offset, input real temp_to, input int limit, input bit resumed,
+                             input string tag);
+        int taken, held, lowest;
+        ota_offset = offset;
+        temp = temp0;
+        reset_logic();
+        settle(2500, 200, taken);
+        held = int'(level);
+        write(4'h0, {6'd0, 1'b1, gsel});
+        cycles(20);
+        temp = temp_to;
+        cycles(80);
+        write(4'h0, {7'd0, gsel});
+        lowest = held;
+        fork
+            settle(10 * limit, 200, taken);
+            repeat (limit) begin
+                @(posedge clk);
+                if (int'(level) < lowest) lowest = int'(level);
+            end
+        join
+        check(taken <= limit && (resumed ? lowest == held : lowest == 0), tag,
+              $sformatf("offset %.1f mV, to %g C: locked for good %0d cycles after wake (limit %0d), lowest level %0d (held %0d)",
+                        1e3 * offset, temp_to, taken, limit, lowest, held));
+        ota_offset = 0.0;
     endtask
 
     // DR-9: channel written while locked; the loop locks on the new channel with the fine code

@@ -7,6 +7,7 @@ module tb_model_ss;
 
     localparam int COLD_LIMIT = 2500;   // 10 us
     localparam int RELOCK_LIMIT = 250;  // 1 us
+    localparam real OTA_3SIGMA = 42.6e-3;
 
     int taken;
 
@@ -24,6 +25,10 @@ module tb_model_ss;
         check(taken <= COLD_LIMIT, "cold_start_k0p8", $sformatf("locked for good after %0d cycles", taken));
         relock_case(temp0 - 25.0, RELOCK_LIMIT, "relock_k0p8_down");
         relock_case(temp0, RELOCK_LIMIT, "relock_k0p8_up");
+
+        // a 25 C drift, beyond the analog range at ss, with the OTA's offset at 3 sigma either way
+        wake_case(OTA_3SIGMA, temp0 - 25.0, RELOCK_LIMIT, 1'b0, "relock_k0p8_offset_pos");
+        wake_case(-OTA_3SIGMA, temp0 - 25.0, RELOCK_LIMIT, 1'b0, "relock_k0p8_offset_neg");
         kscale = 1.0;
 
         clamp_case(1.12, COLD_LIMIT, "clamp_high");

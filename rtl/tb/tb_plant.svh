@@ -1,6 +1,7 @@
 // stand-in analog half for the logic benches, divided ring ratio:
 // r = slow * STEP^(15 - coarse) * (1 - FINE_LSB * (fine - 128)) * (1 + RANGE * v) * M + drift,
-// M = 32/28 when gsel is low (the same ring divided by 28)
+// M = 32/28 when gsel is low (the same ring divided by 28); v = GAIN / RANGE * (detector + offset),
+// the comparator deciding on the detector alone
 `timescale 1ns / 1ps
 
 module qlk_plant #(
@@ -30,6 +31,8 @@ module qlk_plant #(
 
     real slow = 0.40;        // ratio at coarse 15, fine 128, VCTRL parked
     real drift = 0.0;
+    real offset = 0.0;       // the OTA's input offset, in cycles of phase at the detector
+    real detector = 0.0;     // cycles
     bit  reference_on = 1'b1;
     real phase = 0.0;        // divider, cycles
     real time_ref = 0.0;     // reference, cycles
@@ -74,10 +77,11 @@ module qlk_plant #(
             clk = sub < SUBSTEPS / 2;
             clk_late = sub >= LATE_SUB && sub < LATE_SUB + SUBSTEPS / 2;
             if (sub == 0) cycles++;
-            if (sub == LATE_SUB) cmp_up = v > 0.0;
+            if (sub == LATE_SUB) cmp_up = detector > 0.0;
         end
+        detector = ring_en && div_en ? wrap(time_ref - phase - OFFSET) : 0.0;
         if (ota_en && !park) begin
-            v = GAIN / RANGE * wrap(time_ref - phase - OFFSET);
+            v = GAIN / RANGE * (detector + offset);
             if (v > 1.0) v = 1.0;
             if (v < -1.0) v = -1.0;
         end else begin

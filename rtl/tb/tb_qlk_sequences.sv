@@ -134,17 +134,27 @@ module tb_qlk_sequences;
               $sformatf("lock %0d cycles after wake (%.2f us), lowest level %0d, code %0d -> %0d",
                         cycles, cycles * 0.004, entry_level, held_code, dut.code));
 
-        // a drift past the analog range slips from 1 LSB too, so the fine code is counted again
+        // a drift far past the analog range restarts at 1 LSB; a code that locks off centre moves
+        // the band at the lock, and the loop locks again
         tick(100);
         reg_write(CTRL, 8'h03);
         tick(20);
         plant.drift = plant.drift + 0.04;
         held_code = int'(dut.code);
+        held_coarse = coarse();
         reg_write(CTRL, 8'h01);
         watch_wake(4000, cycles, entry_level, saw_search);
-        check(lock && saw_search && int'(dut.code) >= 72 && int'(dut.code) <= 183, "wake_beyond_range",
-              $sformatf("lock %0d cycles after wake (%.2f us), search %0d, coarse %0d, code %0d -> %0d",
-                        cycles, cycles * 0.004, saw_search, coarse(), held_code, dut.code));
+        ok = lock && entry_level == 0;
+        if (int'(dut.code) < 72 || int'(dut.code) > 183) begin
+            tick(3);
+            watch_wake(4000, low, least, dropped);
+            saw_search |= dropped;
+            cycles += low + 3;
+        end
+        check(ok && lock && saw_search && coarse() != held_coarse && int'(dut.code) >= 72 && int'(dut.code) <= 183,
+              "wake_beyond_range",
+              $sformatf("lock %0d cycles after wake (%.2f us), search %0d, coarse %0d -> %0d, code %0d -> %0d",
+                        cycles, cycles * 0.004, saw_search, held_coarse, coarse(), held_code, dut.code));
         plant.drift = 0.0;
         wait_lock(4000, cycles);
 
@@ -206,6 +216,40 @@ module tb_qlk_sequences;
               "clamp_steps_coarse",
               $sformatf("coarse %0d -> %0d, lock %0d, code %0d, lol %0d", held_coarse, coarse(), lock,
                         dut.code, data[1]));
+
+        // DR-46: the OTA's offset at 3 sigma (VCTRL 0.38 % of the ring off its park level) is not
+        // drift, at either sign: locked from a restart with the offset, the wake resumes the level
+        for (int sign = 1; sign >= -1; sign -= 2) begin
+            plant.drift = 0.0;
+            plant.offset = sign * 0.0038 / plant.GAIN;
+            reg_write(CTRL, 8'h09);
+            wait_state(SEARCH, 1000, cycles);
+            wait_lock(4000, cycles);
+            tick(300);
+            held_level = int'(level);
+            reg_write(CTRL, 8'h03);
+            tick(20);
+            reg_write(CTRL, 8'h01);
+            watch_wake(1000, cycles, entry_level, saw_search);
+            check(lock && !saw_search && entry_level == held_level && cycles < 100,
+                  sign > 0 ? "wake_ota_offset_pos" : "wake_ota_offset_neg",
+                  $sformatf("offset %.4f cycle: lock %0d cycles after wake, lowest level %0d (held %0d), search %0d",
+                            plant.offset, cycles, entry_level, held_level, saw_search));
+        end
+
+        // a drift well inside the held level's reach (0.1 LSB) resumes too
+        tick(100);
+        held_level = int'(level);
+        reg_write(CTRL, 8'h03);
+        tick(20);
+        plant.drift = 0.1 * plant.FINE_LSB * plant.ratio;
+        reg_write(CTRL, 8'h01);
+        watch_wake(1000, cycles, entry_level, saw_search);
+        check(lock && !saw_search && entry_level == held_level && cycles < 100, "wake_drift_within_reach",
+              $sformatf("lock %0d cycles after wake, lowest level %0d (held %0d), search %0d", cycles,
+                        entry_level, held_level, saw_search));
+        plant.drift = 0.0;
+        plant.offset = 0.0;
 
         check(rule_fail == 0, "output_rules", $sformatf("%0d cycles broke an output rule", rule_fail));
         $display("RESULT checks=%0d failures=%0d", checks, failures);

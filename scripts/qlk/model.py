@@ -54,6 +54,10 @@ JTF_LOCK_CYCLES = 2000
 BW_CENTRE_HZ = 18.5e6
 K_NOMINAL = 7.6e7          # the loop budget's K at both N
 
+# the OTA's input offset at 3 sigma: the mismatch bench's ota_offset figure at its worst corner
+# (42.6 mV, DR-34); the standby cases run at both signs of it
+OTA_OFFSET_3SIGMA_V = 42.6e-3
+
 COLD_CYCLES = 8000
 SLEEP_CYCLES = 250
 SETTLED_CYCLES = 500      # locked this long before standby
@@ -534,6 +538,7 @@ def run(exe, folder, name, params, scenario):
         "ref_offset_ppm": scenario.get("ref_offset_ppm", 0.0),
         "ref_tones": [x for tone in scenario.get("ref_tones", []) for x in tone],
         "div_release_ps": scenario.get("div_release_ps", 0.0),
+        "ota_offset_v": scenario.get("ota_offset_v", 0.0),
         "reset_cycles": scenario.get("reset_cycles", RESET_CYCLES),
         "run_cycles": scenario["run_cycles"],
         "host_writes": [x for w in writes for x in w],
@@ -675,15 +680,16 @@ def coldstart(exe, folder, params, ndiv):
     return rec, (None if c is None else c * T_REF_PS * 1e-6)
 
 
-def relock(exe, folder, params, ndiv, temp_to, sleep_at):
+def relock(exe, folder, params, ndiv, temp_to, sleep_at, offset=0.0):
     """Locked from a cold start, standby at cycle sleep_at, the die moved to temp_to, wake:
-    time from the wake write to the lock flag with the phase within LOCK_PS for good, in us."""
+    time from the wake write to the lock flag with the phase within LOCK_PS for good, in us.
+    offset: the OTA's input offset (V) throughout the run."""
     wake = sleep_at + SLEEP_CYCLES
-    sc = {"run_cycles": wake + RELOCK_AFTER,
+    sc = {"run_cycles": wake + RELOCK_AFTER, "ota_offset_v": offset,
           "host_writes": [(1, CTRL, channel_bits(ndiv)), (sleep_at, CTRL, channel_bits(ndiv) | STANDBY),
                           (wake, CTRL, channel_bits(ndiv))],
           "temp_steps": [(sleep_at + 10, temp_to)]}
-    rec = run(exe, folder, f"relock_n{ndiv}_{temp_to:g}c", params, sc)
+    rec = run(exe, folder, f"relock_n{ndiv}_{temp_to:g}c_vos{1e3 * offset:+.1f}mv", params, sc)
     before = settle_cycle({k: v[rec["cycle"] < sleep_at] for k, v in rec.items()}, 0)
     if before is None:
         raise common.SimError(f"model: relock run N = {ndiv}: not locked before standby at cycle {sleep_at}")
@@ -766,6 +772,21 @@ def jitter_estimate(env, loop):
     return total
 
 
+def print_relock(relocks):
+    """relock_us_vos_pos and relock_us_vos_neg, the worst relock at each sign of the OTA's offset,
+    and relock_us, the worse of the two; a sign with a run that never relocked prints neither
+    its figure nor relock_us."""
+    if set(relocks) != {+1, -1} or not all(relocks.values()):
+        raise common.SimError(f"model: relock runs missing at a sign of the OTA's offset: {relocks}")
+    worst = {}
+    for sign, name in ((+1, "pos"), (-1, "neg")):
+        if None not in relocks[sign]:
+            worst[sign] = max(relocks[sign])
+            common.figure(f"relock_us_vos_{name}", worst[sign], "{:.4f}")
+    if len(worst) == 2:
+        common.figure("relock_us", max(worst.values()), "{:.4f}")
+
+
 def attempt(what, fn, *a):
     """fn(*a), or None with the reason on stderr: that figure is then not printed."""
     try:
@@ -797,24 +818,26 @@ def main(env, args):
     temps = [env.temp + s * DRIFT_C for s in (-1, 1)
              if TEMP_RANGE[0] <= env.temp + s * DRIFT_C <= TEMP_RANGE[1]]
 
-    colds, relocks = {}, []
+    colds, relocks = {}, {+1: [], -1: []}
     for n in ndivs:
         r = attempt(f"cold start N = {n}", coldstart, exe, folder, params, n)
         colds[n] = None if r is None else r[1]
         log(f"model: cold start N = {n}: " + ("no lock for good in the run" if colds[n] is None
                                                else f"{colds[n]:.3f} us"))
         for t in temps:
-            us = None
-            if colds[n] is not None:
-                sleep_at = int(round(colds[n] / (T_REF_PS * 1e-6))) + SETTLED_CYCLES
-                r = attempt(f"relock N = {n} to {t:g} C", relock, exe, folder, params, n, t, sleep_at)
-                us = None if r is None else r[1]
-            log(f"model: relock N = {n}, {env.temp:g} -> {t:g} C: "
-                + ("no lock for good in the run" if us is None else f"{us:.3f} us"))
-            relocks.append(us)
+            for sign in (+1, -1):
+                offset = sign * OTA_OFFSET_3SIGMA_V
+                us = None
+                if colds[n] is not None:
+                    sleep_at = int(round(colds[n] / (T_REF_PS * 1e-6))) + SETTLED_CYCLES
+                    r = attempt(f"relock N = {n} to {t:g} C, OTA offset {1e3 * offset:+.1f} mV", relock,
+                                exe, folder, params, n, t, sleep_at, offset)
+                    us = None if r is None else r[1]
+                log(f"model: relock N = {n}, {env.temp:g} -> {t:g} C, OTA offset {1e3 * offset:+.1f} mV: "
+                    + ("no lock for good in the run" if us is None else f"{us:.3f} us"))
+                relocks[sign].append(us)
+    print_relock(relocks)
     if standby_only:
-        if None not in relocks:
-            common.figure("relock_us", max(relocks), "{:.4f}")
         return 0
 
     bws, peaks, loops = {}, {}, {}
@@ -850,8 +873,6 @@ def main(env, args):
         total = attempt("jitter", jitter_estimate, env, loops[32])
         if total is not None:
             common.figure("jitter_rms_ps", total, "{:.4f}")
-    if None not in relocks:
-        common.figure("relock_us", max(relocks), "{:.4f}")
     if None not in colds.values():
         common.figure("coldstart_us", max(colds.values()), "{:.4f}")
     return 0
