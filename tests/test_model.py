@@ -98,6 +98,57 @@ def test_jtf_figures_pick_the_farther_bandwidth_and_larger_peaking_in_either_ord
         model.jtf_figures({}, {})
 
 
+def test_relock_figures_take_the_worst_of_each_sign_and_of_both(capsys):
+    model.print_relock({+1: [0.52, 0.71], -1: [0.64, 0.58]})
+    out = capsys.readouterr().out
+    assert "relock_us_vos_pos = 0.7100" in out
+    assert "relock_us_vos_neg = 0.6400" in out
+    assert "relock_us = 0.7100" in out
+    model.print_relock({+1: [0.71, 0.52], -1: [0.58, 0.93]})
+    out = capsys.readouterr().out
+    assert "relock_us_vos_pos = 0.7100" in out and "relock_us = 0.9300" in out
+
+
+def test_relock_figures_without_a_relock_at_one_sign(capsys):
+    model.print_relock({+1: [0.52, None], -1: [0.64, 0.58]})
+    out = capsys.readouterr().out
+    assert "relock_us_vos_neg = 0.6400" in out
+    assert "relock_us_vos_pos" not in out and "relock_us =" not in out
+
+
+def test_relock_figures_refuse_a_missing_sign():
+    with pytest.raises(common.SimError):
+        model.print_relock({+1: [0.5]})
+    with pytest.raises(common.SimError):
+        model.print_relock({+1: [0.5], -1: []})
+
+
+def test_relock_runs_with_the_offset_in_the_models_parameters(monkeypatch, tmp_path):
+    """relock() hands its offset to run(), which writes it as ota_offset_v; a scenario without one
+    runs at 0."""
+    import contextlib
+
+    class Stop(Exception):
+        pass
+
+    def stop(*a, **k):
+        raise Stop
+
+    monkeypatch.setattr(common, "slot", contextlib.nullcontext)
+    monkeypatch.setattr(common, "run_process", stop)
+    params = {"blocks": {"vdd": 0.7}}
+    with pytest.raises(Stop):
+        model.relock("exe", tmp_path, params, 32, 50.0, 1000, -model.OTA_OFFSET_3SIGMA_V)
+    files = list(tmp_path.glob("relock_*.params"))
+    assert len(files) == 1 and "vos-42.6mv" in files[0].name
+    lines = dict(line.split(None, 1) for line in files[0].read_text().splitlines())
+    assert lines["ota_offset_v"] == "1 -0.0426"
+    with pytest.raises(Stop):
+        model.coldstart("exe", tmp_path, params, 32)
+    lines = dict(line.split(None, 1) for line in (tmp_path / "coldstart_n32.params").read_text().splitlines())
+    assert lines["ota_offset_v"] == "1 0"
+
+
 def lock_record(n=400):
     cyc = np.arange(n, dtype=float)
     rec = {c: np.zeros(n) for c in model.RECORD_COLUMNS}
