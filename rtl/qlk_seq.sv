@@ -192,14 +192,10 @@ module qlk_seq #(
                     end
                 end
                 WAKE: if (done && pull == '0) begin
-                    // the OTA runs and VCTRL is free from the wake on, so the count after the
-                    // pull-in sees only drift beyond the analog range, never the OTA's offset.
-                    // A drift inside the range shows as a comparator that stays on one side: the
-                    // held level walks the several LSB of a 25 C drift far too slowly, so it
-                    // restarts too. The first window may still hold the pull-in's tail and is
-                    // not judged by sign. Quick windows end the check at the first count or
-                    // one-sided window, else add up to one full window, which is then the lock
-                    // detector's clean count
+                    // With VCTRL free the count sees only drift beyond the analog range, never the
+                    // OTA's offset. A comparator held on one side for a window shows drift inside
+                    // the range, which the held level would walk far too slowly. The first window
+                    // may still carry the pull-in's tail. A clean check is the lock's clean count
                     if (drifted || (calm != '0 && one_sided)) begin
                         state_n   = TRACK;
                         restart_n = 1'b1;
