@@ -7,15 +7,15 @@
 * half-supply divider of the cell's own.
 .subckt cmp_sa vdd vss inp inn ck az up
 
-* input RC, same on both sides: (750 k + R_L 32 k) x 16 f = 12.5 ns, 12.7 MHz at tt, 8.8 MHz at
-* ss (x1.44), 19.8 MHz at ff (x0.64). 750 k = 23 R_L, so that the RC's own load takes under 5 %
-* off the detector's Kpd at 20 MHz at ss, where the pole is lowest (600 k took 4.8 %)
+* input RC, same on both sides: (750 k + R_L 32 k) x 16 f with the gates and wire, 12.6 MHz at
+* tt, 8.75 MHz at ss (x1.44), 19.6 MHz at ff (x0.64). 750 k = 23 R_L: the load takes 3.2 / 3.7 /
+* 2.4 % off the detector's Kpd at 20 MHz (tt / ss / ff); 600 k with 20 f took 4.8 % at ss
 Rin  inp vf  {750k*rscale}
 Cin  vf  vss {16f*cscale}
 Rim  inn vfm {750k*rscale}
 Cim  vfm vss {16f*cscale}
 
-* the inputs' common mode: 2 x 10 Mohm across the detector's outputs (0.16 % off Kpd at DC),
+* the inputs' common mode: 2 x 10 Mohm across the detector's outputs (0.3 % off Kpd at DC),
 * 250 ns with 50 fF, far below the decisions' rate
 Rcp  inp vcm {10meg*rscale}
 Rcn  inn vcm {10meg*rscale}

@@ -582,7 +582,7 @@ def rebase(decks):
 # CMP_COARSE_MV a cycle for CMP_COARSE cycles (+-4 mV of reach), then CMP_FINE_MV for five of the
 # input RC's time constants and CMP_AVERAGE cycles more, read as its average there
 CMP_COARSE, CMP_COARSE_MV = 10, 0.4
-CMP_FINE_MV = 0.1        # limit cycle about +-0.4 mV (the RC's lag in steps), averaged to a few tenths of it
+CMP_FINE_MV = 0.1        # the limit cycle spans a few steps (the RC's lag), its average a fraction of one
 CMP_AVERAGE = 16
 CMP_A_DECK = 8           # copies a deck, the decks side by side: each copy has its own servo
 
