@@ -29,13 +29,14 @@ def sine_rows(t1, t2, cols, n=4001):
 class Detector:
     """A linear detector: the balance moves by SHIFT[sig] ps for each ps of lateness on sig."""
 
-    def __init__(self, kpd=KPD, a2_full=20e-6, a2_one=2e-3, a4=0.3e-3):
+    def __init__(self, kpd=KPD, a2_full=20e-6, a2_one=2e-3, a4=0.3e-3, vcm=0.0, cm_drift=0.0):
         self.kpd, self.a2_full, self.a2_one, self.a4 = kpd, a2_full, a2_one, a4
+        self.vcm, self.cm_drift = vcm, cm_drift
 
     def run_tran(self, env, name, d, settle, avg, skew=None, nmos_static=False, wave=False):
         shift = sum(SHIFT[s] * v for s, v in (skew or {}).items())
-        out = {"vpd": self.kpd * RAD * (d - BAL - shift), "vcm": 0.0, "vlf": KPDG * RAD * (d - BAL),
-               "pq": 0.030e-3, "po": 0.105e-3}
+        out = {"vpd": self.kpd * RAD * (d - BAL - shift), "vcm": self.vcm, "vlf": KPDG * RAD * (d - BAL),
+               "pq": 0.030e-3, "po": 0.105e-3, "cm_drift": self.cm_drift}
         if wave:
             t1 = detector.T0 + settle * detector.T
             t2 = t1 + avg * detector.T
@@ -79,6 +80,31 @@ def test_main_ripple_offset_pole_and_power(tmp_path, monkeypatch, capsys):
 def test_main_ripple_ratio_is_full_over_one_path(tmp_path, monkeypatch, capsys):
     out = run_main(Detector(a2_full=4e-3, a2_one=1e-3), monkeypatch, capsys, tmp_path)
     assert out["ripple_2f_db"] == pytest.approx(20 * math.log10(4), abs=0.01)
+
+
+@pytest.mark.parametrize("vcm", [1.5e-3, -2.5e-3])
+def test_main_common_mode_offset_from_vmid(tmp_path, monkeypatch, capsys, vcm):
+    out = run_main(Detector(vcm=vcm), monkeypatch, capsys, tmp_path)
+    assert out["cm_offset_mv"] == pytest.approx(vcm * 1e3, abs=1e-9)
+
+
+@pytest.mark.parametrize("drift", [4.9e-6, -4.9e-6])
+def test_main_takes_a_common_mode_that_has_settled(tmp_path, monkeypatch, capsys, drift):
+    # 4.9 uV a cycle over 100 cycles: 0.49 mV still to go, inside 0.5 mV
+    assert "ripple_2f_db" in run_main(Detector(cm_drift=drift), monkeypatch, capsys, tmp_path)
+
+
+@pytest.mark.parametrize("drift", [5.1e-6, -5.1e-6, 1e-3])
+def test_main_refuses_a_common_mode_loop_still_moving(tmp_path, monkeypatch, capsys, drift):
+    with pytest.raises(common.SimError, match="not settled"):
+        run_main(Detector(cm_drift=drift), monkeypatch, capsys, tmp_path)
+    assert capsys.readouterr().out == ""
+
+
+def test_cm_unsettled_counts_cycles():
+    assert detector.cm_unsettled(2e-6) == pytest.approx(2e-6 * detector.CM_TAU)
+    assert detector.cm_unsettled(-2e-6) == detector.cm_unsettled(2e-6)
+    assert detector.CM_TAU == 100
 
 
 def test_main_refuses_a_detector_of_the_wrong_sense(tmp_path, monkeypatch, capsys):
@@ -184,12 +210,32 @@ def test_detector_bench_runs_on_bias_cgm(tmp_path):
     assert not any(line.split()[0].lower() in ("ibn", "ibp", "ibb", "vmid") for line in lines)
 
 
+RUN_LOG = "vpd = 1e-3\nvcm = 0\nvcm_first = 1.0e-3\nvcm_last = 1.3e-3\nvlf = 5e-4\niq = -2e-5\nio = -1.5e-4\n"
+
+
 @pytest.mark.parametrize("vbn,fails", [(0.34, False), (0.01, True)])
 def test_run_tran_refuses_a_bias_that_is_not_running(tmp_path, monkeypatch, vbn, fails):
-    log = f"vpd = 1e-3\nvcm = 0\nvlf = 5e-4\niq = -2e-5\nio = -1.5e-4\nvbn = {vbn}\n"
+    log = RUN_LOG + f"vbn = {vbn}\n"
     monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
     if fails:
         with pytest.raises(common.SimError, match="not running"):
             detector.run_tran(make_env(tmp_path), "t", 0.0, settle=1, avg=1)
     else:
         assert detector.run_tran(make_env(tmp_path), "t", 0.0, settle=1, avg=1)["vpd"] == 1e-3
+
+
+@pytest.mark.parametrize("first,last,avg,drift", [(1.0e-3, 1.3e-3, 4, 0.1e-3), (1.3e-3, 1.0e-3, 4, -0.1e-3),
+                                                  (0.5e-3, 0.9e-3, 2, 0.4e-3)])
+def test_run_tran_common_mode_drift_a_cycle(tmp_path, monkeypatch, first, last, avg, drift):
+    log = RUN_LOG.replace("1.0e-3", str(first)).replace("1.3e-3", str(last)) + "vbn = 0.34\n"
+    monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
+    r = detector.run_tran(make_env(tmp_path), "t", 0.0, settle=1, avg=avg)
+    assert r["cm_drift"] == pytest.approx(drift, rel=1e-9)
+
+
+@pytest.mark.parametrize("bad", ["vcm_last = 1.3e-3", "vcm_first = 1.0e-3"])
+def test_run_tran_needs_both_common_mode_windows(tmp_path, monkeypatch, bad):
+    log = RUN_LOG.replace(bad, bad.split(" =")[0] + " = failed") + "vbn = 0.34\n"
+    monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
+    with pytest.raises(common.SimError, match="vcm_"):
+        detector.run_tran(make_env(tmp_path), "t", 0.0, settle=1, avg=4)

@@ -17,6 +17,12 @@ CHECK_POINTS = [-20e-12, 20e-12]     # linearity check, reported on stderr only
 # the running state of bias_cgm's loop (its other solution carries no current)
 NODESET = ".nodeset v(vbn)=0.34 v(vbp)=0.36 v(vbias)=0.34 v(vmid)=0.35"
 VBN_MIN = 0.2       # below it the bias is not running
+# qspd's common-mode loop starts from its operating point at the static balanced inputs and has
+# only a slow pole to move: its time constant is at most CM_TAU cycles (unity gain 0.4 MHz at ss,
+# 100 C), so the common mode's drift a cycle in the ripple run, times CM_TAU, is what the run's
+# figures can still be off by; more than CM_UNSETTLED means the loop has not settled in the run
+CM_TAU = 100
+CM_UNSETTLED = 0.5e-3
 
 
 def say(msg):
@@ -73,6 +79,8 @@ def run_tran(env, name, d, settle, avg, skew=None, nmos_static=False, wave=False
         ".save v(vpd) v(vlf) v(vcm) v(vbn) i(vdq) i(vdo)",
         f".meas tran vpd AVG v(vpd) from={t1:.6e} to={t2:.6e}",
         f".meas tran vcm AVG v(vcm) from={t1:.6e} to={t2:.6e}",
+        f".meas tran vcm_first AVG v(vcm) from={t1:.6e} to={t1 + T:.6e}",
+        f".meas tran vcm_last AVG v(vcm) from={t2 - T:.6e} to={t2:.6e}",
         f".meas tran vlf AVG v(vlf) from={t1:.6e} to={t2:.6e}",
         f".meas tran iq AVG i(vdq) from={t1:.6e} to={t2:.6e}",
         f".meas tran io AVG i(vdo) from={t1:.6e} to={t2:.6e}",
@@ -86,10 +94,12 @@ def run_tran(env, name, d, settle, avg, skew=None, nmos_static=False, wave=False
     lines += [".endc", ".end", ""]
     log = common.run_ngspice("\n".join(lines), env.dir, name)
     m = common.parse_meas(log)
-    vpd, vcm, vlf, iq, io, vbn = common.need(m, "vpd", "vcm", "vlf", "iq", "io", "vbn")
+    vpd, vcm, vlf, iq, io, vbn, first, last = common.need(m, "vpd", "vcm", "vlf", "iq", "io", "vbn",
+                                                          "vcm_first", "vcm_last")
     if vbn < VBN_MIN:
         raise common.SimError(f"detector {name}: bias_cgm's vbn is {vbn:.3f} V, the bias is not running")
-    out = {"vpd": vpd, "vcm": vcm, "vlf": vlf, "pq": -iq * env.vdd, "po": -io * env.vdd}
+    out = {"vpd": vpd, "vcm": vcm, "vlf": vlf, "pq": -iq * env.vdd, "po": -io * env.vdd,
+           "cm_drift": (last - first) / max(1, avg - 1)}
     if wave:
         out["wave"] = read_wave(Path(env.dir) / f"{name}.dat", t1, t2)
     return out
@@ -135,6 +145,11 @@ def harmonic(rows, col, f, t1, t2):
         k = (yb - ya) / h
         acc += (ya * ea - yb * eb) / (1j * w) + k * (eb - ea) / (w * w)
     return abs(acc) * 2 / (t2 - t1)
+
+
+def cm_unsettled(drift):
+    """What the common mode can still move after a run that drifts `drift` (V) a cycle."""
+    return abs(drift) * CM_TAU
 
 
 def fit(xs, ys):
@@ -265,6 +280,11 @@ def main(env, args):
     a2_pd_one = harmonic(one["wave"], 1, 2 * F_REF, t1, t2)
     if a2_pd_full <= 0 or a2_pd_one <= 0:
         raise common.SimError("no 2 f_ref term found at the qspd output")
+    rest = cm_unsettled(full["cm_drift"])
+    say(f"common mode at balance {full['vcm']*1e3:.3f} mV from VMID, drifting "
+        f"{full['cm_drift']*1e6:.2f} uV a cycle: within {rest*1e3:.3f} mV of its end ({CM_TAU} cycles)")
+    if rest > CM_UNSETTLED:
+        raise common.SimError(f"qspd's common-mode loop has not settled in the run: {rest*1e3:.2f} mV to go")
     say(f"VCTRL 2f: full {a2_full*1e6:.2f} uV, one path {a2_one*1e6:.2f} uV; qspd out 2f: "
         f"full {a2_pd_full*1e6:.2f} uV, one path {a2_pd_one*1e6:.2f} uV "
         f"({20*math.log10(a2_pd_full/a2_pd_one):.1f} dB)")
@@ -287,4 +307,5 @@ def main(env, args):
     common.figure("lf_pole_mhz", dc["pole"] / 1e6)
     common.figure("ota_offset_mv", dc["off1"] * 1e3)
     common.figure("det_power_mw", (full["pq"] + full["po"]) * 1e3)
+    common.figure("cm_offset_mv", full["vcm"] * 1e3)
     return 0
