@@ -534,3 +534,36 @@ def test_groups_keep_order_and_refuse_no_size():
     assert mismatch.joined([{1: "a"}, {2: "b"}]) == {1: "a", 2: "b"}
     with pytest.raises(common.SimError, match="two decks"):
         mismatch.joined([{1: "a"}, {1: "b"}])
+
+
+def _pulse_level(line, t):
+    """The level of a PULSE(V1 V2 TD TR TF PW PER) line at time t (edges taken as steps at their middle)."""
+    import re as _re
+    v1, v2, td, tr, tf, pw, per = (float(x) for x in _re.search(r"PULSE\(([^)]*)\)", line).group(1).split())
+    if t < td + tr / 2:
+        return v1
+    ph = (t - td) % per
+    return v2 if tr / 2 <= ph < tr + pw + tf / 2 else v1
+
+
+def test_pulses_start_each_signal_where_its_periodic_waveform_is():
+    # I rises at 0 and falls at T/2; its complement the other way; Q a quarter later
+    T = mismatch.T
+    place = {}
+    for g, r in (("refi", 0.0), ("refq", T / 4), ("divi", 0.0), ("divq", T / 4)):
+        place[(g, "rise")], place[(g, "fall")] = r, (r + T / 2) % T
+        place[(g + "b", "rise")], place[(g + "b", "fall")] = (r + T / 2) % T, r
+    lines = {ln.split()[1].rsplit("_", 1)[0]: ln for ln in mismatch.pulses("x", 0.7, place)}
+    t0 = mismatch.CHAIN_T0
+    # before the first edges: I and Q low, their complements high (one switch of each pair on)
+    for g, want in (("refi", 0.0), ("refib", 0.7), ("refq", 0.0), ("refqb", 0.7), ("divib", 0.7)):
+        assert _pulse_level(lines[g], 0.0) == want, g
+    # the edges themselves where the placement puts them, in the first and a later cycle
+    for k in (0, 3):
+        base = t0 + k * T
+        assert _pulse_level(lines["refi"], base + 0.1 * T) == 0.7
+        assert _pulse_level(lines["refib"], base + 0.1 * T) == 0.0
+        assert _pulse_level(lines["refib"], base + 0.6 * T) == 0.7
+        assert _pulse_level(lines["refqb"], base + 0.3 * T) == 0.0
+        assert _pulse_level(lines["refqb"], base + 0.8 * T) == 0.7
+        assert _pulse_level(lines["refq"], base + 0.8 * T) == 0.0

@@ -476,8 +476,15 @@ def pulses(tag, vdd, place, d=0.0, shift=None):
         rise = base + place[(g, "rise")] + shift.get((g, "rise"), 0.0)
         fall = base + place[(g, "fall")] + shift.get((g, "fall"), 0.0)
         width = (fall - rise) % T
-        lines.append(f"V{g}_{tag} {g}_{tag} 0 PULSE(0 {vdd} {rise - TR / 2:.6e} {TR:.3e} {TR:.3e} "
-                     f"{width - TR:.6e} {T:.6e})")
+        if fall < rise:
+            # high before its first edge (a complement, or Q): the source starts where the periodic
+            # waveform is, so that the operating point has one switch of each pair on (with every
+            # signal at 0 V the NMOS path is off and qspd's common-mode loop starts at its rail)
+            lines.append(f"V{g}_{tag} {g}_{tag} 0 PULSE({vdd} 0 {fall - TR / 2:.6e} {TR:.3e} {TR:.3e} "
+                         f"{T - width - TR:.6e} {T:.6e})")
+        else:
+            lines.append(f"V{g}_{tag} {g}_{tag} 0 PULSE(0 {vdd} {rise - TR / 2:.6e} {TR:.3e} {TR:.3e} "
+                         f"{width - TR:.6e} {T:.6e})")
     return lines
 
 
