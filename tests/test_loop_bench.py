@@ -128,10 +128,12 @@ def test_presets_hold_the_bias_lines_vref_lf_ref_buf_and_the_ring(monkeypatch):
     monkeypatch.setattr(loop, "bias_levels", lambda env: {"vbn": 0.339, "vbp": 0.334, "vbias": 0.338,
                                                           "vref_lf": 0.3502, "ref_g1": 0.3523, "ref_x1": 0.3524,
                                                           "cmp_vf": 0.3501, "cmp_vfm": 0.3502, "cmp_vcm": 0.3503,
-                                                          "cmp_vh": 0.3498})
+                                                          "cmp_vh": 0.3498, "qspd_vtn": 0.2671})
     monkeypatch.setattr(ring, "presets", lambda env, path, vdd_at_start=None: [f"v({path}.ga)={-0.2 - vdd_at_start}"])
     monkeypatch.setattr(loop, "SWAP", set())
     ic = loop.presets(env, behav=False)
+    # qspd's common-mode loop starts at its tail gate's level, not from 0 V
+    assert "v(xpll.xpd.vtn)=0.267100" in ic
     assert "v(xpll.vbn)=0.339000" in ic and "v(xpll.vbp)=-0.366000" in ic and "v(xpll.vbias)=0.338000" in ic
     assert "v(xpll.vref_lf)=0.350200" in ic and "v(xpll.vctrl)=0.350200" in ic
     assert "v(xpll.xbl.g1)=0.352300" in ic and "v(xpll.xbq.x1)=0.352400" in ic
@@ -147,6 +149,7 @@ def test_presets_hold_the_bias_lines_vref_lf_ref_buf_and_the_ring(monkeypatch):
     monkeypatch.setattr(loop, "SWAP", {"bias_cgm"})
     ic = loop.presets(env, behav=True)
     assert "v(xpll.xcmp.vf)=0.350100" in ic and not any("xcmp.vcm" in x or "xcmp.vh" in x for x in ic)
+    assert not any("xpd.vtn" in x for x in ic)
     monkeypatch.setattr(loop, "SWAP", {"bias_cgm", "cmp_sa"})
     assert "v(xpll.xcmp.vcm)=0.350300" in loop.presets(env, behav=True)
 

@@ -149,19 +149,22 @@ def bias_levels(env):
          f".include {env.netlist}", "Vdd vdd 0 {vdd}", "xb vdd 0 vdd vbn vbp vbias vmid bias_cgm",
          "xlf vdd 0 lfin 0 vref_lf vctrl loop_filter", "xrb vdd 0 0 rbo rbob ref_buf",
          "xc vdd 0 vmid vmid 0 vdd up cmp_sa",   # zeroing, not clocked: its DC point converges
+         # qspd held in one switching state (both paths on outn), as balanced inputs leave it: its
+         # common-mode loop's tail gate vtn sits on 10 pF fed by about 0.5 uA
+         "xq vdd 0 0 vdd 0 vdd 0 vdd 0 vdd vbp vbn vmid qo qob qspd",
          ".nodeset v(vbn)=0.34 v(vbp)=0.36 v(vbias)=0.34 v(vmid)=0.35", ".tran 1p 10p"]
     names = ("vbn", "vbp", "vbias", "vmid", "vref_lf", "vctrl", "xrb.g1", "xrb.x1", "xc.vf", "xc.vfm", "xc.vcm",
-             "xc.vh")
+             "xc.vh", "xq.vtn")
     d += [f".meas tran {n.replace('.', '_')}0 find v({n}) at=5p" for n in names] + [".end"]
     m = common.parse_meas(common.run_ngspice("\n".join(d) + "\n", env.dir, "loop_bias"))
-    vbn, vbp, vbias, vmid, vref, vctrl, g1, x1, vf, vfm, vcm, vh = common.need(
+    vbn, vbp, vbias, vmid, vref, vctrl, g1, x1, vf, vfm, vcm, vh, vtn = common.need(
         m, *(f"{n.replace('.', '_')}0" for n in names))
     if vbn < 0.2:
         raise common.SimError(f"loop_bias: bias_cgm's vbn is {vbn:.4f} V: the bias is not running")
     if abs(vref - vctrl) > 2e-3:
         raise common.SimError(f"loop_bias: VREF_LF {vref:.4f} V is not the filter's rest {vctrl:.4f} V")
     return {"vbn": vbn, "vbp": vbp, "vbias": vbias, "vmid": vmid, "vref_lf": vref, "ref_g1": g1, "ref_x1": x1,
-            "cmp_vf": vf, "cmp_vfm": vfm, "cmp_vcm": vcm, "cmp_vh": vh}
+            "cmp_vf": vf, "cmp_vfm": vfm, "cmp_vcm": vcm, "cmp_vh": vh, "qspd_vtn": vtn}
 
 
 def presets(env, behav, ring_cell=None):
@@ -183,6 +186,10 @@ def presets(env, behav, ring_cell=None):
         # still be charging from 0 V through the release: they start at the detector's rest
         cmp_nodes = ("vf", "vfm", "vcm", "vh") if not behav or "cmp_sa" in SWAP else ("vf", "vfm")
         out += [f"v(xpll.xcmp.{n})={b['cmp_' + n]:.6f}" for n in cmp_nodes]
+        # qspd's common-mode loop: from 0 V its tail gate takes microseconds (10 pF from about
+        # 0.5 uA), with the NMOS path off and the outputs pulled high all the while (design notes)
+        if not behav or "qspd" in SWAP:
+            out.append(f"v(xpll.xpd.vtn)={b['qspd_vtn']:.6f}")
     if ring_on_transistors(behav) if ring_cell is None else ring_cell:
         from . import ring
         out += ring.presets(env, "xpll.xvco.xring", vdd_at_start=0.0)
