@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -24,7 +25,7 @@ def servo_log(thr=0.2e-3, vmax=0.3e-3, vmin=0.1e-3, upmax=0.69, upmin=0.01, kmax
 @pytest.mark.parametrize("thr,kmax,kmin,kick", [(0.2e-3, 4e-6, -5e-6, 5e-3), (-0.31e-3, 5e-6, -4e-6, 5e-3)])
 def test_threshold_is_the_servos_average_with_the_larger_kick(tmp_path, monkeypatch, thr, kmax, kmin, kick):
     monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: servo_log(thr=thr, kmax=kmax, kmin=kmin))
-    got = comparator.threshold(make_env(tmp_path), 16, 20.0)
+    got = comparator.threshold(make_env(tmp_path), 16, 20.0, 12.6e6)
     assert got["mv"] == pytest.approx(thr * 1e3)
     assert got["kick_mv"] == pytest.approx(kick)
     assert got["power_mw"] == pytest.approx(1.8e-5 * VDD * 1e3)
@@ -40,35 +41,110 @@ def test_threshold_is_the_servos_average_with_the_larger_kick(tmp_path, monkeypa
 def test_threshold_refuses_a_servo_that_did_not_hold_or_a_failed_measure(tmp_path, monkeypatch, log):
     monkeypatch.setattr(common, "run_ngspice", lambda *a, **k: log)
     with pytest.raises(common.SimError):
-        comparator.threshold(make_env(tmp_path), 16)
+        comparator.threshold(make_env(tmp_path), 16, 0.0, 12.6e6)
+
+
+def rate_at(expr, t):
+    """The value of gain()'s nested (time < end ? rate : ...) expression at time t."""
+    for end, rate in re.findall(r"\(time < ([-+0-9.e]+) \? ([-+0-9.e]+) :", expr):
+        if t < float(end):
+            return float(rate)
+    return float(re.search(r": ([-+0-9.e]+)\)+$", expr).group(1))
 
 
 def test_servo_deck_steps_down_while_up_and_drives_both_sides_about_the_common_mode(tmp_path):
-    deck = comparator.servo_deck(make_env(tmp_path), -20.0, 16)
+    lead = 12.6e-9
+    deck = comparator.servo_deck(make_env(tmp_path), -20.0, 16, lead)
     assert "vcm cm 0 {vdd/2 + -2.000000e-02}" in deck
-    assert "Bp_0 sp_0 0 V = v(cm) + v(vd_0) / 2" in deck and "Bn_0 sn_0 0 V = v(cm) - v(vd_0) / 2" in deck
+    assert "Bp_0 sp_0 0 V = v(cm) + v(s_0) / 2" in deck and "Bn_0 sn_0 0 V = v(cm) - v(s_0) / 2" in deck
     assert "Rsp_0 sp_0 inp_0 {32k*rscale}" in deck and "Rsn_0 sn_0 inn_0 {32k*rscale}" in deck
     assert "X1 vdd 0 inp_0 inn_0 ck az up_0 cmp_sa" in deck
-    # the current out of vd is positive while up is high: vd falls when inp is above inn
-    assert "Bint_0 vd_0 0 I = " in deck and "tanh((v(up_0) - 0.35) * 100)" in deck
+    # the rate is positive while up is high, and the current out of vd is the rate: vd falls
+    # when inp is above inn
+    assert "Brt_0 rt_0 0 V = " in deck and "tanh((v(up_0) - 0.35) * 100)" in deck
+    assert f"Bint_0 vd_0 0 I = v(rt_0) / {comparator.RATE:g}" in deck
+    # the sources lead vd by the RC's time constant times vd's slope (-rt / RATE)
+    assert f"Bs_0 s_0 0 V = v(vd_0) - {lead / comparator.RATE:.6e} * v(rt_0)" in deck
+    assert ".ic v(x1.q)=0 v(x1.qb)=0.7" in deck
     t0, t1 = comparator.window(16)
-    assert t0 == pytest.approx(comparator.T_CK_RISE + (comparator.COARSE + 16) * comparator.T)
+    assert t0 == pytest.approx(comparator.T_CK_RISE + 16 * comparator.T)
+    assert t1 == pytest.approx(t0 + comparator.AVERAGE * comparator.T)
     assert f".meas tran thr AVG v(vd_0) FROM={t0:.6e} TO={t1:.6e}" in deck
-    assert f".tran {comparator.STEP} {t1:.6e}" in deck
+    assert f".tran {comparator.STEP} {t1:.6e} 0 {comparator.STEP_MAX}" in deck
+    assert f".tran {comparator.STEP} {t1:.6e} 0 {comparator.STEP}" in comparator.servo_deck(
+        make_env(tmp_path), 0.0, 16, lead, comparator.STEP)
 
 
-def test_gain_is_a_whole_step_a_cycle_in_each_gear():
-    g = comparator.gain(10, 0.4, 0.1)
-    assert f"{0.4e-3 / comparator.T:.6e}" in g and f"{0.1e-3 / comparator.T:.6e}" in g
-    assert f"{comparator.T_CK_RISE + 10 * comparator.T:.6e}" in g
+def test_lead_is_the_rc_time_constant_times_the_slope_in_volts():
+    # 0.8 mV a cycle: vd falls 0.2 V/us; 12.6 ns of lead puts the sources 2.52 mV below vd
+    rate = rate_at(comparator.gain(((3, 0.8),), 0.05), comparator.T_CK_RISE + 2 * comparator.T)
+    assert rate == pytest.approx(0.8e-3 / comparator.T * comparator.RATE)
+    assert 12.6e-9 / comparator.RATE * rate == pytest.approx(2.52e-3)
+
+
+def test_window_starts_after_the_gears_or_the_settling_whichever_is_later():
+    gears = ((3, 0.8), (3, 0.4), (2, 0.2), (2, 0.1))
+    for settle, cycles in ((5, 10), (14, 14)):
+        t0, t1 = comparator.window(settle, gears, 12)
+        assert t0 == pytest.approx(comparator.T_CK_RISE + cycles * comparator.T)
+        assert t1 - t0 == pytest.approx(12 * comparator.T)
+
+
+def test_gain_is_a_whole_step_a_cycle_in_each_gear_and_changes_between_decisions():
+    T, t_ck = comparator.T, comparator.T_CK_RISE
+    g = comparator.gain(((3, 0.8), (2, 0.2)), 0.05)
+    at = [rate_at(g, t_ck + k * T + T / 2) / comparator.RATE * T * 1e3 for k in range(-1, 7)]
+    assert at == pytest.approx([0, 0.8, 0.8, 0.8, 0.2, 0.2, 0.05, 0.05])
+    # no change of rate on ck's edges (the lead turns one into a step of the sources)
+    for k in range(7):
+        assert rate_at(g, t_ck + k * T - 1e-12) == rate_at(g, t_ck + k * T + 1e-12)
+    for bad in (((0, 0.8),), ((3, -0.1),), ()):
+        with pytest.raises(common.SimError):
+            comparator.gain(bad, 0.05)
 
 
 @pytest.mark.parametrize("pole,cycles", [(12.6e6, 16), (8.75e6, 23), (19.6e6, 11)])
 def test_settle_cycles_hold_five_time_constants(pole, cycles):
     assert comparator.settle_cycles(pole) == cycles
     assert comparator.settle_cycles(pole) * comparator.T >= 5 / (2 * math.pi * pole)
+    assert comparator.settle_cycles(pole, 3) == math.ceil(3 / (2 * math.pi * pole) / comparator.T)
+    assert comparator.tau(pole) == pytest.approx(1 / (2 * math.pi * pole))
     with pytest.raises(common.SimError):
         comparator.settle_cycles(0.0)
+    with pytest.raises(common.SimError):
+        comparator.tau(0.0)
+
+
+def test_run_servo_runs_again_at_the_fine_step_only_when_the_step_collapsed(tmp_path, monkeypatch):
+    steps = []
+
+    def run(deck, folder, name="run", allow=(), tstop=None):
+        steps.append(deck)
+        if deck == comparator.STEP_MAX:
+            raise common.SimError("ngspice run x.sp did not finish cleanly (exit 0): [' Timestep too small']")
+        return "ok"
+
+    monkeypatch.setattr(common, "run_ngspice", run)
+    assert comparator.run_servo(lambda step: step, tmp_path, "x") == "ok"
+    assert steps == [comparator.STEP_MAX, comparator.STEP]
+
+    def other(deck, folder, name="run", allow=(), tstop=None):
+        steps.append(deck)
+        raise common.SimError("measure(s) failed or missing: thr" if deck == comparator.STEP_MAX
+                              else "Timestep too small")
+
+    steps.clear()
+    monkeypatch.setattr(common, "run_ngspice", other)
+    with pytest.raises(common.SimError, match="thr"):
+        comparator.run_servo(lambda step: step, tmp_path, "x")
+    assert steps == [comparator.STEP_MAX]
+
+    def always(deck, folder, name="run", allow=(), tstop=None):
+        raise common.SimError("Timestep too small")
+
+    monkeypatch.setattr(common, "run_ngspice", always)
+    with pytest.raises(common.SimError):
+        comparator.run_servo(lambda step: step, tmp_path, "x")
 
 
 def test_threshold_as_a_phase_through_kpd():
@@ -176,9 +252,10 @@ def fake_parts(monkeypatch):
     values = {0.0: 0.12, -20.0: -0.05, 20.0: 0.21}
     monkeypatch.setattr(comparator, "pole_loss", lambda env: ran.append("ac") or (12.6e6, 0.032))
 
-    def threshold(env, settle, cm_mv=0.0):
+    def threshold(env, settle, cm_mv=0.0, pole=None):
         ran.append(f"thr{cm_mv:+g}")
-        assert settle == 16
+        # three of the AC run's time constants (12.6 ns) and the servo's lead on that same pole
+        assert settle == 10 and pole == 12.6e6
         return {"mv": values[cm_mv], "kick_mv": 0.004 + cm_mv * 1e-5, "kick_mean_mv": 0.0, "power_mw": 0.012}
 
     monkeypatch.setattr(comparator, "threshold", threshold)

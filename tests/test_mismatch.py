@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -471,25 +472,27 @@ def test_comparator_thresholds_found_in_decks_of_any_size(tmp_path, monkeypatch)
         # each copy's own servo on its own R_L sources, about VMID
         for s in re.findall(r"^Xc_(\d+) ", deck, re.M):
             assert re.search(rf"^Xc_{s} vdd 0 inp_{s} inn_{s} ck az up_{s} cmp_sa(_s{s})?$", deck, re.M)
-            assert f"Bp_{s} sp_{s} 0 V = v(vcm) + v(vd_{s}) / 2" in deck
+            assert f"Bp_{s} sp_{s} 0 V = v(vcm) + v(s_{s}) / 2" in deck
+            assert f"Bs_{s} s_{s} 0 V = v(vd_{s}) - {1 / (2 * math.pi * 12.6e6) / 1e-6:.6e} * v(rt_{s})" in deck
+            assert f"v(xc_{s}.q)=0" in deck
         assert "Vcm vcm 0 {vdd/2}" in deck and tstop is not None
         return servo_result(deck, trips)
 
     monkeypatch.setattr(mismatch.common, "run_ngspice", run)
     for size in (1, 4, 11):
         sizes.clear()
-        got = mismatch.cmp_offsets(Env(), list(range(1, 11)), size=size, settle=16)
+        got = mismatch.cmp_offsets(Env(), list(range(1, 11)), size=size, pole=12.6e6)
         assert got == pytest.approx([trips[s] for s in range(11)], abs=1e-12)
         assert max(sizes) == size and len(sizes) == -(-11 // size)
 
     monkeypatch.setattr(mismatch.common, "run_ngspice",
                         lambda deck, folder, name="run", allow=(), tstop=None: servo_result(deck, trips, {3: 0.6}))
     with pytest.raises(common.SimError, match="copy 3"):
-        mismatch.cmp_offsets(Env(), list(range(1, 11)), size=4, settle=16)
+        mismatch.cmp_offsets(Env(), list(range(1, 11)), size=4, pole=12.6e6)
     monkeypatch.setattr(mismatch.common, "run_ngspice",
                         lambda deck, folder, name="run", allow=(), tstop=None: servo_result(deck, trips).replace("thr5 =", "thr5x ="))
     with pytest.raises(common.SimError, match="thr5"):
-        mismatch.cmp_offsets(Env(), list(range(1, 11)), size=4, settle=16)
+        mismatch.cmp_offsets(Env(), list(range(1, 11)), size=4, pole=12.6e6)
 
 
 def test_divider_edges_from_decks_of_any_size(tmp_path, monkeypatch):

@@ -18,13 +18,21 @@ CM_ENDS_MV = (-20.0, 20.0)  # the detector's output common mode about VMID that 
 OVERDRIVE_MV = 10.0
 F_LOSS = 20e6       # the detector's Kpd is judged at the loop's bandwidth end
 
-# the servo: an ideal integrator steps the differential source by the decision each cycle,
-# COARSE_MV a cycle for COARSE cycles (+-3 mV of reach), then FINE_MV; read as its average over
-# AVERAGE cycles after five of the input RC's (R_s + R_L) C_s more (settle_cycles).  The limit
-# cycle about the threshold is +-0.1 mV at FINE_MV; a 40-cycle average read the same threshold
-# within 0.3 uV at tt
-COARSE, AVERAGE = 12, 24
-COARSE_MV, FINE_MV = 0.25, 0.05
+# the servo: an ideal integrator steps the differential source by the decision each cycle, in
+# gears from ck's first rise (cycles, mV a cycle; +-4.2 mV of reach), then FINE_MV; read as its
+# average over AVERAGE cycles once the gears are done and the input RC's time constants have
+# passed (settle_cycles).  The sources lead the integrator by the RC's own time constant, so the
+# filtered input follows the integrator without lag: the limit cycle is a step either side and the
+# gears can halve every few cycles (with the lag, a 0.05 mV step limit-cycled +-0.1 mV and the
+# servo needed 12 coarse cycles and five time constants)
+GEARS = ((3, 0.8), (3, 0.4), (2, 0.2), (2, 0.1))
+FINE_MV, AVERAGE = 0.05, 12
+SETTLE_TAUS = 3     # the kick's own drop on the RC builds from the start: 5 % of it left after 3 tau
+STEP_MAX = 3e-12    # largest time step (at 4 ps a tt deck stopped on ck's edge); a deck that stops
+                    # with 'timestep too small' runs again at STEP
+RATE = 1e-6         # the integrator's rate node in V/us, so that no node of the deck is far from volts
+T_GEAR = T / 4      # gears change 1 ns after ck rises, between the decision and az: the lead turns a
+                    # change of rate into a step of the sources, and one on ck's edge stopped the run
 
 
 def log(msg):
@@ -44,65 +52,100 @@ def mv_to_ps(mv):
     return mv * 1e-3 / KPD / (2 * math.pi * F_REF) * 1e12
 
 
-def settle_cycles(pole):
-    """Whole reference cycles that hold five of the input RC's time constants (pole in Hz)."""
+def settle_cycles(pole, taus=5):
+    """Whole reference cycles that hold `taus` of the input RC's time constants (pole in Hz)."""
     if not pole > 0:
         raise common.SimError(f"input pole {pole!r} Hz")
-    return math.ceil(5 / (2 * math.pi * pole) / T)
+    return math.ceil(taus / (2 * math.pi * pole) / T)
 
 
-def window(settle, coarse=COARSE, average=AVERAGE):
-    """Start and end of the servo's averaging window (s)."""
-    t0 = T_CK_RISE + (coarse + settle) * T
+def tau(pole):
+    """The input RC's time constant (s) from its pole (Hz)."""
+    if not pole > 0:
+        raise common.SimError(f"input pole {pole!r} Hz")
+    return 1 / (2 * math.pi * pole)
+
+
+def window(settle, gears=GEARS, average=AVERAGE):
+    """Start and end of the servo's averaging window (s): after the gears and `settle` cycles,
+    whichever ends later."""
+    t0 = T_CK_RISE + max(sum(c for c, _ in gears), settle) * T
     return t0, t0 + average * T
 
 
-def gain(coarse=COARSE, coarse_mv=COARSE_MV, fine_mv=FINE_MV):
-    """The integrator's current on 1 F (V/s at a whole decision): a held decision moves the
-    source by a whole step a cycle."""
-    t_fine = T_CK_RISE + coarse * T
-    return (f"(time < {T_CK_RISE:.4e} ? 0 : (time < {t_fine:.6e} ? {coarse_mv * 1e-3 / T:.6e} "
-            f": {fine_mv * 1e-3 / T:.6e}))")
+def gain(gears=GEARS, fine_mv=FINE_MV):
+    """The integrator's rate (V/us, RATE) at a whole decision, gear by gear: a held decision
+    moves the source by the gear's step a cycle."""
+    if not gears or any(c < 1 or not mv > 0 for c, mv in gears) or not fine_mv > 0:
+        raise common.SimError(f"servo gears {gears!r}, fine step {fine_mv!r} mV")
+    ends = np.cumsum([c for c, _ in gears]) * T + T_CK_RISE + T_GEAR
+    expr = f"{fine_mv * 1e-3 / T * RATE:.6e}"
+    for end, (_, mv) in reversed(list(zip(ends, gears))):
+        expr = f"(time < {end:.6e} ? {mv * 1e-3 / T * RATE:.6e} : {expr})"
+    return f"(time < {T_CK_RISE + T_GEAR:.6e} ? 0 : {expr})"
 
 
-def servo_unit(tag, vdd, cm, cell_line, servo_gain):
-    """One servoed comparator: its integrator vd_<tag> (down while up_<tag> = 1), two R_L
-    sources about node `cm` into inp_<tag> and inn_<tag>, the cell's X line (wired to those,
-    up_<tag>, ck and az), and kick_<tag>, the differential drop on R_L (the kick at the
-    detector's outputs)."""
+def servo_unit(tag, vdd, cm, cell_line, servo_gain, lead):
+    """One servoed comparator: its integrator vd_<tag> (down at rate rt_<tag> while up_<tag> = 1),
+    two R_L sources about node `cm` into inp_<tag> and inn_<tag> that lead vd by `lead` (s, the
+    input RC's time constant) times its slope, the cell's X line (wired to those, up_<tag>, ck
+    and az), and kick_<tag>, the differential drop on R_L (the kick at the detector's outputs;
+    it also carries the lead's own current, R_L / (R_s + R_L) times the lead, a step of about
+    0.007 mV either way at the fine step at tt)."""
     return [f"Cint_{tag} vd_{tag} 0 1", f"Rint_{tag} vd_{tag} 0 1e12",
-            f"Bint_{tag} vd_{tag} 0 I = {servo_gain} * tanh((v(up_{tag}) - {vdd / 2:.6g}) * 100)",
-            f"Bp_{tag} sp_{tag} 0 V = v({cm}) + v(vd_{tag}) / 2",
-            f"Bn_{tag} sn_{tag} 0 V = v({cm}) - v(vd_{tag}) / 2",
+            f"Brt_{tag} rt_{tag} 0 V = {servo_gain} * tanh((v(up_{tag}) - {vdd / 2:.6g}) * 100)",
+            f"Bint_{tag} vd_{tag} 0 I = v(rt_{tag}) / {RATE:g}",
+            f"Bs_{tag} s_{tag} 0 V = v(vd_{tag}) - {lead / RATE:.6e} * v(rt_{tag})",
+            f"Bp_{tag} sp_{tag} 0 V = v({cm}) + v(s_{tag}) / 2",
+            f"Bn_{tag} sn_{tag} 0 V = v({cm}) - v(s_{tag}) / 2",
             f"Rsp_{tag} sp_{tag} inp_{tag} {{32k*rscale}}", f"Rsn_{tag} sn_{tag} inn_{tag} {{32k*rscale}}",
             cell_line,
             f"Bkick_{tag} kick_{tag} 0 V = v(inp_{tag}) - v(sp_{tag}) - v(inn_{tag}) + v(sn_{tag})"]
 
 
-def servo_deck(env, cm_mv, settle):
+def servo_deck(env, cm_mv, settle, lead, step=STEP_MAX):
     """The comparator from two R_L sources about VMID + cm_mv, the differential source stepped
-    by the decision each cycle."""
+    by the decision each cycle; its latch starts reset."""
     t0, t1 = window(settle)
     w = f"FROM={t0:.6e} TO={t1:.6e}"
     body = ["vcm cm 0 {vdd/2 + " + f"{cm_mv * 1e-3:.6e}" + "}"]
-    body += servo_unit(0, env.vdd, "cm", "X1 vdd 0 inp_0 inn_0 ck az up_0 cmp_sa", gain())
+    body += servo_unit(0, env.vdd, "cm", "X1 vdd 0 inp_0 inn_0 ck az up_0 cmp_sa", gain(), lead)
     body += [f".meas tran thr AVG v(vd_0) {w}", f".meas tran vdmax MAX v(vd_0) {w}",
              f".meas tran vdmin MIN v(vd_0) {w}", f".meas tran upmax MAX v(up_0) {w}",
              f".meas tran upmin MIN v(up_0) {w}", f".meas tran kmax MAX v(kick_0) {w}",
              f".meas tran kmin MIN v(kick_0) {w}", f".meas tran kavg AVG v(kick_0) {w}",
-             f".meas tran iavg AVG i(vdd) {w}"]
+             f".meas tran iavg AVG i(vdd) {w}", latch_reset(["x1"], env.vdd)]
     return (common.deck_head(env, f"cmp_sa threshold at VMID {cm_mv:+g} mV")
             + ".option method=trap\n" + "vdd vdd 0 {vdd}\n" + clocks() + "\n".join(body)
-            + f"\n.tran {STEP} {t1:.6e} 0 {STEP}\n.end\n")
+            + f"\n.tran {STEP} {t1:.6e} 0 {step}\n.end\n")
 
 
-def threshold(env, settle, cm_mv=0.0):
+def latch_reset(instances, vdd):
+    """An .ic that starts each instance's SR latch reset (up = 0), not at its metastable point."""
+    return ".ic " + " ".join(f"v({x}.q)=0 v({x}.qb)={vdd:.6g}" for x in instances)
+
+
+def run_servo(make, folder, name, tstop=None):
+    """Run the deck make(step) at STEP_MAX; when it stops with 'timestep too small' (the decision
+    at ff did at 5 ps), once more at STEP.  Returns the log."""
+    try:
+        return common.run_ngspice(make(STEP_MAX), folder, name, tstop=tstop)
+    except common.SimError as e:
+        if "timestep too small" not in str(e).lower():
+            raise
+        log(f"{name}: timestep too small at {STEP_MAX * 1e12:g} ps, run again at {STEP * 1e12:g} ps")
+        return common.run_ngspice(make(STEP), folder, name, tstop=tstop)
+
+
+def threshold(env, settle, cm_mv=0.0, pole=None):
     """The differential source voltage (mV, inp side high) where the decisions turn, at a
     common mode of VMID + cm_mv: offset, net kick and sampled ripple together; with the kick
-    at the detector's outputs (largest |excursion|, mean; mV) and the power (mW)."""
-    deck = servo_deck(env, cm_mv, settle)
+    at the detector's outputs (largest |excursion|, mean; mV) and the power (mW).  pole: the
+    input RC's (Hz; its AC run when None), whose time constant the sources lead by."""
+    if pole is None:
+        pole, _ = pole_loss(env)
     name = f"threshold_cm{cm_mv:+g}".replace("+", "p").replace("-", "m")
-    lg = common.run_ngspice(deck, env.dir, name)
+    lg = run_servo(lambda step: servo_deck(env, cm_mv, settle, tau(pole), step), env.dir, name)
     thr, vmax, vmin, upmax, upmin, kmax, kmin, kavg, iavg = common.need(
         common.parse_meas(lg), "thr", "vdmax", "vdmin", "upmax", "upmin", "kmax", "kmin", "kavg", "iavg")
     return judge(env, cm_mv, thr, vmax, vmin, upmax, upmin, kmax, kmin, kavg, iavg)
@@ -227,9 +270,9 @@ def main(env, args):
                                      ("threshold", at_thr)) if run))
     # the servo settles for five of the input RC's time constants at this corner
     pole, loss = pole_loss(env)
-    settle = settle_cycles(pole)
-    runs = ([lambda: threshold(env, settle, 0.0)] if at_thr else []) + \
-        ([lambda: threshold(env, settle, CM_ENDS_MV[0]), lambda: threshold(env, settle, CM_ENDS_MV[1])]
+    settle = settle_cycles(pole, SETTLE_TAUS)
+    runs = ([lambda: threshold(env, settle, 0.0, pole)] if at_thr else []) + \
+        ([lambda: threshold(env, settle, CM_ENDS_MV[0], pole), lambda: threshold(env, settle, CM_ENDS_MV[1], pole)]
          if at_own else [])
     got = common.side_by_side(runs, limit=2)
     mid = got.pop(0) if at_thr else None

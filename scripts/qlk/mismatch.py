@@ -578,58 +578,56 @@ def rebase(decks):
 
 
 # the comparator's threshold referred to the detector's balance, one servo a copy (the comparator
-# bench's): the differential source of two R_L sources stepped by the copy's decision each cycle,
-# CMP_COARSE_MV a cycle for CMP_COARSE cycles (+-4 mV of reach), then CMP_FINE_MV for five of the
-# input RC's time constants and CMP_AVERAGE cycles more, read as its average there
-CMP_COARSE, CMP_COARSE_MV = 10, 0.4
-CMP_FINE_MV = 0.1        # the limit cycle spans a few steps (the RC's lag), its average a fraction of one
-CMP_AVERAGE = 16
+# bench's servo, its gears and its lead on the input RC): read as the integrator's average over
+# comparator.AVERAGE cycles after the gears and SETTLE_TAUS of the RC's time constants
 CMP_A_DECK = 8           # copies a deck, the decks side by side: each copy has its own servo
 
 
-def cmp_unit(text, s, servo_gain, vdd):
+def cmp_unit(text, s, servo_gain, vdd, lead):
     """One servoed comparator copy (0: nominal) about VMID (vcm)."""
     from . import comparator
     line = instance(text, f"c_{s}", "cmp_sa", {"vdd": "vdd", "vss": "0", "inp": f"inp_{s}", "inn": f"inn_{s}",
                                                 "ck": "ck", "az": "az", "up": f"up_{s}"},
                     f"cmp_sa{suffix(s)}" if s else "cmp_sa")
-    return comparator.servo_unit(s, vdd, "vcm", line, servo_gain)
+    return comparator.servo_unit(s, vdd, "vcm", line, servo_gain, lead)
 
 
-def cmp_deck(env, seeds, settle):
-    """Each copy's servo over the whole run, its source averaged over the window."""
+def cmp_deck(env, seeds, settle, lead, step):
+    """Each copy's servo over the whole run, its integrator averaged over the window."""
     from . import comparator
     text = env.netlist_text
-    servo_gain = comparator.gain(CMP_COARSE, CMP_COARSE_MV, CMP_FINE_MV)
-    t0, t1 = comparator.window(settle, CMP_COARSE, CMP_AVERAGE)
+    servo_gain = comparator.gain()
+    t0, t1 = comparator.window(settle)
     w = f"FROM={t0:.6e} TO={t1:.6e}"
     lines = [common.deck_head(env, "mismatch: comparator thresholds").rstrip(),
              copies(text, "cmp_sa", [s for s in seeds if s]), "Vdd vdd 0 {vdd}", "Vcm vcm 0 {vdd/2}",
              comparator.clocks().rstrip()]
     for s in seeds:
-        lines += cmp_unit(text, s, servo_gain, env.vdd)
+        lines += cmp_unit(text, s, servo_gain, env.vdd, lead)
         lines += [f".meas tran thr{s} AVG v(vd_{s}) {w}", f".meas tran vmax{s} MAX v(vd_{s}) {w}",
                   f".meas tran vmin{s} MIN v(vd_{s}) {w}", f".meas tran umax{s} MAX v(up_{s}) {w}",
                   f".meas tran umin{s} MIN v(up_{s}) {w}"]
-    lines += [".option method=trap", ".control", f"tran {comparator.STEP:g} {t1:.6e} 0 {comparator.STEP:g}",
+    lines += [comparator.latch_reset([f"xc_{s}" for s in seeds], env.vdd),
+              ".option method=trap", ".control", f"tran {comparator.STEP:g} {t1:.6e} 0 {step:g}",
               common.END_MARK, "rusage", ".endc", ".end", ""]
     return "\n".join(lines), t1
 
 
-def cmp_offsets(env, seeds, size=None, settle=None):
+def cmp_offsets(env, seeds, size=None, pole=None):
     """Threshold (V, inp - inn of the sources where the decisions turn, referred to the detector's
     balance) of the nominal comparator and each seed's copy, `size` (CMP_A_DECK) copies a deck,
-    the decks side by side.  settle: cycles for five of the input RC's time constants (from the
-    nominal's AC run when None)."""
+    the decks side by side.  pole: the input RC's (Hz; the nominal's AC run when None)."""
     from . import comparator
     seeds = [0] + list(seeds)
-    if settle is None:
+    if pole is None:
         pole, _ = comparator.pole_loss(_in(env, "mismatch_cmp"))
-        settle = comparator.settle_cycles(pole)
+    settle = comparator.settle_cycles(pole, comparator.SETTLE_TAUS)
+    lead = comparator.tau(pole)
 
     def run(n, group):
-        deck, t1 = cmp_deck(env, group, settle)
-        m = common.parse_meas(common.run_ngspice(deck, Path(env.dir) / "mismatch_cmp", f"deck{n}", tstop=t1))
+        t1 = comparator.window(settle)[1]
+        m = common.parse_meas(comparator.run_servo(lambda step: cmp_deck(env, group, settle, lead, step)[0],
+                                                   Path(env.dir) / "mismatch_cmp", f"deck{n}", tstop=t1))
         out = {}
         for s in group:
             thr, vmax, vmin, umax, umin = common.need(m, f"thr{s}", f"vmax{s}", f"vmin{s}", f"umax{s}", f"umin{s}")
@@ -637,7 +635,7 @@ def cmp_offsets(env, seeds, size=None, settle=None):
             if umax < 0.9 * env.vdd or umin > 0.1 * env.vdd:
                 raise common.SimError(f"comparator copy {s}: up from {umin:.3f} to {umax:.3f} V in the window, "
                                       "the servo did not reach the threshold")
-            if vmax - vmin > 20 * CMP_FINE_MV * 1e-3:
+            if vmax - vmin > 20 * comparator.FINE_MV * 1e-3:
                 raise common.SimError(f"comparator copy {s}: the source swings {(vmax - vmin) * 1e3:.3f} mV in "
                                       "the window, not a limit cycle about one threshold")
             out[s] = thr
