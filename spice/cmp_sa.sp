@@ -61,12 +61,13 @@ Nsp0p vcm azb gp vdd pmos_lvt nfin=1 $ complementary half
 Nsn0n vcm az  gn vss nmos_lvt nfin=1 $ zero gate, inn side
 Nsn0p vcm azb gn vdd pmos_lvt nfin=1 $ complementary half
 
-* preamp, two equal stages: each about 8.7 uA (6 uW), gain about 5: 4-fin pair in moderate
-* inversion (gm/I high), 50 k loads drop 0.22 V, tail gated by vh. Two stages (gain ~22 with the
+* preamp, two stages: each about 8.7 uA (6 uW), gain about 5: pairs in moderate inversion
+* (gm/I high), 50 k loads drop 0.22 V, tail gated by vh. Two stages (gain ~22 with the
 * couplings) divide the StrongARM's mismatch offset, about 17 mV sigma, to under 1 mV; a single
-* stage left 3.5 mV sigma (design note).
-Npa1 pn gp ps vss nmos_lvt nfin=4 $ stage 1 input pair, 4 fins for gm and matching
-Npa2 pp gn ps vss nmos_lvt nfin=4 $ stage 1 input pair
+* stage left 3.5 mV sigma (design note). Stage 1's pair has 8 fins: the threshold's sigma over
+* 30 seeds fell from 1.10 to 0.96 mV (4 fins), the comparator's share from 3.34 to 2.91 ps.
+Npa1 pn gp ps vss nmos_lvt nfin=8 $ stage 1 input pair, 8 fins: its mismatch sets the threshold
+Npa2 pp gn ps vss nmos_lvt nfin=8 $ stage 1 input pair
 Npat ps vh vss vss nmos_lvt nfin=2 $ stage 1 tail, ~9 uA at Vgs = vdd/2
 Rla  vdd pn {50k*rscale}
 Rlb  vdd pp {50k*rscale}
@@ -78,7 +79,7 @@ Cc1b pn mn {5f*cscale}
 Nr1a mp az vh vss nmos_lvt nfin=1 $ reset switch, 1 fin: 5 fF to settle in << 2 ns
 Nr1b mn az vh vss nmos_lvt nfin=1 $ reset switch
 
-Nqa1 qn mp qs vss nmos_lvt nfin=4 $ stage 2 input pair, same as stage 1
+Nqa1 qn mp qs vss nmos_lvt nfin=4 $ stage 2 input pair, 4 fins for gm and matching
 Nqa2 qp mn qs vss nmos_lvt nfin=4 $ stage 2 input pair
 Nqat qs vh vss vss nmos_lvt nfin=2 $ stage 2 tail
 Rlc  vdd qn {50k*rscale}
