@@ -48,6 +48,7 @@ module qlk_integ #(
     logic          reversal;
     logic          take;
     logic [15:0]   step;
+    logic [4:0]    back;            // twice the steps to go back at a turn on levels 0 and 1
     logic [16:0]   sum;
     logic [12:0]   sigma_sum;
     logic          carry;
@@ -71,6 +72,7 @@ module qlk_integ #(
         reversal    = known && (down != last_down);
         take        = 1'b0;
         step        = 16'h0100 >> level_q;
+        back        = '0;
         sum         = '0;
 
         if (load) begin
@@ -95,9 +97,14 @@ module qlk_integ #(
                 if (level_q < 4'd8) level_n = level_q + 1'b1;
                 if (level_q < 4'd2) begin
                     // stepping every second cycle, the code has overshot by about WAIT / 2 steps
-                    // when the decision turns: go back that far, then hold while the loop settles
-                    take    = wait_cycles != 4'd0;
-                    step    = ((16'h0100 >> level_q) * 16'(wait_cycles)) >> 1;
+                    // when the decision turns: go back that far, but never further than the steps
+                    // taken since the last turn (none when it turns at the end of a hold), then
+                    // hold while the loop settles. The sign after the hold starts a new walk:
+                    // a turn there, with no step taken at this level, does not count as one
+                    back    = 32'(run) * 2 < 32'(wait_cycles) ? 5'(run) * 5'd2 : 5'(wait_cycles);
+                    known_n = 1'b0;
+                    take    = back != '0;
+                    step    = ((16'h0100 >> level_q) * 16'(back)) >> 1;
                     timer_n = TW'(HOLD);
                 end else begin
                     take    = 1'b1;
