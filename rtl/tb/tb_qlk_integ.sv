@@ -219,6 +219,26 @@ module tb_qlk_integ;
         check(code == 8'd0 && frac == 8'd0 && clamp_lo && !clamp_hi && fine == 8'd0, "clamp_low",
               $sformatf("code %0d.%0d fine %0d clamp_lo %0d", code, frac, fine, clamp_lo));
 
+        // a turn one step after the last goes back that step only, not WAIT / 2 steps
+        up = 1'b0;
+        en = 1'b1;
+        wait_cycles = 4'd8;
+        preset(8'd100, 4'd0);
+        tick(1);
+        held = acc_value();
+        up = 1'b1;
+        tick(3);
+        check(held == 101.0 && acc_value() == 100.0 && level == 4'd1, "reversal_back_bounded",
+              $sformatf("one step to %.3f, then %.3f at level %0d after the turn (expect 101, 100 at level 1)",
+                        held, acc_value(), level));
+
+        // the sign after the hold starts a new walk at the same level: a turn there takes no
+        // level and no step back, it steps the new way every second cycle
+        up = 1'b0;
+        tick(24);
+        check(level == 4'd1 && acc_value() == 102.5, "hold_turn_walks",
+              $sformatf("level %0d, code %.3f 25 cycles after the turn (expect level 1, 102.5: five half steps after the 16-cycle hold)", level, acc_value()));
+
         // en low holds everything
         en = 1'b0;
         up = 1'b0;
