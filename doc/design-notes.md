@@ -2160,3 +2160,72 @@ after at that corner; the whole run's before and after is in the README.
     after the dip, and its counts and signs are right at every point, so no figure is known to
     move; whether the dip is the OTA's enable, the park switch's charge or the check run's
     4-cycle bias settle was not examined.
+
+## Static phase error under mismatch: the comparator on the detector, held common modes
+
+Issue 14. The figures below are working runs on one bench at one corner (named with their
+folders' commits); the clean-clone run named in the README gives the sign-off figures.
+
+81. **The OTA's offset was the static phase error (DR-34).** The comparator nulled VCTRL − VREF_LF,
+    the OTA's output current, so in lock the OTA's input sat at its own offset: 36.5 ps of the
+    92.9 ps at tt. Fix: `cmp_sa` takes qspd's `outp` and `outn` (ports `inp inn`) through 750 kohm
+    and 16 fF a side; with R_L that is a pole of 12.59 / 8.75 / 19.61 MHz at tt / ss / ff and takes
+    3.21 / 3.72 / 2.37 % off the detector's Kpd at 20 MHz (AC runs from two 32 kohm sources). It
+    zeroes on its inputs' own common mode (2 × 10 Mohm across them), so the zeroing draws no
+    differential charge at the balance; the tails and the interstage resets hang on a half-supply
+    divider of the cell's own. VREF_LF stays the park level of VCTRL. Mismatch bench at tt
+    (c3c417a): the seeds' OTAs moved the detector's balance by 0.18 µV at most (OTA share
+    0.00024 ps), and VCTRL's shift G·Vos is 24.2 mV at |mean| + 3σ (G 0.57 to 0.66), inside the
+    OTA's ±0.19 V.
+82. **A 600 kohm input resistor took 4.8 % off Kpd at ss.** With the pole held inside 8 to 20 MHz
+    over R·C's 0.64 to 1.44, the nominal pole must sit near 12.5 MHz, and the RC's load at 20 MHz
+    is largest at ss. 600 k with 20 fF: 4.21 / 4.83 / 3.17 % (tt / ss / ff). Fix: 750 k (23 R_L)
+    with 16 fF.
+83. **The StrongARM's kick moved the threshold through R_s + R_L.** The sample gates stayed closed
+    from az falling to az rising, through the decision: the kick went back into the input RC and
+    its return at precharge into the common-mode node, a net differential charge each cycle, which
+    moves the null by ΔQ·f·(R_s + R_L) (DR-45). Seed 3 at tt: first-decision threshold +0.21 mV,
+    servo threshold −1.74 mV. Fix: the sample gates close only while az and ck are both low, and the
+    StrongARM fires two inverters after ck, so the preamp's input floats through the decision; the
+    same seed then reads +0.55 / +0.46 mV.
+84. **The threshold is measured, not the offset alone (DR-45).** The comparator bench drives the
+    cell from two 32 kohm sources through its own R and C and servoes the differential source on
+    the decisions; offset, net kick and sampled ripple are in the one figure. The first servo drove
+    through the RC's lag and limit-cycled several steps wide: 42 cycles at a 2 ps step, 1,970 s of
+    CPU for the mismatch bench's 31 copies at tt. Fix: the sources lead the integrator by the RC's
+    time constant (from the AC run's pole), the step halves in gears from 0.8 to 0.05 mV, three
+    time constants and 12 averaged cycles, a 3 ps ceiling with a 2 ps rerun of a deck that stops:
+    517 s, each seed within 0.057 mV of the long run. 4, 10 and 20 ps ceilings stopped the decks at
+    the decision; gear integration at 4 ps moved two seeds by 0.1 mV.
+85. **The comparator's share: three recorded attempts (row `cmp_share`, 3 ps).** With the 4-fin
+    preamp pair: σ 1.106 mV, 3.33 ps at tt. A fit of σ² against R_s + R_L (750 k / 16 fF, 600 k /
+    20 fF, 375 k / 32 fF at one pole) puts 1.04 mV in a static offset and 0.37 mV in the charge
+    through the RC, so no R and C alone meets 3 ps. Attempt 1, 600 k / 20 fF: 3.28 ps (Kpd loss
+    3.91 % at tt), not kept. Attempt 2, 1 fF hold capacitors on the preamp's gates: 3.93 ps (a
+    switched-capacitor load on the input RC), not kept. Attempt 3, stage 1's pair at 8 fins:
+    σ 0.956 mV, 2.915 ps (13830a0), kept; pole and Kpd loss unchanged, power 0.0137 mW.
+86. **qspd's output common mode held (DR-44).** Two 1.6 Mohm resistors sense (outp + outn)/2 (R_L
+    raised to 32.65 k so the differential load stays 32 k); a 96-fin PMOS pair on about 0.55 µA
+    from an 8-high stack of one-fin devices at vbp compares it with VMID, a degenerated 16-fin
+    NMOS mirror turns it single-ended, and its output `vtn` on 10 pF is the gate of the NMOS tail,
+    now two 32-fin devices in series. Trials: a one-fin amplifier tail (5 µA) put the loop's unity
+    gain at 15 MHz beside the PLL's 18 MHz; a 4-fin tail needed `vtn` near 0.34 V, which the pair
+    could not reach at 100 °C (loop gain 0.1 at ss, 0 at ff); a single 16-fin tail in weak
+    inversion shunted R_L (Kpd 0.599 V/rad). Landed: loop gain 59 to 171, unity gain 0.40 to
+    1.37 MHz, 89° margin; common mode 0.71 / 1.20 / 0.61 mV off VMID at tt / ss / ff; the detector's
+    rows all met (det_ripple_2f −48.1 / −44.9 / −49.0 dB, better at ss and ff than before). Spread
+    in a scratch deck of 30 seeds on ideal pulses: |mean| + 3σ 17.95 mV at tt, 17.50 mV at ff.
+    While placing the loop the two C_D lines were cut from the file for two intermediate runs
+    (Kpd 0.613); seen in the fault patch's diff and restored before the runs reported. The planted
+    fault `qspd_path_off` was made again on the new cell (the NMOS tail's upper device off).
+87. **The mismatch bench started every pulse low.** With all eight detector inputs at 0 V at the
+    operating point the NMOS path is off and qspd's new common-mode loop starts at its rail, which
+    its time constant of 40 to 100 cycles cannot leave in the bench's two-cycle chains. Fix: each
+    source starts where its periodic waveform is (complements high), so every copy's operating
+    point is its own switching state (9598f20, `test_pulses_start_each_signal_where_its_periodic_waveform_is`).
+88. **The loop deck started qspd's tail gate at 0 V.** The loop bench at ss, N = 28 with the new
+    detector (9598f20) locked its settling run only slowly (VCTRL − VREF_LF at most 10 mV, the
+    phase walking 4 to 5 ps a cycle at level 5 to 6) and its check run moved VCTRL 3.2 mV: not
+    locked. `vtn` charges its 10 pF from about 0.5 µA for microseconds, with the NMOS path off and
+    the outputs pulled high. Fix: the loop's start presets `vtn` from a qspd held in a switching
+    state in the bias deck (0.259 / 0.269 / 0.271 V at ss / tt / ff; 23fbc7a).
