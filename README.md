@@ -29,7 +29,7 @@ What is still open is listed in `signoff/pending`, each row with its reason.
  ref_ppf (CR: I, RC: Q, ref/2: late) --> ref_buf x3 --> REF_I/Ib, REF_Q/Qb ------------------+
                                           | REF_I (REF_CK), REF_L (REF_CK_LATE)                 |
                                           v                                                     v
-            +--------------- logic <------ cmp_sa (auto-zeroed; VCTRL vs VREF_LF)       qspd <-- DIV_I/Ib, DIV_Q/Qb
+            +--------------- logic <------ cmp_sa (auto-zeroed; RC from qspd outp/outn)  qspd <-- DIV_I/Ib, DIV_Q/Qb
             | t[14:0] coarse  (SV)  <-- DIV_I, DIV_Q (quadrant count)  ^                   |              ^
             | f[7:0] fine     ota_en, park, gsel, ring_en, div_en     |    ota + loop_filter (VREF_LF)    |
             v                                                         |                    | VCTRL        |
@@ -95,7 +95,7 @@ wide; unused bits read as 0 and ignore writes.
 | 1 | search | running | off | parked |
 | 2 | tracking | running | on | free |
 | 3 | standby | gated | off | parked |
-| 4 | wake check | running | off | parked |
+| 4 | wake check | running | on | free |
 | 5 | calibration failed | running | off | parked |
 
 - **lock** is set when the step level is 5 (1/32 LSB) or finer and the last full count window,
@@ -123,9 +123,12 @@ fine code again (at most twice). Tracking then starts at 1 LSB with the OTA on. 
 with the fine code outside 72 to 183, or when the fine code clamps, the coarse code moves one
 band toward it and the fine search runs again.
 
-Standby keeps the codes and the step level. At wake the ring runs with VCTRL parked while
-quadrant counts over 16 cycles are read. The first window that counts ends the check and
-tracking restarts at 1 LSB; four clean windows resume the held level. A band search that was
+Standby keeps the codes and the step level; VCTRL is parked only there. At wake the OTA turns on
+with VCTRL free (so VCTRL returns to its lock level, G·Vos off VREF_LF, and the count does not read
+the OTA's offset as drift, DR-46), and after the 16-cycle pull-in quadrant counts over 16 cycles are
+read. The first window that counts, or a window after the first in which the comparator gave one
+sign only (a drift inside the analog range), ends the check and tracking restarts at 1 LSB; four
+clean windows resume the held level and hand their clean count to the lock detector. A band search that was
 needed at standby (a channel write, or standby entered during a search) runs first.
 
 While tracking, a window that counts at level 2 or finer restarts the step at 1 LSB. Three
