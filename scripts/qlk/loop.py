@@ -27,8 +27,10 @@ TREF = 1 / FREF
 RESET_CYCLES = 2        # rst_n released mid-cycle after these
 BIAS_CYCLES = 8         # the logic's bias settle: the five register writes land in it
 RUN_CYCLES = 70         # after the release; at ss the pull-in alone takes about 25
-SETTLE_CYCLES = 130     # the settling run: the step level reached 8 at cycle 63 at tt, 93 at ss (N = 28),
-                        # and the lock test judges the last 32 cycles at one level
+SETTLE_CYCLES = 150     # the settling run: the step level reached 8 at cycle 63 at tt, 93 at ss (N = 28),
+                        # and the lock test judges the last 32 cycles at one level; with the comparator
+                        # behind the detector's RC (8.75 MHz at ss) ss, N = 28 reached 8 at cycle 105
+                        # and 130 cycles left level 7 in the window (design notes item 89)
 CHECK_CYCLES = 10       # the check run's reference cycles, from the first with a DIV_I edge
 # The settling run's step ceiling.  ngspice's charge tolerance chgtol, 1e-14 C, is a hundred times
 # a fin's gate charge, so the devices' charges never cut the step: it followed the ceiling alone,
