@@ -365,16 +365,23 @@ Findings
      - serious
      - The comparator senses the detector's differential output through an isolating RC, so
        that the OTA's offset moves VCTRL and not the phase.
-     - Not built: the comparator still senses VCTRL against VREF_LF. ``mismatch`` rows
-       ``phase_error_mismatch`` and ``ota_offset`` stay unmet and listed in ``signoff/pending``.
-     - open
+     - ``cmp_sa`` senses qspd's ``outp`` and ``outn`` through 750 kohm and 16 fF a side
+       (*meiri-quadlock: design notes*, item 81). The ``mismatch`` bench prints the OTA's share as
+       the detector's balance moved by the seeds' OTAs (0.0003 ps at tt in a working run) and
+       ``vctrl_shift_3sigma_mv`` (G·Vos, 24 mV); the ``comparator`` bench's ``cmp_threshold`` rows
+       at both temperature ends and at VMID ± 20 mV take the place of ``cmp_vref_gap``.
+       ``ota_offset`` stays unmet and ``phase_error_mismatch`` unmet for the reference share, both
+       listed in ``signoff/pending``.
+     - guarded
    * - DR-35 ref_buf's squaring stage turned threshold mismatch into edge shift
      - Stage 2's trip-point mismatch on x1's 0.25 mV/ps slope moves each REF edge about 20 ps σ:
        72.5 ps of the 92.9 ps.
      - serious
      - A slow duty loop in each buffer nulling the averaged out − outb into stage 2's bias.
-     - Not built. The ``mismatch`` bench prints the reference share; ``phase_error_mismatch`` is
-       listed unmet.
+     - A duty loop in each buffer was built on a branch and not merged: it cut the reference share
+       from 72.6 to 17.8 ps at tt but moved ``ref_iq_error`` to −5.6 ps at ff, 0 °C and did not
+       settle at ss in the bench's cycles (*meiri-quadlock: design notes*, item 92). The
+       ``mismatch`` bench prints the reference share; ``phase_error_mismatch`` is listed unmet.
      - open
    * - DR-36 The model was better damped than the transistors
      - After the 190 ps step the settling run overshoots 6.0 / 1.3 / 8.8 / 9.4 % of the step, the
@@ -446,27 +453,36 @@ Findings
        −3.8 / +4.4 ps self-biased.
      - serious
      - A slow duty loop per buffer, or stage 2 at about six times its fins.
-     - Not built (as DR-35).
+     - Not merged (as DR-35); the duty-loop trial's figures are in *meiri-quadlock: design
+       notes*, item 92.
      - open
    * - DR-44 The detector's output common mode follows its tails' mismatch
      - 1σ on each qspd tail moves the output common mode by 53 to 79 mV.
      - serious
      - A slow common-mode loop on the NMOS tail; the comparator zeroed at its inputs' common mode.
-     - Not built; no common-mode spread row yet.
-     - open
+     - qspd's common-mode loop on its NMOS tail (*meiri-quadlock: design notes*, item 86); the
+       ``mismatch`` bench's ``det_cm_spread`` row (≤ 20 mV, 18.05 mV at tt in a working run) and
+       the comparator's threshold rows at VMID ± 20 mV; ``cmp_sa`` zeroes on its inputs' own common
+       mode.
+     - guarded
    * - DR-45 A kickback row at the detector's outputs let the comparator's null move 13× further
      - A 0.2 mV limit at outp − outn admits 2.7 ps through the comparator's series R.
      - serious
      - The threshold measured through the real R and C from two 32 kohm sources.
-     - Not built (goes with DR-34).
-     - open
+     - The ``comparator`` bench servoes two 32 kohm sources through the cell's own R and C
+       (``cmp_threshold`` rows), and the ``mismatch`` bench's ``cmp_share`` row holds the threshold
+       at 3σ as a phase to 3 ps (three attempts, *meiri-quadlock: design notes*, item 85).
+     - guarded
    * - DR-46 A parked wake count reads the OTA's offset as drift
      - With a 3σ OTA offset at ff a 64-cycle parked count reads about one quadrant, restarting the
        ladder at 1 LSB.
      - serious
      - Park only in standby; at wake the OTA runs with VCTRL free.
-     - Not built; the model's standby cases carry no OTA offset yet.
-     - open
+     - The sequencer parks VCTRL only in standby; the wake check runs with the OTA on and reads
+       the comparator as well as the count (*meiri-quadlock: design notes*, items 90 and 91). The
+       model bench's relock row is the worse of ±42.6 mV of OTA offset (``relock_us_vos_pos``,
+       ``relock_us_vos_neg``); the logic bench's wake cases run at both signs.
+     - guarded
    * - DR-47 The loop bench's length
      - At the 3 ps ceiling from the 1/16 LSB preset, ss reaches level 8 at cycle 93, so the
        window needs about 125 cycles.

@@ -2229,3 +2229,22 @@ folders' commits); the clean-clone run named in the README gives the sign-off fi
     locked. `vtn` charges its 10 pF from about 0.5 µA for microseconds, with the NMOS path off and
     the outputs pulled high. Fix: the loop's start presets `vtn` from a qspd held in a switching
     state in the bias deck (0.259 / 0.269 / 0.271 V at ss / tt / ff; 23fbc7a).
+89. **The settling run's 130 cycles left level 7 in the lock test's window at ss, N = 28.** Behind
+    the comparator's input RC (8.75 MHz at ss) the step level reached 7 at cycle 93 and 8 at cycle
+    105 (93 before, with the comparator on VCTRL): the 32-cycle window held levels 7 and 8, spread
+    6.22 ps, not locked (working run of 23fbc7a). Fix: 150 cycles.
+90. **A parked wake count read the OTA's offset as drift (DR-46).** With the integral path on the
+    detector, VCTRL sits G·Vos off VREF_LF in lock (±25 to ±29 mV at tt for 42.6 mV); parked during
+    the wake count it either added to the 25 °C drift (a count: restart at 1 LSB) or cancelled it (a
+    clean count: resume on a drifted ring). The landed logic with the new model relocked in 0.71 to
+    5.98 µs at tt, 0.63 to 6.6 µs at ss, 0.64 to 2.68 µs at ff. Fix: VCTRL is parked only in
+    standby; at wake the OTA runs with VCTRL free and the quick windows count after the 16-cycle
+    pull-in. A first trial let the count alone decide: the logic bench's ss relock_k0p8_down took
+    398 of 250 cycles and the stand-in plant raised lock 89 cycles after wakes with 0.4 and 1.5 %
+    of drift at the held level, since with VCTRL free the count sees only drift beyond the analog
+    range, and the real ring's 25 °C drift (0.37 to 0.41 % at tt, about 3 LSB) is inside it. So the
+    check also reads the comparator: a window after the first in which it gave one sign only
+    restarts at 1 LSB; a clean check resumes the held level and hands its count to the lock
+    detector (lock rises 89 cycles after the wake). The model's standby cases run at ±42.6 mV of
+    OTA offset (the mismatch bench's worst ota_offset); relock at tt with the old comparator's RC
+    0.628 µs, ss 0.744 µs.
