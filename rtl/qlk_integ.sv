@@ -49,6 +49,7 @@ module qlk_integ #(
     logic          take;
     logic [15:0]   step;
     logic [4:0]    back;            // twice the steps to go back at a turn on levels 0 and 1
+    logic [4:0]    extra;           // twice the steps added to the go-back by a long walk
     logic [16:0]   sum;
     logic [12:0]   sigma_sum;
     logic          carry;
@@ -73,6 +74,7 @@ module qlk_integ #(
         take        = 1'b0;
         step        = 16'h0100 >> level_q;
         back        = '0;
+        extra       = '0;
         sum         = '0;
 
         if (load) begin
@@ -97,11 +99,17 @@ module qlk_integ #(
                 if (level_q < 4'd8) level_n = level_q + 1'b1;
                 if (level_q < 4'd2) begin
                     // stepping every second cycle, the code has overshot by about WAIT / 2 steps
-                    // when the decision turns: go back that far, but never further than the steps
-                    // taken since the last turn (none when it turns at the end of a hold), then
-                    // hold while the loop settles. The sign after the hold starts a new walk:
-                    // a turn there, with no step taken at this level, does not count as one
-                    back    = 32'(run) * 2 < 32'(wait_cycles) ? 5'(run) * 5'd2 : 5'(wait_cycles);
+                    // when the decision turns, and by more after a long walk: the walk's length
+                    // measures how far the target moved while the comparator's input RC lagged
+                    // (4.5 reference cycles at ss, 2 at ff), so one step in 16 walked is added,
+                    // at most 2 (a drift into the clamp walks up to 63 steps, and a larger
+                    // go-back there steps coarse twice). Go back that far, but never further than
+                    // the steps taken since the last turn (none when it turns at the end of a
+                    // hold), then hold while the loop settles. The sign after the hold starts a
+                    // new walk: a turn there, with no step taken at this level, does not count
+                    extra   = run > RW'(32) ? 5'd4 : 5'(run >> 3);
+                    back    = 32'(run) * 2 < 32'(wait_cycles) + 32'(extra)
+                            ? 5'(run) * 5'd2 : 5'(wait_cycles) + extra;
                     known_n = 1'b0;
                     take    = back != '0;
                     step    = ((16'h0100 >> level_q) * 16'(back)) >> 1;

@@ -82,7 +82,8 @@ module tb_qlk_integ;
         check(steps == 20 && gap_bad == 0 && code == 8'd120 && level == 4'd0, "level0_every_second",
               $sformatf("%0d steps of 1 LSB in 40 cycles, %0d off the pattern, code %0d", steps, gap_bad, code));
 
-        // reversal at level 0: halve, back WAIT / 2 steps, hold 16 cycles
+        // reversal at level 0 after a walk of 20 steps: halve, back WAIT / 2 steps and one step
+        // in 16 walked (4 + 1), hold 16 cycles
         up = 1'b1;
         held = acc_value();
         tick(1);
@@ -93,8 +94,8 @@ module tb_qlk_integ;
             tick(1);
             if (acc_value() != held) first = i + 2;
         end
-        check(level == 4'd1 && moved == -4.0 && first == 18 && acc_value() == held - 0.5, "reversal_hold",
-              $sformatf("level %0d, back %.3f at the reversal (expect -4), next move %0d cycles after it (expect 18) by %.3f",
+        check(level == 4'd1 && moved == -5.0 && first == 18 && acc_value() == held - 0.5, "reversal_hold",
+              $sformatf("level %0d, back %.3f at the reversal (expect -5), next move %0d cycles after it (expect 18) by %.3f",
                         level, moved, first, acc_value() - held));
 
         // level 1 keeps every second cycle
