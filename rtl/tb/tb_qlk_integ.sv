@@ -240,6 +240,20 @@ module tb_qlk_integ;
         check(level == 4'd1 && acc_value() == 102.5, "hold_turn_walks",
               $sformatf("level %0d, code %.3f 25 cycles after the turn (expect level 1, 102.5: five half steps after the 16-cycle hold)", level, acc_value()));
 
+        // a turn after a walk of 40 steps goes back WAIT / 2 steps and the long walk's share,
+        // one step in 16 walked but at most 2 (4 + 2)
+        up = 1'b0;
+        wait_cycles = 4'd8;
+        preset(8'd100, 4'd0);
+        tick(80);
+        held = acc_value();
+        up = 1'b1;
+        tick(1);
+        moved = acc_value() - held;
+        check(held == 140.0 && moved == -6.0 && level == 4'd1, "reversal_long_walk",
+              $sformatf("40 steps to %.3f, back %.3f at the turn, level %0d (expect 140, -6, level 1)",
+                        held, moved, level));
+
         // en low holds everything
         en = 1'b0;
         up = 1'b0;
