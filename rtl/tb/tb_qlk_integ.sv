@@ -82,7 +82,8 @@ module tb_qlk_integ;
         check(steps == 20 && gap_bad == 0 && code == 8'd120 && level == 4'd0, "level0_every_second",
               $sformatf("%0d steps of 1 LSB in 40 cycles, %0d off the pattern, code %0d", steps, gap_bad, code));
 
-        // reversal at level 0: halve, back WAIT / 2 steps, hold 16 cycles
+        // reversal at level 0 after a walk of 20 steps: halve, back WAIT / 2 steps and one step
+        // in 16 walked (4 + 1), hold 16 cycles
         up = 1'b1;
         held = acc_value();
         tick(1);
@@ -93,8 +94,8 @@ module tb_qlk_integ;
             tick(1);
             if (acc_value() != held) first = i + 2;
         end
-        check(level == 4'd1 && moved == -4.0 && first == 18 && acc_value() == held - 0.5, "reversal_hold",
-              $sformatf("level %0d, back %.3f at the reversal (expect -4), next move %0d cycles after it (expect 18) by %.3f",
+        check(level == 4'd1 && moved == -5.0 && first == 18 && acc_value() == held - 0.5, "reversal_hold",
+              $sformatf("level %0d, back %.3f at the reversal (expect -5), next move %0d cycles after it (expect 18) by %.3f",
                         level, moved, first, acc_value() - held));
 
         // level 1 keeps every second cycle
@@ -238,6 +239,20 @@ module tb_qlk_integ;
         tick(24);
         check(level == 4'd1 && acc_value() == 102.5, "hold_turn_walks",
               $sformatf("level %0d, code %.3f 25 cycles after the turn (expect level 1, 102.5: five half steps after the 16-cycle hold)", level, acc_value()));
+
+        // a turn after a walk of 40 steps goes back WAIT / 2 steps and the long walk's share,
+        // one step in 16 walked but at most 2 (4 + 2)
+        up = 1'b0;
+        wait_cycles = 4'd8;
+        preset(8'd100, 4'd0);
+        tick(80);
+        held = acc_value();
+        up = 1'b1;
+        tick(1);
+        moved = acc_value() - held;
+        check(held == 140.0 && moved == -6.0 && level == 4'd1, "reversal_long_walk",
+              $sformatf("40 steps to %.3f, back %.3f at the turn, level %0d (expect 140, -6, level 1)",
+                        held, moved, level));
 
         // en low holds everything
         en = 1'b0;
