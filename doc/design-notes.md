@@ -2248,3 +2248,41 @@ folders' commits); the clean-clone run named in the README gives the sign-off fi
     detector (lock rises 89 cycles after the wake). The model's standby cases run at ±42.6 mV of
     OTA offset (the mismatch bench's worst ota_offset); relock at tt with the old comparator's RC
     0.628 µs, ss 0.744 µs.
+91. **At ss the comparator's lag made the integral ladder walk back steps it need not have taken,
+    and the logic bench's ss relock missed 250 cycles.** With tau 18.2 ns (4.5 reference cycles)
+    the sign often turns during the 16-cycle hold after a turn at level 0; the first decision after
+    the hold then read as a second turn, the level went 1 → 2 and the code back 2 LSB with no step
+    taken at level 1, which levels 2 and 3 walked back in 120 to 140 cycles: model relock 1.112 µs
+    at ss (N = 28, +42.6 mV). Fix 1 (c8dcb1c): at levels 0 and 1 a turn goes back at most the steps
+    taken since the last turn, and the sign after the hold starts a new walk: model relock 0.688 /
+    0.848 / 0.756 µs at ss / tt / ff. The logic bench's ss case (K × 0.8, drift 0.06 %/°C, now with
+    the new RC) still took 256 / 283 / 265 cycles (limit 250), as the landed ladder did; fixed
+    registers could not serve ss and ff at once (WAIT 6, 10, 12; HOLD 8, 12; a fixed go-back of 6;
+    a one-sided restart from the first window: each failed ss or ff). Fix 2 (bb57359), chosen from
+    nine trials of the go-back (half the walk was worse: 338 to 414 cycles): at levels 0 and 1 a
+    turn goes back WAIT / 2 steps plus one for every 16 walked since the last turn, at most 2 more,
+    and never more than the steps taken: ss 239 / 239 / 239 / 234 cycles, ff drift cases 218 / 227,
+    logic bench failures 0; model relock 0.660 / 0.848 / 0.812 µs at ss / tt / ff. The rule is
+    empirical (the logic does not measure the lag) and the ss margin is 11 cycles.
+92. **A duty loop in each ref_buf (DR-35, DR-43): built on branches, not merged.** Design (branch
+    h-refbuf, 728ec21): out and outb through 2 × 500 kohm onto a 2 pF differential capacitor (an
+    80 kHz pole), a resistor-loaded 768-fin NMOS pair (1.0 mV σ a side, gain about 6), a second pair
+    with a 16-fin PMOS mirror whose output is g1: the current into g1 moves x1's level through Rf
+    against stage 2's trip point, so every stage's trip offset is nulled in duty and what is left is
+    the amplifier's offset over 2·vdd; about 31 µW a buffer. Mismatch bench at tt with the old
+    comparator: reference share 17.78 ps (72.6 before), total 43.07 ps. Not merged, because:
+    ref_iq_error moved to −5.57 ps at ff, 0 °C (signoff's ff point, met by the landed cell),
+    −4.80 ps at ff, 100 °C and +4.72 ps at ss, 0 °C: with the loop each rising edge sits at the
+    pulse's centre less a quarter period, so the squaring stages' amplitude-dependent delay (I and
+    Q part in amplitude by ω·R·C) is no longer cancelled by the duty errors that Cx, stage 3's trip
+    and Rq were set against; Cx 450 fF moved it by 0.07 ps. At ss the loop did not settle in 32 to
+    45 cycles (a tail of 10 to 13 cycles in five variants: hold at the start, sense nodes at vdd/2,
+    Cs 0.7 and 1 pF, Cs 1 pF with a 16 kohm zero); a refpath run took 540 to 620 s of CPU (about
+    5× before). The budget's reference noise deck closed the duty loop at rest (9.14 ps an edge);
+    branch h-refbuf2 (fbdbf1b) opens it for the .noise (0.705 ps an edge, jitter_reference_ps
+    0.214), and (ca16b14) presets the loop's nodes in the loop deck. The sense resistors' noise
+    within the loop's bandwidth is about 0.58 ps an edge by arithmetic, not in the budget. Next:
+    edges whose delay does not depend on the amplitude (stage 1 limiting, which the duty loop now
+    allows, or a gain stage before the squaring stages), or equal I and Q amplitudes at the
+    buffers' inputs; then a faster, damped loop. Runs: /work/runs/refbuf and /work/runs/refbuf2
+    (working runs, not kept in the repository).
