@@ -392,6 +392,20 @@ def bias_noise(env, node=FOOTER_GATE):
     return r["frequency"], r["onoise_spectrum"]
 
 
+def chopped_devices(devices, switch_gates):
+    """qspd's devices whose flicker the loop chops: every device that is not a sampling switch (a
+    gate on a REF or DIV line), i.e. the two tails and what sets the NMOS tail's gate (its common-mode
+    loop), whose noise reaches the outputs only through a tail's current, which changes output at
+    2 f_ref.  Refuses a cell with no tail on vbp or with no switches."""
+    keep = [n for n, d in devices.items() if d[1] not in switch_gates]
+    if not any(devices[n][1] == "vbp" for n in keep):
+        raise common.SimError("qspd: no tail device on vbp")
+    if len(keep) == len(devices) or len(keep) < 2:
+        raise common.SimError(f"qspd: {len(keep)} tail and bias devices of {len(devices)}: no sampling switches, "
+                              "or no second tail")
+    return keep
+
+
 def detector_noise(env, ndiv=32):
     """VCTRL noise of qspd, ota and loop_filter at one steering state of the balance point.
 
@@ -411,10 +425,7 @@ def detector_noise(env, ndiv=32):
     lines += ["xq vdd 0 refi refib refq refqb divi divib divq divqb vbp vbn vmid outp outn qspd",
               "xo vdd 0 outp outn en gsel vbias lfin ota",
               "xl vdd 0 lfin park vmid vctrl loop_filter"]
-    qspd = cell_devices(env.netlist_text, "qspd")
-    tails = [n for n, d in qspd.items() if d[1] in ("vbp", "vbn")]
-    if len(tails) != 2:
-        raise common.SimError(f"qspd: {len(tails)} tail devices on vbp/vbn, 2 expected")
+    tails = chopped_devices(cell_devices(env.netlist_text, "qspd"), state)
     chopped = [f"onoise_n.xq.{n}_1overf" for n in tails]
     chopped += [f"onoise_n.xb.{n}_1overf" for n in cell_devices(env.netlist_text, "bias_cgm")]
     r = run_noise(env, lines, "v(vctrl)", "vdd", ["onoise_spectrum"] + chopped, "detector",

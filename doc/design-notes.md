@@ -2286,3 +2286,17 @@ folders' commits); the clean-clone run named in the README gives the sign-off fi
     allows, or a gain stage before the squaring stages), or equal I and Q amplitudes at the
     buffers' inputs; then a faster, damped loop. Runs: /work/runs/refbuf and /work/runs/refbuf2
     (working runs, not kept in the repository).
+93. **The model bench printed no jitter with the new qspd.** The clean-clone run of 94c23f6 gave no
+    `jitter_rms_ps` at any corner (SIGNOFF FAIL on the jitter row, and no `fom`): the detector's
+    noise deck drops the flicker of qspd's tails (the loop chops their currents at 2 f_ref) and
+    found them as the devices on vbp or vbn, expecting two; the new cell has nine on vbp (the PMOS
+    tail and the common-mode amplifier's stack) and its NMOS tail on `vtn`. Fix: every device that
+    is not a sampling switch is chopped, the tails and the common-mode loop that sets the NMOS tail's
+    gate, whose noise reaches the outputs only through that tail's current
+    (`noise.chopped_devices`, `tests/test_noise_detector.py`). The deck ran at tt after the fix
+    (0.68 mV rms at VCTRL from 1 kHz to 10 GHz); the model bench and CI were not rerun.
+94. **div_compl_skew moved over its limit with the new qspd.** In the same run the divider's
+    worst complement skew reads 1.009 / 1.197 / 0.819 ps at tt / ss / ff against 0.741 / 0.924 /
+    0.615 ps in the run of 7682471 (limit 1 ps); the divider bench loads div2_iq with qspd's
+    switches, whose tail and source nodes changed with the common-mode loop. Cause not examined;
+    listed in `signoff/pending`.
