@@ -325,7 +325,7 @@ running on the machine), took 2,874 s (47.9 minutes) of wall time and 21,341 s o
 and system 239 s): the spec check 2,374 s, the planted faults 470 s (7 of 7 caught). Its verdict was
 SIGNOFF FAIL, `make test` exiting 2: besides the pending rows, the jitter row printed no value (the
 detector's noise deck refused the new qspd; mended in 7bf1009, *meiri-quadlock: design notes*, item
-93, and not rerun in a whole CI) and div_compl_skew missed at tt and ss (item 94, now in
+93; the model bench at tt, N = 32 then printed 2.630 ps; ss, ff and a whole CI not rerun) and div_compl_skew missed at tt and ss (item 94, now in
 `signoff/pending`). Against the run of 7682471 below, the comparator on the detector, qspd's
 common-mode loop and the 150-cycle settling run added about 2,300 s of CPU (the mismatch bench
 2,476 s against 844, the loop 7,697 s against 6,168, the comparator 198 s against 504). The table

@@ -2294,7 +2294,9 @@ folders' commits); the clean-clone run named in the README gives the sign-off fi
     is not a sampling switch is chopped, the tails and the common-mode loop that sets the NMOS tail's
     gate, whose noise reaches the outputs only through that tail's current
     (`noise.chopped_devices`, `tests/test_noise_detector.py`). The deck ran at tt after the fix
-    (0.68 mV rms at VCTRL from 1 kHz to 10 GHz); the model bench and CI were not rerun.
+    (0.68 mV rms at VCTRL from 1 kHz to 10 GHz), and the model bench at tt, N = 32 on 7bf1009
+    (`scripts/quadlock.py model --corner tt --ndiv 32`, 23:10 to 23:22 UTC) printed jitter_rms_ps
+    2.630 ps (limit 4); ss and ff and a whole CI were not rerun.
 94. **div_compl_skew moved over its limit with the new qspd.** In the same run the divider's
     worst complement skew reads 1.009 / 1.197 / 0.819 ps at tt / ss / ff against 0.741 / 0.924 /
     0.615 ps in the run of 7682471 (limit 1 ps); the divider bench loads div2_iq with qspd's
