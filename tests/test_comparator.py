@@ -53,8 +53,8 @@ def rate_at(expr, t):
 
 
 def test_servo_deck_steps_down_while_up_and_drives_both_sides_about_the_common_mode(tmp_path):
-    lead = 12.6e-9
-    deck = comparator.servo_deck(make_env(tmp_path), -20.0, 16, lead)
+    advance = 12.6e-9
+    deck = comparator.servo_deck(make_env(tmp_path), -20.0, 16, advance)
     assert "vcm cm 0 {vdd/2 + -2.000000e-02}" in deck
     assert "Bp_0 sp_0 0 V = v(cm) + v(s_0) / 2" in deck and "Bn_0 sn_0 0 V = v(cm) - v(s_0) / 2" in deck
     assert "Rsp_0 sp_0 inp_0 {32k*rscale}" in deck and "Rsn_0 sn_0 inn_0 {32k*rscale}" in deck
@@ -63,8 +63,8 @@ def test_servo_deck_steps_down_while_up_and_drives_both_sides_about_the_common_m
     # when inp is above inn
     assert "Brt_0 rt_0 0 V = " in deck and "tanh((v(up_0) - 0.35) * 100)" in deck
     assert f"Bint_0 vd_0 0 I = v(rt_0) / {comparator.RATE:g}" in deck
-    # the sources lead vd by the RC's time constant times vd's slope (-rt / RATE)
-    assert f"Bs_0 s_0 0 V = v(vd_0) - {lead / comparator.RATE:.6e} * v(rt_0)" in deck
+    # the sources advance vd by the RC's time constant times vd's slope (-rt / RATE)
+    assert f"Bs_0 s_0 0 V = v(vd_0) - {advance / comparator.RATE:.6e} * v(rt_0)" in deck
     assert ".ic v(x1.q)=0 v(x1.qb)=0.7" in deck
     t0, t1 = comparator.window(16)
     assert t0 == pytest.approx(comparator.T_CK_RISE + 16 * comparator.T)
@@ -72,11 +72,11 @@ def test_servo_deck_steps_down_while_up_and_drives_both_sides_about_the_common_m
     assert f".meas tran thr AVG v(vd_0) FROM={t0:.6e} TO={t1:.6e}" in deck
     assert f".tran {comparator.STEP} {t1:.6e} 0 {comparator.STEP_MAX}" in deck
     assert f".tran {comparator.STEP} {t1:.6e} 0 {comparator.STEP}" in comparator.servo_deck(
-        make_env(tmp_path), 0.0, 16, lead, comparator.STEP)
+        make_env(tmp_path), 0.0, 16, advance, comparator.STEP)
 
 
 def test_lead_is_the_rc_time_constant_times_the_slope_in_volts():
-    # 0.8 mV a cycle: vd falls 0.2 V/us; 12.6 ns of lead puts the sources 2.52 mV below vd
+    # 0.8 mV a cycle: vd falls 0.2 V/us; 12.6 ns of advance puts the sources 2.52 mV below vd
     rate = rate_at(comparator.gain(((3, 0.8),), 0.05), comparator.T_CK_RISE + 2 * comparator.T)
     assert rate == pytest.approx(0.8e-3 / comparator.T * comparator.RATE)
     assert 12.6e-9 / comparator.RATE * rate == pytest.approx(2.52e-3)
@@ -95,7 +95,7 @@ def test_gain_is_a_whole_step_a_cycle_in_each_gear_and_changes_between_decisions
     g = comparator.gain(((3, 0.8), (2, 0.2)), 0.05)
     at = [rate_at(g, t_ck + k * T + T / 2) / comparator.RATE * T * 1e3 for k in range(-1, 7)]
     assert at == pytest.approx([0, 0.8, 0.8, 0.8, 0.2, 0.2, 0.05, 0.05])
-    # no change of rate on ck's edges (the lead turns one into a step of the sources)
+    # no change of rate on ck's edges (the advance turns one into a step of the sources)
     for k in range(7):
         assert rate_at(g, t_ck + k * T - 1e-12) == rate_at(g, t_ck + k * T + 1e-12)
     for bad in (((0, 0.8),), ((3, -0.1),), ()):
@@ -254,7 +254,7 @@ def fake_parts(monkeypatch):
 
     def threshold(env, settle, cm_mv=0.0, pole=None):
         ran.append(f"thr{cm_mv:+g}")
-        # three of the AC run's time constants (12.6 ns) and the servo's lead on that same pole
+        # three of the AC run's time constants (12.6 ns) and the servo's advance on that same pole
         assert settle == 10 and pole == 12.6e6
         return {"mv": values[cm_mv], "kick_mv": 0.004 + cm_mv * 1e-5, "kick_mean_mv": 0.0, "power_mw": 0.012}
 

@@ -425,3 +425,27 @@ def figure(name, value, fmt="{:.6g}"):
     """Print one figure the way signoff reads it."""
     print(f"{name} = {fmt.format(value)}")
     sys.stdout.flush()
+
+
+def read_table(path, ncols, least=3):
+    """Rows of floats from a wrdata file with `ncols` columns (header lines skipped): a numpy
+    array; SimError when the file is missing, a row has another width, or fewer than `least` rows."""
+    import numpy as np
+    p = Path(path)
+    if not p.exists():
+        raise SimError(f"no data file {p}")
+    rows = []
+    for line in p.read_text().splitlines():
+        w = line.split()
+        if not w:
+            continue
+        try:
+            r = [float(v) for v in w]
+        except ValueError:
+            continue
+        if len(r) != ncols:
+            raise SimError(f"{p}: a row of {len(r)} columns, expected {ncols}")
+        rows.append(r)
+    if len(rows) < least:
+        raise SimError(f"{p}: {len(rows)} rows")
+    return np.array(rows)

@@ -21,7 +21,7 @@ F_LOSS = 20e6       # the detector's Kpd is judged at the loop's bandwidth end
 # the servo: an ideal integrator steps the differential source by the decision each cycle, in
 # gears from ck's first rise (cycles, mV a cycle; +-4.2 mV of reach), then FINE_MV; read as its
 # average over AVERAGE cycles once the gears are done and the input RC's time constants have
-# passed (settle_cycles).  The sources lead the integrator by the RC's own time constant, so the
+# passed (settle_cycles).  The sources run ahead of the integrator by the RC's own time constant, so the
 # filtered input follows the integrator without lag: the limit cycle is a step either side and the
 # gears can halve every few cycles (with the lag, a 0.05 mV step limit-cycled +-0.1 mV and the
 # servo needed 12 coarse cycles and five time constants)
@@ -31,7 +31,7 @@ SETTLE_TAUS = 3     # the kick's own drop on the RC builds from the start: 5 % o
 STEP_MAX = 3e-12    # largest time step (at 4 ps a tt deck stopped on ck's edge); a deck that stops
                     # with 'timestep too small' runs again at STEP
 RATE = 1e-6         # the integrator's rate node in V/us, so that no node of the deck is far from volts
-T_GEAR = T / 4      # gears change 1 ns after ck rises, between the decision and az: the lead turns a
+T_GEAR = T / 4      # gears change 1 ns after ck rises, between the decision and az: the advance turns a
                     # change of rate into a step of the sources, and one on ck's edge stopped the run
 
 
@@ -85,17 +85,17 @@ def gain(gears=GEARS, fine_mv=FINE_MV):
     return f"(time < {T_CK_RISE + T_GEAR:.6e} ? 0 : {expr})"
 
 
-def servo_unit(tag, vdd, cm, cell_line, servo_gain, lead):
+def servo_unit(tag, vdd, cm, cell_line, servo_gain, advance):
     """One servoed comparator: its integrator vd_<tag> (down at rate rt_<tag> while up_<tag> = 1),
-    two R_L sources about node `cm` into inp_<tag> and inn_<tag> that lead vd by `lead` (s, the
+    two R_L sources about node `cm` into inp_<tag> and inn_<tag> that advance vd by `advance` (s, the
     input RC's time constant) times its slope, the cell's X line (wired to those, up_<tag>, ck
     and az), and kick_<tag>, the differential drop on R_L (the kick at the detector's outputs;
-    it also carries the lead's own current, R_L / (R_s + R_L) times the lead, a step of about
+    it also carries the advance's own current, R_L / (R_s + R_L) times the advance, a step of about
     0.007 mV either way at the fine step at tt)."""
     return [f"Cint_{tag} vd_{tag} 0 1", f"Rint_{tag} vd_{tag} 0 1e12",
             f"Brt_{tag} rt_{tag} 0 V = {servo_gain} * tanh((v(up_{tag}) - {vdd / 2:.6g}) * 100)",
             f"Bint_{tag} vd_{tag} 0 I = v(rt_{tag}) / {RATE:g}",
-            f"Bs_{tag} s_{tag} 0 V = v(vd_{tag}) - {lead / RATE:.6e} * v(rt_{tag})",
+            f"Bs_{tag} s_{tag} 0 V = v(vd_{tag}) - {advance / RATE:.6e} * v(rt_{tag})",
             f"Bp_{tag} sp_{tag} 0 V = v({cm}) + v(s_{tag}) / 2",
             f"Bn_{tag} sn_{tag} 0 V = v({cm}) - v(s_{tag}) / 2",
             f"Rsp_{tag} sp_{tag} inp_{tag} {{32k*rscale}}", f"Rsn_{tag} sn_{tag} inn_{tag} {{32k*rscale}}",
@@ -103,13 +103,13 @@ def servo_unit(tag, vdd, cm, cell_line, servo_gain, lead):
             f"Bkick_{tag} kick_{tag} 0 V = v(inp_{tag}) - v(sp_{tag}) - v(inn_{tag}) + v(sn_{tag})"]
 
 
-def servo_deck(env, cm_mv, settle, lead, step=STEP_MAX):
+def servo_deck(env, cm_mv, settle, advance, step=STEP_MAX):
     """The comparator from two R_L sources about VMID + cm_mv, the differential source stepped
     by the decision each cycle; its latch starts reset."""
     t0, t1 = window(settle)
     w = f"FROM={t0:.6e} TO={t1:.6e}"
     body = ["vcm cm 0 {vdd/2 + " + f"{cm_mv * 1e-3:.6e}" + "}"]
-    body += servo_unit(0, env.vdd, "cm", "X1 vdd 0 inp_0 inn_0 ck az up_0 cmp_sa", gain(), lead)
+    body += servo_unit(0, env.vdd, "cm", "X1 vdd 0 inp_0 inn_0 ck az up_0 cmp_sa", gain(), advance)
     body += [f".meas tran thr AVG v(vd_0) {w}", f".meas tran vdmax MAX v(vd_0) {w}",
              f".meas tran vdmin MIN v(vd_0) {w}", f".meas tran upmax MAX v(up_0) {w}",
              f".meas tran upmin MIN v(up_0) {w}", f".meas tran kmax MAX v(kick_0) {w}",
@@ -141,7 +141,7 @@ def threshold(env, settle, cm_mv=0.0, pole=None):
     """The differential source voltage (mV, inp side high) where the decisions turn, at a
     common mode of VMID + cm_mv: offset, net kick and sampled ripple together; with the kick
     at the detector's outputs (largest |excursion|, mean; mV) and the power (mW).  pole: the
-    input RC's (Hz; its AC run when None), whose time constant the sources lead by."""
+    input RC's (Hz; its AC run when None), whose time constant the sources advance by."""
     if pole is None:
         pole, _ = pole_loss(env)
     name = f"threshold_cm{cm_mv:+g}".replace("+", "p").replace("-", "m")
@@ -205,24 +205,7 @@ def ac_deck(env):
 
 def read_ac(path):
     """Rows (frequency, |loaded|, |unloaded|, |filtered|) of the AC run; SimError when short or garbled."""
-    p = Path(path)
-    if not p.exists():
-        raise common.SimError(f"no data file {p}")
-    rows = []
-    for line in p.read_text().splitlines():
-        w = line.split()
-        if not w:
-            continue
-        try:
-            r = [float(x) for x in w]
-        except ValueError:
-            continue
-        if len(r) != 4:
-            raise common.SimError(f"{p}: a row of {len(r)} columns, expected 4")
-        rows.append(r)
-    if len(rows) < 10:
-        raise common.SimError(f"{p}: {len(rows)} rows")
-    return np.array(rows)
+    return common.read_table(path, 4, least=10)
 
 
 def pole_and_loss(rows, f_loss=F_LOSS):

@@ -123,24 +123,7 @@ def three_sigma(values):
 
 def read_table(path, ncols):
     """Rows of floats from a wrdata file with `ncols` columns; SimError when short or garbled."""
-    p = Path(path)
-    if not p.exists():
-        raise common.SimError(f"no data file {p}")
-    rows = []
-    for line in p.read_text().splitlines():
-        w = line.split()
-        if not w:
-            continue
-        try:
-            r = [float(v) for v in w]
-        except ValueError:
-            continue
-        if len(r) != ncols:
-            raise common.SimError(f"{p}: a row of {len(r)} columns, expected {ncols}")
-        rows.append(r)
-    if len(rows) < 3:
-        raise common.SimError(f"{p}: {len(rows)} rows")
-    return np.array(rows)
+    return common.read_table(path, ncols)
 
 
 def ota_temps(env, temps=OTA_TEMPS):
@@ -585,21 +568,21 @@ def rebase(decks):
 
 
 # the comparator's threshold referred to the detector's balance, one servo a copy (the comparator
-# bench's servo, its gears and its lead on the input RC): read as the integrator's average over
+# bench's servo, its gears and its advance on the input RC): read as the integrator's average over
 # comparator.AVERAGE cycles after the gears and SETTLE_TAUS of the RC's time constants
 CMP_A_DECK = 8           # copies a deck, the decks side by side: each copy has its own servo
 
 
-def cmp_unit(text, s, servo_gain, vdd, lead):
+def cmp_unit(text, s, servo_gain, vdd, advance):
     """One servoed comparator copy (0: nominal) about VMID (vcm)."""
     from . import comparator
     line = instance(text, f"c_{s}", "cmp_sa", {"vdd": "vdd", "vss": "0", "inp": f"inp_{s}", "inn": f"inn_{s}",
                                                 "ck": "ck", "az": "az", "up": f"up_{s}"},
                     f"cmp_sa{suffix(s)}" if s else "cmp_sa")
-    return comparator.servo_unit(s, vdd, "vcm", line, servo_gain, lead)
+    return comparator.servo_unit(s, vdd, "vcm", line, servo_gain, advance)
 
 
-def cmp_deck(env, seeds, settle, lead, step):
+def cmp_deck(env, seeds, settle, advance, step):
     """Each copy's servo over the whole run, its integrator averaged over the window."""
     from . import comparator
     text = env.netlist_text
@@ -610,7 +593,7 @@ def cmp_deck(env, seeds, settle, lead, step):
              copies(text, "cmp_sa", [s for s in seeds if s]), "Vdd vdd 0 {vdd}", "Vcm vcm 0 {vdd/2}",
              comparator.clocks().rstrip()]
     for s in seeds:
-        lines += cmp_unit(text, s, servo_gain, env.vdd, lead)
+        lines += cmp_unit(text, s, servo_gain, env.vdd, advance)
         lines += [f".meas tran thr{s} AVG v(vd_{s}) {w}", f".meas tran vmax{s} MAX v(vd_{s}) {w}",
                   f".meas tran vmin{s} MIN v(vd_{s}) {w}", f".meas tran umax{s} MAX v(up_{s}) {w}",
                   f".meas tran umin{s} MIN v(up_{s}) {w}"]
@@ -629,11 +612,11 @@ def cmp_offsets(env, seeds, size=None, pole=None):
     if pole is None:
         pole, _ = comparator.pole_loss(_in(env, "mismatch_cmp"))
     settle = comparator.settle_cycles(pole, comparator.SETTLE_TAUS)
-    lead = comparator.tau(pole)
+    advance = comparator.tau(pole)
 
     def run(n, group):
         t1 = comparator.window(settle)[1]
-        m = common.parse_meas(comparator.run_servo(lambda step: cmp_deck(env, group, settle, lead, step)[0],
+        m = common.parse_meas(comparator.run_servo(lambda step: cmp_deck(env, group, settle, advance, step)[0],
                                                    Path(env.dir) / "mismatch_cmp", f"deck{n}", tstop=t1))
         out = {}
         for s in group:

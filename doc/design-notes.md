@@ -2163,7 +2163,7 @@ after at that corner; the whole run's before and after is in the README.
 
 ## Static phase error under mismatch: the comparator on the detector, held common modes
 
-Issue 14. The figures below are working runs on one bench at one corner (named with their
+The figures below are working runs on one bench at one corner (named with their
 folders' commits); the clean-clone run named in the README gives the sign-off figures.
 
 81. **The OTA's offset was the static phase error (DR-34).** The comparator nulled VCTRL − VREF_LF,
@@ -2192,7 +2192,7 @@ folders' commits); the clean-clone run named in the README gives the sign-off fi
     cell from two 32 kohm sources through its own R and C and servoes the differential source on
     the decisions; offset, net kick and sampled ripple are in the one figure. The first servo drove
     through the RC's lag and limit-cycled several steps wide: 42 cycles at a 2 ps step, 1,970 s of
-    CPU for the mismatch bench's 31 copies at tt. Fix: the sources lead the integrator by the RC's
+    CPU for the mismatch bench's 31 copies at tt. Fix: the sources run ahead of the integrator by the RC's
     time constant (from the AC run's pole), the step halves in gears from 0.8 to 0.05 mV, three
     time constants and 12 averaged cycles, a 3 ps ceiling with a 2 ps rerun of a deck that stops:
     517 s, each seed within 0.057 mV of the long run. 4, 10 and 20 ps ceilings stopped the decks at
