@@ -59,14 +59,14 @@ Rcp outp cm {1.6meg*rscale}
 Rcn outn cm {1.6meg*rscale}
 * tail: 8 one-fin devices in series at vbp, about 0.55 uA; a long device's current, and a stack's
 * mismatch is shared by eight
-Ncmt1 ct1 vbp vdd vdd pmos_lvt nfin=1
-Ncmt2 ct2 vbp ct1 vdd pmos_lvt nfin=1
-Ncmt3 ct3 vbp ct2 vdd pmos_lvt nfin=1
-Ncmt4 ct4 vbp ct3 vdd pmos_lvt nfin=1
-Ncmt5 ct5 vbp ct4 vdd pmos_lvt nfin=1
-Ncmt6 ct6 vbp ct5 vdd pmos_lvt nfin=1
-Ncmt7 ct7 vbp ct6 vdd pmos_lvt nfin=1
-Ncmt8 cs  vbp ct7 vdd pmos_lvt nfin=1
+Ncmt1 ct1 vbp vdd vdd pmos_lvt nfin=1   $ one of eight in series: a long tail of about 0.55 uA
+Ncmt2 ct2 vbp ct1 vdd pmos_lvt nfin=1   $ one of eight in series: a long tail of about 0.55 uA
+Ncmt3 ct3 vbp ct2 vdd pmos_lvt nfin=1   $ one of eight in series: a long tail of about 0.55 uA
+Ncmt4 ct4 vbp ct3 vdd pmos_lvt nfin=1   $ one of eight in series: a long tail of about 0.55 uA
+Ncmt5 ct5 vbp ct4 vdd pmos_lvt nfin=1   $ one of eight in series: a long tail of about 0.55 uA
+Ncmt6 ct6 vbp ct5 vdd pmos_lvt nfin=1   $ one of eight in series: a long tail of about 0.55 uA
+Ncmt7 ct7 vbp ct6 vdd pmos_lvt nfin=1   $ one of eight in series: a long tail of about 0.55 uA
+Ncmt8 cs  vbp ct7 vdd pmos_lvt nfin=1   $ one of eight in series: a long tail of about 0.55 uA
 * pair: 96 fins each, 3 nA a fin, deep weak inversion: 2.9 mV sigma a side, the loop's offset.
 * Fewer fins would lift cs for more headroom; more would leave Ncm2 0.1 V at ss, 100 C.
 Ncm1 cd  cm   cs vdd pmos_lvt nfin=96   $ cm up: less current into the diode, vtn up

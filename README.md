@@ -284,10 +284,10 @@ predates the saturated footer and has not been redrawn); `doc/plots/tuning.png`,
 bands and VCTRL tuning at tt (written by `scripts/plot_tuning.py` from its own ring-bench runs, at
 commit 9fb6fae's ring bench, the first cut's ring: not redrawn for the new footer);
 `doc/plots/lock_transient.png`, phase error, VCTRL − VREF_LF, fine code and step level of the
-settling run at tt, N = 32 (written by `scripts/plot_lock.py` from the waveform of the sign-off
-run named above, redrawn from it): the step of 195 ps settles in 11 cycles, VCTRL − VREF_LF peaks
-near +80 mV at 10 ns, and the level reaches 8 at about 250 ns, before the judged window (396 to
-524 ns).
+settling run at tt, N = 32 (written by `scripts/plot_lock.py` from the waveform of the clean-clone
+run of 94c23f6 named above): the step of 195 ps settles in about 11 cycles, VCTRL − VREF_LF dips a
+few mV at the release and peaks near +85 mV at 10 ns, and the level reaches 8 at about 270 ns,
+before the judged window (472 to 600 ns); in lock the fine code toggles 155/156 (ΣΔ, DR-42).
 
 ## Use
 
