@@ -140,7 +140,9 @@ The integral path moves the fine accumulator (8 integer bits and 8 fractional bi
 2^-level LSB. The step starts at 1 LSB (level 0) and halves at each reversal of the
 comparator's decision down to 1/256 LSB (level 8). At levels 0 and 1 it steps every second
 cycle. Since the decision turns about one loop lag (WAIT cycles) after the code has crossed, a
-reversal there steps back WAIT/2 of the old steps and then holds 16 cycles. At levels 2 to 8
+reversal there steps back WAIT/2 of the old steps, plus one for every 16 walked since the last
+reversal (at most 2 more), never more than were taken since it, and then holds 16 cycles; the
+first sign after the hold starts a new walk at the same level. At levels 2 to 8
 it waits WAIT cycles after each step, and a reversal steps back once at the halved size. After
 64 decisions of one sign the step doubles by one level. A first-order sigma-delta modulator with a 15-bit LFSR dither
 puts the fractional part on the fine code's least bit.
