@@ -16,14 +16,19 @@ def make_env(tmp_path):
 
 
 def waves(clock, t, iq=1.5e-12, duty_i=0.503, duty_q=0.498, skew_i=(0.4e-12, -0.7e-12),
-          skew_q=(0.2e-12, 0.3e-12), ripple=0.1e-3):
+          skew_q=(0.2e-12, 0.3e-12), ripple=0.1e-3, move_i=(0.0, 0.0), move_q=(0.0, 0.0)):
+    """move_i, move_q: REF_I's and REF_Q's rise and fall moved late by these times, their
+    complements with them"""
     ti, tq, tl = 100e-12, 100e-12 + T / 4 + iq, 100e-12 + T / 8
 
-    def comp(start, duty, s_rise, s_fall):
-        return VDD - clock(t, 1 / T, duty + (s_fall - s_rise) / T, EDGE, EDGE, start + s_rise, VDD)
+    def out(start, duty, move):
+        return clock(t, 1 / T, duty + (move[1] - move[0]) / T, EDGE, EDGE, start + move[0], VDD)
 
-    return {"ri": clock(t, 1 / T, duty_i, EDGE, EDGE, ti, VDD), "rib": comp(ti, duty_i, *skew_i),
-            "rq": clock(t, 1 / T, duty_q, EDGE, EDGE, tq, VDD), "rqb": comp(tq, duty_q, *skew_q),
+    def comp(start, duty, s_rise, s_fall, move=(0.0, 0.0)):
+        return VDD - out(start, duty, (move[0] + s_rise, move[1] + s_fall))
+
+    return {"ri": out(ti, duty_i, move_i), "rib": comp(ti, duty_i, *skew_i, move_i),
+            "rq": out(tq, duty_q, move_q), "rqb": comp(tq, duty_q, *skew_q, move_q),
             "rl": clock(t, 1 / T, 0.5, EDGE, EDGE, tl, VDD), "rlb": comp(tl, 0.5, 0.0, 0.0),
             "vmid": VDD / 2 + ripple * np.sin(2 * np.pi / T * t + 0.3),
             "i(vsref)": np.full(len(t), 0.5e-3)}
@@ -53,9 +58,16 @@ def test_main_known_signals(tmp_path, monkeypatch, capsys, clock):
     assert out["ri_rise_ps"] == pytest.approx(100.0, abs=1e-3)
     assert out["rq_rise_ps"] == pytest.approx(1101.5, abs=1e-3)
     assert out["rl_rise_ps"] == pytest.approx(600.0, abs=1e-3)
-    assert out["iq_error_ps"] == pytest.approx(1.5, abs=1e-3)
-    assert out["skew_i_ps"] == pytest.approx(0.7, abs=1e-3)
-    assert out["skew_q_ps"] == pytest.approx(0.3, abs=1e-3)
+    # centres: 100 + 0.503 T / 2 and 1101.5 + 0.498 T / 2
+    assert out["ri_centre_ps"] == pytest.approx(1106.0, abs=1e-3)
+    assert out["rq_centre_ps"] == pytest.approx(2097.5, abs=1e-3)
+    assert out["iq_error_ps"] == pytest.approx(-8.5, abs=1e-3)
+    assert out["iq_error_rise_ps"] == pytest.approx(1.5, abs=1e-3)
+    # outb's edges 0.4 and -0.7 ps (I), 0.2 and 0.3 ps (Q): the centre moves by their mean
+    assert out["skew_i_ps"] == pytest.approx(0.15, abs=1e-3)
+    assert out["skew_q_ps"] == pytest.approx(0.25, abs=1e-3)
+    assert out["skew_i_edge_ps"] == pytest.approx(0.7, abs=1e-3)
+    assert out["skew_q_edge_ps"] == pytest.approx(0.3, abs=1e-3)
     assert out["duty_i_pct"] == pytest.approx(50.3, abs=1e-3)
     assert out["duty_q_pct"] == pytest.approx(49.8, abs=1e-3)
     assert out["vmid_ripple_mv"] == pytest.approx(0.2, rel=1e-3)
@@ -64,11 +76,47 @@ def test_main_known_signals(tmp_path, monkeypatch, capsys, clock):
 
 def test_main_q_ahead_of_i_and_skew_on_the_other_edge(tmp_path, monkeypatch, capsys, clock):
     out = run_main(tmp_path, monkeypatch, capsys, clock, iq=-2.5e-12, skew_i=(-1.2e-12, 0.1e-12),
-                   skew_q=(0.0, -0.9e-12), duty_i=0.497)
+                   skew_q=(0.0, -0.9e-12), duty_i=0.497, duty_q=0.497)
     assert out["iq_error_ps"] == pytest.approx(-2.5, abs=1e-3)
-    assert out["skew_i_ps"] == pytest.approx(1.2, abs=1e-3)
-    assert out["skew_q_ps"] == pytest.approx(0.9, abs=1e-3)
+    assert out["iq_error_rise_ps"] == pytest.approx(-2.5, abs=1e-3)
+    assert out["skew_i_ps"] == pytest.approx(0.55, abs=1e-3)
+    assert out["skew_q_ps"] == pytest.approx(0.45, abs=1e-3)
+    assert out["skew_i_edge_ps"] == pytest.approx(1.2, abs=1e-3)
+    assert out["skew_q_edge_ps"] == pytest.approx(0.9, abs=1e-3)
     assert out["duty_i_pct"] == pytest.approx(49.7, abs=1e-3)
+
+
+QUIET = dict(iq=0.0, duty_i=0.5, duty_q=0.5, skew_i=(0.0, 0.0), skew_q=(0.0, 0.0))
+
+
+def test_a_trip_offset_moves_the_rise_but_not_the_centre(tmp_path, monkeypatch, capsys, clock):
+    # REF_I's rise 20 ps late and its fall 20 ps early: the detector sees no I/Q error
+    out = run_main(tmp_path, monkeypatch, capsys, clock, move_i=(20e-12, -20e-12), **QUIET)
+    assert out["iq_error_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert out["iq_error_rise_ps"] == pytest.approx(-20.0, abs=1e-3)
+    assert out["duty_i_pct"] == pytest.approx(49.0, abs=1e-3)
+    assert out["skew_i_ps"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("move_i,move_q,centre,rise", [
+    ((3e-12, 1e-12), (0.0, 0.0), -2.0, -3.0),
+    ((1e-12, 3e-12), (0.0, 0.0), -2.0, -1.0),
+    ((0.0, 0.0), (3e-12, 1e-12), 2.0, 3.0),
+    ((0.0, 0.0), (1e-12, 3e-12), 2.0, 1.0)])
+def test_iq_error_is_q_centre_less_i_centre_in_both_orders(tmp_path, monkeypatch, capsys, clock,
+                                                         move_i, move_q, centre, rise):
+    out = run_main(tmp_path, monkeypatch, capsys, clock, move_i=move_i, move_q=move_q, **QUIET)
+    assert out["iq_error_ps"] == pytest.approx(centre, abs=1e-3)
+    assert out["iq_error_rise_ps"] == pytest.approx(rise, abs=1e-3)
+
+
+@pytest.mark.parametrize("skew,centre,edge", [((1.5e-12, -1.5e-12), 0.0, 1.5), ((1.5e-12, 0.5e-12), 1.0, 1.5),
+                                              ((-0.5e-12, -1.5e-12), 1.0, 1.5), ((0.4e-12, 0.4e-12), 0.4, 0.4)])
+def test_skew_is_outb_centre_against_out_centre(tmp_path, monkeypatch, capsys, clock, skew, centre, edge):
+    out = run_main(tmp_path, monkeypatch, capsys, clock, **dict(QUIET, skew_q=skew))
+    assert out["skew_q_ps"] == pytest.approx(centre, abs=1e-3)
+    assert out["skew_q_edge_ps"] == pytest.approx(edge, abs=1e-3)
+    assert out["skew_i_ps"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_main_raises_on_a_missing_edge(tmp_path, monkeypatch, capsys, clock):
@@ -85,6 +133,42 @@ def test_main_raises_on_a_missing_edge(tmp_path, monkeypatch, capsys, clock):
     with pytest.raises(common.SimError, match="rqb"):
         refpath.main(make_env(tmp_path), None)
     assert capsys.readouterr().out == ""
+
+
+def test_main_raises_on_a_missing_fall(tmp_path, monkeypatch, capsys, clock):
+    # REF_I stuck high before its fall in the first measured cycle
+    def stuck(text, folder, name, tstop=None, **rest):
+        if name == "refpath_op":
+            return fake_run(tmp_path, clock)(text, folder, name)
+        fake_run(tmp_path, clock)(text, folder, name, tstop)
+        d = np.loadtxt(tmp_path / "refpath.dat", skiprows=1)
+        late = d[:, 0] > (refpath.SETTLE + 0.5) * T
+        d[late, 1 + refpath.SIGNALS.index("ri")] = VDD
+        np.savetxt(tmp_path / "refpath.dat", d, header="time " + " ".join(refpath.SIGNALS), comments="")
+        return ""
+
+    monkeypatch.setattr(common, "run_ngspice", stuck)
+    with pytest.raises(common.SimError, match="ri: 0 falling"):
+        refpath.main(make_env(tmp_path), None)
+    assert capsys.readouterr().out == ""
+
+
+def test_main_raises_on_a_short_run(tmp_path, monkeypatch, capsys, clock):
+    def short(text, folder, name, tstop=None, **rest):
+        if name == "refpath_op":
+            return fake_run(tmp_path, clock)(text, folder, name)
+        return fake_run(tmp_path, clock)(text, folder, name, tstop - T)
+
+    monkeypatch.setattr(common, "run_ngspice", short)
+    with pytest.raises(common.SimError, match="stopped"):
+        refpath.main(make_env(tmp_path), None)
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("rise,fall,expect", [(1.0e-9, 3.0e-9, 2.0e-9), (1.0e-9, 0.5e-9, 2.75e-9),
+                                              (3.0e-9, 1.0e-9, 4.0e-9)])
+def test_centre_takes_the_fall_after_the_rise(rise, fall, expect):
+    assert refpath.centre(rise, fall) == pytest.approx(expect, abs=1e-18)
 
 
 def test_load_refuses_wrong_columns_and_garbled_rows(tmp_path):

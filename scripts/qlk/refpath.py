@@ -188,6 +188,12 @@ def wrap(x):
     return x - T_REF if x > T_REF / 2 else x
 
 
+def centre(rise, fall):
+    """A pulse's centre, the mean of its rise and the fall after it: the phase of its fundamental,
+    which is what the detector's XORs weigh. fall may be the one before rise in the same window."""
+    return rise + ((fall - rise) % T_REF) / 2
+
+
 def main(env, args):
     common.run_ngspice(deck(env, start_point(env)), env.dir, "refpath", tstop=(SETTLE + MEASURE) * T_REF)
     t, v = load(env.dir / "refpath.dat")
@@ -195,21 +201,26 @@ def main(env, args):
         raise common.SimError(f"refpath run stopped at {t[-1]*1e9:.2f} ns")
     mid = env.vdd / 2
     skew = {"i": 0.0, "q": 0.0}
+    skew_edge = {"i": 0.0, "q": 0.0}
     duty = {"i": [], "q": []}
-    rise = {}
+    iq = []
+    rise, mean = {}, {}
     for k in range(SETTLE, SETTLE + MEASURE):
         t0 = k * T_REF
         r = {n: one(t, v[n], mid, True, t0, n) for n in ("ri", "rib", "rq", "rqb", "rl")}
         f = {n: one(t, v[n], mid, False, t0, n) for n in ("ri", "rib", "rq", "rqb")}
+        c = {n: centre(r[n], f[n]) for n in f}
         for p, o, ob in (("i", "ri", "rib"), ("q", "rq", "rqb")):
-            # outb's falling crossing minus out's rising crossing, and the other edge
-            s1 = wrap(f[ob] - r[o])
-            s2 = wrap(r[ob] - f[o])
-            skew[p] = max(skew[p], abs(s1), abs(s2))
+            # outb's centre half a period from out's; the rising-edge figure: outb's falling
+            # crossing minus out's rising crossing, and the other edge
+            skew[p] = max(skew[p], abs(wrap(c[ob] - c[o] - T_REF / 2)))
+            skew_edge[p] = max(skew_edge[p], abs(wrap(f[ob] - r[o])), abs(wrap(r[ob] - f[o])))
             duty[p].append(((f[o] - r[o]) % T_REF) / T_REF * 100.0)
+        iq.append(wrap(c["rq"] - c["ri"] - T_REF / 4))
         rise = {n: (r[n] - t0) for n in r}
-    ri, rq = rise["ri"], rise["rq"]
-    iq_error = wrap(rq - ri - T_REF / 4)
+        mean = {n: (c[n] - t0) % T_REF for n in ("ri", "rq")}
+    iq_error = sum(iq) / len(iq)
+    iq_error_rise = wrap(rise["rq"] - rise["ri"] - T_REF / 4)
     # VMID and power over the whole measured cycles
     ta, tb = SETTLE * T_REF, (SETTLE + MEASURE) * T_REF
     idx = [i for i, x in enumerate(t) if ta <= x <= tb]
@@ -221,9 +232,15 @@ def main(env, args):
     print(f"refpath: corner {env.corner}, vdd {env.vdd}, temp {env.temp}; mean VMID {sum(vm)/len(vm):.5f} V", file=sys.stderr)
     for n in ("ri", "rq", "rib", "rqb", "rl"):
         common.figure(f"{n}_rise_ps", rise[n] * 1e12)
+    for n in ("ri", "rq"):
+        common.figure(f"{n}_centre_ps", mean[n] * 1e12)
     common.figure("iq_error_ps", iq_error * 1e12)
     common.figure("skew_i_ps", skew["i"] * 1e12)
     common.figure("skew_q_ps", skew["q"] * 1e12)
+    # the rising-edge figures the rows read before, read by no row
+    common.figure("iq_error_rise_ps", iq_error_rise * 1e12)
+    common.figure("skew_i_edge_ps", skew_edge["i"] * 1e12)
+    common.figure("skew_q_edge_ps", skew_edge["q"] * 1e12)
     common.figure("duty_i_pct", sum(duty["i"]) / len(duty["i"]))
     common.figure("duty_q_pct", sum(duty["q"]) / len(duty["q"]))
     common.figure("vmid_ripple_mv", vmid_pp * 1e3)
