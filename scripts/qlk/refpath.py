@@ -204,7 +204,7 @@ def main(env, args):
     skew_edge = {"i": 0.0, "q": 0.0}
     duty = {"i": [], "q": []}
     iq = []
-    rise, mean = {}, {}
+    rise, centres = {}, {}
     for k in range(SETTLE, SETTLE + MEASURE):
         t0 = k * T_REF
         r = {n: one(t, v[n], mid, True, t0, n) for n in ("ri", "rib", "rq", "rqb", "rl")}
@@ -218,7 +218,7 @@ def main(env, args):
             duty[p].append(((f[o] - r[o]) % T_REF) / T_REF * 100.0)
         iq.append(wrap(c["rq"] - c["ri"] - T_REF / 4))
         rise = {n: (r[n] - t0) for n in r}
-        mean = {n: (c[n] - t0) % T_REF for n in ("ri", "rq")}
+        centres = {n: (c[n] - t0) % T_REF for n in ("ri", "rq")}
     iq_error = sum(iq) / len(iq)
     iq_error_rise = wrap(rise["rq"] - rise["ri"] - T_REF / 4)
     # VMID and power over the whole measured cycles
@@ -233,7 +233,7 @@ def main(env, args):
     for n in ("ri", "rq", "rib", "rqb", "rl"):
         common.figure(f"{n}_rise_ps", rise[n] * 1e12)
     for n in ("ri", "rq"):
-        common.figure(f"{n}_centre_ps", mean[n] * 1e12)
+        common.figure(f"{n}_centre_ps", centres[n] * 1e12)
     common.figure("iq_error_ps", iq_error * 1e12)
     common.figure("skew_i_ps", skew["i"] * 1e12)
     common.figure("skew_q_ps", skew["q"] * 1e12)
