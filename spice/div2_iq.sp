@@ -20,8 +20,8 @@ Npm3 m mb vdd vdd pmos_lvt nfin=1                $ minimum: holds, loses to the 
 Nnm3 m mb vss vss nmos_lvt nfin=1                $ minimum
 Npm4 mb m vdd vdd pmos_lvt nfin=1                $ minimum
 Nnm4 mb m vss vss nmos_lvt nfin=1                $ minimum
-* outputs: the detector's gates, the logic's data pin and the other latch's TG; P:N 5:4 with the
-* weak pairs below keeps each complement pair's crossings within 1 ps at every corner
+* outputs: the detector's gates, the logic's data pin and the other latch's TG; P:N 5:4 here and
+* 5:5 on the slave with the weak pairs below keeps each complement pair's crossings within 0.6 ps
 Npm5 divi mb vdd vdd pmos_lvt nfin=5             $ drives ~2 fF of gates and overpowers the slave keeper
 Nnm5 divi mb vss vss nmos_lvt nfin=4             $ 4 fins: P:N 5:4 for equal crossings
 Npm6 divib m vdd vdd pmos_lvt nfin=5             $ as Npm5
@@ -37,10 +37,12 @@ Nns3 s sb vss vss nmos_lvt nfin=1                $ minimum
 Nps4 sb s vdd vdd pmos_lvt nfin=1                $ minimum
 Nns4 sb s vss vss nmos_lvt nfin=1                $ minimum
 * slave outputs, as the master's
+* the detector's PMOS gates on DIV_Q/Qb take most charge late in a falling edge: with 4-fin NMOS the
+* Q pair's falls crossed 0.45 to 0.78 ps after its rises, the most with qspd's tail gate at its rail
 Nps5 divq sb vdd vdd pmos_lvt nfin=5             $ as Npm5 (4 fins left the Q pair 1.4 ps apart at ss)
-Nns5 divq sb vss vss nmos_lvt nfin=4             $ as Nnm5
+Nns5 divq sb vss vss nmos_lvt nfin=5             $ 5 fins: falls as early as rises under the PMOS gates
 Nps6 divqb s vdd vdd pmos_lvt nfin=5             $ as Nps5
-Nns6 divqb s vss vss nmos_lvt nfin=4             $ as Nnm5
+Nns6 divqb s vss vss nmos_lvt nfin=5             $ as Nns5
 * weak cross-coupled pairs on the outputs pull each complement pair's crossings together
 Nki_n divi divib vss vss nmos_lvt nfin=2         $ half the drivers' 4 fins: aligns without slowing much
 Nki_p divi divib vdd vdd pmos_lvt nfin=2         $ as Nki_n
@@ -73,4 +75,8 @@ Cw_divq divq vss {cwire}
 Cw_divqb divqb vss {cwire}
 Cw_lib lib vss {cwire}
 Cw_lqb lqb vss {cwire}
+* the logic's pin brings its own wire to DIV_I and DIV_Q; without its twin here DIV_Ib and DIV_Qb
+* crossed 0.28 ps early (0.53 ps at 0.3 fF)
+Cw_libw divib vss {cwire}
+Cw_lqbw divqb vss {cwire}
 .ends div2_iq
