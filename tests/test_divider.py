@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from qlk import common, divider
+from qlk import common, divider, refpath
 
 VDD = 0.7
 
@@ -186,6 +186,22 @@ def test_divider_bench_loads_the_chain_with_qspd(tmp_path):
     chain = [line.split()[-1] for line in body.splitlines() if line.split()[-1:] in (["div2_tspc"], ["div78_tspc"], ["div2_iq"])]
     assert chain == ["div2_tspc", "div78_tspc", "div2_iq"]
     assert "XPdi vddb 0 divi qlk_data_pin" in body and "XPdq vddb 0 divq qlk_data_pin" in body
+
+
+def test_div2_iq_complements_carry_equal_wire(tmp_path):
+    # the logic's pin brings a wire to DIV_I and DIV_Q only; the cell's dummies must twin it
+    pin = refpath.LOGIC_PINS.split(".subckt qlk_data_pin")[1].split(".ends")[0]
+    assert "Cw g vss {cwire}" in pin
+    wires = dict.fromkeys(("divi", "divib", "divq", "divqb"), 0)
+    for line in (common.ROOT / "spice" / "div2_iq.sp").read_text().splitlines():
+        w = line.split()
+        if len(w) == 4 and w[0][0] in "cC" and w[1] in wires and w[3] == "{cwire}":
+            wires[w[1]] += 1
+    for line in divider.chain_body(make_env(tmp_path), 7.0, False, "").splitlines():
+        w = line.split()
+        if w[:1] and w[0][0] in "xX" and w[-1] == "qlk_data_pin":
+            wires[w[3]] += 1
+    assert wires["divi"] == wires["divib"] >= 2 and wires["divq"] == wires["divqb"] >= 2
 
 
 @pytest.mark.parametrize("sk28,sk32", [(0.8e-12, 0.3e-12), (0.3e-12, 0.8e-12)])
