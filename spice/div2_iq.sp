@@ -20,8 +20,9 @@ Npm3 m mb vdd vdd pmos_lvt nfin=1                $ minimum: holds, loses to the 
 Nnm3 m mb vss vss nmos_lvt nfin=1                $ minimum
 Npm4 mb m vdd vdd pmos_lvt nfin=1                $ minimum
 Nnm4 mb m vss vss nmos_lvt nfin=1                $ minimum
-* outputs: the detector's gates, the logic's data pin and the other latch's TG; P:N 5:4 here and
-* 5:5 on the slave with the weak pairs below keeps each complement pair's crossings within 0.6 ps
+* outputs: the detector's gates, the logic's data pin and the other latch's TG; P:N 5:4 here
+* and 5:5 on the slave, with the weak pairs below, keep each complement pair within 0.6 ps at
+* every corner
 Npm5 divi mb vdd vdd pmos_lvt nfin=5             $ drives ~2 fF of gates and overpowers the slave keeper
 Nnm5 divi mb vss vss nmos_lvt nfin=4             $ 4 fins: P:N 5:4 for equal crossings
 Npm6 divib m vdd vdd pmos_lvt nfin=5             $ as Npm5
