@@ -2302,3 +2302,55 @@ folders' commits); the clean-clone run named in the README gives the sign-off fi
     0.615 ps in the run of 7682471 (limit 1 ps); the divider bench loads div2_iq with qspd's
     switches, whose tail and source nodes changed with the common-mode loop. Cause not examined;
     listed in `signoff/pending`.
+
+## The static phase error at the pulses' centres, REF pulse widths, the divider's complements
+
+The figures below are working runs on one bench at one corner (named with their commits); the
+clean-clone run named in the README gives the sign-off figures.
+
+95. **div_compl_skew over its limit with the new qspd (item 94).** In the divider bench qspd's
+    common-mode loop sits at its rail (`vtn` 0.64 / 0.56 / 0.68 V at tt / ss / ff, the tail's
+    source at 10 mV): the bench's short runs start from div2_iq's metastable operating point and
+    never preset `vtn` as the loop deck does (item 88). The PMOS switches' sources then sit lower
+    (0.37 against 0.43 V) and the Q pair's falls crossed 0.71 ps after its rises instead of
+    0.45 ps (tt, N = 28, a scratch deck built from the bench's functions that gave the sign-off
+    figures exactly); with `vtn` held at the loop's preset the new qspd loaded the divider as the
+    old one had (0.726 against 0.725 ps). A second, constant 0.28 ps (0.53 ps at 0.3 fF) was
+    already there: the logic pin's model carries its own wire on DIV_I and DIV_Q, and the
+    complements' dummy pins had no twin of it. Fix (3d304f8): that wire's twin on DIV_Ib and
+    DIV_Qb, and the slave's output NMOS at 5 fins (P:N 5:5). `signoff sim ... divider` on 3d304f8:
+    0.359 / 0.569 / 0.278 ps at tt / ss / ff and 0.498 ps at tt with 0.3 fF wires (1.009 / 1.197 /
+    0.819 and 1.294 before); div_iq_n28 at ss −1.666 → −1.109 ps; power +0.5 %. Rejected: 3-fin
+    cross-coupled pairs (no operating point at ff), stronger I-pair pulls (div_iq at ss −2.4 to
+    −3.0 ps), I outputs at 6:5 (0.665 ps at ss). The bench's own `vtn` preset is not made
+    (`signoff/pending`, divider_bench_qspd_bias).
+96. **ref_iq_error read at the pulses' centres misses at ss and ff (DR-53).** The refpath bench
+    now reads the I/Q error and the out/outb skews at each pulse's centre (the mean of its rise
+    and fall), as the detector weighs them; the rising-edge figures stay beside them as
+    `iq_error_rise_ps`, `skew_i_edge_ps` and `skew_q_edge_ps`. `signoff sim ... refpath` on
+    04ac90d and d070f25: ref_iq_error +0.871 / +2.324 / −2.572 ps at tt / ss / ff (rising edges
+    +0.772 / +0.136 / −0.883), +2.553 ps at ss, 0 °C and −2.871 ps at ff, 100 °C; the skews fell
+    (worst 0.501 ps, ss 0 °C). Cause: ref_ppf's I and Q part in amplitude by ωRC (1.44 at ss, 0.64
+    at ff); the squaring stages delay both edges of the weaker input, which moves its centre, and
+    their trip offset moves its rise and fall opposite ways (−2.2 ps at ss, +1.7 ps at ff as
+    (rise − fall)/2), which had cancelled the delay on the rising edges only. Not mended; next:
+    equal I and Q amplitudes at the buffers, or edges whose delay does not follow the amplitude
+    (item 92).
+97. **VCTRL's dip at the release: the OTA is enabled on a detector fed by stopped dividers
+    (item 80, DR-52).** The logic releases ring_en, div_en, ota_en and park on one edge; until the
+    dividers' first edges the detector sees DIV_I and DIV_Q held where div2_iq stopped, its output
+    swings between −570 and +110 mV with REF, and the OTA passes that into the filter. The tt,
+    N = 32 check deck of the loop bench (tree of 3fb6723, codes 5/156), rerun with probes to
+    28 ns: pdp − pdn −256 mV at the release (18.204 ns), the OTA at −60 to −80 µA, −36.5 fC before
+    DIV_Q's first edge, VCTRL − VREF_LF −20.54 mV at +0.748 ns and −20.60 mV at +0.777 ns, DIV_I's
+    first edge at +1.75 ns. One change at a time in scratch copies: park's release alone moved
+    VCTRL by 0.001 mV, the OTA's own enable 3 ns later gave −0.53 mV for 12 ps, and the bias lines
+    were within 0.4 mV of their presets, so neither the park switch's charge nor the check run's
+    bias settle is the cause. The settling runs' smaller dip (−7.79 mV at +0.43 ns) is the same
+    effect with the phase-domain divider's first edge at +0.50 ns. A wake from standby does the same
+    (STANDBY → WAKE changes the four lines together in `qlk_seq`): −29.8 mV by the first divider
+    edge at the logic's own timing (−52.1 fC). With the OTA and the park's release one reference
+    cycle after the ring and dividers start, the check deck showed −0.6 mV and then the correction
+    (+21.7 mV at 26 ns against +24.9 mV). That mend in `qlk_seq` is not made: it moves the logic
+    bench's wake cases and the loop's release, whose reruns at every corner were not made
+    (`signoff/pending`, ota_enable_at_release).
