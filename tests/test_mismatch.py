@@ -61,23 +61,38 @@ def test_offsets_fold_the_divider_over_its_two_phases_and_keep_the_sign():
     assert p[("divi", "fall")] == pytest.approx((0.2837e-9 - 2.2835e-9) % T)
 
 
-def linear_chains(v0, kpd, weight, qspd, line, ota=None, cm=None):
+def linear_chains(v0, kpd, weight, qspd, line, ota=None, cm=None, alias=None, a0=0.0, q_alias=None):
     """chains() of a linear detector: output v0 + kpd * (DIV delay) + sum of edge terms; the OTA
-    chains move it by ota[seed] (V), the qspd chains' common mode is cm[seed] (V)."""
+    chains move it by ota[seed] (V), the qspd chains' common mode is cm[seed] (V).  The sampled
+    ripple is a0 (V), a widened REF pulse's moves it by -alias[g] * kpd per s of width, a qspd
+    copy's by q_alias[seed] (V)."""
     d = mismatch.DELTA
-    ota, cm = ota or {}, cm or {}
-    ch = {"nom": (1e-6, v0, 0.0), "late": (0.0, v0 + kpd * d, 0.0), "early": (0.0, v0 - kpd * d, 0.0)}
+    ota, cm, alias, q_alias = ota or {}, cm or {}, alias or {}, q_alias or {}
+    ch = {"nom": (1e-6, v0, 0.0, a0), "late": (0.0, v0 + kpd * d, 0.0, a0), "early": (0.0, v0 - kpd * d, 0.0, a0)}
     for g, x, gb, xb in mismatch.EVENTS:
         wc = weight[(g, x)] + weight[(gb, xb)]
         wk = (weight[(g, x)] - weight[(gb, xb)]) / 2
-        ch[f"c_{g}_{x}"] = (0.0, v0 - wc * kpd * d, 0.0)
-        ch[f"k_{g}_{x}"] = (0.0, v0 - wk * kpd * d, 0.0)
+        ch[f"c_{g}_{x}"] = (0.0, v0 - wc * kpd * d, 0.0, a0)
+        ch[f"k_{g}_{x}"] = (0.0, v0 - wk * kpd * d, 0.0, a0)
+    for g in ("refi", "refq"):
+        ch[f"w_{g}"] = (0.0, v0, 0.0, a0 - alias.get(g, 0.0) * kpd * mismatch.DWIDTH)
     for s, dt in qspd.items():
-        ch[f"q{s}"] = (0.0, v0 - kpd * dt, cm.get(s, 0.0))
-        ch[f"o{s}"] = (0.0, v0 + ota.get(s, 0.0), 0.0)
+        ch[f"q{s}"] = (0.0, v0 - kpd * dt, cm.get(s, 0.0), a0 + q_alias.get(s, 0.0))
+        ch[f"o{s}"] = (0.0, v0 + ota.get(s, 0.0), 0.0, a0)
     for k in mismatch.BIAS:
-        ch[f"l_{k}"] = (0.0, v0 - line.get(k, 0.0) * kpd * mismatch.DBIAS, 0.0)
+        ch[f"l_{k}"] = (0.0, v0 - line.get(k, 0.0) * kpd * mismatch.DBIAS, 0.0, a0)
     return ch
+
+
+def ideal_edges(w_ref=mismatch.T / 2, w_div=mismatch.T / 2):
+    """Nominal edges: REF_I rising at 1 ns and DIV_I at 0.5 ns, pulses w_ref and w_div wide, the
+    complements opposite, Q a quarter period later."""
+    T = mismatch.T
+    out = {}
+    for g, base, w in (("refi", 1e-9, w_ref), ("refq", 2e-9, w_ref), ("divi", 0.5e-9, w_div), ("divq", 1.5e-9, w_div)):
+        out[(g, "rise")], out[(g, "fall")] = base, base + w
+        out[(g + "b", "fall")], out[(g + "b", "rise")] = base, base + w
+    return {k: v % T for k, v in out.items()}
 
 
 def test_phases_give_each_share_its_known_sign_and_size():
@@ -87,28 +102,167 @@ def test_phases_give_each_share_its_known_sign_and_size():
     weight[("divi", "rise")] = -0.3
     seeds = [1, 2]
     ch = linear_chains(v0, kpd, weight, {1: 2e-12, 2: -1e-12}, {"vbias": 0.25e-9},    # s per V
-                       ota={1: 0.0, 2: 1.2e-3})
+                       ota={1: 0.0, 2: 1.2e-3}, alias={"refi": 0.05, "refq": -0.02}, a0=0.12e-3,
+                       q_alias={1: 0.3e-3})
     bias_dev = {1: {"vbn": 0.0, "vbp": 0.0, "vbias": 2e-3, "vmid": 0.0}, 2: dict.fromkeys(mismatch.BIAS, 0.0)}
     zero = {e: 0.0 for e in weight}
-    dev = {1: {**zero, ("refi", "rise"): 10e-12}, 2: {**zero, ("divi", "rise"): 4e-12}}
+    dev = {1: {**zero, ("refi", "rise"): 10e-12, ("refq", "fall"): 30e-12},
+           2: {**zero, ("divi", "rise"): 4e-12, ("refi", "fall"): 20e-12}}
     cmp_thr = np.array([0.9e-3, 2.1e-3, 0.9e-3])     # V referred to the detector's balance
-    nominal, totals, shares, parts = mismatch.phases(ch, dev, bias_dev, cmp_thr, seeds)
+    # REF_I 2 ps narrower than DIV_I: DIV_I's centre 1 ps later than its rise says
+    nominal, totals, shares, parts = mismatch.phases(ch, dev, bias_dev, cmp_thr, seeds,
+                                                     ideal_edges(mismatch.T / 2 - 1e-12, mismatch.T / 2 + 1e-12))
     assert parts["kpd"] == pytest.approx(kpd)
-    assert nominal == pytest.approx((0.9e-3 - v0) / kpd)                 # 1 ps: the null sits above the output
-    assert shares["qspd"] == pytest.approx([2e-12, -1e-12])
+    # 0.9 mV less 0.3 mV mean and 0.12 mV sampled ripple, over 0.6 mV/ps, and the widths' 1 ps
+    assert nominal == pytest.approx((0.9e-3 - v0 - 0.12e-3) / kpd + 1e-12)
+    assert shares["qspd"] == pytest.approx([2e-12 - 0.5e-12, -1e-12])
     assert shares["bias"] == pytest.approx([0.5e-12, 0.0], abs=1e-18)
     assert shares["ota"] == pytest.approx([0.0, -2e-12], abs=1e-18)     # only through the detector's output
     assert shares["comparator"] == pytest.approx([2e-12, 0.0], abs=1e-18)   # 1.2 mV / 0.6 mV per ps
-    assert shares["reference"] == pytest.approx([0.4 * 10e-12 - 10e-12, 0.0], abs=1e-18)
-    assert shares["divider"] == pytest.approx([0.0, -0.3 * 4e-12 + 4e-12], abs=1e-18)
+    # seed 1: REF_I's rise 10 ps late moves its centre 5 ps; seed 2: its fall 20 ps late, 10 ps
+    assert shares["reference"] == pytest.approx([0.4 * 10e-12 - 5e-12, -10e-12], abs=1e-18)
+    assert shares["divider"] == pytest.approx([0.0, -0.3 * 4e-12 + 2e-12], abs=1e-18)
+    # REF_I 10 ps narrower and REF_Q 30 ps wider; REF_I 20 ps wider
+    assert shares["fref_alias"] == pytest.approx([0.05 * -10e-12 - 0.02 * 30e-12, 0.05 * 20e-12], abs=1e-18)
+    assert parts["alias"] == pytest.approx({"refi": 0.05, "refq": -0.02})
     assert totals == pytest.approx(nominal + sum(v for v in shares.values()))
+
+
+# the detector's weights at tt (DR-48): a REF edge with its complement's, per ps
+TT_WEIGHTS = {("refi", "rise"): 0.253, ("refi", "fall"): 0.253, ("refq", "rise"): 0.250, ("refq", "fall"): 0.242}
+
+
+def tt_chains(kpd=0.4e-3 / 1e-12):
+    """Linear chains with the tt weights split evenly between an edge and its complement's, DIV's
+    mirrored, so that each side's weights add to 0.998."""
+    weight = {}
+    for (g, x), w in TT_WEIGHTS.items():
+        xb = "fall" if x == "rise" else "rise"
+        for side, sign in ((g, 1), ("div" + g[3:], -1)):
+            weight[(side, x)] = weight[(side + "b", xb)] = sign * w / 2
+    return linear_chains(0.0, kpd, weight, {1: 0.0}, {}, alias={"refi": 0.04, "refq": 0.03})
+
+
+def one_seed(dev):
+    zero = {(g, x): 0.0 for g in mismatch.SIGS for x in ("rise", "fall")}
+    nominal, totals, shares, _ = mismatch.phases(tt_chains(), {1: {**zero, **dev}},
+                                                 {1: dict.fromkeys(mismatch.BIAS, 0.0)}, np.zeros(2), [1], ideal_edges())
+    assert nominal == pytest.approx(0.0, abs=1e-18)
+    return totals[0], {k: v[0] for k, v in shares.items()}
+
+
+def test_a_trip_offset_leaves_the_reference_share_near_zero_and_a_rise_alone_does_not():
+    d = 21e-12
+    trip = {("refi", "rise"): d, ("refib", "fall"): d, ("refi", "fall"): -d, ("refib", "rise"): -d}
+    total, shares = one_seed(trip)
+    assert abs(shares["reference"]) < 0.01e-12               # (0.253 - 0.253) of 21 ps
+    # the pulse 42 ps narrower: the aliased ripple's term alone
+    assert shares["fref_alias"] == pytest.approx(-0.04 * 2 * d)
+    assert total == pytest.approx(shares["fref_alias"], abs=0.01e-12)
+    # the rise alone late (with its complement's fall): the centre moves half of it
+    total, shares = one_seed({("refi", "rise"): d, ("refib", "fall"): d})
+    assert shares["reference"] == pytest.approx(0.253 * d - d / 2)
+
+
+def test_a_delay_common_to_every_ref_or_every_div_phase_cancels():
+    for side in ("ref", "div"):
+        d = 13e-12
+        common_delay = {(g, x): d for g in mismatch.SIGS if g.startswith(side) for x in ("rise", "fall")}
+        total, shares = one_seed(common_delay)
+        # the weights add to 0.998, not 1: 0.2 % of the delay is left
+        assert abs(shares["reference" if side == "ref" else "divider"]) < 0.003 * d, side
+        assert abs(total) < 0.003 * d
+        assert shares["fref_alias"] == 0.0
+
+
+def test_div_i_centre_late_by_one_ps_moves_the_total_late():
+    # DIV_I's rise and fall (and its complement's) 1 ps late: the loop moves the balance back by
+    # its weight, the centre is 1 ps later
+    dev = {("divi", "rise"): 1e-12, ("divib", "fall"): 1e-12, ("divi", "fall"): 1e-12, ("divib", "rise"): 1e-12}
+    total, shares = one_seed(dev)
+    assert shares["divider"] == pytest.approx(1e-12 - 2 * 0.253e-12)
+    assert total == pytest.approx(0.494e-12)
+    # swapped: the rise's and the fall's edges each on the other's edge give the same centre, but
+    # a rise late and a fall early do not move it at all
+    total, _ = one_seed({("divi", "rise"): 2e-12, ("divi", "fall"): 0.0})
+    assert total == pytest.approx(1e-12 - 0.253e-12 / 2 * 2)
+    total, _ = one_seed({("divi", "rise"): 1e-12, ("divi", "fall"): -1e-12})
+    assert total == pytest.approx(0.0, abs=1e-18)
 
 
 def test_phases_refuse_a_detector_the_wrong_way_round():
     weight = {(g, x): 0.0 for g in mismatch.SIGS for x in ("rise", "fall")}
     ch = linear_chains(0.0, -1e9, weight, {}, {})
     with pytest.raises(common.SimError, match="wrong way"):
-        mismatch.phases(ch, {}, {}, np.zeros(1), [])
+        mismatch.phases(ch, {}, {}, np.zeros(1), [], ideal_edges())
+
+
+def test_sampled_ripple_of_sines_through_the_pole():
+    T, pole = mismatch.T, 12.6e6
+    tau = 1 / (2 * math.pi * pole)
+    t = np.linspace(0, 3 * T, 24001)
+    for k, amp, phase in ((1, 10e-3, 0.3), (2, 4e-3, 1.1), (4, 1e-3, -2.0)):
+        x = 0.25 + amp * np.sin(2 * math.pi * k * t / T + phase)
+        for ts in (0.5e-9, 1.234e-9, 7.9e-9):
+            h = 1 / complex(1, 2 * math.pi * k * tau / T)
+            want = amp * abs(h) * math.sin(2 * math.pi * k * ts / T + phase + np.angle(h))
+            assert mismatch.sampled_ripple(t, x, T, T, ts, pole) == pytest.approx(want, rel=1e-5)
+    # a constant and a drift over the cycle leave nothing
+    assert mismatch.sampled_ripple(t, 0.3 + 1e-3 * t / T, T, T, 1e-9, pole) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_sampled_ripple_of_a_square_wave():
+    T, pole = mismatch.T, 12.6e6
+    tau = 1 / (2 * math.pi * pole)
+    e = 1e-16
+    t = np.array([0.0, e, T / 2, T / 2 + e, T, T + e, 1.5 * T, 1.5 * T + e, 2 * T])
+    x = np.array([0.0, 1, 1, 0, 0, 1, 1, 0, 0])
+    top = 1 / (1 + math.exp(-T / (2 * tau)))           # the periodic response at the end of the high half
+    assert mismatch.sampled_ripple(t, x, T, T, T / 2, pole) == pytest.approx(top - 0.5, rel=1e-6)
+    assert mismatch.sampled_ripple(t, x, T, T, 0.0, pole) == pytest.approx(0.5 - top, rel=1e-6)
+    # a slower pole leaves less: at f_ref about f_ref / pole times less than the square's swing
+    assert 0 < mismatch.sampled_ripple(t, x, T, T, T / 2, pole / 2) < top - 0.5
+
+
+def test_sampled_ripple_refuses_a_short_garbled_or_backward_waveform():
+    T = mismatch.T
+    t = np.linspace(0, 2 * T, 101)
+    x = np.sin(t)
+    for args in ((t[:40], x[:40], T), (t, x[:-1], T), (t[::-1], x, 0.0), (t, np.r_[x[:-1], np.nan], T)):
+        with pytest.raises(common.SimError):
+            mismatch.sampled_ripple(args[0], args[1], args[2], T, 1e-9, 12e6)
+    with pytest.raises(common.SimError):
+        mismatch.sampled_ripple(t, x, T, T, 1e-9, 0.0)
+
+
+def test_widened_moves_the_complement_as_a_trip_offset():
+    w = mismatch.widened("refq", 40e-12)
+    assert w == {("refq", "rise"): -20e-12, ("refq", "fall"): 20e-12,
+                 ("refqb", "fall"): -20e-12, ("refqb", "rise"): 20e-12}
+    with pytest.raises(common.SimError):
+        mismatch.widened("divi", 40e-12)
+    dev = {("refi", "rise"): 3e-12, ("refi", "fall"): -5e-12, ("refq", "rise"): -1e-12, ("refq", "fall"): 6e-12}
+    assert mismatch.widths(dev) == pytest.approx((-8e-12, 7e-12))
+    assert mismatch.sample_instant() == pytest.approx(mismatch.T / 8)
+
+
+def test_worst_seeds_take_the_largest_totals_then_the_widest_pulses_each_once():
+    seeds = [1, 2, 3, 4, 5, 6]
+    totals = np.array([1.0, -9.0, 3.0, 8.0, -2.0, 0.5]) * 1e-12
+    wide = np.array([[50, 1], [2, -3], [4, 5], [-10, 7], [1, -90], [70, 0]]) * 1e-12
+    assert mismatch.worst_seeds(seeds, totals, wide, n=2) == [0, 2, 4, 5, 6]
+    assert mismatch.worst_seeds(seeds, totals, wide, n=3) == [0, 2, 4, 3, 5, 6, 1]
+    # the same seeds in the other order give the same list
+    rev = seeds[::-1]
+    assert mismatch.worst_seeds(rev, totals[::-1], wide[::-1], n=2) == [0, 2, 4, 5, 6]
+    # a seed among both the largest totals and the widest pulses once
+    wide2 = wide.copy()
+    wide2[1] = [0, 200e-12]
+    assert mismatch.worst_seeds(seeds, totals, wide2, n=2) == [0, 2, 4, 5]
+    for bad in ((seeds, totals[:-1], wide), (seeds, totals, wide[:, :1]), (seeds, np.r_[totals[:-1], np.nan], wide),
+                ([0] + seeds[1:], totals, wide)):
+        with pytest.raises(common.SimError):
+            mismatch.worst_seeds(*bad)
 
 
 def test_vctrl_shift_is_the_offset_times_its_own_gain_in_the_worst_case():
@@ -165,9 +319,9 @@ def test_ref_deviations_weigh_each_instances_own_draws():
         mismatch.ref_deviations(text, w[:1], 7)
 
 
-def fake_parts(monkeypatch, seeds_seen):
+def fake_parts(monkeypatch, seeds_seen, folder):
     """main() on fakes of its simulations: a linear detector and small offsets."""
-    from qlk import variation
+    from qlk import comparator, variation
     text = "".join(f".subckt {c} vdd vss a\nN1 a a vss vss nmos_lvt nfin=2\n.ends {c}\n"
                    for c in mismatch.CELLS + mismatch.NEIGHBOURS)
     n = len(variation.SEEDS)
@@ -176,7 +330,8 @@ def fake_parts(monkeypatch, seeds_seen):
     monkeypatch.setattr(mismatch, "ota_offsets", lambda env, seeds: ota)
     levels = {s: {k: 0.35 + (1e-3 * s if k == "vbias" else 0.0) for k in mismatch.BIAS} for s in [0] + list(variation.SEEDS)}
     monkeypatch.setattr(mismatch, "bias_levels", lambda env, seeds: levels)
-    monkeypatch.setattr(mismatch, "cmp_offsets", lambda env, seeds: np.r_[0.0, rng.normal(0, 1e-3, n)])
+    monkeypatch.setattr(comparator, "pole_loss", lambda env: (12.6e6, 0.01))
+    monkeypatch.setattr(mismatch, "cmp_offsets", lambda env, seeds, pole: np.r_[0.0, rng.normal(0, 1e-3, n)])
     nominal = {(g, x): (0.0 if x == "rise" else 2e-9) + (1e-9 if g in ("refq", "refqb") else 0.0)
                for g in mismatch.SIGS[:4] for x in ("rise", "fall")}
     weights = [{(o, x): 1e-9 for o in ("out", "outb") for x in ("rise", "fall")}]
@@ -186,29 +341,32 @@ def fake_parts(monkeypatch, seeds_seen):
     monkeypatch.setattr(mismatch, "div_edges", lambda env, seeds: div)
     weight = {(g, x): 0.0 for g in mismatch.SIGS for x in ("rise", "fall")}
 
-    def chains(env, nominal_edges, seeds, lv):
+    def chains(env, nominal_edges, seeds, lv, pole):
         seeds_seen.extend(seeds)
         assert set(nominal_edges) == {(g, x) for g in mismatch.SIGS for x in ("rise", "fall")}
+        assert pole == 12.6e6
         return linear_chains(0.0, 6e8, weight, {s: 0.0 for s in seeds}, {},
-                             cm={s: 1e-3 * (s % 3 - 1) for s in seeds})
+                             cm={s: 1e-3 * (s % 3 - 1) for s in seeds}, alias={"refi": 0.05, "refq": 0.02})
     monkeypatch.setattr(mismatch, "chains", chains)
-    return SimpleEnv(text)
+    return SimpleEnv(text, folder)
 
 
 class SimpleEnv:
-    def __init__(self, text):
+    def __init__(self, text, folder):
         self.netlist_text, self.netlist, self.ndiv, self.temp = text, "cells.spice", 32, 25.0
+        self.dir = folder
 
 
-def test_main_prints_every_figure_from_its_parts(monkeypatch, capsys):
+def test_main_prints_every_figure_from_its_parts(monkeypatch, capsys, tmp_path):
     seen = []
-    env = fake_parts(monkeypatch, seen)
+    env = fake_parts(monkeypatch, seen, tmp_path)
     assert mismatch.main(env, None) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     names = {"phase_error_3sigma_ps", "phase_error_mean_ps", "phase_error_sigma_ps", "nominal_ps",
              "ota_offset_3sigma_mv", "ota_offset_sigma_max_mv", "ota_offset_abs_mean_max_mv", "vctrl_shift_3sigma_mv",
-             "cmp_threshold_3sigma_mv", "cm_spread_3sigma_mv"}
-    names |= {f"share_{k}_ps" for k in ("qspd", "ota", "comparator", "bias", "reference", "divider")}
+             "cmp_threshold_3sigma_mv", "cm_spread_3sigma_mv", "ref_width_sigma_i_ps", "ref_width_sigma_q_ps",
+             "ref_width_mean_i_ps", "ref_width_mean_q_ps", "ref_width_sigma_max_ps"}
+    names |= {f"share_{k}_ps" for k in ("qspd", "ota", "comparator", "bias", "reference", "divider", "fref_alias")}
     assert set(out) == names
     assert seen == list(range(1, 31))
     # divider seeds 0.1 ps a seed late on every edge: the share is DIV_I's own lateness
@@ -218,8 +376,8 @@ def test_main_prints_every_figure_from_its_parts(monkeypatch, capsys):
         mismatch.three_sigma([s % 3 - 1 for s in range(1, 31)]), rel=1e-5)
 
 
-def test_main_refuses_a_netlist_without_a_cell(monkeypatch):
-    env = fake_parts(monkeypatch, [])
+def test_main_refuses_a_netlist_without_a_cell(monkeypatch, tmp_path):
+    env = fake_parts(monkeypatch, [], tmp_path)
     env.netlist_text = env.netlist_text.replace(".subckt div2_iq", ".subckt div2_other")
     with pytest.raises(common.SimError, match="div2_iq"):
         mismatch.main(env, None)
@@ -366,28 +524,48 @@ def test_chains_in_several_decks_give_each_chain_against_its_own_nom(tmp_path, m
     truth = {}
     decks = {}
 
+    pole, T = 12e6, mismatch.T
+    tau = 1 / (2 * math.pi * pole)
+    t_s = mismatch.CHAIN_T0 + T / 8
+
     def run(deck, folder, name="run", allow=(), tstop=None):
         decks[name] = deck
         shift = 1e-9 * len(decks)                      # each deck's own grid error, the same on its chains
         out = []
-        for tag in re.findall(r"^\.meas tran i_(\S+) ", deck, re.M):
+        tags = re.findall(r"^\.meas tran i_(\S+) ", deck, re.M)
+        for tag in tags:
             truth.setdefault(tag, 1e-7 * (sum(map(ord, tag)) % 17))
             out.append(f"i_{tag} = {truth[tag] + shift:.9e}\nv_{tag} = {2 * truth[tag] + shift:.9e}\n"
                        f"m_{tag} = {3 * truth[tag] + shift:.9e}")
+        # each chain's output rippled at f_ref by 1e4 times its truth, in phase with the sampling
+        # instant once through the pole, beside the deck's own grid error
+        words = re.search(r"^wrdata (\S+) (.*)$", deck, re.M).groups()
+        assert words[0] == f"{name}.dat" and words[1].split() == [f"v(pd_{t})" for t in tags]
+        assert "set wr_singlescale" in deck
+        t = np.linspace(0, tstop, 4001)
+        phase = 2 * math.pi * (t - t_s) / T + math.atan(2 * math.pi * tau / T)
+        cols = [t] + [0.3 + (1e4 * truth[g] + shift) * np.cos(phase) for g in tags]
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        np.savetxt(Path(folder) / words[0], np.column_stack(cols))
         return "\n".join(out)
 
     monkeypatch.setattr(mismatch.common, "run_ngspice", run)
     monkeypatch.setattr(mismatch, "CHAINS_A_DECK", 4)
     seeds = list(range(1, 11))
-    ch = mismatch.chains(Env(), nominal, seeds, levels)
-    names = {"nom", "late", "early"} | {f"q{s}" for s in seeds} | {f"o{s}" for s in seeds}
+    ch = mismatch.chains(Env(), nominal, seeds, levels, pole)
+    names = {"nom", "late", "early", "w_refi", "w_refq"} | {f"q{s}" for s in seeds} | {f"o{s}" for s in seeds}
     names |= {f"l_{k}" for k in mismatch.BIAS}
     names |= {f"{p}_{g}_{x}" for p in "ck" for g, x, _, _ in mismatch.EVENTS}
     assert set(ch) == names
+    gain = 1 / math.hypot(1, 2 * math.pi * tau / T)       # the pole's at f_ref
     for t in names:
         assert ch[t][0] - ch["nom"][0] == pytest.approx(truth[t] - truth["nom"], abs=1e-15)
         assert ch[t][1] - ch["nom"][1] == pytest.approx(2 * (truth[t] - truth["nom"]), abs=1e-15)
         assert ch[t][2] - ch["nom"][2] == pytest.approx(3 * (truth[t] - truth["nom"]), abs=1e-15)
+        assert ch[t][3] - ch["nom"][3] == pytest.approx(gain * 1e4 * (truth[t] - truth["nom"]), rel=1e-4, abs=1e-9)
+    assert ch["nom"][3] == pytest.approx(gain * (1e4 * truth["nom"] + 1e-9), rel=1e-4)
+    moved = [d for d in decks.values() if re.search(r"^Xpd_w_refi ", d, re.M)]
+    assert len(moved) == 1 and re.search(r"^Xpd_late ", moved[0], re.M) and re.search(r"^Xpd_w_refq ", moved[0], re.M)
     assert len(decks) > 2 and all(re.search(r"^Xpd_nom ", d, re.M) for d in decks.values())
     for d in decks.values():
         for cell, inst, tag in (("qspd", "pd", "q"), ("ota", "o", "o")):

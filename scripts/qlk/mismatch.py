@@ -418,6 +418,9 @@ DELTA = 5e-12            # DIV late or early, and each single edge late, for the
 DBIAS = 2e-3             # V on one bias line, for its weight
 CHAINS_A_DECK = 34       # chains a deck beside its own nom, all in one: in decks of four they took 70.2 s
                          # against 59.7 s run beside it, 63.4 against 87.5 s under a heavier load
+DWIDTH = 40e-12          # REF_I or REF_Q widened, its centre fixed, for the sampled ripple's weight: near
+                         # the widths' sigma under mismatch (43 to 60 ps)
+IDEAL_BALANCE = 0.0      # DIV_I's centre after REF_I's where ideal pulses and paths balance the detector
 
 
 # a signal's edge with its complement's coincident one: they move together under mismatch, and
@@ -448,6 +451,66 @@ def placement(nominal):
         base = nominal[("refi", "rise")] if g.startswith("ref") else nominal[("divi", "rise")]
         out[(g, sense)] = (t - base) % T
     return out
+
+
+def widened(g, width):
+    """Edge shifts that widen REF_I or REF_Q by `width`, its centre fixed, and move its complement
+    as a trip offset does: the complement's edges stay on the signal's, so it narrows."""
+    if g not in ("refi", "refq"):
+        raise common.SimError(f"{g} is not REF_I or REF_Q")
+    return {(g, "rise"): -width / 2, (g + "b", "fall"): -width / 2,
+            (g, "fall"): width / 2, (g + "b", "rise"): width / 2}
+
+
+def widths(deviations):
+    """A seed's REF_I and REF_Q pulse-width deviations (s): each fall's less its rise's."""
+    return tuple(deviations[(g, "fall")] - deviations[(g, "rise")] for g in ("refi", "refq"))
+
+
+def sample_instant():
+    """The comparator's decision after REF_I's rise (s): REF_CK_LATE's rise, as comparator.clocks()
+    places it against az (REF_Ib)."""
+    from . import comparator
+    return comparator.T_CK_RISE - comparator.T_AZ_FALL
+
+
+def sampled_ripple(t, x, t0, period, t_sample, pole):
+    """The periodic part of x over one cycle from t0, seen through a single pole (Hz) in its
+    periodic steady state, at t_sample (any cycle's): y(t_sample) less the cycle's mean.
+
+    x is linear between its points.  A drift over the cycle (x at its end less at its start) is
+    taken off first, as a ramp, so that the cycle closes.  The pole's periodic response is
+    y(ts) = integral over u in [0, period) of x(ts - u) exp(-u/tau) du / (tau (1 - exp(-period/tau))),
+    summed here exactly segment by segment."""
+    t, x = np.asarray(t, float), np.asarray(x, float)
+    if t.ndim != 1 or t.shape != x.shape or t.size < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise common.SimError("a waveform that is not two finite columns of equal length")
+    if np.any(np.diff(t) < 0):
+        raise common.SimError("a waveform whose time goes back")
+    if not (pole > 0 and period > 0):
+        raise common.SimError(f"pole {pole!r} Hz, period {period!r} s")
+    t1 = t0 + period
+    if t0 < t[0] or t1 > t[-1] * (1 + 1e-12):
+        raise common.SimError(f"the cycle [{t0:.4g}, {t1:.4g}] s is not inside the waveform [{t[0]:.4g}, {t[-1]:.4g}]")
+    tau = 1 / (2 * math.pi * pole)
+    ts = t0 + (t_sample - t0) % period
+    grid = np.unique(np.concatenate(([t0, ts, t1], t[(t > t0) & (t < t1)])))
+    y = np.interp(grid, t, x)
+    y = y - (y[-1] - y[0]) * (grid - t0) / period
+    mean = float(np.sum((y[1:] + y[:-1]) / 2 * np.diff(grid))) / period
+    total = 0.0
+    for lo, hi, c in ((t0, ts, ts), (ts, t1, ts + period)):
+        k = (grid >= lo) & (grid <= hi)
+        a, b = grid[k][:-1], grid[k][1:]
+        if a.size == 0:
+            continue
+        xa, xb = y[k][:-1], y[k][1:]
+        m = (xb - xa) / (b - a)
+        ea = np.exp((a - c) / tau)
+        de = ea * np.expm1((b - a) / tau)
+        # integral of (xa + m (t - a)) exp((t - c)/tau) over [a, b]
+        total += float(np.sum(tau * (xb * de + (xb - xa) * ea) - m * tau ** 2 * de))
+    return total / (tau * -math.expm1(-period / tau)) - mean
 
 
 def pulses(tag, vdd, place, d=0.0, shift=None):
@@ -491,21 +554,24 @@ def chain(text, tag, vdd, place, gsel, d=0.0, shift=None, qspd="qspd", bias=None
         f"Bc{tag} cm_{tag} 0 V = (v(op_{tag}) + v(on_{tag})) / 2 - v({b['vmid']})"]
 
 
-def chains(env, nominal, seeds, levels):
-    """Average OTA current (A, into VREF_LF), detector output (V) and the detector's output common
-    mode less VMID (V) of every chain.
+def chains(env, nominal, seeds, levels, pole):
+    """Average OTA current (A, into VREF_LF), detector output (V), the detector's output common
+    mode less VMID (V) and the periodic part of its output as the comparator samples it (V,
+    sampled_ripple() through the comparator's input pole `pole`, Hz, at sample_instant()) of
+    every chain, each over the same one cycle.
 
     Chains: 'nom'; 'late' and 'early' (DIV by +-DELTA); 'c_<sig>_<sense>' (that edge and its
     complement's DELTA late), 'k_<sig>_<sense>' (the edge DELTA/2 late, the complement's early);
-    'l_<line>' (that bias line DBIAS up); 'q<seed>' (the seed's qspd); 'o<seed>' (the seed's
-    OTA on the nominal qspd); all at the nominal edges, on ideal bias lines at the nominal
-    bias_cgm's levels."""
+    'w_refi', 'w_refq' (that pulse DWIDTH wider, widened()); 'l_<line>' (that bias line DBIAS
+    up); 'q<seed>' (the seed's qspd); 'o<seed>' (the seed's OTA on the nominal qspd); all at the
+    nominal edges, on ideal bias lines at the nominal bias_cgm's levels."""
     text = env.netlist_text
     place = placement(nominal)
     gsel = "vdd" if env.ndiv == 32 else "0"
     plan = [("nom", {}), ("late", {"d": DELTA}), ("early", {"d": -DELTA})]
     plan += [(f"c_{g}_{x}", {"shift": {(g, x): DELTA, (gb, xb): DELTA}}) for g, x, gb, xb in EVENTS]
     plan += [(f"k_{g}_{x}", {"shift": {(g, x): DELTA / 2, (gb, xb): -DELTA / 2}}) for g, x, gb, xb in EVENTS]
+    plan += [(f"w_{g}", {"shift": widened(g, DWIDTH)}) for g in ("refi", "refq")]
     plan += [(f"l_{k}", {"bias": {k: DBIAS}}) for k in BIAS]
     plan += [(f"q{s}", {"qspd": f"qspd{suffix(s)}"}) for s in seeds]
     plan += [(f"o{s}", {"ota": f"ota{suffix(s)}"}) for s in seeds]
@@ -525,6 +591,9 @@ def chains(env, nominal, seeds, levels):
     decks["chains_moved"] = plan[:1] + moved
 
     def run(name, group):
+        folder = Path(env.dir) / "mismatch_chains"
+        (folder / f"{name}.dat").unlink(missing_ok=True)
+        tags = [t for t, _ in group]
         lines = [common.deck_head(env, "mismatch: detector and OTA chains").rstrip()]
         for cell in ("qspd", "ota"):
             own = [s for s in seeds if any(kw.get(cell) == f"{cell}{suffix(s)}" for _, kw in group)]
@@ -537,15 +606,18 @@ def chains(env, nominal, seeds, levels):
             lines.append(f".meas tran v_{tag} AVG v(pd_{tag}) FROM={t1:.6e} TO={t2:.6e}")
             lines.append(f".meas tran m_{tag} AVG v(cm_{tag}) FROM={t1:.6e} TO={t2:.6e}")
         lines += [card(".nodeset", copy_starts(op, [t for t, _ in group], "nom")),
-                  ".option method=trap", ".control", f"tran {CHAIN_STEP:g} {t2:.6e} 0 {CHAIN_STEP:g}",
-                  common.END_MARK, "rusage", ".endc", ".end", ""]
-        log_text = common.run_ngspice("\n".join(lines), Path(env.dir) / "mismatch_chains", name, tstop=t2)
+                  ".option method=trap", ".control", "set wr_singlescale",
+                  f"tran {CHAIN_STEP:g} {t2:.6e} 0 {CHAIN_STEP:g}", common.END_MARK,
+                  f"wrdata {name}.dat " + " ".join(f"v(pd_{t})" for t in tags), "rusage", ".endc", ".end", ""]
+        log_text = common.run_ngspice("\n".join(lines), folder, name, tstop=t2)
         m = common.parse_meas(log_text)
-        tags = [t for t, _ in group]
         i = common.need(m, *[f"i_{t}" for t in tags])
         v = common.need(m, *[f"v_{t}" for t in tags])
         c = common.need(m, *[f"m_{t}" for t in tags])
-        return {t: (a, b, cm) for t, a, b, cm in zip(tags, i, v, c)}
+        wave = read_table(folder / f"{name}.dat", 1 + len(tags))
+        a = [sampled_ripple(wave[:, 0], wave[:, j + 1], t1, T, CHAIN_T0 + sample_instant(), pole)
+             for j in range(len(tags))]
+        return {t: (x, y, cm, z) for t, x, y, cm, z in zip(tags, i, v, c, a)}
 
     return rebase(common.side_by_side([lambda n=n, g=g: run(n, g) for n, g in decks.items()]))
 
@@ -656,47 +728,98 @@ def worst_offset(cases):
             "mean": max(abs(float(np.mean(v))) for v in seeds)}
 
 
-def phases(ch, deviations, bias_dev, cmp_thr, seeds):
-    """Per-seed phase error (s) and shares from the measured parts.
+def phases(ch, deviations, bias_dev, cmp_thr, seeds, nominal_edges):
+    """Per-seed static phase error (s) and shares from the measured parts.
 
-    The phase error is DIV_I's rising edge after REF_I's at the detector where the integral path
-    leaves the loop: the comparator nulls the detector, so its averaged output outp - outn sits
-    at the comparator's threshold referred to the detector's balance.  Each block's share is its
-    seed's offset from the nominal turned into ps with sensitivities measured in the same run at
-    the corner, all on the detector's output voltage: qspd by its varied copy in a chain, the
-    OTA by its varied copy on the nominal qspd (the OTA's output is held, as the loop holds it,
-    so its offset moves VCTRL and not the detector: the share shows that), comparator threshold
-    / Kpd, bias lines and edges by their weights (the balance shift per volt or per second of
-    lateness, measured one at a time on nominal chains).  The total of a seed is the nominal plus
-    the sum of its shares (not one run with everything varied).
+    The static phase error is DIV_I's phase against REF_I's at the detector, each at its pulse's
+    centre (the mean of its rise and fall, the phase of its fundamental, which the XORs weigh),
+    less the ideal detector's balance (IDEAL_BALANCE): DIV_I's centre after REF_I's, positive
+    when the divider is late.  The integral path leaves the loop where the comparator's decisions
+    turn: the detector's output, through the comparator's input pole and sampled once a cycle,
+    sits at the comparator's threshold referred to the detector's balance.  That sampled value
+    is the cycle's mean plus what periodic ripple is left at the sampling instant (the aliased
+    f_ref ripple); chains() gives both.
 
-    ch: chains() result; deviations: {seed: {edge: s}} from nominal; bias_dev: {seed: {line: V}}
-    from nominal; cmp_thr: array (nominal first, then the seeds in order) of the comparator's
-    threshold (V).  Returns (nominal, totals, shares, parts), shares {block: array over seeds}."""
-    v_nom = ch["nom"][1]
+    In a chain DIV_I rises d after REF_I's nominal rise (placement()).  The loop holds d where
+    mean + sampled ripple = threshold, so with Kpd (V per s of d) and each part's weight w (the
+    change of d that restores the balance per s of its own move, measured one at a time on
+    nominal chains):
+        d = (threshold - v_nom - a_nom) / Kpd + sum of w * move
+    and DIV_I's centre after REF_I's is
+        d + (W_div - W_ref) / 2 + (DIV_I's rise and fall deviations' mean)
+          - (REF_I's rise and fall deviations' mean)
+    with W the nominal pulses' widths.  So the nominal is (threshold - v_nom - a_nom) / Kpd +
+    (W_div - W_ref) / 2 - IDEAL_BALANCE; the reference share its edges' balance move less REF_I's
+    centre move; the divider share its edges' balance move plus DIV_I's centre move.  A delay
+    common to every REF (or every DIV) phase moves the balance by the same delay (the weights
+    add to one) and the centre with it, and cancels; a trip offset that moves REF_I's rise late
+    and its fall early by as much moves neither.  qspd and the OTA by their varied copies in a
+    chain (mean and sampled ripple; the OTA's output is held, as the loop holds it, so its offset
+    moves VCTRL and not the detector: the share shows that), the comparator by its threshold /
+    Kpd, the bias lines by their weights, and fref_alias by each seed's REF_I and REF_Q
+    pulse-width deviations times the sampled ripple's weight per s of width (chains w_refi and
+    w_refq, widened()).  A seed's total is the nominal plus the sum of its shares (not one run
+    with everything varied).
+
+    ch: chains() result, {chain: (current, mean, common mode, sampled ripple)}; deviations:
+    {seed: {edge: s}} from nominal; bias_dev: {seed: {line: V}} from nominal; cmp_thr: array
+    (nominal first, then the seeds in order) of the comparator's threshold (V); nominal_edges:
+    {edge: s} of the nominal REF and DIV (ref_edges(), div_edges()).  Returns (nominal, totals,
+    shares, parts), shares {block: array over seeds}."""
+    v_nom, a_nom = ch["nom"][1], ch["nom"][3]
     kpd = (ch["late"][1] - ch["early"][1]) / (2 * DELTA)          # V per second of DIV delay
     if kpd <= 0:
         raise common.SimError(f"detector the wrong way round: {kpd:.4g} V/s")
     weight = {(g, x): (-(ch[f"c_{g}_{x}"][1] - v_nom) / (DELTA * kpd),
                        -(ch[f"k_{g}_{x}"][1] - v_nom) / (DELTA * kpd)) for g, x, _, _ in EVENTS}
     line = {k: -(ch[f"l_{k}"][1] - v_nom) / (DBIAS * kpd) for k in BIAS}
-    nominal = (cmp_thr[0] - v_nom) / kpd
-    shares = {k: [] for k in ("qspd", "ota", "comparator", "bias", "reference", "divider")}
+    alias = {g: -(ch[f"w_{g}"][3] - a_nom) / (DWIDTH * kpd) for g in ("refi", "refq")}
+    place = placement(nominal_edges)
+    width = {g: place[(g, "fall")] - place[(g, "rise")] for g in ("refi", "divi")}
+    nominal = (cmp_thr[0] - v_nom - a_nom) / kpd + (width["divi"] - width["refi"]) / 2 - IDEAL_BALANCE
+
+    def sampled(tag):
+        return ch[tag][1] + ch[tag][3] - v_nom - a_nom
+
+    shares = {k: [] for k in ("qspd", "ota", "comparator", "bias", "reference", "divider", "fref_alias")}
     for j, s in enumerate(seeds):
         dv = deviations[s]
-        shares["qspd"].append(-(ch[f"q{s}"][1] - v_nom) / kpd)
-        shares["ota"].append(-(ch[f"o{s}"][1] - v_nom) / kpd)
+        shares["qspd"].append(-sampled(f"q{s}") / kpd)
+        shares["ota"].append(-sampled(f"o{s}") / kpd)
         shares["bias"].append(sum(line[k] * bias_dev[s][k] for k in BIAS))
         shares["comparator"].append((cmp_thr[j + 1] - cmp_thr[0]) / kpd)
         moved = {"ref": 0.0, "div": 0.0}
         for g, x, gb, xb in EVENTS:
             wc, wk = weight[(g, x)]
             moved[g[:3]] += wc * (dv[(g, x)] + dv[(gb, xb)]) / 2 + wk * (dv[(g, x)] - dv[(gb, xb)])
-        shares["reference"].append(moved["ref"] - dv[("refi", "rise")])
-        shares["divider"].append(moved["div"] + dv[("divi", "rise")])
+        shares["reference"].append(moved["ref"] - (dv[("refi", "rise")] + dv[("refi", "fall")]) / 2)
+        shares["divider"].append(moved["div"] + (dv[("divi", "rise")] + dv[("divi", "fall")]) / 2)
+        shares["fref_alias"].append(sum(alias[g] * w for g, w in zip(("refi", "refq"), widths(dv))))
     shares = {k: np.array(v) for k, v in shares.items()}
     totals = nominal + sum(shares.values())
-    return nominal, totals, shares, {"kpd": kpd, "weight": weight, "line": line}
+    return nominal, totals, shares, {"kpd": kpd, "weight": weight, "line": line, "alias": alias,
+                                     "width": width, "sampled_nominal": a_nom}
+
+
+def worst_seeds(seeds, totals, width_deviations, n=3):
+    """Seeds for whole chains: the nominal 0, then the n seeds of largest |total| (largest first),
+    then the n of widest REF pulse-width deviation, the larger |deviation| of REF_I's and REF_Q's
+    (widest first), a seed already listed not again; ties by the lower seed.
+    width_deviations: a (REF_I, REF_Q) pair a seed, in the seeds' order."""
+    seeds = [int(s) for s in seeds]
+    totals = np.asarray(totals, float)
+    wide = np.asarray(width_deviations, float)
+    if n < 1 or not seeds or 0 in seeds or len(set(seeds)) != len(seeds):
+        raise common.SimError(f"worst {n} of seeds {seeds}")
+    if totals.shape != (len(seeds),) or wide.shape != (len(seeds), 2):
+        raise common.SimError(f"{totals.shape} totals and {wide.shape} widths for {len(seeds)} seeds")
+    if not (np.all(np.isfinite(totals)) and np.all(np.isfinite(wide))):
+        raise common.SimError("a total or a width that is not finite")
+    out = [0]
+    for key in (np.abs(totals), np.max(np.abs(wide), axis=1)):
+        order = sorted(range(len(seeds)), key=lambda j: (-key[j], seeds[j]))
+        out += [seeds[j] for j in order[:n] if seeds[j] not in out]
+    return out
 
 
 def vctrl_shift(cases):
@@ -708,7 +831,20 @@ def vctrl_shift(cases):
     return max(three_sigma(np.asarray(v, float)[1:] * g) for v, _, g in cases.values())
 
 
-def main(env, args):
+def edge_deviations(text, ref_weights, div, seed):
+    """The edge deviations (s) the bench gives a seed: {(signal, sense): s} from the nominal's,
+    REF from ref_edges()' weights and the seed's draws, DIV from div_edges() (div: {seed: edges},
+    the nominal 0 among them)."""
+    if seed not in div or 0 not in div:
+        raise common.SimError(f"no divider edges of seed {seed} or of the nominal")
+    return {**ref_deviations(text, ref_weights, seed), **offsets(div[0], div[seed])}
+
+
+def results(env):
+    """Every part's run and the phase error's parts: a dict with the seeds, the nominal (s), each
+    seed's total and shares (arrays in the seeds' order), its REF width deviations ((REF_I, REF_Q)
+    a seed, s), its edge deviations ({seed: {edge: s}}), the nominal edges, the pole, and the
+    parts' own results (ota, levels, bias_dev, cmp_thr, chains, parts)."""
     from . import comparator
     missing = [c for c in CELLS + NEIGHBOURS if c not in variation.subcircuits(env.netlist_text)]
     if missing:
@@ -725,43 +861,74 @@ def main(env, args):
     bias_dev = {s: {k: levels[s][k] - levels[0][k] for k in BIAS} for s in seeds}
     for k in BIAS:
         log(f"bias {k}: nominal {levels[0][k]:.4f} V, sigma {np.std([bias_dev[s][k] for s in seeds], ddof=1) * 1e3:.3f} mV")
-    cmp_thr = cmp_offsets(env, seeds)
+    pole, _ = comparator.pole_loss(_in(env, "mismatch_cmp"))
+    cmp_thr = cmp_offsets(env, seeds, pole=pole)
     log(f"comparator threshold: nominal {cmp_thr[0] * 1e3:+.4f} mV, seeds mean {np.mean(cmp_thr[1:]) * 1e3:+.4f} mV, "
         f"sigma {np.std(cmp_thr[1:], ddof=1) * 1e3:.4f} mV")
     ref_nominal, ref_weights = ref_edges(env)
     div = div_edges(env, [0] + seeds)
     nominal_edges = {**ref_nominal, **div[0]}
-    deviations = {s: {**ref_deviations(text, ref_weights, s), **offsets(div[0], div[s])} for s in seeds}
-    ch = chains(env, nominal_edges, seeds, levels[0])
-    nominal, totals, shares, parts = phases(ch, deviations, bias_dev, cmp_thr, seeds)
+    deviations = {s: edge_deviations(text, ref_weights, div, s) for s in seeds}
+    ch = chains(env, nominal_edges, seeds, levels[0], pole)
+    nominal, totals, shares, parts = phases(ch, deviations, bias_dev, cmp_thr, seeds, nominal_edges)
+    return {"seeds": seeds, "nominal": nominal, "totals": totals, "shares": shares,
+            "widths": np.array([widths(deviations[s]) for s in seeds]), "deviations": deviations,
+            "nominal_edges": nominal_edges, "pole": pole, "ota": ota, "levels": levels, "bias_dev": bias_dev,
+            "cmp_thr": cmp_thr, "chains": ch, "parts": parts}
 
+
+def seed_table(r):
+    """One line a seed: total, shares and REF widths' deviations in ps."""
+    head = "seed total_ps " + " ".join(f"{k}_ps" for k in r["shares"]) + " width_i_ps width_q_ps"
+    rows = [f"{s} {r['totals'][j] * 1e12:.3f} " + " ".join(f"{v[j] * 1e12:.3f}" for v in r["shares"].values())
+            + f" {r['widths'][j][0] * 1e12:.3f} {r['widths'][j][1] * 1e12:.3f}" for j, s in enumerate(r["seeds"])]
+    return "\n".join([head] + rows) + "\n"
+
+
+def main(env, args):
+    r = results(env)
+    seeds, totals, shares, parts, ch = r["seeds"], r["totals"], r["shares"], r["parts"], r["chains"]
     log(f"detector slope {parts['kpd'] * T / (2 * math.pi):.4f} V/rad at its output")
     log("balance shift per ps of an edge and its complement's lateness, and per ps of their skew: " + ", ".join(
         f"{g} {x} {wc:+.3f} {wk:+.3f}" for (g, x), (wc, wk) in parts["weight"].items()))
     log("balance shift per mV on a bias line: " + ", ".join(f"{k} {w * 1e9:+.3f} ps" for k, w in parts["line"].items()))
+    log(f"comparator input pole {r['pole'] / 1e6:.3f} MHz; nominal ripple sampled at REF_CK_LATE "
+        f"{parts['sampled_nominal'] * 1e3:+.4f} mV ({-parts['sampled_nominal'] / parts['kpd'] * 1e12:+.3f} ps); "
+        "balance shift per ps of pulse width (sampled ripple): "
+        + ", ".join(f"{g} {w:+.4f}" for g, w in parts["alias"].items()))
+    log(f"nominal widths: REF_I {parts['width']['refi'] * 1e12:.2f} ps, DIV_I {parts['width']['divi'] * 1e12:.2f} ps")
     cm = np.array([ch[f"q{s}"][2] for s in seeds])
     log(f"detector output common mode less VMID: nominal {ch['nom'][2] * 1e3:+.3f} mV, seeds' qspd mean "
         f"{np.mean(cm) * 1e3:+.3f} mV, sigma {np.std(cm, ddof=1) * 1e3:.3f} mV")
     ota_v = np.array([ch[f"o{s}"][1] - ch["nom"][1] for s in seeds])
     log(f"detector output moved by the seeds' OTAs: mean {np.mean(ota_v) * 1e6:+.3f} uV, "
         f"largest {np.max(np.abs(ota_v)) * 1e6:.3f} uV")
+    q_alias = np.array([-(ch[f"q{s}"][3] - ch["nom"][3]) / parts["kpd"] for s in seeds])
+    log(f"of the qspd share, its sampled ripple's: |mean| + 3 sigma {three_sigma(q_alias) * 1e12:.3f} ps")
     for j, s in enumerate(seeds):
-        log(f"seed {s:2d}: {totals[j] * 1e12:+8.2f} ps: " + " ".join(f"{k} {v[j] * 1e12:+.2f}" for k, v in shares.items()))
+        log(f"seed {s:2d}: {totals[j] * 1e12:+8.2f} ps: " + " ".join(f"{k} {v[j] * 1e12:+.2f}" for k, v in shares.items())
+            + f"; widths REF_I {r['widths'][j][0] * 1e12:+.2f} REF_Q {r['widths'][j][1] * 1e12:+.2f} ps")
+    (Path(env.dir) / "mismatch_seeds.txt").write_text(seed_table(r))
     rss = math.sqrt(sum(float(np.var(v, ddof=1)) for v in shares.values()))
     log(f"sigma of the total {np.std(totals, ddof=1) * 1e12:.2f} ps; root-sum-square of the shares' sigmas "
-        f"{rss * 1e12:.2f} ps")
+        f"{rss * 1e12:.2f} ps; whole chains for seeds {worst_seeds(seeds, totals, r['widths'])}")
     common.figure("phase_error_3sigma_ps", three_sigma(totals) * 1e12)
     common.figure("phase_error_mean_ps", float(np.mean(totals)) * 1e12)
     common.figure("phase_error_sigma_ps", float(np.std(totals, ddof=1)) * 1e12)
-    common.figure("nominal_ps", nominal * 1e12)
+    common.figure("nominal_ps", r["nominal"] * 1e12)
     for k, v in shares.items():
         common.figure(f"share_{k}_ps", three_sigma(v) * 1e12)
-    worst = worst_offset({k: v for k, (v, _, _) in ota.items()})
+    sigma = [float(np.std(r["widths"][:, j], ddof=1)) for j in range(2)]
+    for j, g in enumerate("iq"):
+        common.figure(f"ref_width_sigma_{g}_ps", sigma[j] * 1e12)
+        common.figure(f"ref_width_mean_{g}_ps", float(np.mean(r["widths"][:, j])) * 1e12)
+    common.figure("ref_width_sigma_max_ps", max(sigma) * 1e12)
+    worst = worst_offset({k: v for k, (v, _, _) in r["ota"].items()})
     common.figure("ota_offset_3sigma_mv", worst["three_sigma"] * 1e3)
     # the largest sigma and the largest |mean| over the gains and temperatures, each on its own
     common.figure("ota_offset_sigma_max_mv", worst["sigma"] * 1e3)
     common.figure("ota_offset_abs_mean_max_mv", worst["mean"] * 1e3)
-    common.figure("vctrl_shift_3sigma_mv", vctrl_shift(ota) * 1e3)
-    common.figure("cmp_threshold_3sigma_mv", three_sigma(cmp_thr[1:]) * 1e3)
+    common.figure("vctrl_shift_3sigma_mv", vctrl_shift(r["ota"]) * 1e3)
+    common.figure("cmp_threshold_3sigma_mv", three_sigma(r["cmp_thr"][1:]) * 1e3)
     common.figure("cm_spread_3sigma_mv", three_sigma(cm) * 1e3)
     return 0
