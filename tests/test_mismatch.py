@@ -334,7 +334,8 @@ def fake_parts(monkeypatch, seeds_seen, folder):
     monkeypatch.setattr(mismatch, "cmp_offsets", lambda env, seeds, pole: np.r_[0.0, rng.normal(0, 1e-3, n)])
     nominal = {(g, x): (0.0 if x == "rise" else 2e-9) + (1e-9 if g in ("refq", "refqb") else 0.0)
                for g in mismatch.SIGS[:4] for x in ("rise", "fall")}
-    weights = [{(o, x): 1e-9 for o in ("out", "outb") for x in ("rise", "fall")}]
+    # a trip offset: out's rise late and fall early, outb's opposite edges with them
+    weights = [{("out", "rise"): 1e-9, ("out", "fall"): -1e-9, ("outb", "fall"): 1e-9, ("outb", "rise"): -1e-9}]
     monkeypatch.setattr(mismatch, "ref_edges", lambda env: (nominal, weights))
     div = {s: {(g, x): 5e-10 + s * 1e-13 for g in mismatch.SIGS[4:] for x in ("rise", "fall")}
            for s in [0] + list(variation.SEEDS)}
@@ -358,6 +359,7 @@ class SimpleEnv:
 
 
 def test_main_prints_every_figure_from_its_parts(monkeypatch, capsys, tmp_path):
+    from qlk import variation
     seen = []
     env = fake_parts(monkeypatch, seen, tmp_path)
     assert mismatch.main(env, None) == 0
@@ -374,6 +376,50 @@ def test_main_prints_every_figure_from_its_parts(monkeypatch, capsys, tmp_path):
     assert float(out["share_ota_ps"]) == 0.0
     assert float(out["cm_spread_3sigma_mv"]) == pytest.approx(
         mismatch.three_sigma([s % 3 - 1 for s in range(1, 31)]), rel=1e-5)
+    # the trip offsets leave the centres, so no reference share; the widths narrow by twice the draw
+    assert float(out["share_reference_ps"]) == 0.0
+    width = {inst: np.array([-2e-9 * variation.draws(env.netlist_text, mismatch.CELLS, [s, inst])["ref_buf"][0][2]
+                             for s in range(1, 31)]) for inst in (1, 2)}
+    assert float(out["ref_width_sigma_i_ps"]) == pytest.approx(np.std(width[1], ddof=1) * 1e12, rel=1e-5)
+    assert float(out["ref_width_sigma_q_ps"]) == pytest.approx(np.std(width[2], ddof=1) * 1e12, rel=1e-5)
+    assert float(out["ref_width_mean_q_ps"]) == pytest.approx(np.mean(width[2]) * 1e12, rel=1e-5)
+    assert float(out["ref_width_sigma_max_ps"]) == max(float(out["ref_width_sigma_i_ps"]), float(out["ref_width_sigma_q_ps"]))
+    assert float(out["share_fref_alias_ps"]) == pytest.approx(
+        mismatch.three_sigma(0.05 * width[1] + 0.02 * width[2]) * 1e12, rel=1e-5)
+    rows = (tmp_path / "mismatch_seeds.txt").read_text().splitlines()
+    assert len(rows) == 31 and rows[0].split()[:2] == ["seed", "total_ps"] and rows[0].split()[-1] == "width_q_ps"
+    assert float(rows[5].split()[-2]) == pytest.approx(width[1][4] * 1e12, abs=1e-3)
+
+
+def test_results_keep_each_seeds_parts_for_the_whole_chains(monkeypatch, tmp_path):
+    env = fake_parts(monkeypatch, [], tmp_path)
+    r = mismatch.results(env)
+    assert r["seeds"] == list(range(1, 31)) and r["totals"].shape == (30,) and r["widths"].shape == (30, 2)
+    assert set(r["shares"]) == {"qspd", "ota", "comparator", "bias", "reference", "divider", "fref_alias"}
+    assert r["totals"] == pytest.approx(r["nominal"] + sum(r["shares"].values()))
+    d = mismatch.seed_deviations(r, 7)
+    assert d == r["deviations"][7] and d is not r["deviations"][7]
+    assert d == mismatch.edge_deviations(env.netlist_text, r["ref_weights"], r["div"], 7)
+    assert (d[("refi", "fall")] - d[("refi", "rise")], d[("refq", "fall")] - d[("refq", "rise")]) == \
+        pytest.approx(tuple(r["widths"][6]))
+    assert d[("divq", "rise")] == pytest.approx(7e-13)
+    with pytest.raises(common.SimError):
+        mismatch.seed_deviations(r, 31)
+    picked = mismatch.worst_seeds(r["seeds"], r["totals"], r["widths"])
+    assert picked[0] == 0 and 4 <= len(picked) <= 7 and len(set(picked)) == len(picked)
+
+
+def test_edge_deviations_are_the_seeds_ref_draws_and_divider_offsets():
+    from qlk import variation
+    text = "".join(f".subckt {c} vdd vss a\nN1 a a vss vss nmos_lvt nfin=2\n.ends {c}\n" for c in mismatch.CELLS)
+    w = [{("out", "rise"): 1e-9, ("out", "fall"): 2e-9, ("outb", "rise"): 3e-9, ("outb", "fall"): 4e-9}]
+    div = {0: {("divi", "rise"): 1e-9, ("divi", "fall"): 3e-9}, 4: {("divi", "rise"): 1.002e-9, ("divi", "fall"): 3.5e-9}}
+    d = mismatch.edge_deviations(text, w, div, 4)
+    draw = variation.draws(text, mismatch.CELLS, [4, 2])["ref_buf"][0][2]
+    assert d[("refq", "fall")] == pytest.approx(2e-9 * draw)
+    assert d[("divi", "rise")] == pytest.approx(2e-12) and d[("divi", "fall")] == pytest.approx(0.5e-9)
+    with pytest.raises(common.SimError):
+        mismatch.edge_deviations(text, w, div, 5)
 
 
 def test_main_refuses_a_netlist_without_a_cell(monkeypatch, tmp_path):

@@ -840,6 +840,13 @@ def edge_deviations(text, ref_weights, div, seed):
     return {**ref_deviations(text, ref_weights, seed), **offsets(div[0], div[seed])}
 
 
+def seed_deviations(r, seed):
+    """The edge deviations results() gave one seed: {(signal, sense): s} from the nominal's."""
+    if seed not in r["deviations"]:
+        raise common.SimError(f"seed {seed} is not among the bench's seeds")
+    return dict(r["deviations"][seed])
+
+
 def results(env):
     """Every part's run and the phase error's parts: a dict with the seeds, the nominal (s), each
     seed's total and shares (arrays in the seeds' order), its REF width deviations ((REF_I, REF_Q)
@@ -873,7 +880,7 @@ def results(env):
     nominal, totals, shares, parts = phases(ch, deviations, bias_dev, cmp_thr, seeds, nominal_edges)
     return {"seeds": seeds, "nominal": nominal, "totals": totals, "shares": shares,
             "widths": np.array([widths(deviations[s]) for s in seeds]), "deviations": deviations,
-            "nominal_edges": nominal_edges, "pole": pole, "ota": ota, "levels": levels, "bias_dev": bias_dev,
+            "nominal_edges": nominal_edges, "ref_weights": ref_weights, "div": div, "pole": pole, "ota": ota, "levels": levels, "bias_dev": bias_dev,
             "cmp_thr": cmp_thr, "chains": ch, "parts": parts}
 
 
