@@ -235,6 +235,28 @@ def test_sampled_ripple_refuses_a_short_garbled_or_backward_waveform():
         mismatch.sampled_ripple(t, x, T, T, 1e-9, 0.0)
 
 
+def ac_rows(r_series, c, r_source=32e3):
+    """AC rows as comparator.read_ac() gives them: a source behind r_source loaded by the
+    comparator's series R and shunt C, whose own pole from its pins is 1 / (2 pi r_series c)."""
+    f = np.logspace(5, 9, 161)
+    z = r_series + 1 / (2j * math.pi * f * c)
+    pin = z / (r_source + z)
+    return np.column_stack([f, np.abs(pin), np.ones_like(f), np.abs(pin / (1 + 2j * math.pi * f * r_series * c))])
+
+
+def test_pin_pole_is_the_rc_from_the_comparators_own_pins():
+    from qlk import comparator
+    for r, c in ((750e3, 16e-15), (540e3, 33e-15)):
+        rows = ac_rows(r, c)
+        assert mismatch.pin_pole(rows) == pytest.approx(1 / (2 * math.pi * r * c), rel=2e-3)
+        # from the sources, R_L is in the pole as well
+        assert comparator.pole_and_loss(rows)[0] == pytest.approx(1 / (2 * math.pi * (r + 32e3) * c), rel=2e-3)
+    with pytest.raises(common.SimError):
+        mismatch.pin_pole(ac_rows(750e3, 16e-15)[:, :3])
+    with pytest.raises(common.SimError):
+        mismatch.pin_pole(ac_rows(750e3, 16e-15)[::-1])
+
+
 def test_widened_moves_the_complement_as_a_trip_offset():
     w = mismatch.widened("refq", 40e-12)
     assert w == {("refq", "rise"): -20e-12, ("refq", "fall"): 20e-12,
@@ -321,7 +343,7 @@ def test_ref_deviations_weigh_each_instances_own_draws():
 
 def fake_parts(monkeypatch, seeds_seen, folder):
     """main() on fakes of its simulations: a linear detector and small offsets."""
-    from qlk import comparator, variation
+    from qlk import variation
     text = "".join(f".subckt {c} vdd vss a\nN1 a a vss vss nmos_lvt nfin=2\n.ends {c}\n"
                    for c in mismatch.CELLS + mismatch.NEIGHBOURS)
     n = len(variation.SEEDS)
@@ -330,8 +352,12 @@ def fake_parts(monkeypatch, seeds_seen, folder):
     monkeypatch.setattr(mismatch, "ota_offsets", lambda env, seeds: ota)
     levels = {s: {k: 0.35 + (1e-3 * s if k == "vbias" else 0.0) for k in mismatch.BIAS} for s in [0] + list(variation.SEEDS)}
     monkeypatch.setattr(mismatch, "bias_levels", lambda env, seeds: levels)
-    monkeypatch.setattr(comparator, "pole_loss", lambda env: (12.6e6, 0.01))
-    monkeypatch.setattr(mismatch, "cmp_offsets", lambda env, seeds, pole: np.r_[0.0, rng.normal(0, 1e-3, n)])
+    monkeypatch.setattr(mismatch, "input_poles", lambda env: (12.6e6, 13.1e6))
+
+    def cmp_offsets(env, seeds, pole):
+        assert pole == 12.6e6                  # the servo's, from the 32 kohm sources
+        return np.r_[0.0, rng.normal(0, 1e-3, n)]
+    monkeypatch.setattr(mismatch, "cmp_offsets", cmp_offsets)
     nominal = {(g, x): (0.0 if x == "rise" else 2e-9) + (1e-9 if g in ("refq", "refqb") else 0.0)
                for g in mismatch.SIGS[:4] for x in ("rise", "fall")}
     # a trip offset: out's rise late and fall early, outb's opposite edges with them
@@ -345,7 +371,7 @@ def fake_parts(monkeypatch, seeds_seen, folder):
     def chains(env, nominal_edges, seeds, lv, pole):
         seeds_seen.extend(seeds)
         assert set(nominal_edges) == {(g, x) for g in mismatch.SIGS for x in ("rise", "fall")}
-        assert pole == 12.6e6
+        assert pole == 13.1e6                  # the pins', for the sampled ripple
         return linear_chains(0.0, 6e8, weight, {s: 0.0 for s in seeds}, {},
                              cm={s: 1e-3 * (s % 3 - 1) for s in seeds}, alias={"refi": 0.05, "refq": 0.02})
     monkeypatch.setattr(mismatch, "chains", chains)

@@ -557,7 +557,8 @@ def chain(text, tag, vdd, place, gsel, d=0.0, shift=None, qspd="qspd", bias=None
 def chains(env, nominal, seeds, levels, pole):
     """Average OTA current (A, into VREF_LF), detector output (V), the detector's output common
     mode less VMID (V) and the periodic part of its output as the comparator samples it (V,
-    sampled_ripple() through the comparator's input pole `pole`, Hz, at sample_instant()) of
+    sampled_ripple() through the comparator's input pole from its pins `pole`, Hz, pin_pole(),
+    at sample_instant()) of
     every chain, each over the same one cycle.
 
     Chains: 'nom'; 'late' and 'early' (DIV by +-DELTA); 'c_<sig>_<sense>' (that edge and its
@@ -840,6 +841,27 @@ def edge_deviations(text, ref_weights, div, seed):
     return {**ref_deviations(text, ref_weights, seed), **offsets(div[0], div[seed])}
 
 
+def pin_pole(rows):
+    """The -3 dB frequency (Hz) of the comparator's input RC from its own pins, from the AC rows
+    of comparator.read_ac(): the filtered difference against the loaded one.  The chains record
+    the detector's output with its own R_L and C_D, so their ripple reaches the comparator's
+    RC at its pins; the pole from the 32 kohm sources, pole_loss()', holds R_L as well."""
+    from . import comparator
+    rows = np.asarray(rows, float)
+    if rows.ndim != 2 or rows.shape[1] != 4:
+        raise common.SimError(f"AC rows of shape {rows.shape}, not (frequency, loaded, unloaded, filtered)")
+    return comparator.pole_and_loss(rows[:, [0, 1, 1, 3]])[0]
+
+
+def input_poles(env):
+    """The comparator's input pole (Hz) from the 32 kohm sources, for its servo, and from its pins,
+    for the sampled ripple: one AC run."""
+    from . import comparator
+    e = _in(env, "mismatch_cmp")
+    pole, _ = comparator.pole_loss(e)
+    return pole, pin_pole(comparator.read_ac(Path(e.dir) / "cmp_ac.dat"))
+
+
 def seed_deviations(r, seed):
     """The edge deviations results() gave one seed: {(signal, sense): s} from the nominal's."""
     if seed not in r["deviations"]:
@@ -850,9 +872,9 @@ def seed_deviations(r, seed):
 def results(env):
     """Every part's run and the phase error's parts: a dict with the seeds, the nominal (s), each
     seed's total and shares (arrays in the seeds' order), its REF width deviations ((REF_I, REF_Q)
-    a seed, s), its edge deviations ({seed: {edge: s}}), the nominal edges, the pole, and the
-    parts' own results (ota, levels, bias_dev, cmp_thr, chains, parts)."""
-    from . import comparator
+    a seed, s), its edge deviations ({seed: {edge: s}}), the nominal edges, ref_edges()' weights,
+    div_edges(), the comparator's input poles (pole_loss()' for its servo, pin_pole() for the
+    sampled ripple), and the parts' own results (ota, levels, bias_dev, cmp_thr, chains, parts)."""
     missing = [c for c in CELLS + NEIGHBOURS if c not in variation.subcircuits(env.netlist_text)]
     if missing:
         raise common.SimError(f"cells missing from {env.netlist}: {', '.join(missing)}")
@@ -868,7 +890,7 @@ def results(env):
     bias_dev = {s: {k: levels[s][k] - levels[0][k] for k in BIAS} for s in seeds}
     for k in BIAS:
         log(f"bias {k}: nominal {levels[0][k]:.4f} V, sigma {np.std([bias_dev[s][k] for s in seeds], ddof=1) * 1e3:.3f} mV")
-    pole, _ = comparator.pole_loss(_in(env, "mismatch_cmp"))
+    pole, pins = input_poles(env)
     cmp_thr = cmp_offsets(env, seeds, pole=pole)
     log(f"comparator threshold: nominal {cmp_thr[0] * 1e3:+.4f} mV, seeds mean {np.mean(cmp_thr[1:]) * 1e3:+.4f} mV, "
         f"sigma {np.std(cmp_thr[1:], ddof=1) * 1e3:.4f} mV")
@@ -876,11 +898,12 @@ def results(env):
     div = div_edges(env, [0] + seeds)
     nominal_edges = {**ref_nominal, **div[0]}
     deviations = {s: edge_deviations(text, ref_weights, div, s) for s in seeds}
-    ch = chains(env, nominal_edges, seeds, levels[0], pole)
+    ch = chains(env, nominal_edges, seeds, levels[0], pins)
     nominal, totals, shares, parts = phases(ch, deviations, bias_dev, cmp_thr, seeds, nominal_edges)
     return {"seeds": seeds, "nominal": nominal, "totals": totals, "shares": shares,
             "widths": np.array([widths(deviations[s]) for s in seeds]), "deviations": deviations,
-            "nominal_edges": nominal_edges, "ref_weights": ref_weights, "div": div, "pole": pole, "ota": ota, "levels": levels, "bias_dev": bias_dev,
+            "nominal_edges": nominal_edges, "ref_weights": ref_weights, "div": div, "pole": pole,
+            "pin_pole": pins, "ota": ota, "levels": levels, "bias_dev": bias_dev,
             "cmp_thr": cmp_thr, "chains": ch, "parts": parts}
 
 
@@ -899,7 +922,7 @@ def main(env, args):
     log("balance shift per ps of an edge and its complement's lateness, and per ps of their skew: " + ", ".join(
         f"{g} {x} {wc:+.3f} {wk:+.3f}" for (g, x), (wc, wk) in parts["weight"].items()))
     log("balance shift per mV on a bias line: " + ", ".join(f"{k} {w * 1e9:+.3f} ps" for k, w in parts["line"].items()))
-    log(f"comparator input pole {r['pole'] / 1e6:.3f} MHz; nominal ripple sampled at REF_CK_LATE "
+    log(f"comparator input pole {r['pin_pole'] / 1e6:.3f} MHz from its pins; nominal ripple sampled at REF_CK_LATE "
         f"{parts['sampled_nominal'] * 1e3:+.4f} mV ({-parts['sampled_nominal'] / parts['kpd'] * 1e12:+.3f} ps); "
         "balance shift per ps of pulse width (sampled ripple): "
         + ", ".join(f"{g} {w:+.4f}" for g, w in parts["alias"].items()))
