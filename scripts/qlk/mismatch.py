@@ -556,10 +556,9 @@ def chain(text, tag, vdd, place, gsel, d=0.0, shift=None, qspd="qspd", bias=None
 
 def chains(env, nominal, seeds, levels, pole):
     """Average OTA current (A, into VREF_LF), detector output (V), the detector's output common
-    mode less VMID (V) and the periodic part of its output as the comparator samples it (V,
-    sampled_ripple() through the comparator's input pole from its pins `pole`, Hz, pin_pole(),
-    at sample_instant()) of
-    every chain, each over the same one cycle.
+    mode less VMID (V) and the periodic part of its output as the comparator samples it (V:
+    sampled_ripple() through the comparator's input pole from its pins, `pole` Hz, pin_pole(),
+    at sample_instant()) of every chain, each over the same one cycle.
 
     Chains: 'nom'; 'late' and 'early' (DIV by +-DELTA); 'c_<sig>_<sense>' (that edge and its
     complement's DELTA late), 'k_<sig>_<sense>' (the edge DELTA/2 late, the complement's early);
@@ -834,7 +833,7 @@ def vctrl_shift(cases):
 
 def edge_deviations(text, ref_weights, div, seed):
     """The edge deviations (s) the bench gives a seed: {(signal, sense): s} from the nominal's,
-    REF from ref_edges()' weights and the seed's draws, DIV from div_edges() (div: {seed: edges},
+    REF from ref_edges()'s weights and the seed's draws, DIV from div_edges() (div: {seed: edges},
     the nominal 0 among them)."""
     if seed not in div or 0 not in div:
         raise common.SimError(f"no divider edges of seed {seed} or of the nominal")
@@ -845,7 +844,7 @@ def pin_pole(rows):
     """The -3 dB frequency (Hz) of the comparator's input RC from its own pins, from the AC rows
     of comparator.read_ac(): the filtered difference against the loaded one.  The chains record
     the detector's output with its own R_L and C_D, so their ripple reaches the comparator's
-    RC at its pins; the pole from the 32 kohm sources, pole_loss()', holds R_L as well."""
+    RC at its pins; the pole from the 32 kohm sources, pole_loss()'s, holds R_L as well."""
     from . import comparator
     rows = np.asarray(rows, float)
     if rows.ndim != 2 or rows.shape[1] != 4:
@@ -872,8 +871,8 @@ def seed_deviations(r, seed):
 def results(env):
     """Every part's run and the phase error's parts: a dict with the seeds, the nominal (s), each
     seed's total and shares (arrays in the seeds' order), its REF width deviations ((REF_I, REF_Q)
-    a seed, s), its edge deviations ({seed: {edge: s}}), the nominal edges, ref_edges()' weights,
-    div_edges(), the comparator's input poles (pole_loss()' for its servo, pin_pole() for the
+    a seed, s), its edge deviations ({seed: {edge: s}}), the nominal edges, ref_edges()'s weights,
+    div_edges(), the comparator's input poles (pole_loss()'s for its servo, pin_pole() for the
     sampled ripple), and the parts' own results (ota, levels, bias_dev, cmp_thr, chains, parts)."""
     missing = [c for c in CELLS + NEIGHBOURS if c not in variation.subcircuits(env.netlist_text)]
     if missing:
