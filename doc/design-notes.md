@@ -2354,3 +2354,23 @@ clean-clone run named in the README gives the sign-off figures.
     (+21.7 mV at 26 ns against +24.9 mV). That mend in `qlk_seq` is not made: it moves the logic
     bench's wake cases and the loop's release, whose reruns at every corner were not made
     (`signoff/pending`, ota_enable_at_release).
+98. **The mismatch bench measured the static phase error at REF_I's rising edge (DR-48, DR-53).**
+    phase_error_mismatch read 64.5 / 64.7 / 80.4 ps and no figure held the f_ref ripple that the
+    comparator samples. The bench took DIV_I's rise after REF_I's rise; a trip offset in ref_buf
+    moves a pulse's rise and fall opposite ways and the XORs weigh both edges alike, so the
+    balance does not move, yet the rise's displacement (21 ps σ at tt) was counted in full. The
+    same trip offsets part REF's pulse widths (43 to 60 ps σ), and the comparator samples what is
+    left of the f_ref ripple once a cycle. Fix: DIV_I's centre against REF_I's less the ideal
+    balance, the nominal also taken at the centres (REF_I's nominal pulse is 2002.9 ps at ss and
+    2005.2 ps at ff); a share `fref_alias`, each seed's REF_I and REF_Q width deviations times a
+    weight per ps of width from two chains with that pulse 40 ps wider about a fixed centre, read
+    as the periodic part of the detector's output through the comparator's input RC seen from its
+    pins (13.12 / 9.13 / 20.44 MHz; the pole from the 32 kohm sources counts R_L twice) at
+    REF_CK_LATE's rise; the qspd and OTA shares also carry their copies' change of that sampled
+    ripple (+0.44 ps on qspd at tt); REF pulse-width spread printed, row ref_width_sigma.
+    `signoff sim ... mismatch`, tt on 3ca5bdd, ss and ff on f0daaa7: total 12.86 / 19.85 /
+    10.01 ps (limit 25), reference share 8.54 / 13.03 / 4.91 ps, fref_alias 2.78 / 1.77 /
+    5.95 ps, width σ 47.8 / 46.1 / 59.7 ps (limit 5). In scratch runs the width weight was linear
+    within ±3 % (I) and ±5 % (Q) from −160 to +160 ps, and cmp_sa's own RC on the chains for
+    24 cycles agreed with the single-pole arithmetic within 0.2 %. The alias term counts REF_I's
+    and REF_Q's width deviations, not the complements' own.
