@@ -3,12 +3,15 @@ Design review
 
 The plan of record (*meiri-quadlock: architecture and budgets*) was read against the
 specification before any circuit existed, and read again after the first transistor loop, after
-the integral path was revised and after the first transistor cells. Each reading worked concrete
-cases through the design and kept only the faults it could show. The findings DR-1 to DR-47 are
+the integral path was revised, after the first transistor cells, and after the comparator moved onto
+the detector. Each reading worked concrete
+cases through the design and kept only the faults it could show. The findings DR-1 to DR-53 are
 listed below with the case that fails, the fix taken into the architecture (or the reason there
 is none), the bench row or test that covers the fix, and its state.
 
-The states were last read after the work on corners, mismatch and doubled wire loads. Its
+The states of DR-1 to DR-47 were last read after the work on corners, mismatch and doubled wire
+loads, and those of DR-35, DR-41 and DR-48 to DR-53 after the static phase error moved to the
+pulses' centres (*meiri-quadlock: design notes*, items 95 to 98 and after). Their
 figures come from working runs (a bench at one corner, or ``signoff sim`` of one bench from a
 clone), not from a sign-off run; *meiri-quadlock: design notes*, section "Corners, mismatch and
 wire loads", records them with their runs.
@@ -380,9 +383,12 @@ Findings
      - A slow duty loop in each buffer nulling the averaged out − outb into stage 2's bias.
      - A duty loop in each buffer was built on a branch and not merged: it cut the reference share
        from 72.6 to 17.8 ps at tt but moved ``ref_iq_error`` to −5.6 ps at ff, 0 °C and did not
-       settle at ss in the bench's cycles (*meiri-quadlock: design notes*, item 92). The
-       ``mismatch`` bench prints the reference share; ``phase_error_mismatch`` is listed unmet.
-     - open
+       settle at ss in the bench's cycles (*meiri-quadlock: design notes*, item 92). Read at the
+       pulses' centres, as the detector weighs the edges (DR-48), the same trip offsets leave the
+       balance nearly where it was: the ``mismatch`` bench's reference share is 8.54 / 13.03 /
+       4.91 ps and ``phase_error_mismatch`` is met (12.86 / 19.85 / 10.01 ps, working runs of
+       3ca5bdd and f0daaa7). The widths they part remain (DR-53).
+     - partly guarded
    * - DR-36 The model was better damped than the transistors
      - After the 190 ps step the settling run overshoots 6.0 / 1.3 / 8.8 / 9.4 % of the step, the
        model 2.9 / 0.3 / 5.1 / 5.4 % (tt and ss, N = 28 and 32; clean-clone run of 7682471); at ff,
@@ -439,7 +445,9 @@ Findings
        doubled wire loads.
      - serious
      - Widen each margin in the design; ``make budget`` measures its loop as the model bench does.
-     - The rows themselves; the two wire-study misses are listed in ``signoff/pending``.
+     - The rows themselves. ``div_compl_skew`` at 0.3 fF is now 0.498 ps (div2_iq mended, DR-50);
+       ``coarse_coverage`` at 0.3 fF and the relock and logic-bench margins are still listed in
+       ``signoff/pending`` or not widened.
      - open
    * - DR-42 The fine bank's ΣΔ puts idle tones on the clock
      - In lock at ss, N = 28 the fine code steps one LSB one cycle in six: a 7 ps peak-to-peak
@@ -493,6 +501,66 @@ Findings
        were cut instead by its step control (chgtol 1e-17 under a 10 ps ceiling, *meiri-quadlock:
        design notes*, item 77), its 130 cycles kept.
      - guarded
+   * - DR-48 The static phase error was measured against REF_I's rising edge
+     - A ref_buf trip offset moves REF_I's rise late and its fall early alike; the XORs weigh both
+       edges, so the balance holds, yet the bench counted the rise (21.3 ps σ at tt; reference
+       share 66.5 ps).
+     - serious
+     - DIV_I's phase against REF_I's at the detector, each at its pulse's centre, less the ideal
+       balance, in the mismatch bench and the loop bench alike.
+     - ``mismatch`` row ``phase_error_mismatch`` and ``loop`` row ``phase_error`` at the centres;
+       ``test_mismatch.py`` (a trip offset leaves the reference share near zero, common REF and DIV
+       delays cancel); whole chains of the nominal and the worst seeds with the comparator
+       sampling print their balance against the seed's total (``wholechain``).
+     - WHOLECHAIN_STATE
+   * - DR-49 The model's overshoot was compared below what the runs resolve
+     - After the 1/16 LSB preset the settling run overshoots 0.13 ps at ff, N = 32, inside the
+       ΣΔ's 1.9 to 7.6 ps sawtooth: model_overshoot read 487 %.
+     - serious
+     - Compare on a step with the ΣΔ quiet (a whole fine code at level 8 with a long wait) in
+       the model and a settling deck alike; the lock run unchanged.
+     - QUIET_COVER
+     - QUIET_STATE
+   * - DR-50 A row once met was moved to the pending list
+     - div_compl_skew, met at every corner, read 1.009 / 1.197 / 0.819 ps after qspd's
+       common-mode loop and went to ``signoff/pending``.
+     - serious
+     - Mended in div2_iq: the logic pin's wire twinned on DIV_Ib and DIV_Qb, the slave's output
+       NMOS at 5 fins (*meiri-quadlock: design notes*, item 95).
+     - ``divider`` row ``div_compl_skew`` at every corner (0.359 / 0.569 / 0.278 ps, working runs
+       of 3d304f8; 0.498 ps at 0.3 fF); ``test_div2_iq_complements_carry_equal_wire``.
+     - guarded
+   * - DR-51 The comparator's threshold keeps an offset that its zeroing should store
+     - cmp_share 3.75 ps at ss against 3; the threshold's σ follows stage 1's pair.
+     - serious
+     - Vary one part at a time and cut what survives the zeroing.
+     - ``mismatch`` row ``cmp_share``, unmet at ss and listed in ``signoff/pending``; the
+       one-part-at-a-time study is not made.
+     - open
+   * - DR-52 Lesser: the flow's slack from two runs, VCTRL's dip at the release, issue numbers
+       in the pending list
+     - The README quoted two runs' slack; VCTRL dips 19.5 to 25 mV after the release in the check
+       runs; the pending list named work by issue number.
+     - lesser
+     - The README's flow figures come from the one run it names; the dip's cause is the OTA
+       enabled before the dividers' first edges (*meiri-quadlock: design notes*, item 97); the
+       pending list speaks in the project's terms.
+     - The README's results table and text; the dip's mend (the OTA and the park's release one
+       cycle after div_en) is not made and is listed in ``signoff/pending``
+       (``ota_enable_at_release``).
+     - partly guarded
+   * - DR-53 Under mismatch REF's pulse widths break the detector's cancellation at f_ref
+     - REF widths vary by 43 to 60 ps σ; the paths' pulses part, the detector's output carries
+       f_ref, VCTRL's ripple passes its 1 mV budget, and the comparator's sampling aliases it to
+       a static error.
+     - serious
+     - The reference buffers' duty loop; ref_iq_error and the skews read at the centres.
+     - ``mismatch`` row ``ref_width_sigma`` (5 ps σ: unmet, 47.8 / 46.1 / 59.7 ps, listed in
+       ``signoff/pending``); share ``fref_alias`` inside ``phase_error_mismatch``; the whole
+       chains print VCTRL's f_ref ripple and spur at the worst seeds; ``refpath`` rows
+       ``ref_iq_error``, ``ref_skew_i``, ``ref_skew_q`` at the centres (ref_iq_error unmet at ss
+       and ff, listed). The duty loop is not merged (``ref_buf_duty_loop``).
+     - partly guarded
 
 Lesser findings
 ---------------
