@@ -139,3 +139,55 @@ def test_the_chain_deck_wires_pll_analog_with_the_seeds_copies(tmp_path):
     assert "v(xcmp.q)=0" in deck and "tran 2e-12 4.000000e-08 3.000000e-08 2e-12" in deck
     nominal = wholechain.chain_deck(env, 0, 0.5e-9, "0", 12e-9, 40e-9, 30e-9, 2e-12, "seed0")
     assert "_s7" not in nominal and ".subckt ref_buf" not in nominal and "xbi vdd 0 ppi refck rib ref_buf\n" in nominal
+
+
+def chain_record(phase=3e-12, ripple=1.2e-3, ups=(1, 0) * 8, walk=0.0):
+    """A chain's saved vectors: REF_I 1.96 ns wide, DIV_I 2.0 ns wide with its centre `phase` late,
+    VCTRL with `ripple` peak at f_ref, up alternating as given, the integrator walking by `walk` ns."""
+    t = np.linspace(0, 30 * T, 60001)
+    first = 2.5e-9
+    up = np.zeros_like(t)
+    for k in range(30):
+        up[(t >= first + (k - 0.5) * T) & (t < first + (k + 0.5) * T)] = ups[k % len(ups)] * VDD
+    w = {"time": t, "refck": pulse_wave(t, 1.0e-9, 1.96e-9), "rq": pulse_wave(t, 2.0e-9, 1.98e-9),
+         "divi": pulse_wave(t, 1.0e-9 - 20e-12 + phase, 2.0e-9), "refck_late": pulse_wave(t, 1.5e-9, 2e-9),
+         "vctrl": 0.36 + ripple * np.sin(2 * math.pi * 250e6 * t), "up": up,
+         "vd": 3e-3 + 0.05e-3 * np.sin(math.pi * t / T) + walk * t / (30 * T),
+         "sph": np.zeros_like(t), "pdp": 0.36 + 0.01 * np.sin(2 * math.pi * 250e6 * t), "pdn": np.full_like(t, 0.36),
+         "vmid": np.full_like(t, 0.355), "xpd.vtn": np.full_like(t, 0.27)}
+    return w, {"first": first, "t0": first + 14 * T, "t1": first + (14 + wholechain.AVERAGE) * T}
+
+
+def test_measure_reads_a_chain_record():
+    w, p = chain_record()
+    got = wholechain.measure(w, p, VDD)
+    assert got["phase_ps"] == pytest.approx(3.0, abs=0.01)
+    assert got["vctrl_fref_mv"] == pytest.approx(1.2, rel=1e-3)
+    assert got["spur_fref_dbc"] == pytest.approx(20 * math.log10(1e9 * 1.2e-3 / 500e6), abs=0.01)
+    assert got["detector_fref_mv"] == pytest.approx(10.0, rel=1e-3)
+    assert got["ref_width_ps"] == pytest.approx(1960, abs=0.1) and got["refq_width_ps"] == pytest.approx(1980, abs=0.1)
+    assert got["cm_mv"] == pytest.approx(5.0, abs=1e-6)
+    assert got["ups"] == wholechain.AVERAGE // 2 and got["decisions"] == wholechain.AVERAGE
+    w, p = chain_record(phase=-4e-12)
+    assert wholechain.measure(w, p, VDD)["phase_ps"] == pytest.approx(-4.0, abs=0.01)
+
+
+@pytest.mark.parametrize("kw", [{"ups": (1,) * 16}, {"ups": (0,) * 16}, {"walk": 3e-3}])
+def test_measure_refuses_a_servo_that_has_not_settled(kw):
+    w, p = chain_record(**kw)
+    with pytest.raises(common.SimError):
+        wholechain.measure(w, p, VDD)
+
+
+def test_measure_refuses_a_missing_or_garbled_record(tmp_path):
+    w, p = chain_record()
+    flat = dict(w, divi=np.zeros_like(w["time"]))
+    with pytest.raises(common.SimError):
+        wholechain.measure(flat, p, VDD)
+    with pytest.raises(common.SimError):
+        wholechain.measure(dict(w, vctrl=np.where(w["time"] > p["t0"], np.nan, w["vctrl"])), p, VDD)
+    (tmp_path / "short.dat").write_text("0 1 2\n1 2 3\n")
+    with pytest.raises(common.SimError):
+        wholechain.read(tmp_path / "short.dat")
+    with pytest.raises(common.SimError):
+        wholechain.read(tmp_path / "none.dat")

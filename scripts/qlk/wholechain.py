@@ -41,9 +41,11 @@ PRE_CYCLES = REF_RAMP + 2      # the start run, its last whole cycle read: REF_I
                                # 0.04 ps from where it settles (tt)
 EDGE_GAIN = 60.0               # tanh(60 cos): 10-90 % edges of about 12 ps from the bench clock
 SAVE_FROM = 1                  # cycles saved before the window
-STEPS = (2e-12, 1e-12)         # largest time step, then again at the smaller on 'timestep too small'
+STEPS = (2e-12, 1.5e-12, 1e-12)  # largest time step, each next after 'timestep too small': at 2 ps a
+                               # tt deck stopped on ref_buf's edge (xbi.a1, seed 2); at 1.5 and 1 ps
+                               # its phase agreed within 0.011 ps
 OPTIONS = ".option method=trap rshunt=1e12 itl1=2000"
-SAVE = ["refck", "refck_late", "divi", "vctrl", "up", "vd", "sph", "pdp", "pdn", "vmid", "xpd.vtn"]
+SAVE = ["refck", "refck_late", "rq", "divi", "vctrl", "up", "vd", "sph", "pdp", "pdn", "vmid", "xpd.vtn"]
 CHAIN_CELLS = {"xppf": "ref_ppf", "xbi": "ref_buf", "xbq": "ref_buf", "xbl": "ref_buf", "xbias": "bias_cgm",
                "xpd": "qspd", "xota": "ota", "xlf": "loop_filter", "xcmp": "cmp_sa", "xdiq": "div2_iq"}
 # at rest every ref_buf is a chain of inverters at their trip points, div2_iq's latches hold
@@ -265,7 +267,7 @@ def settled(decisions, vd, fine_ps=FINE_PS, steps=SWING_STEPS):
     if d.min() == d.max():
         raise common.SimError(f"the comparator decided {'up' if d[0] else 'down'} in all {d.size} cycles of the "
                               "window: the servo did not reach the balance")
-    swing = (v.max() - v.min()) * 1e3
+    swing = float(v.max() - v.min()) * 1e3
     if swing > steps * fine_ps * (1 + 1e-9):
         raise common.SimError(f"the servo swings {swing:.3f} ps in the window, more than {steps} fine steps "
                               f"of {fine_ps} ps: not a limit cycle about one balance")
@@ -344,27 +346,26 @@ def measure(w, p, vdd):
     """The chain's figures from its saved vectors and its plan."""
     t = w["time"]
     t0, t1 = p["t0"], p["t1"]
-    ref = (crossings(t, w["refck"], vdd / 2, True), crossings(t, w["refck"], vdd / 2, False))
-    div = (crossings(t, w["divi"], vdd / 2, True), crossings(t, w["divi"], vdd / 2, False))
-    phase, cycles, ref_w, div_w = centre_phase(ref, div, t0, t1)
+    mid = vdd / 2
+    edges = {n: (crossings(t, w[n], mid, True), crossings(t, w[n], mid, False)) for n in ("refck", "rq", "divi")}
+    phase, cycles, ref_w, div_w = centre_phase(edges["refck"], edges["divi"], t0, t1)
     # decisions read where the gears change, a quarter cycle after each REF_CK_LATE rise
     k0 = math.ceil((t0 - p["first"]) / T - 1e-9)
-    times = p["first"] + T * np.arange(k0, k0 + AVERAGE)
-    dec = decisions(t, w["up"], times, vdd)
+    dec = decisions(t, w["up"], p["first"] + T * np.arange(k0, k0 + AVERAGE), vdd)
     inside = (t >= t0) & (t <= t1)
     swing = settled(dec, w["vd"][inside])
     ripple = fourier_peak(t, w["vctrl"], F_REF, t0, t1)
     cm = (w["pdp"] + w["pdn"]) / 2 - w["vmid"]
-    vtn = w["xpd.vtn"]
     return {"phase_ps": phase * 1e12, "vctrl_fref_mv": ripple * 1e3, "spur_fref_dbc": spur_dbc(ripple),
             "phase_spread_ps": float(np.ptp(cycles)) * 1e12, "swing_ps": swing, "ups": int(dec.sum()),
             "decisions": int(dec.size), "servo_ps": float(np.mean(w["vd"][inside])) * 1e3,
             "vctrl_mv": float(np.mean(w["vctrl"][inside])) * 1e3,
             "vctrl_2fref_mv": fourier_peak(t, w["vctrl"], 2 * F_REF, t0, t1) * 1e3,
             "detector_fref_mv": fourier_peak(t, w["pdp"] - w["pdn"], F_REF, t0, t1) * 1e3,
-            "ref_width_ps": float(np.mean(ref_w)) * 1e12, "div_width_ps": float(np.mean(div_w)) * 1e12,
-            "cm_mv": float(np.mean(cm[inside])) * 1e3,
-            "vtn_drift_mv": float(np.interp(t1, t, vtn) - np.interp(t0, t, vtn)) * 1e3}
+            "ref_width_ps": float(np.mean(ref_w)) * 1e12,
+            "refq_width_ps": float(np.mean(widths(*edges["rq"], t0, t1))) * 1e12,
+            "div_width_ps": float(np.mean(div_w)) * 1e12, "cm_mv": float(np.mean(cm[inside])) * 1e3,
+            "vtn_drift_mv": float(np.interp(t1, t, w["xpd.vtn"]) - np.interp(t0, t, w["xpd.vtn"])) * 1e3}
 
 
 def run(env, seeds):
@@ -402,6 +403,6 @@ def run(env, seeds):
             f"servo swing {g['swing_ps']:.3f} ps, {g['ups']} up of {g['decisions']}; VCTRL {g['vctrl_mv']:.2f} mV, "
             f"f_ref ripple {g['vctrl_fref_mv']:.4f} mV peak, spur {g['spur_fref_dbc']:.1f} dBc (estimate at Kvco "
             f"{KVCO / 1e9:g} GHz/V), 2 f_ref {g['vctrl_2fref_mv']:.4f} mV; detector f_ref {g['detector_fref_mv']:.3f} mV; "
-            f"REF_I width {g['ref_width_ps']:.1f} ps, DIV_I {g['div_width_ps']:.1f} ps; common mode {g['cm_mv']:+.2f} mV, "
+            f"REF_I width {g['ref_width_ps']:.1f} ps, REF_Q {g['refq_width_ps']:.1f} ps, DIV_I {g['div_width_ps']:.1f} ps; common mode {g['cm_mv']:+.2f} mV, "
             f"vtn drift {g['vtn_drift_mv']:+.3f} mV over the window; {g['cpu_s']:.0f} s CPU at {g['step_ps']:g} ps")
     return out
