@@ -380,7 +380,7 @@ def run(env, seeds):
     p = plan(env, pole, c_ref, c_div, t_ck)
     rate = gear_rate(p["first"])
     advance = comparator.tau(pole)
-    t_stop = p["t1"] + T / 8
+    t_stop = p["t1"] + T / 2          # the last pulses of REF_I, DIV_I and REF_Q end inside
     t_save = max(0.0, p["t0"] - SAVE_FROM * T)
     log("wholechain: each seed's ref_buf I and Q, bias_cgm, qspd, ota, cmp_sa and div2_iq varied; ref_ppf, "
         "loop_filter and the late-clock ref_buf nominal; the bench clock ideal")
