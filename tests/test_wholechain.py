@@ -165,6 +165,7 @@ def test_measure_reads_a_chain_record():
     assert got["vctrl_fref_mv"] == pytest.approx(1.2, rel=1e-3)
     assert got["spur_fref_dbc"] == pytest.approx(20 * math.log10(1e9 * 1.2e-3 / 500e6), abs=0.01)
     assert got["detector_fref_mv"] == pytest.approx(10.0, rel=1e-3)
+    assert got["detector_cm_fref_mv"] == pytest.approx(5.0, rel=1e-3)
     assert got["ref_width_ps"] == pytest.approx(1960, abs=0.1) and got["refq_width_ps"] == pytest.approx(1980, abs=0.1)
     assert got["cm_mv"] == pytest.approx(5.0, abs=1e-6)
     assert got["ups"] == wholechain.AVERAGE // 2 and got["decisions"] == wholechain.AVERAGE

@@ -362,6 +362,7 @@ def measure(w, p, vdd):
             "vctrl_mv": float(np.mean(w["vctrl"][inside])) * 1e3,
             "vctrl_2fref_mv": fourier_peak(t, w["vctrl"], 2 * F_REF, t0, t1) * 1e3,
             "detector_fref_mv": fourier_peak(t, w["pdp"] - w["pdn"], F_REF, t0, t1) * 1e3,
+            "detector_cm_fref_mv": fourier_peak(t, cm, F_REF, t0, t1) * 1e3,
             "ref_width_ps": float(np.mean(ref_w)) * 1e12,
             "refq_width_ps": float(np.mean(widths(*edges["rq"], t0, t1))) * 1e12,
             "div_width_ps": float(np.mean(div_w)) * 1e12, "cm_mv": float(np.mean(cm[inside])) * 1e3,
