@@ -42,8 +42,8 @@ PRE_CYCLES = REF_RAMP + 2      # the start run, its last whole cycle read: REF_I
 EDGE_GAIN = 60.0               # tanh(60 cos): 10-90 % edges of about 12 ps from the bench clock
 SAVE_FROM = 1                  # cycles saved before the window
 STEPS = (2e-12, 1.5e-12, 1e-12)  # largest time step, each next after 'timestep too small': at 2 ps a
-                               # tt deck stopped on ref_buf's edge (xbi.a1, seed 2); at 1.5 and 1 ps
-                               # its phase agreed within 0.011 ps
+                               # tt deck stopped on ref_buf's edge (xbi.a1, seed 2); one deck's phase
+                               # at 2, 1.5 and 1 ps agreed within 0.03 ps (tt, seeds 0 and 2)
 OPTIONS = ".option method=trap rshunt=1e12 itl1=2000"
 SAVE = ["refck", "refck_late", "rq", "divi", "vctrl", "up", "vd", "sph", "pdp", "pdn", "vmid", "xpd.vtn"]
 CHAIN_CELLS = {"xppf": "ref_ppf", "xbi": "ref_buf", "xbq": "ref_buf", "xbl": "ref_buf", "xbias": "bias_cgm",
@@ -121,7 +121,7 @@ def gear_rate(t_first, gears=GEARS, fine_ps=FINE_PS):
 def servo(vdd, rate, advance):
     """The phase integrator vd (ns; down while up = 1: DIV late makes outp high) and sph, vd run
     ahead by `advance` (s, the comparator's input RC) times its slope: the bench clock's delay."""
-    return [f"Cint vd 0 1", f"Rint vd 0 1e12",
+    return ["Cint vd 0 1", "Rint vd 0 1e12",
             f"Brt rt 0 V = {rate} * tanh((v(up) - {vdd / 2:.6g}) * 100)",
             f"Bint vd 0 I = v(rt) / {comparator.RATE:g}",
             f"Bsph sph 0 V = v(vd) - {advance / comparator.RATE:.6e} * v(rt)"]
