@@ -137,6 +137,9 @@ def test_the_chain_deck_wires_pll_analog_with_the_seeds_copies(tmp_path):
     assert "Vn32 n32 0 0\n" in deck                       # N = 28: gsel low
     assert ".subckt ref_buf_s7i1 " in deck and ".subckt ref_buf_s7i2 " in deck and ".subckt div2_iq_s7 " in deck
     assert "v(xcmp.q)=0" in deck and "tran 2e-12 4.000000e-08 3.000000e-08 2e-12" in deck
+    assert "Szero" not in deck
+    held = wholechain.chain_deck(env, 7, 0.5e-9, "0", 12e-9, 40e-9, 30e-9, 2e-12, "seed7", 13.5e-9)
+    assert "Szero xcmp.vf xcmp.vfm rel 0 qlk_zero" in held and "1.350000e-08 0.7 1.352000e-08 0)" in held
     nominal = wholechain.chain_deck(env, 0, 0.5e-9, "0", 12e-9, 40e-9, 30e-9, 2e-12, "seed0")
     assert "_s7" not in nominal and ".subckt ref_buf" not in nominal and "xbi vdd 0 ppi refck rib ref_buf\n" in nominal
 

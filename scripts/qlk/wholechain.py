@@ -127,8 +127,9 @@ def servo(vdd, rate, advance):
             f"Bsph sph 0 V = v(vd) - {advance / comparator.RATE:.6e} * v(rt)"]
 
 
-def chain_deck(env, seed, t_ref, rate, advance, t_stop, t_save, step, name):
-    """One seed's chain; the reference delayed by t_ref, the bench clock by v(sph) ns."""
+def chain_deck(env, seed, t_ref, rate, advance, t_stop, t_save, step, name, t_release=None):
+    """One seed's chain; the reference delayed by t_ref, the bench clock by v(sph) ns; the
+    comparator's input RC held at zero difference until t_release (None: not held)."""
     text = env.netlist_text
     vdd = env.vdd
     parent = (common.ROOT / "spice" / "pll_analog.sp").read_text()
@@ -149,6 +150,13 @@ def chain_deck(env, seed, t_ref, rate, advance, t_stop, t_save, step, name):
               f" * (time - v(sph) * 1e-9))))",
               "Ndp d16 pin vdd vdd pmos_lvt nfin=3", "Ndn d16 pin 0 0 nmos_lvt nfin=3"]
     lines += servo(vdd, rate, advance)
+    if t_release is not None:
+        # while the reference ramps, the detector's output is tens of mV off and charged the
+        # comparator's input RC (30 mV at ss, seed 0), which then misled the first gears for a
+        # few of its time constants: a bench switch holds vf and vfm together until the gears
+        # start, so that the RC starts at the comparator's balance and heads to the detector's
+        lines += [f"Vrel rel 0 PWL(0 {vdd:g} {t_release:.6e} {vdd:g} {t_release + 20e-12:.6e} 0)",
+                  "Szero xcmp.vf xcmp.vfm rel 0 qlk_zero", f".model qlk_zero sw(vt={vdd / 2:g} ron=1k roff=1e15)"]
     # the logic's pins where the loop has them: clocks on REF_CK and REF_CK_LATE, data on DIV_I,
     # DIV_Q (div2_iq's dummies give their complements the same) and up
     lines += ["XPck vdd 0 refck qlk_clock_pin", "XPcl vdd 0 refck_late qlk_clock_pin",
@@ -391,8 +399,8 @@ def run(env, seeds):
 
     def one(s):
         name = f"seed{s}"
-        _, step = run_steps(lambda st: chain_deck(env, s, p["t_ref"], rate, advance, t_stop, t_save, st, name),
-                            folder, name, t_stop)
+        _, step = run_steps(lambda st: chain_deck(env, s, p["t_ref"], rate, advance, t_stop, t_save, st, name,
+                                                  p["first"] - T / 2), folder, name, t_stop)
         got = measure(read(folder / f"{name}.dat"), p, env.vdd)
         got["cpu_s"] = cpu(folder, name)
         got["step_ps"] = step * 1e12
