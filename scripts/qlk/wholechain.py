@@ -42,7 +42,8 @@ PRE_CYCLES = REF_RAMP + 2      # the start run, its last whole cycle read: REF_I
 EDGE_GAIN = 60.0               # tanh(60 cos): 10-90 % edges of about 12 ps from the bench clock
 SAVE_FROM = 1                  # cycles saved before the window
 STEPS = (2e-12, 1.5e-12, 1e-12)  # largest time step, each next after 'timestep too small': at 2 ps a
-                               # tt deck stopped on ref_buf's edge (xbi.a1, seed 2); one deck's phase
+                               # tt deck stopped on ref_buf's edge (xbi.a1, seed 2; seed 0 once its
+                               # RC was held, cause not isolated); one deck's phase
                                # at 2, 1.5 and 1 ps agreed within 0.03 ps (tt, seeds 0 and 2)
 OPTIONS = ".option method=trap rshunt=1e12 itl1=2000"
 SAVE = ["refck", "refck_late", "rq", "divi", "vctrl", "up", "vd", "sph", "pdp", "pdn", "vmid", "xpd.vtn"]
