@@ -52,7 +52,8 @@ def test_check_run_deck_and_logic(monkeypatch, tmp_path):
         raise common.SimError("stopped here")
 
     monkeypatch.setattr(common, "run_ngspice", stop)
-    res = {"fine_mean": 168.6, "window_level": [8, 8], "phase_error_ps": 4.0, "dv_mean": 0.0}
+    res = {"fine_mean": 168.6, "window_level": [8, 8], "phase_error_ps": 4.0, "phase_error_rise_ps": 4.0,
+           "dv_mean": 0.0}
     with pytest.raises(common.SimError, match="stopped here"):
         loop.check(env, tmp_path, 13, res, 0.97e9)
     lines = seen["text"].splitlines()

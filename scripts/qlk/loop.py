@@ -6,7 +6,10 @@ to the ring bench at the corner (spice/behav/phase) and every other block on tra
 check run, ten reference cycles on transistors alone, started in lock from the settling run's end
 with a deliberate phase offset.  locked is 1 only when the settling run passes the lock test (the
 phase errors of its last WINDOW_CYCLES cycles within 25 ps, the step level held) and the check run
-counts N output cycles in each DIV_I cycle and corrects its offset with the right sign.
+counts N output cycles in each DIV_I cycle and corrects its offset with the right sign.  Beside
+the settling run a shorter quiet run on the same deck starts from the whole fine code at 1/256 LSB
+with the longest wait, so that the sigma-delta adds nothing: the model's overshoot and settling
+are compared on it (DR-49).  Every phase error is DIV_I's pulse centre against REF_I's (DR-48).
 """
 import contextlib
 import math
@@ -73,6 +76,19 @@ PHASE_DIR = ROOT / "spice" / "behav" / "phase"
 WINDOW_CYCLES = 32
 LEVEL = 4               # 1/16 LSB
 WAIT = 2                # reference cycles waited before each decision at this level
+# The quiet run (DR-49): the model comparison on a step with the sigma-delta quiet.  The override
+# loads the whole fine code (fraction 0, so the modulator adds nothing); at level 8 each decision
+# moves 1/256 LSB into the fraction, and with the register's longest wait one comes every 16
+# cycles, so the averaged phase is the proportional loop's own response.  It holds only for a
+# while: a first decision down from a zero accumulator (sigma is 0 from the reset) drops the code
+# one LSB for a cycle at once, and after a first decision up, two down let the accumulator run
+# out about 48 cycles in (tt, N = 32: cycle 49 of a 48-cycle run read 155 for 156).  A run whose
+# fine code moves is refused.  40 cycles: the loop settled within 10 % of its 186 ps step in 10
+# cycles of the 8-cycle average and within 0.2 ps by cycle 17, so the last 16 are its final value.
+QUIET_LEVEL = 8
+QUIET_WAIT = 15
+QUIET_CYCLES = 40
+QUIET_FINAL = 16
 SWEEP_T = 5e-9          # vco sweep: 15 cycles down to 3 GHz (the slowest band at ss), cycles 4 to 14 measured
 TSTEP = 2.0e-12         # 62 steps of an 8 GHz cycle; at 2.5 ps the ff decks stopped with 'timestep too small'
 
@@ -499,10 +515,17 @@ def divider_edges(t, v, vdd, release):
 
 
 def cycles(rec, vdd):
-    """Per reference cycle after the release: REF_I edge, phase error, fine code, level, VCTRL - VREF_LF.
+    """Per reference cycle after the release: REF_I's rising edge, the phase error, the rising
+    edges' error, fine code, level, VCTRL - VREF_LF.
 
-    The fine code and level are read mid-cycle; VCTRL - VMID just before the next REF_I edge.
-    Cycles whose REF_I edge has no DIV_I edge within half a period are kept with a NaN error.
+    The phase error is DIV_I's pulse centre less REF_I's, both at the detector (v(refck) is REF_I
+    at qspd's input), each the mean of its rise and the fall that follows: the phase that the
+    detector's XORs weigh, whose ideal balance is 0 (DR-48).  rise_error is DIV_I's rising edge
+    less REF_I's, which counts a trip offset's rise in full though the balance does not move; the
+    check run counts its output cycles between DIV_I's rising edges.  The fine code and level are
+    read mid-cycle; VCTRL - VMID just before the next REF_I edge.  Cycles whose REF_I edge has no
+    DIV_I edge within half a period are kept with a NaN error; a last cycle whose fall the record
+    ends before is left out.
     """
     t = rec["time"]
     release = measure.crossings(t, rec["v(ring_en)"], vdd / 2)
@@ -510,17 +533,28 @@ def cycles(rec, vdd):
         raise ValueError("the ring was never released")
     ref = measure.crossings(t, rec["v(refck)"], vdd / 2)
     ref = ref[(ref > release[0]) & (ref < t[-1] - TREF / 2)]
+    ref_c = measure.centres(ref, measure.crossings(t, rec["v(refck)"], vdd / 2, rising=False), TREF, t[-1])
     div = divider_edges(t, rec["v(divi)"], vdd, release[0])
     rt, e = measure.phase_errors(ref, div, TREF)
-    err = np.full(len(ref), np.nan)
-    err[np.searchsorted(ref, rt)] = e
+    at = np.searchsorted(ref, rt)
+    rise = np.full(len(ref), np.nan)
+    rise[at] = e
+    div_c = np.full(len(ref), np.nan)
+    div_c[at] = measure.centres(rt + e, measure.crossings(t, rec["v(divi)"], vdd / 2, rising=False), TREF, t[-1])
+    cut = np.isnan(ref_c) | (np.isfinite(rise) & np.isnan(div_c))
+    if np.any(cut):
+        n = int(np.nonzero(cut)[0][0])
+        if n < len(ref) - 1:
+            raise ValueError("a pulse's fall is missing before the record's end")
+        ref, ref_c, rise, div_c = ref[:n], ref_c[:n], rise[:n], div_c[:n]
+    err = div_c - ref_c
     mid = ref + TREF / 2
     fine = measure.code(t, [rec[f"v(f{k})"] for k in range(8)], mid, vdd)
     level = measure.code(t, [rec[f"v(level{k})"] for k in range(4)], mid, vdd)
     before = np.minimum(ref + TREF - 0.2e-9, t[-1])
     dv = measure.sample(t, rec["v(xpll.vctrl)"] - rec["v(xpll.vref_lf)"], before)
-    return {"release": float(release[0]), "ref": ref, "error": err, "fine": fine, "level": level,
-            "dv": dv}
+    return {"release": float(release[0]), "ref": ref, "error": err, "rise_error": rise, "fine": fine,
+            "level": level, "dv": dv}
 
 
 def analyse(rec, vdd, ndiv, window=WINDOW_CYCLES, phase=False):
@@ -562,6 +596,7 @@ def analyse(rec, vdd, ndiv, window=WINDOW_CYCLES, phase=False):
         raise ValueError(f"{len(tc)} output cycles in a {window}-cycle window at N = {ndiv}")
     res["spurs"] = measure.sidebands(tc, (1, 2, 4), FREF)
     res["phase_error_ps"] = float(np.mean(w_err)) * 1e12
+    res["phase_error_rise_ps"] = float(np.mean(c["rise_error"][-window:])) * 1e12
     if not phase:
         res["power_w"] = -vdd * measure.mean_over(t, rec["i(vdd)"], t0, t1)
     res["fine_mean"] = float(np.mean(c["fine"][-window:]))
@@ -676,13 +711,57 @@ def model_side(env, ndiv, coarse, fine, params=None):
     return {"params": params, "jitter": jitter, "exe": exe}
 
 
-def model_step(env, ndiv, side, coarse, fine, step_ps, cycles):
+def compare_quiet(env, ndiv, side, coarse, fine, q):
+    """The quiet step in the model against the quiet run: both overshoots (ps and % of the step)
+    and settling times (cycles), both averaged phases' spreads over their last QUIET_FINAL cycles,
+    then the rows.  A run whose fine code left the preset, in the transistor run or the model, is
+    refused (measure.quiet_response)."""
+    m = model_step(env, ndiv, side, coarse, fine, q["step_ps"], q["n"], level=QUIET_LEVEL, wait=QUIET_WAIT,
+                   name="quiet")
+    log("loop: quiet run: phase error (ps) per cycle: " + " ".join(f"{x*1e12:.2f}" for x in q["phase"]))
+    log("loop: quiet run: fine code per cycle: " + " ".join(str(x) for x in q["fine"])
+        + f" (before the dividers' start: {' '.join(str(x) for x in q['fine_before'])})")
+    log("loop: quiet model: phase error (ps) per cycle: " + " ".join(f"{x*1e12:.2f}" for x in m["phase"]))
+    log("loop: quiet model: fine code per cycle: " + " ".join(f"{x:.0f}" for x in m["fine"]))
+    for who, ph in (("run", q["phase"]), ("model", m["phase"])):
+        log(f"loop: quiet {who}: step response read whatever the fine code did "
+            f"{measure.step_response(ph, n_avg=8, window=QUIET_FINAL)}")
+    if np.any(np.asarray(q["fine_before"]) != q["preset"]):
+        raise ValueError(f"the quiet run's fine code left {q['preset']} before the dividers started")
+    try:
+        tr = measure.quiet_response(q["phase"], q["fine"], n_avg=8, final=QUIET_FINAL)
+    except ValueError as e:
+        raise ValueError(f"the quiet run: {e}")
+    try:
+        mr = measure.quiet_response(m["phase"], m["fine"], n_avg=8, final=QUIET_FINAL)
+    except ValueError as e:
+        raise ValueError(f"the model's quiet step: {e}")
+    for who, r in (("run", tr), ("model", mr)):
+        log(f"loop: quiet {who}: step {r['step'] * 1e12:.2f} ps, overshoot {r['overshoot_s'] * 1e12:.3f} ps "
+            f"({r['overshoot_pct']:.3f} %), settled in {r['settle_cycles']} cycles, averaged phase's spread "
+            f"{r['spread_s'] * 1e12:.3f} ps over the last {QUIET_FINAL} cycles")
+        common.figure(f"quiet_overshoot_{who}_ps", r["overshoot_s"] * 1e12, "{:.3f}")
+        common.figure(f"quiet_overshoot_{who}_pct", r["overshoot_pct"], "{:.3f}")
+        common.figure(f"quiet_settle_{who}_cycles", r["settle_cycles"], "{:d}")
+        common.figure(f"quiet_spread_{who}_ps", r["spread_s"] * 1e12, "{:.3f}")
+    try:
+        common.figure("model_settle_error_pct", measure.relative_pct(mr["settle_cycles"], tr["settle_cycles"]), "{:.2f}")
+    except ValueError as e:
+        log(f"loop: no model_settle_error_pct: {e}")
+    try:
+        common.figure("model_overshoot_error_pct", measure.relative_pct(mr["overshoot_pct"], tr["overshoot_pct"]),
+                      "{:.2f}")
+    except ValueError as e:
+        log(f"loop: no model_overshoot_error_pct: {e}")
+
+
+def model_step(env, ndiv, side, coarse, fine, step_ps, cycles, level=LEVEL, wait=WAIT, name="step"):
     """The same preset and phase step in the model: phase (s) and fine code per cycle from the
     divider's start, as many cycles as the transistor run has."""
     from . import model
-    r = model.step_response(env, ndiv, coarse, fine, step_ps=step_ps, level=LEVEL, wait=WAIT,
+    r = model.step_response(env, ndiv, coarse, fine, step_ps=step_ps, level=level, wait=wait,
                             cycles=RESET_CYCLES + BIAS_CYCLES + 8 + cycles, params=side["params"],
-                            bias_cycles=BIAS_CYCLES, exe=side["exe"])
+                            bias_cycles=BIAS_CYCLES, exe=side["exe"], name=name)
     running = np.nonzero(np.asarray(r["running"]) > 0)[0]
     if len(running) < cycles:
         raise ValueError(f"the model ran {len(running)} cycles after its divider started, not {cycles}")
@@ -746,17 +825,29 @@ def two_runs(env, rest):
             f"Kvco {kvco / 1e9:.3f} GHz/V; "
             + " ".join(f"{k}={v:.6g}" for k, v in fit.items()))
 
-        # the settling run
+        # the settling run, and beside it the quiet run for the model comparison
         t_rst, tstop = timing(settle_cycles)
         params = dict(COARSE=coarse, FINE=fine, LEVEL=LEVEL, WAIT=WAIT, N32=int(ndiv == 32),
                       BIAS_CYCLES=BIAS_CYCLES, RELEASE_PS=release_ps(ndiv, start=START_PHASE_PS))
         log(f"loop: settling run, preset {params}")
         logic = logic_lines(folder, env.vdd, t_rst, **params)
         text = settle_deck(env, ndiv, logic, tstop, fit, folder)
-        w = time.time()
-        c = cpu_s()
-        logtxt = common.run_ngspice(text, folder, "loop", tstop=tstop)
-        log(f"loop: settling run {run_cost(logtxt, time.time() - w)}, {cpu_s() - c:.0f} s CPU")
+
+        def settling():
+            w = time.time()
+            logtxt = common.run_ngspice(text, folder, "loop", tstop=tstop)
+            log(f"loop: settling run {run_cost(logtxt, time.time() - w)}, "
+                f"{ledger_cpu(folder, 'loop'):.0f} s CPU")
+
+        def quiet_side():
+            try:
+                return quiet(env, folder / "quiet", coarse, fine, fit)
+            except (common.SimError, ValueError) as e:
+                return e
+
+        _, quiet_res = common.side_by_side([settling, quiet_side], limit=2)
+        if isinstance(quiet_res, Exception):
+            log(f"loop: quiet run: {quiet_res}")
         rec = read_record(folder / "loop.dat")
         try:
             res = analyse(rec, env.vdd, ndiv, phase=True)
@@ -780,6 +871,8 @@ def two_runs(env, rest):
         chk = check(env, folder / "check", coarse, res, kvco)
         c = chk["cycles"]
         log("loop: check run: phase error (ps) per cycle: " + " ".join(f"{x*1e12:.1f}" for x in c["error"]))
+        log("loop: check run: rising edges' error (ps) per cycle: "
+            + " ".join(f"{x*1e12:.1f}" for x in c["rise_error"]))
         log("loop: check run: VCTRL - VREF_LF (mV) per cycle: " + " ".join(f"{x*1e3:.1f}" for x in c["dv"]))
         log("loop: check run: fine code per cycle: " + " ".join(str(x) for x in c["fine"]))
         log(f"loop: check run: output cycles in each DIV_I cycle {[int(x) for x in chk['counts']]} (N = {ndiv})")
@@ -797,8 +890,8 @@ def two_runs(env, rest):
             f"check run: count and sign right)")
         common.figure("locked", 1, "{:d}")
         log(f"loop: spurs {', '.join(f'{m} fref {v:.2f} dBc' for m, v in res['spurs'].items())} and phase error "
-            f"{res['phase_error_ps']:.3f} ps from the settling run; power {chk['power_w'] * 1e3:.4f} mW from the "
-            f"check run")
+            f"{res['phase_error_ps']:.3f} ps at the pulses' centres ({res['phase_error_rise_ps']:.3f} ps at the "
+            f"rising edges) from the settling run; power {chk['power_w'] * 1e3:.4f} mW from the check run")
         common.figure("spur_fref_dbc", res["spurs"][1], "{:.2f}")
         common.figure("spur_2fref_dbc", res["spurs"][2], "{:.2f}")
         common.figure("spur_4fref_dbc", res["spurs"][4], "{:.2f}")
@@ -807,13 +900,68 @@ def two_runs(env, rest):
         res["power_w"] = chk["power_w"]
         if model_job is not None:
             w = time.time()
-            compare(env, ndiv, model_job, coarse, fine, res, run="settling run")
+            compare(env, ndiv, model_job, coarse, fine, res, run="settling run", quiet=quiet_res)
             log(f"loop: model side waited for {time.time() - w:.0f} s after the check run")
         log(f"loop: whole bench {time.time() - wall0:.0f} s wall, {cpu_s() - cpu0:.0f} s CPU in this process "
             f"and its simulators")
         return 0
     finally:
         stop(pool)
+
+
+def quiet(env, folder, coarse, fine, fit):
+    """The quiet run: the settling deck from the whole fine code at QUIET_LEVEL with QUIET_WAIT,
+    released with the lock run's phase step, QUIET_CYCLES long.  Returns analyse_quiet's result
+    with the run's cost."""
+    ndiv = env.ndiv
+    folder = Path(folder)
+    t_rst, tstop = timing(QUIET_CYCLES)
+    params = dict(COARSE=coarse, FINE=fine, LEVEL=QUIET_LEVEL, WAIT=QUIET_WAIT, N32=int(ndiv == 32),
+                  BIAS_CYCLES=BIAS_CYCLES, RELEASE_PS=release_ps(ndiv, start=START_PHASE_PS))
+    log(f"loop: quiet run, preset {params}")
+    text = settle_deck(env, ndiv, logic_lines(folder, env.vdd, t_rst, **params), tstop, fit, folder)
+    w = time.time()
+    logtxt = common.run_ngspice(text, folder, "loop", tstop=tstop)
+    cpu = ledger_cpu(folder, "loop")
+    log(f"loop: quiet run {run_cost(logtxt, time.time() - w)}, {cpu:.0f} s CPU")
+    rec = read_record(folder / "loop.dat")
+    try:
+        out = analyse_quiet(rec, env.vdd, fine)
+        if not coarse_held(rec, env.vdd, coarse, out["release"]):
+            raise ValueError("the coarse band moved")
+    except ValueError as e:
+        raise common.SimError(f"loop: quiet run: {e}")
+    out.update(points=cost(logtxt).get("tranpoints"), cpu_s=cpu)
+    return out
+
+
+def analyse_quiet(rec, vdd, fine):
+    """The quiet run's record: the phase, fine code and level per cycle from the first with a
+    divider edge; the fine codes of the cycles after the release before it apart."""
+    c = cycles(rec, vdd)
+    valid = np.nonzero(np.isfinite(c["error"]))[0]
+    if len(valid) == 0:
+        raise ValueError("no cycle with a divider edge")
+    first = int(valid[0])
+    ph = c["error"][first:]
+    if np.any(~np.isfinite(ph)):
+        raise ValueError("a cycle slipped")
+    return {"release": c["release"], "first": first, "n": len(ph), "phase": ph, "fine": c["fine"][first:],
+            "fine_before": c["fine"][:first], "level": c["level"][first:], "preset": fine,
+            "step_ps": float(ph[0]) * 1e12}
+
+
+def ledger_cpu(folder, name):
+    """CPU (user and system, s) of the simulator runs named `name` in folder's ledger."""
+    path = Path(folder) / common.LEDGER
+    if not path.exists():
+        return float("nan")
+    total = 0.0
+    for line in path.read_text().splitlines():
+        parts = line.split("\t")
+        if len(parts) == 5 and parts[1] == name:
+            total += float(parts[2]) + float(parts[3])
+    return total
 
 
 def check(env, folder, coarse, res, kvco):
@@ -826,9 +974,10 @@ def check(env, folder, coarse, res, kvco):
     t_rst, tstop = check_timing()
     params = dict(COARSE=coarse, FINE=int(round(res["fine_mean"])), LEVEL=int(res["window_level"][-1]),
                   WAIT=WAIT, N32=int(ndiv == 32), BIAS_CYCLES=CHECK_BIAS_CYCLES, EARLY=1,
-                  RELEASE_PS=release_ps(ndiv, step=res["phase_error_ps"] + OFFSET_PS, start=start))
+                  RELEASE_PS=release_ps(ndiv, step=res["phase_error_rise_ps"] + OFFSET_PS, start=start))
     log(f"loop: check run, preset {params} (the settling run's fine code, level and phase "
-        f"{res['phase_error_ps']:.1f} ps, aimed {OFFSET_PS} ps late of it); the reference from "
+        f"{res['phase_error_ps']:.1f} ps, {res['phase_error_rise_ps']:.1f} ps at the rising edges, where START_CHECK_PS "
+        f"aims, {OFFSET_PS} ps late of it); the reference from "
         f"{CHECK_PHASE_DEG:.0f} deg, reset to {t_rst * 1e9:.2f} ns, {tstop * 1e9:.2f} ns in all")
     text = deck(env, False, ndiv, logic_lines(folder, env.vdd, t_rst, **params), tstop, phase_deg=CHECK_PHASE_DEG,
                 options=CHECK_OPTIONS)
@@ -887,11 +1036,11 @@ def check_run(rec, vdd, ndiv, settled_ps, settled_dv, kvco, cycles_n=CHECK_CYCLE
         raise ValueError("a cycle slipped")
     t = rec["time"]
     ref = c["ref"][sl]
-    div = ref + c["error"][sl]          # DIV_I's edges: each reference edge plus its phase error
+    div = ref + c["rise_error"][sl]     # DIV_I's rising edges
     counts = cycle_counts(div, measure.crossings(t, rec["v(clk_out)"], vdd / 2))
     corr = correction(c["error"][sl], c["dv"][sl], settled_ps, settled_dv, 1 if kvco > 0 else -1)
     power = -vdd * measure.mean_over(t, rec["i(vdd)"], ref[0], ref[-1])
-    cut = {k: c[k][sl] for k in ("error", "dv", "fine", "level")}
+    cut = {k: c[k][sl] for k in ("error", "rise_error", "dv", "fine", "level")}
     return {"cycles": cut, "counts": counts, "count_ok": bool(np.all(counts == ndiv)),
             "correction": corr, "power_w": power}
 
@@ -966,6 +1115,7 @@ def report(res, run="transistor run"):
     log(f"loop: {run}: released at {res['release']*1e9:.2f} ns, {res['n_cycles']} cycles after it, dividers from "
         f"cycle {res['first']}, initial phase error {res['step_ps']:.1f} ps")
     log(f"loop: {run}: phase error (ps) per cycle: " + " ".join(f"{x*1e12:.1f}" for x in c["error"]))
+    log(f"loop: {run}: rising edges' error (ps) per cycle: " + " ".join(f"{x*1e12:.1f}" for x in c["rise_error"]))
     log(f"loop: {run}: fine code per cycle: " + " ".join(str(x) for x in c["fine"]))
     log(f"loop: {run}: level per cycle: " + " ".join(str(x) for x in c["level"]))
     log(f"loop: {run}: VCTRL - VREF_LF (mV) per cycle: " + " ".join(f"{x*1e3:.1f}" for x in c["dv"]))
@@ -974,35 +1124,37 @@ def report(res, run="transistor run"):
     log(f"loop: {run}: window spread {res['spread_ps']:.2f} ps, lock test {res['locked']}")
 
 
-def compare(env, ndiv, model_job, coarse, fine, res, run="transistor run"):
-    """The model's figures against this run; none printed when the model gives nothing."""
-    if "response" not in res:
-        log("loop: no model figures: the transistor run's phase has a gap")
-        return
+def compare(env, ndiv, model_job, coarse, fine, res, run="transistor run", quiet=None):
+    """The model's figures against this run (model_fine) and against the quiet run (model_settle
+    and model_overshoot, DR-49); none printed where the model or the run gives nothing."""
     try:
         side = model_job.result()
-        n = res["n_cycles"] - res["first"]
-        m = model_step(env, ndiv, side, coarse, fine, res["step_ps"], n)
-        mr = measure.step_response(m["phase"], n_avg=8, window=WINDOW_CYCLES)
     except (common.SimError, ValueError, KeyError, ImportError, OSError) as e:
         log(f"loop: no model figures: {e}")
         return
-    tr = res["response"]
-    mf = float(np.mean(m["fine"][-WINDOW_CYCLES:]))
-    log("loop: model phase error (ps) per cycle: " + " ".join(f"{x*1e12:.1f}" for x in m["phase"]))
-    log("loop: model fine code per cycle: " + " ".join(f"{x:.0f}" for x in m["fine"]))
-    log("loop: model level per cycle: " + " ".join(str(x) for x in m["level"]))
-    log(f"loop: model step response {mr}; settled fine {mf:.3f} (model) against {res['fine_mean']:.3f} "
-        f"({run}); the model's figures below are against the {run}")
-    try:
-        common.figure("model_settle_error_pct", measure.relative_pct(mr["settle_cycles"], tr["settle_cycles"]), "{:.2f}")
-    except ValueError as e:
-        log(f"loop: no model_settle_error_pct: {e}")
-    try:
-        common.figure("model_overshoot_error_pct", measure.relative_pct(mr["overshoot_pct"], tr["overshoot_pct"]), "{:.2f}")
-    except ValueError as e:
-        log(f"loop: no model_overshoot_error_pct: {e}")
-    common.figure("model_fine_error_lsb", abs(mf - res["fine_mean"]), "{:.3f}")
+    if "response" not in res:
+        log("loop: no model_fine figure: the transistor run's phase has a gap")
+    else:
+        try:
+            n = res["n_cycles"] - res["first"]
+            m = model_step(env, ndiv, side, coarse, fine, res["step_ps"], n)
+            mr = measure.step_response(m["phase"], n_avg=8, window=WINDOW_CYCLES)
+            mf = float(np.mean(m["fine"][-WINDOW_CYCLES:]))
+            log("loop: model phase error (ps) per cycle: " + " ".join(f"{x*1e12:.1f}" for x in m["phase"]))
+            log("loop: model fine code per cycle: " + " ".join(f"{x:.0f}" for x in m["fine"]))
+            log("loop: model level per cycle: " + " ".join(str(x) for x in m["level"]))
+            log(f"loop: model step response {mr} against the {run}'s {res['response']} (the sigma-delta's "
+                f"sawtooth in both: not compared); settled fine {mf:.3f} (model) against {res['fine_mean']:.3f}")
+            common.figure("model_fine_error_lsb", abs(mf - res["fine_mean"]), "{:.3f}")
+        except (common.SimError, ValueError, KeyError, ImportError, OSError) as e:
+            log(f"loop: no model_fine figure: {e}")
+    if quiet is None or isinstance(quiet, Exception):
+        log("loop: no model_settle_error_pct or model_overshoot_error_pct: no quiet run")
+    else:
+        try:
+            compare_quiet(env, ndiv, side, coarse, fine, quiet)
+        except (common.SimError, ValueError, KeyError, ImportError, OSError) as e:
+            log(f"loop: no model_settle_error_pct or model_overshoot_error_pct: {e}")
     if env.corner == "tt" and ndiv == 32:
         if side["jitter"]:
             log(f"loop: model jitter {side['jitter'] * 1e12:.4f} ps rms")

@@ -53,6 +53,29 @@ def phase_errors(ref_edges, div_edges, period):
     return r[keep], e[keep]
 
 
+def centres(rises, falls, period, t_end):
+    """Each pulse's centre, the mean of its rise and the first fall after it: the phase of its
+    fundamental, which the detector's XORs weigh.  A fall must come 1/4 to 3/4 of a period after
+    its rise; a rise whose fall the record ends before (t_end) gives NaN; a pulse with no fall,
+    or one too narrow, raises."""
+    r = np.asarray(rises, dtype=float)
+    f = np.asarray(falls, dtype=float)
+    if not np.all(np.isfinite(r)) or not np.all(np.isfinite(f)):
+        raise ValueError("garbled edges")
+    if np.any(np.diff(r) <= 0) or np.any(np.diff(f) <= 0):
+        raise ValueError("edges out of order")
+    out = np.full(len(r), np.nan)
+    i = np.searchsorted(f, r, side="right")
+    for k, (x, j) in enumerate(zip(r, i)):
+        if j < len(f) and f[j] - x < 0.75 * period:
+            if f[j] - x < 0.25 * period:
+                raise ValueError(f"a pulse {(f[j] - x) * 1e12:.1f} ps wide from {x * 1e9:.4f} ns")
+            out[k] = (x + f[j]) / 2
+        elif x + 0.75 * period <= t_end:
+            raise ValueError(f"no fall within 3/4 of a period after the rise at {x * 1e9:.4f} ns")
+    return out
+
+
 def sample(t, v, at):
     """v at the times `at` (linear)."""
     t, v = _record(t, v)
@@ -146,6 +169,26 @@ def step_response(phase, n_avg=8, window=32, band=0.1):
     settle = (outside[-1] + 1 if len(outside) else 0) + n_avg - 1
     overshoot = max(0.0, float(-np.min(dev))) * 100
     return {"settle_cycles": int(settle), "overshoot_pct": overshoot, "final": final, "step": step}
+
+
+def quiet_response(phase, fine, n_avg=8, final=16, band=0.1):
+    """A step's response with the sigma-delta quiet: step_response over the averaged phase with
+    the last `final` cycles as the settled value, the overshoot also in seconds, and the spread
+    (max - min) of the averaged phase over those cycles, the resolution that the overshoot is
+    read to.  fine: the fine code per cycle, which must hold one value throughout (a toggle is
+    the modulator's sawtooth, not the loop's response)."""
+    p = np.asarray(phase, dtype=float)
+    f = np.asarray(fine)
+    if len(f) != len(p) or len(p) < final + n_avg:
+        raise ValueError("record too short, or fine codes and phases of unequal length")
+    if np.any(f != f[0]):
+        moved = np.nonzero(f != f[0])[0]
+        raise ValueError(f"the fine code left {int(f[0])} at cycles {list(int(k) for k in moved[:8])}: "
+                         f"the sigma-delta was not quiet")
+    r = step_response(p, n_avg=n_avg, window=final, band=band)
+    a = averaged(p, n_avg)[-final:]
+    r.update(overshoot_s=r["overshoot_pct"] / 100 * abs(r["step"]), spread_s=float(np.max(a) - np.min(a)))
+    return r
 
 
 def relative_pct(value, reference):

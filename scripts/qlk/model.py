@@ -701,7 +701,7 @@ def jtf(exe, folder, params, ndiv, coarse, fine):
 
 
 def step_response(env, ndiv, coarse, fine, step_ps=200.0, level=4, wait=2, cycles=200,
-                  params=None, folder=None, bias_cycles=16, exe=None):
+                  params=None, folder=None, bias_cycles=16, exe=None, name="step"):
     """The loop bench's preset state in the model: codes, VCTRL parked at its reference through
     bias settle (bias_cycles, the loop bench's), LEVEL and WAIT through the register override,
     the divider released with the output step_ps late. Returns per reference cycle from reset
@@ -713,7 +713,7 @@ def step_response(env, ndiv, coarse, fine, step_ps=200.0, level=4, wait=2, cycle
     exe = exe or build(folder, bias_cycles)
     sc = {"run_cycles": cycles, "host_writes": preset_writes(ndiv, coarse, fine, level, wait),
           "div_release_ps": step_ps}
-    rec = run(exe, folder, f"step_n{ndiv}", params, sc)
+    rec = run(exe, folder, f"{name}_n{ndiv}", params, sc)
     return {"cycle": rec["cycle"], "phase_ps": rec["err_ps"], "fine": rec["fine"], "level": rec["level"],
             "lock": rec["lock"], "vctrl_mv": rec["vctrl_mv"], "running": rec["running"], "params": params}
 
