@@ -223,11 +223,11 @@ def test_quiet_comparison_refuses_a_fine_code_that_moved(monkeypatch, capsys, si
     assert "model_overshoot_error_pct" not in capsys.readouterr().out
 
 
-def test_ledger_cpu_of_named_runs(tmp_path):
+def test_ledger_cpu_of_the_last_named_run(tmp_path):
     common.ledger_line(tmp_path, "ngspice", "loop", 100.0, 2.5, 120.0)
     common.ledger_line(tmp_path, "ngspice", "loop_bias", 1.0, 0.0, 1.0)
     common.ledger_line(tmp_path, "ngspice", "loop", 10.0, 0.5, 12.0)
-    assert loop.ledger_cpu(tmp_path, "loop") == pytest.approx(113.0)
+    assert loop.ledger_cpu(tmp_path, "loop") == pytest.approx(10.5)
     assert math.isnan(loop.ledger_cpu(tmp_path / "none", "loop"))
 
 

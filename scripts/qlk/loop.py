@@ -952,16 +952,17 @@ def analyse_quiet(rec, vdd, fine):
 
 
 def ledger_cpu(folder, name):
-    """CPU (user and system, s) of the simulator runs named `name` in folder's ledger."""
+    """CPU (user and system, s) of the last simulator run named `name` in folder's ledger: the run
+    just ended (a working run's folder keeps the lines of the runs before it)."""
     path = Path(folder) / common.LEDGER
     if not path.exists():
         return float("nan")
-    total = 0.0
+    last = float("nan")
     for line in path.read_text().splitlines():
         parts = line.split("\t")
         if len(parts) == 5 and parts[1] == name:
-            total += float(parts[2]) + float(parts[3])
-    return total
+            last = float(parts[2]) + float(parts[3])
+    return last
 
 
 def check(env, folder, coarse, res, kvco):
