@@ -15,6 +15,7 @@ module qlk_qspd (
 
     int  points;
     real theta_table[0:63], vpd_table[0:63];
+    real stopped;
 
     initial begin
         points = count("qspd_theta");
@@ -26,7 +27,9 @@ module qlk_qspd (
             if (k > 0)
                 assert (theta_table[k] > theta_table[k - 1]) else $fatal(1, "qspd: theta not rising");
         end
-        vpd = 0.0;
+        // before the divider's first sample the paths see its held phases, not a balance
+        stopped = value("qspd_vpd_stopped", 0);
+        vpd = stopped;
     end
 
     // the measured curve over one reference cycle, periodic

@@ -160,12 +160,20 @@ def test_quiet_response_refuses_a_toggled_fine_code_and_a_short_record():
         measure.quiet_response(np.r_[p[:5], np.nan, p[6:]], np.full(len(p), 150), n_avg=8, final=16)
 
 
+RELEASE = 10.3e-9
+
+
 def quiet_record(fine_at=None):
     e = quiet_phase()
     fine = np.full(len(e), 150)
     if fine_at is not None:
         fine[fine_at] = 149
-    return e, record(e, fine, np.full(len(e), 8), cycles=len(e))
+    rec = record(e, fine, np.full(len(e), 8), cycles=len(e), release=RELEASE)
+    # dividers stopped before the release: outp - outn -0.25 V, and +0.2 V while REF_I is high
+    before = rec["time"] < RELEASE
+    rec["v(xpll.pdp)"] = 0.35 + np.where(before, -0.25 + 0.2 * rec["v(refck)"] / VDD, 0.0)
+    rec["v(xpll.pdn)"] = np.full_like(rec["time"], 0.35)
+    return e, rec
 
 
 def test_analyse_quiet_reads_phase_and_fine_codes():
@@ -177,12 +185,29 @@ def test_analyse_quiet_reads_phase_and_fine_codes():
     assert list(q["fine"]) == [150] * 48 and q["preset"] == 150
 
 
+def test_stopped_output_is_the_cycle_before_the_release():
+    _, rec = quiet_record()
+    q = loop.analyse_quiet(rec, VDD, 150)
+    assert q["stopped_v"] == pytest.approx(-0.15, abs=2e-3)
+    assert loop.stopped_output(rec, RELEASE + 2 * T) == pytest.approx(0.0, abs=2e-3)
+    for k in ("v(xpll.pdp)", "v(xpll.pdn)"):
+        short = {n: v for n, v in rec.items() if n != k}
+        with pytest.raises(ValueError, match="no v"):
+            loop.stopped_output(short, RELEASE)
+    with pytest.raises(ValueError):
+        loop.stopped_output(rec, rec["time"][0] + 0.5 * T)
+
+
 def model_result(phase, fine):
     return {"phase": np.asarray(phase), "fine": np.asarray(fine, dtype=float), "level": np.full(len(phase), 8)}
 
 
-def run_compare(monkeypatch, capsys, q, model_phase, model_fine):
-    monkeypatch.setattr(loop, "model_step", lambda *a, **k: model_result(model_phase, model_fine))
+def run_compare(monkeypatch, capsys, q, model_phase, model_fine, seen=None):
+    def step(*a, **k):
+        if seen is not None:
+            seen.update(k)
+        return model_result(model_phase, model_fine)
+    monkeypatch.setattr(loop, "model_step", step)
     env = type("E", (), {"corner": "tt", "ndiv": 32})()
     loop.compare_quiet(env, 32, {}, 5, 150, q)
     out = capsys.readouterr().out
@@ -196,7 +221,9 @@ def test_quiet_comparison_prints_both_sides_and_the_rows(monkeypatch, capsys):
     mp = quiet_phase(zeta=0.4)
     mr = measure.quiet_response(mp, np.full(48, 150), n_avg=8, final=16)
     assert mr["overshoot_pct"] > tr["overshoot_pct"] > 1
-    fig = run_compare(monkeypatch, capsys, q, mp, np.full(48, 150))
+    seen = {}
+    fig = run_compare(monkeypatch, capsys, q, mp, np.full(48, 150), seen)
+    assert seen["stopped"] == pytest.approx(-0.15, abs=2e-3)
     assert fig["quiet_overshoot_run_ps"] == pytest.approx(tr["overshoot_s"] * 1e12, abs=2e-3)
     assert fig["quiet_overshoot_model_ps"] == pytest.approx(mr["overshoot_s"] * 1e12, abs=2e-3)
     assert fig["quiet_settle_run_cycles"] == tr["settle_cycles"]

@@ -443,7 +443,7 @@ def cells_without(text, cells):
 
 
 SETTLE_RECORD = [r for r in RECORD if r not in ("v(clk_out)", "i(vdd)")] + ["v(xpll.div_ck)"] \
-    + [f"v(t{k})" for k in range(15)]
+    + [f"v(t{k})" for k in range(15)] + ["v(xpll.pdp)", "v(xpll.pdn)"]
 
 
 def settle_deck(env, ndiv, logic, tstop, fit, folder):
@@ -716,8 +716,12 @@ def compare_quiet(env, ndiv, side, coarse, fine, q):
     and settling times (cycles), both averaged phases' spreads over their last QUIET_FINAL cycles,
     then the rows.  A run whose fine code left the preset, in the transistor run or the model, is
     refused (measure.quiet_response)."""
+    # the first decision after the load reads the detector before the dividers start: the model's
+    # starts from the run's own stopped-divider output, else its comparator's offset alone decides
     m = model_step(env, ndiv, side, coarse, fine, q["step_ps"], q["n"], level=QUIET_LEVEL, wait=QUIET_WAIT,
-                   name="quiet")
+                   name="quiet", stopped=q["stopped_v"])
+    log(f"loop: quiet run: detector output {q['stopped_v'] * 1e3:+.2f} mV over the cycle before the release "
+        "(dividers stopped), the model's from its start to its divider's first sample")
     log("loop: quiet run: phase error (ps) per cycle: " + " ".join(f"{x*1e12:.2f}" for x in q["phase"]))
     log("loop: quiet run: fine code per cycle: " + " ".join(str(x) for x in q["fine"])
         + f" (before the dividers' start: {' '.join(str(x) for x in q['fine_before'])})")
@@ -755,12 +759,14 @@ def compare_quiet(env, ndiv, side, coarse, fine, q):
         log(f"loop: no model_overshoot_error_pct: {e}")
 
 
-def model_step(env, ndiv, side, coarse, fine, step_ps, cycles, level=LEVEL, wait=WAIT, name="step"):
+def model_step(env, ndiv, side, coarse, fine, step_ps, cycles, level=LEVEL, wait=WAIT, name="step", stopped=None):
     """The same preset and phase step in the model: phase (s) and fine code per cycle from the
-    divider's start, as many cycles as the transistor run has."""
+    divider's start, as many cycles as the transistor run has.  stopped: the detector's output
+    (V) while the divider is stopped, from the transistor run (the model's own is the balance)."""
     from . import model
+    params = side["params"] if stopped is None else dict(side["params"], qspd_vpd_stopped=float(stopped))
     r = model.step_response(env, ndiv, coarse, fine, step_ps=step_ps, level=level, wait=wait,
-                            cycles=RESET_CYCLES + BIAS_CYCLES + 8 + cycles, params=side["params"],
+                            cycles=RESET_CYCLES + BIAS_CYCLES + 8 + cycles, params=params,
                             bias_cycles=BIAS_CYCLES, exe=side["exe"], name=name)
     running = np.nonzero(np.asarray(r["running"]) > 0)[0]
     if len(running) < cycles:
@@ -948,7 +954,19 @@ def analyse_quiet(rec, vdd, fine):
         raise ValueError("a cycle slipped")
     return {"release": c["release"], "first": first, "n": len(ph), "phase": ph, "fine": c["fine"][first:],
             "fine_before": c["fine"][:first], "level": c["level"][first:], "preset": fine,
-            "step_ps": float(ph[0]) * 1e12}
+            "step_ps": float(ph[0]) * 1e12, "stopped_v": stopped_output(rec, c["release"])}
+
+
+def stopped_output(rec, release):
+    """The detector's output outp - outn (V) averaged over the reference cycle before the release,
+    while the dividers are stopped."""
+    for k in ("v(xpll.pdp)", "v(xpll.pdn)"):
+        if k not in rec:
+            raise ValueError(f"the record has no {k}")
+    t = rec["time"]
+    if release - TREF < t[0]:
+        raise ValueError("the record starts less than a reference cycle before the release")
+    return measure.mean_over(t, rec["v(xpll.pdp)"] - rec["v(xpll.pdn)"], release - TREF, release)
 
 
 def ledger_cpu(folder, name):

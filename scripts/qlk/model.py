@@ -331,6 +331,8 @@ def detector_params(env, ndivs=(28, 32), near=False):
             kpdg[n] = slope * (curves[gsel][hi] - curves[gsel][lo]) / (vid[hi] - vid[lo]) * r_lf
     return {
         "qspd_theta": theta, "qspd_vpd": vpd, "ota_vid": vid,
+        # no block run holds the divider stopped: the output starts at the balance
+        "qspd_vpd_stopped": 0.0,
         "ota_i_n32": curves[1], "ota_i_n28": curves[0],
         "lf_r_ohm": r_lf, "lf_pole_hz": dc["pole"],
         # park gate (two 4-fin devices, a few kohm) against R_lf: a quarter of R_lf*C_lf, not measured
@@ -404,6 +406,7 @@ def case_params(fig):
         "ring_v": VCTRL_POINTS, "ring_g": g, "ring_temps": temps, "ring_h": h,
         "qspd_theta": [-0.5, -0.25, 0.25, 0.5],
         "qspd_vpd": [0.0, -fig["kpdg_v_per_rad"] * math.pi / 2, fig["kpdg_v_per_rad"] * math.pi / 2, 0.0],
+        "qspd_vpd_stopped": 0.0,
         "ota_vid": [-1.0, -vmax, vmax, 1.0],
         "ota_i_n32": [-imax, -imax, imax, imax],
         "ota_i_n28": [-imax * fig["g_ratio_n28"], -imax * fig["g_ratio_n28"],
