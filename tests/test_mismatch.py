@@ -375,6 +375,13 @@ def fake_parts(monkeypatch, seeds_seen, folder):
         return linear_chains(0.0, 6e8, weight, {s: 0.0 for s in seeds}, {},
                              cm={s: 1e-3 * (s % 3 - 1) for s in seeds}, alias={"refi": 0.05, "refq": 0.02})
     monkeypatch.setattr(mismatch, "chains", chains)
+    from qlk import wholechain
+
+    def whole(env, seeds):
+        assert seeds[0] == 0 and len(seeds) == 3
+        return {s: {"phase_ps": 1.0 + 0.5 * s, "vctrl_fref_mv": 0.1 * (s + 1), "spur_fref_dbc": -70.0 + s}
+                for s in seeds}
+    monkeypatch.setattr(wholechain, "run", whole)
     return SimpleEnv(text, folder)
 
 
@@ -393,7 +400,8 @@ def test_main_prints_every_figure_from_its_parts(monkeypatch, capsys, tmp_path):
     names = {"phase_error_3sigma_ps", "phase_error_mean_ps", "phase_error_sigma_ps", "nominal_ps",
              "ota_offset_3sigma_mv", "ota_offset_sigma_max_mv", "ota_offset_abs_mean_max_mv", "vctrl_shift_3sigma_mv",
              "cmp_threshold_3sigma_mv", "cm_spread_3sigma_mv", "ref_width_sigma_i_ps", "ref_width_sigma_q_ps",
-             "ref_width_mean_i_ps", "ref_width_mean_q_ps", "ref_width_sigma_max_ps"}
+             "ref_width_mean_i_ps", "ref_width_mean_q_ps", "ref_width_sigma_max_ps",
+             "chain_agreement_max_ps", "chain_vctrl_fref_max_mv", "chain_spur_fref_max_dbc"}
     names |= {f"share_{k}_ps" for k in ("qspd", "ota", "comparator", "bias", "reference", "divider", "fref_alias")}
     assert set(out) == names
     assert seen == list(range(1, 31))
@@ -415,6 +423,34 @@ def test_main_prints_every_figure_from_its_parts(monkeypatch, capsys, tmp_path):
     rows = (tmp_path / "mismatch_seeds.txt").read_text().splitlines()
     assert len(rows) == 31 and rows[0].split()[:2] == ["seed", "total_ps"] and rows[0].split()[-1] == "width_q_ps"
     assert float(rows[5].split()[-2]) == pytest.approx(width[1][4] * 1e12, abs=1e-3)
+
+
+def test_agreement_of_whole_chains_with_the_sums():
+    r = {"seeds": [1, 2, 3], "nominal": 1.5e-12, "totals": np.array([7.9e-12, -2.0e-12, 3.6e-12])}
+    a = mismatch.agreement(r, {0: {"phase_ps": 2.6}, 2: {"phase_ps": -1.0}, 1: {"phase_ps": 7.9}})
+    assert list(a) == [0, 2, 1]
+    assert a[0][2] == pytest.approx(1.1e-12) and a[2][2] == pytest.approx(1.0e-12) and a[1][2] == pytest.approx(0.0)
+    assert a[2][1] == pytest.approx(-2.0e-12)          # seed 2's own total, not its position's
+    with pytest.raises(common.SimError, match="nominal"):
+        mismatch.agreement(r, {1: {"phase_ps": 7.9}})
+    with pytest.raises(common.SimError, match="did not run"):
+        mismatch.agreement(r, {0: {"phase_ps": 2.6}, 9: {"phase_ps": 1.0}})
+    with pytest.raises(common.SimError, match="no balance"):
+        mismatch.agreement(r, {0: {"phase_ps": float("nan")}})
+
+
+def test_main_prints_the_worst_chains_figures(monkeypatch, capsys, tmp_path):
+    env = fake_parts(monkeypatch, [], tmp_path)
+    assert mismatch.main(env, None) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    r = mismatch.results(fake_parts(monkeypatch, [], tmp_path))      # the same draws again
+    picked = mismatch.worst_seeds(r["seeds"], r["totals"], r["widths"], n=1)
+    worst = max(abs(1.0 + 0.5 * s - (r["nominal"] if s == 0 else r["totals"][s - 1]) * 1e12) for s in picked)
+    assert float(out["chain_agreement_max_ps"]) == pytest.approx(worst, rel=1e-4)
+    assert float(out["chain_vctrl_fref_max_mv"]) == pytest.approx(0.1 * (max(picked) + 1), rel=1e-4)
+    assert float(out["chain_spur_fref_max_dbc"]) == pytest.approx(-70.0 + max(picked), rel=1e-4)
+    with pytest.raises(common.SimError, match="unknown"):
+        mismatch.main(env, type("A", (), {"rest": ["allchain"]})())
 
 
 def test_results_keep_each_seeds_parts_for_the_whole_chains(monkeypatch, tmp_path):

@@ -914,7 +914,48 @@ def seed_table(r):
     return "\n".join([head] + rows) + "\n"
 
 
+CHAIN_WORST = 1          # whole chains of the seeds of largest |total| and of widest REF pulse, each:
+                         # about 250 s of CPU a chain, so CI runs these; `allchains` runs three of each
+
+
+def agreement(r, chain):
+    """Each whole chain's balance against the seed's sum of shares (the nominal for seed 0):
+    {seed: (chain s, sum s, chain - sum s)}, in the chains' order.  chain: wholechain.run()."""
+    index = {s: j for j, s in enumerate(r["seeds"])}
+    out = {}
+    for s, c in chain.items():
+        if s != 0 and s not in index:
+            raise common.SimError(f"a whole chain of seed {s}, which the bench did not run")
+        if "phase_ps" not in c or not np.isfinite(c["phase_ps"]):
+            raise common.SimError(f"the whole chain of seed {s} gave no balance")
+        total = r["nominal"] if s == 0 else float(r["totals"][index[s]])
+        out[s] = (c["phase_ps"] * 1e-12, total, c["phase_ps"] * 1e-12 - total)
+    if 0 not in out:
+        raise common.SimError("no nominal whole chain")
+    return out
+
+
+def whole_chains(env, r, worst):
+    """The nominal and the worst seeds each as one whole chain with the comparator sampling:
+    the agreement with the sum of shares, VCTRL's f_ref ripple and the spur it makes."""
+    from . import wholechain
+    picked = worst_seeds(r["seeds"], r["totals"], r["widths"], n=worst)
+    chain = wholechain.run(env, picked)
+    agree = agreement(r, chain)
+    for s, (c, total, d) in agree.items():
+        x = chain[s]
+        log(f"whole chain, seed {s:2d}: balance {c * 1e12:+.2f} ps, sum of shares {total * 1e12:+.2f} ps, "
+            f"difference {d * 1e12:+.2f} ps; VCTRL's f_ref ripple {x['vctrl_fref_mv']:.3f} mV peak, spur "
+            f"{x['spur_fref_dbc']:.1f} dBc (estimate at {wholechain.KVCO / 1e9:g} GHz/V)")
+    common.figure("chain_agreement_max_ps", max(abs(d) for _, _, d in agree.values()) * 1e12)
+    common.figure("chain_vctrl_fref_max_mv", max(chain[s]["vctrl_fref_mv"] for s in agree))
+    common.figure("chain_spur_fref_max_dbc", max(chain[s]["spur_fref_dbc"] for s in agree))
+
+
 def main(env, args):
+    rest = list(getattr(args, "rest", None) or [])
+    if set(rest) - {"allchains"}:
+        raise common.SimError(f"mismatch: unknown words {sorted(set(rest) - {'allchains'})}")
     r = results(env)
     seeds, totals, shares, parts, ch = r["seeds"], r["totals"], r["shares"], r["parts"], r["chains"]
     log(f"detector slope {parts['kpd'] * T / (2 * math.pi):.4f} V/rad at its output")
@@ -940,7 +981,7 @@ def main(env, args):
     (Path(env.dir) / "mismatch_seeds.txt").write_text(seed_table(r))
     rss = math.sqrt(sum(float(np.var(v, ddof=1)) for v in shares.values()))
     log(f"sigma of the total {np.std(totals, ddof=1) * 1e12:.2f} ps; root-sum-square of the shares' sigmas "
-        f"{rss * 1e12:.2f} ps; whole chains for seeds {worst_seeds(seeds, totals, r['widths'])}")
+        f"{rss * 1e12:.2f} ps")
     common.figure("phase_error_3sigma_ps", three_sigma(totals) * 1e12)
     common.figure("phase_error_mean_ps", float(np.mean(totals)) * 1e12)
     common.figure("phase_error_sigma_ps", float(np.std(totals, ddof=1)) * 1e12)
@@ -960,4 +1001,5 @@ def main(env, args):
     common.figure("vctrl_shift_3sigma_mv", vctrl_shift(r["ota"]) * 1e3)
     common.figure("cmp_threshold_3sigma_mv", three_sigma(r["cmp_thr"][1:]) * 1e3)
     common.figure("cm_spread_3sigma_mv", three_sigma(cm) * 1e3)
+    whole_chains(env, r, 3 if "allchains" in rest else CHAIN_WORST)
     return 0
