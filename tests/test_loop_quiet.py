@@ -185,17 +185,27 @@ def test_analyse_quiet_reads_phase_and_fine_codes():
     assert list(q["fine"]) == [150] * 48 and q["preset"] == 150
 
 
-def test_stopped_output_is_the_cycle_before_the_release():
+def test_stopped_output_is_what_the_comparator_reads_before_the_release():
     _, rec = quiet_record()
+    # a slow pole reads the cycle's mean; a fast one the output at REF_CK_LATE, T/8 into REF_I high
+    assert loop.stopped_output(rec, RELEASE, 1e-6) == pytest.approx(-0.15, abs=1e-3)
+    assert loop.stopped_output(rec, RELEASE, 1e-13) == pytest.approx(-0.05, abs=2e-3)
+    # a square wave through one pole: its value as REF_I rises, then T/8 on toward the high level
+    tau, high, low = 1e-9, -0.05, -0.25
+    a = math.exp(-T / 2 / tau)
+    at_rise = low + (high - low) * a / (1 + a)
+    mid = loop.stopped_output(rec, RELEASE, tau)
+    assert mid == pytest.approx(high + (at_rise - high) * math.exp(-T / 8 / tau), abs=2e-3)
     q = loop.analyse_quiet(rec, VDD, 150)
-    assert q["stopped_v"] == pytest.approx(-0.15, abs=2e-3)
-    assert loop.stopped_output(rec, RELEASE + 2 * T) == pytest.approx(0.0, abs=2e-3)
-    for k in ("v(xpll.pdp)", "v(xpll.pdn)"):
+    assert loop.stopped_output(q["stopped"], q["release"], 1e-9) == pytest.approx(mid, abs=1e-9)
+    flat = dict(rec, **{"v(xpll.pdp)": np.full_like(rec["time"], 0.2)})
+    assert loop.stopped_output(flat, RELEASE, 1e-9) == pytest.approx(0.2 - 0.35, abs=1e-6)
+    for k in ("v(xpll.pdp)", "v(xpll.pdn)", "v(refck)"):
         short = {n: v for n, v in rec.items() if n != k}
         with pytest.raises(ValueError, match="no v"):
-            loop.stopped_output(short, RELEASE)
+            loop.stopped_output(short, RELEASE, 1e-9)
     with pytest.raises(ValueError):
-        loop.stopped_output(rec, rec["time"][0] + 0.5 * T)
+        loop.stopped_output(rec, rec["time"][0] + 0.5 * T, 1e-9)
 
 
 def model_result(phase, fine):
@@ -209,7 +219,7 @@ def run_compare(monkeypatch, capsys, q, model_phase, model_fine, seen=None):
         return model_result(model_phase, model_fine)
     monkeypatch.setattr(loop, "model_step", step)
     env = type("E", (), {"corner": "tt", "ndiv": 32})()
-    loop.compare_quiet(env, 32, {}, 5, 150, q)
+    loop.compare_quiet(env, 32, {"params": {"cmp_tau_s": 1e-9}}, 5, 150, q)
     out = capsys.readouterr().out
     return {m.group(1): float(m.group(2)) for m in (common.MEAS.match(l) for l in out.splitlines()) if m}
 
@@ -223,7 +233,7 @@ def test_quiet_comparison_prints_both_sides_and_the_rows(monkeypatch, capsys):
     assert mr["overshoot_pct"] > tr["overshoot_pct"] > 1
     seen = {}
     fig = run_compare(monkeypatch, capsys, q, mp, np.full(48, 150), seen)
-    assert seen["stopped"] == pytest.approx(-0.15, abs=2e-3)
+    assert seen["stopped"] == pytest.approx(loop.stopped_output(rec, RELEASE, 1e-9), abs=1e-9)
     assert fig["quiet_overshoot_run_ps"] == pytest.approx(tr["overshoot_s"] * 1e12, abs=2e-3)
     assert fig["quiet_overshoot_model_ps"] == pytest.approx(mr["overshoot_s"] * 1e12, abs=2e-3)
     assert fig["quiet_settle_run_cycles"] == tr["settle_cycles"]

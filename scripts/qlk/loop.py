@@ -718,10 +718,11 @@ def compare_quiet(env, ndiv, side, coarse, fine, q):
     refused (measure.quiet_response)."""
     # the first decision after the load reads the detector before the dividers start: the model's
     # starts from the run's own stopped-divider output, else its comparator's offset alone decides
+    stopped = stopped_output(q["stopped"], q["release"], float(side["params"]["cmp_tau_s"]))
     m = model_step(env, ndiv, side, coarse, fine, q["step_ps"], q["n"], level=QUIET_LEVEL, wait=QUIET_WAIT,
-                   name="quiet", stopped=q["stopped_v"])
-    log(f"loop: quiet run: detector output {q['stopped_v'] * 1e3:+.2f} mV over the cycle before the release "
-        "(dividers stopped), the model's from its start to its divider's first sample")
+                   name="quiet", stopped=stopped)
+    log(f"loop: quiet run: detector output as the comparator reads it before the release (dividers stopped) "
+        f"{stopped * 1e3:+.2f} mV, the model's from its start to its divider's first sample")
     log("loop: quiet run: phase error (ps) per cycle: " + " ".join(f"{x*1e12:.2f}" for x in q["phase"]))
     log("loop: quiet run: fine code per cycle: " + " ".join(str(x) for x in q["fine"])
         + f" (before the dividers' start: {' '.join(str(x) for x in q['fine_before'])})")
@@ -954,19 +955,34 @@ def analyse_quiet(rec, vdd, fine):
         raise ValueError("a cycle slipped")
     return {"release": c["release"], "first": first, "n": len(ph), "phase": ph, "fine": c["fine"][first:],
             "fine_before": c["fine"][:first], "level": c["level"][first:], "preset": fine,
-            "step_ps": float(ph[0]) * 1e12, "stopped_v": stopped_output(rec, c["release"])}
+            "step_ps": float(ph[0]) * 1e12,
+            "stopped": {k: rec[k][rec["time"] <= c["release"]] for k in STOPPED_RECORD}}
 
 
-def stopped_output(rec, release):
-    """The detector's output outp - outn (V) averaged over the reference cycle before the release,
-    while the dividers are stopped."""
-    for k in ("v(xpll.pdp)", "v(xpll.pdn)"):
+STOPPED_RECORD = ("time", "v(refck)", "v(xpll.pdp)", "v(xpll.pdn)")
+
+
+def stopped_output(rec, release, tau):
+    """What the comparator's first decision reads while the dividers are stopped: the detector's
+    output outp - outn over the last whole reference cycle before the release, through a single
+    pole of time constant tau (s), at REF_CK_LATE's rise (the cycle's mean plus the periodic part
+    left there; the held divider leaves hundreds of mV of f_ref on the detector)."""
+    from . import mismatch
+    for k in STOPPED_RECORD:
         if k not in rec:
             raise ValueError(f"the record has no {k}")
     t = rec["time"]
-    if release - TREF < t[0]:
-        raise ValueError("the record starts less than a reference cycle before the release")
-    return measure.mean_over(t, rec["v(xpll.pdp)"] - rec["v(xpll.pdn)"], release - TREF, release)
+    rises = measure.crossings(t, rec["v(refck)"], (np.max(rec["v(refck)"]) + np.min(rec["v(refck)"])) / 2)
+    rises = rises[rises <= release - TREF]
+    if len(rises) == 0:
+        raise ValueError("no whole reference cycle before the release")
+    r0 = float(rises[-1])
+    pd = rec["v(xpll.pdp)"] - rec["v(xpll.pdn)"]
+    try:
+        ripple = mismatch.sampled_ripple(t, pd, r0, TREF, r0 + mismatch.sample_instant(), 1 / (2 * math.pi * tau))
+    except common.SimError as e:
+        raise ValueError(str(e))
+    return measure.mean_over(t, pd, r0, r0 + TREF) + ripple
 
 
 def ledger_cpu(folder, name):
