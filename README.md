@@ -251,23 +251,19 @@ open row's reason. Unmet rows are marked **unmet**.
 
 ### Static phase error under mismatch, by block
 
-From the mismatch bench of the clean-clone run of 94c23f6 (30 fixed seeds, |mean| + 3σ of each
-block's share in ps; the total is of the seeds' sums, not the sum of the shares). The comparator
-nulls the detector, so the OTA's offset moves VCTRL by G·Vos and not the phase (DR-34); the
-reference buffers' share is what is left to cut (DR-35: the duty-loop buffer is not merged,
-`signoff/pending`, ref_buf_duty_loop).
+The row phase_error_mismatch measures DIV_I's phase against REF_I's at the detector, each taken
+at its pulse's centre (the mean of its rise and fall, which is what the detector's XORs weigh),
+less the ideal detector's balance, as |mean| + 3σ over 30 fixed seeds. A trip offset that moves a
+pulse's rise late and its fall early by the same time leaves its centre, and so the balance, where
+it was; a delay common to every REF or every DIV phase cancels. The loop bench's phase_error reads
+the same phase in its settling run. Each block's share is its seeds' move of that phase, from
+weights measured one at a time at the corner; `fref_alias` is what the comparator samples once a
+cycle of the f_ref ripple that the REF pulse widths leave on the detector's output. The total is
+of the seeds' sums, not the sum of the shares. Whole chains of single seeds (the nominal, the seed
+of largest total and the seed of widest REF pulse, every cell of the seed varied at once and the
+comparator sampling as in the loop) check the sums and print VCTRL's f_ref ripple.
 
-| share | tt | ss | ff | budget |
-|---|---|---|---|---|
-| reference buffers | 66.53 | 63.34 | 84.03 | 12 |
-| qspd | 2.64 | 4.07 | 2.33 | 11 with the bias |
-| bias lines | 0.05 | 2.26 | 2.08 | (with qspd) |
-| comparator (row cmp_share, 3 ps) | 2.55 | 3.75 | 2.06 | 3 |
-| divider I/Q | 2.45 | 3.36 | 1.78 | 3 |
-| OTA (its seeds' movement of the detector's balance) | 0.0003 | 0.0008 | 0.0001 | none |
-| **total (row phase_error_mismatch, 25 ps)** | **64.47** | **64.69** | **80.44** | 25 |
-| VCTRL's shift G·Vos, mV | 24.07 | 22.97 | 25.27 | inside ±190 |
-| detector output common mode less VMID, mV (row det_cm_spread, 20 mV) | 18.05 | 18.73 | 17.77 | 20 |
+SHARE_TABLE
 
 Read with the table: the loop is the specification's two runs (a settling run with the ring and
 dividers as phase-domain cells fitted at the corner and every other block on transistors, then
@@ -296,7 +292,7 @@ before the judged window (472 to 600 ns); in lock the fine code toggles 155/156 
 | command | what it does |
 |---|---|
 | `make test` | the test command: the measurements' tests (`make unit`, pytest), `signoff run signoff/quadlock.toml`, the run's CPU and wall time by bench (`make cputime`), then `signoff/pending` |
-| `make loop CORNER=tt N=32` | the closed loop with the co-simulated logic from its preset state: the settling run (ring and dividers as phase-domain cells fitted at the corner, the rest on transistors) and ten cycles of the whole transistor loop started in lock (CORNER: tt, ss, ff; N: 28, 32) |
+| `make loop CORNER=tt N=32` | the closed loop with the co-simulated logic from its preset state: the settling run (ring and dividers as phase-domain cells fitted at the corner, the rest on transistors), beside it a 40-cycle quiet run from a whole fine code at level 8 for the model comparison, and ten cycles of the whole transistor loop started in lock (CORNER: tt, ss, ff; N: 28, 32) |
 | `make blocks CORNER=ff` | ring, divider, detector, comparator, buffer (at `N`, default 32) and reference-path benches |
 | `make model CORNER=tt N=28` | the real-number model around the real logic: the blocks are simulated at the corner first, then jitter transfer, cold start and relock |
 | `make standby CORNER=tt` | sleep, a 25 °C drift, wake and relock on the model |
@@ -305,6 +301,7 @@ before the judged window (472 to 600 ns); in lock the fine code toggles 155/156 
 | `make flow` | the logic (`quadlock_ctrl`) through the stock ORFS asap7 flow at REF_CK's 4 ns, then timed at the slow and fast Liberty corners with a 5 % derate; prints setup and hold slack, routing violations, area and power |
 | `make cputime` | CPU and wall time of every bench run of the last `signoff run`, by bench and point, from the simulators' own CPU |
 | `make unit` | the known-answer tests of the project's measurements |
+| `python3 scripts/quadlock.py mismatch --corner tt allchains` | the mismatch bench with whole chains of the nominal, the three seeds of largest total and the three of widest REF pulse (about 250 s of CPU a chain; CI runs one of each) |
 | `make wires2x` | block benches and the loop at tt with each local net's wire load at 0.15 fF and at 0.3 fF; each row's margin at both side by side, also in build/wires2x/table.md (`JOBS=4` four bench runs at once, `POINTS=2` a bench's two N at once, `BENCHES=ring,divider` a few) |
 | `make datasheet` | not built yet: it stops with an error, and `signoff/pending` lists it |
 

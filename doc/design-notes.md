@@ -2374,3 +2374,57 @@ clean-clone run named in the README gives the sign-off figures.
     within ±3 % (I) and ±5 % (Q) from −160 to +160 ps, and cmp_sa's own RC on the chains for
     24 cycles agreed with the single-pole arithmetic within 0.2 %. The alias term counts REF_I's
     and REF_Q's width deviations, not the complements' own.
+99. **The loop bench's phase error at the pulses' centres (DR-48).** `loop.cycles` takes DIV_I's
+    centre (its rise and the fall after it) less REF_I's; the lock test, the step response, the
+    window's phase_error and the check run's correction read that one phase, and the check run
+    still counts output cycles between DIV_I's rising edges. Working runs of fb12894
+    (`quadlock.py loop`), centre against rising edge: tt, N = 32 4.456 (2.997) ps, ss, N = 28
+    4.295 (3.156) ps, ff, N = 32 2.355 (3.967) ps; window spreads 2.75 (3.84), 4.65 (6.26),
+    1.68 (1.91) ps.
+100. **The model's overshoot was compared on the ΣΔ's sawtooth (DR-49).** From the 1/16 LSB preset
+    the settling run's averaged overshoot at ff, N = 32 was 0.058 % of 187 ps and the model's
+    0.426 % (637 %). Fix (fb12894): a 40-cycle quiet run beside the settling run, on its own core,
+    from the whole fine code (fraction 0) at level 8 with WAIT 15 (a decision every 16 cycles),
+    released with the same phase step, and the model on the same preset; model_overshoot and
+    model_settle read that comparison, and the settling run keeps lock, window, spurs, phase
+    error and model_fine. Working runs of fb12894: tt, N = 32 run 2.279 ps against model 2.007 ps,
+    10 / 10 cycles (model_overshoot 8.94 %, model_settle 0 %); ss, N = 28 4.731 against 3.192 ps,
+    12 / 12 cycles (31.24 %, 0 %): at ss the model is better damped, DR-36's missing lag. The
+    quiet run costs 170 to 240 s of CPU a point.
+101. **The quiet step stayed quiet only after a first decision the model did not share.** The
+    override loads fraction 0 but not the ΣΔ accumulator (0 from reset): a first decision toward a
+    lower code drops the code one LSB for one cycle, and after the other sign three decisions run
+    the accumulator out at cycle 48 (the 48-cycle tt run read 155 for 156 in its last cycle; the
+    Icarus bench `tests/cases/cosim_quiet_tb.sv` gives the same cycle), hence 40 cycles, and a run
+    whose code moves is refused. The first decision after the load reads the detector before the
+    dividers start. In the transistors the held divider puts about ±600 mV of f_ref on the
+    detector's output (mean +0.81 mV at ff, N = 32), and the comparator, through its input RC,
+    reads −10.4 mV of it at REF_CK_LATE; the model's detector sat at 0 V until its divider's first
+    sample, so the sign of the comparator's offset (−0.0015 mV at ff) decided, and at ff the
+    model's code dropped at cycle 1: no model_settle figure (met before). A first mend started the
+    model's detector at the cycle's mean (03bf661) and did not change the decision. Fix (2ce5db0):
+    the model's detector starts at what the run's comparator reads before the release (the cycle's
+    mean plus the ripple at REF_CK_LATE through the model's comparator pole, parameter
+    `qspd_vpd_stopped`; 0 V, the balance, wherever no run gives it).
+102. **Whole chains of single seeds (DR-48, DR-53).** `scripts/qlk/wholechain.py` runs a seed as
+    one chain: the reference path from 50 ohm (the seed's I and Q ref_buf, ref_ppf and the late
+    buffer nominal), its bias_cgm, qspd, OTA into a nominal loop_filter with VCTRL free, its cmp_sa
+    clocked as in pll_analog, and its div2_iq from a bench clock whose phase the comparator's
+    decisions servo in gears (8 ps down to 0.1 ps a cycle, advanced by the input RC's time
+    constant), about 32 cycles at a 2 ps step. Failures met on the way: the chain's operating
+    point did not converge with nodesets alone (DIV_I at 0.351 V at tt; fix: the transient starts
+    with each ref_buf pair, div2_iq's latches and the comparator's latch held by .ic); the servo's
+    0.05 ps fine step walked into the window (fix: 0.1 ps with 6 cycles before it); at ss the
+    reference's ramp charged the comparator's input RC to about +30 mV and misled the first gears
+    (fix: a bench switch holds the RC's two nodes together until the gears start); some chains
+    stopped at 2 ps (cause not found; rerun at 1.5 ps, then 1 ps, the balance moving 0.03 ps or
+    less). Working runs of a61f627 (N = 32), balance against the mismatch bench's sums of the same
+    seeds: tt nominal 2.63 against 1.51 ps, seeds 1 to 3 7.91 / 3.90 / 4.38 against 7.93 / 2.74 /
+    3.62 ps; ss 3.22 against 2.97, 12.33 / 4.10 / 7.20 against 13.03 / 3.22 / 7.92 ps; ff 0.75
+    against −0.33, 4.08 / 2.68 / 0.27 against 5.45 / 1.77 / −0.28 ps: within 1.4 ps, not the 1 ps
+    asked, and the nominal itself differs by 0.25 to 1.1 ps (the sums' chains run on ideal 5 ps
+    pulses at the nominal placements). Seed 1 (REF_I and REF_Q 47 and 51 ps short at tt) puts
+    10.44 / 4.90 / 18.39 mV peak of f_ref on VCTRL at tt / ss / ff, a spur of −33.6 / −40.2 /
+    −28.7 dBc at 1 GHz/V (an estimate) against −35 dBc: DR-53's case, for the reference buffers'
+    duty loop. A chain costs 220 to 290 s of CPU, so CI runs the nominal, the largest total and
+    the widest pulse at each corner, and `allchains` the three of each.
