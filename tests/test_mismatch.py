@@ -61,7 +61,7 @@ def test_offsets_fold_the_divider_over_its_two_phases_and_keep_the_sign():
     assert p[("divi", "fall")] == pytest.approx((0.2837e-9 - 2.2835e-9) % T)
 
 
-def linear_chains(v0, kpd, weight, qspd, line, ota=None, cm=None, alias=None, a0=0.0, q_alias=None):
+def linear_chains(v0, kpd, weight, qspd, line, ota=None, cm=None, alias=None, a0=0.0, q_alias=None, bias=None):
     """chains() of a linear detector: output v0 + kpd * (DIV delay) + sum of edge terms; the OTA
     chains move it by ota[seed] (V), the qspd chains' common mode is cm[seed] (V).  The sampled
     ripple is a0 (V), a widened REF pulse's moves it by -alias[g] * kpd per s of width, a qspd
@@ -81,6 +81,8 @@ def linear_chains(v0, kpd, weight, qspd, line, ota=None, cm=None, alias=None, a0
         ch[f"o{s}"] = (0.0, v0 + ota.get(s, 0.0), 0.0, a0)
     for k in mismatch.BIAS:
         ch[f"l_{k}"] = (0.0, v0 - line.get(k, 0.0) * kpd * mismatch.DBIAS, 0.0, a0)
+    for s, dv in (bias or {}).items():
+        ch[f"b{s}"] = (0.0, v0 - sum(line.get(k, 0.0) * kpd * dv[k] for k in mismatch.BIAS), 0.0, a0)
     return ch
 
 
@@ -101,10 +103,10 @@ def test_phases_give_each_share_its_known_sign_and_size():
     weight[("refi", "rise")] = 0.4
     weight[("divi", "rise")] = -0.3
     seeds = [1, 2]
+    bias_dev = {1: {"vbn": 0.0, "vbp": 0.0, "vbias": 2e-3, "vmid": 0.0}, 2: dict.fromkeys(mismatch.BIAS, 0.0)}
     ch = linear_chains(v0, kpd, weight, {1: 2e-12, 2: -1e-12}, {"vbias": 0.25e-9},    # s per V
                        ota={1: 0.0, 2: 1.2e-3}, alias={"refi": 0.05, "refq": -0.02}, a0=0.12e-3,
-                       q_alias={1: 0.3e-3})
-    bias_dev = {1: {"vbn": 0.0, "vbp": 0.0, "vbias": 2e-3, "vmid": 0.0}, 2: dict.fromkeys(mismatch.BIAS, 0.0)}
+                       q_alias={1: 0.3e-3}, bias=bias_dev)
     zero = {e: 0.0 for e in weight}
     dev = {1: {**zero, ("refi", "rise"): 10e-12, ("refq", "fall"): 30e-12},
            2: {**zero, ("divi", "rise"): 4e-12, ("refi", "fall"): 20e-12}}
@@ -140,7 +142,8 @@ def tt_chains(kpd=0.4e-3 / 1e-12):
         xb = "fall" if x == "rise" else "rise"
         for side, sign in ((g, 1), ("div" + g[3:], -1)):
             weight[(side, x)] = weight[(side + "b", xb)] = sign * w / 2
-    return linear_chains(0.0, kpd, weight, {1: 0.0}, {}, alias={"refi": 0.04, "refq": 0.03})
+    return linear_chains(0.0, kpd, weight, {1: 0.0}, {}, alias={"refi": 0.04, "refq": 0.03},
+                         bias={1: dict.fromkeys(mismatch.BIAS, 0.0)})
 
 
 def one_seed(dev):
@@ -188,6 +191,21 @@ def test_div_i_centre_late_by_one_ps_moves_the_total_late():
     assert total == pytest.approx(1e-12 - 0.253e-12 / 2 * 2)
     total, _ = one_seed({("divi", "rise"): 1e-12, ("divi", "fall"): -1e-12})
     assert total == pytest.approx(0.0, abs=1e-18)
+
+
+def test_the_bias_share_is_each_seeds_own_chain_not_the_lines_weights():
+    kpd = 0.6e-3 / 1e-12
+    weight = {(g, x): 0.0 for g in mismatch.SIGS for x in ("rise", "fall")}
+    bias_dev = {1: {"vbn": -36e-3, "vbp": 89e-3, "vbias": -85e-3, "vmid": 0.0}, 2: dict.fromkeys(mismatch.BIAS, 0.0)}
+    ch = linear_chains(0.0, kpd, weight, {1: 0.0, 2: 0.0}, {"vbp": 0.003e-9}, bias=bias_dev)
+    ch["b1"] = (0.0, -8.4e-3, 0.0, 0.0)        # far from the weights' 0.27 ps: 14 ps late
+    ch["b2"] = (0.0, 0.6e-3, 0.0, 0.0)         # 1 ps early
+    zero = {e: 0.0 for e in weight}
+    _, _, shares, _ = mismatch.phases(ch, {1: dict(zero), 2: dict(zero)}, bias_dev, np.zeros(3), [1, 2], ideal_edges())
+    assert shares["bias"] == pytest.approx([14e-12, -1e-12])
+    del ch["b2"]
+    with pytest.raises(KeyError):
+        mismatch.phases(ch, {1: dict(zero), 2: dict(zero)}, bias_dev, np.zeros(3), [1, 2], ideal_edges())
 
 
 def test_phases_refuse_a_detector_the_wrong_way_round():
@@ -368,12 +386,14 @@ def fake_parts(monkeypatch, seeds_seen, folder):
     monkeypatch.setattr(mismatch, "div_edges", lambda env, seeds: div)
     weight = {(g, x): 0.0 for g in mismatch.SIGS for x in ("rise", "fall")}
 
-    def chains(env, nominal_edges, seeds, lv, pole):
+    def chains(env, nominal_edges, seeds, lv, pole, bias_dev):
         seeds_seen.extend(seeds)
+        assert bias_dev[5]["vbias"] == pytest.approx(5e-3)
         assert set(nominal_edges) == {(g, x) for g in mismatch.SIGS for x in ("rise", "fall")}
         assert pole == 13.1e6                  # the pins', for the sampled ripple
         return linear_chains(0.0, 6e8, weight, {s: 0.0 for s in seeds}, {},
-                             cm={s: 1e-3 * (s % 3 - 1) for s in seeds}, alias={"refi": 0.05, "refq": 0.02})
+                             cm={s: 1e-3 * (s % 3 - 1) for s in seeds}, alias={"refi": 0.05, "refq": 0.02},
+                             bias=bias_dev)
     monkeypatch.setattr(mismatch, "chains", chains)
     from qlk import wholechain
 
@@ -660,8 +680,15 @@ def test_chains_in_several_decks_give_each_chain_against_its_own_nom(tmp_path, m
     monkeypatch.setattr(mismatch.common, "run_ngspice", run)
     monkeypatch.setattr(mismatch, "CHAINS_A_DECK", 4)
     seeds = list(range(1, 11))
-    ch = mismatch.chains(Env(), nominal, seeds, levels, pole)
+    bias_dev = {s: {k: (1e-3 * s if k == "vbias" else -2e-3 * s if k == "vbp" else 0.0) for k in mismatch.BIAS}
+                for s in seeds}
+    ch = mismatch.chains(Env(), nominal, seeds, levels, pole, bias_dev)
     names = {"nom", "late", "early", "w_refi", "w_refq"} | {f"q{s}" for s in seeds} | {f"o{s}" for s in seeds}
+    names |= {f"b{s}" for s in seeds}
+    text = "\n".join(decks.values())
+    assert re.search(r"^Vvbias_b3 vbias_b3 vbias 3\.000000e-03$", text, re.M)
+    assert re.search(r"^Vvbp_b3 vbp_b3 vbp -6\.000000e-03$", text, re.M)
+    assert re.search(r"^Xpd_b3 .* vbp_b3 vbn_b3 vmid_b3 ", text, re.M)
     names |= {f"l_{k}" for k in mismatch.BIAS}
     names |= {f"{p}_{g}_{x}" for p in "ck" for g, x, _, _ in mismatch.EVENTS}
     assert set(ch) == names

@@ -554,7 +554,7 @@ def chain(text, tag, vdd, place, gsel, d=0.0, shift=None, qspd="qspd", bias=None
         f"Bc{tag} cm_{tag} 0 V = (v(op_{tag}) + v(on_{tag})) / 2 - v({b['vmid']})"]
 
 
-def chains(env, nominal, seeds, levels, pole):
+def chains(env, nominal, seeds, levels, pole, bias_dev):
     """Average OTA current (A, into VREF_LF), detector output (V), the detector's output common
     mode less VMID (V) and the periodic part of its output as the comparator samples it (V:
     sampled_ripple() through the comparator's input pole from its pins, `pole` Hz, pin_pole(),
@@ -563,8 +563,9 @@ def chains(env, nominal, seeds, levels, pole):
     Chains: 'nom'; 'late' and 'early' (DIV by +-DELTA); 'c_<sig>_<sense>' (that edge and its
     complement's DELTA late), 'k_<sig>_<sense>' (the edge DELTA/2 late, the complement's early);
     'w_refi', 'w_refq' (that pulse DWIDTH wider, widened()); 'l_<line>' (that bias line DBIAS
-    up); 'q<seed>' (the seed's qspd); 'o<seed>' (the seed's OTA on the nominal qspd); all at the
-    nominal edges, on ideal bias lines at the nominal bias_cgm's levels."""
+    up); 'q<seed>' (the seed's qspd); 'o<seed>' (the seed's OTA on the nominal qspd); 'b<seed>'
+    (every line at the seed's bias_cgm level, bias_dev {seed: {line: V}} from nominal); all at the
+    nominal edges, on ideal bias lines at the nominal bias_cgm's levels unless moved."""
     text = env.netlist_text
     place = placement(nominal)
     gsel = "vdd" if env.ndiv == 32 else "0"
@@ -575,6 +576,10 @@ def chains(env, nominal, seeds, levels, pole):
     plan += [(f"l_{k}", {"bias": {k: DBIAS}}) for k in BIAS]
     plan += [(f"q{s}", {"qspd": f"qspd{suffix(s)}"}) for s in seeds]
     plan += [(f"o{s}", {"ota": f"ota{suffix(s)}"}) for s in seeds]
+    # each seed's own bias levels, not the lines' weights: the lines move by about 60 mV sigma,
+    # where the detector is far from the linear 2 mV weights (seed 9 at tt: vbp +89 mV,
+    # vbias -85 mV; weights 0.3 ps, whole chain about 14 ps)
+    plan += [(f"b{s}", {"bias": dict(bias_dev[s])}) for s in seeds]
     t1 = CHAIN_T0 + CHAIN_SETTLE * T
     t2 = t1 + CHAIN_AVG * T
     shared = ["Vdd vdd 0 {vdd}", "Vref vref 0 {vdd/2}"] + [f"V{k} {k} 0 {levels[k]:.6e}" for k in BIAS]
@@ -756,7 +761,8 @@ def phases(ch, deviations, bias_dev, cmp_thr, seeds, nominal_edges):
     and its fall early by as much moves neither.  qspd and the OTA by their varied copies in a
     chain (mean and sampled ripple; the OTA's output is held, as the loop holds it, so its offset
     moves VCTRL and not the detector: the share shows that), the comparator by its threshold /
-    Kpd, the bias lines by their weights, and fref_alias by each seed's REF_I and REF_Q
+    Kpd, the bias by a chain on the seed's own levels (b<seed>; the weights per mV are logged
+    only), and fref_alias by each seed's REF_I and REF_Q
     pulse-width deviations times the sampled ripple's weight per s of width (chains w_refi and
     w_refq, widened()).  A seed's total is the nominal plus the sum of its shares (not one run
     with everything varied).
@@ -786,7 +792,7 @@ def phases(ch, deviations, bias_dev, cmp_thr, seeds, nominal_edges):
         dv = deviations[s]
         shares["qspd"].append(-sampled(f"q{s}") / kpd)
         shares["ota"].append(-sampled(f"o{s}") / kpd)
-        shares["bias"].append(sum(line[k] * bias_dev[s][k] for k in BIAS))
+        shares["bias"].append(-sampled(f"b{s}") / kpd)
         shares["comparator"].append((cmp_thr[j + 1] - cmp_thr[0]) / kpd)
         moved = {"ref": 0.0, "div": 0.0}
         for g, x, gb, xb in EVENTS:
@@ -897,7 +903,7 @@ def results(env):
     div = div_edges(env, [0] + seeds)
     nominal_edges = {**ref_nominal, **div[0]}
     deviations = {s: edge_deviations(text, ref_weights, div, s) for s in seeds}
-    ch = chains(env, nominal_edges, seeds, levels[0], pins)
+    ch = chains(env, nominal_edges, seeds, levels[0], pins, bias_dev)
     nominal, totals, shares, parts = phases(ch, deviations, bias_dev, cmp_thr, seeds, nominal_edges)
     return {"seeds": seeds, "nominal": nominal, "totals": totals, "shares": shares,
             "widths": np.array([widths(deviations[s]) for s in seeds]), "deviations": deviations,
