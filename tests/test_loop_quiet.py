@@ -219,7 +219,7 @@ def run_compare(monkeypatch, capsys, q, model_phase, model_fine, seen=None):
         return model_result(model_phase, model_fine)
     monkeypatch.setattr(loop, "model_step", step)
     env = type("E", (), {"corner": "tt", "ndiv": 32})()
-    loop.compare_quiet(env, 32, {"params": {"cmp_tau_s": 1e-9}}, 5, 150, q)
+    loop.compare_quiet(env, 32, {"params": {"blocks": {"cmp_tau_s": 1e-9}}}, 5, 150, q)
     out = capsys.readouterr().out
     return {m.group(1): float(m.group(2)) for m in (common.MEAS.match(l) for l in out.splitlines()) if m}
 
@@ -295,3 +295,21 @@ def test_quiet_runs_fine_code_holds_after_a_first_decision_up(tmp_path):
     # cycle 48 (the tt, N = 32 record of a 48-cycle run)
     assert run_quiet_tb(tmp_path, 1, loop.QUIET_CYCLES) == 0
     assert run_quiet_tb(tmp_path, 14, 48) == 48
+
+
+def test_model_step_puts_the_stopped_output_among_the_blocks(monkeypatch):
+    from qlk import model
+    seen = {}
+
+    def step(env, ndiv, coarse, fine, **k):
+        seen.update(k["params"])
+        n = 30
+        return {"running": np.r_[np.zeros(5), np.ones(n)], "phase_ps": np.zeros(n + 5), "fine": np.full(n + 5, 150),
+                "level": np.full(n + 5, 8)}
+    monkeypatch.setattr(model, "step_response", step)
+    side = {"params": {"blocks": {"cmp_tau_s": 1e-9, "qspd_vpd_stopped": 0.0}, "info": {}}, "exe": None}
+    loop.model_step(None, 32, side, 5, 150, 200.0, 20, stopped=-0.0104)
+    assert seen["blocks"]["qspd_vpd_stopped"] == pytest.approx(-0.0104)
+    assert side["params"]["blocks"]["qspd_vpd_stopped"] == 0.0          # the side's own left as it was
+    loop.model_step(None, 32, side, 5, 150, 200.0, 20)
+    assert seen["blocks"]["qspd_vpd_stopped"] == 0.0

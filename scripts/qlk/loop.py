@@ -718,7 +718,7 @@ def compare_quiet(env, ndiv, side, coarse, fine, q):
     refused (measure.quiet_response)."""
     # the first decision after the load reads the detector before the dividers start: the model's
     # starts from the run's own stopped-divider output, else its comparator's offset alone decides
-    stopped = stopped_output(q["stopped"], q["release"], float(side["params"]["cmp_tau_s"]))
+    stopped = stopped_output(q["stopped"], q["release"], float(side["params"]["blocks"]["cmp_tau_s"]))
     m = model_step(env, ndiv, side, coarse, fine, q["step_ps"], q["n"], level=QUIET_LEVEL, wait=QUIET_WAIT,
                    name="quiet", stopped=stopped)
     log(f"loop: quiet run: detector output as the comparator reads it before the release (dividers stopped) "
@@ -765,7 +765,9 @@ def model_step(env, ndiv, side, coarse, fine, step_ps, cycles, level=LEVEL, wait
     divider's start, as many cycles as the transistor run has.  stopped: the detector's output
     (V) while the divider is stopped, from the transistor run (the model's own is the balance)."""
     from . import model
-    params = side["params"] if stopped is None else dict(side["params"], qspd_vpd_stopped=float(stopped))
+    params = side["params"]
+    if stopped is not None:
+        params = dict(params, blocks=dict(params["blocks"], qspd_vpd_stopped=float(stopped)))
     r = model.step_response(env, ndiv, coarse, fine, step_ps=step_ps, level=level, wait=wait,
                             cycles=RESET_CYCLES + BIAS_CYCLES + 8 + cycles, params=params,
                             bias_cycles=BIAS_CYCLES, exe=side["exe"], name=name)

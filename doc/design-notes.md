@@ -2401,8 +2401,10 @@ clean-clone run named in the README gives the sign-off figures.
     detector's output (mean +0.81 mV at ff, N = 32), and the comparator, through its input RC,
     reads −10.4 mV of it at REF_CK_LATE; the model's detector sat at 0 V until its divider's first
     sample, so the sign of the comparator's offset (−0.0015 mV at ff) decided, and at ff the
-    model's code dropped at cycle 1: no model_settle figure (met before). A first mend started the
-    model's detector at the cycle's mean (03bf661) and did not change the decision. Fix (2ce5db0):
+    model's code dropped at cycle 1: no model_settle figure (met before). A first mend (03bf661)
+    started the model's detector at the cycle's mean, which has the offset's sign too; it and the
+    next (2ce5db0) set the parameter beside the model's blocks instead of among them, so neither
+    reached the model (the ff runs of 2ce5db0 stopped on the missing key). Fix (this commit's):
     the model's detector starts at what the run's comparator reads before the release (the cycle's
     mean plus the ripple at REF_CK_LATE through the model's comparator pole, parameter
     `qspd_vpd_stopped`; 0 V, the balance, wherever no run gives it).
