@@ -2430,3 +2430,17 @@ clean-clone run named in the README gives the sign-off figures.
     −28.7 dBc at 1 GHz/V (an estimate) against −35 dBc: DR-53's case, for the reference buffers'
     duty loop. A chain costs 220 to 290 s of CPU, so CI runs the nominal, the largest total and
     the widest pulse at each corner, and `allchains` the three of each.
+103. **The sums of shares miss an interaction at seed 9 (DR-48).** At tt the whole chain of seed
+    9 balances at +26.46 ps against its sum of shares +10.70 ps (working run of 2b393ff, `signoff
+    sim ... mismatch`), while the nominal (+2.21 against +1.14 ps) and seed 15 (−3.44 against
+    −3.54 ps) nearly agree. Seed 9's chain rerun with one cell at a time nominal (a scratch script
+    around `wholechain.run`, 466 s wall): ref_buf I and Q 22.33 ps (−4.1, their shares 4.98),
+    qspd 16.89 (−9.6, share 1.78), cmp_sa 20.24 (−6.2, share 1.09), OTA 26.50 (0.0), bias_cgm
+    12.31 (−14.1, share 0.28), div2_iq 24.69 ps (−1.8, share 1.43). Seed 9's bias lines sit
+    36 to 89 mV off nominal (vbn −36, vbp +89, vbias −85 mV; bias_cgm's lines spread by about 60 mV
+    σ), far outside the 2 mV steps of the lines' weights, so the bias share now comes from a chain
+    on each seed's own levels (+58 s of CPU at tt). That chain reads +0.26 ps for seed 9: on a
+    nominal qspd the levels alone do little, and the 14 ps come with the seed's own qspd and
+    comparator (the detector's output common mode is +16.3 mV in the chain, +4.1 mV with qspd
+    nominal, +10.4 mV with bias_cgm nominal). The mechanism is not found; bias_cgm's 60 mV σ is
+    the first suspect. Open (`signoff/pending`, phase_error_whole_chains).
