@@ -512,15 +512,23 @@ Findings
        ``test_mismatch.py`` (a trip offset leaves the reference share near zero, common REF and DIV
        delays cancel); whole chains of the nominal and the worst seeds with the comparator
        sampling print their balance against the seed's total (``wholechain``).
-     - WHOLECHAIN_STATE
+     - partly guarded: the rows read the centres (``phase_error_mismatch`` 12.44 ps at tt by the
+       sums, working run of 2b393ff), but the whole chain of seed 9 balances 15.8 ps from its sum
+       (*meiri-quadlock: design notes*, item 103; ``signoff/pending``, phase_error_whole_chains)
    * - DR-49 The model's overshoot was compared below what the runs resolve
      - After the 1/16 LSB preset the settling run overshoots 0.13 ps at ff, N = 32, inside the
        ΣΔ's 1.9 to 7.6 ps sawtooth: model_overshoot read 487 %.
      - serious
      - Compare on a step with the ΣΔ quiet (a whole fine code at level 8 with a long wait) in
        the model and a settling deck alike; the lock run unchanged.
-     - QUIET_COVER
-     - QUIET_STATE
+     - ``loop`` rows ``model_overshoot`` and ``model_settle`` on a 40-cycle quiet run beside the
+       settling run, each point printing both overshoots and settling times in ps and cycles and the
+       averaged phase's spread; ``tests/test_loop_quiet.py``; the model's detector starts from what
+       the run's comparator reads before the release (*meiri-quadlock: design notes*, items 100 and
+       101).
+     - partly guarded: ``model_settle`` is met where run (0 %); ``model_overshoot`` on the quiet
+       step stays unmet (34 % at tt, N = 28; under 0.03 ps at ff) and is listed in
+       ``signoff/pending``
    * - DR-50 A row once met was moved to the pending list
      - div_compl_skew, met at every corner, read 1.009 / 1.197 / 0.819 ps after qspd's
        common-mode loop and went to ``signoff/pending``.
