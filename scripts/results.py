@@ -78,8 +78,11 @@ def source(r):
     bench, fig = r["figure"].split(".", 1)
     if bench == "model":
         return "model"
-    if fig.startswith("model_"):
+    if fig == "model_fine_error_lsb":
         return "model against the settling run"
+    if fig.startswith("model_"):
+        # overshoot and settling come from the quiet run beside it, the ΣΔ quiet
+        return "model against the quiet run"
     if fig == "fom_db":
         return "model jitter, schematic power"
     if bench in ("rtl", "flow"):

@@ -49,7 +49,7 @@ Nki_n divi divib vss vss nmos_lvt nfin=2         $ half the drivers' 4 fins: ali
 Nki_p divi divib vdd vdd pmos_lvt nfin=2         $ as Nki_n
 Nkib_n divib divi vss vss nmos_lvt nfin=2        $ as Nki_n
 Nkib_p divib divi vdd vdd pmos_lvt nfin=2        $ as Nki_n
-Nkq_n divq divqb vss vss nmos_lvt nfin=2         $ as Nki_n
+Nkq_n divq divqb vss vss nmos_lvt nfin=2         $ as Nki_n, beside the slave's 5 fins: at 3 fins the ff operating point failed
 Nkq_p divq divqb vdd vdd pmos_lvt nfin=2         $ as Nki_n
 Nkqb_n divqb divq vss vss nmos_lvt nfin=2        $ as Nki_n
 Nkqb_p divqb divq vdd vdd pmos_lvt nfin=2        $ as Nki_n

@@ -119,17 +119,24 @@ def test_skew_is_outb_centre_against_out_centre(tmp_path, monkeypatch, capsys, c
     assert out["skew_i_ps"] == pytest.approx(0.0, abs=1e-3)
 
 
-def test_main_raises_on_a_missing_edge(tmp_path, monkeypatch, capsys, clock):
-    def flat(text, folder, name, tstop=None, **rest):
+def garbled_run(tmp_path, clock, edit):
+    """fake_run's bench with edit(d) applied to its waveform's columns."""
+    def run(text, folder, name, tstop=None, **rest):
         if name == "refpath_op":
             return fake_run(tmp_path, clock)(text, folder, name)
         fake_run(tmp_path, clock)(text, folder, name, tstop)
         d = np.loadtxt(tmp_path / "refpath.dat", skiprows=1)
-        d[:, 1 + refpath.SIGNALS.index("rqb")] = 0.0
+        edit(d)
         np.savetxt(tmp_path / "refpath.dat", d, header="time " + " ".join(refpath.SIGNALS), comments="")
         return ""
+    return run
 
-    monkeypatch.setattr(common, "run_ngspice", flat)
+
+def test_main_raises_on_a_missing_edge(tmp_path, monkeypatch, capsys, clock):
+    def flat(d):
+        d[:, 1 + refpath.SIGNALS.index("rqb")] = 0.0
+
+    monkeypatch.setattr(common, "run_ngspice", garbled_run(tmp_path, clock, flat))
     with pytest.raises(common.SimError, match="rqb"):
         refpath.main(make_env(tmp_path), None)
     assert capsys.readouterr().out == ""
@@ -137,17 +144,10 @@ def test_main_raises_on_a_missing_edge(tmp_path, monkeypatch, capsys, clock):
 
 def test_main_raises_on_a_missing_fall(tmp_path, monkeypatch, capsys, clock):
     # REF_I stuck high before its fall in the first measured cycle
-    def stuck(text, folder, name, tstop=None, **rest):
-        if name == "refpath_op":
-            return fake_run(tmp_path, clock)(text, folder, name)
-        fake_run(tmp_path, clock)(text, folder, name, tstop)
-        d = np.loadtxt(tmp_path / "refpath.dat", skiprows=1)
-        late = d[:, 0] > (refpath.SETTLE + 0.5) * T
-        d[late, 1 + refpath.SIGNALS.index("ri")] = VDD
-        np.savetxt(tmp_path / "refpath.dat", d, header="time " + " ".join(refpath.SIGNALS), comments="")
-        return ""
+    def stuck(d):
+        d[d[:, 0] > (refpath.SETTLE + 0.5) * T, 1 + refpath.SIGNALS.index("ri")] = VDD
 
-    monkeypatch.setattr(common, "run_ngspice", stuck)
+    monkeypatch.setattr(common, "run_ngspice", garbled_run(tmp_path, clock, stuck))
     with pytest.raises(common.SimError, match="ri: 0 falling"):
         refpath.main(make_env(tmp_path), None)
     assert capsys.readouterr().out == ""

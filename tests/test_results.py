@@ -20,3 +20,10 @@ def test_a_readme_without_the_table_fails():
         results.table_values("no markers here")
     with pytest.raises(ValueError, match="no table"):
         results.table_values(readme(["a line that is no row"]))
+
+
+def test_the_model_rows_name_the_run_they_are_compared_on():
+    assert results.source({"figure": "loop.model_fine_error_lsb"}) == "model against the settling run"
+    assert results.source({"figure": "loop.model_overshoot_error_pct"}) == "model against the quiet run"
+    assert results.source({"figure": "loop.model_settle_error_pct"}) == "model against the quiet run"
+    assert results.source({"figure": "model.jtf_bw_mhz"}) == "model"

@@ -385,6 +385,21 @@ def run_ngspice(deck, folder, name="run", allow=(), tstop=None):
     return log
 
 
+def run_at_steps(make, steps, folder, name, tstop=None):
+    """run_ngspice(make(step)) at each of `steps` (largest time steps) in turn while a run stops
+    with 'timestep too small'; any other failure, or the last step's, is raised.  Returns the
+    log and the step that finished."""
+    for k, step in enumerate(steps):
+        try:
+            return run_ngspice(make(step), folder, name, tstop=tstop), step
+        except SimError as e:
+            if "timestep too small" not in str(e).lower() or k == len(steps) - 1:
+                raise
+            print(f"{name}: timestep too small at {step * 1e12:g} ps, run again at {steps[k + 1] * 1e12:g} ps",
+                  file=sys.stderr)
+    raise SimError(f"{name}: no time step to run at")
+
+
 def check_log(log, returncode=0, allow=(), tstop=None, where="ngspice run"):
     """Raise SimError unless the log shows a run that reached its end with no error line."""
     bad = [m.group(0) for m in FATAL.finditer(log) if not any(a in log[max(0, m.start()-200):m.end()+200] for a in allow)]

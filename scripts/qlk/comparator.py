@@ -128,13 +128,7 @@ def latch_reset(instances, vdd):
 def run_servo(make, folder, name, tstop=None):
     """Run the deck make(step) at STEP_MAX; when it stops with 'timestep too small' (the decision
     at ff did at 5 ps), once more at STEP.  Returns the log."""
-    try:
-        return common.run_ngspice(make(STEP_MAX), folder, name, tstop=tstop)
-    except common.SimError as e:
-        if "timestep too small" not in str(e).lower():
-            raise
-        log(f"{name}: timestep too small at {STEP_MAX * 1e12:g} ps, run again at {STEP * 1e12:g} ps")
-        return common.run_ngspice(make(STEP), folder, name, tstop=tstop)
+    return common.run_at_steps(make, (STEP_MAX, STEP), folder, name, tstop=tstop)[0]
 
 
 def threshold(env, settle, cm_mv=0.0, pole=None):

@@ -172,13 +172,7 @@ def chain_deck(env, seed, t_ref, rate, advance, t_stop, t_save, step, name, t_re
 
 def run_steps(make, folder, name, tstop):
     """make(step) at each of STEPS until one reaches its end; 'timestep too small' moves on."""
-    for k, step in enumerate(STEPS):
-        try:
-            return common.run_ngspice(make(step), folder, name, tstop=tstop), step
-        except common.SimError as e:
-            if "timestep too small" not in str(e).lower() or k == len(STEPS) - 1:
-                raise
-            log(f"{name}: timestep too small at {step * 1e12:g} ps, run again at {STEPS[k + 1] * 1e12:g} ps")
+    return common.run_at_steps(make, STEPS, folder, name, tstop=tstop)
 
 
 def crossings(t, y, level, rising):

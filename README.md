@@ -191,8 +191,8 @@ open row's reason. Unmet rows are marked **unmet**.
 | jitter | ≤ 4 | ps | model | tt: 2.63; ss: 2.881; ff: 2.582 | met |
 | relock | ≤ 1 | us | model | tt: 0.776; ss: 0.66; ff: 0.848 | met |
 | coldstart | ≤ 10 | us | model | tt: 4.372; ss: 3.496; ff: 3.896 | met |
-| model_settle | ≤ 20 | % | model against the settling run | tt ndiv=28: 0; tt ndiv=32: 0; ss ndiv=28: 0; ss ndiv=32: 0; ff ndiv=28: 0; ff ndiv=32: 0 | met |
-| model_overshoot | ≤ 20 | % | model against the settling run | tt ndiv=28: 34.08; tt ndiv=32: 9.18; ss ndiv=28: 31.23; ss ndiv=32: 24.78; ff ndiv=28: 94.81; ff ndiv=32: 99.42 | **unmet** |
+| model_settle | ≤ 20 | % | model against the quiet run | tt ndiv=28: 0; tt ndiv=32: 0; ss ndiv=28: 0; ss ndiv=32: 0; ff ndiv=28: 0; ff ndiv=32: 0 | met |
+| model_overshoot | ≤ 20 | % | model against the quiet run | tt ndiv=28: 34.08; tt ndiv=32: 9.18; ss ndiv=28: 31.23; ss ndiv=32: 24.78; ff ndiv=28: 94.81; ff ndiv=32: 99.42 | **unmet** |
 | model_fine | ≤ 2 | LSB | model against the settling run | tt ndiv=28: 0.031; tt ndiv=32: 0.062; ss ndiv=28: 0.062; ss ndiv=32: 0.031; ff ndiv=28: 0; ff ndiv=32: 0.281 | met |
 | fom | ≤ -218 | dB | model jitter, schematic power | tt ndiv=32: -230.1 | stretch: met |
 | spur_2fref_stretch | ≤ -45 | dBc | settling run (ring and dividers phase-domain, the rest schematic) | tt ndiv=28: -74.63; tt ndiv=32: -81.76; ss ndiv=28: -71.4; ss ndiv=32: -74.38; ff ndiv=28: -79.3; ff ndiv=32: -75.61 | stretch: met |
@@ -354,8 +354,9 @@ over the 60 minutes aimed at: against the run of 94c23f6 below, the mismatch ben
 2,476 to 5,132 s of CPU, the loop bench's quiet runs (180 to 240 s a point) and longer settling
 runs from 7,697 to 9,157 s, and the model bench from 3,233 to 3,755 s; the CPU over 8 cores,
 58.3 minutes, is the floor of the wall time. The next cuts: whole chains at tt alone in CI, the
-rest outside it (about 1,500 s of CPU), and the settling run's points, up from 140,491 to 172,054
-at tt, N = 32 since the comparator moved onto the detector. The table by bench below is from this run.
+rest outside it (about 1,500 s of CPU), and the settling run's points: 172,054 at tt, N = 32
+here against the 140,491 of the phases table that this README gave before, a rise whose cause
+was not examined. The table by bench below is from this run.
 
 The clean-clone run of 94c23f6 with an empty HOME (22:25 to 23:19 UTC) took 2,874 s (47.9
 minutes) of wall time and 21,341 s of CPU, SIGNOFF FAIL on the jitter row (mended since) and
